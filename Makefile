@@ -1,0 +1,31 @@
+# parade-tap
+
+PYTHON ?= python3
+CONFIG := signoff/parade_tap.toml
+
+.PHONY: all install test signoff tables sim-tuning sim-loop sim-divider clean
+
+all: test
+
+# Install the Python packages the benches import
+install:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# Run the project's own tests
+test: install
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole sign-off
+signoff: install
+	signoff run $(CONFIG)
+
+# Sweep the kit tables into doc/kit_tables
+tables:
+	$(PYTHON) tools/kit_tables.py
+
+# Run one bench at the typical corner
+sim-tuning sim-loop sim-divider:
+	signoff sim $(CONFIG) $(@:sim-%=%) --corner tt
+
+clean:
+	rm -rf build

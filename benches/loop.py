@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Closed loop on transistors"""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+from parade_tap import measure, spice  # noqa: E402
+import tuning  # noqa: E402
+
+SETTLE_WINDOW = 20
+PRESET_SHORT = 0.12
+STEP_SHARE = 1 / 16
+EDGE = 20e-12
+SOURCE_OHMS = 100
+ENABLE_AT = 1.0e-9
+
+
+def environment():
+    """Corner and files that signoff hands to the command."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_FIN_GHZ", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"loop: missing {', '.join(missing)}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "fin": float(os.environ["SIGNOFF_FIN_GHZ"]) * 1e9,
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def choose_band(curves, window, period):
+    """Take the first band that reaches one period inside the window, as the band search does."""
+    vl, vh = window
+    for band in sorted(curves):
+        vctrl, delay = curves[band]
+        d_low = float(np.interp(vl, vctrl, delay))
+        d_high = float(np.interp(vh, vctrl, delay))
+        if d_high <= period <= d_low:
+            return band
+    raise SystemExit(f"loop: no band covers a period of {period * 1e12:.1f} ps")
+
+
+def preset_voltage(curves, band, window, period):
+    """VCTRL at which the line is PRESET_SHORT of a period short, so the loop must lengthen it."""
+    vctrl, delay = curves[band]
+    target = period * (1 - PRESET_SHORT)
+    if float(np.interp(window[1], vctrl, delay)) > target:
+        raise SystemExit(f"loop: band {band} cannot start {PRESET_SHORT:.0%} short of the period")
+    # Delay falls with VCTRL, so interpolate on the reversed curve
+    return float(np.interp(target, delay[::-1], vctrl[::-1]))
+
+
+def clock_source(period, cycles, step_cycle, step, vdd):
+    """PWL of the input clock with real edges and a phase step at one cycle."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        shift = step if cycle >= step_cycle else 0.0
+        rise = cycle * period + shift + period / 4
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def codes(band, vdd):
+    """Static logic outputs during the run: band, pump trim and lane code 0."""
+    levels = {"B0": band & 1, "B1": band >> 1 & 1, "ICP0": 1, "ICP1": 0, "PRESET": 0}
+    levels |= {f"EVEN{k}": int(k == 0) for k in range(4)}
+    levels |= {f"ODD{k}": int(k == 0) for k in range(4)}
+    levels |= {f"WEIGHT{k}": 0 for k in range(16)}
+    return "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in levels.items())
+
+
+def deck(env, band, vctrl0, period, cycles, step_cycle):
+    ph = " ".join(f"ph{k}" for k in range(8))
+    nh = " ".join(f"nh{k}" for k in range(8))
+    lane = " ".join([*(f"even{k}" for k in range(4)), *(f"odd{k}" for k in range(4)), *(f"weight{k}" for k in range(16))])
+    taps = " ".join(f"v(xdut.xcore.p{k}) v(xdut.xcore.n{k})" for k in range(9))
+    lines = " ".join(f"v(ph{k}) v(nh{k})" for k in range(8))
+    stop = cycles * period
+    return f"""* parade-tap closed loop
+.include "{env['header']}"
+.include "{env['netlist']}"
+.include "{ROOT / 'spice/pt_line.sp'}"
+.include "{ROOT / 'spice/pt_core.sp'}"
+.include "{ROOT / 'spice/pt_dll.sp'}"
+
+* supplies
+Vdd vdd 0 {{vdd}}
+
+* input clock through its source impedance
+Vsrc src 0 PWL({clock_source(period, cycles, step_cycle, STEP_SHARE * period, env['vdd'])})
+Rsrc src ckin {SOURCE_OHMS}
+
+* logic outputs held at their codes
+{codes(band, env['vdd'])}
+Vpden pden 0 PWL(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + EDGE:.3e} {env['vdd']:g})
+
+Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
++ hl0 hl1 hl2 railhi raillo alive mon vdd 0 pt_dll
+
+.ic v(xdut.vctrl)={vctrl0:.5f}
+.options method=trap
+.tran 0.5p {stop:.4e} 0 0.5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {env['folder'] / 'loop.dat'} {taps} {lines} v(xdut.vctrl) v(xdut.vreg) v(hl0) v(hl1) v(hl2) v(railhi) v(raillo) v(xdut.ref) v(xdut.fb)
+echo RUN_COMPLETE
+.endc
+.end
+"""
+
+
+def level_at(t, v, when, vdd):
+    """Logic level of a node at one time."""
+    return int(float(np.interp(when, t, v)) > vdd / 2)
+
+
+def main():
+    env = environment()
+    period = 1 / env["fin"]
+    started = time.process_time()
+
+    # Choose the band and preset from the tuning curves at this corner
+    print(f"loop: tuning sweep at {env['corner']}", flush=True)
+    curves, window = tuning.sweep(env)
+    band = choose_band(curves, window, period)
+    vctrl0 = preset_voltage(curves, band, window, period)
+    print(f"loop: band {band}, VCTRL preset {vctrl0:.4f} V, window {window[0]:.3f} to {window[1]:.3f} V", flush=True)
+
+    # Settle, then step the input phase
+    step_cycle = int(os.environ.get("LOOP_STEP_CYCLE", "70"))
+    cycles = step_cycle + int(os.environ.get("LOOP_AFTER_CYCLES", "30"))
+    print(f"loop: transient of {cycles} cycles, phase step at cycle {step_cycle}", flush=True)
+    before = time.time()
+    spice.run(deck(env, band, vctrl0, period, cycles, step_cycle), env["folder"], "loop", minutes=28)
+    print(f"loop: transient took {time.time() - before:.0f} s", flush=True)
+
+    data = spice.read_wrdata(env["folder"] / "loop.dat")
+    t = data["time"]
+    p0 = measure.diff_crossings(t, data["v(xdut.xcore.p0)"], data["v(xdut.xcore.n0)"])
+    p8 = measure.diff_crossings(t, data["v(xdut.xcore.p8)"], data["v(xdut.xcore.n8)"])
+    p8 = p8[p8 > ENABLE_AT]
+    errors = measure.delay_errors(p0, p8, period)
+    step_time = step_cycle * period + period / 4
+    before_step = errors[p8 < step_time]
+    after_step = errors[p8 > step_time + period]
+
+    # Lock before the step
+    settled = measure.settled(before_step, SETTLE_WINDOW)
+    static = measure.static_error(before_step, SETTLE_WINDOW)
+    check = p8[p8 < step_time][-1] + period / 2
+    hl = [level_at(t, data[f"v(hl{k})"], check, env["vdd"]) for k in range(3)]
+    rails = [level_at(t, data[name], t[-1], env["vdd"]) for name in ("v(railhi)", "v(raillo)")]
+    vctrl = float(np.interp(check, t, data["v(xdut.vctrl)"]))
+    inside = window[0] <= vctrl <= window[1]
+    locked = settled and hl == [0, 0, 1] and rails == [0, 0] and inside
+
+    # Spacing of the tap lines in the last locked cycle
+    lines = [measure.diff_crossings(t, data[f"v(ph{k})"], data[f"v(nh{k})"]) for k in range(8)]
+    first = lines[0][lines[0] < step_time - 2 * period][-1]
+    edges = [first] + [line[line > first][0] for line in lines[1:]] + [lines[0][lines[0] > first][0]]
+    spacing = measure.spacing_errors(edges, period)
+
+    # Bandwidth from the decay after the step
+    bandwidth = measure.decay_bandwidth(after_step, env["fin"])
+
+    print(f"loop: HL {''.join(map(str, hl))}, RAILHI {rails[0]}, RAILLO {rails[1]}, VCTRL {vctrl:.4f} V")
+    print(f"loop: spacing errors {' '.join(f'{e * 1e12:+.2f}' for e in spacing)} ps")
+    print(f"locked = {int(locked)}")
+    print(f"phase_error_ps = {abs(static) * 1e12:.3f}")
+    print(f"spacing_error_ps = {float(np.max(np.abs(spacing))) * 1e12:.3f}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.2f}")
+    print(f"band = {band}")
+    for tap, level in zip((2, 4, 6), hl):
+        print(f"hl_p{tap} = {level}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.0f}")
+
+
+if __name__ == "__main__":
+    main()
