@@ -1,0 +1,1 @@
+"""Bench support for parade-tap."""
