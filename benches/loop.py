@@ -21,7 +21,10 @@ PRESET_SHORT = 0.12
 STEP_SHARE = 1 / 16
 EDGE = 20e-12
 SOURCE_OHMS = 100
-ENABLE_AT = 1.0e-9
+ENABLE_AT = 1.5e-9
+SEARCH_STEP = 0.03
+SEARCH_STEPS = 8
+RAMP = 200e-12
 
 
 def environment():
@@ -40,24 +43,33 @@ def environment():
     }
 
 
-def choose_band(curves, window, period):
-    """Take the first band that reaches one period inside the window, as the band search does."""
-    vl, vh = window
-    for band in sorted(curves):
-        vctrl, delay = curves[band]
+def band_search(env, period):
+    """Sweep bands from the shortest delay up at the input frequency and take the first that reaches a period."""
+    told = tuning.environment()
+    netlist_text = Path(told["SIGNOFF_NETLIST"]).read_text()
+    vh = round(env["vdd"] - tuning.VH_MARGIN, 4)
+    steps = [round(vh - k * SEARCH_STEP, 4) for k in range(SEARCH_STEPS)]
+    for band in range(4):
+        rows = tuning.run_band(told, band, steps, 1 / period, tuning.DWELL, "_search", netlist_text)
+        vl = tuning.window_low(rows)
+        usable = sorted((v, delay) for v, _, delay, _ in rows if delay is not None)
+        vctrl = np.array([v for v, _ in usable])
+        delay = np.array([d for _, d in usable])
+        print(f"loop: band {band}, window {vl:.3f} to {vh:.3f} V, D {delay.min() * 1e12:.0f} to {delay.max() * 1e12:.0f} ps",
+              flush=True)
+        if vctrl.size < 2 or vctrl[0] > vl:
+            continue
         d_low = float(np.interp(vl, vctrl, delay))
-        d_high = float(np.interp(vh, vctrl, delay))
-        if d_high <= period <= d_low:
-            return band
-    raise SystemExit(f"loop: no band covers a period of {period * 1e12:.1f} ps")
+        if d_low >= period:
+            return band, (vl, vh), preset_voltage(vctrl, delay, (vl, vh), period)
+    raise SystemExit(f"loop: no band reaches a period of {period * 1e12:.1f} ps")
 
 
-def preset_voltage(curves, band, window, period):
+def preset_voltage(vctrl, delay, window, period):
     """VCTRL at which the line is PRESET_SHORT of a period short, so the loop must lengthen it."""
-    vctrl, delay = curves[band]
     target = period * (1 - PRESET_SHORT)
     if float(np.interp(window[1], vctrl, delay)) > target:
-        raise SystemExit(f"loop: band {band} cannot start {PRESET_SHORT:.0%} short of the period")
+        return window[1]
     # Delay falls with VCTRL, so interpolate on the reversed curve
     return float(np.interp(target, delay[::-1], vctrl[::-1]))
 
@@ -96,8 +108,8 @@ def deck(env, band, vctrl0, period, cycles, step_cycle):
 .include "{ROOT / 'spice/pt_core.sp'}"
 .include "{ROOT / 'spice/pt_dll.sp'}"
 
-* supplies
-Vdd vdd 0 {{vdd}}
+* supply ramp from zero, because the dividers and latches have no operating point of their own
+Vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})
 
 * input clock through its source impedance
 Vsrc src 0 PWL({clock_source(period, cycles, step_cycle, STEP_SHARE * period, env['vdd'])})
@@ -112,7 +124,7 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 
 .ic v(xdut.vctrl)={vctrl0:.5f}
 .options method=trap
-.tran 0.5p {stop:.4e} 0 0.5p
+.tran 1p {stop:.4e} 0 1p uic
 
 .control
 set wr_singlescale
@@ -137,9 +149,7 @@ def main():
 
     # Choose the band and preset from the tuning curves at this corner
     print(f"loop: tuning sweep at {env['corner']}", flush=True)
-    curves, window = tuning.sweep(env)
-    band = choose_band(curves, window, period)
-    vctrl0 = preset_voltage(curves, band, window, period)
+    band, window, vctrl0 = band_search(env, period)
     print(f"loop: band {band}, VCTRL preset {vctrl0:.4f} V, window {window[0]:.3f} to {window[1]:.3f} V", flush=True)
 
     # Settle, then step the input phase
@@ -154,7 +164,7 @@ def main():
     t = data["time"]
     p0 = measure.diff_crossings(t, data["v(xdut.xcore.p0)"], data["v(xdut.xcore.n0)"])
     p8 = measure.diff_crossings(t, data["v(xdut.xcore.p8)"], data["v(xdut.xcore.n8)"])
-    p8 = p8[p8 > ENABLE_AT]
+    p8 = measure.edges_between(p8, ENABLE_AT, p0[-1] + period / 2)
     errors = measure.delay_errors(p0, p8, period)
     step_time = step_cycle * period + period / 4
     before_step = errors[p8 < step_time]

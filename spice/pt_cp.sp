@@ -1,0 +1,121 @@
+* pt_cp charge pump with replica
+
+.subckt pt_cp INC INCB DEC DECB PRESET ICP0 ICP1 VBN VBP VCTRL VDD VSS
+
+* code inverters
+Ni0p icp0b ICP0 VDD VDD pmos_lvt l=20n nfin=1 $ static control, minimum size
+Ni0n icp0b ICP0 VSS VSS nmos_lvt l=20n nfin=1
+Ni1p icp1b ICP1 VDD VDD pmos_lvt l=20n nfin=1
+Ni1n icp1b ICP1 VSS VSS nmos_lvt l=20n nfin=1
+
+* sink trim gates
+Ntn0a gn0 ICP0 VBN VSS nmos_lvt l=20n nfin=1 $ passes a static bias, minimum size
+Ntn0b gn0 icp0b VBN VDD pmos_lvt l=20n nfin=1
+Ntn0c gn0 icp0b VSS VSS nmos_lvt l=20n nfin=1
+Ntn1a gn1 ICP1 VBN VSS nmos_lvt l=20n nfin=1
+Ntn1b gn1 icp1b VBN VDD pmos_lvt l=20n nfin=1
+Ntn1c gn1 icp1b VSS VSS nmos_lvt l=20n nfin=1
+
+* source trim gates
+Ntp0a gp0 ICP0 vbpc VSS nmos_lvt l=20n nfin=1 $ passes a static bias, minimum size
+Ntp0b gp0 icp0b vbpc VDD pmos_lvt l=20n nfin=1
+Ntp0c gp0 ICP0 VDD VDD pmos_lvt l=20n nfin=1
+Ntp1a gp1 ICP1 vbpc VSS nmos_lvt l=20n nfin=1
+Ntp1b gp1 icp1b vbpc VDD pmos_lvt l=20n nfin=1
+Ntp1c gp1 ICP1 VDD VDD pmos_lvt l=20n nfin=1
+
+* main sink, 26 + 6 ICP0 + 12 ICP1 uA
+Nsb1 sn VBN sb VSS nmos_lvt l=20n nfin=13 $ 6.5 units, 26 uA at code 00
+Nsb2 sb VBN VSS VSS nmos_lvt l=20n nfin=13
+Ns01 sn gn0 s0 VSS nmos_lvt l=20n nfin=3 $ 1.5 units, ICP0 step of 6 uA
+Ns02 s0 gn0 VSS VSS nmos_lvt l=20n nfin=3
+Ns11 sn gn1 s1 VSS nmos_lvt l=20n nfin=6 $ 3 units, ICP1 step of 12 uA
+Ns12 s1 gn1 VSS VSS nmos_lvt l=20n nfin=6
+
+* main source, four fins for each sink fin
+Npb spb vbpc VDD VDD pmos_lvt l=20n nfin=52 $ single device at 0.5 uA a fin for compliance at VDD - 60 mV, ratio held by the replica loop
+Np0 sp0 gp0 VDD VDD pmos_lvt l=20n nfin=12 $ ICP0 leg, 6 uA
+Np1 sp1 gp1 VDD VDD pmos_lvt l=20n nfin=24 $ ICP1 leg, 12 uA
+
+* source steering, one switch pair a leg
+Nwub VCTRL INCB spb VDD pmos_lvt l=20n nfin=13 $ one fin for 2 uA in every leg and in the replica, so each drops what Nrpw drops
+Nwuib vidle INC spb VDD pmos_lvt l=20n nfin=13
+Nwu0 VCTRL INCB sp0 VDD pmos_lvt l=20n nfin=3
+Nwui0 vidle INC sp0 VDD pmos_lvt l=20n nfin=3
+Nwu1 VCTRL INCB sp1 VDD pmos_lvt l=20n nfin=6
+Nwui1 vidle INC sp1 VDD pmos_lvt l=20n nfin=6
+
+* sink steering
+Nwd VCTRL DEC sn VSS nmos_lvt l=20n nfin=4 $ 4 fins: the sink has 0.4 V of headroom at the bottom of the window
+Nwdi vidle DECB sn VSS nmos_lvt l=20n nfin=4
+
+* replica branch
+Nrp rp vbpc VDD VDD pmos_lvt l=20n nfin=16 $ 8 uA, same density as Npb
+Nrpw rep VSS rp VDD pmos_lvt l=20n nfin=4 $ 2 uA a fin, as in every source leg
+Nrnw rep VDD rn VSS nmos_lvt l=20n nfin=1 $ a quarter of Nwd at code 01, the sink is not sensitive to its drop
+Nrn1 rn VBN rs VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA
+Nrn2 rs VBN VSS VSS nmos_lvt l=20n nfin=4
+
+* matching amplifier
+Nma1 ma VCTRL mt VSS nmos_slvt l=20n nfin=4 $ slvt pair keeps its tail in saturation at VCTRL = 0.4 V
+Nma2 mb rep mt VSS nmos_slvt l=20n nfin=4
+Nmt1 mt VBN mts VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA tail
+Nmt2 mts VBN VSS VSS nmos_lvt l=20n nfin=4
+Nla ma ma VDD VDD pmos_slvt l=20n nfin=4 $ slvt load keeps ma above the pair tail at the top of the window
+Nlb mb ma VDD VDD pmos_slvt l=20n nfin=4
+
+* source gate driver
+Nmc vbpc mb VDD VDD pmos_slvt l=20n nfin=4 $ copy of Nla, so the first stage balances at 4 uA
+Nmq1 vbpc VBN mq VSS nmos_lvt l=20n nfin=2 $ 1 unit, swings vbpc to either rail
+Nmq2 mq VBN VSS VSS nmos_lvt l=20n nfin=2
+Cmc vbpc VDD {2p*cspread} $ dominant pole, far below the poles at mb and rep
+
+* idle node buffer
+Nba1 ba VCTRL bt VSS nmos_slvt l=20n nfin=4 $ same pair as the matching amplifier
+Nba2 vidle vidle bt VSS nmos_slvt l=20n nfin=4
+Nbl1 ba ba VDD VDD pmos_slvt l=20n nfin=4 $ slvt load keeps ba above the pair tail at the top of the window
+Nbl2 vidle ba VDD VDD pmos_slvt l=20n nfin=4
+Nbt1 bt VBN bts VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA tail
+Nbt2 bts VBN VSS VSS nmos_lvt l=20n nfin=4
+Cidle vidle VSS {200f*cspread} $ holds vidle while a long pulse takes one current away, because the buffer sources only 8 uA
+
+* preset switch
+Npi presetb PRESET VDD VDD pmos_lvt l=20n nfin=2
+Nni presetb PRESET VSS VSS nmos_lvt l=20n nfin=2
+Npre VCTRL presetb VDD VDD pmos_rvt l=20n nfin=16 $ rvt for leakage at ff_hot, 16 fins lift C_loop from VL to VH within 4 cycles at ss_cold
+
+* loop capacitor
+Cloop VCTRL VSS {1p*cspread}
+
+* wire loads
+Cw1 icp0b VSS {0.15f*wire}
+Cw2 icp1b VSS {0.15f*wire}
+Cw3 gn0 VSS {0.15f*wire}
+Cw4 gn1 VSS {0.15f*wire}
+Cw5 gp0 VSS {0.15f*wire}
+Cw6 gp1 VSS {0.15f*wire}
+Cw7 sn VSS {0.15f*wire}
+Cw8 sb VSS {0.15f*wire}
+Cw9 s0 VSS {0.15f*wire}
+Cw10 s1 VSS {0.15f*wire}
+Cw11 spb VSS {0.15f*wire}
+Cw12 sp0 VSS {0.15f*wire}
+Cw13 sp1 VSS {0.15f*wire}
+Cw14 vbpc VSS {0.15f*wire}
+Cw15 vidle VSS {0.15f*wire}
+Cw16 rp VSS {0.15f*wire}
+Cw17 rep VSS {0.15f*wire}
+Cw18 rn VSS {0.15f*wire}
+Cw19 rs VSS {0.15f*wire}
+Cw20 ma VSS {0.15f*wire}
+Cw21 mb VSS {0.15f*wire}
+Cw22 mt VSS {0.15f*wire}
+Cw23 mts VSS {0.15f*wire}
+Cw24 mq VSS {0.15f*wire}
+Cw25 ba VSS {0.15f*wire}
+Cw26 bt VSS {0.15f*wire}
+Cw27 bts VSS {0.15f*wire}
+Cw28 presetb VSS {0.15f*wire}
+Cw29 VCTRL VSS {0.15f*wire}
+
+.ends pt_cp
