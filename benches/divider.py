@@ -5,10 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path("python").resolve()))
-sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
 
-from parade_tap import measure, spice  # noqa: E402
-import kit_cells  # noqa: E402
+from parade_tap import blocks, measure, spice  # noqa: E402
 
 FLOP = "DFFHQNx1_ASAP7_75t_SL"
 FLOPS = 4
@@ -34,7 +32,7 @@ def deck_text(header, netlist, fin_ghz):
 .include "{header}"
 .include "{netlist}"
 
-{kit_cells.cell_text(FLOP)}
+{blocks.kit_cells(FLOP)}
 
 * Add 10 Gohm to every node, because the kit flip-flops have no operating point at ss_cold without it
 .option method=trap rshunt=1e10
@@ -110,11 +108,9 @@ def main():
         return 1
 
     # Judge the mean ratio, or the least steady period when they differ
-    ratio = measure.ratio_of_periods(inputs, outputs)
-    each = [measure.ratio_of_periods(inputs, outputs[k:k + 2]) for k in range(outputs.size - 1)]
+    ratio, each = measure.judged_ratio(inputs, outputs, STEADY)
     print(f"divider: {len(each)} output periods, from {min(each):.4f} to {max(each):.4f} input periods")
     if max(each) - min(each) > STEADY:
-        ratio = max(each, key=lambda value: abs(value - ratio))
         print("divider: output periods differ, the one farthest from the mean is judged")
     print(f"ratio = {ratio:.3f}", flush=True)
     return 0

@@ -2,6 +2,7 @@
 """Closed loop on transistors"""
 
 import os
+import re
 import resource
 import sys
 import time
@@ -24,7 +25,6 @@ SOURCE_OHMS = 100
 ENABLE_AT = 1.5e-9
 SEARCH_STEP = 0.03
 SEARCH_STEPS = 8
-RAMP = 200e-12
 
 
 def environment():
@@ -74,6 +74,30 @@ def preset_voltage(vctrl, delay, window, period):
     return float(np.interp(target, delay[::-1], vctrl[::-1]))
 
 
+def bias_point(env, band, vctrl0):
+    """Operating point of bias and pump at the preset, so the loop starts with the pump's replica loop settled."""
+    text = f"""* bias and pump at the preset
+.include "{env['header']}"
+.include "{env['netlist']}"
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {vctrl0:.5f}
+{codes(band, env['vdd'])}
+Xbias vbn vbp vdd 0 pt_bias
+Xcp 0 vdd 0 vdd preset icp0 icp1 vbn vbp vctrl vdd 0 pt_cp
+.control
+op
+print all
+echo RUN_COMPLETE
+.endc
+.end
+"""
+    log = spice.run(text, env["folder"], "bias_point", minutes=5)
+    found = re.findall(r"(?m)^((?:xbias|xcp)\.\w+|vbn|vbp) = (\S+)$", log)
+    if len(found) < 10:
+        raise SystemExit("loop: the bias point printed too few nodes")
+    return {f"xdut.{node}": float(value) for node, value in found}
+
+
 def clock_source(period, cycles, step_cycle, step, vdd):
     """PWL of the input clock with real edges and a phase step at one cycle."""
     points = [(0.0, 0.0)]
@@ -94,7 +118,7 @@ def codes(band, vdd):
     return "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in levels.items())
 
 
-def deck(env, band, vctrl0, period, cycles, step_cycle):
+def deck(env, band, vctrl0, period, cycles, step_cycle, start):
     ph = " ".join(f"ph{k}" for k in range(8))
     nh = " ".join(f"nh{k}" for k in range(8))
     lane = " ".join([*(f"even{k}" for k in range(4)), *(f"odd{k}" for k in range(4)), *(f"weight{k}" for k in range(16))])
@@ -108,8 +132,8 @@ def deck(env, band, vctrl0, period, cycles, step_cycle):
 .include "{ROOT / 'spice/pt_core.sp'}"
 .include "{ROOT / 'spice/pt_dll.sp'}"
 
-* supply ramp from zero, because the dividers and latches have no operating point of their own
-Vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})
+* supply
+Vdd vdd 0 {{vdd}}
 
 * input clock through its source impedance
 Vsrc src 0 PWL({clock_source(period, cycles, step_cycle, STEP_SHARE * period, env['vdd'])})
@@ -123,6 +147,7 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 + hl0 hl1 hl2 railhi raillo alive mon vdd 0 pt_dll
 
 .ic v(xdut.vctrl)={vctrl0:.5f}
+{wrap_ic(start)}
 .options method=trap
 .tran 1p {stop:.4e} 0 1p uic
 
@@ -135,6 +160,12 @@ echo RUN_COMPLETE
 .endc
 .end
 """
+
+
+def wrap_ic(start):
+    """Initial conditions of the bias and pump nodes, a few to a line."""
+    items = [f"v({node})={volts:.5f}" for node, volts in start.items()]
+    return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
 
 
 def level_at(t, v, when, vdd):
@@ -157,7 +188,8 @@ def main():
     cycles = step_cycle + int(os.environ.get("LOOP_AFTER_CYCLES", "30"))
     print(f"loop: transient of {cycles} cycles, phase step at cycle {step_cycle}", flush=True)
     before = time.time()
-    spice.run(deck(env, band, vctrl0, period, cycles, step_cycle), env["folder"], "loop", minutes=28)
+    start = bias_point(env, band, vctrl0)
+    spice.run(deck(env, band, vctrl0, period, cycles, step_cycle, start), env["folder"], "loop", minutes=28)
     print(f"loop: transient took {time.time() - before:.0f} s", flush=True)
 
     data = spice.read_wrdata(env["folder"] / "loop.dat")

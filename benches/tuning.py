@@ -1,6 +1,5 @@
 """Line delay against VCTRL in every band"""
 
-import math
 import os
 import sys
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.getcwd(), "python"))
 
 from parade_tap import measure, spice  # noqa: E402
+from parade_tap import tuning as line_tuning  # noqa: E402
 
 VREG_LO = 0.25
 VH_MARGIN = 0.06
@@ -104,65 +104,9 @@ def deck(env, band, steps, f_clock, dwell, name, netlist_text):
     return "\n".join(lines) + "\n"
 
 
-def paired_delays(t, wave, edge):
-    p0 = measure.diff_crossings(t, wave["v(xcore.p0)"], wave["v(xcore.n0)"], edge)
-    p8 = measure.diff_crossings(t, wave["v(xcore.p8)"], wave["v(xcore.n8)"], edge)
-    count = min(p0.size, p8.size)
-    return p0[:count], p8[:count]
-
-
 def step_delays(wave, steps, dwell):
     """Line delay and VREG at each step, None from the first step where the line stops."""
-    t = wave["time"]
-    vreg = wave["v(vreg)"]
-    swing = wave["v(xcore.p8)"] - wave["v(xcore.n8)"]
-    pairs = [paired_delays(t, wave, edge) for edge in ("rise", "fall")]
-    p0_all = measure.diff_crossings(t, wave["v(xcore.p0)"], wave["v(xcore.n0)"], "both")
-    p8_all = measure.diff_crossings(t, swing, np.zeros_like(swing), "both")
-    results = []
-    running = True
-    for k, v in enumerate(steps):
-        begin = START + (k - 1) * dwell if k else 0.0
-        end = START + k * dwell
-
-        # Average VREG over the settled part of the step
-        held = (t >= begin + SETTLE) & (t <= end)
-        level = float(np.mean(vreg[held]))
-
-        # Stop where P8 no longer swings across half of VREG either way
-        if running and np.ptp(swing[held]) < level:
-            running = False
-        if not running:
-            results.append((v, level, None, False))
-            continue
-
-        # Take pairs launched after settling and arrived within the step
-        delays, settled = [], True
-        for p0, p8 in pairs:
-            inside = (p0 >= begin + SETTLE) & (p8 <= end)
-            delays += list(p8[inside] - p0[inside])
-        if not delays:
-            # A delay longer than the step has no settled pair, so the last arrival is taken
-            settled = False
-            for p0, p8 in pairs:
-                arrived = np.flatnonzero((p8 > begin) & (p8 <= end))
-                if arrived.size:
-                    delays.append(p8[arrived[-1]] - p0[arrived[-1]])
-        if not delays:
-            running = False
-            results.append((v, level, None, False))
-            continue
-        delay = float(np.median(delays))
-
-        # Stop where P8 has lost edges, which would shift every later pairing by a cycle
-        launched = np.count_nonzero((p0_all >= begin + SETTLE - delay) & (p0_all <= end - delay))
-        arrived = np.count_nonzero((p8_all >= begin + SETTLE) & (p8_all <= end))
-        if abs(launched - arrived) > 1:
-            running = False
-            results.append((v, level, None, False))
-            continue
-        results.append((v, level, delay, settled))
-    return results
+    return line_tuning.step_delays(wave, steps, dwell, START, SETTLE)
 
 
 def run_band(env, band, steps, f_clock, dwell, tag, netlist_text):
@@ -186,21 +130,7 @@ def run_band(env, band, steps, f_clock, dwell, tag, netlist_text):
 
 def window_low(rows):
     """VCTRL at which VREG crosses VREG_LO."""
-    v = np.array([row[0] for row in rows])
-    vreg = np.array([row[1] for row in rows])
-    order = np.argsort(v)
-    v, vreg = v[order], vreg[order]
-    if vreg[0] > VREG_LO or vreg[-1] < VREG_LO:
-        raise ValueError(f"VREG spans {vreg[0]:.3f} to {vreg[-1]:.3f} V, not VREG_LO")
-    return float(np.interp(VREG_LO, vreg, v))
-
-
-def log_slope(v, d, point):
-    """d ln D / dVCTRL at the delay point, from the two steps around it."""
-    order = np.argsort(d)
-    d_sorted, v_sorted = np.array(d)[order], np.array(v)[order]
-    k = int(np.clip(np.searchsorted(d_sorted, point), 1, d_sorted.size - 1))
-    return -(math.log(d_sorted[k]) - math.log(d_sorted[k - 1])) / (v_sorted[k] - v_sorted[k - 1])
+    return line_tuning.window_low(rows, VREG_LO)
 
 
 def main():
@@ -268,22 +198,12 @@ def main():
 
     # Report the slope at the lock points
     for f_lock in (2.4e9, 3.2e9):
-        period = 1 / f_lock
-        for band in BANDS:
-            v, d = curves[band]
-            if d[-1] <= period <= d[0]:
-                s = log_slope(v, d, period)
-                vlock = float(np.interp(period, d[::-1], v[::-1]))
-                print(f"lock f_ghz={f_lock / 1e9:.1f} band={band} vctrl={vlock:.4f} "
-                      f"s_per_v={s:.2f} kdl_ns_per_v={s * period * 1e9:.2f}")
+        for band, vlock, s, kdl_lock in line_tuning.lock_points(curves, f_lock):
+            print(f"lock f_ghz={f_lock / 1e9:.1f} band={band} vctrl={vlock:.4f} "
+                  f"s_per_v={s:.2f} kdl_ns_per_v={kdl_lock * 1e9:.2f}")
 
     # Print the figures
-    kdl = 0.0
-    for v, d in curves.values():
-        v, d = np.array(v), np.array(d)
-        inside = (v[1:] > vl) & (v[:-1] < vh)
-        if inside.any():
-            kdl = max(kdl, float(np.max(np.abs(np.diff(d) / np.diff(v))[inside])))
+    kdl = line_tuning.kdl_max(curves, vl, vh)
     print(f"fmin_ghz = {summary['fmin_ghz']:.4f}")
     print(f"fmax_ghz = {summary['fmax_ghz']:.4f}")
     print(f"overlap_pct = {summary['overlap_pct']:.2f}")

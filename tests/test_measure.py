@@ -417,3 +417,202 @@ def test_edges_between():
     assert measure.edges_between([1.0, 2.0, 3.0, 4.0], 1.5, 3.0) == pytest.approx([2.0, 3.0])
     with pytest.raises(ValueError):
         measure.edges_between([1.0, 2.0], 3.0, 1.0)
+
+
+# Block bench measurements
+
+from waves import clock, pulse_train, time_axis  # noqa: E402
+
+
+def test_first_crossing_after_a_time():
+    t = time_axis(1e-9)
+    v = clock(t, 100 * PS, 300 * PS)
+    assert measure.first_crossing(t, v, 0.5) == pytest.approx(100 * PS, abs=0.01 * PS)
+    assert measure.first_crossing(t, v, 0.5, "fall") == pytest.approx(250 * PS, abs=0.01 * PS)
+    assert measure.first_crossing(t, v, 0.5, after=150 * PS) == pytest.approx(400 * PS, abs=0.01 * PS)
+
+
+def test_first_crossing_missing_fails():
+    t = time_axis(1e-9)
+    with pytest.raises(ValueError):
+        measure.first_crossing(t, np.zeros_like(t), 0.5)
+    with pytest.raises(ValueError):
+        measure.first_crossing(t, clock(t, 100 * PS, 300 * PS), 0.5, after=2e-9)
+
+
+@pytest.mark.parametrize("widths", [(20 * PS, 45 * PS), (45 * PS, 20 * PS)])
+def test_pulse_widths_in_both_orders(widths):
+    t = time_axis(1e-9)
+    starts = np.array([100 * PS, 500 * PS])
+    v = pulse_train(t, starts, starts + widths)
+    rows = measure.pulses(t, v, 0.5)
+    assert rows[:, 0] == pytest.approx(starts, abs=0.01 * PS)
+    assert rows[:, 1] == pytest.approx(widths, abs=0.01 * PS)
+    assert measure.pulse_widths(t, v, 0.5, after=300 * PS) == pytest.approx([widths[1]], abs=0.01 * PS)
+
+
+def test_unfinished_pulse_is_dropped():
+    t = time_axis(1e-9)
+    v = pulse_train(t, [900 * PS], [1100 * PS])
+    assert measure.pulses(t, v, 0.5).shape == (0, 2)
+
+
+def test_pulses_reject_garbled_input():
+    with pytest.raises(ValueError):
+        measure.pulses(np.arange(5.0), np.arange(4.0), 0.5)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_both_high_time(swap):
+    t = time_axis(1e-9)
+    a = pulse_train(t, [100 * PS], [200 * PS], ramp=1 * PS)
+    b = pulse_train(t, [150 * PS], [260 * PS], ramp=1 * PS)
+    if swap:
+        a, b = b, a
+    assert measure.both_high_time(t, a, b, 0.5, 0.0) == pytest.approx(50 * PS, abs=1 * PS)
+    assert measure.both_high_time(t, a, b, 0.5, 180 * PS) == pytest.approx(20 * PS, abs=1 * PS)
+
+
+def test_both_high_time_rejects_unequal_signals():
+    with pytest.raises(ValueError):
+        measure.both_high_time([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], [1.0, 0.0], 0.5, 0.0)
+
+
+@pytest.mark.parametrize("final", [0.4, -0.4])
+def test_settling_time_of_an_exponential(final):
+    t = time_axis(20e-9, 1 * PS)
+    tau = 1e-9
+    v = final * (1 - np.exp(-np.clip(t - 2e-9, 0, None) / tau))
+    expected = tau * math.log(100)
+    assert measure.settling_time(t, v, 2e-9, 0.01) == pytest.approx(expected, rel=0.01)
+    assert measure.settling_time(t, v, 2e-9, 0.02) == pytest.approx(tau * math.log(50), rel=0.01)
+
+
+def test_settling_time_rejects_bad_start():
+    t = time_axis(1e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, np.ones_like(t), 2e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, np.zeros_like(t), 0.5e-9)
+
+
+@pytest.mark.parametrize("slope", [2e3, -5e3])
+def test_drift_rate(slope):
+    t = time_axis(10e-9, 1 * PS)
+    v = 0.4 + slope * t
+    v[t < 3e-9] = 0.1
+    assert measure.drift_rate(t, v, 3e-9) == pytest.approx(slope, rel=1e-3)
+
+
+def test_drift_rate_needs_samples_after_start():
+    with pytest.raises(ValueError):
+        measure.drift_rate([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 5.0)
+
+
+def test_following_delays():
+    starts = np.array([1.0, 2.0, 3.0])
+    assert measure.following_delays(starts, [1.2, 2.5, 3.1, 3.3]) == pytest.approx([0.2, 0.5, 0.1])
+    with pytest.raises(ValueError):
+        measure.following_delays(starts, [1.2, 2.5])
+    with pytest.raises(ValueError):
+        measure.following_delays(starts, [1.2, 2.5, 3.9], limit=0.6)
+
+
+def divided(pattern):
+    inputs = np.arange(200) * 1.0
+    outputs = np.concatenate([[10.0], 10.0 + np.cumsum(pattern)])
+    return inputs, outputs
+
+
+def test_period_ratios_of_a_steady_divider():
+    inputs, outputs = divided([8, 8, 8, 8])
+    assert measure.period_ratios(inputs, outputs) == pytest.approx([8, 8, 8, 8])
+    ratio, each = measure.judged_ratio(inputs, outputs)
+    assert ratio == pytest.approx(8)
+
+
+@pytest.mark.parametrize("odd", [9, 7])
+def test_judged_ratio_takes_the_farthest_period(odd):
+    inputs, outputs = divided([8, 8, odd, 8])
+    ratio, each = measure.judged_ratio(inputs, outputs, 0.01)
+    assert ratio == pytest.approx(odd)
+
+
+def test_period_ratios_need_two_outputs():
+    with pytest.raises(ValueError):
+        measure.period_ratios(np.arange(10.0), [3.0])
+
+
+# Loop presets
+
+def test_preset_vctrl_interpolates():
+    vctrl = np.array([0.40, 0.45, 0.50, 0.55, 0.60])
+    delay = 500 * PS - 400e-12 * (vctrl - 0.40) / 0.1
+    assert measure.preset_vctrl(vctrl, delay, 300 * PS) == pytest.approx(0.45)
+    assert measure.preset_vctrl(vctrl, delay, 200 * PS) == pytest.approx(0.475)
+    assert measure.preset_vctrl(vctrl[::-1], delay[::-1], 200 * PS) == pytest.approx(0.475)
+
+
+@pytest.mark.parametrize("vctrl, delay, target", [
+    ([0.4, 0.5, 0.6], [500 * PS, 400 * PS, 300 * PS], 600 * PS),
+    ([0.4, 0.5, 0.6], [500 * PS, 400 * PS, 300 * PS], 250 * PS),
+    ([0.4, 0.5, 0.6], [300 * PS, 400 * PS, 500 * PS], 350 * PS),
+    ([0.4, 0.5, 0.6], [500 * PS, 300 * PS, 400 * PS], 350 * PS),
+    ([0.4, 0.4, 0.6], [500 * PS, 400 * PS, 300 * PS], 350 * PS),
+    ([0.4, 0.5], [500 * PS, 400 * PS, 300 * PS], 450 * PS),
+    (None, [500 * PS, 400 * PS], 450 * PS),
+    ([0.4, 0.5], [500 * PS, 400 * PS], "x"),
+])
+def test_preset_vctrl_rejects_bad_curves(vctrl, delay, target):
+    with pytest.raises(ValueError):
+        measure.preset_vctrl(vctrl, delay, target)
+
+
+def test_logic_level_reads_high_and_low():
+    t = time_axis(1e-9)
+    v = clock(t, 100 * PS, 400 * PS, high=0.7)
+    assert measure.logic_level(t, v, 200 * PS, 0.7) == 1
+    assert measure.logic_level(t, v, 400 * PS, 0.7) == 0
+    assert measure.logic_level(t, 0.7 - v, 400 * PS, 0.7) == 1
+
+
+@pytest.mark.parametrize("level, when", [(0.36, 0.5e-9), (0.33, 0.5e-9), (0.7, 2e-9), (0.7, -1e-9)])
+def test_logic_level_rejects_undecided_or_outside(level, when):
+    t = time_axis(1e-9)
+    with pytest.raises(ValueError):
+        measure.logic_level(t, np.full_like(t, level), when, 0.7)
+
+
+# Stage delay
+
+def stage_square(t, shift_rise, shift_fall, period=1e-9 / 2.8, amplitude=0.3):
+    phase = (t - 50 * PS) % period
+    rising = np.clip((phase - shift_rise) / (20 * PS), 0, 1)
+    falling = np.clip((phase - period / 2 - shift_fall) / (20 * PS), 0, 1)
+    return amplitude * (2 * (rising - falling) - 1)
+
+
+@pytest.mark.parametrize("shift_rise, shift_fall, expected", [
+    (20 * PS, 20 * PS, 20 * PS),
+    (30 * PS, 10 * PS, 20 * PS),
+    (10 * PS, 30 * PS, 20 * PS),
+    (60 * PS, 60 * PS, 60 * PS),
+])
+def test_stage_delay_known_answers(shift_rise, shift_fall, expected):
+    t = time_axis(1.2e-9)
+    vin = stage_square(t, 0, 0)
+    vout = stage_square(t, shift_rise, shift_fall)
+    assert measure.stage_delay(t, vin, vout, 0.3, 0.4e-9) == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_stage_delay_rejects_partial_and_flat_outputs():
+    t = time_axis(1.2e-9)
+    vin = stage_square(t, 0, 0)
+    assert math.isnan(measure.stage_delay(t, vin, 0.2 * stage_square(t, 20 * PS, 20 * PS), 0.3, 0.4e-9))
+    assert math.isnan(measure.stage_delay(t, vin, np.full_like(t, 0.3), 0.3, 0.4e-9))
+
+
+def test_stage_delay_rejects_garbled_input():
+    t = time_axis(1.2e-9)
+    with pytest.raises(ValueError):
+        measure.stage_delay(t, stage_square(t, 0, 0)[:-1], stage_square(t, 0, 0), 0.3, 0.4e-9)

@@ -2,8 +2,6 @@
 """Kit tables for ASAP7 sizing"""
 
 import argparse
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,16 +9,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from parade_tap import blocks, measure, spice  # noqa: E402
+
 OUT = ROOT / "doc" / "kit_tables"
 WORK = Path("/tmp/work_tables")
-MODELS = Path("/opt/pdk/asap7/models")
-OSDI = MODELS / "osdi" / "bsimcmg.osdi"
-
-CORNERS = {
-    "tt": ("TT", 0.70, 25),
-    "ss_cold": ("SS", 0.665, -40),
-    "ff_hot": ("FF", 0.735, 125),
-}
+CORNERS = list(blocks.corners())
 
 FLAVOURS = ["nmos_slvt", "nmos_lvt", "nmos_rvt", "pmos_slvt", "pmos_lvt", "pmos_rvt"]
 
@@ -45,41 +40,27 @@ def log(message):
 
 
 def preamble(corner, title):
-    process, vdd, temp = CORNERS[corner]
-    return (f"{title}\n"
-            f".include {MODELS}/ngspice/7nm_{process}.pm\n"
-            f".temp {temp}\n")
+    return f"{title}\n{blocks.header(corner)[0]}"
+
+
+def supply(corner):
+    return blocks.corner(corner)["vdd"]
 
 
 def run_deck(name, deck, outputs):
-    """Run one deck in batch mode and return the arrays it wrote."""
-    WORK.mkdir(parents=True, exist_ok=True)
-    init = WORK / ".spiceinit"
-    if not init.exists():
-        init.write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
-    path = WORK / f"{name}.sp"
-    path.write_text(deck)
+    """Run one deck in batch mode and return the arrays it wrote, time or sweep first."""
     for output in outputs:
         (WORK / output).unlink(missing_ok=True)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(WORK))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, env=env,
-                            capture_output=True, text=True)
-    (WORK / f"{name}.log").write_text(result.stdout + result.stderr)
-
-    # Check the log because an aborted analysis can still exit 0
-    text = result.stdout + result.stderr
-    bad = [line for line in text.splitlines()
-           if "aborted" in line.lower() or "timestep too small" in line.lower()
-           or line.lower().startswith("error")]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[:3]}), see {WORK}/{name}.log")
+    try:
+        blocks.run(deck, WORK, name, minutes=60)
+    except spice.SimulationError as failure:
+        raise SimulationError(str(failure)) from None
     arrays = []
     for output in outputs:
         file = WORK / output
         if not file.exists():
             raise SimulationError(f"{name}: no {output}, see {WORK}/{name}.log")
-        data = np.loadtxt(file, ndmin=2)
-        arrays.append(np.column_stack([data[:, 0], data[:, 1::2]]))
+        arrays.append(np.loadtxt(file, ndmin=2))
     return arrays
 
 
@@ -106,7 +87,7 @@ def format_cell(value):
 # Device tables
 
 def device_deck(corner, vds_list, delta):
-    _, vdd, _ = CORNERS[corner]
+    vdd = supply(corner)
     # Mirror the gate drive for PMOS, whose voltages are swept as magnitudes
     lines = [preamble(corner, "device sweep"), "vgs g 0 0", "egn gn 0 g 0 -1"]
     names = []
@@ -128,12 +109,13 @@ def device_deck(corner, vds_list, delta):
                     names.append((flavour, stack, vds, step, f"i(vd{index})"))
     probes = " ".join(name[4] for name in names)
     lines += [".control", f"dc vgs 0 {vdd + 0.0025:.4f} 0.005",
-              f"wrdata device_{corner}.txt {probes}", ".endc", ".end"]
+              "set wr_singlescale", f"wrdata device_{corner}.txt {probes}",
+              "echo RUN_COMPLETE", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
 def device_table(corner):
-    _, vdd, _ = CORNERS[corner]
+    vdd = supply(corner)
     vds_list = [round(vdd / 2, 4), 0.1]
     delta = 0.005
     deck, names = device_deck(corner, vds_list, delta)
@@ -157,7 +139,7 @@ def device_table(corner):
 # Follower table
 
 def follower_table(corner):
-    _, vdd, _ = CORNERS[corner]
+    vdd = supply(corner)
     delta = 0.005
     lines = [preamble(corner, "follower sweep"), "vgs g 0 0"]
     probes = []
@@ -172,7 +154,8 @@ def follower_table(corner):
             lines.append(f"Nf{index} d{index} g{index} s{index} 0 nmos_slvt l=20n nfin=1")
             probes.append(f"i(vs{index})")
     lines += [".control", "dc vgs 0 0.6 0.0005",
-              f"wrdata follower_{corner}.txt {' '.join(probes)}", ".endc", ".end"]
+              "set wr_singlescale", f"wrdata follower_{corner}.txt {' '.join(probes)}",
+              "echo RUN_COMPLETE", ".endc", ".end"]
     (data,) = run_deck(f"follower_{corner}", "\n".join(lines) + "\n",
                        [f"follower_{corner}.txt"])
     vgs = data[:, 0]
@@ -248,67 +231,11 @@ def stage_deck(corner, nfin, load_ff, periods):
               ".control",
               f"tran 1p {stop:.1f}p 0 1p",
               "linearize",
+              "set wr_singlescale",
               f"wrdata {name}.txt {' '.join(probes)}",
+              "echo RUN_COMPLETE",
               ".endc", ".end"]
     return name, "\n".join(lines) + "\n"
-
-
-def crossings(t, signal, direction):
-    """Times where signal crosses zero in the given direction, by linear interpolation."""
-    s0, s1 = signal[:-1], signal[1:]
-    if direction > 0:
-        index = np.nonzero((s0 < 0) & (s1 >= 0))[0]
-    else:
-        index = np.nonzero((s0 > 0) & (s1 <= 0))[0]
-    return t[index] - s0[index] * (t[index + 1] - t[index]) / (s1[index] - s0[index])
-
-
-def stage_delay(t, vin, vout, vreg, start):
-    """Mean delay from input to output differential crossings after start, or nan."""
-    keep = t >= start
-    if np.ptp(vout[keep]) < 1.6 * vreg or np.ptp(vin[keep]) < 1.6 * vreg:
-        return np.nan
-    means = []
-    for direction in (1, -1):
-        ins = crossings(t, vin, direction)
-        outs = crossings(t, vout, direction)
-        delays = []
-        for tin in ins[ins >= start]:
-            later = outs[outs > tin]
-            if later.size:
-                delays.append(later[0] - tin)
-        if not delays:
-            return np.nan
-        means.append(np.mean(delays))
-    return float(np.mean(means))
-
-
-def check_measurement():
-    """Known-answer checks of the delay measurement, run before any sweep."""
-    t = np.arange(0, 1.2e-9, 0.5e-12)
-    period = 1e-9 / TOGGLE_GHZ
-
-    def square(shift_rise, shift_fall):
-        phase = (t - 50e-12) % period
-        rising = np.clip((phase - shift_rise) / 20e-12, 0, 1)
-        falling = np.clip((phase - period / 2 - shift_fall) / 20e-12, 0, 1)
-        return 0.3 * (2 * (rising - falling) - 1)
-
-    vin = square(0, 0)
-    cases = [
-        ("equal edges", square(20e-12, 20e-12), 20e-12),
-        ("slow rise", square(30e-12, 10e-12), 20e-12),
-        ("slow fall", square(10e-12, 30e-12), 20e-12),
-        ("long delay", square(60e-12, 60e-12), 60e-12),
-    ]
-    for label, vout, expected in cases:
-        delay = stage_delay(t, vin, vout, 0.3, 0.4e-9)
-        if not abs(delay - expected) < 0.1e-12:
-            raise SimulationError(f"delay check '{label}': {delay} instead of {expected}")
-    if np.isfinite(stage_delay(t, vin, 0.2 * square(20e-12, 20e-12), 0.3, 0.4e-9)):
-        raise SimulationError("delay check: a partial swing was measured")
-    if np.isfinite(stage_delay(t, vin, np.full_like(t, 0.3), 0.3, 0.4e-9)):
-        raise SimulationError("delay check: a flat output was measured")
 
 
 def stage_table(corner, periods=2.5):
@@ -325,7 +252,7 @@ def stage_table(corner, periods=2.5):
             delays = []
             for k, vreg in enumerate(STAGE_VREG):
                 cp, cn, dp, dn, current = (data[:, 1 + 5 * k + j] for j in range(5))
-                delay = stage_delay(t, cp - cn, dp - dn, vreg, start)
+                delay = measure.stage_delay(t, cp - cn, dp - dn, vreg, start)
                 supply = -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
                 delays.append(delay)
                 rows.append([corner, nfin, keeper_fins(nfin), load_ff, vreg,
@@ -460,7 +387,6 @@ def main():
 
     began = time.time()
     try:
-        check_measurement()
         for table in args.tables:
             name, columns, sweep, plot, picture = TABLES[table]
             kept = [row for row in read_rows(name) if row[0] not in args.corners]

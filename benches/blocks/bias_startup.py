@@ -2,10 +2,11 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-from blocklib import CORNERS, cells, header, run_deck, workdir
+from parade_tap import blocks, measure, spice  # noqa: E402
 
 RAMPS_NS = (10.0, 1000.0)
 
@@ -13,8 +14,8 @@ RAMPS_NS = (10.0, 1000.0)
 def deck(corner, ramp_ns):
     stop_ns = 2 + ramp_ns + 30
     return f"""pt_bias supply ramp
-{header(corner)}
-{cells('pt_bias')}
+{blocks.header(corner)[0]}
+{blocks.cells('pt_bias')}
 Vdd vdd 0 pwl(0 0 2n 0 {2 + ramp_ns}n {{vdd}})
 Xbias vbn vbp vdd 0 pt_bias
 
@@ -31,7 +32,10 @@ Vp dp 0 0.35
 .tran 10p {stop_ns}n
 .control
 run
+set wr_singlescale
+set wr_vecnames
 wrdata bias_{corner}.txt v(vdd) v(vbn) v(vbp) i(Vn) i(Vp) i(Vdd)
+echo RUN_COMPLETE
 .endc
 .end
 """
@@ -39,24 +43,25 @@ wrdata bias_{corner}.txt v(vdd) v(vbn) v(vbp) i(Vn) i(Vp) i(Vdd)
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--corner", action="append", choices=sorted(blocks.corners()))
     args = parser.parse_args()
-    folder = workdir("bias")
+    folder = blocks.scratch("bias")
     failed = False
     print("corner   ramp    start   unit sink  unit source  VBN     VBP     own supply")
     for corner in args.corner or ["tt", "ss_cold", "ff_hot"]:
         for ramp in RAMPS_NS:
             stop = (2 + ramp + 30) * 1e-9
-            _, d = run_deck(folder, f"bias_{corner}", deck(corner, ramp), f"bias_{corner}.txt", stop)
-            t, vdd, vbn, vbp = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
-            sink, source = -d[-1, 7], d[-1, 9]
-            supply = -d[-1, 11] - source
+            try:
+                _, wave = blocks.simulate(deck(corner, ramp), folder, f"bias_{corner}", stop=stop)
+            except (spice.SimulationError, ValueError) as failure:
+                print(f"{corner}: {failure}", flush=True)
+                sys.exit(1)
+            sink, source = -wave["i(vn)"][-1], wave["i(vp)"][-1]
+            supply = -wave["i(vdd)"][-1] - source
+            vbn, vbp = wave["v(vbn)"], wave["v(vbp)"]
 
-            # Start-up is the time from the end of the ramp until VBN is within 1 % of its final value
-            settled = np.abs(vbn - vbn[-1]) < 0.01 * vbn[-1]
-            end_ramp = (2 + ramp) * 1e-9
-            late = np.where(~settled & (t > end_ramp))[0]
-            start_ns = ((t[late[-1]] if len(late) else end_ramp) - end_ramp) * 1e9
+            # Start-up is the time from the end of the ramp until VBN stays within 1 % of its final value
+            start_ns = measure.settling_time(wave["time"], vbn, (2 + ramp) * 1e-9, 0.01) * 1e9
             ok = 2.5e-6 < sink < 6e-6 and 2.5e-6 < source < 6e-6
             failed |= not ok
             print(f"{corner:8s} {ramp:5.0f}ns {start_ns:6.2f}ns {sink*1e6:7.2f}uA  {source*1e6:7.2f}uA   "

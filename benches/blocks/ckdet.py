@@ -4,12 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import corner_decks  # noqa: E402
-from parade_tap import measure, spice  # noqa: E402
+from parade_tap import blocks, figures, spice  # noqa: E402
 
 EDGE = 20e-12
 RUN_TIME = 6e-9
@@ -33,7 +30,7 @@ def clock_pwl(vdd, period, stop_high):
 
 
 def deck_text(corner, fin_ghz):
-    header, vdd = corner_decks.header(corner, fin_ghz)
+    header, vdd = blocks.header(corner, fin_ghz)
     period = 1e-9 / fin_ghz
     stop = RUN_TIME + WATCH_TIME
     cases = []
@@ -47,7 +44,7 @@ Nln{case} LD{case} LOSS{case} VSS VSS nmos_slvt l=20n nfin=1
 Nlp{case} LD{case} LOSS{case} VDD VDD pmos_slvt l=20n nfin=1
 """)
     return f"""* clock detector bench
-{header}{corner_decks.cell('pt_bias')}{corner_decks.cell('pt_inbuf')}{corner_decks.cell('pt_ckdet')}
+{header}{blocks.cells('pt_bias', 'pt_inbuf', 'pt_ckdet')}
 .option method=trap
 
 Vdd VDD 0 {{vdd}}
@@ -77,7 +74,7 @@ def main():
     # Simulate
     deck, vdd = deck_text(options.corner, options.fin_ghz)
     try:
-        _, data = corner_decks.simulate(deck, options.folder, "ckdet")
+        _, data = blocks.simulate(deck, options.folder, "ckdet", minutes=10)
     except (spice.SimulationError, ValueError) as failure:
         print(f"ckdet: {failure}")
         return 1
@@ -88,13 +85,11 @@ def main():
     for case, name in (("l", "low"), ("h", "high")):
         clock = data[f"v(ck{case})"]
         loss = data[f"v(loss{case})"]
-        edges = measure.crossings(time, clock, vdd / 2, "both")
-        last = edges[-1]
-        running = (time > SETTLE) & (time < last)
-        highest = float(np.max(loss[running]))
-        rises = measure.crossings(time, loss, vdd / 2, "rise")
-        rises = rises[rises > last]
-        delay = rises[0] - last if rises.size else float("inf")
+        try:
+            highest, delay = figures.detector_response(time, clock, loss, vdd, SETTLE)
+        except ValueError as failure:
+            print(f"ckdet: stopped {name}, {failure}")
+            return 1
         ok = highest < vdd / 2 and delay < LIMIT
         failed |= not ok
         print(f"ckdet: stopped {name}, CKLOSS peak while running {highest * 1e3:.0f} mV, "

@@ -2,20 +2,21 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-from blocklib import CORNERS, cells, header, run_deck, workdir
+from parade_tap import blocks, figures, spice  # noqa: E402
 
 VL = 0.40
 MARGIN_TOP = 0.060
 
 
 def deck(corner, code, inc, dec):
-    vdd = CORNERS[corner]["vdd"]
+    head, vdd = blocks.header(corner)
     return f"""pt_cp dc currents
-{header(corner)}
-{cells('pt_bias', 'pt_cp')}
+{head}
+{blocks.cells('pt_bias', 'pt_cp')}
 Vdd vdd 0 {{vdd}}
 Xbias vbn vbp vdd 0 pt_bias
 Vinc inc 0 {vdd * inc}
@@ -37,7 +38,10 @@ Nbl2 bl vbn 0 0 nmos_lvt l=20n nfin=40
 Vc vctrl 0 0.5
 .control
 dc Vc {VL - 0.05} {vdd - MARGIN_TOP + 0.0001} 0.005
+set wr_singlescale
+set wr_vecnames
 wrdata cp_{corner}_{code}_{inc}{dec}.txt i(Vc)
+echo RUN_COMPLETE
 .endc
 .end
 """
@@ -45,30 +49,30 @@ wrdata cp_{corner}_{code}_{inc}{dec}.txt i(Vc)
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--corner", action="append", choices=sorted(blocks.corners()))
     parser.add_argument("--code", action="append", type=int, choices=range(4))
     args = parser.parse_args()
-    folder = workdir("cp")
+    folder = blocks.scratch("cp")
     print("corner   ICP  I_up(mid)  I_dn(mid)  worst mismatch in window (at VCTRL)")
     worst_all = 0.0
     for corner in args.corner or ["tt", "ss_cold", "ff_hot"]:
-        vdd = CORNERS[corner]["vdd"]
+        vdd = blocks.corner(corner)["vdd"]
         for code in args.code if args.code is not None else range(4):
             curves = {}
             for name, inc, dec in (("up", 1, 0), ("dn", 0, 1)):
-                _, d = run_deck(folder, f"cp_{corner}_{code}_{inc}{dec}", deck(corner, code, inc, dec),
-                                f"cp_{corner}_{code}_{inc}{dec}.txt")
-                curves[name] = (d[:, 0], np.abs(d[:, 1]))
-            v, up = curves["up"]
-            dn = np.interp(v, *curves["dn"])
-            window = (v >= VL - 1e-9) & (v <= vdd - MARGIN_TOP + 1e-9)
-            mismatch = (up - dn) / (0.5 * (up + dn))
-            k = np.argmax(np.abs(mismatch[window]))
-            mid = np.argmin(np.abs(v - 0.5 * (VL + vdd - MARGIN_TOP)))
-            worst_all = max(worst_all, abs(mismatch[window][k]))
-            print(f"{corner:8s} {code:02b}   {up[mid]*1e6:6.2f}uA   {dn[mid]*1e6:6.2f}uA   "
-                  f"{100*mismatch[window][k]:+.2f}% ({v[window][k]:.3f} V)", flush=True)
-            if up[window].min() < 0.5 * up[mid] or dn[window].min() < 0.5 * dn[mid]:
+                run = f"cp_{corner}_{code}_{inc}{dec}"
+                try:
+                    _, wave = blocks.simulate(deck(corner, code, inc, dec), folder, run)
+                except (spice.SimulationError, ValueError) as failure:
+                    print(f"{corner} {code:02b}: {failure}")
+                    sys.exit(1)
+                sweep, current = wave.values()
+                curves[name] = (sweep, current)
+            found = figures.current_mismatch(*curves["up"], *curves["dn"], VL, vdd - MARGIN_TOP)
+            worst_all = max(worst_all, abs(found["mismatch"]))
+            print(f"{corner:8s} {code:02b}   {found['up']*1e6:6.2f}uA   {found['down']*1e6:6.2f}uA   "
+                  f"{100*found['mismatch']:+.2f}% ({found['at']:.3f} V)", flush=True)
+            if found["collapsed"]:
                 print(f"{corner} {code:02b}: current collapses inside the window")
                 sys.exit(1)
     print(f"worst up/down mismatch in the window: {100*worst_all:.2f} %")

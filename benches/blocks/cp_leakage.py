@@ -2,21 +2,22 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-from blocklib import CORNERS, bias_nodeset, cells, crossings, header, kit_cells, run_deck, workdir
+from parade_tap import blocks, measure, spice  # noqa: E402
 
 SETTLE_NS = 3.0
 HOLD_NS = 10.0
 
 
 def deck(corner, name, vctrl, preset_ns, stop_ns, seed, period_ps=350.0):
-    vdd = CORNERS[corner]["vdd"]
+    head, vdd = blocks.header(corner)
     return f"""pt_cp idle
-{header(corner)}
-{kit_cells(['INVx2_ASAP7_75t_SL'])}
-{cells('pt_bias', 'pt_cp', 'pt_pfd')}
+{head}
+{blocks.kit_cells('INVx2_ASAP7_75t_SL')}
+{blocks.cells('pt_bias', 'pt_cp', 'pt_pfd')}
 Vdd vdd 0 {{vdd}}
 Xbias vbn vbp vdd 0 pt_bias
 
@@ -46,7 +47,10 @@ Creg vreg 0 {{2p*cspread}}
 .tran 1p {stop_ns}n 0 0.93p
 .control
 run
+set wr_singlescale
+set wr_vecnames
 wrdata {name}.txt v(vctrl)
+echo RUN_COMPLETE
 .endc
 .end
 """
@@ -54,36 +58,39 @@ wrdata {name}.txt v(vctrl)
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--corner", action="append", choices=sorted(blocks.corners()))
     args = parser.parse_args()
-    folder = workdir("leak")
+    folder = blocks.scratch("leak")
     failed = False
     for corner in args.corner or ["ff_hot"]:
-        k = CORNERS[corner]
+        k = blocks.corner(corner)
         vdd, cloop = k["vdd"], 1e-12 * k["cspread"]
         top = vdd - 0.060
-        seed = bias_nodeset(folder, corner)
+        try:
+            seed = blocks.bias_nodeset(folder, corner)
 
-        # drift with the pump idle and PRESET low
-        for vctrl in (0.40, 0.45, top):
-            stop = SETTLE_NS + HOLD_NS
-            _, d = run_deck(folder, "leak", deck(corner, "leak", vctrl, 1e3, stop, seed), "leak.txt", stop * 1e-9)
-            t, v = d[:, 0], d[:, 1]
-            late = t > SETTLE_NS * 1e-9
-            slope = np.polyfit(t[late], v[late], 1)[0]
-            current = slope * cloop
-            print(f"{corner}: VCTRL {vctrl:.3f} V idle, drift {slope * 1e-3:+.2f} mV/us, "
-                  f"net current {current * 1e9:+.2f} nA into C_loop", flush=True)
+            # Measure the drift with the pump idle and PRESET low
+            for vctrl in (0.40, 0.45, top):
+                stop = SETTLE_NS + HOLD_NS
+                _, wave = blocks.simulate(deck(corner, "leak", vctrl, 1e3, stop, seed), folder, "leak", stop=stop * 1e-9)
+                slope = measure.drift_rate(wave["time"], wave["v(vctrl)"], SETTLE_NS * 1e-9)
+                current = slope * cloop
+                print(f"{corner}: VCTRL {vctrl:.3f} V idle, drift {slope * 1e-3:+.2f} mV/us, "
+                      f"net current {current * 1e9:+.2f} nA into C_loop", flush=True)
 
-        # preset from the bottom of the window, to be done within 4 cycles at 2.4 GHz
-        _, d = run_deck(folder, "preset", deck(corner, "preset", 0.40, 0.5, 3.0, seed), "preset.txt", 3.0e-9)
-        t, v = d[:, 0], d[:, 1]
-        reach = crossings(t, v, top, True)
-        if not len(reach):
+            # Preset from the bottom of the window, to be done within 4 cycles at 2.4 GHz
+            _, wave = blocks.simulate(deck(corner, "preset", 0.40, 0.5, 3.0, seed), folder, "preset", stop=3.0e-9)
+        except (spice.SimulationError, ValueError) as failure:
+            print(f"{corner}: {failure}", flush=True)
+            sys.exit(1)
+        v = wave["v(vctrl)"]
+        try:
+            reach = measure.first_crossing(wave["time"], v, top, "rise")
+        except ValueError:
             print(f"{corner}: preset never lifts VCTRL above {top:.3f} V")
             failed = True
             continue
-        took = (reach[0] - 0.5e-9) * 1e9
+        took = (reach - 0.5e-9) * 1e9
         print(f"{corner}: preset lifts VCTRL from 0.400 V to {top:.3f} V in {took:.2f} ns "
               f"(4 cycles at 2.4 GHz are 1.67 ns), final {v[-1]:.3f} V", flush=True)
         failed |= took > 1.67

@@ -6,11 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-import corner_decks  # noqa: E402
-import kit_cells  # noqa: E402
-from parade_tap import measure, spice  # noqa: E402
+from parade_tap import blocks, measure, spice  # noqa: E402
 
 FLOP = "DFFHQNx1_ASAP7_75t_SL"
 STATES = 8
@@ -21,15 +19,15 @@ OUTPUT_PERIODS = 4
 
 
 def deck_text(corner, fin_ghz):
-    header, vdd = corner_decks.header(corner, fin_ghz)
+    header, vdd = blocks.header(corner, fin_ghz)
     period = 1e-9 / fin_ghz
     stop = (SETTLE_PERIODS + OUTPUT_PERIODS + 0.5) * 8 * period + 0.2e-9
     generator = np.random.default_rng(SEED)
-    blocks = []
+    states = []
     for k in range(STATES):
         levels = generator.integers(0, 2, len(NODES))
         initial = " ".join(f"v(Xdiv{k}.{node})={vdd * level}" for node, level in zip(NODES, levels))
-        blocks.append(f"""* start state {k}
+        states.append(f"""* start state {k}
 Vck{k} SRC{k} VSS PULSE(0 {{vdd}} 50p 20p 20p {period / 2 - 20e-12:.5e} {period:.5e})
 Rsrc{k} SRC{k} CKIN{k} 100
 Xinbuf{k} CKIN{k} CK{k} CKB{k} VDD VSS pt_inbuf
@@ -40,14 +38,14 @@ Xflop{k}b VSS VDD CLKDIV{k} VSS QNB{k} {FLOP}
 """)
     probes = " ".join(f"v(CK{k}) v(CLKDIV{k})" for k in range(STATES))
     return f"""* divider start-up bench
-{header}{corner_decks.cell('pt_inbuf')}{corner_decks.cell('pt_div8')}
-{kit_cells.cell_text(FLOP)}
+{header}{blocks.cells('pt_inbuf', 'pt_div8')}
+{blocks.kit_cells(FLOP)}
 .option method=trap
 
 Vdd VDD 0 {{vdd}}
 VSS VSS 0 0
 
-{''.join(blocks)}
+{''.join(states)}
 .control
 tran 1p {stop:.5e} 0 1p uic
 set wr_singlescale
@@ -70,7 +68,7 @@ def main():
     # Simulate
     deck, vdd = deck_text(options.corner, options.fin_ghz)
     try:
-        _, data = corner_decks.simulate(deck, options.folder, "div8")
+        _, data = blocks.simulate(deck, options.folder, "div8", minutes=10)
     except (spice.SimulationError, ValueError) as failure:
         print(f"div8: {failure}")
         return 1
@@ -87,7 +85,7 @@ def main():
             print(f"div8: state {k}, CLKDIV does not toggle")
             failed = True
             continue
-        each = [measure.ratio_of_periods(inputs, outputs[j:j + 2]) for j in range(outputs.size - 1)]
+        each = measure.period_ratios(inputs, outputs)
         steady = max(abs(value - 8) for value in each) < 0.01
         failed |= not steady
         print(f"div8: state {k}, {len(each)} output periods of {min(each):.3f} to {max(each):.3f} "

@@ -4,22 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import corner_decks  # noqa: E402
-from parade_tap import measure, spice  # noqa: E402
+from parade_tap import blocks, figures, spice  # noqa: E402
 
 START = 3e-9
 STOP = 10e-9
 
 
 def deck_text(corner, fin_ghz):
-    header, vdd = corner_decks.header(corner, fin_ghz)
+    header, vdd = blocks.header(corner, fin_ghz)
     period = 1e-9 / fin_ghz
     return f"""* input buffer bench
-{header}{corner_decks.cell('pt_inbuf')}{corner_decks.cell('pt_div8')}{corner_decks.cell('pt_ckdet')}{corner_decks.cell('pt_bias')}
+{header}{blocks.cells('pt_inbuf', 'pt_div8', 'pt_ckdet', 'pt_bias')}
 
 * Add 10 Gohm to every node, because the operating point fails at ss_cold without it
 .option method=trap rshunt=1e10
@@ -74,34 +71,21 @@ def main():
     # Simulate
     deck, vdd = deck_text(options.corner, options.fin_ghz)
     try:
-        log, data = corner_decks.simulate(deck, options.folder, "inbuf")
+        log, data = blocks.simulate(deck, options.folder, "inbuf", minutes=10)
         supply = spice.values(log)["supply"]
     except (spice.SimulationError, ValueError, KeyError) as failure:
         print(f"inbuf: {failure}")
         return 1
 
     # Delay, crossing skew and edge time after start-up
-    time = data["time"]
-    half = vdd / 2
-    inputs = measure.crossings(time, data["v(ckin)"], half, "rise")
-    inputs = inputs[(inputs > START) & (inputs < STOP - 1e-9)]
-    ck_rise = measure.crossings(time, data["v(ck)"], half, "rise")
-    ck_fall = measure.crossings(time, data["v(ck)"], half, "fall")
-    ckb_fall = measure.crossings(time, data["v(ckb)"], half, "fall")
-    ckb_rise = measure.crossings(time, data["v(ckb)"], half, "rise")
-    low = measure.crossings(time, data["v(ck)"], 0.2 * vdd, "rise")
-    high = measure.crossings(time, data["v(ck)"], 0.8 * vdd, "rise")
-    delay, skew_rise, skew_fall, edge = [], [], [], []
-    for start in inputs:
-        rise = ck_rise[ck_rise > start][0]
-        delay.append(rise - start)
-        skew_rise.append(ckb_fall[ckb_fall > start][0] - rise)
-        fall = ck_fall[ck_fall > rise][0]
-        skew_fall.append(ckb_rise[ckb_rise > rise][0] - fall)
-        begin = low[low > start][0]
-        edge.append(high[high > begin][0] - begin)
-    print(f"inbuf: CKIN to CK {np.mean(delay) * 1e12:.1f} ps, CKB fall less CK rise {np.mean(skew_rise) * 1e12:.1f} ps, "
-          f"CKB rise less CK fall {np.mean(skew_fall) * 1e12:.1f} ps, CK rise 20-80 % {np.mean(edge) * 1e12:.1f} ps")
+    try:
+        found = figures.buffer_timing(data["time"], data["v(ckin)"], data["v(ck)"], data["v(ckb)"], vdd,
+                                      START, STOP - 1e-9)
+    except ValueError as failure:
+        print(f"inbuf: {failure}")
+        return 1
+    print(f"inbuf: CKIN to CK {found['delay'] * 1e12:.1f} ps, CKB fall less CK rise {found['skew_rise'] * 1e12:.1f} ps, "
+          f"CKB rise less CK fall {found['skew_fall'] * 1e12:.1f} ps, CK rise 20-80 % {found['edge'] * 1e12:.1f} ps")
     print(f"inbuf: supply {-supply * 1e6:.1f} uA, {-supply * vdd * 1e3:.4f} mW")
     return 0
 

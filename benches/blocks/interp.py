@@ -6,10 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-import corner_decks  # noqa: E402
-from parade_tap import measure, spice  # noqa: E402
+from parade_tap import blocks, figures, measure, spice  # noqa: E402
 
 PERIODS_PER_CODE = 4
 SETTLE_PERIODS = 2
@@ -19,7 +18,7 @@ CODES = 17
 
 
 def deck_text(corner, fin_ghz, vreg, edge):
-    header, vdd = corner_decks.header(corner, fin_ghz)
+    header, vdd = blocks.header(corner, fin_ghz)
     period = 1e-9 / fin_ghz
     window = PERIODS_PER_CODE * period
     stop = START + CODES * window + 0.1e-9
@@ -50,7 +49,7 @@ def deck_text(corner, fin_ghz, vreg, edge):
     weights = " ".join(f"WEIGHT{k}" for k in range(16))
     body = "\n".join(lines)
     deck = f"""* interpolator bench
-{header}{corner_decks.cell('pt_bias')}{corner_decks.cell('pt_interp')}
+{header}{blocks.cells('pt_bias', 'pt_interp')}
 .option method=trap
 
 Vdd VDD 0 {{vdd}}
@@ -95,7 +94,7 @@ def main():
     # Simulate
     deck, vdd, window = deck_text(options.corner, options.fin_ghz, options.vreg, options.edge_ps * 1e-12)
     try:
-        log, data = corner_decks.simulate(deck, options.folder, "interp")
+        log, data = blocks.simulate(deck, options.folder, "interp", minutes=10)
         supply = spice.values(log)["supply"]
     except (spice.SimulationError, ValueError, KeyError) as failure:
         print(f"interp: {failure}")
@@ -106,25 +105,15 @@ def main():
     time = data["time"]
     outputs = measure.crossings(time, data["v(ckout)"], vdd / 2, "rise")
     references = measure.crossings(time, data["v(sph0)"], options.vreg / 2, "rise")
-    delays = []
-    for code in range(CODES):
-        begin = START + code * window + SETTLE_PERIODS * period
-        end = START + (code + 1) * window - period / 2
-        picked = []
-        for reference in references[(references >= begin - period / 2) & (references < end)]:
-            following = outputs[(outputs > reference) & (outputs < reference + period)]
-            if following.size:
-                picked.append(following[0] - reference)
-        if not picked:
-            print(f"interp: no CKOUT edge for code {code}")
-            return 1
-        delays.append(np.mean(picked))
-    delays = np.array(delays)
+    try:
+        delays = figures.code_delays(outputs, references, CODES, START, window, SETTLE_PERIODS, period)
+    except ValueError as failure:
+        print(f"interp: {failure}")
+        return 1
 
     # Report steps and endpoint INL in ps
-    steps = np.diff(delays) * 1e12
-    line = delays[0] + (delays[-1] - delays[0]) * np.arange(CODES) / (CODES - 1)
-    inl = np.max(np.abs(delays - line)) * 1e12
+    steps, inl = figures.linearity(delays)
+    steps, inl = steps * 1e12, inl * 1e12
     print("interp: code  delay/ps  step/ps")
     for code in range(CODES):
         step = f"{steps[code - 1]:8.2f}" if code else "        "

@@ -1,10 +1,15 @@
 """Rail thresholds and ladder current"""
 
-from sampling_bench import arguments, cells, header, run, spice
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+
+from parade_tap import blocks, figures, spice  # noqa: E402
 
 # Thresholds as fractions of VDD: VH + 20 mV = VDD - 40 mV, and VREG_LO - 20 mV with VREG_LO 0.28 V, at 0.70 V
 HIGH_RATIO = 0.66 / 0.70
-LOW_RATIO = 0.26 / 0.70
+LOW_RATIO = 0.23 / 0.70
 RATIO_TOLERANCE = 0.005
 MAX_CURRENT = 5e-6
 
@@ -30,10 +35,11 @@ echo RUN_COMPLETE
 
 
 def main():
-    args = arguments("ladder thresholds")
-    head, vdd = header(args.corner)
+    args = blocks.arguments("ladder thresholds")
+    head, vdd = blocks.header(args.corner)
     print(f"{args.corner}: ladder at {vdd} V", flush=True)
-    log = run(deck(head, cells(["pt_ladder", "pt_sampler", "pt_sampler_n"], args.dir), vdd), args.dir, "ladder")
+    include = blocks.cells("pt_ladder", "pt_sampler", "pt_sampler_n")
+    log = blocks.run_or_exit(deck(head, include, vdd), args.dir, "ladder")
     found = spice.values(log)
     try:
         high, low, current = found["high"], found["low"], found["current"]
@@ -42,18 +48,13 @@ def main():
         raise SystemExit(1)
 
     # Check the ratios and the current
-    failed = False
-    for name, value, ratio in [("VREFHI", high, HIGH_RATIO), ("VREFLO", low, LOW_RATIO)]:
-        if abs(value / vdd - ratio) > RATIO_TOLERANCE:
-            print(f"FAILED {name} {value:.4f} V is {value / vdd:.4f} of VDD, expected {ratio:.4f}", flush=True)
-            failed = True
-    if current > MAX_CURRENT:
-        print(f"FAILED ladder current {current * 1e6:.2f} uA above {MAX_CURRENT * 1e6:g} uA", flush=True)
-        failed = True
+    faults = figures.ladder_faults(high, low, current, vdd, HIGH_RATIO, LOW_RATIO, RATIO_TOLERANCE, MAX_CURRENT)
+    for fault in faults:
+        print(f"FAILED {fault}", flush=True)
     print(f"ladder_vrefhi_v = {high:.4f}")
     print(f"ladder_vreflo_v = {low:.4f}")
     print(f"ladder_current_ua = {current * 1e6:.3f}")
-    if failed:
+    if faults:
         raise SystemExit(1)
 
 

@@ -2,11 +2,13 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
 
-from blocklib import CORNERS, bias_nodeset, cells, header, kit_cells, pulses, run_deck, workdir
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+
+from parade_tap import blocks, figures, measure, spice  # noqa: E402
 
 ENABLE_PS = 3000
 EDGE_PS = 16
@@ -24,12 +26,12 @@ def clock(vdd, first_ps, period_ps, count):
 
 
 def deck(corner, name, period_ps, ref_ps, fb_ps, count, vctrl, seed, code=1):
-    vdd = CORNERS[corner]["vdd"]
+    head, vdd = blocks.header(corner)
     stop_ps = float(np.ceil(max(ref_ps, fb_ps) + count * period_ps + 200))
     return f"""pt_pfd and pt_cp
-{header(corner)}
-{kit_cells(['INVx2_ASAP7_75t_SL'])}
-{cells('pt_bias', 'pt_cp', 'pt_pfd')}
+{head}
+{blocks.kit_cells('INVx2_ASAP7_75t_SL')}
+{blocks.cells('pt_bias', 'pt_cp', 'pt_pfd')}
 Vdd vdd 0 {{vdd}}
 Xbias vbn vbp vdd 0 pt_bias
 
@@ -61,7 +63,10 @@ Creg vreg 0 {{2p*cspread}}
 .tran 0.5p {stop_ps}p 0 0.47p
 .control
 run
+set wr_singlescale
+set wr_vecnames
 wrdata {name}.txt v(vctrl) v(inc) v(dec) v(ref) v(fb)
+echo RUN_COMPLETE
 .endc
 .end
 """, stop_ps * 1e-12
@@ -72,39 +77,22 @@ SEEDS = {}
 
 def simulate(folder, corner, name, period_ps, ref_ps, fb_ps, count, vctrl):
     if corner not in SEEDS:
-        SEEDS[corner] = bias_nodeset(folder, corner)
+        SEEDS[corner] = blocks.bias_nodeset(folder, corner)
     text, stop = deck(corner, name, period_ps, ref_ps, fb_ps, count, vctrl, SEEDS[corner])
-    _, d = run_deck(folder, name, text, f"{name}.txt", stop)
-    return d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(("vctrl", "inc", "dec", "ref", "fb"))}
-
-
-def charge_per_cycle(t, v, first_ps, period_ps):
-    # Fit the steady step of VCTRL a cycle, because the first FB edge after arming leaves DEC high
-    # for a whole period and the replica loop and idle buffer recover from that over many cycles
-    samples = np.array([np.interp((first_ps + (i + 0.5) * period_ps) * 1e-12, t, v["vctrl"]) for i in range(CYCLES)])
-    steps = np.diff(samples)[SKIP:]
-    index = np.arange(len(steps), dtype=float)
-
-    def model(i, steady, start, tau):
-        return steady + start * np.exp(-i / tau)
-
-    try:
-        (steady, _, _), _ = curve_fit(model, index, steps, p0=(steps[-1], steps[0] - steps[-1], 4.0), maxfev=5000)
-    except RuntimeError:
-        steady = np.mean(steps[-4:])
-    return steady
+    _, wave = blocks.simulate(text, folder, name, stop=stop)
+    return wave["time"], {n: wave[f"v({n})"] for n in ("vctrl", "inc", "dec", "ref", "fb")}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(blocks.corners()))
     parser.add_argument("--fin-ghz", type=float, default=3.2)
     parser.add_argument("--vctrl", type=float, default=0.50)
     parser.add_argument("--offsets", default="-2,-1,-0.5,0,0.5,1,2", help="FB lag after REF, ps")
     args = parser.parse_args()
-    folder = workdir("pfd")
-    corner, vdd = args.corner, CORNERS[args.corner]["vdd"]
-    cloop = 1e-12 * CORNERS[corner]["cspread"]
+    folder = blocks.scratch("pfd")
+    corner, vdd = args.corner, blocks.corner(args.corner)["vdd"]
+    cloop = 1e-12 * blocks.corner(corner)["cspread"]
     period = 1000.0 / args.fin_ghz
     first = ENABLE_PS + 200
     print(f"pt_pfd + pt_cp at {corner}, {args.fin_ghz} GHz, VCTRL {args.vctrl} V")
@@ -114,42 +102,39 @@ def main():
     charges = []
     for dt in offsets:
         t, v = simulate(folder, corner, "pfd_offset", period, first, first + dt, CYCLES, args.vctrl)
-        q = charge_per_cycle(t, v, first, period) * cloop
+        q = figures.charge_per_cycle(t, v["vctrl"], first * 1e-12, period * 1e-12, CYCLES, SKIP) * cloop
         charges.append(q)
-        inc = [w for a, w in pulses(t, v["inc"], vdd / 2) if a > first * 1e-12][SKIP:]
-        dec = [w for a, w in pulses(t, v["dec"], vdd / 2) if a > first * 1e-12][SKIP:]
-        both = (v["inc"] > vdd / 2) & (v["dec"] > vdd / 2)
-        late = t > (first + SKIP * period) * 1e-12
-        overlap = np.trapezoid(both[late].astype(float), t[late]) / (CYCLES - SKIP)
+        inc = measure.pulse_widths(t, v["inc"], vdd / 2, first * 1e-12)[SKIP:]
+        dec = measure.pulse_widths(t, v["dec"], vdd / 2, first * 1e-12)[SKIP:]
+        both = measure.both_high_time(t, v["inc"], v["dec"], vdd / 2, (first + SKIP * period) * 1e-12)
+        overlap = both / (CYCLES - SKIP)
         line = (f"FB lag {dt:+5.2f} ps: net charge {q * 1e18:+7.1f} aC a cycle, INC {np.mean(inc) * 1e12:.1f} ps, "
                 f"DEC {np.mean(dec) * 1e12:.1f} ps, overlap {overlap * 1e12:.1f} ps")
         print(line, flush=True)
     offsets, charges = np.array(offsets), np.array(charges)
-    if np.any(np.diff(charges) <= 0):
-        print("net charge is not monotonic in the phase offset")
+    try:
+        zero = figures.zero_charge_offset(offsets, charges)
+    except ValueError as failure:
+        print(failure)
         sys.exit(1)
-    if not charges[0] < 0 < charges[-1]:
-        print("net charge does not cross zero inside the offset sweep")
-        sys.exit(1)
-    zero = np.interp(0.0, charges, offsets)
-    gain = np.polyfit(offsets, charges, 1)[0]
+    gain = figures.charge_gain(offsets, charges)
     print(f"zero net charge at FB lag {zero:+.2f} ps (static phase offset of PFD and pump)")
     print(f"gain {gain * 1e18:.1f} aC/ps over the sweep")
     near = np.abs(offsets) <= 0.5 + 1e-9
     if near.sum() >= 2:
-        gain_near = np.polyfit(offsets[near], charges[near], 1)[0]
+        gain_near = figures.charge_gain(offsets, charges, within=0.5)
         print(f"gain {gain_near * 1e18:.1f} aC/ps within 0.5 ps, {gain_near / gain:.2f} of the whole sweep "
               f"(a dead zone would pull it well below 1)")
 
     # arming from a preset delay shorter than one period
     lag = 0.65 * period
     t, v = simulate(folder, corner, "pfd_arm", period, first, first + lag, 6, args.vctrl)
-    inc = [round(float(w) * 1e12, 1) for a, w in pulses(t, v["inc"], vdd / 2)]
-    dec = [round(float(w) * 1e12, 1) for a, w in pulses(t, v["dec"], vdd / 2)]
+    inc = [round(float(w) * 1e12, 1) for w in measure.pulse_widths(t, v["inc"], vdd / 2)]
+    dec = [round(float(w) * 1e12, 1) for w in measure.pulse_widths(t, v["dec"], vdd / 2)]
     expect = period - lag
     print(f"arming, FB lags REF by {lag:.0f} ps: DEC widths {dec[:4]} ps (expected near {expect:.0f} plus overlap), "
           f"INC widths {inc[:4]} ps")
-    if not dec or abs(dec[1] - expect) > 0.5 * expect or any(w > 0.5 * expect for w in inc):
+    if not figures.arming_ok(dec, inc, expect):
         print("arming failed: the PFD did not pair each FB edge with the next REF edge")
         sys.exit(1)
 
@@ -157,9 +142,9 @@ def main():
     blind, taken = None, None
     for gap in (60, 40, 30, 20, 10):
         t, v = simulate(folder, corner, "pfd_blind", period, first + period - gap, first, 8, args.vctrl)
-        fb_edges = len([a for a, w in pulses(t, v["fb"], vdd / 2) if a > first * 1e-12])
-        dec_pulses = len([a for a, w in pulses(t, v["dec"], vdd / 2) if w > 0.5 * (period - gap) * 1e-12])
-        caught = dec_pulses >= fb_edges - 1
+        dec_pulses, fb_edges, caught = figures.edges_taken(measure.pulses(t, v["fb"], vdd / 2),
+                                                           measure.pulses(t, v["dec"], vdd / 2),
+                                                           first * 1e-12, 0.5 * (period - gap) * 1e-12)
         print(f"REF {gap} ps before FB: {dec_pulses} long DEC pulses for {fb_edges} FB edges, "
               f"{'every edge taken' if caught else 'edges lost'}", flush=True)
         if not caught:
@@ -173,4 +158,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"FAILED {failure}", flush=True)
+        sys.exit(1)

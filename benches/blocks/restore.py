@@ -1,8 +1,11 @@
 """Restorer delay t_r and REF-to-FB skew"""
 
-import numpy as np
+import sys
+from pathlib import Path
 
-from sampling_bench import arguments, cells, header, run, spice
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+
+from parade_tap import blocks, figures, spice  # noqa: E402
 
 SOURCE_OHMS = 50
 EDGE = 25e-12
@@ -59,51 +62,24 @@ def deck(head, include, vdd, f_clock, vreg):
     return "\n".join(parts)
 
 
-def crossings(t, y, sign):
-    index = np.where((np.sign(y[1:]) != np.sign(y[:-1])) & ((y[1:] - y[:-1]) * sign > 0))[0]
-    return t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
-
-
-def measure(data, vdd, period):
-    t = data["time"]
-    inputs = crossings(t, data["v(rp)"] - data["v(rn)"], 1)
-    inputs = inputs[inputs > 3 * period]
-    if len(inputs) < 3:
-        raise ValueError("fewer than three P0 edges")
-
-    # Time every edge after the line has settled
-    delays, skews = [], []
-    for start in inputs[:-1]:
-        clock_edges = crossings(t, data["v(rck)"] - vdd / 2, -1)
-        clock_edges = clock_edges[clock_edges > start]
-        q_edges = np.concatenate([crossings(t, data["v(xrefq0)"] - vdd / 2, 1),
-                                  crossings(t, data["v(xrefqb0)"] - vdd / 2, 1)])
-        q_edges = np.sort(q_edges[q_edges > start])
-        ref = crossings(t, data["v(ref)"] - vdd / 2, 1)
-        fb = crossings(t, data["v(fb)"] - vdd / 2, 1)
-        ref, fb = ref[ref > start], fb[fb > start]
-        if not (len(clock_edges) and len(q_edges) and len(ref) and len(fb)):
-            raise ValueError(f"an output missed the edge at {start * 1e12:.0f} ps")
-        if q_edges[0] - start > period / 2:
-            raise ValueError(f"no sampler decision within half a period of {start * 1e12:.0f} ps")
-        delays.append(q_edges[0] - start)
-        skews.append(fb[0] - ref[0])
-    return max(delays), max(skews, key=abs)
+def timing(data, vdd, period):
+    return figures.restorer_timing(data["time"], data["v(rp)"], data["v(rn)"], data["v(rck)"], data["v(xrefq0)"],
+                                   data["v(xrefqb0)"], data["v(ref)"], data["v(fb)"], vdd, period)
 
 
 def main():
-    args = arguments("restorer delay and skew")
-    head, vdd = header(args.corner)
-    include = cells(["pt_stage", "pt_tapbuf", "pt_restore", "pt_sampler", "pt_pfd"], args.dir,
-                    kit=["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL"])
+    args = blocks.arguments("restorer delay and skew")
+    head, vdd = blocks.header(args.corner)
+    include = (blocks.cells("pt_stage", "pt_tapbuf", "pt_restore", "pt_sampler", "pt_pfd")
+               + blocks.kit_cells("INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL"))
     worst_delay, worst_skew = 0.0, 0.0
     for f_clock, vreg in POINTS:
         name = f"restore_{f_clock / 1e9:g}g_{vreg * 1000:.0f}mv"
         print(f"{args.corner}: {f_clock / 1e9:g} GHz, VREG {vreg} V", flush=True)
         folder = f"{args.dir}/{name}"
-        run(deck(head, include, vdd, f_clock, vreg), folder, name)
+        blocks.run_or_exit(deck(head, include, vdd, f_clock, vreg), folder, name)
         try:
-            delay, skew = measure(spice.read_wrdata(f"{folder}/restore.dat"), vdd, 1 / f_clock)
+            delay, skew = timing(spice.read_wrdata(f"{folder}/restore.dat"), vdd, 1 / f_clock)
         except ValueError as failure:
             print(f"FAILED {name}: {failure}", flush=True)
             raise SystemExit(1)

@@ -1,10 +1,11 @@
 """Sampler decision edge and decision time"""
 
 import sys
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-from sampling_bench import arguments, cells, header, run, spice
+from parade_tap import blocks, figures, spice  # noqa: E402
 
 SOURCE_OHMS = 50
 INPUT_OHMS = 1000
@@ -63,58 +64,27 @@ echo RUN_COMPLETE
 """
 
 
-def crossings(t, y, sign):
-    index = np.where((np.sign(y[1:]) != np.sign(y[:-1])) & ((y[1:] - y[:-1]) * sign > 0))[0]
-    return t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
-
-
-def measure(data, vdd, evaluate_low, steps):
-    t = data["time"]
-    clock = data["v(clk)"] - vdd / 2
-    evaluate = crossings(t, clock, -1 if evaluate_low else 1)
-    reset = crossings(t, clock, 1 if evaluate_low else -1)
-    outputs = np.sort(np.concatenate([crossings(t, data["v(q)"] - vdd / 2, 1),
-                                      crossings(t, data["v(qb)"] - vdd / 2, 1)]))
-    if len(evaluate) < len(steps):
-        raise ValueError(f"{len(evaluate)} evaluation edges for {len(steps)} decisions")
-
-    # Every output edge must follow an evaluation edge, never a reset edge
-    outputs = outputs[outputs > evaluate[0]]
-    for edge in outputs:
-        before = evaluate[evaluate < edge]
-        resets = reset[reset < edge]
-        if len(before) == 0 or (len(resets) and resets[-1] > before[-1]):
-            raise ValueError(f"output edge at {edge * 1e12:.0f} ps follows the reset edge")
-
-    # Time each decision and check its sign
-    results = []
-    for k, step in enumerate(steps):
-        start = evaluate[k]
-        after = outputs[(outputs > start) & (outputs < start + PERIOD / 2)]
-        settle = np.searchsorted(t, start + PERIOD * 0.45)
-        q_high = data["v(q)"][settle] > vdd / 2
-        if q_high != (step > 0):
-            raise ValueError(f"decision {k} ({step * 1e3:+g} mV) read Q {'high' if q_high else 'low'}")
-        results.append(after[0] - start if len(after) else None)
-    return results
+def decisions(data, vdd, evaluate_low, steps):
+    return figures.decision_times(data["time"], data["v(clk)"], data["v(q)"], data["v(qb)"], vdd, evaluate_low,
+                                  steps, PERIOD)
 
 
 def main():
     cell = "pt_sampler_n" if "--n" in sys.argv else "pt_sampler"
     if "--n" in sys.argv:
         sys.argv.remove("--n")
-    args = arguments("sampler decision edge and time")
-    head, vdd = header(args.corner)
-    include = cells([cell], args.dir, kit=["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL"])
+    args = blocks.arguments("sampler decision edge and time")
+    head, vdd = blocks.header(args.corner)
+    include = blocks.cells(cell) + blocks.kit_cells("INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL")
     worst = {}
     for label, (vcm, sizes) in common_modes(cell, vdd).items():
         print(f"{args.corner}: {cell} at {vcm:.3f} V ({label})", flush=True)
         # Open with a decision of the opposite sign so that the first timed step changes Q
         steps = [-sizes[0]] + sizes
         name = f"{cell}_{label}"
-        run(deck(head, include, vdd, cell, vcm, steps), f"{args.dir}/{name}", name)
+        blocks.run_or_exit(deck(head, include, vdd, cell, vcm, steps), f"{args.dir}/{name}", name)
         try:
-            times = measure(spice.read_wrdata(f"{args.dir}/{name}/sampler.dat"), vdd, cell == "pt_sampler", steps)
+            times = decisions(spice.read_wrdata(f"{args.dir}/{name}/sampler.dat"), vdd, cell == "pt_sampler", steps)
         except ValueError as failure:
             print(f"FAILED {name}: {failure}", flush=True)
             raise SystemExit(1)

@@ -275,3 +275,182 @@ def ratio_of_periods(t_in_edges, t_out_edges) -> float:
         raise ValueError("fewer than 2 input edges within the output periods")
     input_period = (span[-1] - span[0]) / (span.size - 1)
     return float(output_period / input_period)
+
+
+def first_crossing(t, v, level, edge="rise", after=None) -> float:
+    """The first crossing of level at or after a time, ValueError when there is none."""
+    times = crossings(t, v, level, edge)
+    if after is not None:
+        times = times[times >= as_scalar(after, "start time")]
+    if times.size == 0:
+        raise ValueError(f"the signal never crosses {level:.4g} ({edge})")
+    return float(times[0])
+
+
+def pulses(t, v, level):
+    """Start time and width of every complete pulse above level, one row each."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rows = []
+    for start in rises:
+        later = falls[falls > start]
+        if later.size:
+            rows.append((start, later[0] - start))
+    return np.array(rows, dtype=float).reshape(-1, 2)
+
+
+def both_high_time(t, a, b, level, start) -> float:
+    """Time after start during which a and b are both above level, at sample resolution."""
+    t = as_vector(t, "time", 2)
+    a = as_vector(a, "first signal", 2)
+    b = as_vector(b, "second signal", 2)
+    if not t.size == a.size == b.size:
+        raise ValueError(f"time has {t.size} points, the signals {a.size} and {b.size}")
+    require_increasing(t, "time")
+    late = t > as_scalar(start, "start time")
+    if np.count_nonzero(late) < 2:
+        raise ValueError("fewer than 2 samples after the start time")
+    both = (a > level) & (b > level)
+    return float(np.trapezoid(both[late].astype(float), t[late]))
+
+
+def settling_time(t, v, start, tolerance=0.01) -> float:
+    """Time from start until v stays within a fraction tolerance of its final value."""
+    t = as_vector(t, "time", 2)
+    v = as_vector(v, "signal", 2)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} points, signal has {v.size}")
+    require_increasing(t, "time")
+    start = as_scalar(start, "start time")
+    tolerance = as_scalar(tolerance, "tolerance", positive=True)
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start:.4g} s is outside the waveform")
+    if v[-1] == 0:
+        raise ValueError("the final value is zero, no relative band")
+
+    # Find the last sample after start outside the band
+    outside = np.abs(v - v[-1]) >= tolerance * abs(v[-1])
+    late = np.flatnonzero(outside & (t > start))
+    return float(t[late[-1]] - start) if late.size else 0.0
+
+
+def drift_rate(t, v, start) -> float:
+    """Slope of a straight-line fit to v after start, in units of v per second."""
+    t = as_vector(t, "time", 2)
+    v = as_vector(v, "signal", 2)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} points, signal has {v.size}")
+    require_increasing(t, "time")
+    late = t > as_scalar(start, "start time")
+    if np.count_nonzero(late) < 2:
+        raise ValueError("fewer than 2 samples after the start time")
+    return float(np.polyfit(t[late], v[late], 1)[0])
+
+
+def following_delays(starts, edges, limit=math.inf):
+    """For every start, the time to the first edge after it, within limit."""
+    starts = as_edges(starts, "start edges")
+    edges = as_edges(edges, "edges", 0)
+    delays = []
+    for start in starts:
+        later = edges[(edges > start) & (edges < start + limit)]
+        if later.size == 0:
+            raise ValueError(f"no edge follows the start at {start:.4g} s")
+        delays.append(later[0] - start)
+    return np.array(delays)
+
+
+def period_ratios(t_in_edges, t_out_edges):
+    """Input periods in every single output period."""
+    t_out = as_edges(t_out_edges, "output edges", 2)
+    return np.array([ratio_of_periods(t_in_edges, t_out[k:k + 2]) for k in range(t_out.size - 1)])
+
+
+def judged_ratio(t_in_edges, t_out_edges, steady=0.01):
+    """Mean division ratio, or the single period farthest from it when periods differ by more than steady."""
+    steady = as_scalar(steady, "steady band", positive=True)
+    mean = ratio_of_periods(t_in_edges, t_out_edges)
+    each = period_ratios(t_in_edges, t_out_edges)
+    if np.ptp(each) > steady:
+        return float(each[np.argmax(np.abs(each - mean))]), each
+    return mean, each
+
+
+def preset_vctrl(vctrl, delay, target) -> float:
+    """VCTRL at which a delay curve falling with VCTRL equals target, by linear interpolation."""
+    vctrl = as_vector(vctrl, "VCTRL", 2)
+    delay = as_vector(delay, "delay", 2)
+    if vctrl.size != delay.size:
+        raise ValueError(f"{vctrl.size} VCTRL points, {delay.size} delays")
+    target = as_scalar(target, "target delay")
+
+    # Order by VCTRL and require a steady fall
+    order = np.argsort(vctrl)
+    vctrl, delay = vctrl[order], delay[order]
+    require_increasing(vctrl, "VCTRL")
+    if np.any(np.diff(delay) >= 0):
+        raise ValueError("delay does not fall steadily as VCTRL rises")
+    if not delay[-1] <= target <= delay[0]:
+        raise ValueError(
+            f"target {target:.4g} s is outside the curve, {delay[-1]:.4g} to {delay[0]:.4g} s"
+        )
+    return float(np.interp(target, delay[::-1], vctrl[::-1]))
+
+
+def logic_level(t, v, when, vdd) -> int:
+    """1 when v is above VDD/2 at a time, 0 when below, ValueError when within 10 % of VDD/2."""
+    t = as_vector(t, "time", 2)
+    v = as_vector(v, "signal", 2)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} points, signal has {v.size}")
+    require_increasing(t, "time")
+    when = as_scalar(when, "time of reading")
+    vdd = as_scalar(vdd, "VDD", positive=True)
+    if not t[0] <= when <= t[-1]:
+        raise ValueError(f"{when:.4g} s is outside the waveform, {t[0]:.4g} to {t[-1]:.4g} s")
+    level = float(np.interp(when, t, v))
+    if abs(level - vdd / 2) <= 0.1 * vdd / 2:
+        raise ValueError(f"{level:.3f} V at {when:.4g} s is neither high nor low")
+    return int(level > vdd / 2)
+
+
+def stage_delay(t, vin, vout, swing, start) -> float:
+    """Mean delay between the zero crossings of two differential signals after start, or NaN.
+
+    NaN means the output or input does not swing to 0.8 of +-swing, a stage that has stopped.
+    """
+    t = as_vector(t, "time", 2)
+    vin = as_vector(vin, "input", 2)
+    vout = as_vector(vout, "output", 2)
+    if not t.size == vin.size == vout.size:
+        raise ValueError(f"time has {t.size} points, input {vin.size}, output {vout.size}")
+    swing = as_scalar(swing, "swing", positive=True)
+    start = as_scalar(start, "start time")
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("fewer than 2 samples after the start time")
+    if np.ptp(vout[keep]) < 1.6 * swing or np.ptp(vin[keep]) < 1.6 * swing:
+        return math.nan
+
+    # Average the rising and falling delays
+    means = []
+    for edge in ("rise", "fall"):
+        ins = crossings(t, vin, 0.0, edge)
+        outs = crossings(t, vout, 0.0, edge)
+        delays = []
+        for time in ins[ins >= start]:
+            later = outs[outs > time]
+            if later.size:
+                delays.append(later[0] - time)
+        if not delays:
+            return math.nan
+        means.append(np.mean(delays))
+    return float(np.mean(means))
+
+
+def pulse_widths(t, v, level, after=None):
+    """Widths of the complete pulses above level that start after a time."""
+    rows = pulses(t, v, level)
+    if after is not None:
+        rows = rows[rows[:, 0] > as_scalar(after, "start time")]
+    return rows[:, 1]

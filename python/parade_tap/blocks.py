@@ -1,0 +1,191 @@
+"""Block bench support"""
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from parade_tap import spice
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "parade_tap.limits.toml"
+SPICE = ROOT / "spice"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def corners(path=LIMITS):
+    """The [[corner]] tables of the limits file, by name."""
+    table = tomllib.loads(Path(path).read_text())
+    entries = table.get("corner")
+    if not entries:
+        raise ValueError(f"{path}: no [[corner]] tables")
+    return {entry["name"]: entry for entry in entries}
+
+
+def corner(name, path=LIMITS):
+    """Models, supply, temperature and spreads of one corner."""
+    table = corners(path)
+    if name not in table:
+        raise ValueError(f"unknown corner {name!r}, use one of {', '.join(table)}")
+    entry = table[name]
+    params = entry.get("params", {})
+    return {
+        "name": name,
+        "process": entry["process"],
+        "models": pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[entry["process"]],
+        "vdd": float(entry["vdd"]),
+        "temp": float(entry["temp"]),
+        "rspread": float(params.get("rspread", 1.0)),
+        "cspread": float(params.get("cspread", 1.0)),
+        "wire": float(params.get("wire", 1.0)),
+    }
+
+
+def header(name, fin_ghz=None):
+    """Deck header and VDD of a corner, taken from $SIGNOFF_HEADER when signoff runs that corner."""
+    supplied = os.environ.get("SIGNOFF_HEADER")
+    running = os.environ.get("SIGNOFF_CORNER")
+    if supplied and running in (None, "", name):
+        return f'.include "{supplied}"\n', float(os.environ.get("SIGNOFF_VDD") or corner(name)["vdd"])
+
+    # Build the header from the limits file
+    k = corner(name)
+    lines = [
+        f"* corner {name}",
+        f".include {k['models']}",
+        f".temp {k['temp']:g}",
+        f".param vdd={k['vdd']:g}",
+        f".param rspread={k['rspread']:g} cspread={k['cspread']:g} wire={k['wire']:g}",
+    ]
+    if fin_ghz is not None:
+        lines.append(f".param fin_ghz={fin_ghz:g}")
+    return "\n".join(lines) + "\n", k["vdd"]
+
+
+def cells(*names):
+    """Include lines for the project's own cells under spice/."""
+    lines = []
+    for name in names:
+        path = SPICE / f"{name}.sp"
+        if not path.is_file():
+            raise ValueError(f"{name}: no {path}")
+        lines.append(f".include {path}\n")
+    return "".join(lines)
+
+
+def kit_library(flavour="SL"):
+    return pdk_root() / "asap7" / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
+
+
+def kit_cell(name, flavour="SL"):
+    """One kit cell with its parasitic subcircuits, transistors renamed from M to N and W dropped."""
+    path = kit_library(flavour)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: kit netlist not found")
+
+    # Collect the cell and its PM_ subcircuits
+    wanted = re.compile(rf"^\.subckt\s+(PM_)?{re.escape(name)}(\s|%)", re.IGNORECASE)
+    kept = []
+    inside = False
+    for line in path.read_text().splitlines():
+        if not inside and wanted.match(line):
+            inside = True
+        if inside:
+            kept.append(line)
+            if line.lower().startswith(".ends"):
+                inside = False
+    if not any(re.match(rf"^\.subckt\s+{re.escape(name)}\s", line, re.IGNORECASE) for line in kept):
+        raise ValueError(f"{name}: not in {path}")
+
+    # Rename the transistors and drop W, which the OSDI model rejects
+    renamed = []
+    for line in kept:
+        if line[:1] in ("M", "m"):
+            line = "N" + re.sub(r"\s[Ww]=\S+", "", line[1:])
+        renamed.append(line)
+    return "\n".join(renamed) + "\n"
+
+
+def kit_cells(*names, flavour="SL"):
+    """Several kit cells, each copied once."""
+    unique = list(dict.fromkeys(names))
+    return "".join(kit_cell(name, flavour) for name in unique)
+
+
+def scratch(tag, folder=None):
+    """Run folder: the one given, else $SIGNOFF_DIR, else /tmp/pt_<tag>."""
+    path = Path(folder or os.environ.get("SIGNOFF_DIR") or f"/tmp/pt_{tag}")
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def run(deck, folder, name, minutes=20):
+    """Run a deck through parade_tap.spice and return its log."""
+    return spice.run(deck, folder, name, minutes)
+
+
+def simulate(deck, folder, name, data=None, stop=None, minutes=20):
+    """Run a deck and read the wrdata file it writes, checking the transient reached stop."""
+    log = run(deck, folder, name, minutes)
+    wave = spice.read_wrdata(Path(folder) / (data or f"{name}.txt"))
+    if stop is not None and wave["time"][-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
+    return log, wave
+
+
+BIAS_NODES = ("a", "x", "pg", "s", "s1", "s2", "p1", "p2", "p3", "d1", "m1", "u1")
+
+
+def bias_nodeset(folder, corner_name, instance="xbias"):
+    """Solve pt_bias alone and return a .nodeset line that seeds its nodes in a larger deck."""
+    head, _ = header(corner_name)
+    probes = " ".join([f"v(xb.{node})" for node in BIAS_NODES] + ["v(vbn)", "v(vbp)"])
+    deck = f"""* pt_bias operating point
+{head}{cells('pt_bias')}
+Vdd vdd 0 {{vdd}}
+Xb vbn vbp vdd 0 pt_bias
+.control
+op
+print {probes}
+echo {spice.MARKER}
+.endc
+.end
+"""
+    log = run(deck, folder, "bias_op")
+    found = {key.lower(): float(value) for key, value in re.findall(r"^v\((\S+)\)\s*=\s*(\S+)", log, re.M)}
+
+    # Map the solved nodes onto the instance of the larger deck
+    seeds = []
+    for node in BIAS_NODES + ("vbn", "vbp"):
+        key = node if node in ("vbn", "vbp") else f"xb.{node}"
+        if key not in found:
+            raise spice.SimulationError(f"bias_op: no value for {key}")
+        net = node if node in ("vbn", "vbp") else f"{instance}.{node}"
+        seeds.append(f"v({net})={found[key]:.4f}")
+    return ".nodeset " + " ".join(seeds) + "\n"
+
+
+def arguments(description):
+    """--corner and --dir, defaulting to the signoff corner and folder when signoff runs the bench."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(corners()))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default /tmp)")
+    args = parser.parse_args()
+    if not args.dir:
+        args.dir = f"/tmp/blocks_{Path(sys.argv[0]).stem}_{args.corner}"
+    return args
+
+
+def run_or_exit(deck, folder, name):
+    """Run a deck, and on failure print it and exit with status 1."""
+    try:
+        return run(deck, folder, name)
+    except spice.SimulationError as failure:
+        print(f"FAILED {failure}", flush=True)
+        raise SystemExit(1)

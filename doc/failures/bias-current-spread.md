@@ -10,4 +10,4 @@ Rref scales with rspread (1.2 at ss_cold, 0.8 at ff_hot), while V_GS of the stac
 
 ## Fix
 
-The current is now set by V_GS of one nmos_lvt device at 1 µA a fin, whose corner shift (+14 % at ss_cold, -21 % at ff_hot) follows rspread closely. The PMOS mirrors are stacks of two devices. `python3 benches/blocks/bias_startup.py` gives a unit sink current of 3.68 µA at ss_cold, 4.08 µA at tt and 4.40 µA at ff_hot with the earlier 64 kΩ Rref (schematic). Rref is now 65 kΩ to center tt at 4 µA.
+The current is now set by V_GS of one nmos_lvt device at 1 µA a fin, whose corner shift (+14 % at ss_cold, -21 % at ff_hot) follows rspread closely. The PMOS mirrors are stacks of two devices. With Rref = 65 kΩ, `python3 benches/blocks/bias_startup.py` gives a unit sink current of 3.62 µA at ss_cold, 4.01 µA at tt and 4.32 µA at ff_hot (schematic).

@@ -10,4 +10,4 @@ At ss_cold the rvt switch has the least drive, and C_loop is 1.2 pF (cspread = 1
 
 ## Fix
 
-The switch has 16 fins. Its off-state leakage grows in proportion, and the leakage figure at ff_hot is taken with the 16-fin switch.
+The switch has 16 fins. The same bench then gives 1.32 ns at ss_cold and 0.75 ns at ff_hot, and `python3 benches/blocks/cp_leakage.py --corner ff_hot` gives 21.6 nA of net leakage into VCTRL at 0.40 V with the pump idle (schematic), up from 16.2 nA with 12 fins.

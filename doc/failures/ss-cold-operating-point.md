@@ -10,4 +10,4 @@ The reference in pt_bias is a self-biased loop with a second, zero-current solut
 
 ## Fix
 
-The block benches first solve pt_bias alone at the corner and pass its node voltages to the larger deck as a .nodeset (`bias_nodeset` in benches/blocks/blocklib.py), and they set `.options itl1=1000 itl6=100 rshunt=1e11`. The larger iteration limits alone were not enough for the leakage deck, and the seeding alone was not enough once the kit inverters of the clock drive were in the deck. The shunt adds 5 pA at 0.5 V to each node, three orders of magnitude below the leakage that the benches measure. A deck that contains pt_bias and holds nodes with .ic at ss_cold needs the same seeding.
+The block benches first solve pt_bias alone at the corner and pass its node voltages to the larger deck as a .nodeset (`bias_nodeset` in python/parade_tap/blocks.py), and they set `.options itl1=1000 itl6=100 rshunt=1e11`. The larger iteration limits alone were not enough for the leakage deck, and the seeding alone was not enough once the kit inverters of the clock drive were in the deck. The shunt adds 5 pA at 0.5 V to each node, three orders of magnitude below the leakage that the benches measure. A deck that contains pt_bias and holds nodes with .ic at ss_cold needs the same seeding.
