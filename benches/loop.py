@@ -69,9 +69,8 @@ def preset_voltage(vctrl, delay, window, period):
     """VCTRL at which the line is PRESET_SHORT of a period short, so the loop must lengthen it."""
     target = period * (1 - PRESET_SHORT)
     if float(np.interp(window[1], vctrl, delay)) > target:
-        return window[1]
-    # Delay falls with VCTRL, so interpolate on the reversed curve
-    return float(np.interp(target, delay[::-1], vctrl[::-1]))
+        raise SystemExit(f"loop: the band cannot start {PRESET_SHORT:.0%} short of the period inside the window")
+    return measure.preset_vctrl(vctrl, delay, target)
 
 
 def bias_point(env, band, vctrl0):
@@ -146,7 +145,8 @@ Vpden pden 0 PWL(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + EDGE:.3e} {env['vdd']:g})
 Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 + hl0 hl1 hl2 railhi raillo alive mon vdd 0 pt_dll
 
-.ic v(xdut.vctrl)={vctrl0:.5f}
+* Initial voltages across capacitors to VDD count from the VDD node, so it is set too
+.ic v(vdd)={env['vdd']:g} v(xdut.vctrl)={vctrl0:.5f}
 {wrap_ic(start)}
 .options method=trap
 .tran 1p {stop:.4e} 0 1p uic
@@ -166,11 +166,6 @@ def wrap_ic(start):
     """Initial conditions of the bias and pump nodes, a few to a line."""
     items = [f"v({node})={volts:.5f}" for node, volts in start.items()]
     return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
-
-
-def level_at(t, v, when, vdd):
-    """Logic level of a node at one time."""
-    return int(float(np.interp(when, t, v)) > vdd / 2)
 
 
 def main():
@@ -206,8 +201,8 @@ def main():
     settled = measure.settled(before_step, SETTLE_WINDOW)
     static = measure.static_error(before_step, SETTLE_WINDOW)
     check = p8[p8 < step_time][-1] + period / 2
-    hl = [level_at(t, data[f"v(hl{k})"], check, env["vdd"]) for k in range(3)]
-    rails = [level_at(t, data[name], t[-1], env["vdd"]) for name in ("v(railhi)", "v(raillo)")]
+    hl = [measure.logic_level(t, data[f"v(hl{k})"], check, env["vdd"]) for k in range(3)]
+    rails = [measure.logic_level(t, data[name], t[-1], env["vdd"]) for name in ("v(railhi)", "v(raillo)")]
     vctrl = float(np.interp(check, t, data["v(xdut.vctrl)"]))
     inside = window[0] <= vctrl <= window[1]
     locked = settled and hl == [0, 0, 1] and rails == [0, 0] and inside

@@ -12,10 +12,9 @@ from parade_tap import tuning as line_tuning  # noqa: E402
 
 VREG_LO = 0.25
 VH_MARGIN = 0.06
-STEP = 0.025
-SPAN = 0.27
+STEP = 0.035
+SPAN = 0.28
 F_CLOCK = 2.8e9
-SLOW_PASSES = 2
 EDGE = 25e-12
 SOURCE_OHMS = 50
 START = 2e-9
@@ -140,43 +139,23 @@ def main():
     netlist_text = open(env["SIGNOFF_NETLIST"]).read()
     print(f"tuning: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, VH {vh:.3f} V", flush=True)
 
-    # Run band 0 over the whole span to find the window low end
+    # Run every band over the whole span at one clock
     count = int(round(SPAN / STEP)) + 1
-    span_steps = [round(vh - k * STEP, 4) for k in range(count)]
-    rows = {0: run_band(env, 0, span_steps, F_CLOCK, DWELL, "", netlist_text)}
-    vl_band0 = window_low(rows[0])
-    print(f"tuning: band 0 reaches VREG_LO at VCTRL {vl_band0:.3f} V", flush=True)
-
-    # Run the other bands down to one step below it
-    low = vl_band0 - STEP
-    steps = [v for v in span_steps if v >= low - 1e-9]
-    if steps[-1] > low + 1e-9:
-        steps.append(round(steps[-1] - STEP, 4))
-    for band in BANDS[1:]:
-        rows[band] = run_band(env, band, steps, F_CLOCK, DWELL, "", netlist_text)
+    steps = [round(vh - k * STEP, 4) for k in range(count)]
+    rows = {band: run_band(env, band, steps, F_CLOCK, DWELL, "", netlist_text) for band in BANDS}
 
     # Set the window from the band whose follower needs the most V_GS
-    vl = max(window_low([row for row in rows[band] if row[0] >= low - STEP]) for band in BANDS)
+    vl = max(window_low(rows[band]) for band in BANDS)
     print(f"tuning: window {vl:.3f} to {vh:.3f} V", flush=True)
 
-    # Rerun at half the clock a band whose line stops inside the window
+    # A band whose line stops inside the window is judged on its measured part
+    stopped = set()
     for band in BANDS:
-        f_clock, dwell = F_CLOCK, DWELL
-        for attempt in range(SLOW_PASSES):
-            good = [row for row in rows[band] if row[2] is not None]
-            if not good or good[-1][0] <= vl:
-                break
-            last = good[-1][0]
-            f_clock, dwell = f_clock / 2, dwell + SETTLE
-            print(f"tuning: band {band} stops below {last:.3f} V, rerun at {f_clock / 1e9:.1f} GHz",
-                  flush=True)
-
-            # Repeat the last two good steps too, because their edges no longer complete their swing
-            # and read long. Start from VH, because the operating point may not converge below it.
-            first = good[max(len(good) - 3, 0)][0]
-            slow_steps = [vh] + [v for v in steps if v <= first + 1e-9]
-            slow = run_band(env, band, slow_steps, f_clock, dwell, f"_slow{attempt + 1}", netlist_text)
-            rows[band] = [row for row in good if row[0] > first + 1e-9] + slow[1:]
+        good = [row for row in rows[band] if row[2] is not None]
+        if not good or good[-1][0] > vl:
+            stopped.add(band)
+            last = good[-1][0] if good else vh
+            print(f"tuning: band {band} passes no edge below {last:.3f} V at {F_CLOCK / 1e9:.1f} GHz", flush=True)
 
     # Print the curves for the loop presets
     curves = {}
@@ -189,11 +168,11 @@ def main():
         curves[band] = ([row[0] for row in usable], [row[2] for row in usable])
 
     # Judge the bands over the window
-    summary = measure.band_summary(curves, vl, vh)
+    summary = measure.band_summary(curves, vl, vh, stopped)
     for band in BANDS[:-1]:
         print(f"overlap band={band} with={band + 1} pct={summary['overlaps_pct'][band]:.1f}")
     band0_vh = float(np.interp(vh, *curves[0]))
-    top_vl = float(np.interp(vl, *curves[BANDS[-1]]))
+    top_vl = float(np.interp(max(vl, curves[BANDS[-1]][0][0]), *curves[BANDS[-1]]))
     vreg_vh = float(np.interp(vh, [r[0] for r in sorted(rows[0])], [r[1] for r in sorted(rows[0])]))
 
     # Report the slope at the lock points
@@ -212,7 +191,10 @@ def main():
     print(f"vreg_lo_v = {VREG_LO:.4f}")
     print(f"vgs_follower_v = {vh - vreg_vh:.4f}")
     print(f"stage_band0_vh_ps = {band0_vh / 8 * 1e12:.2f}")
-    print(f"stage_band3_vl_ps = {top_vl / 8 * 1e12:.2f}")
+    if BANDS[-1] in stopped:
+        print(f"tuning: band {BANDS[-1]} stops above VL, {top_vl / 8 * 1e12:.1f} ps a stage at its last point")
+    else:
+        print(f"stage_band3_vl_ps = {top_vl / 8 * 1e12:.2f}")
     print(f"kdl_max_ns_per_v = {kdl * 1e9:.3f}")
 
 

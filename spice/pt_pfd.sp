@@ -45,7 +45,7 @@ Cw3 OUTB VSS {0.15f*wire}
 Npi1 pdenb PDEN VDD VDD pmos_slvt l=20n nfin=1 $ static control, minimum size
 Npi2 pdenb PDEN VSS VSS nmos_slvt l=20n nfin=1
 Xarm FB PDEN pdenb armb VDD VSS pt_pfd_flop
-Nai1 armed armb VDD VDD pmos_slvt l=20n nfin=2
+Nai1 armed armb VDD VDD pmos_slvt l=20n nfin=2 $ drives the 2-fin data gates of the REF flop
 Nai2 armed armb VSS VSS nmos_slvt l=20n nfin=2
 
 * phase flops
@@ -58,11 +58,11 @@ Xdi incqb INC INCB VDD VSS pt_pfd_drive
 Xdd decqb DEC DECB VDD VSS pt_pfd_drive
 
 * reset when both are set, and while PDEN is low
-Nr1 both INC VDD VDD pmos_slvt l=20n nfin=2
+Nr1 both INC VDD VDD pmos_slvt l=20n nfin=2 $ 2 fins drive one 3-fin gate pair
 Nr2 both DEC VDD VDD pmos_slvt l=20n nfin=2
 Nr3 both INC r3 VSS nmos_slvt l=20n nfin=2
 Nr4 r3 DEC VSS VSS nmos_slvt l=20n nfin=2
-Nr5 rst both VDD VDD pmos_slvt l=20n nfin=3
+Nr5 rst both VDD VDD pmos_slvt l=20n nfin=3 $ 3 fins drive the reset gates of the two phase flops
 Nr6 rst PDEN VDD VDD pmos_slvt l=20n nfin=3
 Nr7 rst both r7 VSS nmos_slvt l=20n nfin=3
 Nr8 r7 PDEN VSS VSS nmos_slvt l=20n nfin=3

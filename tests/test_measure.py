@@ -616,3 +616,18 @@ def test_stage_delay_rejects_garbled_input():
     t = time_axis(1.2e-9)
     with pytest.raises(ValueError):
         measure.stage_delay(t, stage_square(t, 0, 0)[:-1], stage_square(t, 0, 0), 0.3, 0.4e-9)
+
+
+def test_stopped_band_counts_only_its_measured_part():
+    # Band 1 passes no edge below the middle of the window
+    vctrl, delay = band(420, 340)
+    middle = (VL + VH) / 2
+    kept = vctrl >= middle - 1e-9
+    curves = {0: band(380, 300), 1: (vctrl[kept], delay[kept]), 2: band(470, 390), 3: band(500, 420)}
+    with pytest.raises(ValueError):
+        measure.band_summary(curves, VL, VH)
+    summary = measure.band_summary(curves, VL, VH, stopped={1})
+    assert summary["ranges"][1][1] / PS == pytest.approx(380)
+    assert summary["overlaps_pct"][0] == pytest.approx(50)
+    assert summary["overlaps_pct"][1] == pytest.approx(-12.5)
+    assert summary["fmin_ghz"] == pytest.approx(2.0)

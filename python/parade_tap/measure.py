@@ -188,12 +188,15 @@ def decay_bandwidth(errors, f_ref) -> float:
     return f_ref * (-slope) / (2 * math.pi)
 
 
-def window_curve(vctrl, delay, vl, vh, band):
+def window_curve(vctrl, delay, vl, vh, band, stopped=False):
+    """The curve cut to [vl, vh]. A stopped band, whose line passed no edge below its last point, is cut there."""
     vctrl = as_vector(vctrl, f"band {band} VCTRL", 2)
     delay = as_vector(delay, f"band {band} delay", 2)
     if vctrl.size != delay.size:
         raise ValueError(f"band {band}: {vctrl.size} VCTRL points, {delay.size} delays")
     require_increasing(vctrl, f"band {band} VCTRL")
+    if stopped and vl < vctrl[0] < vh:
+        vl = float(vctrl[0])
     if vctrl[0] > vl or vctrl[-1] < vh:
         raise ValueError(
             f"band {band} spans {vctrl[0]:.3f} to {vctrl[-1]:.3f} V, "
@@ -220,8 +223,12 @@ def vctrl_at(v, d, delay):
     return float(np.interp(delay, d[::-1], v[::-1]))
 
 
-def band_summary(curves, vl, vh) -> dict:
-    """Frequency range and least adjacent band overlap over the control window [vl, vh]."""
+def band_summary(curves, vl, vh, stopped=()) -> dict:
+    """Frequency range and least adjacent band overlap over the control window [vl, vh].
+
+    A band in stopped has a line that stops below its lowest point, so only its measured part counts.
+    That part covers fewer delays than the band does, so fmin and the overlap come out pessimistic.
+    """
     if not curves:
         raise ValueError("no band curves")
     vl = as_scalar(vl, "window low end")
@@ -239,7 +246,7 @@ def band_summary(curves, vl, vh) -> dict:
             vctrl, delay = curves[band]
         except (TypeError, ValueError) as garbled:
             raise ValueError(f"band {band} is not a (VCTRL, delay) pair") from garbled
-        windowed[band] = window_curve(vctrl, delay, vl, vh, band)
+        windowed[band] = window_curve(vctrl, delay, vl, vh, band, band in stopped)
     ranges = {band: (float(d[-1]), float(d[0])) for band, (v, d) in windowed.items()}
 
     # Map the shared delays of each adjacent pair back to VCTRL
