@@ -25,6 +25,7 @@ SOURCE_OHMS = 100
 ENABLE_AT = 1.5e-9
 SEARCH_STEP = 0.03
 SEARCH_STEPS = 8
+SEARCH_MARGIN = 0.03
 
 
 def environment():
@@ -44,7 +45,10 @@ def environment():
 
 
 def band_search(env, period):
-    """Sweep bands from the shortest delay up at the input frequency and take the first that reaches a period."""
+    """Sweep bands from the shortest delay up at the input frequency and take the first that the search accepts.
+
+    Bands 0 to 2 must lock with VREG above the search threshold, band 3 only above VREG_LO.
+    """
     told = tuning.environment()
     netlist_text = Path(told["SIGNOFF_NETLIST"]).read_text()
     vh = round(env["vdd"] - tuning.VH_MARGIN, 4)
@@ -52,17 +56,21 @@ def band_search(env, period):
     for band in range(4):
         rows = tuning.run_band(told, band, steps, 1 / period, tuning.DWELL, "_search", netlist_text)
         vl = tuning.window_low(rows)
-        usable = sorted((v, delay) for v, _, delay, _ in rows if delay is not None)
-        vctrl = np.array([v for v, _ in usable])
-        delay = np.array([d for _, d in usable])
-        print(f"loop: band {band}, window {vl:.3f} to {vh:.3f} V, D {delay.min() * 1e12:.0f} to {delay.max() * 1e12:.0f} ps",
-              flush=True)
-        if vctrl.size < 2 or vctrl[0] > vl:
+        usable = sorted((v, vreg, delay) for v, vreg, delay, _ in rows if delay is not None)
+        vctrl = np.array([v for v, _, _ in usable])
+        vreg = np.array([level for _, level, _ in usable])
+        delay = np.array([d for _, _, d in usable])
+        if vctrl.size < 2 or not delay.min() <= period <= delay.max():
+            print(f"loop: band {band} does not reach a period", flush=True)
             continue
-        d_low = float(np.interp(vl, vctrl, delay))
-        if d_low >= period:
+        vlock = measure.preset_vctrl(vctrl, delay, period)
+        vreg_lock = float(np.interp(vlock, vctrl, vreg))
+        threshold = tuning.VREG_LO + (SEARCH_MARGIN if band < 3 else 0.0)
+        print(f"loop: band {band}, window {vl:.3f} to {vh:.3f} V, lock near VCTRL {vlock:.3f} V, "
+              f"VREG {vreg_lock:.3f} V against {threshold:.3f} V", flush=True)
+        if vlock >= vl and vreg_lock >= threshold:
             return band, (vl, vh), preset_voltage(vctrl, delay, (vl, vh), period)
-    raise SystemExit(f"loop: no band reaches a period of {period * 1e12:.1f} ps")
+    raise SystemExit(f"loop: no band is accepted for a period of {period * 1e12:.1f} ps")
 
 
 def preset_voltage(vctrl, delay, window, period):
@@ -179,8 +187,8 @@ def main():
     print(f"loop: band {band}, VCTRL preset {vctrl0:.4f} V, window {window[0]:.3f} to {window[1]:.3f} V", flush=True)
 
     # Settle, then step the input phase
-    step_cycle = int(os.environ.get("LOOP_STEP_CYCLE", "70"))
-    cycles = step_cycle + int(os.environ.get("LOOP_AFTER_CYCLES", "30"))
+    step_cycle = int(os.environ.get("LOOP_STEP_CYCLE", "60"))
+    cycles = step_cycle + int(os.environ.get("LOOP_AFTER_CYCLES", "25"))
     print(f"loop: transient of {cycles} cycles, phase step at cycle {step_cycle}", flush=True)
     before = time.time()
     start = bias_point(env, band, vctrl0)
@@ -214,7 +222,10 @@ def main():
     spacing = measure.spacing_errors(edges, period)
 
     # Bandwidth from the decay after the step
-    bandwidth = measure.decay_bandwidth(after_step, env["fin"])
+    response = after_step - static
+    peak = int(np.argmax(np.abs(response)))
+    noise = float(np.std(before_step[-SETTLE_WINDOW:]))
+    bandwidth = measure.decay_bandwidth(response[peak:], env["fin"], noise)
 
     print(f"loop: HL {''.join(map(str, hl))}, RAILHI {rails[0]}, RAILLO {rails[1]}, VCTRL {vctrl:.4f} V")
     print(f"loop: spacing errors {' '.join(f'{e * 1e12:+.2f}' for e in spacing)} ps")

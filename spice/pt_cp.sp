@@ -24,35 +24,35 @@ Ntp1a gp1 ICP1 vbpc VSS nmos_lvt l=20n nfin=1
 Ntp1b gp1 icp1b vbpc VDD pmos_lvt l=20n nfin=1
 Ntp1c gp1 ICP1 VDD VDD pmos_lvt l=20n nfin=1
 
-* main sink, 26 + 6 ICP0 + 12 ICP1 uA
-Nsb1 sn VBN sb VSS nmos_lvt l=20n nfin=13 $ 6.5 units, 26 uA at code 00
-Nsb2 sb VBN VSS VSS nmos_lvt l=20n nfin=13
-Ns01 sn gn0 s0 VSS nmos_lvt l=20n nfin=3 $ 1.5 units, ICP0 step of 6 uA
-Ns02 s0 gn0 VSS VSS nmos_lvt l=20n nfin=3
-Ns11 sn gn1 s1 VSS nmos_lvt l=20n nfin=6 $ 3 units, ICP1 step of 12 uA
-Ns12 s1 gn1 VSS VSS nmos_lvt l=20n nfin=6
+* main sink, 46 + 10 ICP0 + 20 ICP1 uA
+Nsb1 sn VBN sb VSS nmos_lvt l=20n nfin=23 $ 11.5 units, 46 uA at code 00, for 60 to 120 MHz at the S of the tuning bench
+Nsb2 sb VBN VSS VSS nmos_lvt l=20n nfin=23
+Ns01 sn gn0 s0 VSS nmos_lvt l=20n nfin=5 $ 2.5 units, ICP0 step of 10 uA
+Ns02 s0 gn0 VSS VSS nmos_lvt l=20n nfin=5
+Ns11 sn gn1 s1 VSS nmos_lvt l=20n nfin=10 $ 5 units, ICP1 step of 20 uA
+Ns12 s1 gn1 VSS VSS nmos_lvt l=20n nfin=10
 
 * main source, four fins for each sink fin
-Npb spb vbpc VDD VDD pmos_lvt l=20n nfin=52 $ single device at 0.5 uA a fin for compliance at VDD - 60 mV, ratio held by the replica loop
-Np0 sp0 gp0 VDD VDD pmos_lvt l=20n nfin=12 $ ICP0 leg, 6 uA
-Np1 sp1 gp1 VDD VDD pmos_lvt l=20n nfin=24 $ ICP1 leg, 12 uA
+Npb spb vbpc VDD VDD pmos_lvt l=20n nfin=92 $ single device at 0.5 uA a fin for compliance at VDD - 60 mV, ratio held by the replica loop
+Np0 sp0 gp0 VDD VDD pmos_lvt l=20n nfin=20 $ ICP0 leg, 10 uA
+Np1 sp1 gp1 VDD VDD pmos_lvt l=20n nfin=40 $ ICP1 leg, 20 uA
 
 * source steering, one switch pair a leg
-Nwub VCTRL INCB spb VDD pmos_lvt l=20n nfin=13 $ one fin for 2 uA in every leg and in the replica, so each drops what Nrpw drops
-Nwuib vidle INC spb VDD pmos_lvt l=20n nfin=13
-Nwu0 VCTRL INCB sp0 VDD pmos_lvt l=20n nfin=3
-Nwui0 vidle INC sp0 VDD pmos_lvt l=20n nfin=3
-Nwu1 VCTRL INCB sp1 VDD pmos_lvt l=20n nfin=6
-Nwui1 vidle INC sp1 VDD pmos_lvt l=20n nfin=6
+Nwub VCTRL INCB spb VDD pmos_lvt l=20n nfin=23 $ one fin for 2 uA in every leg and in the replica, so each drops what Nrpw drops
+Nwuib vidle INC spb VDD pmos_lvt l=20n nfin=23
+Nwu0 VCTRL INCB sp0 VDD pmos_lvt l=20n nfin=5
+Nwui0 vidle INC sp0 VDD pmos_lvt l=20n nfin=5
+Nwu1 VCTRL INCB sp1 VDD pmos_lvt l=20n nfin=10
+Nwui1 vidle INC sp1 VDD pmos_lvt l=20n nfin=10
 
 * sink steering
-Nwd VCTRL DEC sn VSS nmos_lvt l=20n nfin=4 $ 4 fins: the sink has 0.4 V of headroom at the bottom of the window
-Nwdi vidle DECB sn VSS nmos_lvt l=20n nfin=4
+Nwd VCTRL DEC sn VSS nmos_lvt l=20n nfin=7 $ 8 uA a fin: the sink has 0.4 V of headroom at the bottom of the window
+Nwdi vidle DECB sn VSS nmos_lvt l=20n nfin=7
 
 * replica branch
 Nrp rp vbpc VDD VDD pmos_lvt l=20n nfin=16 $ 8 uA, same density as Npb
 Nrpw rep VSS rp VDD pmos_lvt l=20n nfin=4 $ 2 uA a fin, as in every source leg
-Nrnw rep VDD rn VSS nmos_lvt l=20n nfin=1 $ a quarter of Nwd at code 01, the sink is not sensitive to its drop
+Nrnw rep VDD rn VSS nmos_lvt l=20n nfin=1 $ a seventh of Nwd at code 01, the sink is not sensitive to its drop
 Nrn1 rn VBN rs VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA
 Nrn2 rs VBN VSS VSS nmos_lvt l=20n nfin=4
 
@@ -77,7 +77,7 @@ Nbl1 ba ba VDD VDD pmos_slvt l=20n nfin=4 $ slvt load keeps ba above the pair ta
 Nbl2 vidle ba VDD VDD pmos_slvt l=20n nfin=4
 Nbt1 bt VBN bts VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA tail
 Nbt2 bts VBN VSS VSS nmos_lvt l=20n nfin=4
-Cidle vidle VSS {200f*cspread} $ holds vidle while a long pulse takes one current away, because the buffer sources only 8 uA
+Cidle vidle VSS {350f*cspread} $ holds vidle while a long pulse takes one current away, because the buffer sources only 8 uA
 
 * preset switch
 Npi presetb PRESET VDD VDD pmos_lvt l=20n nfin=2

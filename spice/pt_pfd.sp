@@ -26,12 +26,12 @@ Cw7 QB VSS {0.15f*wire}
 
 * pump driver, OUTB one stage behind OUT, with a latch to pull the crossings together
 .subckt pt_pfd_drive QB OUT OUTB VDD VSS
-Nd1 OUT QB VDD VDD pmos_slvt l=20n nfin=4 $ 4 fins drive 22 switch fins in the pump
-Nd2 OUT QB VSS VSS nmos_slvt l=20n nfin=4
+Nd1 OUT QB VDD VDD pmos_slvt l=20n nfin=6 $ 6 fins drive 38 switch fins in the pump
+Nd2 OUT QB VSS VSS nmos_slvt l=20n nfin=6
 Nd3 m QB VDD VDD pmos_slvt l=20n nfin=2
 Nd4 m QB VSS VSS nmos_slvt l=20n nfin=2
-Nd5 OUTB m VDD VDD pmos_slvt l=20n nfin=4
-Nd6 OUTB m VSS VSS nmos_slvt l=20n nfin=4
+Nd5 OUTB m VDD VDD pmos_slvt l=20n nfin=6
+Nd6 OUTB m VSS VSS nmos_slvt l=20n nfin=6
 Nd7 OUTB OUT VDD VDD pmos_slvt l=20n nfin=1 $ weak cross-coupled pair aligns OUT and OUTB
 Nd8 OUTB OUT VSS VSS nmos_slvt l=20n nfin=1
 Nd9 OUT OUTB VDD VDD pmos_slvt l=20n nfin=1

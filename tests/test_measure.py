@@ -249,6 +249,20 @@ def test_decay_bandwidth_ignores_the_noise_floor():
     assert measure.decay_bandwidth(errors, 2.4e9) == pytest.approx(100e6, rel=1e-6)
 
 
+def test_decay_bandwidth_stops_at_three_times_the_noise():
+    # Noise of 0.5 ps swamps the tail below 1.5 ps, where a 5 % floor alone would fit it
+    rng = np.random.default_rng(11)
+    errors = decay(80e6, 3.2e9, count=40, first=4 * PS)
+    clean = measure.decay_bandwidth(errors, 3.2e9)
+    noisy = errors + rng.normal(0, 0.5 * PS, errors.size)
+    noisy[:7] = errors[:7]
+    assert clean == pytest.approx(80e6, rel=1e-6)
+    assert measure.decay_bandwidth(noisy, 3.2e9, noise=0.5 * PS) == pytest.approx(80e6, rel=1e-6)
+    assert measure.decay_bandwidth(noisy, 3.2e9) < 0.95 * 80e6
+    with pytest.raises(ValueError):
+        measure.decay_bandwidth(errors, 3.2e9, noise=-1 * PS)
+
+
 @pytest.mark.parametrize("errors", [
     20 * PS * 1.1 ** np.arange(10),
     np.full(10, 20 * PS),

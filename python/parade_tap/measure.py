@@ -164,21 +164,27 @@ def worst_spacing_error(tap_edges, period) -> float:
     return float(np.max(np.abs(spacing_errors(tap_edges, period))))
 
 
-def decay_bandwidth(errors, f_ref) -> float:
-    """First-order bandwidth in Hz from the decay of the error after a step."""
+def decay_bandwidth(errors, f_ref, noise=0.0) -> float:
+    """First-order bandwidth in Hz from the decay of the error after a step.
+
+    The fit stops at 5 % of the first error, or at three times noise where that is higher.
+    """
     errors = as_vector(errors, "errors")
     f_ref = as_scalar(f_ref, "reference frequency", positive=True)
+    noise = as_scalar(noise, "noise")
+    if noise < 0:
+        raise ValueError("noise must not be negative")
     if errors[0] == 0:
         raise ValueError("the first error is zero, no step to follow")
 
     # Keep the samples ahead of the noise floor
-    floor = 0.05 * abs(errors[0])
+    floor = max(0.05 * abs(errors[0]), 3 * noise)
     below = np.flatnonzero(np.abs(errors) < floor)
     usable = errors[: below[0]] if below.size else errors
     if np.any(np.sign(usable) != np.sign(errors[0])):
-        raise ValueError("the error changes sign before it decays to 5 % of the step")
+        raise ValueError("the error changes sign before it decays to the floor")
     if usable.size < 4:
-        raise ValueError(f"only {usable.size} samples above 5 % of the step, needs 4")
+        raise ValueError(f"only {usable.size} samples above the floor of {floor:.3g}, needs 4")
 
     # Fit the decay ratio per period
     n = np.arange(usable.size)
