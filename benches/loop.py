@@ -27,6 +27,9 @@ SEARCH_STEP = 0.03
 SEARCH_STEPS = 8
 SEARCH_MARGIN = 0.03
 
+# Pump trim after reset, larger in the slower bands whose S is lower
+ICP_BY_BAND = (2, 3, 3, 3)
+
 
 def environment():
     """Corner and files that signoff hands to the command."""
@@ -118,7 +121,8 @@ def clock_source(period, cycles, step_cycle, step, vdd):
 
 def codes(band, vdd):
     """Static logic outputs during the run: band, pump trim and lane code 0."""
-    levels = {"B0": band & 1, "B1": band >> 1 & 1, "ICP0": 1, "ICP1": 0, "PRESET": 0}
+    icp = ICP_BY_BAND[band]
+    levels = {"B0": band & 1, "B1": band >> 1 & 1, "ICP0": icp & 1, "ICP1": icp >> 1 & 1, "PRESET": 0}
     levels |= {f"EVEN{k}": int(k == 0) for k in range(4)}
     levels |= {f"ODD{k}": int(k == 0) for k in range(4)}
     levels |= {f"WEIGHT{k}": 0 for k in range(16)}
@@ -163,7 +167,7 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {env['folder'] / 'loop.dat'} {taps} {lines} v(xdut.vctrl) v(xdut.vreg) v(hl0) v(hl1) v(hl2) v(railhi) v(raillo) v(xdut.ref) v(xdut.fb)
+wrdata {env['folder'] / 'loop.dat'} {taps} {lines} v(xdut.vctrl) v(xdut.vreg) v(hl0) v(hl1) v(hl2) v(railhi) v(raillo) v(xdut.ref) v(xdut.fb) v(xdut.xcore.ck0)
 echo RUN_COMPLETE
 .endc
 .end
@@ -174,6 +178,71 @@ def wrap_ic(start):
     """Initial conditions of the bias and pump nodes, a few to a line."""
     items = [f"v({node})={volts:.5f}" for node, volts in start.items()]
     return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+def evaluate(data, vdd, fin, step_cycle, window):
+    """Figures of a loop run from its waveforms. A figure that cannot be measured is left out with its reason."""
+    period = 1 / fin
+    figures, notes = {}, []
+    t = data["time"]
+    p0 = measure.diff_crossings(t, data["v(xdut.xcore.p0)"], data["v(xdut.xcore.n0)"])
+    p8 = measure.diff_crossings(t, data["v(xdut.xcore.p8)"], data["v(xdut.xcore.n8)"])
+    p8 = measure.edges_between(p8, ENABLE_AT, p0[-1] + period / 2)
+    errors = measure.delay_errors(p0, p8, period)
+    step_time = step_cycle * period + period / 4
+    before_step = errors[p8 < step_time]
+    after_step = errors[p8 > step_time + period]
+
+    # Lock before the step
+    settled = measure.settled(before_step, SETTLE_WINDOW)
+    static = measure.static_error(before_step, SETTLE_WINDOW)
+    check = p8[p8 < step_time][-1] + period / 2
+    hl = [measure.logic_level(t, data[f"v(hl{k})"], check, vdd) for k in range(3)]
+    rails = [measure.logic_level(t, data[name], check, vdd) for name in ("v(railhi)", "v(raillo)")]
+    vctrl = float(np.interp(check, t, data["v(xdut.vctrl)"]))
+    inside = window[0] <= vctrl <= window[1]
+    figures["locked"] = int(settled and hl == [0, 0, 1] and rails == [0, 0] and inside)
+    figures["phase_error_ps"] = abs(static) * 1e12
+    notes.append(f"HL {''.join(map(str, hl))}, RAILHI {rails[0]}, RAILLO {rails[1]}, VCTRL {vctrl:.4f} V, "
+                 f"D - T over the last {SETTLE_WINDOW} periods {np.min(before_step[-SETTLE_WINDOW:]) * 1e12:+.2f} "
+                 f"to {np.max(before_step[-SETTLE_WINDOW:]) * 1e12:+.2f} ps")
+    for tap, level in zip((2, 4, 6), hl):
+        figures[f"hl_p{tap}"] = level
+    figures["vctrl_lock_v"] = vctrl
+
+    # Sampler clock delay from P0, the part of t_r ahead of the sampler decision
+    try:
+        locked_p0 = p0[(p0 > step_time - SETTLE_WINDOW * period) & (p0 < step_time - period)]
+        clock_falls = measure.crossings(t, data["v(xdut.xcore.ck0)"], vdd / 2, "fall")
+        figures["clock_delay_ps"] = float(np.mean(measure.following_delays(locked_p0, clock_falls, period / 2))) * 1e12
+    except (KeyError, ValueError) as missing:
+        notes.append(f"sampler clock delay not measured: {missing}")
+
+    # Spacing of the tap lines in the last locked cycle
+    try:
+        lines = [measure.diff_crossings(t, data[f"v(ph{k})"], data[f"v(nh{k})"]) for k in range(8)]
+        first = lines[0][lines[0] < step_time - 2 * period][-1]
+        edges = [first] + [line[line > first][0] for line in lines[1:]] + [lines[0][lines[0] > first][0]]
+        spacing = measure.spacing_errors(edges, period)
+        figures["spacing_error_ps"] = float(np.max(np.abs(spacing))) * 1e12
+        notes.append(f"spacing errors {' '.join(f'{e * 1e12:+.2f}' for e in spacing)} ps, P0 to P1 first")
+    except (IndexError, ValueError) as missing:
+        notes.append(f"spacing not measured: {missing}")
+
+    # Bandwidth from the decay after the step
+    try:
+        response = after_step - static
+        peak = int(np.argmax(np.abs(response)))
+        noise = float(np.std(before_step[-SETTLE_WINDOW:]))
+        notes.append(f"step response {' '.join(f'{e * 1e12:+.2f}' for e in response[:12])} ps")
+
+        # A late input step must leave the line longer, so a falling response means swapped taps
+        if response[peak] <= 0:
+            raise ValueError("the line delay fell after a late input step")
+        figures["bandwidth_mhz"] = measure.decay_bandwidth(response[peak:], fin, noise) / 1e6
+    except ValueError as missing:
+        notes.append(f"bandwidth not measured: {missing}")
+    return figures, notes
 
 
 def main():
@@ -195,50 +264,16 @@ def main():
     spice.run(deck(env, band, vctrl0, period, cycles, step_cycle, start), env["folder"], "loop", minutes=28)
     print(f"loop: transient took {time.time() - before:.0f} s", flush=True)
 
+    # Measure and print the figures
     data = spice.read_wrdata(env["folder"] / "loop.dat")
-    t = data["time"]
-    p0 = measure.diff_crossings(t, data["v(xdut.xcore.p0)"], data["v(xdut.xcore.n0)"])
-    p8 = measure.diff_crossings(t, data["v(xdut.xcore.p8)"], data["v(xdut.xcore.n8)"])
-    p8 = measure.edges_between(p8, ENABLE_AT, p0[-1] + period / 2)
-    errors = measure.delay_errors(p0, p8, period)
-    step_time = step_cycle * period + period / 4
-    before_step = errors[p8 < step_time]
-    after_step = errors[p8 > step_time + period]
-
-    # Lock before the step
-    settled = measure.settled(before_step, SETTLE_WINDOW)
-    static = measure.static_error(before_step, SETTLE_WINDOW)
-    check = p8[p8 < step_time][-1] + period / 2
-    hl = [measure.logic_level(t, data[f"v(hl{k})"], check, env["vdd"]) for k in range(3)]
-    rails = [measure.logic_level(t, data[name], t[-1], env["vdd"]) for name in ("v(railhi)", "v(raillo)")]
-    vctrl = float(np.interp(check, t, data["v(xdut.vctrl)"]))
-    inside = window[0] <= vctrl <= window[1]
-    locked = settled and hl == [0, 0, 1] and rails == [0, 0] and inside
-
-    # Spacing of the tap lines in the last locked cycle
-    lines = [measure.diff_crossings(t, data[f"v(ph{k})"], data[f"v(nh{k})"]) for k in range(8)]
-    first = lines[0][lines[0] < step_time - 2 * period][-1]
-    edges = [first] + [line[line > first][0] for line in lines[1:]] + [lines[0][lines[0] > first][0]]
-    spacing = measure.spacing_errors(edges, period)
-
-    # Bandwidth from the decay after the step
-    response = after_step - static
-    peak = int(np.argmax(np.abs(response)))
-    noise = float(np.std(before_step[-SETTLE_WINDOW:]))
-    bandwidth = measure.decay_bandwidth(response[peak:], env["fin"], noise)
-
-    print(f"loop: HL {''.join(map(str, hl))}, RAILHI {rails[0]}, RAILLO {rails[1]}, VCTRL {vctrl:.4f} V")
-    print(f"loop: spacing errors {' '.join(f'{e * 1e12:+.2f}' for e in spacing)} ps")
-    print(f"locked = {int(locked)}")
-    print(f"phase_error_ps = {abs(static) * 1e12:.3f}")
-    print(f"spacing_error_ps = {float(np.max(np.abs(spacing))) * 1e12:.3f}")
-    print(f"bandwidth_mhz = {bandwidth / 1e6:.2f}")
-    print(f"band = {band}")
-    for tap, level in zip((2, 4, 6), hl):
-        print(f"hl_p{tap} = {level}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
+    figures, notes = evaluate(data, env["vdd"], env["fin"], step_cycle, window)
+    for note in notes:
+        print(f"loop: {note}")
+    figures["band"] = band
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.0f}")
+    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,224 @@
+"""Loop bench evaluation tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from loop_waves import (  # noqa: E402
+    PS, STEP_CYCLE, VDD, WINDOW, delay_errors, loop_run, spacing_errors,
+)
+
+FIN = 3.2e9
+PAIR = "v(xdut.xcore.{}{})"
+JUDGED = ("locked", "phase_error_ps", "spacing_error_ps", "bandwidth_mhz")
+
+
+def evaluate(data, fin=FIN):
+    return loop.evaluate(data, VDD, fin, STEP_CYCLE, WINDOW)
+
+
+def swap(data, first, second):
+    data[first], data[second] = data[second], data[first]
+    return data
+
+
+def same(figures, reference, names, tolerance=0.1):
+    return all(name in figures and abs(figures[name] - reference[name]) <= tolerance for name in names)
+
+
+# Locked run
+
+def test_locked_run_gives_its_figures():
+    figures, notes = evaluate(loop_run())
+    assert figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(1.5, abs=0.05)
+    assert figures["spacing_error_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["bandwidth_mhz"] == pytest.approx(100, rel=0.03)
+    assert figures["clock_delay_ps"] == pytest.approx(17, abs=0.1)
+    assert figures["vctrl_lock_v"] == pytest.approx(0.55, abs=1e-6)
+    assert [figures[f"hl_p{tap}"] for tap in (2, 4, 6)] == [0, 0, 1]
+    assert not any("not measured" in note for note in notes)
+
+
+@pytest.mark.parametrize("bandwidth", [70e6, 100e6])
+def test_bandwidth_follows_the_decay(bandwidth):
+    figures, _ = evaluate(loop_run(bandwidth=bandwidth))
+    assert figures["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.03)
+
+
+@pytest.mark.parametrize("static", [1.5 * PS, -1.5 * PS])
+def test_phase_error_is_a_magnitude(static):
+    figures, _ = evaluate(loop_run(static=static))
+    assert figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(1.5, abs=0.05)
+
+
+@pytest.mark.parametrize("delay", [9 * PS, 23 * PS])
+def test_clock_delay_follows_p0(delay):
+    figures, _ = evaluate(loop_run(clock_delay=delay))
+    assert figures["clock_delay_ps"] == pytest.approx(delay / PS, abs=0.1)
+
+
+# The worst spacing is taken by magnitude, wherever it lies
+@pytest.mark.parametrize("spacing", [
+    (-3 * PS, 0.0, 1 * PS, 0.0, 0.0, 0.0, 0.0),
+    (2 * PS, 0.0, 0.0, 0.5 * PS, 0.0, 0.0, 0.5 * PS),
+], ids=["largest first", "largest last"])
+def test_worst_spacing_error(spacing):
+    figures, notes = evaluate(loop_run(spacing=spacing))
+    assert figures["spacing_error_ps"] == pytest.approx(3.0, abs=0.05)
+
+    # Check the signed list, P0 to P1 first
+    listed = next(note for note in notes if note.startswith("spacing errors"))
+    values = [float(word) for word in listed.split()[2:10]]
+    assert values == pytest.approx([error / PS for error in spacing_errors(spacing)], abs=0.05)
+
+
+def test_slower_input_clock():
+    fin = 2.4e9
+    figures, _ = evaluate(loop_run(fin=fin, bandwidth=70e6), fin)
+    assert figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(1.5, abs=0.05)
+    assert figures["bandwidth_mhz"] == pytest.approx(70, rel=0.03)
+    assert figures["spacing_error_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("lag", [20 * PS, 90 * PS, 280 * PS])
+def test_figures_do_not_depend_on_the_input_to_p0_delay(lag):
+    figures, _ = evaluate(loop_run(lag=lag))
+    reference, _ = evaluate(loop_run())
+    assert figures == pytest.approx(reference, abs=0.01)
+
+
+# Swapped inputs
+
+@pytest.mark.parametrize("tap", [0, 8])
+def test_swapped_pair_is_not_locked(tap):
+    data = swap(loop_run(), PAIR.format("p", tap), PAIR.format("n", tap))
+    figures, _ = evaluate(data)
+    assert figures["locked"] == 0
+    assert figures["phase_error_ps"] > 100
+
+
+def test_swapped_tap_line_leaves_the_spacing_out():
+    figures, notes = evaluate(swap(loop_run(), "v(ph3)", "v(nh3)"))
+    assert "spacing_error_ps" not in figures
+    assert any(note.startswith("spacing not measured") for note in notes)
+
+
+def test_inverted_sampler_clock_leaves_the_clock_delay_out():
+    data = loop_run()
+    data["v(xdut.xcore.ck0)"] = VDD - data["v(xdut.xcore.ck0)"]
+    figures, _ = evaluate(data)
+    assert "clock_delay_ps" not in figures
+
+
+def test_swapped_p0_and_p8_change_the_judged_figures():
+    data = loop_run()
+    swap(data, PAIR.format("p", 0), PAIR.format("p", 8))
+    swap(data, PAIR.format("n", 0), PAIR.format("n", 8))
+    figures, _ = evaluate(data)
+    reference, _ = evaluate(loop_run())
+    assert not same(figures, reference, JUDGED)
+
+
+# Not locked
+
+@pytest.mark.parametrize("hl", [(0, 1, 0), (1, 0, 0), (0, 0, 0), (0, 1, 1)])
+def test_wrong_harmonic_code_is_not_locked(hl):
+    figures, _ = evaluate(loop_run(hl=hl))
+    assert figures["locked"] == 0
+    assert [figures[f"hl_p{tap}"] for tap in (2, 4, 6)] == list(hl)
+
+
+@pytest.mark.parametrize("rails", [(1, 0), (0, 1)])
+def test_rail_flag_is_not_locked(rails):
+    figures, _ = evaluate(loop_run(rails=rails))
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("vctrl", [WINDOW[0] - 0.01, WINDOW[1] + 0.01])
+def test_vctrl_outside_the_window_is_not_locked(vctrl):
+    figures, _ = evaluate(loop_run(vctrl=vctrl))
+    assert figures["locked"] == 0
+    assert figures["vctrl_lock_v"] == pytest.approx(vctrl, abs=1e-6)
+
+
+def test_still_converging_is_not_locked():
+    approach = 0.93
+
+    # Keep the last 20 periods within 5 ps so that only their spread fails
+    last = delay_errors(1 / FIN, -1.5 * PS, 100e6, approach)[STEP_CYCLE - 21:STEP_CYCLE - 1]
+    assert np.max(np.abs(last)) < 5 * PS
+    assert np.ptp(last) > 1 * PS
+
+    figures, _ = evaluate(loop_run(approach=approach))
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("static", [6 * PS, -6 * PS])
+def test_static_error_beyond_the_tolerance_is_not_locked(static):
+    figures, _ = evaluate(loop_run(static=static))
+    assert figures["locked"] == 0
+    assert figures["phase_error_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+# Missing and garbled input
+
+@pytest.mark.parametrize("name", [
+    "time", "v(hl0)", "v(hl2)", "v(railhi)", "v(raillo)", "v(xdut.vctrl)",
+    "v(xdut.xcore.p0)", "v(xdut.xcore.n8)", "v(ph3)",
+])
+def test_missing_vector_raises(name):
+    data = loop_run()
+    del data[name]
+    with pytest.raises((KeyError, ValueError)):
+        evaluate(data)
+
+
+def test_missing_sampler_clock_is_noted():
+    data = loop_run()
+    del data["v(xdut.xcore.ck0)"]
+    figures, notes = evaluate(data)
+    assert "clock_delay_ps" not in figures
+    assert any(note.startswith("sampler clock delay not measured") for note in notes)
+    assert figures["locked"] == 1
+    assert figures["bandwidth_mhz"] == pytest.approx(100, rel=0.03)
+
+
+@pytest.mark.parametrize("name", [
+    "v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(xdut.xcore.p8)", "v(xdut.xcore.n8)", "v(hl1)",
+])
+def test_nan_raises(name):
+    data = loop_run()
+    data[name][5000] = math.nan
+    with pytest.raises(ValueError):
+        evaluate(data)
+
+
+def test_nan_in_a_tap_line_leaves_the_spacing_out():
+    data = loop_run()
+    data["v(nh5)"][5000] = math.nan
+    figures, notes = evaluate(data)
+    assert "spacing_error_ps" not in figures
+    assert any(note.startswith("spacing not measured") and "NaN" in note for note in notes)
+
+
+def test_flag_between_levels_raises():
+    data = loop_run()
+    data["v(hl2)"] = np.full_like(data["time"], VDD / 2)
+    with pytest.raises(ValueError):
+        evaluate(data)
+
+
+def test_truncated_run_raises():
+    data = loop_run()
+    cut = data["time"] < 0.4 * data["time"][-1]
+    with pytest.raises(ValueError):
+        evaluate({name: values[cut] for name, values in data.items()})
