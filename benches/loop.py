@@ -28,7 +28,7 @@ SEARCH_STEPS = 8
 SEARCH_MARGIN = 0.03
 
 # Pump trim after reset, larger in the slower bands whose S is lower
-ICP_BY_BAND = (2, 3, 3, 3)
+ICP_BY_BAND = (2, 2, 3, 3)
 
 
 def environment():
@@ -58,7 +58,12 @@ def band_search(env, period):
     steps = [round(vh - k * SEARCH_STEP, 4) for k in range(SEARCH_STEPS)]
     for band in range(4):
         rows = tuning.run_band(told, band, steps, 1 / period, tuning.DWELL, "_search", netlist_text)
-        vl = tuning.window_low(rows)
+        try:
+            vl = tuning.window_low(rows)
+        except ValueError:
+            # VREG stays above VREG_LO over the whole sweep, so VL lies below it
+            vl = min(steps)
+            print(f"loop: VREG stays above VREG_LO down to {vl:.3f} V, taken as the window low end", flush=True)
         usable = sorted((v, vreg, delay) for v, vreg, delay, _ in rows if delay is not None)
         vctrl = np.array([v for v, _, _ in usable])
         vreg = np.array([level for _, level, _ in usable])

@@ -13,7 +13,7 @@ from parade_tap import tuning as line_tuning  # noqa: E402
 VREG_LO = 0.25
 VH_MARGIN = 0.06
 STEP = 0.035
-SPAN = 0.28
+SPAN = 0.315
 F_CLOCK = 2.4e9
 EDGE = 25e-12
 SOURCE_OHMS = 50
@@ -167,12 +167,22 @@ def main():
         usable.sort()
         curves[band] = ([row[0] for row in usable], [row[2] for row in usable])
 
-    # Judge the bands over the window
+    # Judge the bands that gave a curve, from band 0 up
+    judged = []
+    for band in BANDS:
+        if len(curves[band][0]) < 2:
+            print(f"tuning: band {band} gave {len(curves[band][0])} delays in the window, too few for a curve")
+            break
+        judged.append(band)
+    if len(judged) < 2:
+        raise ValueError(f"only bands {judged} gave a curve")
+    curves = {band: curves[band] for band in judged}
     summary = measure.band_summary(curves, vl, vh, stopped)
-    for band in BANDS[:-1]:
+    for band in judged[:-1]:
         print(f"overlap band={band} with={band + 1} pct={summary['overlaps_pct'][band]:.1f}")
     band0_vh = float(np.interp(vh, *curves[0]))
-    top_vl = float(np.interp(max(vl, curves[BANDS[-1]][0][0]), *curves[BANDS[-1]]))
+    top = judged[-1]
+    top_vl = float(np.interp(max(vl, curves[top][0][0]), *curves[top]))
     vreg_vh = float(np.interp(vh, [r[0] for r in sorted(rows[0])], [r[1] for r in sorted(rows[0])]))
 
     # Report the slope at the lock points
@@ -185,14 +195,17 @@ def main():
     kdl = line_tuning.kdl_max(curves, vl, vh)
     print(f"fmin_ghz = {summary['fmin_ghz']:.4f}")
     print(f"fmax_ghz = {summary['fmax_ghz']:.4f}")
-    print(f"overlap_pct = {summary['overlap_pct']:.2f}")
+    if judged == list(BANDS):
+        print(f"overlap_pct = {summary['overlap_pct']:.2f}")
+    else:
+        print(f"tuning: no overlap figure, because band {judged[-1] + 1} gave no curve")
     print(f"vl_v = {vl:.4f}")
     print(f"vh_v = {vh:.4f}")
     print(f"vreg_lo_v = {VREG_LO:.4f}")
     print(f"vgs_follower_v = {vh - vreg_vh:.4f}")
     print(f"stage_band0_vh_ps = {band0_vh / 8 * 1e12:.2f}")
-    if BANDS[-1] in stopped:
-        print(f"tuning: band {BANDS[-1]} stops above VL, {top_vl / 8 * 1e12:.1f} ps a stage at its last point")
+    if top != BANDS[-1] or top in stopped:
+        print(f"tuning: band {top} stops above VL, {top_vl / 8 * 1e12:.1f} ps a stage at its last point")
     else:
         print(f"stage_band3_vl_ps = {top_vl / 8 * 1e12:.2f}")
     print(f"kdl_max_ns_per_v = {kdl * 1e9:.3f}")

@@ -4,7 +4,7 @@ pt_ctrl is the SystemVerilog control logic of the IP. It runs on CLKDIV while CK
 
 ## Start-up and band search
 
-1. Reset sets BAND to 0 (the shortest delay), PRESET high and PDEN low. ICP takes its reset value for the band (2 in band 0, 3 in bands 1 to 3), because S at the lock point falls in the slower bands.
+1. Reset sets BAND to 0 (the shortest delay), PRESET high and PDEN low. ICP takes its reset value for the band (2 in bands 0 and 1, 3 in bands 2 and 3), because S at the lock point falls in the slower bands.
 2. After 4 cycles PRESET falls and PDEN rises. The PFD arms on the first FB edge.
 3. After 32 cycles the logic reads RAILLO, RAILHI, ALIVE and HL. In bands 0 to 2 the band is accepted only when VREG clears the search threshold, which lies above the RAILLO threshold by more than the ripple that the ladder passes and inside the band overlap. Otherwise BAND steps up and the sequence restarts at step 1. After acceptance, and in band 3, only the RAILLO threshold counts.
 4. HL = 001 with neither rail flag, and a change of ALIVE within every 8 cycles, for 16 consecutive checks asserts LOCK.
