@@ -19,7 +19,7 @@ First reading
      - Restored P0 clocked the REF flip-flop and three sampler clocks, restored P8 only the FB flip-flop, so REF lagged by 3 to 9 ps and the loop moved P8 by that much.
      - blocks static error
      - Both restorers are one cell with its own sampler clock buffer, and restored P8 drives three dummy sampler clocks and the same divider load as REF (pt_core, pt_dll).
-     - REF-to-FB skew with equal inputs (restorer block bench); ``loop.phase_error_ps``.
+     - REF-to-FB skew with equal inputs: -0.30 ps at tt (``benches/blocks/restore.py``); ``loop.phase_error_ps``.
    * - R2
      - D0 driven at full swing was faster than D1 to D8.
      - blocks spacing
@@ -29,12 +29,12 @@ First reading
      - The ripple budget took one K_DL, but K_DL reaches 4 to 9 ns/V near VREG_LO.
      - blocks ripple jitter
      - VREG/VDD transfer at most 0.02 at the largest K_DL in use, follower at no more than 3 µA a fin.
-     - Regulator transfer at 100 MHz (line block bench); ``ripple.added_pp_ps`` (pending).
+     - Regulator transfer VREG/VDD at 100 MHz of 0.019 to 0.021 at tt (scratch .ac decks of pt_reg, not a project bench); ``ripple.added_pp_ps`` (pending).
    * - R4
      - A kit flip-flop PFD has a 50 to 75 ps reset overlap, which with 3 % pump mismatch gives 2 ps.
      - risks static error
      - Custom PFD flip-flops with a short reset, replica-matched pump, blind time below every band's preset delay.
-     - Pump I_up/I_dn mismatch over the window, PFD overlap and blind time (pump and PFD block benches); ``loop.phase_error_ps``.
+     - Pump mismatch over 0.40 V to VH at every ICP code: 0.88 % at tt (``benches/blocks/cp_currents.py``). PFD overlap 22.3 ps, blind time 40 to 60 ps, zero-charge offset -0.90 ps at tt and 3.2 GHz (``benches/blocks/pfd_cp.py``); ``loop.phase_error_ps``.
    * - R5
      - A PMOS-input StrongARM evaluates with its clock low, so clocked by restored P0 it read 110 at lock.
      - blocks lock
@@ -59,7 +59,7 @@ First reading
      - An input outage or a dead line leaves LOCK high.
      - risks lock detection
      - pt_ckdet raises CKLOSS, and ALIVE (restored P0 divided by 64) is read at every check.
-     - pt_ckdet block bench; logic bench cases (pending).
+     - CKLOSS 1.61 ns after the clock stops at tt (``benches/blocks/ckdet.py``); logic bench cases (pending).
    * - R10
      - The band search never steps down, so a start between T and 2T locks at 2T for ever.
      - risks lock time
@@ -89,7 +89,7 @@ First reading
      - An slvt preset switch leaks 41 nA a fin at ff_hot.
      - minor
      - rvt PMOS preset switch.
-     - VCTRL leakage at ff_hot (pump block bench); ``loop.phase_error_ps`` at ff_hot.
+     - VCTRL leakage at ff_hot with the pump idle: +21.5 nA at 0.40 V and -14.6 nA at VH (``benches/blocks/cp_leakage.py``); ``loop.phase_error_ps`` at ff_hot.
    * - M2
      - The CPU budgets added up to more than the CI aim.
      - minor
