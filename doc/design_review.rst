@@ -24,7 +24,7 @@ First reading
      - D0 driven at full swing was faster than D1 to D8.
      - blocks spacing
      - Two lead-in stages L1 and L2 of the same cell and loads ahead of D0 (pt_line).
-     - ``loop.spacing_error_ps``, which includes the P0 to P1 spacing; ``spacing.error_ps`` (pending).
+     - ``loop.spacing_error_ps``, which includes the P0 to P1 spacing: 2.40 ps at tt and 3.2 GHz, where P0 to P1 is the worst spacing (-2.40 ps); ``spacing.error_ps`` (pending).
    * - R3
      - The ripple budget took one K_DL, but K_DL reaches 4 to 9 ns/V near VREG_LO.
      - blocks ripple jitter
@@ -39,7 +39,7 @@ First reading
      - A PMOS-input StrongARM evaluates with its clock low, so clocked by restored P0 it read 110 at lock.
      - blocks lock
      - The samplers are clocked through the inverting clock buffer of the restorer (OUTCK), which is counted in t_r.
-     - ``loop.hl_p2``, ``loop.hl_p4``, ``loop.hl_p6`` after lock, and ``loop.locked``, which requires HL = 001.
+     - HL reads 001 after lock at every point the loop bench measured (``loop.hl_p2``, ``loop.hl_p4``, ``loop.hl_p6``), and ``loop.locked`` requires it.
    * - R6
      - The harmonic pattern table was wrong in places.
      - minor
@@ -49,7 +49,7 @@ First reading
      - A static error e lands on the wrap spacing as 7e/8.
      - blocks spacing
      - Static error budget of 2 ps, and all eight spacings measured in the locked loop.
-     - ``loop.spacing_error_ps``, P7 to the next P0 included.
+     - ``loop.spacing_error_ps``, P7 to the next P0 included: 2.40 and 2.73 ps at tt, 3.01 ps at ff_hot and 3.2 GHz.
    * - R8
      - Rail comparators with 4-fin inputs decide at their threshold one part in five.
      - risks range
@@ -69,7 +69,7 @@ First reading
      - A replica-biased pump cannot hold 60 to 120 MHz.
      - blocks bandwidth
      - Fixed I_cp near 34 µA with the ICP trim, after S is measured at each corner.
-     - ``loop.bandwidth_mhz``; ``model.bw_min_mhz`` and ``model.bw_max_mhz`` (pending).
+     - ``loop.bandwidth_mhz``: 76.7 and 90.2 MHz at tt, 50.5 MHz at ss_cold and 3.2 GHz, so the ICP trim for each corner is still open; ``model.bw_min_mhz`` and ``model.bw_max_mhz`` (pending).
    * - R12
      - The mismatch budget did not fit the power budget.
      - blocks spacing
@@ -79,7 +79,7 @@ First reading
      - VL sat below the follower's V_GS, so the line was dead at VL.
      - risks range
      - RAILLO compares VREG with VREG_LO, and VL = V_GS + VREG_LO.
-     - ``tuning.vl_v``, ``tuning.vh_v`` and ``tuning.overlap_pct`` on that window.
+     - ``tuning.vl_v`` and ``tuning.vh_v``: 0.441 to 0.640 V at tt, 0.451 to 0.605 V at ss_cold, 0.407 to 0.675 V at ff_hot. ``tuning.overlap_pct`` on that window: 60.2 % at tt and 61.4 % at ff_hot, no figure at ss_cold (pending).
    * - R14
      - Tap edges too sharp for a linear blend at 2.4 GHz.
      - blocks INL
@@ -112,7 +112,7 @@ Second reading
      - With t_r of 85 ps at ss_cold and 3.2 GHz, HL reads 101 at lock and the part never locks, while no row depends on HL.
      - blocks lock
      - ``loop.locked`` requires HL = 001 from the transistor samplers and both rail flags low. The loop prints the sampler clock delay from P0.
-     - ``loop.locked``, ``loop.clock_delay_ps``.
+     - ``loop.locked``; ``loop.clock_delay_ps`` of 19.6 to 21.2 ps, and t_r of 30 to 43 ps at every corner (``benches/blocks/restore.py``). t_r is not yet handed to the model, which is not built.
    * - C2
      - Search and loss of lock share one RAILLO threshold, so ripple can keep the logic from ever deciding.
      - risks lock
@@ -127,7 +127,7 @@ Second reading
      - No block supplies the bias currents, so an ideal 34 µA would pass the bandwidth rows.
      - blocks bandwidth
      - pt_bias, a transistor reference with start-up, feeds every current source, and the loop bench uses it.
-     - ``loop.bandwidth_mhz``; bias spread over corners (pump block bench).
+     - ``loop.bandwidth_mhz``; unit currents of 0.88 to 1.13 of tt over the corners (``benches/blocks/bias_startup.py``). The spread is not yet in the ICP budget.
    * - C5
      - The direction of WEIGHT was undefined, so the decoder and the interpolator could disagree by 10 codes.
      - blocks lane

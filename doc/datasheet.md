@@ -42,7 +42,11 @@ The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4
 
 ## Lock
 
+The loop bench measures its own band curve at the input frequency, chooses the band as the search does, presets VCTRL so that the line is 12 % short of a period, and starts the transient from the operating point of the bias and the pump. After 60 periods it steps the input phase by T/16. The figures of every point are in the results table of the README. At tt the loop locks in band 0 at 3.2 GHz and in band 1 at 2.4 GHz, with a static phase error of 2.5 ps and a bandwidth of 77 and 90 MHz.
+
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
+
+The plot comes from a run of benches/loop.py at tt and 3.2 GHz outside sign-off, on the same cells.
 
 ## Known limits of this design
 

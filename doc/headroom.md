@@ -18,6 +18,8 @@ V_GS comes from the kit tables (follower V_GS, VREG 0.30 V, ss_cold). The stage 
 
 The stage carries a fixed 1.3 fF on each output besides the band loads, so that band 3 still reaches 57 ps a stage at ff_hot with VREG at VREG_LO (0.25 V). That fixed load is the first thing to trim if band 0 runs short of headroom once the real tap loads are in place. The next remedies are weaker keepers (now a third of the main inverter) and a wider follower.
 
+The tuning bench confirms it on the whole regulator and line with every tap load in place: in `signoff run signoff/parade_tap.toml` at ss_cold it gave 27.7 ps a stage for band 0 at VH (`tuning.stage_band0_vh_ps`) with a follower V_GS of 0.235 V (`tuning.vgs_follower_v`), schematic.
+
 You can check the answer on the whole regulator and line with the tuning bench, which prints `stage_band0_vh_ps` and `vgs_follower_v`:
 
 ```
