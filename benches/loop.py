@@ -160,7 +160,7 @@ Rsrc src ckin {SOURCE_OHMS}
 Vpden pden 0 PWL(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + EDGE:.3e} {env['vdd']:g})
 
 Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
-+ hl0 hl1 hl2 railhi raillo alive mon vdd 0 pt_dll
++ hl0 hl1 hl2 railhi railsr raillo alive mon vdd 0 pt_dll
 
 * Initial voltages across capacitors to VDD count from the VDD node, so it is set too
 .ic v(vdd)={env['vdd']:g} v(xdut.vctrl)={vctrl0:.5f}

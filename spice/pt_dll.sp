@@ -2,7 +2,7 @@
 .subckt pt_dll CKIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NH7 CKOUT CLKDIV
 + CKLOSS B0 B1 ICP0 ICP1 PRESET PDEN EVEN0 EVEN1 EVEN2 EVEN3 ODD0 ODD1 ODD2 ODD3 WEIGHT0 WEIGHT1
 + WEIGHT2 WEIGHT3 WEIGHT4 WEIGHT5 WEIGHT6 WEIGHT7 WEIGHT8 WEIGHT9 WEIGHT10 WEIGHT11 WEIGHT12
-+ WEIGHT13 WEIGHT14 WEIGHT15 HL0 HL1 HL2 RAILHI RAILLO ALIVE MON VDD VSS
++ WEIGHT13 WEIGHT14 WEIGHT15 HL0 HL1 HL2 RAILHI RAILSR RAILLO ALIVE MON VDD VSS
 
 * input buffer and bias
 Xinbuf CKIN CK CKB VDD VSS pt_inbuf
@@ -17,9 +17,10 @@ Xpfd REF FB PDEN INC INCB DEC DECB VDD VSS pt_pfd
 Xcp INC INCB DEC DECB PRESET ICP0 ICP1 VBN VBP VCTRL VDD VSS pt_cp
 
 * rail comparators
-Xladder VREFLO VREFHI VDD VSS pt_ladder
+Xladder VREFLO VREFSR VREFHI VDD VSS pt_ladder
 Xraillo VREFLO VREG CLKDIV RAILLO RAILLOB VDD VSS pt_sampler
 Xrailhi VCTRL VREFHI CLKDIV RAILHI RAILHIB VDD VSS pt_sampler_n
+Xrailsr VREFSR VCTRL CLKDIV RAILSR RAILSRB VDD VSS pt_sampler_n
 
 * lane interpolator and monitor sampler
 Xinterp PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NH7 EVEN0 EVEN1 EVEN2 EVEN3 ODD0
@@ -52,8 +53,10 @@ Cwdec DEC VSS {0.15f*wire}
 Cwdecb DECB VSS {0.15f*wire}
 Cwvreflo VREFLO VSS {0.15f*wire}
 Cwvrefhi VREFHI VSS {0.15f*wire}
+Cwvrefsr VREFSR VSS {0.15f*wire}
 Cwraillob RAILLOB VSS {0.15f*wire}
 Cwrailhib RAILHIB VSS {0.15f*wire}
+Cwrailsrb RAILSRB VSS {0.15f*wire}
 Cwmonb MONB VSS {0.15f*wire}
 Cwalive8 ALIVE8 VSS {0.15f*wire}
 Cwfbdiv8 FBDIV8 VSS {0.15f*wire}

@@ -19,15 +19,17 @@ def deck(head, include, vdd):
 {head}{include}
 Vdd vdd 0 {vdd}
 Vladder vladder 0 {vdd}
-Xdut vreflo vrefhi vladder 0 pt_ladder
+Xdut vreflo vrefsr vrefhi vladder 0 pt_ladder
+Xsr vrefsr vdd vdd q3 qb3 vdd 0 pt_sampler_n
 Xhi vdd vrefhi vdd q1 qb1 vdd 0 pt_sampler_n
 Xlo vreflo vdd vdd q2 qb2 vdd 0 pt_sampler
 .control
 op
 let high = v(vrefhi)
 let low = v(vreflo)
+let search = v(vrefsr)
 let current = -i(vladder)
-print high low current
+print high low search current
 echo RUN_COMPLETE
 .endc
 .end
@@ -53,6 +55,7 @@ def main():
         print(f"FAILED {fault}", flush=True)
     print(f"ladder_vrefhi_v = {high:.4f}")
     print(f"ladder_vreflo_v = {low:.4f}")
+    print(f"ladder_vrefsr_v = {found['search']:.4f}")
     print(f"ladder_current_ua = {current * 1e6:.3f}")
     if faults:
         raise SystemExit(1)

@@ -29,7 +29,7 @@ pt_bias makes two gate voltages for every current source in the IP. VBN is the g
 | pt_restore | INP INN OUT OUTCK VDD VSS | VREG-swing pair to a VDD-swing edge (OUT), and the inverted sampler clock buffer (OUTCK) with its three sampler clock loads |
 | pt_sampler | INP INN CLK Q QB VDD VSS | PMOS-input StrongARM with SR latch, for inputs near VSS or at VREG swing; it evaluates while CLK is low |
 | pt_sampler_n | INP INN CLK Q QB VDD VSS | NMOS-input StrongARM with SR latch, for inputs near VDD; it evaluates while CLK is high |
-| pt_ladder | VREFLO VREFHI VDD VSS | resistor ladder for the rail comparator thresholds |
+| pt_ladder | VREFLO VREFSR VREFHI VDD VSS | resistor ladder for the rail and search comparator thresholds |
 | pt_interp | PH0 … PH7 NH0 … NH7 EVEN0 … EVEN3 ODD0 … ODD3 WEIGHT0 … WEIGHT15 VBP CKOUT VDD VSS | lane interpolator and CML-to-CMOS output buffer |
 | pt_div8 | CK CLKDIV VDD VSS | three TSPC divide-by-2 stages |
 | pt_ckdet | CK VBP CKLOSS VDD VSS | missing-clock detector |
@@ -42,7 +42,7 @@ pt_line has the ports CKP CKN B0 B1 P0 N0 … P8 N8 PH0 NH0 … PH8 NH8 VREG VSS
 
 pt_core has the ports CKP CKN B0 B1 VCTRL VBN REF FB HL0 HL1 HL2 PH0 NH0 … PH8 NH8 VREG VDD VSS. It contains pt_reg, pt_line and every tap load: on each tap one pt_restore input and one pt_sampler input. The restorer on P0 gives REF and clocks the three harmonic samplers on P2, P4 and P6 (HL0 to HL2) from its OUTCK. The restorer on P8 gives FB and drives three dummy sampler clocks from its OUTCK, so that REF and FB carry the same load. The restorers and samplers on the other taps are dummies with their outputs unloaded. The tuning bench and pt_dll both use pt_core, so the line sees the same loads in both.
 
-pt_dll is the whole IP with one lane. Its ports are those of the architecture, with the buses written bit by bit: CKIN PH0 … PH7 NH0 … NH7 CKOUT CLKDIV CKLOSS B0 B1 ICP0 ICP1 PRESET PDEN EVEN0 … EVEN3 ODD0 … ODD3 WEIGHT0 … WEIGHT15 HL0 HL1 HL2 RAILHI RAILLO ALIVE MON VDD VSS. HL0 is the P2 sampler, HL1 the P4 sampler and HL2 the P6 sampler. VCTRL and VREG are internal nets of pt_dll.
+pt_dll is the whole IP with one lane. Its ports are those of the architecture, with the buses written bit by bit: CKIN PH0 … PH7 NH0 … NH7 CKOUT CLKDIV CKLOSS B0 B1 ICP0 ICP1 PRESET PDEN EVEN0 … EVEN3 ODD0 … ODD3 WEIGHT0 … WEIGHT15 HL0 HL1 HL2 RAILHI RAILSR RAILLO ALIVE MON VDD VSS. HL0 is the P2 sampler, HL1 the P4 sampler and HL2 the P6 sampler. VCTRL and VREG are internal nets of pt_dll.
 
 ## Lane code
 
