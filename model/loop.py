@@ -1,0 +1,274 @@
+"""Sampled loop model"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+PERIODS_PER_CYCLE = 8
+ALIVE_HALF_PERIODS = 32
+HARMONIC_TAPS = (2, 4, 6)
+ARMING = ("fb", "ref")
+
+
+@dataclass
+class Flags:
+    hl: tuple
+    railhi: int
+    railsr: int
+    raillo: int
+    alive: int
+    mon: int
+
+
+@dataclass
+class Record:
+    time_s: float
+    vctrl: float
+    vreg: float
+    delay: float
+    error: float
+
+
+def level_at(time, period):
+    """Level of a clock that is high for the first half period after its rising edge at 0."""
+    return int(time % period < period / 2)
+
+
+def harmonic_levels(delay, period, t_r):
+    """HL as the samplers read it, tap k showing the level P0 had at t_r - kD/8."""
+    return tuple(level_at(t_r - tap * delay / 8, period) for tap in HARMONIC_TAPS)
+
+
+def monitor_level(delay, period, ck_to_p0, interp_delay, code):
+    """CK as the monitor sampler reads it on the CKOUT edge of a lane code."""
+    return level_at(ck_to_p0 + interp_delay + (code % 128) * delay / 128, period)
+
+
+class BandLine:
+    """VREG against VCTRL and delay against VREG of one band, with the point where the line stops."""
+
+    def __init__(self, curve, tuning_clock_hz, vdd):
+        running = np.isfinite(curve.delay)
+        if np.count_nonzero(running) < 2:
+            raise ValueError("a band curve needs two or more running points")
+        self.vctrl = curve.vctrl
+        self.vreg = curve.vreg
+        self.vdd = vdd
+        self.run_vreg = curve.vreg[running]
+        self.run_log_delay = np.log(curve.delay[running])
+        if np.any(np.diff(self.run_vreg) <= 0):
+            raise ValueError("a band curve needs VREG rising with VCTRL where the line runs")
+
+        # Stage share of the period at the last running point of the tuning run
+        self.share = float(curve.delay[running][0]) / 8 * tuning_clock_hz
+
+    def vreg_at(self, vctrl):
+        # Extend the end segments, since the preset may lie past the curve top
+        v, r = self.vctrl, self.vreg
+        if vctrl < v[0]:
+            level = r[0] + (vctrl - v[0]) * (r[1] - r[0]) / (v[1] - v[0])
+        elif vctrl > v[-1]:
+            level = r[-1] + (vctrl - v[-1]) * (r[-1] - r[-2]) / (v[-1] - v[-2])
+        else:
+            level = float(np.interp(vctrl, v, r))
+        return min(max(level, 0.0), self.vdd)
+
+    def delay_at(self, vreg, period):
+        """Line delay P0 to P8, NaN when a stage needs more than its share of the period."""
+        r, d = self.run_vreg, self.run_log_delay
+        if vreg < r[0]:
+            return math.nan
+        if vreg > r[-1]:
+            delay = math.exp(d[-1] + (vreg - r[-1]) * (d[-1] - d[-2]) / (r[-1] - r[-2]))
+        else:
+            delay = math.exp(float(np.interp(vreg, r, d)))
+        if delay / 8 > self.share * period:
+            return math.nan
+        return delay
+
+
+SCALARS = ("vdd", "tuning_clock_hz", "c_loop_f", "leak_a", "pfd_offset_s", "overlap_s", "blind_s", "reg_pole_hz",
+           "t_r_s", "vref_lo_v", "vref_sr_v", "vref_hi_v", "preset_vctrl_v", "t_start_s", "ck_to_p0_s", "interp_delay_s")
+
+
+def check_params(params):
+    """Refuse a parameter set with a missing or non-finite figure."""
+    for name in SCALARS:
+        value = getattr(params, name, None)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"model parameter {name} is missing or not a finite number: {value!r}")
+    for name in ("vdd", "tuning_clock_hz", "c_loop_f", "reg_pole_hz"):
+        if getattr(params, name) <= 0:
+            raise ValueError(f"model parameter {name} must be positive")
+    for code, curve in params.pump.items():
+        if not (np.all(np.isfinite(curve.i_up)) and np.all(np.isfinite(curve.i_dn))):
+            raise ValueError(f"pump curve of ICP {code} has a non-finite current")
+    for band, curve in params.bands.items():
+        if not (np.all(np.isfinite(curve.vctrl)) and np.all(np.isfinite(curve.vreg))):
+            raise ValueError(f"band {band} curve has a non-finite VCTRL or VREG")
+
+
+class Loop:
+    def __init__(self, params, fin_hz, vctrl, band=0, icp=2, armed="fb", phase_s=0.0, time_s=0.0):
+        check_params(params)
+        if armed not in ARMING:
+            raise ValueError(f"unknown arming {armed!r}, use one of {ARMING}")
+        if not fin_hz > 0:
+            raise ValueError("the input frequency must be positive")
+        self.params = params
+        self.lines = {number: BandLine(curve, params.tuning_clock_hz, params.vdd)
+                      for number, curve in params.bands.items()}
+        self.fin_hz = fin_hz
+        self.armed = armed
+        self.phase_s = phase_s
+        self.time_s = time_s
+        self.clock_on = True
+        self.history = []
+
+        # Start settled at the given VCTRL
+        self.band = band
+        self.icp = icp
+        self.vctrl = min(max(vctrl, 0.0), params.vdd)
+        self.vreg = self.lines[band].vreg_at(self.vctrl)
+        self.delay = self.lines[band].delay_at(self.vreg, self.period_s)
+        self.error = math.nan
+
+        # PFD and sampler state
+        self.paired = None
+        self.pfd_on = False
+        self.last_phase = phase_s
+        self.p0_periods = 0
+        self.hl = (0, 0, 0)
+        self.mon = 0
+        self.flags = None
+        self.sample_taps(0)
+
+    @property
+    def period_s(self):
+        return 1 / self.fin_hz
+
+    @property
+    def running(self):
+        return math.isfinite(self.delay)
+
+    def sample_taps(self, code):
+        # Stopped taps hold the level of their last running period
+        if self.running:
+            p = self.params
+            self.hl = harmonic_levels(self.delay, self.period_s, p.t_r_s)
+            self.mon = monitor_level(self.delay, self.period_s, p.ck_to_p0_s, p.interp_delay_s, code)
+
+    def pump_charge(self, error, period):
+        """Net charge of one period into VCTRL from the pump and the leakage."""
+        p = self.params
+        curve = p.pump[self.icp]
+        i_up = float(np.interp(self.vctrl, curve.vctrl, curve.i_up))
+        i_dn = float(np.interp(self.vctrl, curve.vctrl, curve.i_dn))
+
+        # The replica loop has not settled yet, so the up source is still off
+        if self.time_s < p.t_start_s:
+            i_up = 0.0
+        if error is None:
+            return i_up * period + p.leak_a * period
+        up = max(error - p.pfd_offset_s, 0.0) + p.overlap_s
+        down = max(p.pfd_offset_s - error, 0.0) + p.overlap_s
+        return i_up * up - i_dn * down + p.leak_a * period
+
+    def phase_detector(self, period):
+        """Error of this period's pair, or None while INC is held for a whole period."""
+        if not self.running:
+            self.paired = None
+            return None
+        if self.paired is None:
+            self.paired = math.floor(self.delay / period)
+        jump = self.phase_s - self.last_phase
+        error = self.delay - self.paired * period - jump
+
+        # Slip a cycle once the error reaches past the blind time
+        reach = period - self.params.blind_s
+        while error > reach:
+            self.paired += 1
+            error -= period
+        while error < -reach and self.paired > 0:
+            self.paired -= 1
+            error += period
+        return error
+
+    def arm(self, period):
+        # Arm on the first FB edge, pairing it with the next REF edge
+        if self.armed == "fb":
+            if self.running:
+                self.paired = math.floor(self.delay / period) + 1
+                self.pfd_on = True
+        else:
+            # A REF edge first holds INC until the FB edge that follows it
+            self.paired = math.floor(self.delay / period) if self.running else None
+            self.pfd_on = True
+
+    def period(self, band, icp, preset, pden, code=0):
+        p = self.params
+        period = self.period_s
+        self.band, self.icp = band, icp
+        line = self.lines[band]
+        start = Record(self.time_s, self.vctrl, self.vreg, self.delay, math.nan)
+
+        # Update the PFD and pump
+        if not pden or preset:
+            self.pfd_on = False
+            self.paired = None
+        charge = p.leak_a * period
+        error = math.nan
+        if self.clock_on:
+            if pden and not preset and not self.pfd_on:
+                self.arm(period)
+            if self.pfd_on:
+                paired_error = self.phase_detector(period)
+                charge = self.pump_charge(paired_error, period)
+                if paired_error is not None:
+                    error = paired_error
+            else:
+                error = self.free_error(period)
+            self.p0_periods += 1
+        self.last_phase = self.phase_s
+        self.error = error
+        start.error = error
+        self.history.append(start)
+
+        # Move VCTRL, then VREG through the regulator pole
+        if preset:
+            self.vctrl = p.preset_vctrl_v
+        else:
+            self.vctrl = min(max(self.vctrl + charge / p.c_loop_f, 0.0), p.vdd)
+        settle = 1 - math.exp(-2 * math.pi * p.reg_pole_hz * period)
+        self.vreg += settle * (line.vreg_at(self.vctrl) - self.vreg)
+        self.delay = line.delay_at(self.vreg, period)
+        self.time_s += period
+        if self.clock_on:
+            self.sample_taps(code)
+
+    def free_error(self, period):
+        # Without a pairing, count the error from the nearest multiple of the period
+        if not self.running:
+            return math.nan
+        return self.delay - max(round(self.delay / period), 1) * period
+
+    def read_flags(self):
+        p = self.params
+        return Flags(
+            hl=self.hl,
+            railhi=int(self.vctrl > p.vref_hi_v),
+            railsr=int(self.vctrl < p.vref_sr_v),
+            raillo=int(self.vreg < p.vref_lo_v),
+            alive=self.p0_periods // ALIVE_HALF_PERIODS % 2,
+            mon=self.mon,
+        )
+
+    def cycle(self, band, icp, preset, pden, code=0):
+        for _ in range(PERIODS_PER_CYCLE):
+            self.period(band, icp, preset, pden, code)
+
+        # The samplers stop with CK, so the logic keeps its last flags
+        if self.clock_on or self.flags is None:
+            self.flags = self.read_flags()
+        return self.flags

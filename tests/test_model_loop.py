@@ -1,0 +1,252 @@
+"""Sampled loop model tests"""
+
+import dataclasses
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.loop import Loop, harmonic_levels, monitor_level  # noqa: E402
+from model.params import BandCurve, Params, PumpCurve  # noqa: E402
+
+CASE = ROOT / "tests/cases/model_params.json"
+PS = 1e-12
+FIN = 2.4e9
+T = 1 / FIN
+SLOPE = 6.0
+
+
+def case_params():
+    return Params.from_json(CASE.read_text())
+
+
+def linear_params(current=20e-6, up_sign=1, stops=True, **changes):
+    """Exponential line, flat pump, no offset, overlap or leakage, and a regulator far faster than the loop."""
+    vctrl = np.linspace(0.30, 0.70, 41)
+    bands = {}
+    for band in range(4):
+        delay = T * (1 + 0.2 * band) * np.exp(-SLOPE * (vctrl - 0.55))
+        if stops:
+            delay = np.where(delay > 1.3 * T, np.nan, delay)
+        bands[band] = BandCurve(vctrl, vctrl - 0.25, delay)
+    grid = np.array([0.0, 0.7])
+    pump = {code: PumpCurve(grid, up_sign * current * np.ones(2), up_sign * current * np.ones(2)) for code in range(4)}
+    table = dict(corner="tt", vdd=0.7, tuning_clock_hz=FIN, bands=bands, pump=pump, c_loop_f=1e-12, leak_a=0.0,
+                 pfd_offset_s=0.0, overlap_s=0.0, blind_s=30 * PS, reg_pole_hz=1e15, t_r_s=40 * PS,
+                 vref_lo_v=0.20, vref_sr_v=0.53, vref_hi_v=0.68, preset_vctrl_v=0.70, t_start_s=0.0,
+                 ck_to_p0_s=60 * PS, interp_delay_s=30 * PS)
+    table.update(changes)
+    return Params(**table)
+
+
+def vctrl_for(delay, band=0):
+    """VCTRL of the linear line at a given delay."""
+    return 0.55 - math.log(delay / (T * (1 + 0.2 * band))) / SLOPE
+
+
+def run(loop, periods, preset=False, pden=True, band=0, icp=2, code=0):
+    for _ in range(periods):
+        loop.period(band, icp, preset, pden, code)
+    return loop
+
+
+# Harmonic samplers
+
+HARMONICS = {1: (0, 0, 1), 2: (0, 1, 0), 3: (1, 0, 0), 4: (1, 1, 1)}
+
+
+@pytest.mark.parametrize("fin", [2.4e9, 3.2e9])
+@pytest.mark.parametrize("early", [True, False], ids=["t_r short", "t_r long"])
+@pytest.mark.parametrize("multiple", sorted(HARMONICS))
+def test_harmonic_table(fin, early, multiple):
+    period = 1 / fin
+    t_r = 16 * PS if early else period / 4 - 16 * PS
+    assert harmonic_levels(multiple * period, period, t_r) == HARMONICS[multiple]
+
+
+@pytest.mark.parametrize("t_r", [16 * PS, 40 * PS, T / 4 - 16 * PS])
+def test_lock_pattern_window(t_r):
+    low, high = 2 * T / 3 + 4 * t_r / 3, T + 2 * t_r
+    for delay in np.linspace(low + 0.5 * PS, high - 0.5 * PS, 25):
+        assert harmonic_levels(delay, T, t_r) == (0, 0, 1)
+    assert harmonic_levels(low - 0.5 * PS, T, t_r) != (0, 0, 1)
+    assert harmonic_levels(high + 0.5 * PS, T, t_r) != (0, 0, 1)
+
+
+def test_monitor_crossing_codes():
+    # CKOUT sits 90 ps after CK at code 0 and moves 3.26 ps a code, so CK is read low from code 37 to 100
+    levels = [monitor_level(T, T, 60 * PS, 30 * PS, code) for code in range(128)]
+    assert levels[:37] == [1] * 37
+    assert levels[37:101] == [0] * 64
+    assert levels[101:] == [1] * 27
+
+
+# Loop dynamics
+
+def test_first_order_decay():
+    current = 5e-6
+    params = linear_params(current=current)
+    loop = Loop(params, FIN, vctrl_for(T + 4 * PS), icp=2, time_s=1e-6)
+    run(loop, 30)
+    errors = np.array([record.error for record in loop.history[1:]])
+    ratios = errors[1:12] / errors[:11]
+
+    # a = I_cp K_DL / C_loop with K_DL = S T at lock
+    a = current * SLOPE * T / params.c_loop_f
+    assert ratios == pytest.approx(1 - a, abs=0.01)
+    assert errors[0] > 0
+
+
+def test_swapped_pump_diverges():
+    errors = {}
+    for sign in (1, -1):
+        loop = Loop(linear_params(current=40e-6, up_sign=sign), FIN, vctrl_for(T + 1 * PS), armed="ref", time_s=1e-6)
+        run(loop, 20)
+        errors[sign] = [record.error for record in loop.history]
+    assert abs(errors[1][-1]) < 0.3 * PS
+    assert abs(errors[-1][-1]) > 3 * PS
+
+
+@pytest.mark.parametrize("start, multiple", [(0.8, 1), (1.3, 2), (1.7, 2)])
+def test_fb_first_arming_keeps_the_harmonic(start, multiple):
+    loop = Loop(linear_params(current=40e-6, stops=False), FIN, vctrl_for(start * T), time_s=1e-6)
+    run(loop, 400)
+    assert loop.delay == pytest.approx(multiple * T, abs=0.1 * PS)
+    assert loop.paired == multiple
+
+
+def test_ref_first_arming_shortens_the_line():
+    params = linear_params(current=40e-6)
+    loop = Loop(params, FIN, vctrl_for(0.8 * T), armed="ref", time_s=1e-6)
+    run(loop, 400)
+    assert loop.vctrl == params.vdd
+    assert loop.delay < 0.7 * T
+
+
+def test_phase_step_lengthens_the_line():
+    loop = Loop(linear_params(), FIN, vctrl_for(T), time_s=1e-6)
+    run(loop, 50)
+    settled = loop.delay
+    loop.phase_s += T / 16
+    run(loop, 3)
+    assert loop.history[-3].error == pytest.approx(-T / 16, abs=0.1 * PS)
+    assert loop.delay > settled + 1 * PS
+
+
+def test_rate_change_relocks():
+    loop = Loop(linear_params(current=40e-6), FIN, vctrl_for(T), time_s=1e-6)
+    run(loop, 50)
+    loop.fin_hz = 2.6e9
+    run(loop, 300)
+    assert loop.delay == pytest.approx(1 / 2.6e9, abs=0.1 * PS)
+
+
+# Dead tail and start-up
+
+def test_dead_tail_pumps_up_until_the_line_runs():
+    params = case_params()
+    loop = Loop(params, FIN, 0.45, armed="ref", time_s=1e-6)
+    assert not loop.running
+    run(loop, 3)
+    assert loop.history[1].vctrl > loop.history[0].vctrl
+    run(loop, 400)
+    assert loop.running
+    assert abs(loop.error) < 2 * PS
+    assert loop.hl == (0, 0, 1)
+
+
+def test_dead_tail_waits_for_fb_when_armed_on_fb():
+    params = case_params()
+    loop = Loop(params, FIN, 0.45, time_s=1e-6)
+    run(loop, 100)
+    assert not loop.pfd_on
+    assert loop.vctrl == pytest.approx(0.45 + 100 * params.leak_a * T / params.c_loop_f, rel=1e-6)
+
+
+def test_pump_only_sinks_before_the_replica_settles():
+    params = case_params()
+    loop = Loop(params, FIN, 0.6, time_s=0.0)
+    assert loop.pump_charge(20 * PS, T) < 0
+    loop.time_s = params.t_start_s
+    assert loop.pump_charge(20 * PS, T) > 0
+
+
+def test_preset_pulls_vctrl_within_a_period():
+    params = case_params()
+    loop = Loop(params, FIN, 0.3, time_s=1e-6)
+    flags = loop.cycle(0, 2, preset=True, pden=False)
+    assert loop.vctrl == params.preset_vctrl_v
+    assert flags.railhi == 1 and flags.railsr == 0
+
+
+def test_rail_flags():
+    params = case_params()
+    loop = Loop(params, FIN, 0.5, time_s=1e-6)
+    flags = loop.cycle(0, 2, preset=False, pden=False)
+    assert (flags.railhi, flags.railsr, flags.raillo) == (0, 1, 0)
+    loop = Loop(params, FIN, 0.45, band=3, time_s=1e-6)
+    flags = loop.cycle(3, 3, preset=False, pden=False)
+    assert loop.vreg < params.vref_lo_v
+    assert (flags.railsr, flags.raillo) == (1, 1)
+
+
+def test_alive_toggles_every_32_periods_and_stops_with_the_clock():
+    params = case_params()
+    loop = Loop(params, FIN, 0.6, time_s=1e-6)
+    levels = [loop.cycle(0, 2, False, True).alive for _ in range(16)]
+    assert levels == [0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 0]
+
+    # Freeze the flags and let VCTRL leak during an outage
+    loop.clock_on = False
+    frozen = loop.flags
+    vctrl = loop.vctrl
+    after = [loop.cycle(0, 2, False, True) for _ in range(8)]
+    assert all(flags == frozen for flags in after)
+    assert loop.vctrl == pytest.approx(vctrl + 64 * params.leak_a * T / params.c_loop_f, rel=1e-6)
+
+
+# Parameter checks
+
+def test_params_round_trip():
+    params = case_params()
+    again = Params.from_json(params.to_json())
+    assert again.bands[2].delay[-1] == params.bands[2].delay[-1]
+    Loop(again, FIN, 0.6)
+
+
+def test_missing_field_fails():
+    table = json.loads(CASE.read_text())
+    del table["c_loop_f"]
+    with pytest.raises(TypeError):
+        Params.from_json(json.dumps(table))
+
+
+def test_garbled_text_fails():
+    with pytest.raises(ValueError):
+        Params.from_json(CASE.read_text()[:-20])
+
+
+@pytest.mark.parametrize("name, value", [("reg_pole_hz", math.nan), ("t_r_s", None), ("vdd", -0.7)])
+def test_bad_figure_fails(name, value):
+    params = dataclasses.replace(case_params(), **{name: value})
+    with pytest.raises(ValueError, match=name):
+        Loop(params, FIN, 0.6)
+
+
+def test_band_without_running_points_fails():
+    params = case_params()
+    curve = params.bands[1]
+    params.bands[1] = BandCurve(curve.vctrl, curve.vreg, np.full(curve.vctrl.size, np.nan))
+    with pytest.raises(ValueError, match="running"):
+        Loop(params, FIN, 0.6)
+
+
+def test_unknown_arming_fails():
+    with pytest.raises(ValueError):
+        Loop(case_params(), FIN, 0.6, armed="both")
