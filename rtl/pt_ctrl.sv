@@ -1,0 +1,398 @@
+// DLL control logic
+
+module pt_ctrl
+  import pt_ctrl_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ckloss,
+  input  logic [2:0]  hl,
+  input  logic        railhi,
+  input  logic        railsr,
+  input  logic        raillo,
+  input  logic        alive,
+  input  logic        mon,
+  output logic [1:0]  band,
+  output logic [1:0]  icp,
+  output logic        preset,
+  output logic        pden,
+  output logic [3:0]  even,
+  output logic [3:0]  odd,
+  output logic [15:0] weight,
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail,
+  input  logic        reg_sel,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  output logic [7:0]  reg_rdata
+);
+
+  // Register addresses
+  localparam logic [3:0] ADDR_BAND_OVR    = 4'h0;
+  localparam logic [3:0] ADDR_ICP_OVR     = 4'h1;
+  localparam logic [3:0] ADDR_SEARCH      = 4'h2;
+  localparam logic [3:0] ADDR_LOCK_CHECKS = 4'h3;
+  localparam logic [3:0] ADDR_LOL_CHECKS  = 4'h4;
+  localparam logic [3:0] ADDR_START_BAND  = 4'h5;
+  localparam logic [3:0] ADDR_LANE        = 4'h6;
+  localparam logic [3:0] ADDR_STATUS      = 4'h7;
+  localparam logic [3:0] ADDR_MON_CTRL    = 4'h8;
+  localparam logic [3:0] ADDR_MON_FIRST   = 4'h9;
+  localparam logic [3:0] ADDR_MON_COUNT   = 4'hA;
+  localparam logic [3:0] ADDR_MON_CODE    = 4'hB;
+
+  localparam int TIMER_BITS = $clog2(PRESET_CYCLES_POWER_UP > 255 ? PRESET_CYCLES_POWER_UP + 1 : 256);
+  localparam int RESTART_BITS = $clog2(LOL_RESTARTS_TO_FAIL + 1);
+
+  typedef enum logic [1:0] {
+    PRESETTING = 2'd0,
+    SEARCHING  = 2'd1,
+    TRACKING   = 2'd2,
+    FAILED     = 2'd3
+  } state_t;
+
+  // Synchronise the release of both resets
+  logic [1:0] register_sync;
+  logic [1:0] sequence_sync;
+  logic       register_rst_n;
+  logic       sequence_rst_n;
+  logic       sequence_arst_n;
+
+  assign sequence_arst_n = rst_n & ~ckloss;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) register_sync <= 2'b00;
+    else        register_sync <= {register_sync[0], 1'b1};
+
+  always_ff @(posedge clk or negedge sequence_arst_n)
+    if (!sequence_arst_n) sequence_sync <= 2'b00;
+    else                  sequence_sync <= {sequence_sync[0], 1'b1};
+
+  assign register_rst_n = register_sync[1];
+  assign sequence_rst_n = sequence_sync[1];
+
+  // Register file
+  logic       band_override;
+  logic [1:0] band_forced;
+  logic       icp_override;
+  logic [1:0] icp_forced;
+  logic [7:0] search_cycles;
+  logic [7:0] lock_checks;
+  logic [7:0] lol_checks;
+  logic [1:0] start_band;
+  logic [6:0] lane_code;
+  logic [6:0] monitor_first;
+  logic [7:0] monitor_count;
+
+  logic reg_read;
+  logic reg_store;
+
+  assign reg_read  = reg_sel & ~reg_write;
+  assign reg_store = reg_sel & reg_write;
+
+  always_ff @(posedge clk or negedge register_rst_n)
+    if (!register_rst_n) begin
+      band_override <= 1'b0;
+      band_forced   <= 2'd0;
+      icp_override  <= 1'b0;
+      icp_forced    <= 2'd0;
+      search_cycles <= 8'(SEARCH_CYCLES);
+      lock_checks   <= 8'(LOCK_CHECKS);
+      lol_checks    <= 8'(LOL_CHECKS);
+      start_band    <= 2'd0;
+      lane_code     <= 7'd0;
+      monitor_first <= 7'd0;
+      monitor_count <= 8'd128;
+    end else if (reg_store) begin
+      case (reg_addr)
+        ADDR_BAND_OVR:    {band_override, band_forced} <= {reg_wdata[7], reg_wdata[1:0]};
+        ADDR_ICP_OVR:     {icp_override, icp_forced}   <= {reg_wdata[7], reg_wdata[1:0]};
+        ADDR_SEARCH:      search_cycles <= reg_wdata;
+        ADDR_LOCK_CHECKS: lock_checks   <= reg_wdata;
+        ADDR_LOL_CHECKS:  lol_checks    <= reg_wdata;
+        ADDR_START_BAND:  start_band    <= reg_wdata[1:0];
+        ADDR_LANE:        lane_code     <= reg_wdata[6:0];
+        ADDR_MON_FIRST:   monitor_first <= reg_wdata[6:0];
+        ADDR_MON_COUNT:   monitor_count <= reg_wdata;
+        default: ;
+      endcase
+    end
+
+  // Sequencer
+  state_t                  state;
+  logic                    power_up;
+  logic [1:0]              band_search;
+  logic [TIMER_BITS-1:0]   timer;
+  logic [7:0]              good_run;
+  logic [7:0]              bad_run;
+  logic [RESTART_BITS-1:0] restarts;
+  logic                    locked;
+  logic                    lol_sticky;
+  logic                    failed;
+  logic                    alive_last;
+  logic [7:0]              alive_age;
+
+  logic band_rejected;
+  logic alive_ok;
+  logic check_good;
+  logic lol_clear;
+
+  assign band_rejected = SEARCH_ON_RAILLO[band_search] ? raillo : railsr;
+  assign alive_ok      = alive_age < 8'(ALIVE_WINDOW);
+  assign check_good    = hl == 3'b100 && !raillo && !railhi && alive_ok;
+  assign lol_clear     = (reg_read && reg_addr == ADDR_STATUS)
+                      || (reg_store && reg_addr == ADDR_STATUS && reg_wdata[1]);
+
+  always_ff @(posedge clk or negedge sequence_rst_n)
+    if (!sequence_rst_n) begin
+      alive_last <= 1'b0;
+      alive_age  <= 8'd0;
+    end else begin
+      alive_last <= alive;
+      if (alive != alive_last)  alive_age <= 8'd0;
+      else if (alive_age != '1) alive_age <= alive_age + 8'd1;
+    end
+
+  always_ff @(posedge clk or negedge sequence_rst_n)
+    if (!sequence_rst_n) begin
+      state       <= PRESETTING;
+      power_up    <= 1'b1;
+      band_search <= 2'd0;
+      timer       <= TIMER_BITS'(PRESET_CYCLES_POWER_UP);
+      good_run    <= 8'd0;
+      bad_run     <= 8'd0;
+      restarts    <= '0;
+      locked      <= 1'b0;
+      lol_sticky  <= 1'b0;
+      failed      <= 1'b0;
+    end else begin
+      if (lol_clear) lol_sticky <= 1'b0;
+
+      case (state)
+        PRESETTING: begin
+          // Follow the start band until the first search begins
+          if (power_up) band_search <= start_band;
+          if (timer <= 1) begin
+            state    <= SEARCHING;
+            power_up <= 1'b0;
+            timer    <= TIMER_BITS'(search_cycles);
+          end else begin
+            timer <= timer - 1'b1;
+          end
+        end
+
+        SEARCHING: begin
+          if (timer > 1) begin
+            timer <= timer - 1'b1;
+          end else if (railhi && band_search == 2'd0) begin
+            state  <= FAILED;
+            failed <= 1'b1;
+          end else if (railhi) begin
+            // Restart from band 0, as after a loss of lock
+            lol_sticky  <= 1'b1;
+            band_search <= 2'd0;
+            timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
+            if (restarts >= RESTART_BITS'(LOL_RESTARTS_TO_FAIL - 1)) begin
+              state  <= FAILED;
+              failed <= 1'b1;
+            end else begin
+              state    <= PRESETTING;
+              restarts <= restarts + 1'b1;
+            end
+          end else if (band_rejected && band_search == 2'd3) begin
+            state  <= FAILED;
+            failed <= 1'b1;
+          end else if (band_rejected) begin
+            state       <= PRESETTING;
+            band_search <= band_search + 2'd1;
+            timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
+          end else begin
+            state    <= TRACKING;
+            good_run <= 8'd0;
+            bad_run  <= 8'd0;
+          end
+        end
+
+        TRACKING: begin
+          if ((railhi && band_search == 2'd0) || (raillo && band_search == 2'd3)) begin
+            state  <= FAILED;
+            locked <= 1'b0;
+            failed <= 1'b1;
+          end else if (check_good) begin
+            bad_run <= 8'd0;
+            if (good_run != '1) good_run <= good_run + 8'd1;
+            if (good_run + 9'd1 >= {1'b0, lock_checks}) begin
+              locked   <= 1'b1;
+              restarts <= '0;
+            end
+          end else begin
+            good_run <= 8'd0;
+            if (bad_run != '1) bad_run <= bad_run + 8'd1;
+
+            // Loss of lock restarts the search in band 0
+            if (railhi || bad_run + 9'd1 >= {1'b0, lol_checks}) begin
+              locked      <= 1'b0;
+              lol_sticky  <= 1'b1;
+              band_search <= 2'd0;
+              timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
+              if (restarts >= RESTART_BITS'(LOL_RESTARTS_TO_FAIL - 1)) begin
+                state  <= FAILED;
+                failed <= 1'b1;
+              end else begin
+                state    <= PRESETTING;
+                restarts <= restarts + 1'b1;
+              end
+            end
+          end
+        end
+
+        FAILED: begin
+          band_search <= 2'd0;
+          locked      <= 1'b0;
+        end
+      endcase
+    end
+
+  // Monitor sweep
+  logic       monitor_busy;
+  logic       monitor_done;
+  logic       monitor_found;
+  logic       monitor_sampling;
+  logic [6:0] monitor_code;
+  logic [6:0] monitor_crossing;
+  logic [7:0] monitor_left;
+  logic [7:0] monitor_timer;
+  logic [7:0] monitor_ones;
+  logic       monitor_seen;
+  logic       monitor_was_high;
+  logic       monitor_start;
+  logic [8:0] monitor_total;
+  logic       monitor_high;
+
+  assign monitor_start = reg_store && reg_addr == ADDR_MON_CTRL && reg_wdata[0] && !monitor_busy;
+  assign monitor_total = {1'b0, monitor_ones} + 9'(mon);
+  assign monitor_high  = {monitor_total, 1'b0} >= 10'(MONITOR_SAMPLES);
+
+  always_ff @(posedge clk or negedge sequence_rst_n)
+    if (!sequence_rst_n) begin
+      monitor_busy     <= 1'b0;
+      monitor_done     <= 1'b0;
+      monitor_found    <= 1'b0;
+      monitor_sampling <= 1'b0;
+      monitor_code     <= 7'd0;
+      monitor_crossing <= 7'd0;
+      monitor_left     <= 8'd0;
+      monitor_timer    <= 8'd0;
+      monitor_ones     <= 8'd0;
+      monitor_seen     <= 1'b0;
+      monitor_was_high <= 1'b0;
+    end else if (monitor_start) begin
+      monitor_busy     <= monitor_count != 8'd0;
+      monitor_done     <= monitor_count == 8'd0;
+      monitor_found    <= 1'b0;
+      monitor_sampling <= 1'b0;
+      monitor_code     <= monitor_first;
+      monitor_left     <= monitor_count;
+      monitor_timer    <= 8'(MONITOR_SETTLE_CYCLES);
+      monitor_seen     <= 1'b0;
+    end else if (monitor_busy) begin
+      if (!monitor_sampling) begin
+        // Wait for the interpolator to settle on the code
+        if (monitor_timer <= 1) begin
+          monitor_sampling <= 1'b1;
+          monitor_timer    <= 8'(MONITOR_SAMPLES);
+          monitor_ones     <= 8'd0;
+        end else begin
+          monitor_timer <= monitor_timer - 8'd1;
+        end
+      end else if (monitor_timer > 1) begin
+        monitor_ones  <= monitor_total[7:0];
+        monitor_timer <= monitor_timer - 8'd1;
+      end else if (monitor_seen && !monitor_was_high && monitor_high) begin
+        monitor_busy     <= 1'b0;
+        monitor_done     <= 1'b1;
+        monitor_found    <= 1'b1;
+        monitor_crossing <= monitor_code;
+      end else if (monitor_left <= 1) begin
+        monitor_busy <= 1'b0;
+        monitor_done <= 1'b1;
+      end else begin
+        monitor_code     <= monitor_code + 7'd1;
+        monitor_left     <= monitor_left - 8'd1;
+        monitor_seen     <= 1'b1;
+        monitor_was_high <= monitor_high;
+        monitor_sampling <= 1'b0;
+        monitor_timer    <= 8'(MONITOR_SETTLE_CYCLES);
+      end
+    end
+
+  // Decode the lane code in use
+  logic [3:0]  even_next;
+  logic [3:0]  odd_next;
+  logic [15:0] weight_next;
+
+  pt_lane_dec decoder (
+    .code   (monitor_busy ? monitor_code : lane_code),
+    .even   (even_next),
+    .odd    (odd_next),
+    .weight (weight_next)
+  );
+
+  // Register every output so that none glitches
+  logic [1:0] band_next;
+
+  assign band_next = band_override ? band_forced : band_search;
+
+  always_ff @(posedge clk or negedge sequence_rst_n)
+    if (!sequence_rst_n) begin
+      band     <= 2'd0;
+      icp      <= ICP_BY_BAND[1:0];
+      preset   <= 1'b1;
+      pden     <= 1'b0;
+      even     <= 4'b0001;
+      odd      <= 4'b0001;
+      weight   <= 16'd0;
+      lock     <= 1'b0;
+      lol      <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      band     <= band_next;
+      icp      <= icp_override ? icp_forced : ICP_BY_BAND[2 * band_next +: 2];
+      preset   <= state == PRESETTING;
+      pden     <= state == SEARCHING || state == TRACKING;
+      even     <= even_next;
+      odd      <= odd_next;
+      weight   <= weight_next;
+      lock     <= locked;
+      lol      <= lol_sticky;
+      cal_fail <= failed;
+    end
+
+  // Read back
+  logic [7:0] read_value;
+
+  always_comb begin
+    case (reg_addr)
+      ADDR_BAND_OVR:    read_value = {band_override, 5'd0, band_forced};
+      ADDR_ICP_OVR:     read_value = {icp_override, 5'd0, icp_forced};
+      ADDR_SEARCH:      read_value = search_cycles;
+      ADDR_LOCK_CHECKS: read_value = lock_checks;
+      ADDR_LOL_CHECKS:  read_value = lol_checks;
+      ADDR_START_BAND:  read_value = {6'd0, start_band};
+      ADDR_LANE:        read_value = {1'b0, lane_code};
+      ADDR_STATUS:      read_value = {1'b0, state, band, failed, lol_sticky, locked};
+      ADDR_MON_CTRL:    read_value = {5'd0, monitor_found, monitor_done, monitor_busy};
+      ADDR_MON_FIRST:   read_value = {1'b0, monitor_first};
+      ADDR_MON_COUNT:   read_value = monitor_count;
+      ADDR_MON_CODE:    read_value = {1'b0, monitor_crossing};
+      default:          read_value = 8'd0;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge register_rst_n)
+    if (!register_rst_n)  reg_rdata <= 8'd0;
+    else if (reg_read)    reg_rdata <= read_value;
+
+endmodule

@@ -1,0 +1,12 @@
+# Control table with an unknown search flag
+preset_cycles_power_up = 64
+preset_cycles_band_step = 4
+search_cycles = 32
+lock_checks = 16
+lol_checks = 4
+alive_window = 8
+lol_restarts_to_fail = 3
+icp_by_band = [2, 2, 3, 3]
+search_flag = ["railsr", "railsr", "railhi", "raillo"]
+monitor_samples = 16
+monitor_settle_cycles = 4

@@ -1,0 +1,1 @@
+search_cycles = = 32
