@@ -1,0 +1,97 @@
+"""Model figures"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT / "python") not in sys.path:
+    sys.path.insert(0, str(ROOT / "python"))
+
+from parade_tap import measure  # noqa: E402
+
+from model.loop import Loop  # noqa: E402
+from model.search import accepted_band, control_table  # noqa: E402
+
+STEP_SHARE = 1 / 16
+SETTLE_WINDOW = 20
+SETTLE_PERIODS = 400
+RESPONSE_PERIODS = 200
+
+
+def step_response(params, fin_hz, band, icp, vctrl, enable_period, step_period, periods, armed="fb"):
+    """D - T of every period from a preset VCTRL, PDEN rising at one period and a late T/16 input step at another.
+
+    The run starts with bias and pump settled, as a loop run from its operating point does.
+    """
+    if not 0 <= enable_period < step_period < periods:
+        raise ValueError("needs enable period < step period < periods")
+    loop = Loop(params, fin_hz, vctrl, band=band, icp=icp, armed=armed, time_s=params.t_start_s)
+    for index in range(periods):
+        if index == step_period:
+            loop.phase_s += STEP_SHARE / fin_hz
+        loop.period(band, icp, preset=False, pden=index >= enable_period)
+    return np.array([record.error for record in loop.history])
+
+
+def response_bandwidth(errors, fin_hz, step_period, window=SETTLE_WINDOW):
+    """Bandwidth from the decay after the step, fitted as the loop run fits its transistor response."""
+    errors = measure.as_vector(errors, "errors", step_period + 5)
+    before = errors[:step_period]
+    if before.size < window:
+        raise ValueError(f"only {before.size} periods before the step, needs {window}")
+    static = float(np.mean(before[-window:]))
+    noise = float(np.std(before[-window:]))
+    response = errors[step_period + 1:] - static
+    peak = int(np.argmax(np.abs(response)))
+
+    # A late input step must leave the line longer
+    if response[peak] <= 0:
+        raise ValueError("the line delay fell after a late input step")
+    return measure.decay_bandwidth(response[peak:], fin_hz, noise)
+
+
+def model_bandwidth(params, fin_hz, control=None):
+    """Bandwidth at the lock point of the band the search accepts, and that point."""
+    control = control or control_table()
+    band, vctrl, vreg = accepted_band(params, fin_hz, control)
+    icp = control["icp_by_band"][band]
+    errors = step_response(params, fin_hz, band, icp, vctrl, 0, SETTLE_PERIODS, SETTLE_PERIODS + RESPONSE_PERIODS)
+    if not np.all(np.isfinite(errors[1:])):
+        raise ValueError(f"the model line stopped at {fin_hz / 1e9:.3f} GHz in band {band}")
+    settled = errors[SETTLE_PERIODS - SETTLE_WINDOW:SETTLE_PERIODS]
+    if np.ptp(settled) > 0.1e-12:
+        raise ValueError(f"the model did not settle before the step at {fin_hz / 1e9:.3f} GHz")
+    bandwidth = response_bandwidth(errors, fin_hz, SETTLE_PERIODS)
+    return {"fin_hz": fin_hz, "band": band, "icp": icp, "vctrl": vctrl, "vreg": vreg, "bandwidth_hz": bandwidth,
+            "static_s": float(np.mean(settled))}
+
+
+def agreement_pct(measured, modelled, step_period, window=SETTLE_WINDOW):
+    """Largest difference of the two step responses over the peak of the measured one, in %.
+
+    Both are D - T per period on the same stimulus and the same period count. Each response is taken from the
+    period after the step, less its own mean over the window before the step.
+    """
+    measured = measure.as_vector(measured, "measured errors", step_period + 2)
+    modelled = measure.as_vector(modelled, "modelled errors", step_period + 2)
+    if measured.size != modelled.size:
+        raise ValueError(f"{measured.size} measured periods, {modelled.size} modelled")
+    if step_period < window:
+        raise ValueError(f"only {step_period} periods before the step, needs {window}")
+
+    # Subtract each static error, then compare after the step
+    responses = [errors[step_period + 1:] - np.mean(errors[step_period - window:step_period])
+                 for errors in (measured, modelled)]
+    peak = float(np.max(np.abs(responses[0])))
+    if peak == 0:
+        raise ValueError("the measured response is flat")
+    return float(100 * np.max(np.abs(responses[0] - responses[1])) / peak)
+
+
+def sweep(low_hz, high_hz, count):
+    if count < 2 or not 0 < low_hz < high_hz:
+        raise ValueError("a sweep needs two or more frequencies over a rising range")
+    return [float(f) for f in np.linspace(low_hz, high_hz, count)]
+

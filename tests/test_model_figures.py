@@ -1,0 +1,101 @@
+"""Model figure tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "tests"))
+
+from model.figures import agreement_pct, model_bandwidth, response_bandwidth, step_response  # noqa: E402
+from model.params import Params  # noqa: E402
+from test_model_loop import SLOPE, linear_params  # noqa: E402
+
+CASE = ROOT / "tests/cases/model_params.json"
+PS = 1e-12
+FIN = 2.4e9
+STEP = 30
+
+
+def synthetic(peak=4 * PS, ratio=0.8, static=0.0, periods=60):
+    errors = np.full(periods, static)
+    errors[STEP] = static - 1 / FIN / 16
+    errors[STEP + 1:] += peak * ratio ** np.arange(periods - STEP - 1)
+    return errors
+
+
+# Bandwidth
+
+@pytest.mark.parametrize("current", [20e-6, 40e-6])
+@pytest.mark.parametrize("fin", [2.4e9, 3.2e9])
+def test_bandwidth_to_first_order(current, fin):
+    figures = model_bandwidth(linear_params(current=current), fin)
+    assert figures["band"] == 0
+    # The fit reads -ln(1 - a) for a, 5 % high at a = 0.1
+    assert figures["bandwidth_hz"] == pytest.approx(current * SLOPE / (2 * math.pi * 1e-12), rel=0.08)
+
+
+def test_response_bandwidth_of_a_known_decay():
+    bandwidth = response_bandwidth(synthetic(ratio=0.9), FIN, STEP)
+    assert bandwidth == pytest.approx(FIN * -math.log(0.9) / (2 * math.pi), rel=1e-6)
+
+
+def test_falling_response_fails():
+    with pytest.raises(ValueError, match="fell"):
+        response_bandwidth(synthetic(peak=-4 * PS), FIN, STEP)
+
+
+def test_short_settling_fails():
+    with pytest.raises(ValueError, match="before the step"):
+        response_bandwidth(synthetic(), FIN, 10)
+
+
+def test_step_response_of_the_case():
+    params = Params.from_json(CASE.read_text())
+    errors = step_response(params, FIN, 0, 2, 0.70, 5, 300, 400)
+    assert errors.size == 400
+    assert abs(errors[299]) < 2 * PS
+    assert errors[300] == pytest.approx(errors[299] - 1 / FIN / 16, abs=0.5 * PS)
+    assert np.max(errors[301:]) > errors[299] + 1 * PS
+
+
+# Agreement
+
+def test_agreement_of_a_scaled_response():
+    measured = synthetic()
+    modelled = synthetic(peak=3.6 * PS)
+    assert agreement_pct(measured, modelled, STEP) == pytest.approx(10, abs=1e-6)
+
+
+def test_agreement_ignores_static_errors():
+    assert agreement_pct(synthetic(static=1 * PS), synthetic(peak=3.6 * PS, static=-0.5 * PS), STEP) == \
+        pytest.approx(10, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.2 * PS, -0.6 * PS), (-0.6 * PS, 0.2 * PS)])
+def test_agreement_takes_the_largest_difference(early, late):
+    measured = synthetic()
+    modelled = measured.copy()
+    modelled[STEP + 2] += early
+    modelled[STEP + 10] += late
+    assert agreement_pct(measured, modelled, STEP) == pytest.approx(15, abs=1e-6)
+
+
+def test_agreement_is_over_the_measured_peak():
+    assert agreement_pct(synthetic(peak=8 * PS), synthetic(peak=6 * PS), STEP) == pytest.approx(25, abs=1e-6)
+    assert agreement_pct(synthetic(peak=6 * PS), synthetic(peak=8 * PS), STEP) == pytest.approx(100 / 3, abs=1e-6)
+
+
+def test_agreement_rejects_bad_input():
+    with pytest.raises(ValueError, match="periods"):
+        agreement_pct(synthetic(), synthetic()[:-1], STEP)
+    garbled = synthetic()
+    garbled[40] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        agreement_pct(synthetic(), garbled, STEP)
+    with pytest.raises(ValueError, match="flat"):
+        agreement_pct(np.zeros(60), synthetic(), STEP)

@@ -1,0 +1,91 @@
+"""Band search tests"""
+
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.params import Params  # noqa: E402
+from model.search import CalibrationError, accepted_band, control_table, delta_sr_budget, lock_point  # noqa: E402
+
+CASE = ROOT / "tests/cases/model_params.json"
+FIN = 2.4e9
+
+
+def case_params(**changes):
+    return dataclasses.replace(Params.from_json(CASE.read_text()), **changes)
+
+
+def lock_vctrl(band, fin=FIN):
+    # The case line has D = 300 ps (1 + 0.2 band) exp(-6 (VCTRL - 0.64))
+    return 0.64 - math.log(1 / fin / (300e-12 * (1 + 0.2 * band))) / 6
+
+
+def test_lock_point_follows_the_curve():
+    (vctrl, vreg), _ = lock_point(case_params(), 0, FIN)
+    assert vctrl == pytest.approx(lock_vctrl(0), abs=1e-3)
+    assert vreg == pytest.approx(vctrl - 0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("margin, band", [(-0.005, 0), (0.005, 1)], ids=["above threshold", "below threshold"])
+def test_search_threshold_rejects_band_0(margin, band):
+    params = case_params(vref_sr_v=lock_vctrl(0) + margin)
+    assert accepted_band(params, FIN)[0] == band
+
+
+@pytest.mark.parametrize("margin", [-0.005, 0.005], ids=["above VREG_LO", "below VREG_LO"])
+def test_band_3_fails_on_raillo(margin):
+    vreg = lock_vctrl(3) - 0.265
+    params = case_params(vref_sr_v=0.69, vref_lo_v=vreg + margin)
+    if margin < 0:
+        band, vctrl, _ = accepted_band(params, FIN)
+        assert band == 3
+        assert vctrl == pytest.approx(lock_vctrl(3), abs=1e-3)
+    else:
+        with pytest.raises(CalibrationError, match="VREG_LO"):
+            accepted_band(params, FIN)
+
+
+def test_period_shorter_than_the_preset_fails():
+    with pytest.raises(CalibrationError, match="preset delay"):
+        accepted_band(case_params(), 5e9)
+
+
+def test_line_stopping_short_of_the_period_fails():
+    with pytest.raises(CalibrationError, match="stops"):
+        accepted_band(case_params(vref_lo_v=0.0), 1.5e9)
+
+
+def test_delta_sr_budget():
+    budget = delta_sr_budget(case_params())
+
+    # Adjacent bands differ by 1.2x in delay at S = 6 /V
+    assert budget["band_step_v"] == pytest.approx(math.log(1.2) / 6, abs=0.002)
+    assert budget["ripple_v"] == pytest.approx(80e-6 * 16e-12 / 1e-12, rel=0.01)
+    assert budget["delta_sr_v"] == pytest.approx(budget["band_step_v"] + 0.020 + budget["ripple_v"])
+    assert budget["delta_sr_in_use_v"] == pytest.approx(0.17)
+
+
+def test_control_table_reads():
+    table = control_table()
+    assert table["search_flag"] == ["railsr", "railsr", "railsr", "raillo"]
+
+
+def test_garbled_control_table_fails(tmp_path):
+    path = tmp_path / "control.toml"
+    path.write_text('search_flag = ["railsr", "railhi"]\n')
+    with pytest.raises(ValueError, match="search_flag"):
+        control_table(path)
+    path.write_text("search_flag = [\n")
+    with pytest.raises(Exception):
+        control_table(path)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError, match="vref_sr_v"):
+        accepted_band(case_params(vref_sr_v=None), FIN)
