@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Model bench: fit, bandwidth and start cases"""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The repository root goes first, so that model is the package and not this script
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches" / "cocotb"))
+sys.path.insert(2, str(ROOT / "python"))
+
+from model.figures import model_bandwidth, sweep  # noqa: E402
+from model.search import CalibrationError, control_table, delta_sr_budget  # noqa: E402
+
+FIN_LOW = 2.4e9
+FIN_HIGH = 3.2e9
+FREQUENCIES = 9
+FIT_MINUTES = 10
+RATE_CHANGE_AT = 3e-6
+RATE_CHANGES = ((2.4e9, 3.2e9), (3.2e9, 2.4e9), (2.8e9, 3.2e9), (2.8e9, 2.4e9), (2.6e9, 3.0e9), (3.0e9, 2.6e9))
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"model: missing {', '.join(missing)}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def bandwidth_figures(params, control):
+    """Least and greatest bandwidth over the input range, or None with the reason when a frequency has no lock."""
+    rows, failures = [], []
+    for fin in sweep(FIN_LOW, FIN_HIGH, FREQUENCIES):
+        try:
+            row = model_bandwidth(params, fin, control)
+        except (CalibrationError, ValueError) as reason:
+            failures.append(str(reason))
+            print(f"model: {fin / 1e9:.3f} GHz, no bandwidth: {reason}", flush=True)
+            continue
+        rows.append(row)
+        print(f"model: {fin / 1e9:.3f} GHz, band {row['band']}, ICP {row['icp']}, VCTRL {row['vctrl']:.4f} V, "
+              f"VREG {row['vreg']:.4f} V, bandwidth {row['bandwidth_hz'] / 1e6:.1f} MHz, "
+              f"D - T {row['static_s'] * 1e12:+.2f} ps", flush=True)
+    if failures:
+        return None, failures
+    bandwidths = [row["bandwidth_hz"] / 1e6 for row in rows]
+    return {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths)}, []
+
+
+def start_cases(vdd, case_type):
+    """Frequencies, start VCTRL, arming and phase, forced band 3 starts and rate changes."""
+    cases = []
+    frequencies = sweep(FIN_LOW, FIN_HIGH, FREQUENCIES)
+    for fin in frequencies:
+        for vctrl in (0.0, vdd / 2, vdd):
+            for armed in ("fb", "ref"):
+                phase = len(cases) % 4 / 4 / fin
+                cases.append(case_type(fin_hz=fin, vctrl=vctrl, armed=armed, phase_s=phase,
+                                       name=f"{fin / 1e9:.1f}G_{vctrl:.2f}V_{armed}"))
+    for index, fin in enumerate(frequencies):
+        armed = ("fb", "ref")[index % 2]
+        cases.append(case_type(fin_hz=fin, vctrl=vdd, armed=armed, band=3, name=f"{fin / 1e9:.1f}G_band3_{armed}"))
+    for first, second in RATE_CHANGES:
+        cases.append(case_type(fin_hz=first, vctrl=vdd, rate_change=(RATE_CHANGE_AT, second),
+                               name=f"{first / 1e9:.1f}G_to_{second / 1e9:.1f}G"))
+    return cases
+
+
+def start_figures(cases, results):
+    """Worst lock time, harmonic locks and case count; lock time is left out when a case never locked."""
+    by_name = {result.name: result for result in results}
+    if sorted(by_name) != sorted(case.name for case in cases):
+        raise ValueError("the start case results do not match the cases")
+    figures = {"start_cases": len(results), "harmonic_locks": sum(result.harmonic for result in results)}
+    notes = []
+    unlocked = [result.name for result in results if result.lock_time_s is None]
+    if unlocked:
+        notes.append(f"{len(unlocked)} cases never locked, so no lock time: {', '.join(unlocked)}")
+    elif results:
+        figures["lock_time_us"] = max(result.lock_time_s for result in results) * 1e6
+
+    # Relock after a rate change, a note beside the judged figures
+    changed = [by_name[case.name] for case in cases if case.rate_change]
+    missed = [result.name for result in changed if result.relock_time_s is None]
+    if missed:
+        notes.append(f"{len(missed)} rate changes never relocked: {', '.join(missed)}")
+    elif changed:
+        figures["relock_time_us"] = max(result.relock_time_s for result in changed) * 1e6
+    return figures, notes
+
+
+def main():
+    env = environment()
+    started = time.process_time()
+    figures = {}
+
+    # Fit the model from the block decks at this corner
+    print(f"model: fitting the block decks at {env['corner']}", flush=True)
+    from model.fit import fit_corner
+    params = fit_corner(env["header"], env["netlist"], env["folder"], env["corner"], env["vdd"], FIT_MINUTES)
+    (env["folder"] / "params.json").write_text(params.to_json())
+    for note in params.notes:
+        print(f"model: fit: {note}", flush=True)
+
+    # Bandwidth over the input range in the accepted band
+    control = control_table()
+    found, _ = bandwidth_figures(params, control)
+    if found:
+        figures.update(found)
+    budget = delta_sr_budget(params, control)
+    print(f"model: recommended delta_SR {budget['delta_sr_v'] * 1e3:.1f} mV (band step "
+          f"{budget['band_step_v'] * 1e3:.1f} mV, comparator offset {budget['offset_v'] * 1e3:.0f} mV, "
+          f"ripple {budget['ripple_v'] * 1e3:.2f} mV), in use {budget['delta_sr_in_use_v'] * 1e3:.1f} mV", flush=True)
+
+    # Start cases through pt_ctrl under cocotb
+    from simulate import StartCase, run_start_cases
+    cases = start_cases(env["vdd"], StartCase)
+    print(f"model: {len(cases)} start cases through pt_ctrl", flush=True)
+    results = run_start_cases(params, cases, env["folder"])
+    for result in results:
+        lock = "never" if result.lock_time_s is None else f"{result.lock_time_s * 1e6:.3f} us"
+        print(f"model: case {result.name}: lock {lock}, band {result.band}, locked {int(result.locked)}, "
+              f"harmonic {int(result.harmonic)}, CAL_FAIL {int(result.cal_fail)}, "
+              f"D {result.delay_s * 1e12:.1f} ps, {result.cycles} cycles", flush=True)
+    found, notes = start_figures(cases, results)
+    figures.update(found)
+    for note in notes:
+        print(f"model: {note}", flush=True)
+
+    # Print the figures
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
