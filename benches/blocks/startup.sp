@@ -1,0 +1,90 @@
+pt_bias and pt_cp start-up from a supply ramp
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include spice/pt_bias.sp
+.include spice/pt_cp.sp
+.include spice/pt_reg.sp
+
+* supply ramp, PRESET release, then a band step from below VL
+.param tramp=1n trise=10n trel=200n tdec=300n tpre=312n tstop=340n
+Vdd vdd 0 pwl(0 0 {tramp} 0 {tramp+trise} {vdd})
+Vpre prs 0 pwl(0 0 {tramp} 0 {tramp+trise} {vdd} {trel} {vdd} {trel+20p} 0 {tpre} 0 {tpre+20p} {vdd})
+Rpre prs preset {1k*rspread}
+
+* pump idle with PDEN low, DEC held to pull VCTRL down before the band step
+Vdec decs 0 pwl(0 0 {tdec} 0 {tdec+20p} {vdd} {tpre-2n} {vdd} {tpre-2n+20p} 0)
+Vdecb decbs 0 pwl(0 0 {tramp} 0 {tramp+trise} {vdd} {tdec} {vdd} {tdec+20p} 0 {tpre-2n} 0 {tpre-2n+20p} {vdd})
+Rdec decs dec {1k*rspread}
+Rdecb decbs decb {1k*rspread}
+Rinc inc 0 {1k*rspread}
+Rincb incb vdd {1k*rspread}
+
+* ICP code of band 0
+Ricp0 icp0 0 {1k*rspread}
+Ricp1 icp1 vdd {1k*rspread}
+
+Xbias vbn vbp vdd 0 pt_bias
+Xcp inc incb dec decb preset icp0 icp1 vbn vbp vctrl vdd 0 pt_cp
+Xreg vctrl vreg vbn vdd 0 pt_reg
+
+* line supply current drawn from VREG
+Rline vreg 0 {2.7k*rspread}
+
+* wire loads
+Cw1 preset 0 {0.15f*wire}
+Cw2 inc 0 {0.15f*wire}
+Cw3 dec 0 {0.15f*wire}
+Cw4 incb 0 {0.15f*wire}
+Cw5 decb 0 {0.15f*wire}
+Cw6 icp0 0 {0.15f*wire}
+Cw7 icp1 0 {0.15f*wire}
+Cw8 vreg 0 {0.15f*wire}
+
+.options method=trap reltol=1e-4
+.tran 1p {tstop} 0 50p
+
+.control
+run
+let tramp = 1n
+let trel = 200n
+let tend = 299n
+let tpre = 312n
+
+* take the settled values just before release and at the end of the idle hold
+let idle = v(xcp.vidle) - v(vctrl)
+let replica = v(xcp.rep) - v(vctrl)
+meas tran vbn_pre find v(vbn) at=199n
+meas tran replica_pre find replica at=199n
+meas tran idle_pre find idle at=199n
+meas tran vbn_end find v(vbn) at=299n
+meas tran replica_end find replica at=299n
+meas tran idle_end find idle at=299n
+
+* settle from the start of the ramp: VBN within 1 mV, replica error within 2 mV, idle node within 5 mV
+let bad_vbn = abs(v(vbn) - vbn_pre) gt 1m
+let bad_replica = abs(replica - replica_pre) gt 2m
+let bad_idle = abs(idle - idle_pre) gt 5m
+let bad_set = bad_vbn + bad_replica + bad_idle + (time gt trel)
+meas tran t_set when bad_set=0.5 fall=last
+let settle_ns = (t_set - tramp) * 1e9
+
+* recovery after release, on the same tolerances
+let bad_vbn = abs(v(vbn) - vbn_end) gt 1m
+let bad_replica = abs(replica - replica_end) gt 2m
+let bad_idle = abs(idle - idle_end) gt 5m
+let bad_rec = bad_vbn + bad_replica + bad_idle + (time lt trel) + (time gt tend)
+meas tran t_rec when bad_rec=0.5 fall=last
+let recovery_ns = (t_rec - trel) * 1e9
+
+* preset level, and the band step from 0.30 V (below VL) to within 10 mV of it
+meas tran preset_v find v(vctrl) at=199n
+meas tran vctrl_step_end find v(vctrl) at=339n
+meas tran t_low when v(vctrl)=0.3 rise=1 from=312n
+let near = abs(v(vctrl) - vctrl_step_end)
+let bad_pre = (near gt 10m) + (time lt tpre)
+meas tran t_pre when bad_pre=0.5 fall=last
+let preset_ns = (t_pre - t_low) * 1e9
+
+print settle_ns recovery_ns preset_ns
+echo RUN_COMPLETE
+.endc
+.end
