@@ -167,7 +167,12 @@ module pt_ctrl
       locked      <= 1'b0;
       lol_sticky  <= 1'b0;
       failed      <= 1'b0;
-    end else begin
+    end else begin : step
+      logic restart;
+      logic fail;
+
+      restart = 1'b0;
+      fail    = 1'b0;
       if (lol_clear) lol_sticky <= 1'b0;
 
       case (state)
@@ -186,24 +191,11 @@ module pt_ctrl
         SEARCHING: begin
           if (timer > 1) begin
             timer <= timer - 1'b1;
-          end else if (railhi && band_search == 2'd0) begin
-            state  <= FAILED;
-            failed <= 1'b1;
           end else if (railhi) begin
-            // Restart from band 0, as after a loss of lock
-            lol_sticky  <= 1'b1;
-            band_search <= 2'd0;
-            timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
-            if (restarts >= RESTART_BITS'(LOL_RESTARTS_TO_FAIL - 1)) begin
-              state  <= FAILED;
-              failed <= 1'b1;
-            end else begin
-              state    <= PRESETTING;
-              restarts <= restarts + 1'b1;
-            end
+            fail    = band_search == 2'd0;
+            restart = band_search != 2'd0;
           end else if (band_rejected && band_search == 2'd3) begin
-            state  <= FAILED;
-            failed <= 1'b1;
+            fail = 1'b1;
           end else if (band_rejected) begin
             state       <= PRESETTING;
             band_search <= band_search + 2'd1;
@@ -217,9 +209,7 @@ module pt_ctrl
 
         TRACKING: begin
           if ((railhi && band_search == 2'd0) || (raillo && band_search == 2'd3)) begin
-            state  <= FAILED;
-            locked <= 1'b0;
-            failed <= 1'b1;
+            fail = 1'b1;
           end else if (check_good) begin
             bad_run <= 8'd0;
             if (good_run != '1) good_run <= good_run + 8'd1;
@@ -230,21 +220,7 @@ module pt_ctrl
           end else begin
             good_run <= 8'd0;
             if (bad_run != '1) bad_run <= bad_run + 8'd1;
-
-            // Loss of lock restarts the search in band 0
-            if (railhi || bad_run + 9'd1 >= {1'b0, lol_checks}) begin
-              locked      <= 1'b0;
-              lol_sticky  <= 1'b1;
-              band_search <= 2'd0;
-              timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
-              if (restarts >= RESTART_BITS'(LOL_RESTARTS_TO_FAIL - 1)) begin
-                state  <= FAILED;
-                failed <= 1'b1;
-              end else begin
-                state    <= PRESETTING;
-                restarts <= restarts + 1'b1;
-              end
-            end
+            restart = railhi || bad_run + 9'd1 >= {1'b0, lol_checks};
           end
         end
 
@@ -253,6 +229,27 @@ module pt_ctrl
           locked      <= 1'b0;
         end
       endcase
+
+      // Restart the search in band 0 after a loss of lock
+      if (restart) begin
+        locked      <= 1'b0;
+        lol_sticky  <= 1'b1;
+        band_search <= 2'd0;
+        timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
+        if (restarts >= RESTART_BITS'(LOL_RESTARTS_TO_FAIL - 1)) fail = 1'b1;
+        else begin
+          state    <= PRESETTING;
+          restarts <= restarts + 1'b1;
+        end
+      end
+
+      // Park in band 0 with the pump off
+      if (fail) begin
+        state       <= FAILED;
+        band_search <= 2'd0;
+        locked      <= 1'b0;
+        failed      <= 1'b1;
+      end
     end
 
   // Monitor sweep

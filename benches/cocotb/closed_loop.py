@@ -1,0 +1,508 @@
+"""Logic cases and start cases of pt_ctrl around the model"""
+
+import json
+import math
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import (BAND_OVR, CONTROL, ICP_OVR, LANE, LOCK_CHECKS, LOL_CHECKS, MON_CODE, MON_COUNT, MON_CTRL,
+                     MON_FIRST, SEARCH, START_BAND, STATUS, Bench, lane_vectors)
+from model.loop import BandLine, monitor_level
+from model.params import Params
+from model.search import CalibrationError, accepted_band, running_floor
+
+LOCK_LIMIT = 3000
+HOLD = 64
+T_PRE = CONTROL["preset_cycles_power_up"]
+FAIL_WITHIN = CONTROL["alive_window"] + CONTROL["lol_checks"] + 4
+
+
+def line(params, band):
+    return BandLine(params.bands[band], params.tuning_clock_hz, params.vdd)
+
+
+def open_delay(params, band, vreg):
+    """Line delay at a VREG, ignoring where the line would stop."""
+    return line(params, band).delay_at(vreg, 1.0)
+
+
+async def lock_and_hold(bench, failures, label, limit=LOCK_LIMIT):
+    """Run to LOCK, then check the lock point and that LOCK holds."""
+    done = await bench.run_until(lambda: bench.locked() or bench.failed(), limit)
+    if not done or not bench.locked():
+        failures.append(f"{label}: no LOCK within {limit} cycles (CAL_FAIL {bench.outputs['cal_fail']})")
+        return False
+    if not bench.at_period():
+        failures.append(f"{label}: LOCK with the line delay at {bench.loop.delay / bench.period_s:.3f} T")
+    for _ in range(HOLD):
+        await bench.cycle()
+        if not bench.locked():
+            failures.append(f"{label}: LOCK fell {bench.cycles} cycles after reset")
+            return False
+    if not bench.at_period():
+        failures.append(f"{label}: line delay {bench.loop.delay / bench.period_s:.3f} T after {HOLD} locked cycles")
+    return True
+
+
+def expect_band(bench, failures, label):
+    try:
+        band = accepted_band(bench.params, bench.loop.fin_hz)[0]
+    except CalibrationError as error:
+        failures.append(f"{label}: the model finds no band ({error})")
+        return
+    if bench.outputs["band"] != band:
+        failures.append(f"{label}: locked in band {bench.outputs['band']}, the model's search accepts band {band}")
+
+
+def expect_clean(bench, failures, label):
+    if bench.harmonic:
+        failures.append(f"{label}: LOCK was high with the line at a harmonic")
+    if bench.outputs["cal_fail"]:
+        failures.append(f"{label}: CAL_FAIL set")
+
+
+async def expect_parked(bench, failures, label, limit=LOCK_LIMIT):
+    """Run to CAL_FAIL and check that the logic parks without ever locking."""
+    if not await bench.run_until(bench.failed, limit):
+        failures.append(f"{label}: no CAL_FAIL within {limit} cycles")
+    await bench.run(50)
+    if bench.lock_cycle is not None:
+        failures.append(f"{label}: LOCK in cycle {bench.lock_cycle}")
+    out = bench.outputs
+    if (out["cal_fail"], out["band"], out["preset"], out["pden"]) != (1, 0, 0, 0):
+        failures.append(f"{label}: CAL_FAIL {out['cal_fail']}, BAND {out['band']}, PRESET {out['preset']}, "
+                        f"PDEN {out['pden']}, expected parked at 1, 0, 0, 0")
+
+
+# Lock from reset
+
+async def lock_at(bench, failures, fin_hz):
+    await bench.reset(fin_hz)
+    preset_cycles = 0
+    while bench.outputs["preset"] and preset_cycles < 4 * T_PRE:
+        await bench.cycle()
+        preset_cycles += 1
+    if not T_PRE <= preset_cycles <= T_PRE + 4:
+        failures.append(f"PRESET held {preset_cycles} cycles from reset, expected {T_PRE} to {T_PRE + 4}")
+    if await lock_and_hold(bench, failures, "lock"):
+        expect_band(bench, failures, "lock")
+    expect_clean(bench, failures, "lock")
+    if bench.lol_seen:
+        failures.append("LOL set on the way to lock")
+
+
+async def lock_2g4(bench, failures):
+    await lock_at(bench, failures, 2.4e9)
+
+
+async def lock_3g2(bench, failures):
+    await lock_at(bench, failures, 3.2e9)
+
+
+# Starts that lock at a harmonic first
+
+def harmonic_start_band(params):
+    """Lowest band above 0 and the input whose preset delay lies between T and 2T."""
+    for fin_hz in (3.2e9, 2.4e9):
+        for band in (1, 2, 3):
+            delay = open_delay(params, band, line(params, band).vreg_at(params.preset_vctrl_v))
+            if fin_hz * delay > 1.05 and fin_hz * delay < 1.95:
+                return fin_hz, band
+    return None, None
+
+
+async def harmonic_start(bench, failures):
+    fin_hz, band = harmonic_start_band(bench.params)
+    if band is None:
+        failures.append("no band above 0 has a preset delay between T and 2T at 2.4 or 3.2 GHz")
+        return
+    await bench.reset(fin_hz, band=band)
+
+    # Registers take writes from the third cycle after reset
+    await bench.run(2)
+    await bench.write(START_BAND, band)
+    if await lock_and_hold(bench, failures, f"start in band {band} at {fin_hz / 1e9:.1f} GHz"):
+        expect_band(bench, failures, "recovered lock")
+    expect_clean(bench, failures, "recovered lock")
+    if not bench.lol_seen:
+        failures.append(f"no LOL after the start in band {band}, so the harmonic was not recovered by the logic")
+
+    # LOL is sticky until read
+    if not await bench.read_register(STATUS) & 0x02:
+        failures.append("STATUS shows no LOL after a restart")
+    if await bench.read_register(STATUS) & 0x02:
+        failures.append("LOL still set after STATUS was read")
+
+
+# Lines that stop
+
+async def dead_tail(bench, failures):
+    await bench.reset(2.4e9)
+    if not await lock_and_hold(bench, failures, "first lock"):
+        return
+
+    # Drop VCTRL below the point where the last taps stop
+    loop = bench.loop
+    band_line = line(bench.params, bench.outputs["band"])
+    floor = running_floor(band_line, bench.period_s, loop.vctrl)
+    loop.vctrl = max((floor or loop.vctrl) - 0.02, 0.0)
+    loop.vreg = band_line.vreg_at(loop.vctrl)
+    loop.delay = band_line.delay_at(loop.vreg, bench.period_s)
+    if loop.running:
+        failures.append(f"the line still runs at VCTRL {loop.vctrl:.3f} V, so the case tests nothing")
+        return
+    await bench.cycle()
+    bench.harmonic = False
+    if await lock_and_hold(bench, failures, "after the dead tail"):
+        expect_band(bench, failures, "after the dead tail")
+    expect_clean(bench, failures, "after the dead tail")
+
+
+async def dead_line(bench, failures):
+    await bench.reset(2.4e9)
+    if not await lock_and_hold(bench, failures, "first lock"):
+        return
+
+    # Stop P0 with CLKDIV running, so that HL and ALIVE go stale
+    bench.loop.clock_on = False
+    if not await bench.run_until(lambda: not bench.locked(), FAIL_WITHIN):
+        failures.append(f"LOCK still high {FAIL_WITHIN} cycles after the line stopped")
+    if not bench.outputs["lol"]:
+        failures.append("no LOL after the line stopped")
+    bench.loop.clock_on = True
+    await lock_and_hold(bench, failures, "after the line ran again")
+    expect_clean(bench, failures, "after the line ran again")
+
+
+# Input outage
+
+async def outage(bench, failures):
+    await bench.reset(3.2e9)
+    if not await lock_and_hold(bench, failures, "first lock"):
+        return
+
+    # Stop the clock and raise CKLOSS
+    dut = bench.dut
+    bench.loop.clock_on = False
+    dut.ckloss.value = 1
+    await Timer(10, unit="ps")
+    out = bench.sample()
+    if (out["lock"], out["preset"], out["pden"], out["band"]) != (0, 1, 0, 0):
+        failures.append(f"CKLOSS gives LOCK {out['lock']}, PRESET {out['preset']}, PDEN {out['pden']}, "
+                        f"BAND {out['band']}, expected 0, 1, 0, 0")
+    for _ in range(30):
+        await bench.cycle(clocked=False)
+
+    # Bring the clock back, and CKLOSS falls two cycles later
+    bench.loop.clock_on = True
+    await bench.run(2)
+    dut.ckloss.value = 0
+    start = bench.cycles
+    preset_cycles = 0
+    while bench.outputs["preset"] and preset_cycles < 4 * T_PRE:
+        await bench.cycle()
+        preset_cycles += 1
+    if preset_cycles < T_PRE:
+        failures.append(f"PRESET held {preset_cycles} cycles after CKLOSS, expected {T_PRE} or more")
+    if await lock_and_hold(bench, failures, "after the outage"):
+        expect_band(bench, failures, "after the outage")
+    expect_clean(bench, failures, "after the outage")
+    bench.dut._log.info(f"outage: relocked {bench.cycles - start} cycles after CKLOSS fell")
+
+
+# Inputs outside the range
+
+async def below_range(bench, failures):
+    longest = max(math.exp(line(bench.params, 3).run_log_delay[0]), 0.0)
+    fin_hz = 0.75 / longest
+    try:
+        accepted_band(bench.params, fin_hz)
+        failures.append(f"the model accepts a band at {fin_hz / 1e9:.2f} GHz, so the case tests nothing")
+    except CalibrationError:
+        pass
+    await bench.reset(fin_hz)
+    await expect_parked(bench, failures, f"input at {fin_hz / 1e9:.2f} GHz")
+
+
+async def above_range(bench, failures):
+    params = bench.params
+    shortest = open_delay(params, 0, line(params, 0).vreg_at(params.preset_vctrl_v))
+    fin_hz = 1.25 / shortest
+    await bench.reset(fin_hz)
+    await expect_parked(bench, failures, f"input at {fin_hz / 1e9:.2f} GHz")
+
+
+# Search flag at its threshold
+
+async def railsr_flicker(bench, failures):
+    params = bench.params
+
+    # Put the lock point of the lowest band that runs there on the threshold
+    for band in range(3):
+        delay = open_delay(params, band, line(params, band).vreg_at(params.vref_sr_v))
+        if math.isfinite(delay):
+            break
+    else:
+        failures.append("no band below 3 runs at the search threshold")
+        return
+    fin_hz = 1 / delay
+    await bench.reset(fin_hz)
+    noise = random.Random(7)
+    bench.railsr_source = lambda: noise.getrandbits(1)
+    if not await lock_and_hold(bench, failures, f"input at {fin_hz / 1e9:.2f} GHz"):
+        return
+    if bench.outputs["band"] not in (band, band + 1):
+        failures.append(f"locked in band {bench.outputs['band']}, expected {band} or {band + 1}")
+    for _ in range(300):
+        await bench.cycle()
+        if not bench.locked():
+            failures.append(f"LOCK fell in cycle {bench.cycles} with RAILSR flickering")
+            break
+    expect_clean(bench, failures, "flickering RAILSR")
+    if bench.lol_seen:
+        failures.append("LOL set with RAILSR flickering")
+
+
+# Registers
+
+RESET_VALUES = {
+    BAND_OVR: 0, ICP_OVR: 0, SEARCH: CONTROL["search_cycles"], LOCK_CHECKS: CONTROL["lock_checks"],
+    LOL_CHECKS: CONTROL["lol_checks"], START_BAND: 0, LANE: 0, MON_CTRL: 0, MON_FIRST: 0, MON_COUNT: 128,
+    MON_CODE: 0,
+}
+MASKS = {BAND_OVR: 0x83, ICP_OVR: 0x83, SEARCH: 0xFF, LOCK_CHECKS: 0xFF, LOL_CHECKS: 0xFF, START_BAND: 0x03,
+         LANE: 0x7F, MON_FIRST: 0x7F, MON_COUNT: 0xFF}
+
+
+async def registers(bench, failures):
+    await bench.reset(2.4e9)
+
+    # Read the reset values
+    for address, expected in RESET_VALUES.items():
+        value = await bench.read_register(address)
+        if value != expected:
+            failures.append(f"register {address:#x} reads {value:#04x} after reset, expected {expected:#04x}")
+
+    # Write and read back every field
+    for address, mask in MASKS.items():
+        for pattern in (0xA5, 0x5A):
+            await bench.write(address, pattern)
+            value = await bench.read_register(address)
+            if value != pattern & mask:
+                failures.append(f"register {address:#x} reads {value:#04x} after writing {pattern:#04x}")
+        await bench.write(address, RESET_VALUES[address])
+
+    # Override the band and the pump current
+    await bench.write(BAND_OVR, 0x82)
+    await bench.cycle()
+    icp_by_band = CONTROL["icp_by_band"]
+    if (bench.outputs["band"], bench.outputs["icp"]) != (2, icp_by_band[2]):
+        failures.append(f"band override gives BAND {bench.outputs['band']}, ICP {bench.outputs['icp']}")
+    status = await bench.read_register(STATUS)
+    if status >> 3 & 3 != 2:
+        failures.append(f"STATUS shows band {status >> 3 & 3} under a band override of 2")
+    await bench.write(ICP_OVR, 0x81)
+    await bench.cycle()
+    if bench.outputs["icp"] != 1:
+        failures.append(f"ICP override of 1 gives ICP {bench.outputs['icp']}")
+    await bench.write(BAND_OVR, 0)
+    await bench.write(ICP_OVR, 0)
+    await bench.cycle()
+    if bench.outputs["icp"] != icp_by_band[bench.outputs["band"]]:
+        failures.append(f"ICP {bench.outputs['icp']} in band {bench.outputs['band']} after the overrides")
+
+    # Step the lane code through every value
+    wrong = []
+    for code in range(128):
+        await bench.write(LANE, code)
+        await bench.cycle()
+        out = bench.outputs
+        if (out["even"], out["odd"], out["weight"]) != lane_vectors(code):
+            wrong.append(code)
+    if wrong:
+        failures.append(f"lane outputs differ from the lane code table at codes {wrong[:8]}")
+
+
+# Monitor sweep
+
+def model_crossing(bench, first, count):
+    """First code of a sweep at which the model's monitor sampler reads high after low."""
+    p, loop = bench.params, bench.loop
+    levels = [monitor_level(loop.delay, bench.period_s, p.ck_to_p0_s, p.interp_delay_s, (first + step) % 128)
+              for step in range(count)]
+    for step in range(1, count):
+        if not levels[step - 1] and levels[step]:
+            return (first + step) % 128
+    return None
+
+
+async def sweep(bench, first, count, failures):
+    await bench.write(MON_FIRST, first)
+    await bench.write(MON_COUNT, count)
+    await bench.write(MON_CTRL, 1)
+    codes = set()
+    limit = count * (CONTROL["monitor_settle_cycles"] + CONTROL["monitor_samples"] + 2) + 50
+    status = 0
+    for _ in range(limit):
+        status = await bench.read_register(MON_CTRL)
+        codes.add(bench.code)
+        if status & 0x02:
+            break
+    swept = {(first + step) % 128 for step in range(count)}
+    if not status & 0x02:
+        failures.append(f"sweep from {first} over {count} codes not done within {limit} cycles")
+    if not codes <= swept | {0}:
+        failures.append(f"lane codes {sorted(codes - swept)[:8]} used outside the sweep")
+    if not bench.locked():
+        failures.append("LOCK fell during the sweep")
+    return bool(status & 0x04), await bench.read_register(MON_CODE)
+
+
+async def monitor(bench, failures):
+    await bench.reset(3.2e9)
+    if not await lock_and_hold(bench, failures, "lock"):
+        return
+    crossing = model_crossing(bench, 0, 129)
+    if crossing is None:
+        failures.append("the model's monitor shows no crossing")
+        return
+
+    # Sweep across the crossing
+    first = (crossing - 20) % 128
+    found, code = await sweep(bench, first, 40, failures)
+    after = model_crossing(bench, first, 40)
+    if not found:
+        failures.append(f"sweep from {first} found no crossing, the model puts it at {crossing}")
+    elif min((code - crossing) % 128, (crossing - code) % 128) > 1 and code != after:
+        failures.append(f"sweep reports code {code}, the model puts the crossing at {crossing}")
+    bench.dut._log.info(f"monitor: crossing at code {code}, model {crossing}")
+
+    # A sweep away from the crossing finds none
+    first = (crossing + 40) % 128
+    if model_crossing(bench, first, 8) is None:
+        found, code = await sweep(bench, first, 8, failures)
+        if found:
+            failures.append(f"sweep from {first} over 8 codes reports a crossing at {code}")
+    await bench.cycle()
+    if bench.code != 0:
+        failures.append(f"lane code {bench.code} after the sweeps, expected the register's 0")
+
+
+# Rate change while locked
+
+async def rate_change(bench, failures):
+    await bench.reset(2.4e9)
+    if not await lock_and_hold(bench, failures, "lock at 2.4 GHz"):
+        return
+    bench.loop.fin_hz = 3.2e9
+    bench.harmonic = False
+    done = await bench.run_until(lambda: bench.failed() or (bench.locked() and bench.at_period()), LOCK_LIMIT)
+    if not done or bench.failed():
+        failures.append("no lock at one period after the rate change to 3.2 GHz")
+        return
+    await lock_and_hold(bench, failures, "after the rate change")
+    expect_clean(bench, failures, "after the rate change")
+
+
+CASES = {
+    "lock_2g4": lock_2g4,
+    "lock_3g2": lock_3g2,
+    "harmonic_start": harmonic_start,
+    "dead_tail": dead_tail,
+    "dead_line": dead_line,
+    "outage": outage,
+    "below_range": below_range,
+    "above_range": above_range,
+    "railsr_flicker": railsr_flicker,
+    "registers": registers,
+    "monitor": monitor,
+    "rate_change": rate_change,
+}
+
+
+def load_setup():
+    setup = json.loads(Path(os.environ["PT_INPUT"]).read_text())
+    return setup, Params.from_json(setup["params"])
+
+
+def save(results):
+    Path(os.environ["PT_OUTPUT"]).write_text(json.dumps(results, indent=1))
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    setup, params = load_setup()
+    names = setup.get("cases") or list(CASES)
+    results = []
+    for name in names:
+        bench = Bench(dut, params)
+        failures = []
+        try:
+            await CASES[name](bench, failures)
+        except Exception as error:
+            failures.append(f"stopped by {type(error).__name__}: {error}")
+        if bench.violations:
+            failures.append(f"{len(bench.violations)} rule violations, first: {bench.violations[0]}")
+        results.append({"name": name, "failures": failures, "cycles": bench.cycles})
+        save(results)
+        dut._log.info(f"case {name}: {'pass' if not failures else 'FAIL'} in {bench.cycles} cycles")
+        for failure in failures:
+            dut._log.info(f"case {name}: {failure}")
+    assert not any(result["failures"] for result in results), "some cases failed"
+
+
+# Start cases for the model bench
+
+async def start_case(bench, case, max_cycles, hold_cycles):
+    await bench.reset(case["fin_hz"], vctrl=case["vctrl"], armed=case["armed"], phase_s=case["phase_s"],
+                      band=case["band"] or 0)
+    if case["band"] is not None:
+        await bench.run(2)
+        await bench.write(START_BAND, case["band"])
+    change = case["rate_change"]
+    change_time = relock_time = None
+    held = 0
+    while bench.cycles < max_cycles:
+        await bench.cycle()
+        if change and change_time is None and bench.loop.time_s >= change[0]:
+            bench.loop.fin_hz = change[1]
+            change_time = bench.loop.time_s
+            held = 0
+            continue
+        if bench.failed():
+            break
+        # After a rate change, count only a lock at one period
+        good = bench.locked() and (change_time is None or bench.at_period())
+        held = held + 1 if good else 0
+        if change_time is not None and relock_time is None and held == 1:
+            relock_time = bench.loop.time_s - change_time
+        if held >= hold_cycles and (not change or change_time is not None):
+            break
+    return {
+        "name": case["name"],
+        "lock_time_s": bench.lock_time_s,
+        "relock_time_s": relock_time,
+        "band": bench.outputs["band"],
+        "harmonic": bench.harmonic,
+        "cal_fail": bool(bench.outputs["cal_fail"]),
+        "locked": bench.locked(),
+        "delay_s": bench.loop.delay,
+        "cycles": bench.cycles,
+    }
+
+
+@cocotb.test()
+async def start_cases(dut):
+    setup, params = load_setup()
+    results = []
+    for case in setup["start_cases"]:
+        bench = Bench(dut, params)
+        results.append(await start_case(bench, case, setup["max_cycles"], setup["hold_cycles"]))
+        save(results)
+        result = results[-1]
+        dut._log.info(f"start case {case['name']}: lock {result['lock_time_s']}, band {result['band']}, "
+                      f"harmonic {result['harmonic']}, CAL_FAIL {result['cal_fail']}")

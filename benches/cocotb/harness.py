@@ -1,0 +1,198 @@
+"""pt_ctrl closed around the loop model"""
+
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.loop import Loop  # noqa: E402
+
+CONTROL = tomllib.loads((ROOT / "model" / "control.toml").read_text())
+
+# Register addresses, as in the register table
+BAND_OVR, ICP_OVR, SEARCH, LOCK_CHECKS, LOL_CHECKS, START_BAND, LANE, STATUS = range(8)
+MON_CTRL, MON_FIRST, MON_COUNT, MON_CODE = range(8, 12)
+
+# EVEN and ODD one-hot index of each sector
+SECTORS = [(0, 0), (1, 0), (1, 1), (2, 1), (2, 2), (3, 2), (3, 3), (0, 3)]
+
+
+def lane_vectors(code):
+    """EVEN, ODD and WEIGHT of a lane code, from the lane code table."""
+    sector, fine = divmod(code, 16)
+    even_index, odd_index = SECTORS[sector]
+    ones = fine if sector % 2 == 0 else 16 - fine
+    return 1 << even_index, 1 << odd_index, (1 << ones) - 1
+
+
+def lane_code(even, odd, weight):
+    """Lane code of decoded vectors, or None when they match no code."""
+    if even not in (1, 2, 4, 8) or odd not in (1, 2, 4, 8) or weight & (weight + 1):
+        return None
+    pair = (even.bit_length() - 1, odd.bit_length() - 1)
+    if pair not in SECTORS:
+        return None
+    sector = SECTORS.index(pair)
+    ones = weight.bit_length()
+    fine = ones if sector % 2 == 0 else 16 - ones
+    if not 0 <= fine < 16:
+        return None
+    return sector * 16 + fine
+
+
+class Unknown(Exception):
+    """An output of pt_ctrl read as x or z."""
+
+
+class Bench:
+    """One pt_ctrl instance clocked against one Loop."""
+
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.params = params
+        self.loop = None
+        self.cycles = 0
+        self.lock_cycle = None
+        self.lock_time_s = None
+        self.harmonic = False
+        self.lol_seen = False
+        self.railsr_source = None
+        self.outputs = {}
+        self.code = 0
+        self.violations = []
+
+    def read(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            raise Unknown(f"{name} is {value}")
+        return int(value)
+
+    def sample(self):
+        names = ("band", "icp", "preset", "pden", "even", "odd", "weight", "lock", "lol", "cal_fail", "reg_rdata")
+        self.outputs = {name: self.read(name) for name in names}
+        return self.outputs
+
+    @property
+    def period_s(self):
+        return 1 / self.loop.fin_hz
+
+    def at_period(self, tolerance=0.05):
+        return math.isfinite(self.loop.delay) and abs(self.loop.delay - self.period_s) < tolerance * self.period_s
+
+    def drive(self, flags):
+        dut = self.dut
+        dut.hl.value = flags.hl[0] | flags.hl[1] << 1 | flags.hl[2] << 2
+        dut.railhi.value = flags.railhi
+        dut.railsr.value = flags.railsr if self.railsr_source is None else self.railsr_source()
+        dut.raillo.value = flags.raillo
+        dut.alive.value = flags.alive
+        dut.mon.value = flags.mon
+
+    async def edge(self, half_s):
+        """Let the inputs settle with the clock low, then give a rising edge."""
+        half = max(round(half_s * 1e12), 1)
+        self.dut.clk.value = 0
+        await Timer(half, unit="ps")
+        self.dut.clk.value = 1
+        await Timer(half, unit="ps")
+
+    async def reset(self, fin_hz, vctrl=0.0, armed="fb", phase_s=0.0, band=0):
+        """Hold reset for four cycles, then start the model at time zero."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ckloss.value = 0
+        dut.reg_sel.value = 0
+        dut.reg_write.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        for name in ("hl", "railhi", "railsr", "raillo", "alive", "mon"):
+            getattr(dut, name).value = 0
+        for _ in range(4):
+            await self.edge(4 / fin_hz)
+        dut.rst_n.value = 1
+        self.loop = Loop(self.params, fin_hz, vctrl, band=band, icp=CONTROL["icp_by_band"][band], armed=armed,
+                         phase_s=phase_s)
+        self.cycles = 0
+        self.lock_cycle = None
+        self.lock_time_s = None
+        self.harmonic = False
+        self.lol_seen = False
+        self.railsr_source = None
+        self.violations = []
+        self.sample()
+
+    async def cycle(self, clocked=True):
+        """One CLKDIV cycle: the model runs on the outputs, then the logic takes its flags."""
+        out = self.outputs
+        code = lane_code(out["even"], out["odd"], out["weight"])
+        if code is None:
+            raise AssertionError(f"lane outputs {out['even']:04b} {out['odd']:04b} {out['weight']:016b} match no code")
+        self.code = code
+        flags = self.loop.cycle(out["band"], out["icp"], bool(out["preset"]), bool(out["pden"]), code)
+        self.drive(flags)
+        if clocked:
+            await self.edge(4 * self.period_s)
+        else:
+            await Timer(max(round(8e12 * self.period_s), 1), unit="ps")
+        self.cycles += 1
+        out = self.sample()
+
+        # Check the rules that hold in every cycle
+        if out["preset"] and out["pden"]:
+            self.violations.append(f"PRESET and PDEN both high in cycle {self.cycles}")
+        if out["lock"] and out["cal_fail"]:
+            self.violations.append(f"LOCK and CAL_FAIL both high in cycle {self.cycles}")
+
+        # Keep what the case checks
+        if out["lock"]:
+            if self.lock_cycle is None:
+                self.lock_cycle = self.cycles
+                self.lock_time_s = self.loop.time_s
+            if not math.isfinite(self.loop.delay) or self.loop.delay >= 1.5 * self.period_s:
+                self.harmonic = True
+        if out["lol"]:
+            self.lol_seen = True
+        return out
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await self.cycle()
+
+    async def run_until(self, condition, limit):
+        """Run until condition() holds after a cycle; False when the limit comes first."""
+        for _ in range(limit):
+            await self.cycle()
+            if condition():
+                return True
+        return False
+
+    async def write(self, address, data):
+        dut = self.dut
+        dut.reg_sel.value = 1
+        dut.reg_write.value = 1
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        await self.cycle()
+        dut.reg_sel.value = 0
+        dut.reg_write.value = 0
+
+    async def read_register(self, address):
+        dut = self.dut
+        dut.reg_sel.value = 1
+        dut.reg_write.value = 0
+        dut.reg_addr.value = address
+        await self.cycle()
+        dut.reg_sel.value = 0
+        return self.outputs["reg_rdata"]
+
+    def locked(self):
+        return bool(self.outputs["lock"])
+
+    def failed(self):
+        return bool(self.outputs["cal_fail"])
