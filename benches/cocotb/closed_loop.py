@@ -438,6 +438,7 @@ async def logic_cases(dut):
     setup, params = load_setup()
     names = setup.get("cases") or list(CASES)
     results = []
+    save({"planned": names, "results": results})
     for name in names:
         bench = Bench(dut, params)
         failures = []
@@ -448,7 +449,7 @@ async def logic_cases(dut):
         if bench.violations:
             failures.append(f"{len(bench.violations)} rule violations, first: {bench.violations[0]}")
         results.append({"name": name, "failures": failures, "cycles": bench.cycles})
-        save(results)
+        save({"planned": names, "results": results})
         dut._log.info(f"case {name}: {'pass' if not failures else 'FAIL'} in {bench.cycles} cycles")
         for failure in failures:
             dut._log.info(f"case {name}: {failure}")

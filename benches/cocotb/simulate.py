@@ -69,6 +69,26 @@ def simulate(folder, test, setup):
     return json.loads(taken.read_text()), tests, failed
 
 
+def tally(output):
+    """Failed checks and failed case names of a finished run; an unfinished or garbled run raises."""
+    try:
+        planned, results = output["planned"], output["results"]
+        names = [result["name"] for result in results]
+        failures = {result["name"]: result["failures"] for result in results}
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"unreadable results: {error!r}") from None
+    if not planned:
+        raise ValueError("no cases were planned")
+    if names != planned:
+        missing = [name for name in planned if name not in names]
+        raise ValueError(f"the run stopped before {', '.join(missing) or 'the planned cases'}")
+    if any(not isinstance(messages, list) or not all(isinstance(text, str) for text in messages)
+           for messages in failures.values()):
+        raise ValueError("a case's failures are not a list of messages")
+    failed = [name for name in planned if failures[name]]
+    return sum(len(messages) for messages in failures.values()), failed, failures
+
+
 def run_start_cases(params, cases, folder, max_cycles=4000, hold_cycles=64):
     """Run every start case from reset in one cocotb run."""
     setup = {
