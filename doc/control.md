@@ -1,17 +1,119 @@
 # Control logic
 
-pt_ctrl is the SystemVerilog control logic of the IP. It runs on CLKDIV while CKIN is present, and CKLOSS resets it asynchronously and clears LOCK. It is not built yet, and it stands in signoff/pending. This page holds the rules that it must follow, so that the transistor benches and the logic agree.
+pt_ctrl (rtl/pt_ctrl.sv) is the control logic of the IP. It is synthesisable SystemVerilog clocked by CLKDIV, and it presets the line, searches for a band, detects lock and loss of lock, holds a small register block and runs the monitor sweep. Every count it uses comes from the control table model/control.toml, which the model and the loop bench read too. The package rtl/pt_ctrl_pkg.sv is generated from that table, so after you change the table you must run:
+
+    python3 tools/ctrl_pkg.py
+
+A test fails while the committed package differs from the table.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | CLKDIV |
+| rst_n | in | 1 | Reset pin, asynchronous, active low |
+| ckloss | in | 1 | CKLOSS, resets the sequencer while high |
+| hl | in | 3 | Harmonic samplers, hl[0] on P2, hl[1] on P4, hl[2] on P6 |
+| railhi | in | 1 | VCTRL above the RAILHI threshold |
+| railsr | in | 1 | VCTRL below the search threshold VDD - Δ_SR |
+| raillo | in | 1 | VREG below the RAILLO threshold |
+| alive | in | 1 | Restored P0 divided by 64 |
+| mon | in | 1 | Monitor sampler |
+| band | out | 2 | Band of the line |
+| icp | out | 2 | Pump current code |
+| preset | out | 1 | Holds VCTRL at its preset value |
+| pden | out | 1 | Enables the PFD |
+| even, odd | out | 4 each | One-hot mux selects of the lane |
+| weight | out | 16 | Thermometer weight of the lane |
+| lock | out | 1 | Lock detected |
+| lol | out | 1 | Sticky loss of lock, as in the STATUS register |
+| cal_fail | out | 1 | Calibration failed, logic parked |
+| reg_sel, reg_write, reg_addr, reg_wdata, reg_rdata | in, in, in, in, out | 1, 1, 4, 8, 8 | Register interface (doc/registers.md) |
+
+The flag inputs come from samplers clocked by CLKDIV and are used without synchronisers. Every output is driven from a flip-flop, so no output glitches when the state changes, and every output follows the decision that causes it by one cycle.
+
+## Resets
+
+Both resets are asserted asynchronously and released through two flip-flops, so that the logic leaves reset on a clean clock edge. rst_n resets everything. CKLOSS resets the sequencer, the monitor sweep and the outputs, which clears LOCK at once and starts a fresh power-up sequence when the clock returns. CKLOSS keeps the register file, so the settings you wrote survive an input outage. The registers take writes from the third cycle after rst_n rises.
 
 ## Start-up and band search
 
-1. Reset sets BAND to 0 (the shortest delay), PRESET high and PDEN low. ICP takes its reset value for the band (2 in bands 0 and 1, 3 in bands 2 and 3), because S at the lock point falls in the slower bands.
-2. After 4 cycles PRESET falls and PDEN rises. The PFD arms on the first FB edge.
-3. After 32 cycles the logic reads RAILLO, RAILHI, ALIVE and HL. In bands 0 to 2 the band is accepted only when VREG clears the search threshold, which lies above the RAILLO threshold by more than the ripple that the ladder passes and inside the band overlap. Otherwise BAND steps up and the sequence restarts at step 1. After acceptance, and in band 3, only the RAILLO threshold counts.
-4. HL = 001 with neither rail flag, and a change of ALIVE within every 8 cycles, for 16 consecutive checks asserts LOCK.
-5. Any other reading for 4 consecutive checks, or RAILHI in a band above 0, asserts LOL and restarts the search at band 0. CAL_FAIL is set, and the search parked at band 0 with PRESET released, after RAILLO in band 3, RAILHI in band 0, or three restarts in a row that end in LOL.
+The sequencer has four states, which STATUS reports.
 
-The separate search threshold keeps a band that settles just above the RAILLO trip from being accepted, because ripple on VDD would then set RAILLO in some checks and not in others, and the logic would neither lock nor restart.
+| State | Code | PRESET | PDEN | What happens |
+|---|---|---|---|---|
+| PRESETTING | 0 | 1 | 0 | VCTRL is held at its preset value |
+| SEARCHING | 1 | 0 | 1 | The loop settles in the band under test |
+| TRACKING | 2 | 0 | 1 | One lock check a cycle |
+| FAILED | 3 | 0 | 0 | CAL_FAIL set, band 0, parked until reset |
+
+After a reset the logic presets for preset_cycles_power_up cycles (T_PRE), long enough for the bias and the pump's replica loop to settle. During this first preset BAND follows the START_BAND register, which is 0 unless you write it. The search then lets the loop run for search_cycles cycles and reads the flags once:
+
+- RAILHI in band 0 sets CAL_FAIL, because the input is faster than the shortest line.
+- RAILHI in a higher band restarts the search in band 0, as a loss of lock does.
+- The band's search flag (RAILSR in bands 0 to 2, RAILLO in band 3) steps the band up after a preset of preset_cycles_band_step cycles. In band 3 it sets CAL_FAIL instead.
+- Otherwise the band is accepted and the logic starts tracking.
+
+Once a band is accepted, RAILSR is no longer read, so a VCTRL that settles near the search threshold cannot unsettle a locked loop.
+
+## Lock and loss of lock
+
+In TRACKING the logic makes one check a cycle. A check is good when HL reads 001 (P2 P4 P6, which is hl = 3'b100), RAILLO and RAILHI are both low, and ALIVE has changed within the last alive_window cycles. LOCK is asserted after lock_checks good checks in a row and stays high until a loss of lock. ALIVE is checked because a dead line leaves HL at a stale 001.
+
+A loss of lock is lol_checks bad checks in a row, or RAILHI in a band above 0. It clears LOCK, sets the sticky LOL bit and restarts the search in band 0 after a short preset. The search starts again in band 0, not in the band that lost lock, because a restart in a band whose preset delay lies between T and 2T would lock at 2T again.
+
+## Calibration failure
+
+CAL_FAIL is set, and the logic parks in band 0 with PRESET and PDEN low, in these cases:
+
+- RAILHI in band 0, at the end of a search or in any check.
+- RAILLO in band 3, at the end of a search or in any check.
+- lol_restarts_to_fail losses of lock in a row with no LOCK between them.
+
+Only rst_n or CKLOSS leaves the FAILED state.
+
+## Pump current
+
+ICP takes icp_by_band for the band in use (2, 2, 3 and 3 for bands 0 to 3). You can override ICP and BAND through their registers. The band override only drives the output, so the sequencer keeps its own band and carries on with it when you release the override.
+
+## Monitor sweep
+
+You start a sweep by writing 1 to bit 0 of MON_CTRL. The sweep steps the lane code from MON_FIRST over MON_COUNT codes, wrapping from 127 to 0. At each code it waits monitor_settle_cycles cycles for the interpolator, then counts the ones of MON over monitor_samples cycles. The first code whose count is at least half, after a code whose count was below half, is the crossing, where the interpolator edge meets the input's rising edge. The sweep then stops with DONE and FOUND set, and MON_CODE holds the crossing code. A sweep that reaches its last code without a crossing ends with DONE set and FOUND clear.
+
+While the sweep runs, the lane outputs follow the sweep code. Otherwise they follow the LANE register. The sweep is meaningful only while the loop is locked, but the logic does not enforce this.
 
 ## Lane decoder
 
-The decoder turns the 7-bit lane code into EVEN, ODD and WEIGHT as the lane code table in doc/blocks.md gives. The interp and monitor benches take their vectors from the RTL decoder, so that the decoder and pt_interp are tested together.
+pt_lane_dec (rtl/pt_lane_dec.sv) turns the 7-bit lane code into EVEN, ODD and WEIGHT as the lane code table in doc/blocks.md gives them. The interp and monitor benches take their vectors from this decoder.
+
+## Verification
+
+| Check | Command | What it covers |
+|---|---|---|
+| Synthesis | `tools/rtl_synth.sh` | Yosys synthesis of pt_ctrl with `check -assert`, fails on any latch |
+| Reset | `signoff sim signoff/parade_tap.toml reset --corner tt` | Every output bit is known in reset, after release, in normal running, under CKLOSS and after it, in Icarus |
+| Logic | `signoff sim signoff/parade_tap.toml logic --corner tt` | pt_ctrl around the loop model fitted at tt, in the cases below |
+
+The logic bench fits the model from the block decks, closes pt_ctrl around it under cocotb, and prints the number of failed checks (`failures`) and of cases run (`cases`). Each case starts from reset.
+
+| Case | What must happen |
+|---|---|
+| lock_2g4, lock_3g2 | PRESET lasts T_PRE cycles, then LOCK in the band that the model's search accepts, with the line delay within 5 % of T, held for 64 cycles, no LOL |
+| harmonic_start | START_BAND set to a band whose preset delay lies between T and 2T. LOL is set, the search returns to band 0 and locks at one period, and reading STATUS clears LOL |
+| dead_tail | After lock, VCTRL is dropped until the last taps stop. The loop must lock again at one period |
+| dead_line | After lock, P0 stops while CLKDIV runs. LOCK must fall within alive_window + lol_checks + 4 cycles with LOL set, and the loop must lock again |
+| outage | After lock, CKIN stops and CKLOSS rises. LOCK clears at once, and after the clock returns the logic presets for T_PRE and locks again |
+| below_range | Input at 0.75 times the slowest line's frequency. CAL_FAIL and never LOCK |
+| above_range | Input at 1.25 times the fastest line's frequency. CAL_FAIL and never LOCK |
+| railsr_flicker | Lock point on the search threshold with RAILSR random every cycle. LOCK holds for 300 cycles |
+| registers | Reset values, write and read of every field, both overrides, and all 128 lane codes against the lane code table |
+| monitor | After lock, a sweep across the crossing reports the code that the model puts there (within one code), and a sweep away from it finds none |
+| rate_change | Input steps from 2.4 to 3.2 GHz while locked. The loop must lock again at one period |
+
+In every cycle of every case, PRESET and PDEN must never be high together, nor LOCK and CAL_FAIL.
+
+The reset bench printed `unknown_outputs = 0` in a run of `signoff sim signoff/parade_tap.toml reset --corner tt` on the RTL as committed with this page. It is an RTL simulation, so neither the model nor the schematic is involved. Yosys maps pt_ctrl to 847 generic cells with no latch (`tools/rtl_synth.sh`, same RTL).
+
+## Start cases
+
+The model bench runs its start cases through the same harness with `run_start_cases` in benches/cocotb/simulate.py. Each case starts from reset with its own input frequency, start VCTRL, PFD arming, start phase, forced start band (written to START_BAND) and optional rate change. It returns the lock time from reset, the final band, whether LOCK was ever high with the line at 1.5 T or more, and CAL_FAIL.
