@@ -70,6 +70,13 @@ Nmq1 vbpc VBN mq VSS nmos_lvt l=20n nfin=2 $ 1 unit, swings vbpc to either rail
 Nmq2 mq VBN VSS VSS nmos_lvt l=20n nfin=2
 Cmc vbpc VDD {2p*cspread} $ dominant pole, far below the poles at mb and rep
 
+* driver boost while PRESET is high
+Nkc1 kc presetb VDD VDD pmos_lvt l=20n nfin=16
+Nkc2 vbpc mb kc VDD pmos_slvt l=20n nfin=28 $ Nkc2 and Nkq1 are seven times Nmc and Nmq, so the first stage still balances; the extra 28 uA of slew current lets vbpc settle within PRESET from power-up
+Nkq1 vbpc VBN kq1 VSS nmos_lvt l=20n nfin=14
+Nkq2 kq1 VBN kq2 VSS nmos_lvt l=20n nfin=14
+Nkq3 kq2 PRESET VSS VSS nmos_lvt l=20n nfin=16
+
 * idle node buffer
 Nba1 ba VCTRL bt VSS nmos_slvt l=20n nfin=4 $ same pair as the matching amplifier
 Nba2 vidle vidle bt VSS nmos_slvt l=20n nfin=4
@@ -79,10 +86,13 @@ Nbt1 bt VBN bts VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA tail
 Nbt2 bts VBN VSS VSS nmos_lvt l=20n nfin=4
 Cidle vidle VSS {350f*cspread} $ holds vidle while a long pulse takes one current away, because the buffer sources only 8 uA
 
-* preset switch
+* preset divider
 Npi presetb PRESET VDD VDD pmos_lvt l=20n nfin=2
 Nni presetb PRESET VSS VSS nmos_lvt l=20n nfin=2
-Npre VCTRL presetb VDD VDD pmos_rvt l=20n nfin=16 $ rvt for leakage at ff_hot, 16 fins lift C_loop from VL to VH within 4 cycles at ss_cold
+Npre ph presetb VDD VDD pmos_rvt l=20n nfin=16 $ rvt for leakage at ff_hot
+Rph ph VCTRL {1.2k*rspread} $ VCTRL is held near VH, not VDD, so the replica loop keeps its compliance during PRESET; the 1.1 kohm source lifts C_loop from VL within 4 logic cycles at ss_cold
+Rpl VCTRL pl {13k*rspread}
+Npl pl PRESET VSS VSS nmos_rvt l=20n nfin=2
 
 * loop capacitor
 Cloop VCTRL VSS {1p*cspread}
@@ -117,5 +127,10 @@ Cw26 bt VSS {0.15f*wire}
 Cw27 bts VSS {0.15f*wire}
 Cw28 presetb VSS {0.15f*wire}
 Cw29 VCTRL VSS {0.15f*wire}
+Cw30 ph VSS {0.15f*wire}
+Cw31 pl VSS {0.15f*wire}
+Cw32 kc VSS {0.15f*wire}
+Cw33 kq1 VSS {0.15f*wire}
+Cw34 kq2 VSS {0.15f*wire}
 
 .ends pt_cp

@@ -26,6 +26,14 @@ Xbias vbn vbp vdd 0 pt_bias
 Xcp inc incb dec decb preset icp0 icp1 vbn vbp vctrl vdd 0 pt_cp
 Xreg vctrl vreg vbn vdd 0 pt_reg
 
+* unit sink and unit source on the bias lines
+Nun1 un vbn un1 0 nmos_lvt l=20n nfin=2
+Nun2 un1 vbn 0 0 nmos_lvt l=20n nfin=2
+Vun un 0 0.35
+Nup1 up vbp up1 vdd pmos_lvt l=20n nfin=2
+Nup2 up1 vbp vdd vdd pmos_lvt l=20n nfin=2
+Vup up 0 0.35
+
 * line supply current drawn from VREG
 Rline vreg 0 {2.7k*rspread}
 
@@ -38,6 +46,8 @@ Cw5 decb 0 {0.15f*wire}
 Cw6 icp0 0 {0.15f*wire}
 Cw7 icp1 0 {0.15f*wire}
 Cw8 vreg 0 {0.15f*wire}
+Cw9 un1 0 {0.15f*wire}
+Cw10 up1 0 {0.15f*wire}
 
 .options method=trap reltol=1e-4
 .tran 1p {tstop} 0 50p
@@ -75,6 +85,12 @@ let bad_rec = bad_vbn + bad_replica + bad_idle + (time lt trel) + (time gt tend)
 meas tran t_rec when bad_rec=0.5 fall=last
 let recovery_ns = (t_rec - trel) * 1e9
 
+* unit currents once settled
+meas tran i_sink find i(Vun) at=199n
+meas tran i_source find i(Vup) at=199n
+let unit_sink_ua = -i_sink * 1e6
+let unit_source_ua = i_source * 1e6
+
 * preset level, and the band step from 0.30 V (below VL) to within 10 mV of it
 meas tran preset_v find v(vctrl) at=199n
 meas tran vctrl_step_end find v(vctrl) at=339n
@@ -84,7 +100,7 @@ let bad_pre = (near gt 10m) + (time lt tpre)
 meas tran t_pre when bad_pre=0.5 fall=last
 let preset_ns = (t_pre - t_low) * 1e9
 
-print settle_ns recovery_ns preset_ns
+print settle_ns recovery_ns preset_ns preset_v unit_sink_ua unit_source_ua
 echo RUN_COMPLETE
 .endc
 .end
