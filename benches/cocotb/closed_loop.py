@@ -13,12 +13,17 @@ from harness import (BAND_OVR, CONTROL, ICP_OVR, LANE, LOCK_CHECKS, LOL_CHECKS, 
                      MON_FIRST, SEARCH, START_BAND, STATUS, Bench, lane_vectors)
 from model.loop import BandLine, monitor_level
 from model.params import Params
-from model.search import CalibrationError, accepted_band, running_floor
+from model.search import CalibrationError, accepted_band, lock_point, running_floor
 
 LOCK_LIMIT = 3000
 HOLD = 64
 T_PRE = CONTROL["preset_cycles_power_up"]
 FAIL_WITHIN = CONTROL["alive_window"] + CONTROL["lol_checks"] + 4
+
+
+def band_locks(params, band, fin_hz):
+    point, _ = lock_point(params, band, fin_hz)
+    return point is not None and point[1] >= params.vref_lo_v
 
 
 def line(params, band):
@@ -106,8 +111,8 @@ async def lock_3g2(bench, failures):
 # Starts that lock at a harmonic first
 
 def harmonic_start_band(params):
-    """Lowest band above 0 and the input whose preset delay lies between T and 2T."""
-    for fin_hz in (3.2e9, 2.4e9):
+    """Lowest band above 0 and the input in the range whose preset delay lies between T and 2T."""
+    for fin_hz in (3.2e9, 3.0e9, 2.8e9, 2.6e9, 2.4e9):
         for band in (1, 2, 3):
             delay = open_delay(params, band, line(params, band).vreg_at(params.preset_vctrl_v))
             if fin_hz * delay > 1.05 and fin_hz * delay < 1.95:
@@ -118,7 +123,7 @@ def harmonic_start_band(params):
 async def harmonic_start(bench, failures):
     fin_hz, band = harmonic_start_band(bench.params)
     if band is None:
-        failures.append("no band above 0 has a preset delay between T and 2T at 2.4 or 3.2 GHz")
+        failures.append("no band above 0 has a preset delay between T and 2T from 2.4 to 3.2 GHz")
         return
     await bench.reset(fin_hz, band=band)
 
@@ -136,6 +141,40 @@ async def harmonic_start(bench, failures):
         failures.append("STATUS shows no LOL after a restart")
     if await bench.read_register(STATUS) & 0x02:
         failures.append("LOL still set after STATUS was read")
+
+
+async def restart_band(bench, failures):
+    params = bench.params
+    fin_hz = next((fin for fin in (2.4e9, 3.2e9) if band_locks(params, 3, fin)), None)
+    if fin_hz is None:
+        failures.append("band 3 has no lock point above VREG_LO at 2.4 or 3.2 GHz")
+        return
+
+    # Lock in band 3 from a forced start
+    await bench.reset(fin_hz, band=3)
+    await bench.run(2)
+    await bench.write(START_BAND, 3)
+    if not await lock_and_hold(bench, failures, f"start in band 3 at {fin_hz / 1e9:.1f} GHz"):
+        return
+    if bench.outputs["band"] != 3:
+        failures.append(f"locked in band {bench.outputs['band']} after a start in band 3")
+        return
+
+    # Stop P0 until LOL, then check that the search restarts in band 0
+    bench.loop.clock_on = False
+    await bench.run_until(lambda: bench.outputs["lol"], FAIL_WITHIN)
+    bench.loop.clock_on = True
+    bands = set()
+    for _ in range(CONTROL["preset_cycles_band_step"] + 2):
+        await bench.cycle()
+        bands.add(bench.outputs["band"])
+    if not bench.outputs["lol"]:
+        failures.append("no LOL after P0 stopped in band 3")
+    elif 0 not in bands:
+        failures.append(f"the search restarted in band {sorted(bands)} after LOL, not in band 0")
+    if await lock_and_hold(bench, failures, "after the restart"):
+        expect_band(bench, failures, "after the restart")
+    expect_clean(bench, failures, "after the restart")
 
 
 # Lines that stop
@@ -412,6 +451,7 @@ CASES = {
     "lock_2g4": lock_2g4,
     "lock_3g2": lock_3g2,
     "harmonic_start": harmonic_start,
+    "restart_band": restart_band,
     "dead_tail": dead_tail,
     "dead_line": dead_line,
     "outage": outage,

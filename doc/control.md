@@ -99,7 +99,8 @@ The logic bench fits the model from the block decks, closes pt_ctrl around it un
 | Case | What must happen |
 |---|---|
 | lock_2g4, lock_3g2 | PRESET lasts T_PRE cycles, then LOCK in the band that the model's search accepts, with the line delay within 5 % of T, held for 64 cycles, no LOL |
-| harmonic_start | START_BAND set to a band whose preset delay lies between T and 2T. LOL is set, the search returns to band 0 and locks at one period, and reading STATUS clears LOL |
+| harmonic_start | START_BAND set to a band whose preset delay lies between T and 2T, at an input from 2.4 to 3.2 GHz. LOL is set, the search returns to band 0 and locks at one period, and reading STATUS clears LOL |
+| restart_band | START_BAND set to 3 at an input that band 3 can lock. After lock, P0 stops until LOL, and the search must restart in band 0 and lock in the band that the model's search accepts |
 | dead_tail | After lock, VCTRL is dropped until the last taps stop. The loop must lock again at one period |
 | dead_line | After lock, P0 stops while CLKDIV runs. LOCK must fall within alive_window + lol_checks + 4 cycles with LOL set, and the loop must lock again |
 | outage | After lock, CKIN stops and CKLOSS rises. LOCK clears at once, and after the clock returns the logic presets for T_PRE and locks again |
