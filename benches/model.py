@@ -79,25 +79,44 @@ def start_cases(vdd, case_type):
 
 
 def start_figures(cases, results):
-    """Worst lock time, harmonic locks and case count; lock time is left out when a case never locked."""
+    """Worst lock time, harmonic locks and case count, and notes on the cases that explain them.
+
+    pt_pfd holds its arming flag cleared while PDEN is low, so it can only arm on FB. A REF-armed start is the
+    fault that this guards against: it is run and counted, and it must end in CAL_FAIL or in a lock on the
+    fundamental, but its lock time is not a start that the circuit can make and is left out of the worst case.
+    """
     by_name = {result.name: result for result in results}
     if sorted(by_name) != sorted(case.name for case in cases):
         raise ValueError("the start case results do not match the cases")
     figures = {"start_cases": len(results), "harmonic_locks": sum(result.harmonic for result in results)}
     notes = []
-    unlocked = [result.name for result in results if result.lock_time_s is None]
+
+    # Worst lock time over the starts the circuit can make
+    built = [by_name[case.name] for case in cases if case.armed == "fb"]
+    unlocked = [result.name for result in built if result.lock_time_s is None]
     if unlocked:
         notes.append(f"{len(unlocked)} cases never locked, so no lock time: {', '.join(unlocked)}")
-    elif results:
-        figures["lock_time_us"] = max(result.lock_time_s for result in results) * 1e6
+    elif built:
+        figures["lock_time_us"] = max(result.lock_time_s for result in built) * 1e6
 
-    # Relock after a rate change, a note beside the judged figures
+    # REF-armed starts end in CAL_FAIL or a lock
+    faulty = [by_name[case.name] for case in cases if case.armed != "fb"]
+    hanging = [result.name for result in faulty if not (result.cal_fail or result.locked)]
+    if hanging:
+        notes.append(f"{len(hanging)} REF-armed starts ended neither locked nor in CAL_FAIL: {', '.join(hanging)}")
+        figures.pop("lock_time_us", None)
+    if faulty:
+        notes.append(f"REF-armed starts: {sum(result.cal_fail for result in faulty)} of {len(faulty)} "
+                     f"ended in CAL_FAIL, {sum(result.locked for result in faulty)} locked")
+
+    # LOCK after a rate change, which may have stayed high throughout
     changed = [by_name[case.name] for case in cases if case.rate_change]
     missed = [result.name for result in changed if result.relock_time_s is None]
     if missed:
-        notes.append(f"{len(missed)} rate changes never relocked: {', '.join(missed)}")
+        notes.append(f"{len(missed)} rate changes never locked again: {', '.join(missed)}")
     elif changed:
-        figures["relock_time_us"] = max(result.relock_time_s for result in changed) * 1e6
+        worst = max(result.relock_time_s for result in changed)
+        notes.append(f"LOCK high again at most {worst * 1e9:.1f} ns after a rate change")
     return figures, notes
 
 

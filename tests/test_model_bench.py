@@ -73,7 +73,7 @@ def test_worst_lock_time(slow):
     assert figures["lock_time_us"] == pytest.approx(1.7)
     assert figures["start_cases"] == len(cases)
     assert figures["harmonic_locks"] == 0
-    assert not notes
+    assert not any("never" in note for note in notes)
 
 
 def test_harmonic_locks_are_counted():
@@ -84,9 +84,30 @@ def test_harmonic_locks_are_counted():
 
 def test_a_case_that_never_locks_leaves_no_lock_time():
     cases = bench.start_cases(0.7, Case)
-    figures, notes = bench.start_figures(cases, results_for(cases, **{cases[5].name: {"lock_time_s": None}}))
+    unlocked = next(case.name for case in cases if case.armed == "fb" and case.band is None)
+    figures, notes = bench.start_figures(cases, results_for(cases, **{unlocked: {"lock_time_s": None}}))
     assert "lock_time_us" not in figures
-    assert cases[5].name in notes[0]
+    assert unlocked in notes[0]
+
+
+def test_ref_armed_starts_are_counted_apart():
+    cases = bench.start_cases(0.7, Case)
+    faulty = [case.name for case in cases if case.armed == "ref"]
+    changes = {name: {"lock_time_s": None, "cal_fail": True, "locked": False} for name in faulty}
+    changes[faulty[0]] = {"lock_time_s": 5e-6}
+    figures, notes = bench.start_figures(cases, results_for(cases, **changes))
+    assert figures["lock_time_us"] == pytest.approx(1.0)
+    assert figures["start_cases"] == len(cases)
+    assert f"{len(faulty) - 1} of {len(faulty)} ended in CAL_FAIL" in notes[0]
+
+
+def test_hanging_ref_armed_start_leaves_no_lock_time():
+    cases = bench.start_cases(0.7, Case)
+    faulty = next(case.name for case in cases if case.armed == "ref")
+    figures, notes = bench.start_figures(cases, results_for(
+        cases, **{faulty: {"lock_time_s": None, "cal_fail": False, "locked": False}}))
+    assert "lock_time_us" not in figures
+    assert faulty in notes[0]
 
 
 def test_missing_result_fails():
