@@ -103,4 +103,6 @@ in %, and the specification limits it to 20 %.
 | Forced band 3 starts, one a frequency, arming alternating | 9 |
 | Rate changes 3 µs after reset (2.4 to 3.2, 3.2 to 2.4, 2.8 to 3.2, 2.8 to 2.4, 2.6 to 3.0, 3.0 to 2.6 GHz) | 6 |
 
-Every case starts from reset with T_PRE and the band search. The bench prints `lock_time_us` (the worst time from reset release to LOCK), `harmonic_locks` (cases in which LOCK was asserted with D at 1.5 T or more), `start_cases`, and `relock_time_us` after the rate changes. When a case never locks, `lock_time_us` is not printed and the bench names the case, so the row fails.
+Every case starts from reset with T_PRE and the band search. The bench prints `lock_time_us` (the worst time from reset release to LOCK), `harmonic_locks` (cases in which LOCK was asserted with D at 1.5 T or more) and `start_cases`. The time from a rate change until LOCK is high again is printed as a note.
+
+pt_pfd holds its arming flag cleared while PDEN is low, so the built circuit always arms on FB. The REF-armed cases model the fault that this prevents, and they are run to show what the logic does with it. They count in `start_cases` and `harmonic_locks`, and each must end locked or in CAL_FAIL (a REF-armed start in band 0 shortens the line until RAILHI sets CAL_FAIL). Their lock time is left out of `lock_time_us`. When an FB-armed case never locks, or a REF-armed case ends neither locked nor in CAL_FAIL, `lock_time_us` is not printed and the bench names the case, so the row fails.
