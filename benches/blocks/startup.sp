@@ -62,19 +62,19 @@ let tpre = 312n
 * take the settled values just before release and at the end of the idle hold
 let idle = v(xcp.vidle) - v(vctrl)
 let replica = v(xcp.rep) - v(vctrl)
-meas tran vbn_pre find v(vbn) at=199n
-meas tran replica_pre find replica at=199n
-meas tran idle_pre find idle at=199n
-meas tran vbn_end find v(vbn) at=299n
-meas tran replica_end find replica at=299n
-meas tran idle_end find idle at=299n
+meas tran vbn_pre find v(vbn) at=199n > /dev/null
+meas tran replica_pre find replica at=199n > /dev/null
+meas tran idle_pre find idle at=199n > /dev/null
+meas tran vbn_end find v(vbn) at=299n > /dev/null
+meas tran replica_end find replica at=299n > /dev/null
+meas tran idle_end find idle at=299n > /dev/null
 
 * settle from the start of the ramp: VBN within 1 mV, replica error within 2 mV, idle node within 5 mV
 let bad_vbn = abs(v(vbn) - vbn_pre) gt 1m
 let bad_replica = abs(replica - replica_pre) gt 2m
 let bad_idle = abs(idle - idle_pre) gt 5m
 let bad_set = bad_vbn + bad_replica + bad_idle + (time gt trel)
-meas tran t_set when bad_set=0.5 fall=last
+meas tran t_set when bad_set=0.5 fall=last > /dev/null
 let settle_ns = (t_set - tramp) * 1e9
 
 * recovery after release, on the same tolerances
@@ -82,23 +82,41 @@ let bad_vbn = abs(v(vbn) - vbn_end) gt 1m
 let bad_replica = abs(replica - replica_end) gt 2m
 let bad_idle = abs(idle - idle_end) gt 5m
 let bad_rec = bad_vbn + bad_replica + bad_idle + (time lt trel) + (time gt tend)
-meas tran t_rec when bad_rec=0.5 fall=last
+meas tran t_rec when bad_rec=0.5 fall=last > /dev/null
 let recovery_ns = (t_rec - trel) * 1e9
 
 * unit currents once settled
-meas tran i_sink find i(Vun) at=199n
-meas tran i_source find i(Vup) at=199n
+meas tran i_sink find i(Vun) at=199n > /dev/null
+meas tran i_source find i(Vup) at=199n > /dev/null
 let unit_sink_ua = -i_sink * 1e6
 let unit_source_ua = i_source * 1e6
 
 * preset level, and the band step from 0.30 V (below VL) to within 10 mV of it
-meas tran preset_v find v(vctrl) at=199n
-meas tran vctrl_step_end find v(vctrl) at=339n
-meas tran t_low when v(vctrl)=0.3 rise=1 from=312n
+meas tran preset_v find v(vctrl) at=199n > /dev/null
+meas tran vctrl_step_end find v(vctrl) at=339n > /dev/null
+meas tran t_low when v(vctrl)=0.3 rise=1 from=312n > /dev/null
 let near = abs(v(vctrl) - vctrl_step_end)
 let bad_pre = (near gt 10m) + (time lt tpre)
-meas tran t_pre when bad_pre=0.5 fall=last
+meas tran t_pre when bad_pre=0.5 fall=last > /dev/null
 let preset_ns = (t_pre - t_low) * 1e9
+
+* void the run when a figure is only the edge of its window
+* A measure that cannot succeed stands in for the figure, so the run is void and not a pass.
+if settle_ns > 150
+  echo settle_ns: not settled 50 ns before PRESET falls
+  meas tran settle_void when v(vdd)=-1 > /dev/null
+  let settle_ns = settle_void
+end
+if recovery_ns > 80
+  echo recovery_ns: not recovered 20 ns before the band step
+  meas tran recovery_void when v(vdd)=-1 > /dev/null
+  let recovery_ns = recovery_void
+end
+if preset_ns > 20
+  echo preset_ns: VCTRL not near its preset level 7 ns before the end
+  meas tran preset_void when v(vdd)=-1 > /dev/null
+  let preset_ns = preset_void
+end
 
 print settle_ns recovery_ns preset_ns preset_v unit_sink_ua unit_source_ua
 echo RUN_COMPLETE
