@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -102,14 +103,18 @@ def run(deck: str, folder, name: str, minutes: float = 20) -> str:
     if not os.environ.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text(spiceinit_text())
 
-    # Run ngspice in the folder
+    # Run ngspice in the folder, its output line-buffered because a note on stderr can otherwise land
+    # inside a printed figure
     print(f"{name}: ngspice {deck_path}", flush=True)
+    command = ["ngspice", "-b", deck_path.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL"] + command
     start = time.monotonic()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         with open(log_path, "w") as log_file:
             result = subprocess.run(
-                ["ngspice", "-b", deck_path.name],
+                command,
                 cwd=folder,
                 stdin=subprocess.DEVNULL,
                 stdout=log_file,

@@ -1,0 +1,365 @@
+"""Model parameters from the block decks"""
+
+import math
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT / "python") not in sys.path:
+    sys.path.insert(0, str(ROOT / "python"))
+
+from parade_tap import spice  # noqa: E402
+
+from model.params import BandCurve, Params, PumpCurve  # noqa: E402
+
+DECKS = ROOT / "benches" / "blocks"
+SPICE = ROOT / "spice"
+ASSEMBLIES = ("pt_line", "pt_core", "pt_dll")
+BANDS = range(4)
+CODES = range(4)
+
+FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "restore", "line")
+CLOOP_CODE = 2
+
+# Regulator pole from VREG steps whose line runs above this VREG, averaged from 50 ps after the step
+LINE_VREG_MIN = 0.25
+POLE_WINDOW_START = 50e-12
+
+NOTES = [
+    "band curves: line deck, one transient at the tuning clock with every band swept down from VH in steps",
+    "line delay: sum of the eight stage delays P0 to P8, each from a tap crossing to the next tap's crossing, "
+    "so a delay longer than the period is measured; NaN where P8 swings less than VREG or a stage takes "
+    "longer than half a period, and at every lower step of the band",
+    "ck_to_p0_s: input clock edge to P0 at the step whose line delay is nearest the tuning clock period",
+    "reg_pole_hz: median time constant of the VREG response to the VCTRL steps where the line runs",
+    "pump: DC currents with INC or DEC held, leak_a the largest idle current over the sweep",
+    "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
+    "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
+    "t_r_s and interp_delay_s: P0 edge to the decision of the sampler on P2, and to CKOUT at code 0",
+    "t_start_s: settle_ns of the start-up deck",
+]
+
+INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+# Plausible range of each figure in the unit it is printed in, to catch a slip of a unit prefix
+RANGES = {
+    "vctrl_v": (0.0, 1.0),
+    "vreg_v": (0.0, 1.0),
+    "delay_ps": (10.0, 5000.0),
+    "ck_to_p0_ps": (5.0, 2000.0),
+    "current_ua": (1.0, 500.0),
+    "running": (0.0, 1.0),
+    "leak_na": (-2000.0, 2000.0),
+    "slope_mv_per_ns": (0.5, 500.0),
+    "overlap_ps": (0.0, 200.0),
+    "blind_ps": (1.0, 300.0),
+    "t_r_ps": (3.0, 300.0),
+    "clock_ghz": (0.5, 10.0),
+    "drift_uv": (-5000.0, 5000.0),
+    "threshold_v": (0.0, 1.0),
+    "interp_ps": (3.0, 500.0),
+    "edges": (0.0, 100.0),
+    "settle_ns": (0.05, 2000.0),
+    "_v": (-0.1, 1.0),
+}
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def prepare(text, header, netlist, name="deck"):
+    """Deck text with its own model and cell includes replaced by the corner header and netlist."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise FitError(f"{name}: the deck has no title line")
+
+    # Sort the include lines
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE_RE.match(line)
+        if not match:
+            body.append(line)
+            continue
+        target = match.group(1).strip("\"'")
+        stem = Path(target).stem
+        if target.lower().endswith(".pm") or "/models/" in target:
+            continue
+        if Path(target).parent.name == "spice" and stem in ASSEMBLIES:
+            body.append(f'.include "{SPICE / (stem + ".sp")}"')
+            continue
+        if Path(target).parent.name == "spice" and (SPICE / f"{stem}.sp").is_file():
+            continue
+        raise FitError(f"{name}: unknown include {target}")
+
+    # Put the corner first, then the cells
+    head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    return "\n".join(head + body) + "\n"
+
+
+def run_deck(name, header, netlist, folder, minutes=10, decks=DECKS):
+    """Run one block deck at the corner and return its figures and the CPU seconds it took."""
+    path = Path(decks) / f"{name}.sp"
+    if not path.is_file():
+        raise FitError(f"{name}: no deck {path}")
+    text = prepare(path.read_text(), header, netlist, name)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        log = spice.run(text, folder, name, minutes)
+    except spice.SimulationError as failure:
+        raise FitError(str(failure)) from failure
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return spice.values(log), cpu
+
+
+def figure(figures, name, unit=None):
+    """One printed figure, checked against the range of its unit."""
+    if name not in figures:
+        raise FitError(f"no figure {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise FitError(f"{name} = {value} is not a number")
+    unit = unit or next((key for key in RANGES if name.endswith(key)), None)
+    if unit is not None:
+        low, high = RANGES[unit]
+        if not low <= value <= high:
+            raise FitError(f"{name} = {value:g} is outside {low:g} to {high:g}, a unit slip")
+    return value
+
+
+def flag(figures, name):
+    value = figure(figures, name)
+    if value not in (0.0, 1.0):
+        raise FitError(f"{name} = {value:g} is not 0 or 1")
+    return int(value)
+
+
+def steps_of(figures, prefix):
+    """Step indices printed under prefix, which must run from 0 without a gap."""
+    found = set()
+    for key in figures:
+        match = re.fullmatch(rf"{re.escape(prefix)}(\d+)_vctrl_v", key)
+        if match:
+            found.add(int(match.group(1)))
+    if sorted(found) != list(range(len(found))):
+        raise FitError(f"{prefix}: steps {sorted(found)} do not run from 0 without a gap")
+    if len(found) < 2:
+        raise FitError(f"{prefix}: {len(found)} steps, a curve needs two or more")
+    return range(len(found))
+
+
+def window_average(tau, start, width):
+    """Mean of exp(-t/tau) over start to start + width."""
+    return tau / width * (math.exp(-start / tau) - math.exp(-(start + width) / tau))
+
+
+def step_time_constant(before, after, settled, start, width):
+    """Time constant of a first-order step from VREG before it, averaged after it, and settled."""
+    fraction = (after - settled) / (before - settled)
+    if not 0.0 < fraction < window_average(1e-6, start, width):
+        raise FitError(f"VREG step response {before:.4f}, {after:.4f}, {settled:.4f} V is not a first-order decay")
+    low, high = 1e-13, 1e-6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if window_average(middle, start, width) < fraction:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def line_figures(figures):
+    """Band curves, input clock to P0 and regulator pole from the line deck."""
+    clock_hz = figure(figures, "tuning_clock_ghz", "clock_ghz") * 1e9
+    half_period = 0.5 / clock_hz
+    curves, clock_edges, constants, late = {}, [], [], 0
+    for band in BANDS:
+        rows = []
+        running = True
+        for step in steps_of(figures, f"band{band}_step"):
+            key = f"band{band}_step{step}_"
+            vctrl = figure(figures, key + "vctrl_v")
+            vreg = figure(figures, key + "vreg_v")
+
+            # Steps run down in VCTRL, and once the line stops no lower step counts
+            running = running and bool(flag(figures, key + "running"))
+            delay = math.nan
+            if running:
+                late += figure(figures, key + "late_edges") > 0
+                delay = figure(figures, key + "delay_ps") * 1e-12
+                clock_edges.append((delay, figure(figures, key + "ck_to_p0_ps") * 1e-12))
+
+            # Take the pole from the steps down where the line runs above VREG_LO
+            if step and running and vreg > LINE_VREG_MIN:
+                before = figure(figures, key + "vreg_before_v")
+                after = figure(figures, key + "vreg_after_v")
+                constants.append(step_time_constant(before, after, vreg, POLE_WINDOW_START, 2 * half_period))
+            rows.append((vctrl, vreg, delay))
+        rows.sort()
+        vctrl, vreg, delay = (np.array(column) for column in zip(*rows))
+        curves[band] = BandCurve(vctrl=vctrl, vreg=vreg, delay=delay)
+    if not clock_edges:
+        raise FitError("the line passed no edge at any step")
+    if not constants:
+        raise FitError("no step gave a VREG response for the regulator pole")
+
+    # Take the input edge to P0 where the line delay is nearest the clock period
+    ck_to_p0 = min(clock_edges, key=lambda pair: abs(pair[0] - 2 * half_period))[1]
+    pole_hz = 1 / (2 * math.pi * float(np.median(constants)))
+    return curves, clock_hz, ck_to_p0, pole_hz, late
+
+
+def pump_figures(figures):
+    """Pump curves at every ICP code and the largest idle leakage in the window, signed."""
+    pump = {}
+    for code in CODES:
+        points = [(figure(figures, f"icp{code}_step{step}_vctrl_v"),
+                   figure(figures, f"icp{code}_step{step}_up_current_ua") * 1e-6,
+                   figure(figures, f"icp{code}_step{step}_dn_current_ua") * 1e-6)
+                  for step in steps_of(figures, f"icp{code}_step")]
+        points.sort()
+        vctrl, up, down = (np.array(column) for column in zip(*points))
+        pump[code] = PumpCurve(vctrl=vctrl, i_up=up, i_dn=down)
+    leaks = [figure(figures, f"idle_step{step}_leak_na") * 1e-9 for step in steps_of(figures, "idle_step")]
+    return pump, max(leaks, key=abs)
+
+
+def loop_capacitance(figures, curve):
+    """C_loop from the VCTRL slope under the source and the sink current of the same code."""
+    up = float(np.interp(figure(figures, "up_vctrl_v"), curve.vctrl, curve.i_up))
+    down = float(np.interp(figure(figures, "dn_vctrl_v"), curve.vctrl, curve.i_dn))
+    up_slope = figure(figures, "up_slope_mv_per_ns") * 1e6
+    down_slope = figure(figures, "dn_slope_mv_per_ns") * 1e6
+    return (up / up_slope + down / down_slope) / 2, (up_slope + down_slope) / 2
+
+
+def steady_drift(groups):
+    """Steady value of a drift that settles geometrically, from three equally spaced group means."""
+    first, second, third = groups
+    curvature = first + third - 2 * second
+    if abs(curvature) <= 0.05 * (abs(first - third) + 1e-12):
+        return third
+    ratio = (third - second) / (second - first) if second != first else math.inf
+    if not 0.0 <= ratio < 0.9:
+        raise FitError(f"drifts {first:g}, {second:g}, {third:g} do not settle")
+    return (first * third - second * second) / curvature
+
+
+def detector_figures(figures, slope):
+    """Zero-charge offset, overlap and blind time from the phase detector deck."""
+    groups = [figure(figures, f"group{k}_drift_uv", "drift_uv") * 1e-6 for k in range(3)]
+    drift = steady_drift(groups)
+    offset = -drift / slope
+    return offset, figure(figures, "overlap_ps") * 1e-12, figure(figures, "blind_ps") * 1e-12
+
+
+def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, decks=DECKS):
+    """Run the block decks at a corner and fit the model's parameters."""
+    runner = runner or run_deck
+    folder = Path(folder)
+    start = time.monotonic()
+
+    # Refuse to start without the start-up deck
+    if runner is run_deck and not (Path(decks) / "startup.sp").is_file():
+        raise FitError(f"no start-up deck {Path(decks) / 'startup.sp'}, so t_start_s cannot be fitted")
+
+    # Run every deck
+    found, cpu = {}, {}
+    for name in FIT_DECKS:
+        left = minutes - (time.monotonic() - start) / 60
+        if left <= 0:
+            raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
+        found[name], cpu[name] = runner(name, header, netlist, folder, left, decks)
+        print(f"fit: {name} deck took {cpu[name]:.1f} s of CPU", flush=True)
+
+    # Fit each group of figures
+    try:
+        bands, clock_hz, ck_to_p0, pole_hz, late = line_figures(found["line"])
+        pump, leak = pump_figures(found["pump"])
+        c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
+        offset, overlap, blind = detector_figures(found["pfd"], slope)
+        restore = found["restore"]
+        ladder = found["ladder"]
+        params = Params(
+            corner=corner,
+            vdd=float(vdd),
+            tuning_clock_hz=clock_hz,
+            bands=bands,
+            pump=pump,
+            c_loop_f=c_loop,
+            leak_a=leak,
+            pfd_offset_s=offset,
+            overlap_s=overlap,
+            blind_s=blind,
+            reg_pole_hz=pole_hz,
+            t_r_s=figure(restore, "t_r_ps") * 1e-12,
+            vref_lo_v=figure(ladder, "vreflo_v", "threshold_v"),
+            vref_sr_v=figure(ladder, "vrefsr_v", "threshold_v"),
+            vref_hi_v=figure(ladder, "vrefhi_v", "threshold_v"),
+            preset_vctrl_v=figure(found["cloop"], "preset_vctrl_v"),
+            t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
+            ck_to_p0_s=ck_to_p0,
+            interp_delay_s=figure(restore, "interp_ps") * 1e-12,
+            notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
+                           f"CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in FIT_DECKS)],
+        )
+    except ValueError as garbled:
+        raise FitError(str(garbled)) from garbled
+    print(f"fit: {corner} fitted in {sum(cpu.values()):.1f} s of CPU", flush=True)
+    return params
+
+def corner_files(corner, folder):
+    """Header and netlist of a corner for a run outside signoff, from the limits file and the leaf cells."""
+    import tomllib
+
+    from parade_tap import blocks
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = blocks.corner(corner)
+    header = folder / "header.sp"
+    header.write_text("\n".join([
+        f"* corner {corner}",
+        f".include {entry['models']}",
+        f".temp {entry['temp']:g}",
+        f".param vdd={entry['vdd']:g}",
+        f".param rspread={entry['rspread']:g} cspread={entry['cspread']:g} wire={entry['wire']:g}",
+    ]) + "\n")
+
+    # Concatenate the leaf cells that the configuration lists
+    table = tomllib.loads((ROOT / "signoff" / "parade_tap.toml").read_text())
+    cells = [ROOT / cell["schematic"] for cell in table.get("cell", [])]
+    if not cells:
+        raise FitError("signoff/parade_tap.toml lists no cells")
+    netlist = folder / "netlist.sp"
+    netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+    return header, netlist, entry["vdd"]
+
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="fit the model at one corner outside signoff")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--minutes", type=float, default=30)
+    args = parser.parse_args()
+    folder = Path(args.folder or f"/tmp/pt_fit_{args.corner}")
+    header, netlist, vdd = corner_files(args.corner, folder)
+    try:
+        params = fit_corner(header, netlist, folder, args.corner, vdd, args.minutes)
+    except FitError as failure:
+        print(f"fit: failed, {failure}", file=sys.stderr)
+        raise SystemExit(1)
+    (folder / "params.json").write_text(params.to_json())
+    print(f"fit: parameters in {folder / 'params.json'}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,232 @@
+"""Model fit tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import fit  # noqa: E402
+from model.params import Params  # noqa: E402
+from parade_tap import spice  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case_figures(name):
+    return spice.values((CASES / f"fit_{name}.log").read_text())
+
+
+def runner_from(changes=None):
+    """A deck runner that reads the logged figures of each deck, with some figures changed or removed."""
+    changes = changes or {}
+
+    def runner(name, header, netlist, folder, minutes, decks):
+        figures = case_figures(name)
+        for key, value in changes.get(name, {}).items():
+            if value is None:
+                figures.pop(key)
+            else:
+                figures[key] = value
+        return figures, 1.0
+    return runner
+
+
+def fitted(changes=None):
+    return fit.fit_corner("header.sp", "netlist.sp", "/tmp", "tt", 0.70, runner=runner_from(changes))
+
+
+# Deck preparation
+
+def test_prepare_replaces_the_deck_includes():
+    deck = ("block title\n"
+            ".include \"$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm\"\n"
+            ".include spice/pt_bias.sp\n"
+            ".include \"spice/pt_core.sp\"\n"
+            "Vdd vdd 0 {vdd}\n")
+    text = fit.prepare(deck, "/run/header.sp", "/run/netlist.sp")
+    lines = text.splitlines()
+    assert lines[0] == "block title"
+    assert lines[1] == '.include "/run/header.sp"'
+    assert lines[2] == '.include "/run/netlist.sp"'
+    assert "7nm_TT.pm" not in text
+    assert "pt_bias" not in text
+    assert f'.include "{ROOT / "spice" / "pt_core.sp"}"' in lines
+    assert "Vdd vdd 0 {vdd}" in lines
+
+
+def test_prepare_rejects_an_unknown_include():
+    with pytest.raises(fit.FitError):
+        fit.prepare("title\n.include spice/pt_nokit.sp\n", "h", "n")
+    with pytest.raises(fit.FitError):
+        fit.prepare("title\n.include /elsewhere/cells.sp\n", "h", "n")
+
+
+def test_prepare_needs_a_title_line():
+    with pytest.raises(fit.FitError):
+        fit.prepare(".include spice/pt_bias.sp\nR1 a 0 1k\n", "h", "n")
+
+
+def test_every_fit_deck_is_committed():
+    for name in fit.FIT_DECKS:
+        text = (fit.DECKS / f"{name}.sp").read_text()
+        fit.prepare(text, "h", "n", name)
+
+
+# Figures from the logged decks
+
+def test_logged_decks_give_the_parameters():
+    params = fitted()
+    assert isinstance(params, Params)
+    assert params.tuning_clock_hz == pytest.approx(2.4e9)
+
+    # Band curves ascend in VCTRL and hold NaN where the line stops
+    line = case_figures("line")
+    for band in range(4):
+        curve = params.bands[band]
+        assert np.all(np.diff(curve.vctrl) > 0)
+        top = curve.vctrl.size - 1
+        assert curve.vctrl[top] == pytest.approx(line[f"band{band}_step0_vctrl_v"])
+        assert curve.vreg[top] == pytest.approx(line[f"band{band}_step0_vreg_v"])
+        assert curve.delay[top] == pytest.approx(line[f"band{band}_step0_delay_ps"] * 1e-12)
+        stopped = False
+        for step in range(curve.vctrl.size):
+            stopped = stopped or line[f"band{band}_step{step}_running"] == 0
+            assert math.isnan(curve.delay[top - step]) == stopped
+
+    # Pump currents in amperes, idle current signed
+    pump = case_figures("pump")
+    assert params.pump[3].i_up[0] == pytest.approx(pump["icp3_step0_up_current_ua"] * 1e-6)
+    assert params.pump[1].i_dn[-1] == pytest.approx(pump["icp1_step11_dn_current_ua"] * 1e-6)
+    assert params.leak_a > 0
+
+    # C_loop is the pump current over the VCTRL slope
+    cloop = case_figures("cloop")
+    up = np.interp(cloop["up_vctrl_v"], params.pump[2].vctrl, params.pump[2].i_up)
+    assert params.c_loop_f == pytest.approx(up / (cloop["up_slope_mv_per_ns"] * 1e6), rel=0.03)
+    assert 0.8e-12 < params.c_loop_f < 1.3e-12
+
+    # Remaining scalars in seconds, volts and hertz
+    assert params.t_start_s == pytest.approx(case_figures("startup")["settle_ns"] * 1e-9)
+    assert params.vref_lo_v < params.vref_sr_v < params.vref_hi_v < params.vdd
+    assert params.t_r_s == pytest.approx(case_figures("restore")["t_r_ps"] * 1e-12)
+    assert 1e-12 < params.overlap_s < 100e-12
+    assert 1e-12 < params.blind_s < 200e-12
+    assert abs(params.pfd_offset_s) < 10e-12
+    assert 100e6 < params.reg_pole_hz < 10e9
+    assert params.preset_vctrl_v == pytest.approx(cloop["preset_vctrl_v"])
+
+
+def test_offset_follows_the_sign_of_the_drift():
+    # A steady upward drift means INC wins, so zero charge needs FB earlier than REF
+    up = fitted({"pfd": {"group0_drift_uv": 60.0, "group1_drift_uv": 60.0, "group2_drift_uv": 60.0}})
+    down = fitted({"pfd": {"group0_drift_uv": -60.0, "group1_drift_uv": -60.0, "group2_drift_uv": -60.0}})
+    assert up.pfd_offset_s < 0 < down.pfd_offset_s
+    assert up.pfd_offset_s == pytest.approx(-down.pfd_offset_s)
+
+
+def test_parameters_survive_json():
+    params = fitted()
+    again = Params.from_json(params.to_json())
+    assert again.c_loop_f == params.c_loop_f
+    assert np.array_equal(np.isnan(again.bands[3].delay), np.isnan(params.bands[3].delay))
+
+
+# Missing, garbled and slipped figures
+
+@pytest.mark.parametrize("deck, name", [
+    ("line", "band2_step3_vreg_v"),
+    ("line", "band0_step1_delay_ps"),
+    ("line", "tuning_clock_ghz"),
+    ("pump", "icp1_step4_dn_current_ua"),
+    ("cloop", "up_slope_mv_per_ns"),
+    ("pfd", "group1_drift_uv"),
+    ("restore", "interp_ps"),
+    ("ladder", "vrefsr_v"),
+    ("startup", "settle_ns"),
+])
+def test_a_missing_figure_fails(deck, name):
+    with pytest.raises(fit.FitError, match=name):
+        fitted({deck: {name: None}})
+
+
+def test_a_garbled_line_is_a_missing_figure():
+    figures = spice.values("band0_step1_delay_ps = 1.2.3\nvreflo_v = nan\n")
+    assert "band0_step1_delay_ps" not in figures and "vreflo_v" not in figures
+
+
+@pytest.mark.parametrize("deck, name, factor", [
+    ("line", "band1_step1_delay_ps", 1e-12),
+    ("line", "band0_step0_vreg_v", 1e3),
+    ("pump", "icp2_step5_up_current_ua", 1e-6),
+    ("cloop", "dn_slope_mv_per_ns", 1e3),
+    ("restore", "t_r_ps", 1e3),
+    ("startup", "settle_ns", 1e3),
+    ("ladder", "vrefhi_v", 1e3),
+])
+def test_a_unit_slip_of_1000_fails(deck, name, factor):
+    value = case_figures(deck)[name] * factor
+    with pytest.raises(fit.FitError, match=name):
+        fitted({deck: {name: value}})
+
+
+def test_a_bad_flag_fails():
+    with pytest.raises(fit.FitError, match="running"):
+        fitted({"line": {"band0_step1_running": 0.5}})
+    with pytest.raises(fit.FitError, match="late_edges"):
+        fitted({"line": {"band0_step1_late_edges": None}})
+
+
+def test_a_gap_in_the_steps_fails():
+    with pytest.raises(fit.FitError, match="gap"):
+        fitted({"line": {"band1_step2_vctrl_v": None}})
+
+
+# Fit steps on synthetic values
+
+def test_steady_drift_of_a_geometric_settling():
+    groups = [100 + 60 * 0.6 ** k for k in range(3)]
+    assert fit.steady_drift(groups) == pytest.approx(100)
+    assert fit.steady_drift([80.0, 80.0, 80.0]) == pytest.approx(80)
+    with pytest.raises(fit.FitError):
+        fit.steady_drift([100.0, 40.0, 100.0])
+
+
+def test_step_time_constant_of_a_known_decay():
+    tau, start, width = 130e-12, 50e-12, 417e-12
+    before, settled = 0.44, 0.38
+    after = settled + (before - settled) * fit.window_average(tau, start, width)
+    assert fit.step_time_constant(before, after, settled, start, width) == pytest.approx(tau, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.step_time_constant(before, before + 0.01, settled, start, width)
+
+
+# Runs of ngspice
+
+def test_a_failed_deck_fails(tmp_path):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("broken deck\nR1 a 0 {nokit}\n.control\nop\necho RUN_COMPLETE\n.endc\n.end\n")
+    (tmp_path / "header.sp").write_text("* empty header\n")
+    (tmp_path / "netlist.sp").write_text("* empty netlist\n")
+    with pytest.raises(fit.FitError):
+        fit.run_deck("broken", tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path / "run", 1, decks)
+
+
+def test_a_deck_that_stops_early_fails(tmp_path):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "short.sp").write_text("short deck\nR1 a 0 1k\nV1 a 0 0.5\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    (tmp_path / "header.sp").write_text("* empty header\n")
+    (tmp_path / "netlist.sp").write_text("* empty netlist\n")
+    with pytest.raises(fit.FitError):
+        fit.run_deck("short", tmp_path / "header.sp", tmp_path / "netlist.sp", tmp_path / "run", 1, decks)
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="startup"):
+        fit.fit_corner(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, "tt", 0.7, decks=tmp_path)
