@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors"""
 
+import math
 import os
 import re
 import resource
@@ -8,27 +9,33 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT / "python"))
-sys.path.insert(0, str(ROOT / "benches"))
+# Put the root ahead of benches/, whose model bench would shadow the model package
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "python"), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
 from parade_tap import measure, spice  # noqa: E402
 import tuning  # noqa: E402
+from model.figures import agreement_pct, model_bandwidth, step_response  # noqa: E402
+from model.loop import BandLine  # noqa: E402
+from model.search import CalibrationError, accepted_band, control_table  # noqa: E402
 
 SETTLE_WINDOW = 20
-PRESET_SHORT = 0.12
+PRESET_SHORT = 0.05
 STEP_SHARE = 1 / 16
 EDGE = 20e-12
 SOURCE_OHMS = 100
-ENABLE_AT = 1.5e-9
-SEARCH_STEP = 0.03
-SEARCH_STEPS = 8
-SEARCH_MARGIN = 0.03
+ENABLE_CYCLE = 3
+AFTER_CYCLES = 8
+MAX_STEP_CYCLE = 80
+SETTLE_RESIDUAL = 0.25e-12
+SETTLE_MARGIN = 1.3
+MIN_SETTLING = 5e-12
 
-# Pump trim after reset, larger in the slower bands whose S is lower
-ICP_BY_BAND = (2, 2, 3, 3)
+# A 2 ps cap moved no figure by more than 0.05 ps or 0.4 % against 1 ps at tt, for about half the CPU
+MAX_STEP = 2e-12
+FIT_MINUTES = 15
 
 
 def environment():
@@ -47,56 +54,57 @@ def environment():
     }
 
 
-def band_search(env, period):
-    """Sweep bands from the shortest delay up at the input frequency and take the first that the search accepts.
-
-    Bands 0 to 2 must lock with VREG above the search threshold, band 3 only above VREG_LO.
-    """
-    told = tuning.environment()
-    netlist_text = Path(told["SIGNOFF_NETLIST"]).read_text()
-    vh = round(env["vdd"] - tuning.VH_MARGIN, 4)
-    steps = [round(vh - k * SEARCH_STEP, 4) for k in range(SEARCH_STEPS)]
-    for band in range(4):
-        rows = tuning.run_band(told, band, steps, 1 / period, tuning.DWELL, "_search", netlist_text)
-        try:
-            vl = tuning.window_low(rows)
-        except ValueError:
-            # VREG stays above VREG_LO over the whole sweep, so VL lies below it
-            vl = min(steps)
-            print(f"loop: VREG stays above VREG_LO down to {vl:.3f} V, taken as the window low end", flush=True)
-        usable = sorted((v, vreg, delay) for v, vreg, delay, _ in rows if delay is not None)
-        vctrl = np.array([v for v, _, _ in usable])
-        vreg = np.array([level for _, level, _ in usable])
-        delay = np.array([d for _, _, d in usable])
-        if vctrl.size < 2 or not delay.min() <= period <= delay.max():
-            print(f"loop: band {band} does not reach a period", flush=True)
-            continue
-        vlock = measure.preset_vctrl(vctrl, delay, period)
-        vreg_lock = float(np.interp(vlock, vctrl, vreg))
-        threshold = tuning.VREG_LO + (SEARCH_MARGIN if band < 3 else 0.0)
-        print(f"loop: band {band}, window {vl:.3f} to {vh:.3f} V, lock near VCTRL {vlock:.3f} V, "
-              f"VREG {vreg_lock:.3f} V against {threshold:.3f} V", flush=True)
-        if vlock >= vl and vreg_lock >= threshold:
-            return band, (vl, vh), preset_voltage(vctrl, delay, (vl, vh), period)
-    raise SystemExit(f"loop: no band is accepted for a period of {period * 1e12:.1f} ps")
+def enable_time(period):
+    """PDEN rises half a period ahead of the input edge of ENABLE_CYCLE, whose REF edge is the first the PFD sees."""
+    return (ENABLE_CYCLE - 0.5) * period + period / 4
 
 
-def preset_voltage(vctrl, delay, window, period):
-    """VCTRL at which the line is PRESET_SHORT of a period short, so the loop must lengthen it."""
+def window(params, band):
+    """VCTRL window of a band on its fitted curve, from VREG at VREG_LO up to VH."""
+    curve = params.bands[band]
+    high = params.vdd - tuning.VH_MARGIN
+    if tuning.VREG_LO <= curve.vreg[0]:
+        return float(curve.vctrl[0]), high
+    return float(np.interp(tuning.VREG_LO, curve.vreg, curve.vctrl)), high
+
+
+def preset_vctrl(params, band, period, vctrl_lock):
+    """VCTRL at which the fitted line is PRESET_SHORT of a period short, so that the loop must lengthen it."""
+    line = BandLine(params.bands[band], params.tuning_clock_hz, params.vdd)
     target = period * (1 - PRESET_SHORT)
-    if float(np.interp(window[1], vctrl, delay)) > target:
-        raise SystemExit(f"loop: the band cannot start {PRESET_SHORT:.0%} short of the period inside the window")
-    return measure.preset_vctrl(vctrl, delay, target)
+    low, high = vctrl_lock, params.vdd - tuning.VH_MARGIN
+    if not line.delay_at(line.vreg_at(high), period) < target:
+        raise SystemExit(f"loop: band {band} cannot start {PRESET_SHORT:.0%} short of the period below VH")
+
+    # Bisect on the delay, which falls as VCTRL rises
+    for _ in range(50):
+        middle = (low + high) / 2
+        if line.delay_at(line.vreg_at(middle), period) > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
-def bias_point(env, band, vctrl0):
+def step_cycle(bandwidth, fin):
+    """Cycle of the phase step: PDEN, the settling from the preset at the model's bandwidth, then the lock window.
+
+    The settling is counted to first order from PRESET_SHORT of a period down to SETTLE_RESIDUAL, with a margin
+    for the model's error, because the window must see the CLKDIV ripple alone.
+    """
+    decay = 2 * math.pi * bandwidth / fin
+    settling = math.ceil(SETTLE_MARGIN * math.log(PRESET_SHORT / fin / SETTLE_RESIDUAL) / decay)
+    return min(ENABLE_CYCLE + settling + SETTLE_WINDOW, MAX_STEP_CYCLE)
+
+
+def bias_point(env, band, icp, vctrl0):
     """Operating point of bias and pump at the preset, so the loop starts with the pump's replica loop settled."""
     text = f"""* bias and pump at the preset
 .include "{env['header']}"
 .include "{env['netlist']}"
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 {vctrl0:.5f}
-{codes(band, env['vdd'])}
+{codes(band, icp, env['vdd'])}
 Xbias vbn vbp vdd 0 pt_bias
 Xcp 0 vdd 0 vdd preset icp0 icp1 vbn vbp vctrl vdd 0 pt_cp
 .control
@@ -124,9 +132,8 @@ def clock_source(period, cycles, step_cycle, step, vdd):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def codes(band, vdd):
+def codes(band, icp, vdd):
     """Static logic outputs during the run: band, pump trim and lane code 0."""
-    icp = ICP_BY_BAND[band]
     levels = {"B0": band & 1, "B1": band >> 1 & 1, "ICP0": icp & 1, "ICP1": icp >> 1 & 1, "PRESET": 0}
     levels |= {f"EVEN{k}": int(k == 0) for k in range(4)}
     levels |= {f"ODD{k}": int(k == 0) for k in range(4)}
@@ -134,13 +141,20 @@ def codes(band, vdd):
     return "\n".join(f"V{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in levels.items())
 
 
-def deck(env, band, vctrl0, period, cycles, step_cycle, start):
+def saved_vectors():
+    taps = [f"v(xdut.xcore.{side}{k})" for k in range(9) for side in "pn"]
+    lines = [f"v({side}h{k})" for k in range(8) for side in "pn"]
+    flags = [f"v({name})" for name in ("hl0", "hl1", "hl2", "railhi", "railsr", "raillo")]
+    inner = [f"v(xdut.{name})" for name in ("vctrl", "vreg", "ref", "fb", "xcore.ck0")]
+    return taps + lines + flags + inner
+
+
+def deck(env, band, icp, vctrl0, period, cycles, step_cycle, start):
     ph = " ".join(f"ph{k}" for k in range(8))
     nh = " ".join(f"nh{k}" for k in range(8))
     lane = " ".join([*(f"even{k}" for k in range(4)), *(f"odd{k}" for k in range(4)), *(f"weight{k}" for k in range(16))])
-    taps = " ".join(f"v(xdut.xcore.p{k}) v(xdut.xcore.n{k})" for k in range(9))
-    lines = " ".join(f"v(ph{k}) v(nh{k})" for k in range(8))
-    stop = cycles * period
+    vectors = " ".join(saved_vectors())
+    enable = enable_time(period)
     return f"""* parade-tap closed loop
 .include "{env['header']}"
 .include "{env['netlist']}"
@@ -156,8 +170,8 @@ Vsrc src 0 PWL({clock_source(period, cycles, step_cycle, STEP_SHARE * period, en
 Rsrc src ckin {SOURCE_OHMS}
 
 * logic outputs held at their codes
-{codes(band, env['vdd'])}
-Vpden pden 0 PWL(0 0 {ENABLE_AT:.3e} 0 {ENABLE_AT + EDGE:.3e} {env['vdd']:g})
+{codes(band, icp, env['vdd'])}
+Vpden pden 0 PWL(0 0 {enable:.4e} 0 {enable + EDGE:.4e} {env['vdd']:g})
 
 Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 + hl0 hl1 hl2 railhi railsr raillo alive mon vdd 0 pt_dll
@@ -165,14 +179,17 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 * Initial voltages across capacitors to VDD count from the VDD node, so it is set too
 .ic v(vdd)={env['vdd']:g} v(xdut.vctrl)={vctrl0:.5f}
 {wrap_ic(start)}
+
+* Keep only what the figures read, to hold the run's memory down
+.save {vectors}
 .options method=trap
-.tran 1p {stop:.4e} 0 1p uic
+.tran {MAX_STEP:.0e} {cycles * period:.4e} 0 {MAX_STEP:.0e} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {env['folder'] / 'loop.dat'} {taps} {lines} v(xdut.vctrl) v(xdut.vreg) v(hl0) v(hl1) v(hl2) v(railhi) v(raillo) v(xdut.ref) v(xdut.fb) v(xdut.xcore.ck0)
+wrdata {env['folder'] / 'loop.dat'} {vectors}
 echo RUN_COMPLETE
 .endc
 .end
@@ -185,15 +202,38 @@ def wrap_ic(start):
     return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
 
 
-def evaluate(data, vdd, fin, step_cycle, window):
-    """Figures of a loop run from its waveforms. A figure that cannot be measured is left out with its reason."""
-    period = 1 / fin
-    figures, notes = {}, []
+def line_errors(data, period, start):
+    """P8 edges from start on, and D - T of each against the P0 edge it meets."""
     t = data["time"]
     p0 = measure.diff_crossings(t, data["v(xdut.xcore.p0)"], data["v(xdut.xcore.n0)"])
     p8 = measure.diff_crossings(t, data["v(xdut.xcore.p8)"], data["v(xdut.xcore.n8)"])
-    p8 = measure.edges_between(p8, ENABLE_AT, p0[-1] + period / 2)
-    errors = measure.delay_errors(p0, p8, period)
+    p8 = measure.edges_between(p8, start, p0[-1] + period / 2)
+    return p8, measure.delay_errors(p0, p8, period)
+
+
+def cycle_errors(data, fin, cycles):
+    """D - T per input cycle, from the P8 edge that meets the P0 edge of that cycle, NaN where none does.
+
+    P0 follows its input edge by less than a period, so each P0 edge belongs to the last input edge before it.
+    """
+    period = 1 / fin
+    p8, errors = line_errors(data, period, enable_time(period))
+    index = np.floor((p8 - errors - period / 4) / period).astype(int)
+    inside = (index >= 0) & (index < cycles)
+    if np.unique(index[inside]).size != np.count_nonzero(inside):
+        raise ValueError("two P8 edges meet P0 edges of the same input cycle")
+    table = np.full(cycles, math.nan)
+    table[index[inside]] = errors[inside]
+    return table
+
+
+def evaluate(data, vdd, fin, step_cycle, window, enable_at=None):
+    """Figures of a loop run from its waveforms. A figure that cannot be measured is left out with its reason."""
+    period = 1 / fin
+    enable_at = enable_time(period) if enable_at is None else enable_at
+    figures, notes = {}, []
+    t = data["time"]
+    p8, errors = line_errors(data, period, enable_at)
     step_time = step_cycle * period + period / 4
     before_step = errors[p8 < step_time]
     after_step = errors[p8 > step_time + period]
@@ -215,8 +255,15 @@ def evaluate(data, vdd, fin, step_cycle, window):
         figures[f"hl_p{tap}"] = level
     figures["vctrl_lock_v"] = vctrl
 
+    # RAILSR no longer counts once the band is accepted, so it is only reported
+    try:
+        notes.append(f"RAILSR {measure.logic_level(t, data['v(railsr)'], check, vdd)} at the lock check")
+    except (KeyError, ValueError) as missing:
+        notes.append(f"RAILSR not read: {missing}")
+
     # Sampler clock delay from P0, the part of t_r ahead of the sampler decision
     try:
+        p0 = measure.diff_crossings(t, data["v(xdut.xcore.p0)"], data["v(xdut.xcore.n0)"])
         locked_p0 = p0[(p0 > step_time - SETTLE_WINDOW * period) & (p0 < step_time - period)]
         clock_falls = measure.crossings(t, data["v(xdut.xcore.ck0)"], vdd / 2, "fall")
         figures["clock_delay_ps"] = float(np.mean(measure.following_delays(locked_p0, clock_falls, period / 2))) * 1e12
@@ -234,46 +281,87 @@ def evaluate(data, vdd, fin, step_cycle, window):
     except (IndexError, ValueError) as missing:
         notes.append(f"spacing not measured: {missing}")
 
-    # Bandwidth from the decay after the step
+    # Bandwidth from the settling after PDEN, the largest response of the run
+    noise = float(np.std(before_step[-SETTLE_WINDOW:]))
     try:
-        response = after_step - static
-        peak = int(np.argmax(np.abs(response)))
-        noise = float(np.std(before_step[-SETTLE_WINDOW:]))
-        notes.append(f"step response {' '.join(f'{e * 1e12:+.2f}' for e in response[:12])} ps")
+        settling = before_step - static
+        peak = int(np.argmax(np.abs(settling)))
 
-        # A late input step must leave the line longer, so a falling response means swapped taps
-        if response[peak] <= 0:
-            raise ValueError("the line delay fell after a late input step")
-        figures["bandwidth_mhz"] = measure.decay_bandwidth(response[peak:], fin, noise) / 1e6
+        # The line starts short of the period, so a settling from above means a swapped sign
+        if settling[peak] >= 0:
+            raise ValueError("the line did not start short of the period")
+        if abs(settling[peak]) < MIN_SETTLING:
+            raise ValueError(f"the settling starts {settling[peak] * 1e12:+.2f} ps from lock, too small to fit")
+        figures["bandwidth_mhz"] = measure.decay_bandwidth(settling[peak:], fin, noise) / 1e6
+        notes.append(f"settling from {settling[peak] * 1e12:+.2f} ps, noise {noise * 1e12:.2f} ps rms")
     except ValueError as missing:
         notes.append(f"bandwidth not measured: {missing}")
+
+    # Step response, for the model comparison
+    response = after_step - static
+    notes.append(f"step response {' '.join(f'{e * 1e12:+.2f}' for e in response[:12])} ps")
+    return figures, notes
+
+
+def model_comparison(params, data, fin, band, icp, vctrl0, step, cycles):
+    """Agreement of the model with the run on the same stimulus."""
+    figures, notes = {}, []
+    try:
+        measured = cycle_errors(data, fin, cycles)
+        modelled = step_response(params, fin, band, icp, vctrl0, ENABLE_CYCLE, step, cycles)
+        first = step - SETTLE_WINDOW
+        figures["model_error_pct"] = agreement_pct(measured[first:], modelled[first:], SETTLE_WINDOW)
+        response = modelled[step + 1:] - np.mean(modelled[first:step])
+        notes.append(f"model step response {' '.join(f'{e * 1e12:+.2f}' for e in response[:12])} ps")
+    except ValueError as missing:
+        notes.append(f"model agreement not measured: {missing}")
     return figures, notes
 
 
 def main():
     env = environment()
-    period = 1 / env["fin"]
+    fin = env["fin"]
+    period = 1 / fin
     started = time.process_time()
 
-    # Choose the band and preset from the tuning curves at this corner
-    print(f"loop: tuning sweep at {env['corner']}", flush=True)
-    band, window, vctrl0 = band_search(env, period)
-    print(f"loop: band {band}, VCTRL preset {vctrl0:.4f} V, window {window[0]:.3f} to {window[1]:.3f} V", flush=True)
+    # Fit the model at this corner from the block decks
+    from model.fit import fit_corner
 
-    # Settle, then step the input phase
-    step_cycle = int(os.environ.get("LOOP_STEP_CYCLE", "60"))
-    cycles = step_cycle + int(os.environ.get("LOOP_AFTER_CYCLES", "25"))
-    print(f"loop: transient of {cycles} cycles, phase step at cycle {step_cycle}", flush=True)
+    print(f"loop: model fit at {env['corner']}", flush=True)
+    params = fit_corner(env["header"], env["netlist"], env["folder"] / "fit", env["corner"], env["vdd"], FIT_MINUTES)
+
+    # Choose the band by the search rule, and the preset on its fitted curve
+    control = control_table()
+    try:
+        band, vctrl_lock, vreg_lock = accepted_band(params, fin, control)
+        point = model_bandwidth(params, fin, control)
+    except (CalibrationError, ValueError) as failure:
+        raise SystemExit(f"loop: {failure}") from None
+    icp = control["icp_by_band"][band]
+    limits = window(params, band)
+    vctrl0 = preset_vctrl(params, band, period, vctrl_lock)
+    print(f"loop: band {band}, ICP {icp}, lock expected at VCTRL {vctrl_lock:.4f} V and VREG {vreg_lock:.4f} V, "
+          f"preset {vctrl0:.4f} V, window {limits[0]:.3f} to {limits[1]:.3f} V", flush=True)
+    print(f"loop: model bandwidth {point['bandwidth_hz'] / 1e6:.1f} MHz at the lock point", flush=True)
+
+    # Settle from the preset, then step the input phase
+    step = step_cycle(point["bandwidth_hz"], fin)
+    cycles = step + AFTER_CYCLES
+    print(f"loop: transient of {cycles} cycles, PDEN at cycle {ENABLE_CYCLE}, phase step at cycle {step}", flush=True)
     before = time.time()
-    start = bias_point(env, band, vctrl0)
-    spice.run(deck(env, band, vctrl0, period, cycles, step_cycle, start), env["folder"], "loop", minutes=28)
+    start = bias_point(env, band, icp, vctrl0)
+    spice.run(deck(env, band, icp, vctrl0, period, cycles, step, start), env["folder"], "loop", minutes=20)
     print(f"loop: transient took {time.time() - before:.0f} s", flush=True)
 
-    # Measure and print the figures
+    # Measure, then compare with the model
     data = spice.read_wrdata(env["folder"] / "loop.dat")
-    figures, notes = evaluate(data, env["vdd"], env["fin"], step_cycle, window)
-    for note in notes:
+    figures, notes = evaluate(data, env["vdd"], fin, step, limits)
+    model_figures, model_notes = model_comparison(params, data, fin, band, icp, vctrl0, step, cycles)
+    figures |= model_figures
+    for note in notes + model_notes:
         print(f"loop: {note}")
+
+    # Print the figures with the CPU of the whole point
     figures["band"] = band
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime

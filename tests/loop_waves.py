@@ -9,8 +9,9 @@ NS = 1e-9
 VDD = 0.7
 VREG = 0.42
 WINDOW = (0.45, 0.665)
-CYCLES = 85
-STEP_CYCLE = 60
+CYCLES = 60
+STEP_CYCLE = 50
+ENABLE_CYCLE = 3
 EDGE_TIME = 8 * PS
 TAP_BUFFER = 12 * PS
 SETTLE_TIME = 6 * NS
@@ -41,18 +42,29 @@ def logic(t, final, initial):
     return VDD * np.where(t < SETTLE_TIME, initial, final).astype(float)
 
 
-def delay_errors(period, static, bandwidth, approach=0.75, start=-37 * PS,
+def enable_time(fin):
+    """PDEN rise half a period ahead of the input edge of ENABLE_CYCLE."""
+    period = 1 / fin
+    return (ENABLE_CYCLE - 0.5) * period + period / 4
+
+
+def delay_errors(period, static, bandwidth, approach=None, start=-15 * PS, step_bandwidth=None,
                  cycles=CYCLES, step_cycle=STEP_CYCLE):
-    """D - T of every P8 edge against the P0 edge it meets, with the spike of the phase step."""
+    """D - T of every P8 edge against the P0 edge it meets, with the spike of the phase step.
+
+    Edge k meets the P0 edge of cycle k + 1. The line holds its preset error until the edges after PDEN.
+    """
     k = np.arange(cycles)
     ratio = math.exp(-2 * math.pi * bandwidth * period)
+    step_ratio = math.exp(-2 * math.pi * (step_bandwidth or bandwidth) * period)
 
     # Approach the static error once the loop is enabled
-    settling = static + (start - static) * approach ** np.clip(k - 4, 0, None)
+    approach = ratio if approach is None else approach
+    settling = static + (start - static) * approach ** np.clip(k + 2 - ENABLE_CYCLE, 0, None)
 
     # Decay back after the loop has lengthened the line by its share of the step
     after = np.clip(k - step_cycle, 0, None)
-    response = static + (1 - ratio) * period / 16 * ratio ** after
+    response = static + (1 - step_ratio) * period / 16 * step_ratio ** after
 
     errors = np.where(k < step_cycle, settling, response)
     errors[step_cycle - 1] = static - period / 16
@@ -61,7 +73,7 @@ def delay_errors(period, static, bandwidth, approach=0.75, start=-37 * PS,
 
 def loop_run(fin=3.2e9, static=-1.5 * PS, bandwidth=100e6, spacing=DEFAULT_SPACING,
              lag=90 * PS, clock_delay=17 * PS, hl=(0, 0, 1), rails=(0, 0), vctrl=0.55,
-             approach=0.75, cycles=CYCLES, step_cycle=STEP_CYCLE):
+             approach=None, start=-15 * PS, step_bandwidth=None, railsr=0, cycles=CYCLES, step_cycle=STEP_CYCLE):
     """Waveforms of a loop run, keyed as the loop bench writes them, on a 1 ps grid."""
     period = 1 / fin
     t = np.arange(0.0, cycles * period, 1 * PS)
@@ -70,7 +82,7 @@ def loop_run(fin=3.2e9, static=-1.5 * PS, bandwidth=100e6, spacing=DEFAULT_SPACI
     # Place P0 behind the input clock, which steps by T/16 at step_cycle
     k = np.arange(cycles + 1)
     p0 = k * period + period / 4 + lag + np.where(k >= step_cycle, period / 16, 0.0)
-    p8 = p0[1:] + delay_errors(period, static, bandwidth, approach, cycles=cycles, step_cycle=step_cycle)
+    p8 = p0[1:] + delay_errors(period, static, bandwidth, approach, start, step_bandwidth, cycles, step_cycle)
     p0 = p0[:-1]
 
     # Spread the raw taps along the line
@@ -84,7 +96,7 @@ def loop_run(fin=3.2e9, static=-1.5 * PS, bandwidth=100e6, spacing=DEFAULT_SPACI
         data[f"v(ph{tap})"], data[f"v(nh{tap})"] = tap_pair(t, p0 + offsets[tap], period)
 
     # Settle the flags and VCTRL before the step
-    for name, level in zip(("v(hl0)", "v(hl1)", "v(hl2)", "v(railhi)", "v(raillo)"), (*hl, *rails)):
+    for name, level in zip(("v(hl0)", "v(hl1)", "v(hl2)", "v(railhi)", "v(raillo)", "v(railsr)"), (*hl, *rails, railsr)):
         data[name] = logic(t, level, 1 - level)
     data["v(xdut.vctrl)"] = np.interp(t, [0.0, SETTLE_TIME], [0.5, vctrl])
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
 from loop_waves import (  # noqa: E402
-    PS, STEP_CYCLE, VDD, WINDOW, delay_errors, loop_run, spacing_errors,
+    CYCLES, ENABLE_CYCLE, PS, STEP_CYCLE, VDD, WINDOW, delay_errors, enable_time, loop_run, spacing_errors,
 )
 
 FIN = 3.2e9
@@ -20,7 +20,7 @@ JUDGED = ("locked", "phase_error_ps", "spacing_error_ps", "bandwidth_mhz")
 
 
 def evaluate(data, fin=FIN):
-    return loop.evaluate(data, VDD, fin, STEP_CYCLE, WINDOW)
+    return loop.evaluate(data, VDD, fin, STEP_CYCLE, WINDOW, enable_time(fin))
 
 
 def swap(data, first, second):
@@ -46,10 +46,29 @@ def test_locked_run_gives_its_figures():
     assert not any("not measured" in note for note in notes)
 
 
-@pytest.mark.parametrize("bandwidth", [70e6, 100e6])
-def test_bandwidth_follows_the_decay(bandwidth):
+@pytest.mark.parametrize("bandwidth", [90e6, 120e6])
+def test_bandwidth_follows_the_settling(bandwidth):
     figures, _ = evaluate(loop_run(bandwidth=bandwidth))
     assert figures["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.03)
+
+
+# The small step response must not set the figure
+@pytest.mark.parametrize("bandwidth, step_bandwidth", [(90e6, 180e6), (120e6, 60e6)])
+def test_bandwidth_is_not_taken_from_the_step(bandwidth, step_bandwidth):
+    figures, _ = evaluate(loop_run(bandwidth=bandwidth, step_bandwidth=step_bandwidth))
+    assert figures["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.03)
+
+
+def test_line_preset_long_leaves_the_bandwidth_out():
+    figures, notes = evaluate(loop_run(start=15 * PS))
+    assert "bandwidth_mhz" not in figures
+    assert any(note.startswith("bandwidth not measured") for note in notes)
+
+
+def test_preset_too_close_to_lock_leaves_the_bandwidth_out():
+    figures, notes = evaluate(loop_run(start=-4 * PS))
+    assert "bandwidth_mhz" not in figures
+    assert any(note.startswith("bandwidth not measured") for note in notes)
 
 
 @pytest.mark.parametrize("static", [1.5 * PS, -1.5 * PS])
@@ -93,6 +112,9 @@ def test_slower_input_clock():
 def test_figures_do_not_depend_on_the_input_to_p0_delay(lag):
     figures, _ = evaluate(loop_run(lag=lag))
     reference, _ = evaluate(loop_run())
+
+    # The first P8 edge after PDEN moves with the lag, and with it the number of samples fitted
+    assert figures.pop("bandwidth_mhz") == pytest.approx(reference.pop("bandwidth_mhz"), rel=0.005)
     assert figures == pytest.approx(reference, abs=0.01)
 
 
@@ -222,3 +244,80 @@ def test_truncated_run_raises():
     cut = data["time"] < 0.4 * data["time"][-1]
     with pytest.raises(ValueError):
         evaluate({name: values[cut] for name, values in data.items()})
+
+
+# RAILSR is reported, never judged
+
+@pytest.mark.parametrize("railsr", [0, 1])
+def test_search_flag_is_only_noted(railsr):
+    figures, notes = evaluate(loop_run(railsr=railsr))
+    assert figures["locked"] == 1
+    assert f"RAILSR {railsr} at the lock check" in notes
+
+
+def test_missing_search_flag_is_noted():
+    data = loop_run()
+    del data["v(railsr)"]
+    figures, notes = evaluate(data)
+    assert figures["locked"] == 1
+    assert any(note.startswith("RAILSR not read") for note in notes)
+
+
+# D - T per input cycle for the model comparison
+
+@pytest.mark.parametrize("lag", [20 * PS, 280 * PS])
+@pytest.mark.parametrize("fin", [2.4e9, 3.2e9])
+def test_cycle_errors_put_the_step_at_its_cycle(fin, lag):
+    period = 1 / fin
+    errors = loop.cycle_errors(loop_run(fin=fin, lag=lag, static=-1.5 * PS), fin, CYCLES)
+    expected = delay_errors(period, -1.5 * PS, 100e6)
+    assert errors.size == CYCLES
+    assert errors[STEP_CYCLE] == pytest.approx(-1.5 * PS - period / 16, abs=0.05 * PS)
+    assert errors[ENABLE_CYCLE + 1:-1] == pytest.approx(expected[ENABLE_CYCLE:-2], abs=0.05 * PS)
+    assert np.all(np.isnan(errors[:ENABLE_CYCLE - 1]))
+
+
+def test_cycle_errors_need_the_line_taps():
+    data = loop_run()
+    del data["v(xdut.xcore.p8)"]
+    with pytest.raises(KeyError):
+        loop.cycle_errors(data, FIN, CYCLES)
+
+
+# Stimulus from the fitted model
+
+def test_preset_is_short_of_the_period_by_its_share():
+    from model.loop import BandLine
+    from test_model_loop import FIN as MODEL_FIN, linear_params
+
+    params = linear_params()
+    period = 1 / MODEL_FIN
+    line = BandLine(params.bands[1], params.tuning_clock_hz, params.vdd)
+    vctrl0 = loop.preset_vctrl(params, 1, period, 0.55)
+    assert line.delay_at(line.vreg_at(vctrl0), period) == pytest.approx(period * (1 - loop.PRESET_SHORT), abs=0.01 * PS)
+    assert vctrl0 > 0.55
+
+
+def test_preset_out_of_reach_fails():
+    from test_model_loop import FIN as MODEL_FIN, linear_params
+
+    # Band 3 of the linear line is still 1.04 periods long at VH for a clock 10 % faster
+    with pytest.raises(SystemExit):
+        loop.preset_vctrl(linear_params(), 3, 0.9 / MODEL_FIN, 0.60)
+
+
+def test_window_runs_from_vreg_lo_to_vh():
+    from test_model_loop import linear_params
+
+    low, high = loop.window(linear_params(), 0)
+    assert low == pytest.approx(loop.tuning.VREG_LO + 0.25, abs=1e-6)
+    assert high == pytest.approx(0.7 - loop.tuning.VH_MARGIN, abs=1e-6)
+
+
+@pytest.mark.parametrize("fin", [2.4e9, 3.2e9])
+def test_step_waits_longer_for_a_slower_loop(fin):
+    fast, slow = loop.step_cycle(130e6, fin), loop.step_cycle(65e6, fin)
+    assert fast >= loop.ENABLE_CYCLE + loop.SETTLE_WINDOW + 10
+    assert slow - loop.ENABLE_CYCLE - loop.SETTLE_WINDOW == pytest.approx(
+        2 * (fast - loop.ENABLE_CYCLE - loop.SETTLE_WINDOW), abs=1)
+    assert loop.step_cycle(1e6, fin) == loop.MAX_STEP_CYCLE
