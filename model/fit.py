@@ -23,7 +23,7 @@ ASSEMBLIES = ("pt_line", "pt_core", "pt_dll")
 BANDS = range(4)
 CODES = range(4)
 
-FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "restore", "line")
+FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "line")
 CLOOP_CODE = 2
 
 # Regulator pole from VREG steps whose line runs above this VREG, averaged from 50 ps after the step
@@ -35,16 +35,17 @@ NOTES = [
     "line delay: sum of the eight stage delays P0 to P8, each from a tap crossing to the next tap's crossing, "
     "so a delay longer than the period is measured; NaN where P8 swings less than VREG or a stage takes "
     "longer than half a period, and at every lower step of the band",
-    "ck_to_p0_s: input clock edge to P0 at the step whose line delay is nearest the tuning clock period",
+    "ck_to_p0_s, t_r_s and interp_delay_s: input clock edge to P0, P0 rising edge to the decision of the "
+    "harmonic sampler on P2 and to CKOUT at code 0, at the step whose line delay is nearest the tuning clock period",
     "reg_pole_hz: median time constant of the VREG response to the VCTRL steps where the line runs",
     "pump: DC currents with INC or DEC held, leak_a the largest idle current over the sweep",
     "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
     "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
-    "t_r_s and interp_delay_s: P0 edge to the decision of the sampler on P2, and to CKOUT at code 0",
     "t_start_s: settle_ns of the start-up deck",
 ]
 
 INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+CORNER_PARAM_RE = re.compile(r"^\s*\.param\b.*\b(vdd|rspread|cspread|wire)\s*=", re.IGNORECASE)
 
 # Plausible range of each figure in the unit it is printed in, to catch a slip of a unit prefix
 RANGES = {
@@ -82,6 +83,8 @@ def prepare(text, header, netlist, name="deck"):
     # Sort the include lines
     body = []
     for line in lines[1:]:
+        if CORNER_PARAM_RE.match(line):
+            raise FitError(f"{name}: the deck sets a corner parameter itself: {line.strip()}")
         match = INCLUDE_RE.match(line)
         if not match:
             body.append(line)
@@ -175,7 +178,7 @@ def step_time_constant(before, after, settled, start, width):
 
 
 def line_figures(figures):
-    """Band curves, input clock to P0 and regulator pole from the line deck."""
+    """Band curves, tap timing and regulator pole from the line deck."""
     clock_hz = figure(figures, "tuning_clock_ghz", "clock_ghz") * 1e9
     half_period = 0.5 / clock_hz
     curves, clock_edges, constants, late = {}, [], [], 0
@@ -193,7 +196,8 @@ def line_figures(figures):
             if running:
                 late += figure(figures, key + "late_edges") > 0
                 delay = figure(figures, key + "delay_ps") * 1e-12
-                clock_edges.append((delay, figure(figures, key + "ck_to_p0_ps") * 1e-12))
+                clock_edges.append((delay, figure(figures, key + "ck_to_p0_ps") * 1e-12,
+                                    figure(figures, key + "t_r_ps") * 1e-12, figure(figures, key + "interp_ps") * 1e-12))
 
             # Take the pole from the steps down where the line runs above VREG_LO
             if step and running and vreg > LINE_VREG_MIN:
@@ -209,10 +213,10 @@ def line_figures(figures):
     if not constants:
         raise FitError("no step gave a VREG response for the regulator pole")
 
-    # Take the input edge to P0 where the line delay is nearest the clock period
-    ck_to_p0 = min(clock_edges, key=lambda pair: abs(pair[0] - 2 * half_period))[1]
+    # Take the tap timing where the line delay is nearest the clock period
+    timing = min(clock_edges, key=lambda row: abs(row[0] - 2 * half_period))[1:]
     pole_hz = 1 / (2 * math.pi * float(np.median(constants)))
-    return curves, clock_hz, ck_to_p0, pole_hz, late
+    return curves, clock_hz, timing, pole_hz, late
 
 
 def pump_figures(figures):
@@ -280,11 +284,10 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
 
     # Fit each group of figures
     try:
-        bands, clock_hz, ck_to_p0, pole_hz, late = line_figures(found["line"])
+        bands, clock_hz, (ck_to_p0, t_r, interp), pole_hz, late = line_figures(found["line"])
         pump, leak = pump_figures(found["pump"])
         c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
         offset, overlap, blind = detector_figures(found["pfd"], slope)
-        restore = found["restore"]
         ladder = found["ladder"]
         params = Params(
             corner=corner,
@@ -298,14 +301,14 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             overlap_s=overlap,
             blind_s=blind,
             reg_pole_hz=pole_hz,
-            t_r_s=figure(restore, "t_r_ps") * 1e-12,
+            t_r_s=t_r,
             vref_lo_v=figure(ladder, "vreflo_v", "threshold_v"),
             vref_sr_v=figure(ladder, "vrefsr_v", "threshold_v"),
             vref_hi_v=figure(ladder, "vrefhi_v", "threshold_v"),
             preset_vctrl_v=figure(found["cloop"], "preset_vctrl_v"),
             t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
             ck_to_p0_s=ck_to_p0,
-            interp_delay_s=figure(restore, "interp_ps") * 1e-12,
+            interp_delay_s=interp,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
                            f"CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in FIT_DECKS)],
         )

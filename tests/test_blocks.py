@@ -93,13 +93,6 @@ def test_unknown_kit_cell_fails():
         blocks.kit_cell("NOKITx1_ASAP7_75t_SL")
 
 
-def test_scratch_folder(outside_signoff, monkeypatch, tmp_path):
-    assert blocks.scratch("x", tmp_path / "given") == tmp_path / "given"
-    assert (tmp_path / "given").is_dir()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
-    assert blocks.scratch("x") == tmp_path / "signoff"
-
-
 def test_simulate_reads_the_data_and_checks_the_stop_time(monkeypatch, tmp_path):
     def fake_run(deck, folder, name, minutes=20):
         (tmp_path / f"{name}.txt").write_text("time v(out)\n0 0\n1e-9 0.7\n")

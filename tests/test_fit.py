@@ -66,6 +66,12 @@ def test_prepare_rejects_an_unknown_include():
         fit.prepare("title\n.include /elsewhere/cells.sp\n", "h", "n")
 
 
+def test_prepare_rejects_a_corner_parameter_in_the_deck():
+    with pytest.raises(fit.FitError, match="vdd"):
+        fit.prepare("title\n.param vdd=0.7 rspread=1\nR1 a 0 1k\n", "h", "n")
+    assert "vh={vdd-0.06}" in fit.prepare("title\n.param vh={vdd-0.06}\n", "h", "n")
+
+
 def test_prepare_needs_a_title_line():
     with pytest.raises(fit.FitError):
         fit.prepare(".include spice/pt_bias.sp\nR1 a 0 1k\n", "h", "n")
@@ -113,7 +119,9 @@ def test_logged_decks_give_the_parameters():
     # Remaining scalars in seconds, volts and hertz
     assert params.t_start_s == pytest.approx(case_figures("startup")["settle_ns"] * 1e-9)
     assert params.vref_lo_v < params.vref_sr_v < params.vref_hi_v < params.vdd
-    assert params.t_r_s == pytest.approx(case_figures("restore")["t_r_ps"] * 1e-12)
+    assert 5e-12 < params.t_r_s < 100e-12
+    assert 5e-12 < params.interp_delay_s < 300e-12
+    assert 10e-12 < params.ck_to_p0_s < 300e-12
     assert 1e-12 < params.overlap_s < 100e-12
     assert 1e-12 < params.blind_s < 200e-12
     assert abs(params.pfd_offset_s) < 10e-12
@@ -145,7 +153,7 @@ def test_parameters_survive_json():
     ("pump", "icp1_step4_dn_current_ua"),
     ("cloop", "up_slope_mv_per_ns"),
     ("pfd", "group1_drift_uv"),
-    ("restore", "interp_ps"),
+    ("line", "band1_step0_interp_ps"),
     ("ladder", "vrefsr_v"),
     ("startup", "settle_ns"),
 ])
@@ -164,7 +172,7 @@ def test_a_garbled_line_is_a_missing_figure():
     ("line", "band0_step0_vreg_v", 1e3),
     ("pump", "icp2_step5_up_current_ua", 1e-6),
     ("cloop", "dn_slope_mv_per_ns", 1e3),
-    ("restore", "t_r_ps", 1e3),
+    ("line", "band0_step0_t_r_ps", 1e3),
     ("startup", "settle_ns", 1e3),
     ("ladder", "vrefhi_v", 1e3),
 ])

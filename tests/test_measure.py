@@ -435,61 +435,7 @@ def test_edges_between():
 
 # Block bench measurements
 
-from waves import clock, pulse_train, time_axis  # noqa: E402
-
-
-def test_first_crossing_after_a_time():
-    t = time_axis(1e-9)
-    v = clock(t, 100 * PS, 300 * PS)
-    assert measure.first_crossing(t, v, 0.5) == pytest.approx(100 * PS, abs=0.01 * PS)
-    assert measure.first_crossing(t, v, 0.5, "fall") == pytest.approx(250 * PS, abs=0.01 * PS)
-    assert measure.first_crossing(t, v, 0.5, after=150 * PS) == pytest.approx(400 * PS, abs=0.01 * PS)
-
-
-def test_first_crossing_missing_fails():
-    t = time_axis(1e-9)
-    with pytest.raises(ValueError):
-        measure.first_crossing(t, np.zeros_like(t), 0.5)
-    with pytest.raises(ValueError):
-        measure.first_crossing(t, clock(t, 100 * PS, 300 * PS), 0.5, after=2e-9)
-
-
-@pytest.mark.parametrize("widths", [(20 * PS, 45 * PS), (45 * PS, 20 * PS)])
-def test_pulse_widths_in_both_orders(widths):
-    t = time_axis(1e-9)
-    starts = np.array([100 * PS, 500 * PS])
-    v = pulse_train(t, starts, starts + widths)
-    rows = measure.pulses(t, v, 0.5)
-    assert rows[:, 0] == pytest.approx(starts, abs=0.01 * PS)
-    assert rows[:, 1] == pytest.approx(widths, abs=0.01 * PS)
-    assert measure.pulse_widths(t, v, 0.5, after=300 * PS) == pytest.approx([widths[1]], abs=0.01 * PS)
-
-
-def test_unfinished_pulse_is_dropped():
-    t = time_axis(1e-9)
-    v = pulse_train(t, [900 * PS], [1100 * PS])
-    assert measure.pulses(t, v, 0.5).shape == (0, 2)
-
-
-def test_pulses_reject_garbled_input():
-    with pytest.raises(ValueError):
-        measure.pulses(np.arange(5.0), np.arange(4.0), 0.5)
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_both_high_time(swap):
-    t = time_axis(1e-9)
-    a = pulse_train(t, [100 * PS], [200 * PS], ramp=1 * PS)
-    b = pulse_train(t, [150 * PS], [260 * PS], ramp=1 * PS)
-    if swap:
-        a, b = b, a
-    assert measure.both_high_time(t, a, b, 0.5, 0.0) == pytest.approx(50 * PS, abs=1 * PS)
-    assert measure.both_high_time(t, a, b, 0.5, 180 * PS) == pytest.approx(20 * PS, abs=1 * PS)
-
-
-def test_both_high_time_rejects_unequal_signals():
-    with pytest.raises(ValueError):
-        measure.both_high_time([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], [1.0, 0.0], 0.5, 0.0)
+from waves import clock, time_axis  # noqa: E402
 
 
 @pytest.mark.parametrize("final", [0.4, -0.4])
@@ -508,19 +454,6 @@ def test_settling_time_rejects_bad_start():
         measure.settling_time(t, np.ones_like(t), 2e-9)
     with pytest.raises(ValueError):
         measure.settling_time(t, np.zeros_like(t), 0.5e-9)
-
-
-@pytest.mark.parametrize("slope", [2e3, -5e3])
-def test_drift_rate(slope):
-    t = time_axis(10e-9, 1 * PS)
-    v = 0.4 + slope * t
-    v[t < 3e-9] = 0.1
-    assert measure.drift_rate(t, v, 3e-9) == pytest.approx(slope, rel=1e-3)
-
-
-def test_drift_rate_needs_samples_after_start():
-    with pytest.raises(ValueError):
-        measure.drift_rate([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 5.0)
 
 
 def test_following_delays():

@@ -3,7 +3,6 @@ pt_ladder rail thresholds
 .include "spice/pt_ladder.sp"
 .include "spice/pt_sampler.sp"
 .include "spice/pt_sampler_n.sp"
-.param vdd=0.7 rspread=1 cspread=1 wire=1
 
 Vdd vdd 0 {vdd}
 Vladder vladder 0 {vdd}

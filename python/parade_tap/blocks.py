@@ -118,13 +118,6 @@ def kit_cells(*names, flavour="SL"):
     return "".join(kit_cell(name, flavour) for name in unique)
 
 
-def scratch(tag, folder=None):
-    """Run folder: the one given, else $SIGNOFF_DIR, else /tmp/pt_<tag>."""
-    path = Path(folder or os.environ.get("SIGNOFF_DIR") or f"/tmp/pt_{tag}")
-    path.mkdir(parents=True, exist_ok=True)
-    return path
-
-
 def run(deck, folder, name, minutes=20):
     """Run a deck through parade_tap.spice and return its log."""
     return spice.run(deck, folder, name, minutes)
@@ -137,38 +130,6 @@ def simulate(deck, folder, name, data=None, stop=None, minutes=20):
     if stop is not None and wave["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
     return log, wave
-
-
-BIAS_NODES = ("a", "x", "pg", "s", "s1", "s2", "p1", "p2", "p3", "d1", "m1", "u1")
-
-
-def bias_nodeset(folder, corner_name, instance="xbias"):
-    """Solve pt_bias alone and return a .nodeset line that seeds its nodes in a larger deck."""
-    head, _ = header(corner_name)
-    probes = " ".join([f"v(xb.{node})" for node in BIAS_NODES] + ["v(vbn)", "v(vbp)"])
-    deck = f"""* pt_bias operating point
-{head}{cells('pt_bias')}
-Vdd vdd 0 {{vdd}}
-Xb vbn vbp vdd 0 pt_bias
-.control
-op
-print {probes}
-echo {spice.MARKER}
-.endc
-.end
-"""
-    log = run(deck, folder, "bias_op")
-    found = {key.lower(): float(value) for key, value in re.findall(r"^v\((\S+)\)\s*=\s*(\S+)", log, re.M)}
-
-    # Map the solved nodes onto the instance of the larger deck
-    seeds = []
-    for node in BIAS_NODES + ("vbn", "vbp"):
-        key = node if node in ("vbn", "vbp") else f"xb.{node}"
-        if key not in found:
-            raise spice.SimulationError(f"bias_op: no value for {key}")
-        net = node if node in ("vbn", "vbp") else f"{instance}.{node}"
-        seeds.append(f"v({net})={found[key]:.4f}")
-    return ".nodeset " + " ".join(seeds) + "\n"
 
 
 def arguments(description):

@@ -290,43 +290,6 @@ def ratio_of_periods(t_in_edges, t_out_edges) -> float:
     return float(output_period / input_period)
 
 
-def first_crossing(t, v, level, edge="rise", after=None) -> float:
-    """The first crossing of level at or after a time, ValueError when there is none."""
-    times = crossings(t, v, level, edge)
-    if after is not None:
-        times = times[times >= as_scalar(after, "start time")]
-    if times.size == 0:
-        raise ValueError(f"the signal never crosses {level:.4g} ({edge})")
-    return float(times[0])
-
-
-def pulses(t, v, level):
-    """Start time and width of every complete pulse above level, one row each."""
-    rises = crossings(t, v, level, "rise")
-    falls = crossings(t, v, level, "fall")
-    rows = []
-    for start in rises:
-        later = falls[falls > start]
-        if later.size:
-            rows.append((start, later[0] - start))
-    return np.array(rows, dtype=float).reshape(-1, 2)
-
-
-def both_high_time(t, a, b, level, start) -> float:
-    """Time after start during which a and b are both above level, at sample resolution."""
-    t = as_vector(t, "time", 2)
-    a = as_vector(a, "first signal", 2)
-    b = as_vector(b, "second signal", 2)
-    if not t.size == a.size == b.size:
-        raise ValueError(f"time has {t.size} points, the signals {a.size} and {b.size}")
-    require_increasing(t, "time")
-    late = t > as_scalar(start, "start time")
-    if np.count_nonzero(late) < 2:
-        raise ValueError("fewer than 2 samples after the start time")
-    both = (a > level) & (b > level)
-    return float(np.trapezoid(both[late].astype(float), t[late]))
-
-
 def settling_time(t, v, start, tolerance=0.01) -> float:
     """Time from start until v stays within a fraction tolerance of its final value."""
     t = as_vector(t, "time", 2)
@@ -345,19 +308,6 @@ def settling_time(t, v, start, tolerance=0.01) -> float:
     outside = np.abs(v - v[-1]) >= tolerance * abs(v[-1])
     late = np.flatnonzero(outside & (t > start))
     return float(t[late[-1]] - start) if late.size else 0.0
-
-
-def drift_rate(t, v, start) -> float:
-    """Slope of a straight-line fit to v after start, in units of v per second."""
-    t = as_vector(t, "time", 2)
-    v = as_vector(v, "signal", 2)
-    if t.size != v.size:
-        raise ValueError(f"time has {t.size} points, signal has {v.size}")
-    require_increasing(t, "time")
-    late = t > as_scalar(start, "start time")
-    if np.count_nonzero(late) < 2:
-        raise ValueError("fewer than 2 samples after the start time")
-    return float(np.polyfit(t[late], v[late], 1)[0])
 
 
 def following_delays(starts, edges, limit=math.inf):
@@ -459,11 +409,3 @@ def stage_delay(t, vin, vout, swing, start) -> float:
             return math.nan
         means.append(np.mean(delays))
     return float(np.mean(means))
-
-
-def pulse_widths(t, v, level, after=None):
-    """Widths of the complete pulses above level that start after a time."""
-    rows = pulses(t, v, level)
-    if after is not None:
-        rows = rows[rows[:, 0] > as_scalar(after, "start time")]
-    return rows[:, 1]

@@ -1,46 +1,67 @@
 # Block benches
 
-The block benches simulate one cell of the IP, or a short chain of cells, on the schematic (transistor netlist) at one or more corners. Each bench builds its decks with `parade_tap.blocks`, which takes the corner header from the `[[corner]]` tables of signoff/parade_tap.limits.toml (or from $SIGNOFF_HEADER when signoff runs that corner), includes the project's cells from spice/ and copies kit cells from the SL library with their transistors renamed for the OSDI model. The figures are computed by `parade_tap.measure` and `parade_tap.figures`, which are covered by the tests under tests/.
+The block benches simulate one cell of the IP, or a short chain of cells, on the schematic (transistor netlist). Most of them are plain ngspice decks, which signoff runs as deck benches and which the model's fit runs at every corner. The rest are Python scripts that build their decks with `parade_tap.blocks`.
 
-## Running a bench
+## Decks
 
-You run every bench from the project root. A bench takes `--corner` (tt, ss_cold or ff_hot), prints a line for each simulation as it starts and finishes, and exits non-zero when a simulation fails or a check is missed. It works in $SIGNOFF_DIR when that is set, otherwise in the folder given by `--dir` or `--folder`, or else in a fixed folder under /tmp.
+A deck begins with its title line and `.include` lines for the ASAP7 models and the project's cells. It takes the corner from the parameters {vdd}, {rspread}, {cspread} and {wire}, and prints each figure as a `name = number` line from its `.control` block. signoff drops the deck's own model and cell includes and supplies the corner header and the cells that the bench lists. The assemblies pt_line and pt_core are not cells, so a deck includes them itself.
+
+You run one deck at one corner with signoff:
+
+    signoff sim signoff/parade_tap.toml block_line --corner ss_cold --out /tmp/$USER/line -j 1
+
+The model's fit (`model/fit.py`) runs the decks of the table below in the same way. It replaces the model and cell includes with the header and netlist that it is given, runs each deck through `parade_tap.spice`, and fails when a deck fails, when a figure is missing or when a figure lies outside the range of its unit. To fit a corner outside signoff, run `python3 -m model.fit --corner tt --folder /tmp/$USER/fit`, which builds the header from the `[[corner]]` tables of the limits file and the netlist from the cells of signoff/parade_tap.toml.
+
+| Deck | Bench | Cells | Figures | Model parameters |
+|---|---|---|---|---|
+| line.sp | block_line | pt_core with pt_inbuf, pt_bias, pt_interp on code 0 and the monitor sampler | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, and the input clock edge to P0, the P0 edge to the decision of the harmonic sampler on P2 and to CKOUT | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s, interp_delay_s |
+| pump.sp | block_pump | pt_cp, pt_bias, pt_reg | I_up and I_dn at every ICP code, and the idle current, from VL to VH in 30 mV steps | pump, leak_a |
+| cloop.sp | block_cloop | pt_cp, pt_bias, pt_reg | VCTRL slope with INC held and with DEC held at ICP code 2, VCTRL that PRESET holds | c_loop_f, preset_vctrl_v |
+| pfd.sp | block_pfd | pt_pfd, pt_cp, pt_bias, pt_reg | VCTRL drift a cycle in three groups of three cycles with REF and FB in phase, INC and DEC widths, reset release | pfd_offset_s, overlap_s, blind_s |
+| ladder.sp | block_ladder | pt_ladder and the three rail comparators | VREFHI, VREFSR, VREFLO and the ladder current | vref_hi_v, vref_sr_v, vref_lo_v |
+| startup.sp | block_startup | pt_bias, pt_cp, pt_reg | bias settling from the supply ramp, pump recovery after PRESET | t_start_s |
+
+### Line delay
+
+line.sp runs one transient at 2.4 GHz through a 50 Ω source. Each band is swept from VH = VDD - 60 mV down to VH - 0.33 V in six steps of 66 mV, and every band starts again at VH, because a line that has stopped does not start again while VCTRL rises. A step lasts 0.7 ns (0.9 ns for the first step of a band, 1.2 ns from the operating point). VREG is averaged over the last full period of the step, and the delays are taken in the last 0.4 ns. The tap timing figures that the model takes (ck_to_p0_s, t_r_s, interp_delay_s) come from the step whose line delay is nearest the clock period.
+
+The line delay is the sum of the eight stage delays from P0 to P8. Each stage delay runs from the first differential crossing of a tap in the window to the next crossing of the following tap. A delay longer than the clock period is therefore measured at its own value, without pairing P0 and P8 edges a period apart, which is what band 3 at ss_cold needs near VH. A step where P8 swings less than VREG, where a tap does not cross zero, or where one stage takes longer than half a period has running = 0 and no delay, and the fit puts NaN there and at every lower step of the band. A stage edge that arrives after the step has ended is counted in late_edges. Its delay is kept, because the edge left in the settled part of the step, and the fit notes how many steps had one.
+
+The regulator pole is taken from the same run. The fit solves each step down for the time constant of a first-order decay from VREG before the step, VREG averaged over one period from 50 ps after it, and the settled VREG, and uses the median over the steps whose line runs with VREG above 0.25 V. An ac analysis would not serve here, because the line draws its load current only while it switches.
+
+### Phase detector
+
+pfd.sp drives REF and FB in phase through a 50 Ω source and two inverters each. The first FB pulse starts 60 ps early, so that the first REF edge after arming is taken, because a DEC pulse a whole period long would take the pump's idle buffer many cycles to recover from. The steady drift is extrapolated from the three group means as a geometric settling, and the zero-charge offset is that drift divided by the VCTRL slope of cloop.sp at the same pump current. A positive offset means that FB must arrive after REF for zero net charge.
+
+## Python benches
+
+You run these from the project root. A bench takes `--corner` (tt, ss_cold or ff_hot), prints a line for each simulation as it starts and finishes, and exits non-zero when a simulation fails or a check is missed. It works in $SIGNOFF_DIR when that is set, otherwise in the folder given by `--dir`, or else in a fixed folder under /tmp.
 
 | Command | Corners by default | What it prints |
 |---|---|---|
-| `python3 benches/blocks/bias_startup.py` | all three, `--corner` repeatable | start-up time after supply ramps of 10 ns and 1 µs, unit sink and source currents, VBN, VBP and the bias supply current |
-| `python3 benches/blocks/cp_currents.py` | all three, `--corner` and `--code` repeatable | mid-window I_up and I_dn at every ICP code and the worst up/down mismatch from 0.40 V to VDD - 60 mV |
-| `python3 benches/blocks/cp_leakage.py` | ff_hot, `--corner` repeatable | VCTRL drift and net current with the pump idle and PRESET low, and the preset pull-up time |
-| `python3 benches/blocks/pfd_cp.py --fin-ghz 3.2` | tt | net charge, INC and DEC widths and overlap against FB lag, the zero-charge offset, the gain, arming and blind time |
 | `python3 benches/blocks/ckdet.py --fin-ghz 2.4` | tt | CKLOSS peak while the clock runs and its delay after the clock stops low and high |
 | `python3 benches/blocks/inbuf.py --fin-ghz 3.2` | tt | CKIN to CK delay, CK and CKB crossing skews, CK 20-80 % rise time and supply current |
 | `python3 benches/blocks/div8.py --fin-ghz 3.2` | tt | input periods per CLKDIV period from 8 random start states |
 | `python3 benches/blocks/interp.py --fin-ghz 3.2` | tt | delay and step at every fine code of sector 0, endpoint INL and monotonicity |
-| `python3 benches/blocks/restore.py` | tt | t_r and the FB less REF skew at 2.4 and 3.2 GHz, VREG 0.28 and 0.45 V |
-| `python3 benches/blocks/sampler.py` (`--n` for pt_sampler_n) | tt | decision time for 1, 10 and 100 mV steps at each common mode |
-| `python3 benches/blocks/ladder.py` | tt | VREFHI, VREFLO and the ladder current |
+| `python3 benches/blocks/sampler.py` (`--n` for pt_sampler_n) | tt | decision time for 1, 10 and 100 mV steps at each common mode, as `name = number` lines |
 
-The benches restore.py, sampler.py and ladder.py print their results as `name = number` lines.
+## Loads
 
-## Stimulus and loads
+VCTRL is loaded by pt_reg in every deck that holds the pump. The clocks of pfd.sp reach pt_pfd through a 50 Ω source and two inverters of 2 and 4 fins. The deck inverters stand for the restorer outputs, which drive REF and FB in the IP.
 
-The clocks reach pt_pfd through two kit INVx2 cells with 16 ps source edges. VCTRL is loaded by the regulator follower (300 nmos_slvt fins) with a bleeder on its source. A deck that contains pt_bias and holds nodes with .ic at ss_cold must seed the bias nodes with the `.nodeset` line that `blocks.bias_nodeset` returns, because the operating point does not converge otherwise.
-
-## Bias, pump and phase detector
+## Bias and phase detector
 
 pt_bias sets its current as V_GS of one nmos_lvt device (Nr1, 1 µA a fin) over Rref = 65 kΩ × rspread. At that density the corner shift of V_GS follows rspread, so the unit current stays within about 10 % of 4 µA at every corner. The current is mirrored into two diode-connected unit sinks (VBN) and, through two sinks at VBN, into two diode-connected unit sources (VBP). A sense inverter on the resistor node turns on a start-up device that feeds Rref until the loop runs.
 
-pt_cp is a current-steering pump. Its sink is a VBN mirror of 6.5 units, with trim legs of 1.5 units (ICP0) and 3 units (ICP1) switched at their gates. Its source is a set of single pmos_lvt devices with four fins for each sink fin, driven by an amplifier so that a replica branch (a quarter of the base leg) holds its output at VCTRL. The source current then equals the sink current wherever VCTRL sits in the window, including VDD - 60 mV where the sources are in triode. Every source leg has its own steering switches at 2 µA a fin, as the replica has. The steered-away currents flow into an idle node that a unity-gain buffer holds at VCTRL. C_loop (1 pF × cspread) and the rvt preset switch are inside the cell. VBP is not used inside pt_cp.
-
-The currents below are the mid-window means of I_up and I_dn from `python3 benches/blocks/cp_currents.py --corner tt` on the schematic.
-
-| ICP1 ICP0 | Sink legs | I_cp at tt | Share of 34 µA |
-|---|---|---|---|
-| 00 | 6.5 units | 25.9 µA | 0.76 |
-| 01 | 8 units | 31.8 µA | 0.94 |
-| 10 | 9.5 units | 37.7 µA | 1.11 |
-| 11 | 11 units | 43.6 µA | 1.28 |
-
 pt_pfd has three TSPC flops with a one-stage reset path: the REF flop (data ARMED), the FB flop (data PDEN) and the arming flop (clocked by FB, data PDEN, held cleared while PDEN is low). INC and DEC are reset together one NAND pair after both are set, and also while PDEN is low. A dummy flop on REF gives REF the same load as FB. Each output drives the pump through an inverter pair with a weak latch, so that INCB and DECB follow INC and DEC by about one stage.
 
-The net charge a cycle is the steady value of an exponential fit to the VCTRL steps. The first FB edge after arming leaves DEC high for a whole period, and the replica loop and the idle buffer take about five cycles to recover from that step, so a plain average over the first cycles reads several aC high.
+## Pump currents
+
+The currents below are I_up and I_dn at VCTRL = 0.46 V from `signoff sim signoff/parade_tap.toml block_pump --corner tt` on the schematic.
+
+| ICP1 ICP0 | I_up at tt | I_dn at tt |
+|---|---|---|
+| 00 | 45.7 µA | 45.9 µA |
+| 01 | 55.6 µA | 55.6 µA |
+| 10 | 65.5 µA | 65.3 µA |
+| 11 | 75.5 µA | 74.9 µA |
