@@ -14,7 +14,7 @@ The model's fit (`model/fit.py`) runs the decks of the table below in the same w
 
 | Deck | Bench | Cells | Figures | Model parameters |
 |---|---|---|---|---|
-| line.sp | block_line | pt_core with pt_inbuf, pt_bias, pt_interp on code 0 and the monitor sampler | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, and the input clock edge to P0, the P0 edge to the decision of the harmonic sampler on P2 and to CKOUT | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s, interp_delay_s |
+| line.sp | block_line | pt_core with pt_inbuf, pt_bias and pt_interp on code 0 | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, and the input clock edge to P0, the P0 edge to the decision of the harmonic sampler on P2 and to CKOUT | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s, interp_delay_s |
 | pump.sp | block_pump | pt_cp, pt_bias, pt_reg | I_up and I_dn at every ICP code, and the idle current, from VL to VH in 30 mV steps | pump, leak_a |
 | cloop.sp | block_cloop | pt_cp, pt_bias, pt_reg | VCTRL slope with INC held and with DEC held at ICP code 2, VCTRL that PRESET holds | c_loop_f, preset_vctrl_v |
 | pfd.sp | block_pfd | pt_pfd, pt_cp, pt_bias, pt_reg | VCTRL drift a cycle in three groups of three cycles with REF and FB in phase, INC and DEC widths, reset release | pfd_offset_s, overlap_s, blind_s |
@@ -65,3 +65,25 @@ The currents below are I_up and I_dn at VCTRL = 0.46 V from `signoff sim signoff
 | 01 | 55.6 µA | 55.6 µA |
 | 10 | 65.5 µA | 65.3 µA |
 | 11 | 75.5 µA | 74.9 µA |
+
+## Fitted parameters
+
+The scalars below come from the schematic, in the runs `python3 -m model.fit --corner CORNER --folder /tmp/pt/h3/fit_CORNER` of commit 462b09a. The band curves and pump currents are in the params.json that each run writes.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| c_loop_f | 1.011 pF | 1.207 pF | 0.816 pF |
+| leak_a | +0.18 nA | -0.02 nA | +21.8 nA |
+| pfd_offset_s | -1.53 ps | -2.94 ps | -0.31 ps |
+| overlap_s | 24.1 ps | 26.8 ps | 22.7 ps |
+| blind_s | 45.5 ps | 49.9 ps | 43.0 ps |
+| reg_pole_hz | 975 MHz | 875 MHz | 1126 MHz |
+| t_r_s | 30.9 ps | 32.4 ps | 30.1 ps |
+| ck_to_p0_s | 134.7 ps | 113.8 ps | 132.6 ps |
+| interp_delay_s | 113.7 ps | 127.1 ps | 108.0 ps |
+| vref_lo_v, vref_sr_v, vref_hi_v | 0.230, 0.530, 0.660 V | 0.219, 0.503, 0.627 V | 0.242, 0.557, 0.693 V |
+| preset_vctrl_v | 0.634 V | 0.603 V | 0.666 V |
+| t_start_s | 29.6 ns | 43.4 ns | 18.4 ns |
+| CPU of the fit (line deck) | 317 s (290 s) | 328 s (303 s) | 335 s (310 s) |
+
+The CPU was taken on the shared machine with other simulations running. The line deck holds about 740 transistors and runs 18.2 ns at a 1 ps step, so it takes nearly all of the fit's time.
