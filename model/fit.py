@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT / "python") not in sys.path:
     sys.path.insert(0, str(ROOT / "python"))
 
-from parade_tap import spice  # noqa: E402
+from parade_tap import blocks, spice  # noqa: E402
 
 from model.params import BandCurve, Params, PumpCurve  # noqa: E402
 
@@ -310,19 +311,16 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             ck_to_p0_s=ck_to_p0,
             interp_delay_s=interp,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
-                           f"CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in FIT_DECKS)],
+                           "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in FIT_DECKS)],
         )
     except ValueError as garbled:
         raise FitError(str(garbled)) from garbled
     print(f"fit: {corner} fitted in {sum(cpu.values()):.1f} s of CPU", flush=True)
     return params
 
+
 def corner_files(corner, folder):
     """Header and netlist of a corner for a run outside signoff, from the limits file and the leaf cells."""
-    import tomllib
-
-    from parade_tap import blocks
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     entry = blocks.corner(corner)
