@@ -238,3 +238,23 @@ def test_a_deck_that_stops_early_fails(tmp_path):
 def test_a_missing_deck_fails(tmp_path):
     with pytest.raises(fit.FitError, match="startup"):
         fit.fit_corner(tmp_path / "h.sp", tmp_path / "n.sp", tmp_path, "tt", 0.7, decks=tmp_path)
+
+
+def test_corner_files_outside_signoff(tmp_path):
+    header, netlist, vdd = fit.corner_files("ff_hot", tmp_path)
+    assert vdd == pytest.approx(0.735)
+    text = header.read_text()
+    assert ".param vdd=0.735" in text and "7nm_FF.pm" in text and "cspread=0.8" in text
+    cells = netlist.read_text().lower()
+    assert ".subckt pt_stage " in cells and ".subckt pt_cp " in cells
+    assert ".subckt pt_core " not in cells
+    with pytest.raises(ValueError):
+        fit.corner_files("nokit_hot", tmp_path)
+
+
+def test_offset_is_the_steady_drift_over_the_slope():
+    params = fitted()
+    groups = [case_figures("pfd")[f"group{k}_drift_uv"] * 1e-6 for k in range(3)]
+    cloop = case_figures("cloop")
+    slope = (cloop["up_slope_mv_per_ns"] + cloop["dn_slope_mv_per_ns"]) / 2 * 1e6
+    assert params.pfd_offset_s == pytest.approx(-fit.steady_drift(groups) / slope)
