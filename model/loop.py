@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 PERIODS_PER_CYCLE = 8
 ALIVE_HALF_PERIODS = 32
@@ -50,8 +51,8 @@ class BandLine:
 
     def __init__(self, curve, tuning_clock_hz, vdd):
         running = np.isfinite(curve.delay)
-        if np.count_nonzero(running) < 2:
-            raise ValueError("a band curve needs two or more running points")
+        if not np.any(running):
+            raise ValueError("a band curve needs a running point")
         self.vctrl = curve.vctrl
         self.vreg = curve.vreg
         self.vdd = vdd
@@ -59,6 +60,17 @@ class BandLine:
         self.run_log_delay = np.log(curve.delay[running])
         if np.any(np.diff(self.run_vreg) <= 0):
             raise ValueError("a band curve needs VREG rising with VCTRL where the line runs")
+        if np.any(curve.delay[running] <= 0):
+            raise ValueError("a band curve needs positive delays")
+
+        # A band that runs at its top point alone keeps that delay above it, the longest it can have there
+        if self.run_vreg.size == 1:
+            self.run_vreg = np.array([self.run_vreg[0], self.run_vreg[0] + 1.0])
+            self.run_log_delay = np.repeat(self.run_log_delay, 2)
+
+        # Interpolate log D with a continuous slope, because S sets the loop gain and the curve points are coarse
+        self.log_delay = PchipInterpolator(self.run_vreg, self.run_log_delay, extrapolate=False)
+        self.top_slope = float(self.log_delay.derivative()(self.run_vreg[-1]))
 
         # Stage share of the period at the last running point of the tuning run
         self.share = float(curve.delay[running][0]) / 8 * tuning_clock_hz
@@ -80,9 +92,9 @@ class BandLine:
         if vreg < r[0]:
             return math.nan
         if vreg > r[-1]:
-            delay = math.exp(d[-1] + (vreg - r[-1]) * (d[-1] - d[-2]) / (r[-1] - r[-2]))
+            delay = math.exp(d[-1] + (vreg - r[-1]) * self.top_slope)
         else:
-            delay = math.exp(float(np.interp(vreg, r, d)))
+            delay = math.exp(float(self.log_delay(vreg)))
         if delay / 8 > self.share * period:
             return math.nan
         return delay

@@ -247,6 +247,17 @@ def test_band_without_running_points_fails():
         Loop(params, FIN, 0.6)
 
 
+def test_band_running_at_one_point_keeps_its_delay():
+    params = case_params()
+    curve = params.bands[3]
+    delay = np.full(curve.vctrl.size, np.nan)
+    delay[-1] = 600 * PS
+    params.bands[3] = BandCurve(curve.vctrl, curve.vreg, delay)
+    loop = Loop(params, FIN, params.preset_vctrl_v, band=3, time_s=1e-6)
+    assert loop.delay == pytest.approx(600 * PS)
+    assert math.isnan(loop.lines[3].delay_at(curve.vreg[-1] - 0.01, T))
+
+
 def test_unknown_arming_fails():
     with pytest.raises(ValueError):
         Loop(case_params(), FIN, 0.6, armed="both")

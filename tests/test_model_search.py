@@ -5,12 +5,13 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.params import Params  # noqa: E402
+from model.params import BandCurve, Params  # noqa: E402
 from model.search import CalibrationError, accepted_band, control_table, delta_sr_budget, lock_point  # noqa: E402
 
 CASE = ROOT / "tests/cases/model_params.json"
@@ -89,3 +90,12 @@ def test_garbled_control_table_fails(tmp_path):
 def test_missing_figure_fails():
     with pytest.raises(ValueError, match="vref_sr_v"):
         accepted_band(case_params(vref_sr_v=None), FIN)
+
+
+def test_band_running_at_one_point_is_never_accepted():
+    params = case_params(vref_sr_v=0.69)
+    curve = params.bands[3]
+    for delay in (600e-12, 300e-12):
+        params.bands[3] = BandCurve(curve.vctrl, curve.vreg, np.where(curve.vctrl == curve.vctrl[-1], delay, np.nan))
+        with pytest.raises(CalibrationError, match="band 3"):
+            accepted_band(params, FIN)
