@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/parade_tap.toml
 
-.PHONY: all install test signoff tables sim-tuning sim-loop sim-divider clean
+.PHONY: all install test signoff tables rtl-synth rtl-package sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset clean
 
 all: test
 
@@ -23,8 +23,16 @@ signoff: install
 tables:
 	$(PYTHON) tools/kit_tables.py
 
+# Synthesise pt_ctrl and fail on a latch or a check warning
+rtl-synth:
+	tools/rtl_synth.sh
+
+# Generate the logic's package from the control table
+rtl-package:
+	$(PYTHON) tools/ctrl_pkg.py
+
 # Run one bench at the typical corner
-sim-tuning sim-loop sim-divider:
+sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset:
 	signoff sim $(CONFIG) $(@:sim-%=%) --corner tt
 
 clean:
