@@ -12,7 +12,7 @@ install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # Run the project's own tests
-test: install
+test: install rtl-synth
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off
