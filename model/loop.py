@@ -11,6 +11,9 @@ ALIVE_HALF_PERIODS = 32
 HARMONIC_TAPS = (2, 4, 6)
 ARMING = ("fb", "ref")
 
+# Stage share of the period at which the built line was seen to stop, from the last taps back
+STOP_SHARE = 1 / 6
+
 
 @dataclass
 class Flags:
@@ -74,6 +77,13 @@ class BandLine:
 
         # Stage share of the period at the last running point of the tuning run
         self.share = float(curve.delay[running][0]) / 8 * tuning_clock_hz
+        self.stopped = not running[0]
+        self.bottom_slope = float(self.log_delay.derivative()(self.run_vreg[0]))
+
+        # A sweep that ends with the line still running leaves the stop below it, so extend the curve down to the
+        # share at which the tuning runs saw the line stop
+        if not self.stopped:
+            self.share = max(self.share, STOP_SHARE)
 
     def vreg_at(self, vctrl):
         # Extend the end segments, since the preset may lie past the curve top
@@ -89,9 +99,11 @@ class BandLine:
     def delay_at(self, vreg, period):
         """Line delay P0 to P8, NaN when a stage needs more than its share of the period."""
         r, d = self.run_vreg, self.run_log_delay
-        if vreg < r[0]:
+        if vreg < r[0] and self.stopped:
             return math.nan
-        if vreg > r[-1]:
+        if vreg < r[0]:
+            delay = math.exp(d[0] + (vreg - r[0]) * self.bottom_slope)
+        elif vreg > r[-1]:
             delay = math.exp(d[-1] + (vreg - r[-1]) * self.top_slope)
         else:
             delay = math.exp(float(self.log_delay(vreg)))

@@ -161,6 +161,22 @@ def test_dead_tail_pumps_up_until_the_line_runs():
     assert loop.hl == (0, 0, 1)
 
 
+def test_curve_running_at_its_end_extends_down():
+    params = linear_params(current=40e-6, stops=False)
+    line = Loop(params, FIN, 0.6).lines[0]
+    lowest = params.bands[0]
+
+    # The lowest point runs, so log D carries on along its slope
+    below = lowest.vreg[0] - 0.02
+    delay = lowest.delay[0] * math.exp(SLOPE * 0.02)
+    assert line.delay_at(below, 10 * T) == pytest.approx(delay, rel=0.01)
+
+    # Stop where a stage needs more than the larger of its share at the lowest point and a sixth of the period
+    share = max(lowest.delay[0] / 8 * FIN, 1 / 6)
+    assert math.isfinite(line.delay_at(below, delay / 8 / share * 1.01))
+    assert math.isnan(line.delay_at(below, delay / 8 / share * 0.99))
+
+
 def test_dead_tail_waits_for_fb_when_armed_on_fb():
     params = case_params()
     loop = Loop(params, FIN, 0.45, time_s=1e-6)
