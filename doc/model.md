@@ -32,7 +32,7 @@ and PRESET high sets VCTRL to the preset voltage within the period. VREG follows
 
 VREG ← VREG + (1 - exp(-2π f_p T)) (VREG(VCTRL) - VREG).
 
-D is the band curve's delay at VREG, interpolated in log D. Past the top of a curve both curves are extended along their last segment, because the preset can lie above the last swept point.
+D is the band curve's delay at VREG, interpolated in log D by a monotone cubic (PCHIP) so that S = d ln D / dVCTRL has no steps between the curve points. S sets the loop gain, and a linear interpolation between points 66 mV apart changed the bandwidth by 2x across a point. Past the top of a curve VREG is extended along its last segment and log D along its end slope, because the preset can lie above the last swept point. A band whose line runs at its top point alone keeps that delay above the point. That is the longest delay it can have there, and such a band is never accepted by the search.
 
 ## Dead tail
 
@@ -103,6 +103,6 @@ in %, and the specification limits it to 20 %.
 | Forced band 3 starts, one a frequency, arming alternating | 9 |
 | Rate changes 3 µs after reset (2.4 to 3.2, 3.2 to 2.4, 2.8 to 3.2, 2.8 to 2.4, 2.6 to 3.0, 3.0 to 2.6 GHz) | 6 |
 
-Every case starts from reset with T_PRE and the band search. The bench prints `lock_time_us` (the worst time from reset release to LOCK), `harmonic_locks` (cases in which LOCK was asserted with D at 1.5 T or more) and `start_cases`. The time from a rate change until LOCK is high again is printed as a note.
+Every case starts from reset with T_PRE and the band search. Note that in this model the start VCTRL and the start phase do not change a case, because PRESET sets VCTRL in the first period and the PFD arms on the first FB edge whatever the phase. The cases are kept so that a change to the model or to the logic that makes them matter is exercised. The bench prints `lock_time_us` (the worst time from reset release to LOCK), `harmonic_locks` (cases in which LOCK was asserted with D at 1.5 T or more) and `start_cases`. The time from a rate change until LOCK is high again is printed as a note.
 
 pt_pfd holds its arming flag cleared while PDEN is low, so the built circuit always arms on FB. The REF-armed cases model the fault that this prevents, and they are run to show what the logic does with it. They count in `start_cases` and `harmonic_locks`, and each must end locked or in CAL_FAIL (a REF-armed start in band 0 shortens the line until RAILHI sets CAL_FAIL). Their lock time is left out of `lock_time_us`. When an FB-armed case never locks, or a REF-armed case ends neither locked nor in CAL_FAIL, `lock_time_us` is not printed and the bench names the case, so the row fails.
