@@ -36,7 +36,7 @@ D is the band curve's delay at VREG, interpolated in log D by a monotone cubic (
 
 ## Dead tail
 
-The line stops passing edges from the last taps back once a stage needs more than its share of the period. The share is taken from the last running point of the band curve at the tuning clock, and at the input period T the line has stopped when D/8 exceeds that share times T, or when VREG is below the last running point. D is then NaN.
+The line stops passing edges from the last taps back once a stage needs more than its share of the period. When the line stopped within the sweep of a band, the share is taken from the last running point of the band curve at the tuning clock. At the input period T the line has then stopped when D/8 exceeds that share times T, or when VREG is below the last running point. When the line still ran at the lowest point of the sweep (as at ff_hot), log D is extended below that point along its end slope, and the share is the larger of the share at that point and 1/6, where the tuning runs saw the built line stop. D is NaN while the line has stopped.
 
 In that state FB is missing while P0 still runs. An armed PFD sees REF edges alone and holds INC for the whole period, so Q = I_up T + I_leak T until the line runs again. It then pairs the held REF edge with the next FB edge, which gives n as the integer part of D/T and locks at T. A PFD that waits for its first FB edge stays idle while the line has stopped, and only the leakage moves VCTRL. ALIVE keeps toggling, and the harmonic samplers read the levels that the stopped taps held in the last running period.
 
