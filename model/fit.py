@@ -24,7 +24,7 @@ ASSEMBLIES = ("pt_line", "pt_core", "pt_dll")
 BANDS = range(4)
 CODES = range(4)
 
-FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "line")
+FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "interp_delay", "line")
 CLOOP_CODE = 2
 
 # Regulator pole from VREG steps whose line runs above this VREG, averaged from 50 ps after the step
@@ -36,8 +36,9 @@ NOTES = [
     "line delay: sum of the eight stage delays P0 to P8, each from a tap crossing to the next tap's crossing, "
     "so a delay longer than the period is measured; NaN where P8 swings less than VREG or a stage takes "
     "longer than half a period, and at every lower step of the band",
-    "ck_to_p0_s, t_r_s and interp_delay_s: input clock edge to P0, P0 rising edge to the decision of the "
-    "harmonic sampler on P2 and to CKOUT at code 0, at the step whose line delay is nearest the tuning clock period",
+    "ck_to_p0_s and t_r_s: input clock edge to P0, and P0 rising edge to the decision of the harmonic sampler "
+    "on P2, at the step whose line delay is nearest the tuning clock period",
+    "interp_delay_s: P0 rising edge to CKOUT at code 0, band 0 at VCTRL = VDD - 0.11 V",
     "reg_pole_hz: median time constant of the VREG response to the VCTRL steps where the line runs",
     "pump: DC currents with INC or DEC held, leak_a the largest idle current over the sweep",
     "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
@@ -198,7 +199,7 @@ def line_figures(figures):
                 late += figure(figures, key + "late_edges") > 0
                 delay = figure(figures, key + "delay_ps") * 1e-12
                 clock_edges.append((delay, figure(figures, key + "ck_to_p0_ps") * 1e-12,
-                                    figure(figures, key + "t_r_ps") * 1e-12, figure(figures, key + "interp_ps") * 1e-12))
+                                    figure(figures, key + "t_r_ps") * 1e-12))
 
             # Take the pole from the steps down where the line runs above VREG_LO
             if step and running and vreg > LINE_VREG_MIN:
@@ -285,7 +286,7 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
 
     # Fit each group of figures
     try:
-        bands, clock_hz, (ck_to_p0, t_r, interp), pole_hz, late = line_figures(found["line"])
+        bands, clock_hz, (ck_to_p0, t_r), pole_hz, late = line_figures(found["line"])
         pump, leak = pump_figures(found["pump"])
         c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
         offset, overlap, blind = detector_figures(found["pfd"], slope)
@@ -309,7 +310,7 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             preset_vctrl_v=figure(found["cloop"], "preset_vctrl_v"),
             t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
             ck_to_p0_s=ck_to_p0,
-            interp_delay_s=interp,
+            interp_delay_s=figure(found["interp_delay"], "interp_ps") * 1e-12,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
                            "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in FIT_DECKS)],
         )

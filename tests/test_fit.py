@@ -120,7 +120,7 @@ def test_logged_decks_give_the_parameters():
     assert params.t_start_s == pytest.approx(case_figures("startup")["settle_ns"] * 1e-9)
     assert params.vref_lo_v < params.vref_sr_v < params.vref_hi_v < params.vdd
     assert 5e-12 < params.t_r_s < 100e-12
-    assert 5e-12 < params.interp_delay_s < 300e-12
+    assert params.interp_delay_s == pytest.approx(case_figures("interp_delay")["interp_ps"] * 1e-12)
     assert 10e-12 < params.ck_to_p0_s < 300e-12
     assert 1e-12 < params.overlap_s < 100e-12
     assert 1e-12 < params.blind_s < 200e-12
@@ -153,7 +153,7 @@ def test_parameters_survive_json():
     ("pump", "icp1_step4_dn_current_ua"),
     ("cloop", "up_slope_mv_per_ns"),
     ("pfd", "group1_drift_uv"),
-    ("line", "band1_step0_interp_ps"),
+    ("interp_delay", "interp_ps"),
     ("ladder", "vrefsr_v"),
     ("startup", "settle_ns"),
 ])
@@ -173,6 +173,7 @@ def test_a_garbled_line_is_a_missing_figure():
     ("pump", "icp2_step5_up_current_ua", 1e-6),
     ("cloop", "dn_slope_mv_per_ns", 1e3),
     ("line", "band0_step0_t_r_ps", 1e3),
+    ("interp_delay", "interp_ps", 1e-3),
     ("startup", "settle_ns", 1e3),
     ("ladder", "vrefhi_v", 1e3),
 ])

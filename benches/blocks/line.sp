@@ -7,7 +7,6 @@ Line delay, VREG and tap timing against VCTRL in every band
 .include "spice/pt_tapbuf.sp"
 .include "spice/pt_restore.sp"
 .include "spice/pt_sampler.sp"
-.include "spice/pt_interp.sp"
 .include "spice/pt_line.sp"
 .include "spice/pt_core.sp"
 
@@ -69,22 +68,11 @@ Cckb ckb 0 {0.15f*wire}
 Cvbn vbn 0 {0.15f*wire}
 Cvbp vbp 0 {0.15f*wire}
 
-* lane interpolator on code 0
-* CKOUT is loaded by an inverter with the 6 + 6 gate fins of the monitor sampler's clock pin, because
-* the sampler itself on CK and CKB stops the operating point from converging at ss_cold.
-Vsel sel 0 {vdd}
-Xinterp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 nh0 nh1 nh2 nh3 nh4 nh5 nh6 nh7 sel 0 0 0 sel 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbp ckout vdd 0 pt_interp
-Nmonitorn monitor ckout 0 0 nmos_slvt l=20n nfin=6
-Nmonitorp monitor ckout vdd vdd pmos_slvt l=20n nfin=6
-Cckout ckout 0 {0.15f*wire}
-Cmonitor monitor 0 {0.15f*wire}
-
 .options method=trap
 .save v(ckin) v(ck) v(ckb) v(vctrl) v(vreg) v(xcore.xline.l1p) v(xcore.xline.l1n) v(xcore.xline.l2p) v(xcore.xline.l2n)
 .save v(xcore.p0) v(xcore.n0) v(xcore.p1) v(xcore.n1) v(xcore.p2) v(xcore.n2) v(xcore.p3) v(xcore.n3)
 .save v(xcore.p4) v(xcore.n4) v(xcore.p5) v(xcore.n5) v(xcore.p6) v(xcore.n6) v(xcore.p7) v(xcore.n7)
-.save v(xcore.p8) v(xcore.n8) v(ckout) v(xcore.xsample2.opb) v(xcore.xsample2.onb)
+.save v(xcore.p8) v(xcore.n8) v(xcore.xsample2.opb) v(xcore.xsample2.onb)
 
 .control
 tran 1p 18200p 0 1p
@@ -119,7 +107,6 @@ let u4 = t5
 let u5 = t6
 let u6 = t7
 let u7 = t8
-let ckout_x = v(ckout) - vdd_v/2
 
 * The harmonic sampler's output latch holds a steady decision, so its decision is timed where OPB or ONB falls.
 let decision_x = (v(xcore.xsample2.opb) + v(xcore.xsample2.onb) - abs(v(xcore.xsample2.opb) - v(xcore.xsample2.onb)))/2 - vdd_v/2
@@ -220,35 +207,18 @@ while index < length(step_end)
     end
   end
 
-  * P0 rising edge to the harmonic sampler decision and to CKOUT
+  * P0 rising edge to the harmonic sampler decision
   if running
     let running = 0
-    meas tran top max t0 from=$&tfrom to=$&tto > /dev/null
-    meas tran bottom min t0 from=$&tfrom to=$&tto > /dev/null
+    meas tran p0_rise when t0=0 rise=1 td=$&tfrom > /dev/null
+    meas tran top max decision_x from=$&p0_rise to=$&stop > /dev/null
+    meas tran bottom min decision_x from=$&p0_rise to=$&stop > /dev/null
     if top > 0
       if bottom < 0
+        meas tran decided when decision_x=0 fall=1 td=$&p0_rise > /dev/null
         let running = 1
       end
     end
-  end
-  if running
-    meas tran p0_rise when t0=0 rise=1 td=$&tfrom > /dev/null
-    foreach node decision_x ckout_x
-      if running
-        let running = 0
-        meas tran top max $node from=$&p0_rise to=$&stop > /dev/null
-        meas tran bottom min $node from=$&p0_rise to=$&stop > /dev/null
-        if top > 0
-          if bottom < 0
-            let running = 1
-          end
-        end
-      end
-    end
-  end
-  if running
-    meas tran decided when decision_x=0 fall=1 td=$&p0_rise > /dev/null
-    meas tran out_edge when ckout_x=0 cross=1 td=$&p0_rise > /dev/null
   end
 
   echo band{$&band}_step{$&level}_running = $&running
@@ -259,9 +229,7 @@ while index < length(step_end)
     echo band{$&band}_step{$&level}_late_edges = $&late
     echo band{$&band}_step{$&level}_ck_to_p0_ps = $&ck_to_p0_ps
     let t_r_ps = (decided - p0_rise)*1e12
-    let interp_ps = (out_edge - p0_rise)*1e12
     echo band{$&band}_step{$&level}_t_r_ps = $&t_r_ps
-    echo band{$&band}_step{$&level}_interp_ps = $&interp_ps
   end
   let index = index + 1
 end

@@ -14,7 +14,8 @@ The model's fit (`model/fit.py`) runs the decks of the table below in the same w
 
 | Deck | Bench | Cells | Figures | Model parameters |
 |---|---|---|---|---|
-| line.sp | block_line | pt_core with pt_inbuf, pt_bias and pt_interp on code 0 | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, and the input clock edge to P0, the P0 edge to the decision of the harmonic sampler on P2 and to CKOUT | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s, interp_delay_s |
+| line.sp | block_line | pt_core with pt_inbuf and pt_bias | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, the input clock edge to P0 and the P0 edge to the decision of the harmonic sampler on P2 | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s |
+| interp_delay.sp | block_interp_delay | pt_line with the P0 and P1 restorer and sampler loads, pt_interp on code 0 | P0 rising edge to CKOUT in band 0 at VCTRL = VDD - 0.11 V | interp_delay_s |
 | pump.sp | block_pump | pt_cp, pt_bias, pt_reg | I_up and I_dn at every ICP code, and the idle current, from VL to VH in 30 mV steps | pump, leak_a |
 | cloop.sp | block_cloop | pt_cp, pt_bias, pt_reg | VCTRL slope with INC held and with DEC held at ICP code 2, VCTRL that PRESET holds | c_loop_f, preset_vctrl_v |
 | pfd.sp | block_pfd | pt_pfd, pt_cp, pt_bias, pt_reg | VCTRL drift a cycle in three groups of three cycles with REF and FB in phase, INC and DEC widths, reset release | pfd_offset_s, overlap_s, blind_s |
@@ -23,11 +24,15 @@ The model's fit (`model/fit.py`) runs the decks of the table below in the same w
 
 ### Line delay
 
-line.sp runs one transient at 2.4 GHz through a 50 Ω source. Each band is swept from VH = VDD - 60 mV down to VH - 0.33 V in six steps of 66 mV, and every band starts again at VH, because a line that has stopped does not start again while VCTRL rises. A step lasts 0.7 ns (0.9 ns for the first step of a band, 1.2 ns from the operating point). VREG is averaged over the last full period of the step, and the delays are taken in the last 0.4 ns. The tap timing figures that the model takes (ck_to_p0_s, t_r_s, interp_delay_s) come from the step whose line delay is nearest the clock period.
+line.sp runs one transient at 2.4 GHz through a 50 Ω source. Each band is swept from VH = VDD - 60 mV down to VH - 0.33 V in six steps of 66 mV, and every band starts again at VH, because a line that has stopped does not start again while VCTRL rises. A step lasts 0.7 ns (0.9 ns for the first step of a band, 1.2 ns from the operating point). VREG is averaged over the last full period of the step, and the delays are taken in the last 0.4 ns. The tap timing figures that the model takes (ck_to_p0_s, t_r_s) come from the step whose line delay is nearest the clock period.
 
 The line delay is the sum of the eight stage delays from P0 to P8. Each stage delay runs from the first differential crossing of a tap in the window to the next crossing of the following tap. A delay longer than the clock period is therefore measured at its own value, without pairing P0 and P8 edges a period apart, which is what band 3 at ss_cold needs near VH. A step where P8 swings less than VREG, where a tap does not cross zero, or where one stage takes longer than half a period has running = 0 and no delay, and the fit puts NaN there and at every lower step of the band. A stage edge that arrives after the step has ended is counted in late_edges. Its delay is kept, because the edge left in the settled part of the step, and the fit notes how many steps had one.
 
 The regulator pole is taken from the same run. The fit solves each step down for the time constant of a first-order decay from VREG before the step, VREG averaged over one period from 50 ps after it, and the settled VREG, and uses the median over the steps whose line runs with VREG above 0.25 V. An ac analysis would not serve here, because the line draws its load current only while it switches.
+
+### Interpolator delay
+
+interp_delay.sp drives pt_interp on code 0 from pt_line, so that the taps carry real edges through their own tap buffers. The interpolator is kept out of line.sp because it adds a quarter to that deck's run time and sits behind the tap buffers. CKOUT is loaded by an inverter with the gate fins of the monitor sampler's clock pin. The sampler itself, on CK and CKB, stops the operating point from converging at ss_cold.
 
 ### Phase detector
 
