@@ -22,7 +22,10 @@ from model.loop import BandLine  # noqa: E402
 from model.search import CalibrationError, accepted_band, control_table  # noqa: E402
 
 SETTLE_WINDOW = 20
-PRESET_SHORT = 0.05
+
+# The fitted curves read the line up to 9 % short at tt, and a line preset long is first pumped the wrong way
+PRESET_SHORT = 0.12
+FIT_SHARE = 0.05
 STEP_SHARE = 1 / 16
 EDGE = 20e-12
 SOURCE_OHMS = 100
@@ -290,10 +293,14 @@ def evaluate(data, vdd, fin, step_cycle, window, enable_at=None):
         # The line starts short of the period, so a settling from above means a swapped sign
         if settling[peak] >= 0:
             raise ValueError("the line did not start short of the period")
-        if abs(settling[peak]) < MIN_SETTLING:
-            raise ValueError(f"the settling starts {settling[peak] * 1e12:+.2f} ps from lock, too small to fit")
-        figures["bandwidth_mhz"] = measure.decay_bandwidth(settling[peak:], fin, noise) / 1e6
-        notes.append(f"settling from {settling[peak] * 1e12:+.2f} ps, noise {noise * 1e12:.2f} ps rms")
+
+        # Fit only within FIT_SHARE of a period from lock, where S is close to its value at the lock point
+        first = peak + int(np.flatnonzero(np.abs(settling[peak:]) <= FIT_SHARE * period)[0])
+        if abs(settling[first]) < MIN_SETTLING:
+            raise ValueError(f"the settling starts {settling[first] * 1e12:+.2f} ps from lock, too small to fit")
+        figures["bandwidth_mhz"] = measure.decay_bandwidth(settling[first:], fin, noise) / 1e6
+        notes.append(f"settling from {settling[peak] * 1e12:+.2f} ps, fitted from {settling[first] * 1e12:+.2f} ps, "
+                     f"noise {noise * 1e12:.2f} ps rms")
     except ValueError as missing:
         notes.append(f"bandwidth not measured: {missing}")
 

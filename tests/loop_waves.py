@@ -12,6 +12,7 @@ WINDOW = (0.45, 0.665)
 CYCLES = 60
 STEP_CYCLE = 50
 ENABLE_CYCLE = 3
+FAR_SHARE = 0.05
 EDGE_TIME = 8 * PS
 TAP_BUFFER = 12 * PS
 SETTLE_TIME = 6 * NS
@@ -49,18 +50,24 @@ def enable_time(fin):
 
 
 def delay_errors(period, static, bandwidth, approach=None, start=-15 * PS, step_bandwidth=None,
-                 cycles=CYCLES, step_cycle=STEP_CYCLE):
+                 far_bandwidth=None, cycles=CYCLES, step_cycle=STEP_CYCLE):
     """D - T of every P8 edge against the P0 edge it meets, with the spike of the phase step.
 
-    Edge k meets the P0 edge of cycle k + 1. The line holds its preset error until the edges after PDEN.
+    Edge k meets the P0 edge of cycle k + 1. The line holds its preset error until the edges after PDEN, and
+    settles at far_bandwidth while it is more than FAR_SHARE of a period from lock.
     """
     k = np.arange(cycles)
     ratio = math.exp(-2 * math.pi * bandwidth * period)
+    far_ratio = math.exp(-2 * math.pi * (far_bandwidth or bandwidth) * period)
     step_ratio = math.exp(-2 * math.pi * (step_bandwidth or bandwidth) * period)
 
     # Approach the static error once the loop is enabled
     approach = ratio if approach is None else approach
-    settling = static + (start - static) * approach ** np.clip(k + 2 - ENABLE_CYCLE, 0, None)
+    distance = np.full(cycles, start - static)
+    for index in range(max(ENABLE_CYCLE - 1, 1), cycles):
+        far = abs(distance[index - 1]) > FAR_SHARE * period
+        distance[index] = distance[index - 1] * (far_ratio if far else approach)
+    settling = static + distance
 
     # Decay back after the loop has lengthened the line by its share of the step
     after = np.clip(k - step_cycle, 0, None)
@@ -73,7 +80,8 @@ def delay_errors(period, static, bandwidth, approach=None, start=-15 * PS, step_
 
 def loop_run(fin=3.2e9, static=-1.5 * PS, bandwidth=100e6, spacing=DEFAULT_SPACING,
              lag=90 * PS, clock_delay=17 * PS, hl=(0, 0, 1), rails=(0, 0), vctrl=0.55,
-             approach=None, start=-15 * PS, step_bandwidth=None, railsr=0, cycles=CYCLES, step_cycle=STEP_CYCLE):
+             approach=None, start=-15 * PS, step_bandwidth=None, far_bandwidth=None, railsr=0, cycles=CYCLES,
+             step_cycle=STEP_CYCLE):
     """Waveforms of a loop run, keyed as the loop bench writes them, on a 1 ps grid."""
     period = 1 / fin
     t = np.arange(0.0, cycles * period, 1 * PS)
@@ -82,7 +90,8 @@ def loop_run(fin=3.2e9, static=-1.5 * PS, bandwidth=100e6, spacing=DEFAULT_SPACI
     # Place P0 behind the input clock, which steps by T/16 at step_cycle
     k = np.arange(cycles + 1)
     p0 = k * period + period / 4 + lag + np.where(k >= step_cycle, period / 16, 0.0)
-    p8 = p0[1:] + delay_errors(period, static, bandwidth, approach, start, step_bandwidth, cycles, step_cycle)
+    p8 = p0[1:] + delay_errors(period, static, bandwidth, approach, start, step_bandwidth, far_bandwidth, cycles,
+                               step_cycle)
     p0 = p0[:-1]
 
     # Spread the raw taps along the line

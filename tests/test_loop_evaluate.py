@@ -59,6 +59,16 @@ def test_bandwidth_is_not_taken_from_the_step(bandwidth, step_bandwidth):
     assert figures["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.03)
 
 
+# The far part of a large settling runs where S is lower, so it is left out of the fit
+@pytest.mark.parametrize("far_bandwidth", [50e6, 100e6])
+def test_bandwidth_is_fitted_near_lock(far_bandwidth):
+    data = loop_run(bandwidth=100e6, far_bandwidth=far_bandwidth, start=-45 * PS, cycles=70, step_cycle=60)
+    figures, notes = loop.evaluate(data, VDD, FIN, 60, WINDOW, enable_time(FIN))
+    assert figures["locked"] == 1
+    assert figures["bandwidth_mhz"] == pytest.approx(100, rel=0.03)
+    assert any(note.startswith("settling from -") and "fitted from" in note for note in notes)
+
+
 def test_line_preset_long_leaves_the_bandwidth_out():
     figures, notes = evaluate(loop_run(start=15 * PS))
     assert "bandwidth_mhz" not in figures

@@ -1,0 +1,13 @@
+# Loop preset from the fitted curve starts the line long
+
+## What failed
+
+In `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt` (schematic), the point at 3.2 GHz was preset in band 2 where the fitted curve put the line 5 % of a period short. The line started 12 ps longer than the period instead. VCTRL first fell by 10 mV, D - T rose to +50 ps, and it was still 0.4 ps from settled when the lock window began, so loop.locked was 0 and no bandwidth was fitted.
+
+## Cause
+
+The band curves of the model fit read the line shorter than it runs in the loop: at VCTRL 0.58 V in band 2 the fitted delay is about 296 ps, and the loop run measured about 324 ps. In band 3 at 2.4 GHz the same error was about 10 ps. A line that starts longer than a period gives an FB edge that the PFD pairs with the following REF edge, so the pump lengthens the line before it turns round.
+
+## Fix
+
+The preset is back at 12 % of a period short, which leaves the line short with a curve error of 9 %. Because a settling from that far runs where S is lower, the bandwidth is fitted only to the part of the settling within 5 % of a period from lock.
