@@ -73,7 +73,7 @@ The currents below are I_up and I_dn at VCTRL = 0.46 V from `signoff sim signoff
 
 ## Fitted parameters
 
-The scalars below come from the schematic, in the runs `python3 -m model.fit --corner CORNER --folder /tmp/pt/h3/fit_CORNER` of commit 462b09a. The band curves and pump currents are in the params.json that each run writes.
+The scalars below come from the schematic, in the runs `python3 -m model.fit --corner CORNER --folder /tmp/pt/h3/fit2_CORNER` of commit 4f3dd4d. The band curves and pump currents are in the params.json that each run writes.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -82,13 +82,13 @@ The scalars below come from the schematic, in the runs `python3 -m model.fit --c
 | pfd_offset_s | -1.53 ps | -2.94 ps | -0.31 ps |
 | overlap_s | 24.1 ps | 26.8 ps | 22.7 ps |
 | blind_s | 45.5 ps | 49.9 ps | 43.0 ps |
-| reg_pole_hz | 975 MHz | 875 MHz | 1126 MHz |
+| reg_pole_hz | 969 MHz | 870 MHz | 1121 MHz |
 | t_r_s | 30.9 ps | 32.4 ps | 30.1 ps |
-| ck_to_p0_s | 134.7 ps | 113.8 ps | 132.6 ps |
-| interp_delay_s | 113.7 ps | 127.1 ps | 108.0 ps |
+| ck_to_p0_s | 134.2 ps | 113.3 ps | 132.1 ps |
+| interp_delay_s | 105.8 ps | 130.6 ps | 91.2 ps |
 | vref_lo_v, vref_sr_v, vref_hi_v | 0.230, 0.530, 0.660 V | 0.219, 0.503, 0.627 V | 0.242, 0.557, 0.693 V |
 | preset_vctrl_v | 0.634 V | 0.603 V | 0.666 V |
 | t_start_s | 29.6 ns | 43.4 ns | 18.4 ns |
-| CPU of the fit (line deck) | 317 s (290 s) | 328 s (303 s) | 335 s (310 s) |
+| CPU of the fit (line deck) | 222 s (177 s) | 220 s (179 s) | 195 s (155 s) |
 
-The CPU was taken on the shared machine with other simulations running. The line deck holds about 740 transistors and runs 18.2 ns at a 1 ps step, so it takes nearly all of the fit's time.
+The CPU was taken on the shared machine with other simulations running. The line deck holds about 600 transistors and runs 18.2 ns at a 1 ps step, so it takes most of the fit's time.
