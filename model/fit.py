@@ -58,7 +58,7 @@ RANGES = {
     "current_ua": (1.0, 500.0),
     "running": (0.0, 1.0),
     "leak_na": (-2000.0, 2000.0),
-    "slope_mv_per_ns": (0.5, 500.0),
+    "slope_mv_per_ns": (0.5, 5000.0),
     "overlap_ps": (0.0, 200.0),
     "blind_ps": (1.0, 300.0),
     "t_r_ps": (3.0, 300.0),

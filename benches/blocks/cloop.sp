@@ -33,13 +33,14 @@ Cvctrl vctrl 0 {0.15f*wire}
 tran 1p 2.4n 0 1p
 
 * VCTRL slope with the source current, then the sink current, at ICP code 2
+* The windows are 0.3 ns so that a capacitor a decade small still stays off the rails.
 meas tran up_from find v(vctrl) at=0.3n > /dev/null
-meas tran up_to find v(vctrl) at=1.1n > /dev/null
+meas tran up_to find v(vctrl) at=0.6n > /dev/null
 meas tran dn_from find v(vctrl) at=1.5n > /dev/null
-meas tran dn_to find v(vctrl) at=2.3n > /dev/null
-let up_slope_mv_per_ns = (up_to - up_from)*1e3/0.8
+meas tran dn_to find v(vctrl) at=1.8n > /dev/null
+let up_slope_mv_per_ns = (up_to - up_from)*1e3/0.3
 let up_vctrl_v = (up_to + up_from)/2
-let dn_slope_mv_per_ns = (dn_from - dn_to)*1e3/0.8
+let dn_slope_mv_per_ns = (dn_from - dn_to)*1e3/0.3
 let dn_vctrl_v = (dn_to + dn_from)/2
 print up_slope_mv_per_ns up_vctrl_v dn_slope_mv_per_ns dn_vctrl_v
 
