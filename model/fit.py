@@ -252,9 +252,14 @@ def steady_drift(groups):
     if abs(curvature) <= 0.05 * (abs(first - third) + 1e-12):
         return third
     ratio = (third - second) / (second - first) if second != first else math.inf
-    if not 0.0 <= ratio < 0.9:
-        raise FitError(f"drifts {first:g}, {second:g}, {third:g} do not settle")
-    return (first * third - second * second) / curvature
+    if 0.0 <= ratio < 0.9:
+        return (first * third - second * second) / curvature
+
+    # A drift that still moves one way has not settled, so the last group is the nearest estimate.
+    # A small C_loop does this, because VCTRL then walks through the pump's curve within the run.
+    if (first - second) * (second - third) > 0 and first * third > 0:
+        return third
+    raise FitError(f"drifts {first:g}, {second:g}, {third:g} do not settle")
 
 
 def detector_figures(figures, slope):

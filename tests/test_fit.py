@@ -197,6 +197,13 @@ def test_a_gap_in_the_steps_fails():
 
 # Fit steps on synthetic values
 
+def test_steady_drift_still_moving_one_way_takes_the_last_group():
+    assert fit.steady_drift([2.38, 2.08, 1.66]) == pytest.approx(1.66)
+    assert fit.steady_drift([-2.38, -2.08, -1.66]) == pytest.approx(-1.66)
+    with pytest.raises(fit.FitError):
+        fit.steady_drift([2.0, 1.0, -0.5])
+
+
 def test_steady_drift_of_a_geometric_settling():
     groups = [100 + 60 * 0.6 ** k for k in range(3)]
     assert fit.steady_drift(groups) == pytest.approx(100)
