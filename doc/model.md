@@ -106,3 +106,15 @@ in %, and the specification limits it to 20 %.
 Every case starts from reset with T_PRE and the band search. Note that in this model the start VCTRL and the start phase do not change a case, because PRESET sets VCTRL in the first period and the PFD arms on the first FB edge whatever the phase. The cases are kept so that a change to the model or to the logic that makes them matter is exercised. The bench prints `lock_time_us` (the worst time from reset release to LOCK), `harmonic_locks` (cases in which LOCK was asserted with D at 1.5 T or more) and `start_cases`. The time from a rate change until LOCK is high again is printed as a note.
 
 pt_pfd holds its arming flag cleared while PDEN is low, so the built circuit always arms on FB. The REF-armed cases model the fault that this prevents, and they are run to show what the logic does with it. They count in `start_cases` and `harmonic_locks`, and each must end locked or in CAL_FAIL (a REF-armed start in band 0 shortens the line until RAILHI sets CAL_FAIL). Their lock time is left out of `lock_time_us`. When an FB-armed case never locks, or a REF-armed case ends neither locked nor in CAL_FAIL, `lock_time_us` is not printed and the bench names the case, so the row fails.
+
+## Results
+
+The table gives the model bench at each corner, run with `signoff sim signoff/parade_tap.toml model --corner CORNER --out /tmp/pt/h2/CORNER_3 -j 1`. Every figure comes from the model fitted from the schematic block decks in the same run.
+
+| Corner | Bands accepted | bw_min_mhz | bw_max_mhz | lock_time_us | harmonic_locks | start_cases | Δ_SR budget / in use | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 (2.4, 2.5 GHz), 2 (2.6 to 3.2 GHz) | 65.26 | 81.96 | 0.7433 | 0 | 69 | 112 / 170 mV | 196 s |
+| ss_cold | 0 | 56.92 | 87.75 | 0.5167 | 0 | 69 | 96 / 162 mV | 197 s |
+| ff_hot | 3 | 83.22 | 107.2 | 0.7433 | 0 | 69 | 144 / 179 mV | 138 s |
+
+At ss_cold the least bandwidth misses the specification's 60 MHz at 3.2 GHz (see the failure note on the model bandwidth at ss_cold). Every REF-armed start that is not forced into band 3 ends in CAL_FAIL, as expected, and no case locked on a harmonic. The line deck takes most of the CPU (87 to 155 s of it).
