@@ -93,6 +93,8 @@ agreement = 100 × max |response_transistor - response_model| / max |response_tr
 
 in %, and the specification limits it to 20 %.
 
+Note that the model has no memory of edge timing inside the line. The delay of an edge depends only on VREG, and a pump charge sets the delay of the next period. The transistor line at low VREG also depends on when the previous edge passed, and its response to the step starts later (see the failure note on the model step response leading the transistor loop). Until the line deck measures that dependence, the agreement figure carries the difference.
+
 ## Model bench
 
 `benches/model.py` is the command bench `model`, run once a corner. It fits the parameter set with `fit_corner`, writes it as params.json in the run folder, and prints the bandwidth figures, the band, VCTRL and VREG of every frequency, and the Δ_SR budget. It then runs pt_ctrl under cocotb around the model from every start case:
