@@ -112,8 +112,9 @@ class BandLine:
         return delay
 
 
-SCALARS = ("vdd", "tuning_clock_hz", "c_loop_f", "leak_a", "pfd_offset_s", "overlap_s", "blind_s", "reg_pole_hz",
-           "t_r_s", "vref_lo_v", "vref_sr_v", "vref_hi_v", "preset_vctrl_v", "t_start_s", "ck_to_p0_s", "interp_delay_s")
+SCALARS = ("vdd", "tuning_clock_hz", "c_loop_f", "leak_a", "pfd_offset_s", "overlap_s", "blind_s",
+           "reg_pole_hz", "t_r_s", "vref_lo_v", "vref_sr_v", "vref_hi_v", "preset_vctrl_v", "t_start_s",
+           "ck_to_p0_s", "interp_delay_s")
 
 
 def check_params(params):
