@@ -49,7 +49,40 @@ def response_bandwidth(errors, fin_hz, step_period, window=SETTLE_WINDOW):
     # A late input step must leave the line longer
     if response[peak] <= 0:
         raise ValueError("the line delay fell after a late input step")
-    return measure.decay_bandwidth(response[peak:], fin_hz, noise)
+    try:
+        return measure.decay_bandwidth(response[peak:], fin_hz, noise)
+    except ValueError as short:
+        # A loop that settles within a period or overshoots leaves too few samples of one sign to fit
+        ratio = decay_ratio(response[peak:], max(3 * noise, 1e-3 * abs(response[peak])))
+        if ratio is None:
+            raise short
+        return sampled_bandwidth(ratio, fin_hz)
+
+
+def decay_ratio(response, floor):
+    """Least-squares ratio of each period's error to the one before, over the samples above floor, sign kept."""
+    response = measure.as_vector(response, "response", 2)
+    above = np.flatnonzero(np.abs(response) < floor)
+    usable = response[: above[0]] if above.size else response
+    if usable.size < 2:
+        return None
+    return float(np.dot(usable[:-1], usable[1:]) / np.dot(usable[:-1], usable[:-1]))
+
+
+def sampled_bandwidth(ratio, fin_hz):
+    """-3 dB frequency of the sampled first-order loop a / (z - (1 - a)) with 1 - a = ratio.
+
+    A loop with no -3 dB point below half the reference frequency is given that frequency.
+    """
+    if not -1 < ratio < 1:
+        raise ValueError(f"a decay ratio of {ratio:.4f} per period is not a settling loop")
+    gain = 1 - ratio
+    if ratio == 0:
+        return fin_hz / 2
+    cosine = (1 + ratio * ratio - 2 * gain * gain) / (2 * ratio)
+    if not -1 <= cosine <= 1:
+        return fin_hz / 2
+    return fin_hz * float(np.arccos(cosine)) / (2 * np.pi)
 
 
 def model_bandwidth(params, fin_hz, control=None):

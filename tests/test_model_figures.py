@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "tests"))
 
+from model import figures  # noqa: E402
 from model.figures import agreement_pct, model_bandwidth, response_bandwidth, step_response  # noqa: E402
 from model.params import Params  # noqa: E402
 from test_model_loop import SLOPE, linear_params  # noqa: E402
@@ -99,3 +100,36 @@ def test_agreement_rejects_bad_input():
         agreement_pct(synthetic(), garbled, STEP)
     with pytest.raises(ValueError, match="flat"):
         agreement_pct(np.zeros(60), synthetic(), STEP)
+
+
+# Loops too fast for a decay fit
+
+def test_sampled_bandwidth_matches_the_decay_for_a_slow_loop():
+    fin = 3.2e9
+    for ratio in (0.95, 0.83, 0.7):
+        decay = -np.log(ratio) * fin / (2 * np.pi)
+        assert figures.sampled_bandwidth(ratio, fin) == pytest.approx(decay, rel=0.06)
+    assert figures.sampled_bandwidth(0.83, fin) < figures.sampled_bandwidth(0.5, fin)
+
+
+def test_sampled_bandwidth_of_an_overshooting_loop_is_half_the_reference():
+    assert figures.sampled_bandwidth(-0.4, 3.2e9) == pytest.approx(1.6e9)
+    assert figures.sampled_bandwidth(0.0, 2.4e9) == pytest.approx(1.2e9)
+    with pytest.raises(ValueError):
+        figures.sampled_bandwidth(1.0, 2.4e9)
+    with pytest.raises(ValueError):
+        figures.sampled_bandwidth(-1.2, 2.4e9)
+
+
+def test_decay_ratio_keeps_the_sign():
+    response = 1e-12 * (-0.4) ** np.arange(8)
+    assert figures.decay_ratio(response, 1e-16) == pytest.approx(-0.4)
+    assert figures.decay_ratio(1e-12 * 0.5 ** np.arange(8), 1e-16) == pytest.approx(0.5)
+    assert figures.decay_ratio([1e-12, 1e-20], 1e-15) is None
+
+
+def test_response_bandwidth_of_an_overshooting_loop():
+    before = np.zeros(30)
+    after = 3e-12 * (-0.4) ** np.arange(20)
+    errors = np.concatenate([before, [0.0], after])
+    assert figures.response_bandwidth(errors, 3.2e9, 30) == pytest.approx(1.6e9)
