@@ -23,8 +23,8 @@ from model.search import CalibrationError, accepted_band, control_table  # noqa:
 
 SETTLE_WINDOW = 20
 
-# The fitted curves read the line up to 9 % short at tt, and a line preset long is first pumped the wrong way
-PRESET_SHORT = 0.12
+# The fitted curves read the line up to 9 % short, and a line preset long is first pumped the wrong way
+PRESET_SHORT = 0.15
 FIT_SHARE = 0.05
 STEP_SHARE = 1 / 16
 EDGE = 20e-12

@@ -2,11 +2,11 @@
 
 ## What failed
 
-With the band chosen by the search rule on the fitted model, `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt2` (schematic) locked at 3.2 GHz in band 2 at VCTRL 0.591 V and measured a bandwidth of 56.4 MHz, below the 60 MHz of the specification's loop bandwidth row. At 2.4 GHz it locked in band 3 at VCTRL 0.570 V with 64.3 MHz. The step responses of both runs decay as slowly as the settling does.
+With the band chosen by the search rule on the fitted model, `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt3` (schematic) locked at 3.2 GHz in band 2 at VCTRL 0.591 V and measured a bandwidth of 57.0 MHz, below the 60 MHz of the specification's loop bandwidth row. At 2.4 GHz it locked in band 3 at VCTRL 0.570 V with 65.2 MHz. The step responses of both runs decay as slowly as the settling does.
 
 ## Cause
 
-The search threshold moves the lock point up to within Δ_SR of the top of the window, where S is lowest. The first sign-off locked these points in bands 0 and 1 near VCTRL 0.48 V and measured 89 to 129 MHz there. The model predicts 78 and 80 MHz at the new lock points with the pump fitted at ICP 3.
+The search threshold moves the lock point up to within Δ_SR of the top of the window, where S is lowest. The first sign-off locked these points in bands 0 and 1 near VCTRL 0.48 V and measured 89 to 129 MHz there. The model predicts 65.3 and 72.3 MHz at the new lock points with the pump fitted at ICP 3.
 
 ## Fix
 

@@ -2,11 +2,11 @@
 
 ## What failed
 
-In `signoff sim signoff/parade_tap.toml loop --corner ff_hot --out /tmp/pt/h4/ff_hot` (schematic), the point at 2.4 GHz in band 3 reached a steady D - T of about -4.3 ps, but the error repeated a pattern of eight periods from -3.6 to -4.9 ps. The spread over the lock window was 1.27 ps against the 1 ps that the lock rule allows, so loop.locked was 0. The static error was 4.27 ps and the worst spacing error 4.06 ps in the same run.
+In `signoff sim signoff/parade_tap.toml loop --corner ff_hot --at fin_ghz=2.4 --out /tmp/pt/h4/ff_hot2` (schematic), the point at 2.4 GHz in band 3 reached a steady D - T of about -4.3 ps, but the error repeated a pattern of eight periods from -3.8 to -4.9 ps. The spread over the lock window was 1.09 ps against the 1 ps that the lock rule allows, so loop.locked was 0. The static error was 4.35 ps and the worst spacing error 4.06 ps in the same run.
 
 ## Cause
 
-The pattern repeats every CLKDIV cycle, so it comes from the logic clock: the divider and the rail samplers that CLKDIV clocks disturb VCTRL or VREG once a cycle. It is 0.6 ps peak to peak at tt and 3.2 GHz, 0.95 ps at tt and 2.4 GHz in band 1, and 1.2 ps at ff_hot, where the line is most sensitive to VREG in band 3.
+The pattern repeats every CLKDIV cycle, so it comes from the logic clock: the divider and the rail samplers that CLKDIV clocks disturb VCTRL or VREG once a cycle. It is 0.6 ps peak to peak at tt and 3.2 GHz in band 0 and 0.95 ps at tt and 2.4 GHz in band 1 (runs /tmp/pt/h4/base32 and /tmp/pt/h4/base24), and 1.1 ps at ff_hot, where the line is most sensitive to VREG in band 3.
 
 ## Fix
 

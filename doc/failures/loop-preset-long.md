@@ -6,8 +6,8 @@ In `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt` (s
 
 ## Cause
 
-The band curves of the model fit read the line shorter than it runs in the loop: at VCTRL 0.58 V in band 2 the fitted delay is about 296 ps, and the loop run measured about 324 ps. In band 3 at 2.4 GHz the same error was about 10 ps. A line that starts longer than a period gives an FB edge that the PFD pairs with the following REF edge, so the pump lengthens the line before it turns round.
+The band curves of the model fit read the line shorter than it runs in the loop: at VCTRL 0.58 V in band 2 the fitted delay is about 296 ps, and the loop run measured about 324 ps. In band 3 at 2.4 GHz the same error was about 10 ps, and at ff_hot and 3.2 GHz a preset 12 % short on the fitted curve left the line only 3.8 % short, an error of 8 % of the period. A line that starts longer than a period gives an FB edge that the PFD pairs with the following REF edge, so the pump lengthens the line before it turns round.
 
 ## Fix
 
-The preset is back at 12 % of a period short, which leaves the line short with a curve error of 9 %. Because a settling from that far runs where S is lower, the bandwidth is fitted only to the part of the settling within 5 % of a period from lock.
+The preset is now 15 % of a period short on the fitted curve, which leaves the line short with a curve error of 9 %. Because a settling from that far runs where S is lower, the bandwidth is fitted only to the part of the settling within 5 % of a period from lock. The curves themselves must come closer to the line in the loop, since the band choice rests on them too.

@@ -1,0 +1,46 @@
+# Loop bench CPU
+
+The loop bench simulates the whole pt_dll on transistors at every corner and input frequency, so its transient sets the CPU of the sign-off. Nearly all of that time is spent loading the BSIM-CMG devices: in a 20-cycle run at tt and 3.2 GHz the load took 122 s of 136 s, at 3.3 Newton iterations a time point, and the time points sat at the maximum step almost everywhere. Only fewer time points cut the cost, either through fewer cycles or through a longer maximum step.
+
+The reference is the deck of the first sign-off on the present netlist, at a 1 ps step. It chose its band with its own tuning sweeps, preset VCTRL where the sweep put the line 12 % of a period short, raised PDEN at 1.5 ns and stepped the input phase by T/16 at cycle 60 of 85. Its bandwidth came from the decay after the step. Every run below is a schematic run at tt. Attempts 0 to 7 ran on the netlist before the pump's preset divider was added, and attempts 8 and 9 on the netlist with it. The first sign-off printed 76.7 MHz at tt and 3.2 GHz, and the same deck and step fit gave 128.7 MHz in attempt 0.
+
+| Attempt | What changed | CPU | Static error, spacing, bandwidth | Run |
+|---|---|---|---|---|
+| 0 | Reference at 3.2 GHz (band 0) | point 780 s, of which the band sweep 141 s and the transient 639 s (7.5 s a cycle) | 2.49 ps, 2.40 ps, 128.7 MHz (88.1 MHz when fitted to the settling from the preset) | `signoff sim signoff/parade_tap.toml loop --corner tt --at fin_ghz=3.2 --out /tmp/pt/h4/base32 -j 1` |
+| 0 | Reference at 2.4 GHz (band 1) | point 1231 s, of which two band sweeps 295 s and the transient 936 s (11.0 s a cycle) | 2.50 ps, 2.88 ps, 89.7 MHz (108.9 MHz from the settling) | the same with `--at fin_ghz=2.4 --out /tmp/pt/h4/base24` |
+| 1 | `.save` of the 45 vectors that the figures read, 20 cycles at 3.2 GHz | 136 s against 119 s without it | no figures (20 cycles) | /tmp/pt/h4/exp/cost_save20 and cost_base20 |
+| 2 | `reltol=3e-3 vntol=1e-5 abstol=1e-10` on top of attempt 1 | 158 s, Newton iterations 5 % fewer | no figures (20 cycles) | /tmp/pt/h4/exp/cost_rel20 |
+| 3 | Maximum step 2 ps on the reference deck at 3.2 GHz | transient 436 s (5.1 s a cycle) | 2.46 ps, 2.40 ps, 106 MHz (88.2 MHz from the settling) | /tmp/pt/h4/exp/step2_32 |
+| 4 | Preset 5 % short, PDEN at cycle 3, step at cycle 48 of 58, bandwidth from the settling, 1 ps, 3.2 GHz | transient 492 s (8.5 s a cycle) | 2.42 ps, 2.45 ps, 127.3 MHz | /tmp/pt/h4/exp/new32_1p |
+| 5 | Attempt 4 at 2 ps | transient 268 s (4.6 s a cycle) | 2.38 ps, 2.42 ps, 127.7 MHz | /tmp/pt/h4/exp/new32_2p |
+| 6 | Attempt 4 at 2.4 GHz (band 1), step at cycle 40 of 48, 1 ps | transient 521 s (10.9 s a cycle) | 2.40 ps, 2.19 ps, 133.0 MHz | /tmp/pt/h4/exp/new24_1p |
+| 7 | Attempt 6 at 2 ps | transient 291 s (6.1 s a cycle) | 2.38 ps, 2.17 ps, 133.4 MHz | /tmp/pt/h4/exp/new24_2p |
+
+The machine was shared by other runs throughout, so CPU figures of the same deck differ by up to 20 % between runs.
+
+With the band and preset taken from the fitted model, the bench runs the model fit at the start of every point. The band is the one that the search rule of the control table accepts, so the points lock higher in VCTRL than in the first sign-off.
+
+| Attempt | What changed | CPU | Static error, spacing, bandwidth | Run |
+|---|---|---|---|---|
+| 8 | Model fit, band from the search rule, preset 5 % short on the fitted curve, 2 ps, step cycle from the model's bandwidth, 2.4 GHz (band 3) | point 698 s, of which the fit about 300 s and the transient 393 s (59 cycles) | 0.81 ps, 1.28 ps, 79.6 MHz | `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt -j 2` |
+| 8 | The same at 3.2 GHz (band 2) | point 664 s, transient 357 s (67 cycles) | not locked, because the line started long (see the failure note on the loop preset) | the same |
+| 9 | Preset 12 % short, bandwidth fitted within 5 % of a period from lock, 2.4 GHz (band 3) | point 731 s, of which the fit 319 s and the transient 411 s (64 cycles) | 0.82 ps, 0.98 ps, 64.3 MHz | `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt2 -j 2` |
+| 9 | The same at 3.2 GHz (band 2) | point 665 s, of which the fit 294 s and the transient 370 s (74 cycles) | 0.07 ps, 1.07 ps, 56.4 MHz | the same |
+| 9 | ff_hot and 3.2 GHz (band 3), preset 12 % short | point 622 s, of which the fit 312 s and the transient 309 s (68 cycles) | 2.55 ps, 2.96 ps, 89.4 MHz | `signoff sim signoff/parade_tap.toml loop --corner ff_hot --out /tmp/pt/h4/ff_hot -j 1` |
+| 10 | Preset 15 % short, with the model fit of the newer block decks, 2.4 GHz (band 3) | point 531 s, of which the fit 197 s and the transient 333 s (69 cycles) | 0.88 ps, 1.34 ps, 65.2 MHz | `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt3 -j 2` |
+| 10 | The same at 3.2 GHz (band 2) | point 522 s, of which the fit 191 s and the transient 330 s (85 cycles) | 0.05 ps, 1.12 ps, 57.0 MHz | the same |
+| 10 | The same at ff_hot and 2.4 GHz (band 3) | point 482 s, of which the fit 201 s and the transient 280 s (57 cycles) | not locked (CLKDIV ripple), 4.35 ps, 4.06 ps, 145.6 MHz | `signoff sim signoff/parade_tap.toml loop --corner ff_hot --at fin_ghz=2.4 --out /tmp/pt/h4/ff_hot2 -j 1` |
+
+## What was kept
+
+`.save` gave no CPU, because the device load dominates, but it is kept because the run then holds a few vectors in memory instead of every node. The solver tolerances were dropped, because the iterations hardly fell.
+
+The bandwidth is now fitted to the settling after PDEN instead of the step response. The step response peaks near 3 ps against a CLKDIV ripple of 0.3 to 0.4 ps rms, so its fit ends after a few samples and moves with any change of the deck (128.7 against 106 MHz between 1 ps and 2 ps in attempt 3). A settling from far out runs where S is lower, which gave 88 MHz from 12 % short and 127 MHz from 5 % short in band 0. The preset must be 15 % short, because the fitted curves read the line up to 9 % short, so only the part of the settling within 5 % of a period from lock is fitted, and a settling smaller than 5 ps there is not fitted at all.
+
+A maximum step of 2 ps moved no figure by more than 0.05 ps or 0.4 % against 1 ps at either frequency (attempts 4 to 7), and it nearly halves the CPU. The earlier finding that 3 ps moves the bandwidth concerned the fit to the small step response.
+
+The phase step comes after the settling and the 20-cycle lock window, and its cycle is computed from the model's bandwidth at the point: the settling from the preset down to 0.25 ps at first order, times 1.3. Eight cycles follow the step, which covers the peak of the response and most of its decay for the model comparison. In attempt 9 the error had settled 4 to 6 cycles before the lock window began, with the measured bandwidth below the model's.
+
+## Where it stands
+
+At 2 ps a cycle costs 3.9 to 6.1 s on a shared machine, and a point needs 57 to 85 cycles, because the cycle count follows the model's bandwidth, so the transient takes 280 to 410 s. The model fit adds 190 to 320 s, of which the line deck takes about half. A point therefore costs 480 to 730 s, and the limit of 300 s a point is not met. The remaining levers are a faster model fit, a higher bandwidth (the settling and the cycle count scale with it), a shorter lock window, which changes the lock rule, and a smaller circuit in the loop bench, which the rule that every block is loaded with its next stage forbids. The bench's time-out is 45 minutes, three times the 731 s of the slowest point measured. ss_cold has not run, because the model fit failed there in the restore and line decks.
