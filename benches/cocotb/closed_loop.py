@@ -111,11 +111,20 @@ async def lock_3g2(bench, failures):
 # Starts that lock at a harmonic first
 
 def harmonic_start_band(params):
-    """Lowest band above 0 and the input in the range whose preset delay lies between T and 2T."""
-    for fin_hz in (3.2e9, 3.0e9, 2.8e9, 2.6e9, 2.4e9):
+    """Lowest band above 0 and an input whose preset delay lies between T + blind time and 2T.
+
+    A delay within the blind time of T slips a cycle in the PFD and locks at T at once, so it is no
+    harmonic start. Inputs in the range come first. Where no band has such a preset inside the range
+    (as at tt, whose slowest preset is shorter than the 3.2 GHz period), an input above the range is
+    taken, because the logic must recover from a harmonic start whatever the input.
+    """
+    margin = 10e-12
+    inputs = [2.4e9 + 0.2e9 * k for k in range(5)] + [3.4e9 + 0.2e9 * k for k in range(9)]
+    for fin_hz in inputs:
+        period = 1 / fin_hz
         for band in (1, 2, 3):
             delay = open_delay(params, band, line(params, band).vreg_at(params.preset_vctrl_v))
-            if fin_hz * delay > 1.05 and fin_hz * delay < 1.95:
+            if period + params.blind_s + margin < delay < 2 * period - margin:
                 return fin_hz, band
     return None, None
 
@@ -123,7 +132,7 @@ def harmonic_start_band(params):
 async def harmonic_start(bench, failures):
     fin_hz, band = harmonic_start_band(bench.params)
     if band is None:
-        failures.append("no band above 0 has a preset delay between T and 2T from 2.4 to 3.2 GHz")
+        failures.append("no band above 0 has a preset delay between T + blind time and 2T from 2.4 to 5.0 GHz")
         return
     await bench.reset(fin_hz, band=band)
 
