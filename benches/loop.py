@@ -286,15 +286,17 @@ def evaluate(data, vdd, fin, step_cycle, window, enable_at=None):
 
     # Bandwidth from the settling after PDEN, the largest response of the run
     noise = float(np.std(before_step[-SETTLE_WINDOW:]))
+    response = after_step - static
     try:
         settling = before_step - static
         peak = int(np.argmax(np.abs(settling)))
 
-        # The line starts short of the period, so a settling from above means a swapped sign
-        if settling[peak] >= 0:
-            raise ValueError("the line did not start short of the period")
+        # A late input step must leave the line longer, so a response below the static error means swapped taps
+        if response.size < 2 or np.mean(response) <= 0:
+            raise ValueError("the line did not lengthen after a late input step")
 
-        # Fit only within FIT_SHARE of a period from lock, where S is close to its value at the lock point
+        # Fit only within FIT_SHARE of a period from lock, where S is close to its value at the lock point.
+        # A line that started long is first pumped away from lock, so its settling comes from above.
         first = peak + int(np.flatnonzero(np.abs(settling[peak:]) <= FIT_SHARE * period)[0])
         if abs(settling[first]) < MIN_SETTLING:
             raise ValueError(f"the settling starts {settling[first] * 1e12:+.2f} ps from lock, too small to fit")
@@ -305,7 +307,6 @@ def evaluate(data, vdd, fin, step_cycle, window, enable_at=None):
         notes.append(f"bandwidth not measured: {missing}")
 
     # Step response, for the model comparison
-    response = after_step - static
     notes.append(f"step response {' '.join(f'{e * 1e12:+.2f}' for e in response[:12])} ps")
     return figures, notes
 

@@ -69,8 +69,14 @@ def test_bandwidth_is_fitted_near_lock(far_bandwidth):
     assert any(note.startswith("settling from -") and "fitted from" in note for note in notes)
 
 
-def test_line_preset_long_leaves_the_bandwidth_out():
+def test_settling_from_above_gives_the_same_bandwidth():
     figures, notes = evaluate(loop_run(start=15 * PS))
+    assert figures["bandwidth_mhz"] == pytest.approx(100, rel=0.03)
+    assert any(note.startswith("settling from +") for note in notes)
+
+
+def test_growing_error_leaves_the_bandwidth_out():
+    figures, notes = evaluate(loop_run(start=-1.6 * PS, approach=1.07))
     assert "bandwidth_mhz" not in figures
     assert any(note.startswith("bandwidth not measured") for note in notes)
 
