@@ -30,6 +30,11 @@ With the band and preset taken from the fitted model, the bench runs the model f
 | 10 | Preset 15 % short, with the model fit of the newer block decks, 2.4 GHz (band 3) | point 531 s, of which the fit 197 s and the transient 333 s (69 cycles) | 0.88 ps, 1.34 ps, 65.2 MHz | `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt3 -j 2` |
 | 10 | The same at 3.2 GHz (band 2) | point 522 s, of which the fit 191 s and the transient 330 s (85 cycles) | 0.05 ps, 1.12 ps, 57.0 MHz | the same |
 | 10 | The same at ff_hot and 2.4 GHz (band 3) | point 482 s, of which the fit 201 s and the transient 280 s (57 cycles) | not locked (CLKDIV ripple), 4.35 ps, 4.06 ps, 145.6 MHz | `signoff sim signoff/parade_tap.toml loop --corner ff_hot --at fin_ghz=2.4 --out /tmp/pt/h4/ff_hot2 -j 1` |
+| 10 | The same at ff_hot and 3.2 GHz (band 3) | point 371 s, of which the fit 126 s and the transient 244 s (73 cycles) | 2.50 ps, 2.35 ps, 65.9 MHz | `signoff sim signoff/parade_tap.toml loop --corner ff_hot --at fin_ghz=3.2 --out /tmp/pt/h4/ff_hot3 -j 1` |
+| 11 | Bandwidth fitted from a settling on either side, ss_cold and 2.4 GHz (band 0) | point 362 s, of which the fit 90 s and the transient 271 s (63 cycles) | not locked (see the failure note on the loop preset), 0.96 ps, 1.53 ps, 85.7 MHz | `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/h4/ss_cold3 -j 2` |
+| 11 | The same at ss_cold and 3.2 GHz (band 0) | point 400 s, of which the fit 87 s and the transient 313 s (88 cycles) | 0.52 ps, 1.53 ps, 56.8 MHz | the same |
+| 11 | The same at tt and 2.4 GHz (band 3) | point 388 s, of which the fit 93 s and the transient 295 s (69 cycles) | 0.88 ps, 1.34 ps, 65.2 MHz | `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt4 -j 1` |
+| 11 | The same at tt and 3.2 GHz (band 2) | point 401 s, of which the fit about 90 s and the transient 291 s (85 cycles) | 0.05 ps, 1.12 ps, 57.0 MHz | the same |
 
 ## What was kept
 
@@ -43,4 +48,4 @@ The phase step comes after the settling and the 20-cycle lock window, and its cy
 
 ## Where it stands
 
-At 2 ps a cycle costs 3.9 to 6.1 s on a shared machine, and a point needs 57 to 85 cycles, because the cycle count follows the model's bandwidth, so the transient takes 280 to 410 s. The model fit adds 190 to 320 s, of which the line deck takes about half. A point therefore costs 480 to 730 s, and the limit of 300 s a point is not met. The remaining levers are a faster model fit, a higher bandwidth (the settling and the cycle count scale with it), a shorter lock window, which changes the lock rule, and a smaller circuit in the loop bench, which the rule that every block is loaded with its next stage forbids. The bench's time-out is 45 minutes, three times the 731 s of the slowest point measured. ss_cold has not run, because the model fit failed there in the restore and line decks.
+At 2 ps a cycle costs 3.3 to 6.1 s, and a point needs 57 to 88 cycles, because the cycle count follows the model's bandwidth, so the transient takes 240 to 410 s. The model fit adds 90 to 320 s, of which the line deck takes about half; it took about 90 s when the machine was less loaded (attempt 11). A point therefore costs 360 to 730 s, and the limit of 300 s a point is not met. The remaining levers are a faster model fit, a higher bandwidth (the settling and the cycle count scale with it), a preset closer to lock once the fitted curves are closer to the line, a shorter lock window, which changes the lock rule, and a smaller circuit in the loop bench, which the rule that every block is loaded with its next stage forbids. The bench's time-out is 45 minutes, three times the 731 s of the slowest point measured.

@@ -10,4 +10,6 @@ The band curves of the model fit read the line shorter than it runs in the loop:
 
 ## Fix
 
-The preset is now 15 % of a period short on the fitted curve, which leaves the line short with a curve error of 9 %. Because a settling from that far runs where S is lower, the bandwidth is fitted only to the part of the settling within 5 % of a period from lock. The curves themselves must come closer to the line in the loop, since the band choice rests on them too.
+The preset is now 15 % of a period short on the fitted curve, which leaves the line short with a curve error of 9 %. Because a settling from that far runs where S is lower, the bandwidth is fitted only to the part of the settling within 5 % of a period from lock.
+
+At ss_cold the curve error is larger still. In `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/h4/ss_cold2` (schematic) the preset 15 % short started the line 22.6 ps long at 2.4 GHz and 8.0 ps long at 3.2 GHz, errors of 20 % and 18 % of the period, and D - T first rose to +116 ps and +48 ps. The bandwidth is therefore fitted from whichever side the settling comes, once it is within 5 % of a period from lock, and the sign of the step response is the check for swapped taps. In the same run at 2.4 GHz the error still drifted by 0.2 ps over the lock window after that excursion, and with the CLKDIV ripple the spread was 1.03 ps, so loop.locked was 0 there. The fit is open: the curves must come closer to the line in the loop, since the band choice and the preset rest on them.
