@@ -34,7 +34,7 @@ With the band and preset taken from the fitted model, the bench runs the model f
 | 11 | Bandwidth fitted from a settling on either side, ss_cold and 2.4 GHz (band 0) | point 362 s, of which the fit 90 s and the transient 271 s (63 cycles) | not locked (see the failure note on the loop preset), 0.96 ps, 1.53 ps, 85.7 MHz | `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/h4/ss_cold3 -j 2` |
 | 11 | The same at ss_cold and 3.2 GHz (band 0) | point 400 s, of which the fit 87 s and the transient 313 s (88 cycles) | 0.52 ps, 1.53 ps, 56.8 MHz | the same |
 | 11 | The same at tt and 2.4 GHz (band 3) | point 388 s, of which the fit 93 s and the transient 295 s (69 cycles) | 0.88 ps, 1.34 ps, 65.2 MHz | `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt4 -j 1` |
-| 11 | The same at tt and 3.2 GHz (band 2) | point 401 s, of which the fit about 90 s and the transient 291 s (85 cycles) | 0.05 ps, 1.12 ps, 57.0 MHz | the same |
+| 11 | The same at tt and 3.2 GHz (band 2) | point 401 s, of which the fit 110 s and the transient 291 s (85 cycles) | 0.05 ps, 1.12 ps, 57.0 MHz | the same |
 
 ## What was kept
 
