@@ -19,12 +19,12 @@ First reading
      - Restored P0 clocked the REF flip-flop and three sampler clocks, restored P8 only the FB flip-flop, so REF lagged by 3 to 9 ps and the loop moved P8 by that much.
      - blocks static error
      - Both restorers are one cell with its own sampler clock buffer, and restored P8 drives three dummy sampler clocks and the same divider load as REF (pt_core, pt_dll).
-     - REF-to-FB skew with equal inputs: -0.30 ps at tt (``benches/blocks/restore.py``); ``loop.phase_error_ps``.
+     - REF-to-FB skew with equal inputs: -0.30 ps at tt in the first loop's restorer bench, which the line deck of the model fit has since replaced; ``loop.phase_error_ps`` of 0.88 and 0.05 ps at tt.
    * - R2
      - D0 driven at full swing was faster than D1 to D8.
      - blocks spacing
      - Two lead-in stages L1 and L2 of the same cell and loads ahead of D0 (pt_line).
-     - ``loop.spacing_error_ps``, which includes the P0 to P1 spacing: 2.40 ps at tt and 3.2 GHz, where P0 to P1 is the worst spacing (-2.40 ps); ``spacing.error_ps`` (pending).
+     - ``loop.spacing_error_ps``, which includes the P0 to P1 spacing: 1.12 ps at tt and 3.2 GHz, where P0 to P1 is the worst spacing (-1.12 ps, loop bench); ``spacing.error_ps`` (pending).
    * - R3
      - The ripple budget took one K_DL, but K_DL reaches 4 to 9 ns/V near VREG_LO.
      - blocks ripple jitter
@@ -34,7 +34,7 @@ First reading
      - A kit flip-flop PFD has a 50 to 75 ps reset overlap, which with 3 % pump mismatch gives 2 ps.
      - risks static error
      - Custom PFD flip-flops with a short reset, replica-matched pump, blind time below every band's preset delay.
-     - Pump mismatch over 0.40 V to VH at every ICP code: 0.88 % at tt (``benches/blocks/cp_currents.py``). PFD overlap 22.3 ps, blind time 40 to 60 ps, zero-charge offset -0.90 ps at tt and 3.2 GHz (``benches/blocks/pfd_cp.py``); ``loop.phase_error_ps``.
+     - Pump mismatch over 0.40 V to VH at every ICP code: 0.88 % at tt, 0.86 % at ss_cold and 1.20 % at ff_hot, from the first loop's pump bench after the preset change; I_up and I_dn of every code are now the pump deck (``block_pump``). PFD overlap 24.1 ps, blind time 45.5 ps and zero-charge offset -1.53 ps at tt (``block_pfd``); ``loop.phase_error_ps``.
    * - R5
      - A PMOS-input StrongARM evaluates with its clock low, so clocked by restored P0 it read 110 at lock.
      - blocks lock
@@ -44,12 +44,12 @@ First reading
      - The harmonic pattern table was wrong in places.
      - minor
      - Corrected table in the architecture; the model computes HL from the same formula.
-     - Model test of HL (pending with the model).
+     - Model tests of HL against the worked cases (tests/test_model_loop.py); ``model.harmonic_locks`` = 0 at every corner.
    * - R7
      - A static error e lands on the wrap spacing as 7e/8.
      - blocks spacing
      - Static error budget of 2 ps, and all eight spacings measured in the locked loop.
-     - ``loop.spacing_error_ps``, P7 to the next P0 included: 2.40 and 2.73 ps at tt, 3.01 ps at ff_hot and 3.2 GHz.
+     - ``loop.spacing_error_ps``, P7 to the next P0 included: 1.34 and 1.12 ps at tt, 2.35 ps at ff_hot and 3.2 GHz, 4.06 ps at ff_hot and 2.4 GHz (loop bench).
    * - R8
      - Rail comparators with 4-fin inputs decide at their threshold one part in five.
      - risks range
@@ -59,17 +59,17 @@ First reading
      - An input outage or a dead line leaves LOCK high.
      - risks lock detection
      - pt_ckdet raises CKLOSS, and ALIVE (restored P0 divided by 64) is read at every check.
-     - CKLOSS 1.61 ns after the clock stops at tt (``benches/blocks/ckdet.py``); logic bench cases (pending).
+     - CKLOSS 1.61 ns after the clock stops at tt (``benches/blocks/ckdet.py``); logic bench cases outage and dead_line.
    * - R10
      - The band search never steps down, so a start between T and 2T locks at 2T for ever.
      - risks lock time
      - LOL, or RAILHI above band 0, restarts at band 0; three LOL restarts set CAL_FAIL.
-     - ``model.harmonic_locks`` and the logic bench (pending).
+     - ``model.harmonic_locks`` = 0 over 69 start cases with forced band 3 starts and rate changes at every corner; logic bench cases harmonic_start and restart_band.
    * - R11
      - A replica-biased pump cannot hold 60 to 120 MHz.
      - blocks bandwidth
      - Fixed I_cp near 34 µA with the ICP trim, after S is measured at each corner.
-     - ``loop.bandwidth_mhz``: 76.7 and 90.2 MHz at tt, 50.5 MHz at ss_cold and 3.2 GHz, so the ICP trim for each corner is still open; ``model.bw_min_mhz`` and ``model.bw_max_mhz`` (pending).
+     - ``loop.bandwidth_mhz`` and ``model.bw_min_mhz`` and ``model.bw_max_mhz``; see F1.
    * - R12
      - The mismatch budget did not fit the power budget.
      - blocks spacing
@@ -89,7 +89,7 @@ First reading
      - An slvt preset switch leaks 41 nA a fin at ff_hot.
      - minor
      - rvt PMOS preset switch.
-     - VCTRL leakage at ff_hot with the pump idle: +21.5 nA at 0.40 V and -14.6 nA at VH (``benches/blocks/cp_leakage.py``); ``loop.phase_error_ps`` at ff_hot.
+     - VCTRL leakage at ff_hot with the pump idle: +21.8 nA at its worst VCTRL (``block_pump``); ``loop.phase_error_ps`` at ff_hot.
    * - M2
      - The CPU budgets added up to more than the CI aim.
      - minor
@@ -112,12 +112,12 @@ Second reading
      - With t_r of 85 ps at ss_cold and 3.2 GHz, HL reads 101 at lock and the part never locks, while no row depends on HL.
      - blocks lock
      - ``loop.locked`` requires HL = 001 from the transistor samplers and both rail flags low. The loop prints the sampler clock delay from P0.
-     - ``loop.locked``; ``loop.clock_delay_ps`` of 19.6 to 21.2 ps, and t_r of 30 to 43 ps at every corner (``benches/blocks/restore.py``). t_r is not yet handed to the model, which is not built.
+     - ``loop.locked``; ``loop.clock_delay_ps`` of 19.6 to 21.0 ps; t_r of 30.9, 32.4 and 30.1 ps at tt, ss_cold and ff_hot from the line deck, which the model uses for HL.
    * - C2
      - Search and loss of lock share one RAILLO threshold, so ripple can keep the logic from ever deciding.
      - risks lock
      - A higher search threshold inside the band overlap for bands 0 to 2.
-     - Logic bench (pending).
+     - Logic bench case railsr_flicker; RAILSR is read only during the search.
    * - C3
      - Pump, PFD and restorer mismatch is never simulated, though it sets static error and wrap spacing.
      - risks static error
@@ -127,7 +127,7 @@ Second reading
      - No block supplies the bias currents, so an ideal 34 µA would pass the bandwidth rows.
      - blocks bandwidth
      - pt_bias, a transistor reference with start-up, feeds every current source, and the loop bench uses it.
-     - ``loop.bandwidth_mhz``; unit currents of 0.88 to 1.13 of tt over the corners (``benches/blocks/bias_startup.py``). The spread is not yet in the ICP budget.
+     - ``loop.bandwidth_mhz``; unit sink currents of 4.01, 3.62 and 4.32 µA at tt, ss_cold and ff_hot (``block_startup.unit_sink_ua``). The spread is not yet in the ICP budget.
    * - C5
      - The direction of WEIGHT was undefined, so the decoder and the interpolator could disagree by 10 codes.
      - blocks lane
@@ -138,3 +138,101 @@ Second reading
      - risks ripple, spacing
      - Also run both benches at the frequency and band that put VREG lowest.
      - ``ripple.added_pp_ps`` and ``spacing.error_ps`` (pending).
+
+Review of the first loop
+------------------------
+
+The first closed loop was read with its netlists, benches, sign-off run and waveforms, and fixed-seed mismatch and ripple decks were run on the landed line. Figures below are from the schematic runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - S at lock spans 3.6 to 12.3 /V, I_cp follows pt_bias and C_loop follows cspread, so a pump current set by band alone gave 50.5 MHz at ss_cold and 3.2 GHz.
+     - blocks bandwidth
+     - The search threshold lifts the lock point (F3), the model computes f_bw over the whole input range at every corner, and the pump reference and ICP table are chosen with it when the corners are closed.
+     - ``model.bw_min_mhz`` and ``model.bw_max_mhz``: 65.3 to 82.0 MHz at tt, 56.9 to 87.8 MHz at ss_cold, 83.2 to 107.2 MHz at ff_hot (model bench). ``loop.bandwidth_mhz``: 65.2 and 57.0 MHz at tt, 145.6 MHz at ff_hot and 2.4 GHz (loop bench). Both rows stay pending until the pump reference is built.
+   * - F2
+     - Threshold mismatch moves a stage by a tenth of its delay, 5.5 ps sigma at tt and 2.4 GHz.
+     - blocks spacing
+     - Raise the lock VREG (F3), rank the devices, size from the spacing bench within the power budget.
+     - ``spacing.error_ps`` over 20 seeds, built when the corners are closed (pending). The search threshold already lifts the lock point at tt from VREG 0.284 V to 0.345 and 0.358 V (loop bench).
+   * - F3
+     - Bands 0 to 2 were accepted once VREG cleared VREG_LO + 30 mV, so tt at 3.2 GHz locked 4 mV above that threshold.
+     - blocks F1, F2, ripple
+     - A third comparator RAILSR on VCTRL against the ladder tap VREFSR = VDD - 0.17 V, read only during the search.
+     - The model's table of band and lock point by frequency (model bench notes): bands 3 and 2 at tt with lock VCTRL 0.54 to 0.57 V. ``logic.failures`` case railsr_flicker. Δ_SR needed is 112 mV at tt, 96 mV at ss_cold and 144 mV at ff_hot against 170 mV in use (model bench).
+   * - F4
+     - The loop took 848 to 1366 s a point and the sign-off ran past its time-outs.
+     - blocks landing
+     - The loop bench drops its tuning sweeps, takes its band from the fitted model, runs at a 2 ps step (checked against 1 ps at tt), and fits the bandwidth from the settling. Each bench's time-out is three times its measured CPU, and .ci/run prints the CPU of the whole run.
+     - ``loop.cpu_s`` of 360 to 480 s a point, still over the 300 s aim (doc/attempts/loop_cpu.md, pending as loop_cpu); the CPU line of the CI run.
+   * - F5
+     - The loop bench chose its band by its own sweep and found none at ff_hot and 2.4 GHz.
+     - blocks lock
+     - pt_ctrl, the model and the loop bench take their counts and rule from model/control.toml, and the loop bench calls the model's search.
+     - The loop bench locks in band 3 at ff_hot and 2.4 GHz with the band the model accepts; its lock flag there is held low by a ripple at the CLKDIV rate (doc/failures/loop-clkdiv-ripple-ff-hot.md).
+   * - F6
+     - PRESET ended long before the pump's replica loop could source.
+     - blocks lock from reset
+     - The gate driver of the pump's source takes seven more units while PRESET is high, and T_PRE holds PRESET 64 cycles after reset.
+     - ``block_startup.settle_ns`` of 29.6, 43.4 and 18.4 ns at tt, ss_cold and ff_hot against T_PRE of 160 ns at 400 MHz; ``model.lock_time_us`` of 0.74 µs at tt, which includes T_PRE.
+   * - F7
+     - Band 3 at ss_cold exceeds the 2.4 GHz period at VH, so the tuning bench measured one point.
+     - blocks overlap
+     - The line deck of the model fit sums the eight stage delays, so a delay over one period is measured directly.
+     - ``tuning.overlap_pct`` at ss_cold (pending, the band unit is resized when the corners are closed).
+   * - F8
+     - The interpolator's one-sector INL is 3.4 ps with ideal taps at ff_hot and 2.4 GHz.
+     - risks INL
+     - A summing time constant that follows the tap spacing.
+     - ``interp.inl_ps`` on transistor taps, built when the corners are closed (pending).
+   * - F9
+     - Block benches were Python deck writers.
+     - minor
+     - The block benches that the model fit uses are plain decks with .meas lines (startup, ladder, pump, cloop, pfd, interp_delay, line), and signoff runs all but the line deck as deck benches. The line deck runs in every model fit.
+     - ``duplicates``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A search threshold on VREG cannot sit high at every corner, because the follower's V_GS moves by 60 mV.
+     - blocks search at ss_cold
+     - RAILSR compares VCTRL with VDD - Δ_SR, the model prints the least Δ_SR at each corner.
+     - The model accepts a band at every input frequency at every corner (model bench notes), ``loop.locked`` at ss_cold and 3.2 GHz.
+   * - V2
+     - PRESET at VDD saturated the pump's replica loop.
+     - blocks lock from reset
+     - PRESET holds VCTRL through a divider near VH (0.634 V at tt), inside the replica's compliance.
+     - ``block_startup.recovery_ns`` of 0.36, 0.17 and 0.49 ns at tt, ss_cold and ff_hot; ``block_startup.preset_ns`` of 5.5, 7.7 and 3.7 ns.
+   * - V3
+     - The spacing budget left no room for the static phase error.
+     - blocks spacing
+     - Static phase error at most 1 ps, spacing sigma at most 1.25 ps.
+     - ``loop.phase_error_ps`` of 0.88 and 0.05 ps at tt (loop bench); ``spacing.error_ps`` (pending).
+   * - V4
+     - The matching area may not fit the power budget.
+     - risks power
+     - Lock point high in the window, devices ranked by their share, power run with each sizing step.
+     - ``spacing.error_ps`` and ``power.total_mw`` (pending).
+   * - V5
+     - The CPU budget did not add up.
+     - blocks landing
+     - Each bench budgeted from its measured cost, the whole CI aimed at 120 core-minutes and printed by .ci/run.
+     - The CPU line of each CI run, and ``loop.cpu_s``.
