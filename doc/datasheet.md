@@ -4,35 +4,44 @@ parade-tap is a delay-locked loop that turns a 2.4 to 3.2 GHz clock into eight p
 
 ## Operation
 
-After reset the logic selects a band and presets VCTRL, then enables the phase detector, which arms on the first FB edge. The pump then lengthens the line until P8 lines up with the next P0. The band is the first, counted from the shortest delay, whose lock point leaves VREG above the search threshold (VREG_LO + 30 mV in bands 0 to 2). The pump trim ICP follows the band.
+After reset the control logic pt_ctrl holds PRESET for 64 CLKDIV cycles (T_PRE), so that the bias and the pump's replica loop settle, with the band at 0 (the shortest delay). PRESET holds VCTRL near VH through a divider, which keeps the replica loop inside its compliance. The logic then enables the phase detector, which arms on the first FB edge, and the pump lengthens the line until P8 lines up with the next P0. After 32 cycles the logic reads the flags. In bands 0 to 2 the band steps up when RAILSR reports VCTRL below the search threshold VDD - Δ_SR, so that the lock point sits high in the window. In band 3 RAILLO ends the search with CAL_FAIL. Once a band is accepted only RAILLO, RAILHI, HL and ALIVE are checked, and 16 good checks in a row assert LOCK. The sequence, the registers and the rules are in doc/control.md and doc/registers.md, and every count is in the control table model/control.toml.
 
 | Quantity | Value |
 |---|---|
 | VREG_LO | 0.25 V |
-| Search threshold on VREG | 0.28 V (bands 0 to 2) |
+| Search threshold on VCTRL (VREFSR) | VDD - 0.17 V, 0.53 V at VDD = 0.70 V, ratiometric |
 | VCTRL window | VL (VREG at VREG_LO) to VH = VDD - 60 mV |
 | RAILLO threshold (VREFLO) | 0.23 V at VDD = 0.70 V, ratiometric |
 | RAILHI threshold (VREFHI) | VDD - 40 mV |
+| Preset level of VCTRL | 0.634 V at tt, 0.603 V at ss_cold, 0.666 V at ff_hot |
+| T_PRE | 64 CLKDIV cycles |
 | C_loop | 1 pF × cspread |
-| I_cp for ICP = 0 to 3 | 46, 56, 66, 76 µA at tt |
+| I_cp for ICP = 0 to 3 | 45.7, 55.6, 65.5, 75.4 µA at tt and VCTRL 0.46 V |
 | ICP after reset | 2 in bands 0 and 1, 3 in bands 2 and 3 |
 | Follower | nmos_slvt, 96 fins |
 | VREG decoupling | 0.5 pF × cspread |
 
-## Block figures at tt
+The pump currents are from the pump deck of the model fit at tt (`python3 -m model.fit --corner tt`, schematic).
 
-| Block | Figure | Value | Run |
-|---|---|---|---|
-| pt_bias | unit sink and source current | 4.01 and 4.00 µA | `python3 benches/blocks/bias_startup.py` |
-| pt_cp | worst I_up/I_dn mismatch, VCTRL 0.40 V to VH, every ICP code | 0.88 % | `python3 benches/blocks/cp_currents.py --corner tt` |
-| pt_pfd with pt_cp | INC and DEC overlap | 22.3 ps | `python3 benches/blocks/pfd_cp.py --corner tt --fin-ghz 3.2` |
-| pt_pfd with pt_cp | zero-charge phase offset at ICP = 01 | -0.90 ps | same run |
-| pt_pfd | blind time | 40 to 60 ps | same run |
-| pt_cp | leakage into VCTRL at ff_hot, pump idle, PRESET low | +21.5 nA at 0.40 V, -14.6 nA at VH | `python3 benches/blocks/cp_leakage.py --corner ff_hot` |
-| pt_restore | FB less REF skew with equal inputs | -0.30 ps | `python3 benches/blocks/restore.py --corner tt` |
-| pt_restore and pt_sampler | t_r, P0 crossing to sampler output | 37.1 ps worst | same run |
-| pt_div8 | output period in input periods, 2.4 and 3.2 GHz | 8.000 | `signoff sim signoff/parade_tap.toml divider --corner tt` |
-| pt_interp | steps over sector 0 at 3.2 GHz, stand-in taps | 2.33 to 2.73 ps | `python3 benches/blocks/interp.py --fin-ghz 3.2` |
+## Block figures
+
+The figures below come from the block decks of the model fit, on the schematic, in the runs `python3 -m model.fit --corner CORNER` (fitted parameters in benches/blocks/README.md) and `signoff sim signoff/parade_tap.toml block_startup --corner CORNER`.
+
+| Block | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pt_bias | unit sink and source current (µA) | 4.01, 4.00 | 3.62, 3.51 | 4.32, 4.52 |
+| pt_bias and pt_cp | settled from the supply ramp (ns) | 29.6 | 43.4 | 18.4 |
+| pt_cp | pump recovery after PRESET falls (ns) | 0.36 | 0.17 | 0.49 |
+| pt_cp | preset pull-up from 0.30 V (ns) | 5.5 | 7.7 | 3.7 |
+| pt_cp | C_loop seen by the pump (pF) | 1.011 | 1.207 | 0.816 |
+| pt_cp | leakage into VCTRL, pump idle (nA) | +0.18 | -0.02 | +21.8 |
+| pt_pfd with pt_cp | zero-charge offset (ps) | -1.53 | -2.94 | -0.31 |
+| pt_pfd with pt_cp | INC and DEC overlap, blind time (ps) | 24.1, 45.5 | 26.8, 49.9 | 22.7, 43.0 |
+| pt_reg | regulator pole (MHz) | 969 | 870 | 1121 |
+| pt_restore and pt_sampler | t_r, P0 edge to the P2 sampler decision (ps) | 30.9 | 32.4 | 30.1 |
+| pt_interp | tap edge to CKOUT at code 0 (ps) | 105.8 | 130.6 | 91.2 |
+
+At tt the first loop's pump bench measured an I_up/I_dn mismatch of 0.88 % over 0.40 V to VH at every ICP code after the preset change, and the divider bench gives exactly 8 input periods per CLKDIV period at every corner (`signoff sim signoff/parade_tap.toml divider --corner tt`).
 
 ## Tuning
 
@@ -42,11 +51,11 @@ The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4
 
 ## Lock
 
-The loop bench measures its own band curve at the input frequency, chooses the band as the search does, presets VCTRL so that the line is 12 % short of a period, and starts the transient from the operating point of the bias and the pump. After 60 periods it steps the input phase by T/16. The figures of every point are in the results table of the README. At tt the loop locks in band 0 at 3.2 GHz and in band 1 at 2.4 GHz, with a static phase error of 2.5 ps and a bandwidth of 77 and 90 MHz.
+The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 15 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase by T/16 once the loop has settled and held for 20 periods. The bandwidth is fitted to the settling within 5 % of a period from lock, and the step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
 
-![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
+## Model
 
-The plot comes from a run of benches/loop.py at tt and 3.2 GHz outside sign-off, on the same cells.
+The model (doc/model.md) is fitted at each corner from the block decks and closes pt_ctrl under cocotb in the model bench. It gives the bandwidth over the whole input range in the band that each frequency locks in, the lock time from reset over 69 start cases, and the band and lock point of each frequency. The figures are in the results table of the README.
 
 ## Known limits of this design
 

@@ -6,15 +6,15 @@ The block benches simulate one cell of the IP, or a short chain of cells, on the
 
 A deck begins with its title line and `.include` lines for the ASAP7 models and the project's cells. It takes the corner from the parameters {vdd}, {rspread}, {cspread} and {wire}, and prints each figure as a `name = number` line from its `.control` block. signoff drops the deck's own model and cell includes and supplies the corner header and the cells that the bench lists. The assemblies pt_line and pt_core are not cells, so a deck includes them itself.
 
-You run one deck at one corner with signoff:
+You run one deck at one corner with signoff. The line deck is no sign-off bench of its own, because every model fit (in the model, loop and logic benches) runs it at the corner already:
 
-    signoff sim signoff/parade_tap.toml block_line --corner ss_cold --out /tmp/$USER/line -j 1
+    signoff sim signoff/parade_tap.toml block_pfd --corner ss_cold --out /tmp/$USER/pfd -j 1
 
 The model's fit (`model/fit.py`) runs the decks of the table below in the same way. It replaces the model and cell includes with the header and netlist that it is given, runs each deck through `parade_tap.spice`, and fails when a deck fails, when a figure is missing or when a figure lies outside the range of its unit. To fit a corner outside signoff, run `python3 -m model.fit --corner tt --folder /tmp/$USER/fit`, which builds the header from the `[[corner]]` tables of the limits file and the netlist from the cells of signoff/parade_tap.toml.
 
 | Deck | Bench | Cells | Figures | Model parameters |
 |---|---|---|---|---|
-| line.sp | block_line | pt_core with pt_inbuf and pt_bias | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, the input clock edge to P0 and the P0 edge to the decision of the harmonic sampler on P2 | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s |
+| line.sp | (model fit only) | pt_core with pt_inbuf and pt_bias | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, the input clock edge to P0 and the P0 edge to the decision of the harmonic sampler on P2 | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s |
 | interp_delay.sp | block_interp_delay | pt_line with the P0 and P1 restorer and sampler loads, pt_interp on code 0 | P0 rising edge to CKOUT in band 0 at VCTRL = VDD - 0.11 V | interp_delay_s |
 | pump.sp | block_pump | pt_cp, pt_bias, pt_reg | I_up and I_dn at every ICP code, and the idle current, from VL to VH in 30 mV steps | pump, leak_a |
 | cloop.sp | block_cloop | pt_cp, pt_bias, pt_reg | VCTRL slope with INC held and with DEC held at ICP code 2, VCTRL that PRESET holds | c_loop_f, preset_vctrl_v |
