@@ -10,4 +10,4 @@ The source gate vbpc starts at VDD, so the up current is off, and only the one-u
 
 ## Fix
 
-The loop bench solves the operating point of pt_bias and pt_cp at the preset VCTRL and starts the transient from it, as the specification allows a start from preset voltages. The start-up time of the replica loop still matters for lock from reset, which the model must include, and a stronger gate driver or a start-up clamp on vbpc is open in signoff/pending.
+The loop bench solves the operating point of pt_bias and pt_cp at the preset VCTRL and starts the transient from it, as the specification allows a start from preset voltages. In pt_cp the gate driver of the source now takes seven more sink units, with seven matching load copies, while PRESET is high, so the replica loop settles within 29.6, 43.4 and 18.4 ns of the supply ramp at tt, ss_cold and ff_hot (`block_startup.settle_ns`). PRESET is held for T_PRE = 64 CLKDIV cycles after reset, 160 ns at the fastest CLKDIV, and the model keeps the up current off until the settling time has passed.

@@ -10,4 +10,4 @@ The follower's V_GS is about 0.17 V at ff_hot against 0.21 V at tt, and the line
 
 ## Fix
 
-Open. The band search of the loop bench must sweep as low as the tuning bench does (VH - 0.315 V), at the cost of about 25 % more search time at every corner. It is listed with lock_all in signoff/pending.
+The loop bench no longer sweeps. It fits the model from the block decks at its corner, whose line deck sweeps every band from VH down to VH - 0.33 V, and takes its band from the model's search, which applies the rule of pt_ctrl. At ff_hot and 2.4 GHz it now locks in band 3 (doc/attempts/loop_cpu.md).
