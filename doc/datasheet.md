@@ -53,6 +53,10 @@ The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4
 
 The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 15 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase by T/16 once the loop has settled and held for 20 periods. The bandwidth is fitted to the settling within 5 % of a period from lock, and the step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
 
+![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
+
+The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in the sign-off run of commit f5ea04d (schematic). The dip near 24 ns is the T/16 input phase step as the PFD sees it.
+
 ## Model
 
 The model (doc/model.md) is fitted at each corner from the block decks and closes pt_ctrl under cocotb in the model bench. It gives the bandwidth over the whole input range in the band that each frequency locks in, the lock time from reset over 69 start cases, and the band and lock point of each frequency. The figures are in the results table of the README.
