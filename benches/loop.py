@@ -2,7 +2,6 @@
 """Closed loop on transistors"""
 
 import math
-import os
 import re
 import resource
 import sys
@@ -15,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "python"), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
-from parade_tap import measure, spice  # noqa: E402
+from parade_tap import blocks, measure, spice  # noqa: E402
 import tuning  # noqa: E402
 from model.figures import agreement_pct, model_bandwidth, step_response  # noqa: E402
 from model.loop import BandLine  # noqa: E402
@@ -42,19 +41,7 @@ FIT_MINUTES = 15
 
 
 def environment():
-    """Corner and files that signoff hands to the command."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_FIN_GHZ", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"loop: missing {', '.join(missing)}")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "fin": float(os.environ["SIGNOFF_FIN_GHZ"]) * 1e9,
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
+    return blocks.signoff_environment("loop", frequency=True)
 
 
 def enable_time(period):

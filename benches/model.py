@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: fit, bandwidth and start cases"""
 
-import os
 import resource
 import sys
 import time
@@ -15,6 +14,7 @@ sys.path.insert(1, str(ROOT / "benches" / "cocotb"))
 sys.path.insert(2, str(ROOT / "python"))
 
 from model.figures import model_bandwidth, sweep  # noqa: E402
+from parade_tap import blocks  # noqa: E402
 from model.search import CalibrationError, control_table, delta_sr_budget  # noqa: E402
 
 FIN_LOW = 2.4e9
@@ -26,17 +26,7 @@ RATE_CHANGES = ((2.4e9, 3.2e9), (3.2e9, 2.4e9), (2.8e9, 3.2e9), (2.8e9, 2.4e9), 
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"model: missing {', '.join(missing)}")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
+    return blocks.signoff_environment("model", frequency=False)
 
 
 def bandwidth_figures(params, control):

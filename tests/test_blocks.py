@@ -105,3 +105,22 @@ def test_simulate_reads_the_data_and_checks_the_stop_time(monkeypatch, tmp_path)
         blocks.simulate("", tmp_path, "short", stop=2e-9)
     with pytest.raises(ValueError):
         blocks.simulate("", tmp_path, "ok", data="missing.txt")
+
+
+def test_signoff_environment_reads_the_corner(monkeypatch, tmp_path):
+    values = {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": str(tmp_path),
+              "SIGNOFF_VDD": "0.665", "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_FIN_GHZ": "2.4"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    found = blocks.signoff_environment("loop", frequency=True)
+    assert found["vdd"] == 0.665 and found["corner"] == "ss_cold"
+    assert found["fin"] == 2.4e9 and found["folder"] == tmp_path
+    assert "fin" not in blocks.signoff_environment("model")
+
+
+def test_signoff_environment_names_what_is_missing(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.sp")
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_FIN_GHZ"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_NETLIST"):
+        blocks.signoff_environment("model")

@@ -132,6 +132,26 @@ def simulate(deck, folder, name, data=None, stop=None, minutes=20):
     return log, wave
 
 
+def signoff_environment(bench, frequency=False):
+    """Corner and files that signoff hands to a command bench; exits naming whatever is missing."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    if frequency:
+        names.append("SIGNOFF_FIN_GHZ")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: missing {', '.join(missing)}")
+    found = {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+    if frequency:
+        found["fin"] = float(os.environ["SIGNOFF_FIN_GHZ"]) * 1e9
+    return found
+
+
 def arguments(description):
     """--corner and --dir, defaulting to the signoff corner and folder when signoff runs the bench."""
     parser = argparse.ArgumentParser(description=description)
