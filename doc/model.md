@@ -28,25 +28,7 @@ with I_up and I_dn from the pump curve of the ICP code, t_off the zero-charge of
 
 VCTRL ← clip(VCTRL + Q / C_loop, 0, VDD),
 
-and PRESET high sets VCTRL to the preset voltage within the period.
-
-## Edge timing
-
-The charge of a period lands while the edge launched at the same P0 edge is already in the line, and VREG reaches the line through the follower. The delay of an edge therefore depends on VREG over its flight, and on how long the line rested before it. The model follows each edge with kernels taken from the edges deck:
-
-VREG_k = VREG(VCTRL_k) - Σ_m (1 - a(mT - t_q)) ΔV_(k-m),
-
-D_k = D(VREG_k) + Σ_m μ_m Δφ_(k-m),
-
-where ΔV_j is the step of the settled VREG(VCTRL) caused by the charge of period j, a(t) is the share of a VREG step that an edge launched t after it sees, t_q is the time from the P0 edge to the VCTRL step in the deck, and μ_m is the change of the delay of the m-th edge after an input interval that grew by Δφ. Between the kernel's points a(t) is interpolated linearly in time, so a kernel taken at 2.4 GHz serves every input frequency, and it is 1 past its last point.
-
-The lead-in (the stages L1, L2 and D0 between CK and P0) runs on VREG too, so the P0 edge itself moves when VREG moves. The PFD compares P8 of edge k - 1 with P0 of edge k, so the error becomes
-
-e_k = D_(k-1) - nT - Δφ_k - (L_k - L_(k-1)) + μ_(-1) Δφ_k,
-
-with L_k = ρ D(VREG'_k) + Σ_m λ_m Δφ_(k-m). VREG'_k comes from the lead-in kernel b(t) in the same way, counting only the charges before edge k. ρ is the settled lead-in change over the settled line change. The last term is the edge already in flight when the input jumps, which is faster because its successor enters the line later.
-
-A parameter set without kernels (`line_kernel` empty) falls back to a single regulator pole f_p sampled at T:
+and PRESET high sets VCTRL to the preset voltage within the period. VREG follows the band curve VREG(VCTRL) through the regulator pole f_p, sampled at T:
 
 VREG ← VREG + (1 - exp(-2π f_p T)) (VREG(VCTRL) - VREG).
 
@@ -79,30 +61,19 @@ During an input outage (`clock_on` False) the pump is idle, VCTRL moves by the l
 
 | Field | Meaning | Source |
 |---|---|---|
-| `bands` | VREG and D against VCTRL in each band, NaN where the line stops | line deck, pt_reg and the loaded line clocked at `tuning_clock_hz`, moved along VCTRL to the edges deck's settled point |
+| `bands` | VREG and D against VCTRL in each band, NaN where the line stops | line deck, pt_reg and the loaded line clocked at `tuning_clock_hz` |
 | `pump` | I_up and I_dn against VCTRL at each ICP code | pump deck, INC or DEC held |
 | `c_loop_f` | C_loop seen by the pump | pump deck, VCTRL slope under a known current |
 | `leak_a` | Net current into VCTRL, pump idle, PRESET low | pump deck |
 | `preset_vctrl_v` | VCTRL held by PRESET | pump deck |
 | `pfd_offset_s`, `overlap_s`, `blind_s` | Zero-charge offset, INC and DEC overlap, blind time | PFD and pump deck with real clock edges |
-| `reg_pole_hz` | Regulator pole with its line load, used only without kernels | line deck, VREG after each VCTRL step |
-| `edge_times_s` | Time from the VCTRL step to the P0 edge of each edge after it (mT - t_q) | edges deck |
-| `line_kernel`, `lead_kernel` | a and b at those times | edges deck |
-| `lead_ratio` | ρ | edges deck |
-| `line_memory` | μ_-1, μ_0, μ_1, μ_2 in seconds of delay per second of interval | edges deck |
-| `lead_memory` | λ_0, λ_1, λ_2 | edges deck |
+| `reg_pole_hz` | Regulator pole with its line load | regulator AC deck |
 | `t_r_s` | P0 edge to the harmonic samplers' decision | restorer and sampler decks |
 | `vref_lo_v`, `vref_sr_v`, `vref_hi_v` | RAILLO, RAILSR and RAILHI thresholds | ladder deck |
 | `t_start_s` | Bias and pump replica settled after the supply ramp | start-up deck |
 | `ck_to_p0_s`, `interp_delay_s` | CK edge to P0, tap edge to CKOUT at code 0 | line deck, interpolator deck |
 
 The `notes` of a parameter set list the deck and run that gave each figure.
-
-### Edges deck
-
-The edges deck (benches/blocks/edges.sp) clocks pt_core in band 3 at 2.4 GHz with VCTRL held at VDD - 0.13 V by a source. Input edge 6 and every edge after it come T/16 late, and 4 mV is taken off VCTRL 13 ps after the P0 edge of edge 12, where the pump's charge lands in the loop. The deck follows each input edge through the lead-in to P0 and then stage by stage to P8. The fit takes the memory terms against the three edges before the VCTRL step, and the kernels as each edge's share of the change settled in the last three edges.
-
-The staircase of the line deck leaves VREG short of its settled value, and the loop locked 8 to 9 % long against those curves at tt. The fit therefore moves every band curve along VCTRL so that band 3 gives, at the deck's VCTRL, the VREG that the edges deck settles to. The delay against VREG is kept. The shift is taken in band 3 and applied to every band, because the regulator is the same for all of them.
 
 ## Band search
 
@@ -122,7 +93,7 @@ agreement = 100 × max |response_transistor - response_model| / max |response_tr
 
 in %, and the specification limits it to 20 %.
 
-The transistor response first dips, because the edge that follows the stretched input interval is faster, and it peaks two periods after the step, because the charge of the step lands after its edge has left. The edge kernels carry both effects (see the failure note on the model step response leading the transistor loop). The attempts and their figures are listed in the attempts on model agreement.
+Note that the model has no memory of edge timing inside the line. The delay of an edge depends only on VREG, and a pump charge sets the delay of the next period. The transistor line at low VREG also depends on when the previous edge passed, and its response to the step starts later (see the failure note on the model step response leading the transistor loop). Until the line deck measures that dependence, the agreement figure carries the difference.
 
 ## Model bench
 
@@ -140,14 +111,12 @@ pt_pfd holds its arming flag cleared while PDEN is low, so the built circuit alw
 
 ## Results
 
-The table gives the model bench at each corner, run with `signoff sim signoff/parade_tap.toml model --corner CORNER --out FOLDER -j 1`, in /tmp/pt/h6/model2 at tt and in /tmp/pt/h2/CORNER_3 at ss_cold and ff_hot. Every figure comes from the model fitted from the schematic block decks in the same run. The ss_cold and ff_hot rows were run before the edges deck and the edge kernels were added, so they must be run again.
+The table gives the model bench at each corner, run with `signoff sim signoff/parade_tap.toml model --corner CORNER --out /tmp/pt/h2/CORNER_3 -j 1`. Every figure comes from the model fitted from the schematic block decks in the same run.
 
 | Corner | Bands accepted | bw_min_mhz | bw_max_mhz | lock_time_us | harmonic_locks | start_cases | Δ_SR budget / in use | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 (2.4 GHz), 2 (2.5 to 3.2 GHz) | 72.02 | 100.9 | 0.7433 | 0 | 69 | 112 / 170 mV | 165 s |
+| tt | 3 (2.4, 2.5 GHz), 2 (2.6 to 3.2 GHz) | 65.26 | 81.96 | 0.7433 | 0 | 69 | 112 / 170 mV | 196 s |
 | ss_cold | 0 | 56.92 | 87.75 | 0.5167 | 0 | 69 | 96 / 162 mV | 197 s |
 | ff_hot | 3 | 83.22 | 107.2 | 0.7433 | 0 | 69 | 144 / 179 mV | 138 s |
 
-At ss_cold the least bandwidth misses the specification's 60 MHz at 3.2 GHz (see the failure note on the model bandwidth at ss_cold). Every REF-armed start that is not forced into band 3 ends in CAL_FAIL, as expected, and no case locked on a harmonic. The line deck takes most of the CPU (83 to 155 s of it), and the edges deck took 35 s at tt.
-
-With the edge kernels the bandwidth is fitted to the decay after the delayed peak, which is faster than the first-order decay of the older model, so bw_max_mhz at tt rose from 81.96 to 100.9 MHz. The transistor step response decays at about the same rate (0.8 a period from its peak at 2.4 GHz).
+At ss_cold the least bandwidth misses the specification's 60 MHz at 3.2 GHz (see the failure note on the model bandwidth at ss_cold). Every REF-armed start that is not forced into band 3 ends in CAL_FAIL, as expected, and no case locked on a harmonic. The line deck takes most of the CPU (87 to 155 s of it).

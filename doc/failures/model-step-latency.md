@@ -10,4 +10,4 @@ After the late T/16 input step, the transistor line first gets shorter (by 1.75 
 
 ## Fix
 
-The edges deck now measures what the model lacked, and the model follows each edge with it (see the model guide, section Edge timing). It gives the share of a VCTRL step that each later edge sees, the same for the lead-in stages ahead of P0, the ratio of the lead-in change to the line change, and the faster edges after a longer input interval. The fit also moves the band curves along VCTRL to the VREG that the edges deck settles to, because the line deck's short steps read the line short. The figures of each attempt are in the attempts on model agreement.
+Open. The model needs the latency from the pump charge to the line delay (one period of flight plus the regulator) and the first dip, and the dip that precedes its rise, and the agreement must then be checked again on these runs.
