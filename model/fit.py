@@ -24,12 +24,7 @@ ASSEMBLIES = ("pt_line", "pt_core", "pt_dll")
 BANDS = range(4)
 CODES = range(4)
 
-FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "interp_delay", "line", "edges")
-
-# Edges after the input jump and after the VCTRL step that the edge kernels keep
-MEMORY_EDGES = 3
-KERNEL_EDGES = 5
-SETTLED_EDGES = 3
+FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "interp_delay", "line")
 CLOOP_CODE = 2
 
 # Regulator pole from VREG steps whose line runs above this VREG, averaged from 50 ps after the step
@@ -49,9 +44,6 @@ NOTES = [
     "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
     "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
     "t_start_s: settle_ns of the start-up deck",
-    "edge kernels: edges deck, band 3 at VCTRL = VDD - 0.13 V held for 21 periods at the tuning clock, with a "
-    "late T/16 input jump and then a 4 mV VCTRL step where the pump charge lands",
-    "band curves: VCTRL moved by the offset between the line deck and the edges deck, settled at the same VREG",
 ]
 
 INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -75,10 +67,6 @@ RANGES = {
     "threshold_v": (0.0, 1.0),
     "interp_ps": (3.0, 500.0),
     "edges": (0.0, 100.0),
-    "lead_ps": (5.0, 2000.0),
-    "offset_ps": (-200.0, 400.0),
-    "edge": (0.0, 100.0),
-    "mv": (0.1, 100.0),
     "settle_ns": (0.05, 2000.0),
     "_v": (-0.1, 1.0),
 }
@@ -233,61 +221,6 @@ def line_figures(figures):
     return curves, clock_hz, timing, pole_hz, late
 
 
-def edges_figures(figures):
-    """Edge kernels, edge memory and the settled VREG offset from the edges deck."""
-    period = 1 / (figure(figures, "edges_clock_ghz", "clock_ghz") * 1e9)
-    jump_edge = int(figure(figures, "edges_jump_edge"))
-    step_edge = int(figure(figures, "edges_step_edge"))
-    last = step_edge + KERNEL_EDGES + SETTLED_EDGES - 1
-    needed = range(jump_edge - 1, last + 1)
-    delay = {k: figure(figures, f"edge{k}_delay_ps") * 1e-12 for k in needed}
-    lead = {k: figure(figures, f"edge{k}_lead_ps") * 1e-12 for k in needed}
-
-    # Take memory against the edges just before the VCTRL step, where the jump has died out
-    base = [k for k in range(step_edge - SETTLED_EDGES, step_edge)]
-    if base[0] < jump_edge + MEMORY_EDGES:
-        raise FitError("edges deck: the VCTRL step follows the input jump too closely")
-    jump = period / 16
-    line_base = float(np.mean([delay[k] for k in base]))
-    lead_base = float(np.mean([lead[k] for k in base]))
-    line_memory = [(delay[jump_edge + n] - line_base) / jump for n in range(-1, MEMORY_EDGES)]
-    lead_memory = [(lead[jump_edge + n] - lead_base) / jump for n in range(MEMORY_EDGES)]
-
-    # Share of the settled change that each edge after the VCTRL step sees
-    tail = range(last - SETTLED_EDGES + 1, last + 1)
-    line_change = float(np.mean([delay[k] for k in tail])) - line_base
-    lead_change = float(np.mean([lead[k] for k in tail])) - lead_base
-    if not line_change > 1e-12:
-        raise FitError(f"edges deck: the line delay moved {line_change * 1e12:+.2f} ps after VCTRL fell")
-    line_kernel = [(delay[step_edge + n] - line_base) / line_change for n in range(KERNEL_EDGES)]
-    lead_kernel = [(lead[step_edge + n] - lead_base) / lead_change if lead_change > 0 else 1.0
-                   for n in range(KERNEL_EDGES)]
-    if not all(-0.2 <= share <= 1.2 for share in line_kernel + lead_kernel):
-        raise FitError(f"edges deck: edge shares {line_kernel} and {lead_kernel} are not a settling")
-    offset = figure(figures, "edges_step_offset_ps") * 1e-12
-    return {
-        "edge_times_s": [n * period - offset for n in range(KERNEL_EDGES)],
-        "line_kernel": line_kernel,
-        "lead_kernel": lead_kernel,
-        "lead_ratio": lead_change / line_change,
-        "line_memory": line_memory,
-        "lead_memory": lead_memory,
-    }, (figure(figures, "edges_vctrl_v"), figure(figures, "edges_vreg_v"), line_base)
-
-
-def settled_offset(bands, vctrl, vreg):
-    """Move every band curve along VCTRL so that band 3 gives the edges deck's settled VREG at its VCTRL.
-
-    The line deck's short steps leave the regulator short of its settled VREG, while VREG still sets the delay.
-    """
-    curve = bands[3]
-    if not curve.vreg[0] <= vreg <= curve.vreg[-1]:
-        raise FitError(f"edges deck: VREG {vreg:.4f} V is outside the band 3 curve")
-    offset = vctrl - float(np.interp(vreg, curve.vreg, curve.vctrl))
-    shifted = {band: BandCurve(vctrl=c.vctrl + offset, vreg=c.vreg, delay=c.delay) for band, c in bands.items()}
-    return shifted, offset
-
-
 def pump_figures(figures):
     """Pump curves at every ICP code and the largest idle leakage in the window, signed."""
     pump = {}
@@ -359,8 +292,6 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
     # Fit each group of figures
     try:
         bands, clock_hz, (ck_to_p0, t_r), pole_hz, late = line_figures(found["line"])
-        kernels, (held_vctrl, held_vreg, held_delay) = edges_figures(found["edges"])
-        bands, vctrl_offset = settled_offset(bands, held_vctrl, held_vreg)
         pump, leak = pump_figures(found["pump"])
         c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
         offset, overlap, blind = detector_figures(found["pfd"], slope)
@@ -385,10 +316,7 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
             ck_to_p0_s=ck_to_p0,
             interp_delay_s=figure(found["interp_delay"], "interp_ps") * 1e-12,
-            **kernels,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
-                           f"band curves: VCTRL moved by {vctrl_offset * 1e3:+.1f} mV, the edges deck settled at "
-                           f"{held_vreg:.4f} V and {held_delay * 1e12:.1f} ps at VCTRL {held_vctrl:.4f} V",
                            "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in FIT_DECKS)],
         )
     except ValueError as garbled:

@@ -1,7 +1,6 @@
 """Sampled loop model"""
 
 import math
-from collections import deque
 from dataclasses import dataclass
 
 import numpy as np
@@ -14,9 +13,6 @@ ARMING = ("fb", "ref")
 
 # Stage share of the period at which the built line was seen to stop, from the last taps back
 STOP_SHARE = 1 / 6
-
-# Periods of VREG steps and input phase jumps that the edge kernels look back over
-EDGE_MEMORY = 8
 
 
 @dataclass
@@ -163,13 +159,6 @@ class Loop:
         self.delay = self.lines[band].delay_at(self.vreg, self.period_s)
         self.error = math.nan
 
-        # Recent VREG target steps and input jumps, newest first
-        self.target = self.vreg
-        self.vreg_steps = deque(maxlen=EDGE_MEMORY)
-        self.jumps = deque(maxlen=EDGE_MEMORY)
-        self.lead = None
-        self.lead_step = 0.0
-
         # PFD and sampler state
         self.paired = None
         self.pfd_on = False
@@ -219,11 +208,7 @@ class Loop:
         if self.paired is None:
             self.paired = math.floor(self.delay / period)
         jump = self.phase_s - self.last_phase
-        error = self.delay - self.paired * period - jump - self.lead_step
-
-        # The edge in flight when the input jumps also feels the later next edge
-        if self.params.line_memory:
-            error += self.params.line_memory[0] * jump
+        error = self.delay - self.paired * period - jump
 
         # Slip a cycle once the error reaches past the blind time
         reach = period - self.params.blind_s
@@ -252,8 +237,6 @@ class Loop:
         self.band, self.icp = band, icp
         line = self.lines[band]
         start = Record(self.time_s, self.vctrl, self.vreg, self.delay, math.nan)
-        self.jumps.appendleft(self.phase_s - self.last_phase)
-        self.update_lead(line, period)
 
         # Update the PFD and pump
         if not pden or preset:
@@ -282,46 +265,12 @@ class Loop:
             self.vctrl = p.preset_vctrl_v
         else:
             self.vctrl = min(max(self.vctrl + charge / p.c_loop_f, 0.0), p.vdd)
-        if p.line_kernel:
-            self.follow_edges(line, period)
-        else:
-            settle = 1 - math.exp(-2 * math.pi * p.reg_pole_hz * period)
-            self.vreg += settle * (line.vreg_at(self.vctrl) - self.vreg)
-            self.delay = line.delay_at(self.vreg, period)
+        settle = 1 - math.exp(-2 * math.pi * p.reg_pole_hz * period)
+        self.vreg += settle * (line.vreg_at(self.vctrl) - self.vreg)
+        self.delay = line.delay_at(self.vreg, period)
         self.time_s += period
         if self.clock_on:
             self.sample_taps(code)
-
-    def kernel_vreg(self, kernel, period, first):
-        """VREG that an edge sees, each past target step weighted by the share its edge had settled to."""
-        p = self.params
-        vreg = self.target
-        for age, step in enumerate(self.vreg_steps, start=first):
-            share = np.interp(age * period + p.edge_times_s[0], p.edge_times_s, kernel, left=kernel[0], right=1.0)
-            vreg -= (1 - share) * step
-        return min(max(vreg, 0.0), p.vdd)
-
-    def memory(self, weights):
-        return sum(weight * jump for weight, jump in zip(weights, self.jumps))
-
-    def update_lead(self, line, period):
-        """Lead-in delay change of this period's P0 edge, which the PFD sees as a REF edge moving."""
-        p = self.params
-        if not p.line_kernel or not self.clock_on:
-            self.lead_step = 0.0
-            return
-        delay = line.delay_at(self.kernel_vreg(p.lead_kernel, period, 1), period)
-        lead = p.lead_ratio * delay + self.memory(p.lead_memory) if math.isfinite(delay) else None
-        self.lead_step = lead - self.lead if lead is not None and self.lead is not None else 0.0
-        self.lead = lead
-
-    def follow_edges(self, line, period):
-        """Delay of the edge launched this period, from the VREG it meets in flight and its input interval."""
-        target = line.vreg_at(self.vctrl)
-        self.vreg_steps.appendleft(target - self.target)
-        self.target = target
-        self.vreg = self.kernel_vreg(self.params.line_kernel, period, 0)
-        self.delay = line.delay_at(self.vreg, period) + self.memory(self.params.line_memory[1:])
 
     def free_error(self, period):
         # Without a pairing, count the error from the nearest multiple of the period

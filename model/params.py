@@ -56,12 +56,6 @@ class Params:
     ck_to_p0_s: float
     interp_delay_s: float
     notes: list = field(default_factory=list)
-    edge_times_s: list = field(default_factory=list)
-    line_kernel: list = field(default_factory=list)
-    lead_kernel: list = field(default_factory=list)
-    lead_ratio: float = 0.0
-    line_memory: list = field(default_factory=list)
-    lead_memory: list = field(default_factory=list)
 
     def __post_init__(self):
         if sorted(self.bands) != [0, 1, 2, 3]:
@@ -70,8 +64,6 @@ class Params:
             raise ValueError(f"ICP codes {sorted(self.pump)}, expected 0 to 3")
         if self.c_loop_f <= 0:
             raise ValueError("C_loop must be positive")
-        if not len(self.edge_times_s) == len(self.line_kernel) == len(self.lead_kernel):
-            raise ValueError("the edge kernels need one time per edge")
 
     def to_json(self):
         table = asdict(self)

@@ -92,31 +92,17 @@ def test_logged_decks_give_the_parameters():
 
     # Band curves ascend in VCTRL and hold NaN where the line stops
     line = case_figures("line")
-    edges = case_figures("edges")
-    shift = params.bands[3].vctrl[-1] - line["band3_step0_vctrl_v"]
-    assert 1e-3 < abs(shift) < 0.05
     for band in range(4):
         curve = params.bands[band]
         assert np.all(np.diff(curve.vctrl) > 0)
         top = curve.vctrl.size - 1
-        assert curve.vctrl[top] == pytest.approx(line[f"band{band}_step0_vctrl_v"] + shift)
+        assert curve.vctrl[top] == pytest.approx(line[f"band{band}_step0_vctrl_v"])
         assert curve.vreg[top] == pytest.approx(line[f"band{band}_step0_vreg_v"])
         assert curve.delay[top] == pytest.approx(line[f"band{band}_step0_delay_ps"] * 1e-12)
         stopped = False
         for step in range(curve.vctrl.size):
             stopped = stopped or line[f"band{band}_step{step}_running"] == 0
             assert math.isnan(curve.delay[top - step]) == stopped
-
-    # Band 3 gives the edges deck's settled VREG at its VCTRL
-    curve = params.bands[3]
-    assert np.interp(edges["edges_vreg_v"], curve.vreg, curve.vctrl) == pytest.approx(edges["edges_vctrl_v"])
-
-    # Edge kernels settle towards the full change, and a later edge is faster
-    assert params.line_kernel[0] < params.line_kernel[1] < params.line_kernel[-1] <= 1.01
-    assert params.lead_kernel[0] < 0.1 < 0.9 < params.lead_kernel[-1]
-    assert 0.1 < params.lead_ratio < 0.5
-    assert params.line_memory[1] < params.line_memory[2] < 0
-    assert params.edge_times_s[1] - params.edge_times_s[0] == pytest.approx(1 / 2.4e9)
 
     # Pump currents in amperes, idle current signed
     pump = case_figures("pump")
@@ -170,9 +156,6 @@ def test_parameters_survive_json():
     ("interp_delay", "interp_ps"),
     ("ladder", "vrefsr_v"),
     ("startup", "settle_ns"),
-    ("edges", "edge14_delay_ps"),
-    ("edges", "edge8_lead_ps"),
-    ("edges", "edges_step_offset_ps"),
 ])
 def test_a_missing_figure_fails(deck, name):
     with pytest.raises(fit.FitError, match=name):
@@ -193,8 +176,6 @@ def test_a_garbled_line_is_a_missing_figure():
     ("interp_delay", "interp_ps", 1e-3),
     ("startup", "settle_ns", 1e3),
     ("ladder", "vrefhi_v", 1e3),
-    ("edges", "edge13_delay_ps", 1e3),
-    ("edges", "edges_vreg_v", 1e3),
 ])
 def test_a_unit_slip_of_1000_fails(deck, name, factor):
     value = case_figures(deck)[name] * factor
@@ -207,13 +188,6 @@ def test_a_bad_flag_fails():
         fitted({"line": {"band0_step1_running": 0.5}})
     with pytest.raises(fit.FitError, match="late_edges"):
         fitted({"line": {"band0_step1_late_edges": None}})
-
-
-def test_an_edges_deck_whose_line_did_not_slow_fails():
-    edges = case_figures("edges")
-    held = {f"edge{k}_delay_ps": edges["edge11_delay_ps"] for k in range(12, 20)}
-    with pytest.raises(fit.FitError, match="moved"):
-        fitted({"edges": held})
 
 
 def test_a_gap_in_the_steps_fails():
