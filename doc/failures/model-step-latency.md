@@ -10,4 +10,4 @@ After the late T/16 input step, the transistor line first gets shorter (by 1.75 
 
 ## Fix
 
-Open. The model needs the latency from the pump charge to the line delay (one period of flight plus the regulator) and the first dip, and the dip that precedes its rise, and the agreement must then be checked again on these runs.
+Open. An edge-kernel model (doc/attempts/model_agreement.md, attempts 1 to 5) brought the figure to 12.9 % at tt 2.4 GHz and 28.9 % at tt 3.2 GHz, but its fit stopped at ss_cold and it was taken out again until the corners are closed. The model needs the latency from the pump charge to the line delay (one period of flight plus the regulator) and the first dip, and the dip that precedes its rise, and the agreement must then be checked again on these runs.
