@@ -235,4 +235,4 @@ Review of the revised plan
      - The CPU budget did not add up.
      - blocks landing
      - Each bench budgeted from its measured cost, the whole CI aimed at 120 core-minutes and printed by .ci/run.
-     - The CPU line of each CI run, and ``loop.cpu_s``.
+     - The CPU line of each CI run, and ``loop.cpu_s``: 111 core-minutes for the whole of .ci/run on a clean clone of commit f057b4f, with loop points of 377 to 511 s against the 300 s aim (pending, doc/attempts/loop_cpu.md).

@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 The loop, tuning and divider figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), and the model figures from the model fitted to schematic block decks at the same corner. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
-The figures are from `signoff run signoff/parade_tap.toml` on a clean clone of commit f5ea04d on 2026-12-22. A dash means that the bench printed no figure there.
+The figures are from `.ci/run` on a clean clone of commit f057b4f with an empty HOME on 2026-12-22, which ran `signoff run signoff/parade_tap.toml` (SIGNOFF OPEN, every miss on the pending list, both planted faults caught) and printed 111 core-minutes of CPU and 16 minutes of wall time on 8 cores. Every figure but the CPU is the same as in the sign-off run of commit f5ea04d. A dash means that the bench printed no figure there.
 
 | Row | Figure | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz |
 |---|---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures are from `signoff run signoff/parade_tap.toml` on a clean clone of c
 | model_agreement | loop.model_error_pct | at most 20 % | 135.4 | 156.6 | 147.8 | 117.9 | 153.7 | 160.3 |
 | (band used) | loop.band |  | 3 | 2 | 0 | 0 | 3 | 3 |
 | (lock VCTRL, V) | loop.vctrl_lock_v |  | 0.570 | 0.591 | 0.530 | 0.569 | 0.420 | 0.487 |
-| (CPU of the point, s) | loop.cpu_s | aim 300 s | 407 | 453 | 503 | 542 | 472 | 482 |
+| (CPU of the point, s) | loop.cpu_s | aim 300 s | 504 | 511 | 477 | 502 | 432 | 377 |
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The figures are from `signoff run signoff/parade_tap.toml` on a clean clone of c
 | start_cases | model.start_cases | at least 48 | 69 | 69 | 69 |
 | model_bandwidth_low | model.bw_min_mhz | at least 60 MHz | 65.3 | 56.8 | 83.2 |
 | model_bandwidth_high | model.bw_max_mhz | at most 120 MHz | 82.1 | 87.7 | 107.2 |
-| (CPU of the model bench, s) | model.cpu_s |  | 172 | 153 | 150 |
+| (CPU of the model bench, s) | model.cpu_s |  | 113 | 113 | 127 |
 | divide_ratio_low, _high | divider.ratio | exactly 8 | 8.000, 8.000 | 8.000, 8.000 | 8.000, 8.000 |
 | logic_bench | logic.failures | 0 | 0 | | |
 | logic_cases | logic.cases | at least 6 | 13 | | |

@@ -48,4 +48,4 @@ The phase step comes after the settling and the 20-cycle lock window, and its cy
 
 ## Where it stands
 
-At 2 ps a cycle costs 3.3 to 6.1 s, and a point needs 57 to 88 cycles, because the cycle count follows the model's bandwidth, so the transient takes 240 to 410 s. The model fit adds 90 to 320 s, of which the line deck takes about half; it took about 90 s when the machine was less loaded (attempt 11). A point therefore costs 360 to 730 s, and the limit of 300 s a point is not met. The remaining levers are a faster model fit, a higher bandwidth (the settling and the cycle count scale with it), a preset closer to lock once the fitted curves are closer to the line, a shorter lock window, which changes the lock rule, and a smaller circuit in the loop bench, which the rule that every block is loaded with its next stage forbids. The bench's time-out is 45 minutes, three times the 731 s of the slowest point measured.
+At 2 ps a cycle costs 3.3 to 6.1 s, and a point needs 57 to 88 cycles, because the cycle count follows the model's bandwidth, so the transient takes 240 to 410 s. The model fit adds 90 to 320 s, of which the line deck takes about half; it took about 90 s when the machine was less loaded (attempt 11). A point therefore costs 360 to 730 s, and the limit of 300 s a point is not met. The remaining levers are a faster model fit, a higher bandwidth (the settling and the cycle count scale with it), a preset closer to lock once the fitted curves are closer to the line, a shorter lock window, which changes the lock rule, and a smaller circuit in the loop bench, which the rule that every block is loaded with its next stage forbids. The bench's time-out is 45 minutes, three times the 731 s of the slowest point measured. In `.ci/run` on a clean clone of commit f057b4f, on a machine with no other work, the six points took 504, 511, 477, 502, 432 and 377 s (tt 2.4 and 3.2 GHz, ss_cold, ff_hot), with the same figures as attempt 11, and the whole CI 111 core-minutes.
