@@ -1,0 +1,430 @@
+"""Lock point of the line
+
+Call it from a command bench whose cell list holds every name in CELLS:
+
+    from parade_tap import blocks, lockpoint
+
+    env = blocks.signoff_environment("ripple", frequency=True)
+    point = lockpoint.lock_point(env, env["fin"], env["folder"] / "lock")
+    lowest = lockpoint.lowest_lock(env, env["fin"], env["folder"] / "lock")
+
+env needs header, netlist and vdd. lock_point returns a dict with band, vctrl, vreg, delay_s, vrefsr and
+vreflo for the band that the search accepts at f_in_hz. lowest_lock returns the same keys for the lowest lock
+VREG that the search allows at the corner over the input range, together with f_lock_hz, the input frequency
+that locks there, and flag, the search flag that bounds it. Both raise LockError when the search would end in
+CAL_FAIL or a run gives no delay, and spice.SimulationError when a run fails. Runs already made in the same
+process are reused, so calling both costs little more than lowest_lock alone.
+"""
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from parade_tap import measure, spice
+
+ROOT = Path(__file__).resolve().parents[2]
+CONTROL = ROOT / "model" / "control.toml"
+LIMITS = ROOT / "signoff" / "parade_tap.limits.toml"
+
+CELLS = ("pt_inbuf", "pt_stage", "pt_tapbuf", "pt_reg", "pt_bias", "pt_restore", "pt_sampler", "pt_interp",
+         "pt_ladder")
+
+EDGE = 20e-12
+SOURCE_OHMS = 100
+FIRST_EDGE = 50e-12
+SETTLE = 1.1e-9
+MEASURED_PERIODS = 2.2
+
+# The lock point moves by under 0.2 mV for the 0.4 ps that a 4 ps step costs in delay, and a step of 8 ps aborts
+MAX_STEP = 4e-12
+
+# d ln D / dVCTRL for the first secant step, from the kit tables near VREG 0.3 V
+FIRST_SLOPE = 7.0
+MAX_STEP_V = 0.1
+TOLERANCE = 1e-12
+LOOSE_TOLERANCE = 3e-12
+MAX_RUNS = 6
+VREG_TOLERANCE = 0.002
+FREQUENCY_TOLERANCE = 0.02
+FIRST_VGS = 0.25
+
+RUN_MINUTES = 5
+
+_runs = {}
+
+
+class LockError(ValueError):
+    """The search has no lock point here."""
+
+
+class LostEdge(ValueError):
+    """The line dropped a wavefront, so it cannot carry the clock at this point."""
+
+
+def search_flags(path=CONTROL):
+    """Search flag of each band from the control table."""
+    with open(path, "rb") as handle:
+        flags = tomllib.load(handle).get("search_flag")
+    if not isinstance(flags, list) or len(flags) != 4 or not set(flags) <= {"railsr", "raillo"}:
+        raise ValueError(f"{path}: search_flag must list railsr or raillo for each of the 4 bands")
+    return flags
+
+
+def input_range(path=LIMITS):
+    """Lowest and highest input frequency of the specification, in Hz."""
+    rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        return float(rows["range_low"]["max"]) * 1e9, float(rows["range_high"]["min"]) * 1e9
+    except (KeyError, TypeError, ValueError) as missing:
+        raise ValueError(f"{path}: no range_low max or range_high min") from missing
+
+
+def check_cells(netlist_text):
+    lowered = netlist_text.lower()
+    missing = [name for name in CELLS if f".subckt {name} " not in lowered]
+    if missing:
+        raise ValueError(f"the netlist lacks {', '.join(missing)}; list them in the bench's cells")
+
+
+def interp_lines(name, supply, tap_prefix=""):
+    """Lane interpolator on the tap lines at code 0, the load that the tuning bench puts there."""
+    ph = [f"{tap_prefix}ph{k}" for k in range(8)]
+    nh = [f"{tap_prefix}nh{k}" for k in range(8)]
+    selects = [supply, "0", "0", "0", supply, "0", "0", "0"] + ["0"] * 16
+    bias = f"{tap_prefix}vbp"
+    out = f"{tap_prefix}ckout"
+    return [f"X{name} " + " ".join(ph + nh + selects + [bias, out, supply, "0"]) + " pt_interp",
+            f"C{name}out {out} 0 {{0.15f*wire}}"]
+
+
+def core_lines(prefix, band, supply, vctrl, vdd):
+    """Input buffer, bias, regulator, line and every tap load of one copy, with its nodes prefixed."""
+    taps = " ".join(f"{prefix}ph{k} {prefix}nh{k}" for k in range(9))
+    return [
+        f"Vb0{prefix} {prefix}b0 0 {vdd if band & 1 else 0:g}",
+        f"Vb1{prefix} {prefix}b1 0 {vdd if band & 2 else 0:g}",
+        f"Rck{prefix} cksrc {prefix}ckin {SOURCE_OHMS}",
+        f"Xinbuf{prefix} {prefix}ckin {prefix}ck {prefix}ckb {supply} 0 pt_inbuf",
+        f"Xbias{prefix} {prefix}vbn {prefix}vbp {supply} 0 pt_bias",
+        f"Xcore{prefix} {prefix}ck {prefix}ckb {prefix}b0 {prefix}b1 {vctrl} {prefix}vbn {prefix}ref {prefix}fb "
+        f"{prefix}hl0 {prefix}hl1 {prefix}hl2 {taps} {prefix}vreg {supply} 0 pt_core",
+        f"Cref{prefix} {prefix}ref 0 {{0.15f*wire}}",
+        f"Cfb{prefix} {prefix}fb 0 {{0.15f*wire}}",
+        f"Cvreg{prefix} {prefix}vreg 0 {{0.15f*wire}}",
+        *interp_lines(f"interp{prefix}", supply, prefix),
+    ]
+
+
+def clock_source(period, vdd):
+    high = period / 2 - EDGE
+    return f"Vck cksrc 0 pulse(0 {vdd:g} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {high:.6g} {period:.6g})"
+
+
+def includes(env):
+    return [
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f'.include "{ROOT / "spice" / "pt_line.sp"}"',
+        f'.include "{ROOT / "spice" / "pt_core.sp"}"',
+    ]
+
+
+def line_deck(env, band, vctrl, period, stop, data):
+    vdd = float(env["vdd"])
+    lines = [f"* line at VCTRL {vctrl:.4f} V, band {band}", *includes(env), "",
+             f"Vdd vdd 0 {vdd:g}", clock_source(period, vdd), f"Vctrl vctrl 0 {vctrl:.5f}",
+             *core_lines("", band, "vdd", "vctrl", vdd), "",
+             ".save v(ref) v(fb) v(vreg)",
+             ".options method=trap",
+             ".control",
+             f"tran 1p {stop:.4g} 0 {MAX_STEP:.0e}",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"wrdata {data} v(ref) v(fb) v(vreg)",
+             f"echo {spice.MARKER}",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ladder_deck(env):
+    return "\n".join([
+        "* rail thresholds", *includes(env)[:2], "",
+        f"Vdd vdd 0 {float(env['vdd']):g}",
+        "Xladder vreflo vrefsr vrefhi vdd 0 pt_ladder",
+        ".control",
+        "op",
+        "let vreflo_v = v(vreflo)",
+        "let vrefsr_v = v(vrefsr)",
+        "let vrefhi_v = v(vrefhi)",
+        "print vreflo_v vrefsr_v vrefhi_v",
+        f"echo {spice.MARKER}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def restored_delays(t, ref, fb, vdd, start):
+    """REF-to-FB delay of every wavefront whose REF edge rises after start.
+
+    The k-th rising FB edge belongs to the k-th rising REF edge, because the line starts empty. An empty result
+    means that no such wavefront reached FB.
+    """
+    half = measure.as_scalar(vdd, "VDD", positive=True) / 2
+    start = measure.as_scalar(start, "start")
+    ref_edges = measure.crossings(t, ref, half, "rise")
+    fb_edges = measure.crossings(t, fb, half, "rise")
+    if fb_edges.size > ref_edges.size:
+        raise ValueError(f"{fb_edges.size} FB edges for {ref_edges.size} REF edges")
+    count = fb_edges.size
+    delays = fb_edges - ref_edges[:count]
+    if np.any(delays <= 0):
+        raise ValueError("an FB edge comes before its REF edge")
+
+    # A lost edge shifts the pairing by one cycle
+    if count > 1:
+        spacing = np.diff(ref_edges)
+        if np.any(np.abs(np.diff(delays)) > 0.25 * np.median(spacing)):
+            raise LostEdge("the delay jumps between wavefronts, an edge was lost")
+    return delays[ref_edges[:count] >= start]
+
+
+def reading(wave, vdd, start):
+    """Last settled delay, or None when no wavefront arrived, and mean VREG from start on."""
+    for name in ("time", "v(ref)", "v(fb)", "v(vreg)"):
+        if name not in wave:
+            raise ValueError(f"the waveform has no {name}")
+    t = wave["time"]
+    if t[-1] <= start:
+        raise ValueError(f"the waveform ends at {t[-1]:.4g} s, before {start:.4g} s")
+    vreg = float(np.mean(wave["v(vreg)"][t >= start]))
+    try:
+        delays = restored_delays(t, wave["v(ref)"], wave["v(fb)"], vdd, start)
+    except LostEdge:
+        return None, vreg
+    return (float(delays[-1]) if delays.size else None), vreg
+
+
+def thresholds(env, run_dir):
+    """VREFSR, VREFLO and VREFHI from an operating point of the ladder."""
+    key = ("ladder", env["header"], env["netlist"], float(env["vdd"]))
+    if key not in _runs:
+        log = spice.run(ladder_deck(env), run_dir, "ladder", minutes=RUN_MINUTES)
+        found = spice.values(log)
+        missing = [name for name in ("vrefsr_v", "vreflo_v", "vrefhi_v") if name not in found]
+        if missing:
+            raise spice.SimulationError(f"ladder: no {', '.join(missing)} in the log")
+        _runs[key] = {name[:-2]: found[name] for name in ("vrefsr_v", "vreflo_v", "vrefhi_v")}
+    return _runs[key]
+
+
+def line_point(env, band, vctrl, f_clock, run_dir):
+    """Delay (None when no wavefront arrives within MEASURED_PERIODS) and VREG of one band at one VCTRL."""
+    key = ("line", env["header"], env["netlist"], float(env["vdd"]), band, round(vctrl, 5), round(f_clock, -5))
+    if key in _runs:
+        return _runs[key]
+    period = 1 / f_clock
+    stop = SETTLE + MEASURED_PERIODS * period
+    name = f"line_b{band}_{sum(1 for k in _runs if k[0] == 'line')}"
+    data = f"{name}.txt"
+    spice.run(line_deck(env, band, vctrl, period, stop, data), run_dir, name, minutes=RUN_MINUTES)
+    path = Path(run_dir) / data
+    wave = spice.read_wrdata(path)
+    path.unlink()
+    if wave["time"][-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
+    delay, vreg = reading(wave, float(env["vdd"]), SETTLE)
+    shown = f"{delay * 1e12:.1f} ps" if delay is not None else "no arrival"
+    print(f"lockpoint: band {band}, VCTRL {vctrl:.4f} V, {f_clock / 1e9:.3f} GHz: D {shown}, VREG {vreg:.4f} V",
+          flush=True)
+    _runs[key] = (delay, vreg)
+    return delay, vreg
+
+
+def next_vctrl(points, period, top):
+    """Next VCTRL of the search for D = period, from (VCTRL, D) points; D None is a delay beyond the run."""
+    longer = [(v, d) for v, d in points if d is None or d >= period]
+    shorter = [(v, d) for v, d in points if d is not None and d < period]
+    low = max(longer) if longer else None
+    high = min(shorter) if shorter else None
+
+    # Interpolate ln D inside a bracket, keeping clear of its ends
+    if low is not None and high is not None:
+        if low[1] is None:
+            return (low[0] + high[0]) / 2
+        guess = low[0] + math.log(low[1] / period) * (high[0] - low[0]) / math.log(low[1] / high[1])
+        width = high[0] - low[0]
+        return min(max(guess, low[0] + 0.1 * width), high[0] - 0.1 * width)
+
+    # Extrapolate from the two closest delays, or from the first slope
+    timed = sorted((abs(math.log(d / period)), v, d) for v, d in points if d is not None)
+    slope = FIRST_SLOPE
+    if len(timed) >= 2 and timed[0][1] != timed[1][1]:
+        measured = -math.log(timed[0][2] / timed[1][2]) / (timed[0][1] - timed[1][1])
+        if measured > 0:
+            slope = measured
+    if not timed:
+        return min(low[0] + 0.05, top)
+    step = math.log(timed[0][2] / period) / slope
+    guess = timed[0][1] + min(max(step, -MAX_STEP_V), MAX_STEP_V)
+    if low is not None:
+        guess = max(guess, low[0] + 0.001)
+    return min(guess, top)
+
+
+def lock_in_band(env, band, f_lock, start, top, run_dir, f_clock=None):
+    """VCTRL, VREG and delay of the run closest to D = 1 / f_lock, searching up from start (where D >= T)."""
+    period = 1 / f_lock
+    f_clock = f_lock if f_clock is None else f_clock
+    points, readings = [], {}
+    vctrl = start
+    for _ in range(MAX_RUNS):
+        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+        points.append((vctrl, delay))
+        readings[vctrl] = (delay, vreg)
+        if delay is not None and abs(delay - period) <= TOLERANCE:
+            return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay}
+        if vctrl >= top and delay is not None and delay > period:
+            raise LockError(f"band {band} is still {delay * 1e12:.1f} ps long at the RAILHI threshold {top:.4f} V")
+        vctrl = next_vctrl(points, period, top)
+
+    # Take the closest run when the secant has not met the tolerance
+    timed = [(abs(d - period), v) for v, d in points if d is not None]
+    if timed and min(timed)[0] <= LOOSE_TOLERANCE:
+        vctrl = min(timed)[1]
+        delay, vreg = readings[vctrl]
+        return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay}
+    raise LockError(f"band {band}: no delay within {LOOSE_TOLERANCE * 1e12:.0f} ps of {period * 1e12:.1f} ps "
+                    f"after {MAX_RUNS} runs")
+
+
+def first_vctrl(vreg):
+    """VCTRL expected to give a VREG, from the follower V_GS of the runs made so far."""
+    known = [key[5] - value[1] for key, value in _runs.items() if key[0] == "line"]
+    return vreg + (float(np.median(known)) if known else FIRST_VGS)
+
+
+def band_vctrl_at_vreg(env, band, target, vctrl, f_start, f_range, run_dir):
+    """VCTRL, delay, VREG and clock at which VREG meets target with the clock at the line's own delay."""
+    f_low, f_high = f_range
+    f_clock = min(max(f_start, f_low), f_high)
+    for _ in range(MAX_RUNS):
+        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+        f_next = f_low if delay is None else min(max(1 / delay, f_low), f_high)
+        if abs(vreg - target) <= VREG_TOLERANCE and abs(f_next - f_clock) <= FREQUENCY_TOLERANCE * f_clock:
+            return vctrl, delay, vreg, f_clock
+        vctrl += target - vreg
+        f_clock = f_next
+    raise LockError(f"band {band}: VREG did not settle within {VREG_TOLERANCE * 1e3:.0f} mV of {target:.4f} V")
+
+
+def lock_point(env, f_in_hz, run_dir):
+    """Band that the search accepts at f_in_hz, with its lock VCTRL, VREG and REF-to-FB delay."""
+    check_cells(Path(env["netlist"]).read_text())
+    levels = thresholds(env, run_dir)
+    flags = search_flags()
+    period = 1 / measure.as_scalar(f_in_hz, "input frequency", positive=True)
+    reasons = []
+    for band in range(4):
+
+        # Read the band at its search threshold
+        if flags[band] == "railsr":
+            start = levels["vrefsr"]
+            delay, _ = line_point(env, band, start, f_in_hz, run_dir)
+        else:
+            start, delay, _, _ = band_vctrl_at_vreg(env, band, levels["vreflo"], first_vctrl(levels["vreflo"]),
+                                                    f_in_hz, (f_in_hz, f_in_hz), run_dir)
+
+        # A delay short of the period there means a lock below the threshold
+        if delay is not None and delay < period:
+            reasons.append(f"band {band} is {delay * 1e12:.1f} ps at its {flags[band].upper()} threshold")
+            continue
+        point = lock_in_band(env, band, f_in_hz, start, levels["vrefhi"], run_dir)
+        point.update(vrefsr=levels["vrefsr"], vreflo=levels["vreflo"])
+        return point
+    raise LockError(f"the search fails at {f_in_hz / 1e9:.3f} GHz: " + "; ".join(reasons))
+
+
+def railsr_candidate(env, band, vctrl, f_in_hz, f_range, run_dir):
+    """Delay and VREG of a band at the search threshold, read with the clock at the band's own delay there.
+
+    Returns None with the delay when that delay lies outside the input range.
+    """
+    f_low, f_high = f_range
+    f_clock = min(max(f_in_hz, f_low), f_high)
+    delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+    if delay is None and f_clock != f_low:
+        f_clock = f_low
+        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+    if delay is None or not 1 / f_high <= delay <= 1 / f_low:
+        return None, delay
+    if abs(1 / delay - f_clock) > FREQUENCY_TOLERANCE * f_clock:
+        f_clock = 1 / delay
+        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+        if delay is None:
+            raise LockError(f"band {band} loses its wavefronts at VCTRL {vctrl:.4f} V and {f_clock / 1e9:.3f} GHz")
+    return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay, "f_lock_hz": f_clock,
+            "flag": "railsr"}, delay
+
+
+def raillo_candidate(env, band, vreflo, vrefhi, f_range, run_dir):
+    """Lowest lock of a band flagged by RAILLO: at VREG = VREFLO, or at the longest period of the range."""
+    f_low, f_high = f_range
+    vctrl, delay, vreg, f_clock = band_vctrl_at_vreg(env, band, vreflo, first_vctrl(vreflo), f_low, f_range,
+                                                     run_dir)
+
+    # A band slower than the range at VREFLO locks its longest period higher up
+    if delay is None or delay > 1 / f_low:
+        point = lock_in_band(env, band, f_low, vctrl, vrefhi, run_dir)
+        point.update(f_lock_hz=f_low, flag="range_low")
+        return point
+    if delay < 1 / f_high:
+        return None
+    return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay, "f_lock_hz": f_clock, "flag": "raillo"}
+
+
+def lowest_lock(env, f_in_hz, run_dir):
+    """Lowest lock VREG that the search allows at the corner over the input range.
+
+    A band flagged by RAILSR is read at VCTRL = VREFSR and counts when its delay there lies in the input range.
+    A band flagged by RAILLO is read where VREG meets VREFLO, or where its delay is the longest period of the
+    range when it is slower than that at VREFLO. It counts only at periods where the band below it locks under
+    VREFSR, because the search reaches it only then. Every candidate is read with the clock at its own delay.
+    """
+    check_cells(Path(env["netlist"]).read_text())
+    levels = thresholds(env, run_dir)
+    flags = search_flags()
+    f_range = input_range()
+    candidates, reasons = [], []
+    below = None
+    for band in range(4):
+        if flags[band] == "railsr":
+            point, below = railsr_candidate(env, band, levels["vrefsr"], f_in_hz, f_range, run_dir)
+            if point is None:
+                shown = "no arrival" if below is None else f"{below * 1e12:.1f} ps"
+                reasons.append(f"band {band} at VREFSR ({shown}) is outside the input range")
+            else:
+                candidates.append(point)
+            continue
+
+        # A band below that is slower than the range at VREFSR is accepted at every input frequency
+        if band and (below is None or below >= 1 / f_range[0]):
+            reasons.append(f"band {band} is never reached, because band {band - 1} is accepted over the whole range")
+            continue
+        point = raillo_candidate(env, band, levels["vreflo"], levels["vrefhi"], f_range, run_dir)
+        if point is None:
+            reasons.append(f"band {band} cannot lock in the input range above VREFLO")
+        elif band and below >= point["delay_s"]:
+            reasons.append(f"band {band} at its lowest is {point['delay_s'] * 1e12:.1f} ps, where band {band - 1} "
+                           "is still accepted")
+        else:
+            candidates.append(point)
+    if not candidates:
+        raise LockError("no band can lock in the input range: " + "; ".join(reasons))
+    for reason in reasons:
+        print(f"lockpoint: {reason}", flush=True)
+    lowest = min(candidates, key=lambda candidate: candidate["vreg"])
+    lowest.update(vrefsr=levels["vrefsr"], vreflo=levels["vreflo"])
+    return lowest

@@ -1,0 +1,215 @@
+"""Lock point tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from parade_tap import lockpoint
+from waves import PS, pulse_train, time_axis
+
+VDD = 0.7
+CASES = Path(__file__).resolve().parent / "cases"
+
+STAND_IN_S = 7.0
+STAND_IN_VGS = 0.24
+LEVELS = {"vrefsr": 0.52, "vreflo": 0.23, "vrefhi": 0.66}
+
+
+def restored(delay, period=400 * PS, first=100 * PS, stop=3000 * PS, lost_after=None):
+    """REF and FB pulse trains, FB one delay after each REF edge, optionally losing FB edges after a time."""
+    t = time_axis(stop, 0.5 * PS)
+    rises = np.arange(first, stop - period, period)
+    arrivals = rises + delay
+    if lost_after is not None:
+        arrivals = arrivals[(rises < lost_after) | (np.arange(rises.size) % 2 == 1)]
+    ref = pulse_train(t, rises, rises + period / 2, high=VDD)
+    fb = pulse_train(t, arrivals, arrivals + period / 2, high=VDD)
+    return t, ref, fb
+
+
+class StandIn:
+    """Line with D = D0 exp(-S (VCTRL - 0.5)) by band and VREG = VCTRL - 0.24 V."""
+
+    def __init__(self, d0):
+        self.d0 = d0
+
+    def point(self, env, band, vctrl, f_clock, run_dir):
+        delay = self.delay(band, vctrl)
+        return (None if delay > 1.2 / f_clock else delay), vctrl - STAND_IN_VGS
+
+    def delay(self, band, vctrl):
+        return self.d0[band] * math.exp(-STAND_IN_S * (vctrl - 0.5))
+
+    def vctrl(self, band, delay):
+        return 0.5 + math.log(self.d0[band] / delay) / STAND_IN_S
+
+
+@pytest.fixture
+def env(monkeypatch, tmp_path):
+    print("using a stand-in line")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in lockpoint.CELLS))
+    monkeypatch.setattr(lockpoint, "thresholds", lambda env, run_dir: dict(LEVELS))
+    monkeypatch.setattr(lockpoint, "_runs", {})
+    return {"header": "header.sp", "netlist": str(netlist), "vdd": VDD}
+
+
+def use(monkeypatch, d0):
+    line = StandIn([d * PS for d in d0])
+    monkeypatch.setattr(lockpoint, "line_point", line.point)
+    return line
+
+
+def test_restored_delay_known_answer():
+    print("REF to FB delay of 310 ps")
+    t, ref, fb = restored(310 * PS)
+    delays = lockpoint.restored_delays(t, ref, fb, VDD, 1e-9)
+    assert delays.size >= 3
+    assert delays == pytest.approx(310 * PS, abs=0.05 * PS)
+
+
+def test_restored_delay_starts_at_start():
+    t, ref, fb = restored(150 * PS)
+    assert lockpoint.restored_delays(t, ref, fb, VDD, 0).size == 7
+    assert lockpoint.restored_delays(t, ref, fb, VDD, 1.5e-9).size == 3
+
+
+def test_swapped_ref_and_fb_fail():
+    print("FB passed as REF")
+    t, ref, fb = restored(310 * PS)
+    with pytest.raises(ValueError):
+        lockpoint.restored_delays(t, fb, ref, VDD, 1e-9)
+
+
+def test_lost_edge_reads_as_no_arrival():
+    print("FB loses every other edge after 1.2 ns")
+    t, ref, fb = restored(200 * PS, lost_after=1.2e-9)
+    with pytest.raises(lockpoint.LostEdge):
+        lockpoint.restored_delays(t, ref, fb, VDD, 1e-9)
+    wave = {"time": t, "v(ref)": ref, "v(fb)": fb, "v(vreg)": np.full(t.size, 0.3)}
+    assert lockpoint.reading(wave, VDD, 1e-9) == (None, pytest.approx(0.3))
+
+
+def test_reading_takes_last_delay_and_mean_vreg():
+    t, ref, fb = restored(330 * PS)
+    vreg = np.where(t < 1e-9, 0.4, 0.31)
+    delay, level = lockpoint.reading({"time": t, "v(ref)": ref, "v(fb)": fb, "v(vreg)": vreg}, VDD, 1e-9)
+    assert delay == pytest.approx(330 * PS, abs=0.05 * PS)
+    assert level == pytest.approx(0.31)
+
+
+def test_reading_without_arrival_is_none():
+    t, ref, _ = restored(330 * PS)
+    wave = {"time": t, "v(ref)": ref, "v(fb)": np.zeros_like(t), "v(vreg)": np.full(t.size, 0.3)}
+    assert lockpoint.reading(wave, VDD, 1e-9)[0] is None
+
+
+def test_missing_or_garbled_waveform_fails():
+    print("waveform without FB, and with a NaN")
+    t, ref, fb = restored(330 * PS)
+    with pytest.raises(ValueError):
+        lockpoint.reading({"time": t, "v(ref)": ref, "v(vreg)": np.zeros_like(t)}, VDD, 1e-9)
+    fb[100] = math.nan
+    with pytest.raises(ValueError):
+        lockpoint.reading({"time": t, "v(ref)": ref, "v(fb)": fb, "v(vreg)": np.zeros_like(t)}, VDD, 1e-9)
+    with pytest.raises(ValueError):
+        lockpoint.reading({"time": t, "v(ref)": ref, "v(fb)": fb, "v(vreg)": np.zeros_like(t)}, VDD, 5e-9)
+
+
+def test_secant_hits_an_exponential_curve():
+    print("one secant step inside a bracket of an exponential curve")
+    line = StandIn([250 * PS, 380 * PS])
+    period = 300 * PS
+    points = [(v, line.delay(1, v)) for v in (0.5, 0.6)]
+    assert lockpoint.next_vctrl(points, period, 0.66) == pytest.approx(line.vctrl(1, period), abs=1e-9)
+
+
+def test_secant_steps_up_from_a_long_line():
+    period = 300 * PS
+    assert lockpoint.next_vctrl([(0.5, None)], period, 0.66) == pytest.approx(0.55)
+    first = lockpoint.next_vctrl([(0.5, 400 * PS)], period, 0.66)
+    assert first == pytest.approx(0.5 + math.log(4 / 3) / lockpoint.FIRST_SLOPE)
+    assert lockpoint.next_vctrl([(0.5, 400 * PS)], period, 0.52) == pytest.approx(0.52)
+
+
+def test_lock_point_takes_first_band_at_or_above_vrefsr(env, tmp_path, monkeypatch):
+    print("3.2 GHz: band 0 locks below VREFSR, band 1 above it")
+    line = use(monkeypatch, [250, 380, 520, 700])
+    period = 1 / 3.2e9
+    point = lockpoint.lock_point(env, 3.2e9, tmp_path)
+    assert point["band"] == 1
+    assert point["vctrl"] == pytest.approx(line.vctrl(1, period), abs=0.2e-3)
+    assert point["delay_s"] == pytest.approx(period, abs=lockpoint.TOLERANCE)
+    assert point["vreg"] == pytest.approx(point["vctrl"] - STAND_IN_VGS)
+    assert (point["vrefsr"], point["vreflo"]) == (LEVELS["vrefsr"], LEVELS["vreflo"])
+
+
+def test_lock_point_band_follows_frequency(env, tmp_path, monkeypatch):
+    use(monkeypatch, [250, 380, 520, 700])
+    assert lockpoint.lock_point(env, 5.0e9, tmp_path)["band"] == 0
+    assert lockpoint.lock_point(env, 4.0e9, tmp_path)["band"] == 1
+    assert lockpoint.lock_point(env, 2.3e9, tmp_path)["band"] == 2
+    assert lockpoint.lock_point(env, 2.0e9, tmp_path)["band"] == 3
+
+
+def test_lock_point_fails_when_every_band_is_rejected(env, tmp_path, monkeypatch):
+    print("a line too fast for the input in every band")
+    use(monkeypatch, [100, 110, 120, 130])
+    with pytest.raises(lockpoint.LockError):
+        lockpoint.lock_point(env, 2.4e9, tmp_path)
+
+
+def test_lowest_lock_at_vrefsr(env, tmp_path, monkeypatch):
+    print("lowest lock where band 1 meets VREFSR, band 2 slower than the range there")
+    line = use(monkeypatch, [250, 380, 520, 700])
+    lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
+    delay = line.delay(1, LEVELS["vrefsr"])
+    assert lowest["band"] == 1
+    assert lowest["flag"] == "railsr"
+    assert lowest["vctrl"] == pytest.approx(LEVELS["vrefsr"])
+    assert lowest["vreg"] == pytest.approx(LEVELS["vrefsr"] - STAND_IN_VGS)
+    assert lowest["delay_s"] == pytest.approx(delay)
+    assert lowest["f_lock_hz"] == pytest.approx(1 / delay)
+
+
+def test_lowest_lock_reaches_band_3(env, tmp_path, monkeypatch):
+    print("band 2 at VREFSR inside the range, so band 3 is reached at 2.4 GHz and locks lower")
+    line = use(monkeypatch, [250, 300, 360, 430])
+    lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
+    assert lowest["band"] == 3
+    assert lowest["flag"] == "range_low"
+    assert lowest["f_lock_hz"] == pytest.approx(2.4e9)
+    assert lowest["vctrl"] == pytest.approx(line.vctrl(3, 1 / 2.4e9), abs=0.2e-3)
+    assert lowest["vreg"] < LEVELS["vrefsr"] - STAND_IN_VGS
+
+
+def test_lowest_lock_band_3_just_slower_than_range_at_vreflo(env, tmp_path, monkeypatch):
+    print("band 3 at VREFLO a few ps longer than the longest period")
+    line = use(monkeypatch, [250, 300, 360, 340])
+    lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
+    assert (lowest["band"], lowest["flag"]) == (3, "range_low")
+    assert lowest["vctrl"] == pytest.approx(line.vctrl(3, 1 / 2.4e9), abs=0.2e-3)
+    assert lowest["vreg"] > LEVELS["vreflo"]
+
+
+def test_lowest_lock_band_3_at_vreflo(env, tmp_path, monkeypatch):
+    print("band 3 fast enough at VREFLO for the range")
+    use(monkeypatch, [250, 300, 360, 320])
+    lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
+    assert lowest["band"] == 3
+    assert lowest["flag"] == "raillo"
+    assert lowest["vreg"] == pytest.approx(LEVELS["vreflo"], abs=lockpoint.VREG_TOLERANCE)
+
+
+def test_input_range_and_flags_come_from_the_tables():
+    assert lockpoint.input_range() == (pytest.approx(2.4e9), pytest.approx(3.2e9))
+    assert lockpoint.search_flags() == ["railsr", "railsr", "railsr", "raillo"]
+    with pytest.raises(ValueError):
+        lockpoint.search_flags(CASES / "control_bad_flag.toml")
+
+
+def test_netlist_without_a_cell_fails():
+    with pytest.raises(ValueError, match="pt_ladder"):
+        lockpoint.check_cells(".subckt pt_stage a b\n.ends\n")
