@@ -17,13 +17,14 @@ import numpy as np  # noqa: E402
 from parade_tap import blocks, measure, spice  # noqa: E402
 import tuning  # noqa: E402
 from model.figures import agreement_pct, model_bandwidth, step_response  # noqa: E402
-from model.loop import BandLine  # noqa: E402
+from model.loop import BandLine, follower_shift  # noqa: E402
 from model.search import CalibrationError, accepted_band, control_table  # noqa: E402
 
 SETTLE_WINDOW = 20
 
-# The fitted curves read the line up to 9 % short, and a line preset long is first pumped the wrong way
-PRESET_SHORT = 0.15
+# The settled curves put the line within about 2 % of the loop run, and a line preset long is first pumped
+# the wrong way
+PRESET_SHORT = 0.08
 FIT_SHARE = 0.05
 STEP_SHARE = 1 / 16
 EDGE = 20e-12
@@ -60,7 +61,7 @@ def window(params, band):
 
 def preset_vctrl(params, band, period, vctrl_lock):
     """VCTRL at which the fitted line is PRESET_SHORT of a period short, so that the loop must lengthen it."""
-    line = BandLine(params.bands[band], params.tuning_clock_hz, params.vdd)
+    line = BandLine(params.bands[band], params.tuning_clock_hz, params.vdd, follower_shift(params, 1 / period))
     target = period * (1 - PRESET_SHORT)
     low, high = vctrl_lock, params.vdd - tuning.VH_MARGIN
     if not line.delay_at(line.vreg_at(high), period) < target:

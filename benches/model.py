@@ -15,11 +15,12 @@ sys.path.insert(2, str(ROOT / "python"))
 
 from model.figures import model_bandwidth, sweep  # noqa: E402
 from parade_tap import blocks  # noqa: E402
-from model.search import CalibrationError, control_table, delta_sr_budget  # noqa: E402
+from model.search import CalibrationError, control_table, delta_sr_budget, delta_sr_range  # noqa: E402
 
 FIN_LOW = 2.4e9
 FIN_HIGH = 3.2e9
 FREQUENCIES = 9
+SEARCH_FREQUENCIES = 81
 FIT_MINUTES = 10
 RATE_CHANGE_AT = 3e-6
 RATE_CHANGES = ((2.4e9, 3.2e9), (3.2e9, 2.4e9), (2.8e9, 3.2e9), (2.8e9, 2.4e9), (2.6e9, 3.0e9), (3.0e9, 2.6e9))
@@ -129,9 +130,13 @@ def main():
     if found:
         figures.update(found)
     budget = delta_sr_budget(params, control)
-    print(f"model: recommended delta_SR {budget['delta_sr_v'] * 1e3:.1f} mV (band step "
+    print(f"model: delta_SR from the band curves {budget['delta_sr_v'] * 1e3:.1f} mV (band step from VDD "
           f"{budget['band_step_v'] * 1e3:.1f} mV, comparator offset {budget['offset_v'] * 1e3:.0f} mV, "
           f"ripple {budget['ripple_v'] * 1e3:.2f} mV), in use {budget['delta_sr_in_use_v'] * 1e3:.1f} mV", flush=True)
+    span = delta_sr_range(params, sweep(FIN_LOW, FIN_HIGH, SEARCH_FREQUENCIES))
+    print(f"model: delta_SR over the input range {span['least_v'] * 1e3:.1f} to {span['greatest_v'] * 1e3:.1f} mV "
+          f"({span['least_v'] / env['vdd']:.3f} to {span['greatest_v'] / env['vdd']:.3f} VDD) with "
+          f"{span['margin_v'] * 1e3:.1f} mV of offset and ripple", flush=True)
 
     # Start cases through pt_ctrl under cocotb
     from simulate import StartCase, run_start_cases

@@ -27,6 +27,11 @@ CODES = range(4)
 FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "interp_delay", "line")
 CLOOP_CODE = 2
 
+# Settled VREG at the tuning clock and at the top of the input range, from below the curve's VREG
+SETTLE_DECKS = {"settle_low": None, "settle_high": 3.2e9}
+SETTLE_START_BELOW = 0.04
+SETTLE_DRIFT_MAX_MV = 1.0
+
 # Regulator pole from VREG steps whose line runs above this VREG, averaged from 50 ps after the step
 LINE_VREG_MIN = 0.25
 POLE_WINDOW_START = 50e-12
@@ -44,6 +49,8 @@ NOTES = [
     "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
     "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
     "t_start_s: settle_ns of the start-up deck",
+    "follower_shift_v: VCTRL offset of the settle deck's VREG from the band curve, in the slowest band whose "
+    "curve reaches the tuning clock period, at the tuning clock and at 3.2 GHz for the slope in ln(fin)",
 ]
 
 INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -68,6 +75,7 @@ RANGES = {
     "interp_ps": (3.0, 500.0),
     "edges": (0.0, 100.0),
     "settle_ns": (0.05, 2000.0),
+    "drift_mv": (-50.0, 50.0),
     "_v": (-0.1, 1.0),
 }
 
@@ -221,6 +229,49 @@ def line_figures(figures):
     return curves, clock_hz, timing, pole_hz, late
 
 
+def settle_point(bands, clock_hz):
+    """Slowest band whose curve reaches one clock period, with the VCTRL and VREG of the curve there."""
+    period = 1 / clock_hz
+    for band in sorted(bands, reverse=True):
+        curve = bands[band]
+        running = np.isfinite(curve.delay)
+        delay, vctrl, vreg = curve.delay[running], curve.vctrl[running], curve.vreg[running]
+        if delay.size >= 2 and delay.min() <= period <= delay.max():
+            hold = float(np.interp(math.log(period), np.log(delay[::-1]), vctrl[::-1]))
+            return band, hold, float(np.interp(hold, curve.vctrl, curve.vreg))
+    raise FitError("no band of the line deck reaches one clock period, so the settle deck has no operating point")
+
+
+def settle_deck(folder, name, band, vctrl, vreg, clock_hz, decks=DECKS):
+    """Copy of the settle deck at a band, VCTRL and clock, in the fit's own folder."""
+    text = (Path(decks) / "settle.sp").read_text()
+    setting = (f".param fclock={clock_hz:.6g} edge=25p vhold={vctrl:.4f} vstart={vreg - SETTLE_START_BELOW:.4f} "
+               f"band0={band & 1} band1={band >> 1}")
+    text, count = re.subn(r"(?m)^\.param fclock=.*$", setting, text)
+    if count != 1:
+        raise FitError("the settle deck has no .param fclock line to set")
+    target = Path(folder) / "decks"
+    target.mkdir(parents=True, exist_ok=True)
+    (target / f"{name}.sp").write_text(text)
+    return target
+
+
+def follower_figures(low, high, curve, clock_hz):
+    """Shift of the settled VREG along VCTRL at the tuning clock, and its slope in ln(fin)."""
+    shifts = []
+    for figures, clock in ((low, clock_hz), (high, SETTLE_DECKS["settle_high"])):
+        if abs(figure(figures, "settle_clock_ghz", "clock_ghz") * 1e9 - clock) > 1e6:
+            raise FitError(f"the settle deck ran at {figures['settle_clock_ghz']:g} GHz, not {clock / 1e9:g} GHz")
+        drift = figure(figures, "settle_drift_mv")
+        if abs(drift) > SETTLE_DRIFT_MAX_MV:
+            raise FitError(f"VREG still moved {drift:+.2f} mV over two periods of the settle deck")
+        vreg = figure(figures, "settle_vreg_v")
+        if not curve.vreg[0] <= vreg <= curve.vreg[-1]:
+            raise FitError(f"settle deck: VREG {vreg:.4f} V is outside the band curve")
+        shifts.append(figure(figures, "settle_vctrl_v") - float(np.interp(vreg, curve.vreg, curve.vctrl)))
+    return shifts[0], (shifts[1] - shifts[0]) / math.log(SETTLE_DECKS["settle_high"] / clock_hz)
+
+
 def pump_figures(figures):
     """Pump curves at every ICP code and the largest idle leakage in the window, signed."""
     pump = {}
@@ -289,9 +340,26 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
         found[name], cpu[name] = runner(name, header, netlist, folder, left, decks)
         print(f"fit: {name} deck took {cpu[name]:.1f} s of CPU", flush=True)
 
+    # Settle the line at the lock point of the slowest band that reaches the tuning clock
+    try:
+        bands, clock_hz = line_figures(found["line"])[:2]
+    except ValueError as garbled:
+        raise FitError(str(garbled)) from garbled
+    held_band, held_vctrl, held_vreg = settle_point(bands, clock_hz)
+    for name, clock in SETTLE_DECKS.items():
+        left = minutes - (time.monotonic() - start) / 60
+        if left <= 0:
+            raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
+        source = decks
+        if runner is run_deck:
+            source = settle_deck(folder, name, held_band, held_vctrl, held_vreg, clock or clock_hz, decks)
+        found[name], cpu[name] = runner(name, header, netlist, folder, left, source)
+        print(f"fit: {name} deck took {cpu[name]:.1f} s of CPU", flush=True)
+
     # Fit each group of figures
     try:
         bands, clock_hz, (ck_to_p0, t_r), pole_hz, late = line_figures(found["line"])
+        shift, shift_slope = follower_figures(found["settle_low"], found["settle_high"], bands[held_band], clock_hz)
         pump, leak = pump_figures(found["pump"])
         c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
         offset, overlap, blind = detector_figures(found["pfd"], slope)
@@ -316,8 +384,13 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
             ck_to_p0_s=ck_to_p0,
             interp_delay_s=figure(found["interp_delay"], "interp_ps") * 1e-12,
+            follower_shift_v=shift,
+            follower_shift_slope_v=shift_slope,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
-                           "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in FIT_DECKS)],
+                           f"settle decks in band {held_band} at VCTRL {held_vctrl:.4f} V: the curves move "
+                           f"{shift * 1e3:+.1f} mV at the tuning clock and {shift_slope * 1e3:+.1f} mV per unit "
+                           "of ln(fin)",
+                           "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in cpu)],
         )
     except ValueError as garbled:
         raise FitError(str(garbled)) from garbled

@@ -49,14 +49,19 @@ def monitor_level(delay, period, ck_to_p0, interp_delay, code):
     return level_at(ck_to_p0 + interp_delay + (code % 128) * delay / 128, period)
 
 
+def follower_shift(params, fin_hz):
+    """VCTRL by which the settled line needs more control than the line deck's curve for the same VREG."""
+    return params.follower_shift_v + params.follower_shift_slope_v * math.log(fin_hz / params.tuning_clock_hz)
+
+
 class BandLine:
     """VREG against VCTRL and delay against VREG of one band, with the point where the line stops."""
 
-    def __init__(self, curve, tuning_clock_hz, vdd):
+    def __init__(self, curve, tuning_clock_hz, vdd, shift=0.0):
         running = np.isfinite(curve.delay)
         if not np.any(running):
             raise ValueError("a band curve needs a running point")
-        self.vctrl = curve.vctrl
+        self.vctrl = curve.vctrl + shift
         self.vreg = curve.vreg
         self.vdd = vdd
         self.run_vreg = curve.vreg[running]
@@ -142,9 +147,9 @@ class Loop:
         if not fin_hz > 0:
             raise ValueError("the input frequency must be positive")
         self.params = params
-        self.lines = {number: BandLine(curve, params.tuning_clock_hz, params.vdd)
-                      for number, curve in params.bands.items()}
         self.fin_hz = fin_hz
+        self.lines, self.shift = {}, None
+        self.line(0)
         self.armed = armed
         self.phase_s = phase_s
         self.time_s = time_s
@@ -155,8 +160,8 @@ class Loop:
         self.band = band
         self.icp = icp
         self.vctrl = min(max(vctrl, 0.0), params.vdd)
-        self.vreg = self.lines[band].vreg_at(self.vctrl)
-        self.delay = self.lines[band].delay_at(self.vreg, self.period_s)
+        self.vreg = self.line(band).vreg_at(self.vctrl)
+        self.delay = self.line(band).delay_at(self.vreg, self.period_s)
         self.error = math.nan
 
         # PFD and sampler state
@@ -168,6 +173,15 @@ class Loop:
         self.mon = 0
         self.flags = None
         self.sample_taps(0)
+
+    def line(self, band):
+        # Rebuild the lines after a rate change, since the follower's V_GS follows the line current
+        shift = follower_shift(self.params, self.fin_hz)
+        if shift != self.shift:
+            p = self.params
+            self.lines = {number: BandLine(curve, p.tuning_clock_hz, p.vdd, shift) for number, curve in p.bands.items()}
+            self.shift = shift
+        return self.lines[band]
 
     @property
     def period_s(self):
@@ -235,7 +249,7 @@ class Loop:
         p = self.params
         period = self.period_s
         self.band, self.icp = band, icp
-        line = self.lines[band]
+        line = self.line(band)
         start = Record(self.time_s, self.vctrl, self.vreg, self.delay, math.nan)
 
         # Update the PFD and pump

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.loop import BandLine, check_params
+from model.loop import BandLine, check_params, follower_shift
 
 CONTROL = Path(__file__).resolve().parent / "control.toml"
 
@@ -41,7 +41,7 @@ def running_floor(line, period, top):
 
 def lock_point(params, band, fin_hz):
     """Settled VCTRL and VREG at which the band's delay is one period, or the reason there is none."""
-    line = BandLine(params.bands[band], params.tuning_clock_hz, params.vdd)
+    line = BandLine(params.bands[band], params.tuning_clock_hz, params.vdd, follower_shift(params, fin_hz))
     period = 1 / fin_hz
     top = params.preset_vctrl_v
     delay = lambda vctrl: line.delay_at(line.vreg_at(vctrl), period)  # noqa: E731
@@ -99,19 +99,25 @@ def curve_vctrl(curve, delay):
 
 
 def delta_sr_budget(params, control=None):
-    """Least search margin below VDD: the VCTRL step between adjacent bands at the top, offset and ripple."""
+    """Least search margin below VDD from the band curves: the step to the next band, offset and ripple.
+
+    The next band starts at the preset, so the step runs from VDD down to the VCTRL at which the band below has
+    the delay that the next band has at the preset.
+    """
     check_params(params)
     icp_by_band = (control or control_table())["icp_by_band"]
     steps = []
     for band in range(3):
-        upper = params.bands[band + 1]
-        running = np.isfinite(upper.delay)
-        top = min(float(upper.vctrl[running][-1]), params.vref_hi_v)
-        delay = float(np.exp(np.interp(top, upper.vctrl[running], np.log(upper.delay[running]))))
+        upper = BandLine(params.bands[band + 1], params.tuning_clock_hz, params.vdd)
+        delay = upper.delay_at(upper.vreg_at(params.preset_vctrl_v), math.inf)
+
+        # A band whose line stops at the preset has no start delay to step to
+        if not math.isfinite(delay):
+            continue
         below = curve_vctrl(params.bands[band], delay)
         if below is None:
-            raise ValueError(f"band {band} does not reach the delay of band {band + 1} at its top")
-        steps.append(top - below)
+            raise ValueError(f"band {band} does not reach the delay of band {band + 1} at the preset")
+        steps.append(params.vdd - below)
 
     # Ripple of VCTRL from the pulses of a locked period
     ripples = []
@@ -120,6 +126,8 @@ def delta_sr_budget(params, control=None):
         top = min(float(params.bands[band].vctrl[-1]), params.vref_hi_v)
         current = max(np.interp(top, pump.vctrl, pump.i_up), np.interp(top, pump.vctrl, pump.i_dn))
         ripples.append(current * (abs(params.pfd_offset_s) + params.overlap_s) / params.c_loop_f)
+    if not steps:
+        raise ValueError("no band above 0 runs at the preset")
     step, ripple = max(steps), max(ripples)
     return {
         "band_step_v": step,
@@ -128,3 +136,45 @@ def delta_sr_budget(params, control=None):
         "delta_sr_v": step + COMPARATOR_OFFSET_V + ripple,
         "delta_sr_in_use_v": params.vdd - params.vref_sr_v,
     }
+
+
+def reachable_long_starts(params, fin_hz, vref_sr, margin):
+    """Bands that the search can reach at an input frequency although their preset delay is longer than T.
+
+    A band below 3 may be rejected when its lock VCTRL lies less than the margin above the threshold, or when it
+    has no lock point at all, so the search may go on to the next band.
+    """
+    found = []
+    for band in range(4):
+        point, reason = lock_point(params, band, fin_hz)
+        if point is None and "preset delay" in reason:
+            found.append(band)
+        if band == 3 or (point is not None and point[0] >= vref_sr + margin):
+            break
+    return found
+
+
+def delta_sr_range(params, frequencies, margin=None, step=SCAN_STEP_V):
+    """Least and greatest Δ_SR below VDD for the search over the input frequencies.
+
+    The least keeps every band that the search can reach starting short of a period, with the comparator offset
+    and the ripple as margin. The greatest keeps the threshold that margin above the bottom of the window of
+    bands 0 to 2, where VREG reaches VREFLO.
+    """
+    check_params(params)
+    if margin is None:
+        margin = COMPARATOR_OFFSET_V + delta_sr_budget(params)["ripple_v"]
+    least = None
+    delta = 0.0
+    while delta < params.vdd:
+        vref_sr = params.vdd - delta
+        if not any(reachable_long_starts(params, fin, vref_sr, margin) for fin in frequencies):
+            least = delta
+            break
+        delta += step
+    if least is None:
+        raise ValueError("no search threshold keeps every reachable band short of a period")
+    bottoms = [float(np.interp(params.vref_lo_v, curve.vreg, curve.vctrl))
+               for band, curve in params.bands.items() if band < 3]
+    greatest = params.vdd - max(bottoms) - margin
+    return {"least_v": least, "greatest_v": greatest, "margin_v": margin}

@@ -24,30 +24,30 @@ Ntp1a gp1 ICP1 vbpc VSS nmos_lvt l=20n nfin=1
 Ntp1b gp1 icp1b vbpc VDD pmos_lvt l=20n nfin=1
 Ntp1c gp1 ICP1 VDD VDD pmos_lvt l=20n nfin=1
 
-* main sink, 46 + 10 ICP0 + 20 ICP1 uA
-Nsb1 sn VBN sb VSS nmos_lvt l=20n nfin=23 $ 11.5 units, 46 uA at code 00, for 60 to 120 MHz at the S of the tuning bench
-Nsb2 sb VBN VSS VSS nmos_lvt l=20n nfin=23
-Ns01 sn gn0 s0 VSS nmos_lvt l=20n nfin=5 $ 2.5 units, ICP0 step of 10 uA
-Ns02 s0 gn0 VSS VSS nmos_lvt l=20n nfin=5
+* main sink, 56 + 12 ICP0 + 20 ICP1 uA
+Nsb1 sn VBN sb VSS nmos_lvt l=20n nfin=28 $ 14 units, 56 uA at code 00, so that codes 2 and 3 (76 and 88 uA) hold the model's bandwidth in 66 to 108 MHz
+Nsb2 sb VBN VSS VSS nmos_lvt l=20n nfin=28
+Ns01 sn gn0 s0 VSS nmos_lvt l=20n nfin=6 $ 3 units, ICP0 step of 12 uA
+Ns02 s0 gn0 VSS VSS nmos_lvt l=20n nfin=6
 Ns11 sn gn1 s1 VSS nmos_lvt l=20n nfin=10 $ 5 units, ICP1 step of 20 uA
 Ns12 s1 gn1 VSS VSS nmos_lvt l=20n nfin=10
 
 * main source, four fins for each sink fin
-Npb spb vbpc VDD VDD pmos_lvt l=20n nfin=92 $ single device at 0.5 uA a fin for compliance at VDD - 60 mV, ratio held by the replica loop
-Np0 sp0 gp0 VDD VDD pmos_lvt l=20n nfin=20 $ ICP0 leg, 10 uA
+Npb spb vbpc VDD VDD pmos_lvt l=20n nfin=112 $ single device at 0.5 uA a fin for compliance at VDD - 60 mV, ratio held by the replica loop
+Np0 sp0 gp0 VDD VDD pmos_lvt l=20n nfin=24 $ ICP0 leg, 12 uA
 Np1 sp1 gp1 VDD VDD pmos_lvt l=20n nfin=40 $ ICP1 leg, 20 uA
 
 * source steering, one switch pair a leg
-Nwub VCTRL INCB spb VDD pmos_lvt l=20n nfin=23 $ one fin for 2 uA in every leg and in the replica, so each drops what Nrpw drops
-Nwuib vidle INC spb VDD pmos_lvt l=20n nfin=23
-Nwu0 VCTRL INCB sp0 VDD pmos_lvt l=20n nfin=5
-Nwui0 vidle INC sp0 VDD pmos_lvt l=20n nfin=5
+Nwub VCTRL INCB spb VDD pmos_lvt l=20n nfin=28 $ one fin for 2 uA in every leg and in the replica, so each drops what Nrpw drops
+Nwuib vidle INC spb VDD pmos_lvt l=20n nfin=28
+Nwu0 VCTRL INCB sp0 VDD pmos_lvt l=20n nfin=6
+Nwui0 vidle INC sp0 VDD pmos_lvt l=20n nfin=6
 Nwu1 VCTRL INCB sp1 VDD pmos_lvt l=20n nfin=10
 Nwui1 vidle INC sp1 VDD pmos_lvt l=20n nfin=10
 
 * sink steering
-Nwd VCTRL DEC sn VSS nmos_lvt l=20n nfin=7 $ 8 uA a fin: the sink has 0.4 V of headroom at the bottom of the window
-Nwdi vidle DECB sn VSS nmos_lvt l=20n nfin=7
+Nwd VCTRL DEC sn VSS nmos_lvt l=20n nfin=9 $ under 10 uA a fin at code 11: the sink has 0.4 V of headroom at the bottom of the window
+Nwdi vidle DECB sn VSS nmos_lvt l=20n nfin=9
 
 * replica branch
 Nrp rp vbpc VDD VDD pmos_lvt l=20n nfin=16 $ 8 uA, same density as Npb

@@ -1,5 +1,6 @@
 """Control package generator"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,7 +27,7 @@ def test_committed_package_is_current(tmp_path):
 def test_package_packs_band_tables(tmp_path):
     out = tmp_path / "pt_ctrl_pkg.sv"
     table = (ROOT / "model" / "control.toml").read_text()
-    table = table.replace("icp_by_band = [2, 2, 3, 3]", "icp_by_band = [0, 1, 2, 3]")
+    table = re.sub(r"(?m)^icp_by_band = .*$", "icp_by_band = [0, 1, 2, 3]", table)
     table = table.replace('search_flag = ["railsr", "railsr", "railsr", "raillo"]',
                           'search_flag = ["raillo", "railsr", "railsr", "railsr"]')
     source = tmp_path / "control.toml"

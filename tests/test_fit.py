@@ -266,3 +266,30 @@ def test_offset_is_the_steady_drift_over_the_slope():
     cloop = case_figures("cloop")
     slope = (cloop["up_slope_mv_per_ns"] + cloop["dn_slope_mv_per_ns"]) / 2 * 1e6
     assert params.pfd_offset_s == pytest.approx(-fit.steady_drift(groups) / slope)
+
+
+# Settled line supply
+
+def test_settle_decks_give_the_follower_shift():
+    params = fitted()
+    assert params.follower_shift_v == pytest.approx(0.015, abs=0.0005)
+    assert params.follower_shift_slope_v == pytest.approx(0.009 / math.log(3.2 / 2.4), abs=0.002)
+
+
+def test_settle_point_takes_the_slowest_band_that_reaches_the_period():
+    bands, clock = fit.line_figures(case_figures("line"))[:2]
+    band, vctrl, _ = fit.settle_point(bands, clock)
+    curve = bands[band]
+    delay = np.exp(np.interp(vctrl, curve.vctrl, np.log(curve.delay)))
+    assert band == 3
+    assert delay == pytest.approx(1 / clock, rel=0.02)
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"settle_low": {"settle_drift_mv": 2.5}}, "still moved"),
+    ({"settle_high": {"settle_clock_ghz": 2.4}}, "not 3.2 GHz"),
+    ({"settle_low": {"settle_vreg_v": None}}, "settle_vreg_v"),
+], ids=["drifting", "swapped clock", "missing"])
+def test_a_bad_settle_deck_fails(changes, reason):
+    with pytest.raises(fit.FitError, match=reason):
+        fitted(changes)

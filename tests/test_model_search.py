@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.params import BandCurve, Params  # noqa: E402
-from model.search import CalibrationError, accepted_band, control_table, delta_sr_budget, lock_point  # noqa: E402
+from model.search import (CalibrationError, accepted_band, control_table, delta_sr_budget,  # noqa: E402
+                          delta_sr_range, lock_point, reachable_long_starts)
 
 CASE = ROOT / "tests/cases/model_params.json"
 FIN = 2.4e9
@@ -63,13 +64,33 @@ def test_line_stopping_short_of_the_period_fails():
 
 
 def test_delta_sr_budget():
-    budget = delta_sr_budget(case_params())
+    budget = delta_sr_budget(case_params(preset_vctrl_v=0.66))
 
-    # Adjacent bands differ by 1.2x in delay at S = 6 /V
-    assert budget["band_step_v"] == pytest.approx(math.log(1.2) / 6, abs=0.002)
+    # Adjacent bands differ by 1.2x in delay at S = 6 /V, and the next band starts at the preset 40 mV below VDD
+    assert budget["band_step_v"] == pytest.approx(0.04 + math.log(1.2) / 6, abs=0.002)
     assert budget["ripple_v"] == pytest.approx(80e-6 * 16e-12 / 1e-12, rel=0.01)
     assert budget["delta_sr_v"] == pytest.approx(budget["band_step_v"] + 0.020 + budget["ripple_v"])
     assert budget["delta_sr_in_use_v"] == pytest.approx(0.17)
+
+
+def test_search_reaches_a_band_that_starts_long():
+    # Band 3 starts at 335 ps from the preset, so at 3 GHz the search must stop in band 2 at 0.6785 V
+    params = case_params()
+    assert reachable_long_starts(params, 3.0e9, 0.70, 0.02) == [3]
+    assert reachable_long_starts(params, 3.0e9, 0.65, 0.02) == []
+    assert reachable_long_starts(params, 2.4e9, 0.70, 0.02) == []
+
+
+def test_delta_sr_range():
+    span = delta_sr_range(case_params(), [2.4e9, 3.0e9], margin=0.02)
+    assert span["least_v"] == pytest.approx(0.7 - 0.6785 + 0.02, abs=0.0015)
+
+    # Window bottoms of bands 0 to 2 sit where VREG = VREFLO, the highest at 0.48 V in band 2
+    assert span["greatest_v"] == pytest.approx(0.7 - 0.48 - 0.02, abs=0.002)
+
+
+def test_delta_sr_range_without_long_starts():
+    assert delta_sr_range(case_params(), [2.4e9], margin=0.02)["least_v"] == 0.0
 
 
 def test_control_table_reads():
@@ -99,3 +120,10 @@ def test_band_running_at_one_point_is_never_accepted():
         params.bands[3] = BandCurve(curve.vctrl, curve.vreg, np.where(curve.vctrl == curve.vctrl[-1], delay, np.nan))
         with pytest.raises(CalibrationError, match="band 3"):
             accepted_band(params, FIN)
+
+
+def test_follower_shift_moves_the_lock_point():
+    # The case curves run at the tuning clock of 2.4 GHz, so a 3.2 GHz input adds the slope times ln(4/3)
+    base = lock_point(case_params(), 0, 3.2e9)[0][0]
+    moved = lock_point(case_params(follower_shift_v=0.010, follower_shift_slope_v=0.020), 0, 3.2e9)[0][0]
+    assert moved - base == pytest.approx(0.010 + 0.020 * math.log(3.2 / 2.4), abs=1e-4)

@@ -11,7 +11,7 @@ from cocotb.triggers import Timer
 
 from harness import (BAND_OVR, CONTROL, ICP_OVR, LANE, LOCK_CHECKS, LOL_CHECKS, MON_CODE, MON_COUNT, MON_CTRL,
                      MON_FIRST, SEARCH, START_BAND, STATUS, Bench, lane_vectors)
-from model.loop import BandLine, monitor_level
+from model.loop import BandLine, follower_shift, monitor_level
 from model.params import Params
 from model.search import CalibrationError, accepted_band, lock_point, running_floor
 
@@ -26,8 +26,9 @@ def band_locks(params, band, fin_hz):
     return point is not None and point[1] >= params.vref_lo_v
 
 
-def line(params, band):
-    return BandLine(params.bands[band], params.tuning_clock_hz, params.vdd)
+def line(params, band, fin_hz=None):
+    fin_hz = fin_hz or params.tuning_clock_hz
+    return BandLine(params.bands[band], params.tuning_clock_hz, params.vdd, follower_shift(params, fin_hz))
 
 
 def open_delay(params, band, vreg):
@@ -123,7 +124,7 @@ def harmonic_start_band(params):
     for fin_hz in inputs:
         period = 1 / fin_hz
         for band in (1, 2, 3):
-            delay = open_delay(params, band, line(params, band).vreg_at(params.preset_vctrl_v))
+            delay = open_delay(params, band, line(params, band, fin_hz).vreg_at(params.preset_vctrl_v))
             if period + params.blind_s + margin < delay < 2 * period - margin:
                 return fin_hz, band
     return None, None
@@ -195,7 +196,7 @@ async def dead_tail(bench, failures):
 
     # Drop VCTRL below the point where the last taps stop
     loop = bench.loop
-    band_line = line(bench.params, bench.outputs["band"])
+    band_line = loop.line(bench.outputs["band"])
     floor = running_floor(band_line, bench.period_s, loop.vctrl)
     loop.vctrl = max((floor or loop.vctrl) - 0.02, 0.0)
     loop.vreg = band_line.vreg_at(loop.vctrl)
