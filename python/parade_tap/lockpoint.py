@@ -99,16 +99,19 @@ def interp_lines(name, supply, tap_prefix=""):
             f"C{name}out {out} 0 {{0.15f*wire}}"]
 
 
-def core_lines(prefix, band, supply, vctrl, vdd):
-    """Input buffer, bias, regulator, line and every tap load of one copy, with its nodes prefixed."""
+def core_lines(prefix, band, supply, vctrl):
+    """Input buffer, bias, regulator, line and every tap load of one copy, with its nodes prefixed.
+
+    The band inputs are tied to the copy's own supply, as the logic drives them.
+    """
     taps = " ".join(f"{prefix}ph{k} {prefix}nh{k}" for k in range(9))
+    b0 = supply if band & 1 else "0"
+    b1 = supply if band & 2 else "0"
     return [
-        f"Vb0{prefix} {prefix}b0 0 {vdd if band & 1 else 0:g}",
-        f"Vb1{prefix} {prefix}b1 0 {vdd if band & 2 else 0:g}",
         f"Rck{prefix} cksrc {prefix}ckin {SOURCE_OHMS}",
         f"Xinbuf{prefix} {prefix}ckin {prefix}ck {prefix}ckb {supply} 0 pt_inbuf",
         f"Xbias{prefix} {prefix}vbn {prefix}vbp {supply} 0 pt_bias",
-        f"Xcore{prefix} {prefix}ck {prefix}ckb {prefix}b0 {prefix}b1 {vctrl} {prefix}vbn {prefix}ref {prefix}fb "
+        f"Xcore{prefix} {prefix}ck {prefix}ckb {b0} {b1} {vctrl} {prefix}vbn {prefix}ref {prefix}fb "
         f"{prefix}hl0 {prefix}hl1 {prefix}hl2 {taps} {prefix}vreg {supply} 0 pt_core",
         f"Cref{prefix} {prefix}ref 0 {{0.15f*wire}}",
         f"Cfb{prefix} {prefix}fb 0 {{0.15f*wire}}",
@@ -135,7 +138,7 @@ def line_deck(env, band, vctrl, period, stop, data):
     vdd = float(env["vdd"])
     lines = [f"* line at VCTRL {vctrl:.4f} V, band {band}", *includes(env), "",
              f"Vdd vdd 0 {vdd:g}", clock_source(period, vdd), f"Vctrl vctrl 0 {vctrl:.5f}",
-             *core_lines("", band, "vdd", "vctrl", vdd), "",
+             *core_lines("", band, "vdd", "vctrl"), "",
              ".save v(ref) v(fb) v(vreg)",
              ".options method=trap",
              ".control",
@@ -220,9 +223,13 @@ def thresholds(env, run_dir):
     return _runs[key]
 
 
+def run_key(env, band, vctrl, f_clock):
+    return ("line", env["header"], env["netlist"], float(env["vdd"]), band, round(vctrl, 5), round(f_clock, -5))
+
+
 def line_point(env, band, vctrl, f_clock, run_dir):
     """Delay (None when no wavefront arrives within MEASURED_PERIODS) and VREG of one band at one VCTRL."""
-    key = ("line", env["header"], env["netlist"], float(env["vdd"]), band, round(vctrl, 5), round(f_clock, -5))
+    key = run_key(env, band, vctrl, f_clock)
     if key in _runs:
         return _runs[key]
     period = 1 / f_clock
@@ -353,7 +360,11 @@ def railsr_candidate(env, band, vctrl, f_in_hz, f_range, run_dir):
     Returns None with the delay when that delay lies outside the input range.
     """
     f_low, f_high = f_range
+
+    # Reuse the lock search's reading at the input, or start at the longest period, which the line carries best
     f_clock = min(max(f_in_hz, f_low), f_high)
+    if run_key(env, band, vctrl, f_clock) not in _runs:
+        f_clock = f_low
     delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
     if delay is None and f_clock != f_low:
         f_clock = f_low

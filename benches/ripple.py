@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Supply ripple jitter with the control held"""
+
+import os
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from parade_tap import blocks, lockpoint, ripple, spice  # noqa: E402
+
+RIPPLE_PP = 0.020
+RIPPLE_HZ = 100e6
+SETTLE = 1.5e-9
+HOLD_OHMS = 1e9
+
+# Cap the step at 2 ps: the tt lock point at 3.2 GHz added 1.31 ps with 1 ps, 1.38 ps with 2 ps and 1.14 ps with 4 ps
+MAX_STEP = 2e-12
+RUN_MINUTES = 15
+
+# Points closer than this share one run
+SAME_VCTRL = 0.5e-3
+SAME_CLOCK = 0.01
+
+
+def pump_code(band):
+    with open(ROOT / "model" / "control.toml", "rb") as handle:
+        codes = tomllib.load(handle).get("icp_by_band")
+    if not isinstance(codes, list) or len(codes) != 4:
+        raise ValueError("model/control.toml: icp_by_band must give a code for each of the 4 bands")
+    return codes[band]
+
+
+def copy_lines(prefix, band, vctrl, supply_source):
+    """One copy of the line and its loads on its own supply, with VCTRL held on C_loop and the pump idle."""
+    supply = f"{prefix}vdd"
+    code = pump_code(band)
+    icp0 = supply if code & 1 else "0"
+    icp1 = supply if code & 2 else "0"
+    node = f"{prefix}vctrl"
+    return [
+        f"V{supply} {supply} 0 {supply_source}",
+        *lockpoint.core_lines(prefix, band, supply, node),
+        f"Xcp{prefix} 0 {supply} 0 {supply} 0 {icp0} {icp1} {prefix}vbn {prefix}vbp {node} {supply} 0 pt_cp",
+        f"Vhold{prefix} {prefix}hold 0 {vctrl:.5f}",
+        f"Rhold{prefix} {prefix}hold {node} {HOLD_OHMS:g}",
+        f"Cvctrl{prefix} {node} 0 {{0.15f*wire}}",
+    ]
+
+
+def saved():
+    names = []
+    for prefix in "rq":
+        names += [f"v(xcore{prefix}.p8)", f"v(xcore{prefix}.n8)", f"v({prefix}vreg)", f"v({prefix}vctrl)"]
+    names += ["v(xcoreq.p0)", "v(xcoreq.n0)"]
+    return names
+
+
+def deck(env, band, vctrl, f_clock, stop, data):
+    vdd = float(env["vdd"])
+    period = 1 / f_clock
+    vectors = " ".join(saved())
+    lines = [
+        f"* ripple at VCTRL {vctrl:.4f} V, band {band}",
+        *lockpoint.includes(env),
+        "",
+        "* input clock, shared by both copies",
+        lockpoint.clock_source(period, vdd),
+        "",
+        "* copy with ripple on VDD",
+        *copy_lines("r", band, vctrl, f"sin({vdd:g} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g})"),
+        "",
+        "* copy without ripple",
+        *copy_lines("q", band, vctrl, f"{vdd:g}"),
+        "",
+        "* Start C_loop at the lock value, because the hold resistor alone would take milliseconds",
+        f".ic v(rvctrl)={vctrl:.5f} v(qvctrl)={vctrl:.5f}",
+        "",
+        f".save {vectors}",
+        ".options method=trap",
+        ".control",
+        f"tran 1p {stop:.4g} 0 {MAX_STEP:.0e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} {vectors}",
+        f"echo {spice.MARKER}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure_point(env, name, point, f_clock, folder):
+    """Added jitter, VREG ripple, quiet P8 delay and VCTRL drift of one point."""
+    period = 1 / f_clock
+    ripple_period = 1 / RIPPLE_HZ
+    stop = SETTLE + ripple_period + 2 * period
+    data = f"{name}.txt"
+    print(f"ripple: {name} point, band {point['band']}, VCTRL {point['vctrl']:.4f} V, clock {f_clock / 1e9:.3f} GHz",
+          flush=True)
+    spice.run(deck(env, point["band"], point["vctrl"], f_clock, stop, data), folder, name, minutes=RUN_MINUTES)
+    path = Path(folder) / data
+    wave = spice.read_wrdata(path)
+    path.unlink()
+    if wave["time"][-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
+
+    result = evaluate(wave, point["vctrl"], f_clock)
+    print(f"ripple: {name} point adds {result['added_pp_s'] * 1e12:.3f} ps pp", flush=True)
+    return result
+
+
+def evaluate(wave, vctrl, f_clock):
+    """Added jitter, VREG and VCTRL ripple, quiet P0-to-P8 delay and VCTRL drift from the waveforms of one run."""
+    missing = [name for name in ["time"] + saved() if name not in wave]
+    if missing:
+        raise ValueError(f"the waveform has no {', '.join(missing)}")
+    period = 1 / f_clock
+    ripple_period = 1 / RIPPLE_HZ
+    end = SETTLE + ripple_period
+    t = wave["time"]
+
+    # Compare every P8 edge with the same edge of the quiet copy
+    rippled = (wave["v(xcorer.p8)"], wave["v(xcorer.n8)"])
+    quiet = (wave["v(xcoreq.p8)"], wave["v(xcoreq.n8)"])
+    return {
+        "added_pp_s": ripple.added_pp(t, rippled, quiet, SETTLE, ripple_period, period),
+        "vreg_pp_v": ripple.ripple_pp(t, wave["v(rvreg)"], wave["v(qvreg)"], SETTLE, end),
+        "vctrl_pp_v": ripple.ripple_pp(t, wave["v(rvctrl)"], wave["v(qvctrl)"], SETTLE, end),
+        "delay_s": ripple.line_delay(t, (wave["v(xcoreq.p0)"], wave["v(xcoreq.n0)"]), quiet, SETTLE),
+        "vreg_v": float(wave["v(qvreg)"][t >= SETTLE].mean()),
+        "vctrl_drift_v": float(wave["v(qvctrl)"][-1] - vctrl),
+    }
+
+
+def same_point(first, second, f_first, f_second):
+    return (first["band"] == second["band"] and abs(first["vctrl"] - second["vctrl"]) < SAME_VCTRL
+            and abs(f_first - f_second) < SAME_CLOCK * f_first)
+
+
+def main():
+    env = blocks.signoff_environment("ripple", frequency=True)
+    fin = env["fin"]
+    folder = env["folder"]
+    started = time.process_time()
+    print(f"ripple: corner {env['corner']}, {fin / 1e9:.1f} GHz, {RIPPLE_PP * 1e3:.0f} mV pp at "
+          f"{RIPPLE_HZ / 1e6:.0f} MHz on VDD", flush=True)
+
+    # Find the lock point at the input and the lowest lock the search allows
+    points = {"lock": (lockpoint.lock_point(env, fin, folder / "lock"), fin)}
+    lowest = lockpoint.lowest_lock(env, fin, folder / "lock")
+    points["lowest"] = (lowest, lowest["f_lock_hz"])
+    print(f"ripple: VREFSR {lowest['vrefsr']:.4f} V, VREFLO {lowest['vreflo']:.4f} V, lowest lock bounded by "
+          f"{lowest['flag']}", flush=True)
+
+    # Run each point with and without ripple
+    results = {}
+    for name, (point, f_clock) in points.items():
+        if name == "lowest" and same_point(points["lock"][0], point, fin, f_clock):
+            print("ripple: the lowest lock is the lock point, one run serves both", flush=True)
+            results[name] = results["lock"]
+            continue
+        results[name] = measure_point(env, f"ripple_{name}", point, f_clock, folder)
+
+    # Report each point, then the worse one
+    for name, (point, f_clock) in points.items():
+        result = results[name]
+        print(f"note: {name} point: band {point['band']}, VCTRL {point['vctrl']:.4f} V, VREG {result['vreg_v']:.4f} V, "
+              f"clock {f_clock / 1e9:.3f} GHz, added {result['added_pp_s'] * 1e12:.3f} ps pp, VREG ripple "
+              f"{result['vreg_pp_v'] * 1e3:.3f} mV pp, VCTRL ripple {result['vctrl_pp_v'] * 1e3:.3f} mV pp, "
+              f"P0 to P8 without ripple {result['delay_s'] * 1e12:.1f} ps, VCTRL drift "
+              f"{result['vctrl_drift_v'] * 1e3:+.3f} mV")
+    worst, figure = ripple.worst_point({name: result["added_pp_s"] for name, result in results.items()})
+    times = os.times()
+    cpu = time.process_time() - started + times.children_user + times.children_system
+    print(f"note: worse point {worst}, cpu {cpu:.0f} s")
+    print(f"added_pp_ps = {figure * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"ripple: failed, {failure}", file=sys.stderr)
+        sys.exit(1)
