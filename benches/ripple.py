@@ -80,7 +80,7 @@ def deck(env, band, vctrl, f_clock, stop, data):
         f".ic v(rvctrl)={vctrl:.5f} v(qvctrl)={vctrl:.5f}",
         "",
         f".save {vectors}",
-        ".options method=trap",
+        *lockpoint.SOLVER_OPTIONS,
         ".control",
         f"tran 1p {stop:.4g} 0 {MAX_STEP:.0e}",
         "set wr_singlescale",

@@ -52,6 +52,11 @@ FIRST_VGS = 0.25
 
 RUN_MINUTES = 5
 
+# Shunt every node with 10 Gohm and allow more iterations, because the operating point of the line with its
+# loads and pt_bias found no solution at ss_cold without them
+SOLVER_OPTIONS = ("* operating point aids, 70 pA a node at most",
+                  ".options method=trap rshunt=1e10 itl1=1000 itl6=100")
+
 _runs = {}
 
 
@@ -140,7 +145,7 @@ def line_deck(env, band, vctrl, period, stop, data):
              f"Vdd vdd 0 {vdd:g}", clock_source(period, vdd), f"Vctrl vctrl 0 {vctrl:.5f}",
              *core_lines("", band, "vdd", "vctrl"), "",
              ".save v(ref) v(fb) v(vreg)",
-             ".options method=trap",
+             *SOLVER_OPTIONS,
              ".control",
              f"tran 1p {stop:.4g} 0 {MAX_STEP:.0e}",
              "set wr_singlescale",
