@@ -174,6 +174,16 @@ def test_lowest_lock_at_vrefsr(env, tmp_path, monkeypatch):
     assert lowest["f_lock_hz"] == pytest.approx(1 / delay)
 
 
+def test_lowest_lock_of_a_band_slower_than_range_at_vrefsr(env, tmp_path, monkeypatch):
+    print("band 0 slower than 2.4 GHz at VREFSR, so it serves the whole range and locks 2.4 GHz higher up")
+    line = use(monkeypatch, [560, 700, 900, 1200])
+    lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
+    assert (lowest["band"], lowest["flag"]) == (0, "range_low")
+    assert lowest["f_lock_hz"] == pytest.approx(2.4e9)
+    assert lowest["vctrl"] == pytest.approx(line.vctrl(0, 1 / 2.4e9), abs=0.2e-3)
+    assert lowest["vreg"] == pytest.approx(lowest["vctrl"] - STAND_IN_VGS)
+
+
 def test_lowest_lock_reaches_band_3(env, tmp_path, monkeypatch):
     print("band 2 at VREFSR inside the range, so band 3 is reached at 2.4 GHz and locks lower")
     line = use(monkeypatch, [250, 300, 360, 430])

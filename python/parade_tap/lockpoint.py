@@ -52,10 +52,10 @@ FIRST_VGS = 0.25
 
 RUN_MINUTES = 5
 
-# Shunt every node with 10 Gohm and allow more iterations, because the operating point of the line with its
+# Shunt every node with 1 Gohm and allow more iterations, because the operating point of the line with its
 # loads and pt_bias found no solution at ss_cold without them
-SOLVER_OPTIONS = ("* operating point aids, 70 pA a node at most",
-                  ".options method=trap rshunt=1e10 itl1=1000 itl6=100")
+SOLVER_OPTIONS = ("* operating point aids, 0.7 nA a node at most",
+                  ".options method=trap rshunt=1e9 itl1=1000 itl6=100")
 
 _runs = {}
 
@@ -359,10 +359,12 @@ def lock_point(env, f_in_hz, run_dir):
     raise LockError(f"the search fails at {f_in_hz / 1e9:.3f} GHz: " + "; ".join(reasons))
 
 
-def railsr_candidate(env, band, vctrl, f_in_hz, f_range, run_dir):
-    """Delay and VREG of a band at the search threshold, read with the clock at the band's own delay there.
+def railsr_candidate(env, band, vctrl, vrefhi, f_in_hz, f_range, run_dir):
+    """Lowest lock of a band flagged by RAILSR, with the band's delay at the threshold.
 
-    Returns None with the delay when that delay lies outside the input range.
+    The lock lies at the threshold when that delay is in the input range, with the clock read at the delay. A band
+    slower than the range there locks its longest period higher up, and a band faster than the range is rejected
+    at every input frequency, which returns None.
     """
     f_low, f_high = f_range
 
@@ -374,7 +376,12 @@ def railsr_candidate(env, band, vctrl, f_in_hz, f_range, run_dir):
     if delay is None and f_clock != f_low:
         f_clock = f_low
         delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
-    if delay is None or not 1 / f_high <= delay <= 1 / f_low:
+
+    if delay is None or delay > 1 / f_low:
+        point = lock_in_band(env, band, f_low, vctrl, vrefhi, run_dir)
+        point.update(f_lock_hz=f_low, flag="range_low")
+        return point, delay
+    if delay < 1 / f_high:
         return None, delay
     if abs(1 / delay - f_clock) > FREQUENCY_TOLERANCE * f_clock:
         f_clock = 1 / delay
@@ -404,10 +411,11 @@ def raillo_candidate(env, band, vreflo, vrefhi, f_range, run_dir):
 def lowest_lock(env, f_in_hz, run_dir):
     """Lowest lock VREG that the search allows at the corner over the input range.
 
-    A band flagged by RAILSR is read at VCTRL = VREFSR and counts when its delay there lies in the input range.
-    A band flagged by RAILLO is read where VREG meets VREFLO, or where its delay is the longest period of the
-    range when it is slower than that at VREFLO. It counts only at periods where the band below it locks under
-    VREFSR, because the search reaches it only then. Every candidate is read with the clock at its own delay.
+    A band flagged by RAILSR is read at VCTRL = VREFSR and counts when its delay there lies in the input range,
+    or at its lock on the longest period of the range when it is slower than that at VREFSR. A band flagged by
+    RAILLO is read where VREG meets VREFLO, or where its delay is the longest period of the range when it is
+    slower than that at VREFLO. It counts only at periods where the band below it locks under VREFSR, because
+    the search reaches it only then. Every candidate is read with the clock at its own delay.
     """
     check_cells(Path(env["netlist"]).read_text())
     levels = thresholds(env, run_dir)
@@ -417,22 +425,24 @@ def lowest_lock(env, f_in_hz, run_dir):
     below = None
     for band in range(4):
         if flags[band] == "railsr":
-            point, below = railsr_candidate(env, band, levels["vrefsr"], f_in_hz, f_range, run_dir)
+            point, below = railsr_candidate(env, band, levels["vrefsr"], levels["vrefhi"], f_in_hz, f_range,
+                                            run_dir)
             if point is None:
-                shown = "no arrival" if below is None else f"{below * 1e12:.1f} ps"
-                reasons.append(f"band {band} at VREFSR ({shown}) is outside the input range")
-            else:
-                candidates.append(point)
+                reasons.append(f"band {band} at VREFSR ({below * 1e12:.1f} ps) is faster than the input range")
+                continue
+            candidates.append(point)
+
+            # The bands above are never reached once this one is accepted over the whole range
+            if point["flag"] == "range_low":
+                reasons.append(f"bands above {band} are never reached, because band {band} is accepted over the "
+                               "whole range")
+                break
             continue
 
-        # A band below that is slower than the range at VREFSR is accepted at every input frequency
-        if band and (below is None or below >= 1 / f_range[0]):
-            reasons.append(f"band {band} is never reached, because band {band - 1} is accepted over the whole range")
-            continue
         point = raillo_candidate(env, band, levels["vreflo"], levels["vrefhi"], f_range, run_dir)
         if point is None:
             reasons.append(f"band {band} cannot lock in the input range above VREFLO")
-        elif band and below >= point["delay_s"]:
+        elif band and below is not None and below >= point["delay_s"]:
             reasons.append(f"band {band} at its lowest is {point['delay_s'] * 1e12:.1f} ps, where band {band - 1} "
                            "is still accepted")
         else:
