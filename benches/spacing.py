@@ -1,0 +1,494 @@
+#!/usr/bin/env python3
+"""Tap spacing over fixed mismatch seeds"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+import numpy as np  # noqa: E402
+
+from parade_tap import blocks, measure, spice  # noqa: E402
+from parade_tap import spacing  # noqa: E402
+
+# numpy default_rng seeds of the run
+SEEDS = tuple(range(1, 21))
+
+CELLS = ("pt_inbuf", "pt_stage", "pt_tapbuf", "pt_reg", "pt_bias", "pt_cp", "pt_pfd", "pt_restore", "pt_sampler",
+         "pt_sampler_n", "pt_ladder", "pt_interp")
+SEEDED = {"pt_core", "pt_reg", "pt_line", "pt_stage", "pt_tapbuf", "pt_restore", "pt_pfd", "pt_pfd_flop",
+          "pt_pfd_drive", "pt_cp"}
+ICP_BY_BAND = tuple(tomllib.loads((ROOT / "model" / "control.toml").read_text())["icp_by_band"])
+
+EDGE = 25e-12
+SOURCE_OHMS = 50
+CLOCK_DELAY = 50e-12
+VH_MARGIN = 0.06
+
+# The loop bench found a 2 ps cap within 0.05 ps of 1 ps on its steady figures
+MAX_STEP = 2e-12
+
+# Cold runs start from the operating point with the line idle, so VREG needs most of SETTLE to recover
+SETTLE = 1.5e-9
+BAND_DWELL = 1.0e-9
+PDEN_AT = 1.0e-9
+S_GUESS = 6.0
+STOPPED_STEP = 0.04
+
+# Warm runs start from a nominal state this share of a period ahead of a P0 edge, so that every measured edge
+# passes seeded devices only
+GUARD = 0.4
+FOLLOWER_GAIN = 0.98
+
+# Pump charge a picosecond of skew, near ICP 2 and 3, to place the second run of a seed
+PUMP_GAIN_GUESS = 0.08e-15 / 1e-12
+MIN_SEPARATION = 3e-12
+MINUTES = 10
+
+
+def options():
+    parser = argparse.ArgumentParser(description="tap spacing over fixed mismatch seeds")
+    parser.add_argument("--corner", help="corner outside signoff")
+    parser.add_argument("--fin-ghz", type=float, help="input frequency outside signoff")
+    parser.add_argument("--dir", help="run folder outside signoff")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N seeds of the run")
+    parser.add_argument("--groups", default=",".join(spacing.GROUPS), help="device groups that draw offsets")
+    return parser.parse_args()
+
+
+def environment(args):
+    """Header, netlist text, folder, VDD and frequency, from signoff or from the options."""
+    if args.corner is None:
+        env = blocks.signoff_environment("spacing", frequency=True)
+        env["netlist_text"] = Path(env["netlist"]).read_text()
+        return env
+    if args.fin_ghz is None or args.dir is None:
+        raise SystemExit("spacing: --corner needs --fin-ghz and --dir")
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, vdd = blocks.header(args.corner, args.fin_ghz)
+    header = folder / "header.spice"
+    header.write_text(text)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
+    return {"header": str(header), "netlist": str(netlist), "folder": folder, "vdd": vdd, "corner": args.corner,
+            "fin": args.fin_ghz * 1e9, "netlist_text": netlist.read_text()}
+
+
+class Bench:
+    def __init__(self, env, groups):
+        self.env = env
+        self.groups = groups
+        self.vdd = env["vdd"]
+        self.period = 1 / env["fin"]
+        self.folder = Path(env["folder"])
+        text = env["netlist_text"] + "\n".join((ROOT / "spice" / f"{name}.sp").read_text()
+                                                for name in ("pt_line", "pt_core"))
+        self.cells = spacing.parse_cells(text)
+        missing = SEEDED - set(self.cells)
+        if missing:
+            raise ValueError(f"the netlist has no {', '.join(sorted(missing))}")
+        self.devices = (spacing.devices_under(self.cells, "pt_core", "xcore", SEEDED)
+                        + spacing.devices_under(self.cells, "pt_pfd", "xpfd", SEEDED)
+                        + spacing.devices_under(self.cells, "pt_cp", "xcp", SEEDED))
+
+    # Decks
+
+    def clock(self, shift, stop):
+        """PWL of the input clock from time shift of the cold runs' pulse train on."""
+        period, vdd = self.period, self.vdd
+        points = []
+        first = max(0, math.floor((shift - CLOCK_DELAY) / period) - 1)
+        cycle = first
+        while True:
+            rise = CLOCK_DELAY + cycle * period - shift
+            corners = [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
+            points += corners
+            if rise > stop:
+                break
+            cycle += 1
+        level = float(np.interp(0.0, [p[0] for p in points], [p[1] for p in points], left=0.0))
+        kept = [(0.0, level)] + [p for p in points if p[0] > 0]
+        return " ".join(f"{t:.6e} {v:.4g}" for t, v in kept)
+
+    def deck(self, name, band, vctrl, stop, shift=0.0, pden=None, offsets=None, ic=None, guess=None,
+             snapshot=False, extra=()):
+        """One transient of the line with its tap, restorer, PFD and pump loads, VCTRL held by a source."""
+        vdd = self.vdd
+        copies = []
+        core, pfd, pump = "pt_core", "pt_pfd", "pt_cp"
+        if offsets is not None:
+            core = spacing.seeded_copy(self.cells, "pt_core", "xcore", offsets, SEEDED, copies)
+            pfd = spacing.seeded_copy(self.cells, "pt_pfd", "xpfd", offsets, SEEDED, copies)
+            pump = spacing.seeded_copy(self.cells, "pt_cp", "xcp", offsets, SEEDED, copies)
+        if isinstance(band, int):
+            b0 = f"{vdd * (band & 1):g}"
+            b1 = f"{vdd * (band >> 1 & 1):g}"
+            icp = ICP_BY_BAND[band]
+        else:
+            b0 = "pwl(" + " ".join(f"{t:.4e} {vdd * (b & 1):g}" for t, b in band) + ")"
+            b1 = "pwl(" + " ".join(f"{t:.4e} {vdd * (b >> 1 & 1):g}" for t, b in band) + ")"
+            icp = ICP_BY_BAND[band[0][1]]
+        if pden is None:
+            pden_source = "0"
+        elif pden <= 0:
+            pden_source = f"{vdd:g}"
+        else:
+            pden_source = f"pwl(0 0 {pden:.4e} 0 {pden + EDGE:.4e} {vdd:g})"
+        taps = " ".join(f"ph{k} nh{k}" for k in range(9))
+        interp = ([f"ph{k}" for k in range(8)] + [f"nh{k}" for k in range(8)]
+                  + ["vdd", "0", "0", "0", "vdd", "0", "0", "0"] + ["0"] * 16 + ["vbp", "ckout", "vdd", "0"])
+        vectors = ([f"v(ph{k})" for k in range(8)] + [f"v(nh{k})" for k in range(8)]
+                   + ["v(ref)", "v(fb)", "v(vreg)", "i(vctrl)", "i(vdd)"] + list(extra))
+        lines = [
+            f"* spacing {name}",
+            f'.include "{self.env["header"]}"',
+            f'.include "{self.env["netlist"]}"',
+            f'.include "{ROOT / "spice" / "pt_line.sp"}"',
+            f'.include "{ROOT / "spice" / "pt_core.sp"}"',
+            "",
+            *copies,
+            "* supply, band and pump code",
+            f"Vdd vdd 0 {vdd:g}",
+            f"Vb0 b0 0 {b0}",
+            f"Vb1 b1 0 {b1}",
+            f"Vicp0 icp0 0 {vdd * (icp & 1):g}",
+            f"Vicp1 icp1 0 {vdd * (icp >> 1 & 1):g}",
+            f"Vpden pden 0 {pden_source}",
+            "",
+            "* input clock through its source impedance",
+            f"Vck cksrc 0 pwl({self.clock(shift, stop)})",
+            f"Rck cksrc ckin {SOURCE_OHMS}",
+            "Xinbuf ckin ck ckb vdd 0 pt_inbuf",
+            "Xbias vbn vbp vdd 0 pt_bias",
+            "",
+            "* control held",
+            f"Vctrl vctrl 0 {vctrl:.5f}",
+            "",
+            "* line, restorers and samplers, lane interpolator on code 0",
+            f"Xcore ck ckb b0 b1 vctrl vbn ref fb hl0 hl1 hl2 {taps} vreg vdd 0 {core}",
+            "Xinterp " + " ".join(interp) + " pt_interp",
+            "",
+            "* phase detector and pump",
+            f"Xpfd ref fb pden inc incb dec decb vdd 0 {pfd}",
+            f"Xcp inc incb dec decb 0 icp0 icp1 vbn vbp vctrl vdd 0 {pump}",
+            "Xladder vreflo vrefsr vrefhi vdd 0 pt_ladder",
+            "",
+            "* wire loads",
+            *(f"Cw{node} {node} 0 {{0.15f*wire}}" for node in
+              ("ref", "fb", "inc", "incb", "dec", "decb", "vreg", "vctrl", "ckout", "ck", "ckb",
+               "vbn", "vbp", "vreflo", "vrefsr", "vrefhi")),
+            "",
+        ]
+        for card, values in ((".ic", ic), (".nodeset", guess)):
+            items = [f"v({node})={value:.6f}" for node, value in (values or {}).items()]
+            lines += [f"{card} " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+        lines += [
+            "* A 1 Gohm shunt on every node lets the operating point converge at ss_cold, where the PFD's reset",
+            "* flops leave nodes that no leakage defines; it moves no charge that a period can see",
+            ".options method=trap rshunt=1e9",
+            ".control",
+            f"tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.txt " + " ".join(vectors),
+        ]
+        if snapshot:
+            lines.append(f"write {name}.raw")
+        lines += ["echo RUN_COMPLETE", "quit", ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", self.folder, name, minutes=MINUTES)
+        wave = spice.read_wrdata(self.folder / f"{name}.txt")
+        os.remove(self.folder / f"{name}.txt")
+        if wave["time"][-1] < 0.999 * stop:
+            raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
+        return wave
+
+    # Reading a run
+
+    def point(self, wave, start, vctrl):
+        """Spacing, restored skew, pump charge, VREG and supply current of the first cycle from start."""
+        t = wave["time"]
+        period = self.period
+        taps = [(wave[f"v(ph{k})"], wave[f"v(nh{k})"]) for k in range(8)]
+        errors, first = spacing.tap_spacing_errors(t, taps, start, period)
+        ref = spacing.rising(t, wave["v(ref)"], self.vdd / 2)
+        fb = spacing.rising(t, wave["v(fb)"], self.vdd / 2)
+        skew, fb_edge = spacing.restored_skew(ref, fb, first + period / 2, period)
+
+        # Charge that the pump puts on VCTRL flows into the holding source. A whole period is taken, because
+        # charge sharing in the pump runs on well after the INC and DEC pulses.
+        pumped = spacing.charge(t, wave["i(vctrl)"], fb_edge - period / 2, fb_edge + period / 2)
+        cycle = (t >= first) & (t <= first + period)
+        supply = -spacing.charge(t, wave["i(vdd)"], first, first + period) / period
+        return {"vctrl": vctrl, "charge": pumped, "skew": skew, "spacing": errors, "first": first,
+                "vreg": float(np.mean(wave["v(vreg)"][cycle])), "supply": supply}
+
+    def stop_after(self, first_edge):
+        return first_edge + 1.5 * self.period + 0.1e-9
+
+    # Nominal runs
+
+    def thresholds(self):
+        """VREFSR and VREFLO of the ladder at the corner."""
+        text = "\n".join([
+            "* spacing ladder",
+            f'.include "{self.env["header"]}"',
+            f'.include "{self.env["netlist"]}"',
+            f"Vdd vdd 0 {self.vdd:g}",
+            "Xladder vreflo vrefsr vrefhi vdd 0 pt_ladder",
+            ".control",
+            "op",
+            "let vrefsr_v = v(vrefsr)",
+            "let vreflo_v = v(vreflo)",
+            "print vrefsr_v vreflo_v",
+            "echo RUN_COMPLETE",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        found = spice.values(spice.run(text, self.folder, "ladder", minutes=2))
+        if "vrefsr_v" not in found or "vreflo_v" not in found:
+            raise ValueError("the ladder run printed no thresholds")
+        return found["vrefsr_v"], found["vreflo_v"]
+
+    def pump_guess(self, vctrl, icp):
+        """Operating point of bias and idle pump at a VCTRL, the start guess of a cold run."""
+        text = "\n".join([
+            "* spacing bias and pump",
+            f'.include "{self.env["header"]}"',
+            f'.include "{self.env["netlist"]}"',
+            f"Vdd vdd 0 {self.vdd:g}",
+            f"Vctrl vctrl 0 {vctrl:.5f}",
+            f"Vicp0 icp0 0 {self.vdd * (icp & 1):g}",
+            f"Vicp1 icp1 0 {self.vdd * (icp >> 1 & 1):g}",
+            "Xbias vbn vbp vdd 0 pt_bias",
+            "Xcp 0 vdd 0 vdd 0 icp0 icp1 vbn vbp vctrl vdd 0 pt_cp",
+            ".control",
+            "op",
+            "print all",
+            "echo RUN_COMPLETE",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        log = spice.run(text, self.folder, "pump_point", minutes=2)
+        found = re.findall(r"(?m)^((?:xbias|xcp)\.[\w.]+|vbn|vbp) = (\S+)$", log)
+        if len(found) < 10:
+            raise ValueError("the pump operating point printed too few nodes")
+        return {node: float(value) for node, value in found}
+
+    def band_delays(self, vref_sr):
+        """Restored D - T and VREG of every band at the search threshold, from one staircase."""
+        # Step the load up from band 0, because a line stopped by a heavy band may not start again
+        dwells = (SETTLE, BAND_DWELL, BAND_DWELL, BAND_DWELL + self.period / 2)
+        steps = [(0.0, 0)]
+        ends = [dwells[0]]
+        for band in (1, 2, 3):
+            steps += [(ends[-1], band - 1), (ends[-1] + 10e-12, band)]
+            ends.append(ends[-1] + dwells[band])
+        wave = self.deck("bands", steps, vref_sr, ends[-1], guess=self.pump_guess(vref_sr, ICP_BY_BAND[0]))
+        t = wave["time"]
+        ref = spacing.rising(t, wave["v(ref)"], self.vdd / 2)
+        fb = spacing.rising(t, wave["v(fb)"], self.vdd / 2)
+        rows = {}
+        for band, end in enumerate(ends):
+            held = (t > end - self.period) & (t <= end)
+            vreg = float(np.mean(wave["v(vreg)"][held]))
+
+            # Pair REF and FB edges by count, since a long band can be more than half a period off
+            late = np.flatnonzero((fb > end - self.period) & (fb <= end))
+            if late.size == 0 or late[-1] >= ref.size:
+                rows[band] = (None, vreg)
+                print(f"spacing: band {band} passes no FB edge at VCTRL {vref_sr:.4f} V", flush=True)
+                continue
+            rows[band] = (float(np.mean(fb[late] - ref[late])) - self.period, vreg)
+            print(f"spacing: band {band} at VCTRL {vref_sr:.4f} V, D - T {rows[band][0] * 1e12:+.1f} ps, "
+                  f"VREG {vreg:.4f} V", flush=True)
+        return rows
+
+    def nominal(self, band, vctrl, vreg_guess):
+        """Cold run of the unseeded line at one VCTRL: its figures, and the state to start the seeds from."""
+        stop = self.stop_after(SETTLE + GUARD * self.period + self.period)
+        name = f"nominal_band{band}"
+        wave = self.deck(name, band, vctrl, stop, pden=PDEN_AT, ic={"vreg": vreg_guess},
+                         guess=self.pump_guess(vctrl, ICP_BY_BAND[band]), snapshot=True)
+        figures = self.point(wave, SETTLE + GUARD * self.period, vctrl)
+        state = spacing.read_state(self.folder / f"{name}.raw", figures["first"] - GUARD * self.period)
+        os.remove(self.folder / f"{name}.raw")
+        return figures, state
+
+    # Seeded runs
+
+    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift):
+        """Seeded run started from the nominal state, VREG moved by vreg_shift."""
+        moment, values = state
+        ic = {node: value for node, value in values.items() if not free_node(node)}
+        ic["vreg"] = values["vreg"] + vreg_shift
+
+        # The pump and bias nodes start from the nominal state as a guess, or the operating point needs gmin stepping
+        guess = {node: value for node, value in values.items() if free_node(node) and node not in SOURCES}
+        first = nominal["first"] - moment
+        wave = self.deck(name, band, vctrl, self.stop_after(first), shift=moment, pden=0.0, offsets=offsets, ic=ic,
+                         guess=guess)
+        return self.point(wave, first - GUARD * self.period / 2, vctrl)
+
+
+SOURCES = {"vdd", "b0", "b1", "icp0", "icp1", "pden", "cksrc", "vctrl", "0"}
+
+
+def free_node(node):
+    """Nodes left to the operating point of a warm run: sources, bias and the pump's slow nodes."""
+    return node in SOURCES or node.startswith(("xcp.", "xbias.")) or node in ("vbn", "vbp")
+
+
+def seed_lock(bench, band, nominal, state, slope, seed, offsets):
+    """Two warm runs of one seed, the second near the lock that the first predicts."""
+    follower = offsets.get("xcore.xreg.nf", 0.0) * FOLLOWER_GAIN
+    first = bench.warm(f"seed{seed}_band{band}_a", band, nominal, state, offsets, nominal["vctrl"], follower)
+
+    # Aim the second run at zero pump charge, but far enough from the first for a clean slope
+    move = -first["charge"] / PUMP_GAIN_GUESS
+    if abs(move) < MIN_SEPARATION:
+        move = math.copysign(MIN_SEPARATION, move)
+    target = first["vctrl"] + move / slope
+    shift = first["vreg"] - nominal["vreg"] + FOLLOWER_GAIN * (target - nominal["vctrl"])
+    second = bench.warm(f"seed{seed}_band{band}_b", band, nominal, state, offsets, target, shift)
+    for label, point in (("a", first), ("b", second)):
+        print(f"spacing: seed {seed} run {label} VCTRL {point['vctrl']:.4f} V, D - T {point['skew'] * 1e12:+.2f} ps, "
+              f"pump {point['charge'] * 1e15:+.3f} fC, VREG {point['vreg']:.4f} V", flush=True)
+    lock = spacing.lock_point([first, second])
+    lock["vreg"] = first["vreg"] + lock["weight"] * (second["vreg"] - first["vreg"])
+    lock["band"] = band
+    return lock
+
+
+class Search:
+    """Thresholds, band delays at the search threshold and nominal lock points of one corner and frequency."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.vref_sr, self.vref_lo = bench.thresholds()
+        print(f"spacing: VREFSR {self.vref_sr:.4f} V, VREFLO {self.vref_lo:.4f} V", flush=True)
+        self.rows = bench.band_delays(self.vref_sr)
+        self.start_band = next((band for band in range(3) if self.rows[band][0] is None or self.rows[band][0] >= 0),
+                               3)
+        self.nominals = {}
+
+    def nominal(self, band):
+        """Nominal run near the lock of a band, its state and the slope of D - T against VCTRL."""
+        if band not in self.nominals:
+            bench, period = self.bench, self.bench.period
+            skew, vreg = self.rows[band]
+            vh = bench.vdd - VH_MARGIN
+            # A band that stops at the search threshold locks above it
+            if skew is None:
+                guess = min(self.vref_sr + STOPPED_STEP, vh)
+            else:
+                guess = float(np.clip(self.vref_sr + math.log1p(skew / period) / S_GUESS, self.vref_sr - 0.1, vh))
+            figures, state = bench.nominal(band, guess, vreg + (guess - self.vref_sr) * FOLLOWER_GAIN)
+            if skew is not None and abs(guess - self.vref_sr) > 5e-3:
+                slope = (figures["skew"] - skew) / (guess - self.vref_sr)
+            else:
+                slope = -S_GUESS * period
+            self.nominals[band] = (figures, state, slope)
+            print(f"spacing: nominal band {band} at VCTRL {guess:.4f} V, D - T {figures['skew'] * 1e12:+.2f} ps, "
+                  f"pump {figures['charge'] * 1e15:+.3f} fC, VREG {figures['vreg']:.4f} V, slope "
+                  f"{slope * 1e9:.2f} ns/V, supply {figures['supply'] * 1e6:.1f} uA", flush=True)
+        return self.nominals[band]
+
+    def seed(self, seed, groups):
+        """Lock of one seed in the band that the search accepts for it."""
+        offsets = spacing.draw_offsets(self.bench.devices, seed, groups)
+        band = self.start_band
+        tried = set()
+        while True:
+            figures, state, slope = self.nominal(band)
+            lock = seed_lock(self.bench, band, figures, state, slope, seed, offsets)
+            tried.add(band)
+            accepted = spacing.band_accepted(band, lock["vctrl"], lock["vreg"], self.vref_sr, self.vref_lo)
+            if not accepted and band < 3:
+                band += 1
+                continue
+            if not accepted:
+                raise ValueError(f"seed {seed} locks band 3 at VREG {lock['vreg']:.4f} V, below VREFLO")
+
+            # A seed whose lock sits higher than nominal may be accepted one band lower
+            if band > 0 and band - 1 not in tried:
+                moved = lock["vctrl"] - (figures["vctrl"] - figures["skew"] / slope)
+                below = self.rows[band - 1][0]
+                if below is None or self.vref_sr - below / slope + moved >= self.vref_sr - 3e-3:
+                    band -= 1
+                    continue
+            return lock
+
+
+def cpu_since(started):
+    ended = os.times()
+    return (ended.user + ended.system + ended.children_user + ended.children_system
+            - started.user - started.system - started.children_user - started.children_system)
+
+
+def summary(results):
+    """Worst error, its seed and spacing, and the pooled sigma and mean."""
+    worst, seed, index = spacing.worst_spacing({seed: lock["spacing"] for seed, lock in results.items()})
+    pooled = np.concatenate([lock["spacing"] for lock in results.values()])
+    return {"worst": worst, "seed": seed, "index": index, "sigma": float(np.std(pooled)),
+            "mean": float(np.mean(pooled)), "count": pooled.size,
+            "static_sigma": float(np.std([lock["skew"] for lock in results.values()]))}
+
+
+NAMES = ("P0-P1", "P1-P2", "P2-P3", "P3-P4", "P4-P5", "P5-P6", "P6-P7", "P7-P0")
+
+
+def main():
+    args = options()
+    env = environment(args)
+    groups = tuple(group for group in args.groups.split(",") if group)
+    seeds = SEEDS[:args.seeds]
+    started = os.times()
+    bench = Bench(env, groups)
+    print(f"spacing: corner {env['corner']}, {env['fin'] / 1e9:.2f} GHz, {len(seeds)} seeds, groups "
+          f"{', '.join(groups) or 'none'}, {len(bench.devices)} devices", flush=True)
+    search = Search(bench)
+
+    # Every seed at its lock point in the band that the search accepts
+    results = {}
+    for seed in seeds:
+        lock = search.seed(seed, groups)
+        results[seed] = lock
+        print(f"spacing: seed {seed} band {lock['band']} VCTRL {lock['vctrl']:.4f} V VREG {lock['vreg']:.4f} V "
+              f"static {lock['skew'] * 1e12:+.2f} ps, errors "
+              f"{' '.join(f'{e * 1e12:+.2f}' for e in lock['spacing'])} ps", flush=True)
+
+    # Figures
+    figures = summary(results)
+    worst_seed, index = figures["seed"], figures["index"]
+    vctrls = [lock["vctrl"] for lock in results.values()]
+    vregs = [lock["vreg"] for lock in results.values()]
+    skews = [lock["skew"] for lock in results.values()]
+    bands = sorted({lock["band"] for lock in results.values()})
+    supply = search.nominal(search.start_band)[0]["supply"]
+    cpu = cpu_since(started)
+    print(f"note: spacing sigma {figures['sigma'] * 1e12:.2f} ps, mean {figures['mean'] * 1e12:+.2f} ps over "
+          f"{figures['count']} spacings")
+    print(f"note: worst seed {worst_seed}, {NAMES[index]} {results[worst_seed]['spacing'][index] * 1e12:+.2f} ps")
+    print(f"note: band {', '.join(map(str, bands))}, lock VCTRL {min(vctrls):.4f} to {max(vctrls):.4f} V, "
+          f"VREG {min(vregs):.4f} to {max(vregs):.4f} V, restored D - T at lock {min(skews) * 1e12:+.2f} to "
+          f"{max(skews) * 1e12:+.2f} ps (sigma {figures['static_sigma'] * 1e12:.2f} ps)")
+    print(f"note: analog supply current {supply * 1e6:.1f} uA at the nominal lock point of band {search.start_band}")
+    print(f"note: cpu {cpu:.0f} s")
+    print(f"error_ps = {figures['worst'] * 1e12:.4g}")
+    print(f"samples = {len(results)}")
+    print(f"cpu_s = {cpu:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"spacing: failed, {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,264 @@
+"""Spacing run tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from parade_tap import spacing
+from waves import PS, pulse_train, time_axis
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 2.4e9
+SEEDED = {"top", "kid"}
+
+
+def cells():
+    return spacing.parse_cells((CASES / "spacing_cells.sp").read_text())
+
+
+def taps(t, offsets, first=50 * PS, cycles=3):
+    """Eight tap pairs spaced T/8 apart, tap k moved by offsets[k]."""
+    pairs = []
+    for k in range(8):
+        rises = first + k * PERIOD / 8 + offsets[k] + PERIOD * np.arange(cycles)
+        true = pulse_train(t, rises, rises + PERIOD / 2, low=0.0, high=0.3)
+        pairs.append((true, 0.3 - true))
+    return pairs
+
+
+def point(vctrl, charge, skew, shift):
+    return {"vctrl": vctrl, "charge": charge, "skew": skew, "spacing": np.full(8, shift)}
+
+
+# Netlist
+
+def test_cells_lift_nested_and_join_continuations():
+    print("parse the test cells")
+    found = cells()
+    assert set(found) == {"top", "kid", "fixed"}
+    assert found["top"].ports == ["A", "B", "VDD", "VSS"]
+    assert not any(line.lower().startswith("nk") for line in found["top"].lines)
+    assert any("nfin=1" in line and line.startswith("Nb") for line in found["top"].lines)
+    assert all("$" not in line for line in found["top"].lines)
+
+
+def test_cells_reject_unbalanced():
+    print("reject a .subckt without .ends and an .ends alone")
+    with pytest.raises(ValueError):
+        spacing.parse_cells(".subckt open A\nNa A A 0 0 nmos_slvt nfin=1\n")
+    with pytest.raises(ValueError):
+        spacing.parse_cells(".ends lonely\n")
+    with pytest.raises(ValueError):
+        spacing.device_fins("Nx a b c d nmos_slvt l=20n")
+
+
+def test_devices_follow_seeded_cells_only():
+    print("list the devices under top")
+    devices = spacing.devices_under(cells(), "top", "xtop", SEEDED)
+    assert [(path, fins) for path, cell, device, fins in devices] == [
+        ("xtop.na", 4), ("xtop.nb", 1), ("xtop.xkid.nk", 2)]
+
+
+def test_offsets_have_the_fin_sigma():
+    print("draw 4000 four-fin devices")
+    devices = [(f"x.n{k}", "pt_stage", "nn1", 4) for k in range(4000)]
+    values = np.array(list(spacing.draw_offsets(devices, 1).values()))
+    assert np.std(values) == pytest.approx(0.010, rel=0.05)
+    assert abs(np.mean(values)) < 0.001
+    assert spacing.draw_offsets(devices, 1) == spacing.draw_offsets(devices, 1)
+    assert spacing.draw_offsets(devices, 1) != spacing.draw_offsets(devices, 2)
+
+
+def test_offsets_keep_their_values_by_group():
+    print("seed the keepers alone")
+    devices = [("x.nn1", "pt_stage", "nn1", 6), ("x.nk1", "pt_stage", "nk1", 2), ("y.ntail", "pt_restore", "ntail", 2)]
+    every = spacing.draw_offsets(devices, 7)
+    keepers = spacing.draw_offsets(devices, 7, ("keeper",))
+    assert keepers == {"x.nn1": 0.0, "x.nk1": every["x.nk1"], "y.ntail": 0.0}
+    assert every["x.nk1"] != 0.0
+    with pytest.raises(ValueError):
+        spacing.draw_offsets(devices, 7, ("nokit",))
+
+
+def test_groups_of_devices():
+    print("classify devices")
+    assert spacing.group_of("pt_stage", "nn1") == "stage"
+    assert spacing.group_of("pt_stage", "ns0p") == "band_switch"
+    assert spacing.group_of("pt_pfd_flop", "nf1") == "pfd"
+    assert spacing.group_of("pt_cp", "nsb1") == "pump"
+    with pytest.raises(ValueError):
+        spacing.group_of("pt_interp", "npu0")
+
+
+def test_seeded_copy_renames_and_offsets():
+    print("write a seeded copy of top")
+    found = cells()
+    offsets = {"xtop.na": 0.0125, "xtop.xkid.nk": -0.003}
+    out = []
+    name = spacing.seeded_copy(found, "top", "xtop", offsets, SEEDED, out)
+    text = "\n".join(out)
+    assert name == "top_xtop"
+    assert ".subckt kid_xtop_xkid P Q VDD VSS" in text
+    assert "Xkid A B VDD VSS kid_xtop_xkid" in text
+    assert "Xfixed A B fixed" in text
+    assert "nfin=4 delvtrand=0.012500" in text
+    assert "nfin=2 delvtrand=-0.003000" in text
+    assert "nfin=1 delvtrand=0.000000" in text
+
+
+# Measurements
+
+def test_tap_spacing_known_answer_and_sign():
+    print("move P3 by +3 ps")
+    t = time_axis(2e-9, 0.5 * PS)
+    offsets = [0.0] * 8
+    offsets[3] = 3 * PS
+    errors, first = spacing.tap_spacing_errors(t, taps(t, offsets), 100 * PS, PERIOD)
+    expected = np.zeros(8)
+    expected[2], expected[3] = 3 * PS, -3 * PS
+    assert first == pytest.approx(50 * PS + PERIOD, abs=0.05 * PS)
+    assert np.allclose(errors, expected, atol=0.05 * PS)
+
+
+def test_tap_spacing_wrap_and_scale():
+    print("move P7 by -6 ps")
+    t = time_axis(2e-9, 0.5 * PS)
+    offsets = [0.0] * 7 + [-6 * PS]
+    errors, _ = spacing.tap_spacing_errors(t, taps(t, offsets), 0.0, PERIOD)
+    assert errors[6] == pytest.approx(-6 * PS, abs=0.05 * PS)
+    assert errors[7] == pytest.approx(6 * PS, abs=0.05 * PS)
+
+
+def test_tap_spacing_rejects_a_swapped_pair():
+    print("swap the pair of P5")
+    t = time_axis(2e-9, 0.5 * PS)
+    pairs = taps(t, [0.0] * 8)
+    pairs[5] = (pairs[5][1], pairs[5][0])
+    with pytest.raises(ValueError):
+        spacing.tap_spacing_errors(t, pairs, 0.0, PERIOD)
+
+
+def test_tap_spacing_fails_on_missing_input():
+    print("drop a tap and cut the waveform")
+    t = time_axis(2e-9, 0.5 * PS)
+    pairs = taps(t, [0.0] * 8)
+    with pytest.raises(ValueError):
+        spacing.tap_spacing_errors(t, pairs[:7], 0.0, PERIOD)
+    with pytest.raises(ValueError):
+        spacing.tap_spacing_errors(t, pairs, 1.9e-9, PERIOD)
+    with pytest.raises(ValueError):
+        spacing.tap_spacing_errors(t, [(np.full(t.size, np.nan), p[1]) for p in pairs], 0.0, PERIOD)
+
+
+def test_restored_skew_sign():
+    print("FB 4 ps late, then 4 ps early")
+    ref = 100 * PS + PERIOD * np.arange(6)
+    late, edge = spacing.restored_skew(ref, ref + 4 * PS, 300 * PS, PERIOD)
+    early, _ = spacing.restored_skew(ref, ref - 4 * PS, 300 * PS, PERIOD)
+    assert late == pytest.approx(4 * PS)
+    assert early == pytest.approx(-4 * PS)
+    assert edge == pytest.approx(ref[1] + 4 * PS)
+    with pytest.raises(ValueError):
+        spacing.restored_skew(ref, ref + 4 * PS, 10e-9, PERIOD)
+    with pytest.raises(ValueError):
+        spacing.restored_skew(ref, [], 0.0, PERIOD)
+
+
+def test_charge_of_a_pulse():
+    print("20 uA for 30 ps")
+    t = time_axis(1e-9, 1 * PS)
+    current = 20e-6 * ((t >= 400 * PS) & (t < 430 * PS))
+    assert spacing.charge(t, current, 300 * PS, 600 * PS) == pytest.approx(0.6e-15, rel=0.04)
+    assert spacing.charge(t, -current, 300 * PS, 600 * PS) == pytest.approx(-0.6e-15, rel=0.04)
+    with pytest.raises(ValueError):
+        spacing.charge(t, current, 300 * PS, 2e-9)
+    with pytest.raises(ValueError):
+        spacing.charge(t, current[:-1], 300 * PS, 600 * PS)
+
+
+def test_lock_point_interpolates_to_zero_charge():
+    print("lock between two points")
+    lock = spacing.lock_point([point(0.50, -0.3e-15, -3 * PS, 1 * PS), point(0.52, 0.1e-15, 1 * PS, 3 * PS)])
+    assert lock["vctrl"] == pytest.approx(0.515)
+    assert lock["skew"] == pytest.approx(0.0, abs=1e-15)
+    assert np.allclose(lock["spacing"], 2.5 * PS)
+
+    # Beyond both points the line is extended
+    lock = spacing.lock_point([point(0.50, 0.2e-15, 2 * PS, 0.0), point(0.51, 0.1e-15, 1 * PS, 1 * PS)])
+    assert lock["vctrl"] == pytest.approx(0.52)
+    assert np.allclose(lock["spacing"], 2 * PS)
+
+
+def test_lock_point_rejects_bad_points():
+    print("reject missing and equal points")
+    good = point(0.50, -0.3e-15, -3 * PS, 1 * PS)
+    with pytest.raises(ValueError):
+        spacing.lock_point([good])
+    with pytest.raises(ValueError):
+        spacing.lock_point([good, dict(good)])
+    with pytest.raises(ValueError):
+        spacing.lock_point([good, {"vctrl": 0.51, "charge": 0.1e-15}])
+    with pytest.raises(ValueError):
+        spacing.lock_point([good, dict(point(0.51, 0.1e-15, 1 * PS, 0.0), spacing=np.zeros(7))])
+
+
+def test_worst_spacing_in_both_orders():
+    print("pick the worst magnitude")
+    small = np.array([1, -2, 0.5, 0, 0, 0, 0, 1.5]) * PS
+    large = np.array([0, 0, 0, 0, 0, -3.5, 0, 3.0]) * PS
+    assert spacing.worst_spacing({1: small, 2: large}) == (pytest.approx(3.5 * PS), 2, 5)
+    assert spacing.worst_spacing({2: large, 1: small}) == (pytest.approx(3.5 * PS), 2, 5)
+    assert spacing.worst_spacing({4: -large, 9: small})[1:] == (4, 5)
+    with pytest.raises(ValueError):
+        spacing.worst_spacing({})
+    with pytest.raises(ValueError):
+        spacing.worst_spacing({1: small[:7]})
+    with pytest.raises(ValueError):
+        spacing.worst_spacing({1: [math.nan] * 8})
+
+
+def test_band_acceptance():
+    print("accept by VREFSR in bands 0 to 2 and by VREFLO in band 3")
+    assert spacing.band_accepted(1, 0.52, 0.30, 0.51, 0.23)
+    assert not spacing.band_accepted(2, 0.50, 0.30, 0.51, 0.23)
+    assert spacing.band_accepted(3, 0.40, 0.25, 0.51, 0.23)
+    assert not spacing.band_accepted(3, 0.60, 0.22, 0.51, 0.23)
+    with pytest.raises(ValueError):
+        spacing.band_accepted(4, 0.52, 0.30, 0.51, 0.23)
+
+
+# Start state
+
+def raw_file(path, cut=0):
+    """A binary raw file as ngspice writes it: v(in) follows 0, 0.5, 0.2 V at 0, 1 and 2 ns."""
+    t = np.linspace(0, 2e-9, 21)
+    table = np.column_stack([t, np.interp(t, [0, 1e-9, 2e-9], [0, 0.5, 0.2]), 0.1 * t / 2e-9, 1e-6 * np.ones(t.size)])
+    header = (
+        "Title: * state\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+        f"No. Variables: 4\nNo. Points: {t.size}\nVariables:\n"
+        "\t0\ttime\ttime\n\t1\tv(in)\tvoltage\n\t2\tv(xcore.out)\tvoltage\n\t3\ti(v1)\tcurrent\nBinary:\n"
+    )
+    data = header.encode() + table.astype("<f8").tobytes()
+    path.write_bytes(data[:len(data) - cut])
+    return path
+
+
+def test_state_reads_the_point_before(tmp_path):
+    print("read the state at 1.45 ns")
+    moment, state = spacing.read_state(raw_file(tmp_path / "state.raw"), 1.45e-9)
+    assert moment == pytest.approx(1.4e-9)
+    assert state["in"] == pytest.approx(0.5 - 0.3 * 0.4)
+    assert state["xcore.out"] == pytest.approx(0.07)
+    assert set(state) == {"in", "xcore.out"}
+
+
+def test_state_fails_on_garbled_files(tmp_path):
+    print("reject a cut file, a text file and an early moment")
+    with pytest.raises(ValueError):
+        spacing.read_state(raw_file(tmp_path / "short.raw", cut=100), 1e-9)
+    with pytest.raises(ValueError):
+        spacing.read_state(CASES / "spacing_cells.sp", 1e-9)
+    with pytest.raises(ValueError):
+        spacing.read_state(raw_file(tmp_path / "state.raw"), -1e-9)
