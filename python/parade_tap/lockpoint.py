@@ -52,10 +52,10 @@ FIRST_VGS = 0.25
 
 RUN_MINUTES = 5
 
-# Shunt every node with 1 Gohm and allow more iterations, because the operating point of the line with its
-# loads and pt_bias found no solution at ss_cold without them
-SOLVER_OPTIONS = ("* operating point aids, 0.7 nA a node at most",
-                  ".options method=trap rshunt=1e9 itl1=1000 itl6=100")
+# Shunt every node with 100 Mohm and allow more iterations, because the operating point of the line with its
+# loads, pt_bias and pt_cp found no solution at ss_cold with 1 Gohm or without a shunt
+SOLVER_OPTIONS = ("* operating point aids, 7 nA a node at most",
+                  ".options method=trap rshunt=1e8 itl1=1000 itl6=100")
 
 _runs = {}
 

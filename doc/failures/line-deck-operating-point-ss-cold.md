@@ -10,4 +10,4 @@ The deck contains pt_bias, whose reference has a second solution at zero current
 
 ## Fix
 
-The lock point runs (python/parade_tap/lockpoint.py) and the ripple deck now set `.options rshunt=1e9 itl1=1000 itl6=100`, as the spacing bench does. A shunt of 10 Gohm was enough for the first failing run but not for band 1 at 2.4 GHz. The 1 Gohm shunt draws at most 0.7 nA from a node, which is far below the net leakage of about 12 nA that the ripple bench sees on C_loop at tt. Any new deck that puts pt_bias and pt_core together should carry the same options.
+The lock point runs (python/parade_tap/lockpoint.py) and the ripple deck now set `.options rshunt=1e8 itl1=1000 itl6=100`. A shunt of 10 Gohm was enough for the first failing run but not for band 1 at VREFSR and 2.4 GHz, and 1 Gohm, with or without gmin raised to 1e-11, did not rescue the ripple deck of that point. With 100 Mohm both decks converged at ss_cold. The shunt draws at most 7 nA from a node, a fraction of a percent of the smallest bias current, and it moves the held VCTRL of the ripple deck by under 0.1 mV over a run. Any new deck that puts pt_bias and pt_core together should carry the same options.
