@@ -11,7 +11,8 @@ Call it from a command bench whose cell list holds every name in CELLS:
 env needs header, netlist and vdd. lock_point returns a dict with band, vctrl, vreg, delay_s, vrefsr and
 vreflo for the band that the search accepts at f_in_hz. lowest_lock returns the same keys for the lowest lock
 VREG that the search allows at the corner over the input range, together with f_lock_hz, the input frequency
-that locks there, and flag, the search flag that bounds it. Both raise LockError when the search would end in
+that locks there, and flag, which names what bounds it (railsr, raillo, or range_low for the longest period
+of the input range). Both raise LockError when the search would end in
 CAL_FAIL or a run gives no delay, and spice.SimulationError when a run fails. Runs already made in the same
 process are reused, so calling both costs little more than lowest_lock alone.
 """
@@ -37,10 +38,10 @@ FIRST_EDGE = 50e-12
 SETTLE = 1.1e-9
 MEASURED_PERIODS = 2.2
 
-# The lock point moves by under 0.2 mV for the 0.4 ps that a 4 ps step costs in delay, and a step of 8 ps aborts
+# A 5 ps step read the delay 0.4 ps short of a 1 ps step at tt, under 0.2 mV of VCTRL, and 8 ps aborted
 MAX_STEP = 4e-12
 
-# d ln D / dVCTRL for the first secant step, from the kit tables near VREG 0.3 V
+# d ln D / dVCTRL for the first secant step, near the 6.8 /V of band 1 at tt
 FIRST_SLOPE = 7.0
 MAX_STEP_V = 0.1
 TOLERANCE = 1e-12
