@@ -59,7 +59,7 @@ def saved():
     return names
 
 
-def deck(env, band, vctrl, f_clock, stop, data):
+def deck(env, band, vctrl, f_clock, stop, data, options=lockpoint.SOLVER_OPTIONS[0]):
     vdd = float(env["vdd"])
     period = 1 / f_clock
     vectors = " ".join(saved())
@@ -80,7 +80,7 @@ def deck(env, band, vctrl, f_clock, stop, data):
         f".ic v(rvctrl)={vctrl:.5f} v(qvctrl)={vctrl:.5f}",
         "",
         f".save {vectors}",
-        *lockpoint.SOLVER_OPTIONS,
+        options,
         ".control",
         f"tran 1p {stop:.4g} 0 {MAX_STEP:.0e}",
         "set wr_singlescale",
@@ -101,7 +101,8 @@ def measure_point(env, name, point, f_clock, folder):
     data = f"{name}.txt"
     print(f"ripple: {name} point, band {point['band']}, VCTRL {point['vctrl']:.4f} V, clock {f_clock / 1e9:.3f} GHz",
           flush=True)
-    spice.run(deck(env, point["band"], point["vctrl"], f_clock, stop, data), folder, name, minutes=RUN_MINUTES)
+    lockpoint.run_converged(lambda options: deck(env, point["band"], point["vctrl"], f_clock, stop, data, options),
+                            folder, name, RUN_MINUTES)
     path = Path(folder) / data
     wave = spice.read_wrdata(path)
     path.unlink()

@@ -223,3 +223,31 @@ def test_input_range_and_flags_come_from_the_tables():
 def test_netlist_without_a_cell_fails():
     with pytest.raises(ValueError, match="pt_ladder"):
         lockpoint.check_cells(".subckt pt_stage a b\n.ends\n")
+
+
+def test_run_retries_only_a_failed_operating_point(monkeypatch, tmp_path):
+    print("first options give no operating point, the second converge")
+    tried = []
+
+    def run(deck, folder, name, minutes):
+        tried.append(deck)
+        if len(tried) == 1:
+            raise lockpoint.spice.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return "log"
+
+    monkeypatch.setattr(lockpoint.spice, "run", run)
+    assert lockpoint.run_converged(lambda options: options, tmp_path, "deck", 1) == "log"
+    assert tried == list(lockpoint.SOLVER_OPTIONS[:2])
+
+
+def test_run_gives_up_after_the_last_options_or_on_another_error(monkeypatch, tmp_path):
+    def no_point(deck, folder, name, minutes):
+        raise lockpoint.spice.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+
+    def aborted(deck, folder, name, minutes):
+        raise lockpoint.spice.SimulationError(f"{name}: timestep too small at 2 ns")
+
+    for failing in (no_point, aborted):
+        monkeypatch.setattr(lockpoint.spice, "run", failing)
+        with pytest.raises(lockpoint.spice.SimulationError):
+            lockpoint.run_converged(lambda options: options, tmp_path, "deck", 1)

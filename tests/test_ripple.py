@@ -125,6 +125,7 @@ def test_worst_point_needs_numbers():
 def test_deck_carries_20_mv_pp_at_100_mhz_on_one_copy_only():
     print("deck with the ripple source and both copies")
     text = bench.deck({"header": "h.sp", "netlist": "n.sp", "vdd": 0.7}, 1, 0.5354, 3.2e9, 12e-9, "out.txt")
+    assert bench.lockpoint.SOLVER_OPTIONS[0] in text
     sources = [line for line in text.splitlines() if line.startswith("Vrvdd") or line.startswith("Vqvdd")]
     assert sources == ["Vrvdd rvdd 0 sin(0.7 0.01 1e+08)", "Vqvdd qvdd 0 0.7"]
     assert ".ic v(rvctrl)=0.53540 v(qvctrl)=0.53540" in text

@@ -18,6 +18,7 @@ process are reused, so calling both costs little more than lowest_lock alone.
 """
 
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -53,10 +54,14 @@ FIRST_VGS = 0.25
 
 RUN_MINUTES = 5
 
-# Shunt every node with 100 Mohm and allow more iterations, because the operating point of the line with its
-# loads, pt_bias and pt_cp found no solution at ss_cold with 1 Gohm or without a shunt
-SOLVER_OPTIONS = ("* operating point aids, 7 nA a node at most",
-                  ".options method=trap rshunt=1e8 itl1=1000 itl6=100")
+# Solver options tried in turn until the operating point converges. At ss_cold the line with its loads, pt_bias
+# and pt_cp found no operating point with the defaults, and which shunt converged changed from point to point.
+SOLVER_OPTIONS = (
+    ".options method=trap rshunt=1e10 itl1=1000 itl6=100",
+    ".options method=trap rshunt=1e8 itl1=1000 itl6=100",
+    ".options method=trap rshunt=1e9 gmin=1e-11 itl1=1000 itl6=100",
+)
+NO_OPERATING_POINT = re.compile(r"op failed|operating point|initial timepoint", re.IGNORECASE)
 
 _runs = {}
 
@@ -140,13 +145,13 @@ def includes(env):
     ]
 
 
-def line_deck(env, band, vctrl, period, stop, data):
+def line_deck(env, band, vctrl, period, stop, data, options=SOLVER_OPTIONS[0]):
     vdd = float(env["vdd"])
     lines = [f"* line at VCTRL {vctrl:.4f} V, band {band}", *includes(env), "",
              f"Vdd vdd 0 {vdd:g}", clock_source(period, vdd), f"Vctrl vctrl 0 {vctrl:.5f}",
              *core_lines("", band, "vdd", "vctrl"), "",
              ".save v(ref) v(fb) v(vreg)",
-             *SOLVER_OPTIONS,
+             options,
              ".control",
              f"tran 1p {stop:.4g} 0 {MAX_STEP:.0e}",
              "set wr_singlescale",
@@ -173,6 +178,18 @@ def ladder_deck(env):
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def run_converged(build, folder, name, minutes):
+    """Run the deck that build makes for each set of solver options in turn, until its operating point converges."""
+    for options in SOLVER_OPTIONS:
+        try:
+            return spice.run(build(options), folder, name, minutes=minutes)
+        except spice.SimulationError as failure:
+            if not NO_OPERATING_POINT.search(str(failure)) or options == SOLVER_OPTIONS[-1]:
+                raise
+            print(f"{name}: no operating point with {options.split(maxsplit=2)[-1]}, trying the next options",
+                  flush=True)
 
 
 def restored_delays(t, ref, fb, vdd, start):
@@ -242,7 +259,8 @@ def line_point(env, band, vctrl, f_clock, run_dir):
     stop = SETTLE + MEASURED_PERIODS * period
     name = f"line_b{band}_{sum(1 for k in _runs if k[0] == 'line')}"
     data = f"{name}.txt"
-    spice.run(line_deck(env, band, vctrl, period, stop, data), run_dir, name, minutes=RUN_MINUTES)
+    run_converged(lambda options: line_deck(env, band, vctrl, period, stop, data, options), run_dir, name,
+                  RUN_MINUTES)
     path = Path(run_dir) / data
     wave = spice.read_wrdata(path)
     path.unlink()

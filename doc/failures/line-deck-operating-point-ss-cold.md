@@ -10,4 +10,10 @@ The deck contains pt_bias, whose reference has a second solution at zero current
 
 ## Fix
 
-The lock point runs (python/parade_tap/lockpoint.py) and the ripple deck now set `.options rshunt=1e8 itl1=1000 itl6=100`. A shunt of 10 Gohm was enough for the first failing run but not for band 1 at VREFSR and 2.4 GHz, and 1 Gohm, with or without gmin raised to 1e-11, did not rescue the ripple deck of that point. With 100 Mohm both decks converged at ss_cold. The shunt draws at most 7 nA from a node, a fraction of a percent of the smallest bias current, and it moves the held VCTRL of the ripple deck by under 0.1 mV over a run. Any new deck that puts pt_bias and pt_core together should carry the same options.
+The lock point runs (python/parade_tap/lockpoint.py) and the ripple deck try three sets of solver options in turn and move to the next only when the operating point fails:
+
+1. `rshunt=1e10 itl1=1000 itl6=100`
+2. `rshunt=1e8 itl1=1000 itl6=100`
+3. `rshunt=1e9 gmin=1e-11 itl1=1000 itl6=100`
+
+No single set converged at every ss_cold point. The 10 Gohm shunt converged band 0 at VREFSR and at 0.538 V but not band 1 at VREFSR with a 2.4 GHz clock, and the 100 Mohm shunt converged that point and its ripple deck but not band 0 at 0.538 V. The largest shunt current is 7 nA a node, a fraction of a percent of the smallest bias current, and it moves the held VCTRL of the ripple deck by under 0.1 mV over a run. Any new deck that puts pt_bias and pt_core together can take `run_converged` from the same module.
