@@ -29,7 +29,9 @@ CLOOP_CODE = 2
 
 # Settled VREG at the tuning clock and at the top of the input range, from below the curve's VREG
 SETTLE_DECKS = {"settle_low": None, "settle_high": 3.2e9}
-SETTLE_START_BELOW = 0.04
+
+# Start 20 mV low, because 40 mV left the operating point without a solution at ss_cold in band 0
+SETTLE_START_BELOW = 0.02
 SETTLE_DRIFT_MAX_MV = 1.0
 
 # Regulator pole from VREG steps whose line runs above this VREG, averaged from 50 ps after the step
@@ -49,8 +51,8 @@ NOTES = [
     "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
     "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
     "t_start_s: settle_ns of the start-up deck",
-    "follower_shift_v: VCTRL offset of the settle deck's VREG from the band curve, in the slowest band whose "
-    "curve reaches the tuning clock period, at the tuning clock and at 3.2 GHz for the slope in ln(fin)",
+    "follower_shift_v: VCTRL offset of the settle deck's VREG from the band curve at the lock point that the "
+    "search rule gives on the curves at the tuning clock, and at 3.2 GHz for the slope in ln(fin)",
 ]
 
 INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -229,15 +231,20 @@ def line_figures(figures):
     return curves, clock_hz, timing, pole_hz, late
 
 
-def settle_point(bands, clock_hz):
-    """Slowest band whose curve reaches one clock period, with the VCTRL and VREG of the curve there."""
+def settle_point(bands, clock_hz, vref_sr):
+    """Band that the search rule accepts on the curves as taken at one clock period, its VCTRL and VREG there.
+
+    The follower shift differs between bands, because a faster band draws more line current at the same VREG.
+    """
     period = 1 / clock_hz
-    for band in sorted(bands, reverse=True):
+    for band in sorted(bands):
         curve = bands[band]
         running = np.isfinite(curve.delay)
-        delay, vctrl, vreg = curve.delay[running], curve.vctrl[running], curve.vreg[running]
-        if delay.size >= 2 and delay.min() <= period <= delay.max():
-            hold = float(np.interp(math.log(period), np.log(delay[::-1]), vctrl[::-1]))
+        delay, vctrl = curve.delay[running], curve.vctrl[running]
+        if delay.size < 2 or not delay.min() <= period <= delay.max():
+            continue
+        hold = float(np.interp(math.log(period), np.log(delay[::-1]), vctrl[::-1]))
+        if hold >= vref_sr or band == max(bands):
             return band, hold, float(np.interp(hold, curve.vctrl, curve.vreg))
     raise FitError("no band of the line deck reaches one clock period, so the settle deck has no operating point")
 
@@ -256,10 +263,13 @@ def settle_deck(folder, name, band, vctrl, vreg, clock_hz, decks=DECKS):
     return target
 
 
-def follower_figures(low, high, curve, clock_hz):
-    """Shift of the settled VREG along VCTRL at the tuning clock, and its slope in ln(fin)."""
+def follower_figures(low, high, curves, clock_hz):
+    """Shift of the settled VREG along VCTRL at the tuning clock, and its slope in ln(fin).
+
+    Each settle deck runs at the lock point of its own clock, in the band curve given for it.
+    """
     shifts = []
-    for figures, clock in ((low, clock_hz), (high, SETTLE_DECKS["settle_high"])):
+    for figures, clock, curve in ((low, clock_hz, curves[0]), (high, SETTLE_DECKS["settle_high"], curves[1])):
         if abs(figure(figures, "settle_clock_ghz", "clock_ghz") * 1e9 - clock) > 1e6:
             raise FitError(f"the settle deck ran at {figures['settle_clock_ghz']:g} GHz, not {clock / 1e9:g} GHz")
         drift = figure(figures, "settle_drift_mv")
@@ -345,21 +355,23 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
         bands, clock_hz = line_figures(found["line"])[:2]
     except ValueError as garbled:
         raise FitError(str(garbled)) from garbled
-    held_band, held_vctrl, held_vreg = settle_point(bands, clock_hz)
+    vref_sr = figure(found["ladder"], "vrefsr_v", "threshold_v")
+    held = {name: settle_point(bands, clock or clock_hz, vref_sr) for name, clock in SETTLE_DECKS.items()}
     for name, clock in SETTLE_DECKS.items():
         left = minutes - (time.monotonic() - start) / 60
         if left <= 0:
             raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
         source = decks
         if runner is run_deck:
-            source = settle_deck(folder, name, held_band, held_vctrl, held_vreg, clock or clock_hz, decks)
+            source = settle_deck(folder, name, *held[name], clock or clock_hz, decks)
         found[name], cpu[name] = runner(name, header, netlist, folder, left, source)
         print(f"fit: {name} deck took {cpu[name]:.1f} s of CPU", flush=True)
 
     # Fit each group of figures
     try:
         bands, clock_hz, (ck_to_p0, t_r), pole_hz, late = line_figures(found["line"])
-        shift, shift_slope = follower_figures(found["settle_low"], found["settle_high"], bands[held_band], clock_hz)
+        shift, shift_slope = follower_figures(found["settle_low"], found["settle_high"],
+                                              [bands[held[name][0]] for name in SETTLE_DECKS], clock_hz)
         pump, leak = pump_figures(found["pump"])
         c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
         offset, overlap, blind = detector_figures(found["pfd"], slope)
@@ -387,9 +399,11 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             follower_shift_v=shift,
             follower_shift_slope_v=shift_slope,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
-                           f"settle decks in band {held_band} at VCTRL {held_vctrl:.4f} V: the curves move "
-                           f"{shift * 1e3:+.1f} mV at the tuning clock and {shift_slope * 1e3:+.1f} mV per unit "
-                           "of ln(fin)",
+                           "settle decks in band {} at VCTRL {:.4f} V and band {} at {:.4f} V: ".format(
+                               held["settle_low"][0], held["settle_low"][1], held["settle_high"][0],
+                               held["settle_high"][1])
+                           + f"the curves move {shift * 1e3:+.1f} mV at the tuning clock and "
+                           f"{shift_slope * 1e3:+.1f} mV per unit of ln(fin)",
                            "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in cpu)],
         )
     except ValueError as garbled:

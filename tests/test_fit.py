@@ -276,12 +276,14 @@ def test_settle_decks_give_the_follower_shift():
     assert params.follower_shift_slope_v == pytest.approx(0.009 / math.log(3.2 / 2.4), abs=0.002)
 
 
-def test_settle_point_takes_the_slowest_band_that_reaches_the_period():
+@pytest.mark.parametrize("vref_sr, expected", [(0.53, 3), (0.50, 2)], ids=["band 2 below it", "band 2 above it"])
+def test_settle_point_follows_the_search_rule(vref_sr, expected):
+    # Band 2 of the case line reaches the 2.4 GHz period near 0.518 V
     bands, clock = fit.line_figures(case_figures("line"))[:2]
-    band, vctrl, _ = fit.settle_point(bands, clock)
+    band, vctrl, _ = fit.settle_point(bands, clock, vref_sr)
     curve = bands[band]
     delay = np.exp(np.interp(vctrl, curve.vctrl, np.log(curve.delay)))
-    assert band == 3
+    assert band == expected
     assert delay == pytest.approx(1 / clock, rel=0.02)
 
 

@@ -72,9 +72,39 @@ CAL_FAIL is set, and the logic parks in band 0 with PRESET and PDEN low, in thes
 
 Only rst_n or CKLOSS leaves the FAILED state.
 
+## Search threshold
+
+RAILSR compares VCTRL with VREFSR = VDD - Δ_SR from pt_ladder, where Δ_SR is 0.267 VDD (187 mV at tt, 177 mV at ss_cold and 196 mV at ff_hot). The threshold keeps the lock point of bands 0 to 2 high in the window, where S = d ln D / dVCTRL is smallest. It must not sit so high that the search rejects a band and moves on to one whose preset delay is already longer than the period, because that band would lock on a harmonic.
+
+The model checks both with `model.search.delta_sr_range` over 81 input frequencies from 2.4 to 3.2 GHz. A band below 3 counts as possibly rejected when its lock VCTRL lies less than 3 sigma of comparator offset (20 mV) plus the VCTRL ripple of a locked period above VREFSR. The least Δ_SR is the smallest at which no band that the search can reach starts long. The greatest keeps VREFSR that margin above the bottom of the window of bands 0 to 2 (VREG at VREFLO). The model bench prints both.
+
+| Corner | Least Δ_SR | Greatest Δ_SR | In use |
+|---|---|---|---|
+| tt | 142 mV (0.203 VDD) | 281 mV | 187 mV |
+| ss_cold | 160 mV (0.241 VDD) | 284 mV | 177 mV |
+| ff_hot | 0 | 335 mV | 196 mV |
+
+ss_cold sets the least value. There band 1 starts longer than the period above about 2.6 GHz, so band 0 must be accepted there. At tt the same holds for band 3 above about 3.05 GHz, where band 2 or band 1 must be accepted. At ff_hot the line is fast enough that bands 0 to 2 lock below any threshold in use and band 3 takes the whole range. The band rule of the architecture (the VCTRL step from VDD to the point where the band below has the next band's preset delay, plus offset and ripple) gives 176, 157 and 211 mV. The model bench prints it too, and at ff_hot it applies to delays outside the input range.
+
+The table below gives the band that the search accepts, with the settled lock VCTRL and VREG, from `signoff sim signoff/parade_tap.toml model --corner CORNER --out /tmp/pt/corners/m3_CORNER -j 1`. Each figure comes from the model fitted to the schematic block decks in that run, with the band curves moved to the settled VREG (doc/model.md). The bandwidth is the model's, at the ICP code of the band.
+
+| Input | tt band, VCTRL, VREG | ss_cold band, VCTRL, VREG | ff_hot band, VCTRL, VREG |
+|---|---|---|---|
+| 2.4 GHz | 2, 0.528 V, 0.318 V | 0, 0.515 V, 0.302 V | 3, 0.417 V, 0.258 V |
+| 2.5 GHz | 2, 0.536 V, 0.323 V | 0, 0.521 V, 0.305 V | 3, 0.426 V, 0.264 V |
+| 2.6 GHz | 2, 0.544 V, 0.328 V | 0, 0.527 V, 0.308 V | 3, 0.435 V, 0.269 V |
+| 2.7 GHz | 2, 0.552 V, 0.333 V | 0, 0.532 V, 0.311 V | 3, 0.443 V, 0.274 V |
+| 2.8 GHz | 2, 0.560 V, 0.338 V | 0, 0.538 V, 0.314 V | 3, 0.452 V, 0.280 V |
+| 2.9 GHz | 2, 0.568 V, 0.343 V | 0, 0.544 V, 0.317 V | 3, 0.460 V, 0.285 V |
+| 3.0 GHz | 1, 0.518 V, 0.310 V | 0, 0.549 V, 0.320 V | 3, 0.468 V, 0.290 V |
+| 3.1 GHz | 1, 0.524 V, 0.314 V | 0, 0.555 V, 0.323 V | 3, 0.476 V, 0.295 V |
+| 3.2 GHz | 1, 0.531 V, 0.318 V | 0, 0.561 V, 0.326 V | 3, 0.484 V, 0.301 V |
+
+Note that at tt the lock points of band 1 above 3.0 GHz and of band 2 at 2.4 GHz lie within the comparator offset of VREFSR, so a built part can take the neighbouring band there. Bands 1 and 2 share an ICP code for this reason.
+
 ## Pump current
 
-ICP takes icp_by_band for the band in use (2, 2, 3 and 3 for bands 0 to 3). You can override ICP and BAND through their registers. The band override only drives the output, so the sequencer keeps its own band and carries on with it when you release the override.
+ICP takes icp_by_band for the band in use (2, 3, 3 and 2 for bands 0 to 3). The codes give 56, 68, 76 and 88 µA at tt, about 0.89 times that at ss_cold and 1.09 times at ff_hot. Because every corner locks in its own bands over the input range (ss_cold in band 0, tt in bands 1 and 2, ff_hot in band 3), the table sets the bandwidth of each corner separately. The model's bandwidth over 2.4 to 3.2 GHz is then 85.9 to 105.5 MHz at tt, 67.1 to 103.3 MHz at ss_cold and 83.8 to 107.9 MHz at ff_hot, inside 60 to 120 MHz with 10 % margin. You can override ICP and BAND through their registers. The band override only drives the output, so the sequencer keeps its own band and carries on with it when you release the override.
 
 ## Monitor sweep
 

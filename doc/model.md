@@ -32,6 +32,12 @@ and PRESET high sets VCTRL to the preset voltage within the period. VREG follows
 
 VREG ← VREG + (1 - exp(-2π f_p T)) (VREG(VCTRL) - VREG).
 
+VREG(VCTRL) is the band curve moved along VCTRL by the follower shift
+
+ΔV = follower_shift_v + follower_shift_slope_v ln(fin / tuning_clock_hz),
+
+because the line deck steps VCTRL down every 0.7 ns and the follower can only pull VREG down through the line current, so the deck reads VREG above its settled value. The follower's V_GS also grows with the line current, which is proportional to fin. The settle deck measures both (see Parameters). With the shift, the lock VCTRL of the six loop points fell within 2 to 5 mV of the transistor runs, where it had been 12 to 31 mV low. The shift moves the curve without changing its slope, so S and the bandwidth at the lock VREG stay as they were.
+
 D is the band curve's delay at VREG, interpolated in log D by a monotone cubic (PCHIP) so that S = d ln D / dVCTRL has no steps between the curve points. S sets the loop gain, and a linear interpolation between points 66 mV apart changed the bandwidth by 2x across a point. Past the top of a curve VREG is extended along its last segment and log D along its end slope, because the preset can lie above the last swept point. A band whose line runs at its top point alone keeps that delay above the point. That is the longest delay it can have there, and such a band is never accepted by the search.
 
 ## Dead tail
@@ -72,6 +78,9 @@ During an input outage (`clock_on` False) the pump is idle, VCTRL moves by the l
 | `vref_lo_v`, `vref_sr_v`, `vref_hi_v` | RAILLO, RAILSR and RAILHI thresholds | ladder deck |
 | `t_start_s` | Bias and pump replica settled after the supply ramp | start-up deck |
 | `ck_to_p0_s`, `interp_delay_s` | CK edge to P0, tap edge to CKOUT at code 0 | line deck, interpolator deck |
+| `follower_shift_v`, `follower_shift_slope_v` | VCTRL by which the settled VREG lies beyond the band curve at the tuning clock, and its change per unit of ln(fin) | settle deck at the lock points of the tuning clock and of 3.2 GHz |
+
+The settle deck (benches/blocks/settle.sp) holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz. VREG starts 20 mV below the curve's value, so that the follower pulls it up within a few periods, and the deck prints VREG over the last two periods with its change from the two before. The fit refuses a deck whose VREG still moved by more than 1 mV. At tt, band 2 held at the VCTRL of the transistor loop's lock gave VREG within 0.7 mV of that run at 2.4 GHz and 3.2 GHz, and so did ff_hot in band 3 at 2.4 GHz.
 
 The `notes` of a parameter set list the deck and run that gave each figure.
 
@@ -79,7 +88,7 @@ The `notes` of a parameter set list the deck and run that gave each figure.
 
 `model.search.accepted_band(params, fin_hz)` applies the search rule of the control table to the band curves. It finds the settled VCTRL at which D = T in each band, starting from band 0. A band whose preset delay is already longer than T, or whose line stops short of T, is rejected. Bands 0 to 2 are also rejected when the lock VCTRL is below VREFSR (the RAILSR reading). Band 3 fails calibration when its lock VREG is below VREFLO, or when it cannot reach T. The function returns the band with its lock VCTRL and VREG, or raises `CalibrationError` with the reason for every band.
 
-`model.search.delta_sr_budget(params)` gives the least search margin Δ_SR below VDD. It adds the VCTRL step between adjacent bands at the top of the window (where S is smallest), 20 mV for three sigma of comparator offset, and the VCTRL ripple of a locked period from the largest pump current times the offset and overlap, over C_loop. The bench prints it beside the margin in use, VDD - VREFSR.
+`model.search.delta_sr_budget(params)` gives the search margin Δ_SR below VDD by the band rule. It adds the step from VDD down to the VCTRL at which each band has the delay that the next band has at the preset, 20 mV for three sigma of comparator offset, and the VCTRL ripple of a locked period from the largest pump current times the offset and overlap, over C_loop. `model.search.delta_sr_range(params, frequencies)` checks the input range directly. It gives the least Δ_SR at which no band that the search can reach starts longer than the period, counting a band as possibly rejected when its lock VCTRL lies within the offset and ripple above VREFSR, and the greatest Δ_SR that keeps VREFSR that margin above the bottom of the window of bands 0 to 2. The model bench prints both beside the margin in use, VDD - VREFSR. The figures and the band table are in doc/control.md.
 
 ## Bandwidth
 
@@ -111,12 +120,14 @@ pt_pfd holds its arming flag cleared while PDEN is low, so the built circuit alw
 
 ## Results
 
-The table gives the model bench at each corner, run with `signoff sim signoff/parade_tap.toml model --corner CORNER --out /tmp/pt/h2/CORNER_3 -j 1`. Every figure comes from the model fitted from the schematic block decks in the same run.
+The table gives the model bench at each corner, run with `signoff sim signoff/parade_tap.toml model --corner CORNER --out /tmp/pt/corners/m3_CORNER -j 1` on the pump codes of 56 to 88 µA, ICP by band 2, 3, 3, 2 and Δ_SR of 0.267 VDD. Every figure comes from the model fitted from the schematic block decks in the same run.
 
-| Corner | Bands accepted | bw_min_mhz | bw_max_mhz | lock_time_us | harmonic_locks | start_cases | Δ_SR budget / in use | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3 (2.4, 2.5 GHz), 2 (2.6 to 3.2 GHz) | 65.26 | 81.96 | 0.7433 | 0 | 69 | 112 / 170 mV | 196 s |
-| ss_cold | 0 | 56.92 | 87.75 | 0.5167 | 0 | 69 | 96 / 162 mV | 197 s |
-| ff_hot | 3 | 83.22 | 107.2 | 0.7433 | 0 | 69 | 144 / 179 mV | 138 s |
+| Corner | Bands accepted | bw_min_mhz | bw_max_mhz | lock_time_us | harmonic_locks | start_cases | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 2 (2.4 to 2.9 GHz), 1 (3.0 to 3.2 GHz) | 85.87 | 105.5 | 0.6233 | 0 | 69 | 221 s |
+| ss_cold | 0 | 67.08 | 103.3 | 0.5167 | 0 | 69 | 141 s |
+| ff_hot | 3 | 83.8 | 107.9 | 0.7433 | 0 | 69 | 149 s |
 
-At ss_cold the least bandwidth misses the specification's 60 MHz at 3.2 GHz (see the failure note on the model bandwidth at ss_cold). Every REF-armed start that is not forced into band 3 ends in CAL_FAIL, as expected, and no case locked on a harmonic. The line deck takes most of the CPU (87 to 155 s of it).
+Every REF-armed start that is not forced into band 3 ends in CAL_FAIL, as expected, and no case locked on a harmonic. The line deck takes about half of the CPU (67 to 80 s) and the two settle decks 27 to 30 s. The tt run shared the machine with other simulations, which is why it took longer.
+
+The model's bandwidth is not the transistor loop's. On the same netlist the loop bench measured 119.6 MHz at tt and 2.4 GHz against 105.5 MHz in the model, and 84.3 MHz at tt and 3.2 GHz against 100.7 MHz (doc/attempts/loop_bandwidth_high.md). The transistor settling decays fast at first and then slowly, which a first-order model cannot follow.

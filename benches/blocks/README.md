@@ -21,6 +21,7 @@ The model's fit (`model/fit.py`) runs the decks of the table below in the same w
 | pfd.sp | block_pfd | pt_pfd, pt_cp, pt_bias, pt_reg | VCTRL drift a cycle in three groups of three cycles with REF and FB in phase, INC and DEC widths, reset release | pfd_offset_s, overlap_s, blind_s |
 | ladder.sp | block_ladder | pt_ladder and the three rail comparators | VREFHI, VREFSR, VREFLO and the ladder current | vref_hi_v, vref_sr_v, vref_lo_v |
 | startup.sp | block_startup | pt_bias, pt_cp, pt_reg | bias settling from the supply ramp, pump recovery after PRESET | t_start_s |
+| settle.sp | (model fit only) | pt_core with pt_inbuf and pt_bias | VREG over the last two periods at a held VCTRL and its change from the two before, at the tuning clock and at 3.2 GHz | follower_shift_v, follower_shift_slope_v |
 
 ### Line delay
 
@@ -29,6 +30,10 @@ line.sp runs one transient at 2.4 GHz through a 50 Ω source. Each band is swept
 The line delay is the sum of the eight stage delays from P0 to P8. Each stage delay runs from the first differential crossing of a tap in the window to the next crossing of the following tap. A delay longer than the clock period is therefore measured at its own value, without pairing P0 and P8 edges a period apart, which is what band 3 at ss_cold needs near VH. A step where P8 swings less than VREG, where a tap does not cross zero, or where one stage takes longer than half a period has running = 0 and no delay, and the fit puts NaN there and at every lower step of the band. A stage edge that arrives after the step has ended is counted in late_edges. Its delay is kept, because the edge left in the settled part of the step, and the fit notes how many steps had one.
 
 The regulator pole is taken from the same run. The fit solves each step down for the time constant of a first-order decay from VREG before the step, VREG averaged over one period from 50 ps after it, and the settled VREG, and uses the median over the steps whose line runs with VREG above 0.25 V. An ac analysis would not serve here, because the line draws its load current only while it switches.
+
+### Settled supply
+
+settle.sp holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz, and the fit writes the band, VCTRL and start VREG into a copy of the deck. VREG starts 20 mV below the curve's value through `.ic`, because the follower pulls VREG up within a few periods while only the line current pulls it down. The deck runs 3.2 ns at a 2 ps step, about 14 s at tt.
 
 ### Interpolator delay
 
@@ -62,14 +67,14 @@ pt_pfd has three TSPC flops with a one-stage reset path: the REF flop (data ARME
 
 ## Pump currents
 
-The currents below are I_up and I_dn at VCTRL = 0.46 V from `signoff sim signoff/parade_tap.toml block_pump --corner tt` on the schematic.
+The currents below are I_up and I_dn at VCTRL = 0.46 V from the pump deck of the model fits in `signoff sim signoff/parade_tap.toml model --corner CORNER --out /tmp/pt/corners/m3_CORNER -j 1` on the schematic.
 
-| ICP1 ICP0 | I_up at tt | I_dn at tt |
-|---|---|---|
-| 00 | 45.7 µA | 45.9 µA |
-| 01 | 55.6 µA | 55.6 µA |
-| 10 | 65.5 µA | 65.3 µA |
-| 11 | 75.5 µA | 74.9 µA |
+| ICP1 ICP0 | I_up, I_dn at tt | at ss_cold | at ff_hot |
+|---|---|---|---|
+| 00 | 55.6, 55.9 µA | 49.6, 49.9 µA | 61.0, 60.5 µA |
+| 01 | 67.5, 67.6 µA | 60.3, 60.3 µA | 73.7, 73.3 µA |
+| 10 | 75.5, 75.4 µA | 67.3, 67.3 µA | 82.3, 81.7 µA |
+| 11 | 87.4, 87.0 µA | 78.0, 77.6 µA | 95.0, 94.4 µA |
 
 ## Fitted parameters
 

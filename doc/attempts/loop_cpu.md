@@ -36,6 +36,15 @@ With the band and preset taken from the fitted model, the bench runs the model f
 | 11 | The same at tt and 2.4 GHz (band 3) | point 388 s, of which the fit 93 s and the transient 295 s (69 cycles) | 0.88 ps, 1.34 ps, 65.2 MHz | `signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/h4/tt4 -j 1` |
 | 11 | The same at tt and 3.2 GHz (band 2) | point 401 s, of which the fit 110 s and the transient 291 s (85 cycles) | 0.05 ps, 1.12 ps, 57.0 MHz | the same |
 
+With the pump codes of 56 to 88 µA, ICP by band 2, 3, 3, 2 and Δ_SR of 0.267 VDD, the bench was run at every point twice: first as before, then with the band curves moved to the settled VREG, which adds two settle decks of about 14 s each to the fit and lets the preset sit 8 % short instead of 15 %.
+
+| Attempt | What changed | CPU a point | Fit, cycles, transient | Run |
+|---|---|---|---|---|
+| 12 | New pump codes, ICP table and Δ_SR, preset 15 % short | tt 360 and 366 s, ss_cold 384 and 421 s, ff_hot 2.4 GHz 377 s | fit 115 to 126 s, 57 to 83 cycles, transient 235 to 301 s | `signoff sim signoff/parade_tap.toml loop --corner CORNER --out /tmp/pt/corners/l1_CORNER -j 2` (ff_hot: `--at fin_ghz=2.4 --out /tmp/pt/corners/l1_ff24 -j 1`) |
+| 13 | Attempt 12 with the settle decks in the fit and the preset 8 % short | tt 352 and 327 s, ss_cold 349 and 389 s, ff_hot 362 and 345 s | fit 126 to 137 s, 54 to 77 cycles, transient 196 to 256 s | the same with the l2_ folders, ff_hot 3.2 GHz in l2_ff32 |
+
+The closer preset took 2 to 21 cycles off each point, and the settle decks gave back about 28 s of it, so a point still costs 327 to 389 s. The fit alone now takes 126 to 137 s, of which the line deck about 70 s, the settle decks 28 s and the interpolator deck 14 s, and the loop bench does not use the interpolator figure. The figures of every attempt are in doc/attempts/loop_bandwidth_high.md and the other records of this folder.
+
 ## What was kept
 
 `.save` gave no CPU, because the device load dominates, but it is kept because the run then holds a few vectors in memory instead of every node. The solver tolerances were dropped, because the iterations hardly fell.
@@ -49,3 +58,5 @@ The phase step comes after the settling and the 20-cycle lock window, and its cy
 ## Where it stands
 
 At 2 ps a cycle costs 3.3 to 6.1 s, and a point needs 57 to 88 cycles, because the cycle count follows the model's bandwidth, so the transient takes 240 to 410 s. The model fit adds 90 to 320 s, of which the line deck takes about half; it took about 90 s when the machine was less loaded (attempt 11). A point therefore costs 360 to 730 s, and the limit of 300 s a point is not met. The remaining levers are a faster model fit, a higher bandwidth (the settling and the cycle count scale with it), a preset closer to lock once the fitted curves are closer to the line, a shorter lock window, which changes the lock rule, and a smaller circuit in the loop bench, which the rule that every block is loaded with its next stage forbids. The bench's time-out is 45 minutes, three times the 731 s of the slowest point measured. In `.ci/run` on a clean clone of commit f057b4f, on a machine with no other work, the six points took 504, 511, 477, 502, 432 and 377 s (tt 2.4 and 3.2 GHz, ss_cold, ff_hot), with the same figures as attempt 11, and the whole CI 111 core-minutes.
+
+After attempt 13, the levers left are the interpolator deck in the loop's fit (about 14 s, a figure only the monitor flag uses), one settle deck at the point's own input frequency in place of two (about 14 s), and a bandwidth fit that needs fewer periods after the settling. Together the first two would bring the points to about 300 to 360 s, so the limit of 300 s a point is still not met.

@@ -10,4 +10,6 @@ The search threshold moves the lock point up to within Δ_SR of the top of the w
 
 ## Fix
 
-Open. The pump current of bands 2 and 3 must rise for these points, through icp_by_band or the pump's unit current, and the model must check the whole input range at every corner before the change is simulated on transistors.
+The pump codes were resized to 56, 68, 76 and 88 µA, and bands 1 and 2 take code 3. With Δ_SR at 0.267 VDD and the settled curves, tt locks at 3.2 GHz in band 1 and measured 84.3 MHz (`signoff sim signoff/parade_tap.toml loop --corner tt --out /tmp/pt/corners/l2_tt -j 2`, schematic). The same run gave 119.6 MHz at 2.4 GHz in band 2, close to the upper limit (doc/attempts/loop_bandwidth_high.md).
+
+Earlier notes: The pump current of bands 2 and 3 must rise for these points, through icp_by_band or the pump's unit current, and the model must check the whole input range at every corner before the change is simulated on transistors.

@@ -10,4 +10,4 @@ The pattern repeats every CLKDIV cycle, so it comes from the logic clock: the di
 
 ## Fix
 
-Open. The disturbance must be found and reduced in the circuit (the sampler kickback onto VCTRL and VREG, and the divider's supply current), because the lock rule and the static error both see it.
+Open. In the sign-off run at ff_hot and 2.4 GHz, VCTRL steps by +0.24 mV at one period of each CLKDIV cycle and by -0.22 mV four periods later, at the two CLKDIV edges, and VREG follows. That is about 0.25 fC on C_loop at each edge, the order of the gate-drain charge of the two 16-fin NMOS input pairs of RAILSR and RAILHI, which sample VCTRL directly. At the S of band 3 at ff_hot a 0.25 mV step moves the line by about 0.6 ps, and the loop's response widens the pattern to 1.1 to 1.2 ps. The pump resize and the new ICP table did not change it (1.13 and 1.17 ps in doc/attempts/lock_all.md). A fix needs the sampler inputs isolated from C_loop in pt_dll, for example a series resistor and a capacitor at each sampler input whose time constant is longer than a CLKDIV period, so that the opposite kicks of the two edges cancel there. A larger C_loop also scales the steps down, at the cost of pump current in proportion. The disturbance must be found and reduced in the circuit (the sampler kickback onto VCTRL and VREG, and the divider's supply current), because the lock rule and the static error both see it.

@@ -13,3 +13,5 @@ The band curves of the model fit read the line shorter than it runs in the loop:
 The preset is now 15 % of a period short on the fitted curve, which leaves the line short with a curve error of 9 %. Because a settling from that far runs where S is lower, the bandwidth is fitted only to the part of the settling within 5 % of a period from lock.
 
 At ss_cold the curve error is larger still. In `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/h4/ss_cold2` (schematic) the preset 15 % short started the line 22.6 ps long at 2.4 GHz and 8.0 ps long at 3.2 GHz, errors of 20 % and 18 % of the period, and D - T first rose to +116 ps and +48 ps. The bandwidth is therefore fitted from whichever side the settling comes, once it is within 5 % of a period from lock, and the sign of the step response is the check for swapped taps. In the same run at 2.4 GHz the error still drifted by 0.2 ps over the lock window after that excursion, and with the CLKDIV ripple the spread was 1.03 ps, so loop.locked was 0 there. The fit is open: the curves must come closer to the line in the loop, since the band choice and the preset rest on them.
+
+The curve error is now fitted. The line deck steps VCTRL down every 0.7 ns, and the follower pulls VREG down only through the line current, so the deck reads VREG above its settled value, and the follower's V_GS also grows with the input rate. The lock VREG of the six loop points matched the curves within 1 to 4 mV, while their lock VCTRL lay 12 to 31 mV above them. The settle deck holds VCTRL in the band that the search accepts, starts VREG below its settled value, and gives the shift of the curves at 2.4 and 3.2 GHz (doc/model.md). With it the loop bench presets 8 % short, and the lock VCTRL fell within 2 to 8 mV of the model at tt, ff_hot and ss_cold 3.2 GHz (`signoff sim signoff/parade_tap.toml loop --corner CORNER --out /tmp/pt/corners/l2_CORNER -j 2`, schematic).

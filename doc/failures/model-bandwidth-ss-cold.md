@@ -10,4 +10,6 @@ At 3.2 GHz band 0 locks at VCTRL 0.538 V, the highest lock point of the corner a
 
 ## Fix
 
-Open. The levers are a larger ICP in band 0 at this corner or a pump current that rises with the input frequency (architecture, "Loop dynamics"), and a finer VCTRL step in the line deck near the top of the window so that S is measured rather than interpolated. The model now interpolates log D with a monotone cubic, which keeps S continuous between the points.
+Band 0 now takes ICP code 2 of the resized pump, 67.3 µA at ss_cold in place of 58.5 µA. The model gives 67.1 to 103.3 MHz at ss_cold over the input range (`signoff sim signoff/parade_tap.toml model --corner ss_cold --out /tmp/pt/corners/m3_ss_cold -j 1`), and the loop bench measured 66.4 MHz at 3.2 GHz on the schematic (doc/attempts/model_bandwidth_low.md).
+
+Earlier notes: The levers are a larger ICP in band 0 at this corner or a pump current that rises with the input frequency (architecture, "Loop dynamics"), and a finer VCTRL step in the line deck near the top of the window so that S is measured rather than interpolated. The model now interpolates log D with a monotone cubic, which keeps S continuous between the points.
