@@ -59,11 +59,14 @@ class BandLine:
 
     def __init__(self, curve, tuning_clock_hz, vdd, shift=0.0):
         running = np.isfinite(curve.delay)
-        if not np.any(running):
-            raise ValueError("a band curve needs a running point")
         self.vctrl = curve.vctrl + shift
         self.vreg = curve.vreg
         self.vdd = vdd
+
+        # A band whose line stopped at every step of the tuning clock never runs in the input range
+        self.dead = not np.any(running)
+        if self.dead:
+            return
         self.run_vreg = curve.vreg[running]
         self.run_log_delay = np.log(curve.delay[running])
         if np.any(np.diff(self.run_vreg) <= 0):
@@ -103,6 +106,8 @@ class BandLine:
 
     def delay_at(self, vreg, period):
         """Line delay P0 to P8, NaN when a stage needs more than its share of the period."""
+        if self.dead:
+            return math.nan
         r, d = self.run_vreg, self.run_log_delay
         if vreg < r[0] and self.stopped:
             return math.nan

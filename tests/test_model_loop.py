@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.loop import Loop, harmonic_levels, monitor_level  # noqa: E402
 from model.params import BandCurve, Params, PumpCurve  # noqa: E402
+from model.search import accepted_band  # noqa: E402
 
 CASE = ROOT / "tests/cases/model_params.json"
 PS = 1e-12
@@ -255,12 +256,15 @@ def test_bad_figure_fails(name, value):
         Loop(params, FIN, 0.6)
 
 
-def test_band_without_running_points_fails():
+def test_band_without_running_points_never_runs():
+    # The line deck at ss_cold saw band 3 stop at every step, so the band must stay stopped and be passed over
     params = case_params()
     curve = params.bands[1]
     params.bands[1] = BandCurve(curve.vctrl, curve.vreg, np.full(curve.vctrl.size, np.nan))
-    with pytest.raises(ValueError, match="running"):
-        Loop(params, FIN, 0.6)
+    loop = Loop(params, FIN, 0.6, band=1)
+    assert not loop.running
+    assert Loop(params, FIN, 0.6, band=0).running
+    assert accepted_band(dataclasses.replace(params, vref_sr_v=0.62), FIN)[0] == 2
 
 
 def test_band_running_at_one_point_keeps_its_delay():
