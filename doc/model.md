@@ -38,7 +38,7 @@ VREG(VCTRL) is the band curve moved along VCTRL by the follower shift
 
 because the line deck steps VCTRL down every 0.7 ns and the follower can only pull VREG down through the line current, so the deck reads VREG above its settled value. The follower's V_GS also grows with the line current, which is proportional to fin. The settle deck measures both (see Parameters). With the shift, the lock VCTRL of the six loop points fell within 2 to 5 mV of the transistor runs, where it had been 12 to 31 mV low. The shift moves the curve without changing its slope, so S and the bandwidth at the lock VREG stay as they were.
 
-D is the band curve's delay at VREG, interpolated in log D by a monotone cubic (PCHIP) so that S = d ln D / dVCTRL has no steps between the curve points. S sets the loop gain, and a linear interpolation between points 66 mV apart changed the bandwidth by 2x across a point. Past the top of a curve VREG is extended along its last segment and log D along its end slope, because the preset can lie above the last swept point. A band whose line runs at its top point alone keeps that delay above the point. That is the longest delay it can have there, and such a band is never accepted by the search.
+D is the band curve's delay at VREG, interpolated in log D by a monotone cubic (PCHIP) so that S = d ln D / dVCTRL has no steps between the curve points. S sets the loop gain, and a linear interpolation between points 66 mV apart changed the bandwidth by 2x across a point. Past the top of a curve VREG is extended along its last segment and log D along its end slope, because the preset can lie above the last swept point. A band whose line runs at its top point alone keeps that delay above the point. That is the longest delay it can have there, and such a band is never accepted by the search. A band whose line stopped at every step of the line deck never runs in the model, and the search passes over it.
 
 ## Dead tail
 

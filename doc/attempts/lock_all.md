@@ -10,7 +10,7 @@ The loop bench counts a point as locked when the spread of D - T over the 20 per
 
 ## ss_cold at 2.4 GHz
 
-In attempt 2 the settle deck was held in band 1, the slowest band that reaches the tuning period, while the loop locks in band 0. The band 0 line draws more current at the same VREG, so the shift was 9.5 mV where the loop needed about 25 mV, the preset 8 % short on the moved curve started the line long, and the error still drifted in the lock window. The settle deck now holds the band that the search rule accepts on the curves at the tuning clock (band 0 at ss_cold, band 2 at tt, band 3 at ff_hot).
+In attempt 2 the settle deck was held in band 1, the slowest band that reaches the tuning period, while the loop locks in band 0. The band 0 line draws more current at the same VREG, so the shift was 9.5 mV where the loop needed about 25 mV, the preset 8 % short on the moved curve started the line long, and the error still drifted in the lock window. The settle deck now holds the lock point that the search rule gives on the curves at each of its two clocks, which is band 0 at ss_cold. There it gave a shift of 28.6 mV at 2.4 GHz (`signoff sim signoff/parade_tap.toml model --corner ss_cold --out /tmp/pt/corners/m5_ss_cold -j 1`).
 
 ## ff_hot at 2.4 GHz
 
