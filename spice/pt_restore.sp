@@ -3,11 +3,11 @@
 .subckt pt_restore INP INN OUT OUTCK VDD VSS
 
 * Input pair with mirror load
-Ntail S VSS VDD VDD pmos_lvt l=20n nfin=2  $ 2 fins: about 40 uA, t_r 37 ps at tt and 43 ps at ss_cold with VREG 0.28 V
-Ninp A INP S VDD pmos_slvt l=20n nfin=4  $ 4 fins: tap load kept small, still steers the tail with a 0.25 V swing
-Ninn X INN S VDD pmos_slvt l=20n nfin=4  $ matches Ninp
-Nmd A A VSS VSS nmos_slvt l=20n nfin=2  $ 2 fins: with 1 fin X stayed at 0.25 V at ff_hot and VREG 0.25 V
-Nmo X A VSS VSS nmos_slvt l=20n nfin=2  $ matches Nmd
+Ntail S VSS VDD VDD pmos_lvt l=20n nfin=1  $ 1 fin: about 20 uA, half the first cut, which kept t_r well inside 15 ps to T/4 - 15 ps
+Ninp A INP S VDD pmos_slvt l=20n nfin=8  $ 8 fins: the input offset moved the wrap spacing by up to 10 ps with 4
+Ninn X INN S VDD pmos_slvt l=20n nfin=8  $ matches Ninp
+Nmd A A VSS VSS nmos_slvt l=20n nfin=4  $ 4 fins for matching; with 1 fin X stayed at 0.25 V at ff_hot and VREG 0.25 V
+Nmo X A VSS VSS nmos_slvt l=20n nfin=4  $ matches Nmd
 
 * Edge to the phase detector
 Ni1n Y X VSS VSS nmos_slvt l=20n nfin=2  $ trip point near 0.25 V because X tops out near 0.5 V
