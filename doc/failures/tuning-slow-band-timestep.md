@@ -2,7 +2,7 @@
 
 ## What failed
 
-Band 3 at tt, clocked at 0.60 GHz on the 1.2x loads of the first cut, stopped in two tuning runs with "Timestep too small", once at 9.24 ns on a corner of the PWL clock and once at 15.866 ns where VCTRL starts its step from 0.430 V to 0.395 V. ngspice named the branch of the VCTRL or the B1 source. The circuit was quiet at that moment, with VREG near 0.27 V and the taps held by their keepers (`signoff sim signoff/parade_tap.toml tuning --corner tt`, schematic).
+Band 3 at tt, clocked at 0.60 GHz with the first-cut stage sizes, stopped in two tuning runs with "Timestep too small", once at 9.24 ns on a corner of the PWL clock and once at 15.866 ns where VCTRL starts its step from 0.430 V to 0.395 V. ngspice named the branch of the VCTRL or the B1 source. The circuit was quiet at that moment, with VREG near 0.27 V and the taps held by their keepers (`signoff sim signoff/parade_tap.toml tuning --corner tt`, schematic).
 
 ## Cause
 
