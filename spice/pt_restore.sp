@@ -3,7 +3,7 @@
 .subckt pt_restore INP INN OUT OUTCK VDD VSS
 
 * Input pair with mirror load
-Ntail S VSS VDD VDD pmos_lvt l=20n nfin=1  $ 1 fin: about 20 uA, half the first cut, which kept t_r well inside 15 ps to T/4 - 15 ps
+Ntail S VSS VDD VDD pmos_lvt l=20n nfin=1  $ 1 fin: about 20 uA, half the first cut; P0 to sampler clock 32 ps at ss_cold and 26 ps at ff_hot
 Ninp A INP S VDD pmos_slvt l=20n nfin=8  $ 8 fins: the input offset moved the wrap spacing by up to 10 ps with 4
 Ninn X INN S VDD pmos_slvt l=20n nfin=8  $ matches Ninp
 Nmd A A VSS VSS nmos_slvt l=20n nfin=4  $ 4 fins for matching; with 1 fin X stayed at 0.25 V at ff_hot and VREG 0.25 V

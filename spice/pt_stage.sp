@@ -4,7 +4,7 @@
 
 * main inverters
 Nn1 OUTP INN VSS VSS nmos_slvt l=20n nfin=12 $ 12 fins for matching: twice the first cut, about 0.4 mA of line current at 3.2 GHz
-Np1 OUTP INN VREG VREG pmos_slvt l=20n nfin=12 $ slvt for headroom, band 0 at VH is 27 ps a stage at ss_cold
+Np1 OUTP INN VREG VREG pmos_slvt l=20n nfin=12 $ slvt for headroom, band 0 at VH is 28 ps a stage at ss_cold
 Nn2 OUTN INP VSS VSS nmos_slvt l=20n nfin=12
 Np2 OUTN INP VREG VREG pmos_slvt l=20n nfin=12
 
@@ -20,7 +20,7 @@ Cfn OUTN VSS {3.3f*cspread}
 
 * band loads, B0 one unit and B1 two
 C0p OUTP s0p {3.5f*cspread} $ unit: band 3 at VREG_LO stays above 57 ps a stage at ff_hot with the larger stage
-Ns0p s0p B0 VSS VSS nmos_slvt l=20n nfin=4 $ 2 fins: R_on C_unit under a tenth of the stage delay
+Ns0p s0p B0 VSS VSS nmos_slvt l=20n nfin=4 $ 4 fins: R_on C_unit under a tenth of the stage delay
 C0n OUTN s0n {3.5f*cspread}
 Ns0n s0n B0 VSS VSS nmos_slvt l=20n nfin=4
 C1p OUTP s1p {7.0f*cspread}
