@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
@@ -68,7 +69,7 @@ def plot(folder, output, title):
     axis.yaxis.set_minor_formatter(NullFormatter())
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("line delay P0 to P8 (ps)")
-    axis.set_title(title, fontsize=7)
+    axis.set_title("\n".join(textwrap.wrap(title, 80)), fontsize=7)
     axis.legend(fontsize=6.5, loc="upper right", bbox_to_anchor=(1.0, 0.93))
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
