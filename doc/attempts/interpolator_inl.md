@@ -17,11 +17,11 @@ Every figure is from the schematic, run with `signoff sim signoff/parade_tap.tom
 | tt | 2.4 | 2 | 0.5383 | 4.91 | 3.43 | 0.92 | 0.68 | 366 |
 | tt | 3.2 | 1 | 0.5400 | 4.26 | 2.13 | 0.93 | 0.51 | 243 |
 | ss_cold | 2.4 | 0 | 0.5293 | 5.79 | 3.08 | 1.04 | 2.75 | 317 |
-| ss_cold | 3.2 | | | no figure | | | | |
+| ss_cold | 3.2 | 0 | 0.5683 | 5.15 | 4.06 | 1.16 | 0.58 | 254 |
 | ff_hot | 2.4 | 3 | 0.4268 | 5.22 | 3.37 | 0.96 | 0.87 | 292 |
 | ff_hot | 3.2 | 3 | 0.4963 | 3.30 | 1.97 | 0.84 | 0.76 | 268 |
 
-At ss_cold and 3.2 GHz the lock search stopped before the interpolator ran, because one of its line runs (band 0, VCTRL 0.5377 V) failed its operating point with "timestep too small".
+The ss_cold 3.2 GHz point was run alone with `--at fin_ghz=3.2`, after the lock search had learned to retry a failed operating point. Before that its line run at VCTRL 0.5377 V failed with "timestep too small" and the point gave no figure.
 
 Two errors add up. The larger is an offset between the two muxes on the transistor taps: the pure-tap codes on the odd mux (16, 48, 80, 112) sit 2 to 5 ps later than codes 0 and 32 on the even mux, because the single-ended edges of a tap pair are skewed with a sign that alternates from tap to tap (doc/failures/interp-tap-skew.md). Code 0 is one of the early codes, which is why the endpoint INL is about 1.5 to 2.7 ps above the best-fit INL. The second is the bow inside each sector that the review of the first loop found with ideal taps. It is small at tt, where the steps of a sector run from 3.1 to 3.8 ps, and largest at ff_hot and 2.4 GHz, where they fall from 4.2 ps at the start of a sector to 2.9 ps near its end.
 
