@@ -9,7 +9,7 @@ A band whose line would stop passing edges at 2.4 GHz low in its sweep runs on a
 | 1 | First-cut band loads (1.6 fF a unit) and the tuning bench clocked at 2.8 GHz | tt: 44.3 %. ss_cold: no figure, because bands 2 and 3 passed no edge below VCTRL 0.605 V | `signoff sim signoff/parade_tap.toml tuning --corner tt` and `--corner ss_cold`, schematic |
 | 2 | The tuning bench clocked at 2.4 GHz, the lowest input frequency, so that slow bands pass edges | ss_cold: no figure. Band 3 is 657 ps at VH, already longer than the 417 ps of 2.4 GHz, and gives one point in the window | `signoff sim signoff/parade_tap.toml tuning --corner ss_cold`, schematic |
 | 3 | Slow bands on their own clock, referred to the 2.4 GHz line current, and the overlap judged over the windows that the search accepts (VREFSR 0.5133 V, so Δ_SR 0.1867 V at tt, from the ladder at 0.267 VDD) | tt: 18.91 % over the accepted windows (pairs 18.9, 29.1 and 38.2 %), 50.28 % over VL to VH. Clocks 2.40, 1.50, 0.95 and 0.55 GHz, shifts 0, 13.6, 30.5 and 47.1 mV. fmin 0.877 GHz, fmax 8.324 GHz | `signoff sim signoff/parade_tap.toml tuning --corner tt --out /tmp/pt/tuning/final_tt`, schematic, with the doubled stage, tap buffer, restorer and follower sizes that were in the working tree on top of 758f294 |
-| 3 | The same bench at ss_cold (VREFSR 0.4876 V, so Δ_SR 0.1774 V) | No figure yet. Band 0 stopped passing edges below 0.500 V at 2.4 GHz and ran again at 1.2 GHz, where its four lowest steps held no settled edge pair. Band 1 stopped below 0.491 V at 0.60 GHz and ran again at 0.30 GHz. The run was stopped in band 2 | `signoff sim signoff/parade_tap.toml tuning --corner ss_cold --out /tmp/pt/tuning/final_ss_cold`, schematic, same tree as the tt row |
+| 3 | The same bench at ss_cold (VREFSR 0.4876 V, so Δ_SR 0.1774 V) | No figure yet. Band 0 stopped passing edges below 0.500 V at 2.4 GHz and ran again at 1.2 GHz, where its four lowest steps held no settled edge pair. Band 1 stopped below 0.491 V at 0.60 GHz and ran again at 0.30 GHz. Band 2 ran at 0.40 GHz (shift 29.8 mV). Band 3, planned at 0.20 GHz, passed no edge on that clock even at VH, where it gave 690.7 ps at 2.4 GHz, and the run was stopped in its sweep at 0.10 GHz | `signoff sim signoff/parade_tap.toml tuning --corner ss_cold --out /tmp/pt/tuning/final_ss_cold`, schematic, same tree as the tt row |
 
 The shift was checked at VH, where every slow band also runs at 2.4 GHz. In attempt 3 the referred curves give 178.5, 242.6 and 314.1 ps at VH for bands 1 to 3, against 176.7, 245.4 and 313.8 ps measured at 2.4 GHz. Without the shift (a development run at tt with clocks of 1.25, 1.35 and 0.55 GHz on the first-cut sizes), band 3 read 245 ps at VH and the window low end moved down by 30 mV.
 
