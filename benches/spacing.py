@@ -49,6 +49,13 @@ FOLLOWER_GAIN = 0.98
 # Pump charge a picosecond of skew, near ICP 2 and 3, to place the second run of a seed
 PUMP_GAIN_GUESS = 0.08e-15 / 1e-12
 MIN_SEPARATION = 3e-12
+
+# Cold runs that may be spent finding the nominal lock, and the skew from it that is close enough
+NOMINAL_TRIES = 3
+
+# Lowest guess below VREFSR, enough for band 3 at ff_hot, whose lock lies 0.12 V under it
+LOCK_REACH = 0.25
+NOMINAL_CLOSE = 12e-12
 MINUTES = 10
 
 
@@ -310,10 +317,9 @@ class Bench:
                   f"VREG {vreg:.4f} V", flush=True)
         return rows
 
-    def nominal(self, band, vctrl, vreg_guess):
+    def nominal(self, band, vctrl, vreg_guess, name):
         """Cold run of the unseeded line at one VCTRL: its figures, and the state to start the seeds from."""
         stop = self.stop_after(SETTLE + GUARD * self.period + self.period)
-        name = f"nominal_band{band}"
         wave = self.deck(name, band, vctrl, stop, pden=PDEN_AT, ic={"vreg": vreg_guess},
                          guess=self.pump_guess(vctrl, ICP_BY_BAND[band]), snapshot=True)
         figures = self.point(wave, SETTLE + GUARD * self.period, vctrl)
@@ -384,20 +390,33 @@ class Search:
             bench, period = self.bench, self.bench.period
             skew, vreg = self.rows[band]
             vh = bench.vdd - VH_MARGIN
-            # A band that stops at the search threshold locks above it
+
+            # A band that stops at the search threshold is started from VH, where the line runs
             if skew is None:
-                guess = min(self.vref_sr + STOPPED_STEP, vh)
+                points = []
+                guess = vh
             else:
-                guess = float(np.clip(self.vref_sr + math.log1p(skew / period) / S_GUESS, self.vref_sr - 0.1, vh))
-            figures, state = bench.nominal(band, guess, vreg + (guess - self.vref_sr) * FOLLOWER_GAIN)
-            if skew is not None and abs(guess - self.vref_sr) > 5e-3:
-                slope = (figures["skew"] - skew) / (guess - self.vref_sr)
-            else:
-                slope = -S_GUESS * period
+                points = [(self.vref_sr, skew)]
+                guess = self.vref_sr + math.log1p(skew / period) / S_GUESS
+                guess = float(np.clip(guess, self.vref_sr - LOCK_REACH, vh))
+            vreg_guess = vreg + (guess - self.vref_sr) * FOLLOWER_GAIN
+
+            # Move the cold run to the lock until the pump charge is small, so the seeds start near their own lock
+            for attempt in range(NOMINAL_TRIES):
+                figures, state = bench.nominal(band, guess, vreg_guess, f"nominal_band{band}_{attempt}")
+                points.append((guess, figures["skew"]))
+                (v0, e0), (v1, e1) = points[-2:] if len(points) > 1 else ((0.0, 0.0), (1.0, 1.0))
+                slope = (e1 - e0) / (v1 - v0) if len(points) > 1 and abs(v1 - v0) > 2e-3 else -S_GUESS * period
+                print(f"spacing: nominal band {band} at VCTRL {guess:.4f} V, D - T {figures['skew'] * 1e12:+.2f} ps, "
+                      f"pump {figures['charge'] * 1e15:+.3f} fC, VREG {figures['vreg']:.4f} V, slope "
+                      f"{slope * 1e9:.2f} ns/V, supply {figures['supply'] * 1e6:.1f} uA", flush=True)
+                move = -figures["charge"] / PUMP_GAIN_GUESS
+                if abs(move) < NOMINAL_CLOSE:
+                    break
+                target = float(np.clip(guess + move / slope, self.vref_sr - LOCK_REACH, vh))
+                vreg_guess = figures["vreg"] + (target - guess) * FOLLOWER_GAIN
+                guess = target
             self.nominals[band] = (figures, state, slope)
-            print(f"spacing: nominal band {band} at VCTRL {guess:.4f} V, D - T {figures['skew'] * 1e12:+.2f} ps, "
-                  f"pump {figures['charge'] * 1e15:+.3f} fC, VREG {figures['vreg']:.4f} V, slope "
-                  f"{slope * 1e9:.2f} ns/V, supply {figures['supply'] * 1e6:.1f} uA", flush=True)
         return self.nominals[band]
 
     def seed(self, seed, groups):

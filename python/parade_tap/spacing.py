@@ -259,7 +259,7 @@ def worst_spacing(results):
 
 
 def band_accepted(band, lock_vctrl, lock_vreg, vref_sr, vref_lo):
-    """True when the search stays in band: bands 0 to 2 on a lock at or above VREFSR, band 3 on VREG at or above VREFLO."""
+    """True when the search stays in band: bands 0 to 2 lock at or above VREFSR, band 3 at VREG at or above VREFLO."""
     if band not in range(4):
         raise ValueError(f"band {band} is not 0 to 3")
     if band < 3:
