@@ -27,3 +27,7 @@ The slow bands take longer than the aim of about 300 s a corner, because their s
 ## Open at ss_cold
 
 Three things keep the bench from a figure at ss_cold. A band swept again at half the clock keeps step lengths sized for at most 1.33 periods, so steps whose delay is longer hold no settled pair. After the clock drops, VREG rises only through the follower's small current, and at 0.30 GHz the step at VH on the slow clock read 0.4014 V where the trend of the lower steps points to about 0.41 V, which would understate the shift. The 2 ps sweeps of slow bands stop and are repeated at 1 ps, which more than doubles their CPU. The next attempt sizes the repeated sweep from the delays of the first, lengthens the settling of the first slow step, and looks for the cause of the stopped sweeps before the CPU is budgeted again.
+
+## Attempt 3 taken out
+
+The bench of attempt 3 gave no figure at ss_cold and took more CPU than the bench before it (919 s at tt against 767 s), so it was taken out again before the sign-off run. The tuning bench is back to four band sweeps on the 2.4 GHz clock, judged over the whole window VL to VH, and it gives no figure at ss_cold, where band 3 is longer than the period at VH. The next attempt keeps the 2.4 GHz sweeps and adds, for such a band only, a sweep on a clock slow enough for its whole window, referred to the 2.4 GHz line current as above.

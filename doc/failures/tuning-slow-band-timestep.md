@@ -11,3 +11,5 @@ Not found. On the deck of the second run, each of these still stopped at 15.866 
 ## Fix
 
 The bench carries the operating point options of the line decks and rounds every breakpoint to a whole picosecond. A sweep that stops with "timestep too small" at 2 ps is run once more at 1 ps, and the bench says so, which costs that band about twice its CPU.
+
+The bench that carried this fix was taken out again (see the band_overlap attempts), so the fix stands for its next attempt.
