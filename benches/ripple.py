@@ -14,8 +14,14 @@ from parade_tap import blocks, lockpoint, ripple, spice  # noqa: E402
 
 RIPPLE_PP = 0.020
 RIPPLE_HZ = 100e6
-SETTLE = 1.5e-9
 HOLD_OHMS = 1e9
+
+# Start the window after 1 ns, which is over four time constants of the VREG pole (above 600 MHz) and lets the
+# first wavefront cross the line at the lowest lock
+SETTLE = 1.0e-9
+
+# Run 1.2 clock periods past the window so that its last rippled edge is in the waveform
+TAIL_PERIODS = 1.2
 
 # Cap the step at 2 ps: the tt lock point at 3.2 GHz added 1.31 ps with 1 ps, 1.38 ps with 2 ps and 1.14 ps with 4 ps
 MAX_STEP = 2e-12
@@ -97,7 +103,7 @@ def measure_point(env, name, point, f_clock, folder):
     """Added jitter, VREG ripple, quiet P8 delay and VCTRL drift of one point."""
     period = 1 / f_clock
     ripple_period = 1 / RIPPLE_HZ
-    stop = SETTLE + ripple_period + 2 * period
+    stop = SETTLE + ripple_period + TAIL_PERIODS * period
     data = f"{name}.txt"
     print(f"ripple: {name} point, band {point['band']}, VCTRL {point['vctrl']:.4f} V, clock {f_clock / 1e9:.3f} GHz",
           flush=True)

@@ -274,35 +274,57 @@ def line_point(env, band, vctrl, f_clock, run_dir):
     return delay, vreg
 
 
-def next_vctrl(points, period, top):
-    """Next VCTRL of the search for D = period, from (VCTRL, D) points; D None is a delay beyond the run."""
+def log_slope(points, period):
+    """-d ln D / dVCTRL from the two timed points closest to D = period, or None."""
+    timed = sorted((abs(math.log(d / period)), v, d) for v, d in points if d is not None)
+    if len(timed) < 2 or timed[0][1] == timed[1][1]:
+        return None
+    slope = -math.log(timed[0][2] / timed[1][2]) / (timed[0][1] - timed[1][1])
+    return slope if slope > 0 else None
+
+
+def next_vctrl(points, period, top, slope=None):
+    """Next VCTRL of the search for D = period, from (VCTRL, D) points; D None is a delay beyond the run.
+
+    slope is a d ln D / dVCTRL to use while the points give none, such as one read on the band at another clock.
+    """
     longer = [(v, d) for v, d in points if d is None or d >= period]
     shorter = [(v, d) for v, d in points if d is not None and d < period]
     low = max(longer) if longer else None
     high = min(shorter) if shorter else None
-
-    # Interpolate ln D inside a bracket, keeping clear of its ends
-    if low is not None and high is not None:
-        if low[1] is None:
-            return (low[0] + high[0]) / 2
-        guess = low[0] + math.log(low[1] / period) * (high[0] - low[0]) / math.log(low[1] / high[1])
-        width = high[0] - low[0]
-        return min(max(guess, low[0] + 0.1 * width), high[0] - 0.1 * width)
-
-    # Extrapolate from the two closest delays, or from the first slope
     timed = sorted((abs(math.log(d / period)), v, d) for v, d in points if d is not None)
-    slope = FIRST_SLOPE
-    if len(timed) >= 2 and timed[0][1] != timed[1][1]:
-        measured = -math.log(timed[0][2] / timed[1][2]) / (timed[0][1] - timed[1][1])
-        if measured > 0:
-            slope = measured
     if not timed:
         return min(low[0] + 0.05, top)
+
+    # Step from the closest delay along the measured slope
+    slope = log_slope(points, period) or slope or FIRST_SLOPE
     step = math.log(timed[0][2] / period) / slope
     guess = timed[0][1] + min(max(step, -MAX_STEP_V), MAX_STEP_V)
+
+    # Fall back to the bracket when the step leaves it, because the curve bends
+    if low is not None and high is not None:
+        width = high[0] - low[0]
+        margin = min(0.1 * width, 0.5e-3)
+        if low[0] + margin <= guess <= high[0] - margin:
+            return guess
+        if low[1] is None:
+            return (low[0] + high[0]) / 2
+        guess = low[0] + math.log(low[1] / period) * width / math.log(low[1] / high[1])
+        return min(max(guess, low[0] + 0.1 * width), high[0] - 0.1 * width)
     if low is not None:
         guess = max(guess, low[0] + 0.001)
     return min(guess, top)
+
+
+def band_slope(env, band, f_clock, period):
+    """Slope of ln D read on the same band at another clock, or None."""
+    by_clock = {}
+    for key, (delay, _) in _runs.items():
+        if key[0] == "line" and key[1:5] == run_key(env, band, 0, 0)[1:5] and key[6] != round(f_clock, -5):
+            by_clock.setdefault(key[6], []).append((key[5], delay))
+    slopes = [log_slope(points, period) for points in by_clock.values()]
+    slopes = [slope for slope in slopes if slope is not None]
+    return slopes[0] if slopes else None
 
 
 def lock_in_band(env, band, f_lock, start, top, run_dir, f_clock=None):
@@ -310,6 +332,7 @@ def lock_in_band(env, band, f_lock, start, top, run_dir, f_clock=None):
     period = 1 / f_lock
     f_clock = f_lock if f_clock is None else f_clock
     points, readings = [], {}
+    slope = band_slope(env, band, f_clock, period)
     vctrl = start
     for _ in range(MAX_RUNS):
         delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
@@ -319,7 +342,7 @@ def lock_in_band(env, band, f_lock, start, top, run_dir, f_clock=None):
             return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay}
         if vctrl >= top and delay is not None and delay > period:
             raise LockError(f"band {band} is still {delay * 1e12:.1f} ps long at the RAILHI threshold {top:.4f} V")
-        vctrl = next_vctrl(points, period, top)
+        vctrl = next_vctrl(points, period, top, slope)
 
     # Take the closest run when the secant has not met the tolerance
     timed = [(abs(d - period), v) for v, d in points if d is not None]
