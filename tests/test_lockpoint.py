@@ -134,6 +134,30 @@ def test_secant_steps_up_from_a_long_line():
     assert lockpoint.next_vctrl([(0.5, 400 * PS)], period, 0.52) == pytest.approx(0.52)
 
 
+def test_step_takes_the_slope_of_the_band_at_another_clock(env):
+    print("band 1 read at 3.2 GHz with d ln D / dVCTRL of 9 /V, searched at 2.4 GHz")
+    period = 1 / 2.4e9
+    for vctrl in (0.50, 0.52):
+        key = lockpoint.run_key(env, 1, vctrl, 3.2e9)
+        lockpoint._runs[key] = (400 * PS * math.exp(-9 * (vctrl - 0.5)), vctrl - STAND_IN_VGS)
+    lockpoint._runs[lockpoint.run_key(env, 2, 0.5, 3.2e9)] = (500 * PS, 0.26)
+    lockpoint._runs[("ladder", env["header"], env["netlist"], VDD)] = dict(LEVELS)
+    assert lockpoint.band_slope(env, 1, 2.4e9, period) == pytest.approx(9)
+    assert lockpoint.band_slope(env, 1, 3.2e9, period) is None
+    assert lockpoint.band_slope(env, 2, 2.4e9, period) is None
+    step = lockpoint.next_vctrl([(0.5, 400 * PS)], 300 * PS, 0.66, slope=9)
+    assert step == pytest.approx(0.5 + math.log(4 / 3) / 9)
+
+
+def test_secant_falls_back_to_the_bracket():
+    print("closest delays nearly flat, so their secant would leave the bracket")
+    period = 300 * PS
+    points = [(0.5, 400 * PS), (0.6, 250 * PS), (0.7, 240 * PS)]
+    inside = 0.5 + math.log(4 / 3) * 0.1 / math.log(400 / 250)
+    assert lockpoint.next_vctrl(points, period, 0.76) == pytest.approx(inside)
+    assert lockpoint.next_vctrl(points[::-1], period, 0.76) == pytest.approx(inside)
+
+
 def test_lock_point_takes_first_band_at_or_above_vrefsr(env, tmp_path, monkeypatch):
     print("3.2 GHz: band 0 locks below VREFSR, band 1 above it")
     line = use(monkeypatch, [250, 380, 520, 700])

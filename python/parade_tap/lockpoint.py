@@ -319,9 +319,9 @@ def next_vctrl(points, period, top, slope=None):
 def band_slope(env, band, f_clock, period):
     """Slope of ln D read on the same band at another clock, or None."""
     by_clock = {}
-    for key, (delay, _) in _runs.items():
+    for key, value in _runs.items():
         if key[0] == "line" and key[1:5] == run_key(env, band, 0, 0)[1:5] and key[6] != round(f_clock, -5):
-            by_clock.setdefault(key[6], []).append((key[5], delay))
+            by_clock.setdefault(key[6], []).append((key[5], value[0]))
     slopes = [log_slope(points, period) for points in by_clock.values()]
     slopes = [slope for slope in slopes if slope is not None]
     return slopes[0] if slopes else None
