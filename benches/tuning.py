@@ -91,7 +91,7 @@ def deck(env, band, steps, f_clock, dwell, name, netlist_text):
     lines += [
         ".options method=trap",
         ".control",
-        f"tran 1p {stop:.4g} 0 1p",
+        f"tran 2p {stop:.4g} 0 2p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt v(xcore.p0) v(xcore.n0) v(xcore.p8) v(xcore.n8) v(vreg) v(vctrl)",

@@ -31,3 +31,7 @@ Three things keep the bench from a figure at ss_cold. A band swept again at half
 ## Attempt 3 taken out
 
 The bench of attempt 3 gave no figure at ss_cold and took more CPU than the bench before it (919 s at tt against 767 s), so it was taken out again before the sign-off run. The tuning bench is back to four band sweeps on the 2.4 GHz clock, judged over the whole window VL to VH, and it gives no figure at ss_cold, where band 3 is longer than the period at VH. The next attempt keeps the 2.4 GHz sweeps and adds, for such a band only, a sweep on a clock slow enough for its whole window, referred to the 2.4 GHz line current as above.
+
+## Time step of the 2.4 GHz sweeps
+
+The four band sweeps on the 2.4 GHz clock now run at a maximum step of 2 ps. At ss_cold, on the line sized for matching, the same bench at 1 ps and at 2 ps gave the same figures within a tenth of a percent (fmin 1.3981 and 1.3981 GHz, fmax 4.4755 and 4.4738 GHz, overlap of bands 0 and 1 26.7 % and of bands 1 and 2 15.7 % in both, band 3 one point in the window in both) for 691 s and 359 s of CPU (`signoff sim signoff/parade_tap.toml tuning --corner ss_cold`, schematic, at 1 ps on commit 5a70f8d and at 2 ps on a copy of it). The stopped sweeps of attempt 3 were on slower clocks.
