@@ -13,11 +13,21 @@ import numpy as np  # noqa: E402
 
 from parade_tap import blocks, interp, lockpoint, measure, spice  # noqa: E402
 
-SWEEP_CODES = 16
+# The sampler crossing lies about 2 codes below the code at which CKOUT meets CK and the waveform crossing
+# within one code of it, so a sweep from 5 codes below to 3 above holds both
+SWEEP_CODES = 9
+CODES_BELOW = 5
 SETTLE_PERIODS = 2
 START_PERIODS = 4
+
+# The latch of pt_sampler_n gives the operating point several solutions. Which options converge changed with a
+# millivolt of VREG at ss_cold, and the rshunt sets of the lock search failed on the tt sweep, so the plain set
+# is tried first.
+SOLVER_OPTIONS = (".options method=trap", *lockpoint.SOLVER_OPTIONS)
 CODE_EDGE = 20e-12
-MAX_STEP = 2e-12
+# A 3 ps step moved the CKOUT edges by 0.03 ps from a 2 ps step at tt and saved a tenth of the CPU, and 5 ps
+# aborted. A run that aborts at 3 ps is repeated at 2 ps.
+STEPS = (3e-12, 2e-12)
 STAGE_EDGE = 30e-12
 STAGE_SOURCE_OHMS = 200
 LEAD_IN_STAGES = 2
@@ -57,7 +67,7 @@ def stage_sources(period, vreg, first):
     return lines
 
 
-def deck(env, point, vectors, schedule, stop, data):
+def deck(env, point, vectors, schedule, stop, data, step, options):
     vdd = env["vdd"]
     period = 1 / env["fin"]
     band = point["band"]
@@ -103,9 +113,9 @@ def deck(env, point, vectors, schedule, stop, data):
         *interp.code_sources(vectors, schedule, vdd, CODE_EDGE),
         "",
         f".save {' '.join(saved)}",
-        ".options method=trap",
+        options,
         ".control",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
+        f"tran 1p {stop:.6e} 0 {step:.0e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(saved)}",
@@ -116,8 +126,27 @@ def deck(env, point, vectors, schedule, stop, data):
     return "\n".join(lines) + "\n"
 
 
-def run(env, name, text, stop):
-    spice.run(text, env["folder"], name, minutes=10)
+def converged(build, folder, name):
+    """Run the deck with each set of solver options in turn until its operating point converges."""
+    for options in SOLVER_OPTIONS:
+        try:
+            return spice.run(build(options), folder, name, minutes=10)
+        except spice.SimulationError as failure:
+            if not lockpoint.NO_OPERATING_POINT.search(str(failure)) or options == SOLVER_OPTIONS[-1]:
+                raise
+            print(f"{name}: no operating point with {options}, trying the next options", flush=True)
+
+
+def run(env, name, build, stop):
+    """Waveforms of the deck that build(step, options) makes."""
+    for step in STEPS:
+        try:
+            converged(lambda options: build(step, options), env["folder"], name)
+            break
+        except spice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or step == STEPS[-1]:
+                raise
+            print(f"{name}: {failure}, repeating at {STEPS[-1] * 1e12:.0f} ps", flush=True)
     path = env["folder"] / f"{name}.txt"
     wave = spice.read_wrdata(path)
     path.unlink()
@@ -152,10 +181,11 @@ def main():
 
     # Place the sweep from the CKOUT edge of code 0
     stop = (START_PERIODS + 1) * period
-    probe = run(env, "probe", deck(env, point, vectors, [(0.0, 0)], stop, "probe.txt"), stop)
+    probe = run(env, "probe",
+                lambda step, options: deck(env, point, vectors, [(0.0, 0)], stop, "probe.txt", step, options), stop)
     _, offset = offsets(probe, vdd, period, START_PERIODS * period - period, stop)
     expected = np.mod(-offset[-1], period) / (period / 128)
-    first = int(round(expected)) - SWEEP_CODES // 2
+    first = int(round(expected)) - CODES_BELOW
     codes = [(first + k) % interp.CODES for k in range(SWEEP_CODES)]
     print(f"monitor: code 0 edge {offset[-1] * 1e12:+.1f} ps from CK, crossing expected near code {expected:.1f}, "
           f"sweep from code {codes[0]}", flush=True)
@@ -165,8 +195,9 @@ def main():
     ck_edge = lockpoint.FIRST_EDGE + START_PERIODS * period
     switches = [ck_edge + period / 2 + k * hold * period for k in range(SWEEP_CODES + 1)]
     stop = switches[-1] + period
-    wave = run(env, "sweep", deck(env, point, vectors, [(0.0, codes[0])] + list(zip(switches[1:-1], codes[1:])),
-                                  stop, "sweep.txt"), stop)
+    schedule = [(0.0, codes[0])] + list(zip(switches[1:-1], codes[1:]))
+    wave = run(env, "sweep",
+               lambda step, options: deck(env, point, vectors, schedule, stop, "sweep.txt", step, options), stop)
 
     # Count the ones of MON after the settling of each code, and time its CKOUT edges
     t = wave["time"]
