@@ -46,6 +46,13 @@ STOPPED_STEP = 0.04
 GUARD = 0.4
 FOLLOWER_GAIN = 0.98
 
+# The pump charge is taken over one period that ends this share of a period after the FB edge, because its
+# charge sharing has settled by then (within 0.006 fC of the period centred on the edge)
+AFTER_FB = 0.3
+
+# Room for the FB edge of a warm run beyond where the nominal run or the first run of the seed put it
+FB_ROOM = 30e-12
+
 # Pump charge a picosecond of skew, near ICP 2 and 3, to place the second run of a seed
 PUMP_GAIN_GUESS = 0.08e-15 / 1e-12
 MIN_SEPARATION = 3e-12
@@ -199,7 +206,7 @@ class Bench:
         lines += [
             "* A 1 Gohm shunt on every node lets the operating point converge at ss_cold, where the PFD's reset",
             "* flops leave nodes that no leakage defines; it moves no charge that a period can see",
-            ".options method=trap rshunt=1e9",
+            ".options method=trap rshunt=1e9 klu",
             ".control",
             f"tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}",
             "set wr_singlescale",
@@ -230,14 +237,14 @@ class Bench:
 
         # Charge that the pump puts on VCTRL flows into the holding source. A whole period is taken, because
         # charge sharing in the pump runs on well after the INC and DEC pulses.
-        pumped = spacing.charge(t, wave["i(vctrl)"], fb_edge - period / 2, fb_edge + period / 2)
+        pumped = spacing.pump_charge(t, wave["i(vctrl)"], fb_edge, period, AFTER_FB)
         cycle = (t >= first) & (t <= first + period)
         supply = -spacing.charge(t, wave["i(vdd)"], first, first + period) / period
-        return {"vctrl": vctrl, "charge": pumped, "skew": skew, "spacing": errors, "first": first,
+        return {"vctrl": vctrl, "charge": pumped, "skew": skew, "spacing": errors, "first": first, "fb": fb_edge,
                 "vreg": float(np.mean(wave["v(vreg)"][cycle])), "supply": supply}
 
     def stop_after(self, first_edge):
-        return first_edge + 1.5 * self.period + 0.1e-9
+        return first_edge + (1 + AFTER_FB) * self.period + 0.1e-9
 
     # Nominal runs
 
@@ -329,8 +336,8 @@ class Bench:
 
     # Seeded runs
 
-    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift):
-        """Seeded run started from the nominal state, VREG moved by vreg_shift."""
+    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0):
+        """Seeded run started from the nominal state, VREG moved by vreg_shift, FB expected fb_late after nominal."""
         moment, values = state
         ic = {node: value for node, value in values.items() if not free_node(node)}
         ic["vreg"] = values["vreg"] + vreg_shift
@@ -338,9 +345,19 @@ class Bench:
         # The pump and bias nodes start from the nominal state as a guess, or the operating point needs gmin stepping
         guess = {node: value for node, value in values.items() if free_node(node) and node not in SOURCES}
         first = nominal["first"] - moment
+
+        # End the run just after the expected charge window, and run again to the full length if FB came later
+        stop = nominal["fb"] - moment + AFTER_FB * self.period + max(fb_late, 0.0) + FB_ROOM
+        stop = min(stop, self.stop_after(first))
+        try:
+            wave = self.deck(name, band, vctrl, stop, shift=moment, pden=0.0, offsets=offsets, ic=ic, guess=guess)
+            return self.point(wave, first - GUARD * self.period / 2, vctrl)
+        except spacing.ShortRun as short:
+            print(f"spacing: {name}: {short}, run again to {self.stop_after(first) * 1e12:.0f} ps", flush=True)
         wave = self.deck(name, band, vctrl, self.stop_after(first), shift=moment, pden=0.0, offsets=offsets, ic=ic,
                          guess=guess)
         return self.point(wave, first - GUARD * self.period / 2, vctrl)
+
 
 
 SOURCES = {"vdd", "b0", "b1", "icp0", "icp1", "pden", "cksrc", "vctrl", "0"}
@@ -362,7 +379,8 @@ def seed_lock(bench, band, nominal, state, slope, seed, offsets):
         move = math.copysign(MIN_SEPARATION, move)
     target = first["vctrl"] + move / slope
     shift = first["vreg"] - nominal["vreg"] + FOLLOWER_GAIN * (target - nominal["vctrl"])
-    second = bench.warm(f"seed{seed}_band{band}_b", band, nominal, state, offsets, target, shift)
+    late = first["fb"] + state[0] - nominal["fb"] + 1.5 * abs(move)
+    second = bench.warm(f"seed{seed}_band{band}_b", band, nominal, state, offsets, target, shift, late)
     for label, point in (("a", first), ("b", second)):
         print(f"spacing: seed {seed} run {label} VCTRL {point['vctrl']:.4f} V, D - T {point['skew'] * 1e12:+.2f} ps, "
               f"pump {point['charge'] * 1e15:+.3f} fC, VREG {point['vreg']:.4f} V", flush=True)

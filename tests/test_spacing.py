@@ -157,9 +157,9 @@ def test_restored_skew_sign():
     ref = 100 * PS + PERIOD * np.arange(6)
     late, edge = spacing.restored_skew(ref, ref + 4 * PS, 300 * PS, PERIOD)
     early, _ = spacing.restored_skew(ref, ref - 4 * PS, 300 * PS, PERIOD)
-    assert late == pytest.approx(4 * PS)
-    assert early == pytest.approx(-4 * PS)
-    assert edge == pytest.approx(ref[1] + 4 * PS)
+    assert late == pytest.approx(4 * PS, abs=0.05 * PS)
+    assert early == pytest.approx(-4 * PS, abs=0.05 * PS)
+    assert edge == pytest.approx(ref[1] + 4 * PS, abs=0.05 * PS)
     with pytest.raises(ValueError):
         spacing.restored_skew(ref, ref + 4 * PS, 10e-9, PERIOD)
     with pytest.raises(ValueError):
@@ -170,12 +170,34 @@ def test_charge_of_a_pulse():
     print("20 uA for 30 ps")
     t = time_axis(1e-9, 1 * PS)
     current = 20e-6 * ((t >= 400 * PS) & (t < 430 * PS))
-    assert spacing.charge(t, current, 300 * PS, 600 * PS) == pytest.approx(0.6e-15, rel=0.04)
-    assert spacing.charge(t, -current, 300 * PS, 600 * PS) == pytest.approx(-0.6e-15, rel=0.04)
+    assert spacing.charge(t, current, 300 * PS, 600 * PS) == pytest.approx(0.6e-15, rel=0.04, abs=0)
+    assert spacing.charge(t, -current, 300 * PS, 600 * PS) == pytest.approx(-0.6e-15, rel=0.04, abs=0)
     with pytest.raises(ValueError):
         spacing.charge(t, current, 300 * PS, 2e-9)
     with pytest.raises(ValueError):
         spacing.charge(t, current[:-1], 300 * PS, 600 * PS)
+
+
+def test_pump_charge_window_ends_after_fb():
+    print("count a pulse 0.6 T before FB and drop the others, then move the window half a period on")
+    t = time_axis(2e-9, 1 * PS)
+    fb = 1e-9
+    counted = (t >= fb - 0.6 * PERIOD) & (t < fb - 0.6 * PERIOD + 30 * PS)
+    late = (t >= fb + 0.4 * PERIOD) & (t < fb + 0.4 * PERIOD + 30 * PS)
+    early = (t >= fb - 0.8 * PERIOD) & (t < fb - 0.8 * PERIOD + 30 * PS)
+    current = 20e-6 * counted - 50e-6 * late + 70e-6 * early
+    assert spacing.pump_charge(t, current, fb, PERIOD, 0.3) == pytest.approx(0.6e-15, rel=0.04, abs=0)
+    assert spacing.pump_charge(t, current, fb, PERIOD, 0.5) == pytest.approx(-1.5e-15, rel=0.04, abs=0)
+
+
+def test_pump_charge_fails_on_a_short_run():
+    print("stop the waveform before the window ends")
+    t = time_axis(1e-9, 1 * PS)
+    current = np.zeros_like(t)
+    with pytest.raises(spacing.ShortRun):
+        spacing.pump_charge(t, current, 0.9e-9, PERIOD, 0.3)
+    with pytest.raises(ValueError):
+        spacing.pump_charge(t, current[:-1], 0.5e-9, PERIOD, 0.3)
 
 
 def test_lock_point_interpolates_to_zero_charge():
@@ -208,8 +230,8 @@ def test_worst_spacing_in_both_orders():
     print("pick the worst magnitude")
     small = np.array([1, -2, 0.5, 0, 0, 0, 0, 1.5]) * PS
     large = np.array([0, 0, 0, 0, 0, -3.5, 0, 3.0]) * PS
-    assert spacing.worst_spacing({1: small, 2: large}) == (pytest.approx(3.5 * PS), 2, 5)
-    assert spacing.worst_spacing({2: large, 1: small}) == (pytest.approx(3.5 * PS), 2, 5)
+    assert spacing.worst_spacing({1: small, 2: large}) == (pytest.approx(3.5 * PS, abs=0.01 * PS), 2, 5)
+    assert spacing.worst_spacing({2: large, 1: small}) == (pytest.approx(3.5 * PS, abs=0.01 * PS), 2, 5)
     assert spacing.worst_spacing({4: -large, 9: small})[1:] == (4, 5)
     with pytest.raises(ValueError):
         spacing.worst_spacing({})

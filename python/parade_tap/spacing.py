@@ -211,6 +211,22 @@ def charge(t, current, start, stop):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
 
 
+class ShortRun(ValueError):
+    pass
+
+
+def pump_charge(t, current, fb_edge, period, after):
+    """Charge of the period that ends a share after of a period past the FB edge.
+
+    Raises ShortRun when the waveform ends before the window does.
+    """
+    period = measure.as_scalar(period, "period", positive=True)
+    end = fb_edge + after * period
+    if end > t[-1]:
+        raise ShortRun(f"the run ends {(end - t[-1]) * 1e12:.0f} ps before its charge window")
+    return charge(t, current, end - period, end)
+
+
 # Lock point of a seed
 
 def lock_point(points):
