@@ -23,7 +23,7 @@ Every figure is from the schematic, run with `signoff sim signoff/parade_tap.tom
 
 The ss_cold 3.2 GHz point was run alone with `--at fin_ghz=3.2`, after the lock search had learned to retry a failed operating point. Before that its line run at VCTRL 0.5377 V failed with "timestep too small" and the point gave no figure.
 
-Two errors add up. The larger is an offset between the two muxes on the transistor taps: the pure-tap codes on the odd mux (16, 48, 80, 112) sit 2 to 5 ps later than codes 0 and 32 on the even mux, because the single-ended edges of a tap pair are skewed with a sign that alternates from tap to tap (doc/failures/interp-tap-skew.md). Code 0 is one of the early codes, which is why the endpoint INL is about 1.5 to 2.7 ps above the best-fit INL. The second is the bow inside each sector that the review of the first loop found with ideal taps. It is small at tt, where the steps of a sector run from 3.1 to 3.8 ps, and largest at ff_hot and 2.4 GHz, where they fall from 4.2 ps at the start of a sector to 2.9 ps near its end.
+Two errors add up. The larger is an offset between the two muxes on the transistor taps: the pure-tap codes on the odd mux (16, 48, 80, 112) sit 2 to 5 ps later than codes 0 and 32 on the even mux, because the single-ended edges of a tap pair are skewed with a sign that alternates from tap to tap (failure note "Interpolator delay alternates between even and odd taps"). Code 0 is one of the early codes, which is why the endpoint INL is about 1.5 to 2.7 ps above the best-fit INL. The second is the bow inside each sector that the review of the first loop found with ideal taps. It is small at tt, where the steps of a sector run from 3.1 to 3.8 ps, and largest at ff_hot and 2.4 GHz, where they fall from 4.2 ps at the start of a sector to 2.9 ps near its end.
 
 ## Attempts
 
@@ -31,4 +31,4 @@ Two errors add up. The larger is an offset between the two muxes on the transist
 |---|---|---|---|
 | 1 | Summing capacitors Cp and Cn raised from 40 fF to 60 fF (times cspread), the value that a band-switched load would add in bands 2 and 3 | ff_hot 2.4 GHz (band 3, VCTRL 0.4255 V): inl_ps 4.47 against 5.22, best-fit INL 2.82 against 3.37 ps. The steps of sector 4 run from 3.0 to 3.8 ps in place of 2.8 to 4.0 ps, and the pure-tap codes of the odd mux still sit 2.3 to 3.6 ps late | interp bench outside signoff with the changed cell and the header and cells of the corner in SIGNOFF_HEADER and SIGNOFF_NETLIST, `SIGNOFF_CORNER=ff_hot SIGNOFF_FIN_GHZ=2.4 python3 benches/interp.py`, schematic |
 
-The larger capacitors were not kept in pt_interp. At ss_cold (3.6 kΩ and 72 fF) the summing time constant would reach about 260 ps, well past the 156 ps half period at 3.2 GHz, so the load must be switched with the band (for example on B1, bands 2 and 3), which adds ports to pt_interp and to every instance of it. Attempt 1 also shows that the bow alone cannot close the row: with it reduced, the mux offset of doc/failures/interp-tap-skew.md still leaves 4.47 ps. The next attempts are, in order: a cross-coupled pair on the tap lines in pt_tapbuf to remove the alternating skew, then the band-switched summing load, each judged at all six points.
+The larger capacitors were not kept in pt_interp. At ss_cold (3.6 kΩ and 72 fF) the summing time constant would reach about 260 ps, well past the 156 ps half period at 3.2 GHz, so the load must be switched with the band (for example on B1, bands 2 and 3), which adds ports to pt_interp and to every instance of it. Attempt 1 also shows that the bow alone cannot close the row: with it reduced, the mux offset described in that failure note still leaves 4.47 ps. The next attempts are, in order: a cross-coupled pair on the tap lines in pt_tapbuf to remove the alternating skew, then the band-switched summing load, each judged at all six points.
