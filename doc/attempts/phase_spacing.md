@@ -26,7 +26,7 @@ Every figure in the table comes from the schematic and from the command
 
     signoff sim signoff/parade_tap.toml spacing --corner CORNER --at fin_ghz=3.2 -j 1
 
-with the bench before and after the change. The CPU reads depend on the load of the machine. An earlier run at tt of the same bench, with 60 ps instead of 30 ps of room for the FB edge, took 230 s, and its band staircase took 32 s against 44 s in the run of the table. At ss_cold and 2.4 GHz the bench after the change gave 39.88 ps in 337 s (`--at fin_ghz=2.4`). That point was not run on the bench just before the change, so the 28.52 ps of attempt 2 below, which ran before the nominal run was moved to the lock, is no reference for it. The other 2.4 GHz points were not rerun.
+with the bench before and after the change. The CPU reads depend on the load of the machine. An earlier run at tt of the same bench, with 60 ps instead of 30 ps of room for the FB edge, took 230 s, and its band staircase took 32 s against 44 s in the run of the table. At ss_cold and 2.4 GHz the bench after the change gave 39.88 ps in 337 s (`--at fin_ghz=2.4`). That point was not run on the bench just before the change, so the 28.52 ps of attempt 2 below, which ran on an earlier version of the bench, is no reference for it. The other 2.4 GHz points were not rerun.
 
 A 4 ps step cap was tried on the first run of seed 10 at tt and 3.2 GHz. It moved the restored D - T by 0.35 ps and the pump charge by 0.066 fC, about 1 ps of lock skew, so the cap stays at 2 ps. On the same run, ending the charge window 0.3 period after the FB edge instead of half a period changed the charge by 0.006 fC (0.0004 fC on the second run), and KLU gave the same waveform as the default solver to within 1e-7 ps.
 
