@@ -8,6 +8,9 @@ The loop bench counts a point as locked when the spread of D - T over the 20 per
 | 1 | Δ_SR 0.267 VDD, pump codes 56 to 88 µA, ICP by band 2, 3, 3, 2 | 1 / 1 | 1 / 1 | 0 (spread 1.13 ps) / not run | `signoff sim signoff/parade_tap.toml loop --corner CORNER --out /tmp/pt/corners/l1_CORNER -j 2` (ff_hot: `--at fin_ghz=2.4 --out /tmp/pt/corners/l1_ff24 -j 1`) |
 | 2 | Band curves moved to the settled VREG of the settle deck, held in band 1 at ss_cold, preset 8 % short | 1 / 1 | 0 (spread 1.30 ps) / 1 | 0 (spread 1.17 ps) / 1 | the same with the l2_ folders |
 | 3 | Settle decks at the lock point of each clock (band 0 at ss_cold), on the resized line cells that stood uncommitted in the working tree | not run | 0 (spread 1.10 ps) / 1 | not run | `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/corners/l6_ss_cold -j 2` |
+| 4 | Line sized for matching (stage and tap buffer fins doubled, restorer pair doubled on half the tail), rail samplers on VCTRL directly | 1 (spread 0.89 ps) / 1 (0.85 ps) | 0 (spread 1.10 ps) / 1 (0.61 ps) | 1 (spread 0.98 ps) / 1 (0.73 ps) | `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=F --out /tmp/pt/loop2/RUN -j 1`, with RUN one of b_tt24, b_ff24 (run on commit 50b0b97, the same cells and an earlier lock search), h_ss24, h_tt32, h_ss32 and h_ff32 (commit 8f90e3f) |
+| 5 | RAILHI and RAILSR read VCTRL through 100 kΩ and 100 fF each | 0 (D - T +8.8 to +19.8 ps) / not run | 0 (+16.4 to +27.7 ps) / not run | 0 (+2.6 to +11.3 ps) / not run | the same with RUN tt24, ss24 and ff24 (see the failure note on the rail filter start) |
+| 6 | Attempt 5 with the filter nodes set to the preset VCTRL by `.ic` in a copy of the loop bench | not run | 1 (spread 0.89 ps) / not run | 1 (spread 0.80 ps) / not run | the same with RUN x_ss24 and x_ff24 |
 
 ## ss_cold at 2.4 GHz
 
@@ -18,3 +21,9 @@ In attempt 3 the model put the lock VCTRL within 4 mV of the run at both frequen
 ## ff_hot at 2.4 GHz
 
 The error repeats a pattern of eight periods, one CLKDIV cycle, with a spread of 1.1 to 1.2 ps in every attempt (see the failure note on the CLKDIV ripple at ff_hot). The pump changes did not move it, because it comes from the rail samplers on VCTRL.
+
+## The rail filter
+
+In attempt 4 the pattern that repeats every CLKDIV cycle was 0.94 ps peak to peak at ff_hot and 2.4 GHz, 0.92 ps at ss_cold and 2.4 GHz and 0.84 ps at tt and 2.4 GHz. It is taken as the mean of each of the eight periods of the CLKDIV cycle over the lock window, after a straight-line drift is removed. ff_hot at 2.4 GHz now passes with 0.02 ps to spare, so it is not a stable pass.
+
+An RC of 100 kΩ and 100 fF between VCTRL and each rail sampler input cut the CLKDIV kick on VCTRL from ±256 to ±8 µV at ff_hot in a deck of the two samplers alone, and in the loop (attempt 6) it cut the pattern to 0.29 ps at ff_hot and 2.4 GHz and to 0.31 ps at ss_cold and 2.4 GHz, where the point then locked with a spread of 0.89 ps. The loop bench starts with `uic`, so the two new nodes start at 0 V and drain C_loop for the whole run (attempt 5). The filter is therefore out of pt_dll until the loop bench sets `.ic` on v(xdut.vctrlhi) and v(xdut.vctrlsr) to the preset VCTRL.

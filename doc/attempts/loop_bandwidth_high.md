@@ -8,6 +8,8 @@ The loop bench fits the bandwidth to the settling after PDEN, from the point whe
 | 1 | Δ_SR 0.267 VDD, pump codes 56, 68, 76 and 88 µA, ICP by band 2, 3, 3, 2 | 144.0 MHz (band 3, ICP 2, model 106.8 MHz) | 83.3 MHz (band 2, model 105.5 MHz) | `signoff sim signoff/parade_tap.toml loop --corner ff_hot --at fin_ghz=2.4 --out /tmp/pt/corners/l1_ff24 -j 1` and `loop --corner tt --out /tmp/pt/corners/l1_tt -j 2` |
 | 2 | Attempt 1 with the band curves moved to the settled VREG and the preset 8 % short | 137.4 MHz (model 107.0 MHz) | 119.6 MHz (model 105.5 MHz) | the same with `--out /tmp/pt/corners/l2_ff24` and `/tmp/pt/corners/l2_tt` |
 | 3 | Settle decks at the lock point of each clock, on the resized line cells that stood uncommitted in the working tree | not run | not run | `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/corners/l6_ss_cold -j 2` gave 121.0 MHz at ss_cold and 2.4 GHz (model 100.2 MHz) and 67.0 MHz at 3.2 GHz (model 64.2 MHz) |
+| 4 | Line sized for matching, rail samplers on VCTRL directly | 98.9 MHz (band 3, ICP 2, model 105.6 MHz) | 85.5 MHz (band 2, ICP 3) | `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=F --out /tmp/pt/loop2/RUN -j 1` with RUN b_ff24 and b_tt24 (commit 50b0b97), and h_ss24 (8f90e3f), which gave 121.0 MHz at ss_cold and 2.4 GHz (model 100.2 MHz) |
+| 5 | Attempt 4 with an RC filter at each rail sampler input and `.ic` on its node in a copy of the loop bench | 79.9 MHz | not run | the same with RUN x_ff24, and x_ss24 at ss_cold (87.3 MHz, model 100.2 MHz) |
 
 ## What the runs show
 

@@ -43,6 +43,8 @@ With the pump codes of 56 to 88 µA, ICP by band 2, 3, 3, 2 and Δ_SR of 0.267 V
 | 12 | New pump codes, ICP table and Δ_SR, preset 15 % short | tt 360 and 366 s, ss_cold 384 and 421 s, ff_hot 2.4 GHz 377 s | fit 115 to 126 s, 57 to 83 cycles, transient 235 to 301 s | `signoff sim signoff/parade_tap.toml loop --corner CORNER --out /tmp/pt/corners/l1_CORNER -j 2` (ff_hot: `--at fin_ghz=2.4 --out /tmp/pt/corners/l1_ff24 -j 1`) |
 | 13 | Attempt 12 with the settle decks in the fit and the preset 8 % short | tt 352 and 327 s, ss_cold 349 and 389 s, ff_hot 362 and 345 s | fit 126 to 137 s, 54 to 77 cycles, transient 196 to 256 s | the same with the l2_ folders, ff_hot 3.2 GHz in l2_ff32 |
 | 14 | Settle decks at the lock point of each clock, ss_cold only, with the machine shared by other runs | ss_cold 474 and 489 s | fit about 200 s, transient 297 and 318 s | `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/corners/l6_ss_cold -j 2` |
+| 15 | Line sized for matching, up to three points side by side | tt 352 and 317 s, ss_cold 336 and 365 s, ff_hot 349 and 406 s | fit 119 to 164 s, 55 to 79 cycles, transient 190 to 243 s | `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=F --out /tmp/pt/loop2/RUN -j 1` with RUN b_tt24, h_tt32, h_ss24, h_ss32, b_ff24 and h_ff32 |
+| 16 | RC filter at each rail sampler input and `.ic` on its node in a copy of the loop bench | ff_hot 2.4 GHz 354 s, ss_cold 2.4 GHz 407 s | fit 142 and 158 s, 55 and 56 cycles, transient 211 and 248 s | the same with RUN x_ff24 and x_ss24 |
 
 The closer preset took 2 to 21 cycles off each point, and the settle decks gave back about 28 s of it, so a point still costs 327 to 389 s. The fit alone now takes 126 to 137 s, of which the line deck about 70 s, the settle decks 28 s and the interpolator deck 14 s, and the loop bench does not use the interpolator figure. The figures of every attempt are in doc/attempts/loop_bandwidth_high.md and the other records of this folder.
 

@@ -7,6 +7,8 @@ The specification's static phase error row allows 5 ps, and the architecture bud
 | 0 | Sign-off state | 0.88 / 0.05 ps | 0.96 / 0.52 ps | 4.35 / 2.50 ps | `.ci/run` on a clean clone of dacb772 |
 | 1 | Δ_SR 0.267 VDD, pump codes 56 to 88 µA, ICP by band 2, 3, 3, 2 | 1.83 / 0.09 ps | 0.92 / 0.67 ps | 3.36 ps / not run | `signoff sim signoff/parade_tap.toml loop --corner CORNER --out /tmp/pt/corners/l1_CORNER -j 2` (ff_hot: `--at fin_ghz=2.4 --out /tmp/pt/corners/l1_ff24 -j 1`) |
 | 2 | Attempt 1 with the settled band curves and the preset 8 % short | 1.89 / 1.82 ps | not locked / 0.65 ps | 3.47 / 1.70 ps | the same with the l2_ folders |
+| 3 | Line sized for matching, rail samplers on VCTRL directly | 1.16 / 1.30 ps | not locked (0.68 ps) / 0.83 ps | 1.39 / 0.59 ps | `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=F --out /tmp/pt/loop2/RUN -j 1`, with RUN b_tt24, h_tt32, h_ss24, h_ss32, b_ff24 and h_ff32 (b_ on commit 50b0b97, h_ on 8f90e3f) |
+| 4 | Attempt 3 with an RC filter at each rail sampler input and `.ic` on its node in a copy of the loop bench | not run | 1.33 ps / not run | 1.89 ps / not run | the same with RUN x_ss24 and x_ff24 |
 
 ## Where it comes from
 
