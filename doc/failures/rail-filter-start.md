@@ -2,7 +2,7 @@
 
 ## What failed
 
-RAILHI and RAILSR sample VCTRL directly, and each CLKDIV edge kicks C_loop by about 0.25 mV, which widens the lock spread at ff_hot and ss_cold (see the failure note on the CLKDIV ripple at ff_hot). To isolate them, each sampler input was moved to a local node fed from VCTRL through 100 kΩ with 100 fF to VSS, a time constant of 10 ns at tt. In a short deck of the two samplers and pt_ladder, with VCTRL held on 1 pF through 1 GΩ and CLKDIV at 300 MHz, this cut the kick as follows.
+RAILHI and RAILSR sample VCTRL directly, and each CLKDIV edge kicks C_loop by about 0.25 mV, which widens the lock spread at ff_hot and ss_cold (see the failure note on the CLKDIV ripple at ff_hot). To isolate them, each sampler input was moved to a local node fed from VCTRL through 100 kΩ with 100 fF to VSS, a time constant of 10 ns at tt. In a short deck of the two samplers and pt_ladder, with VCTRL held on 1 pF through 1 GΩ and CLKDIV at 300 MHz, this cut the kick as follows. The deck was built by a script outside the repository (/tmp/pt/loop2/kick/kick.py), about 25 s a run.
 
 | Corner, VCTRL | Direct, step at each edge | Direct, peak to peak | Filtered, step at each edge | Filtered, peak to peak |
 |---|---|---|---|---|
