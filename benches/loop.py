@@ -169,6 +169,7 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 
 * Initial voltages across capacitors to VDD count from the VDD node, so it is set too
 .ic v(vdd)={env['vdd']:g} v(xdut.vctrl)={vctrl0:.5f}
+.ic v(xdut.vctrlhi)={vctrl0:.5f} v(xdut.vctrlsr)={vctrl0:.5f}
 {wrap_ic(start)}
 
 * Keep only what the figures read, to hold the run's memory down

@@ -19,8 +19,16 @@ Xcp INC INCB DEC DECB PRESET ICP0 ICP1 VBN VBP VCTRL VDD VSS pt_cp
 * rail comparators
 Xladder VREFLO VREFSR VREFHI VDD VSS pt_ladder
 Xraillo VREFLO VREG CLKDIV RAILLO RAILLOB VDD VSS pt_sampler
-Xrailhi VCTRL VREFHI CLKDIV RAILHI RAILHIB VDD VSS pt_sampler_n
-Xrailsr VREFSR VCTRL CLKDIV RAILSR RAILSRB VDD VSS pt_sampler_n
+Xrailhi VCTRLHI VREFHI CLKDIV RAILHI RAILHIB VDD VSS pt_sampler_n
+Xrailsr VREFSR VCTRLSR CLKDIV RAILSR RAILSRB VDD VSS pt_sampler_n
+
+* rail sampler inputs filtered off VCTRL
+* Each sampler kicks its input at both CLKDIV edges, which stepped C_loop by about 0.24 mV and broke the lock spread.
+* The 10 ns filter averages the two opposite kicks locally and its time constant stays under a fifth of the search at every corner.
+Rrailhi VCTRL VCTRLHI {100k*rspread} $ 10 ns with Crailhi, three CLKDIV periods at 2.4 GHz
+Crailhi VCTRLHI VSS {100f*cspread} $ twice the ladder tap cap, so a 0.25 fC kick moves the input by 2.5 mV at most
+Rrailsr VCTRL VCTRLSR {100k*rspread} $ matches Rrailhi
+Crailsr VCTRLSR VSS {100f*cspread} $ matches Crailhi
 
 * lane interpolator and monitor sampler
 Xinterp PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NH7 EVEN0 EVEN1 EVEN2 EVEN3 ODD0
@@ -54,6 +62,8 @@ Cwdecb DECB VSS {0.15f*wire}
 Cwvreflo VREFLO VSS {0.15f*wire}
 Cwvrefhi VREFHI VSS {0.15f*wire}
 Cwvrefsr VREFSR VSS {0.15f*wire}
+Cwvctrlhi VCTRLHI VSS {0.15f*wire}
+Cwvctrlsr VCTRLSR VSS {0.15f*wire}
 Cwraillob RAILLOB VSS {0.15f*wire}
 Cwrailhib RAILHIB VSS {0.15f*wire}
 Cwrailsrb RAILSRB VSS {0.15f*wire}
