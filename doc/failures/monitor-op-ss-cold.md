@@ -4,6 +4,8 @@
 
 At ss_cold the monitor bench stopped in its first run (the probe at code 0) with "Transient op failed, timestep too small", at 2.4 and at 3.2 GHz, so monitor_agreement has no figure there. The same deck ran at tt and ff_hot.
 
+With the retry of the fix below in the bench, both ss_cold points still fail at the probe (VREG 0.3051 V at 2.4 GHz and 0.3314 V at 3.2 GHz), with every set of options at a 3 ps and at a 2 ps step.
+
 ## Cause
 
 The deck holds pt_sampler_n with CK and CKB on its inputs and CKOUT on its clock. Its latch and the precharged nodes give the operating point several solutions, and at ss_cold neither gmin nor source stepping finds one. The interpolator block deck met the same sampler at ss_cold and loads CKOUT with gates in its place. The monitor bench cannot do that, because the sampler is what it measures.
