@@ -4,7 +4,7 @@
 
 At ss_cold the monitor bench stopped in its first run (the probe at code 0) with "Transient op failed, timestep too small", at 2.4 and at 3.2 GHz, so monitor_agreement has no figure there. The same deck ran at tt and ff_hot.
 
-With the retry of the fix below in the bench, both ss_cold points still fail at the probe (VREG 0.3051 V at 2.4 GHz and 0.3314 V at 3.2 GHz), with every set of options at a 3 ps and at a 2 ps step.
+With the retry described under Fix in the bench, both ss_cold points still fail at the probe (VREG 0.3051 V at 2.4 GHz and 0.3314 V at 3.2 GHz), with every set of options at a 3 ps and at a 2 ps step.
 
 ## Cause
 
