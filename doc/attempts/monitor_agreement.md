@@ -23,6 +23,7 @@ Every figure is from the schematic. The runs with 9 codes at a 3 ps step were ma
 | ff_hot | 2.4 | 16 codes, 2 ps | | | no figure, the sweep run stopped at its 10 minute limit | |
 | ff_hot | 2.4 | 9 codes, 3 ps | 69 | 70.99 | 1.988 | 324 |
 | ff_hot | 3.2 | 16 codes, 2 ps | 65 | 66.81 | 1.81 | 487 |
+| ff_hot | 3.2 | 9 codes, 3 ps | 65 | 66.84 | 1.835 | 275 |
 | ss_cold | 2.4 and 3.2 | both | | | no figure, see below | |
 
 monitor_agreement is missed at tt 3.2 GHz (2.128 codes) and met by 0.01 to 0.2 codes at the other points with a figure. The tt 3.2 GHz lock point moved from VREG 0.3207 V to 0.3247 V between the two runs there. In both, the sampler turns to ones where CKOUT leads CK by 5.1 to 6.7 ps, and the figure moves by a fraction of a code with where the codes fall around that threshold. monitor_agreement_stretch (1 code) is missed at every point.
@@ -37,6 +38,6 @@ A 3 ps step moved the CKOUT edges of the tt 2.4 GHz sweep by 0.03 ps against a 2
 
 | Attempt | What changed | Figure | Run |
 |---|---|---|---|
-| 1 | 9 codes in place of 16, 3 ps step in place of 2 ps, operating point retried with the shunt options | tt 2.4 GHz: 1.897 codes, ff_hot 2.4 GHz: 1.988 codes, tt 3.2 GHz: 2.128 codes, ss_cold: no figure | `signoff sim signoff/parade_tap.toml monitor --corner CORNER --at fin_ghz=F -j 1`, schematic |
+| 1 | 9 codes in place of 16, 3 ps step in place of 2 ps, operating point retried with the shunt options | tt 2.4 GHz: 1.897 codes, ff_hot 2.4 GHz: 1.988 codes, tt 3.2 GHz: 2.128 codes, ff_hot 3.2 GHz: 1.835 codes, ss_cold: no figure | `signoff sim signoff/parade_tap.toml monitor --corner CORNER --at fin_ghz=F -j 1`, schematic |
 
 The offset is in the sampler. At tt 2.4 GHz its decisions turn to ones at code 66, where CKOUT still leads CK by 6.7 ps, which is 2 codes of 3.26 ps. The stretch goal needs that offset below one code.
