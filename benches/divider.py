@@ -11,7 +11,7 @@ from parade_tap import blocks, measure, spice  # noqa: E402
 FLOP = "DFFHQNx1_ASAP7_75t_SL"
 FLOPS = 4
 SETTLE_PERIODS = 2
-OUTPUT_PERIODS = 5
+OUTPUT_PERIODS = 3
 STEADY = 0.01
 
 
