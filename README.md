@@ -18,38 +18,45 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 ## Results
 
-The loop, tuning and divider figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), and the model figures from the model fitted to schematic block decks at the same corner. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
+The loop, tuning, ripple, divider, spacing, interp and monitor figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), and the model figures from the model fitted to schematic block decks at the same corner. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit f057b4f with an empty HOME on 2026-12-22, which ran `signoff run signoff/parade_tap.toml` (SIGNOFF OPEN, every miss on the pending list, both planted faults caught) and printed 111 core-minutes of CPU and 16 minutes of wall time on 8 cores. Every figure but the CPU is the same as in the sign-off run of commit f5ea04d. A dash means that the bench printed no figure there.
+The loop, model, tuning, ripple, divider, logic and reset figures are from `.ci/run` on a clean clone of commit 0e7972d with an empty HOME on 2026-12-22 (run "CI 0e7972d"), which ran `signoff run signoff/parade_tap.toml` (SIGNOFF OPEN, every miss on the pending list, all three planted faults caught) and printed 126 core-minutes of CPU and 21 minutes of wall time on 8 cores. The interp figures are from the same script on a clean clone of 17adbac (run "CI 17adbac"), which still had the spacing, interp and monitor benches in the sign-off configuration and gave the same loop, model, tuning and ripple figures; it was stopped after the interp bench, because it was on course for about 250 core-minutes, and those three benches then moved to benches/outside_ci.toml (doc/failures/ci-cpu-new-benches.md). The spacing and monitor figures are from runs of `signoff sim signoff/parade_tap.toml BENCH --corner C --at fin_ghz=F` made while those benches were still in the sign-off configuration, on commits 1e971c2 to 73b60e9, whose line, tap buffers, restorers, pump and interpolator are the ones in the tables above (run "sim"). `signoff sim benches/outside_ci.toml BENCH` runs them now. A dash means that the bench printed no figure there.
 
-| Row | Figure | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz |
-|---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_all | loop.locked | 1 | 1 | 1 | 0 | 1 | 0 | 1 |
-| static_phase_error | loop.phase_error_ps | at most 5 ps | 0.88 | 0.05 | 0.96 | 0.52 | 4.35 | 2.50 |
-| phase_spacing_locked | loop.spacing_error_ps | at most 4 ps | 1.34 | 1.12 | 1.53 | 1.53 | 4.06 | 2.35 |
-| loop_bandwidth_low, _high | loop.bandwidth_mhz | 60 to 120 MHz | 65.2 | 57.0 | 85.7 | 56.8 | 145.5 | 65.9 |
-| model_agreement | loop.model_error_pct | at most 20 % | 135.4 | 156.6 | 147.8 | 117.9 | 153.7 | 160.3 |
-| (band used) | loop.band |  | 3 | 2 | 0 | 0 | 3 | 3 |
-| (lock VCTRL, V) | loop.vctrl_lock_v |  | 0.570 | 0.591 | 0.530 | 0.569 | 0.420 | 0.487 |
-| (CPU of the point, s) | loop.cpu_s | aim 300 s | 504 | 511 | 477 | 502 | 432 | 377 |
+| Row | Figure | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| lock_typical, lock_all | loop.locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 | CI 0e7972d |
+| static_phase_error | loop.phase_error_ps | at most 5 ps | 1.67 | 1.78 | 1.33 | 0.23 | 1.89 | 1.01 | CI 0e7972d |
+| phase_spacing_locked | loop.spacing_error_ps | at most 4 ps | 1.58 | 1.65 | 1.32 | 0.64 | 2.00 | 1.02 | CI 0e7972d |
+| loop_bandwidth_low, _high | loop.bandwidth_mhz | 60 to 120 MHz | 81.1 | 71.7 | 87.3 | 56.9 | 79.9 | 52.6 | CI 0e7972d |
+| model_agreement | loop.model_error_pct | at most 20 % | 129.3 | 126.5 | 122.1 | 122.6 | 130.6 | 137.5 | CI 0e7972d |
+| (band used) | loop.band |  | 2 | 1 | 0 | 0 | 3 | 3 | CI 0e7972d |
+| (lock VCTRL, V) | loop.vctrl_lock_v |  | 0.539 | 0.540 | 0.530 | 0.568 | 0.427 | 0.495 | CI 0e7972d |
+| (CPU of the point, s) | loop.cpu_s | aim 300 s | 380 | 364 | 378 | 411 | 372 | 352 | CI 0e7972d |
+| ripple_jitter | ripple.added_pp_ps | at most 5 ps | 1.78 | 1.63 | 2.19 | 2.19 | 1.71 | 1.71 | CI 0e7972d |
+| interpolator_inl | interp.inl_ps | at most 4 ps | 4.89 | 4.22 | 5.37 | 5.15 | 6.21 | 3.43 | CI 17adbac |
+| phase_spacing | spacing.error_ps | at most 4 ps | 30.73 | 29.67 | 39.88 | 41.21 | 17.96 | 21.13 | sim |
+| spacing_samples | spacing.samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | sim |
+| monitor_agreement | monitor.code_error | at most 2 codes | 1.90 | 2.13 | - | - | 1.99 | 1.84 | sim |
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| range_low | tuning.fmin_ghz | at most 2.4 GHz | 1.41 | 1.48 | 2.24 |
-| range_high | tuning.fmax_ghz | at least 3.2 GHz | 8.30 | 4.51 | 12.60 |
-| band_overlap | tuning.overlap_pct | at least 10 % | 60.2 | - | 61.4 |
-| lock_time | model.lock_time_us | at most 2 µs | 0.743 | 0.517 | 0.743 |
-| harmonic_locks | model.harmonic_locks | 0 | 0 | 0 | 0 |
-| start_cases | model.start_cases | at least 48 | 69 | 69 | 69 |
-| model_bandwidth_low | model.bw_min_mhz | at least 60 MHz | 65.3 | 56.8 | 83.2 |
-| model_bandwidth_high | model.bw_max_mhz | at most 120 MHz | 82.1 | 87.7 | 107.2 |
-| (CPU of the model bench, s) | model.cpu_s |  | 113 | 113 | 127 |
-| divide_ratio_low, _high | divider.ratio | exactly 8 | 8.000, 8.000 | 8.000, 8.000 | 8.000, 8.000 |
-| logic_bench | logic.failures | 0 | 0 | | |
-| logic_cases | logic.cases | at least 6 | 13 | | |
-| reset_unknowns | reset.unknown_outputs | 0 | 0 | | |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| range_low | tuning.fmin_ghz | at most 2.4 GHz | 1.42 | 1.40 | 2.13 | CI 0e7972d |
+| range_high | tuning.fmax_ghz | at least 3.2 GHz | 8.41 | 4.47 | 12.98 | CI 0e7972d |
+| band_overlap | tuning.overlap_pct | at least 10 % | 42.8 | - | 55.6 | CI 0e7972d |
+| lock_time | model.lock_time_us | at most 2 µs | 0.623 | 0.517 | 0.743 | CI 0e7972d |
+| harmonic_locks | model.harmonic_locks | 0 | 0 | 0 | 0 | CI 0e7972d |
+| start_cases | model.start_cases | at least 48 | 69 | 69 | 69 | CI 0e7972d |
+| model_bandwidth_low | model.bw_min_mhz | at least 60 MHz | 84.5 | 64.2 | 77.4 | CI 0e7972d |
+| model_bandwidth_high | model.bw_max_mhz | at most 120 MHz | 103.7 | 100.2 | 105.6 | CI 0e7972d |
+| (CPU of the model bench, s) | model.cpu_s |  | 198 | 139 | 143 | CI 0e7972d |
+| divide_ratio_low, _high | divider.ratio | exactly 8 | 8.000, 8.000 | 8.000, 8.000 | 8.000, 8.000 | CI 0e7972d |
+| logic_bench | logic.failures | 0 | 0 | | | CI 0e7972d |
+| logic_cases | logic.cases | at least 6 | 13 | | | CI 0e7972d |
+| reset_unknowns | reset.unknown_outputs | 0 | 0 | | | CI 0e7972d |
 
-The tuning bench at ss_cold prints no overlap because band 3 gives one point in the window of its 2.4 GHz clock (doc/attempts/band_overlap.md). The loop at ss_cold and 2.4 GHz reached a spread of D - T just over the 1 ps that its lock rule allows, and at ff_hot and 2.4 GHz a ripple at the CLKDIV rate holds it unlocked (doc/failures/loop-clkdiv-ripple-ff-hot.md). The model's step response leads the transistor loop's (doc/failures/model-step-latency.md). Both planted faults are caught by `signoff run`: the C_loop written a decade small raises model.bw_max_mhz past 1 GHz, and the search that restarts in the same band after a loss of lock fails the logic bench. The ripple, interp, monitor, spacing, power and flow benches are not built yet.
+The tt 2.4 GHz spacing figure is from the bench before its warm runs were shortened (attempt 1 of the line sizing). The spacing error is set by the pump's up and down mismatch, which puts a static error with a sigma of about 9 ps on the wrap spacing of each seed (doc/failures/pump-offset-static-error.md). The rail samplers now read VCTRL through a 10 ns filter, which locked ss_cold and ff_hot at 2.4 GHz, but its capacitors load C_loop at the loop bandwidth and took the 3.2 GHz points at ss_cold and ff_hot below 60 MHz (doc/attempts/loop_bandwidth_low.md). The tuning bench at ss_cold prints no overlap because band 3 gives one point in the window of its 2.4 GHz clock (doc/attempts/band_overlap.md). The interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md), and the monitor deck finds no operating point at ss_cold (doc/failures/monitor-op-ss-cold.md).
+
+The planted faults are a search that restarts in the same band after a loss of lock (caught by the logic bench), C_loop written a decade small (model.bw_max_mhz past 1 GHz) and the divider's third stage clocked from the first stage's output (divider.ratio of 4). The power and flow benches are not built yet.
 
 ## Set-up
 
@@ -63,7 +70,7 @@ Run the project's own tests:
 
     make test
 
-While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`. The block benches under benches/blocks are listed in benches/blocks/README.md, and `make tables` sweeps the kit tables again.
+While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`, and the spacing, interp and monitor benches with `signoff sim benches/outside_ci.toml BENCH --corner tt`. The block benches under benches/blocks are listed in benches/blocks/README.md, and `make tables` sweeps the kit tables again.
 
 ## Layout of the repository
 
@@ -72,7 +79,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/para
 | spice/ | one subcircuit a block, and the assemblies pt_line, pt_core and pt_dll |
 | rtl/ | the control logic pt_ctrl, its lane decoder and the package generated from model/control.toml |
 | model/ | the loop model, its fit from the block decks, the band search and the control table |
-| benches/ | the sign-off benches tuning, divider, loop, model, logic and reset, the cocotb harness and the block decks |
+| benches/ | the sign-off benches tuning, divider, loop, model, logic, reset and ripple, the spacing, interp and monitor benches with their own configuration outside_ci.toml, the cocotb harness and the block decks |
 | python/parade_tap/ | the ngspice runner, waveform reader and measurements that the benches use |
 | tests/ | tests of every measurement, with their inputs in tests/cases/ |
 | tools/ | the kit table sweep, the datasheet plots, the package generator and the synthesis check |

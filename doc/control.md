@@ -104,7 +104,7 @@ Note that at tt the lock points of band 1 above 3.0 GHz and of band 2 at 2.4 GHz
 
 ## Pump current
 
-ICP takes icp_by_band for the band in use (2, 3, 3 and 2 for bands 0 to 3). The codes give 56, 68, 76 and 88 µA at tt, about 0.89 times that at ss_cold and 1.09 times at ff_hot. Because every corner locks in its own bands over the input range (ss_cold in band 0, tt in bands 1 and 2, ff_hot in band 3), the table sets the bandwidth of each corner separately. The model's bandwidth over 2.4 to 3.2 GHz is then 85.9 to 105.5 MHz at tt, 67.1 to 103.3 MHz at ss_cold and 83.8 to 107.9 MHz at ff_hot, inside 60 to 120 MHz with 10 % margin. You can override ICP and BAND through their registers. The band override only drives the output, so the sequencer keeps its own band and carries on with it when you release the override.
+ICP takes icp_by_band for the band in use (2, 3, 3 and 2 for bands 0 to 3). The codes give 56, 68, 76 and 88 µA at tt, about 0.89 times that at ss_cold and 1.09 times at ff_hot. Because every corner locks in its own bands over the input range (ss_cold in band 0, tt in bands 1 and 2, ff_hot in band 3), the table sets the bandwidth of each corner separately. The model's bandwidth over 2.4 to 3.2 GHz was 85.9 to 105.5 MHz at tt, 67.1 to 103.3 MHz at ss_cold and 83.8 to 107.9 MHz at ff_hot on the first-cut line, inside 60 to 120 MHz with 10 % margin. On the line sized for matching it is 84.5 to 103.7 MHz at tt, 64.2 to 100.2 MHz at ss_cold and 77.4 to 105.6 MHz at ff_hot (model bench, CI run of 17adbac), so ss_cold has lost its margin. You can override ICP and BAND through their registers. The band override only drives the output, so the sequencer keeps its own band and carries on with it when you release the override.
 
 ## Monitor sweep
 

@@ -25,7 +25,7 @@ The pump currents are from the pump deck of the model fit at tt (`python3 -m mod
 
 ## Block figures
 
-The figures below come from the block decks of the model fit, on the schematic, in the runs `python3 -m model.fit --corner CORNER` (fitted parameters in benches/blocks/README.md) and `signoff sim signoff/parade_tap.toml block_startup --corner CORNER`.
+The figures below come from the block decks of the model fit, on the schematic of the first-cut line before it was sized for matching, in the runs `python3 -m model.fit --corner CORNER` (fitted parameters in benches/blocks/README.md) and `signoff sim signoff/parade_tap.toml block_startup --corner CORNER`.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -45,13 +45,31 @@ At tt the first loop's pump bench measured an I_up/I_dn mismatch of 0.88 % over 
 
 ## Tuning
 
-The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4 GHz and measures the delay from P0 to P8 at every step, with the real restorer, sampler and interpolator loads on the taps. The window low end VL is the VCTRL at which VREG reaches VREG_LO. A band whose line passes no edge at the lower steps is judged on its measured part only, so fmin and the overlap come out pessimistic there.
+The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4 GHz and measures the delay from P0 to P8 at every step, with the real restorer, sampler and interpolator loads on the taps. The window low end VL is the VCTRL at which VREG reaches VREG_LO. A band whose line passes no edge at the lower steps is judged on its measured part only, so fmin and the overlap come out pessimistic there. At ss_cold bands 1 to 3 stop passing edges high in the window, and band 3 gives a single point, so the bench prints no overlap there.
+
+The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's log in the CI run of commit 17adbac (schematic, line sized for matching). The dashed lines are the periods of 2.4 and 3.2 GHz.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
+![Tuning curves at ss_cold](plots/tuning_ss_cold.png)
+
+![Tuning curves at ff_hot](plots/tuning_ff_hot.png)
+
+## Supply ripple
+
+The ripple bench holds VCTRL on C_loop at the lock point with the pump idle, puts 20 mV peak to peak of 100 MHz on VDD, and compares the P8 edges over one ripple period with those of a quiet copy of the same deck. It runs at the lock point and at the lowest lock VREG that the search allows at the corner, and prints the worse of the two. In the CI run of 17adbac (schematic) the added jitter was 1.63 to 2.19 ps peak to peak, with 0.33 to 0.53 mV of VREG ripple (a VREG/VDD transfer of 0.017 to 0.026 at 100 MHz).
+
+## Matching
+
+The spacing bench draws a threshold offset with a sigma of 20 mV / sqrt(nfin) on every device of the regulator, the line, the tap buffers, the restorers, the PFD and the pump, for 20 fixed seeds. Each seed is taken at the VCTRL where its own pump charge a period is zero, so its restorer, PFD and pump offsets set the static error that lands on the wrap spacing P7 to P0. The line was sized for matching in two steps (stage and tap buffer fins doubled with the band loads and the follower, restorer input pair doubled on half its tail current, doc/attempts/phase_spacing.md). The worst spacing error is still 18 to 41 ps over the six points, because the pump's up and down mismatch gives a static error with a sigma of about 9 ps (doc/failures/pump-offset-static-error.md). With the pump's offsets left out, ss_cold at 2.4 GHz gave 12.6 ps. These figures come from runs of `signoff sim` (schematic); the bench runs outside CI until its CPU fits the budget.
+
+## Interpolator and monitor
+
+The interp bench runs pt_interp on the transistor tap lines of the locked line over all 128 codes, taken from the RTL decoder in Icarus, and measures each CKOUT edge against the ideal straight line through code 0. In the CI run of 17adbac (schematic) the INL was 3.43 to 6.21 ps, of which 2 to 5 ps is an offset between the even and the odd mux: the two single-ended edges of a tap pair are skewed with a sign that alternates from tap to tap (doc/attempts/interpolator_inl.md). The monitor bench sweeps 9 codes around the crossing with the input clock as the sampler's data and counts 16 decisions a code as pt_ctrl does. Its crossing lies 1.8 to 2.1 codes below the crossing read from the waveforms, from the sampler's offset, and the deck finds no operating point at ss_cold (doc/failures/monitor-op-ss-cold.md).
+
 ## Lock
 
-The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 15 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase by T/16 once the loop has settled and held for 20 periods. The bandwidth is fitted to the settling within 5 % of a period from lock, and the step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
+The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 8 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase by T/16 once the loop has settled and held for 20 periods. The bandwidth is fitted to the settling within 5 % of a period from lock, and the step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 

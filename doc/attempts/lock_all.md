@@ -28,4 +28,4 @@ In attempt 4 the pattern that repeats every CLKDIV cycle was 0.94 ps peak to pea
 
 An RC of 100 kΩ and 100 fF between VCTRL and each rail sampler input cut the CLKDIV kick on VCTRL from ±256 to ±8 µV at ff_hot in a deck of the two samplers alone, and in the loop (attempt 6) it cut the pattern to 0.29 ps at ff_hot and 2.4 GHz and to 0.31 ps at ss_cold and 2.4 GHz, where the point then locked with a spread of 0.89 ps. The loop bench starts with `uic`, so the two new nodes start at 0 V and drain C_loop for the whole run (attempt 5). The filter is therefore out of pt_dll until the loop bench sets `.ic` on v(xdut.vctrlhi) and v(xdut.vctrlsr) to the preset VCTRL.
 
-The filter is in pt_dll again (commit 5e99efa), with the loop bench setting `.ic` on both filter nodes. In `.ci/run` on a clean clone of 17adbac every loop point locked: tt 2.4 and 3.2 GHz, ss_cold 2.4 and 3.2 GHz and ff_hot 2.4 and 3.2 GHz.
+The filter is in pt_dll again (commit 5e99efa), with the loop bench setting `.ic` on both filter nodes. In `.ci/run` on a clean clone of 17adbac every loop point locked (tt, ss_cold and ff_hot at 2.4 and 3.2 GHz); that run was stopped after the loop had finished, because its CPU was heading past the CI limit.
