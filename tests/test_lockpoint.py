@@ -53,6 +53,7 @@ def env(monkeypatch, tmp_path):
     netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in lockpoint.CELLS))
     monkeypatch.setattr(lockpoint, "thresholds", lambda env, run_dir: dict(LEVELS))
     monkeypatch.setattr(lockpoint, "_runs", {})
+    monkeypatch.setattr(lockpoint, "TABLE", tmp_path / "no_table.toml")
     return {"header": "header.sp", "netlist": str(netlist), "vdd": VDD}
 
 
@@ -275,3 +276,183 @@ def test_run_gives_up_after_the_last_options_or_on_another_error(monkeypatch, tm
         monkeypatch.setattr(lockpoint.spice, "run", failing)
         with pytest.raises(lockpoint.spice.SimulationError):
             lockpoint.run_converged(lambda options: options, tmp_path, "deck", 1)
+
+
+# Lock table
+
+CONDITIONS = {"corner": "tt", "process": "tt", "temp": 25.0, "rspread": 1.0, "cspread": 1.0, "wire": 1.0}
+LINE = [250, 380, 520, 700]
+
+
+class Counted(StandIn):
+    """Stand-in line that counts its runs."""
+
+    def __init__(self, d0, vgs=STAND_IN_VGS):
+        super().__init__(d0)
+        self.vgs = vgs
+        self.runs = []
+
+    def point(self, env, band, vctrl, f_clock, run_dir):
+        self.runs.append((band, round(vctrl, 5), round(f_clock, -5)))
+        delay = self.delay(band, vctrl)
+        return (None if delay > 1.2 / f_clock else delay), vctrl - self.vgs
+
+
+@pytest.fixture
+def corner_env(env, monkeypatch, tmp_path):
+    monkeypatch.setattr(lockpoint, "TABLE", tmp_path / "lock_points.toml")
+    return dict(env, **CONDITIONS)
+
+
+def write_table(env, monkeypatch, d0, frequencies=(2.4e9, 3.2e9)):
+    """Table from full searches on a stand-in line, with the run cache cleared after."""
+    line = Counted([d * PS for d in d0])
+    monkeypatch.setattr(lockpoint, "line_point", line.point)
+    entries = []
+    for f_in in frequencies:
+        point, rejected = lockpoint.search_lock_point(env, f_in, "runs")
+        lowest = lockpoint.search_lowest_lock(env, f_in, "runs")
+        entries.append(lockpoint.table_entry(env, f_in, point, rejected, lowest))
+    lockpoint.TABLE.write_text(lockpoint.table_text(entries, "stand-in table"))
+    lockpoint._runs.clear()
+    return entries
+
+
+def use_counted(monkeypatch, d0, vgs=STAND_IN_VGS):
+    line = Counted([d * PS for d in d0], vgs)
+    monkeypatch.setattr(lockpoint, "line_point", line.point)
+    return line
+
+
+def test_table_text_reads_back(corner_env, monkeypatch):
+    entries = write_table(corner_env, monkeypatch, LINE)
+    points = lockpoint.load_table()
+    assert lockpoint.TABLE.read_text().startswith("# stand-in table\n")
+    assert [point["fin_ghz"] for point in points] == [2.4, 3.2]
+    assert points[1]["lock"] == entries[1]["lock"]
+    assert points[1]["rejected"]["band"] == 0
+    assert points[1]["lowest"] == entries[1]["lowest"]
+
+
+def test_table_hit_confirms_with_two_runs_and_one(corner_env, monkeypatch, capsys):
+    print("table of the same line: two runs confirm the lock point, one the lowest lock")
+    write_table(corner_env, monkeypatch, LINE)
+    expected = lockpoint.search_lock_point(corner_env, 3.2e9, "runs")[0]
+    expected_lowest = lockpoint.search_lowest_lock(corner_env, 3.2e9, "runs")
+    lockpoint._runs.clear()
+
+    line = use_counted(monkeypatch, LINE)
+    point = lockpoint.lock_point(corner_env, 3.2e9, "runs")
+    assert point == expected
+    assert line.runs == [(1, round(point["vctrl"], 5), 3.2e9), (0, LEVELS["vrefsr"], 3.2e9)]
+    lowest = lockpoint.lowest_lock(corner_env, 3.2e9, "runs")
+    assert lowest == expected_lowest
+    assert len(line.runs) == 3
+    assert "note: lock point from the table" in capsys.readouterr().out
+
+
+def test_band_0_needs_no_run_below(corner_env, monkeypatch):
+    write_table(corner_env, monkeypatch, LINE, frequencies=(5.0e9,))
+    line = use_counted(monkeypatch, LINE)
+    assert lockpoint.lock_point(corner_env, 5.0e9, "runs")["band"] == 0
+    assert len(line.runs) == 1
+
+
+def test_stale_table_falls_back_to_the_full_search(corner_env, monkeypatch, capsys):
+    print("band 1 now 2 ps slower at the table's VCTRL")
+    entries = write_table(corner_env, monkeypatch, LINE)
+    slower = list(LINE)
+    slower[1] *= 1 + 2 / entries[1]["lock"]["delay_ps"]
+    line = use_counted(monkeypatch, slower)
+    point = lockpoint.lock_point(corner_env, 3.2e9, "runs")
+    assert "lock point by full search" in capsys.readouterr().out
+    assert point["band"] == 1
+    assert point["vctrl"] == pytest.approx(line.vctrl(1, 1 / 3.2e9), abs=0.2e-3)
+    assert point["vctrl"] - entries[1]["lock"]["vctrl"] > 0.5e-3
+    assert point["delay_s"] == pytest.approx(1 / 3.2e9, abs=lockpoint.TOLERANCE)
+
+
+def test_stale_delay_within_tolerance_of_the_period_still_fails(corner_env, monkeypatch):
+    print("band 1 moved by 0.8 ps: inside the search tolerance, outside the table's")
+    entries = write_table(corner_env, monkeypatch, LINE)
+    moved = list(LINE)
+    moved[1] *= 1 + 0.8 / entries[1]["lock"]["delay_ps"]
+    line = use_counted(monkeypatch, moved)
+    lockpoint.lock_point(corner_env, 3.2e9, "runs")
+    assert len(line.runs) > 2
+
+
+def test_stale_lowest_lock_falls_back(corner_env, monkeypatch, capsys):
+    print("follower V_GS 3 mV larger, so the lowest lock VREG moved")
+    write_table(corner_env, monkeypatch, LINE)
+    use_counted(monkeypatch, LINE, vgs=STAND_IN_VGS + 0.003)
+    lowest = lockpoint.lowest_lock(corner_env, 3.2e9, "runs")
+    assert "lowest lock by full search" in capsys.readouterr().out
+    assert lowest["vreg"] == pytest.approx(LEVELS["vrefsr"] - STAND_IN_VGS - 0.003)
+
+
+def test_band_below_no_longer_rejected(corner_env, monkeypatch, capsys):
+    print("band 0 now slower than the period at VREFSR, so the search would take it")
+    write_table(corner_env, monkeypatch, LINE)
+    slower = list(LINE)
+    slower[0] = 360
+    use_counted(monkeypatch, slower)
+    point = lockpoint.lock_point(corner_env, 3.2e9, "runs")
+    assert "band 0 is no longer rejected" in capsys.readouterr().out
+    assert point["band"] == 0
+
+
+def test_missing_corner_or_other_conditions_search_in_full(corner_env, monkeypatch, capsys):
+    write_table(corner_env, monkeypatch, LINE)
+    for changed, reason in ((dict(corner="ss_cold"), "not in the table"), (dict(wire=2.0), "another wire"),
+                            (dict(vdd=0.665), "another vdd"), (dict(process="ss"), "process tt")):
+        line = use_counted(monkeypatch, LINE)
+        lockpoint._runs.clear()
+        point = lockpoint.lock_point(dict(corner_env, **changed), 3.2e9, "runs")
+        assert point["band"] == 1
+        assert len(line.runs) > 2
+        assert reason in capsys.readouterr().out
+    lockpoint._runs.clear()
+    lockpoint.lock_point(corner_env, 2.0e9, "runs")
+    assert "not in the table" in capsys.readouterr().out
+
+
+def test_changed_cell_searches_in_full(corner_env, monkeypatch, capsys):
+    print("pt_interp gains a device after the table was made")
+    write_table(corner_env, monkeypatch, LINE)
+    netlist = Path(corner_env["netlist"])
+    netlist.write_text(netlist.read_text().replace(".subckt pt_interp a b\n", ".subckt pt_interp a b\nC1 a b 1f\n"))
+    line = use_counted(monkeypatch, LINE)
+    lockpoint.lock_point(corner_env, 3.2e9, "runs")
+    assert "other cells or settings" in capsys.readouterr().out
+    assert len(line.runs) > 2
+
+
+def test_fingerprint_ignores_comments_only():
+    cells = "".join(f".subckt {name} a b\nR1 a b 1k $ load\n.ends\n" for name in lockpoint.CELLS)
+    commented = "* header\n" + cells.replace("$ load", "$ another reason")
+    resized = cells.replace("R1 a b 1k", "R1 a b 2k", 1)
+    assert lockpoint.fingerprint(commented) == lockpoint.fingerprint(cells)
+    assert lockpoint.fingerprint(resized) != lockpoint.fingerprint(cells)
+    with pytest.raises(ValueError):
+        lockpoint.fingerprint(cells.replace(".subckt pt_ladder a b\nR1 a b 1k $ load\n.ends\n", ""))
+
+
+@pytest.mark.parametrize("case", ["lock_garbled.toml", "lock_no_lowest.toml", "lock_truncated.toml"])
+def test_garbled_table_raises_without_a_run(corner_env, monkeypatch, case):
+    print(f"table {case}")
+    lockpoint.TABLE.write_text((CASES / case).read_text())
+    line = use_counted(monkeypatch, LINE)
+    with pytest.raises(lockpoint.TableError):
+        lockpoint.lock_point(corner_env, 3.2e9, "runs")
+    with pytest.raises(lockpoint.TableError):
+        lockpoint.lowest_lock(corner_env, 3.2e9, "runs")
+    assert line.runs == []
+
+
+def test_repeated_point_raises(corner_env, monkeypatch):
+    write_table(corner_env, monkeypatch, LINE, frequencies=(3.2e9,))
+    text = lockpoint.TABLE.read_text()
+    lockpoint.TABLE.write_text(text + text.split("\n", 1)[1])
+    with pytest.raises(lockpoint.TableError, match="twice"):
+        lockpoint.load_table()
