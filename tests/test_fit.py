@@ -1,7 +1,10 @@
 """Model fit tests"""
 
+import fcntl
+import json
 import math
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -295,3 +298,218 @@ def test_settle_point_follows_the_search_rule(vref_sr, expected):
 def test_a_bad_settle_deck_fails(changes, reason):
     with pytest.raises(fit.FitError, match=reason):
         fitted(changes)
+
+
+# Decks left out of the loop's fit
+
+def test_a_skipped_deck_is_not_run_and_leaves_nan():
+    ran = []
+    runner = runner_from()
+
+    def counting(name, *args):
+        ran.append(name)
+        return runner(name, *args)
+
+    params = fit.fit_corner("header.sp", "netlist.sp", "/tmp", "tt", 0.70, runner=counting, skip=("interp_delay",))
+    assert "interp_delay" not in ran
+    assert math.isnan(params.interp_delay_s)
+    assert params.c_loop_f == pytest.approx(fitted().c_loop_f)
+
+
+def test_only_the_interpolator_deck_can_be_skipped():
+    with pytest.raises(fit.FitError, match="line"):
+        fit.fit_corner("header.sp", "netlist.sp", "/tmp", "tt", 0.70, runner=runner_from(), skip=("line",))
+
+
+# Shared deck figures
+
+CELLS = """* cells
+.subckt cella a b
+Xb a b cellb
+.ends cella
+.subckt cellb a b
+R1 a b 1k
+.ends cellb
+.subckt cellc a b
+R1 a b 2k
+.ends cellc
+"""
+
+
+def clone(root):
+    """A corner, a netlist, an assembly and a deck under root, as a checkout at another path would hold them."""
+    (root / "kit").mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "decks").mkdir()
+    (root / "kit" / "model.pm").write_text(".model nfake nmos level=1\n")
+    (root / "header.sp").write_text(f"* tt fin_ghz=3.2\n.include {root / 'kit' / 'model.pm'}\n.temp 25\n"
+                                    ".param vdd=0.7\n.param wire=1.0\n.param fin_ghz=3.2\n")
+    (root / "netlist.sp").write_text(CELLS)
+    (root / "spice" / "pt_line.sp").write_text("* pt_line\n.subckt pt_line a b\nXa a b cella\n.ends pt_line\n")
+    (root / "decks" / "tiny.sp").write_text("tiny deck\nVdd a 0 {vdd}\nXa a 0 cella\n.control\nop\n"
+                                            "print v(a)\necho RUN_COMPLETE\n.endc\n.end\n")
+    return root
+
+
+def key_of(root):
+    text = (f'tiny deck\n.include "{root / "header.sp"}"\n.include "{root / "netlist.sp"}"\n'
+            f'.include "{root / "spice" / "pt_line.sp"}"\n'
+            + (root / "decks" / "tiny.sp").read_text().split("\n", 1)[1])
+    return fit.deck_key("tiny", text, root / "header.sp", root / "netlist.sp")
+
+
+def test_the_key_is_equal_for_two_clones_at_different_paths(tmp_path):
+    first, second = clone(tmp_path / "main"), clone(tmp_path / "ci" / "elsewhere")
+    print(f"keys at {first} and {second}")
+    assert key_of(first) == key_of(second)
+    assert str(first) not in key_of(first)
+
+
+@pytest.mark.parametrize("path, old, new", [
+    ("decks/tiny.sp", "Vdd a 0 {vdd}", "Vdd a 0 {0.9*vdd}"),
+    ("header.sp", ".param vdd=0.7", ".param vdd=0.665"),
+    ("header.sp", ".temp 25", ".temp -40"),
+    ("header.sp", ".param wire=1.0", ".param wire=2.0"),
+    ("kit/model.pm", "level=1", "level=3"),
+    ("netlist.sp", "R1 a b 1k", "R1 a b 10k"),
+    ("spice/pt_line.sp", "Xa a b cella", "Xa b a cella"),
+], ids=["deck", "vdd", "temperature", "wire", "model file", "used cell", "assembly"])
+def test_the_key_changes_with_every_input(tmp_path, path, old, new):
+    root = clone(tmp_path / "tree")
+    before = key_of(root)
+    target = root / path
+    assert old in target.read_text()
+    target.write_text(target.read_text().replace(old, new))
+    print(f"{path}: {old} -> {new}")
+    assert key_of(root) != before
+
+
+@pytest.mark.parametrize("path, old, new", [
+    ("header.sp", ".param fin_ghz=3.2", ".param fin_ghz=2.4"),
+    ("header.sp", "* tt fin_ghz=3.2", "* tt fin_ghz=2.4"),
+    ("netlist.sp", "R1 a b 2k", "R1 a b 20k"),
+], ids=["input frequency", "comment", "unused cell"])
+def test_the_key_ignores_what_the_deck_does_not_read(tmp_path, path, old, new):
+    root = clone(tmp_path / "tree")
+    before = key_of(root)
+    target = root / path
+    target.write_text(target.read_text().replace(old, new))
+    assert key_of(root) == before
+
+
+def test_the_key_changes_with_the_fit_code(tmp_path, monkeypatch):
+    root = clone(tmp_path / "tree")
+    before = key_of(root)
+    changed = tmp_path / "fit.py"
+    changed.write_text(Path(fit.__file__).read_text() + "\n# changed\n")
+    monkeypatch.setattr(fit, "__file__", str(changed))
+    assert key_of(root) != before
+    monkeypatch.undo()
+    monkeypatch.setattr(fit.spice, "spiceinit_text", lambda: "set num_threads=2\n")
+    assert key_of(root) != before
+
+
+def counted_runner(figures):
+    calls = []
+
+    def runner(name, header, netlist, folder, minutes, decks):
+        calls.append(name)
+        return dict(figures), 12.5
+    return runner, calls
+
+
+def shared(root, runner, cache):
+    return fit.shared_deck("tiny", root / "header.sp", root / "netlist.sp", root / "run", 1, root / "decks",
+                           cache=cache, runner=runner)
+
+
+def test_a_second_process_reuses_the_figures_with_a_note(tmp_path, capsys):
+    first, second = clone(tmp_path / "main"), clone(tmp_path / "ci")
+    runner, calls = counted_runner({"a_v": 0.5})
+    assert shared(first, runner, tmp_path / "cache") == ({"a_v": 0.5}, 12.5)
+    assert shared(second, runner, tmp_path / "cache") == ({"a_v": 0.5}, 0.0)
+    assert calls == ["tiny"]
+    assert "note: model fit: the tiny deck's figures were reused" in capsys.readouterr().out
+
+
+def test_other_inputs_run_the_deck_again(tmp_path):
+    root = clone(tmp_path / "tree")
+    runner, calls = counted_runner({"a_v": 0.5})
+    shared(root, runner, tmp_path / "cache")
+    (root / "netlist.sp").write_text(CELLS.replace("1k", "2k"))
+    shared(root, runner, tmp_path / "cache")
+    assert calls == ["tiny", "tiny"]
+
+
+def corrupt(entry, how):
+    stored = json.loads(entry.read_text())
+    if how == "truncated":
+        entry.write_text(entry.read_text()[:40])
+    elif how == "figure changed":
+        stored["figures"]["a_v"] = 0.6
+        entry.write_text(json.dumps(stored))
+    elif how == "other key":
+        stored["key"] = "0" * 64
+        entry.write_text(json.dumps(stored))
+    elif how == "text figure":
+        stored["figures"]["a_v"] = "0.5"
+        entry.write_text(json.dumps(stored))
+    else:
+        entry.write_text("")
+
+
+@pytest.mark.parametrize("how", ["truncated", "figure changed", "other key", "text figure", "empty"])
+def test_a_corrupt_entry_is_never_used(tmp_path, capsys, how):
+    root = clone(tmp_path / "tree")
+    runner, calls = counted_runner({"a_v": 0.5})
+    shared(root, runner, tmp_path / "cache")
+    [entry] = (tmp_path / "cache").glob("tiny_*.json")
+    corrupt(entry, how)
+    print(f"entry {how}")
+    assert shared(root, runner, tmp_path / "cache") == ({"a_v": 0.5}, 12.5)
+    assert calls == ["tiny", "tiny"]
+    assert "are not used" in capsys.readouterr().out
+
+    # The deck's new figures replace the corrupt entry
+    assert shared(root, runner, tmp_path / "cache") == ({"a_v": 0.5}, 0.0)
+    assert calls == ["tiny", "tiny"]
+
+
+def test_a_failed_deck_leaves_no_entry(tmp_path):
+    root = clone(tmp_path / "tree")
+
+    def failing(*args):
+        raise fit.FitError("tiny: timestep too small")
+
+    with pytest.raises(fit.FitError):
+        shared(root, failing, tmp_path / "cache")
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+
+def test_a_waiting_process_takes_the_figures_of_the_one_running(tmp_path):
+    root = clone(tmp_path / "tree")
+    runner, calls = counted_runner({"a_v": 0.5})
+    shared(root, runner, tmp_path / "cache")
+    [entry] = (tmp_path / "cache").glob("tiny_*.json")
+    stored = entry.read_text()
+    entry.unlink()
+
+    # Hold the deck's lock as a running process does, then store its figures and let go
+    results = []
+    with open(entry.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        waiting = threading.Thread(target=lambda: results.append(shared(root, runner, tmp_path / "cache")))
+        waiting.start()
+        waiting.join(0.5)
+        assert waiting.is_alive()
+        entry.write_text(stored)
+    waiting.join()
+    assert results == [({"a_v": 0.5}, 0.0)]
+    assert calls == ["tiny"]
+
+
+def test_the_benches_share_only_when_asked(monkeypatch):
+    monkeypatch.delenv(fit.SHARED_FIT, raising=False)
+    assert fit.shared_cache() is None
+    monkeypatch.setenv(fit.SHARED_FIT, "1")
+    assert fit.shared_cache() == fit.ROOT / "build" / "fit_cache"
