@@ -25,10 +25,12 @@ Xrailsr VREFSR VCTRLSR CLKDIV RAILSR RAILSRB VDD VSS pt_sampler_n
 * rail sampler inputs filtered off VCTRL
 * Each sampler kicks its input at both CLKDIV edges, which stepped C_loop by about 0.24 mV and broke the lock spread.
 * The 10 ns filter averages the two opposite kicks locally and its time constant stays under a fifth of the search at every corner.
-Rrailhi VCTRL VCTRLHI {100k*rspread} $ 10 ns with Crailhi, three CLKDIV periods at 2.4 GHz
-Crailhi VCTRLHI VSS {100f*cspread} $ twice the ladder tap cap, so a 0.25 fC kick moves the input by 2.5 mV at most
-Rrailsr VCTRL VCTRLSR {100k*rspread} $ matches Rrailhi
-Crailsr VCTRLSR VSS {100f*cspread} $ matches Crailhi
+* Keep the filter capacitance small, because 100 fF through 100 kohm sat beside C_loop at the loop bandwidth and cut it by 10 to 12 MHz.
+* On 10 fF the kicks swing each filter node by 7 to 22 mV, which moved RAILHI's threshold by 3 to 5 mV at ff_hot.
+Rrailhi VCTRL VCTRLHI {1meg*rspread} $ 10 ns with Crailhi, three CLKDIV periods at 2.4 GHz
+Crailhi VCTRLHI VSS {10f*cspread} $ a hundredth of C_loop, so the two filters add about 2 % to it
+Rrailsr VCTRL VCTRLSR {1meg*rspread} $ matches Rrailhi
+Crailsr VCTRLSR VSS {10f*cspread} $ matches Crailhi
 
 * lane interpolator and monitor sampler
 Xinterp PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 NH0 NH1 NH2 NH3 NH4 NH5 NH6 NH7 EVEN0 EVEN1 EVEN2 EVEN3 ODD0
