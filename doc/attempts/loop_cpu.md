@@ -45,6 +45,9 @@ With the pump codes of 56 to 88 µA, ICP by band 2, 3, 3, 2 and Δ_SR of 0.267 V
 | 14 | Settle decks at the lock point of each clock, ss_cold only, with the machine shared by other runs | ss_cold 474 and 489 s | fit about 200 s, transient 297 and 318 s | `signoff sim signoff/parade_tap.toml loop --corner ss_cold --out /tmp/pt/corners/l6_ss_cold -j 2` |
 | 15 | Line sized for matching, up to three points side by side | tt 352 and 317 s, ss_cold 336 and 365 s, ff_hot 349 and 406 s | fit 119 to 164 s, 55 to 79 cycles, transient 190 to 243 s | `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=F --out /tmp/pt/loop2/RUN -j 1` with RUN b_tt24, h_tt32, h_ss24, h_ss32, b_ff24 and h_ff32 |
 | 16 | RC filter at each rail sampler input and `.ic` on its node in a copy of the loop bench | ff_hot 2.4 GHz 354 s, ss_cold 2.4 GHz 407 s | fit 142 and 158 s, 55 and 56 cycles, transient 211 and 248 s | the same with RUN x_ff24 and x_ss24 |
+| 17 | Loop fit without the interpolator deck, rail filter on 1 MΩ and 10 fF, each point fitting on its own with the machine at a load average of 5 to 8 | tt 413 s, ss_cold 463 s, ff_hot 424 s, all at 3.2 GHz | fit 140 to 146 s, 63 to 79 cycles, transient 278 to 329 s | `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=3.2 --out /tmp/pt/loopfast/b_CORNER32 -j 1` |
+| 18 | Attempt 17 at 2.4 GHz with every block deck's figures shared from the fits of attempt 17, in a copy of the tree at another path | tt 258 s, ss_cold 270 s, ff_hot 250 s | fit 0 s, 55 and 56 cycles, transient 253 to 274 s | `PARADE_TAP_SHARED_FIT=1 signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=2.4 --out /tmp/pt/loopfast/c_CORNER24 -j 1` |
+| 19 | Attempt 18 at 3.2 GHz | tt 220 s, ss_cold 289 s, ff_hot 252 s | fit 0 s, 63 to 79 cycles, transient 222 to 291 s | the same with `--at fin_ghz=3.2 --out /tmp/pt/loopfast/e_CORNER32` |
 
 The closer preset took 2 to 21 cycles off each point, and the settle decks gave back about 28 s of it, so a point still costs 327 to 389 s. The fit alone now takes 126 to 137 s, of which the line deck about 70 s, the settle decks 28 s and the interpolator deck 14 s, and the loop bench does not use the interpolator figure. The figures of every attempt are in doc/attempts/loop_bandwidth_high.md and the other records of this folder.
 
@@ -63,3 +66,28 @@ The phase step comes after the settling and the 20-cycle lock window, and its cy
 At 2 ps a cycle costs 3.3 to 6.1 s, and a point needs 57 to 88 cycles, because the cycle count follows the model's bandwidth, so the transient takes 240 to 410 s. The model fit adds 90 to 320 s, of which the line deck takes about half; it took about 90 s when the machine was less loaded (attempt 11). A point therefore costs 360 to 730 s, and the limit of 300 s a point is not met. The remaining levers are a faster model fit, a higher bandwidth (the settling and the cycle count scale with it), a preset closer to lock once the fitted curves are closer to the line, a shorter lock window, which changes the lock rule, and a smaller circuit in the loop bench, which the rule that every block is loaded with its next stage forbids. The bench's time-out is 45 minutes, three times the 731 s of the slowest point measured. In `.ci/run` on a clean clone of commit f057b4f, on a machine with no other work, the six points took 504, 511, 477, 502, 432 and 377 s (tt 2.4 and 3.2 GHz, ss_cold, ff_hot), with the same figures as attempt 11, and the whole CI 111 core-minutes.
 
 After attempt 13, the levers left are the interpolator deck in the loop's fit (about 14 s, a figure only the monitor flag uses), one settle deck at the point's own input frequency in place of two (about 14 s), and a bandwidth fit that needs fewer periods after the settling. Together the first two would bring the points to about 300 to 360 s, so the limit of 300 s a point is still not met.
+
+Attempts 17 and 19 ran the same decks and printed the same figures to the last digit, so the CPU of one deck moved by up to 25 % with the load alone (transient 278 against 222 s at tt). The figures of attempts 17 to 19 are in doc/attempts/loop_bandwidth_low.md.
+
+## Shared block deck figures
+
+The loop, model and logic benches fit the model from the same block decks, so a sign-off run fits each corner three or four times (ten fits for six loop points, three model corners and the logic). When you set `PARADE_TAP_SHARED_FIT=1` in the environment of a run, model/fit.py keeps the figures of each deck in build/fit_cache, and a later fit on the same inputs takes them from there. A process that reaches a deck while another runs it waits on the deck's lock and then reads its figures, so the decks of a corner run once however many benches start together. Each deck taken this way prints a note with the CPU it cost where it ran, and the bench's cpu_s counts only its own process and children.
+
+An entry is keyed by a hash of the deck as it runs, with each include replaced by what it holds:
+
+- the corner lines of the header without fin_ghz, with the model file by its content
+- the netlist's subcircuits that the deck uses, directly or through the assembly files
+- the assembly files (pt_line, pt_core, pt_dll) and, for a settle deck, its operating point
+- the fit code, the ngspice runner and its start-up file
+
+The key holds no path, so a clone in another folder finds the same entries. Attempts 18 and 19 ran in a copy under /tmp on the entries written from /work/main in attempt 17. An entry that cannot be read, that belongs to other inputs or whose figures fail their check sum is never used. The deck then runs again and its figures replace the entry. Because the key holds the cells' text, a fault planted in a cell gets its own entries.
+
+The sharing is off unless the variable is set, because the tool and kit notes (signoff in this project) have every bench run its own decks and write no cache, and the plan counts the fit in each loop point. With the variable in the sign-off commands, the fits that share would drop from ten to three, about 13 core-minutes at the 115 s of a fit. The model bench at tt took 101 s of CPU with its decks shared, against 200 s on its own in the CI run of 83ef8d5, and printed the same figures (`PARADE_TAP_SHARED_FIT=1 signoff sim signoff/parade_tap.toml model --corner tt --out /tmp/pt/loopfast/d_model_tt -j 1`). The logic bench then took 5 s against 132 s, with all 13 cases passing (the same with `logic --out /tmp/pt/loopfast/f_logic`).
+
+## Lock window
+
+The transient was not shortened. In the waveforms of the CI run of 83ef8d5, the static error still drifts toward lock when the step comes. A lock window that ends four cycles earlier moves the static error by 0.06 to 0.17 ps, and eight cycles earlier by 0.16 to 0.37 ps, for 13 to 34 s of CPU a point.
+
+## Where it stands after attempt 19
+
+The interpolator deck is out of the loop's fit, about 13 s a point. A point that fits its own model still costs 410 to 460 s on a loaded machine, 140 to 146 s of it the fit, so the aim of 300 s a point is missed wherever a point fits alone. With the block deck figures shared, five points took 220 to 270 s and ss_cold at 3.2 GHz took 289 s, because its 79 cycles cost about 290 s on their own. A point at 270 s or less everywhere would need the shared figures and a shorter settling at ss_cold and 3.2 GHz, which the model's bandwidth sets there.
