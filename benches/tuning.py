@@ -1,5 +1,6 @@
 """Line delay against VCTRL in every band"""
 
+import math
 import os
 import sys
 
@@ -23,6 +24,30 @@ DWELL = 1.8e-9
 BANDS = range(4)
 TAPS = range(9)
 
+# Cut a band's 2.4 GHz sweep where the band below predicts that its line stops. The ratio to the band
+# below is taken low, so that a wrong cut costs a wasted step rather than a held point.
+RATIO_SHARE = 0.85
+STOP_PERIODS = 1.6
+
+# Held runs clock every point at one period, a quarter longer than the longest predicted delay, so that
+# each stage has time to switch. A point lasts until the second edge after its VREG step has arrived with
+# half its predicted delay to spare, because predictions below the last measured VREG run short.
+PERIOD_MARGIN = 1.25
+HELD_MARGIN = 1.5
+CLOCK_DELAY = 50e-12
+HELD_LEAD = 40e-12
+HELD_TAIL = 100e-12
+
+# A held run at a 4 ps step gave the delays of the 2 ps step within 0.12 ps (band 3 at ss_cold, 0.96 to
+# 2.66 ns) for 56 % of its CPU, and 8 ps stopped at the first clock edge
+HELD_STEPS = (4e-12, 2e-12, 1e-12)
+
+# Sweep band 3 on the 2.4 GHz clock to this far below band 2's VREG_LO point
+RAILLO_MARGIN = 0.015
+
+# Leave out a grid step this close above a window end, which is measured itself
+SKIP = 0.015
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
@@ -30,6 +55,11 @@ def environment():
     if missing:
         raise SystemExit(f"tuning: {', '.join(missing)} not set")
     return {name: os.environ[name] for name in names}
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def staircase(steps, dwell):
@@ -51,13 +81,15 @@ def interp_instance(netlist_text):
             "Cckout ckout 0 {0.15f*wire}", ""]
 
 
-def deck(env, band, steps, f_clock, dwell, name, netlist_text):
+def core_lines(env, band, period, control, netlist_text):
     vdd = float(env["SIGNOFF_VDD"])
     root = os.getcwd()
-    period = 1 / f_clock
-    points, stop = staircase(steps, dwell)
-    pwl = " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
     taps = " ".join(f"ph{k} nh{k}" for k in TAPS)
+
+    # Give a held run's pulse in whole picoseconds, so that its edges stay where the plan put them
+    timing = f"{period / 2 - EDGE:.4g} {period:.6g}"
+    if period != 1 / F_CLOCK:
+        timing = f"{(period / 2 - EDGE) * 1e12:.0f}p {period * 1e12:.0f}p"
     lines = [
         f"* tuning band {band}",
         f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -71,13 +103,12 @@ def deck(env, band, steps, f_clock, dwell, name, netlist_text):
         f"Vb1 b1 0 {vdd if band & 2 else 0}",
         "",
         "* input clock",
-        f"Vck cksrc 0 pulse(0 {vdd} 50p {EDGE} {EDGE} {period / 2 - EDGE:.4g} {period:.6g})",
+        f"Vck cksrc 0 pulse(0 {vdd} 50p {EDGE} {EDGE} {timing})",
         f"Rck cksrc ckin {SOURCE_OHMS}",
         "Xinbuf ckin ck ckb vdd 0 pt_inbuf",
         "Xbias vbn vbp vdd 0 pt_bias",
         "",
-        "* control staircase",
-        f"Vctrl vctrl 0 pwl({pwl})",
+        *control,
         "",
         "* regulator, line and tap loads",
         f"Xcore ck ckb b0 b1 vctrl vbn ref fb hl0 hl1 hl2 {taps} vreg vdd 0 pt_core",
@@ -87,7 +118,14 @@ def deck(env, band, steps, f_clock, dwell, name, netlist_text):
         "Cvctrl vctrl 0 {0.15f*wire}",
         "",
     ]
-    lines += interp_instance(netlist_text)
+    return lines + interp_instance(netlist_text)
+
+
+def deck(env, band, steps, name, netlist_text):
+    points, stop = staircase(steps, DWELL)
+    pwl = " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
+    lines = core_lines(env, band, 1 / F_CLOCK, ["* control staircase", f"Vctrl vctrl 0 pwl({pwl})"],
+                       netlist_text)
     lines += [
         ".options method=trap",
         ".control",
@@ -103,33 +141,213 @@ def deck(env, band, steps, f_clock, dwell, name, netlist_text):
     return "\n".join(lines) + "\n"
 
 
-def step_delays(wave, steps, dwell):
-    """Line delay and VREG at each step, None from the first step where the line stops."""
-    return line_tuning.step_delays(wave, steps, dwell, START, SETTLE)
+def held_plan(targets, predicted):
+    """Staircase of held points on one clock, with the measuring window of each and the end of the run.
+
+    The clock period holds the longest predicted delay with margin. VREG steps just ahead of a clock edge,
+    and a point lasts until the edge after that one has arrived with margin on its predicted delay.
+    """
+    period = max(1 / F_CLOCK, PERIOD_MARGIN * max(predicted))
+    half = math.ceil(period / 2 * 1e12)
+    edge = round(CLOCK_DELAY * 1e12)
+    lead = round(HELD_LEAD * 1e12)
+    steps, windows = [], []
+    n = 1
+    for k, delay in enumerate(predicted):
+        begin = 0 if k == 0 else edge + n * half - lead
+        steps.append(begin)
+        needed = edge + (n + 1) * half + HELD_MARGIN * delay * 1e12 + HELD_TAIL * 1e12
+        following = math.ceil((needed + lead - edge) / half)
+        windows.append(((edge + n * half - 10) * 1e-12, (edge + following * half - lead) * 1e-12))
+        n = following
+    return {"vctrl": list(targets), "begins": steps, "windows": windows, "period": 2 * half * 1e-12,
+            "stop": windows[-1][1], "predicted": list(predicted)}
 
 
-def run_band(env, band, steps, f_clock, dwell, tag, netlist_text):
-    name = f"band{band}{tag}"
-    text = deck(env, band, steps, f_clock, dwell, name, netlist_text)
+def held_deck(env, band, plan, vregs, name, netlist_text, max_step):
+    """One transient with VREG held by a source on a staircase and the clock at the plan's period."""
+    def pwl(values):
+        points = [f"0p {values[0]:.4f}"]
+        for begin, previous, value in zip(plan["begins"][1:], values, values[1:]):
+            points += [f"{begin}p {previous:.4f}", f"{begin + 20}p {value:.4f}"]
+        return " ".join(points)
+
+    control = ["* VREG held on the follower fit, VCTRL at the value it stands for",
+               f"Vline vreg 0 pwl({pwl(vregs)})",
+               f"Vctrl vctrl 0 pwl({pwl(plan['vctrl'])})"]
+    lines = core_lines(env, band, plan["period"], control, netlist_text)
+    step = f"{max_step * 1e12:g}p"
+    lines += [
+        ".options method=trap",
+        ".control",
+        f"tran {step} {plan['stop'] * 1e12:.0f}p 0 {step}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(xcore.p0) v(xcore.n0) v(xcore.p8) v(xcore.n8) v(vreg)",
+        "echo RUN_COMPLETE",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ladder_thresholds(env):
+    """VREFSR and VREFLO of pt_ladder at the corner."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [
+        "* search thresholds",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        f"Vdd vdd 0 {vdd}",
+        "Xladder vreflo vrefsr vrefhi vdd 0 pt_ladder",
+        ".control",
+        "op",
+        "let vrefsr_v = v(vrefsr)",
+        "let vreflo_v = v(vreflo)",
+        "print vrefsr_v vreflo_v",
+        "echo RUN_COMPLETE",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    log = spice.run("\n".join(lines) + "\n", env["SIGNOFF_DIR"], "ladder", minutes=5)
+    found = spice.values(log)
+    if "vrefsr_v" not in found or "vreflo_v" not in found:
+        raise ValueError("the ladder run printed no VREFSR or VREFLO")
+    return found["vrefsr_v"], found["vreflo_v"]
+
+
+def run_band(env, band, steps, netlist_text):
+    name = f"band{band}"
+    text = deck(env, band, steps, name, netlist_text)
     spice.run(text, env["SIGNOFF_DIR"], name, minutes=15)
     path = os.path.join(env["SIGNOFF_DIR"], f"{name}.txt")
     wave = spice.read_wrdata(path)
 
     # Keep no waveform once it is measured
     os.remove(path)
-    rows = step_delays(wave, steps, dwell)
+    rows = line_tuning.step_delays(wave, steps, DWELL, START, SETTLE)
     delays = [row[2] for row in rows if row[2] is not None]
     if delays:
-        print(f"{name}: {len(delays)} of {len(rows)} steps measured, D {min(delays) * 1e12:.0f} "
-              f"to {max(delays) * 1e12:.0f} ps", flush=True)
+        print(f"{name}: {len(delays)} of {len(rows)} steps measured at {F_CLOCK / 1e9:.1f} GHz, "
+              f"D {min(delays) * 1e12:.0f} to {max(delays) * 1e12:.0f} ps", flush=True)
     else:
-        print(f"{name}: no step measured", flush=True)
+        print(f"{name}: no step measured at {F_CLOCK / 1e9:.1f} GHz", flush=True)
     return rows
 
 
-def window_low(rows):
-    """VCTRL at which VREG crosses VREG_LO."""
-    return line_tuning.window_low(rows, VREG_LO)
+def run_held(env, band, plan, vregs, netlist_text):
+    """Delay at every held point, None from the first point where no launched edge arrived."""
+    base = f"band{band}_held"
+    for k, max_step in enumerate(HELD_STEPS):
+        name = base if k == 0 else f"{base}_{max_step * 1e12:.0f}ps"
+        text = held_deck(env, band, plan, vregs, name, netlist_text, max_step)
+        try:
+            spice.run(text, env["SIGNOFF_DIR"], name, minutes=20 * 2 ** k)
+            break
+        except spice.SimulationError as failure:
+            # Slow runs have stopped with "timestep too small" where the same deck ran through at a
+            # finer step, so such a run is repeated at the next finer step
+            if "timestep too small" not in str(failure).lower() or k == len(HELD_STEPS) - 1:
+                raise
+            print(f"{name}: the run stopped early at a {max_step * 1e12:.0f} ps step, so it runs again at "
+                  f"{HELD_STEPS[k + 1] * 1e12:.0f} ps", flush=True)
+    path = os.path.join(env["SIGNOFF_DIR"], f"{name}.txt")
+    wave = spice.read_wrdata(path)
+    os.remove(path)
+    delays = line_tuning.held_delays(wave, plan["windows"])
+    for vctrl, vreg, predicted, delay in zip(plan["vctrl"], vregs, plan["predicted"], delays):
+        shown = "no edge arrived" if delay is None else f"D {delay * 1e12:.1f} ps"
+        print(f"{name}: VCTRL {vctrl:.4f} V, VREG {vreg:.4f} V, {shown} (predicted {predicted * 1e12:.0f} ps) "
+              f"on a {1e-9 / plan['period']:.3f} GHz clock", flush=True)
+    return delays
+
+
+def first_at_or_below(grid, level):
+    """Index of the first grid step at or below level, or the last step."""
+    for k, v in enumerate(grid):
+        if v <= level + 1e-9:
+            return k
+    return len(grid) - 1
+
+
+def levels_to(grid, low):
+    """Grid steps down to low, ending on low itself, without a step closer than SKIP above it."""
+    return [v for v in grid if v > low + SKIP] + [round(low, 4)]
+
+
+def running(rows):
+    """Steps on the 2.4 GHz clock that passed a settled edge pair, down to the first that did not."""
+    kept = []
+    for row in rows:
+        if row[2] is None or not row[3]:
+            break
+        kept.append(row)
+    return kept
+
+
+def crossing(band, rows, fit, level):
+    """VCTRL at which the band's VREG on the 2.4 GHz clock reaches level, measured where the line runs."""
+    good = running(rows)
+    if len(good) >= 2 and min(row[1] for row in good) <= level:
+        return line_tuning.window_low(good, level), "measured"
+    return line_tuning.follower_vctrl(fit, band, level), "fitted"
+
+
+def cut_sweep(band, levels, rows):
+    """Levels of a band on the 2.4 GHz clock, cut where its line is predicted to stop.
+
+    The line stops near the longest delay that a lower band passed before it stopped, or STOP_PERIODS of the
+    clock period where none stopped. The band's delay is predicted from the band below, times no less than
+    RATIO_SHARE of the ratio of the two bands below it.
+    """
+    if band == 0:
+        return levels
+    stops = [running(rows[lower])[-1][2] for lower in range(band) if len(running(rows[lower])) < len(rows[lower])]
+    longest = max(stops) if stops else STOP_PERIODS / F_CLOCK
+    ratio = 1.0
+    if band >= 2:
+        ratio = RATIO_SHARE * running(rows[band - 1])[0][2] / running(rows[band - 2])[0][2]
+    below = [(row[0], row[2]) for row in running(rows[band - 1])]
+    kept = 1
+    while kept < len(levels):
+        if len(below) >= 2:
+            delay = line_tuning.log_delay_at(below, levels[kept])
+        elif levels[kept] == below[0][0]:
+            delay = below[0][1]
+        else:
+            break
+        if ratio * delay > longest:
+            break
+        kept += 1
+    return levels[:kept]
+
+
+def known_delays(band, tables):
+    """(VREG, delay) points to predict a band from: its own, and below them the band below scaled to its lowest."""
+    own = [(level, delay) for _, level, delay, _ in tables[band]]
+    if band == 0:
+        return own
+    below = [(level, delay) for _, level, delay, _ in tables[band - 1]]
+    level, delay = min(own)
+    ratio = delay / line_tuning.log_delay_at(below, level)
+    lower = [(v, d * ratio) for v, d in below if v < level - 1e-4]
+    if len(own) + len(lower) < 2:
+        lower = [(v, d * ratio) for v, d in below if abs(v - level) > 1e-4]
+    return own + lower
+
+
+def predict(band, targets, fit, known):
+    """VREG on the follower fit and the predicted delay at each target, each prediction feeding the next."""
+    vregs, predicted = [], []
+    for vctrl in targets:
+        vreg = line_tuning.follower_vreg(fit, band, vctrl)
+        delay = line_tuning.log_delay_at(known, vreg)
+        vregs.append(vreg)
+        predicted.append(delay)
+        known = known + [(vreg, delay)]
+    return vregs, predicted
 
 
 def main():
@@ -137,53 +355,106 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     vh = round(vdd - VH_MARGIN, 4)
     netlist_text = open(env["SIGNOFF_NETLIST"]).read()
+    if ".subckt pt_ladder " not in netlist_text.lower():
+        raise ValueError("the netlist holds no pt_ladder, so the search thresholds cannot be read")
     print(f"tuning: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, VH {vh:.3f} V", flush=True)
-
-    # Run every band over the whole span at one clock
     count = int(round(SPAN / STEP)) + 1
-    steps = [round(vh - k * STEP, 4) for k in range(count)]
-    rows = {band: run_band(env, band, steps, F_CLOCK, DWELL, "", netlist_text) for band in BANDS}
+    grid = [round(vh - k * STEP, 4) for k in range(count)]
 
-    # Set the window from the band whose follower needs the most V_GS
-    vl = max(window_low(rows[band]) for band in BANDS)
-    print(f"tuning: window {vl:.3f} to {vh:.3f} V", flush=True)
+    # Read the search thresholds
+    vrefsr, vreflo = (round(level, 4) for level in ladder_thresholds(env))
+    print(f"tuning: pt_ladder gives VREFSR {vrefsr:.4f} V (VDD - {vdd - vrefsr:.4f} V) "
+          f"and VREFLO {vreflo:.4f} V", flush=True)
 
-    # A band whose line stops inside the window is judged on its measured part
-    stopped = set()
+    # Sweep bands 0 to 2 on the 2.4 GHz clock down to the search threshold
+    rows = {}
+    top = BANDS[-1]
+    for band in BANDS[:-1]:
+        rows[band] = run_band(env, band, cut_sweep(band, levels_to(grid, vrefsr), rows), netlist_text)
+        if not running(rows[band]):
+            raise ValueError(f"band {band} passes no settled edge pair at VH on the {F_CLOCK / 1e9:.1f} GHz clock")
+
+    # Sweep band 3 down past band 2's VREG_LO point, below which its own lies
+    fit = line_tuning.fit_follower([(band, row[0], row[1]) for band in rows for row in running(rows[band])])
+    low, _ = crossing(top - 1, rows[top - 1], fit, VREG_LO)
+    levels = grid[:first_at_or_below(grid, low - RAILLO_MARGIN) + 1]
+    rows[top] = run_band(env, top, cut_sweep(top, levels, rows), netlist_text)
+    if not running(rows[top]):
+        raise ValueError(f"band {top} passes no settled edge pair at VH on the {F_CLOCK / 1e9:.1f} GHz clock")
+
+    # Fit the follower on every running step
+    points = [(band, row[0], row[1]) for band in BANDS for row in running(rows[band])]
+    fit = line_tuning.fit_follower(points)
+    print("tuning: follower V_GS = " + ", ".join(f"{fit['offsets'][band]:.4f}" for band in BANDS)
+          + f" (bands 0 to 3) + {fit['slope']:.4f} ln(VREG) on the {F_CLOCK / 1e9:.1f} GHz clock, "
+          f"within {fit['residual'] * 1e3:.1f} mV of {len(points)} steps", flush=True)
+
+    # Set the window and the accepted windows
+    lows = [crossing(band, rows[band], fit, VREG_LO) for band in BANDS]
+    vl = round(max(v for v, _ in lows), 4)
+    raillo, raillo_source = crossing(top, rows[top], fit, vreflo)
+    print(f"tuning: window {vl:.4f} to {vh:.3f} V, VREG_LO reached at "
+          + ", ".join(f"{v:.4f} V ({source})" for v, source in lows) + " in bands 0 to 3", flush=True)
+    accepted = {band: (vrefsr, vh) for band in BANDS[:-1]}
+    accepted[top] = (raillo, vh)
+
+    # Hold on a slower clock every level that the 2.4 GHz clock cannot run, band by band from band 0
+    tables, held = {}, {}
     for band in BANDS:
-        good = [row for row in rows[band] if row[2] is not None]
-        if not good or good[-1][0] > vl:
-            stopped.add(band)
-            last = good[-1][0] if good else vh
-            print(f"tuning: band {band} passes no edge below {last:.3f} V at {F_CLOCK / 1e9:.1f} GHz", flush=True)
+        good = running(rows[band])
+        tables[band] = [(row[0], row[1], row[2], F_CLOCK) for row in good]
+        if band < top:
+            targets = [v for v in levels_to(grid, vrefsr) if v < good[-1][0] - 1e-9]
+            vregs, predicted = predict(band, targets, fit, known_delays(band, tables))
+        else:
+            # Go below VL only as far as the longest delay of band 2's accepted window
+            longest = float(np.interp(vrefsr, *zip(*sorted((row[0], row[2]) for row in tables[top - 1]))))
+            targets = [v for v in levels_to(grid, vl) if v < good[-1][0] - 1e-9]
+            vregs, predicted = predict(band, targets, fit, known_delays(band, tables))
+            below = [v for v in levels_to(grid, raillo) if v < min(vl, good[-1][0]) - 1e-9]
+            while below and (predicted[-1] if predicted else good[-1][2]) < longest:
+                targets.append(below.pop(0))
+                vregs, predicted = predict(band, targets, fit, known_delays(band, tables))
+        if not targets:
+            continue
+        plan = held_plan(targets, predicted)
+        delays = run_held(env, band, plan, vregs, netlist_text)
+        for vctrl, vreg, delay in zip(targets, vregs, delays):
+            if delay is None:
+                break
+            tables[band].append((vctrl, vreg, delay, 1 / plan["period"]))
+        held[band] = (plan, [delay for delay in delays if delay is not None])
 
-    # Print the curves for the loop presets
+    # Print the curves for the loop presets and the plots
     curves = {}
     for band in BANDS:
-        usable = [row for row in rows[band] if row[2] is not None]
-        for v, level, delay, settled in usable:
+        for v, level, delay, clock in tables[band]:
             print(f"curve band={band} vctrl={v:.4f} vreg={level:.4f} d_ps={delay * 1e12:.1f} "
-                  f"settled={int(settled)}")
-        usable.sort()
-        curves[band] = ([row[0] for row in usable], [row[2] for row in usable])
+                  f"clock_ghz={clock / 1e9:.3f}")
+        table = sorted(tables[band])
+        if len(table) < 2:
+            raise ValueError(f"band {band} gave {len(table)} delays, too few for a curve")
+        curves[band] = ([row[0] for row in table], [row[2] for row in table])
 
-    # Judge the bands that gave a curve, from band 0 up
-    judged = []
+    # A band whose curve ends above its accepted low end is judged on its measured part
+    stopped = set()
     for band in BANDS:
-        if len(curves[band][0]) < 2:
-            print(f"tuning: band {band} gave {len(curves[band][0])} delays in the window, too few for a curve")
-            break
-        judged.append(band)
-    if len(judged) < 2:
-        raise ValueError(f"only bands {judged} gave a curve")
-    curves = {band: curves[band] for band in judged}
-    summary = measure.band_summary(curves, vl, vh, stopped)
-    for band in judged[:-1]:
-        print(f"overlap band={band} with={band + 1} pct={summary['overlaps_pct'][band]:.1f}")
+        if curves[band][0][0] > accepted[band][0] + 1e-9:
+            stopped.add(band)
+            print(f"tuning: band {band} is measured down to {curves[band][0][0]:.4f} V, above the low end of "
+                  f"its accepted window at {accepted[band][0]:.4f} V", flush=True)
+
+    # Judge the overlap over the accepted windows
+    least, overlaps = line_tuning.window_overlaps(curves, accepted, vh - vl, stopped)
+    for band in BANDS[:-1]:
+        print(f"overlap band={band} with={band + 1} pct={overlaps[band]:.1f}")
+
+    # Take the range over the window VL to VH
+    short = {band for band in BANDS if curves[band][0][0] > vl + 1e-9}
+    summary = measure.band_summary(curves, vl, vh, short)
     band0_vh = float(np.interp(vh, *curves[0]))
-    top = judged[-1]
     top_vl = float(np.interp(max(vl, curves[top][0][0]), *curves[top]))
-    vreg_vh = float(np.interp(vh, [r[0] for r in sorted(rows[0])], [r[1] for r in sorted(rows[0])]))
+    vreg_vh = running(rows[0])[0][1]
 
     # Report the slope at the lock points
     for f_lock in (2.4e9, 3.2e9):
@@ -195,20 +466,37 @@ def main():
     kdl = line_tuning.kdl_max(curves, vl, vh)
     print(f"fmin_ghz = {summary['fmin_ghz']:.4f}")
     print(f"fmax_ghz = {summary['fmax_ghz']:.4f}")
-    if judged == list(BANDS):
-        print(f"overlap_pct = {summary['overlap_pct']:.2f}")
-    else:
-        print(f"tuning: no overlap figure, because band {judged[-1] + 1} gave no curve")
+    print(f"overlap_pct = {least:.2f}")
     print(f"vl_v = {vl:.4f}")
     print(f"vh_v = {vh:.4f}")
     print(f"vreg_lo_v = {VREG_LO:.4f}")
     print(f"vgs_follower_v = {vh - vreg_vh:.4f}")
     print(f"stage_band0_vh_ps = {band0_vh / 8 * 1e12:.2f}")
-    if top != BANDS[-1] or top in stopped:
+    if top in short:
         print(f"tuning: band {top} stops above VL, {top_vl / 8 * 1e12:.1f} ps a stage at its last point")
     else:
         print(f"stage_band3_vl_ps = {top_vl / 8 * 1e12:.2f}")
     print(f"kdl_max_ns_per_v = {kdl * 1e9:.3f}")
+
+    # Say how the figures were taken
+    print(f"note: overlap_pct is judged over the windows that the band search accepts, VREFSR to VH in bands 0 "
+          f"to 2 ({vrefsr:.4f} to {vh:.3f} V) and the RAILLO point to VH in band 3 ({raillo:.4f} to {vh:.3f} V, "
+          f"{raillo_source}), as a share of VH - VL ({vh - vl:.4f} V)")
+    if short - {top}:
+        print(f"note: bands {', '.join(map(str, sorted(short - {top})))} are measured down to VREFSR, so fmin, "
+              "fmax and kdl_max take their curves from there up")
+    for band, (plan, delays) in held.items():
+        if not delays:
+            continue
+        first, last = plan["vctrl"][0], plan["vctrl"][len(delays) - 1]
+        span = f"at {first:.4f} V" if len(delays) == 1 else f"from {first:.4f} V down to {last:.4f} V"
+        print(f"note: band {band} {span} was measured on a {1e-9 / plan['period']:.3f} GHz clock with VREG held at "
+              f"the follower fit of the {F_CLOCK / 1e9:.1f} GHz clock, because its line passes no settled edge pair "
+              f"on the {F_CLOCK / 1e9:.1f} GHz clock there")
+    if top in stopped and curves[top][1][0] >= longest:
+        print(f"note: band {top} is measured down to {curves[top][0][0]:.4f} V, where its delay already passes "
+              f"the longest of band {top - 1}'s accepted window ({longest * 1e12:.0f} ps), so its overlap is whole")
+    print(f"note: cpu_s {cpu_seconds():.0f}, ngspice and Python of the whole corner")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,19 @@
 """Tuning curve tests"""
 
+import csv
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from parade_tap import tuning
 from waves import PS, time_axis
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import tuning as bench  # noqa: E402
 
 START = 2e-9
 SETTLE = 0.9e-9
@@ -149,3 +156,213 @@ def test_kdl_max_rejects_bad_curves():
         tuning.kdl_max({}, 0.4, 0.6)
     with pytest.raises(ValueError):
         tuning.kdl_max({0: ([0.5, 0.4], [300 * PS, 400 * PS])}, 0.4, 0.6)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read_steps(name):
+    with open(CASES / name, newline="") as table:
+        lines = [row for row in csv.reader(table) if row and not row[0].startswith("#")]
+    return [tuple(row) for row in lines[1:]]
+
+
+def test_follower_fit_recovers_offsets_and_slope():
+    offsets = {0: 0.280, 1: 0.290, 2: 0.300}
+    points = [(band, vreg + offsets[band] + 0.04 * math.log(vreg), vreg)
+              for band, levels in ((0, (0.38, 0.33, 0.28)), (1, (0.36, 0.31)), (2, (0.35,)))
+              for vreg in levels]
+    fit = tuning.fit_follower(points)
+    assert fit["slope"] == pytest.approx(0.04, abs=1e-6)
+    assert fit["offsets"] == pytest.approx(offsets, abs=1e-6)
+    assert tuning.follower_vctrl(fit, 2, 0.25) == pytest.approx(0.25 + 0.300 + 0.04 * math.log(0.25), abs=1e-6)
+
+
+def test_follower_fit_on_the_ss_cold_steps():
+    print("fitting the follower to the ss_cold steps", flush=True)
+    fit = tuning.fit_follower(read_steps("tuning_follower_steps.csv"))
+    assert 0.02 < fit["slope"] < 0.08
+    assert fit["residual"] < 2e-3
+    assert fit["offsets"][3] > fit["offsets"][2] > fit["offsets"][1] > fit["offsets"][0]
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 0.60, 0.37), (1, 0.60, 0.36)],
+    [(0, 0.60, 0.37), (0, 0.55, 0.60)],
+    [(0, 0.60), (0, 0.55)],
+])
+def test_follower_fit_rejects_bad_points(points):
+    with pytest.raises(ValueError):
+        tuning.fit_follower(points)
+
+
+def test_follower_fit_rejects_a_garbled_table():
+    with pytest.raises(ValueError):
+        tuning.fit_follower(read_steps("tuning_follower_steps_garbled.csv"))
+
+
+@pytest.mark.parametrize("band", [0, 3])
+def test_follower_vreg_inverts_the_fit(band):
+    fit = {"offsets": {0: 0.28, 3: 0.31}, "slope": 0.04}
+    for vreg in (0.20, 0.25, 0.35):
+        vctrl = tuning.follower_vctrl(fit, band, vreg)
+        assert tuning.follower_vreg(fit, band, vctrl) == pytest.approx(vreg, abs=1e-6)
+    with pytest.raises(ValueError):
+        tuning.follower_vreg(fit, 1, 0.5)
+    with pytest.raises(ValueError):
+        tuning.follower_vreg(fit, band, -0.5)
+
+
+def test_log_delay_at_follows_an_exponential():
+    points = [(v, 200 * PS * math.exp(-12 * (v - 0.35))) for v in (0.35, 0.32, 0.29)]
+    for vreg in (0.33, 0.25, 0.40):
+        assert tuning.log_delay_at(points, vreg) == pytest.approx(200 * PS * math.exp(-12 * (vreg - 0.35)))
+
+
+@pytest.mark.parametrize("points", [[(0.3, 200 * PS)], [(0.3, 200 * PS), (0.3, 300 * PS)], [(0.3, 0.0), (0.2, 1e-9)]])
+def test_log_delay_at_rejects_bad_points(points):
+    with pytest.raises(ValueError):
+        tuning.log_delay_at(points, 0.25)
+
+
+def held_wave(period, steps, stop, lead=50 * PS):
+    """P0 and P8 of a run from rest, the clock launched at lead, with (start, rise delay, fall delay) steps."""
+    t = time_axis(stop, 1 * PS)
+    rises = np.arange(lead, stop, period)
+    p0 = np.zeros_like(t)
+    p8 = np.zeros_like(t)
+    for rise in rises:
+        fall = rise + period / 2
+        rise_delay = [r for begin, r, f in steps if begin <= rise][-1]
+        fall_delay = [f for begin, r, f in steps if begin <= fall][-1]
+        p0 += np.clip((t - rise) / (10 * PS) + 0.5, 0, 1) - np.clip((t - fall) / (10 * PS) + 0.5, 0, 1)
+        p8 += (np.clip((t - rise - rise_delay) / (10 * PS) + 0.5, 0, 1)
+               - np.clip((t - fall - fall_delay) / (10 * PS) + 0.5, 0, 1))
+    return {"time": t, "v(xcore.p0)": 0.3 * p0, "v(xcore.n0)": 0.3 * (1 - p0),
+            "v(xcore.p8)": p8, "v(xcore.n8)": 1 - p8}
+
+
+@pytest.mark.parametrize("delays", [(900 * PS, 1000 * PS), (1000 * PS, 900 * PS)])
+def test_held_delays_weigh_both_edges(delays):
+    period = 1100 * PS
+    wave = held_wave(period, [(0.0, *delays)], 3000 * PS)
+    (delay,) = tuning.held_delays(wave, [(500 * PS, 3000 * PS)])
+    assert delay == pytest.approx(950 * PS, abs=0.5 * PS)
+
+
+def test_held_delays_follow_each_window():
+    # Steps of 600, 800 and 1200 ps held for two periods of 1400 ps each
+    period = 1400 * PS
+    steps = [(0.0, 600 * PS, 600 * PS), (2800 * PS, 800 * PS, 800 * PS), (5600 * PS, 1200 * PS, 1200 * PS)]
+    wave = held_wave(period, steps, 8500 * PS)
+    windows = [(700 * PS, 2780 * PS), (2790 * PS, 5580 * PS), (5590 * PS, 8500 * PS)]
+    delays = tuning.held_delays(wave, windows)
+    assert delays == pytest.approx([600 * PS, 800 * PS, 1200 * PS], abs=0.5 * PS)
+
+
+def test_held_delays_without_an_arrival():
+    period = 1000 * PS
+    steps = [(0.0, 700 * PS, 700 * PS), (2000 * PS, 2500 * PS, 2500 * PS)]
+    wave = held_wave(period, steps, 4000 * PS)
+    delays = tuning.held_delays(wave, [(500 * PS, 1990 * PS), (2000 * PS, 3200 * PS), (3300 * PS, 4000 * PS)])
+    assert delays[0] == pytest.approx(700 * PS, abs=0.5 * PS)
+    assert delays[1:] == [None, None]
+
+
+def test_held_delays_reject_missing_or_garbled_input():
+    period = 1000 * PS
+    wave = held_wave(period, [(0.0, 800 * PS, 800 * PS)], 2500 * PS)
+    with pytest.raises(ValueError):
+        tuning.held_delays(wave, [(300 * PS, 2600 * PS)])
+    with pytest.raises(ValueError):
+        tuning.held_delays(wave, [(800 * PS, 300 * PS)])
+    with pytest.raises(ValueError):
+        tuning.held_delays({"v(xcore.p0)": np.zeros(3)}, [(300 * PS, 2000 * PS)])
+    del wave["v(xcore.n8)"]
+    with pytest.raises(ValueError):
+        tuning.held_delays(wave, [(300 * PS, 2000 * PS)])
+
+    # Swap P8 with its complement, so that every P8 edge seems to come before its P0 edge
+    wave = held_wave(period, [(0.0, 800 * PS, 800 * PS)], 2500 * PS)
+    wave["v(xcore.p8)"], wave["v(xcore.n8)"] = wave["v(xcore.n8)"], wave["v(xcore.p8)"]
+    with pytest.raises(ValueError):
+        tuning.held_delays(wave, [(300 * PS, 2000 * PS)])
+
+
+def exponential_curves(ratio):
+    v = np.round(0.64 - 0.035 * np.arange(8), 4)[::-1]
+    return {band: (v, 120 * PS * ratio ** band * np.exp(-8.0 * (v - 0.64))) for band in range(4)}
+
+
+def test_window_overlaps_over_the_accepted_windows():
+    # Adjacent bands 1.5 apart share the VCTRL span ln(1.5) / 8 short of each window
+    curves = exponential_curves(1.5)
+    windows = {band: (0.50, 0.64) for band in range(3)}
+    windows[3] = (0.45, 0.64)
+    least, overlaps = tuning.window_overlaps(curves, windows, 0.2)
+    expected = 100 * (0.14 - math.log(1.5) / 8) / 0.2
+    assert overlaps[0] == pytest.approx(expected, rel=0.02)
+    assert least == pytest.approx(min(overlaps.values()))
+
+
+@pytest.mark.parametrize("narrow", [0, 2])
+def test_window_overlaps_takes_the_least_pair(narrow):
+    curves = exponential_curves(1.5)
+    windows = {band: (0.47, 0.64) for band in range(4)}
+    windows[narrow] = (0.55, 0.64)
+    least, overlaps = tuning.window_overlaps(curves, windows, 0.2)
+    assert least == pytest.approx(overlaps[narrow])
+    assert least < max(overlaps.values())
+
+
+def test_window_overlaps_rejects_a_missing_window():
+    with pytest.raises(ValueError):
+        tuning.window_overlaps(exponential_curves(1.5), {0: (0.5, 0.64), 1: (0.5, 0.64)}, 0.2)
+    with pytest.raises(ValueError):
+        tuning.window_overlaps(exponential_curves(1.5), {band: (0.64, 0.5) for band in range(4)}, 0.2)
+
+
+@pytest.mark.parametrize("late", [1.0, 1.3])
+def test_held_plan_windows_catch_each_point(late):
+    predicted = [600 * PS, 900 * PS, 1400 * PS]
+    plan = bench.held_plan([0.50, 0.47, 0.44], predicted)
+    assert plan["period"] >= bench.PERIOD_MARGIN * max(predicted)
+    assert plan["begins"][0] == 0 and plan["begins"] == sorted(plan["begins"])
+    for k, (begin, end) in enumerate(plan["windows"][:-1]):
+        assert end == pytest.approx(plan["begins"][k + 1] * PS)
+    assert plan["stop"] == plan["windows"][-1][1]
+
+    # Run a line whose delays are late on the prediction, each from the moment its VREG steps
+    actual = [late * delay for delay in predicted]
+    launch = bench.CLOCK_DELAY + bench.EDGE / 2
+    steps = [(begin * PS, delay, delay) for begin, delay in zip(plan["begins"], actual)]
+    wave = held_wave(plan["period"], steps, plan["stop"] + 1 * PS, lead=launch)
+    delays = tuning.held_delays(wave, plan["windows"])
+    assert delays == pytest.approx(actual, abs=0.5 * PS)
+
+
+def test_levels_end_on_the_window_end():
+    grid = [0.605, 0.57, 0.535, 0.5, 0.465]
+    assert bench.levels_to(grid, 0.4877) == [0.605, 0.57, 0.535, 0.4877]
+    assert bench.levels_to(grid, 0.45) == [0.605, 0.57, 0.535, 0.5, 0.45]
+
+
+def sweep_rows(levels, delays):
+    return [(v, 0.3, d, d is not None) for v, d in zip(levels, delays)]
+
+
+def test_cut_sweep_stops_where_a_lower_band_stopped():
+    levels = [0.605, 0.57, 0.535, 0.5]
+    rows = {0: sweep_rows(levels, [220 * PS, 290 * PS, 390 * PS, None])}
+    assert bench.cut_sweep(1, levels, rows) == levels[:3]
+    rows[1] = sweep_rows(levels[:3], [370 * PS, 490 * PS, None])
+    assert bench.cut_sweep(2, levels, rows) == levels[:1]
+
+
+def test_cut_sweep_keeps_a_band_below_the_stop_delay():
+    levels = [0.64, 0.605, 0.57, 0.535]
+    rows = {0: sweep_rows(levels, [120 * PS, 150 * PS, 190 * PS, 240 * PS]),
+            1: sweep_rows(levels, [180 * PS, 220 * PS, 280 * PS, 350 * PS])}
+    assert bench.cut_sweep(2, levels, rows) == levels
+    rows[1] = sweep_rows(levels, [180 * PS, 300 * PS, 500 * PS, 700 * PS])
+    assert bench.cut_sweep(2, levels, rows) == levels[:3]

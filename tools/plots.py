@@ -16,7 +16,8 @@ import numpy as np  # noqa: E402
 
 from parade_tap import measure, spice  # noqa: E402
 
-CURVE = re.compile(r"^curve band=(\d) vctrl=(\S+) vreg=(\S+) d_ps=(\S+)")
+CURVE = re.compile(r"^curve band=(\d) vctrl=(\S+) vreg=(\S+) d_ps=(\S+)(?: clock_ghz=(\S+))?")
+TUNING_GHZ = 2.4
 
 
 def tuning_plot(log, output, title):
@@ -25,15 +26,25 @@ def tuning_plot(log, output, title):
     for line in Path(log).read_text().splitlines():
         found = CURVE.match(line.strip())
         if found:
-            band, vctrl, _, delay = found.groups()
-            curves.setdefault(int(band), []).append((float(vctrl), float(delay)))
+            band, vctrl, _, delay, clock = found.groups()
+            slow = clock is not None and float(clock) < TUNING_GHZ - 1e-3
+            curves.setdefault(int(band), []).append((float(vctrl), float(delay), slow))
     if not curves:
         raise SystemExit(f"plots: no curve lines in {log}")
 
+    # Draw points held on a slower clock hollow
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for band, points in sorted(curves.items()):
         points.sort()
-        axis.plot([v for v, _ in points], [d for _, d in points], marker="o", markersize=3, label=f"band {band}")
+        line, = axis.plot([v for v, _, _ in points], [d for _, d, _ in points], marker="o", markersize=3,
+                          label=f"band {band}")
+        slow = [(v, d) for v, d, held in points if held]
+        if slow:
+            axis.plot(*zip(*slow), linestyle="none", marker="o", markersize=5, markerfacecolor="white",
+                      color=line.get_color())
+    if any(held for points in curves.values() for _, _, held in points):
+        axis.plot([], [], linestyle="none", marker="o", markersize=5, markerfacecolor="white", color="black",
+                  label="slower clock")
     for ghz in (2.4, 3.2):
         axis.axhline(1000 / ghz, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("VCTRL (V)")

@@ -155,3 +155,166 @@ def kdl_max(curves, vl, vh):
         if inside.any():
             worst = max(worst, float(np.max(np.abs(np.diff(d) / np.diff(v))[inside])))
     return worst
+
+
+def curve_arrays(curve, name):
+    """VCTRL and delay of a curve, VCTRL rising and every delay positive."""
+    try:
+        v, d = curve
+    except (TypeError, ValueError) as garbled:
+        raise ValueError(f"{name} is not a (VCTRL, delay) pair") from garbled
+    v = measure.as_vector(v, f"{name} VCTRL", 2)
+    d = measure.as_vector(d, f"{name} delay", 2)
+    if v.size != d.size:
+        raise ValueError(f"{name}: {v.size} VCTRL points, {d.size} delays")
+    if np.any(d <= 0):
+        raise ValueError(f"{name} has a delay at or below zero")
+    order = np.argsort(v)
+    v, d = v[order], d[order]
+    measure.require_increasing(v, f"{name} VCTRL")
+    return v, d
+
+
+def window_overlaps(curves, windows, span, stopped=()):
+    """Least overlap of adjacent bands, each cut to its own window, in percent of span, and each pair's."""
+    span = measure.as_scalar(span, "control range", positive=True)
+    bands = sorted(curves)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise ValueError(f"needs two or more consecutive band numbers, got {bands}")
+
+    # Cut each band to its window
+    cut = {}
+    for band in bands:
+        if band not in windows:
+            raise ValueError(f"band {band} has no window")
+        try:
+            low, high = (measure.as_scalar(x, f"band {band} window") for x in windows[band])
+        except (TypeError, ValueError) as garbled:
+            raise ValueError(f"band {band}: the window is not a (low, high) pair") from garbled
+        if high <= low:
+            raise ValueError(f"band {band}: the window high end must be above its low end")
+        cut[band] = measure.window_curve(*curve_arrays(curves[band], f"band {band}"), low, high, band,
+                                         band in stopped)
+
+    # Map the delays that both bands of a pair cover back to VCTRL in each
+    overlaps = {}
+    for band in bands[:-1]:
+        pair = (cut[band], cut[band + 1])
+        shortest = max(d[-1] for v, d in pair)
+        longest = min(d[0] for v, d in pair)
+        length = min(measure.vctrl_at(v, d, shortest) - measure.vctrl_at(v, d, longest) for v, d in pair)
+        overlaps[band] = float(100 * length / span)
+    return min(overlaps.values()), overlaps
+
+
+def fit_follower(points):
+    """Follower V_GS = offset[band] + slope * ln(VREG), fitted to (band, VCTRL, VREG) points.
+
+    Every band has its own offset, because its line draws its own current, and all share the slope.
+    """
+    try:
+        rows = [(int(band), float(vctrl), float(vreg)) for band, vctrl, vreg in points]
+    except (TypeError, ValueError) as garbled:
+        raise ValueError("a point is not a (band, VCTRL, VREG) row") from garbled
+    if any(vreg <= 0 or vctrl <= vreg for _, vctrl, vreg in rows):
+        raise ValueError("a point has VREG at or below zero or at or above VCTRL")
+    bands = sorted({band for band, _, _ in rows})
+    if not any(len({vreg for b, _, vreg in rows if b == band}) >= 2 for band in bands):
+        raise ValueError("no band has two VREG levels, so the slope is unknown")
+
+    # Solve for one offset a band and the shared slope
+    matrix = np.zeros((len(rows), len(bands) + 1))
+    target = np.zeros(len(rows))
+    for k, (band, vctrl, vreg) in enumerate(rows):
+        matrix[k, bands.index(band)] = 1.0
+        matrix[k, -1] = math.log(vreg)
+        target[k] = vctrl - vreg
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = float(np.max(np.abs(matrix @ solution - target)))
+    return {"offsets": dict(zip(bands, map(float, solution[:-1]))), "slope": float(solution[-1]),
+            "residual": residual}
+
+
+def follower_vctrl(fit, band, vreg):
+    """VCTRL that gives vreg in band on the fitted follower."""
+    vreg = measure.as_scalar(vreg, "VREG", positive=True)
+    if band not in fit["offsets"]:
+        raise ValueError(f"band {band} has no follower offset")
+    return vreg + fit["offsets"][band] + fit["slope"] * math.log(vreg)
+
+
+def follower_vreg(fit, band, vctrl):
+    """VREG that the fitted follower gives at vctrl in band."""
+    vctrl = measure.as_scalar(vctrl, "VCTRL")
+    low, high = 1e-3, vctrl
+    if follower_vctrl(fit, band, high) < vctrl or follower_vctrl(fit, band, low) > vctrl:
+        raise ValueError(f"band {band}: no VREG gives VCTRL {vctrl:.4f} V on the follower fit")
+
+    # Bisect, since VCTRL rises with VREG over the whole range
+    for _ in range(60):
+        middle = (low + high) / 2
+        if follower_vctrl(fit, band, middle) < vctrl:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def log_delay_at(points, x):
+    """Delay at x, log-linear between (x, delay) points and along the end segments beyond them.
+
+    x is VREG or VCTRL.
+    """
+    try:
+        points = sorted((float(v), float(d)) for v, d in points)
+    except (TypeError, ValueError) as garbled:
+        raise ValueError("a point is not an (x, delay) pair") from garbled
+    if len(points) < 2:
+        raise ValueError("needs two or more (x, delay) points")
+    v = np.array([point[0] for point in points])
+    d = np.array([point[1] for point in points])
+    if np.any(np.diff(v) <= 0) or np.any(d <= 0):
+        raise ValueError("two points share one x or a delay is at or below zero")
+    k = int(np.clip(np.searchsorted(v, x) - 1, 0, v.size - 2))
+    slope = (math.log(d[k + 1]) - math.log(d[k])) / (v[k + 1] - v[k])
+    return float(d[k] * math.exp(slope * (x - v[k])))
+
+
+def held_delays(wave, windows):
+    """Line delay in each (begin, end) window of a run with VREG held, None from the first without an arrival.
+
+    A window takes the P0 edges launched within it whose P8 edge arrived before its end, and weighs the two
+    edge directions alike.
+    """
+    if not isinstance(wave, dict) or "time" not in wave:
+        raise ValueError("the waveform has no time")
+    t = wave["time"]
+    try:
+        windows = [(float(begin), float(end)) for begin, end in windows]
+    except (TypeError, ValueError) as garbled:
+        raise ValueError("a window is not a (begin, end) pair") from garbled
+    if not windows or any(end <= begin for begin, end in windows):
+        raise ValueError("needs windows that end after they begin")
+    if t[-1] < windows[-1][1] - 1e-12:
+        raise ValueError(f"the waveform ends at {t[-1]:.4g} s, before the last window")
+
+    # Pair edges only when P8 starts on the same side as P0, as a line at rest does
+    (p0_true, p0_complement), (p8_true, p8_complement) = signals(wave, P0), signals(wave, P8)
+    if (p0_true[0] - p0_complement[0]) * (p8_true[0] - p8_complement[0]) <= 0:
+        raise ValueError("P8 starts opposite to P0, so its edges cannot be paired with theirs")
+    pairs = [paired_delays(t, wave, edge) for edge in ("rise", "fall")]
+    if any(np.any(p8 <= p0) for p0, p8 in pairs):
+        raise ValueError("a P8 edge comes before its P0 edge, so the line lost an edge")
+
+    delays = []
+    for begin, end in windows:
+        medians = []
+        for p0, p8 in pairs:
+            inside = (p0 >= begin) & (p0 <= end) & (p8 <= end)
+            if inside.any():
+                medians.append(float(np.median(p8[inside] - p0[inside])))
+        if not medians or (delays and delays[-1] is None):
+            delays.append(None)
+            continue
+        delays.append(float(np.mean(medians)))
+    return delays
