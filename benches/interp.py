@@ -15,8 +15,10 @@ from parade_tap import blocks, interp, lockpoint, measure, spice  # noqa: E402
 SETTLE_PERIODS = 6
 CODE_EDGE = 20e-12
 
-# A run that aborts with "timestep too small" at 4 ps is repeated at 2 ps
-RUNS = ((4e-12, "method=trap"), (2e-12, "method=trap"))
+# With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps,
+# each a few nanoseconds in, as the sampler started to evaluate. Gear at 3 ps ran through the tt 2.4 GHz sweep.
+# A run that aborts all the same is repeated at 2 ps, which has not aborted.
+RUNS = ((3e-12, "method=gear"), (2e-12, "method=trap"))
 
 # Codes change a quarter period after the CKOUT edge of the code before, so that each code has most of a
 # period to settle ahead of its own edge
@@ -33,10 +35,6 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def lane_ports(prefix=""):
-    return " ".join(f"{prefix}{name}".lower() for name in interp.bit_names())
-
-
 def schedule(first_edge, period, codes):
     """Switch time of each code and the bound that ends the last window."""
     window = period * (1 + 1 / codes)
@@ -44,55 +42,20 @@ def schedule(first_edge, period, codes):
     return [start + code * window for code in range(codes + 1)]
 
 
-def deck(env, point, vectors, switches, data, step, options):
-    vdd = env["vdd"]
+def deck(env, point, vectors, switches, start, data, step, options):
     period = 1 / env["fin"]
-    band = point["band"]
     codes = [(0.0, 0)] + [(time, code) for code, time in enumerate(switches[:-1])]
     stop = switches[-1] + 0.1 * period
-    taps = " ".join(f"ph{k} nh{k}" for k in range(9))
-    ph = " ".join(f"ph{k}" for k in range(8))
-    nh = " ".join(f"nh{k}" for k in range(8))
     saved = ["v(ck)", "v(ckout)", "i(vddi)"] + [f"v({side}h{k})" for k in range(9) for side in "pn"]
     lines = [
         "* interpolator INL on the locked line",
-        *lockpoint.includes(env),
-        "",
-        "* supply, input clock and band",
-        f"Vdd vdd 0 {vdd:g}",
-        f"Vddi vddi 0 {vdd:g}",
-        lockpoint.clock_source(period, vdd),
-        f"Rck cksrc ckin {lockpoint.SOURCE_OHMS}",
-        f"Vb0 b0 0 {vdd if band & 1 else 0:g}",
-        f"Vb1 b1 0 {vdd if band & 2 else 0:g}",
-        f"Vctrl vctrl 0 {point['vctrl']:.5f}",
-        "",
-        "* input buffer, bias, regulator, line and tap loads",
-        "Xinbuf ckin ck ckb vdd 0 pt_inbuf",
-        "Xbias vbn vbp vdd 0 pt_bias",
-        f"Xcore ck ckb b0 b1 vctrl vbn ref fb hl0 hl1 hl2 {taps} vreg vdd 0 pt_core",
-        "Cref ref 0 {0.15f*wire}",
-        "Cfb fb 0 {0.15f*wire}",
-        "Cvreg vreg 0 {0.15f*wire}",
-        "",
-        "* lane interpolator",
-        f"Xinterp {ph} {nh} {lane_ports()} vbp ckout vddi 0 pt_interp",
-        "",
-        "* CKOUT is loaded by the 6 + 6 gate fins of the monitor sampler's clock pin, as gates alone. The sampler",
-        "* itself, or an inverter whose output node carries nothing else, aborted the run above a 2 ps step.",
-        "Nclockn 0 ckout 0 0 nmos_slvt l=20n nfin=6",
-        "Nclockp vdd ckout vdd vdd pmos_slvt l=20n nfin=6",
-        "",
-        "* wire loads",
-        *(f"C{net} {net} 0 {{0.15f*wire}}" for net in ("ckin", "ck", "ckb", "ckout", "vbn", "vbp", "vctrl")),
-        "",
-        "* lane code from the decoder",
-        *interp.code_sources(vectors, codes, vdd, CODE_EDGE),
+        *interp.lane_circuit(env, point, vectors, codes, CODE_EDGE),
+        *interp.initial_conditions(start),
         "",
         f".save {' '.join(saved)}",
         f".options {options}",
         ".control",
-        f"tran 1p {stop:.6e} 0 {step:.0e}",
+        f"tran 1p {stop:.6e} 0 {step:.0e} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(saved)}",
@@ -116,12 +79,12 @@ def tap_phases(wave, references, period, start, stop=np.inf):
     return np.array(phases)
 
 
-def simulate(env, point, vectors, first_edge, attempt):
+def simulate(env, point, vectors, start, first_edge, attempt):
     period = 1 / env["fin"]
     switches = schedule(first_edge, period, interp.CODES)
     for step, options in RUNS:
         name = f"interp{attempt}_{step * 1e12:.0f}ps"
-        text, stop = deck(env, point, vectors, switches, f"{name}.txt", step, options)
+        text, stop = deck(env, point, vectors, switches, start, f"{name}.txt", step, options)
         try:
             spice.run(text, env["folder"], name, minutes=15)
             break
@@ -150,14 +113,18 @@ def main():
 
     # Find the lock point that the band search accepts
     point = lockpoint.lock_point(env, fin, env["folder"] / "lock")
+    searched = cpu_seconds() - started
     print(f"interp: band {point['band']}, VCTRL {point['vctrl']:.4f} V, VREG {point['vreg']:.4f} V, "
           f"REF to FB {point['delay_s'] * 1e12:.2f} ps", flush=True)
+
+    # Start the sweep from the operating point
+    start = interp.start_state(env, point, vectors, CODE_EDGE)
 
     # Sweep every code once, repeating the run when the guessed edge of code 0 was too far off
     first_edge = lockpoint.FIRST_EDGE + SETTLE_PERIODS * period
     guess = (LEAD_IN_STAGES / 8) * period + FIXED_DELAY_GUESS
     for attempt in (1, 2):
-        wave, switches, run = simulate(env, point, vectors, first_edge + guess, attempt)
+        wave, switches, run = simulate(env, point, vectors, start, first_edge + guess, attempt)
         t = wave["time"]
         references = measure.crossings(t, wave["v(ck)"], vdd / 2, "rise")
         edges = measure.crossings(t, wave["v(ckout)"], vdd / 2, "rise")
@@ -199,9 +166,9 @@ def main():
           f"PH0 moved {drift * 1e12:+.2f} ps against CK over the sweep")
     print(f"note: interpolator supply {supply * 1e6:.1f} uA, {supply * vdd * 1e3:.3f} mW averaged over the sweep")
     print(f"note: band {point['band']}, VCTRL {point['vctrl']:.4f} V, VREG {point['vreg']:.4f} V, "
-          f"{run}")
+          f"{run}, CKOUT loaded by pt_sampler_n, transient started from the operating point with uic")
     cpu = cpu_seconds() - started
-    print(f"note: cpu {cpu:.0f} s")
+    print(f"note: cpu {cpu:.0f} s, of which the lock search {searched:.0f} s")
     print(f"inl_ps = {result['inl'] * 1e12:.4g}")
     print(f"dnl_ps = {result['dnl'] * 1e12:.4g}")
     print(f"cpu_s = {cpu:.4g}")

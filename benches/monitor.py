@@ -13,24 +13,28 @@ import numpy as np  # noqa: E402
 
 from parade_tap import blocks, interp, lockpoint, measure, spice  # noqa: E402
 
-# The sampler crossing lies about 2 codes below the code at which CKOUT meets CK and the waveform crossing
-# within one code of it, so a sweep from 5 codes below to 3 above holds both
-SWEEP_CODES = 9
-CODES_BELOW = 5
-SETTLE_PERIODS = 2
+# pt_ctrl sweeps 16 codes, and the sampler crossing lies about 2 codes below the code at which CKOUT meets CK,
+# so the sweep runs from 8 codes below that code to 7 above
+SWEEP_CODES = 16
+CODES_BELOW = 8
 START_PERIODS = 4
 
-# The latch of pt_sampler_n gives the operating point several solutions. Which options converge changed with a
-# millivolt of VREG at ss_cold, and the rshunt sets of the lock search failed on the tt sweep, so the plain set
-# is tried first.
-SOLVER_OPTIONS = (".options method=trap", *lockpoint.SOLVER_OPTIONS)
+# The transient is noiseless, so once a code has settled the circuit repeats itself every period and every
+# decision of that code is the same. Two decisions after one settling period stand for the monitor_samples that
+# pt_ctrl counts, and the bench checks that they agree and that their CKOUT edges lie within a fifth of a code.
+SETTLE_PERIODS = 1
+DECISIONS = 2
+PERIODIC_CODES = 0.2
+
 CODE_EDGE = 20e-12
-# A 3 ps step moved the CKOUT edges by 0.03 ps from a 2 ps step at tt and saved a tenth of the CPU, and 5 ps
-# aborted. A run that aborts at 3 ps is repeated at 2 ps.
-STEPS = (3e-12, 2e-12)
-STAGE_EDGE = 30e-12
-STAGE_SOURCE_OHMS = 200
-LEAD_IN_STAGES = 2
+
+# With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps
+# and at 3 ps, each a few nanoseconds in, as the sampler started to evaluate. The sweep clocks the sampler on
+# the CK edges most of the time, so it runs at 2 ps, and a run that aborts all the same is repeated with gear.
+RUNS = ((2e-12, "method=trap"), (2e-12, "method=gear"))
+
+# The probe only places the sweep, so it leaves the sampler out and runs at the 4 ps of the lock search
+PROBE_RUNS = ((4e-12, "method=trap"), (2e-12, "method=trap"))
 
 
 def cpu_seconds():
@@ -47,75 +51,17 @@ def control_table():
     return samples
 
 
-def stage_sources(period, vreg, first):
-    """Stand-in stage outputs P0 to P7 and their complements, one spacing of T/8 apart."""
-    lines = []
-    high = period / 2 - STAGE_EDGE
-    for k in range(8):
-        delay = first + k * period / 8
-        lines += [
-            f"Vp{k} sp{k} 0 PULSE(0 {vreg:.4f} {delay:.5e} {STAGE_EDGE:.3e} {STAGE_EDGE:.3e} {high:.5e} {period:.5e})",
-            f"Vn{k} sn{k} 0 PULSE({vreg:.4f} 0 {delay:.5e} {STAGE_EDGE:.3e} {STAGE_EDGE:.3e} {high:.5e} {period:.5e})",
-            f"Rp{k} sp{k} p{k} {STAGE_SOURCE_OHMS}",
-            f"Rn{k} sn{k} n{k} {STAGE_SOURCE_OHMS}",
-            f"Cp{k} p{k} 0 {{0.15f*wire}}",
-            f"Cn{k} n{k} 0 {{0.15f*wire}}",
-            f"Xtap{k} p{k} n{k} ph{k} nh{k} vreg 0 pt_tapbuf",
-            f"Cph{k} ph{k} 0 {{1f*wire}}",
-            f"Cnh{k} nh{k} 0 {{1f*wire}}",
-        ]
-    return lines
-
-
-def deck(env, point, vectors, schedule, stop, data, step, options):
-    vdd = env["vdd"]
-    period = 1 / env["fin"]
-    band = point["band"]
-    ph = " ".join(f"ph{k}" for k in range(8))
-    nh = " ".join(f"nh{k}" for k in range(8))
-    lane = " ".join(name.lower() for name in interp.bit_names())
-    saved = ["v(ck)", "v(ckout)", "v(mon)", "v(monb)"]
-
-    # P0 follows the input edge by the lead-in stages, as in the locked line
-    first = lockpoint.FIRST_EDGE + LEAD_IN_STAGES * period / 8
+def deck(env, point, vectors, schedule, start, stop, data, step, options, sampler=True):
+    saved = ["v(ck)", "v(ckout)"] + (["v(mon)", "v(monb)"] if sampler else [])
     lines = [
-        "* monitor sweep against the waveforms",
-        *lockpoint.includes(env)[:2],
-        "",
-        "* supply, line supply at the lock point and input clock",
-        f"Vdd vdd 0 {vdd:g}",
-        f"Vreg vreg 0 {point['vreg']:.4f}",
-        lockpoint.clock_source(period, vdd),
-        f"Rck cksrc ckin {lockpoint.SOURCE_OHMS}",
-        f"Vb0 b0 0 {vdd if band & 1 else 0:g}",
-        f"Vb1 b1 0 {vdd if band & 2 else 0:g}",
-        "",
-        "* input buffer with the loads of CK in pt_dll",
-        "Xinbuf ckin ck ckb vdd 0 pt_inbuf",
-        "Xbias vbn vbp vdd 0 pt_bias",
-        "Xlead ck ckb l1p l1n b0 b1 vreg 0 pt_stage",
-        "Xnext l1p l1n l2p l2n b0 b1 vreg 0 pt_stage",
-        "Xdiv ck clkdiv vdd 0 pt_div8",
-        "Xckdet ck vbp ckloss vdd 0 pt_ckdet",
-        "",
-        "* stand-in stage outputs through the tap buffers",
-        *stage_sources(period, point["vreg"], first),
-        "",
-        "* lane interpolator and monitor sampler",
-        f"Xinterp {ph} {nh} {lane} vbp ckout vdd 0 pt_interp",
-        "Xmonitor ck ckb ckout mon monb vdd 0 pt_sampler_n",
-        "",
-        "* wire loads",
-        *(f"C{net} {net} 0 {{0.15f*wire}}" for net in ("ckin", "ck", "ckb", "ckout", "mon", "monb", "vbn", "vbp",
-                                                        "l1p", "l1n", "l2p", "l2n", "clkdiv", "ckloss")),
-        "",
-        "* lane code from the decoder",
-        *interp.code_sources(vectors, schedule, vdd, CODE_EDGE),
+        "* monitor sweep on the locked line",
+        *interp.lane_circuit(env, point, vectors, schedule, CODE_EDGE, sampler=sampler, clock_loads=True),
+        *interp.initial_conditions(start),
         "",
         f".save {' '.join(saved)}",
-        options,
+        f".options {options}",
         ".control",
-        f"tran 1p {stop:.6e} 0 {step:.0e}",
+        f"tran 1p {stop:.6e} 0 {step:.0e} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(saved)}",
@@ -126,33 +72,30 @@ def deck(env, point, vectors, schedule, stop, data, step, options):
     return "\n".join(lines) + "\n"
 
 
-def converged(build, folder, name):
-    """Run the deck with each set of solver options in turn until its operating point converges."""
-    for options in SOLVER_OPTIONS:
+def run(env, point, vectors, name, schedule, stop, sampler=True):
+    """Waveforms of the schedule, started from the operating point at its first code."""
+    start = interp.start_state(env, point, vectors, CODE_EDGE, code=schedule[0][1], clock_loads=True,
+                               name=f"{name}_op")
+    if not sampler:
+        start = {node: value for node, value in start.items()
+                 if not node.startswith("xmonitor.") and node not in ("mon", "monb")}
+    runs = RUNS if sampler else PROBE_RUNS
+    for step, options in runs:
+        text = deck(env, point, vectors, schedule, start, stop, f"{name}.txt", step, options, sampler)
         try:
-            return spice.run(build(options), folder, name, minutes=10)
-        except spice.SimulationError as failure:
-            if not lockpoint.NO_OPERATING_POINT.search(str(failure)) or options == SOLVER_OPTIONS[-1]:
-                raise
-            print(f"{name}: no operating point with {options}, trying the next options", flush=True)
-
-
-def run(env, name, build, stop):
-    """Waveforms of the deck that build(step, options) makes."""
-    for step in STEPS:
-        try:
-            converged(lambda options: build(step, options), env["folder"], name)
+            spice.run(text, env["folder"], name, minutes=10)
             break
         except spice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower() or step == STEPS[-1]:
+            if "timestep too small" not in str(failure).lower() or (step, options) == runs[-1]:
                 raise
-            print(f"{name}: {failure}, repeating at {STEPS[-1] * 1e12:.0f} ps", flush=True)
+            following = runs[runs.index((step, options)) + 1]
+            print(f"{name}: {failure}, repeating at {following[0] * 1e12:.0f} ps with {following[1]}", flush=True)
     path = env["folder"] / f"{name}.txt"
     wave = spice.read_wrdata(path)
     path.unlink()
     if wave["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
-    return wave
+    return wave, f"{step * 1e12:.0f} ps step, {options}"
 
 
 def offsets(wave, vdd, period, start, stop):
@@ -171,48 +114,63 @@ def main():
     env = blocks.signoff_environment("monitor", frequency=True)
     vdd, fin = env["vdd"], env["fin"]
     period = 1 / fin
+    step = period / interp.CODES
     samples = control_table()
     print(f"monitor: corner {env['corner']}, {fin / 1e9:.2f} GHz, {samples} samples a code", flush=True)
 
     # Read the lane vectors and the lock point
     vectors = interp.lane_vectors(ROOT, env["folder"])
     point = lockpoint.lock_point(env, fin, env["folder"] / "lock")
-    print(f"monitor: band {point['band']}, VREG {point['vreg']:.4f} V at the lock point", flush=True)
+    searched = cpu_seconds() - started
+    print(f"monitor: band {point['band']}, VCTRL {point['vctrl']:.4f} V, VREG {point['vreg']:.4f} V at the lock "
+          "point", flush=True)
 
     # Place the sweep from the CKOUT edge of code 0
     stop = (START_PERIODS + 1) * period
-    probe = run(env, "probe",
-                lambda step, options: deck(env, point, vectors, [(0.0, 0)], stop, "probe.txt", step, options), stop)
-    _, offset = offsets(probe, vdd, period, START_PERIODS * period - period, stop)
-    expected = np.mod(-offset[-1], period) / (period / 128)
+    probe, _ = run(env, point, vectors, "probe", [(0.0, 0)], stop, sampler=False)
+    t = probe["time"]
+    references = measure.crossings(t, probe["v(ck)"], vdd / 2, "rise")
+    edges = measure.crossings(t, probe["v(ckout)"], vdd / 2, "rise")
+    edges = edges[edges >= stop - period]
+    if edges.size == 0:
+        raise ValueError("no CKOUT edge in the last period of the probe")
+    delay = interp.edge_phases(edges[-1:], references, period)[0]
+    expected = np.mod(-delay, period) / step
     first = int(round(expected)) - CODES_BELOW
     codes = [(first + k) % interp.CODES for k in range(SWEEP_CODES)]
-    print(f"monitor: code 0 edge {offset[-1] * 1e12:+.1f} ps from CK, crossing expected near code {expected:.1f}, "
+    print(f"monitor: code 0 edge {delay * 1e12:.1f} ps after CK, crossing expected near code {expected:.1f}, "
           f"sweep from code {codes[0]}", flush=True)
 
-    # Switch codes half a period away from the CK edge, where the CKOUT edges near the crossing lie
-    hold = SETTLE_PERIODS + samples
+    # Switch codes a quarter period after the CK edge, behind the CKOUT edges of the sweep, which lie within
+    # 16 codes of it
+    hold = SETTLE_PERIODS + DECISIONS
     ck_edge = lockpoint.FIRST_EDGE + START_PERIODS * period
-    switches = [ck_edge + period / 2 + k * hold * period for k in range(SWEEP_CODES + 1)]
+    switches = [ck_edge + period / 4 + k * hold * period for k in range(SWEEP_CODES + 1)]
     stop = switches[-1] + period
     schedule = [(0.0, codes[0])] + list(zip(switches[1:-1], codes[1:]))
-    wave = run(env, "sweep",
-               lambda step, options: deck(env, point, vectors, schedule, stop, "sweep.txt", step, options), stop)
+    wave, how = run(env, point, vectors, "sweep", schedule, stop)
 
-    # Count the ones of MON after the settling of each code, and time its CKOUT edges
+    # Read the decisions after the settling of each code, and time its CKOUT edges
     t = wave["time"]
-    counts, mean_offsets = [], []
+    counts, mean_offsets, split, spread = [], [], [], 0.0
     for k, code in enumerate(codes):
         begin = switches[k] + SETTLE_PERIODS * period
         end = switches[k + 1]
         levels = interp.sampler_levels(t, wave["v(ckout)"], wave["v(mon)"], wave["v(monb)"], vdd, begin, end)
-        if len(levels) != samples:
-            raise ValueError(f"code {code}: {len(levels)} decisions, expected {samples}")
+        if len(levels) != DECISIONS:
+            raise ValueError(f"code {code}: {len(levels)} decisions, expected {DECISIONS}")
         _, code_offsets = offsets(wave, vdd, period, begin, end)
-        counts.append(sum(levels))
+        spread = max(spread, float(np.ptp(code_offsets)))
+        count, agree = interp.code_count(levels, samples)
+        if not agree:
+            split.append(code)
+        counts.append(count)
         mean_offsets.append(float(np.mean(code_offsets)))
         print(f"monitor: code {code:3d}  ones {counts[-1]:2d}/{samples}  CKOUT - CK {mean_offsets[-1] * 1e12:+7.2f} ps",
               flush=True)
+    if spread > PERIODIC_CODES * step:
+        raise ValueError(f"the CKOUT edges of one code spread over {spread * 1e12:.2f} ps, more than "
+                         f"{PERIODIC_CODES:g} code, so the decisions of a code cannot stand for {samples}")
 
     # Compare the sweep's crossing with the one read from the edges
     found = interp.sweep_crossing(counts, samples)
@@ -224,9 +182,14 @@ def main():
     error = abs(found - read)
     cpu = cpu_seconds() - started
     print(f"note: sweep crossing at code {codes[found]}, waveform crossing at code {(codes[0] + read) % 128:.2f}")
-    print(f"note: {samples} consecutive decisions a code after {SETTLE_PERIODS} periods, stand-in stage outputs "
-          f"through the tap buffers at VREG {point['vreg']:.4f} V, band {point['band']}")
-    print(f"note: cpu {cpu:.0f} s")
+    print(f"note: {DECISIONS} decisions a code after {SETTLE_PERIODS} settling period stand for {samples}, because the "
+          f"noiseless transient repeats itself once a code has settled; the CKOUT edges of a code agree within "
+          f"{spread * 1e12:.3f} ps")
+    if split:
+        print(f"note: the decisions of codes {', '.join(map(str, split))} differ, so their counts are scaled from "
+              f"{DECISIONS} decisions")
+    print(f"note: transistor line at band {point['band']}, VCTRL {point['vctrl']:.4f} V, {how}")
+    print(f"note: cpu {cpu:.0f} s, of which the lock search {searched:.0f} s")
     print(f"code_error = {error:.4g}")
     print(f"cpu_s = {cpu:.4g}")
     return 0

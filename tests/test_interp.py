@@ -166,3 +166,34 @@ def test_linearity_rejects_garbled_phases():
         interp.linearity(phases, PERIOD)
     with pytest.raises(ValueError):
         interp.linearity(ideal_phases()[:1], PERIOD)
+
+
+# Start state
+
+def test_node_voltages_of_an_operating_point():
+    voltages = interp.node_voltages((CASES / "interp_op.log").read_text())
+    assert voltages == {"ck": pytest.approx(9.4686905684e-06), "ckout": pytest.approx(0.6999),
+                        "xcore.xline.p0": pytest.approx(0.32500114695), "xinterp.outp": pytest.approx(-1.2e-3)}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("interp_op_nan.log", "NaN"),
+    ("interp_op_empty.log", "no node voltages"),
+])
+def test_node_voltages_reject_a_bad_log(name, message):
+    with pytest.raises(ValueError, match=message):
+        interp.node_voltages((CASES / name).read_text())
+
+
+def test_sampler_precharge_holds_q_low():
+    nodes = interp.sampler_precharge("xmonitor", "mon", "monb", 0.7)
+    assert nodes["mon"] == 0 and nodes["monb"] == 0.7
+    assert nodes["xmonitor.op"] == nodes["xmonitor.on"] == 0.7
+    assert nodes["xmonitor.opb"] == nodes["xmonitor.onb"] == 0
+
+
+def test_initial_conditions_name_every_node():
+    lines = interp.initial_conditions({"ck": 0.0, "xcore.xline.p0": 0.325})
+    assert lines == [".ic v(ck)=0", ".ic v(xcore.xline.p0)=0.325"]
+    with pytest.raises(ValueError):
+        interp.initial_conditions({})

@@ -106,3 +106,21 @@ def test_sampler_levels_need_the_following_edge():
     t, clock, q, qb = sampler_wave([1, 0])
     with pytest.raises(ValueError, match="following"):
         interp.sampler_levels(t, clock, q, qb, VDD, -PS, t[-1])
+
+
+# Count of a code
+
+@pytest.mark.parametrize("levels, count, agree", [
+    ([1, 1], 16, True),
+    ([0, 0], 0, True),
+    ([0, 1], 8, False),
+    ([1, 0, 0, 0], 4, False),
+])
+def test_code_count_scales_to_the_samples(levels, count, agree):
+    assert interp.code_count(levels, 16) == (count, agree)
+
+
+@pytest.mark.parametrize("levels", [[], [1, 2], [0.5, 1]])
+def test_code_count_rejects_bad_decisions(levels):
+    with pytest.raises(ValueError):
+        interp.code_count(levels, 16)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from parade_tap import measure
+from parade_tap import lockpoint, measure, spice
 from parade_tap.measure import as_scalar, as_vector
 
 CODES = 128
@@ -109,6 +109,122 @@ def code_sources(vectors, schedule, vdd, edge, prefix=""):
         net = f"{prefix}{name}".lower()
         lines.append(f"V{net} {net} 0 PWL({pwl})")
     return lines
+
+
+# Start state
+
+OP_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def node_voltages(log):
+    """Node voltages that 'print all' wrote after an operating point, device-internal nodes left out."""
+    voltages = {}
+    started = False
+    for line in log.splitlines():
+        if line.startswith("Doing analysis"):
+            started = True
+        match = OP_LINE.match(line) if started else None
+        if match:
+            try:
+                voltages[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"unreadable node voltage {line.strip()!r}") from None
+    if not voltages:
+        raise ValueError("the log holds no node voltages")
+    if not all(np.isfinite(value) for value in voltages.values()):
+        raise ValueError("the operating point holds a NaN or infinite node voltage")
+    return voltages
+
+
+def sampler_precharge(instance, q, qb, vdd):
+    """Nodes of a pt_sampler_n in its precharge phase, holding Q low."""
+    inside = {"op": vdd, "on": vdd, "dp": vdd, "dn": vdd, "opb": 0.0, "onb": 0.0, "q1": vdd, "b1": vdd, "s": vdd / 2}
+    nodes = {f"{instance}.{name}": value for name, value in inside.items()}
+    nodes.update({q: 0.0, qb: vdd})
+    return nodes
+
+
+def initial_conditions(voltages):
+    """.ic lines that start a transient with uic from the given node voltages."""
+    if not voltages:
+        raise ValueError("no node voltages to start from")
+    return [f".ic v({node})={value:.6g}" for node, value in sorted(voltages.items())]
+
+
+# Lane on the locked line
+
+def lane_circuit(env, point, vectors, codes, code_edge, sampler=True, clock_loads=False):
+    """Lock-point line, lane interpolator and its loads, with the (time, code) schedule on the lane inputs."""
+    vdd = env["vdd"]
+    period = 1 / env["fin"]
+    band = point["band"]
+    taps = " ".join(f"ph{k} nh{k}" for k in range(9))
+    ph = " ".join(f"ph{k}" for k in range(8))
+    nh = " ".join(f"nh{k}" for k in range(8))
+    lane = " ".join(name.lower() for name in bit_names())
+    lines = [
+        *lockpoint.includes(env),
+        "",
+        "* supply, input clock and band",
+        f"Vdd vdd 0 {vdd:g}",
+        f"Vddi vddi 0 {vdd:g}",
+        lockpoint.clock_source(period, vdd),
+        f"Rck cksrc ckin {lockpoint.SOURCE_OHMS}",
+        f"Vb0 b0 0 {vdd if band & 1 else 0:g}",
+        f"Vb1 b1 0 {vdd if band & 2 else 0:g}",
+        f"Vctrl vctrl 0 {point['vctrl']:.5f}",
+        "",
+        "* input buffer, bias, regulator, line and tap loads",
+        "Xinbuf ckin ck ckb vdd 0 pt_inbuf",
+        "Xbias vbn vbp vdd 0 pt_bias",
+        f"Xcore ck ckb b0 b1 vctrl vbn ref fb hl0 hl1 hl2 {taps} vreg vdd 0 pt_core",
+        "Cref ref 0 {0.15f*wire}",
+        "Cfb fb 0 {0.15f*wire}",
+        "Cvreg vreg 0 {0.15f*wire}",
+        "",
+        "* lane interpolator",
+        f"Xinterp {ph} {nh} {lane} vbp ckout vddi 0 pt_interp",
+        "",
+    ]
+    nets = ["ckin", "ck", "ckb", "ckout", "vbn", "vbp", "vctrl"]
+    if sampler:
+        lines += ["* monitor sampler on CKOUT, as in pt_dll", "Xmonitor ck ckb ckout mon monb vdd 0 pt_sampler_n", ""]
+        nets += ["mon", "monb"]
+    if clock_loads:
+        lines += ["* logic clock divider and clock detector on CK, as in pt_dll", "Xdiv ck clkdiv vdd 0 pt_div8",
+                  "Xckdet ck vbp ckloss vdd 0 pt_ckdet", ""]
+        nets += ["clkdiv", "ckloss"]
+    lines += [
+        "* wire loads",
+        *(f"C{net} {net} 0 {{0.15f*wire}}" for net in nets),
+        "",
+        "* lane code from the decoder",
+        *code_sources(vectors, codes, vdd, code_edge),
+        "",
+    ]
+    return lines
+
+
+def operating_point_deck(env, point, vectors, code, code_edge, options, clock_loads=False):
+    """Operating point at one code without the monitor sampler, whose latch leaves the solver several solutions."""
+    lines = ["* lane operating point",
+             *lane_circuit(env, point, vectors, [(0.0, code)], code_edge, sampler=False, clock_loads=clock_loads),
+             options, ".control", "op", "print all", f"echo {spice.MARKER}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_state(env, point, vectors, code_edge, code=0, clock_loads=False, name="lane_op"):
+    """Node voltages of the operating point, with the monitor sampler added in its precharge phase.
+
+    The transient then starts from them with uic, because an operating point that holds the sampler often does
+    not converge, and some that do leave the lane in a state that never switches.
+    """
+    log = lockpoint.run_converged(
+        lambda options: operating_point_deck(env, point, vectors, code, code_edge, options, clock_loads),
+        env["folder"], name, 10)
+    voltages = node_voltages(log)
+    voltages.update(sampler_precharge("xmonitor", "mon", "monb", env["vdd"]))
+    return voltages
 
 
 # Edge timing
@@ -218,6 +334,18 @@ def sweep_crossing(counts, samples):
         if 2 * counts[k] >= samples and 2 * counts[k - 1] < samples:
             return k
     return None
+
+
+def code_count(levels, samples):
+    """Count of ones over samples decisions, scaled from the decisions read, and whether they all agree."""
+    samples = measure.as_count(samples, "samples")
+    levels = list(levels)
+    if not levels:
+        raise ValueError("no decisions")
+    if any(level not in (0, 1) for level in levels):
+        raise ValueError(f"decisions {levels!r} are not all 0 or 1")
+    ones = sum(levels)
+    return round(samples * ones / len(levels)), ones in (0, len(levels))
 
 
 def waveform_crossing(offsets):
