@@ -752,7 +752,7 @@ def runs_made():
 
 def report_path(what, reason, runs):
     if reason is None:
-        print(f"lockpoint: {what} from the table, confirmed by {runs} runs", flush=True)
+        print(f"lockpoint: {what} from the table, confirmed by {runs} run{'' if runs == 1 else 's'}", flush=True)
         print(f"note: {what} from the table")
     else:
         print(f"lockpoint: {what} by the full search, because {reason}", flush=True)
