@@ -48,6 +48,7 @@ With the pump codes of 56 to 88 µA, ICP by band 2, 3, 3, 2 and Δ_SR of 0.267 V
 | 17 | Loop fit without the interpolator deck, rail filter on 1 MΩ and 10 fF, each point fitting on its own with the machine at a load average of 5 to 8 | tt 413 s, ss_cold 463 s, ff_hot 424 s, all at 3.2 GHz | fit 140 to 146 s, 63 to 79 cycles, transient 278 to 329 s | `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=3.2 --out /tmp/pt/loopfast/b_CORNER32 -j 1` |
 | 18 | Attempt 17 at 2.4 GHz with every block deck's figures shared from the fits of attempt 17, in a copy of the tree at another path | tt 258 s, ss_cold 270 s, ff_hot 250 s | fit 0 s, 55 and 56 cycles, transient 253 to 274 s | `PARADE_TAP_SHARED_FIT=1 signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=2.4 --out /tmp/pt/loopfast/c_CORNER24 -j 1` |
 | 19 | Attempt 18 at 3.2 GHz | tt 220 s, ss_cold 289 s, ff_hot 252 s | fit 0 s, 63 to 79 cycles, transient 222 to 291 s | the same with `--at fin_ghz=3.2 --out /tmp/pt/loopfast/e_CORNER32` |
+| 20 | Attempt 19 with the rail filter on 330 kΩ and 30 fF, the machine less loaded | tt 205 s, ss_cold 249 s, ff_hot 227 s | fit 0 s, 63 to 79 cycles, transient 204 to 249 s | the same with `--out /tmp/pt/loopfast/g_CORNER32` |
 
 The closer preset took 2 to 21 cycles off each point, and the settle decks gave back about 28 s of it, so a point still costs 327 to 389 s. The fit alone now takes 126 to 137 s, of which the line deck about 70 s, the settle decks 28 s and the interpolator deck 14 s, and the loop bench does not use the interpolator figure. The figures of every attempt are in doc/attempts/loop_bandwidth_high.md and the other records of this folder.
 
@@ -90,4 +91,4 @@ The transient was not shortened. In the waveforms of the CI run of 83ef8d5, the 
 
 ## Where it stands after attempt 19
 
-The interpolator deck is out of the loop's fit, about 13 s a point. A point that fits its own model still costs 410 to 460 s on a loaded machine, 140 to 146 s of it the fit, so the aim of 300 s a point is missed wherever a point fits alone. With the block deck figures shared, five points took 220 to 270 s and ss_cold at 3.2 GHz took 289 s, because its 79 cycles cost about 290 s on their own. A point at 270 s or less everywhere would need the shared figures and a shorter settling at ss_cold and 3.2 GHz, which the model's bandwidth sets there.
+The interpolator deck is out of the loop's fit, about 13 s a point. A point that fits its own model still costs 410 to 460 s on a loaded machine, 140 to 146 s of it the fit, so the aim of 300 s a point is missed wherever a point fits alone. With the block deck figures shared, five points took 220 to 270 s and ss_cold at 3.2 GHz took 289 s, because its 79 cycles cost about 290 s on their own at that load. The same 79 cycles took 249 s in attempt 20 with the machine less loaded. A point at 270 s or less everywhere would need the shared figures and a shorter settling at ss_cold and 3.2 GHz, which the model's bandwidth sets there.
