@@ -65,7 +65,6 @@ NOTES = [
 ]
 
 INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-SUBCKT_RE = re.compile(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 FIN_PARAM_RE = re.compile(r"\bfin_ghz\s*=\s*\S+", re.IGNORECASE)
 CORNER_PARAM_RE = re.compile(r"^\s*\.param\b.*\b(vdd|rspread|cspread|wire)\s*=", re.IGNORECASE)
 
@@ -170,7 +169,19 @@ def file_digest(path):
 
 
 def subcircuits(text):
-    return {match.group(1).lower(): match.group(0) for match in SUBCKT_RE.finditer(text)}
+    """Text of every subcircuit by name, a nested one both alone and inside its parent."""
+    found, open_blocks = {}, []
+    lines = text.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            open_blocks.append((words[1].lower(), index))
+        elif words and words[0].lower() == ".ends" and open_blocks:
+            name, start = open_blocks.pop()
+            found[name] = "".join(lines[start:index + 1])
+    if open_blocks:
+        raise FitError(f"subcircuit {open_blocks[-1][0]} has no .ends")
+    return found
 
 
 def instance_cells(text):

@@ -397,6 +397,26 @@ def test_the_key_ignores_what_the_deck_does_not_read(tmp_path, path, old, new):
     assert key_of(root) == before
 
 
+def test_the_key_follows_a_cell_past_its_nested_subcircuit(tmp_path):
+    # pt_pfd holds its flip-flop inside its own definition, as the source file does outside signoff
+    root = clone(tmp_path / "tree")
+    nested = CELLS.replace(".subckt cella a b\n", ".subckt cella a b\n.subckt inner c d\nR9 c d 1k\n.ends inner\n")
+    nested = nested.replace("Xb a b cellb\n", "Xb a b cellb\nXi a b inner\nR2 a 0 5k\n")
+    (root / "netlist.sp").write_text(nested)
+    before = key_of(root)
+    (root / "netlist.sp").write_text(nested.replace("R2 a 0 5k", "R2 a 0 50k"))
+    assert key_of(root) != before
+    (root / "netlist.sp").write_text(nested.replace("R9 c d 1k", "R9 c d 2k"))
+    assert key_of(root) != before
+
+
+def test_an_open_subcircuit_fails(tmp_path):
+    root = clone(tmp_path / "tree")
+    (root / "netlist.sp").write_text(CELLS.replace(".ends cellc\n", ""))
+    with pytest.raises(fit.FitError, match="cellc"):
+        key_of(root)
+
+
 def test_the_key_changes_with_the_fit_code(tmp_path, monkeypatch):
     root = clone(tmp_path / "tree")
     before = key_of(root)
