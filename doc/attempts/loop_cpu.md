@@ -83,7 +83,7 @@ An entry is keyed by a hash of the deck as it runs, with each include replaced b
 
 The key holds no path, so a clone in another folder finds the same entries. Attempts 18 and 19 ran in a copy under /tmp on the entries written from /work/main in attempt 17. An entry that cannot be read, that belongs to other inputs or whose figures fail their check sum is never used. The deck then runs again and its figures replace the entry. Because the key holds the cells' text, a fault planted in a cell gets its own entries.
 
-The sharing is off unless the variable is set, because the tool and kit notes (signoff in this project) have every bench run its own decks and write no cache, and the plan counts the fit in each loop point. With the variable in the sign-off commands, the fits that share would drop from ten to three, about 13 core-minutes at the 115 s of a fit. The model bench at tt took 101 s of CPU with its decks shared, against 200 s on its own in the CI run of 83ef8d5, and printed the same figures (`PARADE_TAP_SHARED_FIT=1 signoff sim signoff/parade_tap.toml model --corner tt --out /tmp/pt/loopfast/d_model_tt -j 1`). The logic bench then took 5 s against 132 s, with all 13 cases passing (the same with `logic --out /tmp/pt/loopfast/f_logic`).
+The sharing is off unless the variable is set, because the Tool and kit notes (signoff in this project) have benches share no results and write no cache, and the parade-tap architecture (Budgets) counts the model fit in the CPU of each loop point. With the variable in the sign-off commands, the fits that share would drop from ten to three, about 13 core-minutes at the 115 s of a fit. The model bench at tt took 101 s of CPU with its decks shared, against 200 s on its own in the CI run of 83ef8d5, and printed the same figures (`PARADE_TAP_SHARED_FIT=1 signoff sim signoff/parade_tap.toml model --corner tt --out /tmp/pt/loopfast/d_model_tt -j 1`). The logic bench then took 5 s against 132 s, with all 13 cases passing (the same with `logic --out /tmp/pt/loopfast/f_logic`).
 
 ## Lock window
 
