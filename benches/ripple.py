@@ -20,8 +20,16 @@ HOLD_OHMS = 1e9
 # first wavefront cross the line at the lowest lock
 SETTLE = 1.0e-9
 
-# Run 1.2 clock periods past the window so that its last rippled edge is in the waveform
-TAIL_PERIODS = 1.2
+# Judge 6.5 ns, not a whole ripple period, with VDD at its peak 0.3 ns into the window. At the tt lock point at
+# 3.2 GHz the added jitter reaches its extremes 0.43 ns after those of VDD, 0.73 ns and 5.73 ns into the window,
+# and any lag from -0.1 ns to 1.0 ns keeps both inside. A run whose fitted extremes fall outside fails.
+WINDOW = 6.5e-9
+RIPPLE_PHASE_DEG = 90 - 360 * RIPPLE_HZ * (SETTLE + 0.3e-9)
+EXTREME_MARGIN = 0.1e-9
+
+# Run 0.3 clock periods past the window, which holds the last rippled edge because no edge may move by more
+# than a quarter period
+TAIL_PERIODS = 0.3
 
 # Cap the step at 2 ps: the tt lock point at 3.2 GHz added 1.31 ps with 1 ps, 1.38 ps with 2 ps and 1.14 ps with 4 ps
 MAX_STEP = 2e-12
@@ -77,7 +85,7 @@ def deck(env, band, vctrl, f_clock, stop, data, options=lockpoint.SOLVER_OPTIONS
         lockpoint.clock_source(period, vdd),
         "",
         "* copy with ripple on VDD",
-        *copy_lines("r", band, vctrl, f"sin({vdd:g} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g})"),
+        *copy_lines("r", band, vctrl, f"sin({vdd:g} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} 0 0 {RIPPLE_PHASE_DEG:.4g})"),
         "",
         "* copy without ripple",
         *copy_lines("q", band, vctrl, f"{vdd:g}"),
@@ -102,8 +110,7 @@ def deck(env, band, vctrl, f_clock, stop, data, options=lockpoint.SOLVER_OPTIONS
 def measure_point(env, name, point, f_clock, folder):
     """Added jitter, VREG ripple, quiet P8 delay and VCTRL drift of one point."""
     period = 1 / f_clock
-    ripple_period = 1 / RIPPLE_HZ
-    stop = SETTLE + ripple_period + TAIL_PERIODS * period
+    stop = SETTLE + WINDOW + TAIL_PERIODS * period
     data = f"{name}.txt"
     print(f"ripple: {name} point, band {point['band']}, VCTRL {point['vctrl']:.4f} V, clock {f_clock / 1e9:.3f} GHz",
           flush=True)
@@ -116,7 +123,9 @@ def measure_point(env, name, point, f_clock, folder):
         raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
 
     result = evaluate(wave, point["vctrl"], f_clock)
-    print(f"ripple: {name} point adds {result['added_pp_s'] * 1e12:.3f} ps pp", flush=True)
+    first, second = sorted(result["extremes_s"])
+    print(f"ripple: {name} point adds {result['added_pp_s'] * 1e12:.3f} ps pp, extremes {(first - SETTLE) * 1e9:.2f} "
+          f"and {(second - SETTLE) * 1e9:.2f} ns into the window", flush=True)
     return result
 
 
@@ -126,15 +135,16 @@ def evaluate(wave, vctrl, f_clock):
     if missing:
         raise ValueError(f"the waveform has no {', '.join(missing)}")
     period = 1 / f_clock
-    ripple_period = 1 / RIPPLE_HZ
-    end = SETTLE + ripple_period
+    end = SETTLE + WINDOW
     t = wave["time"]
 
     # Compare every P8 edge with the same edge of the quiet copy
     rippled = (wave["v(xcorer.p8)"], wave["v(xcorer.n8)"])
     quiet = (wave["v(xcoreq.p8)"], wave["v(xcoreq.n8)"])
+    times, shifts = ripple.edge_shifts(t, rippled, quiet, SETTLE, WINDOW, period)
     return {
-        "added_pp_s": ripple.added_pp(t, rippled, quiet, SETTLE, ripple_period, period),
+        "added_pp_s": ripple.added_pp(t, rippled, quiet, SETTLE, WINDOW, period, 1 / RIPPLE_HZ, EXTREME_MARGIN),
+        "extremes_s": ripple.extremes(times, shifts, 1 / RIPPLE_HZ),
         "vreg_pp_v": ripple.ripple_pp(t, wave["v(rvreg)"], wave["v(qvreg)"], SETTLE, end),
         "vctrl_pp_v": ripple.ripple_pp(t, wave["v(rvctrl)"], wave["v(qvctrl)"], SETTLE, end),
         "delay_s": ripple.line_delay(t, (wave["v(xcoreq.p0)"], wave["v(xcoreq.n0)"]), quiet, SETTLE),

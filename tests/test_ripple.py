@@ -68,11 +68,57 @@ def test_swapped_true_and_complement_fail():
         ripple.added_pp(t, (complement, true), quiet, START, RIPPLE_PERIOD, CLOCK)
 
 
-def test_less_than_one_ripple_period_fails():
+def test_waveform_shorter_than_the_window_fails():
     t = time_axis(START + RIPPLE_PERIOD / 2, 0.5 * PS)
     quiet = tap(t, edges())
-    with pytest.raises(ValueError, match="ripple period"):
+    with pytest.raises(ValueError, match="window"):
         ripple.added_pp(t, quiet, quiet, START, RIPPLE_PERIOD, CLOCK)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.4, 2.0, 3.5, 5.0])
+def test_extremes_of_a_known_sine(phase):
+    print(f"shifts of 1.5 ps amplitude at phase {phase} rad")
+    times = np.arange(START, START + RIPPLE_PERIOD, CLOCK / 2)
+    shifts = 1.5 * PS * np.sin(2 * math.pi * times / RIPPLE_PERIOD + phase) + 0.2 * PS
+    peak, trough = ripple.extremes(times, shifts, RIPPLE_PERIOD)
+    expected = (math.pi / 2 - phase) * RIPPLE_PERIOD / (2 * math.pi)
+    expected = START + (expected - START) % RIPPLE_PERIOD
+    assert peak == pytest.approx(expected, abs=1 * PS)
+    assert abs(trough - peak) == pytest.approx(RIPPLE_PERIOD / 2, abs=1 * PS)
+    assert START <= min(peak, trough) < START + RIPPLE_PERIOD
+
+
+def test_short_window_holding_both_extremes_gives_the_full_figure():
+    print("peak 1.2 ns and trough 6.2 ns into a 6.5 ns window")
+    t = time_axis(STOP, 0.5 * PS)
+    lag = START + 1.2e-9 - RIPPLE_PERIOD / 4
+    quiet = tap(t, edges())
+    rippled = tap(t, edges(shift=lambda times: 1.5 * PS * np.sin(2 * math.pi * (times - lag) / RIPPLE_PERIOD)))
+    full = ripple.added_pp(t, rippled, quiet, START, RIPPLE_PERIOD, CLOCK)
+    short = ripple.added_pp(t, rippled, quiet, START, 6.5e-9, CLOCK, RIPPLE_PERIOD, 0.1e-9)
+    assert short == pytest.approx(full, abs=0.01 * PS)
+    assert short == pytest.approx(3 * PS, abs=0.03 * PS)
+
+
+@pytest.mark.parametrize("into", [0.05e-9, 2.5e-9, 5.0e-9])
+def test_short_window_missing_an_extreme_fails(into):
+    print(f"peak {into * 1e9:.2f} ns into a 6.5 ns window, so it or the trough is at or past an end")
+    t = time_axis(STOP, 0.5 * PS)
+    lag = START + into - RIPPLE_PERIOD / 4
+    quiet = tap(t, edges())
+    rippled = tap(t, edges(shift=lambda times: 1.5 * PS * np.sin(2 * math.pi * (times - lag) / RIPPLE_PERIOD)))
+    with pytest.raises(ValueError, match="outside the window"):
+        ripple.added_pp(t, rippled, quiet, START, 6.5e-9, CLOCK, RIPPLE_PERIOD, 0.1e-9)
+    with pytest.raises(ValueError, match="outside the window"):
+        ripple.added_pp(t, quiet, rippled, START, 6.5e-9, CLOCK, RIPPLE_PERIOD, 0.1e-9)
+
+
+def test_extremes_need_a_sine():
+    times = np.arange(START, START + 5e-9, CLOCK / 2)
+    with pytest.raises(ValueError, match="nothing"):
+        ripple.extremes(times, np.zeros(times.size), RIPPLE_PERIOD)
+    with pytest.raises(ValueError):
+        ripple.extremes(times, np.zeros(times.size - 1), RIPPLE_PERIOD)
 
 
 def test_missing_edges_fail():
@@ -127,7 +173,12 @@ def test_deck_carries_20_mv_pp_at_100_mhz_on_one_copy_only():
     text = bench.deck({"header": "h.sp", "netlist": "n.sp", "vdd": 0.7}, 1, 0.5354, 3.2e9, 12e-9, "out.txt")
     assert bench.lockpoint.SOLVER_OPTIONS[0] in text
     sources = [line for line in text.splitlines() if line.startswith("Vrvdd") or line.startswith("Vqvdd")]
-    assert sources == ["Vrvdd rvdd 0 sin(0.7 0.01 1e+08)", "Vqvdd qvdd 0 0.7"]
+    assert sources == ["Vrvdd rvdd 0 sin(0.7 0.01 1e+08 0 0 43.2)", "Vqvdd qvdd 0 0.7"]
+
+    # VDD peaks 0.3 ns into the window and the run covers the window and its tail
+    peak = (90 - bench.RIPPLE_PHASE_DEG) / 360 / bench.RIPPLE_HZ
+    assert peak == pytest.approx(bench.SETTLE + 0.3e-9)
+    assert bench.SETTLE + bench.WINDOW < 0.8 / bench.RIPPLE_HZ
     assert ".ic v(rvctrl)=0.53540 v(qvctrl)=0.53540" in text
     for prefix in "rq":
         assert f"Xcp{prefix} 0 {prefix}vdd 0 {prefix}vdd 0 " in text

@@ -750,9 +750,10 @@ def runs_made():
     return sum(1 for key in _runs if key[0] == "line")
 
 
-def report_path(what, reason, runs):
+def report_path(what, reason, runs, new):
     if reason is None:
-        print(f"lockpoint: {what} from the table, confirmed by {runs} run{'' if runs == 1 else 's'}", flush=True)
+        print(f"lockpoint: {what} from the table, confirmed by {runs} run{'' if runs == 1 else 's'} ({new} new)",
+              flush=True)
         print(f"note: {what} from the table")
     else:
         print(f"lockpoint: {what} by the full search, because {reason}", flush=True)
@@ -769,10 +770,10 @@ def lock_point(env, f_in_hz, run_dir):
         before = runs_made()
         found, reason = confirmed_lock_point(env, f_in_hz, point, run_dir)
         if found is not None:
-            report_path("lock point", None, runs_made() - before)
+            report_path("lock point", None, 1 + (found["band"] > 0), runs_made() - before)
             return found
         hint = (point["lock"]["band"], point["lock"]["vctrl"])
-    report_path("lock point", reason, 0)
+    report_path("lock point", reason, 0, 0)
     return search_lock_point(env, f_in_hz, run_dir, hint)[0]
 
 
@@ -784,9 +785,9 @@ def lowest_lock(env, f_in_hz, run_dir):
         before = runs_made()
         found, reason = confirmed_lowest_lock(env, point, run_dir)
         if found is not None:
-            report_path("lowest lock", None, runs_made() - before)
+            report_path("lowest lock", None, 1, runs_made() - before)
             return found
-    report_path("lowest lock", reason, 0)
+    report_path("lowest lock", reason, 0, 0)
     return search_lowest_lock(env, f_in_hz, run_dir)
 
 

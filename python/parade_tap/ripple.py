@@ -1,5 +1,7 @@
 """Supply ripple jitter"""
 
+import math
+
 import numpy as np
 
 from parade_tap import measure
@@ -9,20 +11,21 @@ def crossings_by_edge(t, true, complement):
     return {edge: measure.diff_crossings(t, true, complement, edge) for edge in ("rise", "fall")}
 
 
-def edge_shifts(t, rippled, quiet, start, ripple_period, clock_period):
+def edge_shifts(t, rippled, quiet, start, window, clock_period):
     """Time of every P8 edge of the rippled copy less the same edge of the quiet copy.
 
     rippled and quiet are (true, complement) pairs of one deck, so the k-th edge of each direction is the same
-    wavefront in both. The edges taken are those of the quiet copy from start over one ripple period, and the
-    waveform must run a clock period past that so that none is cut off.
+    wavefront in both. The edges taken are those of the quiet copy from start over the window, and the waveform
+    must run a quarter clock period past that, because no rippled edge may lie further from its quiet partner.
     """
     t = measure.as_vector(t, "time", 2)
     start = measure.as_scalar(start, "start")
-    ripple_period = measure.as_scalar(ripple_period, "ripple period", positive=True)
+    window = measure.as_scalar(window, "window", positive=True)
     clock_period = measure.as_scalar(clock_period, "clock period", positive=True)
-    stop = start + ripple_period
-    if t[-1] < stop + clock_period:
-        raise ValueError(f"the waveform ends at {t[-1]:.4g} s, short of one ripple period after {start:.4g} s")
+    stop = start + window
+    if t[-1] < stop + clock_period / 4:
+        raise ValueError(f"the waveform ends at {t[-1]:.4g} s, short of the {window * 1e9:.2f} ns window after "
+                         f"{start:.4g} s")
 
     moved = crossings_by_edge(t, *rippled)
     held = crossings_by_edge(t, *quiet)
@@ -37,18 +40,49 @@ def edge_shifts(t, rippled, quiet, start, ripple_period, clock_period):
     shifts, times = shifts[order], times[order]
 
     # Two edges per clock period must fall in the window, each close to its quiet partner
-    expected = 2 * ripple_period / clock_period
+    expected = 2 * window / clock_period
     if shifts.size < expected - 2:
-        raise ValueError(f"{shifts.size} P8 edges in one ripple period, expected about {expected:.0f}")
+        raise ValueError(f"{shifts.size} P8 edges in the {window * 1e9:.2f} ns window, expected about {expected:.0f}")
     worst = float(np.max(np.abs(shifts)))
     if worst > clock_period / 4:
         raise ValueError(f"a P8 edge moved {worst * 1e12:.1f} ps, more than a quarter period: the copies do not match")
     return times, shifts
 
 
-def added_pp(t, rippled, quiet, start, ripple_period, clock_period):
-    """Peak-to-peak P8 jitter added by the ripple over one ripple period."""
-    _, shifts = edge_shifts(t, rippled, quiet, start, ripple_period, clock_period)
+def extremes(times, shifts, ripple_period):
+    """Times of the peak and trough of the sine at the ripple frequency fitted to the shifts.
+
+    Each is the first after the first edge time.
+    """
+    times = measure.as_vector(times, "edge times", 4)
+    shifts = measure.as_vector(shifts, "shifts", 4)
+    if times.size != shifts.size:
+        raise ValueError(f"{times.size} edge times for {shifts.size} shifts")
+    omega = 2 * np.pi / measure.as_scalar(ripple_period, "ripple period", positive=True)
+    basis = np.column_stack([np.ones(times.size), np.sin(omega * times), np.cos(omega * times)])
+    _, sine, cosine = np.linalg.lstsq(basis, shifts, rcond=None)[0]
+    if math.hypot(sine, cosine) == 0:
+        raise ValueError("the shifts carry nothing at the ripple frequency")
+
+    # sine sin(wt) + cosine cos(wt) peaks where wt + atan2(cosine, sine) = pi / 2
+    peak = (np.pi / 2 - math.atan2(cosine, sine)) / omega
+    peak = times[0] + (peak - times[0]) % ripple_period
+    trough = peak - ripple_period / 2 if peak - ripple_period / 2 >= times[0] else peak + ripple_period / 2
+    return float(peak), float(trough)
+
+
+def added_pp(t, rippled, quiet, start, window, clock_period, ripple_period=None, margin=0.0):
+    """Peak-to-peak P8 jitter added by the ripple over the window.
+
+    A window shorter than ripple_period must hold the peak and the trough of the added jitter at least margin
+    inside its ends, or the figure would fall short, so that is checked on a sine fitted to the shifts.
+    """
+    times, shifts = edge_shifts(t, rippled, quiet, start, window, clock_period)
+    if ripple_period is not None and window < ripple_period:
+        for name, time in zip(("peak", "trough"), extremes(times, shifts, ripple_period)):
+            if not start + margin <= time <= start + window - margin:
+                raise ValueError(f"the {name} of the added jitter falls at {time * 1e9:.2f} ns, outside the window "
+                                 f"from {(start + margin) * 1e9:.2f} to {(start + window - margin) * 1e9:.2f} ns")
     return float(np.ptp(shifts))
 
 
