@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "python"), str(ROOT / "benches" / "cocotb")]
 
-from model.fit import corner_files, fit_corner, shared_cache  # noqa: E402
+from model.fit import corner_files, fit_corner  # noqa: E402
 from simulate import simulate, tally  # noqa: E402
 
 FIT_MINUTES = 10
@@ -36,7 +36,7 @@ def main():
     print(f"logic: fitting the model at {corner}", flush=True)
     start = time.time()
     try:
-        params = fit_corner(header, netlist, folder / "fit", corner, vdd, FIT_MINUTES, cache=shared_cache())
+        params = fit_corner(header, netlist, folder / "fit", corner, vdd, FIT_MINUTES)
     except Exception as error:
         print(f"logic: the model fit failed: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed loop on transistors"""
 
-import dataclasses
 import math
 import re
 import resource
@@ -322,15 +321,11 @@ def main():
     period = 1 / fin
     started = time.process_time()
 
-    # Fit the model at this corner from the block decks, less the interpolator's, which no loop figure reads
-    from model.fit import fit_corner, shared_cache
+    # Fit the model at this corner from the block decks
+    from model.fit import fit_corner
 
     print(f"loop: model fit at {env['corner']}", flush=True)
-    params = fit_corner(env["header"], env["netlist"], env["folder"] / "fit", env["corner"], env["vdd"], FIT_MINUTES,
-                        skip=("interp_delay",), cache=shared_cache())
-
-    # Set interp_delay_s to 0, because the model's check refuses NaN and only its monitor level reads it
-    params = dataclasses.replace(params, interp_delay_s=0.0)
+    params = fit_corner(env["header"], env["netlist"], env["folder"] / "fit", env["corner"], env["vdd"], FIT_MINUTES)
 
     # Choose the band by the search rule, and the preset on its fitted curve
     control = control_table()

@@ -118,9 +118,8 @@ def main():
 
     # Fit the model from the block decks at this corner
     print(f"model: fitting the block decks at {env['corner']}", flush=True)
-    from model.fit import fit_corner, shared_cache
-    params = fit_corner(env["header"], env["netlist"], env["folder"], env["corner"], env["vdd"], FIT_MINUTES,
-                        cache=shared_cache())
+    from model.fit import fit_corner
+    params = fit_corner(env["header"], env["netlist"], env["folder"], env["corner"], env["vdd"], FIT_MINUTES)
     (env["folder"] / "params.json").write_text(params.to_json())
     for note in params.notes:
         print(f"model: fit: {note}", flush=True)

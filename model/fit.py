@@ -1,16 +1,11 @@
 """Model parameters from the block decks"""
 
-import fcntl
-import hashlib
-import json
 import math
-import os
 import re
 import resource
 import sys
 import time
 import tomllib
-from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -31,10 +26,6 @@ CODES = range(4)
 
 FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "interp_delay", "line")
 CLOOP_CODE = 2
-
-# Figures of each block deck, shared by the benches of one run when the variable is 1
-CACHE = ROOT / "build" / "fit_cache"
-SHARED_FIT = "PARADE_TAP_SHARED_FIT"
 
 # Settled VREG at the tuning clock and at the top of the input range, from below the curve's VREG
 SETTLE_DECKS = {"settle_low": None, "settle_high": 3.2e9}
@@ -65,7 +56,6 @@ NOTES = [
 ]
 
 INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-FIN_PARAM_RE = re.compile(r"\bfin_ghz\s*=\s*\S+", re.IGNORECASE)
 CORNER_PARAM_RE = re.compile(r"^\s*\.param\b.*\b(vdd|rspread|cspread|wire)\s*=", re.IGNORECASE)
 
 # Plausible range of each figure in the unit it is printed in, to catch a slip of a unit prefix
@@ -127,17 +117,12 @@ def prepare(text, header, netlist, name="deck"):
     return "\n".join(head + body) + "\n"
 
 
-def deck_text(name, header, netlist, decks=DECKS):
-    """Text of one block deck at the corner, ready to run."""
+def run_deck(name, header, netlist, folder, minutes=10, decks=DECKS):
+    """Run one block deck at the corner and return its figures and the CPU seconds it took."""
     path = Path(decks) / f"{name}.sp"
     if not path.is_file():
         raise FitError(f"{name}: no deck {path}")
-    return prepare(path.read_text(), header, netlist, name)
-
-
-def run_deck(name, header, netlist, folder, minutes=10, decks=DECKS):
-    """Run one block deck at the corner and return its figures and the CPU seconds it took."""
-    text = deck_text(name, header, netlist, decks)
+    text = prepare(path.read_text(), header, netlist, name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         log = spice.run(text, folder, name, minutes)
@@ -146,173 +131,6 @@ def run_deck(name, header, netlist, folder, minutes=10, decks=DECKS):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return spice.values(log), cpu
-
-
-def shared_cache():
-    """Folder of shared deck figures when the run asks for them, else None."""
-    return CACHE if os.environ.get(SHARED_FIT) == "1" else None
-
-
-def digest(*parts):
-    hashed = hashlib.sha256()
-    for part in parts:
-        hashed.update(part if isinstance(part, bytes) else str(part).encode())
-        hashed.update(b"\0")
-    return hashed.hexdigest()
-
-
-def file_digest(path):
-    try:
-        return digest(Path(path).read_bytes())
-    except OSError as missing:
-        raise FitError(f"cannot read {path} for the cache key: {missing}") from missing
-
-
-def subcircuits(text):
-    """Text of every subcircuit by name, a nested one both alone and inside its parent."""
-    found, open_blocks = {}, []
-    lines = text.splitlines(keepends=True)
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            open_blocks.append((words[1].lower(), index))
-        elif words and words[0].lower() == ".ends" and open_blocks:
-            name, start = open_blocks.pop()
-            found[name] = "".join(lines[start:index + 1])
-    if open_blocks:
-        raise FitError(f"subcircuit {open_blocks[-1][0]} has no .ends")
-    return found
-
-
-def instance_cells(text):
-    """Names of the subcircuits that the X lines of a netlist instantiate."""
-    joined = re.sub(r"\n\s*\+", " ", text)
-    cells = set()
-    for line in joined.splitlines():
-        tokens = line.split()
-        if not tokens or tokens[0][0] not in "xX":
-            continue
-        names = [token for token in tokens[1:] if "=" not in token and token.lower() != "params:"]
-        if names:
-            cells.add(names[-1].lower())
-    return cells
-
-
-def cells_digest(netlist_text, roots):
-    """Digest of the netlist's subcircuits that roots use, directly or through one another."""
-    found = subcircuits(netlist_text)
-    used, waiting = {}, sorted(instance_cells(roots))
-    while waiting:
-        name = waiting.pop()
-        if name in used or name not in found:
-            continue
-        used[name] = found[name]
-        waiting += sorted(instance_cells(found[name]))
-    return digest(*(f"{name}\n{used[name]}" for name in sorted(used)))
-
-
-def header_digest(text):
-    """Digest of the corner lines of a header, without fin_ghz, with each include by its content."""
-    kept = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = INCLUDE_RE.match(line)
-        if match:
-            kept.append("include " + file_digest(match.group(1).strip("\"'")))
-            continue
-        if line.lower().startswith(".param"):
-            line = " ".join(FIN_PARAM_RE.sub("", line).split())
-            if line.lower() == ".param":
-                continue
-        kept.append(line)
-    return digest(*kept)
-
-
-def deck_key(name, text, header, netlist):
-    """Key of a prepared deck: everything its figures depend on, and no path.
-
-    The header and netlist count only by the lines and the cells that the deck uses, so that benches with other
-    cell lists and input frequencies at the same corner share the key.
-    """
-    header, netlist = Path(header), Path(netlist)
-    lines, roots = [], []
-    for line in text.splitlines():
-        match = INCLUDE_RE.match(line)
-        if not match:
-            lines.append(line)
-            roots.append(line)
-            continue
-        target = Path(match.group(1).strip("\"'"))
-        if target == header:
-            lines.append("include header")
-        elif target == netlist:
-            lines.append("include netlist")
-        else:
-            lines.append("include " + file_digest(target))
-            roots.append(target.read_text())
-    try:
-        header_text, netlist_text = header.read_text(), netlist.read_text()
-    except OSError as missing:
-        raise FitError(f"cannot read the corner files for the cache key: {missing}") from missing
-
-    # The runner, the start-up file and this fit produce the figures too
-    code = [file_digest(Path(__file__)), file_digest(spice.__file__), digest(spice.spiceinit_text())]
-    return digest(name, "\n".join(lines), header_digest(header_text), cells_digest(netlist_text, "\n".join(roots)),
-                  *code)
-
-
-def read_entry(entry, name, key):
-    """Figures and CPU of a cache entry, or None with the reason it cannot be used."""
-    try:
-        stored = json.loads(entry.read_text())
-        figures = stored["figures"]
-        if stored["deck"] != name or stored["key"] != key:
-            return None, "it belongs to other inputs"
-        if not isinstance(figures, dict) or not figures:
-            return None, "it holds no figures"
-        if not all(isinstance(value, (int, float)) for value in figures.values()):
-            return None, "a figure is not a number"
-        if stored["check"] != digest(json.dumps(figures, sort_keys=True)):
-            return None, "its figures do not match their check sum"
-        return (figures, float(stored["cpu_s"])), None
-    except FileNotFoundError:
-        return None, None
-    except (OSError, ValueError, KeyError, TypeError) as garbled:
-        return None, f"it is unreadable ({type(garbled).__name__})"
-
-
-def shared_deck(name, header, netlist, folder, minutes=10, decks=DECKS, cache=CACHE, runner=run_deck):
-    """Figures of one block deck, taken from the cache when another process has run it on the same inputs.
-
-    The lock is held while the deck runs, so a second process at the same corner waits for the figures rather
-    than running the deck again.
-    """
-    key = deck_key(name, deck_text(name, header, netlist, decks), header, netlist)
-    cache = Path(cache)
-    cache.mkdir(parents=True, exist_ok=True)
-    entry = cache / f"{name}_{key}.json"
-    with open(cache / f"{name}_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        found, reason = read_entry(entry, name, key)
-        if found:
-            figures, cpu = found
-            print(f"note: model fit: the {name} deck's figures were reused from another process with the same "
-                  f"inputs, which took {cpu:.1f} s of CPU for them", flush=True)
-            return figures, 0.0
-        if reason:
-            print(f"fit: the cached {name} figures are not used, because {reason}, so the deck runs again",
-                  flush=True)
-
-        # Run, then store the figures whole under their own name
-        figures, cpu = runner(name, header, netlist, folder, minutes, decks)
-        stored = {"deck": name, "key": key, "cpu_s": cpu, "figures": figures,
-                  "check": digest(json.dumps(figures, sort_keys=True))}
-        partial_entry = entry.with_name(f"{entry.name}.{os.getpid()}")
-        partial_entry.write_text(json.dumps(stored, indent=1))
-        os.replace(partial_entry, entry)
-        return figures, cpu
 
 
 def figure(figures, name, unit=None):
@@ -513,28 +331,19 @@ def detector_figures(figures, slope):
     return offset, figure(figures, "overlap_ps") * 1e-12, figure(figures, "blind_ps") * 1e-12
 
 
-def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, decks=DECKS, skip=(), cache=None):
-    """Run the block decks at a corner and fit the model's parameters.
-
-    A deck in skip is not run and its parameter is NaN. With a cache folder the figures of each deck are shared
-    with other processes on the same inputs.
-    """
-    simulated = runner is None
-    if simulated:
-        runner = run_deck if cache is None else partial(shared_deck, cache=cache)
-    unknown = set(skip) - {"interp_delay"}
-    if unknown:
-        raise FitError(f"only the interp_delay deck can be left out, not {', '.join(sorted(unknown))}")
+def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, decks=DECKS):
+    """Run the block decks at a corner and fit the model's parameters."""
+    runner = runner or run_deck
     folder = Path(folder)
     start = time.monotonic()
 
     # Refuse to start without the start-up deck
-    if simulated and not (Path(decks) / "startup.sp").is_file():
+    if runner is run_deck and not (Path(decks) / "startup.sp").is_file():
         raise FitError(f"no start-up deck {Path(decks) / 'startup.sp'}, so t_start_s cannot be fitted")
 
     # Run every deck
     found, cpu = {}, {}
-    for name in (name for name in FIT_DECKS if name not in skip):
+    for name in FIT_DECKS:
         left = minutes - (time.monotonic() - start) / 60
         if left <= 0:
             raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
@@ -553,7 +362,7 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
         if left <= 0:
             raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
         source = decks
-        if simulated:
+        if runner is run_deck:
             source = settle_deck(folder, name, *held[name], clock or clock_hz, decks)
         found[name], cpu[name] = runner(name, header, netlist, folder, left, source)
         print(f"fit: {name} deck took {cpu[name]:.1f} s of CPU", flush=True)
@@ -586,8 +395,7 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             preset_vctrl_v=figure(found["cloop"], "preset_vctrl_v"),
             t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
             ck_to_p0_s=ck_to_p0,
-            interp_delay_s=(figure(found["interp_delay"], "interp_ps") * 1e-12 if "interp_delay" in found
-                            else math.nan),
+            interp_delay_s=figure(found["interp_delay"], "interp_ps") * 1e-12,
             follower_shift_v=shift,
             follower_shift_slope_v=shift_slope,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
@@ -596,8 +404,7 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
                                held["settle_high"][1])
                            + f"the curves move {shift * 1e3:+.1f} mV at the tuning clock and "
                            f"{shift_slope * 1e3:+.1f} mV per unit of ln(fin)",
-                           "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in cpu)]
-            + [f"{name} deck not run, so its parameter is NaN" for name in skip],
+                           "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in cpu)],
         )
     except ValueError as garbled:
         raise FitError(str(garbled)) from garbled

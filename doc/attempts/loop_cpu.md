@@ -70,25 +70,16 @@ After attempt 13, the levers left are the interpolator deck in the loop's fit (a
 
 Attempts 17 and 19 ran the same decks and printed the same figures to the last digit, so the CPU of one deck moved by up to 25 % with the load alone (transient 278 against 222 s at tt). The figures of attempts 17 to 19 are in doc/attempts/loop_bandwidth_low.md.
 
-## Shared block deck figures
+## Shared block deck figures, taken out
 
-The loop, model and logic benches fit the model from the same block decks, so a sign-off run fits each corner three or four times (ten fits for six loop points, three model corners and the logic). When you set `PARADE_TAP_SHARED_FIT=1` in the environment of a run, model/fit.py keeps the figures of each deck in build/fit_cache, and a later fit on the same inputs takes them from there. A process that reaches a deck while another runs it waits on the deck's lock and then reads its figures, so the decks of a corner run once however many benches start together. Each deck taken this way prints a note with the CPU it cost where it ran, and the bench's cpu_s counts only its own process and children.
+The loop, model and logic benches fit the model from the same block decks, so a sign-off run fits each corner three or four times (ten fits for six loop points, three model corners and the logic). Attempts 18 to 20 ran with a cache in model/fit.py that kept the figures of each deck in build/fit_cache, keyed by a hash of everything the deck reads and of no path, so that a later fit on the same inputs took them from there. With it the model bench at tt took 101 s against 200 s and the logic bench 5 s against 132 s, with the same figures (`PARADE_TAP_SHARED_FIT=1 signoff sim signoff/parade_tap.toml model --corner tt --out /tmp/pt/loopfast/d_model_tt -j 1`, and `logic --out /tmp/pt/loopfast/f_logic`).
 
-An entry is keyed by a hash of the deck as it runs, with each include replaced by what it holds:
-
-- the corner lines of the header without fin_ghz, with the model file by its content
-- the netlist's subcircuits that the deck uses, directly or through the assembly files
-- the assembly files (pt_line, pt_core, pt_dll) and, for a settle deck, its operating point
-- the fit code, the ngspice runner and its start-up file
-
-The key holds no path, so a clone in another folder finds the same entries. Attempts 18 and 19 ran in a copy under /tmp on the entries written from /work/main in attempt 17. An entry that cannot be read, that belongs to other inputs or whose figures fail their check sum is never used. The deck then runs again and its figures replace the entry. Because the key holds the cells' text, a fault planted in a cell gets its own entries.
-
-The sharing is off unless the variable is set, because the Tool and kit notes (signoff in this project) have benches share no results and write no cache, and the parade-tap architecture (Budgets) counts the model fit in the CPU of each loop point. With the variable in the sign-off commands, the fits that share would drop from ten to three, about 13 core-minutes at the 115 s of a fit. The model bench at tt took 101 s of CPU with its decks shared, against 200 s on its own in the CI run of 83ef8d5, and printed the same figures (`PARADE_TAP_SHARED_FIT=1 signoff sim signoff/parade_tap.toml model --corner tt --out /tmp/pt/loopfast/d_model_tt -j 1`). The logic bench then took 5 s against 132 s, with all 13 cases passing (the same with `logic --out /tmp/pt/loopfast/f_logic`).
+The cache was then taken out of the code, because the project's sign-off rules have benches share no results and write no cache, and the architecture (Budgets) counts the model fit in the CPU of each loop point. The loop's fit also runs the interpolator deck again: leaving it out saved about 13 s a point but needed a placeholder for a model parameter that the fit no longer measured.
 
 ## Lock window
 
 The transient was not shortened. In the waveforms of the CI run of 83ef8d5, the static error still drifts toward lock when the step comes. A lock window that ends four cycles earlier moves the static error by 0.06 to 0.17 ps, and eight cycles earlier by 0.16 to 0.37 ps, for 13 to 34 s of CPU a point.
 
-## Where it stands after attempt 19
+## Where it stands after attempt 20
 
-The interpolator deck is out of the loop's fit, about 13 s a point. A point that fits its own model still costs 410 to 460 s on a loaded machine, 140 to 146 s of it the fit, so the aim of 300 s a point is missed wherever a point fits alone. With the block deck figures shared, five points took 220 to 270 s and ss_cold at 3.2 GHz took 289 s, because its 79 cycles cost about 290 s on their own at that load. The same 79 cycles took 249 s in attempt 20 with the machine less loaded. A point at 270 s or less everywhere would need the shared figures and a shorter settling at ss_cold and 3.2 GHz, which the model's bandwidth sets there.
+A point that fits its own model costs 410 to 460 s on a loaded machine, 140 to 146 s of it the fit (attempt 17, plus about 13 s for the interpolator deck that is back in the fit), so the aim of 300 s a point is missed. The transient alone takes 204 to 329 s, and ss_cold at 3.2 GHz needs 79 cycles because the model's bandwidth sets its settling. Without shared figures, a point at 300 s or less would need a fit of about 50 s and a shorter settling at ss_cold and 3.2 GHz.
