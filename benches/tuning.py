@@ -38,12 +38,17 @@ CLOCK_DELAY = 50e-12
 HELD_LEAD = 40e-12
 HELD_TAIL = 100e-12
 
+# A 3 ps step on the 2.4 GHz clock gave the delays of 2 ps within 0.42 ps, 0.55 % on the shortest delay
+# (band 0 at VH at ff_hot), for about 80 % of the CPU. 4 ps gave 0.65 ps on band 0 at tt.
+SWEEP_STEPS = (3e-12, 2e-12, 1e-12)
+
 # A held run at a 4 ps step gave the delays of the 2 ps step within 0.12 ps (band 3 at ss_cold, 0.96 to
 # 2.66 ns) for 56 % of its CPU, and 8 ps stopped at the first clock edge
 HELD_STEPS = (4e-12, 2e-12, 1e-12)
 
-# Sweep band 3 on the 2.4 GHz clock to this far below band 2's VREG_LO point
-RAILLO_MARGIN = 0.015
+# Sweep band 3 on the 2.4 GHz clock to this far below its VREG_LO point, taken with its follower offset
+# as far above band 2's as band 2's is above band 1's
+VL_MARGIN = 0.005
 
 # Leave out a grid step this close above a window end, which is measured itself
 SKIP = 0.015
@@ -121,7 +126,7 @@ def core_lines(env, band, period, control, netlist_text):
     return lines + interp_instance(netlist_text)
 
 
-def deck(env, band, steps, name, netlist_text):
+def deck(env, band, steps, name, netlist_text, max_step=SWEEP_STEPS[0]):
     points, stop = staircase(steps, DWELL)
     pwl = " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
     lines = core_lines(env, band, 1 / F_CLOCK, ["* control staircase", f"Vctrl vctrl 0 pwl({pwl})"],
@@ -129,7 +134,7 @@ def deck(env, band, steps, name, netlist_text):
     lines += [
         ".options method=trap",
         ".control",
-        f"tran 2p {stop:.4g} 0 2p",
+        f"tran {max_step * 1e12:g}p {stop:.4g} 0 {max_step * 1e12:g}p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt v(xcore.p0) v(xcore.n0) v(xcore.p8) v(xcore.n8) v(vreg) v(vctrl)",
@@ -218,10 +223,24 @@ def ladder_thresholds(env):
     return found["vrefsr_v"], found["vreflo_v"]
 
 
+def run_stepped(env, base, make_deck, max_steps, minutes):
+    """Run a deck at the first of max_steps, and again at the next finer step after "timestep too small"."""
+    for k, max_step in enumerate(max_steps):
+        name = base if k == 0 else f"{base}_{max_step * 1e12:.0f}ps"
+        try:
+            spice.run(make_deck(name, max_step), env["SIGNOFF_DIR"], name, minutes=minutes * 2 ** k)
+            return name
+        except spice.SimulationError as failure:
+            # Runs have stopped with "timestep too small" where the same deck ran through at a finer step
+            if "timestep too small" not in str(failure).lower() or k == len(max_steps) - 1:
+                raise
+            print(f"{name}: the run stopped early at a {max_step * 1e12:.0f} ps step, so it runs again at "
+                  f"{max_steps[k + 1] * 1e12:.0f} ps", flush=True)
+
+
 def run_band(env, band, steps, netlist_text):
-    name = f"band{band}"
-    text = deck(env, band, steps, name, netlist_text)
-    spice.run(text, env["SIGNOFF_DIR"], name, minutes=15)
+    name = run_stepped(env, f"band{band}", lambda name, step: deck(env, band, steps, name, netlist_text, step),
+                       SWEEP_STEPS, 15)
     path = os.path.join(env["SIGNOFF_DIR"], f"{name}.txt")
     wave = spice.read_wrdata(path)
 
@@ -239,20 +258,8 @@ def run_band(env, band, steps, netlist_text):
 
 def run_held(env, band, plan, vregs, netlist_text):
     """Delay at every held point, None from the first point where no launched edge arrived."""
-    base = f"band{band}_held"
-    for k, max_step in enumerate(HELD_STEPS):
-        name = base if k == 0 else f"{base}_{max_step * 1e12:.0f}ps"
-        text = held_deck(env, band, plan, vregs, name, netlist_text, max_step)
-        try:
-            spice.run(text, env["SIGNOFF_DIR"], name, minutes=20 * 2 ** k)
-            break
-        except spice.SimulationError as failure:
-            # Slow runs have stopped with "timestep too small" where the same deck ran through at a
-            # finer step, so such a run is repeated at the next finer step
-            if "timestep too small" not in str(failure).lower() or k == len(HELD_STEPS) - 1:
-                raise
-            print(f"{name}: the run stopped early at a {max_step * 1e12:.0f} ps step, so it runs again at "
-                  f"{HELD_STEPS[k + 1] * 1e12:.0f} ps", flush=True)
+    name = run_stepped(env, f"band{band}_held",
+                       lambda name, step: held_deck(env, band, plan, vregs, name, netlist_text, step), HELD_STEPS, 20)
     path = os.path.join(env["SIGNOFF_DIR"], f"{name}.txt")
     wave = spice.read_wrdata(path)
     os.remove(path)
@@ -374,10 +381,11 @@ def main():
         if not running(rows[band]):
             raise ValueError(f"band {band} passes no settled edge pair at VH on the {F_CLOCK / 1e9:.1f} GHz clock")
 
-    # Sweep band 3 down past band 2's VREG_LO point, below which its own lies
+    # Sweep band 3 down past its VREG_LO point, with its follower offset guessed from bands 1 and 2
     fit = line_tuning.fit_follower([(band, row[0], row[1]) for band in rows for row in running(rows[band])])
-    low, _ = crossing(top - 1, rows[top - 1], fit, VREG_LO)
-    levels = grid[:first_at_or_below(grid, low - RAILLO_MARGIN) + 1]
+    fit["offsets"][top] = 2 * fit["offsets"][top - 1] - fit["offsets"][top - 2]
+    low = line_tuning.follower_vctrl(fit, top, VREG_LO)
+    levels = grid[:first_at_or_below(grid, low - VL_MARGIN) + 1]
     rows[top] = run_band(env, top, cut_sweep(top, levels, rows), netlist_text)
     if not running(rows[top]):
         raise ValueError(f"band {top} passes no settled edge pair at VH on the {F_CLOCK / 1e9:.1f} GHz clock")
@@ -490,9 +498,10 @@ def main():
             continue
         first, last = plan["vctrl"][0], plan["vctrl"][len(delays) - 1]
         span = f"at {first:.4f} V" if len(delays) == 1 else f"from {first:.4f} V down to {last:.4f} V"
+        reason = (f"its line passes no settled edge pair on the {F_CLOCK / 1e9:.1f} GHz clock there"
+                  if len(running(rows[band])) < len(rows[band]) else "its 2.4 GHz sweep ended above it")
         print(f"note: band {band} {span} was measured on a {1e-9 / plan['period']:.3f} GHz clock with VREG held at "
-              f"the follower fit of the {F_CLOCK / 1e9:.1f} GHz clock, because its line passes no settled edge pair "
-              f"on the {F_CLOCK / 1e9:.1f} GHz clock there")
+              f"the follower fit of the {F_CLOCK / 1e9:.1f} GHz clock, because {reason}")
     if top in stopped and curves[top][1][0] >= longest:
         print(f"note: band {top} is measured down to {curves[top][0][0]:.4f} V, where its delay already passes "
               f"the longest of band {top - 1}'s accepted window ({longest * 1e12:.0f} ps), so its overlap is whole")
