@@ -11,7 +11,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "python")]
 import numpy as np  # noqa: E402
 
 import spacing as bench_spacing  # noqa: E402
-from parade_tap import measure, spacing  # noqa: E402
+from parade_tap import measure, spacing, spice  # noqa: E402
 
 
 def options():
@@ -22,6 +22,11 @@ def options():
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--groups", default=",".join(spacing.GROUPS))
     parser.add_argument("--check", action="store_true", help="stage delay at the range ends and restorer delay instead")
+    parser.add_argument("--pump", action="store_true",
+                        help="static skew of each pump device offset alone, from the pump and PFD with VCTRL held")
+    parser.add_argument("--vctrl", type=float, default=0.5, help="VCTRL of the --pump runs")
+    parser.add_argument("--icp", type=int, default=3, help="ICP code of the --pump runs")
+    parser.add_argument("--devices", default="", help="pump devices of the --pump runs, all when empty")
     return parser.parse_args()
 
 
@@ -71,6 +76,125 @@ def check(bench, corner):
           f"P0 to REF {ref * 1e12:.2f} ps, P0 to sampler clock {clock * 1e12:.2f} ps")
 
 
+# Pump runs: REF and FB in phase after one arming pulse of FB, charge into VCTRL over one period
+PUMP_EDGE = 20e-12
+PUMP_ARM = 60e-12
+PUMP_FIRST = 300e-12
+PUMP_CYCLES = (5, 8)
+PUMP_SKEW = 4e-12
+
+
+# Solver options tried in turn, because a few single offsets in the code gates stop the operating point
+PUMP_OPTIONS = (".options method=trap rshunt=1e9 klu", ".options method=trap rshunt=1e8 gmin=1e-11 itl1=1000 klu")
+
+
+def pump_deck(bench, name, icp, vctrl, offsets, skew=0.0, options=None):
+    """Charge into VCTRL over the periods around two later REF edges, pump and PFD only."""
+    vdd, period = bench.vdd, bench.period
+    copies = []
+    pump = spacing.seeded_copy(bench.cells, "pt_cp", "xcp", offsets, {"pt_cp"}, copies) if offsets else "pt_cp"
+    stop = PUMP_FIRST + (max(PUMP_CYCLES) + 1) * period
+
+    def clock(delay, arm):
+        points = [(0.0, 0.0)]
+        if arm:
+            points += [(PUMP_FIRST - PUMP_ARM - PUMP_EDGE, 0.0), (PUMP_FIRST - PUMP_ARM, vdd)]
+        cycle = 0
+        while PUMP_FIRST + cycle * period < stop:
+            rise = PUMP_FIRST + cycle * period + (delay if cycle else 0.0)
+            if not (arm and cycle == 0):
+                points += [(rise, 0.0), (rise + PUMP_EDGE, vdd)]
+            points += [(rise + period / 2, vdd), (rise + period / 2 + PUMP_EDGE, 0.0)]
+            cycle += 1
+        return " ".join(f"{t:.5e} {v:g}" for t, v in points)
+
+    lines = [
+        f"* pump {name}",
+        f'.include "{bench.env["header"]}"',
+        f'.include "{bench.env["netlist"]}"',
+        *copies,
+        f"Vdd vdd 0 {vdd:g}",
+        f"Vicp0 icp0 0 {vdd * (icp & 1):g}",
+        f"Vicp1 icp1 0 {vdd * (icp >> 1 & 1):g}",
+        f"Vpden pden 0 {vdd:g}",
+        f"Vref ref 0 pwl({clock(0.0, False)})",
+        f"Vfb fb 0 pwl({clock(skew, True)})",
+        "Xbias vbn vbp vdd 0 pt_bias",
+        "Xpfd ref fb pden inc incb dec decb vdd 0 pt_pfd",
+        f"Xcp inc incb dec decb 0 icp0 icp1 vbn vbp vctrl vdd 0 {pump}",
+        f"Vctrl vctrl 0 {vctrl:.5f}",
+        *(f"Cw{node} {node} 0 {{0.15f*wire}}" for node in ("inc", "incb", "dec", "decb", "vbn", "vbp")),
+        # Start the pump idle, since the PFD flops have no defined operating point
+        f".ic v(inc)=0 v(dec)=0 v(incb)={vdd:g} v(decb)={vdd:g}",
+        "OPTIONS",
+        ".control",
+        f"tran 1p {stop:.5e} 0 1p",
+    ]
+    for cycle in PUMP_CYCLES:
+        centre = PUMP_FIRST + cycle * period
+        lines += [f"meas tran q{cycle} integ i(vctrl) from={centre - period / 2:.5e} to={centre + period / 2:.5e}",
+                  f"print q{cycle}"]
+    lines += ["meas tran idle_first find v(xcp.vidle) at=1p",
+              f"meas tran idle_last find v(xcp.vidle) at={stop - 1e-12:.5e}",
+              "print idle_first idle_last", "echo RUN_COMPLETE", ".endc", ".end"]
+    text = "\n".join(lines) + "\n"
+    for options in (options,) if options else PUMP_OPTIONS:
+        try:
+            found = spice.values(spice.run(text.replace("OPTIONS", options), bench.folder, name, minutes=2))
+            break
+        except spice.SimulationError as failure:
+            print(f"pump: {failure}", flush=True)
+    else:
+        raise spice.SimulationError(f"{name}: no operating point with any solver options")
+    missing = [f"q{cycle}" for cycle in PUMP_CYCLES if f"q{cycle}" not in found]
+    if missing:
+        raise ValueError(f"{name}: no {', '.join(missing)}")
+    print(f"pump: {name} idle node {1e3 * (found['idle_first'] - vctrl):+.1f} mV from VCTRL at the start, "
+          f"{1e3 * (found['idle_last'] - vctrl):+.1f} mV at the end", flush=True)
+    return options, [found[f"q{cycle}"] for cycle in PUMP_CYCLES]
+
+
+def pump_table(bench, icp, vctrl, seeds, names=()):
+    """Skew that each pump device's one-sigma offset needs for zero charge, and the seeds' sum of them."""
+    options, nominal = pump_deck(bench, "pump_nominal", icp, vctrl, None)
+    nominals = {options: nominal}
+    shifted = pump_deck(bench, "pump_skew", icp, vctrl, None, PUMP_SKEW)[1]
+    gain = (shifted[-1] - nominal[-1]) / PUMP_SKEW
+    print(f"pump: nominal charge {nominal[0] * 1e15:+.4f} and {nominal[-1] * 1e15:+.4f} fC, "
+          f"{gain * 1e3:.4f} fC/ps, static {-nominal[-1] / gain * 1e12:+.2f} ps", flush=True)
+    pump_devices = [device for device in bench.devices if device[1] == "pt_cp" and (not names or device[2] in names)]
+    rows = []
+    for path, cell, device, fins in pump_devices:
+        sigma = spacing.SIGMA_FIN_V / fins ** 0.5
+        # Compare with a nominal run on the same solver options, because the shunt moves the idle node
+        try:
+            used, charge = pump_deck(bench, f"pump_{device}", icp, vctrl, {path: sigma})
+            if used not in nominals:
+                nominals[used] = pump_deck(bench, "pump_nominal_retry", icp, vctrl, None, options=used)[1]
+        except spice.SimulationError as failure:
+            print(f"pump: {device} left out, {failure}", flush=True)
+            continue
+        nominal = nominals[used]
+        skew = -(charge[-1] - nominal[-1]) / gain
+        settling = -(charge[0] - nominal[0]) / gain
+        rows.append((device, fins, sigma, skew))
+        print(f"pump: {device} {fins} fins, {sigma * 1e3:.2f} mV, {skew * 1e12:+.3f} ps "
+              f"({settling * 1e12:+.3f} ps three periods earlier)", flush=True)
+
+    # Print the devices by share, and the linear sum over the bench's seeds
+    total = sum(row[3] ** 2 for row in rows)
+    print(f"Pump static skew sigma {total ** 0.5 * 1e12:.2f} ps at ICP {icp}, VCTRL {vctrl:.3f} V.")
+    print("| Device | Fins | Skew for one sigma (ps) | Share of variance (%) |")
+    print("|---|---|---|---|")
+    for device, fins, sigma, skew in sorted(rows, key=lambda row: -abs(row[3])):
+        print(f"| {device} | {fins} | {skew * 1e12:+.2f} | {100 * skew ** 2 / total:.1f} |")
+    sensitivity = {f"xcp.{device}": skew / sigma for device, fins, sigma, skew in rows}
+    for seed in seeds:
+        offsets = spacing.draw_offsets(bench.devices, seed, ("pump",))
+        linear = sum(sensitivity[path] * value for path, value in offsets.items() if path in sensitivity)
+        print(f"pump: seed {seed} linear static skew {linear * 1e12:+.2f} ps", flush=True)
+
+
 def main():
     args = options()
     env = bench_spacing.environment(args)
@@ -80,6 +204,9 @@ def main():
     if args.check:
         check(bench, args.corner)
         return
+    if args.pump:
+        pump_table(bench, args.icp, args.vctrl, seeds, [name for name in args.devices.split(",") if name])
+        return
     search = bench_spacing.Search(bench)
 
     # Seed one group at a time with the same seeds, then every group together
@@ -87,7 +214,10 @@ def main():
     baseline = bench_spacing.summary({1: search.seed(1, ())})
     print(f"rank: no offsets, spacing sigma {baseline['sigma'] * 1e12:.2f} ps, worst {baseline['worst'] * 1e12:.2f} ps",
           flush=True)
-    for label, seeded in [(group, (group,)) for group in groups] + [("all", tuple(groups))]:
+    runs = [(group, (group,)) for group in groups]
+    if len(groups) > 1:
+        runs.append(("all", tuple(groups)))
+    for label, seeded in runs:
         print(f"rank: {label}, {len(seeds)} seeds", flush=True)
         results = {seed: search.seed(seed, seeded) for seed in seeds}
         figures = bench_spacing.summary(results)
@@ -97,7 +227,7 @@ def main():
 
     # Print the table with each group's share of the variance that the offsets add
     added = {label: max(figures["sigma"] ** 2 - baseline["sigma"] ** 2, 0.0) for label, figures in rows}
-    total = sum(value for label, value in added.items() if label != "all")
+    total = sum(value for label, value in added.items() if label != "all") or 1.0
     print(f"Without offsets the spacing errors have a spread of {baseline['sigma'] * 1e12:.2f} ps and a worst of "
           f"{baseline['worst'] * 1e12:.2f} ps.")
     print(f"| Group | Spacing sigma (ps) | Share of variance (%) | Worst of {len(seeds)} seeds (ps) "
