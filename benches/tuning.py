@@ -108,7 +108,7 @@ def core_lines(env, band, period, control, netlist_text):
         f"Vb1 b1 0 {vdd if band & 2 else 0}",
         "",
         "* input clock",
-        f"Vck cksrc 0 pulse(0 {vdd} 50p {EDGE} {EDGE} {timing})",
+        f"Vck cksrc 0 pulse(0 {vdd} {CLOCK_DELAY * 1e12:g}p {EDGE} {EDGE} {timing})",
         f"Rck cksrc ckin {SOURCE_OHMS}",
         "Xinbuf ckin ck ckb vdd 0 pt_inbuf",
         "Xbias vbn vbp vdd 0 pt_bias",
@@ -156,16 +156,17 @@ def held_plan(targets, predicted):
     half = math.ceil(period / 2 * 1e12)
     edge = round(CLOCK_DELAY * 1e12)
     lead = round(HELD_LEAD * 1e12)
-    steps, windows = [], []
+    begins, windows = [], []
+
+    # Skip the edge launched from rest, then give each point the next two edges
     n = 1
     for k, delay in enumerate(predicted):
-        begin = 0 if k == 0 else edge + n * half - lead
-        steps.append(begin)
+        begins.append(0 if k == 0 else edge + n * half - lead)
         needed = edge + (n + 1) * half + HELD_MARGIN * delay * 1e12 + HELD_TAIL * 1e12
         following = math.ceil((needed + lead - edge) / half)
         windows.append(((edge + n * half - 10) * 1e-12, (edge + following * half - lead) * 1e-12))
         n = following
-    return {"vctrl": list(targets), "begins": steps, "windows": windows, "period": 2 * half * 1e-12,
+    return {"vctrl": list(targets), "begins": begins, "windows": windows, "period": 2 * half * 1e-12,
             "stop": windows[-1][1], "predicted": list(predicted)}
 
 
