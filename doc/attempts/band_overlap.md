@@ -4,7 +4,7 @@ The specification asks that adjacent bands overlap by at least 10 % of the contr
 
 ## How the bench measures a band
 
-Each band is first swept down its window on the 2.4 GHz clock, with the follower driving VREG from a VCTRL staircase (35 mV steps, 1.8 ns each, 3 ps time step). Bands 0 to 2 end their sweep on VREFSR itself. Band 3 ends at the first step below its own VREG_LO point, guessed from the follower fit of bands 0 to 2 with band 3's offset as far above band 2's as band 2's is above band 1's. A band's sweep also ends early where the band below predicts that its line would stop passing edges on that clock (near 1.6 periods of delay, or at the longest delay that a lower band passed before it stopped).
+Each band is first swept down its window on the 2.4 GHz clock, with the follower driving VREG from a VCTRL staircase (35 mV steps, 1.8 ns each, 3 ps time step). Bands 0 to 2 end their sweep on VREFSR itself. Band 3 ends at the first step at least 5 mV below its own VREG_LO point, guessed from the follower fit of bands 0 to 2 with band 3's offset as far above band 2's as band 2's is above band 1's. A band's sweep also ends early where the band below predicts that its line would stop passing edges on that clock (near 1.6 periods of delay, or at the longest delay that a lower band passed before it stopped).
 
 The follower is then fitted on every step that passed a settled edge pair, with V_GS = a_band + b ln(VREG), one offset a band and one slope for all four. VL is the highest VCTRL at which a band reaches VREG_LO, read on its running steps where they get there and on the fit otherwise (failure note "Tuning window low end read where the line had stopped"). Band 3's RAILLO point is read the same way.
 
@@ -50,7 +50,7 @@ The tuning plots at the three corners are drawn by `python3 tools/plots.py tunin
 
 ## Run time
 
-The bench spends nearly all of its CPU in ngspice, about 45 s for a sweep of five steps on the 2.4 GHz clock at tt and about 4 s for the operating point of each deck. The 2.4 GHz sweeps run at a maximum step of 3 ps, which gave the delays of 2 ps within 0.42 ps (band 0 at ff_hot, 77.42 against 77.0 ps at VH) and 0.3 ps at tt, for about 80 % of the CPU. A 4 ps step was 0.65 ps long on band 0 at VH at tt, twice the error of 3 ps there, and was not taken. Held runs use a maximum step of 4 ps, which gave the delays of a 2 ps step within 0.12 ps on band 3 at ss_cold (961.4, 1425.6 and 2646.9 ps) for 48 s of CPU against 86 s. An 8 ps step stopped with "timestep too small" at the first clock edge. A run that stops that way is repeated at the next finer step, down to 1 ps, and the bench says so.
+The bench spends nearly all of its CPU in ngspice, 45 to 52 s for a sweep of five steps on the 2.4 GHz clock at tt and about 4 s for the operating point of each deck. The 2.4 GHz sweeps run at a maximum step of 3 ps, which gave the delays of 2 ps within 0.42 ps (band 0 at ff_hot, 77.42 against 77.0 ps at VH) and 0.3 ps at tt, for about 80 % of the CPU. A 4 ps step was 0.65 ps long on band 0 at VH at tt, twice the error of 3 ps there, and was not taken. Held runs use a maximum step of 4 ps, which gave the delays of a 2 ps step within 0.12 ps on band 3 at ss_cold (961.4, 1425.6 and 2646.9 ps) for 48 s of CPU against 86 s. An 8 ps step stopped with "timestep too small" at the first clock edge. A run that stops that way is repeated at the next finer step, down to 1 ps, and the bench says so.
 
 | Run | What ran | CPU |
 |---|---|---|
