@@ -2,7 +2,7 @@
 
 ## What failed
 
-The tuning bench of attempts 1 and 2 took VL as the highest VCTRL at which any band's VREG reached VREG_LO, read from every step of the 2.4 GHz sweeps. At tt the lines of bands 1 to 3 stop passing edges at 0.430, 0.465 and 0.500 V, so their lowest steps came from lines that drew little current, and the bench gave VL = 0.4378 V (`signoff sim signoff/parade_tap.toml tuning --corner tt`, schematic, on commit 0feb95b). The same sweeps, read on the running steps of every band, put band 3 at VREG_LO at 0.4602 V.
+The tuning bench before attempt 4 of band_overlap took VL as the highest VCTRL at which any band's VREG reached VREG_LO, read from every step of the 2.4 GHz sweeps. At tt the lines of bands 1 to 3 pass no settled edge pair from 0.430, 0.465 and 0.500 V down, so their lowest steps came from lines that drew little current, and the bench gave VL = 0.4378 V (`signoff sim signoff/parade_tap.toml tuning --corner tt`, schematic, on commit 0feb95b). The same sweeps, read on the running steps of every band, put band 3 at VREG_LO at 0.4602 V.
 
 ## Cause
 
