@@ -16,9 +16,9 @@ SETTLE_PERIODS = 6
 CODE_EDGE = 20e-12
 
 # With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps,
-# each a few nanoseconds in, as the sampler started to evaluate. Gear at 3 ps ran through the tt 2.4 GHz sweep.
-# A run that aborts all the same is repeated at 2 ps, which has not aborted.
-RUNS = ((3e-12, "method=gear"), (2e-12, "method=trap"))
+# each a few nanoseconds in, as the sampler started to evaluate, and gear at 3 ps at two of six points. Trap at
+# 2 ps has not aborted, and a run that does is repeated with gear.
+RUNS = ((2e-12, "method=trap"), (2e-12, "method=gear"))
 
 # Codes change a quarter period after the CKOUT edge of the code before, so that each code has most of a
 # period to settle ahead of its own edge
@@ -82,16 +82,17 @@ def tap_phases(wave, references, period, start, stop=np.inf):
 def simulate(env, point, vectors, start, first_edge, attempt):
     period = 1 / env["fin"]
     switches = schedule(first_edge, period, interp.CODES)
-    for step, options in RUNS:
-        name = f"interp{attempt}_{step * 1e12:.0f}ps"
+    for run, (step, options) in enumerate(RUNS):
+        name = f"interp{attempt}_{run + 1}"
         text, stop = deck(env, point, vectors, switches, start, f"{name}.txt", step, options)
         try:
             spice.run(text, env["folder"], name, minutes=15)
             break
         except spice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower() or step == RUNS[-1][0]:
+            if "timestep too small" not in str(failure).lower() or (step, options) == RUNS[-1]:
                 raise
-            print(f"interp: {failure}, repeating at a smaller step", flush=True)
+            print(f"interp: the run with {options} stopped short, repeating with {RUNS[-1][1]} (see {name}.log)",
+                  flush=True)
     path = env["folder"] / f"{name}.txt"
     wave = spice.read_wrdata(path)
     path.unlink()

@@ -21,7 +21,9 @@ START_PERIODS = 4
 
 # The transient is noiseless, so once a code has settled the circuit repeats itself every period and every
 # decision of that code is the same. Two decisions after one settling period stand for the monitor_samples that
-# pt_ctrl counts, and the bench checks that they agree and that their CKOUT edges lie within a fifth of a code.
+# pt_ctrl counts. The bench checks that they agree, and that the CKOUT edges of the codes on either side of
+# each crossing lie within a fifth of a code of each other. A code further from both crossings cannot move
+# either of them by settling a fraction of a code more.
 SETTLE_PERIODS = 1
 DECISIONS = 2
 PERIODIC_CODES = 0.2
@@ -72,10 +74,8 @@ def deck(env, point, vectors, schedule, start, stop, data, step, options, sample
     return "\n".join(lines) + "\n"
 
 
-def run(env, point, vectors, name, schedule, stop, sampler=True):
-    """Waveforms of the schedule, started from the operating point at its first code."""
-    start = interp.start_state(env, point, vectors, CODE_EDGE, code=schedule[0][1], clock_loads=True,
-                               name=f"{name}_op")
+def run(env, point, vectors, name, schedule, start, stop, sampler=True):
+    """Waveforms of the schedule, started from the given node voltages."""
     if not sampler:
         start = {node: value for node, value in start.items()
                  if not node.startswith("xmonitor.") and node not in ("mon", "monb")}
@@ -89,7 +89,8 @@ def run(env, point, vectors, name, schedule, stop, sampler=True):
             if "timestep too small" not in str(failure).lower() or (step, options) == runs[-1]:
                 raise
             following = runs[runs.index((step, options)) + 1]
-            print(f"{name}: {failure}, repeating at {following[0] * 1e12:.0f} ps with {following[1]}", flush=True)
+            print(f"{name}: the run at {step * 1e12:.0f} ps with {options} stopped short, repeating at "
+                  f"{following[0] * 1e12:.0f} ps with {following[1]} (see {name}.log)", flush=True)
     path = env["folder"] / f"{name}.txt"
     wave = spice.read_wrdata(path)
     path.unlink()
@@ -125,9 +126,12 @@ def main():
     print(f"monitor: band {point['band']}, VCTRL {point['vctrl']:.4f} V, VREG {point['vreg']:.4f} V at the lock "
           "point", flush=True)
 
+    # Start every run from the operating point at code 0, found without the divider and the clock detector
+    start = interp.start_state(env, point, vectors, CODE_EDGE)
+
     # Place the sweep from the CKOUT edge of code 0
     stop = (START_PERIODS + 1) * period
-    probe, _ = run(env, point, vectors, "probe", [(0.0, 0)], stop, sampler=False)
+    probe, _ = run(env, point, vectors, "probe", [(0.0, 0)], start, stop, sampler=False)
     t = probe["time"]
     references = measure.crossings(t, probe["v(ck)"], vdd / 2, "rise")
     edges = measure.crossings(t, probe["v(ckout)"], vdd / 2, "rise")
@@ -148,11 +152,11 @@ def main():
     switches = [ck_edge + period / 4 + k * hold * period for k in range(SWEEP_CODES + 1)]
     stop = switches[-1] + period
     schedule = [(0.0, codes[0])] + list(zip(switches[1:-1], codes[1:]))
-    wave, how = run(env, point, vectors, "sweep", schedule, stop)
+    wave, how = run(env, point, vectors, "sweep", schedule, start, stop)
 
     # Read the decisions after the settling of each code, and time its CKOUT edges
     t = wave["time"]
-    counts, mean_offsets, split, spread = [], [], [], 0.0
+    counts, mean_offsets, split, spreads = [], [], [], []
     for k, code in enumerate(codes):
         begin = switches[k] + SETTLE_PERIODS * period
         end = switches[k + 1]
@@ -160,7 +164,7 @@ def main():
         if len(levels) != DECISIONS:
             raise ValueError(f"code {code}: {len(levels)} decisions, expected {DECISIONS}")
         _, code_offsets = offsets(wave, vdd, period, begin, end)
-        spread = max(spread, float(np.ptp(code_offsets)))
+        spreads.append(float(np.ptp(code_offsets)))
         count, agree = interp.code_count(levels, samples)
         if not agree:
             split.append(code)
@@ -168,10 +172,6 @@ def main():
         mean_offsets.append(float(np.mean(code_offsets)))
         print(f"monitor: code {code:3d}  ones {counts[-1]:2d}/{samples}  CKOUT - CK {mean_offsets[-1] * 1e12:+7.2f} ps",
               flush=True)
-    if spread > PERIODIC_CODES * step:
-        raise ValueError(f"the CKOUT edges of one code spread over {spread * 1e12:.2f} ps, more than "
-                         f"{PERIODIC_CODES:g} code, so the decisions of a code cannot stand for {samples}")
-
     # Compare the sweep's crossing with the one read from the edges
     found = interp.sweep_crossing(counts, samples)
     read = interp.waveform_crossing(mean_offsets)
@@ -179,12 +179,19 @@ def main():
         raise ValueError("the sweep found no crossing")
     if read is None:
         raise ValueError("the CKOUT edge does not pass the CK edge over the sweep")
+
+    # Check that the codes around both crossings had settled
+    around = sorted({found - 1, found, int(read), min(int(read) + 1, SWEEP_CODES - 1)})
+    spread = max(spreads[k] for k in around)
+    if spread > PERIODIC_CODES * step:
+        raise ValueError(f"the CKOUT edges of a code next to a crossing spread over {spread * 1e12:.2f} ps, more "
+                         f"than {PERIODIC_CODES:g} code, so its decisions cannot stand for {samples}")
     error = abs(found - read)
     cpu = cpu_seconds() - started
     print(f"note: sweep crossing at code {codes[found]}, waveform crossing at code {(codes[0] + read) % 128:.2f}")
     print(f"note: {DECISIONS} decisions a code after {SETTLE_PERIODS} settling period stand for {samples}, because the "
-          f"noiseless transient repeats itself once a code has settled; the CKOUT edges of a code agree within "
-          f"{spread * 1e12:.3f} ps")
+          f"noiseless transient repeats itself once a code has settled; the CKOUT edges of the codes next to the "
+          f"crossings agree within {spread * 1e12:.3f} ps, those of every code within {max(spreads) * 1e12:.3f} ps")
     if split:
         print(f"note: the decisions of codes {', '.join(map(str, split))} differ, so their counts are scaled from "
               f"{DECISIONS} decisions")
