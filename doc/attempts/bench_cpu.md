@@ -43,9 +43,10 @@ Every run is a schematic run with `signoff sim ... -j 1` on the shared machine, 
 | ff_hot, 2.4 GHz, after | table, 2 line runs | 1 of 7.6 ns, the lowest lock is the lock point | 172 s | 1.694 (1.694, 1.694) | `signoff sim signoff/parade_tap.toml ripple --corner ff_hot --at fin_ghz=2.4,3.2 --out /tmp/pt/lockfast/after_ff -j 1` |
 | ff_hot, 3.2 GHz, after | table, 3 line runs | 2 of 7.6 ns | 310 s | 1.690 (1.218, 1.690) | the same |
 | tt, 3.2 GHz, after, with the pump of 00bf644 | table, 3 line runs | 2 of 7.6 ns | 292 s | 1.636 (1.407, 1.636) | `signoff sim signoff/parade_tap.toml ripple --corner tt --at fin_ghz=3.2 --out /tmp/pt/lockfast/final_tt32 -j 1` |
+| tt, 2.4 GHz, after, with the pump of 00bf644 | table, 3 line runs | 2 of 7.6 ns | 291 s | 1.771 (1.771, 1.644) | `signoff sim signoff/parade_tap.toml ripple --corner tt --at fin_ghz=2.4 --out /tmp/pt/lockfast/after_tt24 -j 1` |
 
-At the same point the figure moved by -0.005 ps at tt and -0.008 ps at ss_cold, within the 0.1 ps allowed. The last tt run had the pump of 00bf644, whose idle copy sits on VCTRL in both line copies, and gave +0.004 ps against the reference. The shorter tail leaves the waveform up to the end of the window unchanged, and the same tt waveform read with both tails gave the same 41 edges and the same figure. The fitted extremes lay 0.71 to 1.00 ns and 5.71 to 6.00 ns into the window at the seven runs read (lock point and lowest lock at tt, ss_cold and ff_hot 3.2 GHz, and the single point at ff_hot 2.4 GHz), so the ss_cold lowest lock has the least room, 0.4 ns, before the check fails.
+At the same point the figure moved by -0.005 ps at tt and -0.008 ps at ss_cold, within the 0.1 ps allowed. The last tt run at 3.2 GHz had the pump of 00bf644, whose idle copy sits on VCTRL in both line copies, and gave +0.004 ps against the reference. At tt and 2.4 GHz the CI run of 0feb95b gave 1.780 (1.780, 1.646) with the full period, against 1.771 (1.771, 1.644) here. The shorter tail leaves the waveform up to the end of the window unchanged, and the same tt waveform read with both tails gave the same 41 edges and the same figure. The fitted extremes lay 0.71 to 1.00 ns and 5.71 to 6.00 ns into the window at the nine runs read (lock point and lowest lock at tt 2.4 GHz and at tt, ss_cold and ff_hot 3.2 GHz, and the single point at ff_hot 2.4 GHz), so the ss_cold lowest lock has the least room, 0.4 ns, before the check fails.
 
-The lock search fell from 9 line runs (about 110 s) to 2 or 3 runs (about 35 s). The aim of 200 s a point is still missed at every point with two ripple runs, by about 100 s, because each ripple run costs 130 to 145 s. Only a longer maximum step or a deck without the quiet copy would halve that. Neither was tried, because a longer step moves the figure by more than 0.1 ps and the quiet copy is what cancels the VCTRL drift of up to 0.8 mV over a run. ss_cold at 2.4 GHz and tt at 2.4 GHz were not run after the change.
+The lock search fell from 9 line runs (about 110 s) to 2 or 3 runs (about 35 s). The aim of 200 s a point is still missed at every point with two ripple runs, by about 100 s, because each ripple run costs 130 to 145 s. Only a longer maximum step or a deck without the quiet copy would halve that. Neither was tried, because a longer step moves the figure by more than 0.1 ps and the quiet copy is what cancels the VCTRL drift of up to 0.8 mV over a run. ss_cold at 2.4 GHz was not run after the change. Its single point is the ss_cold lowest lock, which the ss_cold 3.2 GHz run read.
 
 The interpolator and monitor benches call the same lock point, so each of their points now starts with 2 or 3 line runs in place of 6 to 12. Their CPU after the change was not measured here. The spacing bench finds its lock from its own sweep and does not use the table.
