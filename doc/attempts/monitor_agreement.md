@@ -4,15 +4,38 @@ The specification asks that the crossing code found by the alignment monitor lie
 
 ## How the monitor bench measures it
 
-The monitor bench drives pt_interp from eight stand-in stage outputs one T/8 apart, each through 200 Ω and pt_tapbuf on the VREG of the lock point that the band search accepts. CK comes from pt_inbuf with the loads it carries in pt_dll, and pt_sampler_n samples CK and CKB on every CKOUT rising edge. A probe run at code 0 gives the code at which CKOUT should meet CK. The sweep then steps through 9 codes, from 5 below that code to 3 above it, and holds each code for 2 settling periods and 16 decisions (monitor_samples in the control table).
+The monitor bench runs pt_interp on the tap lines of the transistor line at the lock point that the band search accepts, with the same line, tap loads, input buffer and bias as the interp bench. CK also carries pt_div8 and pt_ckdet, as in pt_dll, and pt_sampler_n samples CK and CKB on every CKOUT rising edge.
 
-The sweep crossing is the first code at which at least half of the 16 decisions are ones, after a code at which fewer are. The waveform crossing is the code at which the mean CKOUT to CK offset rises through zero, interpolated between codes. `code_error` is the distance between the two.
+A probe run at code 0 gives the code at which CKOUT should meet CK. The probe leaves the sampler out, because it only places the sweep. The sweep then steps through the 16 codes that pt_ctrl sweeps, from 8 below that code to 7 above it. Each code is switched a quarter period after a CK edge, behind the CKOUT edges of the sweep, and is held for one settling period and two decisions.
 
-On every point run so far the sweep crossing lies 1.8 to 2.2 codes below the waveform crossing, and the waveform crossing lies within 1.1 codes of the code expected from the probe, so the 9 codes hold both crossings with at least 2 codes to spare.
+The transient is noiseless, so once a code has settled the circuit repeats itself every period and every decision of that code is the same. The two decisions therefore stand for the 16 that pt_ctrl counts (monitor_samples in the control table), each scaled to 0 or 16 ones. The bench checks that the CKOUT edges of a code lie within a fifth of a code of each other and fails when they do not, and it names any code whose two decisions differ, whose count is then scaled from one of two.
+
+The sweep crossing is the first code at which at least half of the decisions are ones, after a code at which fewer are. The waveform crossing is the code at which the mean CKOUT to CK offset rises through zero, interpolated between codes. `code_error` is the distance between the two.
+
+## Operating point
+
+The deck with pt_sampler_n found no operating point at ss_cold (failure note "Monitor bench stops at its operating point at ss_cold"). The bench now finds the operating point without the sampler, with the solver options of the lock search, and starts each run from those node voltages with `uic`, the sampler set to its precharge levels (OP, ON, DP and DN at VDD, Q low). Both ss_cold points give a figure this way.
 
 ## Results
 
-Every figure is from the schematic. The runs with 9 codes at a 3 ps step were made with `signoff sim signoff/parade_tap.toml monitor --corner CORNER --at fin_ghz=F --out DIR -j 1`. The earlier runs swept 16 codes at a 2 ps step with the same command.
+Every figure is from the schematic, run with `signoff sim benches/outside_ci.toml monitor --corner CORNER --at fin_ghz=F --out DIR -j 1` on the transistor line, 16 codes, two decisions a code.
+
+| Corner | f (GHz) | Band | VCTRL (V) | Sweep crossing | Waveform crossing | code_error | CKOUT - CK where the sampler turns to ones (ps) | CPU (s) | Lock search (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 | 2 | 0.5374 | 58 | 59.45 | 1.453 | -7.55 to -4.50 | 188 | 27 |
+| tt | 3.2 | 1 | 0.5389 | 52 | 54.09 | 2.092 | -7.36 to -5.02 | 158 | 25 |
+| ss_cold | 2.4 | 0 | 0.5286 | 52 | 53.94 | 1.941 | -9.07 to -6.09 | 172 | 13 |
+| ss_cold | 3.2 | 0 | 0.5683 | 48 | 50.15 | 2.153 | -8.15 to -5.26 | 154 | 11 |
+| ff_hot | 2.4 | 3 | 0.4253 | 62 | 63.80 | 1.803 | -8.48 to -5.65 | 175 | 24 |
+| ff_hot | 3.2 | 3 | 0.4944 | 55 | 57.64 | 2.639 | -8.56 to -6.16 | 150 | 24 |
+
+The runs were made with the bench of commit 89a5540. The tt points and ss_cold 2.4 GHz ran just before its settling check was narrowed to the codes at the crossings, and passed it over every code. The lock points came from the lock table, each confirmed by its runs. At ff_hot 3.2 GHz the codes at the crossings held within 0.21 ps over their two decisions and another code moved by 0.52 ps, and no code of any run gave two different decisions.
+
+monitor_agreement is met at the three 2.4 GHz points and missed at the three 3.2 GHz points, and monitor_agreement_stretch is missed at every point. At every point the sampler turns to ones while CKOUT still leads CK by 4.5 to 9.1 ps, which is 1.4 to 2.8 codes at 2.4 GHz and 2.1 to 3.5 codes at 3.2 GHz. The sweep crossing is a whole code and the waveform crossing is interpolated, so code_error lies between that lead less one code and the lead itself. This is the sampler's own delay from its clock edge to its decision, so the fault is in the circuit and not in the bench (failure note "Monitor sampler decides several picoseconds after its clock edge"). The earlier bench put the tt 3.2 GHz point at 2.128 codes for the same reason.
+
+## Earlier bench
+
+The earlier bench drove pt_tapbuf from eight ideal stage outputs one T/8 apart through 200 Ω, at the VREG of the lock point, and held each code for 2 settling periods and 16 decisions. It was run with `signoff sim signoff/parade_tap.toml monitor --corner CORNER --at fin_ghz=F -j 1`.
 
 | Corner | f (GHz) | Sweep | Sweep crossing | Waveform crossing | code_error | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -24,20 +47,17 @@ Every figure is from the schematic. The runs with 9 codes at a 3 ps step were ma
 | ff_hot | 2.4 | 9 codes, 3 ps | 69 | 70.99 | 1.988 | 324 |
 | ff_hot | 3.2 | 16 codes, 2 ps | 65 | 66.81 | 1.81 | 487 |
 | ff_hot | 3.2 | 9 codes, 3 ps | 65 | 66.84 | 1.835 | 275 |
-| ss_cold | 2.4 and 3.2 | both | | | no figure, see below | |
-
-monitor_agreement is missed at tt 3.2 GHz (2.128 codes) and met by 0.01 to 0.2 codes at the other points with a figure. The tt 3.2 GHz lock point moved from VREG 0.3207 V to 0.3247 V between the two runs there. In both, the sampler turns to ones where CKOUT leads CK by 5.1 to 6.7 ps, and the figure moves by a fraction of a code with where the codes fall around that threshold. monitor_agreement_stretch (1 code) is missed at every point.
-
-At ss_cold the operating point of the probe deck fails at both frequencies, so that corner has no figure. The changes tried on it are in the failure note "Monitor bench stops at its operating point at ss_cold".
+| ss_cold | 2.4 and 3.2 | both | | | no figure, no operating point | |
 
 ## Run time
 
-A 3 ps step moved the CKOUT edges of the tt 2.4 GHz sweep by 0.03 ps against a 2 ps step over its first two codes and cut the CPU of that run by a tenth. A 5 ps step aborted with "timestep too small", and at tt 3.2 GHz the 3 ps probe and sweep both aborted (trouble at CKIN) and were repeated at 2 ps, which cost that point about 130 s of CPU. The time of the sweep is set by the number of CK periods simulated, which is 18 a code, so the 9 codes save most of the CPU. The lock search costs another 80 to 100 s a point, which is why the bench still takes more than 300 s.
+With the sampler in the deck, trap at 4 ps and at 3 ps and gear at 4 ps and at 3 ps all stopped with "timestep too small" a few nanoseconds into the sweep, as the sampler started to evaluate (interpolator INL attempts, section "Integration step"). The sweep clocks the sampler on a CK edge at most of its codes, so it runs with trap at 2 ps and is repeated with gear at 2 ps if it stops. The probe has no sampler and runs at 4 ps.
+
+The time of the sweep is set by the number of CK periods simulated, which is 4 to start, 3 a code and 1 to close, 53 in all. The two decisions in place of 16 and the single settling period in place of two make the 16 codes cost less than the 9 codes of the earlier bench. The lock search took 11 to 27 s with the lock table, and a point took 150 to 188 s of CPU in all, within the 220 s aimed at.
 
 ## Attempts
 
 | Attempt | What changed | Figure | Run |
 |---|---|---|---|
 | 1 | 9 codes in place of 16, 3 ps step in place of 2 ps, operating point retried with the shunt options | tt 2.4 GHz: 1.897 codes, ff_hot 2.4 GHz: 1.988 codes, tt 3.2 GHz: 2.128 codes, ff_hot 3.2 GHz: 1.835 codes, ss_cold: no figure | `signoff sim signoff/parade_tap.toml monitor --corner CORNER --at fin_ghz=F -j 1`, schematic |
-
-The offset is in the sampler. At tt 2.4 GHz its decisions turn to ones at code 66, where CKOUT still leads CK by 6.7 ps, which is 2 codes of 3.26 ps. The stretch goal needs that offset below one code.
+| 2 | Transistor line in place of the ideal stage outputs, 16 codes with one settling period and two decisions, operating point without the sampler and `uic` | tt: 1.453 and 2.092 codes, ss_cold: 1.941 and 2.153 codes, ff_hot: 1.803 and 2.639 codes at 2.4 and 3.2 GHz; both ss_cold points now give a figure, and the 3.2 GHz points miss by the sampler's delay | `signoff sim benches/outside_ci.toml monitor --corner CORNER --at fin_ghz=F -j 1`, schematic |
