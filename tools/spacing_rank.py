@@ -164,6 +164,7 @@ def pump_table(bench, icp, vctrl, seeds, names=()):
           f"{gain * 1e3:.4f} fC/ps, static {-nominal[-1] / gain * 1e12:+.2f} ps", flush=True)
     pump_devices = [device for device in bench.devices if device[1] == "pt_cp" and (not names or device[2] in names)]
     rows = []
+    left_out = []
     for path, cell, device, fins in pump_devices:
         sigma = spacing.SIGMA_FIN_V / fins ** 0.5
         # Compare with a nominal run on the same solver options, because the shunt moves the idle node
@@ -173,6 +174,7 @@ def pump_table(bench, icp, vctrl, seeds, names=()):
                 nominals[used] = pump_deck(bench, "pump_nominal_retry", icp, vctrl, None, options=used)[1]
         except spice.SimulationError as failure:
             print(f"pump: {device} left out, {failure}", flush=True)
+            left_out.append(device)
             continue
         nominal = nominals[used]
         skew = -(charge[-1] - nominal[-1]) / gain
@@ -183,7 +185,8 @@ def pump_table(bench, icp, vctrl, seeds, names=()):
 
     # Print the devices by share, and the linear sum over the bench's seeds
     total = sum(row[3] ** 2 for row in rows)
-    print(f"Pump static skew sigma {total ** 0.5 * 1e12:.2f} ps at ICP {icp}, VCTRL {vctrl:.3f} V.")
+    print(f"Pump static skew sigma {total ** 0.5 * 1e12:.2f} ps at ICP {icp}, VCTRL {vctrl:.3f} V"
+          + (f", without {', '.join(left_out)}, whose runs failed." if left_out else "."))
     print("| Device | Fins | Skew for one sigma (ps) | Share of variance (%) |")
     print("|---|---|---|---|")
     for device, fins, sigma, skew in sorted(rows, key=lambda row: -abs(row[3])):
