@@ -128,7 +128,7 @@ The loop bench ran once at tt and once at ss_cold, both at 3.2 GHz, on the final
 | spacing_error_ps | 1.65 | 0.96 | 0.64 | 0.97 |
 | bandwidth_mhz | 71.7 | 101.3 | 56.9 | 81.4 |
 
-Between the CI run and these runs the rail samplers' filter moved to 1 MΩ and 10 fF (a tenth of its load on C_loop) and the loop bench's fit changed, so the bandwidth rise is not the pump's alone. The model's own bandwidth at the tt lock point was 98.1 MHz in the same run, and the pump's currents and C_loop slopes did not move in the block decks. LOOPCONTROL The same runs gave model_error_pct of 140.8 (tt) and 133.3 (ss_cold), where the transistor step response comes about one sample later than the model's.
+Between the CI run and these runs the rail samplers' filter moved to 1 MΩ and 10 fF (a tenth of its load on C_loop) and the loop bench's fit changed. To separate the pump from those changes, the same loop bench ran at tt and 3.2 GHz on a copy of the tree with the pump of attempt 2. It locked with phase_error_ps 1.32, spacing_error_ps 1.33 and bandwidth_mhz 76.2, against 0.81, 0.96 and 101.3 on the new pump. The model gave 98.2 and 98.1 MHz at the lock point in the two runs, because the pump's currents and C_loop slopes did not move in the block decks. The new pump therefore raised the transistor loop's bandwidth by about 25 MHz at tt, toward the model, and it stays inside 60 to 120 MHz at both corners. Both pumps gave a model_error_pct near 140 % at tt (136.1 and 140.8), and 133.3 at ss_cold on the new pump, where the transistor step response comes about one sample later than the model's, so that miss is not the pump's.
 
 ### Spacing bench after the change
 
