@@ -57,8 +57,9 @@ A point took 287 to 387 s of CPU in signoff sim, of which the lock search took 1
 | Attempt | What changed | Figure | Run |
 |---|---|---|---|
 | 1 | Summing capacitors Cp and Cn raised from 40 fF to 60 fF (times cspread), the value that a band-switched load would add in bands 2 and 3 | ff_hot 2.4 GHz (band 3, VCTRL 0.4255 V): inl_ps 4.47 against 5.22, best-fit INL 2.82 against 3.37 ps. The steps of sector 4 run from 3.0 to 3.8 ps in place of 2.8 to 4.0 ps, and the pure-tap codes of the odd mux still sit 2.3 to 3.6 ps late | interp bench outside signoff with the changed cell and the header and cells of the corner in SIGNOFF_HEADER and SIGNOFF_NETLIST, `SIGNOFF_CORNER=ff_hot SIGNOFF_FIN_GHZ=2.4 python3 benches/interp.py`, schematic |
-| 2 | The odd mux takes each odd tap inverted from the tap half a period away: ODD0 selects NH5 on the OUTN side and PH5 on the OUTP side in place of PH1 and NH1, and likewise ODD1 tap 7, ODD2 tap 1 and ODD3 tap 3. Every tap line still drives one 8-fin gate in the odd mux, so the input capacitance is unchanged | tt 2.4 GHz (band 2, VCTRL 0.5374 V): inl_ps 9.12 against 4.89, the pure-tap codes of the odd mux 8.0 to 9.1 ps late in place of 3.7 to 4.9 ps. Not kept | interp bench outside signoff with the changed cell in SIGNOFF_NETLIST, the lock point fixed, CKOUT loaded by the clock-pin gates as in the baseline, trap at 4 ps, schematic |
+| 2 | The odd mux takes each odd tap inverted from the tap half a period away: ODD0 selects NH5 on the OUTN side and PH5 on the OUTP side in place of PH1 and NH1, and likewise ODD1 tap 7, ODD2 tap 1 and ODD3 tap 3. Every tap line still drives one 8-fin gate in the odd mux, so the input capacitance is unchanged | tt 2.4 GHz (band 2, VCTRL 0.5374 V): inl_ps 9.12 against 4.87 with the cell unchanged, the pure-tap codes of the odd mux 6.7 to 9.1 ps later than codes 0 and 32 in place of 2.4 to 4.9 ps. Not kept | interp bench outside signoff with the changed cell in SIGNOFF_NETLIST, the lock point fixed, CKOUT loaded by the clock-pin gates as in the baseline, trap at 4 ps, started from the operating point with `uic`, schematic |
+| 3 | A one-fin pmos_slvt from each mux's common tail (TE and TO) to OUTP and another to OUTN, gates at VSS, so that the tail current has a path to both summing nodes while both devices of the selected pair are off. The tap lines see no change | tt 2.4 GHz (band 2, VCTRL 0.5374 V): inl_ps 5.28 against 4.87, best-fit INL 3.72 against 3.51 ps. The pure-tap codes of the odd mux came 1 ps closer (1.9 to 3.8 ps late), but the steps of a sector now fall from 3.7 to 4.1 ps at its start to 2.9 ps near its end, and the worst code is 86, inside sector 5. Not kept | as attempt 2 |
 
 The larger capacitors were not kept in pt_interp. At ss_cold (3.6 kΩ and 72 fF) the summing time constant would reach about 260 ps, well past the 156 ps half period at 3.2 GHz, so the load must be switched with the band (for example on B1, bands 2 and 3), which adds ports to pt_interp and to every instance of it. Attempt 1 also shows that the bow alone cannot close the row: with it reduced, the mux offset described in that failure note still leaves 4.47 ps.
 
-Attempt 2 tested whether the odd taps are skewed the other way on their opposite edge. The result implies that they are not: on the edge where PH falls and NH rises, the falling rail of an odd tap leads by even more, so the odd mux lost more of the boost that the even mux gets when the rail on its OUTN side switches first. A mux input that ignores the order of the two single-ended edges is therefore needed, or aligned rails at the tap buffer. The next attempts are, in order: a cross-coupled pair on the tap lines in pt_tapbuf to remove the alternating skew, a smaller common-source node under each mux pair so that less charge is stored while both devices are off, then the band-switched summing load, each judged at all six points.
+Attempt 2 tested whether the odd taps are skewed the other way on their opposite edge. The result implies that they are not: on the edge where PH falls and NH rises, the falling rail of an odd tap leads by even more, so the odd mux lost more of the boost that the even mux gets when the rail on its OUTN side switches first. A mux input that ignores the order of the two single-ended edges is therefore needed, or aligned rails at the tap buffer. Attempt 3 shows that a common-mode path for the tail current does shrink the offset, by about 1 ps with one fin to each side, but it also takes part of the differential current from the summing nodes, which deepens the bow, so it needs the band-switched summing load with it. The next attempts are, in order: a cross-coupled pair on the tap lines in pt_tapbuf to remove the alternating skew, a smaller common-source node under each mux pair so that less charge is stored while both devices are off, then the band-switched summing load, each judged at all six points.
