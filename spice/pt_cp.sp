@@ -78,13 +78,13 @@ Nkq2 kq1 VBN kq2 VSS nmos_lvt l=20n nfin=14
 Nkq3 kq2 PRESET VSS VSS nmos_lvt l=20n nfin=16
 
 * idle node buffer
-Nba1 ba VCTRL bt VSS nmos_slvt l=20n nfin=16 $ 16 fins at 1 uA a fin: the up and down mismatch over the buffer's gm offsets vidle, and each switch event shares that offset into VCTRL
-Nba2 vidle vidle bt VSS nmos_slvt l=20n nfin=16
-Nbl1 ba ba VDD VDD pmos_slvt l=20n nfin=16 $ slvt load keeps ba above the pair tail at the top of the window
-Nbl2 vidle ba VDD VDD pmos_slvt l=20n nfin=16
-Nbt1 bt VBN bts VSS nmos_lvt l=20n nfin=16 $ 8 units, 32 uA tail, a third less static error than 8 uA; 64 uA took only a sixth more off
-Nbt2 bts VBN VSS VSS nmos_lvt l=20n nfin=16
-Cidle vidle VSS {350f*cspread} $ holds vidle while a long pulse takes one current away, because the buffer sources only 32 uA
+Nba1 ba VCTRL bt VSS nmos_slvt l=20n nfin=4 $ same pair as the matching amplifier
+Nba2 vidle vidle bt VSS nmos_slvt l=20n nfin=4
+Nbl1 ba ba VDD VDD pmos_slvt l=20n nfin=4 $ slvt load keeps ba above the pair tail at the top of the window
+Nbl2 vidle ba VDD VDD pmos_slvt l=20n nfin=4
+Nbt1 bt VBN bts VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA tail
+Nbt2 bts VBN VSS VSS nmos_lvt l=20n nfin=4
+Cidle vidle VSS {350f*cspread} $ holds vidle while a long pulse takes one current away, because the buffer sources only 8 uA
 
 * preset divider
 Npi presetb PRESET VDD VDD pmos_lvt l=20n nfin=2
