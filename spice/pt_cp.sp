@@ -82,7 +82,7 @@ Nba1 ba VCTRL bt VSS nmos_slvt l=20n nfin=4 $ same pair as the matching amplifie
 Nba2 vidle vidle bt VSS nmos_slvt l=20n nfin=4
 Nbl1 ba ba VDD VDD pmos_slvt l=20n nfin=4 $ slvt load keeps ba above the pair tail at the top of the window
 Nbl2 vidle ba VDD VDD pmos_slvt l=20n nfin=4
-Nbt1 bt VBN bts VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA tail
+Nbt1 bt VBN bts VSS nmos_lvt l=20n nfin=4 $ 2 units, 8 uA tail; 32 uA took a third off the static error but lifted the loop bandwidth at 2.4 GHz past 120 MHz
 Nbt2 bts VBN VSS VSS nmos_lvt l=20n nfin=4
 Cidle vidle VSS {350f*cspread} $ holds vidle while a long pulse takes one current away, because the buffer sources only 8 uA
 
