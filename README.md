@@ -70,7 +70,7 @@ Run the project's own tests:
 
     make test
 
-While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`, and the spacing, interp and monitor benches with `signoff sim benches/outside_ci.toml BENCH --corner tt`. The block benches under benches/blocks are listed in benches/blocks/README.md, and `make tables` sweeps the kit tables again.
+While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`, and the interp bench with `signoff sim benches/outside_ci.toml interp --corner tt`. The block benches under benches/blocks are listed in benches/blocks/README.md, and `make tables` sweeps the kit tables again.
 
 ## Layout of the repository
 
@@ -79,7 +79,7 @@ While you work on one bench, run it at one corner with `signoff sim signoff/para
 | spice/ | one subcircuit a block, and the assemblies pt_line, pt_core and pt_dll |
 | rtl/ | the control logic pt_ctrl, its lane decoder and the package generated from model/control.toml |
 | model/ | the loop model, its fit from the block decks, the band search and the control table |
-| benches/ | the sign-off benches tuning, divider, loop, model, logic, reset and ripple, the spacing, interp and monitor benches with their own configuration outside_ci.toml, the cocotb harness and the block decks |
+| benches/ | the sign-off benches tuning, divider, loop, model, logic, reset, ripple, spacing and monitor, the interp bench with its own configuration outside_ci.toml, the cocotb harness and the block decks |
 | python/parade_tap/ | the ngspice runner, waveform reader and measurements that the benches use |
 | tests/ | tests of every measurement, with their inputs in tests/cases/ |
 | tools/ | the kit table sweep, the datasheet plots, the package generator and the synthesis check |

@@ -148,6 +148,19 @@ Both points come from the schematic and from
 
 on the bench of the run time section, with every group seeded. The 2.4 GHz points and ff_hot were not rerun. At tt the worst spacing now lies inside the line, where the line's own mismatch sets it. At ss_cold the wrap spacing is still the worst, because the pump's static error there is a third larger than at tt.
 
+### Attempt 3 as kept
+
+The stronger idle buffer raised the transistor loop's bandwidth at 2.4 GHz past the 120 MHz of loop_bandwidth_high: 124.2 MHz at tt, 154.0 MHz at ss_cold and 132.2 MHz at ff_hot, with ff_hot at 3.2 GHz on 79.6 MHz (`signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=2.4 --out /tmp/pt/s8/loop/CORNER_2.4 -j 1`, schematic). With its 8 µA tail it keeps charge from the switch events on Cidle, and that lowers the loop gain below the model's; at 32 µA the gain comes back, and band 0 at ss_cold then spans 81 to 154 MHz across the input range, more than the window's factor of two. The buffer therefore went back to its 8 µA tail, and the pump keeps only the full-size replica.
+
+| Figure | tt, 3.2 GHz | ss_cold, 3.2 GHz |
+|---|---|---|
+| error_ps, replica only | 7.83 (seed 9, P7 to P0) | 13.00 (seed 15, P7 to P0) |
+| Spacing sigma over 160 spacings | 2.58 ps | 3.20 ps |
+| Restored D - T at lock | -9.40 to +10.03 ps, sigma 4.71 ps | -10.63 to +18.42 ps, sigma 5.85 ps |
+| CPU | 237 s | 260 s |
+
+Both come from `signoff sim benches/outside_ci.toml spacing --corner CORNER --at fin_ghz=3.2 --out /tmp/pt/s8/rep/spacing_CORNER_3.2 -j 1` on commit 7b49401 (schematic). The loop bench at all six points on the same pump gave locked 1 everywhere and bandwidths of 93.7, 76.1, 96.1, 67.2, 101.2 and 62.2 MHz (tt, ss_cold, ff_hot at 2.4 and 3.2 GHz), within 0.3 MHz of the pump of attempt 2 in the runs of doc/attempts/loop_bandwidth_low.md except at ff_hot, where they gave 101.2 against 113.2 MHz at 2.4 GHz and 62.2 against 63.1 MHz at 3.2 GHz (`--out /tmp/pt/s8/rep/loop_CORNER_F`).
+
 ## What the limit would need
 
 The 4 ps limit applies to the worst of 160 spacings (20 seeds, 8 spacings each). The seven spacings inside the line carry the line's own mismatch, and the wrap spacing adds 7/8 of the static phase error. The worst of 160 samples lies near 2.8 sigma and the worst of 20 near 2.2 sigma, so the limit needs a line sigma of at most 1.25 ps (the architecture's budget, 3.5 ps at 2.8 sigma), and then a static sigma σ_s with 2.2 × sqrt(1.25² + (0.875 σ_s)²) ≤ 4 ps, which is σ_s ≤ 1.46 ps.
@@ -180,4 +193,4 @@ The P0 to sampler clock delay is the restorer and clock buffer part of t_r, take
 
 ## Why the row stays open
 
-Attempt 3 brought the pump's static error from a restored D - T sigma near 14 ps to about 3 ps, and the worst spacing at tt and 3.2 GHz from 29.7 to 7.6 ps, which now lies inside the line (seed 10, P2 to P3) and no longer on the wrap spacing alone. The limit still needs about 9 times the line area of attempt 1 and 4.5 times the pump current, which together exceed the 3 mW power row (What the limit would need). Phase averaging between adjacent taps (in pt_line) was not tried.
+Attempt 3 brought the worst spacing at tt and 3.2 GHz from 29.7 to 7.6 ps with the stronger idle buffer and to 7.8 ps with the replica alone, as kept, and at ss_cold and 3.2 GHz from 41.2 to 13.0 ps. The limit still needs about 9 times the line area of attempt 1 and 4.5 times the pump current, which together exceed the 3 mW power row (What the limit would need). Phase averaging between adjacent taps (in pt_line) was not tried.
