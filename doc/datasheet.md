@@ -9,19 +9,21 @@ After reset the control logic pt_ctrl holds PRESET for 64 CLKDIV cycles (T_PRE),
 | Quantity | Value |
 |---|---|
 | VREG_LO | 0.25 V |
-| Search threshold on VCTRL (VREFSR) | VDD - 0.17 V, 0.53 V at VDD = 0.70 V, ratiometric |
+| Search threshold on VCTRL (VREFSR) | VDD - Δ_SR with Δ_SR = 0.267 VDD, 0.513 V at VDD = 0.70 V, ratiometric |
 | VCTRL window | VL (VREG at VREG_LO) to VH = VDD - 60 mV |
 | RAILLO threshold (VREFLO) | 0.23 V at VDD = 0.70 V, ratiometric |
 | RAILHI threshold (VREFHI) | VDD - 40 mV |
 | Preset level of VCTRL | 0.634 V at tt, 0.603 V at ss_cold, 0.666 V at ff_hot |
 | T_PRE | 64 CLKDIV cycles |
 | C_loop | 1 pF × cspread |
-| I_cp for ICP = 0 to 3 | 45.7, 55.6, 65.5, 75.4 µA at tt and VCTRL 0.46 V |
-| ICP after reset | 2 in bands 0 and 1, 3 in bands 2 and 3 |
-| Follower | nmos_slvt, 96 fins |
-| VREG decoupling | 0.5 pF × cspread |
+| I_cp for ICP = 0 to 3 | 56, 68, 76, 88 µA by design |
+| ICP after reset | 2 in bands 0 and 3, 3 in bands 1 and 2 |
+| Follower | nmos_slvt, 192 fins |
+| VREG decoupling | 1 pF × cspread |
+| Pump replica | a full copy of the main source and sink, 56 µA |
+| Rail sampler input filter (RAILHI, RAILSR) | 1 MΩ × rspread and 10 fF × cspread, 10 ns |
 
-The pump currents are from the pump deck of the model fit at tt (`python3 -m model.fit --corner tt`, schematic).
+The pump codes are the design values of pt_cp, and the pump deck of the model fit measures them at each corner.
 
 ## Block figures
 

@@ -23,3 +23,5 @@ Not fixed. The monitor bench now tries its operating point with the plain option
 | `optran 1 1 1 5p 1n 0` | 0.3052 | the transient operating point converges, CKOUT toggles at tt (code 0 edge 194.5 ps after CK against 194.0 ps before) but stays at 0 V at ss_cold |
 
 The shunt result therefore turns on a millivolt of VREG, and the operating points found without the shunt put the interpolator into a state that never switches. The next step is the one the loop bench uses: an operating point of the deck without pt_sampler_n, then the transient with `uic` from those node voltages and the sampler nodes set to their precharge levels (Q1 and B1 at VDD, the latch nodes OP and ON high). Note that a run whose CKOUT never toggles fails the bench with "no CKOUT edge", so it cannot pass silently.
+
+That step is now in both benches of the lane: the operating point is solved without pt_sampler_n (and without pt_div8 and pt_ckdet on CK), and the transient starts from it with `uic` and the sampler at its precharge levels. The monitor bench gives a figure at both ss_cold points (1.94 codes at 2.4 GHz and 2.15 codes at 3.2 GHz, `signoff sim benches/outside_ci.toml monitor --corner ss_cold --at fin_ghz=F -j 1` at 114b93c, schematic).

@@ -12,4 +12,4 @@ Not found. On the deck of the second run, each of these still stopped at 15.866 
 
 The bench carries the operating point options of the line decks and rounds every breakpoint to a whole picosecond. A sweep that stops with "timestep too small" at 2 ps is run once more at 1 ps, and the bench says so, which costs that band about twice its CPU.
 
-The bench that carried this fix was taken out again (see the band_overlap attempts), so the fix stands for its next attempt.
+The bench that carried this fix was taken out again. Attempt 4 of the band_overlap record keeps the finer-step rerun: its 2.4 GHz sweeps run at 3 ps and a sweep that stops is run again at a finer step.

@@ -12,4 +12,4 @@ The line current is proportional to the clock frequency, and the follower runs i
 
 A band that runs on a slower clock first holds VH for one step at 2.4 GHz and then for one step at its own clock. The rise of VREG between those two steps is added to every VCTRL of its sweep, which refers the curve to the line current at 2.4 GHz. The bench prints the shift of each band and the delay at VH at both clocks, so that the correction can be checked at every run.
 
-The bench that carried this fix was taken out again (see the band_overlap attempts), so the fix stands for its next attempt.
+The bench that carried this fix was taken out again. Attempt 4 of the band_overlap record replaces the shift with a held VREG: a slow band's steps run with VREG set by a source to the value that the follower fit of the 2.4 GHz steps gives, so the follower never settles on the slow clock.
