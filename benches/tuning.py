@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "python"))
 
-from parade_tap import measure, spice  # noqa: E402
+from parade_tap import lockpoint, measure, spice  # noqa: E402
 from parade_tap import tuning as line_tuning  # noqa: E402
 
 VREG_LO = 0.25
@@ -200,28 +200,9 @@ def held_deck(env, band, plan, vregs, name, netlist_text, max_step):
 
 def ladder_thresholds(env):
     """VREFSR and VREFLO of pt_ladder at the corner."""
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = [
-        "* search thresholds",
-        f'.include "{env["SIGNOFF_HEADER"]}"',
-        f'.include "{env["SIGNOFF_NETLIST"]}"',
-        f"Vdd vdd 0 {vdd}",
-        "Xladder vreflo vrefsr vrefhi vdd 0 pt_ladder",
-        ".control",
-        "op",
-        "let vrefsr_v = v(vrefsr)",
-        "let vreflo_v = v(vreflo)",
-        "print vrefsr_v vreflo_v",
-        "echo RUN_COMPLETE",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    log = spice.run("\n".join(lines) + "\n", env["SIGNOFF_DIR"], "ladder", minutes=5)
-    found = spice.values(log)
-    if "vrefsr_v" not in found or "vreflo_v" not in found:
-        raise ValueError("the ladder run printed no VREFSR or VREFLO")
-    return found["vrefsr_v"], found["vreflo_v"]
+    corner = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "vdd": float(env["SIGNOFF_VDD"])}
+    levels = lockpoint.thresholds(corner, env["SIGNOFF_DIR"])
+    return levels["vrefsr"], levels["vreflo"]
 
 
 def run_stepped(env, base, make_deck, max_steps, minutes):
