@@ -50,3 +50,18 @@ At the same point the figure moved by -0.005 ps at tt and -0.008 ps at ss_cold, 
 The lock search fell from 9 line runs (about 110 s) to 2 or 3 runs (about 35 s). The aim of 200 s a point is still missed at every point with two ripple runs, by about 100 s, because each ripple run costs 130 to 145 s. Only a longer maximum step or a deck without the quiet copy would halve that. Neither was tried, because a longer step moves the figure by more than 0.1 ps and the quiet copy is what cancels the VCTRL drift of up to 0.8 mV over a run. ss_cold at 2.4 GHz was not run after the change. Its single point is the ss_cold lowest lock, which the ss_cold 3.2 GHz run read.
 
 The interpolator and monitor benches call the same lock point, so each of their points now starts with 2 or 3 line runs in place of 6 to 12. Their CPU after the change was not measured here. The spacing bench finds its lock from its own sweep and does not use the table.
+
+## Sign-off run
+
+In the CI run of dd1d1da, with the spacing and monitor benches back in the sign-off configuration and the interp bench outside it, the whole run took 151 core-minutes and 23 minutes of wall time on 8 cores. The benches took, a point:
+
+| Bench | CPU a point | Aim |
+|---|---|---|
+| loop | 364 to 422 s | 300 s |
+| ripple | 159 to 339 s | 200 s |
+| spacing | 229 to 305 s | 200 s |
+| monitor | 136 to 175 s | 220 s |
+| tuning | 197 to 216 s a corner | 300 s |
+| model | 156 to 230 s a corner | |
+
+The interp bench took 287 to 387 s a point in `signoff sim benches/outside_ci.toml interp` on 89a5540, and with it the run would come to about 185 core-minutes, too close to the limit of 200 to run.
