@@ -14,14 +14,14 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from parade_tap import blocks, measure, spice  # noqa: E402
+from parade_tap import blocks, interp, measure, spice  # noqa: E402
 from parade_tap import spacing  # noqa: E402
 
 # numpy default_rng seeds of the run
 SEEDS = tuple(range(1, 21))
 
 CELLS = ("pt_inbuf", "pt_stage", "pt_tapbuf", "pt_reg", "pt_bias", "pt_cp", "pt_pfd", "pt_restore", "pt_sampler",
-         "pt_sampler_n", "pt_ladder", "pt_interp")
+         "pt_sampler_n", "pt_ladder", "pt_interp", "pt_div8", "pt_ckdet")
 SEEDED = {"pt_core", "pt_reg", "pt_line", "pt_stage", "pt_tapbuf", "pt_restore", "pt_pfd", "pt_pfd_flop",
           "pt_pfd_drive", "pt_cp"}
 ICP_BY_BAND = tuple(tomllib.loads((ROOT / "model" / "control.toml").read_text())["icp_by_band"])
@@ -65,6 +65,28 @@ LOCK_REACH = 0.25
 NOMINAL_CLOSE = 12e-12
 MINUTES = 10
 
+# Loads of the seeded blocks in pt_dll that the line drives outside its core
+#   CK      logic clock divider, clock-loss detector, monitor sampler clock
+#   CKB     monitor sampler clock
+#   CKOUT   monitor sampler input (the lane interpolator stands for every lane)
+#   REF     alive divider
+#   FB      FB divider, with the same load as REF
+#   VREG    low rail sampler
+#   VCTRL   high and search rail samplers through their 1 Mohm, 10 fF filters
+# The second dividers of the alive and FB chains load only the first ones, so they are left out.
+LOADS = (
+    "Xdiv ck clkdiv vddl 0 pt_div8",
+    "Xckdet ck vbp ckloss vddl 0 pt_ckdet",
+    "Xmonitor ck ckb ckout mon monb vddl 0 pt_sampler_n",
+    "Xalive8 ref alive8 vddl 0 pt_div8",
+    "Xfbdiv8 fb fbdiv8 vddl 0 pt_div8",
+    "Xraillo vreflo vreg clkdiv raillo raillob vddl 0 pt_sampler",
+    "Xrailhi vctrlhi vrefhi clkdiv railhi railhib vddl 0 pt_sampler_n",
+    "Xrailsr vrefsr vctrlsr clkdiv railsr railsrb vddl 0 pt_sampler_n",
+)
+LOAD_WIRES = ("vctrlhi", "vctrlsr", "clkdiv", "raillob", "railhib", "railsrb", "monb", "alive8", "fbdiv8")
+DIVIDERS = (("xdiv", "ck", "clkdiv"), ("xalive8", "ref", "alive8"), ("xfbdiv8", "fb", "fbdiv8"))
+
 
 def options():
     parser = argparse.ArgumentParser(description="tap spacing over fixed mismatch seeds")
@@ -74,6 +96,57 @@ def options():
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N seeds of the run")
     parser.add_argument("--groups", default=",".join(spacing.GROUPS), help="device groups that draw offsets")
     return parser.parse_args()
+
+
+def rail_filter():
+    """The rail samplers' VCTRL filters, taken from pt_dll so that the bench follows its values."""
+    cells = spacing.parse_cells((ROOT / "spice" / "pt_dll.sp").read_text())
+    return spacing.element_lines(cells, "pt_dll", ("rrailhi", "crailhi", "rrailsr", "crailsr"))
+
+
+def load_start(vdd, vctrl, state):
+    """Start voltages of the loads: samplers in precharge, dividers at CLKDIV low, detector ramps cleared.
+
+    The rail filters start at VCTRL, because their 10 ns settling would otherwise reach the pump charge through
+    the VCTRL source.
+    """
+    nodes = {"vctrlhi": vctrl, "vctrlsr": vctrl}
+    for instance, q, qb in (("xmonitor", "mon", "monb"), ("xrailhi", "railhi", "railhib"),
+                            ("xrailsr", "railsr", "railsrb")):
+        nodes.update(interp.sampler_precharge(instance, q, qb, vdd))
+
+    # The PMOS sampler evaluates while CLKDIV is low, so it starts from its reset state holding Q high
+    inside = {"op": 0.0, "on": 0.0, "dp": 0.0, "dn": 0.0, "opb": vdd, "onb": vdd, "s": vdd / 2, "q1": vdd / 2,
+              "b1": 0.0}
+    nodes.update({f"xraillo.{name}": value for name, value in inside.items()})
+    nodes.update({"raillo": vdd, "raillob": 0.0})
+    for instance, clock, out in DIVIDERS:
+        rest = divider_rest(vdd, state[clock] > vdd / 2)
+        nodes.update({f"{instance}.{name}": value for name, value in rest.items()})
+        nodes[out] = 0.0
+
+    # Detector ramps start cleared, so that the detector does not kick VBP, which the pump shares
+    inside = {"ckn": 0.0 if state["ck"] > vdd / 2 else vdd, "ra": 0.0, "rb": 0.0, "sa": vdd, "sb": vdd, "ta": vdd, "tb": vdd,
+              "nx": 0.0}
+    nodes.update({f"xckdet.{name}": value for name, value in inside.items()})
+    nodes["ckloss"] = 0.0
+    return nodes
+
+
+def toggle_rest(vdd, clock_high):
+    """Nodes of one pt_div8 toggle stage holding Q low, with its clock held at a level."""
+    if clock_high:
+        return {"ps": vdd, "a": 0.0, "b": vdd, "es": 0.0, "os": 0.0, "q": 0.0}
+    return {"ps": vdd, "a": vdd, "b": vdd, "es": vdd - 0.2, "os": 0.0, "q": 0.0}
+
+
+def divider_rest(vdd, clock_high):
+    """Nodes of a pt_div8 with every stage holding Q low, so that CLKDIV starts low."""
+    nodes = {"qb": vdd}
+    for stage in (1, 2, 3):
+        rest = toggle_rest(vdd, clock_high if stage == 1 else False)
+        nodes.update({f"{name}{stage}": value for name, value in rest.items()})
+    return nodes
 
 
 def environment(args):
@@ -132,8 +205,12 @@ class Bench:
         return " ".join(f"{t:.6e} {v:.4g}" for t, v in kept)
 
     def deck(self, name, band, vctrl, stop, shift=0.0, pden=None, offsets=None, ic=None, guess=None,
-             snapshot=False, extra=()):
-        """One transient of the line with its tap, restorer, PFD and pump loads, VCTRL held by a source."""
+             snapshot=False, extra=(), cold=False):
+        """One transient of the line with every load of pt_dll, VCTRL held by a source.
+
+        A cold run takes its operating point from the deck without the dividers, detector and samplers, and starts
+        from it with uic and those loads at rest.
+        """
         vdd = self.vdd
         copies = []
         core, pfd, pump = "pt_core", "pt_pfd", "pt_cp"
@@ -156,11 +233,11 @@ class Bench:
         else:
             pden_source = f"pwl(0 0 {pden:.4e} 0 {pden + EDGE:.4e} {vdd:g})"
         taps = " ".join(f"ph{k} nh{k}" for k in range(9))
-        interp = ([f"ph{k}" for k in range(8)] + [f"nh{k}" for k in range(8)]
+        lane = ([f"ph{k}" for k in range(8)] + [f"nh{k}" for k in range(8)]
                   + ["vdd", "0", "0", "0", "vdd", "0", "0", "0"] + ["0"] * 16 + ["vbp", "ckout", "vdd", "0"])
         vectors = ([f"v(ph{k})" for k in range(8)] + [f"v(nh{k})" for k in range(8)]
                    + ["v(ref)", "v(fb)", "v(vreg)", "i(vctrl)", "i(vdd)"] + list(extra))
-        lines = [
+        head = [
             f"* spacing {name}",
             f'.include "{self.env["header"]}"',
             f'.include "{self.env["netlist"]}"',
@@ -187,7 +264,7 @@ class Bench:
             "",
             "* line, restorers and samplers, lane interpolator on code 0",
             f"Xcore ck ckb b0 b1 vctrl vbn ref fb hl0 hl1 hl2 {taps} vreg vdd 0 {core}",
-            "Xinterp " + " ".join(interp) + " pt_interp",
+            "Xinterp " + " ".join(lane) + " pt_interp",
             "",
             "* phase detector and pump",
             f"Xpfd ref fb pden inc incb dec decb vdd 0 {pfd}",
@@ -200,15 +277,31 @@ class Bench:
                "vbn", "vbp", "vreflo", "vrefsr", "vrefhi")),
             "",
         ]
-        for card, values in ((".ic", ic), (".nodeset", guess)):
-            items = [f"v({node})={value:.6f}" for node, value in (values or {}).items()]
-            lines += [f"{card} " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+
+        # The loads have their own supply, so that the supply note stays the line's and pump's
+        loads = [
+            "* dividers, clock-loss detector and samplers of pt_dll",
+            f"Vddl vddl 0 {vdd:g}",
+            *LOADS,
+            *rail_filter(),
+            *(f"Cw{node} {node} 0 {{0.15f*wire}}" for node in LOAD_WIRES),
+            "",
+        ]
+        start = ""
+        if cold:
+            ic = self.unloaded_state(name, head, ic, guess)
+            ic.update(load_start(vdd, vctrl, ic))
+            guess = None
+        lines = head + loads
+        lines += cards(ic, guess)
+
+        # Keep only the written vectors of a run without a snapshot, which saves solver time
+        if not snapshot:
+            lines += [".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)]
         lines += [
-            "* A 1 Gohm shunt on every node lets the operating point converge at ss_cold, where the PFD's reset",
-            "* flops leave nodes that no leakage defines; it moves no charge that a period can see",
-            ".options method=trap rshunt=1e9 klu",
+            *SOLVER,
             ".control",
-            f"tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}",
+            f"tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}{start}",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(vectors),
@@ -222,6 +315,24 @@ class Bench:
         if wave["time"][-1] < 0.999 * stop:
             raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
         return wave
+
+    def unloaded_state(self, name, head, ic, guess):
+        """Node voltages at time zero of the deck without the loads, from a transient of one step."""
+        lines = head + cards(ic, guess) + [
+            *SOLVER,
+            ".control",
+            f"tran {MAX_STEP:.0e} {MAX_STEP:.0e} 0 {MAX_STEP:.0e}",
+            f"write {name}_op.raw",
+            "echo RUN_COMPLETE",
+            "quit",
+            ".endc",
+            ".end",
+        ]
+        spice.run("\n".join(lines) + "\n", self.folder, f"{name}_op", minutes=MINUTES)
+        raw = self.folder / f"{name}_op.raw"
+        _, state = spacing.read_state(raw, 0.0)
+        os.remove(raw)
+        return state
 
     # Reading a run
 
@@ -304,7 +415,8 @@ class Bench:
         for band in (1, 2, 3):
             steps += [(ends[-1], band - 1), (ends[-1] + 10e-12, band)]
             ends.append(ends[-1] + dwells[band])
-        wave = self.deck("bands", steps, vref_sr, ends[-1], guess=self.pump_guess(vref_sr, ICP_BY_BAND[0]))
+        wave = self.deck("bands", steps, vref_sr, ends[-1], guess=self.pump_guess(vref_sr, ICP_BY_BAND[0]),
+                         cold=True)
         t = wave["time"]
         ref = spacing.rising(t, wave["v(ref)"], self.vdd / 2)
         fb = spacing.rising(t, wave["v(fb)"], self.vdd / 2)
@@ -328,7 +440,7 @@ class Bench:
         """Cold run of the unseeded line at one VCTRL: its figures, and the state to start the seeds from."""
         stop = self.stop_after(SETTLE + GUARD * self.period + self.period)
         wave = self.deck(name, band, vctrl, stop, pden=PDEN_AT, ic={"vreg": vreg_guess},
-                         guess=self.pump_guess(vctrl, ICP_BY_BAND[band]), snapshot=True)
+                         guess=self.pump_guess(vctrl, ICP_BY_BAND[band]), snapshot=True, cold=True)
         figures = self.point(wave, SETTLE + GUARD * self.period, vctrl)
         state = spacing.read_state(self.folder / f"{name}.raw", figures["first"] - GUARD * self.period)
         os.remove(self.folder / f"{name}.raw")
@@ -341,6 +453,7 @@ class Bench:
         moment, values = state
         ic = {node: value for node, value in values.items() if not free_node(node)}
         ic["vreg"] = values["vreg"] + vreg_shift
+        ic.update({"vctrlhi": vctrl, "vctrlsr": vctrl})
 
         # The pump and bias nodes start from the nominal state as a guess, or the operating point needs gmin stepping
         guess = {node: value for node, value in values.items() if free_node(node) and node not in SOURCES}
@@ -360,7 +473,20 @@ class Bench:
 
 
 
-SOURCES = {"vdd", "b0", "b1", "icp0", "icp1", "pden", "cksrc", "vctrl", "0"}
+SOURCES = {"vdd", "vddl", "b0", "b1", "icp0", "icp1", "pden", "cksrc", "vctrl", "0"}
+
+# A 1 Gohm shunt on every node lets the operating point converge at ss_cold, where the PFD's reset flops leave
+# nodes that no leakage defines. It moves no charge that a period can see.
+SOLVER = ("* solver", ".options method=trap rshunt=1e9 klu")
+
+
+def cards(ic, guess):
+    """.ic and .nodeset lines, six nodes a line."""
+    lines = []
+    for card, values in ((".ic", ic), (".nodeset", guess)):
+        items = [f"v({node})={value:.6f}" for node, value in (values or {}).items()]
+        lines += [f"{card} " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+    return lines
 
 
 def free_node(node):

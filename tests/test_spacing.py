@@ -108,6 +108,26 @@ def test_seeded_copy_renames_and_offsets():
     assert "nfin=1 delvtrand=0.000000" in text
 
 
+def test_element_lines_in_asked_order():
+    print("pick the rail filter out of its cell")
+    found = spacing.parse_cells((CASES / "spacing_rail_filter.sp").read_text())
+    lines = spacing.element_lines(found, "dll", ("crailsr", "rrailhi", "rrailsr"))
+    assert lines == ["crailsr vctrlsr 0 {10f*cspread}", "rrailhi vctrl vctrlhi {1meg*rspread}",
+                     "rrailsr vctrl vctrlsr {1meg*rspread}"]
+
+
+def test_element_lines_fail_on_a_missing_element_or_cell():
+    print("ask for elements that are not there")
+    found = spacing.parse_cells((CASES / "spacing_rail_filter.sp").read_text())
+    with pytest.raises(ValueError, match="crailhx"):
+        spacing.element_lines(found, "dll", ("rrailhi", "crailhx"))
+    with pytest.raises(ValueError, match="no pt_dll"):
+        spacing.element_lines(found, "pt_dll", ("rrailhi",))
+    garbled = (CASES / "spacing_rail_filter.sp").read_text().replace(".ends dll", "")
+    with pytest.raises(ValueError, match="no .ends"):
+        spacing.parse_cells(garbled)
+
+
 # Measurements
 
 def test_tap_spacing_known_answer_and_sign():

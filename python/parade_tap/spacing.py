@@ -158,6 +158,21 @@ def seeded_copy(cells, cell, path, offsets, seeded, out):
     return name
 
 
+def element_lines(cells, cell, names):
+    """Named element lines of a cell in lower case, with VSS as node 0, in the order asked."""
+    if cell not in cells:
+        raise ValueError(f"the netlist has no {cell}")
+    found = {}
+    for line in cells[cell].lines:
+        words = line.lower().split()
+        if words[0] in names:
+            found[words[0]] = " ".join("0" if word == "vss" else word for word in words)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{cell} has no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
 # Edges and figures of one window
 
 def rising(t, signal, level=0.0):
