@@ -68,7 +68,7 @@ MINUTES = 10
 # Loads of the seeded blocks in pt_dll that the line drives outside its core
 #   CK      logic clock divider, clock-loss detector, monitor sampler clock
 #   CKB     monitor sampler clock
-#   CKOUT   monitor sampler input (the lane interpolator stands for every lane)
+#   CKOUT   monitor sampler input
 #   REF     alive divider
 #   FB      FB divider, with the same load as REF
 #   VREG    low rail sampler
@@ -126,8 +126,8 @@ def load_start(vdd, vctrl, state):
         nodes[out] = 0.0
 
     # Detector ramps start cleared, so that the detector does not kick VBP, which the pump shares
-    inside = {"ckn": 0.0 if state["ck"] > vdd / 2 else vdd, "ra": 0.0, "rb": 0.0, "sa": vdd, "sb": vdd, "ta": vdd, "tb": vdd,
-              "nx": 0.0}
+    inside = {"ckn": 0.0 if state["ck"] > vdd / 2 else vdd, "ra": 0.0, "rb": 0.0, "sa": vdd, "sb": vdd,
+              "ta": vdd, "tb": vdd, "nx": 0.0}
     nodes.update({f"xckdet.{name}": value for name, value in inside.items()})
     nodes["ckloss"] = 0.0
     return nodes
@@ -208,8 +208,8 @@ class Bench:
              snapshot=False, extra=(), cold=False):
         """One transient of the line with every load of pt_dll, VCTRL held by a source.
 
-        A cold run takes its operating point from the deck without the dividers, detector and samplers, and starts
-        from it with uic and those loads at rest.
+        A cold run solves its operating point without the dividers, detector and samplers, whose flops and latches
+        leave it several solutions, and then holds every node there through .ic with those loads at rest.
         """
         vdd = self.vdd
         copies = []
@@ -287,7 +287,7 @@ class Bench:
             *(f"Cw{node} {node} 0 {{0.15f*wire}}" for node in LOAD_WIRES),
             "",
         ]
-        start = ""
+        # Hold every node at the operating point without the loads, and the loads at rest
         if cold:
             ic = self.unloaded_state(name, head, ic, guess)
             ic.update(load_start(vdd, vctrl, ic))
@@ -301,7 +301,7 @@ class Bench:
         lines += [
             *SOLVER,
             ".control",
-            f"tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}{start}",
+            f"tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(vectors),
