@@ -1,6 +1,6 @@
 # phase_spacing
 
-The specification allows a spacing error of at most 4 ps, the worst of all eight spacings (P7 to the next P0 included) over the fixed-seed mismatch run, at every corner and at 2.4 and 3.2 GHz. The spacing bench (benches/spacing.py) draws delvtrand with a sigma of 20 mV / sqrt(nfin) on every device of the regulator, the line, the tap buffers, the restorers, the PFD and the pump, for the numpy seeds 1 to 20. Each seed is taken in the band that the search accepts for it and at the VCTRL where its pump charge per period is zero, so its own restorer, PFD and pump offsets set the static phase error that lands on the wrap spacing. Spacings are read on the tap lines PH and NH with the restorers, samplers and lane interpolator as loads. Every figure on this page comes from the schematic.
+The specification allows a spacing error of at most 4 ps, the worst of all eight spacings (P7 to the next P0 included) over the fixed-seed mismatch run, at every corner and at 2.4 and 3.2 GHz. The spacing bench (benches/spacing.py) draws delvtrand with a sigma of 20 mV / sqrt(nfin) on every device of the regulator, the line, the tap buffers, the restorers, the PFD and the pump, for the numpy seeds 1 to 20. Each seed is taken in the band that the search accepts for it and at the VCTRL where its pump charge per period is zero, so its own restorer, PFD and pump offsets set the static phase error that lands on the wrap spacing. Spacings are read on the tap lines PH and NH with every load that pt_dll puts on the seeded blocks (Full loads of pt_dll). Every figure on this page comes from the schematic.
 
 ## How the bench finds a seed's lock
 
@@ -28,7 +28,7 @@ Every figure in the table comes from the schematic and from the command
 
 with the bench before and after the change. The CPU reads depend on the load of the machine. An earlier run at tt of the same bench, with 60 ps instead of 30 ps of room for the FB edge, took 230 s, and its band staircase took 32 s against 44 s in the run of the table. At ss_cold and 2.4 GHz the bench after the change gave 39.88 ps in 337 s (`--at fin_ghz=2.4`). That point was not run on the bench just before the change, so the 28.52 ps of attempt 2 below, which ran on an earlier version of the bench, is no reference for it. The other 2.4 GHz points were not rerun.
 
-On the pump of attempt 3 the bench took 233.5 s at tt and 3.2 GHz and 248.1 s at ss_cold and 3.2 GHz (Attempt 3 below). The bench still lacks the dividers, the clock-loss detector, the monitor sampler and the rail samplers that pt_dll hangs on CK, REF, FB, VREG and VCTRL. With them its cold runs found no operating point (Spacing bench finds no operating point with the full loads), so the bench runs on its earlier loads, and it was not cut to 200 s a point either.
+On the pump of attempt 3 the bench took 233.5 s at tt and 3.2 GHz and 248.1 s at ss_cold and 3.2 GHz (Attempt 3 below). These runs lacked the dividers, the clock-loss detector, the monitor sampler and the rail samplers that pt_dll hangs on CK, REF, FB, VREG and VCTRL, which the bench has carried since (Full loads of pt_dll).
 
 A 4 ps step cap was tried on the first run of seed 10 at tt and 3.2 GHz. It moved the restored D - T by 0.35 ps and the pump charge by 0.066 fC, about 1 ps of lock skew, so the cap stays at 2 ps. On the same run, ending the charge window 0.3 period after the FB edge instead of half a period changed the charge by 0.006 fC (0.0004 fC on the second run), and KLU gave the same waveform as the default solver to within 1e-7 ps.
 
@@ -160,6 +160,36 @@ The stronger idle buffer raised the transistor loop's bandwidth at 2.4 GHz past 
 | CPU | 237 s | 260 s |
 
 Both come from `signoff sim benches/outside_ci.toml spacing --corner CORNER --at fin_ghz=3.2 --out /tmp/pt/s8/rep/spacing_CORNER_3.2 -j 1` on commit 7b49401 (schematic). The loop bench at all six points on the same pump gave locked 1 everywhere and bandwidths of 93.7, 76.1, 96.1, 67.2, 101.2 and 62.2 MHz (tt, ss_cold, ff_hot at 2.4 and 3.2 GHz), within 0.3 MHz of the pump of attempt 2 in the runs of doc/attempts/loop_bandwidth_low.md except at ff_hot, where they gave 101.2 against 113.2 MHz at 2.4 GHz and 62.2 against 63.1 MHz at 3.2 GHz (`--out /tmp/pt/s8/rep/loop_CORNER_F`).
+
+## Full loads of pt_dll
+
+The bench now carries every load that pt_dll hangs on the seeded blocks:
+
+| Node | Load |
+|---|---|
+| CK | Logic clock divider (pt_div8), clock-loss detector (pt_ckdet), monitor sampler clock |
+| CKB | Monitor sampler clock |
+| CKOUT | Monitor sampler input (pt_sampler_n) |
+| REF, FB | First stage of the alive and FB dividers (pt_div8) |
+| VREG | Low rail sampler (pt_sampler) |
+| VCTRL | High and search rail samplers (pt_sampler_n) through their 1 MΩ and 10 fF filters, read from pt_dll |
+
+The second dividers of the alive and FB chains load only the first ones and are left out. The loads take their own VDD source, so the supply note still covers the line, pump and bias. The cold runs solve their operating point without the loads and then hold every node there, with the loads at rest (Spacing bench finds no operating point with the full loads). Seeds, sigma, device groups and the lock rule are unchanged.
+
+| Point | error_ps before | error_ps with the loads | Worst seed and spacing | CPU with the loads |
+|---|---|---|---|---|
+| tt, 2.4 GHz | 9.84 | 9.705 | seed 10, P2 to P3 | 373 s |
+| tt, 3.2 GHz | 7.83 | 8.215 | seed 9, P7 to P0 | 321 s (286 s alone) |
+| ss_cold, 2.4 GHz | 13.59 | 13.51 | seed 10, P2 to P3 | 392 s (359 s alone) |
+| ss_cold, 3.2 GHz | 13.00 | 13.20 | seed 15, P7 to P0 | 337 s |
+| ff_hot, 2.4 GHz | 11.46 | 12.25 | seed 2, P7 to P0 | 437 s |
+| ff_hot, 3.2 GHz | 9.47 | 9.924 | seed 9, P7 to P0 | 338 s |
+
+The figures before come from the CI run of dd1d1da. The figures with the loads come from the schematic and from
+
+    signoff sim signoff/parade_tap.toml spacing --corner CORNER --at fin_ghz=F --out /tmp/pt/spacingloads/six_CORNER_F -j 1
+
+on commit 91733c1, with the six points run side by side. The figures alone come from the same command run by itself, two points at a time, on commit 9064412, whose bench differs only in comments and layout. The loads moved the worst spacing by -0.14 to +0.79 ps. Every point now takes more than the 300 s of CPU budgeted a point, because each of the 40 warm runs costs about a quarter more with the loads (5.2 s against 4.2 s at tt and 3.2 GHz, 6.5 s at ss_cold and 2.4 GHz). The CPU of the side-by-side runs reads higher than that of single runs, by 35 s at tt and 3.2 GHz.
 
 ## What the limit would need
 
