@@ -29,7 +29,7 @@ First reading
      - The ripple budget took one K_DL, but K_DL reaches 4 to 9 ns/V near VREG_LO.
      - blocks ripple jitter
      - VREG/VDD transfer at most 0.02 at the largest K_DL in use, follower at no more than 3 µA a fin.
-     - ``ripple.added_pp_ps`` of 1.63 to 2.18 ps at the six loop points, the worse of the lock point and the lowest lock VREG that the search allows, with about 0.4 mV of VREG ripple at tt (ripple bench, CI run of dd1d1da).
+     - ``ripple.added_pp_ps`` of 1.63 to 2.18 ps at the six loop points, the worse of the lock point and the lowest lock VREG that the search allows, with about 0.4 mV of VREG ripple at tt (ripple bench, CI run of 9e49ce2).
    * - R4
      - A kit flip-flop PFD has a 50 to 75 ps reset overlap, which with 3 % pump mismatch gives 2 ps.
      - risks static error
@@ -49,7 +49,7 @@ First reading
      - A static error e lands on the wrap spacing as 7e/8.
      - blocks spacing
      - Static error budget of 2 ps, and all eight spacings measured in the locked loop.
-     - ``loop.spacing_error_ps``, P7 to the next P0 included: 0.62 to 1.96 ps at the six loop points (loop bench, CI run of dd1d1da).
+     - ``loop.spacing_error_ps``, P7 to the next P0 included: 0.62 to 1.96 ps at the six loop points (loop bench, CI run of 9e49ce2).
    * - R8
      - Rail comparators with 4-fin inputs decide at their threshold one part in five.
      - risks range
@@ -74,12 +74,12 @@ First reading
      - The mismatch budget did not fit the power budget.
      - blocks spacing
      - One spacing sigma of 1 ps for line and tap buffers, about 230 fins a device.
-     - ``spacing.error_ps`` of 7.8 to 13.6 ps over 20 seeds at the six points (spacing bench, CI run of dd1d1da), after the line was sized for matching and the pump's replica made a full copy of its main source and sink; the record's analysis puts the limit at about nine times the line area and four to five times the pump current, beyond the power row (pending, doc/attempts/phase_spacing.md).
+     - ``spacing.error_ps`` of 8.2 to 13.5 ps over 20 seeds at the six points (spacing bench, CI run of 9e49ce2), after the line was sized for matching and the pump's replica made a full copy of its main source and sink; the record's analysis puts the limit at about nine times the line area and four to five times the pump current, beyond the power row (pending, doc/attempts/phase_spacing.md).
    * - R13
      - VL sat below the follower's V_GS, so the line was dead at VL.
      - risks range
      - RAILLO compares VREG with VREG_LO, and VL = V_GS + VREG_LO.
-     - ``tuning.vl_v`` and ``tuning.vh_v``: 0.459 to 0.640 V at tt, 0.494 to 0.605 V at ss_cold, 0.407 to 0.675 V at ff_hot. ``tuning.overlap_pct`` over the windows that the search accepts: 21.4 % at tt, 49.5 % at ss_cold, 6.3 % at ff_hot (pending) (CI run of dd1d1da).
+     - ``tuning.vl_v`` and ``tuning.vh_v``: 0.459 to 0.640 V at tt, 0.494 to 0.605 V at ss_cold, 0.407 to 0.675 V at ff_hot. ``tuning.overlap_pct`` over the windows that the search accepts: 21.4 % at tt, 49.5 % at ss_cold, 6.3 % at ff_hot (pending) (CI run of 9e49ce2).
    * - R14
      - Tap edges too sharp for a linear blend at 2.4 GHz.
      - blocks INL
@@ -157,22 +157,22 @@ The first closed loop was read with its netlists, benches, sign-off run and wave
      - S at lock spans 3.6 to 12.3 /V, I_cp follows pt_bias and C_loop follows cspread, so a pump current set by band alone gave 50.5 MHz at ss_cold and 3.2 GHz.
      - blocks bandwidth
      - Δ_SR of 0.267 VDD lifts the lock point, and pump codes of 56, 68, 76 and 88 µA with ICP by band 2, 3, 3, 2 set each corner's bands apart, chosen with the model. The pump reference that follows C_loop and the input frequency is not built yet.
-     - ``loop.bandwidth_mhz`` of 62.2 to 101.2 MHz at the six loop points with the rail filter on 1 MΩ and 10 fF (CI run of dd1d1da). ``model.bw_min_mhz`` and ``model.bw_max_mhz``: 84.5 to 103.7 MHz at tt, 64.0 to 100.0 MHz at ss_cold, 77.4 to 105.6 MHz at ff_hot (model bench, same run). A stronger pump idle buffer lifted the 2.4 GHz points past 120 MHz and was not kept (doc/failures/pump-idle-buffer-bandwidth.md).
+     - ``loop.bandwidth_mhz`` of 62.2 to 101.2 MHz at the six loop points with the rail filter on 1 MΩ and 10 fF (CI run of 9e49ce2). ``model.bw_min_mhz`` and ``model.bw_max_mhz``: 84.5 to 103.7 MHz at tt, 64.0 to 100.0 MHz at ss_cold, 77.4 to 105.6 MHz at ff_hot (model bench, same run). A stronger pump idle buffer lifted the 2.4 GHz points past 120 MHz and was not kept (doc/failures/pump-idle-buffer-bandwidth.md).
    * - F2
      - Threshold mismatch moves a stage by a tenth of its delay, 5.5 ps sigma at tt and 2.4 GHz.
      - blocks spacing
      - Raise the lock VREG (F3), rank the devices, size from the spacing bench within the power budget.
-     - ``spacing.error_ps`` of 7.8 to 13.6 ps over 20 seeds at the six points (spacing bench, CI run of dd1d1da, pending). The ranking put the pump's replica first, then the stage inverters and the tap buffers; the line was sized in two steps and the replica made a full copy of the main source and sink (doc/attempts/phase_spacing.md).
+     - ``spacing.error_ps`` of 8.2 to 13.5 ps over 20 seeds at the six points (spacing bench, CI run of 9e49ce2, pending). The ranking put the pump's replica first, then the stage inverters and the tap buffers; the line was sized in two steps and the replica made a full copy of the main source and sink (doc/attempts/phase_spacing.md).
    * - F3
      - Bands 0 to 2 were accepted once VREG cleared VREG_LO + 30 mV, so tt at 3.2 GHz locked 4 mV above that threshold.
      - blocks F1, F2, ripple
      - RAILSR on VCTRL against VREFSR = VDD - Δ_SR with Δ_SR = 0.267 VDD (187 mV at tt), read only during the search; the rail samplers read VCTRL through a 10 ns filter.
-     - The model's table of band and lock point by frequency and corner (doc/control.md): lock VCTRL of 0.530 and 0.568 V in band 0 at ss_cold, 0.538 and 0.540 V at tt, 0.427 and 0.495 V in band 3 at ff_hot (loop bench, CI run of dd1d1da). ``ripple.added_pp_ps`` at the lowest lock VREG: 1.63 to 2.18 ps.
+     - The model's table of band and lock point by frequency and corner (doc/control.md): lock VCTRL of 0.530 and 0.568 V in band 0 at ss_cold, 0.538 and 0.540 V at tt, 0.427 and 0.495 V in band 3 at ff_hot (loop bench, CI run of 9e49ce2). ``ripple.added_pp_ps`` at the lowest lock VREG: 1.63 to 2.18 ps.
    * - F4
      - The loop took 848 to 1366 s a point and the sign-off ran past its time-outs.
      - blocks landing
      - The loop bench drops its tuning sweeps, takes its band from the fitted model, runs at a 2 ps step (checked against 1 ps at tt), and fits the bandwidth from the settling. Each bench's time-out is three times its measured CPU, and .ci/run prints the CPU of the whole run.
-     - ``loop.cpu_s`` of 364 to 422 s a point, still over the 300 s aim (doc/attempts/loop_cpu.md, pending as loop_cpu); 151 core-minutes for the whole CI run of dd1d1da.
+     - ``loop.cpu_s`` of 364 to 422 s a point, still over the 300 s aim (doc/attempts/loop_cpu.md, pending as loop_cpu); 151 core-minutes for the whole CI run of 9e49ce2.
    * - F5
      - The loop bench chose its band by its own sweep and found none at ff_hot and 2.4 GHz.
      - blocks lock
@@ -187,7 +187,7 @@ The first closed loop was read with its netlists, benches, sign-off run and wave
      - Band 3 at ss_cold exceeds the 2.4 GHz period at VH, so the tuning bench measured one point.
      - blocks overlap
      - The line deck of the model fit sums the eight stage delays, so a delay over one period is measured directly.
-     - ``tuning.overlap_pct`` of 49.5 % at ss_cold, where every band is measured on a slower clock with VREG held where the 2.4 GHz line stops passing edges, and the bench names each band so measured (CI run of dd1d1da). The same bench judges every corner over the windows the search accepts, which gives 6.3 % at ff_hot (pending, doc/attempts/band_overlap.md).
+     - ``tuning.overlap_pct`` of 49.5 % at ss_cold, where every band is measured on a slower clock with VREG held where the 2.4 GHz line stops passing edges, and the bench names each band so measured (CI run of 9e49ce2). The same bench judges every corner over the windows the search accepts, which gives 6.3 % at ff_hot (pending, doc/attempts/band_overlap.md).
    * - F8
      - The interpolator's one-sector INL is 3.4 ps with ideal taps at ff_hot and 2.4 GHz.
      - risks INL
@@ -215,7 +215,7 @@ Review of the revised plan
      - A search threshold on VREG cannot sit high at every corner, because the follower's V_GS moves by 60 mV.
      - blocks search at ss_cold
      - RAILSR compares VCTRL with VDD - Δ_SR, the model prints the least Δ_SR at each corner.
-     - The model accepts a band at every input frequency at every corner with Δ_SR between its least and greatest values (doc/control.md), and ``loop.locked`` = 1 at all six loop points (CI run of dd1d1da).
+     - The model accepts a band at every input frequency at every corner with Δ_SR between its least and greatest values (doc/control.md), and ``loop.locked`` = 1 at all six loop points (CI run of 9e49ce2).
    * - V2
      - PRESET at VDD saturated the pump's replica loop.
      - blocks lock from reset
@@ -225,7 +225,7 @@ Review of the revised plan
      - The spacing budget left no room for the static phase error.
      - blocks spacing
      - Static phase error at most 1 ps, spacing sigma at most 1.25 ps.
-     - ``loop.phase_error_ps`` of 0.64 to 1.53 ps at the six loop points (CI run of dd1d1da), above the 1 ps budget at three; ``spacing.error_ps`` of 7.8 to 13.6 ps (pending).
+     - ``loop.phase_error_ps`` of 0.64 to 1.53 ps at the six loop points (CI run of 9e49ce2), above the 1 ps budget at three; ``spacing.error_ps`` of 8.2 to 13.5 ps (pending).
    * - V4
      - The matching area may not fit the power budget.
      - risks power
@@ -235,4 +235,4 @@ Review of the revised plan
      - The CPU budget did not add up.
      - blocks landing
      - Each bench budgeted from its measured cost, the whole CI aimed at 120 core-minutes and printed by .ci/run.
-     - The CPU line of each CI run, and ``loop.cpu_s``: 151 core-minutes for the whole of .ci/run on a clean clone of dd1d1da, with loop points of 364 to 422 s against the 300 s aim (pending, doc/attempts/loop_cpu.md). The interp bench runs outside the sign-off configuration to hold the CI within 200 core-minutes.
+     - The CPU line of each CI run, and ``loop.cpu_s``: 151 core-minutes for the whole of .ci/run on a clean clone of 9e49ce2, with loop points of 364 to 422 s against the 300 s aim (pending, doc/attempts/loop_cpu.md). The interp bench runs outside the sign-off configuration to hold the CI within 200 core-minutes.

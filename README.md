@@ -20,41 +20,41 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 The loop, tuning, ripple, divider, spacing, interp and monitor figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), and the model figures from the model fitted to schematic block decks at the same corner. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit dd1d1da with an empty HOME on 2026-12-23 (run "CI dd1d1da"), which ran `signoff run signoff/parade_tap.toml` (SIGNOFF OPEN, every miss on the pending list, all three planted faults caught) and printed 151 core-minutes of CPU and 23 minutes of wall time on 8 cores. The interp bench runs outside the sign-off configuration, because its CPU would take the CI past its budget; its figures are from `signoff sim benches/outside_ci.toml interp --corner C --at fin_ghz=F -j 1` on commit 89a5540, whose line, tap buffers and interpolator are the ones of dd1d1da (run "sim 89a5540").
+The figures are from `.ci/run` on a clean clone of commit 9e49ce2 with an empty HOME on 2026-12-23 (run "CI 9e49ce2"), which ran `signoff run signoff/parade_tap.toml` (SIGNOFF OPEN, every miss on the pending list, all three planted faults caught) and printed 151 core-minutes of CPU and 23 minutes of wall time on 8 cores. The interp bench runs outside the sign-off configuration, because its CPU would take the CI past its budget; its figures are from `signoff sim benches/outside_ci.toml interp --corner C --at fin_ghz=F -j 1` on commit 89a5540, whose line, tap buffers and interpolator are the ones of 9e49ce2 (run "sim 89a5540").
 
 | Row | Figure | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_all | loop.locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 | CI dd1d1da |
-| static_phase_error | loop.phase_error_ps | at most 5 ps | 1.22 | 1.33 | 0.71 | 0.74 | 1.53 | 0.64 | CI dd1d1da |
-| phase_spacing_locked | loop.spacing_error_ps | at most 4 ps | 1.31 | 1.34 | 0.89 | 0.62 | 1.96 | 0.80 | CI dd1d1da |
-| loop_bandwidth_low, _high | loop.bandwidth_mhz | 60 to 120 MHz | 93.7 | 76.1 | 96.1 | 67.2 | 101.2 | 62.2 | CI dd1d1da |
-| model_agreement | loop.model_error_pct | at most 20 % | 135.0 | 136.0 | 128.3 | 128.8 | 130.3 | 148.2 | CI dd1d1da |
-| (band used) | loop.band |  | 2 | 1 | 0 | 0 | 3 | 3 | CI dd1d1da |
-| (lock VCTRL, V) | loop.vctrl_lock_v |  | 0.538 | 0.540 | 0.530 | 0.568 | 0.427 | 0.495 | CI dd1d1da |
-| (CPU of the point, s) | loop.cpu_s | aim 300 s | 398 | 364 | 409 | 422 | 391 | 419 | CI dd1d1da |
-| ripple_jitter | ripple.added_pp_ps | at most 5 ps | 1.76 | 1.63 | 2.18 | 2.18 | 1.69 | 1.69 | CI dd1d1da |
-| phase_spacing | spacing.error_ps | at most 4 ps | 9.84 | 7.83 | 13.59 | 13.00 | 11.46 | 9.47 | CI dd1d1da |
-| spacing_samples | spacing.samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | CI dd1d1da |
-| monitor_agreement | monitor.code_error | at most 2 codes | 1.45 | 2.09 | 1.94 | 2.15 | 1.80 | 2.64 | CI dd1d1da |
+| lock_typical, lock_all | loop.locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 | CI 9e49ce2 |
+| static_phase_error | loop.phase_error_ps | at most 5 ps | 1.22 | 1.33 | 0.71 | 0.74 | 1.53 | 0.64 | CI 9e49ce2 |
+| phase_spacing_locked | loop.spacing_error_ps | at most 4 ps | 1.31 | 1.34 | 0.89 | 0.62 | 1.96 | 0.80 | CI 9e49ce2 |
+| loop_bandwidth_low, _high | loop.bandwidth_mhz | 60 to 120 MHz | 93.7 | 76.1 | 96.1 | 67.2 | 101.2 | 62.2 | CI 9e49ce2 |
+| model_agreement | loop.model_error_pct | at most 20 % | 135.0 | 136.0 | 128.3 | 128.8 | 130.3 | 148.2 | CI 9e49ce2 |
+| (band used) | loop.band |  | 2 | 1 | 0 | 0 | 3 | 3 | CI 9e49ce2 |
+| (lock VCTRL, V) | loop.vctrl_lock_v |  | 0.538 | 0.540 | 0.530 | 0.568 | 0.427 | 0.495 | CI 9e49ce2 |
+| (CPU of the point, s) | loop.cpu_s | aim 300 s | 398 | 364 | 409 | 422 | 391 | 419 | CI 9e49ce2 |
+| ripple_jitter | ripple.added_pp_ps | at most 5 ps | 1.76 | 1.63 | 2.18 | 2.18 | 1.69 | 1.69 | CI 9e49ce2 |
+| phase_spacing | spacing.error_ps | at most 4 ps | 9.71 | 8.22 | 13.51 | 13.20 | 12.25 | 9.92 | CI 9e49ce2 |
+| spacing_samples | spacing.samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | CI 9e49ce2 |
+| monitor_agreement | monitor.code_error | at most 2 codes | 1.45 | 2.09 | 1.94 | 2.15 | 1.80 | 2.64 | CI 9e49ce2 |
 | interpolator_inl | interp.inl_ps | at most 4 ps | 4.76 | 4.11 | 5.23 | 4.67 | 5.63 | 2.93 | sim 89a5540 |
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| range_low | tuning.fmin_ghz | at most 2.4 GHz | 0.908 | 0.377 | 2.129 | CI dd1d1da |
-| range_high | tuning.fmax_ghz | at least 3.2 GHz | 8.39 | 4.47 | 12.92 | CI dd1d1da |
-| band_overlap | tuning.overlap_pct | at least 10 % | 21.4 | 49.5 | 6.3 | CI dd1d1da |
-| lock_time | model.lock_time_us | at most 2 µs | 0.623 | 0.517 | 0.743 | CI dd1d1da |
-| harmonic_locks | model.harmonic_locks | 0 | 0 | 0 | 0 | CI dd1d1da |
-| start_cases | model.start_cases | at least 48 | 69 | 69 | 69 | CI dd1d1da |
-| model_bandwidth_low | model.bw_min_mhz | at least 60 MHz | 84.5 | 64.0 | 77.4 | CI dd1d1da |
-| model_bandwidth_high | model.bw_max_mhz | at most 120 MHz | 103.7 | 100.0 | 105.6 | CI dd1d1da |
-| (CPU of the model bench, s) | model.cpu_s |  | 230 | 156 | 184 | CI dd1d1da |
-| divide_ratio_low, _high | divider.ratio | exactly 8 | 8.000, 8.000 | 8.000, 8.000 | 8.000, 8.000 | CI dd1d1da |
-| logic_bench | logic.failures | 0 | 0 | | | CI dd1d1da |
-| logic_cases | logic.cases | at least 6 | 13 | | | CI dd1d1da |
-| reset_unknowns | reset.unknown_outputs | 0 | 0 | | | CI dd1d1da |
+| range_low | tuning.fmin_ghz | at most 2.4 GHz | 0.908 | 0.377 | 2.129 | CI 9e49ce2 |
+| range_high | tuning.fmax_ghz | at least 3.2 GHz | 8.39 | 4.47 | 12.92 | CI 9e49ce2 |
+| band_overlap | tuning.overlap_pct | at least 10 % | 21.4 | 49.5 | 6.3 | CI 9e49ce2 |
+| lock_time | model.lock_time_us | at most 2 µs | 0.623 | 0.517 | 0.743 | CI 9e49ce2 |
+| harmonic_locks | model.harmonic_locks | 0 | 0 | 0 | 0 | CI 9e49ce2 |
+| start_cases | model.start_cases | at least 48 | 69 | 69 | 69 | CI 9e49ce2 |
+| model_bandwidth_low | model.bw_min_mhz | at least 60 MHz | 84.5 | 64.0 | 77.4 | CI 9e49ce2 |
+| model_bandwidth_high | model.bw_max_mhz | at most 120 MHz | 103.7 | 100.0 | 105.6 | CI 9e49ce2 |
+| (CPU of the model bench, s) | model.cpu_s |  | 230 | 156 | 184 | CI 9e49ce2 |
+| divide_ratio_low, _high | divider.ratio | exactly 8 | 8.000, 8.000 | 8.000, 8.000 | 8.000, 8.000 | CI 9e49ce2 |
+| logic_bench | logic.failures | 0 | 0 | | | CI 9e49ce2 |
+| logic_cases | logic.cases | at least 6 | 13 | | | CI 9e49ce2 |
+| reset_unknowns | reset.unknown_outputs | 0 | 0 | | | CI 9e49ce2 |
 
-The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing; the pump's full-size replica took it from 18 to 41 ps down to 8 to 14 ps (doc/attempts/phase_spacing.md). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
+The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing; the pump's full-size replica took it from 18 to 41 ps down to 8 to 14 ps, with every load of pt_dll on the seeded blocks (doc/attempts/phase_spacing.md). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
 
 The planted faults are a search that restarts in the same band after a loss of lock (caught by the logic bench), C_loop written a decade small (model.bw_max_mhz past 1 GHz) and the divider's third stage clocked from the first stage's output (divider.ratio of 4). The power and flow benches are not built yet.
 

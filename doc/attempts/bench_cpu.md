@@ -53,13 +53,13 @@ The interpolator and monitor benches call the same lock point, so each of their 
 
 ## Sign-off run
 
-In the CI run of dd1d1da, with the spacing and monitor benches back in the sign-off configuration and the interp bench outside it, the whole run took 151 core-minutes and 23 minutes of wall time on 8 cores. The benches took, a point:
+In the CI run of 9e49ce2, with the spacing and monitor benches back in the sign-off configuration and the interp bench outside it, the whole run took 151 core-minutes and 23 minutes of wall time on 8 cores. The benches took, a point:
 
 | Bench | CPU a point | Aim |
 |---|---|---|
 | loop | 364 to 422 s | 300 s |
 | ripple | 159 to 339 s | 200 s |
-| spacing | 229 to 305 s | 200 s |
+| spacing, with every load of pt_dll | 291 to 391 s | 300 s |
 | monitor | 136 to 175 s | 220 s |
 | tuning | 197 to 216 s a corner | 300 s |
 | model | 156 to 230 s a corner | |

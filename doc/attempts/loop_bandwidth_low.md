@@ -43,4 +43,4 @@ Attempt 6 met the row at all three 3.2 GHz points, but by 0.2 MHz at ff_hot, so 
 
 ## Sign-off run
 
-With the filter on 1 MΩ and 10 fF and the pump's full-size replica, the CI run of dd1d1da gave 93.7, 76.1, 96.1, 67.2, 101.2 and 62.2 MHz (tt, ss_cold, ff_hot at 2.4 and 3.2 GHz, schematic), with every point locked, so the row is met at all six points. ff_hot at 3.2 GHz keeps 2.2 MHz of margin.
+With the filter on 1 MΩ and 10 fF and the pump's full-size replica, the CI run of 9e49ce2 gave 93.7, 76.1, 96.1, 67.2, 101.2 and 62.2 MHz (tt, ss_cold, ff_hot at 2.4 and 3.2 GHz, schematic), with every point locked, so the row is met at all six points. ff_hot at 3.2 GHz keeps 2.2 MHz of margin.

@@ -191,6 +191,8 @@ The figures before come from the CI run of dd1d1da. The figures with the loads c
 
 on commit 91733c1, with the six points run side by side. The figures alone come from the same command run by itself, two points at a time, on commit 9064412, whose bench differs only in comments and layout. The loads moved the worst spacing by -0.14 to +0.79 ps. Every point now takes more than the 300 s of CPU budgeted a point, because each of the 40 warm runs costs about a quarter more with the loads (5.2 s against 4.2 s at tt and 3.2 GHz, 6.5 s at ss_cold and 2.4 GHz). The CPU of the side-by-side runs reads higher than that of single runs, by 35 s at tt and 3.2 GHz.
 
+The sign-off run of 9e49ce2 (`.ci/run` on a clean clone) gave the same six figures with the loads: 9.705, 8.215, 13.51, 13.20, 12.25 and 9.924 ps (tt, ss_cold, ff_hot at 2.4 and 3.2 GHz), for 291 to 391 s of CPU a point.
+
 ## What the limit would need
 
 The 4 ps limit applies to the worst of 160 spacings (20 seeds, 8 spacings each). The seven spacings inside the line carry the line's own mismatch, and the wrap spacing adds 7/8 of the static phase error. The worst of 160 samples lies near 2.8 sigma and the worst of 20 near 2.2 sigma, so the limit needs a line sigma of at most 1.25 ps (the architecture's budget, 3.5 ps at 2.8 sigma), and then a static sigma σ_s with 2.2 × sqrt(1.25² + (0.875 σ_s)²) ≤ 4 ps, which is σ_s ≤ 1.46 ps.
