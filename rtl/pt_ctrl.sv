@@ -42,6 +42,8 @@ module pt_ctrl
   localparam logic [3:0] ADDR_MON_FIRST   = 4'h9;
   localparam logic [3:0] ADDR_MON_COUNT   = 4'hA;
   localparam logic [3:0] ADDR_MON_CODE    = 4'hB;
+  localparam logic [3:0] ADDR_MON_ONES    = 4'hC;
+  localparam logic [3:0] ADDR_MON_BELOW   = 4'hD;
 
   localparam int TIMER_BITS = $clog2(PRESET_CYCLES_POWER_UP > 255 ? PRESET_CYCLES_POWER_UP + 1 : 256);
   localparam int RESTART_BITS = $clog2(LOL_RESTARTS_TO_FAIL + 1);
@@ -72,6 +74,32 @@ module pt_ctrl
 
   assign register_rst_n = register_sync[1];
   assign sequence_rst_n = sequence_sync[1];
+
+  // Synchronise the flags into CLKDIV
+  // None of the samplers decides in this clock domain with margin (RAILHI and RAILSR decide just after
+  // the rising edge), so every flag takes two flip-flops and the same latency.
+  localparam int FLAG_BITS   = 8;
+  localparam int SYNC_STAGES = 2;
+
+  logic [FLAG_BITS-1:0] flag_meta;
+  logic [FLAG_BITS-1:0] flag_sync;
+  logic [2:0]           hl_sync;
+  logic                 railhi_sync;
+  logic                 railsr_sync;
+  logic                 raillo_sync;
+  logic                 alive_sync;
+  logic                 mon_sync;
+
+  always_ff @(posedge clk or negedge sequence_rst_n)
+    if (!sequence_rst_n) begin
+      flag_meta <= '0;
+      flag_sync <= '0;
+    end else begin
+      flag_meta <= {mon, alive, raillo, railsr, railhi, hl};
+      flag_sync <= flag_meta;
+    end
+
+  assign {mon_sync, alive_sync, raillo_sync, railsr_sync, railhi_sync, hl_sync} = flag_sync;
 
   // Register file
   logic       band_override;
@@ -130,7 +158,6 @@ module pt_ctrl
   logic [RESTART_BITS-1:0] restarts;
   logic                    locked;
   logic                    lol_sticky;
-  logic                    failed;
   logic                    alive_last;
   logic [7:0]              alive_age;
 
@@ -138,10 +165,12 @@ module pt_ctrl
   logic alive_ok;
   logic check_good;
   logic lol_clear;
+  logic restart;
+  logic fail;
 
-  assign band_rejected = SEARCH_ON_RAILLO[band_search] ? raillo : railsr;
+  assign band_rejected = SEARCH_ON_RAILLO[band_search] ? raillo_sync : railsr_sync;
   assign alive_ok      = alive_age < 8'(ALIVE_WINDOW);
-  assign check_good    = hl == 3'b100 && !raillo && !railhi && alive_ok;
+  assign check_good    = hl_sync == 3'b100 && !raillo_sync && !railhi_sync && alive_ok;
   assign lol_clear     = (reg_read && reg_addr == ADDR_STATUS)
                       || (reg_store && reg_addr == ADDR_STATUS && reg_wdata[1]);
 
@@ -150,10 +179,38 @@ module pt_ctrl
       alive_last <= 1'b0;
       alive_age  <= 8'd0;
     end else begin
-      alive_last <= alive;
-      if (alive != alive_last)  alive_age <= 8'd0;
-      else if (alive_age != '1) alive_age <= alive_age + 8'd1;
+      alive_last <= alive_sync;
+      if (alive_sync != alive_last) alive_age <= 8'd0;
+      else if (alive_age != '1)     alive_age <= alive_age + 8'd1;
     end
+
+  // Decide restarts and failures
+  always_comb begin
+    restart = 1'b0;
+    fail    = 1'b0;
+    case (state)
+      SEARCHING:
+        if (timer <= 1) begin
+          if (railhi_sync) begin
+            fail    = band_search == 2'd0;
+            restart = band_search != 2'd0;
+          end else if (band_rejected && band_search == 2'd3) begin
+            fail = 1'b1;
+          end
+        end
+
+      TRACKING:
+        if ((railhi_sync && band_search == 2'd0) || (raillo_sync && band_search == 2'd3))
+          fail = 1'b1;
+        else if (!check_good)
+          restart = railhi_sync || bad_run + 9'd1 >= {1'b0, lol_checks};
+
+      default: ;
+    endcase
+
+    // Fail on the restart that reaches the limit
+    if (restart && restarts >= RESTART_BITS'(LOL_RESTARTS_TO_FAIL - 1)) fail = 1'b1;
+  end
 
   always_ff @(posedge clk or negedge sequence_rst_n)
     if (!sequence_rst_n) begin
@@ -165,16 +222,7 @@ module pt_ctrl
       bad_run     <= 8'd0;
       restarts    <= '0;
       locked      <= 1'b0;
-      lol_sticky  <= 1'b0;
-      failed      <= 1'b0;
-    end else begin : step
-      logic restart;
-      logic fail;
-
-      restart = 1'b0;
-      fail    = 1'b0;
-      if (lol_clear) lol_sticky <= 1'b0;
-
+    end else begin
       case (state)
         PRESETTING: begin
           // Follow the start band until the first search begins
@@ -191,16 +239,11 @@ module pt_ctrl
         SEARCHING: begin
           if (timer > 1) begin
             timer <= timer - 1'b1;
-          end else if (railhi) begin
-            fail    = band_search == 2'd0;
-            restart = band_search != 2'd0;
-          end else if (band_rejected && band_search == 2'd3) begin
-            fail = 1'b1;
-          end else if (band_rejected) begin
+          end else if (band_rejected && !railhi_sync && band_search != 2'd3) begin
             state       <= PRESETTING;
             band_search <= band_search + 2'd1;
             timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
-          end else begin
+          end else if (!band_rejected && !railhi_sync) begin
             state    <= TRACKING;
             good_run <= 8'd0;
             bad_run  <= 8'd0;
@@ -208,9 +251,7 @@ module pt_ctrl
         end
 
         TRACKING: begin
-          if ((railhi && band_search == 2'd0) || (raillo && band_search == 2'd3)) begin
-            fail = 1'b1;
-          end else if (check_good) begin
+          if (check_good) begin
             bad_run <= 8'd0;
             if (good_run != '1) good_run <= good_run + 8'd1;
             if (good_run + 9'd1 >= {1'b0, lock_checks}) begin
@@ -220,24 +261,18 @@ module pt_ctrl
           end else begin
             good_run <= 8'd0;
             if (bad_run != '1) bad_run <= bad_run + 8'd1;
-            restart = railhi || bad_run + 9'd1 >= {1'b0, lol_checks};
           end
         end
 
-        FAILED: begin
-          band_search <= 2'd0;
-          locked      <= 1'b0;
-        end
+        default: ;
       endcase
 
       // Restart the search in band 0 after a loss of lock
       if (restart) begin
         locked      <= 1'b0;
-        lol_sticky  <= 1'b1;
         band_search <= 2'd0;
         timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
-        if (restarts >= RESTART_BITS'(LOL_RESTARTS_TO_FAIL - 1)) fail = 1'b1;
-        else begin
+        if (!fail) begin
           state    <= PRESETTING;
           restarts <= restarts + 1'b1;
         end
@@ -248,9 +283,14 @@ module pt_ctrl
         state       <= FAILED;
         band_search <= 2'd0;
         locked      <= 1'b0;
-        failed      <= 1'b1;
       end
     end
+
+  // Keep LOL across CKLOSS until it is read
+  always_ff @(posedge clk or negedge register_rst_n)
+    if (!register_rst_n)  lol_sticky <= 1'b0;
+    else if (restart)     lol_sticky <= 1'b1;
+    else if (lol_clear)   lol_sticky <= 1'b0;
 
   // Monitor sweep
   logic       monitor_busy;
@@ -260,17 +300,23 @@ module pt_ctrl
   logic [6:0] monitor_code;
   logic [6:0] monitor_crossing;
   logic [7:0] monitor_left;
-  logic [7:0] monitor_timer;
+  logic [8:0] monitor_timer;
   logic [7:0] monitor_ones;
+  logic [7:0] monitor_last;
+  logic [7:0] monitor_before;
   logic       monitor_seen;
   logic       monitor_was_high;
   logic       monitor_start;
   logic [8:0] monitor_total;
   logic       monitor_high;
 
-  assign monitor_start = reg_store && reg_addr == ADDR_MON_CTRL && reg_wdata[0] && !monitor_busy;
-  assign monitor_total = {1'b0, monitor_ones} + 9'(mon);
-  assign monitor_high  = {monitor_total, 1'b0} >= 10'(MONITOR_SAMPLES);
+  // Wait the synchroniser out too, so that the count takes the same MON samples as the settling allows
+  localparam logic [8:0] MONITOR_WAIT = 9'(MONITOR_SETTLE_CYCLES + SYNC_STAGES);
+
+  assign monitor_start    = reg_store && reg_addr == ADDR_MON_CTRL && reg_wdata[0] && !monitor_busy;
+  assign monitor_total    = {1'b0, monitor_ones} + 9'(mon_sync);
+  assign monitor_high     = {monitor_total, 1'b0} >= 10'(MONITOR_SAMPLES);
+  assign monitor_was_high = {1'b0, monitor_last, 1'b0} >= 10'(MONITOR_SAMPLES);
 
   always_ff @(posedge clk or negedge sequence_rst_n)
     if (!sequence_rst_n) begin
@@ -281,10 +327,11 @@ module pt_ctrl
       monitor_code     <= 7'd0;
       monitor_crossing <= 7'd0;
       monitor_left     <= 8'd0;
-      monitor_timer    <= 8'd0;
+      monitor_timer    <= 9'd0;
       monitor_ones     <= 8'd0;
+      monitor_last     <= 8'd0;
+      monitor_before   <= 8'd0;
       monitor_seen     <= 1'b0;
-      monitor_was_high <= 1'b0;
     end else if (monitor_start) begin
       monitor_busy     <= monitor_count != 8'd0;
       monitor_done     <= monitor_count == 8'd0;
@@ -292,36 +339,43 @@ module pt_ctrl
       monitor_sampling <= 1'b0;
       monitor_code     <= monitor_first;
       monitor_left     <= monitor_count;
-      monitor_timer    <= 8'(MONITOR_SETTLE_CYCLES);
+      monitor_timer    <= MONITOR_WAIT;
+      monitor_last     <= 8'd0;
+      monitor_before   <= 8'd0;
       monitor_seen     <= 1'b0;
     end else if (monitor_busy) begin
       if (!monitor_sampling) begin
         // Wait for the interpolator to settle on the code
         if (monitor_timer <= 1) begin
           monitor_sampling <= 1'b1;
-          monitor_timer    <= 8'(MONITOR_SAMPLES);
+          monitor_timer    <= 9'(MONITOR_SAMPLES);
           monitor_ones     <= 8'd0;
         end else begin
-          monitor_timer <= monitor_timer - 8'd1;
+          monitor_timer <= monitor_timer - 9'd1;
         end
       end else if (monitor_timer > 1) begin
         monitor_ones  <= monitor_total[7:0];
-        monitor_timer <= monitor_timer - 8'd1;
-      end else if (monitor_seen && !monitor_was_high && monitor_high) begin
-        monitor_busy     <= 1'b0;
-        monitor_done     <= 1'b1;
-        monitor_found    <= 1'b1;
-        monitor_crossing <= monitor_code;
-      end else if (monitor_left <= 1) begin
-        monitor_busy <= 1'b0;
-        monitor_done <= 1'b1;
+        monitor_timer <= monitor_timer - 9'd1;
       end else begin
-        monitor_code     <= monitor_code + 7'd1;
-        monitor_left     <= monitor_left - 8'd1;
-        monitor_seen     <= 1'b1;
-        monitor_was_high <= monitor_high;
-        monitor_sampling <= 1'b0;
-        monitor_timer    <= 8'(MONITOR_SETTLE_CYCLES);
+        // Keep the counts of this code and the one before
+        monitor_last   <= monitor_total[7:0];
+        monitor_before <= monitor_last;
+
+        if (monitor_seen && !monitor_was_high && monitor_high) begin
+          monitor_busy     <= 1'b0;
+          monitor_done     <= 1'b1;
+          monitor_found    <= 1'b1;
+          monitor_crossing <= monitor_code;
+        end else if (monitor_left <= 1) begin
+          monitor_busy <= 1'b0;
+          monitor_done <= 1'b1;
+        end else begin
+          monitor_code     <= monitor_code + 7'd1;
+          monitor_left     <= monitor_left - 8'd1;
+          monitor_seen     <= 1'b1;
+          monitor_sampling <= 1'b0;
+          monitor_timer    <= MONITOR_WAIT;
+        end
       end
     end
 
@@ -352,7 +406,6 @@ module pt_ctrl
       odd      <= 4'b0001;
       weight   <= 16'd0;
       lock     <= 1'b0;
-      lol      <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
       band     <= band_next;
@@ -363,9 +416,13 @@ module pt_ctrl
       odd      <= odd_next;
       weight   <= weight_next;
       lock     <= locked;
-      lol      <= lol_sticky;
-      cal_fail <= failed;
+      cal_fail <= state == FAILED;
     end
+
+  // Drive LOL from the register domain, so that CKLOSS leaves it alone
+  always_ff @(posedge clk or negedge register_rst_n)
+    if (!register_rst_n) lol <= 1'b0;
+    else                 lol <= lol_sticky;
 
   // Read back
   logic [7:0] read_value;
@@ -379,11 +436,13 @@ module pt_ctrl
       ADDR_LOL_CHECKS:  read_value = lol_checks;
       ADDR_START_BAND:  read_value = {6'd0, start_band};
       ADDR_LANE:        read_value = {1'b0, lane_code};
-      ADDR_STATUS:      read_value = {1'b0, state, band, failed, lol_sticky, locked};
+      ADDR_STATUS:      read_value = {1'b0, state, band, state == FAILED, lol_sticky, locked};
       ADDR_MON_CTRL:    read_value = {5'd0, monitor_found, monitor_done, monitor_busy};
       ADDR_MON_FIRST:   read_value = {1'b0, monitor_first};
       ADDR_MON_COUNT:   read_value = monitor_count;
       ADDR_MON_CODE:    read_value = {1'b0, monitor_crossing};
+      ADDR_MON_ONES:    read_value = monitor_last;
+      ADDR_MON_BELOW:   read_value = monitor_before;
       default:          read_value = 8'd0;
     endcase
   end
