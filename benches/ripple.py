@@ -166,12 +166,22 @@ def main():
     print(f"ripple: corner {env['corner']}, {fin / 1e9:.1f} GHz, {RIPPLE_PP * 1e3:.0f} mV pp at "
           f"{RIPPLE_HZ / 1e6:.0f} MHz on VDD", flush=True)
 
-    # Find the lock point at the input and the lowest lock the search allows
+    # Find the lock point at the input
     points = {"lock": (lockpoint.lock_point(env, fin, folder / "lock"), fin)}
-    lowest = lockpoint.lowest_lock(env, fin, folder / "lock")
-    points["lowest"] = (lowest, lowest["f_lock_hz"])
-    print(f"ripple: VREFSR {lowest['vrefsr']:.4f} V, VREFLO {lowest['vreflo']:.4f} V, lowest lock bounded by "
-          f"{lowest['flag']}", flush=True)
+    lock = points["lock"][0]
+    print(f"ripple: VREFSR {lock['vrefsr']:.4f} V, VREFLO {lock['vreflo']:.4f} V", flush=True)
+
+    # The lowest lock that the search allows is a corner's point, not an input frequency's, so only the point at
+    # the top of the input range runs it. Below the top, the lock point is the figure.
+    f_range = lockpoint.input_range()
+    if ripple.carries_lowest(fin, f_range):
+        lowest = lockpoint.lowest_lock(env, fin, folder / "lock")
+        points["lowest"] = (lowest, lowest["f_lock_hz"])
+        print(f"ripple: lowest lock bounded by {lowest['flag']}", flush=True)
+        print("note: this point carries the corner's lowest lock for both input frequencies")
+    else:
+        print(f"note: the corner's lowest lock is carried by the {f_range[1] / 1e9:g} GHz point, so the figure here "
+              "is the lock point's")
 
     # Run each point with and without ripple
     results = {}

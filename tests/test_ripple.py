@@ -168,6 +168,25 @@ def test_worst_point_needs_numbers():
         ripple.worst_point({"lock": "garbled"})
 
 
+def test_only_the_top_of_the_range_carries_the_lowest_lock():
+    print("2.4 to 3.2 GHz range: 3.2 GHz carries the lowest lock, 2.4 and 2.8 GHz do not")
+    span = (2.4e9, 3.2e9)
+    assert ripple.carries_lowest(3.2e9, span)
+    assert not ripple.carries_lowest(2.4e9, span)
+    assert not ripple.carries_lowest(2.8e9, span)
+    assert not ripple.carries_lowest(3.2e9, (3.2e9, 4.0e9))
+
+
+def test_carrier_needs_a_frequency_and_a_range():
+    print("missing, negative and garbled frequencies, and a range in the wrong order")
+    for f_in in (None, -3.2e9, "garbled", math.nan):
+        with pytest.raises(ValueError):
+            ripple.carries_lowest(f_in, (2.4e9, 3.2e9))
+    for span in ((3.2e9, 2.4e9), (2.4e9,), (2.4e9, None)):
+        with pytest.raises(ValueError):
+            ripple.carries_lowest(3.2e9, span)
+
+
 def test_deck_carries_20_mv_pp_at_100_mhz_on_one_copy_only():
     print("deck with the ripple source and both copies")
     text = bench.deck({"header": "h.sp", "netlist": "n.sp", "vdd": 0.7}, 1, 0.5354, 3.2e9, 12e-9, "out.txt")

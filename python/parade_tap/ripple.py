@@ -113,6 +113,17 @@ def line_delay(t, tap0, tap8, start):
     return float(np.median(launched))
 
 
+def carries_lowest(f_in_hz, f_range):
+    """True when the point at f_in_hz runs the corner's lowest lock: the top of the input range does."""
+    f_in_hz = measure.as_scalar(f_in_hz, "input frequency", positive=True)
+    if len(f_range) != 2:
+        raise ValueError(f"the input range needs a lowest and a highest frequency, got {len(f_range)} values")
+    low, high = (measure.as_scalar(value, "input range", positive=True) for value in f_range)
+    if not low < high:
+        raise ValueError(f"the input range {low:.4g} to {high:.4g} Hz is empty")
+    return abs(f_in_hz - high) <= 1e-6 * high
+
+
 def worst_point(results):
     """Name and figure of the point with the largest added jitter, from a {name: figure} table."""
     if not results:
