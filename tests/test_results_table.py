@@ -1,0 +1,97 @@
+"""Tests of the results table"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import results_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def table(name):
+    values = results_table.read_values(CASES / name)
+    return results_table.tables(values, results_table.read_limits(), "CI test")
+
+
+def line_of(text, row):
+    found = [line for line in text.splitlines() if line.startswith(f"| {row} |")]
+    assert len(found) == 1, text
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def test_point_figures_land_in_their_columns():
+    text = table("values_small.csv")
+    cells = line_of(text, "ripple_jitter")
+    assert cells[1] == "at most 5 ps"
+    # tt 2.4 is the first point and ss_cold 3.2 the fourth; the others stay empty
+    assert cells[2:8] == ["1.761", "", "", "2.184", "", ""]
+    assert cells[8] == "schematic"
+
+
+def test_corner_figures_keep_their_order():
+    cells = line_of(table("values_small.csv"), "range_low")
+    assert cells[1] == "at most 2.4 GHz"
+    assert cells[2:5] == ["0.9075", "0.3768", "2.129"]
+
+
+def test_crossed_point_is_listed_with_its_settings():
+    cells = line_of(table("values_small.csv"), "lock_crossed_fast")
+    assert cells[2] == "ss_cold fin_ghz=2.4 rspread=0.8 cspread=0.8"
+    assert cells[3] == "0"
+
+
+def test_rows_without_a_figure_are_named():
+    text = table("values_small.csv")
+    missing = text.split("Rows with no figure in this run: ")[1]
+    assert "lock_all" in missing and "power" in missing
+    assert "range_low" not in missing and "ripple_jitter," not in missing
+
+
+def test_run_name_heads_the_table():
+    assert table("values_small.csv").startswith("Figures of run CI test,")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(results_table.TableError, match="not a number"):
+        results_table.read_values(CASES / "values_garbled.csv")
+
+
+def test_value_given_twice_fails():
+    with pytest.raises(results_table.TableError, match="twice"):
+        results_table.read_values(CASES / "values_twice.csv")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(results_table.TableError, match="no such file"):
+        results_table.read_values(tmp_path / "values.csv")
+
+
+def test_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\nrange_low,1\n")
+    with pytest.raises(results_table.TableError, match="header"):
+        results_table.read_values(path)
+
+
+def test_unknown_row_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nnokit_row,tt,1,,schematic\n")
+    with pytest.raises(results_table.TableError, match="not in the limits"):
+        results_table.tables(results_table.read_values(path), results_table.read_limits(), "x")
+
+
+def test_readme_block_is_replaced_once():
+    text = f"intro\n{results_table.BEGIN}\nold\n{results_table.END}\nend\n"
+    assert results_table.replace_block(text, "new\n") == f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\nend\n"
+    with pytest.raises(results_table.TableError):
+        results_table.replace_block("no markers", "new\n")
+
+
+def test_command_fails_on_a_garbled_file(capsys):
+    assert results_table.main([str(CASES / "values_garbled.csv"), "--run", "x"]) == 1
+    assert "not a number" in capsys.readouterr().err

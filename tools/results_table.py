@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Results table from a sign-off run"""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "parade_tap.limits.toml"
+BEGIN = "<!-- results table: begin -->"
+END = "<!-- results table: end -->"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FREQUENCIES = ("2.4", "3.2")
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(path):
+    """Rows of values.csv as (row, corner, settings, value, unit, netlist), in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(header) != COLUMNS:
+            raise TableError(f"{path}: header {header} is not {','.join(COLUMNS)}")
+        values = []
+        seen = set()
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(COLUMNS):
+                raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+            row, where, value, unit, netlist = (field.strip() for field in fields)
+            corner, settings = parse_where(where, f"{path}:{number}")
+            try:
+                number_value = float(value)
+            except ValueError:
+                raise TableError(f"{path}:{number}: value {value!r} is not a number") from None
+            key = (row, where)
+            if key in seen:
+                raise TableError(f"{path}:{number}: {row} at {where} is given twice")
+            seen.add(key)
+            values.append((row, corner, settings, number_value, unit, netlist))
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def parse_where(where, place):
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise TableError(f"{place}: no corner in {where!r}")
+    settings = {}
+    for word in words[1:]:
+        match = re.fullmatch(r"([a-z_]+)=([-+0-9.eE]+)", word)
+        if not match:
+            raise TableError(f"{place}: setting {word!r} is not NAME=NUMBER")
+        settings[match.group(1)] = match.group(2)
+    return words[0], settings
+
+
+def read_limits(path=LIMITS):
+    specs = tomllib.loads(Path(path).read_text())["spec"]
+    return {spec["name"]: spec for spec in specs}
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']} to {spec['max']}{unit}"
+    if "max" in spec:
+        return f"at most {spec['max']}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']}{unit}"
+    raise TableError(f"row {spec['name']} has no limit")
+
+
+def number_text(value):
+    return f"{value:.4g}"
+
+
+def tables(values, limits, run):
+    """Markdown of the rows at the six points, the rows by corner, and the rows at other points."""
+    grid = {}
+    by_corner = {}
+    others = []
+    order = []
+    for row, corner, settings, value, unit, netlist in values:
+        if row not in limits:
+            raise TableError(f"row {row} is not in the limits")
+        if row not in order:
+            order.append(row)
+        if set(settings) == {"fin_ghz"} and corner in CORNERS and settings["fin_ghz"] in FREQUENCIES:
+            grid.setdefault(row, {})[(corner, settings["fin_ghz"])] = (value, netlist)
+        elif not settings and corner in CORNERS:
+            by_corner.setdefault(row, {})[corner] = (value, netlist)
+        else:
+            where = " ".join([corner] + [f"{name}={text}" for name, text in settings.items()])
+            others.append((row, where, value, netlist))
+
+    def name(row):
+        return f"{row} (stretch)" if limits[row].get("stretch") else row
+
+    def cell(entry):
+        return number_text(entry[0]) if entry else ""
+
+    def source(entries):
+        kinds = sorted({entry[1] for entry in entries})
+        return ", ".join(kinds)
+
+    lines = [f"Figures of run {run}, written by tools/results_table.py from that run's spec/values.csv."]
+    if grid:
+        points = [(corner, frequency) for corner in CORNERS for frequency in FREQUENCIES]
+        lines += ["", "| Row | Limit | " + " | ".join(f"{c} {f} GHz" for c, f in points) + " | From |",
+                  "|---|---|" + "---|" * len(points) + "---|"]
+        for row in order:
+            if row in grid:
+                entries = grid[row]
+                lines.append(f"| {name(row)} | {limit_text(limits[row])} | "
+                             + " | ".join(cell(entries.get(point)) for point in points)
+                             + f" | {source(entries.values())} |")
+    if by_corner:
+        lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | From |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+        for row in order:
+            if row in by_corner:
+                entries = by_corner[row]
+                lines.append(f"| {name(row)} | {limit_text(limits[row])} | "
+                             + " | ".join(cell(entries.get(corner)) for corner in CORNERS)
+                             + f" | {source(entries.values())} |")
+    if others:
+        lines += ["", "| Row | Limit | Point | Figure | From |", "|---|---|---|---|---|"]
+        for row, where, value, netlist in others:
+            lines.append(f"| {name(row)} | {limit_text(limits[row])} | {where} | {number_text(value)} | {netlist} |")
+
+    # Name the rows that the run gave no figure
+    missing = [row for row in limits if row not in order]
+    if missing:
+        lines += ["", "Rows with no figure in this run: " + ", ".join(missing) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def replace_block(text, block):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise TableError("the README must hold one results block between its two markers")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{block}{END}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of the sign-off run")
+    parser.add_argument("--run", required=True, help="name of the run, as the README cites it")
+    parser.add_argument("--readme", help="README to rewrite between its markers; without it the table is printed")
+    parser.add_argument("--limits", default=str(LIMITS))
+    args = parser.parse_args(argv)
+    try:
+        block = tables(read_values(args.values), read_limits(args.limits), args.run)
+        if args.readme:
+            readme = Path(args.readme)
+            readme.write_text(replace_block(readme.read_text(), block))
+            print(f"results_table: wrote {readme} from {args.values}")
+        else:
+            sys.stdout.write(block)
+    except TableError as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
