@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "cocotb")]
 
-from harness import lane_code, lane_vectors  # noqa: E402
+from harness import dwells, lane_code, lane_vectors, sweep_result  # noqa: E402
 from simulate import tally as tally_output  # noqa: E402
 
 
@@ -74,3 +74,51 @@ def test_missing_sections_fail():
         tally_output({"results": []})
     with pytest.raises(ValueError):
         tally_output({"planned": [], "results": []})
+
+
+# Monitor sweep counts
+
+def sweep_trace(name):
+    case = json.loads((CASES / name).read_text())
+    trace = [(code, {"mon": int(level)}) for code, levels in case["dwells"] for level in levels]
+    return trace, case["first"]
+
+
+def test_trace_splits_into_swept_codes():
+    trace, first = sweep_trace("monitor_sweep_rising.json")
+    groups = dwells(trace, first)
+    assert [code for code, _ in groups] == [10, 11, 12, 13]
+    assert [len(levels) for _, levels in groups] == [22] * 4
+
+
+def test_crossing_counts_sixteen_samples():
+    trace, first = sweep_trace("monitor_sweep_rising.json")
+    assert sweep_result(dwells(trace, first), 16, 3) == (1, 12, 8, 5)
+
+
+def test_wrong_rules_give_other_results():
+    groups = dwells(*sweep_trace("monitor_sweep_rising.json"))
+    assert sweep_result(groups, 16, 3, strict=True) == (1, 13, 16, 8)
+    assert sweep_result(groups, 8, 3) == (1, 11, 5, 0)
+    assert sweep_result(groups, 16, 2) == (1, 13, 16, 7)
+
+
+def test_falling_edge_is_no_crossing():
+    trace, first = sweep_trace("monitor_sweep_rising.json")
+    groups = [(10 + number, levels) for number, (_, levels) in enumerate(reversed(dwells(trace, first)))]
+    assert sweep_result(groups, 16, 3) == (0, None, 0, 5)
+
+
+def test_short_dwell_or_empty_trace_gives_none():
+    trace, first = sweep_trace("monitor_sweep_rising.json")
+    groups = dwells(trace, first)
+    groups[-1] = (groups[-1][0], groups[-1][1][:18])
+    assert sweep_result(groups, 16, 3) is None
+    assert sweep_result(dwells([], first), 16, 3) is None
+
+
+def test_garbled_trace_fails():
+    trace, first = sweep_trace("monitor_sweep_rising.json")
+    trace[30] = (trace[30][0], {"level": 1})
+    with pytest.raises(KeyError):
+        dwells(trace, first)

@@ -9,8 +9,9 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (BAND_OVR, CONTROL, ICP_OVR, LANE, LOCK_CHECKS, LOL_CHECKS, MON_CODE, MON_COUNT, MON_CTRL,
-                     MON_FIRST, SEARCH, START_BAND, STATUS, Bench, lane_vectors)
+from harness import (BAND_OVR, CONTROL, ICP_OVR, LANE, LOCK_CHECKS, LOL_CHECKS, MON_BELOW, MON_CODE, MON_COUNT,
+                     MON_CTRL, MON_FIRST, MON_ONES, SEARCH, START_BAND, STATUS, SYNC_STAGES, Bench, dwells,
+                     lane_vectors, sweep_result)
 from model.loop import BandLine, follower_shift, monitor_level
 from model.params import Params
 from model.search import CalibrationError, accepted_band, lock_point, running_floor
@@ -301,7 +302,7 @@ async def railsr_flicker(bench, failures):
     fin_hz = 1 / delay
     await bench.reset(fin_hz)
     noise = random.Random(7)
-    bench.railsr_source = lambda: noise.getrandbits(1)
+    bench.sources["railsr"] = lambda value: noise.getrandbits(1)
     if not await lock_and_hold(bench, failures, f"input at {fin_hz / 1e9:.2f} GHz"):
         return
     if bench.outputs["band"] not in (band, band + 1):
@@ -321,7 +322,7 @@ async def railsr_flicker(bench, failures):
 RESET_VALUES = {
     BAND_OVR: 0, ICP_OVR: 0, SEARCH: CONTROL["search_cycles"], LOCK_CHECKS: CONTROL["lock_checks"],
     LOL_CHECKS: CONTROL["lol_checks"], START_BAND: 0, LANE: 0, MON_CTRL: 0, MON_FIRST: 0, MON_COUNT: 128,
-    MON_CODE: 0,
+    MON_CODE: 0, MON_ONES: 0, MON_BELOW: 0,
 }
 MASKS = {BAND_OVR: 0x83, ICP_OVR: 0x83, SEARCH: 0xFF, LOCK_CHECKS: 0xFF, LOL_CHECKS: 0xFF, START_BAND: 0x03,
          LANE: 0x7F, MON_FIRST: 0x7F, MON_COUNT: 0xFF}
@@ -394,7 +395,7 @@ async def sweep(bench, first, count, failures):
     await bench.write(MON_COUNT, count)
     await bench.write(MON_CTRL, 1)
     codes = set()
-    limit = count * (CONTROL["monitor_settle_cycles"] + CONTROL["monitor_samples"] + 2) + 50
+    limit = count * (CONTROL["monitor_settle_cycles"] + SYNC_STAGES + CONTROL["monitor_samples"] + 2) + 50
     status = 0
     for _ in range(limit):
         status = await bench.read_register(MON_CTRL)
@@ -457,6 +458,234 @@ async def rate_change(bench, failures):
     expect_clean(bench, failures, "after the rate change")
 
 
+# Flags at their thresholds
+
+async def expect_failed_status(bench, failures, label):
+    status = await bench.read_register(STATUS)
+    if (status >> 5 & 3, status >> 2 & 1, status & 1) != (3, 1, 0):
+        failures.append(f"{label}: STATUS reads {status:#04x}, expected state 3 with CAL_FAIL set and LOCK clear")
+
+
+async def raillo_flicker(bench, failures):
+    params = bench.params
+    noise = random.Random(13)
+
+    # Flicker RAILLO from reset, so that every check in the accepted band may fail
+    await bench.reset(2.4e9)
+    bench.sources["raillo"] = lambda value: noise.getrandbits(1)
+    await expect_parked(bench, failures, "RAILLO flickering at 2.4 GHz")
+    if not bench.lol_seen:
+        failures.append("CAL_FAIL with RAILLO flickering at 2.4 GHz came without a loss of lock")
+    await expect_failed_status(bench, failures, "RAILLO flickering at 2.4 GHz")
+
+    # Flicker it again with the search forced into band 3, where RAILLO fails calibration at once
+    fin_hz = next((fin for fin in (2.4e9, 3.2e9) if band_locks(params, 3, fin)), None)
+    if fin_hz is None:
+        failures.append("band 3 has no lock point above VREG_LO at 2.4 or 3.2 GHz")
+        return
+    await bench.reset(fin_hz, band=3)
+    bench.sources["raillo"] = lambda value: noise.getrandbits(1)
+    await bench.run(2)
+    await bench.write(START_BAND, 3)
+    bands = set()
+    for _ in range(LOCK_LIMIT):
+        await bench.cycle()
+        bands.add(bench.outputs["band"])
+        if bench.failed():
+            break
+    if 3 not in bands:
+        failures.append(f"the search never drove band 3 after START_BAND 3, only {sorted(bands)}")
+    label = f"RAILLO flickering in band 3 at {fin_hz / 1e9:.1f} GHz"
+    await expect_parked(bench, failures, label)
+    await expect_failed_status(bench, failures, label)
+
+
+async def hl_flicker(bench, failures):
+    await bench.reset(2.4e9)
+    if not await lock_and_hold(bench, failures, "lock"):
+        return
+
+    # Flip HL[1] (P4) in bursts shorter than a loss of lock
+    noise = random.Random(11)
+    checks = CONTROL["lol_checks"]
+    pattern = []
+    while len(pattern) < 300:
+        pattern += [1] * noise.randint(1, checks - 1) + [0] * noise.randint(1, 6)
+    flips = iter(pattern)
+    bench.sources["hl"] = lambda value: value ^ next(flips, 0) << 1
+    for _ in range(len(pattern)):
+        await bench.cycle()
+        if not bench.locked():
+            failures.append(f"LOCK fell in cycle {bench.cycles} with HL[1] flickering in bursts under {checks}")
+            break
+    if bench.lol_seen:
+        failures.append("LOL set with HL[1] flickering in bursts under lol_checks")
+
+    # A burst of exactly lol_checks bad checks is a loss of lock
+    burst = iter([1] * checks)
+    bench.sources["hl"] = lambda value: value ^ next(burst, 0) << 1
+    within = checks + SYNC_STAGES + 2
+    if not await bench.run_until(lambda: not bench.locked(), within):
+        failures.append(f"LOCK still high {within} cycles after a burst of {checks} bad HL readings")
+    if not bench.outputs["lol"]:
+        failures.append(f"no LOL after a burst of {checks} bad HL readings")
+    del bench.sources["hl"]
+    await lock_and_hold(bench, failures, "after the HL burst")
+    expect_clean(bench, failures, "after the HL burst")
+
+
+# Input outage with LOL unread
+
+async def outage_lol(bench, failures):
+    await bench.reset(3.2e9)
+    if not await lock_and_hold(bench, failures, "first lock"):
+        return
+
+    # Stop P0 until LOL, then lock again without reading STATUS
+    bench.loop.clock_on = False
+    await bench.run_until(lambda: bench.outputs["lol"], FAIL_WITHIN)
+    bench.loop.clock_on = True
+    if not bench.outputs["lol"]:
+        failures.append("no LOL after P0 stopped")
+        return
+    if not await lock_and_hold(bench, failures, "after P0 ran again"):
+        return
+
+    # Stop the clock and raise CKLOSS
+    dut = bench.dut
+    bench.loop.clock_on = False
+    dut.ckloss.value = 1
+    await Timer(10, unit="ps")
+    out = bench.sample()
+    if (out["lock"], out["lol"]) != (0, 1):
+        failures.append(f"CKLOSS gives LOCK {out['lock']}, LOL {out['lol']}, expected 0, 1")
+    for _ in range(30):
+        await bench.cycle(clocked=False)
+
+    # Bring the clock back and lock again
+    bench.loop.clock_on = True
+    await bench.run(2)
+    dut.ckloss.value = 0
+    if not await lock_and_hold(bench, failures, "after the outage"):
+        return
+    if not bench.outputs["lol"]:
+        failures.append("LOL pin low after the outage, though STATUS was never read")
+
+    # Read LOL once, which clears it
+    if not await bench.read_register(STATUS) & 0x02:
+        failures.append("STATUS shows no LOL after the outage, though it was never read")
+    if await bench.read_register(STATUS) & 0x02:
+        failures.append("LOL still set after STATUS was read")
+    await bench.cycle()
+    if bench.outputs["lol"]:
+        failures.append("LOL pin still high after STATUS was read")
+
+
+# Monitor with a noisy sampler
+
+# The edge is a normal distribution in codes. MON keeps the previous code's odds for the whole settling time that
+# the sweep allows, so a count that starts a cycle early takes a stale sample.
+MON_WIDTH = 1.5
+MON_LATENCY = CONTROL["monitor_settle_cycles"] - 1
+MON_SWEEPS = 8
+MON_SPAN = 12
+MON_DWELL = CONTROL["monitor_settle_cycles"] + SYNC_STAGES + CONTROL["monitor_samples"]
+
+
+class NoisyMonitor:
+    """MON high with a Gaussian probability around the crossing code, behind the lane code by MON_LATENCY."""
+
+    def __init__(self, bench, crossing, seed):
+        self.bench = bench
+        self.edge = crossing - 0.5
+        self.random = random.Random(seed)
+        self.codes = []
+
+    def probability(self, code):
+        distance = (code - self.edge + 64) % 128 - 64
+        return 0.5 * math.erfc(-distance / (MON_WIDTH * math.sqrt(2)))
+
+    def __call__(self, value):
+        self.codes.append(self.bench.code)
+        code = self.codes[max(len(self.codes) - 1 - MON_LATENCY, 0)]
+        return self.random.random() < self.probability(code)
+
+
+# Rules a faulty sweep could follow instead, to show that the draws tell each apart
+SAMPLES = CONTROL["monitor_samples"]
+START = CONTROL["monitor_settle_cycles"] - 1
+WRONG_RULES = {
+    "half the samples": dict(samples=SAMPLES // 2, start=START),
+    "more than half": dict(samples=SAMPLES, start=START, strict=True),
+    "a cycle early": dict(samples=SAMPLES, start=START - 1),
+    "a cycle late": dict(samples=SAMPLES, start=START + 1),
+}
+
+
+async def monitor_noise(bench, failures):
+    await bench.reset(3.2e9)
+    if not await lock_and_hold(bench, failures, "lock"):
+        return
+    crossing = model_crossing(bench, 0, 129)
+    if crossing is None:
+        failures.append("the model's monitor shows no crossing")
+        return
+
+    # Park the lane away from the sweeps, then draw MON around the model's crossing
+    await bench.write(LANE, (crossing + 64) % 128)
+    bench.sources["mon"] = NoisyMonitor(bench, crossing, seed=5)
+    told = {name: False for name in WRONG_RULES}
+    first = (crossing - MON_SPAN // 2) % 128
+    await bench.write(MON_FIRST, first)
+    await bench.write(MON_COUNT, MON_SPAN)
+    limit = MON_SPAN * (MON_DWELL + 2) + 50
+    for number in range(MON_SWEEPS):
+        label = f"noisy sweep {number}"
+
+        # Sweep and keep the lane code and MON of every cycle from the first swept code on
+        await bench.write(MON_CTRL, 1)
+        start = len(bench.driven) + 1
+        status = 0
+        for _ in range(limit):
+            status = await bench.read_register(MON_CTRL)
+            if status & 0x02:
+                break
+        if not status & 0x02:
+            failures.append(f"{label}: not done within {limit} cycles")
+            return
+        read = (status >> 2 & 1, await bench.read_register(MON_CODE), await bench.read_register(MON_ONES),
+                await bench.read_register(MON_BELOW))
+
+        # Check the pace and the result against the counts of the drawn MON
+        groups = dwells(bench.driven[start:], first)
+        short = [code for code, levels in groups[:-1] if len(levels) != MON_DWELL]
+        if short:
+            failures.append(f"{label}: codes {short} held for other than {MON_DWELL} cycles")
+        expected = sweep_result(groups, SAMPLES, START)
+        if expected is None:
+            failures.append(f"{label}: the sweep held its codes too short to count {SAMPLES} samples")
+            continue
+        if not expected[0] and len(groups) == MON_SPAN:
+            failures.append(f"{label}: the drawn MON gives no crossing over the {MON_SPAN} codes")
+        found, code, ones, before = read
+
+        # MON_CODE holds an earlier crossing when none is found, so compare it only with one
+        if not found:
+            read = (found, expected[1], ones, before)
+        if read != expected:
+            failures.append(f"{label}: FOUND {found}, MON_CODE {code}, MON_ONES {ones}, MON_BELOW {before}; the "
+                            f"drawn MON gives {expected[0]}, {expected[1]}, {expected[2]}, {expected[3]}")
+        bench.dut._log.info(f"monitor_noise: sweep {number} reports code {code} with {ones} after {before} ones, "
+                            f"edge at {crossing - 0.5}")
+        for name, rule in WRONG_RULES.items():
+            told[name] |= sweep_result(groups, **rule) != expected
+    if not bench.locked():
+        failures.append("LOCK fell during the noisy sweeps")
+    untold = [name for name, seen in told.items() if not seen]
+    if untold:
+        failures.append(f"the drawn MON cannot tell the sweep from one counting {', '.join(untold)}")
+
+
 CASES = {
     "lock_2g4": lock_2g4,
     "lock_3g2": lock_3g2,
@@ -471,6 +700,10 @@ CASES = {
     "registers": registers,
     "monitor": monitor,
     "rate_change": rate_change,
+    "raillo_flicker": raillo_flicker,
+    "hl_flicker": hl_flicker,
+    "outage_lol": outage_lol,
+    "monitor_noise": monitor_noise,
 }
 
 

@@ -17,7 +17,11 @@ CONTROL = tomllib.loads((ROOT / "model" / "control.toml").read_text())
 
 # Register addresses, as in the register table
 BAND_OVR, ICP_OVR, SEARCH, LOCK_CHECKS, LOL_CHECKS, START_BAND, LANE, STATUS = range(8)
-MON_CTRL, MON_FIRST, MON_COUNT, MON_CODE = range(8, 12)
+MON_CTRL, MON_FIRST, MON_COUNT, MON_CODE, MON_ONES, MON_BELOW = range(8, 14)
+
+# Flip-flops of the synchroniser on every flag input
+SYNC_STAGES = 2
+FLAG_NAMES = ("hl", "railhi", "railsr", "raillo", "alive", "mon")
 
 # EVEN and ODD one-hot index of each sector
 SECTORS = [(0, 0), (1, 0), (1, 1), (2, 1), (2, 2), (3, 2), (3, 3), (0, 3)]
@@ -46,6 +50,43 @@ def lane_code(even, odd, weight):
     return sector * 16 + fine
 
 
+def dwells(trace, first):
+    """MON levels of each swept code, in sweep order, from the lane code and MON of each cycle."""
+    groups = []
+    for code, values in trace:
+        if groups and groups[-1][0] == code:
+            groups[-1][1].append(values["mon"])
+        elif code == (first + len(groups)) % 128:
+            groups.append((code, [values["mon"]]))
+        else:
+            break
+    return groups
+
+
+def sweep_result(groups, samples, start, strict=False):
+    """FOUND, MON_CODE, MON_ONES and MON_BELOW that a sweep rule gives, or None when a window runs short.
+
+    Each code counts MON over samples cycles from cycle start of its dwell, and the crossing is the first code
+    whose count is at least half (more than half when strict) after one whose count is not.
+    """
+    counts = []
+    for code, levels in groups:
+        window = levels[start:start + samples]
+        if len(window) < samples:
+            return None
+        counts.append((code, sum(window)))
+
+    def high(ones):
+        return 2 * ones > samples if strict else 2 * ones >= samples
+
+    for (_, before), (code, ones) in zip(counts, counts[1:]):
+        if not high(before) and high(ones):
+            return 1, code, ones, before
+    if len(counts) < 2:
+        return None
+    return 0, None, counts[-1][1], counts[-2][1]
+
+
 class Unknown(Exception):
     """An output of pt_ctrl read as x or z."""
 
@@ -62,7 +103,8 @@ class Bench:
         self.lock_time_s = None
         self.harmonic = False
         self.lol_seen = False
-        self.railsr_source = None
+        self.sources = {}
+        self.driven = []
         self.outputs = {}
         self.code = 0
         self.violations = []
@@ -86,13 +128,20 @@ class Bench:
         return math.isfinite(self.loop.delay) and abs(self.loop.delay - self.period_s) < tolerance * self.period_s
 
     def drive(self, flags):
-        dut = self.dut
-        dut.hl.value = flags.hl[0] | flags.hl[1] << 1 | flags.hl[2] << 2
-        dut.railhi.value = flags.railhi
-        dut.railsr.value = flags.railsr if self.railsr_source is None else self.railsr_source()
-        dut.raillo.value = flags.raillo
-        dut.alive.value = flags.alive
-        dut.mon.value = flags.mon
+        """Drive the model's flags, each through its source when a case gives one."""
+        values = {
+            "hl": flags.hl[0] | flags.hl[1] << 1 | flags.hl[2] << 2,
+            "railhi": flags.railhi,
+            "railsr": flags.railsr,
+            "raillo": flags.raillo,
+            "alive": flags.alive,
+            "mon": flags.mon,
+        }
+        for name, source in self.sources.items():
+            values[name] = int(source(values[name]))
+        for name in FLAG_NAMES:
+            getattr(self.dut, name).value = values[name]
+        self.driven.append((self.code, values))
 
     async def edge(self, half_s):
         """Let the inputs settle with the clock low, then give a rising edge."""
@@ -111,7 +160,7 @@ class Bench:
         dut.reg_write.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
-        for name in ("hl", "railhi", "railsr", "raillo", "alive", "mon"):
+        for name in FLAG_NAMES:
             getattr(dut, name).value = 0
         for _ in range(4):
             await self.edge(4 / fin_hz)
@@ -123,7 +172,8 @@ class Bench:
         self.lock_time_s = None
         self.harmonic = False
         self.lol_seen = False
-        self.railsr_source = None
+        self.sources = {}
+        self.driven = []
         self.violations = []
         self.sample()
 
@@ -144,8 +194,10 @@ class Bench:
         out = self.sample()
 
         # Check the rules that hold in every cycle
-        if out["preset"] and out["pden"]:
-            self.violations.append(f"PRESET and PDEN both high in cycle {self.cycles}")
+        decoded = (out["preset"], out["pden"], out["cal_fail"])
+        if sum(decoded) != 1:
+            self.violations.append(f"PRESET, PDEN and CAL_FAIL read {decoded} in cycle {self.cycles}, "
+                                   "expected exactly one high")
         if out["lock"] and out["cal_fail"]:
             self.violations.append(f"LOCK and CAL_FAIL both high in cycle {self.cycles}")
 
