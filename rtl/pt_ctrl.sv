@@ -76,8 +76,8 @@ module pt_ctrl
   assign sequence_rst_n = sequence_sync[1];
 
   // Synchronise the flags into CLKDIV
-  // None of the samplers decides in this clock domain with margin (RAILHI and RAILSR decide just after
-  // the rising edge), so every flag takes two flip-flops and the same latency.
+  // MON, HL and ALIVE are asynchronous, and RAILHI and RAILSR change just after the rising edge. RAILLO is safe
+  // alone but takes the same two flip-flops, so that every flag reaches the checks from the same cycle.
   localparam int FLAG_BITS   = 8;
   localparam int SYNC_STAGES = 2;
 

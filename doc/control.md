@@ -30,11 +30,27 @@ A test fails while the committed package differs from the table.
 | cal_fail | out | 1 | Calibration failed, logic parked |
 | reg_sel, reg_write, reg_addr, reg_wdata, reg_rdata | in, in, in, in, out | 1, 1, 4, 8, 8 | Register interface (doc/registers.md) |
 
-The flag inputs come from samplers clocked by CLKDIV and are used without synchronisers. Every output is driven from a flip-flop, so no output glitches when the state changes, and every output follows the decision that causes it by one cycle.
+Every output is driven from a flip-flop, so no output glitches when the state changes, and every output follows the decision that causes it by one cycle.
+
+## Synchronisers
+
+Every flag input enters through a two-flop synchroniser clocked by CLKDIV, so the logic acts on a flag two cycles after the first flip-flop takes it. The flags come from these samplers:
+
+| Flag | Made by | Clock of its decision |
+|---|---|---|
+| mon | monitor sampler (pt_sampler_n) | CKOUT, at the input rate |
+| hl | harmonic samplers | an edge derived from restored P0 |
+| alive | two pt_div8 on REF | REF/64 |
+| railhi, railsr | pt_sampler_n | CLKDIV, deciding about 28 ps (tt) after the rising edge |
+| raillo | pt_sampler | CLKDIV, deciding after the falling edge |
+
+MON, HL and ALIVE have no relation to CLKDIV. RAILHI and RAILSR are clocked by CLKDIV, but pt_sampler_n evaluates while its clock is high, so its latched output changes just after the same rising edge on which pt_ctrl samples it. Whether that change lands inside the setup and hold window depends on the clock tree of the synthesised logic, so neither flag has a safe margin. pt_sampler evaluates while its clock is low, so RAILLO settles half a cycle ahead of the sampling edge and would be safe alone. It is synchronised as well, because the lock check combines RAILLO with RAILHI, HL and ALIVE, and every flag must reach the check from the same cycle.
+
+The three bits of hl are synchronised separately. When HL changes, the check can see a mixed value for one cycle, which costs one bad or one good check. On its own it never causes a loss of lock or a LOCK, because either needs several checks in a row.
 
 ## Resets
 
-Both resets are asserted asynchronously and released through two flip-flops, so that the logic leaves reset on a clean clock edge. rst_n resets everything. CKLOSS resets the sequencer, the monitor sweep and the outputs, which clears LOCK at once and starts a fresh power-up sequence when the clock returns. CKLOSS keeps the register file, so the settings you wrote survive an input outage. The registers take writes from the third cycle after rst_n rises.
+Both resets are asserted asynchronously and released through two flip-flops, so that the logic leaves reset on a clean clock edge. rst_n resets everything. CKLOSS resets the sequencer, the synchronisers, the monitor sweep and the outputs, which clears LOCK at once and starts a fresh power-up sequence when the clock returns. CKLOSS keeps the register file and the sticky LOL bit with its output, so the settings you wrote survive an input outage, and a loss of lock before the outage stays visible until you read STATUS. The registers take writes from the third cycle after rst_n rises.
 
 ## Start-up and band search
 
@@ -46,6 +62,8 @@ The sequencer has four states, which STATUS reports.
 | SEARCHING | 1 | 0 | 1 | The loop settles in the band under test |
 | TRACKING | 2 | 0 | 1 | One lock check a cycle |
 | FAILED | 3 | 0 | 0 | CAL_FAIL set, band 0, parked until reset |
+
+PRESET, PDEN and CAL_FAIL are decoded from the state and registered, so exactly one of them is high in every cycle.
 
 After a reset the logic presets for preset_cycles_power_up cycles (T_PRE), long enough for the bias and the pump's replica loop to settle. During this first preset BAND follows the START_BAND register, which is 0 unless you write it. The search then lets the loop run for search_cycles cycles and reads the flags once:
 
@@ -60,11 +78,11 @@ Once a band is accepted, RAILSR is no longer read, so a VCTRL that settles near 
 
 In TRACKING the logic makes one check a cycle. A check is good when HL reads 001 (P2 P4 P6, which is hl = 3'b100), RAILLO and RAILHI are both low, and ALIVE has changed within the last alive_window cycles. LOCK is asserted after lock_checks good checks in a row and stays high until a loss of lock. ALIVE is checked because a dead line leaves HL at a stale 001.
 
-A loss of lock is lol_checks bad checks in a row, or RAILHI in a band above 0. It clears LOCK, sets the sticky LOL bit and restarts the search in band 0 after a short preset. The search starts again in band 0, not in the band that lost lock, because a restart in a band whose preset delay lies between T and 2T would lock at 2T again.
+A loss of lock is lol_checks bad checks in a row, or RAILHI in a band above 0. It clears LOCK, sets the sticky LOL bit and restarts the search in band 0 after a short preset. LOL stays set through later locks and through CKLOSS until you read STATUS (doc/registers.md). The search starts again in band 0, not in the band that lost lock, because a restart in a band whose preset delay lies between T and 2T would lock at 2T again.
 
 ## Calibration failure
 
-CAL_FAIL is set, and the logic parks in band 0 with PRESET and PDEN low, in these cases:
+The logic enters FAILED, which sets CAL_FAIL and parks in band 0 with PRESET and PDEN low, in these cases:
 
 - RAILHI in band 0, at the end of a search or in any check.
 - RAILLO in band 3, at the end of a search or in any check.
@@ -108,7 +126,7 @@ ICP takes icp_by_band for the band in use (2, 3, 3 and 2 for bands 0 to 3). The 
 
 ## Monitor sweep
 
-You start a sweep by writing 1 to bit 0 of MON_CTRL. The sweep steps the lane code from MON_FIRST over MON_COUNT codes, wrapping from 127 to 0. At each code it waits monitor_settle_cycles cycles for the interpolator, then counts the ones of MON over monitor_samples cycles. The first code whose count is at least half, after a code whose count was below half, is the crossing, where the interpolator edge meets the input's rising edge. The sweep then stops with DONE and FOUND set, and MON_CODE holds the crossing code. A sweep that reaches its last code without a crossing ends with DONE set and FOUND clear.
+You start a sweep by writing 1 to bit 0 of MON_CTRL. The sweep steps the lane code from MON_FIRST over MON_COUNT codes, wrapping from 127 to 0. At each code it counts the ones of MON over monitor_samples cycles, taken at the CLKDIV edges from monitor_settle_cycles to monitor_settle_cycles + monitor_samples - 1 after the lane outputs change (the 4th to the 19th), so the interpolator and the monitor sampler have monitor_settle_cycles cycles to settle. Because of the synchroniser the count ends two cycles after its last sample, and each code is held for monitor_settle_cycles + 2 + monitor_samples cycles (22). The first code whose count is at least half, after a code whose count was below half, is the crossing, where the interpolator edge meets the input's rising edge. The sweep then stops with DONE and FOUND set, MON_CODE holds the crossing code, and MON_ONES and MON_BELOW hold the counts of the crossing code and of the code before it. A sweep that reaches its last code without a crossing ends with DONE set and FOUND clear, and MON_ONES and MON_BELOW then hold the counts of its last two codes.
 
 While the sweep runs, the lane outputs follow the sweep code. Otherwise they follow the LANE register. The sweep is meaningful only while the loop is locked, but the logic does not enforce this.
 
@@ -140,10 +158,29 @@ The logic bench fits the model from the block decks, closes pt_ctrl around it un
 | registers | Reset values, write and read of every field, both overrides, and all 128 lane codes against the lane code table |
 | monitor | After lock, a sweep across the crossing reports the code that the model puts there (within one code), and a sweep away from it finds none |
 | rate_change | Input steps from 2.4 to 3.2 GHz while locked. The loop must lock again at one period |
+| raillo_flicker | RAILLO random every cycle from reset, first at 2.4 GHz and then with START_BAND set to 3 at an input that band 3 can lock. Both must end in CAL_FAIL without LOCK (the first after a LOL), parked, with STATUS reading state 3 and CAL_FAIL |
+| hl_flicker | After lock at 2.4 GHz, HL[1] (P4) is inverted in random bursts of 1 to lol_checks - 1 cycles with 1 to 6 good cycles between them, for 300 cycles. LOCK holds with no LOL. A burst of exactly lol_checks cycles must then clear LOCK and set LOL within lol_checks + 4 cycles, and the loop must lock again |
+| outage_lol | After lock at 3.2 GHz, P0 stops until LOL and the loop locks again with STATUS unread. CKIN then stops and CKLOSS rises. LOL must stay high through the outage and the new lock, STATUS must show it once, and the read must clear it |
+| monitor_noise | After lock at 3.2 GHz, MON is drawn high with a Gaussian probability around the model's crossing code c0 (50 % at c0 - 0.5, sigma 1.5 codes, seed 5), and it follows the lane code only from the 4th CLKDIV edge after the lane outputs change. Eight sweeps from c0 - 6 over 12 codes must each hold every code for 22 cycles and report the FOUND, MON_CODE, MON_ONES and MON_BELOW that the sweep rule gives from the MON the bench drove. The draws must also give another result under each of four wrong rules (8 samples, a count above half, a count a cycle early, a count a cycle late) |
 
-In every cycle of every case, PRESET and PDEN must never be high together, nor LOCK and CAL_FAIL.
+In every cycle of every case, exactly one of PRESET, PDEN and CAL_FAIL must be high, and LOCK and CAL_FAIL must never be high together.
 
-The reset bench printed `unknown_outputs = 0` in a run of `signoff sim signoff/parade_tap.toml reset --corner tt` on the RTL as committed with this page. It is an RTL simulation, so neither the model nor the schematic is involved. Yosys maps pt_ctrl to 847 generic cells with no latch (`tools/rtl_synth.sh`, same RTL).
+Each new case was run once on a copy of the RTL with the fault that it guards, and failed:
+
+| Fault on the copy | Case that failed |
+|---|---|
+| The sweep counts 8 samples in place of 16 | monitor_noise (codes held 14 cycles, counts short) |
+| The count compares with 4 in place of 8 | monitor_noise (seven of the eight sweeps reported a crossing below the one the drawn MON gives) |
+| The count must exceed half | monitor_noise (two sweeps found no crossing) |
+| The sweep does not wait for the synchroniser | monitor_noise (codes held 20 cycles, counts differ) |
+| A good check does not clear the bad-check count | hl_flicker (LOCK fell with bursts under lol_checks) |
+| A loss of lock needs lol_checks + 1 bad checks | hl_flicker (no LOL after the burst) |
+| LOL reset by CKLOSS | outage_lol |
+| CAL_FAIL from a separate flip-flop, set only at the end of a search | raillo_flicker and above_range (PRESET, PDEN and CAL_FAIL all low) |
+
+The monitor case with the exact MON of the model passed on the first three of these copies.
+
+The reset bench printed `unknown_outputs = 0` in a run of `signoff sim signoff/parade_tap.toml reset --corner tt` on the RTL as committed with this page. It is an RTL simulation, so neither the model nor the schematic is involved. Yosys maps pt_ctrl to 919 generic cells with no latch (`tools/rtl_synth.sh`, same RTL).
 
 ## Start cases
 

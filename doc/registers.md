@@ -2,7 +2,7 @@
 
 The register block sits on a plain synchronous interface clocked by CLKDIV. To write, you assert reg_sel and reg_write for one cycle with reg_addr and reg_wdata. To read, you assert reg_sel alone for one cycle, and reg_rdata holds the value from the next cycle until the next read. Addresses that are not listed read as 0 and ignore writes. Reserved bits read as 0.
 
-rst_n resets every register. CKLOSS resets the status and monitor registers but keeps the settings. The registers take writes from the third cycle after rst_n rises.
+rst_n resets every register. CKLOSS resets the status and monitor registers but keeps the settings and the LOL bit. The registers take writes from the third cycle after rst_n rises.
 
 ## Register map
 
@@ -19,8 +19,8 @@ rst_n resets every register. CKLOSS resets the status and monitor registers but 
 | 0x6 | LANE | 6:0 | RW | 0 | Lane code while no sweep runs |
 | 0x7 | STATUS | 6:5 | RO | 0 | Sequencer state (0 preset, 1 search, 2 tracking, 3 failed) |
 | | | 4:3 | RO | 0 | BAND as driven |
-| | | 2 | RO | 0 | CAL_FAIL |
-| | | 1 | RC, W1C | 0 | LOL, sticky. A read of STATUS or a write of 1 clears it |
+| | | 2 | RO | 0 | CAL_FAIL, high exactly when the state is 3 |
+| | | 1 | RC, W1C | 0 | LOL, sticky. A read of STATUS or a write of 1 clears it, CKLOSS does not |
 | | | 0 | RO | 0 | LOCK |
 | 0x8 | MON_CTRL | 0 | W | 0 | Writing 1 starts a sweep, unless one is running |
 | | | 0 | RO | 0 | BUSY, a sweep is running |
@@ -29,10 +29,16 @@ rst_n resets every register. CKLOSS resets the status and monitor registers but 
 | 0x9 | MON_FIRST | 6:0 | RW | 0 | First code of the sweep |
 | 0xA | MON_COUNT | 7:0 | RW | 128 | Number of codes to sweep. 0 ends the sweep at once with DONE set |
 | 0xB | MON_CODE | 6:0 | RO | 0 | Crossing code of the last sweep that found one |
+| 0xC | MON_ONES | 7:0 | RO | 0 | Ones counted at the last code of the last sweep, the crossing code when FOUND is set |
+| 0xD | MON_BELOW | 7:0 | RO | 0 | Ones counted at the code before that one |
 
 The reset values of SEARCH, LOCK_CHECKS and LOL_CHECKS come from the control table. A value of 0 in any of them acts as 1.
 
-A write to STATUS with bit 1 set clears LOL in the same way as a read. If a loss of lock happens in the cycle of the clear, LOL stays set.
+MON_ONES and MON_BELOW are cleared when a sweep starts. They show how sharp the crossing was: a clean edge gives 16 and 0, a noisy one gives counts closer to 8.
+
+## Loss of lock
+
+LOL (STATUS bit 1, and the lol output) is set by every loss of lock and stays set until software reads STATUS. It is kept through later locks and through CKLOSS, so after an input outage STATUS still shows a loss of lock that came before it. Note that the outage itself does not set LOL. It shows as LOCK falling at once under CKLOSS, and the power-up sequence starts again when the clock returns. A write to STATUS with bit 1 set clears LOL in the same way as a read. If a loss of lock happens in the cycle of the clear, LOL stays set. Apart from these, only rst_n clears it.
 
 ## Overrides
 
