@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: fit, bandwidth and start cases"""
 
+import re
 import resource
 import sys
 import time
@@ -24,6 +25,11 @@ SEARCH_FREQUENCIES = 81
 FIT_MINUTES = 10
 RATE_CHANGE_AT = 3e-6
 RATE_CHANGES = ((2.4e9, 3.2e9), (3.2e9, 2.4e9), (2.8e9, 3.2e9), (2.8e9, 2.4e9), (2.6e9, 3.0e9), (3.0e9, 2.6e9))
+
+# PDEN reaching the PFD after a REF edge, in periods
+PDEN_SHARES = (0.0, 0.25, 0.5, 0.75)
+
+SIGNATURE_RE = re.compile(r"[0-9a-f]{64}")
 
 
 def environment():
@@ -51,60 +57,90 @@ def bandwidth_figures(params, control):
 
 
 def start_cases(vdd, case_type):
-    """Frequencies, start VCTRL, arming and phase, forced band 3 starts and rate changes."""
+    """Search starts over frequency, start VCTRL and PDEN phase, every band forced at every frequency, rate changes."""
     cases = []
     frequencies = sweep(FIN_LOW, FIN_HIGH, FREQUENCIES)
     for fin in frequencies:
-        for vctrl in (0.0, vdd / 2, vdd):
-            for armed in ("fb", "ref"):
-                phase = len(cases) % 4 / 4 / fin
-                cases.append(case_type(fin_hz=fin, vctrl=vctrl, armed=armed, phase_s=phase,
-                                       name=f"{fin / 1e9:.1f}G_{vctrl:.2f}V_{armed}"))
+        for share in PDEN_SHARES:
+            cases.append(case_type(fin_hz=fin, vctrl=0.0, pden_delay_s=share / fin,
+                                   name=f"{fin / 1e9:.1f}G_0.00V_pden{share:.2f}T"))
+        for vctrl in (vdd / 2, vdd):
+            cases.append(case_type(fin_hz=fin, vctrl=vctrl, name=f"{fin / 1e9:.1f}G_{vctrl:.2f}V_pden0.00T"))
     for index, fin in enumerate(frequencies):
-        armed = ("fb", "ref")[index % 2]
-        cases.append(case_type(fin_hz=fin, vctrl=vdd, armed=armed, band=3, name=f"{fin / 1e9:.1f}G_band3_{armed}"))
-    for first, second in RATE_CHANGES:
-        cases.append(case_type(fin_hz=first, vctrl=vdd, rate_change=(RATE_CHANGE_AT, second),
-                               name=f"{first / 1e9:.1f}G_to_{second / 1e9:.1f}G"))
+        for band in range(4):
+            share = PDEN_SHARES[(index + band) % len(PDEN_SHARES)]
+            cases.append(case_type(fin_hz=fin, vctrl=0.0, pden_delay_s=share / fin, forced_band=band,
+                                   name=f"{fin / 1e9:.1f}G_band{band}_pden{share:.2f}T"))
+    for index, (first, second) in enumerate(RATE_CHANGES):
+        share = PDEN_SHARES[index % len(PDEN_SHARES)]
+        cases.append(case_type(fin_hz=first, vctrl=0.0, pden_delay_s=share / first, rate_change=(RATE_CHANGE_AT, second),
+                               name=f"{first / 1e9:.1f}G_to_{second / 1e9:.1f}G_pden{share:.2f}T"))
     return cases
 
 
-def start_figures(cases, results):
-    """Worst lock time, harmonic locks and case count, and notes on the cases that explain them.
+def distinct_cases(results):
+    """Groups of case names with the same model trajectory, in the order of their first case."""
+    groups = {}
+    for result in results:
+        signature = getattr(result, "signature", None)
+        if not isinstance(signature, str) or not SIGNATURE_RE.fullmatch(signature):
+            raise ValueError(f"start case {getattr(result, 'name', '?')} has no trajectory signature: {signature!r}")
+        groups.setdefault(signature, []).append(result.name)
+    return list(groups.values())
 
-    pt_pfd holds its arming flag cleared while PDEN is low, so it can only arm on FB. A REF-armed start is the
-    fault that this guards against: it is run and counted, and it must end in CAL_FAIL or in a lock on the
-    fundamental, but its lock time is not a start that the circuit can make and is left out of the worst case.
+
+def start_figures(cases, results):
+    """Distinct start cases, worst lock time and harmonic locks, and notes on the cases that explain them.
+
+    A search start and every rate change must lock. A forced band must lock or end in CAL_FAIL, since the band
+    override keeps the line in a band that may not reach the period or may start longer than it.
     """
     by_name = {result.name: result for result in results}
-    if sorted(by_name) != sorted(case.name for case in cases):
+    if len(by_name) != len(results) or sorted(by_name) != sorted(case.name for case in cases):
         raise ValueError("the start case results do not match the cases")
-    figures = {"start_cases": len(results), "harmonic_locks": sum(result.harmonic for result in results)}
-    notes = []
+    groups = distinct_cases(results)
+    figures = {"start_cases": len(groups), "harmonic_locks": sum(result.harmonic for result in results)}
+    notes = [f"{len(results)} start cases ran, {len(groups)} of them distinct"]
 
-    # Worst lock time over the starts the circuit can make
-    built = [by_name[case.name] for case in cases if case.armed == "fb"]
-    unlocked = [result.name for result in built if result.lock_time_s is None]
+    # Cases that ran the same way as an earlier one
+    for group in groups:
+        if len(group) > 1:
+            notes.append(f"same trajectory: {', '.join(group)}")
+
+    # Search starts and rate changes lock, forced bands lock or fail calibration
+    searched = [by_name[case.name] for case in cases if case.forced_band is None]
+    forced = [by_name[case.name] for case in cases if case.forced_band is not None]
+    unlocked = [result.name for result in searched if result.lock_time_s is None or not result.locked]
+    hanging = [result.name for result in forced if not (result.cal_fail or result.locked)]
     if unlocked:
-        notes.append(f"{len(unlocked)} cases never locked, so no lock time: {', '.join(unlocked)}")
-    elif built:
-        figures["lock_time_us"] = max(result.lock_time_s for result in built) * 1e6
-
-    # REF-armed starts end in CAL_FAIL or a lock
-    faulty = [by_name[case.name] for case in cases if case.armed != "fb"]
-    hanging = [result.name for result in faulty if not (result.cal_fail or result.locked)]
+        notes.append(f"{len(unlocked)} search starts did not end locked, so no lock time: {', '.join(unlocked)}")
     if hanging:
-        notes.append(f"{len(hanging)} REF-armed starts ended neither locked nor in CAL_FAIL: {', '.join(hanging)}")
-        figures.pop("lock_time_us", None)
-    if faulty:
-        notes.append(f"REF-armed starts: {sum(result.cal_fail for result in faulty)} of {len(faulty)} "
-                     f"ended in CAL_FAIL, {sum(result.locked for result in faulty)} locked")
+        notes.append(f"{len(hanging)} forced bands ended neither locked nor in CAL_FAIL: {', '.join(hanging)}")
+    if forced:
+        notes.append(f"forced bands: {sum(result.lock_time_s is not None for result in forced)} of {len(forced)} "
+                     f"locked, {sum(result.cal_fail for result in forced)} ended in CAL_FAIL")
+    timed = [result for result in results if result.lock_time_s is not None]
+    if not unlocked and not hanging and timed:
+        worst = max(timed, key=lambda result: result.lock_time_s)
+        figures["lock_time_us"] = worst.lock_time_s * 1e6
+        notes.append(f"longest lock from reset {worst.lock_time_s * 1e6:.3f} us in {worst.name}")
+
+    # Lock times of the search starts that differ only in the PDEN phase
+    spreads = []
+    for fin in sorted({case.fin_hz for case in cases}):
+        times = [by_name[case.name].lock_time_s for case in cases
+                 if case.fin_hz == fin and case.forced_band is None and not case.rate_change]
+        if times and None not in times:
+            spreads.append(max(times) - min(times))
+    if spreads:
+        notes.append(f"search starts at one frequency lock within {max(spreads) * 1e9:.1f} ns of each other")
 
     # LOCK after a rate change, which may have stayed high throughout
     changed = [by_name[case.name] for case in cases if case.rate_change]
     missed = [result.name for result in changed if result.relock_time_s is None]
     if missed:
         notes.append(f"{len(missed)} rate changes never locked again: {', '.join(missed)}")
+        figures.pop("lock_time_us", None)
     elif changed:
         worst = max(result.relock_time_s for result in changed)
         notes.append(f"LOCK high again at most {worst * 1e9:.1f} ns after a rate change")
@@ -147,7 +183,8 @@ def main():
         lock = "never" if result.lock_time_s is None else f"{result.lock_time_s * 1e6:.3f} us"
         print(f"model: case {result.name}: lock {lock}, band {result.band}, locked {int(result.locked)}, "
               f"harmonic {int(result.harmonic)}, CAL_FAIL {int(result.cal_fail)}, "
-              f"D {result.delay_s * 1e12:.1f} ps, {result.cycles} cycles", flush=True)
+              f"D {result.delay_s * 1e12:.1f} ps, {result.cycles} cycles, PDEN rose {result.pden_rises} times, "
+              f"trajectory {result.signature[:12]}", flush=True)
     found, notes = start_figures(cases, results)
     figures.update(found)
     for note in notes:

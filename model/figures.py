@@ -1,5 +1,7 @@
 """Model figures"""
 
+import hashlib
+import math
 import sys
 from pathlib import Path
 
@@ -15,19 +17,29 @@ from model.loop import Loop  # noqa: E402
 from model.search import accepted_band, control_table  # noqa: E402
 
 STEP_SHARE = 1 / 16
+
+# Resolution of a start case's trajectory, and the fields of one cycle of it
+SIGNATURE_VOLTS = 1e-6
+SIGNATURE_SECONDS = 1e-15
+SIGNATURE_FIELDS = ("fin_hz", "band", "icp", "preset", "pden", "lock", "cal_fail", "vctrl", "vreg", "delay")
 SETTLE_WINDOW = 20
 SETTLE_PERIODS = 400
 RESPONSE_PERIODS = 200
 
 
-def step_response(params, fin_hz, band, icp, vctrl, enable_period, step_period, periods, armed="fb"):
+def step_response(params, fin_hz, band, icp, vctrl, enable_period, step_period, periods, armed="fb", settled=False):
     """D - T of every period from a preset VCTRL, PDEN rising at one period and a late T/16 input step at another.
 
-    The run starts with bias and pump settled, as a loop run from its operating point does.
+    The run starts with bias and pump settled, as a loop run from its operating point does. A settled run starts
+    with the PFD already armed at the lock point, so that it has no arming pair.
     """
     if not 0 <= enable_period < step_period < periods:
         raise ValueError("needs enable period < step period < periods")
     loop = Loop(params, fin_hz, vctrl, band=band, icp=icp, armed=armed, time_s=params.t_start_s)
+    if settled:
+        if enable_period:
+            raise ValueError("a settled run has PDEN high from the first period")
+        loop.start_armed()
     for index in range(periods):
         if index == step_period:
             loop.phase_s += STEP_SHARE / fin_hz
@@ -90,7 +102,8 @@ def model_bandwidth(params, fin_hz, control=None):
     control = control or control_table()
     band, vctrl, vreg = accepted_band(params, fin_hz, control)
     icp = control["icp_by_band"][band]
-    errors = step_response(params, fin_hz, band, icp, vctrl, 0, SETTLE_PERIODS, SETTLE_PERIODS + RESPONSE_PERIODS)
+    errors = step_response(params, fin_hz, band, icp, vctrl, 0, SETTLE_PERIODS, SETTLE_PERIODS + RESPONSE_PERIODS,
+                           settled=True)
     if not np.all(np.isfinite(errors[1:])):
         raise ValueError(f"the model line stopped at {fin_hz / 1e9:.3f} GHz in band {band}")
     settled = errors[SETTLE_PERIODS - SETTLE_WINDOW:SETTLE_PERIODS]
@@ -128,3 +141,36 @@ def sweep(low_hz, high_hz, count):
         raise ValueError("a sweep needs two or more frequencies over a rising range")
     return [float(f) for f in np.linspace(low_hz, high_hz, count)]
 
+
+
+def case_signature(rows):
+    """Digest of a start case's trajectory from the first cycle with PDEN high.
+
+    Each row is one CLKDIV cycle in the order of SIGNATURE_FIELDS. The voltages are taken to 1 uV and the delay to
+    1 fs, so two cases whose loops run the same way after the preset give the same digest, and a case that the model
+    runs differently in any cycle gives another. A run in which PDEN never rose is taken whole.
+    """
+    if not isinstance(rows, (list, tuple)) or not rows:
+        raise ValueError("a start case needs one or more cycles of trajectory")
+    cells = []
+    for number, row in enumerate(rows):
+        if not isinstance(row, (list, tuple)) or len(row) != len(SIGNATURE_FIELDS):
+            raise ValueError(f"cycle {number} of the trajectory has no {len(SIGNATURE_FIELDS)} fields: {row!r}")
+        values = dict(zip(SIGNATURE_FIELDS, row))
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"cycle {number}: {name} = {value!r} is not a number")
+            if name != "delay" and not math.isfinite(value):
+                raise ValueError(f"cycle {number}: {name} = {value!r} is not finite")
+        delay = values["delay"]
+        cells.append((
+            round(values["fin_hz"]),
+            *(int(values[name]) for name in ("band", "icp", "preset", "pden", "lock", "cal_fail")),
+            round(values["vctrl"] / SIGNATURE_VOLTS),
+            round(values["vreg"] / SIGNATURE_VOLTS),
+            round(delay / SIGNATURE_SECONDS) if math.isfinite(delay) else None,
+        ))
+
+    # Start at the first cycle with PDEN high
+    first = next((number for number, cell in enumerate(cells) if cell[4]), 0)
+    return hashlib.sha256(repr(cells[first:]).encode()).hexdigest()

@@ -34,6 +34,9 @@ SETTLE_DECKS = {"settle_low": None, "settle_high": 3.2e9}
 SETTLE_START_BELOW = 0.02
 SETTLE_DRIFT_MAX_MV = 1.0
 
+# Ratio of the 1/e^2 to the 1/e time of a first-order settling, which is 2
+PRESET_ORDER = (1.7, 2.3)
+
 # Regulator pole from VREG steps whose line runs above this VREG, averaged from 50 ps after the step
 LINE_VREG_MIN = 0.25
 POLE_WINDOW_START = 50e-12
@@ -49,6 +52,8 @@ NOTES = [
     "reg_pole_hz: median time constant of the VREG response to the VCTRL steps where the line runs",
     "pump: DC currents with INC or DEC held, leak_a the largest idle current over the sweep",
     "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
+    "preset_rise_s, preset_fall_s: time for PRESET to take VCTRL 1 - 1/e of the way to its level from 0 V and "
+    "from VDD, pump idle",
     "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
     "t_start_s: settle_ns of the start-up deck",
     "follower_shift_v: VCTRL offset of the settle deck's VREG from the band curve at the lock point that the "
@@ -306,6 +311,19 @@ def loop_capacitance(figures, curve):
     return (up / up_slope + down / down_slope) / 2, (up_slope + down_slope) / 2
 
 
+def preset_settling(figures):
+    """Time constants of PRESET pulling VCTRL up from 0 V and down from VDD, each checked for a first-order decay."""
+    constants = []
+    for direction in ("rise", "fall"):
+        first = figure(figures, f"preset_{direction}_ns", "settle_ns")
+        second = figure(figures, f"preset_{direction}_second_ns", "settle_ns")
+        if not PRESET_ORDER[0] <= second / first <= PRESET_ORDER[1]:
+            raise FitError(f"PRESET {direction} reaches 1/e at {first:.3f} ns and 1/e^2 at {second:.3f} ns, "
+                           "which is not a first-order settling")
+        constants.append(first * 1e-9)
+    return tuple(constants)
+
+
 def steady_drift(groups):
     """Steady value of a drift that settles geometrically, from three equally spaced group means."""
     first, second, third = groups
@@ -374,6 +392,7 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
                                               [bands[held[name][0]] for name in SETTLE_DECKS], clock_hz)
         pump, leak = pump_figures(found["pump"])
         c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
+        preset_rise, preset_fall = preset_settling(found["cloop"])
         offset, overlap, blind = detector_figures(found["pfd"], slope)
         ladder = found["ladder"]
         params = Params(
@@ -396,6 +415,8 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
             ck_to_p0_s=ck_to_p0,
             interp_delay_s=figure(found["interp_delay"], "interp_ps") * 1e-12,
+            preset_rise_s=preset_rise,
+            preset_fall_s=preset_fall,
             follower_shift_v=shift,
             follower_shift_slope_v=shift_slope,
             notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",

@@ -11,6 +11,9 @@ ALIVE_HALF_PERIODS = 32
 HARMONIC_TAPS = (2, 4, 6)
 ARMING = ("fb", "ref")
 
+# Distance from the preset level below which PRESET has settled
+PRESET_FLOOR_V = 1e-12
+
 # Stage share of the period at which the built line was seen to stop, from the last taps back
 STOP_SHARE = 1 / 6
 
@@ -124,7 +127,7 @@ class BandLine:
 
 SCALARS = ("vdd", "tuning_clock_hz", "c_loop_f", "leak_a", "pfd_offset_s", "overlap_s", "blind_s",
            "reg_pole_hz", "t_r_s", "vref_lo_v", "vref_sr_v", "vref_hi_v", "preset_vctrl_v", "t_start_s",
-           "ck_to_p0_s", "interp_delay_s")
+           "ck_to_p0_s", "interp_delay_s", "preset_rise_s", "preset_fall_s")
 
 
 def check_params(params):
@@ -133,7 +136,7 @@ def check_params(params):
         value = getattr(params, name, None)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"model parameter {name} is missing or not a finite number: {value!r}")
-    for name in ("vdd", "tuning_clock_hz", "c_loop_f", "reg_pole_hz"):
+    for name in ("vdd", "tuning_clock_hz", "c_loop_f", "reg_pole_hz", "preset_rise_s", "preset_fall_s"):
         if getattr(params, name) <= 0:
             raise ValueError(f"model parameter {name} must be positive")
     for code, curve in params.pump.items():
@@ -145,7 +148,7 @@ def check_params(params):
 
 
 class Loop:
-    def __init__(self, params, fin_hz, vctrl, band=0, icp=2, armed="fb", phase_s=0.0, time_s=0.0):
+    def __init__(self, params, fin_hz, vctrl, band=0, icp=2, armed="fb", phase_s=0.0, time_s=0.0, pden_delay_s=0.0):
         check_params(params)
         if armed not in ARMING:
             raise ValueError(f"unknown arming {armed!r}, use one of {ARMING}")
@@ -157,6 +160,7 @@ class Loop:
         self.line(0)
         self.armed = armed
         self.phase_s = phase_s
+        self.pden_delay_s = pden_delay_s
         self.time_s = time_s
         self.clock_on = True
         self.history = []
@@ -172,6 +176,7 @@ class Loop:
         # PFD and sampler state
         self.paired = None
         self.pfd_on = False
+        self.pden_periods = 0
         self.last_phase = phase_s
         self.p0_periods = 0
         self.hl = (0, 0, 0)
@@ -219,7 +224,7 @@ class Loop:
         down = max(p.pfd_offset_s - error, 0.0) + p.overlap_s
         return i_up * up - i_dn * down + p.leak_a * period
 
-    def phase_detector(self, period):
+    def phase_detector(self, period, slip=True):
         """Error of this period's pair, or None while INC is held for a whole period."""
         if not self.running:
             self.paired = None
@@ -230,7 +235,8 @@ class Loop:
         error = self.delay - self.paired * period - jump
 
         # Slip a cycle once the error reaches past the blind time
-        reach = period - self.params.blind_s
+        # The arming pair never slips, because no reset pulse is running when the first FB edge sets DEC.
+        reach = period - self.params.blind_s if slip else math.inf
         while error > reach:
             self.paired += 1
             error -= period
@@ -240,15 +246,30 @@ class Loop:
         return error
 
     def arm(self, period):
-        # Arm on the first FB edge, pairing it with the next REF edge
+        """Arm the PFD, True when it armed in this period."""
         if self.armed == "fb":
-            if self.running:
-                self.paired = math.floor(self.delay / period) + 1
-                self.pfd_on = True
+            if not self.running:
+                return False
+
+            # In the period that PDEN rises, an FB edge ahead of PDEN is not seen
+            if self.pden_periods == 0 and self.delay % period <= self.pden_delay_s % period:
+                return False
+
+            # Pair the first FB edge with the next REF edge
+            self.paired = math.floor(self.delay / period) + 1
         else:
             # A REF edge first holds INC until the FB edge that follows it
             self.paired = math.floor(self.delay / period) if self.running else None
-            self.pfd_on = True
+        self.pfd_on = True
+        return True
+
+    def start_armed(self):
+        """Arm the PFD on the nearest multiple of the period, as in a loop that has held lock with PDEN high."""
+        if not self.running:
+            raise ValueError("a stopped line cannot start with the PFD armed")
+        self.paired = max(round(self.delay / self.period_s), 1)
+        self.pfd_on = True
+        self.pden_periods = 1
 
     def period(self, band, icp, preset, pden, code=0):
         p = self.params
@@ -261,13 +282,15 @@ class Loop:
         if not pden or preset:
             self.pfd_on = False
             self.paired = None
+            self.pden_periods = 0
         charge = p.leak_a * period
         error = math.nan
         if self.clock_on:
-            if pden and not preset and not self.pfd_on:
-                self.arm(period)
+            armed_now = pden and not preset and not self.pfd_on and self.arm(period)
+            if pden and not preset:
+                self.pden_periods += 1
             if self.pfd_on:
-                paired_error = self.phase_detector(period)
+                paired_error = self.phase_detector(period, slip=not armed_now)
                 charge = self.pump_charge(paired_error, period)
                 if paired_error is not None:
                     error = paired_error
@@ -281,7 +304,7 @@ class Loop:
 
         # Move VCTRL, then VREG through the regulator pole
         if preset:
-            self.vctrl = p.preset_vctrl_v
+            self.vctrl = self.preset_step(period)
         else:
             self.vctrl = min(max(self.vctrl + charge / p.c_loop_f, 0.0), p.vdd)
         settle = 1 - math.exp(-2 * math.pi * p.reg_pole_hz * period)
@@ -290,6 +313,16 @@ class Loop:
         self.time_s += period
         if self.clock_on:
             self.sample_taps(code)
+
+    def preset_step(self, period):
+        """VCTRL after one period of PRESET, which pulls it towards its level through the divider's RC."""
+        p = self.params
+        level = p.preset_vctrl_v
+        tau = p.preset_rise_s if self.vctrl < level else p.preset_fall_s
+        vctrl = level + (self.vctrl - level) * math.exp(-period / tau)
+
+        # Drop a remainder below 1 pV, since rounding would otherwise hold it a few bits off the level for good
+        return level if abs(vctrl - level) < PRESET_FLOOR_V else vctrl
 
     def free_error(self, period):
         # Without a pairing, count the error from the nearest multiple of the period

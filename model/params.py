@@ -55,6 +55,8 @@ class Params:
     t_start_s: float
     ck_to_p0_s: float
     interp_delay_s: float
+    preset_rise_s: float
+    preset_fall_s: float
     follower_shift_v: float = 0.0
     follower_shift_slope_v: float = 0.0
     notes: list = field(default_factory=list)

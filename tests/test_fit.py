@@ -295,3 +295,32 @@ def test_settle_point_follows_the_search_rule(vref_sr, expected):
 def test_a_bad_settle_deck_fails(changes, reason):
     with pytest.raises(fit.FitError, match=reason):
         fitted(changes)
+
+
+# Preset settling from the cloop deck
+
+def test_preset_time_constants_come_from_the_cloop_deck():
+    params = fitted()
+    cloop = case_figures("cloop")
+    assert params.preset_rise_s == pytest.approx(cloop["preset_rise_ns"] * 1e-9)
+    assert params.preset_fall_s == pytest.approx(cloop["preset_fall_ns"] * 1e-9)
+    assert params.preset_rise_s != params.preset_fall_s
+
+
+def test_preset_settling_of_a_known_decay():
+    # 1/e at 1.5 ns and 1/e^2 at 3.0 ns on the way up, 0.8 and 1.6 ns on the way down
+    figures = {"preset_rise_ns": 1.5, "preset_rise_second_ns": 3.0, "preset_fall_ns": 0.8,
+               "preset_fall_second_ns": 1.6}
+    assert fit.preset_settling(figures) == pytest.approx((1.5e-9, 0.8e-9))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("preset_rise_second_ns", 1.6659410000e+00 * 3),
+    ("preset_fall_second_ns", 1.5677110000e+00 * 1.2),
+    ("preset_rise_ns", 1.6659410000e+03),
+    ("preset_fall_ns", None),
+    ("preset_rise_second_ns", None),
+])
+def test_a_bad_preset_settling_fails(name, value):
+    with pytest.raises(fit.FitError, match="PRESET|preset"):
+        fitted({"cloop": {name: value}})

@@ -1,5 +1,6 @@
 """Model bench tests"""
 
+import hashlib
 import importlib.util
 import sys
 from dataclasses import dataclass
@@ -24,9 +25,8 @@ CASE = ROOT / "tests/cases/model_params.json"
 class Case:
     fin_hz: float
     vctrl: float = 0.0
-    armed: str = "fb"
-    phase_s: float = 0.0
-    band: int | None = None
+    pden_delay_s: float = 0.0
+    forced_band: int | None = None
     rate_change: tuple | None = None
     name: str = ""
 
@@ -42,10 +42,18 @@ class Result:
     locked: bool = True
     delay_s: float = 4e-10
     cycles: int = 100
+    pden_rises: int = 1
+    signature: str = ""
+
+
+def signature(number):
+    return hashlib.sha256(str(number).encode()).hexdigest()
 
 
 def results_for(cases, **changes):
-    results = [Result(case.name, 1e-6, 0.5e-6 if case.rate_change else None) for case in cases]
+    """Every case locked at 1 us, each with its own trajectory, with some fields changed."""
+    results = [Result(case.name, 1e-6, 0.5e-6 if case.rate_change else None, signature=signature(number))
+               for number, case in enumerate(cases)]
     for name, fields in changes.items():
         index = next(k for k, case in enumerate(cases) if case.name == name)
         for key, value in fields.items():
@@ -55,14 +63,46 @@ def results_for(cases, **changes):
 
 def test_start_cases_cover_the_space():
     cases = bench.start_cases(0.7, Case)
-    assert len(cases) >= 48
     assert len({case.name for case in cases}) == len(cases)
-    assert {min(case.fin_hz for case in cases), max(case.fin_hz for case in cases)} == {2.4e9, 3.2e9}
-    assert {case.vctrl for case in cases} >= {0.0, 0.7}
-    assert {case.armed for case in cases} == {"fb", "ref"}
-    assert len({case.phase_s * case.fin_hz for case in cases}) >= 3
-    assert sum(case.band == 3 for case in cases) >= 2
-    assert sum(case.rate_change is not None for case in cases) >= 2
+    frequencies = {case.fin_hz for case in cases}
+    assert len(frequencies) == 9 and {min(frequencies), max(frequencies)} == {2.4e9, 3.2e9}
+    assert {case.vctrl for case in cases} == {0.0, 0.35, 0.7}
+    assert {round(case.pden_delay_s * case.fin_hz, 6) for case in cases} == {0.0, 0.25, 0.5, 0.75}
+    assert all(0 <= case.pden_delay_s * case.fin_hz < 1 for case in cases)
+
+    # Every band forced at every frequency, and the search's own starts besides
+    forced = {(case.fin_hz, case.forced_band) for case in cases if case.forced_band is not None}
+    assert forced == {(fin, band) for fin in frequencies for band in range(4)}
+    searched = [case for case in cases if case.forced_band is None and not case.rate_change]
+    assert {case.fin_hz for case in searched} == frequencies
+    assert sum(case.rate_change is not None for case in cases) == 6
+
+
+def test_distinct_cases_count_once():
+    cases = bench.start_cases(0.7, Case)[:4]
+    results = results_for(cases)
+    results[2].signature = results[0].signature
+    figures, notes = bench.start_figures(cases, results)
+    assert figures["start_cases"] == 3
+    assert notes[0] == "4 start cases ran, 3 of them distinct"
+    assert f"same trajectory: {cases[0].name}, {cases[2].name}" in notes
+
+
+def test_cases_that_differ_count_apart():
+    cases = bench.start_cases(0.7, Case)[:4]
+    assert bench.start_figures(cases, results_for(cases))[0]["start_cases"] == 4
+    results = results_for(cases)
+    for result in results:
+        result.signature = results[0].signature
+    assert bench.start_figures(cases, results)[0]["start_cases"] == 1
+
+
+@pytest.mark.parametrize("value", [None, "", "abc", signature(1)[:-1], signature(1).upper(), 42])
+def test_a_missing_or_garbled_signature_fails(value):
+    cases = bench.start_cases(0.7, Case)
+    results = results_for(cases, **{cases[5].name: {"signature": value}})
+    with pytest.raises(ValueError, match="signature"):
+        bench.start_figures(cases, results)
 
 
 @pytest.mark.parametrize("slow", [0, -1], ids=["first case slowest", "last case slowest"])
@@ -82,38 +122,53 @@ def test_harmonic_locks_are_counted():
     assert bench.start_figures(cases, results)[0]["harmonic_locks"] == 2
 
 
-def test_a_case_that_never_locks_leaves_no_lock_time():
+def test_a_search_start_that_never_locks_leaves_no_lock_time():
     cases = bench.start_cases(0.7, Case)
-    unlocked = next(case.name for case in cases if case.armed == "fb" and case.band is None)
-    figures, notes = bench.start_figures(cases, results_for(cases, **{unlocked: {"lock_time_s": None}}))
+    unlocked = next(case.name for case in cases if case.forced_band is None)
+    figures, notes = bench.start_figures(cases, results_for(
+        cases, **{unlocked: {"lock_time_s": None, "locked": False}}))
     assert "lock_time_us" not in figures
-    assert unlocked in notes[0]
+    assert any(unlocked in note for note in notes)
 
 
-def test_ref_armed_starts_are_counted_apart():
+def test_a_forced_band_may_end_in_cal_fail():
     cases = bench.start_cases(0.7, Case)
-    faulty = [case.name for case in cases if case.armed == "ref"]
-    changes = {name: {"lock_time_s": None, "cal_fail": True, "locked": False} for name in faulty}
-    changes[faulty[0]] = {"lock_time_s": 5e-6}
+    forced = [case.name for case in cases if case.forced_band is not None]
+    changes = {name: {"lock_time_s": None, "locked": False, "cal_fail": True} for name in forced[:5]}
     figures, notes = bench.start_figures(cases, results_for(cases, **changes))
     assert figures["lock_time_us"] == pytest.approx(1.0)
-    assert figures["start_cases"] == len(cases)
-    assert f"{len(faulty) - 1} of {len(faulty)} ended in CAL_FAIL" in notes[0]
+    assert f"forced bands: {len(forced) - 5} of {len(forced)} locked, 5 ended in CAL_FAIL" in notes
 
 
-def test_hanging_ref_armed_start_leaves_no_lock_time():
+def test_a_hanging_forced_band_leaves_no_lock_time():
     cases = bench.start_cases(0.7, Case)
-    faulty = next(case.name for case in cases if case.armed == "ref")
+    forced = next(case.name for case in cases if case.forced_band is not None)
     figures, notes = bench.start_figures(cases, results_for(
-        cases, **{faulty: {"lock_time_s": None, "cal_fail": False, "locked": False}}))
+        cases, **{forced: {"lock_time_s": None, "cal_fail": False, "locked": False}}))
     assert "lock_time_us" not in figures
-    assert faulty in notes[0]
+    assert any(forced in note for note in notes)
+
+
+def test_a_rate_change_that_never_relocks_leaves_no_lock_time():
+    cases = bench.start_cases(0.7, Case)
+    changed = next(case.name for case in cases if case.rate_change)
+    figures, notes = bench.start_figures(cases, results_for(cases, **{changed: {"relock_time_s": None}}))
+    assert "lock_time_us" not in figures
+    assert any(changed in note for note in notes)
 
 
 def test_missing_result_fails():
     cases = bench.start_cases(0.7, Case)
     with pytest.raises(ValueError):
         bench.start_figures(cases, results_for(cases)[:-1])
+
+
+def test_repeated_result_fails():
+    cases = bench.start_cases(0.7, Case)
+    results = results_for(cases)
+    results[-1] = results[0]
+    with pytest.raises(ValueError):
+        bench.start_figures(cases, results)
 
 
 def test_bandwidth_figures_of_the_case():

@@ -27,6 +27,11 @@ def case_params():
     return Params.from_json(CASE.read_text())
 
 
+def preset_params(**changes):
+    """The case's parameters with the preset level below VDD, so that a start can lie on either side."""
+    return dataclasses.replace(case_params(), preset_vctrl_v=0.63, **changes)
+
+
 def linear_params(current=20e-6, up_sign=1, stops=True, **changes):
     """Exponential line, flat pump, no offset, overlap or leakage, and a regulator far faster than the loop."""
     vctrl = np.linspace(0.30, 0.70, 41)
@@ -41,7 +46,7 @@ def linear_params(current=20e-6, up_sign=1, stops=True, **changes):
     table = dict(corner="tt", vdd=0.7, tuning_clock_hz=FIN, bands=bands, pump=pump, c_loop_f=1e-12, leak_a=0.0,
                  pfd_offset_s=0.0, overlap_s=0.0, blind_s=30 * PS, reg_pole_hz=1e15, t_r_s=40 * PS,
                  vref_lo_v=0.20, vref_sr_v=0.53, vref_hi_v=0.68, preset_vctrl_v=0.70, t_start_s=0.0,
-                 ck_to_p0_s=60 * PS, interp_delay_s=30 * PS)
+                 ck_to_p0_s=60 * PS, interp_delay_s=30 * PS, preset_rise_s=1.6e-9, preset_fall_s=1.2e-9)
     table.update(changes)
     return Params(**table)
 
@@ -131,7 +136,7 @@ def test_ref_first_arming_shortens_the_line():
 
 
 def test_phase_step_lengthens_the_line():
-    loop = Loop(linear_params(), FIN, vctrl_for(T), time_s=1e-6)
+    loop = Loop(linear_params(), FIN, vctrl_for(T - 0.5 * PS), time_s=1e-6)
     run(loop, 50)
     settled = loop.delay
     loop.phase_s += T / 16
@@ -194,12 +199,85 @@ def test_pump_only_sinks_before_the_replica_settles():
     assert loop.pump_charge(20 * PS, T) > 0
 
 
-def test_preset_pulls_vctrl_within_a_period():
-    params = case_params()
-    loop = Loop(params, FIN, 0.3, time_s=1e-6)
-    flags = loop.cycle(0, 2, preset=True, pden=False)
-    assert loop.vctrl == params.preset_vctrl_v
-    assert flags.railhi == 1 and flags.railsr == 0
+@pytest.mark.parametrize("start", [0.0, 0.3, 0.7], ids=["from 0 V", "from below", "from VDD"])
+def test_preset_settles_through_its_time_constant(start):
+    params = preset_params()
+    loop = Loop(params, FIN, start, time_s=1e-6)
+    level = params.preset_vctrl_v
+    tau = params.preset_rise_s if start < level else params.preset_fall_s
+    for periods in (1, 8, 40):
+        run(loop, periods - len(loop.history), preset=True, pden=False)
+        assert loop.vctrl == pytest.approx(level + (start - level) * math.exp(-periods * T / tau), abs=1e-9)
+    assert abs(loop.vctrl - level) > 1e-7
+
+
+def test_preset_erases_the_start_after_the_power_up_preset():
+    params = preset_params()
+    ends = []
+    for start in (0.0, 0.35, 0.7):
+        loop = Loop(params, FIN, start, time_s=1e-6)
+        run(loop, 64 * 8, preset=True, pden=False)
+        ends.append((loop.vctrl, loop.vreg))
+    assert ends[0] == ends[1] == ends[2]
+    assert ends[0][0] == params.preset_vctrl_v
+
+
+def test_preset_takes_the_rising_and_falling_time_constants_apart():
+    params = preset_params(preset_rise_s=2e-9, preset_fall_s=0.5e-9)
+    level = params.preset_vctrl_v
+    low = run(Loop(params, FIN, level - 0.05, time_s=1e-6), 4, preset=True, pden=False)
+    high = run(Loop(params, FIN, level + 0.05, time_s=1e-6), 4, preset=True, pden=False)
+    assert level - low.vctrl == pytest.approx(0.05 * math.exp(-4 * T / 2e-9))
+    assert high.vctrl - level == pytest.approx(0.05 * math.exp(-4 * T / 0.5e-9))
+
+
+# PDEN arming phase
+
+def armed_period(delay_share, pden_share):
+    """Period in which the PFD arms after PDEN, with FB and PDEN given as shares of the period after REF."""
+    params = linear_params(current=40e-6, stops=False)
+    loop = Loop(params, FIN, vctrl_for(delay_share * T), time_s=1e-6, pden_delay_s=pden_share * T)
+    for index in range(4):
+        run(loop, 1)
+        if loop.pfd_on:
+            return index, loop
+    return None, loop
+
+
+@pytest.mark.parametrize("delay_share, pden_share, expected", [
+    (0.8, 0.0, 0), (0.8, 0.5, 0), (0.8, 0.9, 1), (0.3, 0.25, 0), (0.3, 0.5, 1), (1.3, 0.25, 0), (1.3, 0.5, 1),
+])
+def test_pden_after_the_fb_edge_arms_a_period_later(delay_share, pden_share, expected):
+    index, loop = armed_period(delay_share, pden_share)
+    assert index == expected
+    assert loop.paired == math.floor(delay_share) + 1
+
+
+def test_pden_delay_counts_modulo_the_period():
+    early, _ = armed_period(0.8, 0.5)
+    late, _ = armed_period(0.8, 2.5)
+    assert early == late == 0
+    assert armed_period(0.8, 1.9)[0] == 1
+
+
+def test_arming_phase_changes_the_trajectory():
+    trajectories = []
+    for pden_share in (0.25, 0.9):
+        loop = Loop(linear_params(current=40e-6), FIN, vctrl_for(0.8 * T), time_s=1e-6, pden_delay_s=pden_share * T)
+        run(loop, 40)
+        trajectories.append([record.vctrl for record in loop.history])
+    assert trajectories[0][1] != trajectories[1][1]
+    assert trajectories[0][2] == pytest.approx(trajectories[1][3], abs=1e-12)
+    assert trajectories[0][-1] == pytest.approx(trajectories[1][-1], abs=1e-4)
+
+
+def test_arming_pair_holds_dec_when_fb_just_follows_ref():
+    # FB 5 ps after REF, inside the blind time: the first FB edge still waits for the next REF edge
+    params = linear_params(current=40e-6, stops=False)
+    loop = Loop(params, FIN, vctrl_for(T + 5 * PS), time_s=1e-6)
+    run(loop, 1)
+    assert loop.history[0].error == pytest.approx(5 * PS - T, abs=0.01 * PS)
+    assert loop.vctrl < loop.history[0].vctrl
 
 
 def test_rail_flags():

@@ -1,12 +1,11 @@
-pt_cp loop capacitance, preset level and settling, pt_pfd arming window
+pt_cp loop capacitance, preset level and preset settling
 .include "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
 .include "spice/pt_bias.sp"
 .include "spice/pt_cp.sp"
-.include "spice/pt_pfd.sp"
 .include "spice/pt_reg.sp"
 
-.param vstart={vdd-0.26} edge=20p pump_on=1 preset_on=0 arm_on=0 trial=300p step=1p
-.csparam vdd_v={vdd} trial_s={trial} step_s={step}
+.param vstart={vdd-0.26} edge=20p pump_on=1 preset_on=0
+.csparam vdd_v={vdd}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -28,31 +27,6 @@ Cvreg vreg 0 {0.15f*wire}
 Cvbn vbn 0 {0.15f*wire}
 Cvbp vbp 0 {0.15f*wire}
 Cvctrl vctrl 0 {0.15f*wire}
-
-* two-inverter clock driver, as a restorer drives REF and FB
-.subckt clock_drive in out vdd vss
-Nn1 mid in vss vss nmos_slvt l=20n nfin=2
-Np1 mid in vdd vdd pmos_slvt l=20n nfin=2
-Nn2 out mid vss vss nmos_slvt l=20n nfin=4
-Np2 out mid vdd vdd pmos_slvt l=20n nfin=4
-Cmid mid vss {0.15f*wire}
-.ends clock_drive
-
-* arming trials, each PDEN rising, then FB, then REF one step later than in the trial before
-* The clocks stay low unless arm_on is set, so the pump runs leave pt_pfd idle.
-Vapden apdensrc 0 pulse(0 {vdd*arm_on} 50p {edge} {edge} {trial-50p-2*edge} {trial})
-Rapden apdensrc apden {50*rspread}
-Vafb afbsrc 0 pulse(0 {vdd*arm_on} 150p {edge} {edge} 60p {trial})
-Rafb afbsrc afbin {50*rspread}
-Xafbdrive afbin afb vdd 0 clock_drive
-Varef arefsrc 0 pulse(0 {vdd*arm_on} 150p {edge} {edge} 60p {trial+step})
-Raref arefsrc arefin {50*rspread}
-Xarefdrive arefin aref vdd 0 clock_drive
-Xpfd aref afb apden ainc aincb adec adecb vdd 0 pt_pfd
-Cainc ainc 0 {0.15f*wire}
-Caincb aincb 0 {0.15f*wire}
-Cadec adec 0 {0.15f*wire}
-Cadecb adecb 0 {0.15f*wire}
 
 .ic v(vctrl)={vstart}
 .options method=trap
@@ -103,27 +77,6 @@ let preset_fall_ns = fall_first*1e9
 let preset_fall_second_ns = fall_second*1e9
 print preset_fall_ns preset_fall_second_ns
 
-* arming trials, REF taken when the REF flop's output falls before the trial ends
-alterparam preset_on=0
-alterparam arm_on=1
-reset
-set trials = 10
-let stop = $trials*trial_s + 150p
-tran 1p $&stop 0 5p
-let half = vdd_v/2
-let k = 0
-while k < $trials
-  let t_begin = k*trial_s + 100p
-  let t_end = (k + 1)*trial_s - 30p
-  meas tran fb_edge when v(afb)=$&half rise=1 td=$&t_begin > /dev/null
-  meas tran ref_edge when v(aref)=$&half rise=1 td=$&t_begin > /dev/null
-  meas tran ref_low min v(xpfd.incqb) from=$&ref_edge to=$&t_end > /dev/null
-  let arm_delta_ps = (ref_edge - fb_edge)*1e12
-  let arm_taken = ref_low lt half
-  echo arm{$&k}_delta_ps = $&arm_delta_ps
-  echo arm{$&k}_taken = $&arm_taken
-  let k = k + 1
-end
 echo RUN_COMPLETE
 .endc
 .end

@@ -742,16 +742,33 @@ async def logic_cases(dut):
 # Start cases for the model bench
 
 async def start_case(bench, case, max_cycles, hold_cycles):
-    await bench.reset(case["fin_hz"], vctrl=case["vctrl"], armed=case["armed"], phase_s=case["phase_s"],
-                      band=case["band"] or 0)
-    if case["band"] is not None:
-        await bench.run(2)
-        await bench.write(START_BAND, case["band"])
+    from model.figures import case_signature
+
+    rows, rises = [], 0
+
+    def record():
+        nonlocal rises
+        out, loop = bench.outputs, bench.loop
+        rises += bool(out["pden"]) and not (rows and rows[-1][4])
+        rows.append((loop.fin_hz, out["band"], out["icp"], out["preset"], out["pden"], out["lock"], out["cal_fail"],
+                     loop.vctrl, loop.vreg, loop.delay))
+
+    await bench.reset(case["fin_hz"], vctrl=case["vctrl"])
+    bench.loop.pden_delay_s = case["pden_delay_s"]
+
+    # Force the band through BAND_OVR once the registers take writes
+    if case["forced_band"] is not None:
+        for _ in range(2):
+            await bench.cycle()
+            record()
+        await bench.write(BAND_OVR, 0x80 | case["forced_band"])
+        record()
     change = case["rate_change"]
     change_time = relock_time = None
     held = 0
     while bench.cycles < max_cycles:
         await bench.cycle()
+        record()
         if change and change_time is None and bench.loop.time_s >= change[0]:
             bench.loop.fin_hz = change[1]
             change_time = bench.loop.time_s
@@ -776,6 +793,8 @@ async def start_case(bench, case, max_cycles, hold_cycles):
         "locked": bench.locked(),
         "delay_s": bench.loop.delay,
         "cycles": bench.cycles,
+        "pden_rises": rises,
+        "signature": case_signature(rows),
     }
 
 
@@ -789,4 +808,5 @@ async def start_cases(dut):
         save(results)
         result = results[-1]
         dut._log.info(f"start case {case['name']}: lock {result['lock_time_s']}, band {result['band']}, "
-                      f"harmonic {result['harmonic']}, CAL_FAIL {result['cal_fail']}")
+                      f"harmonic {result['harmonic']}, CAL_FAIL {result['cal_fail']}, "
+                      f"signature {result['signature'][:12]}")

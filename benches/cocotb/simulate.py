@@ -16,9 +16,8 @@ SOURCES = [ROOT / "rtl" / name for name in ("pt_ctrl_pkg.sv", "pt_lane_dec.sv", 
 class StartCase:
     fin_hz: float
     vctrl: float = 0.0
-    armed: str = "fb"
-    phase_s: float = 0.0
-    band: int | None = None
+    pden_delay_s: float = 0.0
+    forced_band: int | None = None
     rate_change: tuple[float, float] | None = None
     name: str = ""
 
@@ -34,6 +33,8 @@ class StartResult:
     locked: bool
     delay_s: float
     cycles: int
+    pden_rises: int
+    signature: str
 
 
 def simulate(folder, test, setup):
