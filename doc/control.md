@@ -165,7 +165,7 @@ The logic bench fits the model from the block decks, closes pt_ctrl around it un
 
 In every cycle of every case, exactly one of PRESET, PDEN and CAL_FAIL must be high, and LOCK and CAL_FAIL must never be high together.
 
-Each new case was run once on a copy of the RTL with the fault that it guards, and failed:
+Each new case was run once on a copy of the RTL with the fault that it guards, through `simulate` in benches/cocotb/simulate.py with the model fitted at tt. Every copy failed as listed, and none is kept.
 
 | Fault on the copy | Case that failed |
 |---|---|
@@ -180,7 +180,7 @@ Each new case was run once on a copy of the RTL with the fault that it guards, a
 
 The monitor case with the exact MON of the model passed on the first three of these copies.
 
-The reset bench printed `unknown_outputs = 0` in a run of `signoff sim signoff/parade_tap.toml reset --corner tt` on the RTL as committed with this page. It is an RTL simulation, so neither the model nor the schematic is involved. Yosys maps pt_ctrl to 919 generic cells with no latch (`tools/rtl_synth.sh`, same RTL).
+On a clean copy of commit b7573b2, `signoff sim signoff/parade_tap.toml logic --corner tt -j 1` printed `failures = 0` and `cases = 17` with 187 s of CPU, of which the model fit took 180 s and the cases 6 s. With tests/faults/logic_search_same_band.patch applied to another clean copy, the same command printed `failures = 4` (harmonic_start and restart_band). On the clean copy the reset bench printed `unknown_outputs = 0`. It is an RTL simulation, so neither the model nor the schematic is involved. Yosys maps pt_ctrl to 919 generic cells with no latch (`tools/rtl_synth.sh`, same RTL).
 
 ## Start cases
 
