@@ -56,8 +56,8 @@ Cmonitor monitor 0 {0.15f*wire}
 .options method=trap
 .save v(p0) v(n0) v(ckout) v(vreg)
 .control
-let stop = 5.2*period
-tran 1p $&stop 0 1p
+let stop = 4.3*period
+tran 2p $&stop 0 2p
 let p0_x = v(p0) - v(n0)
 let ckout_x = v(ckout) - vdd_v/2
 

@@ -75,7 +75,7 @@ Cvbp vbp 0 {0.15f*wire}
 .save v(xcore.p8) v(xcore.n8) v(xcore.xsample2.opb) v(xcore.xsample2.onb)
 
 .control
-tran 2p 18200p 0 2p
+tran 4p 18200p 0 4p
 let stop = 18200p
 
 * step ends, bands and VCTRL levels in the order they run

@@ -53,7 +53,7 @@ Cdec dec 0 {0.15f*wire}
 .options method=trap
 .control
 let stop = first_edge + 10.6*period
-tran 1p $&stop 0 1p
+tran 2p $&stop 0 2p
 let half = vdd_v/2
 
 * VCTRL drift a cycle over three groups of three cycles, sampled half a period after REF while the pump is idle

@@ -47,7 +47,7 @@ Cvbp vbp 0 {0.15f*wire}
 .save v(vreg) v(vctrl)
 
 .control
-tran 2p 3.2n 0 2p
+tran 4p 3.2n 0 4p
 
 * VREG over two whole periods, then over the next two
 let late_to = 3.15n

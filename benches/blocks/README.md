@@ -25,7 +25,7 @@ The model's fit (`model/fit.py`) runs the decks of the table below in the same w
 
 ### Line delay
 
-line.sp runs one transient at 2.4 GHz through a 50 Ω source. Each band is swept from VH = VDD - 60 mV down to VH - 0.33 V in six steps of 66 mV, and every band starts again at VH, because a line that has stopped does not start again while VCTRL rises. A step lasts 0.7 ns (0.9 ns for the first step of a band, 1.2 ns from the operating point). VREG is averaged over the last full period of the step, and the delays are taken in the last 0.4 ns. The tap timing figures that the model takes (ck_to_p0_s, t_r_s) come from the step whose line delay is nearest the clock period.
+line.sp runs one transient at 2.4 GHz through a 50 Ω source. Each band is swept from VH = VDD - 60 mV down to VH - 0.33 V in six steps of 66 mV, and every band starts again at VH, because a line that has stopped does not start again while VCTRL rises. A step lasts 0.7 ns (0.9 ns for the first step of a band, 1.2 ns from the operating point), and the run takes a 4 ps maximum step. VREG is averaged over the last full period of the step, and the delays are taken in the last 0.4 ns. The tap timing figures that the model takes (ck_to_p0_s, t_r_s) come from the step whose line delay is nearest the clock period.
 
 The line delay is the sum of the eight stage delays from P0 to P8. Each stage delay runs from the first differential crossing of a tap in the window to the next crossing of the following tap. A delay longer than the clock period is therefore measured at its own value, without pairing P0 and P8 edges a period apart, which is what band 3 at ss_cold needs near VH. A step where P8 swings less than VREG, where a tap does not cross zero, or where one stage takes longer than half a period has running = 0 and no delay, and the fit puts NaN there and at every lower step of the band. A stage edge that arrives after the step has ended is counted in late_edges. Its delay is kept, because the edge left in the settled part of the step, and the fit notes how many steps had one.
 
@@ -33,7 +33,11 @@ The regulator pole is taken from the same run. The fit solves each step down for
 
 ### Settled supply
 
-settle.sp holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz, and the fit writes the band, VCTRL and start VREG into a copy of the deck. VREG starts 20 mV below the curve's value through `.ic`, because the follower pulls VREG up within a few periods while only the line current pulls it down. The deck runs 3.2 ns at a 2 ps step, about 14 s at tt.
+settle.sp holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz, and the fit writes the band, VCTRL and start VREG into a copy of the deck. VREG starts 20 mV below the curve's value through `.ic`, because the follower pulls VREG up within a few periods while only the line current pulls it down. The deck runs 3.2 ns at a 4 ps maximum step, about 11 s at tt.
+
+### Time step
+
+The line and settle decks run at a 4 ps maximum step, and the interpolator and phase detector decks at 2 ps. Against the 2 ps and 1 ps steps that they used before, every band-curve delay of the fit stayed within 2 %, every VREG within 0.5 mV and every other parameter within 1.5 % at tt, ss_cold and ff_hot, and the fit's CPU fell from 131 to 141 s to 94 to 100 s (doc/attempts/bench_cpu.md).
 
 ### Interpolator delay
 
@@ -96,4 +100,4 @@ The scalars below come from the schematic, in the runs `python3 -m model.fit --c
 | t_start_s | 29.6 ns | 43.4 ns | 18.4 ns |
 | CPU of the fit (line deck) | 222 s (177 s) | 220 s (179 s) | 195 s (155 s) |
 
-The CPU was taken on the shared machine with other simulations running. The line deck holds about 600 transistors and runs 18.2 ns at a 1 ps step, so it takes most of the fit's time.
+The CPU was taken on the shared machine with other simulations running. The line deck holds about 600 transistors and ran 18.2 ns at a 1 ps step in that commit, so it took most of the fit's time.
