@@ -516,6 +516,10 @@ def seed_lock(bench, band, nominal, state, slope, seed, offsets):
     return lock
 
 
+class NominalFailure(RuntimeError):
+    """A nominal run failed, so no seed of its band can be started."""
+
+
 class Search:
     """Thresholds, band delays at the search threshold and nominal lock points of one corner and frequency."""
 
@@ -531,37 +535,44 @@ class Search:
     def nominal(self, band):
         """Nominal run near the lock of a band, its state and the slope of D - T against VCTRL."""
         if band not in self.nominals:
-            bench, period = self.bench, self.bench.period
-            skew, vreg = self.rows[band]
-            vh = bench.vdd - VH_MARGIN
-
-            # A band that stops at the search threshold is started from VH, where the line runs
-            if skew is None:
-                points = []
-                guess = vh
-            else:
-                points = [(self.vref_sr, skew)]
-                guess = self.vref_sr + math.log1p(skew / period) / S_GUESS
-                guess = float(np.clip(guess, self.vref_sr - LOCK_REACH, vh))
-            vreg_guess = vreg + (guess - self.vref_sr) * FOLLOWER_GAIN
-
-            # Move the cold run to the lock until the pump charge is small, so the seeds start near their own lock
-            for attempt in range(NOMINAL_TRIES):
-                figures, state = bench.nominal(band, guess, vreg_guess, f"nominal_band{band}_{attempt}")
-                points.append((guess, figures["skew"]))
-                (v0, e0), (v1, e1) = points[-2:] if len(points) > 1 else ((0.0, 0.0), (1.0, 1.0))
-                slope = (e1 - e0) / (v1 - v0) if len(points) > 1 and abs(v1 - v0) > 2e-3 else -S_GUESS * period
-                print(f"spacing: nominal band {band} at VCTRL {guess:.4f} V, D - T {figures['skew'] * 1e12:+.2f} ps, "
-                      f"pump {figures['charge'] * 1e15:+.3f} fC, VREG {figures['vreg']:.4f} V, slope "
-                      f"{slope * 1e9:.2f} ns/V, supply {figures['supply'] * 1e6:.1f} uA", flush=True)
-                move = -figures["charge"] / PUMP_GAIN_GUESS
-                if abs(move) < NOMINAL_CLOSE:
-                    break
-                target = float(np.clip(guess + move / slope, self.vref_sr - LOCK_REACH, vh))
-                vreg_guess = figures["vreg"] + (target - guess) * FOLLOWER_GAIN
-                guess = target
-            self.nominals[band] = (figures, state, slope)
+            try:
+                self.nominals[band] = self.nominal_runs(band)
+            except (spice.SimulationError, ValueError) as failure:
+                raise NominalFailure(f"nominal run of band {band}: {failure}") from failure
         return self.nominals[band]
+
+    def nominal_runs(self, band):
+        """Cold runs moved toward the lock of a band until the pump charge is small."""
+        bench, period = self.bench, self.bench.period
+        skew, vreg = self.rows[band]
+        vh = bench.vdd - VH_MARGIN
+
+        # A band that stops at the search threshold is started from VH, where the line runs
+        if skew is None:
+            points = []
+            guess = vh
+        else:
+            points = [(self.vref_sr, skew)]
+            guess = self.vref_sr + math.log1p(skew / period) / S_GUESS
+            guess = float(np.clip(guess, self.vref_sr - LOCK_REACH, vh))
+        vreg_guess = vreg + (guess - self.vref_sr) * FOLLOWER_GAIN
+
+        # Move the cold run to the lock until the pump charge is small, so the seeds start near their own lock
+        for attempt in range(NOMINAL_TRIES):
+            figures, state = bench.nominal(band, guess, vreg_guess, f"nominal_band{band}_{attempt}")
+            points.append((guess, figures["skew"]))
+            (v0, e0), (v1, e1) = points[-2:] if len(points) > 1 else ((0.0, 0.0), (1.0, 1.0))
+            slope = (e1 - e0) / (v1 - v0) if len(points) > 1 and abs(v1 - v0) > 2e-3 else -S_GUESS * period
+            print(f"spacing: nominal band {band} at VCTRL {guess:.4f} V, D - T {figures['skew'] * 1e12:+.2f} ps, "
+                  f"pump {figures['charge'] * 1e15:+.3f} fC, VREG {figures['vreg']:.4f} V, slope "
+                  f"{slope * 1e9:.2f} ns/V, supply {figures['supply'] * 1e6:.1f} uA", flush=True)
+            move = -figures["charge"] / PUMP_GAIN_GUESS
+            if abs(move) < NOMINAL_CLOSE:
+                break
+            target = float(np.clip(guess + move / slope, self.vref_sr - LOCK_REACH, vh))
+            vreg_guess = figures["vreg"] + (target - guess) * FOLLOWER_GAIN
+            guess = target
+        return figures, state, slope
 
     def seed(self, seed, groups):
         """Lock of one seed in the band that the search accepts for it."""
@@ -596,12 +607,13 @@ def cpu_since(started):
 
 
 def summary(results):
-    """Worst error, its seed and spacing, and the pooled sigma and mean."""
+    """Worst spacing error with its seed and spacing, worst static error with its seed, pooled sigma and mean."""
     worst, seed, index = spacing.worst_spacing({seed: lock["spacing"] for seed, lock in results.items()})
+    static, static_seed, static_value = spacing.worst_static({seed: lock["skew"] for seed, lock in results.items()})
     pooled = np.concatenate([lock["spacing"] for lock in results.values()])
     return {"worst": worst, "seed": seed, "index": index, "sigma": float(np.std(pooled)),
-            "mean": float(np.mean(pooled)), "count": pooled.size,
-            "static_sigma": float(np.std([lock["skew"] for lock in results.values()]))}
+            "mean": float(np.mean(pooled)), "count": pooled.size, "static": static, "static_seed": static_seed,
+            "static_value": static_value, "static_sigma": float(np.std([lock["skew"] for lock in results.values()]))}
 
 
 NAMES = ("P0-P1", "P1-P2", "P2-P3", "P3-P4", "P4-P5", "P5-P6", "P6-P7", "P7-P0")
@@ -618,16 +630,25 @@ def main():
           f"{', '.join(groups) or 'none'}, {len(bench.devices)} devices", flush=True)
     search = Search(bench)
 
-    # Every seed at its lock point in the band that the search accepts
-    results = {}
+    # Every seed at its lock point in the band that the search accepts, going on past a seed that fails
+    results, failed = {}, {}
     for seed in seeds:
-        lock = search.seed(seed, groups)
+        try:
+            lock = search.seed(seed, groups)
+        except (spice.SimulationError, ValueError) as failure:
+            failed[seed] = str(failure)
+            print(f"spacing: seed {seed} failed, {failure}", flush=True)
+            continue
         results[seed] = lock
         print(f"spacing: seed {seed} band {lock['band']} VCTRL {lock['vctrl']:.4f} V VREG {lock['vreg']:.4f} V "
               f"static {lock['skew'] * 1e12:+.2f} ps, errors "
               f"{' '.join(f'{e * 1e12:+.2f}' for e in lock['spacing'])} ps", flush=True)
 
-    # Figures
+    # Figures of the seeds that locked
+    for seed, reason in failed.items():
+        print(f"note: seed {seed} failed and is left out of every figure: {reason}")
+    if not results:
+        raise ValueError(f"every one of the {len(seeds)} seeds failed")
     figures = summary(results)
     worst_seed, index = figures["seed"], figures["index"]
     vctrls = [lock["vctrl"] for lock in results.values()]
@@ -639,12 +660,14 @@ def main():
     print(f"note: spacing sigma {figures['sigma'] * 1e12:.2f} ps, mean {figures['mean'] * 1e12:+.2f} ps over "
           f"{figures['count']} spacings")
     print(f"note: worst seed {worst_seed}, {NAMES[index]} {results[worst_seed]['spacing'][index] * 1e12:+.2f} ps")
+    print(f"note: worst static error at seed {figures['static_seed']}, {figures['static_value'] * 1e12:+.2f} ps")
     print(f"note: band {', '.join(map(str, bands))}, lock VCTRL {min(vctrls):.4f} to {max(vctrls):.4f} V, "
           f"VREG {min(vregs):.4f} to {max(vregs):.4f} V, restored D - T at lock {min(skews) * 1e12:+.2f} to "
           f"{max(skews) * 1e12:+.2f} ps (sigma {figures['static_sigma'] * 1e12:.2f} ps)")
     print(f"note: analog supply current {supply * 1e6:.1f} uA at the nominal lock point of band {search.start_band}")
     print(f"note: cpu {cpu:.0f} s")
     print(f"error_ps = {figures['worst'] * 1e12:.4g}")
+    print(f"static_error_ps = {figures['static'] * 1e12:.4g}")
     print(f"samples = {len(results)}")
     print(f"cpu_s = {cpu:.4g}")
 
@@ -652,6 +675,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as failure:
+    except (spice.SimulationError, ValueError, NominalFailure) as failure:
         print(f"spacing: failed, {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 """Spacing run tests"""
 
+import json
 import math
 from pathlib import Path
 
@@ -259,6 +260,40 @@ def test_worst_spacing_in_both_orders():
         spacing.worst_spacing({1: small[:7]})
     with pytest.raises(ValueError):
         spacing.worst_spacing({1: [math.nan] * 8})
+
+
+def seed_locks(name):
+    """Lock of every seed of a case file of two warm runs a seed."""
+    runs = json.loads((CASES / name).read_text())
+    return {int(seed): spacing.lock_point(points) for seed, points in runs.items()}
+
+
+def test_static_error_known_answer():
+    print("three seeds locking at -10.6, +18.4 and +2.0 ps")
+    locks = seed_locks("spacing_seed_runs.json")
+    assert [locks[seed]["skew"] / PS for seed in (1, 2, 3)] == pytest.approx([-10.6, 18.4, 2.0], abs=1e-6)
+    worst = spacing.worst_static({seed: lock["skew"] for seed, lock in locks.items()})
+    assert worst == (pytest.approx(18.4 * PS, abs=1e-6 * PS), 2, pytest.approx(18.4 * PS, abs=1e-6 * PS))
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_static_error_takes_the_magnitude_in_both_orders(order):
+    print("a larger negative error beats a smaller positive one, and the sign is kept")
+    errors = {1: -12.0 * PS, 2: 7.0 * PS}
+    magnitude, seed, value = spacing.worst_static({key: errors[key] for key in order})
+    assert (magnitude / PS, seed, value / PS) == (pytest.approx(12.0), 1, pytest.approx(-12.0))
+    errors = {1: -7.0 * PS, 2: 12.0 * PS}
+    magnitude, seed, value = spacing.worst_static({key: errors[key] for key in order})
+    assert (magnitude / PS, seed, value / PS) == (pytest.approx(12.0), 2, pytest.approx(12.0))
+
+
+def test_static_error_fails_on_a_missing_seed_result():
+    print("a seed with one warm run, a seed without a figure, garbled and empty results")
+    with pytest.raises(ValueError):
+        seed_locks("spacing_seed_runs_missing.json")
+    for garbled in ({1: 3 * PS, 2: None}, {1: 3 * PS, 2: math.nan}, {1: "garbled"}, {}):
+        with pytest.raises(ValueError):
+            spacing.worst_static(garbled)
 
 
 def test_band_acceptance():

@@ -289,6 +289,20 @@ def worst_spacing(results):
     return worst
 
 
+def worst_static(results):
+    """Largest magnitude of the static error (restored D - T at lock) over every seed, its seed and signed value."""
+    if not results:
+        raise ValueError("no seed results")
+    worst = None
+    for seed, skew in results.items():
+        if skew is None:
+            raise ValueError(f"seed {seed} has no static error")
+        value = measure.as_scalar(skew, f"seed {seed} static error")
+        if worst is None or abs(value) > worst[0]:
+            worst = (abs(value), seed, value)
+    return worst
+
+
 def band_accepted(band, lock_vctrl, lock_vreg, vref_sr, vref_lo):
     """True when the search stays in band: bands 0 to 2 lock at or above VREFSR, band 3 at VREG at or above VREFLO."""
     if band not in range(4):
