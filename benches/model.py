@@ -57,7 +57,8 @@ def bandwidth_figures(params, control):
 
 
 def start_cases(vdd, case_type):
-    """Search starts over frequency, start VCTRL and PDEN phase, every band forced at every frequency, rate changes."""
+    """Search starts over frequency, start VCTRL and PDEN phase, every band forced and every band as the first
+    band of the search at every frequency, and rate changes."""
     cases = []
     frequencies = sweep(FIN_LOW, FIN_HIGH, FREQUENCIES)
     for fin in frequencies:
@@ -71,6 +72,10 @@ def start_cases(vdd, case_type):
             share = PDEN_SHARES[(index + band) % len(PDEN_SHARES)]
             cases.append(case_type(fin_hz=fin, vctrl=0.0, pden_delay_s=share / fin, forced_band=band,
                                    name=f"{fin / 1e9:.1f}G_band{band}_pden{share:.2f}T"))
+        for band in range(1, 4):
+            share = PDEN_SHARES[(index + band + 2) % len(PDEN_SHARES)]
+            cases.append(case_type(fin_hz=fin, vctrl=0.0, pden_delay_s=share / fin, start_band=band,
+                                   name=f"{fin / 1e9:.1f}G_start{band}_pden{share:.2f}T"))
     for index, (first, second) in enumerate(RATE_CHANGES):
         share = PDEN_SHARES[index % len(PDEN_SHARES)]
         cases.append(case_type(fin_hz=first, vctrl=0.0, pden_delay_s=share / first, rate_change=(RATE_CHANGE_AT, second),
@@ -92,8 +97,9 @@ def distinct_cases(results):
 def start_figures(cases, results):
     """Distinct start cases, worst lock time and harmonic locks, and notes on the cases that explain them.
 
-    A search start and every rate change must lock. A forced band must lock or end in CAL_FAIL, since the band
-    override keeps the line in a band that may not reach the period or may start longer than it.
+    A search start, from band 0 or from START_BAND, and every rate change must lock. A forced band must lock or
+    end in CAL_FAIL, since the band override keeps the line in a band that may not reach the period or may start
+    longer than it.
     """
     by_name = {result.name: result for result in results}
     if len(by_name) != len(results) or sorted(by_name) != sorted(case.name for case in cases):
@@ -129,7 +135,7 @@ def start_figures(cases, results):
     spreads = []
     for fin in sorted({case.fin_hz for case in cases}):
         times = [by_name[case.name].lock_time_s for case in cases
-                 if case.fin_hz == fin and case.forced_band is None and not case.rate_change]
+                 if case.fin_hz == fin and case.forced_band is None and not case.start_band and not case.rate_change]
         if times and None not in times:
             spreads.append(max(times) - min(times))
     if spreads:

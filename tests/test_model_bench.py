@@ -27,6 +27,7 @@ class Case:
     vctrl: float = 0.0
     pden_delay_s: float = 0.0
     forced_band: int | None = None
+    start_band: int = 0
     rate_change: tuple | None = None
     name: str = ""
 
@@ -74,7 +75,10 @@ def test_start_cases_cover_the_space():
     forced = {(case.fin_hz, case.forced_band) for case in cases if case.forced_band is not None}
     assert forced == {(fin, band) for fin in frequencies for band in range(4)}
     searched = [case for case in cases if case.forced_band is None and not case.rate_change]
-    assert {case.fin_hz for case in searched} == frequencies
+    assert {case.fin_hz for case in searched if not case.start_band} == frequencies
+    started = {(case.fin_hz, case.start_band) for case in searched if case.start_band}
+    assert started == {(fin, band) for fin in frequencies for band in range(1, 4)}
+    assert not any(case.start_band and case.forced_band is not None for case in cases)
     assert sum(case.rate_change is not None for case in cases) == 6
 
 

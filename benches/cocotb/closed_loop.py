@@ -756,12 +756,18 @@ async def start_case(bench, case, max_cycles, hold_cycles):
     await bench.reset(case["fin_hz"], vctrl=case["vctrl"])
     bench.loop.pden_delay_s = case["pden_delay_s"]
 
-    # Force the band through BAND_OVR once the registers take writes
+    # Set the first band of the search or force the band, once the registers take writes
+    writes = []
+    if case["start_band"]:
+        writes.append((START_BAND, case["start_band"]))
     if case["forced_band"] is not None:
+        writes.append((BAND_OVR, 0x80 | case["forced_band"]))
+    if writes:
         for _ in range(2):
             await bench.cycle()
             record()
-        await bench.write(BAND_OVR, 0x80 | case["forced_band"])
+    for address, data in writes:
+        await bench.write(address, data)
         record()
     change = case["rate_change"]
     change_time = relock_time = None

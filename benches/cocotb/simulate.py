@@ -18,6 +18,7 @@ class StartCase:
     vctrl: float = 0.0
     pden_delay_s: float = 0.0
     forced_band: int | None = None
+    start_band: int = 0
     rate_change: tuple[float, float] | None = None
     name: str = ""
 
