@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/parade_tap.toml
 
-.PHONY: all install test signoff tables rtl-synth rtl-package sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset clean
+.PHONY: all install test signoff tables rtl-synth rtl-package sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset flow clean
 
 all: test
 
@@ -34,6 +34,10 @@ rtl-package:
 # Run one bench at the typical corner
 sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset:
 	signoff sim $(CONFIG) $(@:sim-%=%) --corner tt
+
+# Route pt_ctrl and time it at the slow and the fast corner
+flow:
+	$(PYTHON) benches/flow.py $(or $(FLOW_DIR),/tmp/parade-tap-flow)
 
 clean:
 	rm -rf build

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Flow bench: pt_ctrl routed by ORFS on asap7, timed at the slow and the fast corner"""
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from parade_tap import flow  # noqa: E402
+
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "pt_ctrl.sdc"
+TIMING = ROOT / "flow" / "timing.tcl"
+DESIGN = "asap7/pt_ctrl/base"
+# Each corner is timed with its own Liberty alone, named by the kit's process tag
+CORNERS = {"slow": ("WC_NLDM_LIB_FILES", "_SS_"), "fast": ("BC_NLDM_LIB_FILES", "_FF_")}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def flow_variables(names):
+    """Values of the flow's own make variables for this design."""
+    command = ["make", "--no-print-directory", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+               f"DESIGN_CONFIG={CONFIG}", "WORK_HOME=/nonexistent"] + [f"print-{name}" for name in names]
+    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    if run.returncode != 0:
+        raise RuntimeError(f"make print failed:\n{run.stderr}")
+    values = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(": ")
+        if name in names:
+            values[name] = value.split()
+    missing = [name for name in names if not values.get(name)]
+    if missing:
+        raise RuntimeError(f"the flow sets no {', '.join(missing)}")
+    return values
+
+
+def corner_libraries(values, corner):
+    variable, tag = CORNERS[corner]
+    libraries = values[variable]
+    for library in libraries:
+        if tag not in Path(library).name or not Path(library).is_file():
+            raise RuntimeError(f"{corner} corner: {library} is not a {tag.strip('_')} Liberty file")
+    return libraries
+
+
+def time_corner(folder, corner, libraries, odb, rcx):
+    report = folder / f"timing_{corner}.txt"
+    report.unlink(missing_ok=True)
+    environment = dict(os.environ, TIMING_CORNER=corner, TIMING_LIBS=" ".join(libraries), TIMING_ODB=str(odb),
+                       TIMING_SDC=str(SDC), TIMING_RCX=rcx, TIMING_REPORT=str(report),
+                       TIMING_PATHS=str(folder / f"paths_{corner}.txt"))
+    print(f"flow: timing the {corner} corner with {len(libraries)} Liberty files", flush=True)
+    with open(folder / f"timing_{corner}.log", "w") as log:
+        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(TIMING)], env=environment,
+                             stdout=log, stderr=subprocess.STDOUT, cwd=folder, timeout=600)
+    if run.returncode != 0:
+        raise RuntimeError(f"{corner} timing failed, see {folder / f'timing_{corner}.log'}")
+    figures = flow.read_timing(flow.report_text(report))
+    if figures["corner"] != corner:
+        raise RuntimeError(f"{report} is for corner {figures['corner']}")
+    print(f"flow: {corner} setup {figures['setup_slack_ns']:.4f} ns, hold {figures['hold_slack_ns']:.4f} ns, "
+          f"derate {flow.derate_pct(figures):.3f} %", flush=True)
+    return figures
+
+
+def main():
+    # The run folder is signoff's, or one given on the command line, outside the repository
+    named = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not named:
+        print("flow: give a run folder, for example python3 benches/flow.py /tmp/flow", file=sys.stderr)
+        return 1
+    folder = Path(named).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("FLOW_HOME"):
+        print("flow: FLOW_HOME is not set", file=sys.stderr)
+        return 1
+    work = folder / "orfs"
+    results = work / "results" / DESIGN
+    reports = work / "reports" / DESIGN
+    logs = work / "logs" / DESIGN
+
+    try:
+        # Route from a clean folder, so that no earlier result is read
+        shutil.rmtree(work, ignore_errors=True)
+        run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], timeout=1800)
+        if run.returncode != 0:
+            raise RuntimeError("the flow failed")
+
+        # Count what the detailed router left
+        violations = flow.route_violations(flow.report_text(reports / "5_route_drc.rpt"),
+                                           flow.report_text(logs / "5_2_route.log"))
+        print(f"flow: detailed routing left {violations} violations", flush=True)
+
+        # Time each corner alone on the routed block
+        values = flow_variables(["WC_NLDM_LIB_FILES", "BC_NLDM_LIB_FILES", "RCX_RULES"])
+        odb = results / "6_final.odb"
+        if not odb.is_file():
+            raise RuntimeError(f"the flow left no {odb}")
+        reports_by_corner = [time_corner(folder, corner, corner_libraries(values, corner), odb,
+                                         values["RCX_RULES"][0]) for corner in CORNERS]
+        worst = flow.worst_corners(reports_by_corner)
+    except (RuntimeError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"derate_pct = {worst['derate_pct']:.3f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
