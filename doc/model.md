@@ -18,7 +18,7 @@ The PFD pairs each FB edge with a REF edge and turns the pair into the error
 
 e = D - nT - Δφ,
 
-where n is fixed when the PFD arms and Δφ is any input phase step since the last period (a late input edge is a positive step). After PDEN rises, the PFD arms on the first FB edge and takes the next REF edge, so n is the integer part of D/T plus one. A start with D < T therefore locks at T, and a start with T < D < 2T locks at 2T. A PFD armed on a REF edge first (`armed="ref"`) takes n as the integer part of D/T, so from D < T it shortens the line to its minimum. A cycle slips only when |e| exceeds T less the blind time, and n then moves by one. PDEN low or PRESET high disarms the PFD.
+where n is fixed when the PFD arms and Δφ is any input phase step since the last period (a late input edge is a positive step). After PDEN rises, the PFD arms on the first FB edge and takes the next REF edge, so n is the integer part of D/T plus one. A start with D < T therefore locks at T, and a start with T < D < 2T locks at 2T. A PFD armed on a REF edge first (`armed="ref"`) takes n as the integer part of D/T, so from D < T it shortens the line to its minimum. Once armed, a cycle slips only when |e| exceeds T less the blind time, and n then moves by one. PDEN low or PRESET high disarms the PFD.
 
 A positive e means that REF leads FB, and INC raises VCTRL and shortens the line. The net charge of the period is
 
@@ -28,7 +28,11 @@ with I_up and I_dn from the pump curve of the ICP code, t_off the zero-charge of
 
 VCTRL ← clip(VCTRL + Q / C_loop, 0, VDD),
 
-and PRESET high sets VCTRL to the preset voltage within the period. VREG follows the band curve VREG(VCTRL) through the regulator pole f_p, sampled at T:
+and PRESET high pulls VCTRL towards the preset voltage V_pre through the divider of pt_cp:
+
+VCTRL ← V_pre + (VCTRL - V_pre) exp(-T / τ),
+
+with τ = `preset_rise_s` below V_pre and `preset_fall_s` above it. A remainder below 1 pV is dropped, so that every start reaches exactly V_pre. At tt τ is about 1.7 ns, so the 64-cycle preset after a reset (about 170 ns) leaves nothing of the start VCTRL, while a 4-cycle preset at a band step (about 11 ns at 2.4 GHz) leaves about 0.2 % of the distance. VREG follows the band curve VREG(VCTRL) through the regulator pole f_p, sampled at T:
 
 VREG ← VREG + (1 - exp(-2π f_p T)) (VREG(VCTRL) - VREG).
 
@@ -39,6 +43,14 @@ VREG(VCTRL) is the band curve moved along VCTRL by the follower shift
 because the line deck steps VCTRL down every 0.7 ns and the follower can only pull VREG down through the line current, so the deck reads VREG above its settled value. The follower's V_GS also grows with the line current, which is proportional to fin. The settle deck measures both (see Parameters). With the shift, the lock VCTRL of the six loop points fell within 2 to 5 mV of the transistor runs, where it had been 12 to 31 mV low. The shift moves the curve without changing its slope, so S and the bandwidth at the lock VREG stay as they were.
 
 D is the band curve's delay at VREG, interpolated in log D by a monotone cubic (PCHIP) so that S = d ln D / dVCTRL has no steps between the curve points. S sets the loop gain, and a linear interpolation between points 66 mV apart changed the bandwidth by 2x across a point. Past the top of a curve VREG is extended along its last segment and log D along its end slope, because the preset can lie above the last swept point. A band whose line runs at its top point alone keeps that delay above the point. That is the longest delay it can have there, and such a band is never accepted by the search. A band whose line stopped at every step of the line deck never runs in the model, and the search passes over it.
+
+## Arming
+
+In pt_pfd the arming flop and the FB flop both take PDEN as data and FB as clock, and the REF flop takes the arming flop's output as data. pt_ctrl raises PDEN from a flop clocked by CLKDIV, so PDEN reaches the PFD a fixed delay after a REF edge. That delay depends on the divider, the logic and the wiring, none of which the model knows, and the model takes it as `pden_delay_s` (φ). In the period in which PDEN rises, the FB edge of that period comes D mod T after its REF edge. The PFD arms on it when it comes later than φ, and otherwise on the FB edge of the next period, so the first pump pulse and everything after it move by one period. This happens again at every band step and restart, each time with the D of that moment, so a start phase can change when the loop pumps without changing how it locks.
+
+The arming pair never slips. The first FB edge sets DEC and waits for the next REF edge, even when it comes within the blind time after a REF edge, because no reset pulse is running then. With FB just after REF this gives DEC for nearly a whole period, which is why the phase detector deck starts its first FB pulse 60 ps early. The REF flop takes a REF edge that follows the arming FB edge by as little as about 1 ps (an arming trial on pt_pfd in the cloop deck of commit 2bf71c0, run at each corner through `model.fit.run_deck` with the files of `model.fit.corner_files`, took every REF edge from 1.4 ps after FB on, and missed the one 0.43 ps after FB at ss_cold and 0.48 ps at ff_hot), so the model takes every REF edge after the arming FB edge.
+
+`model.figures.model_bandwidth` starts its run with the PFD already armed at the lock point (`Loop.start_armed`), because a loop that has held lock has no arming pair.
 
 ## Dead tail
 
@@ -69,9 +81,10 @@ During an input outage (`clock_on` False) the pump is idle, VCTRL moves by the l
 |---|---|---|
 | `bands` | VREG and D against VCTRL in each band, NaN where the line stops | line deck, pt_reg and the loaded line clocked at `tuning_clock_hz` |
 | `pump` | I_up and I_dn against VCTRL at each ICP code | pump deck, INC or DEC held |
-| `c_loop_f` | C_loop seen by the pump | pump deck, VCTRL slope under a known current |
+| `c_loop_f` | C_loop seen by the pump | cloop deck, VCTRL slope under the pump current of ICP code 2 |
 | `leak_a` | Net current into VCTRL, pump idle, PRESET low | pump deck |
-| `preset_vctrl_v` | VCTRL held by PRESET | pump deck |
+| `preset_vctrl_v` | VCTRL held by PRESET | cloop deck, operating point with PRESET high and the pump idle |
+| `preset_rise_s`, `preset_fall_s` | Time constant of PRESET pulling VCTRL up to `preset_vctrl_v` and down to it | cloop deck, time to 1 - 1/e of the way from 0 V and from VDD |
 | `pfd_offset_s`, `overlap_s`, `blind_s` | Zero-charge offset, INC and DEC overlap, blind time | PFD and pump deck with real clock edges |
 | `reg_pole_hz` | Regulator pole with its line load | regulator AC deck |
 | `t_r_s` | P0 edge to the harmonic samplers' decision | restorer and sampler decks |
@@ -81,6 +94,8 @@ During an input outage (`clock_on` False) the pump is idle, VCTRL moves by the l
 | `follower_shift_v`, `follower_shift_slope_v` | VCTRL by which the settled VREG lies beyond the band curve at the tuning clock, and its change per unit of ln(fin) | settle deck at the lock points of the tuning clock and of 3.2 GHz |
 
 The settle deck (benches/blocks/settle.sp) holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz. VREG starts 20 mV below the curve's value, so that the follower pulls it up within a few periods, and the deck prints VREG over the last two periods with its change from the two before. The fit refuses a deck whose VREG still moved by more than 1 mV. At tt, band 2 held at the VCTRL of the transistor loop's lock gave VREG within 0.7 mV of that run at 2.4 GHz and 3.2 GHz, and so did ff_hot in band 3 at 2.4 GHz.
+
+The cloop deck (benches/blocks/cloop.sp) starts PRESET with VCTRL at 0 V, as at power-up, and again at VDD, with the pump idle. It prints the times at which VCTRL has gone 1 - 1/e and 1 - 1/e² of the way to the preset level. The fit takes the first time as τ and refuses a deck whose second time is not 1.7 to 2.3 times the first, since a first-order settling gives exactly 2.
 
 The `notes` of a parameter set list the deck and run that gave each figure.
 
@@ -106,28 +121,48 @@ Note that the model has no memory of edge timing inside the line. The delay of a
 
 ## Model bench
 
-`benches/model.py` is the command bench `model`, run once a corner. It fits the parameter set with `fit_corner`, writes it as params.json in the run folder, and prints the bandwidth figures, the band, VCTRL and VREG of every frequency, and the Δ_SR budget. It then runs pt_ctrl under cocotb around the model from every start case:
+`benches/model.py` is the command bench `model`, run once a corner. It fits the parameter set with `fit_corner`, writes it as params.json in the run folder, and prints the bandwidth figures, the band, VCTRL and VREG of every frequency, and the Δ_SR budget. It then runs pt_ctrl under cocotb around the model from every start case. Each case starts from reset with T_PRE and the band search, at one of 9 input frequencies from 2.4 to 3.2 GHz, and PDEN reaches the PFD φ after a REF edge.
 
-| Cases | Count |
+| Cases | Start VCTRL | φ | Count |
+|---|---|---|---|
+| Search from band 0 at each frequency | 0 | 0, T/4, T/2, 3T/4 | 36 |
+| Search from band 0 at each frequency | VDD/2, VDD | 0 | 18 |
+| BAND_OVR set to each band at each frequency | 0 | 0 to 3T/4 in turn | 36 |
+| START_BAND set to bands 1 to 3 at each frequency | 0 | 0 to 3T/4 in turn | 27 |
+| Rate changes 3 µs after reset (2.4 to 3.2, 3.2 to 2.4, 2.8 to 3.2, 2.8 to 2.4, 2.6 to 3.0, 3.0 to 2.6 GHz) | 0 | 0 to 3T/4 in turn | 6 |
+
+The registers are written in the third and fourth cycles after reset, during the power-up preset. BAND_OVR keeps the line in its band while the sequencer searches in its own, so a forced band locks, or ends in CAL_FAIL when the line cannot lock at T in that band.
+
+### Counting the cases
+
+Two cases can differ in their settings and still run the same way in the model. The start VCTRL is gone after the power-up preset, a φ on the same side of every FB edge at which PDEN rises arms in the same period, and a forced band that the sequencer accepts at once runs as the same band given in START_BAND. `start_cases` therefore counts distinct trajectories, not settings.
+
+The trajectory of a case is one row a CLKDIV cycle: the input frequency, BAND, ICP, PRESET, PDEN, LOCK and CAL_FAIL as pt_ctrl drives them, and VCTRL, VREG and D at the end of the cycle. `model.figures.case_signature` rounds the voltages to 1 µV and D to 1 fs, drops the rows before PDEN first rises, and takes the SHA-256 digest of what is left. Cases with the same digest count once. A case without a trajectory, or a result without a 64-digit digest, stops the bench with an error. The bench prints how many cases ran and how many were distinct, and lists every group of cases that ran the same way.
+
+### Figures
+
+| Figure | Meaning |
 |---|---|
-| 9 input frequencies, start VCTRL 0, VDD/2 and VDD, PFD armed on FB and on REF, start phases 0, T/4, T/2 and 3T/4 in turn | 54 |
-| Forced band 3 starts, one a frequency, arming alternating | 9 |
-| Rate changes 3 µs after reset (2.4 to 3.2, 3.2 to 2.4, 2.8 to 3.2, 2.8 to 2.4, 2.6 to 3.0, 3.0 to 2.6 GHz) | 6 |
+| `start_cases` | Distinct trajectories over all cases |
+| `lock_time_us` | Worst time from reset release to LOCK over every case that locked |
+| `harmonic_locks` | Cases in which LOCK was high with D at 1.5 T or more in any cycle |
 
-Every case starts from reset with T_PRE and the band search. Note that in this model the start VCTRL and the start phase do not change a case, because PRESET sets VCTRL in the first period and the PFD arms on the first FB edge whatever the phase. The cases are kept so that a change to the model or to the logic that makes them matter is exercised. The bench prints `lock_time_us` (the worst time from reset release to LOCK), `harmonic_locks` (cases in which LOCK was asserted with D at 1.5 T or more) and `start_cases`. The time from a rate change until LOCK is high again is printed as a note.
-
-pt_pfd holds its arming flag cleared while PDEN is low, so the built circuit always arms on FB. The REF-armed cases model the fault that this prevents, and they are run to show what the logic does with it. They count in `start_cases` and `harmonic_locks`, and each must end locked or in CAL_FAIL (a REF-armed start in band 0 shortens the line until RAILHI sets CAL_FAIL). Their lock time is left out of `lock_time_us`. When an FB-armed case never locks, or a REF-armed case ends neither locked nor in CAL_FAIL, `lock_time_us` is not printed and the bench names the case, so the row fails.
+Every search start, from band 0 or from START_BAND, and every rate change must end locked, and every forced band must end locked or in CAL_FAIL. When a case does not, `lock_time_us` is not printed and the bench names the case, so the row fails. The time from a rate change until LOCK is high again is printed as a note, and so is the spread of lock times between the search starts of one frequency.
 
 ## Results
 
-The table gives the model bench at each corner, run with `signoff sim signoff/parade_tap.toml model --corner CORNER --out /tmp/pt/corners/m3_CORNER -j 1` on the pump codes of 56 to 88 µA, ICP by band 2, 3, 3, 2 and Δ_SR of 0.267 VDD. Every figure comes from the model fitted from the schematic block decks in the same run.
+The table gives the model bench at each corner on commit 5088c83, run from a clean export of that commit with `signoff sim signoff/parade_tap.toml model --corner CORNER -j 1 --out /tmp/pt/start/RUN` (runs tt3, ss3 and ff3). Every figure comes from the model fitted from the schematic block decks in the same run. Each run took 123 cases.
 
 | Corner | Bands accepted | bw_min_mhz | bw_max_mhz | lock_time_us | harmonic_locks | start_cases | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 2 (2.4 to 2.9 GHz), 1 (3.0 to 3.2 GHz) | 85.87 | 105.5 | 0.6233 | 0 | 69 | 221 s |
-| ss_cold | 0 | 67.08 | 103.3 | 0.5167 | 0 | 69 | 141 s |
-| ff_hot | 3 | 83.8 | 107.9 | 0.7433 | 0 | 69 | 149 s |
+| tt | 2 (2.4 to 2.8 GHz), 1 (2.9 to 3.2 GHz) | 84.3 | 103.5 | 0.7433 | 0 | 81 | 187 s |
+| ss_cold | 0 | 63.81 | 99.87 | 0.5167 | 7 | 72 | 106 s |
+| ff_hot | 3 | 77.09 | 105.4 | 0.7433 | 0 | 97 | 107 s |
 
-Every REF-armed start that is not forced into band 3 ends in CAL_FAIL, as expected, and no case locked on a harmonic. The line deck takes about half of the CPU (67 to 80 s) and the two settle decks 27 to 30 s. The tt run shared the machine with other simulations, which is why it took longer.
+The preset time constants were 1.67 ns up and 1.57 ns down at tt, 2.40 and 2.23 ns at ss_cold, and 1.09 and 1.04 ns at ff_hot. At every corner the three start VCTRL values ran the same way, and the four PDEN phases gave one to four trajectories at each frequency (one or two at ss_cold, where PDEN rises once, three at tt and three or four at ff_hot, where it rises up to four times), all with the same lock time. A forced band that the sequencer accepts at once ran as the same band given in START_BAND. The longest lock at tt is a forced band 0 at 2.4 GHz, which the sequencer takes through all four bands, and at ff_hot the search's own start at 2.4 GHz.
+
+At ss_cold seven cases asserted LOCK with the line stopped: bands 1 and 3 forced at 3.1 GHz, bands 1 to 3 forced at 3.2 GHz, and START_BAND 1 and 3 at 3.2 GHz. In these bands the line stops at the preset VCTRL, the samplers keep the 001 that they read while BAND was still 0, and the PFD never arms without an FB edge. The cause and the fix that pt_ctrl needs are in the failure note on the model's lock on a stopped line.
+
+The fit's decks took 110 s of CPU at tt and about 93 s at the other corners, of which the line deck took 45 to 50 s, and the 123 start cases about 15 s. The tt run shared the machine with other simulations.
 
 The model's bandwidth is not the transistor loop's. On the same netlist the loop bench measured 119.6 MHz at tt and 2.4 GHz against 105.5 MHz in the model, and 84.3 MHz at tt and 3.2 GHz against 100.7 MHz (doc/attempts/loop_bandwidth_high.md). The transistor settling decays fast at first and then slowly, which a first-order model cannot follow.
