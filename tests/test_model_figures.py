@@ -133,3 +133,67 @@ def test_response_bandwidth_of_an_overshooting_loop():
     after = 3e-12 * (-0.4) ** np.arange(20)
     errors = np.concatenate([before, [0.0], after])
     assert figures.response_bandwidth(errors, 3.2e9, 30) == pytest.approx(1.6e9)
+
+
+# Start case signatures
+
+def trajectory(cycles=20, pden_from=5, vctrl=0.55, changes=None):
+    """Rows of a start case that presets, then pumps VCTRL down by 1 mV a cycle, with some cycles changed."""
+    changes = changes or {}
+    rows = []
+    for cycle in range(cycles):
+        pden = int(cycle >= pden_from)
+        level = vctrl - 1e-3 * max(cycle - pden_from, 0)
+        row = dict(fin_hz=2.4e9, band=0, icp=2, preset=1 - pden, pden=pden, lock=0, cal_fail=0, vctrl=level,
+                   vreg=level - 0.22, delay=380e-12 + 1e-12 * cycle)
+        row.update(changes.get(cycle, {}))
+        rows.append(tuple(row[name] for name in figures.SIGNATURE_FIELDS))
+    return rows
+
+
+def test_same_trajectory_gives_the_same_signature():
+    assert figures.case_signature(trajectory()) == figures.case_signature(trajectory())
+    assert len(figures.case_signature(trajectory())) == 64
+
+
+def test_cycles_before_pden_do_not_count():
+    start = {cycle: {"vctrl": 0.1 * cycle, "vreg": 0.05 * cycle} for cycle in range(5)}
+    assert figures.case_signature(trajectory(changes=start)) == figures.case_signature(trajectory())
+
+
+def test_a_difference_below_the_resolution_does_not_count():
+    changes = {12: {"vctrl": 0.55 - 7e-3 + 0.2e-6, "delay": 392e-12 + 0.2e-15}}
+    assert figures.case_signature(trajectory(changes=changes)) == figures.case_signature(trajectory())
+
+
+@pytest.mark.parametrize("field, value", [
+    ("vctrl", 0.55 - 7e-3 + 2e-6), ("vreg", 0.33), ("delay", 392e-12 + 3e-15), ("delay", math.nan),
+    ("band", 1), ("icp", 3), ("lock", 1), ("cal_fail", 1), ("fin_hz", 3.2e9),
+])
+def test_a_difference_in_any_field_counts(field, value):
+    changed = trajectory(changes={12: {field: value}})
+    assert figures.case_signature(changed) != figures.case_signature(trajectory())
+
+
+def test_a_pden_rise_one_cycle_later_counts():
+    assert figures.case_signature(trajectory(pden_from=6)) != figures.case_signature(trajectory())
+
+
+def test_a_run_without_pden_is_taken_whole():
+    quiet = trajectory(pden_from=99)
+    other = trajectory(pden_from=99, changes={0: {"vctrl": 0.2}})
+    assert figures.case_signature(quiet) != figures.case_signature(other)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    None,
+    "not rows",
+    [(2.4e9, 0, 2, 1, 0, 0, 0, 0.55, 0.33)],
+    [(2.4e9, 0, 2, 1, 0, 0, 0, "0.55", 0.33, 380e-12)],
+    [(2.4e9, 0, 2, 1, 0, 0, 0, math.nan, 0.33, 380e-12)],
+    [(2.4e9, None, 2, 1, 0, 0, 0, 0.55, 0.33, 380e-12)],
+], ids=["empty", "none", "text", "short row", "text field", "nan vctrl", "missing band"])
+def test_a_missing_or_garbled_trajectory_fails(rows):
+    with pytest.raises(ValueError):
+        figures.case_signature(rows)
