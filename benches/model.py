@@ -78,7 +78,8 @@ def start_cases(vdd, case_type):
                                    name=f"{fin / 1e9:.1f}G_start{band}_pden{share:.2f}T"))
     for index, (first, second) in enumerate(RATE_CHANGES):
         share = PDEN_SHARES[index % len(PDEN_SHARES)]
-        cases.append(case_type(fin_hz=first, vctrl=0.0, pden_delay_s=share / first, rate_change=(RATE_CHANGE_AT, second),
+        cases.append(case_type(fin_hz=first, vctrl=0.0, pden_delay_s=share / first,
+                               rate_change=(RATE_CHANGE_AT, second),
                                name=f"{first / 1e9:.1f}G_to_{second / 1e9:.1f}G_pden{share:.2f}T"))
     return cases
 
