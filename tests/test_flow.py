@@ -49,9 +49,10 @@ def test_worst_of_two_corners(order):
 
 
 def test_negative_hold_stays_negative():
-    worst = flow.worst_corners([timing("slow"), timing("hold_negative")])
-    assert worst["hold_slack_ns"] == pytest.approx(-0.0271, abs=1e-6)
-    assert worst["setup_slack_ns"] == pytest.approx(0.4453, abs=1e-4)
+    # The flow with the fast corner's Liberty left out of its repair
+    worst = flow.worst_corners([timing("fault_slow"), timing("fault_fast")])
+    assert worst["hold_slack_ns"] == pytest.approx(-0.012110, abs=1e-6)
+    assert worst["setup_slack_ns"] == pytest.approx(0.4454, abs=1e-4)
 
 
 def test_one_corner_is_not_enough():
