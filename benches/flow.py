@@ -4,6 +4,7 @@
 import os
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,17 @@ CORNERS = {"slow": ("WC_NLDM_LIB_FILES", "_SS_"), "fast": ("BC_NLDM_LIB_FILES", 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def run_group(command, timeout, **options):
+    """Run a command in its own process group, and end the whole group if it overruns."""
+    process = subprocess.Popen(command, start_new_session=True, **options)
+    try:
+        return process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+        raise RuntimeError(f"{Path(command[0]).name} ran past {timeout} s") from None
 
 
 def flow_variables(names):
@@ -61,9 +73,9 @@ def time_corner(folder, corner, libraries, odb, rcx):
                        TIMING_PATHS=str(folder / f"paths_{corner}.txt"))
     print(f"flow: timing the {corner} corner with {len(libraries)} Liberty files", flush=True)
     with open(folder / f"timing_{corner}.log", "w") as log:
-        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(TIMING)], env=environment,
-                             stdout=log, stderr=subprocess.STDOUT, cwd=folder, timeout=600)
-    if run.returncode != 0:
+        status = run_group(["openroad", "-no_init", "-no_splash", "-exit", str(TIMING)], 600, env=environment,
+                           stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    if status != 0:
         raise RuntimeError(f"{corner} timing failed, see {folder / f'timing_{corner}.log'}")
     figures = flow.read_timing(flow.report_text(report))
     if figures["corner"] != corner:
@@ -92,8 +104,7 @@ def main():
     try:
         # Route from a clean folder, so that no earlier result is read
         shutil.rmtree(work, ignore_errors=True)
-        run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], timeout=1800)
-        if run.returncode != 0:
+        if run_group([str(ROOT / "flow" / "run.sh"), str(work)], 1800) != 0:
             raise RuntimeError("the flow failed")
 
         # Count what the detailed router left

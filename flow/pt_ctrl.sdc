@@ -2,7 +2,7 @@
 
 current_design pt_ctrl
 
-# CLKDIV at 400 MHz, with 100 ps of setup margin for the divider's jitter and the analog supply
+# CLKDIV at 400 MHz, with 100 ps of setup margin for the divider's jitter and supply noise
 set period 2500
 create_clock -name clkdiv -period $period [get_ports clk]
 set_clock_uncertainty -setup 100 [get_clocks clkdiv]
