@@ -178,7 +178,7 @@ class Loop:
         self.pfd_on = False
         self.pden_periods = 0
         self.last_phase = phase_s
-        self.p0_periods = 0
+        self.fb_periods = 0
         self.hl = (0, 0, 0)
         self.mon = 0
         self.flags = None
@@ -296,7 +296,9 @@ class Loop:
                     error = paired_error
             else:
                 error = self.free_error(period)
-            self.p0_periods += 1
+            # ALIVE divides FB, which toggles only while the line runs
+            if self.running:
+                self.fb_periods += 1
         self.last_phase = self.phase_s
         self.error = error
         start.error = error
@@ -337,7 +339,7 @@ class Loop:
             railhi=int(self.vctrl > p.vref_hi_v),
             railsr=int(self.vctrl < p.vref_sr_v),
             raillo=int(self.vreg < p.vref_lo_v),
-            alive=self.p0_periods // ALIVE_HALF_PERIODS % 2,
+            alive=self.fb_periods // ALIVE_HALF_PERIODS % 2,
             mon=self.mon,
         )
 

@@ -42,11 +42,11 @@ Xmonitor CK CKB CKOUT MON MONB VDD VSS pt_sampler_n
 Xdiv CK CLKDIV VDD VSS pt_div8
 Xckdet CK VBP CKLOSS VDD VSS pt_ckdet
 
-* alive flag, with the same divider load on FB as on REF
-Xalive8 REF ALIVE8 VDD VSS pt_div8
+* alive flag from FB, so that a line that stops past P0 stops it too; REF carries the same divider load
+Xalive8 FB ALIVE8 VDD VSS pt_div8
 Xalive64 ALIVE8 ALIVE VDD VSS pt_div8
-Xfbdiv8 FB FBDIV8 VDD VSS pt_div8
-Xfbdiv64 FBDIV8 FBDIV64 VDD VSS pt_div8
+Xrefdiv8 REF REFDIV8 VDD VSS pt_div8
+Xrefdiv64 REFDIV8 REFDIV64 VDD VSS pt_div8
 
 * wire loads
 Cwck CK VSS {0.15f*wire}
@@ -71,6 +71,6 @@ Cwrailhib RAILHIB VSS {0.15f*wire}
 Cwrailsrb RAILSRB VSS {0.15f*wire}
 Cwmonb MONB VSS {0.15f*wire}
 Cwalive8 ALIVE8 VSS {0.15f*wire}
-Cwfbdiv8 FBDIV8 VSS {0.15f*wire}
-Cwfbdiv64 FBDIV64 VSS {0.15f*wire}
+Cwrefdiv8 REFDIV8 VSS {0.15f*wire}
+Cwrefdiv64 REFDIV64 VSS {0.15f*wire}
 .ends pt_dll

@@ -17,7 +17,7 @@ A test fails while the committed package differs from the table.
 | railhi | in | 1 | VCTRL above the RAILHI threshold |
 | railsr | in | 1 | VCTRL below the search threshold VDD - Δ_SR |
 | raillo | in | 1 | VREG below the RAILLO threshold |
-| alive | in | 1 | Restored P0 divided by 64 |
+| alive | in | 1 | Restored P8 (FB) divided by 64 |
 | mon | in | 1 | Monitor sampler |
 | band | out | 2 | Band of the line |
 | icp | out | 2 | Pump current code |
@@ -40,7 +40,7 @@ Every flag input enters through a two-flop synchroniser clocked by CLKDIV, so th
 |---|---|---|
 | mon | monitor sampler (pt_sampler_n) | CKOUT, at the input rate |
 | hl | harmonic samplers | an edge derived from restored P0 |
-| alive | two pt_div8 on REF | REF/64 |
+| alive | two pt_div8 on FB | FB/64 |
 | railhi, railsr | pt_sampler_n | CLKDIV, deciding about 28 ps (tt) after the rising edge |
 | raillo | pt_sampler | CLKDIV, deciding after the falling edge |
 
@@ -76,7 +76,7 @@ Once a band is accepted, RAILSR is no longer read, so a VCTRL that settles near 
 
 ## Lock and loss of lock
 
-In TRACKING the logic makes one check a cycle. A check is good when HL reads 001 (P2 P4 P6, which is hl = 3'b100), RAILLO and RAILHI are both low, and ALIVE has changed within the last alive_window cycles. LOCK is asserted after lock_checks good checks in a row and stays high until a loss of lock. ALIVE is checked because a dead line leaves HL at a stale 001.
+In TRACKING the logic makes one check a cycle. A check is good when HL reads 001 (P2 P4 P6, which is hl = 3'b100), RAILLO and RAILHI are both low, and ALIVE has changed within the last alive_window cycles. LOCK is asserted after lock_checks good checks in a row and stays high until a loss of lock. ALIVE is checked because a dead line leaves HL at a stale 001. It divides FB, not REF, because a line that stops past P0 (a stage that needs more than its share of the period, as at ss_cold above about 3.1 GHz in bands 1 to 3) keeps REF running while the harmonic samplers hold the 001 they read in band 0 during the preset (doc/failures/model-lock-on-stopped-line.md).
 
 A loss of lock is lol_checks bad checks in a row, or RAILHI in a band above 0. It clears LOCK, sets the sticky LOL bit and restarts the search in band 0 after a short preset. LOL stays set through later locks and through CKLOSS until you read STATUS (doc/registers.md). The search starts again in band 0, not in the band that lost lock, because a restart in a band whose preset delay lies between T and 2T would lock at 2T again.
 
@@ -184,4 +184,4 @@ On a clean copy of commit b7573b2, `signoff sim signoff/parade_tap.toml logic --
 
 ## Start cases
 
-The model bench runs its start cases through the same harness with `run_start_cases` in benches/cocotb/simulate.py. Each case starts from reset with its own input frequency, start VCTRL, PFD arming, start phase, forced start band (written to START_BAND) and optional rate change. It returns the lock time from reset, the final band, whether LOCK was ever high with the line at 1.5 T or more, and CAL_FAIL.
+The model bench runs its start cases through the same harness with `run_start_cases` in benches/cocotb/simulate.py. Each case starts from reset with its own input frequency, start VCTRL, delay of PDEN after a REF edge, and optional rate change, and it may write BAND_OVR or START_BAND in cycles 3 and 4 to force a band or the first band of the search. It returns the lock time from reset, the final band, whether LOCK was ever high with the line at 1.5 T or more or stopped, CAL_FAIL, and a signature of its model trajectory from the first PDEN cycle. Cases with equal signatures count once in model.start_cases (doc/model.md).

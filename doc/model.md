@@ -56,7 +56,7 @@ The arming pair never slips. The first FB edge sets DEC and waits for the next R
 
 The line stops passing edges from the last taps back once a stage needs more than its share of the period. When the line stopped within the sweep of a band, the share is taken from the last running point of the band curve at the tuning clock. At the input period T the line has then stopped when D/8 exceeds that share times T, or when VREG is below the last running point. When the line still ran at the lowest point of the sweep (as at ff_hot), log D is extended below that point along its end slope, and the share is the larger of the share at that point and 1/6, where the tuning runs saw the built line stop. D is NaN while the line has stopped.
 
-In that state FB is missing while P0 still runs. An armed PFD sees REF edges alone and holds INC for the whole period, so Q = I_up T + I_leak T until the line runs again. It then pairs the held REF edge with the next FB edge, which gives n as the integer part of D/T and locks at T. A PFD that waits for its first FB edge stays idle while the line has stopped, and only the leakage moves VCTRL. ALIVE keeps toggling, and the harmonic samplers read the levels that the stopped taps held in the last running period.
+In that state FB is missing while P0 still runs. An armed PFD sees REF edges alone and holds INC for the whole period, so Q = I_up T + I_leak T until the line runs again. It then pairs the held REF edge with the next FB edge, which gives n as the integer part of D/T and locks at T. A PFD that waits for its first FB edge stays idle while the line has stopped, and only the leakage moves VCTRL. ALIVE stops, because it divides FB, and the harmonic samplers read the levels that the stopped taps held in the last running period.
 
 ## Flags
 
@@ -68,7 +68,7 @@ The flags are read at the end of each CLKDIV cycle:
 | RAILHI | VCTRL > VREFHI |
 | RAILSR | VCTRL < VREFSR |
 | RAILLO | VREG < VREFLO |
-| ALIVE | Toggles every 32 periods while P0 runs |
+| ALIVE | Toggles every 32 periods of FB, so only while the line runs |
 | MON | Level of CK at the CKOUT edge, which comes t_ck + t_int + (code/128) D after the CK rising edge, CK being high for its first half period |
 
 For t_r between 15 ps and T/4 - 15 ps the harmonic samplers read 001 at D = T, 010 at 2T, 100 at 3T and 111 at 4T, and 001 holds for D from 2T/3 + 4t_r/3 to T + 2t_r. The monitor uses D rather than T, so its reading also follows an unlocked line. A dead line holds MON at its last reading.

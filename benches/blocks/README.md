@@ -17,7 +17,7 @@ The model's fit (`model/fit.py`) runs the decks of the table below in the same w
 | line.sp | (model fit only) | pt_core with pt_inbuf and pt_bias | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, the input clock edge to P0 and the P0 edge to the decision of the harmonic sampler on P2 | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s |
 | interp_delay.sp | block_interp_delay | pt_line with the P0 and P1 restorer and sampler loads, pt_interp on code 0 | P0 rising edge to CKOUT in band 0 at VCTRL = VDD - 0.11 V | interp_delay_s |
 | pump.sp | block_pump | pt_cp, pt_bias, pt_reg | I_up and I_dn at every ICP code, and the idle current, from VL to VH in 30 mV steps | pump, leak_a |
-| cloop.sp | block_cloop | pt_cp, pt_bias, pt_reg | VCTRL slope with INC held and with DEC held at ICP code 2, VCTRL that PRESET holds | c_loop_f, preset_vctrl_v |
+| cloop.sp | block_cloop | pt_cp, pt_bias, pt_reg | VCTRL slope with INC held and with DEC held at ICP code 2, VCTRL that PRESET holds, and the preset settling from 0 V and from VDD with the pump idle | c_loop_f, preset_vctrl_v, preset_rise_s, preset_fall_s |
 | pfd.sp | block_pfd | pt_pfd, pt_cp, pt_bias, pt_reg | VCTRL drift a cycle in three groups of three cycles with REF and FB in phase, INC and DEC widths, reset release | pfd_offset_s, overlap_s, blind_s |
 | ladder.sp | block_ladder | pt_ladder and the three rail comparators | VREFHI, VREFSR, VREFLO and the ladder current | vref_hi_v, vref_sr_v, vref_lo_v |
 | startup.sp | block_startup | pt_bias, pt_cp, pt_reg | bias settling from the supply ramp, pump recovery after PRESET | t_start_s |

@@ -12,4 +12,4 @@ With PRESET setting VCTRL at once, as the model did before it took the preset's 
 
 ## Fix
 
-Not made yet, since it belongs in pt_ctrl. The logic needs evidence that FB runs before it accepts a band or counts a good check, for example an ALIVE taken from FB or P8 in place of P0, or a search that rejects a band in which the PFD has not armed. The cases stay in the bench, and harmonic_locks at ss_cold is open until the logic changes. The finding rests on the model holding the sampler levels of a stopped tap, which no transistor run has checked yet.
+ALIVE now divides FB (restored P8) in place of REF in pt_dll, and the model counts ALIVE's periods only while the line runs. REF keeps a divider of the same two pt_div8, so REF and FB still carry equal loads. A line that stops past P0 then stops ALIVE, the lock checks go bad, and the sequencer restarts and ends in CAL_FAIL where a forced band cannot lock. With the change the model bench gave harmonic_locks = 0 at ss_cold, tt and ff_hot, with 74, 81 and 97 distinct start cases and lock times of 0.517, 0.743 and 0.743 µs (`signoff sim signoff/parade_tap.toml model --corner C -j 1 --out /tmp/pt/coord/model_C`, on a clean export of ad95346 with the change applied), and the logic bench passed its 17 cases (`signoff sim signoff/parade_tap.toml logic --corner tt -j 1 --out /tmp/pt/coord/logic`). The model's sampler levels on a stopped tap are still unchecked on transistors.
