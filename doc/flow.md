@@ -9,7 +9,7 @@ Run the bench with its own run folder:
     make flow FLOW_DIR=/tmp/flow
     python3 benches/flow.py /tmp/flow
 
-The sign-off runs it as the command bench `flow`, once and not for each corner, in its own run folder. To route without the timing step, run `flow/run.sh /tmp/flow`. The flow uses $NUM_CORES threads (2 by default). Its results are in RUN/orfs/results/asap7/pt_ctrl/base when the bench runs it.
+Without FLOW_DIR, `make flow` runs in /tmp/parade-tap-flow. The sign-off runs it as the command bench `flow`, once and not for each corner, in its own run folder. To route without the timing step, run `flow/run.sh /tmp/flow`. The flow uses $NUM_CORES threads (2 by default). Its results are in RUN/orfs/results/asap7/pt_ctrl/base when the bench runs it.
 
 ## Flow settings
 
@@ -37,11 +37,11 @@ The SDC is in ps and fF.
 | Hold uncertainty | 20 ps | Margin for clock skew beyond the extracted tree |
 | Timing derate | 0.95 early, 1.05 late | On-chip variation, on cell and net delays of clock and data |
 | Register interface inputs | 500 ps max, 0 min | The master is clocked by CLKDIV, and its launch may come as early as the clock edge |
-| Outputs | 500 ps max, 0 min | The register read data and the analog controls |
+| Outputs | 500 ps max, 0 min | The read data goes to logic clocked by CLKDIV, and the analog controls must settle within the cycle |
 | rst_n, ckloss, mon, hl, alive, railhi, railsr, raillo | set_max_delay -ignore_clock_latency 500 ps, set_false_path -hold | Asynchronous inputs |
 | Input drive, output load | BUFx2_ASAP7_75t_R, 2 fF | |
 
-Each asynchronous input reaches the first flip-flop of its synchroniser (or, for rst_n and ckloss, the reset pins of the two reset synchronisers) within 500 ps, which keeps the three bits of hl within a fifth of a period of each other. The hold check is removed from these inputs only. The second flip-flop of every synchroniser is a normal register-to-register path, so it is timed for setup and hold (20 ps of hold slack and 2.3 ns of setup slack at the fast corner in the last run). A flag that reaches logic before its synchroniser misses the 500 ps bound at the slow corner (doc/failures/flow-flags-before-synchronisers.md).
+Each asynchronous input reaches the first flip-flop of its synchroniser (or, for rst_n and ckloss, the reset pins of the two reset synchronisers) within 500 ps, which keeps the three bits of hl within a fifth of a period of each other. The hold check is removed from these inputs only. The second flip-flop of every synchroniser is a normal register-to-register path, so it is timed for setup and hold (20 ps of hold slack and 2.3 ns of setup slack at the fast corner in the last run). A flag that reaches logic before its synchroniser misses the 500 ps bound at the slow corner, as the failure note "Flow misses setup on the flag inputs before the synchronisers" records.
 
 ## Timing step
 
@@ -61,7 +61,7 @@ A flow that fails, a report that is missing, unfinished or unreadable, or an inf
 
 ## Results
 
-These figures are from `signoff sim signoff/parade_tap.toml flow --corner tt -j 1` on a clone of commit 1014e1e, with the flow bench added to its configuration (run folder /tmp/pt/flow/sim1). The flow, constraints and RTL are unchanged since. The same figures came again from the clean run of the faults check on commit 77eaaeb.
+These figures are from `signoff sim signoff/parade_tap.toml flow --corner tt -j 1` on a clone of commit 1014e1e, with the flow bench added to its configuration (run folder /tmp/pt/flow/sim1). The flow settings, the constraints (but for a comment) and the RTL are unchanged since. The clean run of the faults check gave the same four figures (`signoff run signoff/parade_tap.toml --only faults -j 1` on a clone of commit ad95346 whose configuration held only the flow bench and its fault).
 
 | Corner | Setup slack | Hold slack | Derate read back |
 |---|---|---|---|
@@ -80,8 +80,8 @@ The worst setup slack is that of the 500 ps bound on the asynchronous inputs. In
 
 ## Planted fault
 
-tests/faults/flow_fast_corner_slow_liberty.patch sets FAST_LIB_FILES to the slow Liberty, as the line above it. The flow then repairs hold at the slow corner only and inserts 76 hold buffers in place of 162. With the patch, the bench gave a hold slack of -0.0121 ns at the fast corner (from reg_wdata[0] to monitor_count[0] in the register file) and +0.0130 ns at the slow corner, so hold_slack fails, while setup (0.4454 ns), routing (0 violations) and the derate (5.000 %) still pass (`signoff sim` on a patched clone of 1014e1e, 284 s of CPU). The margin by which the fault is caught is small (25 ps between the clean and the patched run), so check it again after a change of the register interface or its constraints.
+tests/faults/flow_fast_corner_slow_liberty.patch sets FAST_LIB_FILES to the slow Liberty, as the line above it. The flow then repairs hold at the slow corner only and inserts 76 hold buffers in place of 162. With the patch, the bench gave a hold slack of -0.0121 ns at the fast corner (from reg_wdata[0] to monitor_count[0] in the register file) and +0.0130 ns at the slow corner, so hold_slack fails, while setup (0.4454 ns), routing (0 violations) and the derate (5.000 %) still pass (`signoff sim` on a patched clone of 1014e1e, and again in the faults check above). The fault is caught by 12 ps only (the clean run has +13.2 ps at the fast corner), so check it again after a change of the register interface or its constraints.
 
 ## CPU
 
-A run of the bench takes about 5 core-minutes (301 s in the run above). The detailed router takes 173 s of it, the global router with its repair 20 s and the other steps of the flow 85 s, much of that the 3 s in which each step reads the Liberty of both corners. The two timing sessions take about 3 s each, and make and the flow's metrics scripts the rest.
+A run of the bench takes about 5 core-minutes. Four runs through signoff took 284 to 345 s: 301 s for the results above, 284 s with the fault planted, and 337 s (clean) and 345 s (fault) when the faults check ran the two side by side on a loaded machine. In the 301 s run the detailed router took 173 s, the global router with its repair 20 s and the other steps of the flow 85 s, much of that the 3 s in which each step reads the Liberty of both corners. The two timing sessions take about 3 s each, and make and the flow's metrics scripts the rest.

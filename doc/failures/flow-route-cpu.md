@@ -10,4 +10,4 @@ On asap7 the detailed router makes two full passes over the block before it work
 
 ## Fix
 
-Cells are padded by 4 sites in global placement and 2 sites in detailed placement. Pin access then takes 8 to 13 s in each router, the first pass leaves about 260 violations and the routing CPU falls to about 170 s. The bench with the flow and both timing runs took 301 s of CPU in `signoff sim`, and 284 s with the fault planted.
+Cells are padded by 4 sites in global placement and 2 sites in detailed placement. Pin access then takes 8 to 13 s in each router, the first pass leaves about 260 violations and the routing CPU falls to about 170 s. The bench with the flow and both timing runs took 301 s of CPU in `signoff sim`, 284 s with the fault planted, and 337 and 345 s when a clean and a patched run went side by side on a loaded machine. Five core-minutes is therefore a typical figure and not a bound.
