@@ -1,6 +1,6 @@
 # Bench CPU
 
-The ripple, interpolator and monitor benches start every point at the line's lock point, and the ripple bench also at the lowest lock that the search allows. Both come from the lock search in `python/parade_tap/lockpoint.py`, which costs 6 to 12 line runs of about 10 s at each corner and input frequency. The search result is now kept in a lock table, `model/lock_points.toml`, and a bench only confirms the table point with two or three runs.
+The ripple, interpolator and monitor benches start every point at the line's lock point, and the ripple bench's 3.2 GHz point also at the lowest lock that the search allows. Both come from the lock search in `python/parade_tap/lockpoint.py`, which costs 6 to 12 line runs of about 10 s at each corner and input frequency. The search result is now kept in a lock table, `model/lock_points.toml`, and a bench only confirms the table point with two or three runs.
 
 ## Lock table
 
@@ -65,3 +65,96 @@ In the CI run of 9e49ce2, with the spacing and monitor benches back in the sign-
 | model | 156 to 230 s a corner | |
 
 The interp bench took 287 to 387 s a point in `signoff sim benches/outside_ci.toml interp` on 89a5540, and with it the run would come to about 185 core-minutes, too close to the limit of 200 to run.
+
+## Cuts before the crossed points
+
+The sign-off run of 9e49ce2 took 151 core-minutes against the CI limit of 200. The two crossed loop points (about 7 core-minutes each), the flow with its fault (10 to 20) and the interp and power benches (about 40) are still to come, so the run has to lose 25 to 30 core-minutes first. The cuts below were made in the model fit, the ripple bench and the spacing bench. The loop, model and logic benches each run the model fit, so a sign-off run fits a corner ten times.
+
+### Model fit
+
+The fit's decks now run at a longer maximum step: the line and settle decks at 4 ps in place of 2 ps, and the interpolator and phase detector decks at 2 ps in place of 1 ps, with the interpolator deck stopped after 4.3 periods in place of 5.2 (its last CKOUT edge comes at about 3.7 periods at 2.4 GHz). The bands, steps, dwell times and windows of the line deck are unchanged, because the band curves are what the band search, the preset and the model read.
+
+| Corner | Fit CPU, old decks | Fit CPU, new decks | Line deck, old and new |
+|---|---|---|---|
+| tt | 140.6 s | 93.5 s | 73.0 s, 44.1 s |
+| ss_cold | 131.3 s | 100.1 s | 68.2 s, 44.1 s |
+| ff_hot | 133.0 s | 98.5 s | 72.8 s, 55.3 s |
+
+Both columns come from `python3 -m model.fit --corner CORNER --folder /tmp/pt/cpu/FOLDER`, on a copy of 5bcccdd (FOLDER fit0_CORNER) and on the same copy with the decks of 0e461bc (fit2_CORNER), one after the other on one core. Inside the benches the new fit took 88.6 to 135.7 s (the `fit: CORNER fitted in` line of the loop and model logs below), the most on the busiest machine.
+
+Against the old decks, at all three corners:
+
+| Parameter | Largest change | Tolerance |
+|---|---|---|
+| band-curve delay, every running step | 1.73 % (tt band 0 at 0.508 V, 315.7 to 321.1 ps) | 2 % |
+| band-curve VREG, every step | 0.48 mV (ff_hot) | 0.5 mV |
+| pfd_offset_s, overlap_s, blind_s, reg_pole_hz, t_r_s, ck_to_p0_s, interp_delay_s, follower_shift_v, follower_shift_slope_v | 1.29 % (overlap_s at ff_hot) | 1.5 % |
+| pump curves, c_loop_f, leak_a, ladder thresholds, preset_vctrl_v, t_start_s | none, the decks are unchanged | exact |
+| model bandwidth at the nine input frequencies | 0.39 MHz | 0.5 MHz |
+| lock VCTRL of the accepted band at the nine input frequencies | 0.17 mV, in the same band everywhere | 0.2 mV |
+
+The line deck times each stage from the first tap crossing in its window, rising or falling, so a crossing that lies close to the window's start can change edge with the step, and the largest delay change is most likely such a case: a 3 ps line deck moved the same delay by 5.4 ps too, while every other step moved by -0.8 to +1.2 ps.
+
+The model bench on the new decks gave 84.3 and 103.5 MHz at tt, 63.8 and 99.9 MHz at ss_cold and 77.1 and 105.4 MHz at ff_hot (model.bw_min_mhz and bw_max_mhz), a lock time of 0.743 µs at tt and ff_hot and 0.517 µs at ss_cold, and no harmonic lock at tt and ff_hot. At ss_cold it counted 7 harmonic locks, all of them starts forced into bands 1 to 3 at 3.1 and 3.2 GHz, which the start cases of 5088c83 added. The same bench with the old decks on the same commit counted 8 (`modelold_ss_cold`), so the harmonic locks do not come from the decks. With the planted fault cloop_decade_small the model bench at tt gave bw_max_mhz = 1600, so model_bandwidth_high still catches it (`fault_cloop_tt`, the fault's patch applied to the copy). The lock table's fingerprint covers the cells and the lock search settings, not the fit decks, so the table still applies.
+
+### Ripple runs
+
+The lowest lock that the search allows belongs to the corner, not to the input frequency, so only the 3.2 GHz point runs it now, beside its own lock point, and the 2.4 GHz point runs its lock point alone. Each log says which (`note: this point carries the corner's lowest lock for both input frequencies`, or `note: the corner's lowest lock is carried by the 3.2 GHz point`). At 3.2 GHz the lowest lock was already the worse of the two at every corner, and at ss_cold and ff_hot and 2.4 GHz the lowest lock is the 2.4 GHz lock point itself, so no figure moved:
+
+| Point | added_pp_ps before | added_pp_ps after | Ripple runs after |
+|---|---|---|---|
+| tt, 2.4 GHz | 1.7610 (lock point) | 1.7610 | 1 (2 before) |
+| tt, 3.2 GHz | 1.6266 (lowest lock) | 1.6266 | 2 |
+| ss_cold, 2.4 GHz | 2.1833 (lock point) | 2.1833 | 1 |
+| ss_cold, 3.2 GHz | 2.1841 (lowest lock) | 2.1841 | 2 |
+| ff_hot, 2.4 GHz | 1.6945 (lock point) | 1.6945 | 1 |
+| ff_hot, 3.2 GHz | 1.6902 (lowest lock) | 1.6902 | 2 |
+
+Only the tt point at 2.4 GHz loses a ripple run (about 140 s) and a line run, because at ss_cold and ff_hot one run already served both.
+
+### Spacing runs
+
+Two cuts of the warm runs were tried and neither was kept.
+
+- A lead of 0.2 of a period ahead of the measured P0 edge in place of 0.4 would have cut each warm run by about a ninth. At tt and 2.4 GHz it moved single spacings by up to 0.53 ps (doc/failures/cpu-spacing-warm-start.md).
+- A maximum step of 2.5 or 3 ps in place of 2 ps would have cut the time points by 19 or 31 %. Run again at 2.5 and 3 ps, the first warm run of seed 1 at tt and 2.4 GHz moved its pump charge from +0.320 to +0.307 and +0.306 fC, which shifts the lock by about 0.16 ps at 0.08 fC/ps (`ngspice -b` on copies of that run's deck in /tmp/pt/cpu/warm).
+
+A warm run spends 7 of its 1468 Newton iterations on the operating point, so a better start guess for it gains nothing, and the transient takes 403 points at 3.6 iterations each. The bench therefore costs what it did. It now goes on past a seed that fails, leaves that seed out of every figure with a note, and counts only the seeds that locked in spacing.samples. It also prints spacing.static_error_ps, the worst magnitude over the seeds of the restored D - T at each seed's lock, which the bench already computed for the wrap spacing.
+
+### Crossed loop points
+
+The loop bench ran once at each crossed point, with the fit on the new decks and the corner's header carrying the crossed spreads, so the fit and the band choice see them too.
+
+| Point | Fit | Model bandwidth, cycles | loop.locked | loop.bandwidth_mhz | CPU |
+|---|---|---|---|---|---|
+| ss_cold, 2.4 GHz, rspread = cspread = 0.8 (band 0, ICP 2) | 124.5 s | 332.0 MHz, 39 | 0 | none | 318 s |
+| ff_hot, 3.2 GHz, rspread = cspread = 1.2 (band 3, ICP 2) | 126.2 s | 23.8 MHz, 88 | 0 | 26.1 | 512 s |
+
+The runs are `signoff sim signoff/parade_tap.toml loop --corner ss_cold --at fin_ghz=2.4 --at rspread=0.8 --at cspread=0.8 -j 1 --out /tmp/pt/cpu/crossed_fast` and `signoff sim signoff/parade_tap.toml loop --corner ff_hot --at fin_ghz=3.2 --at rspread=1.2 --at cspread=1.2 -j 1 --out /tmp/pt/cpu/crossed_slow` on a copy of 5088c83. At the fast point D - T still swung from -4.89 to -1.48 ps over the last 20 periods, so the lock check failed, and the settling after PDEN started only 0.55 ps from lock, so the log says `bandwidth not measured: the settling starts -0.55 ps from lock, too small to fit` and the bench prints no bandwidth. At the slow point the step came at cycle 80, the bench's limit, while D - T still swung from -1.31 to +1.40 ps, and the bandwidth of 26.1 MHz is the one fitted to that run's settling. Both rows need the loop gain held over the passive spreads, which is circuit work.
+
+### CPU a point
+
+Every figure is the bench's own CPU note (process time and ngspice children) on the shared machine. The "before" runs are the sign-off run of 5bcccdd (`signoff run signoff/parade_tap.toml -j 6` on a copy in /tmp/base, results in /tmp/base/build/signoff/parade_tap), in which the loop and model benches stopped at import (doc/failures/cpu-baseline-no-scipy.md), so their "before" is the CI run of 9e49ce2. The "after" runs are `signoff sim signoff/parade_tap.toml BENCH --corner CORNER --at fin_ghz=F -j 1 --out /tmp/pt/cpu/RUN` on a copy of 5088c83, three at a time beside the flow and other benches, and the spacing bench, whose runs did not change, read 16 to 34 % more CPU there than in the sign-off run.
+
+| Bench | When | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | Run |
+|---|---|---|---|---|---|---|---|---|
+| loop | before | 398 | 364 | 409 | 422 | 391 | 419 | CI 9e49ce2 |
+| loop | after | 352 | 302 | 373 | 431 | 431 | 393 | sim 5088c83, RUN loop_tt24, loop_tt32, loopn_ss_cold, loopn_ff_hot |
+| loop, old decks, side by side | before | | 496 | | | | | sim 5088c83 with the decks of 5bcccdd, RUN loopn_ab_old |
+| loop, new decks, side by side | after | | 415 | | | | | sim 5088c83, RUN loopn_ab_new |
+| ripple | before | 323 | 358 | 164 | 282 | 147 | 268 | base 5bcccdd |
+| ripple | after | 151 | 338 | 149 | 338 | 165 | 308 | sim 5088c83, RUN ripple_tt24, ripple_tt32, ripple_ssff |
+| spacing | before | 363 | 305 | 388 | 338 | 409 | 325 | base 5bcccdd |
+| spacing | after, no change | 435 | 354 | 520 | 398 | 517 | 408 | sim 5088c83, RUN spacing_CORNER_24 and _32 |
+| monitor | before, not changed | 176 | 143 | 165 | 137 | 166 | 141 | base 5bcccdd |
+
+| Bench | When | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| model fit alone | before | 140.6 | 131.3 | 133.0 | fit 5bcccdd, /tmp/pt/cpu/fit0_CORNER |
+| model fit alone | after | 93.5 | 100.1 | 98.5 | fit with the decks of 0e461bc, /tmp/pt/cpu/fit2_CORNER |
+| model | before | 230 | 156 | 184 | CI 9e49ce2 |
+| model | after | 165 | 101 | 121 | sim 5088c83, RUN model_CORNER |
+| logic (fit at tt) | before | 134 | | | base 5bcccdd |
+| tuning, not changed | before | 237 | 224 | 222 | base 5bcccdd |
+
+Run one after the other, the loop points carry no useful difference from the CI figures, because of that load. Run side by side at tt and 3.2 GHz, the point took 415 s with the new decks and 496 s with the old ones (fit 136 and 198 s, transient 278 and 297 s), with the same figures to 0.002 ps and 0.01 MHz and a model error of 135.3 against 136.0 %. What the cuts remove can be counted from the parts: about 40 s of fit at each of the six loop points, the three model corners and the logic bench (about 7 core-minutes), and one ripple run and one line run at tt and 2.4 GHz (about 2.5 core-minutes). That is about 10 core-minutes, which brings the sign-off run of 9e49ce2 from 151 to about 141 core-minutes, short of the 121 to 126 core-minutes that would leave room for the benches still to come. With the two crossed points (about 14 core-minutes, below) and the flow the run would come to about 165 to 175 core-minutes. The spacing bench (35 core-minutes in the sign-off run) is the largest left, and its warm runs cannot be shortened without a start state closer to each seed's own.

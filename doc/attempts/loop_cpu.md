@@ -83,3 +83,18 @@ The transient was not shortened. In the waveforms of the CI run of 83ef8d5, the 
 ## Where it stands after attempt 20
 
 A point that fits its own model costs 410 to 460 s on a loaded machine, 140 to 146 s of it the fit (attempt 17, plus about 13 s for the interpolator deck that is back in the fit), so the aim of 300 s a point is missed. The transient alone takes 204 to 329 s, and ss_cold at 3.2 GHz needs 79 cycles because the model's bandwidth sets its settling. Without shared figures, a point at 300 s or less would need a fit of about 50 s and a shorter settling at ss_cold and 3.2 GHz.
+
+## Shorter fit decks
+
+The fit's line and settle decks now run at a 4 ps maximum step and its interpolator and phase detector decks at 2 ps, with every band, step and window of the line deck as before (doc/attempts/bench_cpu.md, Model fit). The fit fell from 131 to 141 s to 94 to 100 s in `python3 -m model.fit` run one after the other on one core, and it took 88.6 to 129.1 s inside the loop points below, where three runs and the flow shared the machine.
+
+| Point | Fit | Cycles, transient | CPU | Locked, static error, spacing, bandwidth, model error | CI 9e49ce2 |
+|---|---|---|---|---|---|
+| tt, 2.4 GHz (band 2) | 88.6 s | 55, 263 s | 352 s | 1, 1.22 ps, 1.31 ps, 93.7 MHz, 134.6 % | 1, 1.22 ps, 1.31 ps, 93.7 MHz, 135.0 %, 398 s |
+| tt, 3.2 GHz (band 1) | 90.0 s | 63, 212 s | 302 s | 1, 1.33 ps, 1.34 ps, 76.1 MHz, 135.3 % | 1, 1.33 ps, 1.34 ps, 76.1 MHz, 136.0 %, 364 s |
+| ss_cold, 2.4 GHz (band 0) | 99.0 s | 56, 273 s | 373 s | 1, 0.71 ps, 0.89 ps, 96.1 MHz, 128.2 % | 1, 0.71 ps, 0.89 ps, 96.1 MHz, 128.3 %, 409 s |
+| ss_cold, 3.2 GHz (band 0) | 111.6 s | 79, 318 s | 431 s | 1, 0.74 ps, 0.62 ps, 67.2 MHz, 128.0 % | 1, 0.74 ps, 0.62 ps, 67.2 MHz, 128.8 %, 422 s |
+| ff_hot, 2.4 GHz (band 3) | 129.1 s | 55, 301 s | 431 s | 1, 1.52 ps, 1.82 ps, 100.7 MHz, 135.9 % | 1, 1.53 ps, 1.96 ps, 101.2 MHz, 130.3 %, 391 s |
+| ff_hot, 3.2 GHz (band 3) | 101.2 s | 71, 291 s | 393 s | 1, 0.64 ps, 0.80 ps, 62.1 MHz, 147.6 % | 1, 0.64 ps, 0.80 ps, 62.2 MHz, 148.2 %, 419 s |
+
+The runs are `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=F -j 1 --out /tmp/pt/cpu/RUN` on a copy of 5088c83, with RUN loop_tt24, loop_tt32, loopn_ss_cold and loopn_ff_hot. The model error moved with the model changes of 5088c83 as well as with the fit, and the other figures moved by at most 0.02 ps and 0.5 MHz, except the spacing at ff_hot and 2.4 GHz (1.82 against 1.96 ps).
