@@ -616,6 +616,23 @@ def summary(results):
             "static_value": static_value, "static_sigma": float(np.std([lock["skew"] for lock in results.values()]))}
 
 
+def lock_seeds(search, seeds, groups):
+    """Lock of every seed, going on past a seed that fails; returns the locks and the failures, each by seed."""
+    results, failed = {}, {}
+    for seed in seeds:
+        try:
+            lock = search.seed(seed, groups)
+        except (spice.SimulationError, ValueError) as failure:
+            failed[seed] = str(failure)
+            print(f"spacing: seed {seed} failed, {failure}", flush=True)
+            continue
+        results[seed] = lock
+        print(f"spacing: seed {seed} band {lock['band']} VCTRL {lock['vctrl']:.4f} V VREG {lock['vreg']:.4f} V "
+              f"static {lock['skew'] * 1e12:+.2f} ps, errors "
+              f"{' '.join(f'{e * 1e12:+.2f}' for e in lock['spacing'])} ps", flush=True)
+    return results, failed
+
+
 NAMES = ("P0-P1", "P1-P2", "P2-P3", "P3-P4", "P4-P5", "P5-P6", "P6-P7", "P7-P0")
 
 
@@ -630,19 +647,8 @@ def main():
           f"{', '.join(groups) or 'none'}, {len(bench.devices)} devices", flush=True)
     search = Search(bench)
 
-    # Every seed at its lock point in the band that the search accepts, going on past a seed that fails
-    results, failed = {}, {}
-    for seed in seeds:
-        try:
-            lock = search.seed(seed, groups)
-        except (spice.SimulationError, ValueError) as failure:
-            failed[seed] = str(failure)
-            print(f"spacing: seed {seed} failed, {failure}", flush=True)
-            continue
-        results[seed] = lock
-        print(f"spacing: seed {seed} band {lock['band']} VCTRL {lock['vctrl']:.4f} V VREG {lock['vreg']:.4f} V "
-              f"static {lock['skew'] * 1e12:+.2f} ps, errors "
-              f"{' '.join(f'{e * 1e12:+.2f}' for e in lock['spacing'])} ps", flush=True)
+    # Every seed at its lock point in the band that the search accepts
+    results, failed = lock_seeds(search, seeds, groups)
 
     # Figures of the seeds that locked
     for seed, reason in failed.items():

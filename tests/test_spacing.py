@@ -1,5 +1,6 @@
 """Spacing run tests"""
 
+import importlib.util
 import json
 import math
 from pathlib import Path
@@ -7,10 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from parade_tap import spacing
+from parade_tap import spacing, spice
 from waves import PS, pulse_train, time_axis
 
 CASES = Path(__file__).resolve().parent / "cases"
+BENCH = importlib.util.spec_from_file_location("spacing_bench", Path(__file__).resolve().parents[1] / "benches" / "spacing.py")
+bench = importlib.util.module_from_spec(BENCH)
+BENCH.loader.exec_module(bench)
 PERIOD = 1 / 2.4e9
 SEEDED = {"top", "kid"}
 
@@ -294,6 +298,32 @@ def test_static_error_fails_on_a_missing_seed_result():
     for garbled in ({1: 3 * PS, 2: None}, {1: 3 * PS, 2: math.nan}, {1: "garbled"}, {}):
         with pytest.raises(ValueError):
             spacing.worst_static(garbled)
+
+
+class FailingSearch:
+    """Search whose seeds 2 and 3 fail, and whose seed 5 cannot start its band."""
+
+    def seed(self, seed, groups):
+        if seed == 2:
+            raise ValueError("seed 2 locks band 3 at VREG 0.2100 V, below VREFLO")
+        if seed == 3:
+            raise spice.SimulationError("seed3_band2_a: transient stopped")
+        if seed == 5:
+            raise bench.NominalFailure("nominal run of band 2: no operating point")
+        skew = {1: -10.6 * PS, 4: 18.4 * PS}[seed]
+        return {"band": 2, "vctrl": 0.54, "vreg": 0.32, "skew": skew, "spacing": np.full(8, 0.5 * PS)}
+
+
+def test_bench_goes_on_past_a_failed_seed():
+    print("seeds 2 and 3 fail, seeds 1 and 4 lock and carry the figures")
+    results, failed = bench.lock_seeds(FailingSearch(), (1, 2, 3, 4), ())
+    assert sorted(results) == [1, 4]
+    assert sorted(failed) == [2, 3]
+    assert "VREFLO" in failed[2]
+    figures = bench.summary(results)
+    assert (figures["static"] / PS, figures["static_seed"]) == (pytest.approx(18.4), 4)
+    with pytest.raises(bench.NominalFailure):
+        bench.lock_seeds(FailingSearch(), (1, 5), ())
 
 
 def test_band_acceptance():
