@@ -35,7 +35,7 @@ def deck_text(header, netlist, fin_ghz):
 {blocks.kit_cells(FLOP)}
 
 * Add 10 Gohm to every node, because the kit flip-flops have no operating point at ss_cold without it
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e10 klu
 
 * supply
 Vdd VDD 0 {{vdd}}

@@ -18,7 +18,7 @@ CODE_EDGE = 20e-12
 # With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps,
 # each a few nanoseconds in, as the sampler started to evaluate, and gear at 3 ps at two of six points. Trap at
 # 2 ps has not aborted, and a run that does is repeated with gear.
-RUNS = ((2e-12, "method=trap"), (2e-12, "method=gear"))
+RUNS = ((2e-12, "method=trap klu"), (2e-12, "method=gear klu"))
 
 # Codes change a quarter period after the CKOUT edge of the code before, so that each code has most of a
 # period to settle ahead of its own edge

@@ -174,7 +174,7 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 
 * Keep only what the figures read, to hold the run's memory down
 .save {vectors}
-.options method=trap
+.options method=trap klu
 .tran {MAX_STEP:.0e} {cycles * period:.4e} 0 {MAX_STEP:.0e} uic
 
 .control

@@ -34,10 +34,10 @@ CODE_EDGE = 20e-12
 # With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps
 # and at 3 ps, each a few nanoseconds in, as the sampler started to evaluate. The sweep clocks the sampler on
 # the CK edges most of the time, so it runs at 2 ps, and a run that aborts all the same is repeated with gear.
-RUNS = ((2e-12, "method=trap"), (2e-12, "method=gear"))
+RUNS = ((2e-12, "method=trap klu"), (2e-12, "method=gear klu"))
 
 # The probe only places the sweep, so it leaves the sampler out and runs at the 4 ps of the lock search
-PROBE_RUNS = ((4e-12, "method=trap"), (2e-12, "method=trap"))
+PROBE_RUNS = ((4e-12, "method=trap klu"), (2e-12, "method=trap klu"))
 
 
 def cpu_seconds():

@@ -132,7 +132,7 @@ def deck(env, band, steps, name, netlist_text, max_step=SWEEP_STEPS[0]):
     lines = core_lines(env, band, 1 / F_CLOCK, ["* control staircase", f"Vctrl vctrl 0 pwl({pwl})"],
                        netlist_text)
     lines += [
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         f"tran {max_step * 1e12:g}p {stop:.4g} 0 {max_step * 1e12:g}p",
         "set wr_singlescale",
@@ -184,7 +184,7 @@ def held_deck(env, band, plan, vregs, name, netlist_text, max_step):
     lines = core_lines(env, band, plan["period"], control, netlist_text)
     step = f"{max_step * 1e12:g}p"
     lines += [
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         f"tran {step} {plan['stop'] * 1e12:.0f}p 0 {step}",
         "set wr_singlescale",

@@ -211,3 +211,57 @@ def test_read_wrdata_lowers_names():
 def test_read_wrdata_garbled_raises(name):
     with pytest.raises(ValueError):
         spice.read_wrdata(CASES / name)
+
+
+# KLU fallback
+
+KLU_DECK = "* t\n.options method=trap rshunt=1e8 klu\nR1 a 0 1\n.tran 1p 2p\n"
+
+
+def test_without_klu_drops_the_option_only():
+    assert spice.without_klu(KLU_DECK) == "* t\n.options method=trap rshunt=1e8\nR1 a 0 1\n.tran 1p 2p\n"
+    assert spice.without_klu(".option klu method=gear\n") == ".option method=gear\n"
+    assert spice.without_klu(".options method=trap\n* klu in a comment\n") is None
+
+
+def fake_runs(monkeypatch, failures):
+    """run_once that fails with the next message of failures while the deck asks for KLU."""
+    decks = []
+
+    def run_once(deck, folder, name, minutes=20):
+        decks.append(deck)
+        if " klu" in deck and failures:
+            raise spice.SimulationError(f"{name}: {failures.pop(0)}")
+        if failures and failures[0] == "always":
+            raise spice.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return "log"
+
+    monkeypatch.setattr(spice, "run_once", run_once)
+    return decks
+
+
+def test_solver_failure_with_klu_reruns_without(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed, timestep too small"])
+    assert spice.run(KLU_DECK, tmp_path, "cloop") == "log"
+    assert len(decks) == 2 and "klu" in decks[0] and "klu" not in decks[1]
+
+
+def test_other_failure_with_klu_is_not_rerun(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["Error: no such vector v(x)"])
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        spice.run(KLU_DECK, tmp_path, "loop")
+    assert len(decks) == 1
+
+
+def test_failure_without_klu_is_not_rerun(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["always"])
+    with pytest.raises(spice.SimulationError, match="op failed"):
+        spice.run(KLU_DECK.replace(" klu", ""), tmp_path, "pump")
+    assert len(decks) == 1
+
+
+def test_rerun_that_fails_raises(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, ["Error: Transient op failed", "always"])
+    with pytest.raises(spice.SimulationError, match="op failed"):
+        spice.run(KLU_DECK, tmp_path, "cloop")
+    assert len(decks) == 2

@@ -53,7 +53,7 @@ Nmonitorp monitor ckout vdd vdd pmos_slvt l=20n nfin=6
 Cckout ckout 0 {0.15f*wire}
 Cmonitor monitor 0 {0.15f*wire}
 
-.options method=trap
+.options method=trap klu
 .save v(p0) v(n0) v(ckout) v(vreg)
 .control
 let stop = 4.3*period

@@ -50,7 +50,7 @@ Cinc inc 0 {0.15f*wire}
 Cdec dec 0 {0.15f*wire}
 
 .ic v(vctrl)={vdd-0.2}
-.options method=trap
+.options method=trap klu
 .control
 let stop = first_edge + 10.6*period
 tran 2p $&stop 0 2p

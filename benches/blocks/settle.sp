@@ -43,7 +43,7 @@ Cvbp vbp 0 {0.15f*wire}
 * Start VREG below its settled level, so that the follower pulls it up. From above, only the line current
 * pulls it down, and that takes many nanoseconds.
 .ic v(vreg)={vstart}
-.options method=trap
+.options method=trap klu
 .save v(vreg) v(vctrl)
 
 .control

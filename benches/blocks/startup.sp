@@ -49,7 +49,7 @@ Cw8 vreg 0 {0.15f*wire}
 Cw9 un1 0 {0.15f*wire}
 Cw10 up1 0 {0.15f*wire}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 * Start from every node at 0 V, which is exact with the supply at 0 V, because the operating point there
 * found no solution at ss_cold with the larger pump
 .tran 1p {tstop} 0 50p uic

@@ -71,9 +71,9 @@ CONDITIONS = ("process", "vdd", "temp", "rspread", "cspread", "wire")
 # Solver options tried in turn until the operating point converges. At ss_cold the line with its loads, pt_bias
 # and pt_cp found no operating point with the defaults, and which shunt converged changed from point to point.
 SOLVER_OPTIONS = (
-    ".options method=trap rshunt=1e10 itl1=1000 itl6=100",
-    ".options method=trap rshunt=1e8 itl1=1000 itl6=100",
-    ".options method=trap rshunt=1e9 gmin=1e-11 itl1=1000 itl6=100",
+    ".options method=trap rshunt=1e10 itl1=1000 itl6=100 klu",
+    ".options method=trap rshunt=1e8 itl1=1000 itl6=100 klu",
+    ".options method=trap rshunt=1e9 gmin=1e-11 itl1=1000 itl6=100 klu",
 )
 NO_OPERATING_POINT = re.compile(r"op failed|operating point|initial timepoint", re.IGNORECASE)
 

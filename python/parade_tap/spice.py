@@ -42,6 +42,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+# KLU ran the transients about a quarter faster with the same waveforms, but found no operating point in some
+# ss_cold decks that the default solver solves, so a deck that stops there runs once more without it
+KLU_RE = re.compile(r"^(\s*\.options?\b.*?)\s+klu\b", re.IGNORECASE | re.MULTILINE)
+SOLVER_FAILURE_RE = re.compile(r"op failed|operating point|initial timepoint|timestep too small", re.IGNORECASE)
+
+
+def without_klu(deck):
+    """The deck with KLU taken off its option lines, or None when it asks for no KLU."""
+    text, count = KLU_RE.subn(r"\1", deck)
+    return text if count else None
+
+
 def spiceinit_text():
     # Print 10 digits as the signoff start-up file does, so that a run outside signoff matches it
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -89,6 +101,17 @@ def end_control(deck):
 
 def run(deck: str, folder, name: str, minutes: float = 20) -> str:
     """Run a deck in batch mode and return its log, raising SimulationError on any failure."""
+    try:
+        return run_once(deck, folder, name, minutes)
+    except SimulationError as failure:
+        fallback = without_klu(deck)
+        if fallback is None or not SOLVER_FAILURE_RE.search(str(failure)):
+            raise
+        print(f"note: {name} stopped with KLU ({failure}), repeated with the default solver", flush=True)
+        return run_once(fallback, folder, name, minutes)
+
+
+def run_once(deck: str, folder, name: str, minutes: float = 20) -> str:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
