@@ -236,3 +236,106 @@ Review of the revised plan
      - blocks landing
      - Each bench budgeted from its measured cost, the whole CI aimed at 120 core-minutes and printed by .ci/run.
      - The CPU line of each CI run, and ``loop.cpu_s``: 151 core-minutes for the whole of .ci/run on a clean clone of 9e49ce2, with loop points of 364 to 422 s against the 300 s aim (pending, doc/attempts/loop_cpu.md). The interp bench runs outside the sign-off configuration to hold the CI within 200 core-minutes.
+
+Review of the corners landing
+-----------------------------
+
+The sign-off was run again on a clean clone of the corners landing, and points that no bench ran were added: 2.8 GHz at the three corners, the corners with the resistor and capacitor spreads crossed, and the spacing and monitor benches at 2.8 GHz. G1 to G7 are circuit and model faults that later work takes up. G8 and G9 are mended in the logic and its benches, and the CPU part of P4 is recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - I_cp is V_GS/R from pt_bias and the loop capacitor follows cspread, so the loop gain goes as 1/(R·C). With both spreads at 0.8 at ss_cold the loop rang, and with both at 1.2 at ff_hot it settled at about 26 MHz.
+     - blocks lock and bandwidth at a crossing
+     - Open. A pump reference that follows C_loop and the input rate, with the ICP table set on the model at both crossings.
+     - Rows lock_crossed_fast and _slow and loop_bandwidth_crossed_fast and _slow, run by the loop bench in the sign-off run and listed in signoff/pending: neither crossed point locks, the fast one gives no bandwidth (model 332 MHz) and the slow one 26.1 MHz (model 23.8 MHz).
+   * - G2
+     - The static phase error is met on the nominal part only. Across the 20 seeds of the spacing bench the restored D - T at lock reaches 18 ps at ss_cold.
+     - blocks static error and spacing
+     - Open. The pump's idle buffer and replica matching, with the bandwidth held by the reference of G1.
+     - ``spacing.static_error_ps``, the worst magnitude over the seeds, judged by static_phase_error_seeded (pending).
+   * - G3
+     - At the line's overdrive of 50 to 90 mV, area alone needs about nine times the line to meet the interior spacings.
+     - blocks spacing
+     - Open. Tap buffers at twice the fins, phase averaging, then twice the stage fins, each step run with the power bench.
+     - phase_spacing (pending), with each step in doc/attempts/phase_spacing.md.
+   * - G4
+     - L1 is driven at full swing from a VREG supply, so its rising and falling strengths differ and a rail skew alternates along the line. The odd mux reads 1.3 to 5.2 ps late.
+     - blocks INL
+     - Open. A lead-in with equal rising and falling strength and full-strength cross-coupling.
+     - interpolator_inl (pending, interp bench outside the sign-off run for its CPU).
+   * - G5
+     - The monitor sampler's clock-to-decision delay is 2.1 to 3.5 codes at 3.2 GHz.
+     - blocks monitor agreement
+     - Open. A second, matched sampler that cancels the aperture by symmetry.
+     - monitor_agreement and its stretch aim (pending).
+   * - G6
+     - The rail comparators are first-cut 4 and 6 fin pairs that no seeded run includes.
+     - risks lock at every corner
+     - Open. Input pairs of about 16 fins, seeded in the spacing run.
+     - rail_comparators (pending).
+   * - G7
+     - The model applies a period's pump charge to an edge already in the line and fits its regulator pole on large steps.
+     - blocks model agreement
+     - Open. Edge kernels for the line and the lead-in, a T/16 interval sensitivity and a response of at least 32 periods.
+     - model_agreement (pending).
+   * - G8
+     - MON, HL and ALIVE drove CLKDIV flops without synchronisers, a separate failed flop let the state reach FAILED with CAL_FAIL low, and CKLOSS cleared the sticky LOL.
+     - risks monitor and lock detection
+     - Mended. Two-flop synchronisers on every flag input (the rail flags too, because RAILHI and RAILSR change just after the CLKDIV edge that samples them), PRESET, PDEN and CAL_FAIL registered from the state, and LOL held in the register domain until STATUS is read (doc/control.md, doc/registers.md).
+     - Logic bench cases monitor_noise, raillo_flicker, hl_flicker and outage_lol, and a check in every cycle that exactly one of PRESET, PDEN and CAL_FAIL is high; each case failed on the fault it guards in a scratch copy of pt_ctrl (doc/control.md). The flow times the second flop of every synchroniser (doc/flow.md).
+   * - G9
+     - MON was an exact 0 or 1 at each code, so a count of 8 samples would pass, and at most 33 of the 69 start cases differed in the model.
+     - minor
+     - Mended. MON drawn from a seeded Gaussian edge around the crossing with the interpolator's latency, the preset's RC from the cloop deck, the PDEN arming phase, every band forced at every frequency, and model.start_cases counting distinct trajectories.
+     - logic_bench and start_cases. The new forced-band starts at ss_cold found LOCK held on a line that had stopped past P0, because ALIVE divided REF. ALIVE now divides FB (doc/failures/model-lock-on-stopped-line.md).
+   * - G10
+     - Records that no run made: figures and CPU from different runs, a tuning bench that holds VREG, lock points read from a committed table, stale datasheet figures, stretch misses unlisted.
+     - honesty
+     - Partly mended. The README's results table is written by tools/results_table.py from the values.csv of the run it names, and the stretch miss is listed. The tuning bench and the lock table stay as they are until the next piece of work.
+     - tuning_vreg_held and lock_table (pending).
+
+Review of the plan for the pump and the lanes
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A pump reference that follows C_loop does not hold the fast crossing alone, because the line's own capacitors scale with cspread and the line locks where S is larger.
+     - blocks bandwidth at the fast crossing
+     - Open. The model fitted at both crossings, and I_cp that follows the lock position as well as the band.
+     - loop_bandwidth_crossed_fast and _slow (pending).
+   * - P2
+     - A clocked reference ripples, and the ripple is pump mismatch.
+     - blocks static error
+     - Open. Ripple held to about 3 %, a reference block bench, and each bench starting the reference from its own settled run.
+     - static_phase_error_seeded (pending).
+   * - P3
+     - Two samplers averaged as planned do not cancel the aperture: the sweep stops at the first crossing and a plain mean fails at the code wrap.
+     - blocks monitor agreement
+     - Open. A complement of CKOUT, a sweep that finds both crossings, and a modular mean that keeps the half code.
+     - monitor_agreement (pending).
+   * - P4
+     - The CPU budget did not add up once the crossed points, the flow, the interp and power benches and the lock searches were added.
+     - blocks landing
+     - Partly mended. The model fit runs on shorter block decks and the ripple bench's lowest lock runs once a corner (doc/attempts/bench_cpu.md); the spacing bench could not be cut without moving its figures.
+     - The CPU line of each CI run, and bench_cpu (pending).
+   * - P5
+     - The planned order re-tuned what later work moves.
+     - risks bandwidth after the lane work
+     - Mended in the plan. The logic and flow work came first, and the lane work ends by refitting the ICP table and the model.
+     - The bandwidth rows and model_agreement in the release run.
