@@ -88,7 +88,11 @@ The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loo
 
 ## Model
 
-The model (doc/model.md) is fitted at each corner from the block decks and closes pt_ctrl under cocotb in the model bench. It gives the bandwidth over the whole input range in the band that each frequency locks in, the lock time from reset over 69 start cases, and the band and lock point of each frequency. The figures are in the results table of the README.
+The model (doc/model.md) is fitted at each corner from the block decks and closes pt_ctrl under cocotb in the model bench. It gives the bandwidth over the whole input range in the band that each frequency locks in, the lock time from reset over 123 start cases (searches from four PDEN phases and two start voltages, every band forced through BAND_OVR and through START_BAND, and rate changes), of which the cases with distinct model trajectories are counted, and the band and lock point of each frequency. The figures are in the results table of the README.
+
+## Control logic layout
+
+pt_ctrl goes through the stock OpenROAD flow on the asap7 platform with CLKDIV at 400 MHz, repaired and timed at the slow and fast Liberty corners with a 5 % derate (doc/flow.md). Its slack and routing figures are in the results table of the README.
 
 ## Known limits of this design
 
