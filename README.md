@@ -18,49 +18,66 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 ## Results
 
-The loop, tuning, ripple, divider, spacing, interp and monitor figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), and the model figures from the model fitted to schematic block decks at the same corner. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
+The loop, tuning, ripple, divider, spacing, interp and monitor figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit 9e49ce2 with an empty HOME on 2026-12-23 (run "CI 9e49ce2"), which ran `signoff run signoff/parade_tap.toml` (SIGNOFF OPEN, every miss on the pending list, all three planted faults caught) and printed 151 core-minutes of CPU and 23 minutes of wall time on 8 cores. The interp bench runs outside the sign-off configuration, because its CPU would take the CI past its budget; its figures are from `signoff sim benches/outside_ci.toml interp --corner C --at fin_ghz=F -j 1` on commit 89a5540, whose line, tap buffers and interpolator are the ones of 9e49ce2 (run "sim 89a5540").
+The figures are from `.ci/run` on a clean clone of commit b1d4067 with an empty HOME on 2026-12-23 (run "CI b1d4067"), which ran `signoff run signoff/parade_tap.toml -j 4` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed 160 core-minutes of CPU and 44 minutes of wall time on 8 cores. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI b1d4067" --readme README.md` from that run, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The interp bench runs outside the sign-off configuration, because its CPU would take the CI past its budget. Its figures, from `signoff sim benches/outside_ci.toml interp --corner C --at fin_ghz=F -j 1` on commit 89a5540 (run "sim 89a5540"), are 4.76, 4.11, 5.23, 4.67, 5.63 and 2.93 ps of INL at tt, ss_cold and ff_hot, each at 2.4 and 3.2 GHz, against 4 ps.
 
-| Row | Figure | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| lock_typical, lock_all | loop.locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 | CI 9e49ce2 |
-| static_phase_error | loop.phase_error_ps | at most 5 ps | 1.22 | 1.33 | 0.71 | 0.74 | 1.53 | 0.64 | CI 9e49ce2 |
-| phase_spacing_locked | loop.spacing_error_ps | at most 4 ps | 1.31 | 1.34 | 0.89 | 0.62 | 1.96 | 0.80 | CI 9e49ce2 |
-| loop_bandwidth_low, _high | loop.bandwidth_mhz | 60 to 120 MHz | 93.7 | 76.1 | 96.1 | 67.2 | 101.2 | 62.2 | CI 9e49ce2 |
-| model_agreement | loop.model_error_pct | at most 20 % | 135.0 | 136.0 | 128.3 | 128.8 | 130.3 | 148.2 | CI 9e49ce2 |
-| (band used) | loop.band |  | 2 | 1 | 0 | 0 | 3 | 3 | CI 9e49ce2 |
-| (lock VCTRL, V) | loop.vctrl_lock_v |  | 0.538 | 0.540 | 0.530 | 0.568 | 0.427 | 0.495 | CI 9e49ce2 |
-| (CPU of the point, s) | loop.cpu_s | aim 300 s | 398 | 364 | 409 | 422 | 391 | 419 | CI 9e49ce2 |
-| ripple_jitter | ripple.added_pp_ps | at most 5 ps | 1.76 | 1.63 | 2.18 | 2.18 | 1.69 | 1.69 | CI 9e49ce2 |
-| phase_spacing | spacing.error_ps | at most 4 ps | 9.71 | 8.22 | 13.51 | 13.20 | 12.25 | 9.92 | CI 9e49ce2 |
-| spacing_samples | spacing.samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | CI 9e49ce2 |
-| monitor_agreement | monitor.code_error | at most 2 codes | 1.45 | 2.09 | 1.94 | 2.15 | 1.80 | 2.64 | CI 9e49ce2 |
-| interpolator_inl | interp.inl_ps | at most 4 ps | 4.76 | 4.11 | 5.23 | 4.67 | 5.63 | 2.93 | sim 89a5540 |
+<!-- results table: begin -->
+Figures of run CI b1d4067, written by tools/results_table.py from that run's spec/values.csv.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| range_low | tuning.fmin_ghz | at most 2.4 GHz | 0.908 | 0.377 | 2.129 | CI 9e49ce2 |
-| range_high | tuning.fmax_ghz | at least 3.2 GHz | 8.39 | 4.47 | 12.92 | CI 9e49ce2 |
-| band_overlap | tuning.overlap_pct | at least 10 % | 21.4 | 49.5 | 6.3 | CI 9e49ce2 |
-| lock_time | model.lock_time_us | at most 2 µs | 0.623 | 0.517 | 0.743 | CI 9e49ce2 |
-| harmonic_locks | model.harmonic_locks | 0 | 0 | 0 | 0 | CI 9e49ce2 |
-| start_cases | model.start_cases | at least 48 | 69 | 69 | 69 | CI 9e49ce2 |
-| model_bandwidth_low | model.bw_min_mhz | at least 60 MHz | 84.5 | 64.0 | 77.4 | CI 9e49ce2 |
-| model_bandwidth_high | model.bw_max_mhz | at most 120 MHz | 103.7 | 100.0 | 105.6 | CI 9e49ce2 |
-| (CPU of the model bench, s) | model.cpu_s |  | 230 | 156 | 184 | CI 9e49ce2 |
-| divide_ratio_low, _high | divider.ratio | exactly 8 | 8.000, 8.000 | 8.000, 8.000 | 8.000, 8.000 | CI 9e49ce2 |
-| logic_bench | logic.failures | 0 | 0 | | | CI 9e49ce2 |
-| logic_cases | logic.cases | at least 6 | 13 | | | CI 9e49ce2 |
-| reset_unknowns | reset.unknown_outputs | 0 | 0 | | | CI 9e49ce2 |
+| Row | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | From |
+|---|---|---|---|---|---|---|---|---|
+| lock_typical | at least 1 | 1 | 1 |  |  |  |  | schematic |
+| lock_all | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| static_phase_error | at most 5 ps | 1.223 | 1.331 | 0.7067 | 0.7384 | 1.518 | 0.6432 | schematic |
+| phase_spacing_locked | at most 4 ps | 1.311 | 1.339 | 0.8913 | 0.6188 | 1.815 | 0.7957 | schematic |
+| loop_bandwidth_low | at least 60 MHz | 93.66 | 76.06 | 96.14 | 67.18 | 100.7 | 62.11 | schematic |
+| loop_bandwidth_high | at most 120 MHz | 93.66 | 76.06 | 96.14 | 67.18 | 100.7 | 62.11 | schematic |
+| static_phase_error_seeded | at most 5 ps | 9.692 | 9.803 | 13.88 | 18.36 | 9.902 | 9.273 | schematic |
+| model_agreement | at most 20 % | 134.6 | 135.3 | 128.2 | 128 | 135.9 | 147.6 | schematic |
+| ripple_jitter | at most 5 ps | 1.761 | 1.627 | 2.183 | 2.184 | 1.694 | 1.69 | schematic |
+| ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.761 | 1.627 | 2.183 | 2.184 | 1.694 | 1.69 | schematic |
+| monitor_agreement | at most 2 codes | 1.453 | 2.092 | 1.941 | 2.153 | 1.803 | 2.639 | schematic |
+| monitor_agreement_stretch (stretch) | at most 1 codes | 1.453 | 2.092 | 1.941 | 2.153 | 1.803 | 2.639 | schematic |
+| phase_spacing | at most 4 ps | 9.705 | 8.215 | 13.51 | 13.2 | 12.25 | 9.924 | schematic |
+| spacing_samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | schematic |
+| divide_ratio_low | at least 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
+| divide_ratio_high | at most 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
 
-The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing; the pump's full-size replica took it from 18 to 41 ps down to 8 to 14 ps, with every load of pt_dll on the seeded blocks (doc/attempts/phase_spacing.md). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| range_low | at most 2.4 GHz | 0.9075 | 0.3768 | 2.129 | schematic |
+| range_high | at least 3.2 GHz | 8.389 | 4.471 | 12.92 | schematic |
+| band_overlap | at least 10 % | 21.41 | 49.45 | 6.28 | schematic |
+| lock_time | at most 2 us | 0.7433 | 0.5167 | 0.7433 | schematic |
+| harmonic_locks | at most 0 | 0 | 0 | 0 | schematic |
+| start_cases | at least 48 | 81 | 74 | 97 | schematic |
+| model_bandwidth_low | at least 60 MHz | 84.3 | 63.81 | 77.09 | schematic |
+| model_bandwidth_high | at most 120 MHz | 103.5 | 99.87 | 105.4 | schematic |
+| logic_bench | at most 0 | 0 |  |  | schematic |
+| logic_cases | at least 6 | 17 |  |  | schematic |
+| reset_unknowns | at most 0 | 0 |  |  | configured |
+| setup_slack | at least 0 ns | 0.4453 |  |  | configured |
+| hold_slack | at least 0 ns | 0.0132 |  |  | configured |
+| route_violations | at most 0 | 0 |  |  | configured |
+| flow_derate | at least 5 | 5 |  |  | configured |
 
-The planted faults are a search that restarts in the same band after a loss of lock (caught by the logic bench), C_loop written a decade small (model.bw_max_mhz past 1 GHz) and the divider's third stage clocked from the first stage's output (divider.ratio of 4). The power and flow benches are not built yet.
+| Row | Limit | Point | Figure | From |
+|---|---|---|---|---|
+| lock_crossed_fast | at least 1 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | 0 | schematic |
+| lock_crossed_slow | at least 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 0 | schematic |
+| loop_bandwidth_crossed_slow | at least 60 MHz | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 26.12 | schematic |
+
+Rows with no figure in this run: loop_bandwidth_crossed_fast, interpolator_inl, power.
+<!-- results table: end -->
+
+The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing, which the spacing bench prints as spacing.static_error_ps (9 to 18 ps over its 20 seeds, doc/attempts/phase_spacing.md). The loop does not lock with both passive spreads against the corner's own pairing, because the pump current follows V_GS/R while the loop capacitor follows cspread, so the loop gain goes as 1/(R C). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
+
+The planted faults are a search that restarts in the same band after a loss of lock (caught by the logic bench), C_loop written a decade small (model.bw_max_mhz past 1 GHz), the divider's third stage clocked from the first stage's output (divider.ratio of 4), and the flow's fast corner given the slow Liberty, so that hold is never repaired at the fast corner (flow.hold_slack_ns below zero). The power bench is not built yet.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the ASAP7 kit under $PDK_ROOT, Icarus Verilog and Yosys, and the Python packages of requirements.txt (cocotb among them). Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the ASAP7 kit under $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the Python packages of requirements.txt (cocotb among them). Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the whole sign-off (it installs the Python packages it needs, then runs `signoff run signoff/parade_tap.toml`):
 
@@ -70,7 +87,7 @@ Run the project's own tests:
 
     make test
 
-While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`, and the interp bench with `signoff sim benches/outside_ci.toml interp --corner tt`. The block benches under benches/blocks are listed in benches/blocks/README.md, and `make tables` sweeps the kit tables again.
+While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`, and the interp bench with `signoff sim benches/outside_ci.toml interp --corner tt`. The block benches under benches/blocks are listed in benches/blocks/README.md, `make tables` sweeps the kit tables again, and `make flow` routes pt_ctrl (doc/flow.md).
 
 ## Layout of the repository
 
@@ -78,10 +95,11 @@ While you work on one bench, run it at one corner with `signoff sim signoff/para
 |---|---|
 | spice/ | one subcircuit a block, and the assemblies pt_line, pt_core and pt_dll |
 | rtl/ | the control logic pt_ctrl, its lane decoder and the package generated from model/control.toml |
+| flow/ | the flow settings, constraints, run script and timing step of pt_ctrl |
 | model/ | the loop model, its fit from the block decks, the band search and the control table |
-| benches/ | the sign-off benches tuning, divider, loop, model, logic, reset, ripple, spacing and monitor, the interp bench with its own configuration outside_ci.toml, the cocotb harness and the block decks |
+| benches/ | the sign-off benches tuning, divider, loop, model, logic, reset, flow, ripple, spacing and monitor, the interp bench with its own configuration outside_ci.toml, the cocotb harness and the block decks |
 | python/parade_tap/ | the ngspice runner, waveform reader and measurements that the benches use |
 | tests/ | tests of every measurement, with their inputs in tests/cases/ |
-| tools/ | the kit table sweep, the datasheet plots, the package generator and the synthesis check |
+| tools/ | the kit table sweep, the datasheet plots, the package generator, the synthesis check, and the results and bench CPU tables of a sign-off run |
 | doc/ | datasheet, design review, failure notes, attempts at missed rows |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |

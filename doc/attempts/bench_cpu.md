@@ -158,3 +158,53 @@ Every figure is the bench's own CPU note (process time and ngspice children) on 
 | tuning, not changed | before | 237 | 224 | 222 | base 5bcccdd |
 
 Run one after the other, the loop points carry no useful difference from the CI figures, because of that load. Run side by side at tt and 3.2 GHz, the point took 415 s with the new decks and 496 s with the old ones (fit 136 and 198 s, transient 278 and 297 s), with the same figures to 0.002 ps and 0.01 MHz and a model error of 135.3 against 136.0 %. What the cuts remove can be counted from the parts: about 40 s of fit at each of the six loop points, the three model corners and the logic bench (about 7 core-minutes), and one ripple run and one line run at tt and 2.4 GHz (about 2.5 core-minutes). That is about 10 core-minutes, which brings the sign-off run of 9e49ce2 from 151 to about 141 core-minutes, short of the 121 to 126 core-minutes that would leave room for the benches still to come. With the two crossed points (about 14 core-minutes, below) and the flow the run would come to about 165 to 175 core-minutes. The spacing bench (35 core-minutes in the sign-off run) is the largest left, and its warm runs cannot be shortened without a start state closer to each seed's own.
+
+## Sign-off runs with the crossed points and the flow
+
+The first `.ci/run` with the crossed loop points, the flow and its fault, on a clean clone of 03d588a with an empty HOME ("CI 03d588a"), ran `signoff run` on all eight cores and printed 215 core-minutes and 31 minutes of wall time, over the limit of 200, so that run failed. Every bench point there took more CPU than the same point in the earlier runs above. The same spacing point (tt, 3.2 GHz, unchanged code) took 443 s in that run, 386 s alone a few minutes later, and 443 s for the code of 03d588a and 449 s for that of 5bcccdd run side by side ten minutes after that, against 305 s in the baseline run of 5bcccdd in the morning. The CPU of a point on this machine therefore moves by up to a third with the load of the host, whatever this project runs beside it.
+
+The cut that followed is KLU. Every transistor deck except the pump and cloop decks of the model fit asks for it, and a deck that stops with KLU at its operating point or with a time step too small runs once more on the default solver (doc/failures/cpu-klu-operating-point.md). A ripple run at tt and 3.2 GHz gave 1.401150 ps with KLU and 1.401149 ps without, in 137 s against 180 s of CPU. The lock table was generated again with the KLU search settings, which are part of its fingerprint, and its points moved by less than 1e-7 V and 1e-6 ps. The sign-off run of b1d4067 ("CI b1d4067", `.ci/run` on a clean clone with an empty HOME, `signoff run -j 4`) gave every figure of CI 03d588a to the last printed digit, with 160 core-minutes and 44 minutes of wall time. In that run seven model-fit decks (settle_low at tt in the loop, model and logic benches, interp_delay at ff_hot in the loop and model benches) and one tuning deck (band3_held at tt) stopped with KLU and ran again on the default solver.
+
+The tables below are written by `python3 tools/bench_cpu.py RUN` from the logs of each run, with each fault's reruns named after the fault. The divider and reset benches print no CPU.
+
+### CI 03d588a (215 core-minutes in all)
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow | 1 | tt 327 | 5.5 |
+| logic | 1 | tt 117 | 1.9 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 535, ff_hot_fin_ghz_2.4 432, ff_hot_fin_ghz_3.2 444, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 333, ss_cold_fin_ghz_2.4 460, ss_cold_fin_ghz_3.2 474, tt_fin_ghz_2.4 408, tt_fin_ghz_3.2 384 | 57.8 |
+| model | 3 | ff_hot 133, ss_cold 118, tt 226 | 8.0 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 234, ff_hot_fin_ghz_3.2 193, ss_cold_fin_ghz_2.4 218, ss_cold_fin_ghz_3.2 182, tt_fin_ghz_2.4 234, tt_fin_ghz_3.2 194 | 20.9 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 190, ff_hot_fin_ghz_3.2 387, ss_cold_fin_ghz_2.4 206, ss_cold_fin_ghz_3.2 382, tt_fin_ghz_2.4 193, tt_fin_ghz_3.2 455 | 30.2 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 552, ff_hot_fin_ghz_3.2 459, ss_cold_fin_ghz_2.4 526, ss_cold_fin_ghz_3.2 444, tt_fin_ghz_2.4 495, tt_fin_ghz_3.2 443 | 48.6 |
+| tuning | 3 | ff_hot 269, ss_cold 259, tt 252 | 13.0 |
+| model (cloop_decade_small) | 3 | ff_hot 137, ss_cold 128, tt 221 | 8.1 |
+| divider (div8_third_stage_clock) | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 341 | 5.7 |
+| logic (logic_search_same_band) | 1 | tt 122 | 2.0 |
+| all that print their CPU | 39 | | 201.8 |
+
+### CI b1d4067 (160 core-minutes in all)
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow | 1 | tt 276 | 4.6 |
+| logic | 1 | tt 96 | 1.6 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 399, ff_hot_fin_ghz_2.4 361, ff_hot_fin_ghz_3.2 352, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 264, ss_cold_fin_ghz_2.4 359, ss_cold_fin_ghz_3.2 374, tt_fin_ghz_2.4 369, tt_fin_ghz_3.2 349 | 47.1 |
+| model | 3 | ff_hot 102, ss_cold 91, tt 165 | 6.0 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 155, ff_hot_fin_ghz_3.2 122, ss_cold_fin_ghz_2.4 146, ss_cold_fin_ghz_3.2 138, tt_fin_ghz_2.4 156, tt_fin_ghz_3.2 124 | 14.0 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 125, ff_hot_fin_ghz_3.2 210, ss_cold_fin_ghz_2.4 124, ss_cold_fin_ghz_3.2 248, tt_fin_ghz_2.4 111, tt_fin_ghz_3.2 239 | 17.6 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 426, ff_hot_fin_ghz_3.2 335, ss_cold_fin_ghz_2.4 441, ss_cold_fin_ghz_3.2 366, tt_fin_ghz_2.4 407, tt_fin_ghz_3.2 346 | 38.7 |
+| tuning | 3 | ff_hot 226, ss_cold 197, tt 227 | 10.8 |
+| model (cloop_decade_small) | 3 | ff_hot 105, ss_cold 88, tt 166 | 6.0 |
+| divider (div8_third_stage_clock) | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 259 | 4.3 |
+| logic (logic_search_same_band) | 1 | tt 95 | 1.6 |
+| all that print their CPU | 39 | | 152.4 |
+
+The 160 core-minutes leave about 40 for the interp and power benches within the limit of 200, with no margin for a slower host.

@@ -1,0 +1,13 @@
+# CI over its CPU limit with the crossed points and the flow
+
+## What failed
+
+`.ci/run` on a clean clone of 03d588a printed 215 core-minutes against the limit of 200 and exited 1, with every figure and fault as expected (SIGNOFF OPEN, four faults caught). The cuts made before it (shorter fit decks, the ripple bench's lowest lock once a corner) had been estimated to bring the run to about 165 to 175 core-minutes.
+
+## Cause
+
+The estimate came from bench runs made earlier in the day, when the host was faster. The same spacing point took 305 s of CPU in the morning and 443 s in that run, with the same code (doc/attempts/bench_cpu.md).
+
+## Fix
+
+KLU for every transistor transient that converges with it, with a rerun on the default solver where it stops (doc/failures/cpu-klu-operating-point.md), and at most four benches at once. The run of b1d4067 took 160 core-minutes with the same figures.
