@@ -207,4 +207,4 @@ The tables below are written by `python3 tools/bench_cpu.py RUN` from the logs o
 | logic (logic_search_same_band) | 1 | tt 95 | 1.6 |
 | all that print their CPU | 39 | | 152.4 |
 
-The 160 core-minutes leave about 40 for the interp and power benches within the limit of 200, with no margin for a slower host.
+The 160 core-minutes leave about 40 for the interp and power benches within the limit of 200, with no margin for a slower host. A last `.ci/run` on a clean clone of 32ebb94, which changes only documents, the pending reasons and the CPU print of .ci/run, gave the same values.csv in 139 core-minutes and 38 minutes of wall time.
