@@ -93,5 +93,35 @@ def test_readme_block_is_replaced_once():
 
 
 def test_command_fails_on_a_garbled_file(capsys):
-    assert results_table.main([str(CASES / "values_garbled.csv"), "--run", "x"]) == 1
+    arguments = [str(CASES / "values_garbled.csv"), "--run", "x", "--ci-log", str(CASES / "ci_log_small.txt")]
+    assert results_table.main(arguments) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+def test_ci_cpu_line_is_read():
+    assert results_table.read_ci_cpu(CASES / "ci_log_small.txt") == (163, 47)
+
+
+def test_ci_cpu_heads_the_table():
+    values = results_table.read_values(CASES / "values_small.csv")
+    text = results_table.tables(values, results_table.read_limits(), "CI test", (163, 47))
+    assert "used 163 core-minutes of CPU and 47 minutes of wall time" in text.splitlines()[0]
+
+
+def test_ci_log_without_or_with_two_cpu_lines_fails(tmp_path):
+    path = tmp_path / "ci.log"
+    path.write_text("ci: make test\nci: CPU used many core-minutes\n")
+    with pytest.raises(results_table.TableError, match="0 CPU lines"):
+        results_table.read_ci_cpu(path)
+    line = "ci: CPU used 150 core-minutes (aim 120, limit 200), wall 40 minutes\n"
+    path.write_text(line + line)
+    with pytest.raises(results_table.TableError, match="2 CPU lines"):
+        results_table.read_ci_cpu(path)
+    with pytest.raises(results_table.TableError, match="no such file"):
+        results_table.read_ci_cpu(tmp_path / "missing.log")
+
+
+def test_model_rows_name_the_model():
+    cells = line_of(table("values_small.csv"), "model_bandwidth_low")
+    assert cells[-1] == "model fitted to the schematic"
+    assert line_of(table("values_small.csv"), "range_low")[-1] == "schematic"

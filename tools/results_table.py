@@ -15,6 +15,15 @@ END = "<!-- results table: end -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FREQUENCIES = ("2.4", "3.2")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+CI_CPU = re.compile(r"^ci: CPU used (\d+) core-minutes \(aim \d+, limit \d+\), wall (\d+) minutes\s*$")
+
+# Where a bench's figures come from, where the netlist column does not say it
+BENCH_SOURCE = {
+    "model": "model fitted to the schematic",
+    "logic": "RTL with the model fitted to the schematic",
+    "reset": "RTL",
+    "flow": "synthesis and routing, kit Liberty",
+}
 
 
 class TableError(Exception):
@@ -65,6 +74,18 @@ def parse_where(where, place):
     return words[0], settings
 
 
+def read_ci_cpu(path):
+    """Core-minutes and wall minutes from the CPU line that .ci/run printed in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    found = [CI_CPU.match(line.strip()) for line in path.read_text(errors="replace").splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise TableError(f"{path}: {len(found)} CPU lines of .ci/run, expected one")
+    return int(found[0].group(1)), int(found[0].group(2))
+
+
 def read_limits(path=LIMITS):
     specs = tomllib.loads(Path(path).read_text())["spec"]
     return {spec["name"]: spec for spec in specs}
@@ -85,7 +106,7 @@ def number_text(value):
     return f"{value:.4g}"
 
 
-def tables(values, limits, run):
+def tables(values, limits, run, cpu=None):
     """Markdown of the rows at the six points, the rows by corner, and the rows at other points."""
     grid = {}
     by_corner = {}
@@ -110,11 +131,15 @@ def tables(values, limits, run):
     def cell(entry):
         return number_text(entry[0]) if entry else ""
 
-    def source(entries):
-        kinds = sorted({entry[1] for entry in entries})
-        return ", ".join(kinds)
+    def source(row, entries):
+        bench = limits[row]["figure"].split(".")[0]
+        if bench in BENCH_SOURCE:
+            return BENCH_SOURCE[bench]
+        return ", ".join(sorted({entry[1] for entry in entries}))
 
     lines = [f"Figures of run {run}, written by tools/results_table.py from that run's spec/values.csv."]
+    if cpu is not None:
+        lines[0] += f" The run used {cpu[0]} core-minutes of CPU and {cpu[1]} minutes of wall time, as .ci/run printed."
     if grid:
         points = [(corner, frequency) for corner in CORNERS for frequency in FREQUENCIES]
         lines += ["", "| Row | Limit | " + " | ".join(f"{c} {f} GHz" for c, f in points) + " | From |",
@@ -124,7 +149,7 @@ def tables(values, limits, run):
                 entries = grid[row]
                 lines.append(f"| {name(row)} | {limit_text(limits[row])} | "
                              + " | ".join(cell(entries.get(point)) for point in points)
-                             + f" | {source(entries.values())} |")
+                             + f" | {source(row, entries.values())} |")
     if by_corner:
         lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | From |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
         for row in order:
@@ -132,11 +157,12 @@ def tables(values, limits, run):
                 entries = by_corner[row]
                 lines.append(f"| {name(row)} | {limit_text(limits[row])} | "
                              + " | ".join(cell(entries.get(corner)) for corner in CORNERS)
-                             + f" | {source(entries.values())} |")
+                             + f" | {source(row, entries.values())} |")
     if others:
         lines += ["", "| Row | Limit | Point | Figure | From |", "|---|---|---|---|---|"]
         for row, where, value, netlist in others:
-            lines.append(f"| {name(row)} | {limit_text(limits[row])} | {where} | {number_text(value)} | {netlist} |")
+            lines.append(f"| {name(row)} | {limit_text(limits[row])} | {where} | {number_text(value)} "
+                         f"| {source(row, [(value, netlist)])} |")
 
     # Name the rows that the run gave no figure
     missing = [row for row in limits if row not in order]
@@ -157,11 +183,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of the sign-off run")
     parser.add_argument("--run", required=True, help="name of the run, as the README cites it")
+    parser.add_argument("--ci-log", required=True, help="output of .ci/run for that run, with its CPU line")
     parser.add_argument("--readme", help="README to rewrite between its markers; without it the table is printed")
     parser.add_argument("--limits", default=str(LIMITS))
     args = parser.parse_args(argv)
     try:
-        block = tables(read_values(args.values), read_limits(args.limits), args.run)
+        block = tables(read_values(args.values), read_limits(args.limits), args.run, read_ci_cpu(args.ci_log))
         if args.readme:
             readme = Path(args.readme)
             readme.write_text(replace_block(readme.read_text(), block))

@@ -13,7 +13,6 @@ After reset the control logic pt_ctrl holds PRESET for 64 CLKDIV cycles (T_PRE),
 | VCTRL window | VL (VREG at VREG_LO) to VH = VDD - 60 mV |
 | RAILLO threshold (VREFLO) | 0.23 V at VDD = 0.70 V, ratiometric |
 | RAILHI threshold (VREFHI) | VDD - 40 mV |
-| Preset level of VCTRL | 0.634 V at tt, 0.603 V at ss_cold, 0.666 V at ff_hot |
 | T_PRE | 64 CLKDIV cycles |
 | C_loop | 1 pF × cspread |
 | I_cp for ICP = 0 to 3 | 56, 68, 76, 88 µA by design |
@@ -27,23 +26,10 @@ The pump codes are the design values of pt_cp, and the pump deck of the model fi
 
 ## Block figures
 
-The figures below come from the block decks of the model fit, on the schematic of the first-cut line before it was sized for matching, in the runs `python3 -m model.fit --corner CORNER` (fitted parameters in benches/blocks/README.md) and `signoff sim signoff/parade_tap.toml block_startup --corner CORNER`.
+The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
-| Block | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| pt_bias | unit sink and source current (µA) | 4.01, 4.00 | 3.62, 3.51 | 4.32, 4.52 |
-| pt_bias and pt_cp | settled from the supply ramp (ns) | 29.6 | 43.4 | 18.4 |
-| pt_cp | pump recovery after PRESET falls (ns) | 0.36 | 0.17 | 0.49 |
-| pt_cp | preset pull-up from 0.30 V (ns) | 5.5 | 7.7 | 3.7 |
-| pt_cp | C_loop seen by the pump (pF) | 1.011 | 1.207 | 0.816 |
-| pt_cp | leakage into VCTRL, pump idle (nA) | +0.18 | -0.02 | +21.8 |
-| pt_pfd with pt_cp | zero-charge offset (ps) | -1.53 | -2.94 | -0.31 |
-| pt_pfd with pt_cp | INC and DEC overlap, blind time (ps) | 24.1, 45.5 | 26.8, 49.9 | 22.7, 43.0 |
-| pt_reg | regulator pole (MHz) | 969 | 870 | 1121 |
-| pt_restore and pt_sampler | t_r, P0 edge to the P2 sampler decision (ps) | 30.9 | 32.4 | 30.1 |
-| pt_interp | tap edge to CKOUT at code 0 (ps) | 105.8 | 130.6 | 91.2 |
-
-At tt the first loop's pump bench measured an I_up/I_dn mismatch of 0.88 % over 0.40 V to VH at every ICP code after the preset change, and the divider bench gives exactly 8 input periods per CLKDIV period at every corner (`signoff sim signoff/parade_tap.toml divider --corner tt`).
+<!-- block figures: begin -->
+<!-- block figures: end -->
 
 ## Tuning
 
