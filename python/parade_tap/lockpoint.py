@@ -14,18 +14,11 @@ VREG that the search allows at the corner over the input range, together with f_
 that locks there, and flag, which names what bounds it (railsr, raillo, or range_low for the longest period
 of the input range). Both raise LockError when the search would end in
 CAL_FAIL or a run gives no delay, and spice.SimulationError when a run fails. Runs already made in the same
-process are reused, so calling both costs little more than lowest_lock alone.
-
-Both first look the corner and input frequency up in the lock table, model/lock_points.toml, which
-tools/lock_table.py writes from full searches. A table point is confirmed by a few runs, and the full search runs
-whenever the point is missing, was made under other conditions or fails its confirmation. A table that cannot be
-read raises TableError.
+process are reused, so calling both costs little more than lowest_lock alone. Nothing is read from an
+earlier run: every bench searches in its own run.
 """
 
-import hashlib
-import json
 import math
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -36,7 +29,6 @@ from parade_tap import measure, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 CONTROL = ROOT / "model" / "control.toml"
-TABLE = ROOT / "model" / "lock_points.toml"
 LIMITS = ROOT / "signoff" / "parade_tap.limits.toml"
 
 CELLS = ("pt_inbuf", "pt_stage", "pt_tapbuf", "pt_reg", "pt_bias", "pt_restore", "pt_sampler", "pt_interp",
@@ -63,11 +55,6 @@ FIRST_VGS = 0.25
 
 RUN_MINUTES = 5
 
-# Confirmation of a table point
-TABLE_DELAY = 0.5e-12
-TABLE_LEVEL = 0.5e-3
-CONDITIONS = ("process", "vdd", "temp", "rspread", "cspread", "wire")
-
 # Solver options tried in turn until the operating point converges. At ss_cold the line with its loads, pt_bias
 # and pt_cp found no operating point with the defaults, and which shunt converged changed from point to point.
 SOLVER_OPTIONS = (
@@ -86,10 +73,6 @@ class LockError(ValueError):
 
 class LostEdge(ValueError):
     """The line dropped a wavefront, so it cannot carry the clock at this point."""
-
-
-class TableError(ValueError):
-    """The lock table cannot be read."""
 
 
 def search_flags(path=CONTROL):
@@ -528,305 +511,15 @@ def search_lowest_lock(env, f_in_hz, run_dir):
     return lowest
 
 
-def corner_conditions(env):
-    """Corner name and conditions of the run from env and the signoff environment, or None when one is unknown."""
-    found = {"corner": env.get("corner") or os.environ.get("SIGNOFF_CORNER")}
-    for name in CONDITIONS:
-        found[name] = env.get(name, os.environ.get(f"SIGNOFF_{name.upper()}"))
-    if any(value in (None, "") for value in found.values()):
-        return None
-    try:
-        for name in CONDITIONS[1:]:
-            found[name] = float(found[name])
-    except ValueError:
-        return None
-    return found
-
-
-def subckt_text(netlist_text, name):
-    """Lines of one subcircuit, from its .subckt line to its own .ends."""
-    kept, depth = [], 0
-    for line in netlist_text.splitlines():
-        words = line.lower().split()
-        if not depth and words[:2] != [".subckt", name]:
-            continue
-        if words[:1] == [".subckt"]:
-            depth += 1
-        elif words[:1] == [".ends"]:
-            depth -= 1
-        kept.append(line)
-        if not depth:
-            return "\n".join(kept)
-    raise ValueError(f"the netlist has no complete subcircuit {name}")
-
-
-def normalized(text):
-    """Deck text without comments, blank lines or case."""
-    kept = []
-    for line in text.splitlines():
-        line = " ".join(line.split("$")[0].lower().split())
-        if line and not line.startswith("*"):
-            kept.append(line)
-    return "\n".join(kept)
-
-
-def fingerprint(netlist_text):
-    """Hash of everything the lock search depends on besides the corner: cells, line decks, flags and settings."""
-    parts = [normalized(subckt_text(netlist_text, name)) for name in CELLS]
-    parts += [normalized((ROOT / "spice" / name).read_text()) for name in ("pt_line.sp", "pt_core.sp")]
-    settings = [search_flags(), input_range(), SOLVER_OPTIONS, EDGE, SOURCE_OHMS, FIRST_EDGE, SETTLE,
-                MEASURED_PERIODS, MAX_STEP, TOLERANCE, LOOSE_TOLERANCE, VREG_TOLERANCE, FREQUENCY_TOLERANCE]
-    parts.append(json.dumps(settings))
-    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:20]
-
-
-def _number(table, key, where, positive=False):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise TableError(f"{where}: {key} must be a number")
-    if positive and value <= 0:
-        raise TableError(f"{where}: {key} must be positive")
-    return float(value)
-
-
-def _band(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 4:
-        raise TableError(f"{where}: {key} must be a band from 0 to 3")
-    return value
-
-
-def _section(table, key, where, fields):
-    section = table.get(key)
-    if not isinstance(section, dict):
-        raise TableError(f"{where}: no [{key}] table")
-    extra = set(section) - set(fields)
-    if extra:
-        raise TableError(f"{where}.{key}: unknown keys {', '.join(sorted(extra))}")
-    return section
-
-
-def checked_point(raw, where):
-    """One table point with its types and ranges checked."""
-    fields = {"corner", "fin_ghz", *CONDITIONS, "fingerprint", "vrefsr", "vreflo", "lock", "rejected", "lowest"}
-    extra = set(raw) - fields
-    if extra:
-        raise TableError(f"{where}: unknown keys {', '.join(sorted(extra))}")
-    point = {}
-    for key in ("corner", "process", "fingerprint"):
-        if not isinstance(raw.get(key), str) or not raw[key]:
-            raise TableError(f"{where}: {key} must be a name")
-        point[key] = raw[key]
-    point["fin_ghz"] = _number(raw, "fin_ghz", where, positive=True)
-    for key in ("vdd", "rspread", "cspread", "wire", "vrefsr", "vreflo"):
-        point[key] = _number(raw, key, where, positive=True)
-    point["temp"] = _number(raw, "temp", where)
-
-    # Lock point and the band rejected below it
-    lock = _section(raw, "lock", where, ("band", "vctrl", "vreg", "delay_ps"))
-    point["lock"] = {"band": _band(lock, "band", f"{where}.lock"),
-                     **{key: _number(lock, key, f"{where}.lock", positive=True)
-                        for key in ("vctrl", "vreg", "delay_ps")}}
-    if point["lock"]["band"]:
-        rejected = _section(raw, "rejected", where, ("band", "vctrl", "delay_ps"))
-        point["rejected"] = {"band": _band(rejected, "band", f"{where}.rejected"),
-                             **{key: _number(rejected, key, f"{where}.rejected", positive=True)
-                                for key in ("vctrl", "delay_ps")}}
-        if point["rejected"]["band"] != point["lock"]["band"] - 1:
-            raise TableError(f"{where}: the rejected band must be the one below the lock band")
-    elif "rejected" in raw:
-        raise TableError(f"{where}: band 0 has no band below it")
-
-    # Lowest lock
-    lowest = _section(raw, "lowest", where, ("band", "vctrl", "vreg", "delay_ps", "f_lock_ghz", "flag"))
-    point["lowest"] = {"band": _band(lowest, "band", f"{where}.lowest"),
-                       **{key: _number(lowest, key, f"{where}.lowest", positive=True)
-                          for key in ("vctrl", "vreg", "delay_ps", "f_lock_ghz")}}
-    if lowest.get("flag") not in ("railsr", "raillo", "range_low"):
-        raise TableError(f"{where}.lowest: flag must be railsr, raillo or range_low")
-    point["lowest"]["flag"] = lowest["flag"]
-    return point
-
-
-def load_table(path=None):
-    """Checked points of the lock table; an empty list when there is no table."""
-    path = Path(path or TABLE)
-    if not path.is_file():
-        return []
-    try:
-        raw = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as failure:
-        raise TableError(f"{path}: {failure}") from None
-    if set(raw) != {"point"} or not isinstance(raw["point"], list) or not raw["point"]:
-        raise TableError(f"{path}: the table must hold [[point]] entries and nothing else")
-    points, seen = [], set()
-    for index, entry in enumerate(raw["point"]):
-        point = checked_point(entry, f"{path} point {index + 1}")
-        key = (point["corner"], round(point["fin_ghz"], 6))
-        if key in seen:
-            raise TableError(f"{path}: {key[0]} at {key[1]:g} GHz is listed twice")
-        seen.add(key)
-        points.append(point)
-    return points
-
-
-def table_point(env, f_in_hz, path=None):
-    """Table point of this corner and input frequency, or None and the reason why none applies."""
-    points = load_table(path)
-    conditions = corner_conditions(env)
-    if conditions is None:
-        return None, "corner conditions unknown"
-    name = f"{conditions['corner']} at {f_in_hz / 1e9:g} GHz"
-    matches = [point for point in points
-               if point["corner"] == conditions["corner"] and abs(point["fin_ghz"] * 1e9 - f_in_hz) < 1e3]
-    if not matches:
-        return None, f"{name} not in the table"
-    point = matches[0]
-    if point["process"] != conditions["process"]:
-        return None, f"{name} in the table for process {point['process']}"
-    moved = [key for key in CONDITIONS[1:] if abs(point[key] - conditions[key]) > 1e-9 * max(1, abs(point[key]))]
-    if moved:
-        return None, f"{name} in the table at another {', '.join(moved)}"
-    if point["fingerprint"] != fingerprint(Path(env["netlist"]).read_text()):
-        return None, f"{name} in the table for other cells or settings"
-    return point, None
-
-
-def levels_moved(levels, point):
-    moved = [key for key in ("vrefsr", "vreflo") if abs(levels[key] - point[key]) > TABLE_LEVEL]
-    return f"{' and '.join(key.upper() for key in moved)} moved" if moved else None
-
-
-def confirmed_lock_point(env, f_in_hz, point, run_dir):
-    """The table's lock point when a run at it and a run of the band below still agree, else None and why."""
-    levels = thresholds(env, run_dir)
-    moved = levels_moved(levels, point)
-    if moved:
-        return None, moved
-    period = 1 / f_in_hz
-
-    # The table's band must lock at its VCTRL
-    lock = point["lock"]
-    delay, vreg = line_point(env, lock["band"], lock["vctrl"], f_in_hz, run_dir)
-    if delay is None:
-        return None, f"band {lock['band']} lost its wavefronts at the table's VCTRL"
-    if abs(delay - period) > TOLERANCE or abs(delay - lock["delay_ps"] * 1e-12) > TABLE_DELAY:
-        return None, f"band {lock['band']} reads {delay * 1e12:.2f} ps, table {lock['delay_ps']:.2f} ps"
-
-    # The band below must still be rejected at its threshold
-    if lock["band"]:
-        below = point["rejected"]
-        flag = search_flags()[below["band"]]
-        vctrl = levels["vrefsr"] if flag == "railsr" else below["vctrl"]
-        delay_below, vreg_below = line_point(env, below["band"], vctrl, f_in_hz, run_dir)
-        if flag == "raillo" and abs(vreg_below - levels["vreflo"]) > VREG_TOLERANCE:
-            return None, f"band {below['band']} is off VREFLO at the table's VCTRL"
-        if delay_below is None or delay_below >= period:
-            return None, f"band {below['band']} is no longer rejected"
-    return {"band": lock["band"], "vctrl": lock["vctrl"], "vreg": vreg, "delay_s": delay,
-            "vrefsr": levels["vrefsr"], "vreflo": levels["vreflo"]}, None
-
-
-def confirmed_lowest_lock(env, point, run_dir):
-    """The table's lowest lock when a run at it reproduces its delay and VREG, else None and why."""
-    levels = thresholds(env, run_dir)
-    moved = levels_moved(levels, point)
-    if moved:
-        return None, moved
-    lowest = point["lowest"]
-    f_clock = lowest["f_lock_ghz"] * 1e9
-    delay, vreg = line_point(env, lowest["band"], lowest["vctrl"], f_clock, run_dir)
-    if delay is None:
-        return None, f"band {lowest['band']} lost its wavefronts at the table's lowest lock"
-    if abs(delay - lowest["delay_ps"] * 1e-12) > TABLE_DELAY:
-        return None, f"lowest lock reads {delay * 1e12:.2f} ps, table {lowest['delay_ps']:.2f} ps"
-    if abs(vreg - lowest["vreg"]) > VREG_TOLERANCE:
-        return None, f"lowest lock VREG reads {vreg:.4f} V, table {lowest['vreg']:.4f} V"
-    return {"band": lowest["band"], "vctrl": lowest["vctrl"], "vreg": vreg, "delay_s": delay, "f_lock_hz": f_clock,
-            "flag": lowest["flag"], "vrefsr": levels["vrefsr"], "vreflo": levels["vreflo"]}, None
-
-
 def runs_made():
     return sum(1 for key in _runs if key[0] == "line")
 
 
-def report_path(what, reason, runs, new):
-    if reason is None:
-        print(f"lockpoint: {what} from the table, confirmed by {runs} run{'' if runs == 1 else 's'} ({new} new)",
-              flush=True)
-        print(f"note: {what} from the table")
-    else:
-        print(f"lockpoint: {what} by the full search, because {reason}", flush=True)
-        print(f"note: {what} by full search ({reason})")
-
-
 def lock_point(env, f_in_hz, run_dir):
     """Band that the search accepts at f_in_hz, with its lock VCTRL, VREG and REF-to-FB delay."""
-    check_cells(Path(env["netlist"]).read_text())
-    measure.as_scalar(f_in_hz, "input frequency", positive=True)
-    point, reason = table_point(env, f_in_hz)
-    hint = None
-    if point is not None:
-        before = runs_made()
-        found, reason = confirmed_lock_point(env, f_in_hz, point, run_dir)
-        if found is not None:
-            report_path("lock point", None, 1 + (found["band"] > 0), runs_made() - before)
-            return found
-        hint = (point["lock"]["band"], point["lock"]["vctrl"])
-    report_path("lock point", reason, 0, 0)
-    return search_lock_point(env, f_in_hz, run_dir, hint)[0]
+    return search_lock_point(env, f_in_hz, run_dir)[0]
 
 
 def lowest_lock(env, f_in_hz, run_dir):
     """Lowest lock VREG that the search allows at the corner over the input range (see search_lowest_lock)."""
-    check_cells(Path(env["netlist"]).read_text())
-    point, reason = table_point(env, f_in_hz)
-    if point is not None:
-        before = runs_made()
-        found, reason = confirmed_lowest_lock(env, point, run_dir)
-        if found is not None:
-            report_path("lowest lock", None, 1, runs_made() - before)
-            return found
-    report_path("lowest lock", reason, 0, 0)
     return search_lowest_lock(env, f_in_hz, run_dir)
-
-
-def table_entry(env, f_in_hz, point, rejected, lowest):
-    """Table point from the results of the full searches at one corner and input frequency."""
-    conditions = corner_conditions(env)
-    if conditions is None:
-        raise ValueError("the corner conditions are unknown, run under signoff")
-    entry = {"corner": conditions["corner"], "fin_ghz": f_in_hz / 1e9,
-             **{key: conditions[key] for key in CONDITIONS},
-             "fingerprint": fingerprint(Path(env["netlist"]).read_text()),
-             "vrefsr": point["vrefsr"], "vreflo": point["vreflo"],
-             "lock": {"band": point["band"], "vctrl": point["vctrl"], "vreg": point["vreg"],
-                      "delay_ps": point["delay_s"] * 1e12}}
-    if point["band"]:
-        entry["rejected"] = {"band": rejected["band"], "vctrl": rejected["vctrl"],
-                             "delay_ps": rejected["delay_s"] * 1e12}
-    entry["lowest"] = {"band": lowest["band"], "vctrl": lowest["vctrl"], "vreg": lowest["vreg"],
-                       "delay_ps": lowest["delay_s"] * 1e12, "f_lock_ghz": lowest["f_lock_hz"] / 1e9,
-                       "flag": lowest["flag"]}
-    return entry
-
-
-def _toml_value(value):
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, bool):
-        raise TypeError("no booleans in the lock table")
-    return repr(value)
-
-
-def table_text(entries, first_line):
-    """TOML text of the lock table, its first line a comment."""
-    lines = [f"# {first_line}"]
-    for entry in sorted(entries, key=lambda item: (item["corner"], item["fin_ghz"])):
-        lines += ["", "[[point]]"]
-        lines += [f"{key} = {_toml_value(value)}" for key, value in entry.items() if not isinstance(value, dict)]
-        for key, value in entry.items():
-            if isinstance(value, dict):
-                lines.append(f"[point.{key}]")
-                lines += [f"{name} = {_toml_value(item)}" for name, item in value.items()]
-    return "\n".join(lines) + "\n"

@@ -1,18 +1,0 @@
-# Lock table cut off inside a point
-
-[[point]]
-corner = "tt"
-fin_ghz = 3.2
-process = "tt"
-vdd = 0.7
-temp = 25
-rspread = 1.0
-cspread = 1.0
-wire = 1.0
-fingerprint = "0123456789abcdef0123"
-vrefsr = 0.52
-vreflo = 0.23
-[point.lock]
-band = 1
-vctrl = 0.5
-vreg = 0.
