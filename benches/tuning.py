@@ -25,14 +25,15 @@ BANDS = range(4)
 TAPS = range(9)
 
 # Cut a band's 2.4 GHz sweep where the band below predicts that its line stops. The ratio to the band
-# below is taken low, so that a wrong cut costs a wasted step rather than a held point.
+# below is taken low, so that a wrong cut costs a wasted step rather than a slow step.
 RATIO_SHARE = 0.85
 STOP_PERIODS = 1.6
 
-# Held runs clock every point at one period, a quarter longer than the longest predicted delay, so that
-# each stage has time to switch. A point lasts until the second edge after its VREG step has arrived with
-# half its predicted delay to spare, because predictions below the last measured VREG run short.
-PERIOD_MARGIN = 1.25
+# A slow step is clocked at its own period, its predicted delay, which is about where the loop would lock
+# there. Predictions from the 2.4 GHz steps run long on a slower clock, because the follower then carries
+# less current and VREG sits higher. A step lasts until the last measured edge has arrived with half its
+# predicted delay to spare.
+PERIOD_MARGIN = 1.0
 HELD_MARGIN = 1.5
 CLOCK_DELAY = 50e-12
 HELD_LEAD = 40e-12
@@ -42,13 +43,26 @@ HELD_TAIL = 100e-12
 # (band 0 at VH at ff_hot), for about 80 % of the CPU. 4 ps gave 0.65 ps on band 0 at tt.
 SWEEP_STEPS = (3e-12, 2e-12, 1e-12)
 
-# A held run at a 4 ps step gave the delays of the 2 ps step within 0.12 ps (band 3 at ss_cold, 0.96 to
+# Measure a slow step only after VREG has settled on the live follower. A 40 mV fall of VREG at ss_cold
+# took 3.1 ns to bring the delay within 0.9 % and 6.4 ns within 0.04 % on a 0.306 GHz clock, and 3.4 ns
+# within 0.07 % on a 1.34 GHz clock.
+LIVE_SETTLE = 3e-9
+
+# A slow run at a 4 ps step gave the delays of the 2 ps step within 0.12 ps (band 3 at ss_cold, 0.96 to
 # 2.66 ns) for 56 % of its CPU, and 8 ps stopped at the first clock edge
 HELD_STEPS = (4e-12, 2e-12, 1e-12)
 
 # Sweep band 3 on the 2.4 GHz clock to this far below its VREG_LO point, taken with its follower offset
 # as far above band 2's as band 2's is above band 1's
 VL_MARGIN = 0.005
+
+# Plan band 3's slow steps this far below its VREG_LO and VREFLO points on the follower fit of the 2.4 GHz
+# steps, because on a slower clock the follower carries less current and reaches them lower. At ss_cold
+# VREG sat 47 to 52 mV higher on a 0.306 GHz clock than on the fit, and 12 mV higher on 1.34 GHz.
+VL_LIVE_MARGIN = 0.05
+
+# Extend the lowest slow steps of band 3 to its VREFLO point over no more than this much VREG
+EXTEND_LIMIT = 0.04
 
 # Leave out a grid step this close above a window end, which is measured itself
 SKIP = 0.015
@@ -91,10 +105,6 @@ def core_lines(env, band, period, control, netlist_text):
     root = os.getcwd()
     taps = " ".join(f"ph{k} nh{k}" for k in TAPS)
 
-    # Give a held run's pulse in whole picoseconds, so that its edges stay where the plan put them
-    timing = f"{period / 2 - EDGE:.4g} {period:.6g}"
-    if period != 1 / F_CLOCK:
-        timing = f"{(period / 2 - EDGE) * 1e12:.0f}p {period * 1e12:.0f}p"
     lines = [
         f"* tuning band {band}",
         f'.include "{env["SIGNOFF_HEADER"]}"',
@@ -108,7 +118,7 @@ def core_lines(env, band, period, control, netlist_text):
         f"Vb1 b1 0 {vdd if band & 2 else 0}",
         "",
         "* input clock",
-        f"Vck cksrc 0 pulse(0 {vdd} {CLOCK_DELAY * 1e12:g}p {EDGE} {EDGE} {timing})",
+        f"Vck cksrc 0 pulse(0 {vdd} {CLOCK_DELAY * 1e12:g}p {EDGE} {EDGE} {period / 2 - EDGE:.4g} {period:.6g})",
         f"Rck cksrc ckin {SOURCE_OHMS}",
         "Xinbuf ckin ck ckb vdd 0 pt_inbuf",
         "Xbias vbn vbp vdd 0 pt_bias",
@@ -146,42 +156,69 @@ def deck(env, band, steps, name, netlist_text, max_step=SWEEP_STEPS[0]):
     return "\n".join(lines) + "\n"
 
 
-def held_plan(targets, predicted):
-    """Staircase of held points on one clock, with the measuring window of each and the end of the run.
+def slow_plan(targets, predicted):
+    """Clock edges, VCTRL steps and measuring windows of a run of slow steps, each on its own period.
 
-    The clock period holds the longest predicted delay with margin. VREG steps just ahead of a clock edge,
-    and a point lasts until the edge after that one has arrived with margin on its predicted delay.
+    VCTRL steps just ahead of a clock edge. The clock keeps the period of the step until LIVE_SETTLE has
+    passed, then one rising and one falling edge are measured, and the step lasts until they have arrived
+    with margin on the predicted delay.
     """
-    period = max(1 / F_CLOCK, PERIOD_MARGIN * max(predicted))
-    half = math.ceil(period / 2 * 1e12)
-    edge = round(CLOCK_DELAY * 1e12)
+    if not targets or len(targets) != len(predicted):
+        raise ValueError(f"{len(targets)} slow steps, {len(predicted)} predicted delays")
+    if any(delay <= 0 for delay in predicted):
+        raise ValueError("a predicted delay is at or below zero")
     lead = round(HELD_LEAD * 1e12)
-    begins, windows = [], []
+    settle = round(LIVE_SETTLE * 1e12)
+    edges, begins, windows, periods = [], [], [], []
+    edge = round(CLOCK_DELAY * 1e12)
+    begin = 0
+    for delay in predicted:
+        half = math.ceil(max(1 / F_CLOCK, PERIOD_MARGIN * delay) / 2 * 1e12)
+        begins.append(begin)
+        periods.append(2 * half * 1e-12)
 
-    # Skip the edge launched from rest, then give each point the next two edges
-    n = 1
-    for k, delay in enumerate(predicted):
-        begins.append(0 if k == 0 else edge + n * half - lead)
-        needed = edge + (n + 1) * half + HELD_MARGIN * delay * 1e12 + HELD_TAIL * 1e12
-        following = math.ceil((needed + lead - edge) / half)
-        windows.append(((edge + n * half - 10) * 1e-12, (edge + following * half - lead) * 1e-12))
-        n = following
-    return {"vctrl": list(targets), "begins": begins, "windows": windows, "period": 2 * half * 1e-12,
+        # Settle, then measure two edges
+        while edge < begin + settle:
+            edges.append(edge)
+            edge += half
+        first = edge
+        edges += [edge, edge + half]
+        edge += 2 * half
+
+        # Run on until the second measured edge has arrived with margin
+        needed = first + half + HELD_MARGIN * delay * 1e12 + HELD_TAIL * 1e12
+        while edge - lead < needed:
+            edges.append(edge)
+            edge += half
+        begin = edge - lead
+        windows.append(((first - 10) * 1e-12, begin * 1e-12))
+    return {"vctrl": list(targets), "begins": begins, "edges": edges, "windows": windows, "periods": periods,
             "stop": windows[-1][1], "predicted": list(predicted)}
 
 
-def held_deck(env, band, plan, vregs, name, netlist_text, max_step):
-    """One transient with VREG held by a source on a staircase and the clock at the plan's period."""
-    def pwl(values):
-        points = [f"0p {values[0]:.4f}"]
-        for begin, previous, value in zip(plan["begins"][1:], values, values[1:]):
-            points += [f"{begin}p {previous:.4f}", f"{begin + 20}p {value:.4f}"]
-        return " ".join(points)
+def clock_pwl(edges, vdd):
+    """Clock that starts low and changes level at each edge, ramping over EDGE."""
+    ramp = round(EDGE * 1e12)
+    points, level = ["0p 0"], 0.0
+    for edge in edges:
+        following = vdd - level
+        points += [f"{edge}p {level:g}", f"{edge + ramp}p {following:g}"]
+        level = following
+    return " ".join(points)
 
-    control = ["* VREG held on the follower fit, VCTRL at the value it stands for",
-               f"Vline vreg 0 pwl({pwl(vregs)})",
-               f"Vctrl vctrl 0 pwl({pwl(plan['vctrl'])})"]
-    lines = core_lines(env, band, plan["period"], control, netlist_text)
+
+def slow_deck(env, band, plan, name, netlist_text, max_step):
+    """One transient of slow steps with VCTRL held on a staircase and the follower driving VREG."""
+    vdd = float(env["SIGNOFF_VDD"])
+    points = [f"0p {plan['vctrl'][0]:.4f}"]
+    for begin, previous, value in zip(plan["begins"][1:], plan["vctrl"], plan["vctrl"][1:]):
+        points += [f"{begin}p {previous:.4f}", f"{begin + 20}p {value:.4f}"]
+    control = ["* control staircase", f"Vctrl vctrl 0 pwl({' '.join(points)})"]
+    lines = core_lines(env, band, 1 / F_CLOCK, control, netlist_text)
+
+    # Clock each step at its own period
+    lines = [f"Vck cksrc 0 pwl({clock_pwl(plan['edges'], vdd)})" if line.startswith("Vck ") else line
+             for line in lines]
     step = f"{max_step * 1e12:g}p"
     lines += [
         ".options method=trap klu",
@@ -238,19 +275,21 @@ def run_band(env, band, steps, netlist_text):
     return rows
 
 
-def run_held(env, band, plan, vregs, netlist_text):
-    """Delay at every held point, None from the first point where no launched edge arrived."""
-    name = run_stepped(env, f"band{band}_held",
-                       lambda name, step: held_deck(env, band, plan, vregs, name, netlist_text, step), HELD_STEPS, 20)
+def run_slow(env, band, plan, netlist_text):
+    """Delay and VREG at every slow step, None from the first step where no launched edge arrived."""
+    name = run_stepped(env, f"band{band}_slow",
+                       lambda name, step: slow_deck(env, band, plan, name, netlist_text, step), HELD_STEPS, 20)
     path = os.path.join(env["SIGNOFF_DIR"], f"{name}.txt")
     wave = spice.read_wrdata(path)
     os.remove(path)
-    delays = line_tuning.held_delays(wave, plan["windows"])
-    for vctrl, vreg, predicted, delay in zip(plan["vctrl"], vregs, plan["predicted"], delays):
+    delays = line_tuning.window_delays(wave, plan["windows"])
+    levels = line_tuning.window_levels(wave, plan["windows"])
+    for vctrl, level, predicted, delay, period in zip(plan["vctrl"], levels, plan["predicted"], delays,
+                                                      plan["periods"]):
         shown = "no edge arrived" if delay is None else f"D {delay * 1e12:.1f} ps"
-        print(f"{name}: VCTRL {vctrl:.4f} V, VREG {vreg:.4f} V, {shown} (predicted {predicted * 1e12:.0f} ps) "
-              f"on a {1e-9 / plan['period']:.3f} GHz clock", flush=True)
-    return delays
+        print(f"{name}: VCTRL {vctrl:.4f} V, VREG {level:.4f} V, {shown} (predicted {predicted * 1e12:.0f} ps) "
+              f"on a {1e-9 / period:.3f} GHz clock", flush=True)
+    return delays, levels
 
 
 def first_at_or_below(grid, level):
@@ -276,12 +315,28 @@ def running(rows):
     return kept
 
 
-def crossing(band, rows, fit, level):
-    """VCTRL at which the band's VREG on the 2.4 GHz clock reaches level, measured where the line runs."""
+def crossing(band, rows, slow, fit, level):
+    """VCTRL at which the band's VREG reaches level, and where it was read.
+
+    Slow steps come first, because their clocks are near the lock points there. Otherwise the running
+    steps on the 2.4 GHz clock serve, and the follower fit of those steps where neither reaches level.
+    """
+    try:
+        slow = [(float(row[0]), float(row[1])) for row in slow]
+    except (TypeError, ValueError, IndexError) as garbled:
+        raise ValueError("a slow step is not a (VCTRL, VREG, ...) row") from garbled
+    if len(slow) >= 2 and min(row[1] for row in slow) <= level <= max(row[1] for row in slow):
+        return line_tuning.window_low(slow, level), "measured on the slow clocks"
+
+    # Extend the two lowest slow steps a short way, as VREFLO lies about 30 mV of VREG below VREG_LO
+    if len(slow) >= 2 and 0 < min(row[1] for row in slow) - level <= EXTEND_LIMIT:
+        (v0, g0), (v1, g1) = sorted(slow)[:2]
+        if g1 > g0:
+            return v0 - (g0 - level) * (v1 - v0) / (g1 - g0), "extrapolated on the slow clocks"
     good = running(rows)
     if len(good) >= 2 and min(row[1] for row in good) <= level:
-        return line_tuning.window_low(good, level), "measured"
-    return line_tuning.follower_vctrl(fit, band, level), "fitted"
+        return line_tuning.window_low(good, level), f"measured at {F_CLOCK / 1e9:.1f} GHz"
+    return line_tuning.follower_vctrl(fit, band, level), f"fitted at {F_CLOCK / 1e9:.1f} GHz"
 
 
 def cut_sweep(band, levels, rows):
@@ -314,29 +369,22 @@ def cut_sweep(band, levels, rows):
 
 
 def known_delays(band, tables):
-    """(VREG, delay) points to predict a band from: its own, and below them the band below scaled to its lowest."""
-    own = [(level, delay) for _, level, delay, _ in tables[band]]
+    """(VCTRL, delay) points to predict a band from: its own, and below them the band below scaled to its lowest."""
+    own = [(vctrl, delay) for vctrl, _, delay, _ in tables[band]]
     if band == 0:
         return own
-    below = [(level, delay) for _, level, delay, _ in tables[band - 1]]
-    level, delay = min(own)
-    ratio = delay / line_tuning.log_delay_at(below, level)
-    lower = [(v, d * ratio) for v, d in below if v < level - 1e-4]
+    below = [(vctrl, delay) for vctrl, _, delay, _ in tables[band - 1]]
+    vctrl, delay = min(own)
+    ratio = delay / line_tuning.log_delay_at(below, vctrl)
+    lower = [(v, d * ratio) for v, d in below if v < vctrl - 1e-4]
     if len(own) + len(lower) < 2:
-        lower = [(v, d * ratio) for v, d in below if abs(v - level) > 1e-4]
+        lower = [(v, d * ratio) for v, d in below if abs(v - vctrl) > 1e-4]
     return own + lower
 
 
-def predict(band, targets, fit, known):
-    """VREG on the follower fit and the predicted delay at each target, each prediction feeding the next."""
-    vregs, predicted = [], []
-    for vctrl in targets:
-        vreg = line_tuning.follower_vreg(fit, band, vctrl)
-        delay = line_tuning.log_delay_at(known, vreg)
-        vregs.append(vreg)
-        predicted.append(delay)
-        known = known + [(vreg, delay)]
-    return vregs, predicted
+def predict(targets, known):
+    """Predicted delay at each target VCTRL, log-linear along the end segments beyond the known points."""
+    return [line_tuning.log_delay_at(known, vctrl) for vctrl in targets]
 
 
 def main():
@@ -379,41 +427,44 @@ def main():
           + f" (bands 0 to 3) + {fit['slope']:.4f} ln(VREG) on the {F_CLOCK / 1e9:.1f} GHz clock, "
           f"within {fit['residual'] * 1e3:.1f} mV of {len(points)} steps", flush=True)
 
-    # Set the window and the accepted windows
-    lows = [crossing(band, rows[band], fit, VREG_LO) for band in BANDS]
-    vl = round(max(v for v, _ in lows), 4)
-    raillo, raillo_source = crossing(top, rows[top], fit, vreflo)
-    print(f"tuning: window {vl:.4f} to {vh:.3f} V, VREG_LO reached at "
-          + ", ".join(f"{v:.4f} V ({source})" for v, source in lows) + " in bands 0 to 3", flush=True)
-    accepted = {band: (vrefsr, vh) for band in BANDS[:-1]}
-    accepted[top] = (raillo, vh)
-
-    # Hold on a slower clock every level that the 2.4 GHz clock cannot run, band by band from band 0
-    tables, held = {}, {}
+    # Run on slower clocks every level that the 2.4 GHz clock cannot run, band by band from band 0
+    tables, slow = {}, {}
+    low_plan = line_tuning.follower_vctrl(fit, top, VREG_LO) - VL_LIVE_MARGIN
+    raillo_plan = line_tuning.follower_vctrl(fit, top, vreflo) - VL_LIVE_MARGIN
     for band in BANDS:
         good = running(rows[band])
         tables[band] = [(row[0], row[1], row[2], F_CLOCK) for row in good]
         if band < top:
             targets = [v for v in levels_to(grid, vrefsr) if v < good[-1][0] - 1e-9]
-            vregs, predicted = predict(band, targets, fit, known_delays(band, tables))
+            predicted = predict(targets, known_delays(band, tables))
         else:
-            # Go below VL only as far as the longest delay of band 2's accepted window
+            # Go below the planned VL only as far as the longest delay of band 2's accepted window
             longest = float(np.interp(vrefsr, *zip(*sorted((row[0], row[2]) for row in tables[top - 1]))))
-            targets = [v for v in levels_to(grid, vl) if v < good[-1][0] - 1e-9]
-            vregs, predicted = predict(band, targets, fit, known_delays(band, tables))
-            below = [v for v in levels_to(grid, raillo) if v < min(vl, good[-1][0]) - 1e-9]
+            targets = [v for v in levels_to(grid, low_plan) if v < good[-1][0] - 1e-9]
+            predicted = predict(targets, known_delays(band, tables))
+            below = [v for v in levels_to(grid, raillo_plan) if v < min(low_plan, good[-1][0]) - 1e-9]
             while below and (predicted[-1] if predicted else good[-1][2]) < longest:
                 targets.append(below.pop(0))
-                vregs, predicted = predict(band, targets, fit, known_delays(band, tables))
+                predicted = predict(targets, known_delays(band, tables))
         if not targets:
             continue
-        plan = held_plan(targets, predicted)
-        delays = run_held(env, band, plan, vregs, netlist_text)
-        for vctrl, vreg, delay in zip(targets, vregs, delays):
+        plan = slow_plan(targets, predicted)
+        delays, levels = run_slow(env, band, plan, netlist_text)
+        for vctrl, level, delay, period in zip(targets, levels, delays, plan["periods"]):
             if delay is None:
                 break
-            tables[band].append((vctrl, vreg, delay, 1 / plan["period"]))
-        held[band] = (plan, [delay for delay in delays if delay is not None])
+            tables[band].append((vctrl, level, delay, 1 / period))
+        slow[band] = (plan, [row for row in tables[band] if row[3] < F_CLOCK])
+
+    # Set the window on band 3, the only band accepted down to it, and the accepted windows
+    top_slow = [row for row in tables[top] if row[3] < F_CLOCK]
+    vl, vl_source = crossing(top, rows[top], top_slow, fit, VREG_LO)
+    vl = round(vl, 4)
+    raillo, raillo_source = crossing(top, rows[top], top_slow, fit, vreflo)
+    print(f"tuning: window {vl:.4f} to {vh:.3f} V, band {top} reaches VREG_LO at {vl:.4f} V ({vl_source}) "
+          f"and VREFLO at {raillo:.4f} V ({raillo_source})", flush=True)
+    accepted = {band: (vrefsr, vh) for band in BANDS[:-1]}
+    accepted[top] = (raillo, vh)
 
     # Print the curves for the loop presets and the plots
     curves = {}
@@ -475,15 +526,18 @@ def main():
     if short - {top}:
         print(f"note: bands {', '.join(map(str, sorted(short - {top})))} are measured down to VREFSR, so fmin, "
               "fmax and kdl_max take their curves from there up")
-    for band, (plan, delays) in held.items():
-        if not delays:
+    print(f"note: vl_v is the VCTRL at which band {top} reaches VREG_LO ({vl_source}), and its VREFLO point "
+          f"is {raillo_source}")
+    for band, (plan, measured) in slow.items():
+        if not measured:
             continue
-        first, last = plan["vctrl"][0], plan["vctrl"][len(delays) - 1]
-        span = f"at {first:.4f} V" if len(delays) == 1 else f"from {first:.4f} V down to {last:.4f} V"
+        first, last = measured[0][0], measured[-1][0]
+        span = f"at {first:.4f} V" if len(measured) == 1 else f"from {first:.4f} V down to {last:.4f} V"
+        clocks = ", ".join(f"{row[3] / 1e9:.3f}" for row in measured)
         reason = (f"its line passes no settled edge pair on the {F_CLOCK / 1e9:.1f} GHz clock there"
                   if len(running(rows[band])) < len(rows[band]) else "its 2.4 GHz sweep ended above it")
-        print(f"note: band {band} {span} was measured on a {1e-9 / plan['period']:.3f} GHz clock with VREG held at "
-              f"the follower fit of the {F_CLOCK / 1e9:.1f} GHz clock, because {reason}")
+        print(f"note: band {band} {span} was measured with VCTRL held and the follower live, each step on a clock "
+              f"of its own predicted delay ({clocks} GHz), because {reason}")
     if top in stopped and curves[top][1][0] >= longest:
         print(f"note: band {top} is measured down to {curves[top][0][0]:.4f} V, where its delay already passes "
               f"the longest of band {top - 1}'s accepted window ({longest * 1e12:.0f} ps), so its overlap is whole")

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from parade_tap import tuning
-from waves import PS, time_axis
+from waves import PS, pulse_train, time_axis
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -201,18 +201,6 @@ def test_follower_fit_rejects_a_garbled_table():
         tuning.fit_follower(read_steps("tuning_follower_steps_garbled.csv"))
 
 
-@pytest.mark.parametrize("band", [0, 3])
-def test_follower_vreg_inverts_the_fit(band):
-    fit = {"offsets": {0: 0.28, 3: 0.31}, "slope": 0.04}
-    for vreg in (0.20, 0.25, 0.35):
-        vctrl = tuning.follower_vctrl(fit, band, vreg)
-        assert tuning.follower_vreg(fit, band, vctrl) == pytest.approx(vreg, abs=1e-6)
-    with pytest.raises(ValueError):
-        tuning.follower_vreg(fit, 1, 0.5)
-    with pytest.raises(ValueError):
-        tuning.follower_vreg(fit, band, -0.5)
-
-
 def test_log_delay_at_follows_an_exponential():
     points = [(v, 200 * PS * math.exp(-12 * (v - 0.35))) for v in (0.35, 0.32, 0.29)]
     for vreg in (0.33, 0.25, 0.40):
@@ -243,50 +231,50 @@ def held_wave(period, steps, stop, lead=50 * PS):
 
 
 @pytest.mark.parametrize("delays", [(900 * PS, 1000 * PS), (1000 * PS, 900 * PS)])
-def test_held_delays_weigh_both_edges(delays):
+def test_window_delays_weigh_both_edges(delays):
     period = 1100 * PS
     wave = held_wave(period, [(0.0, *delays)], 3000 * PS)
-    (delay,) = tuning.held_delays(wave, [(500 * PS, 3000 * PS)])
+    (delay,) = tuning.window_delays(wave, [(500 * PS, 3000 * PS)])
     assert delay == pytest.approx(950 * PS, abs=0.5 * PS)
 
 
-def test_held_delays_follow_each_window():
+def test_window_delays_follow_each_window():
     # Steps of 600, 800 and 1200 ps held for two periods of 1400 ps each
     period = 1400 * PS
     steps = [(0.0, 600 * PS, 600 * PS), (2800 * PS, 800 * PS, 800 * PS), (5600 * PS, 1200 * PS, 1200 * PS)]
     wave = held_wave(period, steps, 8500 * PS)
     windows = [(700 * PS, 2780 * PS), (2790 * PS, 5580 * PS), (5590 * PS, 8500 * PS)]
-    delays = tuning.held_delays(wave, windows)
+    delays = tuning.window_delays(wave, windows)
     assert delays == pytest.approx([600 * PS, 800 * PS, 1200 * PS], abs=0.5 * PS)
 
 
-def test_held_delays_without_an_arrival():
+def test_window_delays_without_an_arrival():
     period = 1000 * PS
     steps = [(0.0, 700 * PS, 700 * PS), (2000 * PS, 2500 * PS, 2500 * PS)]
     wave = held_wave(period, steps, 4000 * PS)
-    delays = tuning.held_delays(wave, [(500 * PS, 1990 * PS), (2000 * PS, 3200 * PS), (3300 * PS, 4000 * PS)])
+    delays = tuning.window_delays(wave, [(500 * PS, 1990 * PS), (2000 * PS, 3200 * PS), (3300 * PS, 4000 * PS)])
     assert delays[0] == pytest.approx(700 * PS, abs=0.5 * PS)
     assert delays[1:] == [None, None]
 
 
-def test_held_delays_reject_missing_or_garbled_input():
+def test_window_delays_reject_missing_or_garbled_input():
     period = 1000 * PS
     wave = held_wave(period, [(0.0, 800 * PS, 800 * PS)], 2500 * PS)
     with pytest.raises(ValueError):
-        tuning.held_delays(wave, [(300 * PS, 2600 * PS)])
+        tuning.window_delays(wave, [(300 * PS, 2600 * PS)])
     with pytest.raises(ValueError):
-        tuning.held_delays(wave, [(800 * PS, 300 * PS)])
+        tuning.window_delays(wave, [(800 * PS, 300 * PS)])
     with pytest.raises(ValueError):
-        tuning.held_delays({"v(xcore.p0)": np.zeros(3)}, [(300 * PS, 2000 * PS)])
+        tuning.window_delays({"v(xcore.p0)": np.zeros(3)}, [(300 * PS, 2000 * PS)])
     del wave["v(xcore.n8)"]
     with pytest.raises(ValueError):
-        tuning.held_delays(wave, [(300 * PS, 2000 * PS)])
+        tuning.window_delays(wave, [(300 * PS, 2000 * PS)])
 
     # Swap P8 with its complement, so that every P8 edge seems to come before its P0 edge
     wave = held_wave(period, [(0.0, 800 * PS, 800 * PS)], 2500 * PS)
     wave["v(xcore.p8)"], wave["v(xcore.n8)"] = wave["v(xcore.n8)"], wave["v(xcore.p8)"]
     with pytest.raises(ValueError):
-        tuning.held_delays(wave, [(300 * PS, 2000 * PS)])
+        tuning.window_delays(wave, [(300 * PS, 2000 * PS)])
 
 
 def exponential_curves(ratio):
@@ -322,23 +310,119 @@ def test_window_overlaps_rejects_a_missing_window():
         tuning.window_overlaps(exponential_curves(1.5), {band: (0.64, 0.5) for band in range(4)}, 0.2)
 
 
-@pytest.mark.parametrize("late", [1.0, 1.3])
-def test_held_plan_windows_catch_each_point(late):
+def edge_wave(edges, steps, stop):
+    """P0, P8 and VREG of a line clocked by the plan's edges, with (start, delay, VREG) steps."""
+    t = time_axis(stop, 1 * PS)
+    launches = np.array(edges) * PS + bench.EDGE / 2
+    rises, falls = launches[0::2], launches[1::2]
+    falls = np.append(falls, stop + 100 * PS) if falls.size < rises.size else falls
+
+    def delay_at(time):
+        return [d for begin, d, v in steps if begin <= time][-1]
+
+    p0 = pulse_train(t, rises, falls)
+    p8 = pulse_train(t, [r + delay_at(r) for r in rises], [f + delay_at(f) for f in falls])
+    vreg = np.zeros_like(t)
+    for begin, d, v in steps:
+        vreg[t >= begin] = v
+    return {"time": t, "v(xcore.p0)": 0.3 * p0, "v(xcore.n0)": 0.3 * (1 - p0),
+            "v(xcore.p8)": p8, "v(xcore.n8)": 1 - p8, "v(vreg)": vreg}
+
+
+@pytest.mark.parametrize("late", [0.6, 1.0, 1.3])
+def test_slow_plan_windows_catch_each_step(late):
+    print("running a line on the slow plan, delays at", late, "of the prediction", flush=True)
     predicted = [600 * PS, 900 * PS, 1400 * PS]
-    plan = bench.held_plan([0.50, 0.47, 0.44], predicted)
-    assert plan["period"] >= bench.PERIOD_MARGIN * max(predicted)
+    plan = bench.slow_plan([0.50, 0.47, 0.44], predicted)
+    assert plan["periods"] == pytest.approx([600 * PS, 900 * PS, 1400 * PS], abs=2 * PS)
     assert plan["begins"][0] == 0 and plan["begins"] == sorted(plan["begins"])
-    for k, (begin, end) in enumerate(plan["windows"][:-1]):
-        assert end == pytest.approx(plan["begins"][k + 1] * PS)
+    assert plan["edges"] == sorted(plan["edges"])
+    for k, (begin, end) in enumerate(plan["windows"]):
+        assert begin >= (plan["begins"][k] * PS + bench.LIVE_SETTLE - 20 * PS)
+        if k + 1 < len(plan["windows"]):
+            assert end == pytest.approx(plan["begins"][k + 1] * PS)
     assert plan["stop"] == plan["windows"][-1][1]
 
-    # Run a line whose delays are late on the prediction, each from the moment its VREG steps
+    # Each step's delay and VREG hold from the moment its VCTRL steps
     actual = [late * delay for delay in predicted]
-    launch = bench.CLOCK_DELAY + bench.EDGE / 2
-    steps = [(begin * PS, delay, delay) for begin, delay in zip(plan["begins"], actual)]
-    wave = held_wave(plan["period"], steps, plan["stop"] + 1 * PS, lead=launch)
-    delays = tuning.held_delays(wave, plan["windows"])
-    assert delays == pytest.approx(actual, abs=0.5 * PS)
+    levels = [0.30, 0.28, 0.26]
+    steps = [(begin * PS, delay, level) for begin, delay, level in zip(plan["begins"], actual, levels)]
+    wave = edge_wave(plan["edges"], steps, plan["stop"] + 1 * PS)
+    assert tuning.window_delays(wave, plan["windows"]) == pytest.approx(actual, abs=0.5 * PS)
+    assert tuning.window_levels(wave, plan["windows"]) == pytest.approx(levels)
+
+
+def test_slow_plan_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        bench.slow_plan([0.50, 0.47], [600 * PS])
+    with pytest.raises(ValueError):
+        bench.slow_plan([], [])
+    with pytest.raises(ValueError):
+        bench.slow_plan([0.50], [-600 * PS])
+
+
+def test_clock_alternates_from_low():
+    text = bench.clock_pwl([50, 550, 1050], 0.7)
+    assert text == "0p 0 50p 0 75p 0.7 550p 0.7 575p 0 1050p 0 1075p 0.7"
+
+
+def test_window_levels_reject_missing_or_empty_input():
+    t = time_axis(1000 * PS, 1 * PS)
+    wave = {"time": t, "v(vreg)": np.full_like(t, 0.3)}
+    assert tuning.window_levels(wave, [(100 * PS, 500 * PS)]) == pytest.approx([0.3])
+    with pytest.raises(ValueError):
+        tuning.window_levels(wave, [(2000 * PS, 3000 * PS)])
+    del wave["v(vreg)"]
+    with pytest.raises(ValueError):
+        tuning.window_levels(wave, [(100 * PS, 500 * PS)])
+
+
+FIT = {"offsets": {3: 0.30}, "slope": 0.04, "residual": 0.0}
+
+
+def slow_rows(vctrl, vreg):
+    return [(v, g, 1e-9, 0.5e9) for v, g in zip(vctrl, vreg)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_reads_the_slow_steps_first(order):
+    rows = sweep_rows([0.64, 0.605], [300 * PS, 400 * PS])
+    slow = slow_rows([0.57, 0.535, 0.50][::order], [0.33, 0.30, 0.27][::order])
+    vctrl, source = bench.crossing(3, rows, slow, FIT, 0.28)
+    assert vctrl == pytest.approx(0.535 - 0.035 * 2 / 3)
+    assert source == "measured on the slow clocks"
+
+
+def test_crossing_extends_the_slow_steps_a_short_way():
+    slow = slow_rows([0.57, 0.535, 0.50], [0.33, 0.30, 0.27])
+    vctrl, source = bench.crossing(3, [], slow, FIT, 0.24)
+    assert vctrl == pytest.approx(0.465)
+    assert source == "extrapolated on the slow clocks"
+
+
+def test_crossing_falls_back_to_the_running_steps_and_the_fit():
+    rows = [(0.64, 0.40, 300 * PS, True), (0.605, 0.36, 400 * PS, True), (0.57, 0.32, 500 * PS, True)]
+    vctrl, source = bench.crossing(3, rows, [], FIT, 0.34)
+    assert vctrl == pytest.approx(0.5875)
+    assert source.startswith("measured at")
+    vctrl, source = bench.crossing(3, rows, slow_rows([0.5, 0.46], [0.4, 0.39]), FIT, 0.25)
+    assert vctrl == pytest.approx(0.25 + 0.30 + 0.04 * math.log(0.25))
+    assert source.startswith("fitted")
+
+
+def test_crossing_rejects_garbled_steps():
+    with pytest.raises(ValueError):
+        bench.crossing(3, [], [(0.57,), (0.5,)], FIT, 0.28)
+
+
+def test_predict_on_vctrl_follows_the_band_below():
+    # Band 1 runs 1.5 times band 0 at the same VCTRL, and band 0 falls by e every 0.1 V
+    tables = {0: [(v, 0.3, 200 * PS * math.exp((0.64 - v) / 0.1), 2.4e9) for v in (0.64, 0.605, 0.57, 0.535)],
+              1: [(v, 0.3, 300 * PS * math.exp((0.64 - v) / 0.1), 2.4e9) for v in (0.64, 0.605)]}
+    known = bench.known_delays(1, tables)
+    predicted = bench.predict([0.57, 0.535], known)
+    assert predicted == pytest.approx([300 * PS * math.exp(0.7), 300 * PS * math.exp(1.05)], rel=1e-6)
+    assert predicted[1] > predicted[0]
 
 
 def test_levels_end_on_the_window_end():

@@ -243,23 +243,6 @@ def follower_vctrl(fit, band, vreg):
     return vreg + fit["offsets"][band] + fit["slope"] * math.log(vreg)
 
 
-def follower_vreg(fit, band, vctrl):
-    """VREG that the fitted follower gives at vctrl in band."""
-    vctrl = measure.as_scalar(vctrl, "VCTRL")
-    low, high = 1e-3, vctrl
-    if follower_vctrl(fit, band, high) < vctrl or follower_vctrl(fit, band, low) > vctrl:
-        raise ValueError(f"band {band}: no VREG gives VCTRL {vctrl:.4f} V on the follower fit")
-
-    # Bisect, since VCTRL rises with VREG over the whole range
-    for _ in range(60):
-        middle = (low + high) / 2
-        if follower_vctrl(fit, band, middle) < vctrl:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
 def log_delay_at(points, x):
     """Delay at x, log-linear between (x, delay) points and along the end segments beyond them.
 
@@ -280,8 +263,8 @@ def log_delay_at(points, x):
     return float(d[k] * math.exp(slope * (x - v[k])))
 
 
-def held_delays(wave, windows):
-    """Line delay in each (begin, end) window of a run with VREG held, None from the first without an arrival.
+def window_delays(wave, windows):
+    """Line delay in each (begin, end) window of a slow run, None from the first without an arrival.
 
     A window takes the P0 edges launched within it whose P8 edge arrived before its end, and weighs the two
     edge directions alike.
@@ -318,3 +301,16 @@ def held_delays(wave, windows):
             continue
         delays.append(float(np.mean(medians)))
     return delays
+
+
+def window_levels(wave, windows):
+    """Mean VREG over each (begin, end) window."""
+    (vreg,) = signals(wave, (VREG,))
+    t = wave["time"]
+    levels = []
+    for begin, end in windows:
+        inside = (t >= begin) & (t < end)
+        if not inside.any():
+            raise ValueError(f"no samples between {begin:.4g} and {end:.4g} s")
+        levels.append(float(np.mean(vreg[inside])))
+    return levels
