@@ -64,3 +64,21 @@ The bench spends nearly all of its CPU in ngspice, 45 to 52 s for a sweep of fiv
 | Attempt 4 at ff_hot, final | Sweeps of 5, 5, 5 and 9 steps at 3 ps | 196 s |
 
 Every run above except the first two was taken with other benches running on the machine, whose load raised the CPU of the bench before attempt 4 at tt from about 360 to 410 s to 480 s. A step of 2 ps on the 2.4 GHz clock gave the same delays as 1 ps within 0.2 ps on band 0 at tt (120.6 against 120.4 ps at VH, 459.2 against 459.2 ps at 0.430 V), and the same ss_cold figures within a tenth of a percent in the bench before attempt 4.
+
+## Slow steps on the live follower
+
+This entry is not an attempt at the row. It records how the figures moved when the bench stopped holding VREG with a source, which no bench may do on a node inside the IP.
+
+A step that the 2.4 GHz clock cannot run now holds VCTRL, as the 2.4 GHz steps do, and the follower drives VREG. Each step is clocked at its own predicted delay, which is about where the loop would lock at that VCTRL, and it is measured 3 ns after VCTRL steps, once VREG has settled. Delays are predicted against VCTRL from the band's own 2.4 GHz steps and, below them, from the band below scaled to its lowest step. VL is the VCTRL at which band 3 reaches VREG_LO, read on its slow steps where they cross it and on its running 2.4 GHz steps otherwise. Band 3's VREFLO point is read the same way, or extended from its two lowest slow steps over at most 40 mV of VREG. The follower fit of the 2.4 GHz steps now only plans band 3's sweeps, and it stands in for VL only where no measured step reaches VREG_LO, which the bench then says.
+
+Before the change, a study at ss_cold held VCTRL with the follower live on one slow clock. At the same VCTRL, VREG sat 47 to 52 mV higher on a 0.306 GHz clock than the follower fit of the 2.4 GHz steps gave (band 3 at 0.570, 0.535 and 0.494 V), and 12 to 14 mV higher on a 1.34 GHz clock (band 0 at 0.535 and 0.4877 V). Band 3 at 0.494 V gave 1205 ps against 2654 ps with VREG held. The follower carries the line's current, which falls with the clock, so its V_GS falls by about 22 mV for every factor e of clock at ss_cold. The shift therefore matters for both rows, and one slow clock for a whole band is not enough, because its upper steps would run several times slower than their lock points. The delay at a given VREG hardly depends on the clock (within 2 %), so range_low, which is the delay of band 3 where VREG reaches VREG_LO, barely moves. The window end VL is a VCTRL, and it moves down by the V_GS shift at band 3's lowest lock rate.
+
+| Corner | overlap_pct | fmin_ghz | fmax_ghz | vl_v | Slow steps | CPU |
+|---|---|---|---|---|---|---|
+| tt | 17.89 (21.41 before) | 0.9026 (0.9075) | 8.3893 (same) | 0.4232 (0.4588) | band 3 from 0.500 to 0.4088 V, 1.401 to 0.740 GHz | 194 s |
+| ss_cold | 34.92 (49.45 before) | 0.3722 (0.3768) | 4.4709 (same) | 0.4478 (0.4940) | band 0 and band 1 at 0.4877 V (1.661 and 0.942 GHz), band 2 from 0.570 to 0.4877 V (1.412 to 0.758 GHz), band 3 from 0.570 to 0.4440 V (1.229 to 0.383 GHz) | 219 s |
+| ff_hot | 6.28 (same) | 2.1287 (same) | 12.917 (same) | 0.4071 (same) | band 3 at 0.3561 V (1.567 GHz), below VL | 172 s |
+
+The run is `signoff sim signoff/parade_tap.toml tuning --corner tt,ss_cold,ff_hot -j 2 --out /tmp/pt/tuning/final1` on commit 969c16c (schematic). The values before are from the sign-off run of 32ebb94.
+
+The overlaps moved only through the control range. VL fell by 35.6 mV at tt and 46.2 mV at ss_cold, so VH - VL grew from 0.1812 to 0.2168 V and from 0.1110 to 0.1572 V. The least pair (bands 0 and 1) still shares 38.8 mV of VCTRL at tt and 54.9 mV at ss_cold, exactly as before, because it is bounded by curves on the 2.4 GHz clock. At ff_hot every window end is measured on the 2.4 GHz clock, so nothing moved. The failure note "Control range widened by the live follower" covers the loss at tt and ss_cold.
