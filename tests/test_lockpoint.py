@@ -275,3 +275,98 @@ def test_run_gives_up_after_the_last_options_or_on_another_error(monkeypatch, tm
         monkeypatch.setattr(lockpoint.spice, "run", failing)
         with pytest.raises(lockpoint.spice.SimulationError):
             lockpoint.run_converged(lambda options: options, tmp_path, "deck", 1)
+
+
+# Short search
+
+def test_band_is_confirmed_below_a_prediction_that_overshoots(env, tmp_path, monkeypatch):
+    print("bands twice as slow as their neighbours: band 0 points to band 2, band 1 is accepted")
+    line = use(monkeypatch, [250, 500, 1000, 2000])
+    period = 1 / 2.4e9
+    assert lockpoint.predicted_band(line.delay(0, LEVELS["vrefsr"]), period) == 2
+    point, rejected = lockpoint.search_lock_point(env, 2.4e9, tmp_path)
+    assert point["band"] == 1
+    assert point["vctrl"] == pytest.approx(line.vctrl(1, period), abs=0.2e-3)
+    assert rejected["band"] == 0
+    assert rejected["delay_s"] == pytest.approx(line.delay(0, LEVELS["vrefsr"]))
+    assert rejected["delay_s"] < period
+
+
+def test_band_is_confirmed_above_a_prediction_that_falls_short(env, tmp_path, monkeypatch):
+    print("bands 10 % apart: band 0 points to band 2, band 3 is accepted at VREFLO")
+    line = use(monkeypatch, [300, 330, 365, 400])
+    period = 1 / 2.4e9
+    assert lockpoint.predicted_band(line.delay(0, LEVELS["vrefsr"]), period) == 2
+    point, rejected = lockpoint.search_lock_point(env, 2.4e9, tmp_path)
+    assert point["band"] == 3
+    assert point["vctrl"] == pytest.approx(line.vctrl(3, period), abs=0.2e-3)
+    assert point["delay_s"] == pytest.approx(period, abs=lockpoint.TOLERANCE)
+    assert (rejected["band"], rejected["vctrl"]) == (2, LEVELS["vrefsr"])
+    assert rejected["delay_s"] < period
+
+
+def test_band_below_the_lock_is_read_and_rejected(env, tmp_path, monkeypatch):
+    print("band 1 just 2 ps short of the period at VREFSR, band 2 accepted")
+    period = 1 / 2.4e9
+    d1 = (period - 2 * PS) * math.exp(STAND_IN_S * (LEVELS["vrefsr"] - 0.5)) / PS
+    line = use(monkeypatch, [d1 / 1.5, d1, d1 * 1.45, d1 * 2])
+    point, rejected = lockpoint.search_lock_point(env, 2.4e9, tmp_path)
+    assert point["band"] == 2
+    assert point["vctrl"] == pytest.approx(line.vctrl(2, period), abs=0.2e-3)
+    assert rejected["band"] == 1
+    assert rejected["delay_s"] == pytest.approx(period - 2 * PS)
+
+
+def test_bands_out_of_order_fail(env, tmp_path, monkeypatch):
+    print("band 1 slower than band 2 at VREFSR")
+    use(monkeypatch, [250, 330, 300, 700])
+    with pytest.raises(lockpoint.LockError, match="out of order"):
+        lockpoint.lock_point(env, 2.4e9, tmp_path)
+
+
+def test_curve_that_never_reaches_the_period_fails(env, tmp_path, monkeypatch):
+    print("band 0 still longer than the period at RAILHI")
+    use(monkeypatch, [2000, 2500, 3000, 3500])
+    with pytest.raises(lockpoint.LockError, match="RAILHI"):
+        lockpoint.lock_point(env, 2.4e9, tmp_path)
+
+
+@pytest.mark.parametrize("f_in", [2.4e9, 2.8e9, 3.2e9, 4.0e9, 5.0e9])
+def test_lock_point_runs_stay_few(env, tmp_path, monkeypatch, f_in):
+    print(f"run count of the lock point at {f_in / 1e9:g} GHz")
+    line = use(monkeypatch, [250, 380, 520, 700])
+    point = lockpoint.lock_point(env, f_in, tmp_path)
+    assert point["vctrl"] == pytest.approx(line.vctrl(point["band"], 1 / f_in), abs=0.2e-3)
+    assert lockpoint.runs_made() <= 5
+
+
+def test_lowest_lock_reuses_the_lock_point(env, tmp_path, monkeypatch):
+    print("band 3 locks 2.4 GHz at the lock point, so the lowest lock adds no run there")
+    use(monkeypatch, [250, 300, 360, 430])
+    point = lockpoint.lock_point(env, 2.4e9, tmp_path)
+    band_3 = [key for key in lockpoint._runs if key[0] == "line" and key[4] == 3]
+    lowest = lockpoint.lowest_lock(env, 2.4e9, tmp_path)
+    assert (lowest["band"], lowest["vctrl"]) == (3, point["vctrl"])
+    assert [key for key in lockpoint._runs if key[0] == "line" and key[4] == 3] == band_3
+
+
+def test_lowest_lock_stops_at_its_floor(env, tmp_path, monkeypatch):
+    print("band 2 locks 2.4 GHz above the VREG of band 1 at VREFSR, so its search stops after a run")
+    line = use(monkeypatch, [250, 380, 520, 700])
+    lockpoint.lock_point(env, 3.2e9, tmp_path)
+    before = lockpoint.runs_made()
+    lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
+    assert (lowest["band"], lowest["flag"]) == (1, "railsr")
+    assert lowest["delay_s"] == pytest.approx(line.delay(1, LEVELS["vrefsr"]))
+    assert lockpoint.runs_made() - before <= 3
+    band_2 = [key for key in lockpoint._runs if key[0] == "line" and key[4] == 2]
+    assert all(line.delay(2, key[5]) > 1 / 2.4e9 for key in band_2)
+
+
+def test_lowest_lock_skips_bands_under_a_fast_band(env, tmp_path, monkeypatch):
+    print("band 2 faster than the range at VREFSR at the input, so band 1 is never run")
+    use(monkeypatch, [100, 140, 190, 700])
+    assert lockpoint.lock_point(env, 2.4e9, tmp_path)["band"] == 3
+    lowest = lockpoint.lowest_lock(env, 2.4e9, tmp_path)
+    assert (lowest["band"], lowest["flag"]) == (3, "range_low")
+    assert not [key for key in lockpoint._runs if key[0] == "line" and key[4] == 1]

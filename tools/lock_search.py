@@ -34,6 +34,10 @@ def main():
           f"VREG {lowest['vreg']:.4f} V, D {lowest['delay_s'] * 1e12:.2f} ps, "
           f"clock {lowest['f_lock_hz'] / 1e9:.4f} GHz, {lockpoint.runs_made()} line runs in all, "
           f"cpu {cpu_since(started):.0f} s in all")
+    print(f"lock_band = {point['band']}\nlock_vctrl_v = {point['vctrl']:.5f}\nlock_runs = {runs}\nlock_cpu_s = {cpu:.0f}")
+    print(f"lowest_band = {lowest['band']}\nlowest_vreg_v = {lowest['vreg']:.4f}\n"
+          f"lowest_f_ghz = {lowest['f_lock_hz'] / 1e9:.4f}\nall_runs = {lockpoint.runs_made()}\n"
+          f"all_cpu_s = {cpu_since(started):.0f}")
 
 
 if __name__ == "__main__":

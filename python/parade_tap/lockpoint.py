@@ -48,10 +48,17 @@ FIRST_SLOPE = 7.0
 MAX_STEP_V = 0.1
 TOLERANCE = 1e-12
 LOOSE_TOLERANCE = 3e-12
+MIN_STEP_V = 0.005
 MAX_RUNS = 6
 VREG_TOLERANCE = 0.002
 FREQUENCY_TOLERANCE = 0.02
 FIRST_VGS = 0.25
+
+# Delay ratio of neighbouring bands at one VCTRL, 1.3 to 1.6 over the corners, to pick the band to confirm
+BAND_RATIO = 1.4
+
+# A first step that may stop at a VREG floor aims 3 % long, so that it likely lands below the lock and bounds it
+FLOOR_AIM = 1.03
 
 RUN_MINUTES = 5
 
@@ -275,6 +282,15 @@ def line_point(env, band, vctrl, f_clock, run_dir):
     return delay, vreg
 
 
+def run_line(env, band, vctrl, f_clock, run_dir):
+    """line_point at VCTRL to the 10 uV of the deck, kept among the runs of the process for the searches to read."""
+    vctrl = round(vctrl, 5)
+    key = run_key(env, band, vctrl, f_clock)
+    if key not in _runs:
+        _runs[key] = line_point(env, band, vctrl, f_clock, run_dir)
+    return _runs[key]
+
+
 def log_slope(points, period):
     """-d ln D / dVCTRL from the two timed points closest to D = period, or None."""
     timed = sorted((abs(math.log(d / period)), v, d) for v, d in points if d is not None)
@@ -317,54 +333,97 @@ def next_vctrl(points, period, top, slope=None):
     return min(guess, top)
 
 
+def band_runs(env, band, f_clock=None):
+    """(VCTRL, D, VREG, clock) of every run of the band, or of those at one clock."""
+    key = run_key(env, band, 0, f_clock or 0)
+    return sorted((k[5], value[0], value[1], k[6]) for k, value in _runs.items()
+                  if k[0] == "line" and k[1:5] == key[1:5] and (f_clock is None or k[6] == key[6]))
+
+
+def other_clocks(env, band, f_clock):
+    """Runs of the band at other clocks as lists of (VCTRL, D), the nearest clock first."""
+    groups = {}
+    for vctrl, delay, _, clock in band_runs(env, band):
+        if clock != round(f_clock, -5):
+            groups.setdefault(clock, []).append((vctrl, delay))
+    return [groups[clock] for clock in sorted(groups, key=lambda clock: abs(clock - f_clock))]
+
+
 def band_slope(env, band, f_clock, period):
     """Slope of ln D read on the same band at another clock, or None."""
-    by_clock = {}
-    for key, value in _runs.items():
-        if key[0] == "line" and key[1:5] == run_key(env, band, 0, 0)[1:5] and key[6] != round(f_clock, -5):
-            by_clock.setdefault(key[6], []).append((key[5], value[0]))
-    slopes = [log_slope(points, period) for points in by_clock.values()]
+    slopes = [log_slope(points, period) for points in other_clocks(env, band, f_clock)]
     slopes = [slope for slope in slopes if slope is not None]
     return slopes[0] if slopes else None
 
 
-def lock_in_band(env, band, f_lock, start, top, run_dir, f_clock=None, hint=None):
-    """VCTRL, VREG and delay of the run closest to D = 1 / f_lock, searching up from start (where D >= T).
+def proxy_vctrl(env, band, f_clock, period):
+    """VCTRL at which the band reaches the period on its runs at the nearest other clock, or None."""
+    for points in other_clocks(env, band, f_clock):
+        timed = sorted((abs(math.log(d / period)), v, d) for v, d in points if d is not None)
+        if timed:
+            slope = log_slope(points, period) or FIRST_SLOPE
+            return timed[0][1] + math.log(timed[0][2] / period) / slope
+    return None
 
-    hint is a VCTRL to try second, such as the lock of an earlier search.
+
+def lock_in_band(env, band, f_lock, top, run_dir, f_clock=None, guess=None, floor=None):
+    """VCTRL, VREG and delay of the run closest to D = 1 / f_lock in the band, or None below a VREG floor.
+
+    Every run of the band at the clock counts, so runs of an earlier search are not made again. While none of them
+    has a delay, the first run goes where the band's runs at another clock reach the period, else to guess.
+    With a floor, the search returns None as soon as a run longer than the period reads a VREG at or above it.
+    VREG rises with VCTRL at a fixed clock and the lock lies above every such run, so its VREG is higher still.
     """
     period = 1 / f_lock
     f_clock = f_lock if f_clock is None else f_clock
-    points, readings = [], {}
     slope = band_slope(env, band, f_clock, period)
-    vctrl = start
-    for _ in range(MAX_RUNS):
-        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
-        points.append((vctrl, delay))
-        readings[vctrl] = (delay, vreg)
-        if delay is not None and abs(delay - period) <= TOLERANCE:
+    first = proxy_vctrl(env, band, f_clock, period)
+    first = guess if first is None else first
+    if first is not None and floor is not None:
+        first -= math.log(FLOOR_AIM) / (slope or FIRST_SLOPE)
+    for count in range(MAX_RUNS + 1):
+        runs = band_runs(env, band, f_clock)
+        timed = sorted((abs(d - period), v, d, vreg) for v, d, vreg, _ in runs if d is not None)
+        if timed and timed[0][0] <= TOLERANCE:
+            _, vctrl, delay, vreg = timed[0]
             return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay}
-        if vctrl >= top and delay is not None and delay > period:
-            raise LockError(f"band {band} is still {delay * 1e12:.1f} ps long at the RAILHI threshold {top:.4f} V")
-        if hint is not None and len(points) == 1 and start < hint <= top:
-            vctrl = hint
-            continue
-        vctrl = next_vctrl(points, period, top, slope)
+        if floor is not None and any((d is None or d > period) and vreg >= floor for _, d, vreg, _ in runs):
+            return None
+        for vctrl, delay, _, _ in runs:
+            if vctrl >= top and (delay is None or delay > period):
+                shown = "beyond the run" if delay is None else f"{delay * 1e12:.1f} ps"
+                raise LockError(f"band {band} is still {shown} long at the RAILHI threshold {top:.4f} V")
+        if count == MAX_RUNS:
+            break
+
+        # Run the first guess while no run has a delay, then step along the secant
+        if not timed and first is not None:
+            vctrl, first = min(first, top), None
+        else:
+            vctrl = next_vctrl([(v, d) for v, d, _, _ in runs], period, top, slope)
+        run_line(env, band, vctrl, f_clock, run_dir)
 
     # Take the closest run when the secant has not met the tolerance
-    timed = [(abs(d - period), v) for v, d in points if d is not None]
-    if timed and min(timed)[0] <= LOOSE_TOLERANCE:
-        vctrl = min(timed)[1]
-        delay, vreg = readings[vctrl]
+    if timed and timed[0][0] <= LOOSE_TOLERANCE:
+        _, vctrl, delay, vreg = timed[0]
         return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay}
     raise LockError(f"band {band}: no delay within {LOOSE_TOLERANCE * 1e12:.0f} ps of {period * 1e12:.1f} ps "
                     f"after {MAX_RUNS} runs")
 
 
-def first_vctrl(vreg):
-    """VCTRL expected to give a VREG, from the follower V_GS of the runs made so far."""
+def first_vctrl(env, band, target, f_clock):
+    """VCTRL expected to give a VREG, from the band's run nearest that VREG, at this clock when it has one.
+
+    A band without runs takes the median follower V_GS of every run so far. A run already within VREG_TOLERANCE
+    is taken as it stands, so that it is not made again.
+    """
+    for clock in (f_clock, None):
+        own = sorted((abs(vreg - target), v, vreg) for v, _, vreg, _ in band_runs(env, band, clock))
+        if own:
+            _, vctrl, vreg = own[0]
+            return vctrl if abs(vreg - target) <= VREG_TOLERANCE else vctrl + target - vreg
     known = [key[5] - value[1] for key, value in _runs.items() if key[0] == "line"]
-    return vreg + (float(np.median(known)) if known else FIRST_VGS)
+    return target + (float(np.median(known)) if known else FIRST_VGS)
 
 
 def band_vctrl_at_vreg(env, band, target, vctrl, f_start, f_range, run_dir):
@@ -372,7 +431,7 @@ def band_vctrl_at_vreg(env, band, target, vctrl, f_start, f_range, run_dir):
     f_low, f_high = f_range
     f_clock = min(max(f_start, f_low), f_high)
     for _ in range(MAX_RUNS):
-        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+        delay, vreg = run_line(env, band, vctrl, f_clock, run_dir)
         f_next = f_low if delay is None else min(max(1 / delay, f_low), f_high)
         if abs(vreg - target) <= VREG_TOLERANCE and abs(f_next - f_clock) <= FREQUENCY_TOLERANCE * f_clock:
             return vctrl, delay, vreg, f_clock
@@ -381,45 +440,90 @@ def band_vctrl_at_vreg(env, band, target, vctrl, f_start, f_range, run_dir):
     raise LockError(f"band {band}: VREG did not settle within {VREG_TOLERANCE * 1e3:.0f} mV of {target:.4f} V")
 
 
-def search_lock_point(env, f_in_hz, run_dir, hint=None):
-    """Full search for the lock point, with the last band rejected below it (None for band 0).
+def threshold_reading(env, band, flag, levels, f_in_hz, run_dir):
+    """VCTRL of the band's search threshold, and its delay there at the input clock."""
+    if flag == "railsr":
+        return levels["vrefsr"], run_line(env, band, levels["vrefsr"], f_in_hz, run_dir)[0]
+    start = first_vctrl(env, band, levels["vreflo"], f_in_hz)
+    vctrl, delay, _, _ = band_vctrl_at_vreg(env, band, levels["vreflo"], start, f_in_hz, (f_in_hz, f_in_hz), run_dir)
+    return vctrl, delay
 
-    hint is a (band, VCTRL) to try second in that band.
+
+def predicted_band(delay, period):
+    """Band expected to be accepted, from the delay of band 0 at VREFSR."""
+    if delay is None or delay >= period:
+        return 0
+    for band in (1, 2):
+        if delay * BAND_RATIO ** band >= period:
+            return band
+    return 3
+
+
+def ratio_guess(vctrl, delay, period):
+    """VCTRL expected to lock the band above one that reads delay at vctrl, or None."""
+    if delay is None:
+        return None
+    return vctrl + math.log(delay * BAND_RATIO / period) / FIRST_SLOPE
+
+
+def search_lock_point(env, f_in_hz, run_dir):
+    """Lock point, with the reading of the band rejected below it (None for band 0).
+
+    The bands are ordered by their delay at the threshold, so a band rejected there rejects every band under it,
+    and the accepted band needs only its own reading and that of the band below it. Band 0 is read first, and
+    BAND_RATIO picks the band to confirm from its delay. Readings out of that order raise LockError.
     """
     check_cells(Path(env["netlist"]).read_text())
     levels = thresholds(env, run_dir)
     flags = search_flags()
     period = 1 / measure.as_scalar(f_in_hz, "input frequency", positive=True)
-    reasons = []
-    rejected = None
-    for band in range(4):
+    readings = {}
 
-        # Read the band at its search threshold
-        if flags[band] == "railsr":
-            start = levels["vrefsr"]
-            delay, _ = line_point(env, band, start, f_in_hz, run_dir)
+    def accepted(band):
+        if band not in readings:
+            readings[band] = threshold_reading(env, band, flags[band], levels, f_in_hz, run_dir)
+            longest = [math.inf if delay is None else delay for _, (_, delay) in sorted(readings.items())]
+            if longest != sorted(longest):
+                raise LockError("the bands read out of order at their thresholds: " + ", ".join(
+                    f"band {key} {'beyond the run' if delay is None else f'{delay * 1e12:.1f} ps'}"
+                    for key, (_, delay) in sorted(readings.items())))
+        delay = readings[band][1]
+        return delay is None or delay >= period
+
+    # Read band 0, then confirm the band that its delay points to
+    band = 0 if accepted(0) else predicted_band(readings[0][1], period)
+    while True:
+        if band and accepted(band - 1):
+            band -= 1
+        elif accepted(band):
+            break
+        elif band == 3:
+            raise LockError(f"the search fails at {f_in_hz / 1e9:.3f} GHz: every band is shorter than "
+                            f"{period * 1e12:.1f} ps at its threshold, band 3 {readings[3][1] * 1e12:.1f} ps")
         else:
-            start, delay, _, _ = band_vctrl_at_vreg(env, band, levels["vreflo"], first_vctrl(levels["vreflo"]),
-                                                    f_in_hz, (f_in_hz, f_in_hz), run_dir)
+            band += 1
 
-        # A delay short of the period there means a lock below the threshold
-        if delay is not None and delay < period:
-            reasons.append(f"band {band} is {delay * 1e12:.1f} ps at its {flags[band].upper()} threshold")
-            rejected = {"band": band, "vctrl": start, "delay_s": delay}
-            continue
-        second = hint[1] if hint is not None and hint[0] == band else None
-        point = lock_in_band(env, band, f_in_hz, start, levels["vrefhi"], run_dir, hint=second)
-        point.update(vrefsr=levels["vrefsr"], vreflo=levels["vreflo"])
-        return point, rejected
-    raise LockError(f"the search fails at {f_in_hz / 1e9:.3f} GHz: " + "; ".join(reasons))
+    # Lock the band, aiming first by the band below when its own reading has no delay
+    rejected = None
+    guess = None
+    if band:
+        vctrl, delay = readings[band - 1]
+        rejected = {"band": band - 1, "vctrl": vctrl, "delay_s": delay}
+        guess = max(ratio_guess(vctrl, delay, period), readings[band][0] + MIN_STEP_V)
+    print(f"lockpoint: band {band} accepted at {f_in_hz / 1e9:.3f} GHz"
+          + (f", band {band - 1} rejected" if band else ""), flush=True)
+    point = lock_in_band(env, band, f_in_hz, levels["vrefhi"], run_dir, guess=guess)
+    point.update(vrefsr=levels["vrefsr"], vreflo=levels["vreflo"])
+    return point, rejected
 
 
-def railsr_candidate(env, band, vctrl, vrefhi, f_in_hz, f_range, run_dir):
-    """Lowest lock of a band flagged by RAILSR, with the band's delay at the threshold.
+def railsr_candidate(env, band, vctrl, vrefhi, f_in_hz, f_range, run_dir, guess=None, floor=None):
+    """Lowest lock of a band flagged by RAILSR, with its kind and the band's delay at the threshold.
 
-    The lock lies at the threshold when that delay is in the input range, with the clock read at the delay. A band
-    slower than the range there locks its longest period higher up, and a band faster than the range is rejected
-    at every input frequency, which returns None.
+    The lock lies at the threshold when that delay is in the input range (kind railsr), with the clock read at the
+    delay. A band slower than the range there locks its longest period higher up (kind range_low, and no point
+    when it cannot come under floor), and a band faster than the range is rejected at every input frequency
+    (kind faster, no point).
     """
     f_low, f_high = f_range
 
@@ -427,50 +531,57 @@ def railsr_candidate(env, band, vctrl, vrefhi, f_in_hz, f_range, run_dir):
     f_clock = min(max(f_in_hz, f_low), f_high)
     if run_key(env, band, vctrl, f_clock) not in _runs:
         f_clock = f_low
-    delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+    delay, vreg = run_line(env, band, vctrl, f_clock, run_dir)
     if delay is None and f_clock != f_low:
         f_clock = f_low
-        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+        delay, vreg = run_line(env, band, vctrl, f_clock, run_dir)
 
     if delay is None or delay > 1 / f_low:
-        point = lock_in_band(env, band, f_low, vctrl, vrefhi, run_dir)
-        point.update(f_lock_hz=f_low, flag="range_low")
-        return point, delay
+        point = lock_in_band(env, band, f_low, vrefhi, run_dir, guess=guess, floor=floor)
+        if point is not None:
+            point.update(f_lock_hz=f_low, flag="range_low")
+        return "range_low", point, delay
     if delay < 1 / f_high:
-        return None, delay
+        return "faster", None, delay
     if abs(1 / delay - f_clock) > FREQUENCY_TOLERANCE * f_clock:
         f_clock = 1 / delay
-        delay, vreg = line_point(env, band, vctrl, f_clock, run_dir)
+        delay, vreg = run_line(env, band, vctrl, f_clock, run_dir)
         if delay is None:
             raise LockError(f"band {band} loses its wavefronts at VCTRL {vctrl:.4f} V and {f_clock / 1e9:.3f} GHz")
-    return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay, "f_lock_hz": f_clock,
-            "flag": "railsr"}, delay
+    return "railsr", {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay, "f_lock_hz": f_clock,
+                      "flag": "railsr"}, delay
 
 
-def raillo_candidate(env, band, vreflo, vrefhi, f_range, run_dir):
-    """Lowest lock of a band flagged by RAILLO: at VREG = VREFLO, or at the longest period of the range."""
+def raillo_candidate(env, band, vreflo, vrefhi, f_range, run_dir, guess=None, floor=None):
+    """Lowest lock of a band flagged by RAILLO: at VREG = VREFLO, or at the longest period of the range.
+
+    Returns its kind (raillo, range_low or faster) and the point, None when it cannot come under floor.
+    """
     f_low, f_high = f_range
-    vctrl, delay, vreg, f_clock = band_vctrl_at_vreg(env, band, vreflo, first_vctrl(vreflo), f_low, f_range,
-                                                     run_dir)
+    vctrl, delay, vreg, f_clock = band_vctrl_at_vreg(env, band, vreflo, first_vctrl(env, band, vreflo, f_low),
+                                                     f_low, f_range, run_dir)
 
     # A band slower than the range at VREFLO locks its longest period higher up
     if delay is None or delay > 1 / f_low:
-        point = lock_in_band(env, band, f_low, vctrl, vrefhi, run_dir)
-        point.update(f_lock_hz=f_low, flag="range_low")
-        return point
+        point = lock_in_band(env, band, f_low, vrefhi, run_dir, guess=guess, floor=floor)
+        if point is not None:
+            point.update(f_lock_hz=f_low, flag="range_low")
+        return "range_low", point
     if delay < 1 / f_high:
-        return None
-    return {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay, "f_lock_hz": f_clock, "flag": "raillo"}
+        return "faster", None
+    return "raillo", {"band": band, "vctrl": vctrl, "vreg": vreg, "delay_s": delay, "f_lock_hz": f_clock,
+                      "flag": "raillo"}
 
 
 def search_lowest_lock(env, f_in_hz, run_dir):
-    """Lowest lock VREG that the search allows at the corner over the input range, by the full search.
+    """Lowest lock VREG that the search allows at the corner over the input range.
 
     A band flagged by RAILSR is read at VCTRL = VREFSR and counts when its delay there lies in the input range,
     or at its lock on the longest period of the range when it is slower than that at VREFSR. A band flagged by
     RAILLO is read where VREG meets VREFLO, or where its delay is the longest period of the range when it is
     slower than that at VREFLO. It counts only at periods where the band below it locks under VREFSR, because
-    the search reaches it only then. Every candidate is read with the clock at its own delay.
+    the search reaches it only then. Every candidate is read with the clock at its own delay. A lock on the longest
+    period is searched only as far as it could still come under the lowest candidate so far.
     """
     check_cells(Path(env["netlist"]).read_text())
     levels = thresholds(env, run_dir)
@@ -479,24 +590,40 @@ def search_lowest_lock(env, f_in_hz, run_dir):
     candidates, reasons = [], []
     below = None
     for band in range(4):
+        floor = min((candidate["vreg"] for candidate in candidates), default=None)
+        guess = ratio_guess(levels["vrefsr"], below, 1 / f_range[0])
         if flags[band] == "railsr":
-            point, below = railsr_candidate(env, band, levels["vrefsr"], levels["vrefhi"], f_in_hz, f_range,
-                                            run_dir)
-            if point is None:
+
+            # A band under one read at the input clock is read there too, and is faster than the range when that one is
+            above = [delay for higher in range(band + 1, 4) for vctrl, delay, _, _ in band_runs(env, higher, f_in_hz)
+                     if vctrl == round(levels["vrefsr"], 5)]
+            if above and min(math.inf if delay is None else delay for delay in above) < 1 / f_range[1]:
+                reasons.append(f"band {band} is faster than the input range, as a band above it is at VREFSR")
+                continue
+            if above:
+                run_line(env, band, levels["vrefsr"], f_in_hz, run_dir)
+            kind, point, below = railsr_candidate(env, band, levels["vrefsr"], levels["vrefhi"], f_in_hz, f_range,
+                                                  run_dir, guess, floor)
+            if kind == "faster":
                 reasons.append(f"band {band} at VREFSR ({below * 1e12:.1f} ps) is faster than the input range")
                 continue
-            candidates.append(point)
+            if point is None:
+                reasons.append(f"band {band} locks the longest period above VREG {floor:.4f} V")
+            else:
+                candidates.append(point)
 
             # The bands above are never reached once this one is accepted over the whole range
-            if point["flag"] == "range_low":
+            if kind == "range_low":
                 reasons.append(f"bands above {band} are never reached, because band {band} is accepted over the "
                                "whole range")
                 break
             continue
 
-        point = raillo_candidate(env, band, levels["vreflo"], levels["vrefhi"], f_range, run_dir)
-        if point is None:
+        kind, point = raillo_candidate(env, band, levels["vreflo"], levels["vrefhi"], f_range, run_dir, guess, floor)
+        if kind == "faster":
             reasons.append(f"band {band} cannot lock in the input range above VREFLO")
+        elif point is None:
+            reasons.append(f"band {band} locks the longest period above VREG {floor:.4f} V")
         elif band and below is not None and below >= point["delay_s"]:
             reasons.append(f"band {band} at its lowest is {point['delay_s'] * 1e12:.1f} ps, where band {band - 1} "
                            "is still accepted")
