@@ -370,3 +370,13 @@ def test_lowest_lock_skips_bands_under_a_fast_band(env, tmp_path, monkeypatch):
     lowest = lockpoint.lowest_lock(env, 2.4e9, tmp_path)
     assert (lowest["band"], lowest["flag"]) == (3, "range_low")
     assert not [key for key in lockpoint._runs if key[0] == "line" and key[4] == 1]
+
+
+def test_runs_without_a_delay_at_two_clocks_are_listed(env):
+    print("band 3 beyond the run at one VCTRL and two clocks")
+    for f_clock in (2.4e9, 3.2e9):
+        lockpoint._runs[lockpoint.run_key(env, 3, 0.4, f_clock)] = (None, 0.24)
+    lockpoint._runs[lockpoint.run_key(env, 3, 0.45, 3.2e9)] = (300 * PS, 0.28)
+    assert [run[1] for run in lockpoint.band_runs(env, 3)] == [None, None, 300 * PS]
+    assert lockpoint.band_runs(env, 3, 2.4e9) == [(0.4, None, 0.24, 2.4e9)]
+    assert lockpoint.other_clocks(env, 3, 2.4e9) == [[(0.4, None), (0.45, 300 * PS)]]

@@ -336,8 +336,9 @@ def next_vctrl(points, period, top, slope=None):
 def band_runs(env, band, f_clock=None):
     """(VCTRL, D, VREG, clock) of every run of the band, or of those at one clock."""
     key = run_key(env, band, 0, f_clock or 0)
-    return sorted((k[5], value[0], value[1], k[6]) for k, value in _runs.items()
-                  if k[0] == "line" and k[1:5] == key[1:5] and (f_clock is None or k[6] == key[6]))
+    runs = [(k[5], value[0], value[1], k[6]) for k, value in _runs.items()
+            if k[0] == "line" and k[1:5] == key[1:5] and (f_clock is None or k[6] == key[6])]
+    return sorted(runs, key=lambda run: (run[0], run[3]))
 
 
 def other_clocks(env, band, f_clock):
