@@ -32,7 +32,7 @@ def tuning_plot(log, output, title):
     if not curves:
         raise SystemExit(f"plots: no curve lines in {log}")
 
-    # Draw points held on a slower clock hollow
+    # Draw points measured on a slower clock hollow
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for band, points in sorted(curves.items()):
         points.sort()
