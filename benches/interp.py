@@ -17,8 +17,10 @@ CODE_EDGE = 20e-12
 
 # With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps,
 # each a few nanoseconds in, as the sampler started to evaluate, and gear at 3 ps at two of six points. Trap at
-# 2 ps has not aborted, and a run that does is repeated with gear.
-RUNS = ((2e-12, "method=trap klu"), (2e-12, "method=gear klu"))
+# 2 ps has not aborted, and a run that does is repeated with gear. A step of 2.5 ps moved inl_ps by 0.07 ps at
+# tt 3.2 GHz. Newton iterations stop at reltol 3e-3, which took a tenth off the ss_cold sweep and moved no
+# figure by more than 0.01 ps.
+RUNS = ((2e-12, "method=trap reltol=3e-3 klu"), (2e-12, "method=gear reltol=3e-3 klu"))
 
 # Codes change a quarter period after the CKOUT edge of the code before, so that each code has most of a
 # period to settle ahead of its own edge
@@ -144,6 +146,7 @@ def main():
     result = interp.linearity(phases, period)
     taps = tap_phases(wave, references, period, switches[-1] - period)
     spacing = interp.linearity(taps[:8], period)
+    settle = interp.settling(edges, references, period, switches[0])
     early = tap_phases(wave, references, period, switches[0] - period, switches[0])
     drift = np.mod(taps[0] - early[0] + period / 2, period) - period / 2
     line_delay = np.mod(taps[8] - taps[0] + period / 2, period) - period / 2
@@ -165,6 +168,7 @@ def main():
           f"after code {result['dnl_code']}, ideal step {period / 128 * 1e12:.3f} ps")
     print(f"note: tap spacing error {spacing['dnl'] * 1e12:.2f} ps worst, PH8 - PH0 - T {line_delay * 1e12:+.2f} ps, "
           f"PH0 moved {drift * 1e12:+.2f} ps against CK over the sweep")
+    print(f"note: code 0 edge moved {settle * 1e12:+.2f} ps over the last of {SETTLE_PERIODS} settle periods")
     print(f"note: interpolator supply {supply * 1e6:.1f} uA, {supply * vdd * 1e3:.3f} mW averaged over the sweep")
     print(f"note: band {point['band']}, VCTRL {point['vctrl']:.4f} V, VREG {point['vreg']:.4f} V, "
           f"{run}, CKOUT loaded by pt_sampler_n, transient started from the operating point with uic")

@@ -114,6 +114,37 @@ def test_edge_phases_reject_an_edge_without_its_reference(edges):
         interp.edge_phases(edges, [0.0, PERIOD], PERIOD)
 
 
+def test_settling_of_the_last_two_edges():
+    references = np.arange(6) * PERIOD
+    edges = references[1:] + np.array([200, 190, 185, 183, 150]) * PS
+    assert interp.settling(edges, references, PERIOD, 4.5 * PERIOD) == pytest.approx(-2 * PS)
+
+
+def test_settling_wraps_round_the_period():
+    references = np.arange(4) * PERIOD
+    edges = np.array([PERIOD - 1 * PS, 2 * PERIOD + 2 * PS])
+    assert interp.settling(edges, references, PERIOD, 3 * PERIOD) == pytest.approx(3 * PS)
+
+
+def test_settling_sign_follows_the_later_edge():
+    references = np.arange(4) * PERIOD
+    early = np.array([PERIOD + 120 * PS, 2 * PERIOD + 100 * PS])
+    late = np.array([PERIOD + 100 * PS, 2 * PERIOD + 120 * PS])
+    assert interp.settling(early, references, PERIOD, 3 * PERIOD) == pytest.approx(-20 * PS)
+    assert interp.settling(late, references, PERIOD, 3 * PERIOD) == pytest.approx(20 * PS)
+
+
+@pytest.mark.parametrize("edges", [[], [PERIOD + 100 * PS], [PERIOD + 100 * PS, 5 * PERIOD]])
+def test_settling_needs_two_edges_ahead_of_the_bound(edges):
+    with pytest.raises(ValueError, match="two needed"):
+        interp.settling(edges, np.arange(6) * PERIOD, PERIOD, 3 * PERIOD)
+
+
+def test_settling_rejects_a_garbled_edge():
+    with pytest.raises(ValueError):
+        interp.settling([PERIOD, np.nan], np.arange(4) * PERIOD, PERIOD, 3 * PERIOD)
+
+
 def ideal_phases(offset=100 * PS):
     return np.mod(offset + np.arange(128) * PERIOD / 128, PERIOD)
 

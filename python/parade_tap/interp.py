@@ -260,6 +260,18 @@ def edge_phases(edges, references, period):
     return np.mod(delays, period)
 
 
+def settling(edges, references, period, bound):
+    """Phase of the last edge before bound less that of the edge one period before it, wrapped to half a period."""
+    edges = as_vector(edges, "edges", 0)
+    bound = as_scalar(bound, "bound")
+    period = as_scalar(period, "period", positive=True)
+    before = edges[edges < bound]
+    if before.size < 2:
+        raise ValueError(f"{before.size} edges ahead of {bound * 1e12:.0f} ps, two needed")
+    phases = edge_phases(before[-2:], references, period)
+    return float(np.mod(phases[1] - phases[0] + period / 2, period) - period / 2)
+
+
 def linearity(phases, period):
     """INL and DNL of codes that turn once round the period, the step from the last code to the first counted.
 
