@@ -1,28 +1,39 @@
 # Bench CPU
 
-The ripple, interpolator and monitor benches start every point at the line's lock point, and the ripple bench's 3.2 GHz point also at the lowest lock that the search allows. Both come from the lock search in `python/parade_tap/lockpoint.py`, which costs 6 to 12 line runs of about 10 s at each corner and input frequency. The search result is now kept in a lock table, `model/lock_points.toml`, and a bench only confirms the table point with two or three runs.
+The ripple, interpolator, monitor and power benches start every point at the line's lock point, and the ripple bench's 3.2 GHz point also at the lowest lock that the search allows. Both come from the lock search in `python/parade_tap/lockpoint.py`, which every bench runs in its own run.
 
 ## Lock table
 
-The table holds one point for each corner (tt, ss_cold, ff_hot) and input frequency (2.4 and 3.2 GHz). Each point contains the band, VCTRL, VREG and delay of the lock point, the band rejected just below it with its delay at the search threshold, and the lowest lock with its clock and the flag that bounds it. Each point also records the corner conditions (process, VDD, temperature, rspread, cspread, wire) and a fingerprint. The fingerprint is a hash of the cells that the line decks read (pt_inbuf, pt_stage, pt_tapbuf, pt_reg, pt_bias, pt_restore, pt_sampler, pt_interp, pt_ladder, without comments), of pt_line and pt_core, of the search flags and input range, and of the search settings.
+For a while the lock points were kept in a committed lock table (`model/lock_points.toml`, written by `tools/lock_table.py` from full searches), and a bench only confirmed its table point with one to three line runs. The table was a result stored by an earlier run, which no bench may read, so it was removed together with its generator and its tests. The search below replaced it.
 
-You regenerate the table with
+## Lock search without a table
 
-    python3 tools/lock_table.py
+The search reads the ladder thresholds (VREFSR, VREFLO, VREFHI) and then band 0 at VREFSR at the input clock. When band 0 is shorter than the period, the band to confirm is the first whose delay, scaled from that of band 0 by a ratio of 1.4 a band, reaches the period, or band 3 when none does. The bands are ordered by their delay at the threshold, so a band is accepted when its own reading is not shorter than the period and the reading of the band below it is. Otherwise the search moves a band down or up and reads again. Readings that break the order stop the search with an error.
 
-It runs `signoff sim tools/lock_table.toml lock_table --corner tt,ss_cold,ff_hot --at fin_ghz=2.4,3.2 -j 1`, so that the full search sees the same header and netlist as the benches. The six points take about 10 minutes of CPU in all. Regenerate the table after any change to the cells or settings above, because until then every bench falls back to the full search.
+In the accepted band every run at the input clock counts, including those that set VREG to VREFLO for band 3. While no run has a delay, the first step goes where the band below, scaled by the same ratio, reaches the period, and the secant continues to 1 ps. The lowest lock reuses every run of the lock search. A band under one that is faster than the input range at VREFSR at the input clock is not run, and a lock on the longest period is searched only until a run longer than the period reads a VREG above the lowest candidate so far.
 
-The table in the repository came from `python3 tools/lock_table.py --out /tmp/pt/lockfast/table3`, which reproduced the table of the first generation (`--out /tmp/pt/lockfast/table2`) exactly.
+You run the search alone with
 
-A bench uses a table point only when its corner name, input frequency, conditions and fingerprint all match, and then confirms it as follows.
+    signoff sim tools/lock_search.toml lock_search --corner tt,ss_cold,ff_hot --at fin_ghz=2.4,3.2 -j 2 --out RUN
 
-| Result | Runs | Accepted when |
-|---|---|---|
-| Lock point | the table band at the table VCTRL and the input clock | the delay is within 1 ps of the period and within 0.5 ps of the table delay |
-| Lock point, band above 0 | the band below at its search threshold | the delay is shorter than the period, so the search still rejects that band |
-| Lowest lock | the table band at the table VCTRL and clock | the delay is within 0.5 ps and VREG within 2 mV of the table |
+which prints both results with their line runs and CPU and writes nothing that another run reads.
 
-The ladder thresholds are read in every case (an operating point of a few milliseconds), and VREFSR and VREFLO must lie within 0.5 mV of the table. When a point is missing or any check fails, the full search runs and starts the lock band at the table VCTRL. This covers a patched copy of a cell, a run with wire = 2 and a corner at another VDD. Each bench log states the path taken in a note (`note: lock point from the table`, or `note: lock point by full search (...)` with the reason). A table that cannot be read, has a missing or mistyped key, or lists a point twice stops the bench with an error before any run.
+The three searches below ran on the schematic with two points at a time. The full search and the table confirmation ran on a copy of a2779e1, the full search with the table moved out of the copy (RUN /tmp/pt/lock/fullsearch and /tmp/pt/lock/table). The short search ran on a copy of 0a2150c (RUN /tmp/pt/lock/short2). Each cell gives the line runs and the CPU in seconds (process time and ngspice children).
+
+| Point | Full search, lock point | Full search, with lowest lock | Table, lock point | Table, with lowest lock | Short search, lock point | Short search, with lowest lock |
+|---|---|---|---|---|---|---|
+| tt, 2.4 GHz | 6, 41 | 7, 48 | 2, 13 | 3, 19 | 5, 35 | 6, 41 |
+| tt, 3.2 GHz | 4, 24 | 9, 59 | 2, 14 | 3, 21 | 4, 25 | 7, 46 |
+| ss_cold, 2.4 GHz | 4, 35 | 4, 35 | 1, 9 | 1, 9 | 4, 33 | 4, 33 |
+| ss_cold, 3.2 GHz | 5, 40 | 9, 74 | 1, 9 | 2, 17 | 5, 42 | 9, 77 |
+| ff_hot, 2.4 GHz | 8, 55 | 12, 82 | 2, 13 | 2, 13 | 6, 41 | 6, 41 |
+| ff_hot, 3.2 GHz | 9, 53 | 15, 94 | 2, 13 | 3, 21 | 8, 51 | 13, 85 |
+
+The short search found the band, flag and clock of the full search at every point. Its lock VCTRL lay within 0.13 mV of the full search (0.53728 against 0.53741 V at tt and 2.4 GHz, 0.49455 against 0.49442 V at ff_hot and 3.2 GHz, 0.03 mV or less elsewhere), and its lowest lock VCTRL within 0.05 mV.
+
+The lock point alone costs 32 runs and 227 s over the six points against 36 runs and 248 s for the full search, and 10 runs and 71 s for the table. The savings come from band 3, where band 1 needs no reading and the runs at VREFLO count toward the lock, and from the lowest lock, which stops a band 2 lock at tt after one run. A point with only a lock point therefore costs about 26 s more than with the table, and a ripple point at 3.2 GHz, with its lowest lock, about 25 to 65 s more. At the 18 lock points and 3 lowest locks of the sign-off run that is about 9 core-minutes.
+
+The rest of the search is the secant in the accepted band. A reading with no arrival at the threshold (a delay above about 1.2 periods, as at ss_cold) gives no slope, so the search needs three or four runs after it. The band ratio ranged from about 1.13 (band 2 to band 3 at ff_hot, extrapolated along band 3) to 1.58 (band 0 to band 1 at tt), so the first step it aims misses by up to 35 mV at ff_hot and 3.2 GHz.
 
 ## Ripple runs
 
