@@ -299,8 +299,8 @@ The sign-off was run again on a clean clone of the corners landing, and points t
    * - G10
      - Records that no run made: figures and CPU from different runs, a tuning bench that holds VREG, lock points read from a committed table, stale datasheet figures, stretch misses unlisted.
      - honesty
-     - Partly mended. The README's results table is written by tools/results_table.py from the values.csv of the run it names, and the stretch miss is listed. The tuning bench and the lock table stay as they are until the next piece of work.
-     - tuning_vreg_held and lock_table (pending).
+     - Mended. The README's results table is written by tools/results_table.py from the values.csv of the run it names and the CPU line that .ci/run printed in that run, and the stretch miss is listed. The tuning bench holds VCTRL with the follower live on its slow steps. The lock table was removed, and every bench finds its own lock point in its own run with a short search. The datasheet's block figures are written by tools/block_figures.py from the model bench's fit in the run they name.
+     - band_overlap moved to 17.89 % at tt and 34.92 % at ss_cold on the live follower (doc/attempts/band_overlap.md), still met there.
 
 Review of the plan for the pump and the lanes
 ---------------------------------------------

@@ -52,7 +52,7 @@ All figures below come from the run `signoff sim` of the power bench `--corner t
 | Logic (978 cells, lock at cycle 160 of 2110) | | 0.1190 |
 | Total | | 0.8493 |
 
-The logic power is almost all internal power of its 217 flip-flops at 400 MHz (0.1154 mW), with 0.0034 mW of switching and 0.15 µW of leakage. The bench took 121 s of CPU, ngspice included, with the lock point confirmed from the lock table in two line runs.
+The logic power is almost all internal power of its 217 flip-flops at 400 MHz (0.1154 mW), with 0.0034 mW of switching and 0.15 µW of leakage. The bench took 121 s of CPU, ngspice included, with the lock point confirmed in two line runs from a lock table that was removed later. Its own band search, which the bench now runs, costs about 25 s more at this point.
 
 ## Budget
 
