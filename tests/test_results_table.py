@@ -125,3 +125,12 @@ def test_model_rows_name_the_model():
     cells = line_of(table("values_small.csv"), "model_bandwidth_low")
     assert cells[-1] == "model fitted to the schematic"
     assert line_of(table("values_small.csv"), "range_low")[-1] == "schematic"
+
+
+def test_project_rows_join_the_locked_rows(tmp_path):
+    rows = results_table.read_limits()
+    assert "model_bandwidth_high" in rows and "model_bandwidth_high_typical" in rows
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "range_low"\nfigure = "tuning.fmin_ghz"\nmax = 2.4\n')
+    with pytest.raises(results_table.TableError, match="given twice"):
+        results_table.read_limits(config=config)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "parade_tap.limits.toml"
+CONFIG = ROOT / "signoff" / "parade_tap.toml"
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -86,9 +87,15 @@ def read_ci_cpu(path):
     return int(found[0].group(1)), int(found[0].group(2))
 
 
-def read_limits(path=LIMITS):
-    specs = tomllib.loads(Path(path).read_text())["spec"]
-    return {spec["name"]: spec for spec in specs}
+def read_limits(path=LIMITS, config=CONFIG):
+    """Rows of the locked limits and the project's own rows of its configuration."""
+    rows = {}
+    for source in (path, config):
+        for spec in tomllib.loads(Path(source).read_text()).get("spec", []):
+            if spec["name"] in rows:
+                raise TableError(f"{source}: row {spec['name']} is given twice")
+            rows[spec["name"]] = spec
+    return rows
 
 
 def limit_text(spec):
