@@ -48,9 +48,76 @@ With pt_sampler_n on CKOUT, every run with trap at 4 ps or 3 ps, and with gear a
 
 At tt 2.4 GHz (band 2, VCTRL 0.5374 V) gear at 3 ps, where it ran through, gave inl_ps 4.80 and a best-fit INL of 3.42 ps against 4.77 and 3.23 ps with trap at 2 ps, and took 263 s against 356 s for the sweep. These two runs were made outside signoff with the lock point fixed, with the header and cells of the corner in SIGNOFF_HEADER and SIGNOFF_NETLIST.
 
-## Run time
+## CPU of the bench
 
-A point took 287 to 387 s of CPU in signoff sim, of which the lock search took 11 to 27 s with the lock table, so the 150 s aimed at is missed by a factor of 2 to 2.6. The sweep covers 135 periods of the whole line and lane (about 700 BSIM-CMG devices), and with the sampler on CKOUT it must run at 2 ps (section "Integration step"), where the earlier bench ran at 4 ps. At 4 ps without the sampler its sweep alone took 175 to 246 s of wall time in the CI run of 17adbac, so a longer step alone would not reach 150 s either. Gear at 3 ps, where it ran through, saved a quarter of the tt 2.4 GHz sweep and moved inl_ps by 0.04 ps there, but by 0.28 ps at ss_cold 2.4 GHz (5.51 against 5.23 ps), which is more than the 0.2 ps allowed.
+The runs of this section cut the CPU of the bench and are not attempts at the row. No circuit changed, and a cut was kept only when inl_ps and every other figure that the bench prints in ps moved by at most 0.05 ps at tt 2.4 GHz, tt 3.2 GHz and ss_cold 2.4 GHz. The point CPU is the bench's `cpu_s`, the lock search is its share up to the lock point, and the sweep is the CPU after the lane operating point, which is almost all ngspice. Every figure is from the schematic.
+
+### Where the time goes
+
+The sweep takes 80 to 95 % of a point. A 6 ns piece of the tt 2.4 GHz sweep deck of the baseline run below, run alone with `ngspice -b` and `rusage all` in /tmp/pt/interp/study, spent 27.2 s of its 29.5 s loading the matrix (the BSIM-CMG evaluations), 0.9 s factoring and 0.3 s solving its 1801 equations. It made 3231 time points, one every 1.86 ps, so the 2 ps maximum step sets their number, and 11206 Newton iterations, about 3.5 a point. Looser Newton tolerances on the same piece gave:
+
+| Options added | Newton iterations |
+|---|---|
+| none | 11206 |
+| reltol=2e-3 | 10954 |
+| reltol=3e-3 | 10771 |
+| reltol=1e-2 | 10355 |
+| reltol=3e-3 vntol=1e-4 abstol=1e-9 | 10360 |
+
+Close to three iterations a point remain at any tolerance, so the CPU follows the simulated time (about 135 periods) at 2 ps. The Python side of a point (wave reading and figures) takes under 1 s, and none of the runs below repeated its sweep for a missed fixed-delay guess.
+
+### Candidates
+
+The baseline and the runs at 2.5 ps and 3 ps confirmed the lock table (1 or 2 line runs). The runs with two settle periods and with reltol 3e-3 searched the lock point in their own run (4 to 6 line runs) and found the same lock points as the table.
+
+| Candidate | Point | inl_ps | Best-fit INL (ps) | DNL (ps) | Tap spacing error (ps) | PH8 - PH0 - T (ps) | PH0 drift (ps) | Lock search (s) | Sweep (s) | Point CPU (s) | Run folder |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Baseline | tt 2.4 GHz | 4.762 | 3.22 | 0.89 | 0.92 | -0.87 | +0.02 | 16 | 288 | 306 | base_tt24 |
+| Baseline | tt 3.2 GHz | 4.112 | 2.54 | 0.81 | 0.61 | -1.85 | +0.04 | 13 | 219 | 233 | base_tt32 |
+| Baseline | ss_cold 2.4 GHz | 5.233 | 2.79 | 0.98 | 2.83 | +0.94 | +0.11 | 11 | 298 | 313 | base_ss24 |
+| Trap at 2.5 ps | tt 2.4 GHz | 4.770 | 3.23 | 0.89 | 0.94 | -0.85 | +0.02 | 13 | 234 | 248 | s25_tt24 |
+| Trap at 2.5 ps | tt 3.2 GHz | 4.038 | 2.47 | 0.83 | 0.61 | -1.80 | +0.04 | 12 | 194 | 208 | s25_tt32 |
+| Trap at 2.5 ps | ss_cold 2.4 GHz | 5.206 | 2.75 | 0.97 | 2.84 | +0.95 | +0.11 | 9 | 240 | 252 | s25_ss24 |
+| Trap at 3 ps | tt 2.4 GHz | 4.785 | 3.25 | 0.85 | 0.98 | -0.81 | +0.02 | 13 | 329 | 342 | s30_tt24 |
+| Two settle periods | tt 2.4 GHz | 4.899 | 3.36 | 1.15 | 0.92 | -0.87 | +3.40 | 41 | 265 | 308 | st2_tt24 |
+| Two settle periods | tt 3.2 GHz | 3.310 | 2.52 | 0.81 | 0.61 | -1.85 | +3.78 | 25 | 211 | 237 | st2_tt32 |
+| reltol 3e-3 | tt 2.4 GHz | 4.764 | 3.22 | 0.89 | 0.92 | -0.87 | +0.02 | 42 | 270 | 313 | rel3_tt24 |
+| reltol 3e-3 | tt 3.2 GHz | 4.109 | 2.54 | 0.81 | 0.61 | -1.85 | +0.04 | 25 | 208 | 233 | rel3_tt32 |
+| reltol 3e-3 | ss_cold 2.4 GHz | 5.236 | 2.79 | 0.97 | 2.83 | +0.94 | +0.11 | 36 | 268 | 307 | rel3_ss24 |
+
+Each run was `signoff sim benches/outside_ci.toml interp --corner CORNER --at fin_ghz=F -j 1 --out /tmp/pt/interp/FOLDER` in a copy of the repository at commit d43f661 (baseline, 2.5 ps and 3 ps) or 5210d58 (two settle periods, reltol 3e-3). In that copy the bench took its step, its number of settle periods and its added solver options from the environment (STUDY_STEP, STUDY_SETTLE, STUDY_OPTIONS), added `acct` to its options and printed its CPU after the operating point and the phase of every code 0 edge.
+
+Only reltol 3e-3 was kept. It moved no figure by more than 0.01 ps and took 6 % off the tt 2.4 GHz sweep, 5 % off the tt 3.2 GHz sweep and 10 % off the ss_cold 2.4 GHz sweep.
+
+Trap at 2.5 ps took a fifth off every sweep and moved the tt 2.4 GHz and ss_cold 2.4 GHz figures by 0.04 ps at most, but it moved inl_ps at tt 3.2 GHz by 0.074 ps and the best-fit INL there by 0.07 ps, so it was not kept. At 3 ps the KLU run stopped at 28.0 ns with "timestep too small" and was repeated without KLU, which ran through but cost more than the baseline.
+
+Two settle periods leave the line far from its running state after the start with `uic`, so code 0 and PH0 moved by 3 to 4 ps and inl_ps by 0.14 ps at tt 2.4 GHz and by 0.80 ps at tt 3.2 GHz. The phases of the code 0 edges of the reltol runs show why fewer than six periods cannot be used:
+
+| Point | Code 0 edge after CK in the settle periods and the period before the first switch (ps) |
+|---|---|
+| tt 3.2 GHz | 190.25, 175.05, 179.85, 180.72, 180.56, 180.28, 180.06 |
+| ss_cold 2.4 GHz | 250.23, 223.70, 233.31, 237.45, 238.82, 239.26, 239.38 |
+
+The edge of the fifth period still lies 0.5 ps (tt 3.2 GHz) and 0.6 ps (ss_cold 2.4 GHz) from that of the seventh, so four settle periods would move code 0 by far more than 0.05 ps. Even after six periods the edge moves by up to 0.4 ps a period (ff_hot 3.2 GHz in the table below), so the bench prints that movement as a note (the code 0 edge of the last settle period against the one before it).
+
+A shorter tail and fewer saved vectors were not run. The run ends 0.1 T after the last window, under 0.1 % of the sweep, and the Python side that reads the saved vectors takes under 1 s. A fixed delay measured from the first periods would only save the repeated sweep, which no run needed.
+
+Two earlier results bear on the step. At 4 ps without the sampler the sweep alone took 175 to 246 s of wall time in the CI run of 17adbac. Gear at 3 ps, where it ran through, saved a quarter of the tt 2.4 GHz sweep but moved inl_ps by 0.28 ps at ss_cold 2.4 GHz (5.51 against 5.23 ps).
+
+### Sign-off points
+
+The bench of commit d7ea1e7 (reltol 3e-3), with the short lock search of commit 0a2150c in its own run, gave at the six points with `signoff sim benches/outside_ci.toml interp --corner tt,ss_cold,ff_hot --at fin_ghz=2.4,3.2 -j 2 --out /tmp/pt/interp/final`:
+
+| Corner | f (GHz) | Band | VCTRL (V) | inl_ps | Best-fit INL (ps) | DNL (ps) | Tap spacing error (ps) | Code 0 moved in the last settle period (ps) | Line runs | Lock search (s) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 | 2 | 0.5373 | 4.805 | 3.37 | 0.89 | 1.24 | -0.04 | 5 | 37 | 315 |
+| tt | 3.2 | 1 | 0.5389 | 4.109 | 2.54 | 0.81 | 0.61 | -0.22 | 4 | 27 | 249 |
+| ss_cold | 2.4 | 0 | 0.5286 | 5.231 | 2.80 | 0.97 | 2.80 | +0.12 | 4 | 34 | 309 |
+| ss_cold | 3.2 | 0 | 0.5683 | 4.664 | 4.09 | 0.96 | 0.61 | -0.14 | 5 | 40 | 263 |
+| ff_hot | 2.4 | 3 | 0.4253 | 5.565 | 3.47 | 0.95 | 1.08 | -0.13 | 6 | 40 | 300 |
+| ff_hot | 3.2 | 3 | 0.4945 | 2.902 | 1.79 | 0.68 | 0.63 | -0.42 | 8 | 48 | 261 |
+
+A point takes 249 to 315 s of CPU and the six take 28.3 core-minutes (tools/bench_cpu.py on that run), so the 200 s aimed at is missed by up to 58 %. No sweep was repeated. At tt 2.4 GHz the short search accepted VCTRL 0.5373 V with REF to FB 417.4 ps, where the lock table held 0.5374 V and 417.0 ps. That lock point, not the solver options, moved the best-fit INL there by 0.15 ps and the tap spacing error by 0.32 ps (see the reltol run at tt 2.4 GHz above, which searched to the lock point of the table).
 
 ## Attempts
 
