@@ -18,12 +18,12 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 ## Results
 
-The loop, tuning, ripple, divider, spacing, interp and monitor figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
+The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit b1d4067 with an empty HOME on 2026-12-23 (run "CI b1d4067"), which ran `signoff run signoff/parade_tap.toml -j 4` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed 160 core-minutes of CPU and 44 minutes of wall time on 8 cores. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI b1d4067" --readme README.md` from that run, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The interp bench runs outside the sign-off configuration, because its CPU would take the CI past its budget. Its figures, from `signoff sim benches/outside_ci.toml interp --corner C --at fin_ghz=F -j 1` on commit 89a5540 (run "sim 89a5540"), are 4.76, 4.11, 5.23, 4.67, 5.63 and 2.93 ps of INL at tt, ss_cold and ff_hot, each at 2.4 and 3.2 GHz, against 4 ps.
+The figures are from `.ci/run` on a clean clone of commit 48f57b8 with an empty HOME (run "CI 48f57b8"), which ran `signoff run signoff/parade_tap.toml -j 4` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 48f57b8" --ci-log build/ci/run.log --readme README.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md.
 
 <!-- results table: begin -->
-Figures of run CI b1d4067, written by tools/results_table.py from that run's spec/values.csv.
+Figures of run CI 48f57b8, written by tools/results_table.py from that run's spec/values.csv. The run used 197 core-minutes of CPU and 51 minutes of wall time, as .ci/run printed.
 
 | Row | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | From |
 |---|---|---|---|---|---|---|---|---|
@@ -35,32 +35,35 @@ Figures of run CI b1d4067, written by tools/results_table.py from that run's spe
 | loop_bandwidth_high | at most 120 MHz | 93.66 | 76.06 | 96.14 | 67.18 | 100.7 | 62.11 | schematic |
 | static_phase_error_seeded | at most 5 ps | 9.692 | 9.803 | 13.88 | 18.36 | 9.902 | 9.273 | schematic |
 | model_agreement | at most 20 % | 134.6 | 135.3 | 128.2 | 128 | 135.9 | 147.6 | schematic |
-| ripple_jitter | at most 5 ps | 1.761 | 1.627 | 2.183 | 2.184 | 1.694 | 1.69 | schematic |
-| ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.761 | 1.627 | 2.183 | 2.184 | 1.694 | 1.69 | schematic |
-| monitor_agreement | at most 2 codes | 1.453 | 2.092 | 1.941 | 2.153 | 1.803 | 2.639 | schematic |
-| monitor_agreement_stretch (stretch) | at most 1 codes | 1.453 | 2.092 | 1.941 | 2.153 | 1.803 | 2.639 | schematic |
+| ripple_jitter | at most 5 ps | 1.762 | 1.627 | 2.183 | 2.184 | 1.694 | 1.691 | schematic |
+| ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.762 | 1.627 | 2.183 | 2.184 | 1.694 | 1.691 | schematic |
+| interpolator_inl | at most 4 ps | 4.805 | 4.109 | 5.231 | 4.664 | 5.565 | 2.902 | schematic |
+| monitor_agreement | at most 2 codes | 1.365 | 2.092 | 1.951 | 2.153 | 1.819 | 2.697 | schematic |
+| monitor_agreement_stretch (stretch) | at most 1 codes | 1.365 | 2.092 | 1.951 | 2.153 | 1.819 | 2.697 | schematic |
 | phase_spacing | at most 4 ps | 9.705 | 8.215 | 13.51 | 13.2 | 12.25 | 9.924 | schematic |
 | spacing_samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | divide_ratio_low | at least 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
 | divide_ratio_high | at most 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
+| power | at most 3 mW |  | 0.8493 |  |  |  |  | schematic |
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| range_low | at most 2.4 GHz | 0.9075 | 0.3768 | 2.129 | schematic |
+| range_low | at most 2.4 GHz | 0.9026 | 0.3722 | 2.129 | schematic |
 | range_high | at least 3.2 GHz | 8.389 | 4.471 | 12.92 | schematic |
-| band_overlap | at least 10 % | 21.41 | 49.45 | 6.28 | schematic |
-| lock_time | at most 2 us | 0.7433 | 0.5167 | 0.7433 | schematic |
-| harmonic_locks | at most 0 | 0 | 0 | 0 | schematic |
-| start_cases | at least 48 | 81 | 74 | 97 | schematic |
-| model_bandwidth_low | at least 60 MHz | 84.3 | 63.81 | 77.09 | schematic |
-| model_bandwidth_high | at most 120 MHz | 103.5 | 99.87 | 105.4 | schematic |
-| logic_bench | at most 0 | 0 |  |  | schematic |
-| logic_cases | at least 6 | 17 |  |  | schematic |
-| reset_unknowns | at most 0 | 0 |  |  | configured |
-| setup_slack | at least 0 ns | 0.4453 |  |  | configured |
-| hold_slack | at least 0 ns | 0.0132 |  |  | configured |
-| route_violations | at most 0 | 0 |  |  | configured |
-| flow_derate | at least 5 | 5 |  |  | configured |
+| band_overlap | at least 10 % | 17.89 | 34.92 | 6.28 | schematic |
+| lock_time | at most 2 us | 0.7433 | 0.5167 | 0.7433 | model fitted to the schematic |
+| harmonic_locks | at most 0 | 0 | 0 | 0 | model fitted to the schematic |
+| start_cases | at least 48 | 81 | 74 | 97 | model fitted to the schematic |
+| model_bandwidth_low | at least 60 MHz | 84.3 | 63.81 | 77.09 | model fitted to the schematic |
+| model_bandwidth_high | at most 120 MHz | 103.5 | 99.87 | 105.4 | model fitted to the schematic |
+| logic_bench | at most 0 | 0 |  |  | RTL with the model fitted to the schematic |
+| logic_cases | at least 6 | 17 |  |  | RTL with the model fitted to the schematic |
+| reset_unknowns | at most 0 | 0 |  |  | RTL |
+| setup_slack | at least 0 ns | 0.4453 |  |  | synthesis and routing, kit Liberty |
+| hold_slack | at least 0 ns | 0.0132 |  |  | synthesis and routing, kit Liberty |
+| route_violations | at most 0 | 0 |  |  | synthesis and routing, kit Liberty |
+| flow_derate | at least 5 | 5 |  |  | synthesis and routing, kit Liberty |
+| model_bandwidth_high_typical | at most 120 MHz | 103.5 |  |  | model fitted to the schematic |
 
 | Row | Limit | Point | Figure | From |
 |---|---|---|---|---|
@@ -68,7 +71,7 @@ Figures of run CI b1d4067, written by tools/results_table.py from that run's spe
 | lock_crossed_slow | at least 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 0 | schematic |
 | loop_bandwidth_crossed_slow | at least 60 MHz | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 26.12 | schematic |
 
-Rows with no figure in this run: loop_bandwidth_crossed_fast, interpolator_inl, power.
+Rows with no figure in this run: loop_bandwidth_crossed_fast.
 <!-- results table: end -->
 
 The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing, which the spacing bench prints as spacing.static_error_ps (9 to 18 ps over its 20 seeds, doc/attempts/phase_spacing.md). The loop does not lock with both passive spreads against the corner's own pairing, because the pump current follows V_GS/R while the loop capacitor follows cspread, so the loop gain goes as 1/(R C). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
@@ -87,7 +90,7 @@ Run the project's own tests:
 
     make test
 
-While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`, and the interp bench with `signoff sim benches/outside_ci.toml interp --corner tt`. The block benches under benches/blocks are listed in benches/blocks/README.md, `make tables` sweeps the kit tables again, and `make flow` routes pt_ctrl (doc/flow.md).
+While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`. The block benches under benches/blocks are listed in benches/blocks/README.md, `make tables` sweeps the kit tables again, and `make flow` routes pt_ctrl (doc/flow.md).
 
 ## Layout of the repository
 
@@ -97,9 +100,9 @@ While you work on one bench, run it at one corner with `signoff sim signoff/para
 | rtl/ | the control logic pt_ctrl, its lane decoder and the package generated from model/control.toml |
 | flow/ | the flow settings, constraints, run script and timing step of pt_ctrl |
 | model/ | the loop model, its fit from the block decks, the band search and the control table |
-| benches/ | the sign-off benches tuning, divider, loop, model, logic, reset, flow, ripple, spacing and monitor, the interp bench with its own configuration outside_ci.toml, the cocotb harness and the block decks |
+| benches/ | the sign-off benches tuning, divider, loop, model, logic, reset, flow, ripple, spacing, monitor, interp and power, the cocotb harness, the gate-level testbench of the power bench and the block decks |
 | python/parade_tap/ | the ngspice runner, waveform reader and measurements that the benches use |
 | tests/ | tests of every measurement, with their inputs in tests/cases/ |
-| tools/ | the kit table sweep, the datasheet plots, the package generator, the synthesis check, and the results and bench CPU tables of a sign-off run |
+| tools/ | the kit table sweep, the datasheet plots and block figures, the package generator, the synthesis check, the lock search run alone, and the results and bench CPU tables of a sign-off run |
 | doc/ | datasheet, design review, failure notes, attempts at missed rows |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |

@@ -29,13 +29,30 @@ The pump codes are the design values of pt_cp, and the pump deck of the model fi
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
 <!-- block figures: begin -->
+Fitted by the model bench in run CI 48f57b8, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
+
+| Block | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pt_bias and pt_cp | settled from the supply ramp (ns) | 29.1 | 42.7 | 18.1 |
+| pt_cp | I_up and I_dn for ICP = 0 to 3 at VCTRL 0.52 V (µA) | 55.7/56.0, 67.6/67.7, 75.6/75.5, 87.5/87.1 | 49.7/49.9, 60.3/60.4, 67.4/67.3, 78.0/77.6 | 61.2/60.9, 74.1/73.7, 82.6/82.2, 95.5/94.8 |
+| pt_cp | C_loop seen by the pump (pF) | 1.012 | 1.210 | 0.814 |
+| pt_cp | largest idle current into VCTRL (nA) | +0.19 | -0.03 | +22.11 |
+| pt_cp | VCTRL preset level (V) | 0.634 | 0.603 | 0.666 |
+| pt_cp | preset time constant from 0 V and from VDD (ns) | 1.67, 1.57 | 2.40, 2.23 | 1.09, 1.04 |
+| pt_pfd with pt_cp | zero-charge offset (ps) | -1.46 | -3.10 | -0.19 |
+| pt_pfd with pt_cp | INC and DEC overlap, blind time (ps) | 24.7, 46.6 | 27.3, 51.0 | 23.2, 44.1 |
+| pt_reg | regulator pole (MHz) | 961 | 867 | 1114 |
+| pt_ladder | VREFLO, VREFSR, VREFHI (V) | 0.230, 0.513, 0.660 | 0.218, 0.488, 0.627 | 0.241, 0.539, 0.693 |
+| pt_inbuf and lead-in | input clock edge to P0 (ps) | 147.8 | 122.4 | 143.0 |
+| pt_restore and pt_sampler | P0 edge to the P2 sampler decision (ps) | 38.1 | 39.5 | 48.2 |
+| pt_interp | P0 edge to CKOUT at code 0 (ps) | 102.2 | 122.6 | 89.3 |
 <!-- block figures: end -->
 
 ## Tuning
 
 The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4 GHz and measures the delay from P0 to P8 at every step, with the real restorer, sampler and interpolator loads on the taps. The window low end VL is the VCTRL at which VREG reaches VREG_LO, and the overlap of two bands is judged over the windows that the band search accepts: bands 0 to 2 from the search threshold VREFSR up to VH, band 3 from VL. A step at which the line passes no settled edge pair on the 2.4 GHz clock, because its delay exceeds the period, is run again with VCTRL held and the follower driving VREG, on a clock whose period is the step's predicted delay, near where the loop would lock there, and the bench prints which band and range it measured that way. VL is the VCTRL at which band 3 reaches VREG_LO, read on its own steps. The follower's V_GS falls by about 22 mV for every factor e of lower clock, so a slow step sits at a higher VREG than the same VCTRL on the 2.4 GHz clock (doc/attempts/band_overlap.md).
 
-The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI FINAL (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
+The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI 48f57b8 (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
@@ -63,7 +80,7 @@ The loop bench fits the model from the block decks at its corner, chooses the ba
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 
-The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI FINAL (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
+The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 48f57b8 (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
 
 ## Power
 

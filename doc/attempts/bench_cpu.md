@@ -219,3 +219,29 @@ The tables below are written by `python3 tools/bench_cpu.py RUN` from the logs o
 | all that print their CPU | 39 | | 152.4 |
 
 The 160 core-minutes leave about 40 for the interp and power benches within the limit of 200, with no margin for a slower host. A last `.ci/run` on a clean clone of 32ebb94, which changes only documents, the pending reasons and the CPU print of .ci/run, gave the same values.csv in 139 core-minutes and 38 minutes of wall time.
+
+## Sign-off run with the interp and power benches
+
+CI 48f57b8 (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 4`, no other work on the machine) is the first sign-off run with the interp and power benches, the search of each bench's own lock point in place of the lock table, the tuning bench on the live follower and the pump-capacitor fault judged at tt alone. It printed 197 core-minutes and 51 minutes of wall time, within the limit of 200 by 3. Against CI b1d4067 the ripple bench took 7.5 core-minutes more and the monitor bench 4.6 more, most of it the lock search, which costs 4 to 9 line runs a point and 7 to 13 with the lowest lock. The interp bench took 32.1 core-minutes and the power bench 171 s. The loop points took less than in the two runs before, 218 to 349 s, which is the load of the host and not a change of the bench.
+
+### CI 48f57b8 (197 core-minutes in all)
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow | 1 | tt 330 | 5.5 |
+| interp | 6 | ff_hot_fin_ghz_2.4 365, ff_hot_fin_ghz_3.2 327, ss_cold_fin_ghz_2.4 338, ss_cold_fin_ghz_3.2 311, tt_fin_ghz_2.4 327, tt_fin_ghz_3.2 256 | 32.1 |
+| logic | 1 | tt 99 | 1.6 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 349, ff_hot_fin_ghz_2.4 304, ff_hot_fin_ghz_3.2 284, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 218, ss_cold_fin_ghz_2.4 294, ss_cold_fin_ghz_3.2 334, tt_fin_ghz_2.4 282, tt_fin_ghz_3.2 288 | 39.2 |
+| model | 3 | ff_hot 136, ss_cold 121, tt 193 | 7.5 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 198, ff_hot_fin_ghz_3.2 175, ss_cold_fin_ghz_2.4 200, ss_cold_fin_ghz_3.2 171, tt_fin_ghz_2.4 213, tt_fin_ghz_3.2 160 | 18.6 |
+| power | 1 | tt_fin_ghz_3.2 171 | 2.8 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 164, ff_hot_fin_ghz_3.2 302, ss_cold_fin_ghz_2.4 191, ss_cold_fin_ghz_3.2 346, tt_fin_ghz_2.4 181, tt_fin_ghz_3.2 325 | 25.1 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 452, ff_hot_fin_ghz_3.2 366, ss_cold_fin_ghz_2.4 368, ss_cold_fin_ghz_3.2 351, tt_fin_ghz_2.4 347, tt_fin_ghz_3.2 300 | 36.4 |
+| tuning | 3 | ff_hot 183, ss_cold 230, tt 200 | 10.2 |
+| model (cloop_decade_small) | 1 | tt 196 | 3.3 |
+| divider (div8_third_stage_clock) | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 303 | 5.0 |
+| logic (logic_search_same_band) | 1 | tt 108 | 1.8 |
+| all that print their CPU | 44 | | 189.3 |
