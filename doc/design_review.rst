@@ -332,7 +332,7 @@ Review of the plan for the pump and the lanes
    * - P4
      - The CPU budget did not add up once the crossed points, the flow, the interp and power benches and the lock searches were added.
      - blocks landing
-     - Partly mended. The model fit runs on shorter block decks and the ripple bench's lowest lock runs once a corner (doc/attempts/bench_cpu.md); the spacing bench could not be cut without moving its figures.
+     - Partly mended. The model fit runs on shorter block decks, the ripple bench's lowest lock runs once a corner, every transistor deck that converges with it uses KLU, the interp sweep runs at reltol 3e-3, and the pump-capacitor fault reruns the model at tt alone (doc/attempts/bench_cpu.md, doc/attempts/interpolator_inl.md); the spacing bench and the interp settle periods could not be cut without moving their figures. CI 48f57b8, with the interp and power benches and each bench's own lock search, printed 197 core-minutes.
      - The CPU line of each CI run, and bench_cpu (pending).
    * - P5
      - The planned order re-tuned what later work moves.
