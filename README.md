@@ -20,10 +20,10 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit 48f57b8 with an empty HOME (run "CI 48f57b8"), which ran `signoff run signoff/parade_tap.toml -j 4` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 48f57b8" --ci-log build/ci/run.log --readme README.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md.
+The figures are from `.ci/run` on a clean clone of commit 31002c2 with an empty HOME (run "CI 31002c2"), which ran `signoff run signoff/parade_tap.toml -j 4` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 31002c2" --ci-log build/ci/run.log --readme README.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The run before it, CI 48f57b8, which differed in time-outs and documents only, gave the same values.csv in 197 core-minutes.
 
 <!-- results table: begin -->
-Figures of run CI 48f57b8, written by tools/results_table.py from that run's spec/values.csv. The run used 197 core-minutes of CPU and 51 minutes of wall time, as .ci/run printed.
+Figures of run CI 31002c2, written by tools/results_table.py from that run's spec/values.csv. The run used 176 core-minutes of CPU and 45 minutes of wall time, as .ci/run printed.
 
 | Row | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | From |
 |---|---|---|---|---|---|---|---|---|

@@ -29,7 +29,7 @@ The pump codes are the design values of pt_cp, and the pump deck of the model fi
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
 <!-- block figures: begin -->
-Fitted by the model bench in run CI 48f57b8, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
+Fitted by the model bench in run CI 31002c2, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Fitted by the model bench in run CI 48f57b8, from the block decks on the schemat
 
 The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4 GHz and measures the delay from P0 to P8 at every step, with the real restorer, sampler and interpolator loads on the taps. The window low end VL is the VCTRL at which VREG reaches VREG_LO, and the overlap of two bands is judged over the windows that the band search accepts: bands 0 to 2 from the search threshold VREFSR up to VH, band 3 from VL. A step at which the line passes no settled edge pair on the 2.4 GHz clock, because its delay exceeds the period, is run again with VCTRL held and the follower driving VREG, on a clock whose period is the step's predicted delay, near where the loop would lock there, and the bench prints which band and range it measured that way. VL is the VCTRL at which band 3 reaches VREG_LO, read on its own steps. The follower's V_GS falls by about 22 mV for every factor e of lower clock, so a slow step sits at a higher VREG than the same VCTRL on the 2.4 GHz clock (doc/attempts/band_overlap.md).
 
-The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI 48f57b8 (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
+The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI 31002c2 (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
@@ -80,7 +80,7 @@ The loop bench fits the model from the block decks at its corner, chooses the ba
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 
-The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 48f57b8 (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
+The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 31002c2 (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
 
 ## Power
 

@@ -245,3 +245,27 @@ CI 48f57b8 (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 4`, n
 | flow (flow_fast_corner_slow_liberty) | 1 | tt 303 | 5.0 |
 | logic (logic_search_same_band) | 1 | tt 108 | 1.8 |
 | all that print their CPU | 44 | | 189.3 |
+
+A second `.ci/run` on a clean clone of 31002c2 ("CI 31002c2"), which adds the time-outs of the interp and power benches at three times their CPU above and the documents of CI 48f57b8, gave the same values.csv in 176 core-minutes and 45 minutes of wall time, again with nothing else on the machine. The README's table is written from it.
+
+### CI 31002c2 (176 core-minutes in all)
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow | 1 | tt 262 | 4.4 |
+| interp | 6 | ff_hot_fin_ghz_2.4 299, ff_hot_fin_ghz_3.2 253, ss_cold_fin_ghz_2.4 301, ss_cold_fin_ghz_3.2 255, tt_fin_ghz_2.4 304, tt_fin_ghz_3.2 240 | 27.5 |
+| logic | 1 | tt 91 | 1.5 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 412, ff_hot_fin_ghz_2.4 279, ff_hot_fin_ghz_3.2 343, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 274, ss_cold_fin_ghz_2.4 272, ss_cold_fin_ghz_3.2 298, tt_fin_ghz_2.4 282, tt_fin_ghz_3.2 265 | 40.4 |
+| model | 3 | ff_hot 98, ss_cold 91, tt 158 | 5.8 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 161, ff_hot_fin_ghz_3.2 145, ss_cold_fin_ghz_2.4 159, ss_cold_fin_ghz_3.2 144, tt_fin_ghz_2.4 156, tt_fin_ghz_3.2 120 | 14.8 |
+| power | 1 | tt_fin_ghz_3.2 130 | 2.2 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 125, ff_hot_fin_ghz_3.2 250, ss_cold_fin_ghz_2.4 121, ss_cold_fin_ghz_3.2 266, tt_fin_ghz_2.4 123, tt_fin_ghz_3.2 222 | 18.4 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 376, ff_hot_fin_ghz_3.2 288, ss_cold_fin_ghz_2.4 384, ss_cold_fin_ghz_3.2 303, tt_fin_ghz_2.4 408, tt_fin_ghz_3.2 343 | 35.0 |
+| tuning | 3 | ff_hot 184, ss_cold 229, tt 204 | 10.3 |
+| model (cloop_decade_small) | 1 | tt 161 | 2.7 |
+| divider (div8_third_stage_clock) | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 252 | 4.2 |
+| logic (logic_search_same_band) | 1 | tt 92 | 1.5 |
+| all that print their CPU | 44 | | 168.7 |
