@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from parade_tap import flow  # noqa: E402
 
-CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "pt_ctrl.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 DESIGN = "asap7/pt_ctrl/base"
@@ -36,24 +35,6 @@ def run_group(command, timeout, **options):
         os.killpg(process.pid, signal.SIGKILL)
         process.wait()
         raise RuntimeError(f"{Path(command[0]).name} ran past {timeout} s") from None
-
-
-def flow_variables(names):
-    """Values of the flow's own make variables for this design."""
-    command = ["make", "--no-print-directory", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-               f"DESIGN_CONFIG={CONFIG}", "WORK_HOME=/nonexistent"] + [f"print-{name}" for name in names]
-    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    if run.returncode != 0:
-        raise RuntimeError(f"make print failed:\n{run.stderr}")
-    values = {}
-    for line in run.stdout.splitlines():
-        name, _, value = line.partition(": ")
-        if name in names:
-            values[name] = value.split()
-    missing = [name for name in names if not values.get(name)]
-    if missing:
-        raise RuntimeError(f"the flow sets no {', '.join(missing)}")
-    return values
 
 
 def corner_libraries(values, corner):
@@ -113,7 +94,7 @@ def main():
         print(f"flow: detailed routing left {violations} violations", flush=True)
 
         # Time each corner alone on the routed block
-        values = flow_variables(["WC_NLDM_LIB_FILES", "BC_NLDM_LIB_FILES", "RCX_RULES"])
+        values = flow.flow_variables(["WC_NLDM_LIB_FILES", "BC_NLDM_LIB_FILES", "RCX_RULES"])
         odb = results / "6_final.odb"
         if not odb.is_file():
             raise RuntimeError(f"the flow left no {odb}")

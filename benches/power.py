@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from parade_tap import blocks, lockpoint, power, spice  # noqa: E402
+from parade_tap import blocks, flow, lockpoint, power, spice  # noqa: E402
 
 ICP_BY_BAND = tuple(tomllib.loads((ROOT / "model" / "control.toml").read_text())["icp_by_band"])
 
@@ -41,7 +41,6 @@ SOLVER = ".options method=trap rshunt=1e9 klu"
 RUN_MINUTES = 15
 
 # Logic at CLKDIV, fin / 8
-FLOW_CONFIG = ROOT / "flow" / "config.mk"
 FLOW_NAMES = ["TC_NLDM_LIB_FILES", "PRIMARY_VT_TAG", "DONT_USE_CELLS", "TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT"]
 RTL = ("pt_ctrl_pkg.sv", "pt_lane_dec.sv", "pt_ctrl.sv")
 TESTBENCH = "benches/rtl/power_tb.sv"
@@ -196,26 +195,6 @@ def evaluate(wave, vdd, period, instances):
 
 # Logic
 
-def flow_values(names):
-    """Values of the flow's own make variables for pt_ctrl."""
-    if not os.environ.get("FLOW_HOME"):
-        raise ValueError("FLOW_HOME is not set")
-    command = ["make", "--no-print-directory", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-               f"DESIGN_CONFIG={FLOW_CONFIG}", "WORK_HOME=/nonexistent"] + [f"print-{name}" for name in names]
-    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
-    if run.returncode != 0:
-        raise ValueError(f"make print failed:\n{run.stderr}")
-    values = {}
-    for line in run.stdout.splitlines():
-        name, _, value = line.partition(": ")
-        if name in names:
-            values[name] = value.split()
-    missing = [name for name in names if not values.get(name)]
-    if missing:
-        raise ValueError(f"the flow sets no {', '.join(missing)}")
-    return values
-
-
 def typical_libraries(values):
     """Typical Liberty files of the flow and the gate models of the same cells."""
     libraries = [Path(name) for name in values["TC_NLDM_LIB_FILES"]]
@@ -313,7 +292,7 @@ def logic_power(folder, netlist, vcd, libraries):
 
 def logic(folder, band):
     folder.mkdir(parents=True, exist_ok=True)
-    values = flow_values(FLOW_NAMES)
+    values = flow.flow_variables(FLOW_NAMES)
     libraries, models = typical_libraries(values)
     netlist = synthesise(folder, values, libraries)
     vcd, run = simulate(folder, netlist, models, band)

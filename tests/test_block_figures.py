@@ -92,3 +92,10 @@ def test_pump_without_a_code_fails(tmp_path):
         del values["pump"]["3"]
     with pytest.raises(block_figures.FigureError, match="codes 0 to 3"):
         block_figures.table(block_figures.read_run(run_folder(tmp_path, drop)), "x")
+
+
+def test_block_is_replaced_between_its_markers():
+    text = f"head\n{block_figures.BEGIN}\nold\n{block_figures.END}\ntail\n"
+    assert block_figures.replace_block(text, "new\n") == f"head\n{block_figures.BEGIN}\nnew\n{block_figures.END}\ntail\n"
+    with pytest.raises(block_figures.FigureError, match="must hold one"):
+        block_figures.replace_block("head only\n", "new\n")

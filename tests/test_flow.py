@@ -115,3 +115,9 @@ def test_garbled_route_report_fails():
 def test_log_without_count_fails():
     with pytest.raises(ValueError):
         flow.route_violations("", "[INFO DRT-0194] Start detail routing.\n")
+
+
+def test_flow_variables_need_flow_home(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(ValueError, match="FLOW_HOME is not set"):
+        flow.flow_variables(["PLATFORM"])

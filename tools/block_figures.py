@@ -7,6 +7,10 @@ import math
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import results_table  # noqa: E402
+
 BEGIN = "<!-- block figures: begin -->"
 END = "<!-- block figures: end -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -101,11 +105,10 @@ def table(by_corner, run):
 
 
 def replace_block(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise FigureError("the document must hold one block-figures block between its two markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{block}{END}{tail}"
+    try:
+        return results_table.replace_block(text, block, BEGIN, END)
+    except results_table.TableError as error:
+        raise FigureError(str(error)) from None
 
 
 def main(argv=None):

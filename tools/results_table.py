@@ -178,12 +178,13 @@ def tables(values, limits, run, cpu=None):
     return "\n".join(lines) + "\n"
 
 
-def replace_block(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise TableError("the README must hold one results block between its two markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{block}{END}{tail}"
+def replace_block(text, block, begin=BEGIN, end=END):
+    """Text with the block between its begin and end markers replaced."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"the document must hold one {begin} and one {end} after it")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{block}{end}{tail}"
 
 
 def main(argv=None):

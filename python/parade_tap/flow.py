@@ -1,8 +1,12 @@
 """Figures of the routed pt_ctrl"""
 
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
+
+CONFIG = Path(__file__).resolve().parents[2] / "flow" / "config.mk"
 
 TIMING_KEYS = ("corner", "libraries", "setup_slack_s", "hold_slack_s", "derate_pins", "late_derate", "early_derate")
 VIOLATION = re.compile(r"^violation type: \S.*$", re.MULTILINE)
@@ -96,3 +100,23 @@ def route_violations(report_text, log_text):
     if entries != logged:
         raise ValueError(f"the router's report lists {entries} violations, its log {logged}")
     return entries
+
+
+def flow_variables(names, config=CONFIG):
+    """Values of the flow's own make variables for pt_ctrl, each a list of words."""
+    if not os.environ.get("FLOW_HOME"):
+        raise ValueError("FLOW_HOME is not set")
+    command = ["make", "--no-print-directory", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+               f"DESIGN_CONFIG={config}", "WORK_HOME=/nonexistent"] + [f"print-{name}" for name in names]
+    run = subprocess.run(command, capture_output=True, text=True, cwd=Path(config).parents[1], timeout=120)
+    if run.returncode != 0:
+        raise ValueError(f"make print failed:\n{run.stderr}")
+    values = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(": ")
+        if name in names:
+            values[name] = value.split()
+    missing = [name for name in names if not values.get(name)]
+    if missing:
+        raise ValueError(f"the flow sets no {', '.join(missing)}")
+    return values
