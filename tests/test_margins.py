@@ -138,7 +138,7 @@ stretch = true
 def test_limits_are_read(tmp_path):
     limits = margins.read_limits([write(tmp_path / "a.toml", LIMITS)])
     assert limits["gain_low"] == {"figure": "ac.gain_db", "min": 50.0, "max": None, "unit": "dB", "about": "gain",
-                                  "stretch": False}
+                                  "stretch": False, "corners": [], "at": {}}
     assert limits["noise"]["max"] == 4.0
     assert limits["noise"]["min"] is None
     assert limits["noise"]["stretch"] is True
@@ -158,7 +158,8 @@ def test_limits_of_the_project():
     assert limits["static_phase_error"]["max"] == 5.0
     assert limits["loop_bandwidth_crossed_slow"] == {
         "figure": "loop.bandwidth_mhz", "min": 60.0, "max": None, "unit": "MHz",
-        "about": "loop bandwidth with the passive spreads crossed, slow side", "stretch": False}
+        "about": "loop bandwidth with the passive spreads crossed, slow side", "stretch": False,
+        "corners": ["ff_hot"], "at": {"fin_ghz": 3.2, "rspread": 1.2, "cspread": 1.2}}
     assert "model_bandwidth_high_typical" in limits
 
 

@@ -75,7 +75,7 @@ def _project_root(path):
 
 
 def read_limits(paths):
-    """Row name to a dict of figure, min, max, unit, about and stretch, from the [[spec]] rows of these files."""
+    """Row name to a dict of figure, min, max, unit, about, stretch, corners and at, from the [[spec]] rows of these files."""
     if isinstance(paths, (str, Path)):
         paths = [paths]
     limits = {}
@@ -96,6 +96,8 @@ def read_limits(paths):
                 "unit": entry.get("unit", ""),
                 "about": entry.get("about", ""),
                 "stretch": bool(entry.get("stretch", False)),
+                "corners": list(entry.get("corners", [])),
+                "at": dict(entry.get("at", {})),
             }
     if not limits:
         raise MarginError(f"no [[spec]] rows in {', '.join(map(str, paths))}")
