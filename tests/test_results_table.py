@@ -134,3 +134,36 @@ def test_project_rows_join_the_locked_rows(tmp_path):
     config.write_text('[[spec]]\nname = "range_low"\nfigure = "tuning.fmin_ghz"\nmax = 2.4\n')
     with pytest.raises(results_table.TableError, match="given twice"):
         results_table.read_limits(config=config)
+
+
+def rows_of(entries):
+    return results_table.rows_table(entries, results_table.read_limits(), "CI test")
+
+
+def test_rows_table_picks_the_least_margin_in_either_order():
+    low = ("ripple_jitter", "tt", {"fin_ghz": "2.4"}, 4.5, "ps", "schematic")
+    high = ("ripple_jitter", "ss_cold", {"fin_ghz": "3.2"}, 2.0, "ps", "schematic")
+    for entries in ([low, high], [high, low]):
+        cells = line_of(rows_of(entries), "ripple_jitter")
+        assert cells[3:7] == ["4.5", "tt fin_ghz=2.4", "+10.0 %", "met"]
+
+
+def test_rows_table_reads_a_min_row_the_other_way():
+    slow = ("loop_bandwidth_low", "ff_hot", {"fin_ghz": "3.2"}, 54.0, "MHz", "schematic")
+    fast = ("loop_bandwidth_low", "tt", {"fin_ghz": "2.4"}, 90.0, "MHz", "schematic")
+    for entries in ([slow, fast], [fast, slow]):
+        cells = line_of(rows_of(entries), "loop_bandwidth_low")
+        assert cells[3:7] == ["54", "ff_hot fin_ghz=3.2", "-10.0 %", "missed"]
+
+
+def test_rows_table_zero_limit_in_its_unit_and_rows_without_figure():
+    text = rows_of([("harmonic_locks", "tt", {}, 2.0, "", "schematic")])
+    assert line_of(text, "harmonic_locks")[5:7] == ["-2", "missed"]
+    assert line_of(text, "lock_all")[6] == "no figure"
+    assert text.startswith("Worst figure of every row in run CI test,")
+
+
+def test_rows_table_marks_stretch_rows():
+    cells = line_of(rows_of([("monitor_agreement_stretch", "tt", {"fin_ghz": "2.4"}, 1.5, "codes", "schematic")]),
+                    "monitor_agreement_stretch")
+    assert cells[6] == "stretch aim not met"

@@ -9,10 +9,16 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from parade_tap import margins  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "parade_tap.limits.toml"
 CONFIG = ROOT / "signoff" / "parade_tap.toml"
 BEGIN = "<!-- results table: begin -->"
 END = "<!-- results table: end -->"
+ROWS_BEGIN = "<!-- rows: begin -->"
+ROWS_END = "<!-- rows: end -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FREQUENCIES = ("2.4", "3.2")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -178,6 +184,55 @@ def tables(values, limits, run, cpu=None):
     return "\n".join(lines) + "\n"
 
 
+def worst(entries, spec):
+    """The entry of least margin, with that margin as a share of the limit or in the row's unit."""
+    low, high = spec.get("min"), spec.get("max")
+
+    def key(entry):
+        if low or high:
+            return margins.margin(entry[3], low, high)
+        sides = []
+        if low is not None:
+            sides.append(entry[3] - low)
+        if high is not None:
+            sides.append(high - entry[3])
+        return min(sides)
+
+    chosen = min(entries, key=key)
+    return chosen, key(chosen)
+
+
+def rows_table(values, limits, run):
+    """Markdown of every row with its worst figure, the point of it, its margin and whether it is met."""
+    by_row = {}
+    for entry in values:
+        if entry[0] not in limits:
+            raise TableError(f"row {entry[0]} is not in the limits")
+        by_row.setdefault(entry[0], []).append(entry)
+    lines = [f"Worst figure of every row in run {run}, written by tools/results_table.py from that run's "
+             "spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's "
+             "unit where the limit is zero, and is negative where the row is missed.", "",
+             "| Row | What it holds | Limit | Worst | At | Margin | Status | From |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row, spec in limits.items():
+        about = spec.get("about", "")
+        if row not in by_row:
+            lines.append(f"| {row} | {about} | {limit_text(spec)} |  |  |  | no figure |  |")
+            continue
+        entry, share = worst(by_row[row], spec)
+        row_name, corner, settings, value, unit, netlist = entry
+        where = " ".join([corner] + [f"{name}={text}" for name, text in settings.items()])
+        zero = not spec.get("min") and not spec.get("max")
+        margin_text = f"{share:+.4g}" if zero else f"{100 * share:+.1f} %"
+        status = ("met" if share >= 0 else "missed") if not spec.get("stretch") else \
+            ("stretch aim met" if share >= 0 else "stretch aim not met")
+        bench = spec["figure"].split(".")[0]
+        source = BENCH_SOURCE.get(bench, netlist)
+        lines.append(f"| {row} | {about} | {limit_text(spec)} | {number_text(value)} | {where} | {margin_text} "
+                     f"| {status} | {source} |")
+    return "\n".join(lines) + "\n"
+
+
 def replace_block(text, block, begin=BEGIN, end=END):
     """Text with the block between its begin and end markers replaced."""
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
@@ -193,10 +248,18 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="name of the run, as the README cites it")
     parser.add_argument("--ci-log", required=True, help="output of .ci/run for that run, with its CPU line")
     parser.add_argument("--readme", help="README to rewrite between its markers; without it the table is printed")
+    parser.add_argument("--datasheet", help="datasheet whose table of rows is rewritten between its markers")
     parser.add_argument("--limits", default=str(LIMITS))
     args = parser.parse_args(argv)
     try:
-        block = tables(read_values(args.values), read_limits(args.limits), args.run, read_ci_cpu(args.ci_log))
+        values = read_values(args.values)
+        limits = read_limits(args.limits)
+        block = tables(values, limits, args.run, read_ci_cpu(args.ci_log))
+        if args.datasheet:
+            datasheet = Path(args.datasheet)
+            datasheet.write_text(replace_block(datasheet.read_text(), rows_table(values, limits, args.run),
+                                               ROWS_BEGIN, ROWS_END))
+            print(f"results_table: wrote the rows of {datasheet} from {args.values}")
         if args.readme:
             readme = Path(args.readme)
             readme.write_text(replace_block(readme.read_text(), block))

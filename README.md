@@ -76,21 +76,7 @@ Rows with no figure in this run: loop_bandwidth_crossed_fast.
 
 The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing, which the spacing bench prints as spacing.static_error_ps (9 to 18 ps over its 20 seeds, doc/attempts/phase_spacing.md). The loop does not lock with both passive spreads against the corner's own pairing, because the pump current follows V_GS/R while the loop capacitor follows cspread, so the loop gain goes as 1/(R C). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
 
-The planted faults are a search that restarts in the same band after a loss of lock (caught by the logic bench), C_loop written a decade small (model.bw_max_mhz past 1 GHz), the divider's third stage clocked from the first stage's output (divider.ratio of 4), and the flow's fast corner given the slow Liberty, so that hold is never repaired at the fast corner (flow.hold_slack_ns below zero). The power bench is not built yet.
-
-## Set-up
-
-The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the ASAP7 kit under $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the Python packages of requirements.txt (cocotb among them). Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-
-Run the whole sign-off (it installs the Python packages it needs, then runs `signoff run signoff/parade_tap.toml`):
-
-    make signoff
-
-Run the project's own tests:
-
-    make test
-
-While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`. The block benches under benches/blocks are listed in benches/blocks/README.md, `make tables` sweeps the kit tables again, and `make flow` routes pt_ctrl (doc/flow.md).
+The planted faults are a search that restarts in the same band after a loss of lock (caught by the logic bench), C_loop written a decade small (model.bw_max_mhz past 1 GHz), the divider's third stage clocked from the first stage's output (divider.ratio of 4), and the flow's fast corner given the slow Liberty, so that hold is never repaired at the fast corner (flow.hold_slack_ns below zero).
 
 ## Layout of the repository
 
@@ -106,3 +92,17 @@ While you work on one bench, run it at one corner with `signoff sim signoff/para
 | tools/ | the kit table sweep, the datasheet plots and block figures, the package generator, the synthesis check, the lock search run alone, and the results and bench CPU tables of a sign-off run |
 | doc/ | datasheet, design review, failure notes, attempts at missed rows |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
+
+## Set-up
+
+The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the ASAP7 kit under $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the Python packages of requirements.txt (cocotb among them). Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`. The block benches under benches/blocks are listed in benches/blocks/README.md, `make tables` sweeps the kit tables again, and `make flow` routes pt_ctrl (doc/flow.md). The studies outside the sign-off run have their own targets: `make study-wire`, `make crossings` and `make noise`.
+
+Run the project's own tests, which install the Python packages first:
+
+    make test
+
+Run the whole sign-off:
+
+    make signoff

@@ -24,6 +24,95 @@ After reset the control logic pt_ctrl holds PRESET for 64 CLKDIV cycles (T_PRE),
 
 The pump codes are the design values of pt_cp, and the pump deck of the model fit measures them at each corner.
 
+## Ports
+
+The IP is pt_dll (the analog part, spice/pt_dll.sp) with pt_ctrl (the logic, rtl/pt_ctrl.sv) beside it. The ports that leave the IP are listed below. The nets between the two parts (BAND, ICP, PRESET, PDEN, the lane code, the sampler and comparator flags, ALIVE, MON and CKLOSS) are described in doc/blocks.md and doc/control.md.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| CKIN | in | 1 | 2.4 to 3.2 GHz CMOS clock |
+| PH, NH | out | 8 each | Tap lines of P0 to P7 and their complements, VREG swing |
+| CKOUT | out | 1 | Lane 0 interpolated clock, VDD swing |
+| CLKDIV | out | 1 | CK divided by 8, the clock of pt_ctrl and of the register interface |
+| rst_n | in | 1 | Asynchronous reset of pt_ctrl, active low |
+| lock | out | 1 | Lock detected |
+| lol | out | 1 | Sticky loss of lock, as in the STATUS register |
+| cal_fail | out | 1 | Band search failed, logic parked in band 0 |
+| reg_sel, reg_write | in | 1 each | Register access strobes, CLKDIV domain |
+| reg_addr | in | 4 | Register address |
+| reg_wdata | in | 8 | Write data |
+| reg_rdata | out | 8 | Read data, valid from the cycle after a read |
+| VDD, VSS | supply | | 0.665 to 0.735 V |
+
+## Registers
+
+The registers sit on a plain synchronous interface clocked by CLKDIV. doc/registers.md gives every bit, the access rules and the behaviour of LOL and the overrides.
+
+| Address | Name | Reset | Use |
+|---|---|---|---|
+| 0x0 | BAND_OVR | 0 | Drive the band from bits 1:0 while bit 7 is set |
+| 0x1 | ICP_OVR | 0 | Drive the pump code from bits 1:0 while bit 7 is set |
+| 0x2 | SEARCH | 32 | Cycles the loop settles before the search reads the flags |
+| 0x3 | LOCK_CHECKS | 16 | Good checks in a row that assert lock |
+| 0x4 | LOL_CHECKS | 4 | Bad checks in a row that cause a loss of lock |
+| 0x5 | START_BAND | 0 | Band of the first search after a reset |
+| 0x6 | LANE | 0 | Lane code while no sweep runs |
+| 0x7 | STATUS | 0 | State, band, CAL_FAIL, LOL (sticky, cleared by a read) and LOCK |
+| 0x8 | MON_CTRL | 0 | Starts a monitor sweep, and shows BUSY, DONE and FOUND |
+| 0x9 | MON_FIRST | 0 | First code of the sweep |
+| 0xA | MON_COUNT | 128 | Codes to sweep |
+| 0xB | MON_CODE | 0 | Crossing code of the last sweep that found one |
+| 0xC, 0xD | MON_ONES, MON_BELOW | 0 | Ones counted at the crossing code and at the code before it |
+
+## Figures
+
+Every row of the specification and of the project's own configuration is listed below with its worst figure over the corners and input frequencies at which it is judged. The figures at each point are in the README's results table, and signoff/pending gives the reason for each row that is missed.
+
+<!-- rows: begin -->
+Worst figure of every row in run CI 31002c2, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
+
+| Row | What it holds | Limit | Worst | At | Margin | Status | From |
+|---|---|---|---|---|---|---|---|
+| range_low | lowest input frequency covered by the bands (transistors) | at most 2.4 GHz | 2.129 | ff_hot | +11.3 % | met | schematic |
+| range_high | highest input frequency covered by the bands (transistors) | at least 3.2 GHz | 4.471 | ss_cold | +39.7 % | met | schematic |
+| band_overlap | least overlap of adjacent bands, as a share of the control range | at least 10 % | 6.28 | ff_hot | -37.2 % | missed | schematic |
+| lock_typical | closed loop on transistors reaches and holds lock, typical corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| lock_all | closed loop on transistors reaches and holds lock, every corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| static_phase_error | static phase error after lock, untrimmed (transistors, loop run) | at most 5 ps | 1.518 | ff_hot fin_ghz=2.4 | +69.6 % | met | schematic |
+| phase_spacing_locked | adjacent-phase spacing error in the locked loop, all eight spacings including P7 to the next P0 | at most 4 ps | 1.815 | ff_hot fin_ghz=2.4 | +54.6 % | met | schematic |
+| loop_bandwidth_low | loop bandwidth from the transistor phase-step response | at least 60 MHz | 62.11 | ff_hot fin_ghz=3.2 | +3.5 % | met | schematic |
+| loop_bandwidth_high | loop bandwidth from the transistor phase-step response | at most 120 MHz | 100.7 | ff_hot fin_ghz=2.4 | +16.1 % | met | schematic |
+| lock_crossed_fast | closed loop on transistors locks with the passive spreads crossed, fast side | at least 1 | 0 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | -100.0 % | missed | schematic |
+| lock_crossed_slow | closed loop on transistors locks with the passive spreads crossed, slow side | at least 1 | 0 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | -100.0 % | missed | schematic |
+| loop_bandwidth_crossed_fast | loop bandwidth with the passive spreads crossed, fast side | at most 120 MHz |  |  |  | no figure |  |
+| loop_bandwidth_crossed_slow | loop bandwidth with the passive spreads crossed, slow side | at least 60 MHz | 26.12 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | -56.5 % | missed | schematic |
+| static_phase_error_seeded | static phase error after lock, untrimmed, worst magnitude over the fixed-seed mismatch run | at most 5 ps | 18.36 | ss_cold fin_ghz=3.2 | -267.2 % | missed | schematic |
+| model_agreement | model against transistors on the response to a phase step | at most 20 % | 147.6 | ff_hot fin_ghz=3.2 | -638.0 % | missed | schematic |
+| lock_time | lock from reset, band search included, worst start case (model) | at most 2 us | 0.7433 | tt | +62.8 % | met | model fitted to the schematic |
+| harmonic_locks | start cases that settle on a harmonic (model) | at most 0 | 0 | tt | +0 | met | model fitted to the schematic |
+| start_cases | start cases run by the model: every band code, control preset and input frequency | at least 48 | 74 | ss_cold | +54.2 % | met | model fitted to the schematic |
+| model_bandwidth_low | least loop bandwidth over the input range (model) | at least 60 MHz | 63.81 | ss_cold | +6.4 % | met | model fitted to the schematic |
+| model_bandwidth_high | greatest loop bandwidth over the input range (model) | at most 120 MHz | 105.4 | ff_hot | +12.2 % | met | model fitted to the schematic |
+| ripple_jitter | peak-to-peak jitter added at the 360 degree tap by 20 mV peak to peak of 100 MHz ripple on VDD, control held | at most 5 ps | 2.184 | ss_cold fin_ghz=3.2 | +56.3 % | met | schematic |
+| ripple_jitter_stretch | ripple jitter, stretch goal | at most 2.5 ps | 2.184 | ss_cold fin_ghz=3.2 | +12.6 % | stretch aim met | schematic |
+| interpolator_inl | interpolator INL over all 128 codes (transistors) | at most 4 ps | 5.565 | ff_hot fin_ghz=2.4 | -39.1 % | missed | schematic |
+| monitor_agreement | monitor crossing code against the crossing read from the waveforms | at most 2 codes | 2.697 | ff_hot fin_ghz=3.2 | -34.9 % | missed | schematic |
+| monitor_agreement_stretch | monitor agreement, stretch goal | at most 1 codes | 2.697 | ff_hot fin_ghz=3.2 | -169.7 % | stretch aim not met | schematic |
+| phase_spacing | adjacent-phase spacing error, untrimmed, worst over the fixed-seed mismatch run | at most 4 ps | 13.51 | ss_cold fin_ghz=2.4 | -237.8 % | missed | schematic |
+| spacing_samples | mismatch samples in the spacing run (20 mV / sqrt(fins) threshold offset) | at least 20 | 20 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| divide_ratio_low | TSPC divider output period in input periods | at least 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| divide_ratio_high | TSPC divider output period in input periods | at most 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| power | typical power, analog blocks on transistors and logic from synthesis | at most 3 mW | 0.8493 | tt fin_ghz=3.2 | +71.7 % | met | schematic |
+| logic_bench | failed checks in the self-checking logic bench around the model | at most 0 | 0 | tt | +0 | met | RTL with the model fitted to the schematic |
+| logic_cases | cases run by the logic bench, one where calibration can't succeed among them | at least 6 | 17 | tt | +183.3 % | met | RTL with the model fitted to the schematic |
+| reset_unknowns | outputs unknown after reset in Icarus | at most 0 | 0 | tt | +0 | met | RTL |
+| setup_slack | worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.4453 | tt | +0.4453 | met | synthesis and routing, kit Liberty |
+| hold_slack | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0132 | tt | +0.0132 | met | synthesis and routing, kit Liberty |
+| route_violations | routing violations of the logic | at most 0 | 0 | tt | +0 | met | synthesis and routing, kit Liberty |
+| flow_derate | on-chip derate applied in the flow's timing | at least 5 | 5 | tt | +0.0 % | met | synthesis and routing, kit Liberty |
+| model_bandwidth_high_typical | greatest loop bandwidth over the input range at tt (model) | at most 120 MHz | 103.5 | tt | +13.8 % | met | model fitted to the schematic |
+<!-- rows: end -->
+
 ## Block figures
 
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
