@@ -57,7 +57,7 @@ set level = $&preset_vctrl_v
 * PRESET from 0 V, as at power-up, then from VDD
 alterparam vstart=0
 reset
-tran 2p 5n 0 20p
+tran 2p 8n 0 20p
 let first = $level*(1 - exp(-1))
 let second = $level*(1 - exp(-2))
 meas tran rise_first when v(vctrl)=$&first rise=1 > /dev/null
@@ -68,7 +68,7 @@ print preset_rise_ns preset_rise_second_ns
 
 alterparam vstart=$&vdd_v
 reset
-tran 2p 5n 0 20p
+tran 2p 8n 0 20p
 let first = $level + (vdd_v - $level)*exp(-1)
 let second = $level + (vdd_v - $level)*exp(-2)
 meas tran fall_first when v(vctrl)=$&first fall=1 > /dev/null
