@@ -265,3 +265,55 @@ def test_rerun_that_fails_raises(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError, match="op failed"):
         spice.run(KLU_DECK, tmp_path, "cloop")
     assert len(decks) == 2
+
+
+# Half step rerun
+
+STEP_DECK = "* t\n.options method=trap klu\nR1 a 0 1\n.control\ntran 2p $&stop 0 2p\necho RUN_COMPLETE\n.endc\n"
+STEP_FAILURE = "doAnalyses: TRAN:  Timestep too small; time = 6.04667e-10, timestep = 2.5e-24: trouble with node \"vdd\""
+
+
+def test_finer_step_halves_print_and_maximum_step():
+    assert spice.finer_step("tran 2p $&stop 0 2p\n") == "tran 1p $&stop 0 1p\n"
+    assert spice.finer_step(".control\n  tran 1p 2.4n 0 5p\ntran 2p 8n 0 20p\n") == ".control\n  tran 0.5p 2.4n 0 2.5p\ntran 1p 8n 0 10p\n"
+
+
+def test_finer_step_without_maximum_step_is_none():
+    assert spice.finer_step("* t\n.tran 1p 2p\n") is None
+    assert spice.finer_step("tran 2p $&stop 0 $&step\n") is None
+
+
+def fake_step_runs(monkeypatch, failures):
+    """run_once that fails with the next message of failures."""
+    decks = []
+
+    def run_once(deck, folder, name, minutes=20):
+        decks.append(deck)
+        if failures:
+            raise spice.SimulationError(f"{name}: {failures.pop(0)}")
+        return "log"
+
+    monkeypatch.setattr(spice, "run_once", run_once)
+    return decks
+
+
+def test_step_failure_reruns_at_half_step(monkeypatch, tmp_path):
+    decks = fake_step_runs(monkeypatch, [STEP_FAILURE, STEP_FAILURE])
+    assert spice.run(STEP_DECK, tmp_path, "interp_delay") == "log"
+    assert len(decks) == 3
+    assert "klu" in decks[0] and "klu" not in decks[1] and "klu" not in decks[2]
+    assert "tran 2p $&stop 0 2p" in decks[1] and "tran 1p $&stop 0 1p" in decks[2]
+
+
+def test_step_failure_at_half_step_raises(monkeypatch, tmp_path):
+    decks = fake_step_runs(monkeypatch, [STEP_FAILURE] * 3)
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run(STEP_DECK, tmp_path, "interp_delay")
+    assert len(decks) == 3
+
+
+def test_operating_point_failure_gets_no_half_step(monkeypatch, tmp_path):
+    decks = fake_step_runs(monkeypatch, ["Error: Transient op failed, timestep too small"] * 2)
+    with pytest.raises(spice.SimulationError, match="op failed"):
+        spice.run(STEP_DECK, tmp_path, "startup")
+    assert len(decks) == 2

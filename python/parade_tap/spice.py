@@ -54,6 +54,36 @@ def without_klu(deck):
     return text if count else None
 
 
+# A transient can stop on its time step at one exact corner (the interpolator deck at ff, 0.735 V and -40 C at a
+# 2 ps maximum step) and pass a degree or a millivolt away, so such a deck runs once more at half its maximum step
+STEP_FAILURE_RE = re.compile(r"doAnalyses: TRAN:\s+Timestep too small", re.IGNORECASE)
+TRAN_RE = re.compile(r"^(\s*\.?tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)", re.IGNORECASE | re.MULTILINE)
+STEP_RE = re.compile(r"^(\d+(?:\.\d*)?|\.\d+)([a-z]*)$", re.IGNORECASE)
+
+
+def _half(step):
+    match = STEP_RE.match(step)
+    if not match:
+        return None
+    return f"{float(match.group(1)) / 2:g}{match.group(2)}"
+
+
+def finer_step(deck):
+    """The deck with the print and maximum step of each tran line halved, or None when no line gives both."""
+    count = 0
+
+    def halve(match):
+        nonlocal count
+        first, last = _half(match.group(2)), _half(match.group(4))
+        if first is None or last is None:
+            return match.group(0)
+        count += 1
+        return f"{match.group(1)}{first}{match.group(3)}{last}"
+
+    text = TRAN_RE.sub(halve, deck)
+    return text if count else None
+
+
 def spiceinit_text():
     # Print 10 digits as the signoff start-up file does, so that a run outside signoff matches it
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -104,11 +134,21 @@ def run(deck: str, folder, name: str, minutes: float = 20) -> str:
     try:
         return run_once(deck, folder, name, minutes)
     except SimulationError as failure:
-        fallback = without_klu(deck)
-        if fallback is None or not SOLVER_FAILURE_RE.search(str(failure)):
-            raise
-        print(f"note: {name} stopped with KLU ({failure}), repeated with the default solver", flush=True)
-        return run_once(fallback, folder, name, minutes)
+        stopped = failure
+    fallback = without_klu(deck)
+    if fallback is not None and SOLVER_FAILURE_RE.search(str(stopped)):
+        print(f"note: {name} stopped with KLU ({stopped}), repeated with the default solver", flush=True)
+        try:
+            return run_once(fallback, folder, name, minutes)
+        except SimulationError as failure:
+            stopped, deck = failure, fallback
+
+    # Try half the maximum step where the transient stopped on its step
+    finer = finer_step(deck) if STEP_FAILURE_RE.search(str(stopped)) else None
+    if finer is None:
+        raise stopped
+    print(f"note: {name} stopped on its time step ({stopped}), repeated at half the maximum step", flush=True)
+    return run_once(finer, folder, name, minutes)
 
 
 def run_once(deck: str, folder, name: str, minutes: float = 20) -> str:

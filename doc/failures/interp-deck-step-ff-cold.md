@@ -1,0 +1,13 @@
+# Interpolator deck stops on its time step at ff and -40 C
+
+## What failed
+
+At the crossing of ff models, 0.735 V and -40 C, the interpolator delay deck stopped at 0.605 ns with "doAnalyses: TRAN: Timestep too small", with KLU (trouble with node xbias.a) and again on the default solver (trouble with node vdd). The model fit stops on a failed deck, so the loop bench stopped before its transient at both input rates (`signoff sim signoff/parade_tap.toml loop --corner ff_hot --at temp=-40 --at rspread=0.8 --at cspread=0.8 --at fin_ghz=2.4 -j 1 --out /tmp/pt/crossings/study1/ff_cold/loop_2.4`, commit a1c72a1), and the block_interp_delay bench fails there too.
+
+## Cause
+
+The failure is numerical and sits at one exact point. The same deck with gear integration stops at the same time. It finishes at -39 C (interp_ps = 80.34), at -41 C it stops again, at 0.734 V it finishes (80.31 ps), and with a 1 ps maximum step it finishes at -40 C (80.21 ps). The circuit itself runs at the crossing, as the other decks of the fit show (startup, ladder, pump, cloop and pfd all finished there).
+
+## Fix
+
+`parade_tap.spice.run` runs a deck once more at half its print and maximum step when the transient stops on its time step, after the rerun without KLU. The rerun happens only where a run has already failed, so no figure at tt, ss_cold or ff_hot moves, and the decks keep their 2 ps and 4 ps steps. signoff runs the block_interp_delay bench without this rerun, so that bench still fails at this crossing. Its figure comes from the fit of the model and loop benches there.
