@@ -65,7 +65,15 @@ def preset_vctrl(params, band, period, vctrl_lock):
     target = period * (1 - PRESET_SHORT)
     low, high = vctrl_lock, params.vdd - tuning.VH_MARGIN
     if not line.delay_at(line.vreg_at(high), period) < target:
-        raise SystemExit(f"loop: band {band} cannot start {PRESET_SHORT:.0%} short of the period below VH")
+        # Start where PRESET holds VCTRL, as the IP does, when the band's delay above its lock point spans less than the share
+        level = params.preset_vctrl_v
+        short = 1 - line.delay_at(line.vreg_at(level), period) / period
+        if not (vctrl_lock < level <= high and short > 0):
+            raise SystemExit(f"loop: band {band} cannot start {PRESET_SHORT:.0%} short of the period below VH, "
+                             f"and the line is not short of the period at the preset level {level:.4f} V")
+        print(f"loop: band {band} cannot start {PRESET_SHORT:.0%} short of the period below VH, so it starts at the "
+              f"preset level {level:.4f} V, {short:.1%} short", flush=True)
+        return level
 
     # Bisect on the delay, which falls as VCTRL rises
     for _ in range(50):

@@ -1,5 +1,6 @@
 """Loop bench evaluation tests"""
 
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -320,6 +321,20 @@ def test_preset_out_of_reach_fails():
     # Band 3 of the linear line is still 1.04 periods long at VH for a clock 10 % faster
     with pytest.raises(SystemExit):
         loop.preset_vctrl(linear_params(), 3, 0.9 / MODEL_FIN, 0.60)
+
+
+def test_preset_near_vh_starts_at_the_preset_level():
+    from model.loop import BandLine
+    from test_model_loop import linear_params
+
+    # Band 1 at VH is 5 % short of this period, inside the 8 % share, and PRESET holds VCTRL 5 mV below VH
+    high = 0.7 - loop.tuning.VH_MARGIN
+    params = dataclasses.replace(linear_params(), preset_vctrl_v=high - 0.005)
+    line = BandLine(params.bands[1], params.tuning_clock_hz, params.vdd)
+    period = line.delay_at(line.vreg_at(high), 1e-9) / 0.95
+    assert loop.preset_vctrl(params, 1, period, params.preset_vctrl_v - 0.1) == params.preset_vctrl_v
+    with pytest.raises(SystemExit):
+        loop.preset_vctrl(params, 1, period, params.preset_vctrl_v + 0.001)
 
 
 def test_window_runs_from_vreg_lo_to_vh():
