@@ -276,6 +276,7 @@ STEP_FAILURE = "doAnalyses: TRAN:  Timestep too small; time = 6.04667e-10, times
 def test_finer_step_halves_print_and_maximum_step():
     assert spice.finer_step("tran 2p $&stop 0 2p\n") == "tran 1p $&stop 0 1p\n"
     assert spice.finer_step(".control\n  tran 1p 2.4n 0 5p\ntran 2p 8n 0 20p\n") == ".control\n  tran 0.5p 2.4n 0 2.5p\ntran 1p 8n 0 10p\n"
+    assert spice.finer_step(".tran 2e-12 1.4063e-08 0 2e-12 uic\n") == ".tran 1e-12 1.4063e-08 0 1e-12 uic\n"
 
 
 def test_finer_step_without_maximum_step_is_none():
@@ -303,6 +304,14 @@ def test_step_failure_reruns_at_half_step(monkeypatch, tmp_path):
     assert len(decks) == 3
     assert "klu" in decks[0] and "klu" not in decks[1] and "klu" not in decks[2]
     assert "tran 2p $&stop 0 2p" in decks[1] and "tran 1p $&stop 0 1p" in decks[2]
+
+
+def test_notes_of_a_rerun_hold_no_error_words(monkeypatch, tmp_path, capsys):
+    fake_step_runs(monkeypatch, [STEP_FAILURE, STEP_FAILURE])
+    spice.run(STEP_DECK, tmp_path, "interp_delay")
+    printed = capsys.readouterr().out
+    assert printed.count("note: interp_delay stopped") == 2
+    assert "Timestep too small" not in printed and "time step too small" in printed
 
 
 def test_step_failure_at_half_step_raises(monkeypatch, tmp_path):

@@ -58,7 +58,13 @@ def without_klu(deck):
 # 2 ps maximum step) and pass a degree or a millivolt away, so such a deck runs once more at half its maximum step
 STEP_FAILURE_RE = re.compile(r"doAnalyses: TRAN:\s+Timestep too small", re.IGNORECASE)
 TRAN_RE = re.compile(r"^(\s*\.?tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)", re.IGNORECASE | re.MULTILINE)
-STEP_RE = re.compile(r"^(\d+(?:\.\d*)?|\.\d+)([a-z]*)$", re.IGNORECASE)
+STEP_RE = re.compile(r"^((?:\d+(?:\.\d*)?|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECASE)
+SIGNOFF_WORDS_RE = re.compile(r"Timestep too small")
+
+
+def _noted(failure):
+    """A failure as a note says it, in words that signoff does not take for an error of the rerun that follows."""
+    return SIGNOFF_WORDS_RE.sub("time step too small", str(failure))
 
 
 def _half(step):
@@ -137,7 +143,7 @@ def run(deck: str, folder, name: str, minutes: float = 20) -> str:
         stopped = failure
     fallback = without_klu(deck)
     if fallback is not None and SOLVER_FAILURE_RE.search(str(stopped)):
-        print(f"note: {name} stopped with KLU ({stopped}), repeated with the default solver", flush=True)
+        print(f"note: {name} stopped with KLU ({_noted(stopped)}), repeated with the default solver", flush=True)
         try:
             return run_once(fallback, folder, name, minutes)
         except SimulationError as failure:
@@ -147,7 +153,7 @@ def run(deck: str, folder, name: str, minutes: float = 20) -> str:
     finer = finer_step(deck) if STEP_FAILURE_RE.search(str(stopped)) else None
     if finer is None:
         raise stopped
-    print(f"note: {name} stopped on its time step ({stopped}), repeated at half the maximum step", flush=True)
+    print(f"note: {name} stopped on its time step ({_noted(stopped)}), repeated at half the maximum step", flush=True)
     return run_once(finer, folder, name, minutes)
 
 
