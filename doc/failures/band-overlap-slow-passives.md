@@ -6,7 +6,7 @@ At ff models, 0.735 V and 125 C with rspread = cspread = 1.2, the tuning bench g
 
 ## Cause
 
-The overlap is already short at ff_hot (6.28 % in CI 31002c2), where band 0 uses most of its window above the search threshold before it reaches band 1's delay at VH. With cspread at 1.2 the stage and band capacitors grow by a fifth, every band slows, and the accepted windows, which the search threshold fixes in VCTRL, cover a shorter span of delay, so the windows stop meeting. It is the same shortfall as band_overlap at ff_hot, made worse by the capacitor spread.
+The accepted windows are fixed in VCTRL by the ladder (VREFSR 0.539 V to VH 0.675 V in bands 0 to 2 at both spreads), and the overlap of bands 0 and 1 fell from 6.3 % in CI 31002c2 to -3.9 %, while bands 1 and 2 fell from 13.1 to 9.0 % and bands 2 and 3 from 21.3 to 18.5 %. The likely cause is the ratio of adjacent band delays: the band and stage capacitors scale with cspread while the device capacitances of the stages, tap buffers and their loads do not, so at cspread 1.2 each band step adds a larger share of delay and the slow end of one band falls short of the fast end of the next. No run here separates the two parts.
 
 ## Fix
 
