@@ -62,6 +62,7 @@ LEAD_IN_STAGES = 3
 BAND_LOW = 1e6
 GRID_POINTS = 400
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = ("line", "lead-in", "vreg", "pump", "interp")
 SOURCE_NAMES = {
     "line": "line stages D1 to D8",
@@ -504,14 +505,14 @@ def figure_block(results, runs):
     lines += ["", "Sensitivities and noise levels:", "",
               "| Point | Peak P8 shift per charge, P4 (ps/fC) | Sum of P8 shifts per charge, VREG (ps/fC) "
               "| Settled P8 shift per charge, C_loop (ps/fC) | Linearity at twice the charge (line, interp, VREG, "
-              "C_loop) | Stage fast level, mean (A²/Hz) | Stage f_c, median (MHz) | Pump at half the input frequency (A²/Hz) |",
+              "C_loop) | Stage fast level, mean (A²/Hz) | Stage f_c, median (kHz) | Pump at half the input frequency (A²/Hz) |",
               "|---|---|---|---|---|---|---|---|"]
     for result in results:
         slopes = result["linearity"]
         lines.append(f"| {point_label(result)} | {result['line_peak_s_per_c'] * 1e-3:.3f} | "
                      f"{result['vreg_sum_s_per_c'] * 1e-3:.3f} | {result['vctrl_step_s_per_c'] * 1e-3:.3f} | "
                      + ", ".join(f"{slopes[cls]:.3f}" for cls in ("line", "interp", "vreg", "vctrl"))
-                     + f" | {result['noise']['line_fast']:.3g} | {result['noise']['line_corner'] / 1e6:.3g} | "
+                     + f" | {result['noise']['line_fast']:.3g} | {result['noise']['line_corner'] / 1e3:.3g} | "
                      f"{result['noise']['pump_fast']:.3g} |")
     lines += ["", f"![Phase noise by source]({PLOT.relative_to(DOC.parent)})", "",
               f"The plot shows the point {point_label(results[0])} of the first run, with the same figures. "
@@ -553,11 +554,13 @@ def report(args):
         paths = sorted(Path(folder).glob("spec/noise/*/noise.json"))
         if not paths:
             raise ValueError(f"{folder}: no spec/noise/*/noise.json, the run made no point")
+        found = []
         for path in paths:
             try:
-                results.append(json.loads(path.read_text()))
+                found.append(json.loads(path.read_text()))
             except json.JSONDecodeError as garbled:
                 raise ValueError(f"{path}: {garbled}") from None
+        results += sorted(found, key=lambda result: (CORNERS.index(result["corner"]), -result["fin_hz"]))
     text = DOC.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise ValueError(f"{DOC}: needs exactly one pair of noise figure markers")

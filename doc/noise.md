@@ -8,6 +8,11 @@ The reference clock's own jitter passes the DLL unfiltered to every phase, becau
 
 The estimate runs outside CI as `make noise`. It runs `tools/noise_estimate.py point` through signoff with the configuration `tools/noise.toml`, which adds a bench `noise` to the sign-off configuration, so the corner and its header come from signoff. It then writes the figures of that run between the markers below and draws `doc/plots/phase_noise_by_source.png` with `tools/noise_estimate.py report`.
 
+At tt both input frequencies run, which takes about 17 core-minutes (483 s at 3.2 GHz and 538 s at 2.4 GHz, 445 s and 469 s of them in the kick transient). The slow and fast corners add about 8 minutes a point, so they are not part of the target. You can run them at 3.2 GHz with
+
+    signoff sim tools/noise.toml noise --corner ss_cold,ff_hot --at fin_ghz=3.2 -j 1 --out build/noise/corners
+    python3 tools/noise_estimate.py report build/noise/tt build/noise/corners --command "make noise" --command "signoff sim tools/noise.toml noise --corner ss_cold,ff_hot --at fin_ghz=3.2 -j 1 --out build/noise/corners"
+
 The loop bandwidth and the PFD overlap are arguments of the bench command, each named with the run it comes from, because no bench reads a stored result. The bandwidths are `loop.bandwidth_mhz` of the loop bench on transistors, and the overlaps are `overlap_ps` of the model bench's phase detector deck, both from the CI run of commit 31002c2. When the loop or the pump changes, you must update both in `tools/noise.toml`.
 
 Each point prints its progress, a `note:` line with the jitter by source, and `rj_p8_fs`, `rj_ckout_fs` and `cpu_s`. It fails when a run fails, when a waveform or a noise file is missing or cannot be read, when the kicked and quiet copies lose their pairing, or when the kicks at twice the charge do not move the edges twice as far (within 20 %).
@@ -31,10 +36,10 @@ A line node carries at least 6.8 fF of drawn capacitance in band 1 besides the g
 
 ### Noise currents
 
-A `.noise` analysis without KLU runs on copies of each block, held by sources at the bias points of the kicks. Each kicked node is held by a 0 V source whose current is the noise output, so the result is the noise current into that node.
+A `.noise` analysis without KLU (which breaks it) runs on copies of each block, held by sources at the bias points of the kicks. Each kicked node is held by a 0 V source whose current is the noise output, so the result is the noise current into that node.
 
-- The line stage is copied once for each P4 kick, with its inputs, its complement output and VREG held at the quiet copy's levels at the middle of the kick.
-- The interpolator is copied once for each summing-node kick, with its own pt_bias and every tap held at the quiet copy's level.
+- One line stage, its inputs, its complement output and VREG held at the quiet copy's levels at the middle of each P4 kick in turn (`alter` steps the sources between analyses).
+- One interpolator with its own pt_bias, every tap and the complement summing node held at the quiet copy's levels at the middle of each summing-node kick in turn.
 - pt_reg is held at the lock VCTRL and VREG with its own pt_bias, and pt_cp is held at the lock VCTRL with both switches off and with both on.
 
 The noise is read at two points a decade from 100 kHz to 10 GHz. The level at 10 GHz is the fast part, device noise that folds into the band from every harmonic of the clock. The rest of the spectrum, read on the offset grid, is the slow part (flicker, and bias noise behind its decoupling). The line stage's spectrum is also fitted to S_w (1 + f_c/f) up to 10 MHz, and its corner is listed below.
@@ -68,7 +73,54 @@ The lead-in moves P0 and P8 alike, so the phase detector does not see it, and CK
 - The noise currents into OUTP and OUTN of the summing node are taken as independent. The tail current's noise, which the pair shares between them, is therefore counted on each, which overstates the interpolator's figure.
 - Supply and substrate noise, and the reference clock's jitter.
 
+## What failed
+
+The first run held one block copy for each bias point in the noise decks, and the interpolator deck ran for over 5 minutes without finishing, because every analysis carried all 24 copies. The decks now hold one copy and step its sources (see the failure note on the interpolator noise deck).
+
 ## Results
 
+The added random jitter is 0.69 to 0.81 ps RMS at P8 and 0.64 to 0.83 ps at CKOUT over the four points run. The tt point at 2.4 GHz ran at commit eec592b and the others at f72c143. Between the two, only the SPICE runner changed, to rerun a transient that stops on its time step, and no run here needed it. The line stages dominate at P8, because their low overdrive gives slow edges that integrate noise over a long window, and the interpolator's summing node dominates at CKOUT, because its 3 kΩ and 40 fF load holds a kick over the next edges. The pump and the regulator add little, since the loop low-passes the pump and the follower's pole and the loop's high-pass confine VREG.
+
 <!-- noise figures: begin -->
+
+Every figure below is an estimate from schematic kick sensitivities and `.noise`, not a jitter measured in transient. The runs:
+
+| Run folder | Command |
+|---|---|
+| `/tmp/pt/noise/final/tt` | `signoff sim tools/noise.toml noise --corner tt --at fin_ghz=2.4,3.2 -j 1 --out /tmp/pt/noise/final/tt` |
+| `/tmp/pt/noise/final/corners` | `signoff sim tools/noise.toml noise --corner ss_cold,ff_hot --at fin_ghz=3.2 -j 1 --out /tmp/pt/noise/final/corners` |
+
+| Point | Commit | Band | VCTRL (V) | VREG (V) | Loop bandwidth (MHz) | Pump overlap (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 3.2 GHz | f72c143 | 1 | 0.5386 | 0.3241 | 76.06 | 24.65 | 483 |
+| tt, 2.4 GHz | eec592b | 2 | 0.5370 | 0.3233 | 93.66 | 24.65 | 538 |
+| ss_cold, 3.2 GHz | f72c143 | 0 | 0.5682 | 0.3305 | 67.18 | 27.32 | 484 |
+| ff_hot, 3.2 GHz | f72c143 | 3 | 0.4943 | 0.3102 | 62.11 | 23.24 | 488 |
+
+RMS jitter added from 1 MHz to half the input frequency (fs):
+
+| Point | Output | line stages D1 to D8 | lead-in stages L1, L2, D0 | regulator (follower and bleeder) on VREG | pump on C_loop | interpolator summing node | Total |
+|---|---|---|---|---|---|---|---|
+| tt, 3.2 GHz | P8 | 566.0 | 359.8 | 79.2 | 148.3 |  | 691.5 |
+| tt, 3.2 GHz | CKOUT |  | 359.8 | 30.0 | 39.3 | 604.2 | 704.9 |
+| tt, 2.4 GHz | P8 | 665.3 | 433.3 | 93.6 | 154.7 |  | 814.3 |
+| tt, 2.4 GHz | CKOUT |  | 433.3 | 30.1 | 36.8 | 603.5 | 744.4 |
+| ss_cold, 3.2 GHz | P8 | 593.3 | 375.5 | 88.5 | 140.6 |  | 721.6 |
+| ss_cold, 3.2 GHz | CKOUT |  | 375.5 | 37.3 | 37.8 | 737.5 | 829.3 |
+| ff_hot, 3.2 GHz | P8 | 573.5 | 362.0 | 67.8 | 131.5 |  | 694.2 |
+| ff_hot, 3.2 GHz | CKOUT |  | 362.0 | 23.2 | 33.0 | 525.7 | 639.6 |
+
+Sensitivities and noise levels:
+
+| Point | Peak P8 shift per charge, P4 (ps/fC) | Sum of P8 shifts per charge, VREG (ps/fC) | Settled P8 shift per charge, C_loop (ps/fC) | Linearity at twice the charge (line, interp, VREG, C_loop) | Stage fast level, mean (A²/Hz) | Stage f_c, median (kHz) | Pump at half the input frequency (A²/Hz) |
+|---|---|---|---|---|---|---|---|
+| tt, 3.2 GHz | 8.487 | -1.052 | -2.507 | 1.000, 0.988, 1.001, 0.997 | 1.81e-23 | 15.9 | 7.5e-24 |
+| tt, 2.4 GHz | 8.574 | -1.085 | -3.435 | 1.000, 1.017, 1.001, 0.997 | 1.89e-23 | 14.8 | 5.82e-24 |
+| ss_cold, 3.2 GHz | 11.746 | -1.521 | -2.686 | 0.999, 1.008, 1.002, 0.997 | 1.12e-23 | 15 | 4.59e-24 |
+| ff_hot, 3.2 GHz | 6.329 | -0.648 | -2.190 | 1.000, 0.978, 1.001, 0.998 | 3.01e-23 | 20.8 | 6.62e-24 |
+
+![Phase noise by source](plots/phase_noise_by_source.png)
+
+The plot shows the point tt, 3.2 GHz of the first run, with the same figures. `tools/noise_estimate.py report` writes both.
+
 <!-- noise figures: end -->
