@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/parade_tap.toml
 
-.PHONY: all install test signoff tables rtl-synth rtl-package sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset flow clean
+.PHONY: all install test signoff tables rtl-synth rtl-package sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset flow study-wire noise clean
 
 all: test
 
@@ -38,6 +38,25 @@ sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset:
 # Route pt_ctrl and time it at the slow and the fast corner
 flow:
 	$(PYTHON) benches/flow.py $(or $(FLOW_DIR),/tmp/parade-tap-flow)
+
+# Run every bench with wire loads at wire = 2, and compare its margins with a run at wire = 1
+JOBS ?= 2
+WIRE_DIR ?= build/wire_study
+WIRE1_VALUES ?= build/signoff/parade_tap/spec/values.csv
+WIRE1_RUN ?= the last make signoff of this checkout
+WIRE2_RUN ?= make study-wire of this checkout
+study-wire: install
+	$(PYTHON) tools/wire_study.py run --out $(WIRE_DIR) -j $(JOBS)
+	$(PYTHON) tools/wire_study.py report --base $(WIRE1_VALUES) --base-run "$(WIRE1_RUN)" \
+		--doubled $(WIRE_DIR)/spec/values.csv --doubled-run "$(WIRE2_RUN)" \
+		--doc doc/wire_study.md --plot doc/plots/wire_study.png
+
+# Estimate random jitter at tt from kick sensitivities and .noise
+NOISE_DIR ?= build/noise
+noise: install
+	rm -rf $(NOISE_DIR)/tt
+	signoff sim tools/noise.toml noise --corner tt --at fin_ghz=2.4,3.2 -j 1 --out $(NOISE_DIR)/tt
+	$(PYTHON) tools/noise_estimate.py report $(NOISE_DIR)/tt --command "make noise"
 
 clean:
 	rm -rf build
