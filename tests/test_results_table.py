@@ -67,7 +67,7 @@ def test_value_given_twice_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(results_table.TableError, match="no such file"):
+    with pytest.raises(results_table.TableError, match="(?i)no such file"):
         results_table.read_values(tmp_path / "values.csv")
 
 
@@ -117,7 +117,7 @@ def test_ci_log_without_or_with_two_cpu_lines_fails(tmp_path):
     path.write_text(line + line)
     with pytest.raises(results_table.TableError, match="2 CPU lines"):
         results_table.read_ci_cpu(path)
-    with pytest.raises(results_table.TableError, match="no such file"):
+    with pytest.raises(results_table.TableError, match="(?i)no such file"):
         results_table.read_ci_cpu(tmp_path / "missing.log")
 
 

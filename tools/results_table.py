@@ -2,7 +2,6 @@
 """Results table from a sign-off run"""
 
 import argparse
-import csv
 import re
 import sys
 import tomllib
@@ -21,7 +20,6 @@ ROWS_BEGIN = "<!-- rows: begin -->"
 ROWS_END = "<!-- rows: end -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FREQUENCIES = ("2.4", "3.2")
-COLUMNS = ("row", "where", "value", "unit", "netlist")
 CI_CPU = re.compile(r"^ci: CPU used (\d+) core-minutes \(aim \d+, limit \d+\), wall (\d+) minutes\s*$")
 
 # Where a bench's figures come from, where the netlist column does not say it
@@ -39,30 +37,19 @@ class TableError(Exception):
 
 def read_values(path):
     """Rows of values.csv as (row, corner, settings, value, unit, netlist), in file order."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or tuple(header) != COLUMNS:
-            raise TableError(f"{path}: header {header} is not {','.join(COLUMNS)}")
-        values = []
-        seen = set()
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(COLUMNS):
-                raise TableError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-            row, where, value, unit, netlist = (field.strip() for field in fields)
-            corner, settings = parse_where(where, f"{path}:{number}")
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise TableError(f"{path}:{number}: value {value!r} is not a number") from None
-            key = (row, where)
-            if key in seen:
-                raise TableError(f"{path}:{number}: {row} at {where} is given twice")
-            seen.add(key)
-            values.append((row, corner, settings, number_value, unit, netlist))
+    try:
+        entries = margins.read_values(path)
+    except (margins.MarginError, OSError) as error:
+        raise TableError(str(error)) from None
+    values = []
+    seen = set()
+    for entry in entries:
+        key = (entry["row"], entry["where"])
+        if key in seen:
+            raise TableError(f"{path}: {entry['row']} at {entry['where']} is given twice")
+        seen.add(key)
+        corner, settings = parse_where(entry["where"], f"{path}: {entry['row']}")
+        values.append((entry["row"], corner, settings, entry["value"], entry["unit"], entry["netlist"]))
     if not values:
         raise TableError(f"{path}: no values")
     return values
