@@ -198,12 +198,13 @@ def run_one(study, job, out, lock, counter, total):
     with lock:
         counter[0] += 1
         print(f"crossings: start {job.case.name} {job.label} ({counter[0]} of {total})", flush=True)
+    made_at = commit()
     with open(log, "w") as stream:
         process = subprocess.Popen(command(study, job, folder), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    folder.with_name(folder.name + ".cpu").write_text(f"cpu_s = {cpu:.1f}\nexit = {process.returncode}\ncommit = {commit()}\n")
+    folder.with_name(folder.name + ".cpu").write_text(f"cpu_s = {cpu:.1f}\nexit = {process.returncode}\ncommit = {made_at}\n")
     with lock:
         print(f"crossings: done {job.case.name} {job.label}, exit {process.returncode}, {cpu:.0f} s of CPU", flush=True)
     return process.returncode
@@ -399,7 +400,7 @@ def number(value, digits=4):
 def margin_text(value):
     if value is None:
         return ""
-    return f"{value:+.0%}" if abs(value) != float("inf") else ("+inf" if value > 0 else "-inf")
+    return f"{value:+.1%}" if abs(value) != float("inf") else ("+inf" if value > 0 else "-inf")
 
 
 def table_text(study, lines, cpu, left, run_line):
@@ -435,15 +436,19 @@ def table_text(study, lines, cpu, left, run_line):
     return "\n".join(text)
 
 
-def write_doc(path, body):
-    """Replace the text between the markers of the document."""
-    path = Path(path)
-    text = path.read_text()
+def split_doc(path):
+    """The text of the document before and after its markers."""
+    text = Path(path).read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise StudyError(f"{path}: needs one {BEGIN} line and one {END} line after it")
     head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(f"{head}{BEGIN}\n<!-- written by tools/crossings.py from the runs named below -->\n{body}\n{END}{tail}")
+    return head, rest.split(END)[1]
+
+
+def write_doc(path, body):
+    """Replace the text between the markers of the document."""
+    head, tail = split_doc(path)
+    Path(path).write_text(f"{head}{BEGIN}\n<!-- written by tools/crossings.py from the runs named below -->\n{body}\n{END}{tail}")
 
 
 def commit():
@@ -485,6 +490,11 @@ def main():
             raise StudyError(f"no case {', '.join(unknown)}")
         if unknown := sorted(set(options.bench) - {bench["name"] for bench in study.benches}):
             raise StudyError(f"no bench {', '.join(unknown)} in the study")
+        # Check what the table needs before any run
+        if options.reference and not Path(options.reference).is_file():
+            raise StudyError(f"{options.reference}: no such file")
+        split_doc(options.doc)
+
         if not options.table_only:
             # Order the runs longest first
             order = {bench["name"]: index for index, bench in enumerate(study.benches)}
@@ -496,7 +506,7 @@ def main():
 
         # Write the table
         lines, cpu, left, commits = collect(study, out, options.reference)
-        made = "; ".join(f"{name} for {len(runs)} runs" if len(commits) > 1 else name for name, runs in sorted(commits.items()))
+        made = ", ".join(f"{name} ({len(runs)} runs)" if len(commits) > 1 else name for name, runs in sorted(commits.items()))
         run_line = (f"Runs in `{options.folder}` by `python3 tools/crossings.py`, on the schematic, at commit {made}"
                     + (f", judged corners from {options.reference}" if options.reference else "") + ".")
         write_doc(options.doc, table_text(study, lines, cpu, left, run_line))
