@@ -174,16 +174,17 @@ def test_every_cell_of_the_project_has_a_bench_or_a_reason():
 
 
 def test_loop_rows_share_one_point_a_run():
+    # Merge each row's own conditions under the run's --at, as signoff sim does
     study = crossings.load()
     jobs, _ = crossings.plan(study)
-    for job in [job for job in jobs if job.bench == "loop"]:
-        given = dict(zip(job.arguments[3::2], job.arguments[3::2]))
-        given = dict(word.split("=") for word in job.arguments[1:] if "=" in word)
+    loops = [job for job in jobs if job.bench == "loop"]
+    print(f"crossings: {len(loops)} loop runs")
+    for job in loops:
+        given = {key: float(value) for key, value in (word.split("=") for word in job.arguments if "=" in word)}
         points = set()
         for row in crossings.bench_rows(study, "loop").values():
-            merged = {key: str(value) for key, value in row["at"].items()} | given
-            points.add(tuple(sorted((key, float(value) if not isinstance(value, list) else None)
-                                    for key, value in merged.items())))
+            own = {key: value for key, value in row["at"].items() if not isinstance(value, list)}
+            points.add(tuple(sorted(({key: float(value) for key, value in own.items()} | given).items())))
         assert len(points) == 1, (job.case.name, job.label, points)
 
 
@@ -308,8 +309,10 @@ def test_deck_figures_and_their_judged_corner(tmp_path):
     for job in jobs:
         if job.bench == "loop":
             write_run(out, job, LOOP_VALUES.replace("3.2", f"{job.fin_ghz:g}"), LOOP_LOG.replace("3.2", f"{job.fin_ghz:g}"))
-    write_run(out, job_of(study, "ss_hot", "block_b"), "", "block_b ss_cold temp=125.0: delay_ps=31.5, other=2\n")
-    write_run(out, job_of(study, "ss_cold", "block_b"), "", "block_b ss_cold: delay_ps=27.25, other=2\n")
+    for case, delay in (("ss_hot", "31.5"), ("ss_cold", "27.25")):
+        job = job_of(study, case, "block_b")
+        write_run(out, job, "", f"block_b {case}: delay_ps={delay}, other=2, and 40 more\n")
+        deck_log(out, job, f"Note: a line\ndelay_ps = {delay}\nother = 2\nRUN_COMPLETE\n")
     lines, cpu, left, commits = crossings.collect(study, out, None)
     assert commits == {"abc1234": ["ss_hot/loop_2.4", "ss_hot/loop_3.2", "ss_fast_passives/loop_3.2", "ss_hot/block_b", "ss_cold/block_b"]}
     deck = [line for line in lines if line.bench == "block_b" and line.case == "ss_hot"]
@@ -318,16 +321,41 @@ def test_deck_figures_and_their_judged_corner(tmp_path):
     text = crossings.table_text(study, lines, cpu, left, "Run: test.")
     assert "| ss_hot | ss | 0.665 | 125 | 1.2 | 1.2 | 38 |" in text
     assert "| ss_hot | block_b | delay_ps | 31.5 | 27.25 |" in text
-    assert "the crossed row's own point" in text
+    assert "| ss_fast_passives | loop at 2.4 GHz | the crossed row's own point |" in text
+
+
+def deck_log(out, job, text):
+    path = crossings.run_folder(out, job) / "spec" / job.bench / "ss_cold_temp_125.0" / "run.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
 def test_deck_figure_not_printed_is_not_measured(tmp_path):
     study = project(tmp_path)
     job = job_of(study, "ss_hot", "block_b")
-    write_run(tmp_path / "out", job, "", "block_b ss_cold temp=125.0: delay_ps=none, other=2\n")
+    write_run(tmp_path / "out", job, "", "block_b ss_cold temp=125.0: other=2\n")
+    deck_log(tmp_path / "out", job, "other = 2\nRUN_COMPLETE\n")
     line, = crossings.deck_lines(study, job, tmp_path / "out")
     assert line.value is None
-    assert line.status.startswith("not measured")
+    assert line.status == "not measured (no line delay_ps = number)"
+
+
+def test_deck_run_that_signoff_voided_is_not_measured(tmp_path):
+    study = project(tmp_path)
+    job = job_of(study, "ss_hot", "block_b")
+    write_run(tmp_path / "out", job, "", "block_b ss_cold temp=125.0: ngspice: Error: Transient op failed; see x/run.log\n")
+    deck_log(tmp_path / "out", job, "delay_ps = 31.5\nRUN_COMPLETE\n")
+    line, = crossings.deck_lines(study, job, tmp_path / "out")
+    assert line.value is None
+    assert line.status == "not measured (ngspice: Error: Transient op failed)"
+
+
+def test_deck_without_its_log_fails(tmp_path):
+    study = project(tmp_path)
+    job = job_of(study, "ss_hot", "block_b")
+    write_run(tmp_path / "out", job, "", "block_b ss_cold temp=125.0: delay_ps=31.5\n")
+    with pytest.raises(crossings.StudyError):
+        crossings.deck_lines(study, job, tmp_path / "out")
 
 
 def test_table_goes_between_the_markers(tmp_path):

@@ -266,13 +266,17 @@ def read_log(out, job):
     return points, verdicts
 
 
-def printed_figures(summary):
-    """name=value pairs of a signoff summary line; None where the run printed none."""
+def run_fault(summary):
+    """What voided a deck's run in signoff's summary line, or None when it printed its figures."""
+    if re.match(r"^\w+=\S", summary):
+        return None
+    return summary.split("; see ")[0]
+
+
+def deck_figures(log):
+    """Every 'name = number' line of a deck's own ngspice log."""
     figures = {}
-    if "runs failed" in summary or "; see " in summary:
-        return figures
-    for word in summary.split(", "):
-        name, _, value = word.partition("=")
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", Path(log).read_text(errors="replace")):
         try:
             figures[name] = float(value)
         except ValueError:
@@ -361,13 +365,20 @@ def deck_lines(study, job, out):
     if len(points) != 1:
         raise StudyError(f"{job.case.name} {job.label}: {len(points)} points where one was asked for")
     summary = next(iter(points.values()))
-    figures = printed_figures(summary)
+    fault = run_fault(summary)
+    figures = {}
+    if fault is None:
+        logs = sorted((run_folder(out, job) / "spec" / job.bench).glob("*/run.log"))
+        if len(logs) != 1:
+            raise StudyError(f"{job.case.name} {job.label}: {len(logs)} deck logs where one was expected")
+        figures = deck_figures(logs[0])
     wanted = next(bench for bench in study.benches if bench["name"] == job.bench).get("figures", [])
     lines = []
     for name in wanted:
         value = figures.get(name)
+        reason = fault or f"no line {name} = number"
         lines.append(Line(job.case.name, job.bench, job.point, [name], "", value, "", None, None,
-                          "ran" if value is not None else f"not measured ({summary[:160]})"))
+                          "ran" if value is not None else f"not measured ({reason[:120]})"))
     return lines
 
 
@@ -430,9 +441,12 @@ def table_text(study, lines, cpu, left, run_line):
             text.append(f"| {line.case} | {line.bench} | {line.rows[0]} | {shown} | {number(line.judged)} |")
 
     if left:
-        text += ["", "| Case | Bench | Point | Not run because |", "|---|---|---|---|"]
+        grouped = {}
         for case, bench, point, reason in left:
-            text.append(f"| {case.name} | {bench} | {point} | {reason} |")
+            grouped.setdefault((case.name, reason), []).append(bench if point == "corner" else f"{bench} at {point}")
+        text += ["", "| Case | Not run | Because |", "|---|---|---|"]
+        for (case, reason), runs in grouped.items():
+            text.append(f"| {case} | {', '.join(runs)} | {reason} |")
     return "\n".join(text)
 
 
