@@ -6,7 +6,7 @@ monitor_agreement at 3.2 GHz missed the specification's 2 codes at every crossin
 
 ## Cause
 
-The same as at the judged corners (doc/failures/monitor-sampler-aperture.md): pt_sampler_n decides several picoseconds after its clock edge, and the crossing code carries that delay. The delay grows where the sampler is slowest, at the hot slow corner and at the low supply, so those two crossings miss by most.
+The likely cause is the one at the judged corners (doc/failures/monitor-sampler-aperture.md): pt_sampler_n decides several picoseconds after its clock edge, and the crossing code carries that delay. The two crossings that miss by most (ss at 125 C and the low supply) are where a StrongARM latch is expected to be slowest, but no run here measured the sampler's delay at the crossings.
 
 ## Fix
 
