@@ -103,13 +103,13 @@ def margin_text(value, limit):
 
 
 def moved(pairs, limits):
-    """(row, point, change of margin in points of a percent) where both runs gave a figure."""
+    """(row, point, change of margin in points of a percent) where both runs gave a figure, stretch rows left out."""
     changes = []
     for row, point, first, second in pairs:
         if first is None or second is None:
             continue
         limit = limits[row]
-        if is_zero(limit):
+        if is_zero(limit) or limit["stretch"]:
             continue
         change = 100 * (share(second, limit) - share(first, limit))
         changes.append((row, point, change))
@@ -147,14 +147,19 @@ def plot(changes, path, title, count=10):
 
     if not changes:
         raise StudyError("no margin to plot")
-    largest = sorted(changes, key=lambda item: abs(item[2]), reverse=True)[:count][::-1]
-    figure, axes = plt.subplots(figsize=(6.4, 0.32 * len(largest) + 1.2), dpi=100)
+    # Keep the point of each row that moved most
+    by_row = {}
+    for row, point, change in changes:
+        if row not in by_row or abs(change) > abs(by_row[row][2]):
+            by_row[row] = (row, point, change)
+    largest = sorted(by_row.values(), key=lambda item: abs(item[2]), reverse=True)[:count][::-1]
+    figure, axes = plt.subplots(figsize=(7.2, 0.34 * len(largest) + 1.4), dpi=100)
     axes.barh(range(len(largest)), [item[2] for item in largest],
               color=["tab:red" if item[2] < 0 else "tab:green" for item in largest])
     axes.set_yticks(range(len(largest)), [f"{row}, {point}" for row, point, _ in largest], fontsize=7)
     axes.axvline(0, color="black", linewidth=0.8)
-    axes.set_xlabel("margin moved by doubling the wire loads (points of a percent of the limit)")
-    axes.set_title(title, fontsize=9)
+    axes.set_xlabel("margin moved at wire = 2 (points of a percent of the limit)", fontsize=8)
+    axes.set_title(title, fontsize=8, wrap=True)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
