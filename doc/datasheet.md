@@ -183,6 +183,12 @@ The model (doc/model.md) is fitted at each corner from the block decks and close
 
 pt_ctrl goes through the stock OpenROAD flow on the asap7 platform with CLKDIV at 400 MHz, repaired and timed at the slow and fast Liberty corners with a 5 % derate (doc/flow.md). Its slack and routing figures are in the results table of the README.
 
+## Doubled wire loads
+
+No analog block is drawn on ASAP7, so the wire loads of the schematic are estimates (0.15 fF a net and 1 fF a tap line, times `wire`). The wire study runs every bench that carries them with `wire = 2` and compares each row's margin with the sign-off run at `wire = 1` (doc/wire_study.md, run /tmp/pt/wire/run1 of df97932 against CI 31002c2, schematic). Doubling the loads costs loop_bandwidth_low at ff_hot and 3.2 GHz (58.96 MHz against 60 MHz) and monitor_agreement at tt and ff_hot at 2.4 GHz (2.29 and 2.47 codes). It gains band_overlap at ff_hot (10.25 %) and 0.5 to 0.9 ps of interpolator INL. The static phase error and the locked spacing error grow by about 1.2 ps and stay met. `make study-wire` runs the study again.
+
+![Margins that moved most at wire = 2](plots/wire_study.png)
+
 ## Random jitter
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter of parade-tap is an estimate, not a measurement. The edge shift that a small charge causes is simulated in a transient of the line at lock (24 kicks across the cycle on a line node and on the interpolator's summing node, and kicks on VREG and C_loop), the noise current into each node is simulated with `.noise` on a copy of the block held at the bias points of those kicks, and the two are combined with the loop's first-order high-pass at the bandwidth that the loop bench measured (doc/noise.md).
