@@ -2,7 +2,7 @@
 
 ## What failed
 
-The model bench put the loop bandwidth far outside the specification's 60 to 120 MHz at both temperature crossings. At ss models, 0.665 V and 125 C it gave 24.6 to 40.4 MHz over the input range (model_bandwidth_low missed), and at ff models, 0.735 V and -40 C it gave 184.3 to 251.4 MHz (model_bandwidth_high missed). The judged corners give 63.8 to 105.4 MHz in CI 31002c2. Runs: `python3 tools/crossings.py /tmp/pt/crossings/study2 -j 3`, ss_hot/model and ff_cold/model.
+The model bench put the loop bandwidth far outside the specification's 60 to 120 MHz at both temperature crossings. At ss models, 0.665 V and 125 C it gave 24.6 to 40.4 MHz over the input range (model_bandwidth_low missed), and at ff models, 0.735 V and -40 C it gave 184.3 to 251.4 MHz (model_bandwidth_high missed). The judged corners give 63.8 to 105.4 MHz in CI 31002c2. Runs: `python3 tools/crossings.py /tmp/pt/crossings/study2 -j 3`, ss_hot/model and ff_cold/model. The transistor loop agrees. At ss and 125 C it gave 24.02 and 26.27 MHz at 2.4 and 3.2 GHz and did not lock by the bench's rule, since D - T still moved -0.79 to +0.27 ps and -2.68 to -0.82 ps over the last 20 periods (lock_all missed). At ff and -40 C it locked at both rates, with 329.5 MHz at 3.2 GHz and a step response at 2.4 GHz that rang (+8.61, +9.53, +5.79, +2.21, -0.20, -0.86 ps), too fast to fit. Runs ss_hot/loop_2.4, ss_hot/loop_3.2, ff_cold/loop_2.4 and ff_cold/loop_3.2 of the same folder.
 
 ## Cause
 
