@@ -79,5 +79,5 @@ def test_benches_without_wire_loads_are_named():
 
 
 def test_document_needs_its_markers():
-    with pytest.raises(wire_study.StudyError):
-        wire_study.replace_block("no markers here", "table\n")
+    with pytest.raises(wire_study.TableError):
+        wire_study.replace_block("no markers here", "table\n", wire_study.BEGIN, wire_study.END)

@@ -10,7 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
+sys.path.insert(0, str(ROOT / "tools"))
+
 from parade_tap import margins  # noqa: E402
+from results_table import TableError, replace_block  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "parade_tap.toml"
 BEGIN = "<!-- wire study: begin -->"
@@ -165,14 +168,6 @@ def plot(changes, path, title, count=10):
     plt.close(figure)
 
 
-def replace_block(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise StudyError(f"the document must hold one {BEGIN} and one {END} after it")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{block}{END}{tail}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -202,11 +197,11 @@ def main(argv=None):
         pairs = pair(margins.read_values(args.base), margins.read_values(args.doubled))
         block = report(pairs, limits, args.base_run, args.doubled_run, left)
         doc = Path(args.doc)
-        doc.write_text(replace_block(doc.read_text(), block))
+        doc.write_text(replace_block(doc.read_text(), block, BEGIN, END))
         print(f"wire_study: wrote {len(pairs)} points into {doc}")
         plot(moved(pairs, limits), args.plot, f"Wire study, {args.doubled_run} against {args.base_run} (schematic)")
         print(f"wire_study: drew {args.plot}")
-    except (StudyError, margins.MarginError, OSError) as error:
+    except (StudyError, TableError, margins.MarginError, OSError) as error:
         print(f"wire_study: {error}", file=sys.stderr)
         return 1
     return 0
