@@ -24,8 +24,8 @@ END = "<!-- crossings table end -->"
 CONDITIONS = ("vdd", "temp", "rspread", "cspread")
 SOURCES = ("spice", "benches", "model", "python", "rtl", "signoff")
 PASSIVES = ("rspread", "cspread")
-DECK_PASSIVES = ("signoff sim refuses --at rspread and cspread on a deck whose own lines name neither, "
-                 "though its cells use both, so the model bench's fit runs this deck at this case")
+DECK_PASSIVES = ("signoff sim refuses --at cspread on a deck whose own lines never name it, though its cells use it, "
+                 "so the model bench's fit runs this deck at this case")
 
 
 class StudyError(Exception):

@@ -2,7 +2,7 @@
 
 ## What failed
 
-monitor_agreement at 3.2 GHz missed the specification's 2 codes at every crossing where the monitor bench ran: 3.797 codes at ss and 125 C, 3.218 codes at ff_hot with VDD at 0.665 V, 2.678 codes at ss_cold with both passive spreads at 0.8 and 2.368 codes at ff_hot with both at 1.2, against 2.153 and 2.697 codes at ss_cold and ff_hot in CI 31002c2. Runs: `python3 tools/crossings.py /tmp/pt/crossings/study2 -j 3`, CASE/monitor_3.2.
+monitor_agreement at 3.2 GHz missed the specification's 2 codes at four of the five crossings: 3.797 codes at ss and 125 C, 3.218 codes at ff_hot with VDD at 0.665 V, 2.678 codes at ss_cold with both passive spreads at 0.8 and 2.368 codes at ff_hot with both at 1.2, against 2.153 and 2.697 codes at ss_cold and ff_hot in CI 31002c2. At ff and -40 C it gave 1.248 codes and met the row. Runs: `python3 tools/crossings.py /tmp/pt/crossings/study2 -j 3`, CASE/monitor_3.2.
 
 ## Cause
 
