@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/parade_tap.toml
 
-.PHONY: all install test signoff tables rtl-synth rtl-package sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset flow study-wire noise clean
+.PHONY: all install test signoff tables rtl-synth rtl-package sim-tuning sim-loop sim-divider sim-model sim-logic sim-reset flow study-wire crossings noise clean
 
 all: test
 
@@ -50,6 +50,12 @@ study-wire: install
 	$(PYTHON) tools/wire_study.py report --base $(WIRE1_VALUES) --base-run "$(WIRE1_RUN)" \
 		--doubled $(WIRE_DIR)/spec/values.csv --doubled-run "$(WIRE2_RUN)" \
 		--doc doc/wire_study.md --plot doc/plots/wire_study.png
+
+# Run each block's shortest bench at the corner crossings, and write the tables into doc/crossings.md
+CROSSINGS_DIR ?= build/crossings
+CROSSINGS_REFERENCE ?= build/signoff/parade_tap/spec/values.csv
+crossings: install
+	$(PYTHON) tools/crossings.py $(CROSSINGS_DIR) -j $(JOBS) --reference $(CROSSINGS_REFERENCE)
 
 # Estimate random jitter at tt from kick sensitivities and .noise
 NOISE_DIR ?= build/noise
