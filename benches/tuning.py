@@ -272,6 +272,12 @@ def run_band(env, band, steps, netlist_text):
               f"D {min(delays) * 1e12:.0f} to {max(delays) * 1e12:.0f} ps", flush=True)
     else:
         print(f"{name}: no step measured at {F_CLOCK / 1e9:.1f} GHz", flush=True)
+
+    # Say where the line squeezed its pulses
+    good = len(running(rows))
+    if good < len(rows) and rows[good][4] is not None:
+        print(f"{name}: at {rows[good][0]:.4f} V the P8 edges were spaced {rows[good][4]:.2f} times their launch "
+              f"spacing, so the band is taken on slower clocks from there down", flush=True)
     return rows
 
 
@@ -534,8 +540,11 @@ def main():
         first, last = measured[0][0], measured[-1][0]
         span = f"at {first:.4f} V" if len(measured) == 1 else f"from {first:.4f} V down to {last:.4f} V"
         clocks = ", ".join(f"{row[3] / 1e9:.3f}" for row in measured)
+        good = len(running(rows[band]))
         reason = (f"its line passes no settled edge pair on the {F_CLOCK / 1e9:.1f} GHz clock there"
-                  if len(running(rows[band])) < len(rows[band]) else "its 2.4 GHz sweep ended above it")
+                  if good < len(rows[band]) else "its 2.4 GHz sweep ended above it")
+        if good < len(rows[band]) and rows[band][good][4] is not None:
+            reason = f"its line squeezes the pulses of the {F_CLOCK / 1e9:.1f} GHz clock there"
         print(f"note: band {band} {span} was measured with VCTRL held and the follower live, each step on a clock "
               f"of its own predicted delay ({clocks} GHz), because {reason}")
     if top in stopped and curves[top][1][0] >= longest:

@@ -82,6 +82,75 @@ def test_step_delays_reject_short_waveform():
         tuning.step_delays(wave, [0.64, 0.6, 0.55], DWELL, START, SETTLE)
 
 
+def clocked_wave(rise_delays, fall_delays):
+    """P0, P8 and VREG of the bench's staircase on the 2.4 GHz clock, with a rise and a fall delay per step."""
+    period = 1 / bench.F_CLOCK
+    stop = bench.START + (len(rise_delays) - 1) * bench.DWELL
+    t = time_axis(stop + 1 * PS, 1 * PS)
+    rises = np.arange(100 * PS, stop, period)
+    falls = rises + period / 2
+
+    def arrivals(launches, delays):
+        step = np.clip(np.ceil((launches - bench.START) / bench.DWELL).astype(int), 0, len(delays) - 1)
+        return launches + np.array(delays)[step]
+
+    p0 = pulse_train(t, rises, falls)
+    p8 = pulse_train(t, arrivals(rises, rise_delays), arrivals(falls, fall_delays))
+    return {"time": t, "v(xcore.p0)": 0.3 * p0, "v(xcore.n0)": 0.3 * (1 - p0),
+            "v(xcore.p8)": p8, "v(xcore.n8)": 1 - p8, "v(vreg)": np.full_like(t, 0.3)}
+
+
+def clocked_rows(rise_delays, fall_delays):
+    levels = [0.605, 0.57, 0.535, 0.5][:len(rise_delays)]
+    wave = clocked_wave(rise_delays, fall_delays)
+    return tuning.step_delays(wave, levels, bench.DWELL, bench.START, bench.SETTLE)
+
+
+def test_step_delays_keep_steps_longer_than_the_period():
+    print("reading steps of 0.5 to 1.6 periods on the 2.4 GHz clock", flush=True)
+    delays = [200 * PS, 350 * PS, 580 * PS, 650 * PS]
+    rows = clocked_rows(delays, delays)
+    assert [row[2] for row in rows] == pytest.approx(delays, abs=0.05 * PS)
+    assert [row[4] for row in rows] == pytest.approx([1, 1, 1, 1], abs=1e-3)
+    assert bench.running(rows) == rows
+
+
+def test_step_delays_send_a_squeezed_step_to_the_slow_clocks():
+    print("reading a step whose falls arrive 146 ps late against its rises", flush=True)
+    rows = clocked_rows([500 * PS, 570 * PS, 560 * PS, 700 * PS], [500 * PS, 570 * PS, 706 * PS, 700 * PS])
+    assert [row[3] for row in rows] == [True, True, False, True]
+    assert abs(rows[2][4] - 1) == pytest.approx(146 * PS * 2 * bench.F_CLOCK, abs=1e-3)
+    good = bench.running(rows)
+    assert good == rows[:2]
+    assert [row[0] for row in rows if row[0] < good[-1][0] - 1e-9] == [0.535, 0.5]
+
+
+@pytest.mark.parametrize("shift, kept", [(-54 * PS, False), (-50 * PS, True), (50 * PS, True), (54 * PS, False)])
+def test_step_delays_spacing_boundary(shift, kept):
+    print(f"reading a step whose falls arrive {shift / PS:+.0f} ps against its rises", flush=True)
+    rows = clocked_rows([300 * PS, 350 * PS], [300 * PS, 350 * PS + shift])
+    assert abs(rows[1][4] - 1) == pytest.approx(abs(shift) * 2 * bench.F_CLOCK, abs=1e-3)
+    assert rows[1][3] is kept
+    assert len(bench.running(rows)) == (2 if kept else 1)
+
+
+@pytest.mark.parametrize("launches, arrivals", [
+    ([0, 200e-12], [300e-12]),
+    ([200e-12, 0], [500e-12, 300e-12]),
+    ([0, 200e-12], [300e-12, float("nan")]),
+    (None, [300e-12]),
+    (["a", "b"], [300e-12, 500e-12]),
+])
+def test_spacing_ratios_reject_garbled_edges(launches, arrivals):
+    with pytest.raises(ValueError):
+        tuning.spacing_ratios(launches, arrivals)
+
+
+def test_spacing_ratios_of_a_squeezed_pulse():
+    ratios = tuning.spacing_ratios([0, 200e-12, 400e-12], [500e-12, 560e-12, 900e-12])
+    assert ratios == pytest.approx([1.0, 0.3, 1.7])
+
+
 def test_paired_delays_in_order():
     wave = line_wave([120 * PS, 120 * PS], [0.4, 0.4], [1, 1])
     p0, p8 = tuning.paired_delays(wave["time"], wave, "rise")

@@ -10,6 +10,12 @@ P0 = ("v(xcore.p0)", "v(xcore.n0)")
 P8 = ("v(xcore.p8)", "v(xcore.n8)")
 VREG = "v(vreg)"
 
+# A step is read on the fixed clock only while every settled arrival keeps the spacing of its launch from the
+# edge before within this share. Where the line squeezes its pulses, the delay of an edge depends on the edge
+# before, and at ss and 125 C band 3 read 568 ps with its P8 edges 61 ps apart where they were launched 202 ps
+# apart. Settled steps at the judged corners kept their spacing within 5 %, up to 1.69 periods of delay.
+SPACING_TOLERANCE = 0.25
+
 
 def signals(wave, names):
     if not isinstance(wave, dict):
@@ -28,11 +34,27 @@ def paired_delays(t, wave, edge):
     return p0[:count], p8[:count]
 
 
+def spacing_ratios(launches, arrivals):
+    """Spacing of each arrival from the one before over that of its launch, the first edge taken as 1.
+
+    launches and arrivals hold the P0 and P8 edges of both directions, paired and in launch order.
+    """
+    launches = measure.as_vector(launches, "launches")
+    arrivals = measure.as_vector(arrivals, "arrivals")
+    if launches.size != arrivals.size:
+        raise ValueError(f"{launches.size} launches, {arrivals.size} arrivals")
+    if np.any(np.diff(launches) <= 0):
+        raise ValueError("the launches are not in order")
+    return np.concatenate([[1.0], np.diff(arrivals) / np.diff(launches)])
+
+
 def step_delays(wave, steps, dwell, start, settle):
     """Line delay and VREG at each step, None from the first step where the line stops.
 
-    Step 0 lasts until start and every later step lasts dwell. Each row is (VCTRL, VREG, delay,
-    settled), where settled is False when no edge pair fits in the step after settle.
+    Step 0 lasts until start and every later step lasts dwell. Each row is (VCTRL, VREG, delay, settled,
+    spacing). settled is False when no edge pair fits in the step after settle, or when an arrival of a
+    settled pair is spaced from the one before by more than SPACING_TOLERANCE away from its launch.
+    spacing is the ratio furthest from 1 among the settled pairs, or None.
     """
     (vreg,) = signals(wave, (VREG,))
     t = wave["time"]
@@ -45,6 +67,13 @@ def step_delays(wave, steps, dwell, start, settle):
     pairs = [paired_delays(t, wave, edge) for edge in ("rise", "fall")]
     p0_all = measure.diff_crossings(t, *signals(wave, P0), "both")
     p8_all = measure.crossings(t, swing, 0.0, "both")
+
+    # Order the pairs of both directions by launch
+    launches = np.concatenate([p0 for p0, _ in pairs])
+    arrivals = np.concatenate([p8 for _, p8 in pairs])
+    order = np.argsort(launches)
+    launches, arrivals = launches[order], arrivals[order]
+    ratios = spacing_ratios(launches, arrivals) if launches.size else launches
 
     results = []
     running = True
@@ -63,15 +92,16 @@ def step_delays(wave, steps, dwell, start, settle):
         if running and np.ptp(swing[held]) < level:
             running = False
         if not running:
-            results.append((v, level, None, False))
+            results.append((v, level, None, False, None))
             continue
 
         # Take pairs launched after settling and arrived within the step
-        delays, settled = [], True
-        for p0, p8 in pairs:
-            inside = (p0 >= begin + settle) & (p8 <= end)
-            delays += list(p8[inside] - p0[inside])
-        if not delays:
+        inside = (launches >= begin + settle) & (arrivals <= end)
+        delays, settled, spacing = list(arrivals[inside] - launches[inside]), True, None
+        if delays:
+            spacing = float(ratios[inside][np.argmax(np.abs(ratios[inside] - 1))])
+            settled = abs(spacing - 1) <= SPACING_TOLERANCE
+        else:
             # A delay longer than the step has no settled pair, so the last arrival is taken
             settled = False
             for p0, p8 in pairs:
@@ -80,7 +110,7 @@ def step_delays(wave, steps, dwell, start, settle):
                     delays.append(p8[arrived[-1]] - p0[arrived[-1]])
         if not delays:
             running = False
-            results.append((v, level, None, False))
+            results.append((v, level, None, False, None))
             continue
         delay = float(np.median(delays))
 
@@ -89,9 +119,9 @@ def step_delays(wave, steps, dwell, start, settle):
         arrived = np.count_nonzero((p8_all >= begin + settle) & (p8_all <= end))
         if abs(launched - arrived) > 1:
             running = False
-            results.append((v, level, None, False))
+            results.append((v, level, None, False, None))
             continue
-        results.append((v, level, delay, settled))
+        results.append((v, level, delay, settled, spacing))
     return results
 
 
