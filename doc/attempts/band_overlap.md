@@ -8,7 +8,7 @@ Each band is first swept down its window on the 2.4 GHz clock, with the follower
 
 The follower is then fitted on every step that passed a settled edge pair, with V_GS = a_band + b ln(VREG), one offset a band and one slope for all four. VL is the highest VCTRL at which a band reaches VREG_LO, read on its running steps where they get there and on the fit otherwise (failure note "Tuning window low end read where the line had stopped"). Band 3's RAILLO point is read the same way.
 
-Where a band's line passes no settled edge pair on the 2.4 GHz clock, the remaining steps of its window are measured on a slower clock. VREG is held by a source at the value that the follower fit gives for that VCTRL on the 2.4 GHz clock, so the curve stays referred to the 2.4 GHz line current, and no follower has to settle after a step. One clock serves all the held steps of a band, with a period 1.25 times the longest delay predicted among them, so that each stage has time to switch, as it does at a lock point. VREG steps 40 ps before a clock edge, and the step lasts until the edge after that one has arrived. Delays are predicted from the band's own steps and, below them, from the band below scaled to its lowest step. Band 3 is held down to VL and below it only while its delay is still shorter than the longest delay of band 2's accepted window, which is all that the overlap needs. The bench prints a note naming each band and range measured on a slower clock, its clock, and the reason. Since commit 969c16c such steps hold VCTRL with the follower live instead (section "Slow steps on the live follower").
+Where a band's line passes no settled edge pair on the 2.4 GHz clock, the remaining steps of its window are measured on a slower clock. A 2.4 GHz step counts as such a step where an arrival is spaced from the edge before more than 25 % closer or further than its launch (failure note "Tuning bench reads band 3 on the fixed clock at ss and 125 C"). VREG is held by a source at the value that the follower fit gives for that VCTRL on the 2.4 GHz clock, so the curve stays referred to the 2.4 GHz line current, and no follower has to settle after a step. One clock serves all the held steps of a band, with a period 1.25 times the longest delay predicted among them, so that each stage has time to switch, as it does at a lock point. VREG steps 40 ps before a clock edge, and the step lasts until the edge after that one has arrived. Delays are predicted from the band's own steps and, below them, from the band below scaled to its lowest step. Band 3 is held down to VL and below it only while its delay is still shorter than the longest delay of band 2's accepted window, which is all that the overlap needs. The bench prints a note naming each band and range measured on a slower clock, its clock, and the reason. Since commit 969c16c such steps hold VCTRL with the follower live instead (section "Slow steps on the live follower").
 
 You can run the bench at one corner with:
 
