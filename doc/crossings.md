@@ -57,20 +57,20 @@ The driver writes the tables below between the marker comments. A row's limit co
 
 <!-- crossings table begin -->
 <!-- written by tools/crossings.py from the runs named below -->
-Runs in `/tmp/pt/crossings/study2` by `python3 tools/crossings.py`, on the schematic, at commit 04ac616 (1 runs), 084d47a (49 runs), 29f21a3 (3 runs), 33458bf (3 runs), 450d64e (1 runs), 4cec466 (1 runs), 792cdc4 (3 runs), 9d45a24 (2 runs), f72c143 (1 runs), f72c143+ (5 runs), judged corners from /tmp/ci6/main/build/signoff/parade_tap/spec/values.csv.
+Runs in `/tmp/pt/crossings/study2` by `python3 tools/crossings.py`, on the schematic, at commit 036394e (1 runs), 084d47a (46 runs), 0df900f (5 runs), 29f21a3 (3 runs), 33458bf (2 runs), 450d64e (1 runs), 4cec466 (1 runs), 792cdc4 (3 runs), 9d45a24 (2 runs), f72c143 (1 runs), f72c143+ (4 runs), judged corners from /tmp/ci6/main/build/signoff/parade_tap/spec/values.csv.
 
 | Case | Process | VDD (V) | Temp (°C) | rspread | cspread | CPU (s) |
 |---|---|---|---|---|---|---|
-| ss_hot | ss | 0.665 | 125 | 1.2 | 1.2 | 1245 |
-| ff_cold | ff | 0.735 | -40 | 0.8 | 0.8 | 1805 |
-| ff_hot_low_supply | ff | 0.665 | 125 | 0.8 | 0.8 | 1221 |
-| ss_cold_fast_passives | ss | 0.665 | -40 | 0.8 | 0.8 | 801 |
-| ff_hot_slow_passives | ff | 0.735 | 125 | 1.2 | 1.2 | 1026 |
+| ss_hot | ss | 0.665 | 125 | 1.2 | 1.2 | 1285 |
+| ff_cold | ff | 0.735 | -40 | 0.8 | 0.8 | 1854 |
+| ff_hot_low_supply | ff | 0.665 | 125 | 0.8 | 0.8 | 1254 |
+| ss_cold_fast_passives | ss | 0.665 | -40 | 0.8 | 0.8 | 816 |
+| ff_hot_slow_passives | ff | 0.735 | 125 | 1.2 | 1.2 | 1047 |
 | tt | tt | 0.7 | 25 | 1 | 1 | 28 |
 | ss_cold | ss | 0.665 | -40 | 1.2 | 1.2 | 27 |
 | ff_hot | ff | 0.735 | 125 | 0.8 | 0.8 | 24 |
 
-The study took 6175 s of CPU (1.72 core-hours).
+The study took 6336 s of CPU (1.76 core-hours).
 
 | Case | Bench | Point | Rows | Limit | Figure | Unit | Margin | At the judged corner | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -114,9 +114,9 @@ The study took 6175 s of CPU (1.72 core-hours).
 | ff_hot_slow_passives | loop | 2.4 GHz | phase_spacing_locked | at most 4 | 1.24 | ps | +69.0% | 1.815 | met |
 | ff_hot_slow_passives | loop | 2.4 GHz | loop_bandwidth_low, loop_bandwidth_high, loop_bandwidth_crossed_fast, loop_bandwidth_crossed_slow | 60 to 120 | 27.76 | MHz | -53.7% | 100.7 | missed |
 | ff_hot_slow_passives | loop | 2.4 GHz | model_agreement | at most 20 | 169.1 | % | -745.5% | 135.9 | missed |
-| ss_hot | tuning | corner | range_low | at most 2.4 |  | GHz |  | 0.3722 | not measured |
-| ss_hot | tuning | corner | range_high | at least 3.2 |  | GHz |  | 4.471 | not measured |
-| ss_hot | tuning | corner | band_overlap | at least 10 |  | % |  | 34.92 | not measured |
+| ss_hot | tuning | corner | range_low | at most 2.4 | 0.9528 | GHz | +60.3% | 0.3722 | met |
+| ss_hot | tuning | corner | range_high | at least 3.2 | 5.849 | GHz | +82.8% | 4.471 | met |
+| ss_hot | tuning | corner | band_overlap | at least 10 | -1.01 | % | -110.1% | 34.92 | missed |
 | ff_cold | tuning | corner | range_low | at most 2.4 | 0.8681 | GHz | +63.8% | 2.129 | met |
 | ff_cold | tuning | corner | range_high | at least 3.2 | 12.47 | GHz | +289.7% | 12.92 | met |
 | ff_cold | tuning | corner | band_overlap | at least 10 | 27 | % | +170.0% | 6.28 | met |
@@ -139,31 +139,31 @@ The study took 6175 s of CPU (1.72 core-hours).
 | ss_cold_fast_passives | monitor | 3.2 GHz | monitor_agreement_stretch | at most 1 | 2.678 | codes | -167.8% | 2.153 | missed (stretch) |
 | ff_hot_slow_passives | monitor | 3.2 GHz | monitor_agreement | at most 2 | 2.368 | codes | -18.4% | 2.697 | missed |
 | ff_hot_slow_passives | monitor | 3.2 GHz | monitor_agreement_stretch | at most 1 | 2.368 | codes | -136.8% | 2.697 | missed (stretch) |
-| ss_hot | model | corner | lock_time | at most 2 | 0.7433 | us | +62.8% | 0.5167 | met |
+| ss_hot | model | corner | lock_time, lock_time_cold_fast | at most 2 | 0.7433 | us | +62.8% | 0.5167 | met |
 | ss_hot | model | corner | harmonic_locks | at most 0 | 0 |  | +0.0% | 0 | met |
 | ss_hot | model | corner | start_cases | at least 48 | 81 |  | +68.8% | 74 | met |
-| ss_hot | model | corner | model_bandwidth_low | at least 60 | 24.57 | MHz | -59.1% | 63.81 | missed |
-| ss_hot | model | corner | model_bandwidth_high, model_bandwidth_high_typical | at most 120 | 40.45 | MHz | +66.3% | 99.87 | met |
-| ff_cold | model | corner | lock_time | at most 2 |  | us |  | 0.7433 | not measured |
+| ss_hot | model | corner | model_bandwidth_low, model_bandwidth_hot_slow | at least 60 | 24.57 | MHz | -59.1% | 63.81 | missed |
+| ss_hot | model | corner | model_bandwidth_high, model_bandwidth_high_typical, model_bandwidth_cold_fast | at most 120 | 40.45 | MHz | +66.3% | 99.87 | met |
+| ff_cold | model | corner | lock_time, lock_time_cold_fast | at most 2 |  | us |  | 0.7433 | not measured |
 | ff_cold | model | corner | harmonic_locks | at most 0 | 0 |  | +0.0% | 0 | met |
 | ff_cold | model | corner | start_cases | at least 48 | 82 |  | +70.8% | 97 | met |
-| ff_cold | model | corner | model_bandwidth_low | at least 60 | 184.3 | MHz | +207.2% | 77.09 | met |
-| ff_cold | model | corner | model_bandwidth_high, model_bandwidth_high_typical | at most 120 | 251.4 | MHz | -109.5% | 105.4 | missed |
-| ff_hot_low_supply | model | corner | lock_time | at most 2 | 0.7433 | us | +62.8% | 0.7433 | met |
+| ff_cold | model | corner | model_bandwidth_low, model_bandwidth_hot_slow | at least 60 | 184.3 | MHz | +207.2% | 77.09 | met |
+| ff_cold | model | corner | model_bandwidth_high, model_bandwidth_high_typical, model_bandwidth_cold_fast | at most 120 | 251.4 | MHz | -109.5% | 105.4 | missed |
+| ff_hot_low_supply | model | corner | lock_time, lock_time_cold_fast | at most 2 | 0.7433 | us | +62.8% | 0.7433 | met |
 | ff_hot_low_supply | model | corner | harmonic_locks | at most 0 | 0 |  | +0.0% | 0 | met |
 | ff_hot_low_supply | model | corner | start_cases | at least 48 | 97 |  | +102.1% | 97 | met |
-| ff_hot_low_supply | model | corner | model_bandwidth_low | at least 60 | 75.54 | MHz | +25.9% | 77.09 | met |
-| ff_hot_low_supply | model | corner | model_bandwidth_high, model_bandwidth_high_typical | at most 120 | 100.7 | MHz | +16.1% | 105.4 | met |
-| ss_cold_fast_passives | model | corner | lock_time | at most 2 | 0.5033 | us | +74.8% | 0.5167 | met |
+| ff_hot_low_supply | model | corner | model_bandwidth_low, model_bandwidth_hot_slow | at least 60 | 75.54 | MHz | +25.9% | 77.09 | met |
+| ff_hot_low_supply | model | corner | model_bandwidth_high, model_bandwidth_high_typical, model_bandwidth_cold_fast | at most 120 | 100.7 | MHz | +16.1% | 105.4 | met |
+| ss_cold_fast_passives | model | corner | lock_time, lock_time_cold_fast | at most 2 | 0.5033 | us | +74.8% | 0.5167 | met |
 | ss_cold_fast_passives | model | corner | harmonic_locks | at most 0 | 0 |  | +0.0% | 0 | met |
 | ss_cold_fast_passives | model | corner | start_cases | at least 48 | 70 |  | +45.8% | 74 | met |
-| ss_cold_fast_passives | model | corner | model_bandwidth_low | at least 60 | 226.5 | MHz | +277.5% | 63.81 | met |
-| ss_cold_fast_passives | model | corner | model_bandwidth_high, model_bandwidth_high_typical | at most 120 | 332 | MHz | -176.7% | 99.87 | missed |
-| ff_hot_slow_passives | model | corner | lock_time | at most 2 | 0.7433 | us | +62.8% | 0.7433 | met |
+| ss_cold_fast_passives | model | corner | model_bandwidth_low, model_bandwidth_hot_slow | at least 60 | 226.5 | MHz | +277.5% | 63.81 | met |
+| ss_cold_fast_passives | model | corner | model_bandwidth_high, model_bandwidth_high_typical, model_bandwidth_cold_fast | at most 120 | 332 | MHz | -176.7% | 99.87 | missed |
+| ff_hot_slow_passives | model | corner | lock_time, lock_time_cold_fast | at most 2 | 0.7433 | us | +62.8% | 0.7433 | met |
 | ff_hot_slow_passives | model | corner | harmonic_locks | at most 0 | 0 |  | +0.0% | 0 | met |
 | ff_hot_slow_passives | model | corner | start_cases | at least 48 | 95 |  | +97.9% | 97 | met |
-| ff_hot_slow_passives | model | corner | model_bandwidth_low | at least 60 | 23.84 | MHz | -60.3% | 77.09 | missed |
-| ff_hot_slow_passives | model | corner | model_bandwidth_high, model_bandwidth_high_typical | at most 120 | 32.09 | MHz | +73.3% | 105.4 | met |
+| ff_hot_slow_passives | model | corner | model_bandwidth_low, model_bandwidth_hot_slow | at least 60 | 23.84 | MHz | -60.3% | 77.09 | missed |
+| ff_hot_slow_passives | model | corner | model_bandwidth_high, model_bandwidth_high_typical, model_bandwidth_cold_fast | at most 120 | 32.09 | MHz | +73.3% | 105.4 | met |
 | ss_hot | divider | 2.4 GHz | divide_ratio_low, divide_ratio_high | 8 | 8 |  | +0.0% | 8 | met |
 | ss_hot | divider | 3.2 GHz | divide_ratio_low, divide_ratio_high | 8 | 8 |  | +0.0% | 8 | met |
 | ff_cold | divider | 2.4 GHz | divide_ratio_low, divide_ratio_high | 8 | 8 |  | +0.0% | 8 | met |
@@ -262,7 +262,7 @@ The divider met its rows at every crossing, the monitor met its row at ff_cold (
 | Case | What missed or stopped | Note |
 |---|---|---|
 | ss_hot | the loop did not lock at 2.4 or 3.2 GHz, at 24.02 and 26.27 MHz, and the model gave 24.6 to 40.4 MHz | loop-gain-temperature-crossings.md |
-| ss_hot | the tuning bench stopped on band 3, read on the fixed clock | tuning-band3-ss-hot.md |
+| ss_hot | band_overlap -1.01 %, between bands 0 and 1 (the tuning bench first stopped on band 3 read on the fixed clock, which the bench now hands to its slow clocks) | band-overlap-ss-hot.md, tuning-band3-ss-hot.md |
 | ss_hot | monitor_agreement, 3.797 codes | monitor-agreement-crossings.md |
 | ff_cold | the loop locked, but at 329.5 MHz at 3.2 GHz and ringing at 2.4 GHz, and the model gave 184.3 to 251.4 MHz | loop-gain-temperature-crossings.md |
 | ff_cold | every search start of the model ended in CAL_FAIL, so lock_time has no figure | model-search-cal-fail-ff-cold.md |
@@ -282,6 +282,7 @@ Three changes were made while the study ran, each where a bench, not the circuit
 - The cloop deck's preset transients run 8 ns in place of 5 ns (cloop-preset-window-ss-hot.md).
 - `parade_tap.spice.run` repeats a transient that stops on its time step at half its maximum step, and its notes no longer quote the words that signoff takes for an error (interp-deck-step-ff-cold.md).
 - The loop bench starts at the fitted preset level where no VCTRL below VH starts the line 8 % short of the period (loop-preset-near-vh-ss-hot.md).
+- The tuning bench keeps a 2.4 GHz step only while every settled P8 arrival keeps the spacing of its launch within 25 %, and hands the first squeezed step and every lower level of that band to its slow clocks (tuning-band3-ss-hot.md). Its figures, band tables and decks at tt, ss_cold and ff_hot were unchanged in `signoff sim signoff/parade_tap.toml tuning -j 3 --out /tmp/pt/tunefix/judged` at 89b89c7, and the ss_hot tuning run of the table above is from that commit.
 
 ### Record of the runs
 
@@ -294,4 +295,3 @@ The CPU in the table is that of the runs kept. The first attempts of the six rep
 - pt_ckdet has no bench that signoff runs, so CKLOSS was not timed at any crossing.
 - The block decks were not run at the two passive cases, where only the model bench's fit ran them.
 - block_interp_delay stops at ff_hot too, where the deck's KLU finds no operating point and signoff runs it without the rerun that the fit makes, so the deck table has no judged-corner figure for it at ff_cold and ff_hot_low_supply.
-- The tuning bench at ss and 125 °C gave no figure.
