@@ -282,7 +282,7 @@ Three changes were made while the study ran, each where a bench, not the circuit
 - The cloop deck's preset transients run 8 ns in place of 5 ns (cloop-preset-window-ss-hot.md).
 - `parade_tap.spice.run` repeats a transient that stops on its time step at half its maximum step, and its notes no longer quote the words that signoff takes for an error (interp-deck-step-ff-cold.md).
 - The loop bench starts at the fitted preset level where no VCTRL below VH starts the line 8 % short of the period (loop-preset-near-vh-ss-hot.md).
-- The tuning bench keeps a 2.4 GHz step only while every settled P8 arrival keeps the spacing of its launch within 25 %, and hands the first squeezed step and every lower level of that band to its slow clocks (tuning-band3-ss-hot.md). Its figures, band tables and decks at tt, ss_cold and ff_hot were unchanged in `signoff sim signoff/parade_tap.toml tuning -j 3 --out /tmp/pt/tunefix/judged` at 89b89c7, and the ss_hot tuning run of the table above is from that commit.
+- The tuning bench keeps a 2.4 GHz step only while every settled P8 arrival keeps the spacing of its launch within 25 %, and hands the first squeezed step and every lower level of that band to its slow clocks (tuning-band3-ss-hot.md). Its figures, band tables and decks at tt, ss_cold and ff_hot were unchanged in `signoff sim signoff/parade_tap.toml tuning -j 3 --out /tmp/pt/tunefix/judged` at 89b89c7, and the ss_hot tuning run of the table above is from 036394e, whose bench code is that of 89b89c7.
 
 ### Record of the runs
 
