@@ -18,12 +18,12 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 ## Results
 
-The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
+The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and the findings of the studies below, are listed in signoff/pending with their reasons.
 
 The figures are from `.ci/run` on a clean clone of commit 31002c2 with an empty HOME (run "CI 31002c2"), which ran `signoff run signoff/parade_tap.toml -j 4` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 31002c2" --ci-log build/ci/run.log --readme README.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The run before it, CI 48f57b8, which differed in time-outs and documents only, gave the same values.csv in 197 core-minutes.
 
 <!-- results table: begin -->
-Figures of run CI 31002c2, written by tools/results_table.py from that run's spec/values.csv. The run used 176 core-minutes of CPU and 45 minutes of wall time, as .ci/run printed.
+Figures of run CI 020a8bc, written by tools/results_table.py from that run's spec/values.csv. The run used 237 core-minutes of CPU and 61 minutes of wall time, as .ci/run printed.
 
 | Row | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | From |
 |---|---|---|---|---|---|---|---|---|
@@ -70,8 +70,10 @@ Figures of run CI 31002c2, written by tools/results_table.py from that run's spe
 | lock_crossed_fast | at least 1 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | 0 | schematic |
 | lock_crossed_slow | at least 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 0 | schematic |
 | loop_bandwidth_crossed_slow | at least 60 MHz | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 26.12 | schematic |
+| model_bandwidth_hot_slow | at least 60 MHz | ss_cold temp=125 | 24.57 | model fitted to the schematic |
+| model_bandwidth_cold_fast | at most 120 MHz | ff_hot temp=-40 | 251.4 | model fitted to the schematic |
 
-Rows with no figure in this run: loop_bandwidth_crossed_fast.
+Rows with no figure in this run: loop_bandwidth_crossed_fast, lock_time_cold_fast.
 <!-- results table: end -->
 
 The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing, which the spacing bench prints as spacing.static_error_ps (9 to 18 ps over its 20 seeds, doc/attempts/phase_spacing.md). The loop does not lock with both passive spreads against the corner's own pairing, because the pump current follows V_GS/R while the loop capacitor follows cspread, so the loop gain goes as 1/(R C). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).

@@ -69,7 +69,7 @@ The registers sit on a plain synchronous interface clocked by CLKDIV. doc/regist
 Every row of the specification and of the project's own configuration is listed below with its worst figure over the corners and input frequencies at which it is judged. The figures at each point are in the README's results table, and signoff/pending gives the reason for each row that is missed.
 
 <!-- rows: begin -->
-Worst figure of every row in run CI 31002c2, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
+Worst figure of every row in run CI 020a8bc, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
 
 | Row | What it holds | Limit | Worst | At | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
@@ -111,6 +111,9 @@ Worst figure of every row in run CI 31002c2, written by tools/results_table.py f
 | route_violations | routing violations of the logic | at most 0 | 0 | tt | +0 | met | synthesis and routing, kit Liberty |
 | flow_derate | on-chip derate applied in the flow's timing | at least 5 | 5 | tt | +0.0 % | met | synthesis and routing, kit Liberty |
 | model_bandwidth_high_typical | greatest loop bandwidth over the input range at tt (model) | at most 120 MHz | 103.5 | tt | +13.8 % | met | model fitted to the schematic |
+| model_bandwidth_hot_slow | least loop bandwidth over the input range at ss and 125 C (model) | at least 60 MHz | 24.57 | ss_cold temp=125 | -59.1 % | missed | model fitted to the schematic |
+| model_bandwidth_cold_fast | greatest loop bandwidth over the input range at ff and -40 C (model) | at most 120 MHz | 251.4 | ff_hot temp=-40 | -109.5 % | missed | model fitted to the schematic |
+| lock_time_cold_fast | lock from reset, band search included, worst start case at ff and -40 C (model) | at most 2 us |  |  |  | no figure |  |
 <!-- rows: end -->
 
 ## Block figures
@@ -118,7 +121,7 @@ Worst figure of every row in run CI 31002c2, written by tools/results_table.py f
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
 <!-- block figures: begin -->
-Fitted by the model bench in run CI 31002c2, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
+Fitted by the model bench in run CI 020a8bc, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -141,7 +144,7 @@ Fitted by the model bench in run CI 31002c2, from the block decks on the schemat
 
 The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4 GHz and measures the delay from P0 to P8 at every step, with the real restorer, sampler and interpolator loads on the taps. The window low end VL is the VCTRL at which VREG reaches VREG_LO, and the overlap of two bands is judged over the windows that the band search accepts: bands 0 to 2 from the search threshold VREFSR up to VH, band 3 from VL. A step at which the line passes no settled edge pair on the 2.4 GHz clock, because its delay exceeds the period, is run again with VCTRL held and the follower driving VREG, on a clock whose period is the step's predicted delay, near where the loop would lock there, and the bench prints which band and range it measured that way. VL is the VCTRL at which band 3 reaches VREG_LO, read on its own steps. The follower's V_GS falls by about 22 mV for every factor e of lower clock, so a slow step sits at a higher VREG than the same VCTRL on the 2.4 GHz clock (doc/attempts/band_overlap.md).
 
-The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI 31002c2 (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
+The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI 020a8bc (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
@@ -169,7 +172,7 @@ The loop bench fits the model from the block decks at its corner, chooses the ba
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 
-The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 31002c2 (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
+The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 020a8bc (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
 
 ## Power
 

@@ -269,3 +269,29 @@ A second `.ci/run` on a clean clone of 31002c2 ("CI 31002c2"), which adds the ti
 | flow (flow_fast_corner_slow_liberty) | 1 | tt 252 | 4.2 |
 | logic (logic_search_same_band) | 1 | tt 92 | 1.5 |
 | all that print their CPU | 44 | | 168.7 |
+
+## Runs with the crossing rows
+
+A `.ci/run` of 703ebad on a clean clone with an empty HOME, started while the crossings study and a model run used six more cores, gave the values.csv of CI 31002c2 in 185 core-minutes and 48 minutes of wall time. The commit 020a8bc adds the model rows at the two temperature crossings (model_bandwidth_hot_slow, model_bandwidth_cold_fast and lock_time_cold_fast, two model points of 218 and 112 s below) and the bench mends of the crossings study. Its `.ci/run` on a clean clone with an empty HOME and nothing else on the machine ("CI 020a8bc") gave the same figures and the two new rows, SIGNOFF OPEN with all four faults caught, but printed 237 core-minutes and 61 minutes of wall time, over the limit of 200, so that run failed. Every bench point took 20 to 46 % more CPU than the same point in CI 31002c2 (the interp point at tt and 2.4 GHz 445 s against 304 s) although the decks of those points did not change. The cause was not measured; the host's speed moved the CPU of a point by up to a third in the runs recorded above as well.
+
+### CI 020a8bc (237 core-minutes in all)
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow | 1 | tt 320 | 5.3 |
+| interp | 6 | ff_hot_fin_ghz_2.4 483, ff_hot_fin_ghz_3.2 383, ss_cold_fin_ghz_2.4 439, ss_cold_fin_ghz_3.2 376, tt_fin_ghz_2.4 445, tt_fin_ghz_3.2 348 | 41.2 |
+| logic | 1 | tt 112 | 1.9 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 454, ff_hot_fin_ghz_2.4 354, ff_hot_fin_ghz_3.2 378, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 301, ss_cold_fin_ghz_2.4 341, ss_cold_fin_ghz_3.2 388, tt_fin_ghz_2.4 354, tt_fin_ghz_3.2 328 | 48.3 |
+| model | 5 | ff_hot 130, ff_hot_temp_-40 218, ss_cold 100, ss_cold_temp_125 112, tt 204 | 12.8 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 220, ff_hot_fin_ghz_3.2 183, ss_cold_fin_ghz_2.4 228, ss_cold_fin_ghz_3.2 210, tt_fin_ghz_2.4 258, tt_fin_ghz_3.2 177 | 21.3 |
+| power | 1 | tt_fin_ghz_3.2 154 | 2.6 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 171, ff_hot_fin_ghz_3.2 373, ss_cold_fin_ghz_2.4 192, ss_cold_fin_ghz_3.2 392, tt_fin_ghz_2.4 169, tt_fin_ghz_3.2 327 | 27.1 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 515, ff_hot_fin_ghz_3.2 386, ss_cold_fin_ghz_2.4 508, ss_cold_fin_ghz_3.2 440, tt_fin_ghz_2.4 445, tt_fin_ghz_3.2 390 | 44.7 |
+| tuning | 3 | ff_hot 230, ss_cold 283, tt 267 | 13.0 |
+| model (cloop_decade_small) | 1 | tt 201 | 3.4 |
+| divider (div8_third_stage_clock) | 6 | ff_hot_fin_ghz_2.4 none, ff_hot_fin_ghz_3.2 none, ss_cold_fin_ghz_2.4 none, ss_cold_fin_ghz_3.2 none, tt_fin_ghz_2.4 none, tt_fin_ghz_3.2 none | none printed |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 305 | 5.1 |
+| logic (logic_search_same_band) | 1 | tt 121 | 2.0 |
+| all that print their CPU | 46 | | 228.6 |
