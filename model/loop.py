@@ -107,6 +107,37 @@ class BandLine:
             level = float(np.interp(vctrl, v, r))
         return min(max(level, 0.0), self.vdd)
 
+    def vregs_at(self, vctrls):
+        """vreg_at at many VCTRL values at once, each figure equal to that of vreg_at."""
+        v, r = self.vctrl, self.vreg
+        vctrls = np.asarray(vctrls, dtype=float)
+        levels = np.interp(vctrls, v, r)
+        below = vctrls < v[0]
+        above = vctrls > v[-1]
+        levels[below] = r[0] + (vctrls[below] - v[0]) * (r[1] - r[0]) / (v[1] - v[0])
+        levels[above] = r[-1] + (vctrls[above] - v[-1]) * (r[-1] - r[-2]) / (v[-1] - v[-2])
+        return np.minimum(np.maximum(levels, 0.0), self.vdd)
+
+    def runs_at(self, vregs, period):
+        """Whether delay_at gives a finite delay at each VREG, evaluated at once."""
+        vregs = np.asarray(vregs, dtype=float)
+        if self.dead:
+            return np.zeros(vregs.shape, dtype=bool)
+        r, d = self.run_vreg, self.run_log_delay
+        logs = np.empty(vregs.shape)
+        below = vregs < r[0]
+        above = vregs > r[-1]
+        inside = ~(below | above)
+        logs[below] = d[0] + (vregs[below] - r[0]) * self.bottom_slope
+        logs[above] = d[-1] + (vregs[above] - r[-1]) * self.top_slope
+        logs[inside] = self.log_delay(vregs[inside])
+        # math.exp per value, so that the comparison at the stop is the one delay_at makes
+        delays = np.array([math.exp(x) for x in logs])
+        runs = ~(delays / 8 > self.share * period)
+        if self.stopped:
+            runs &= ~below
+        return runs
+
     def delay_at(self, vreg, period):
         """Line delay P0 to P8, NaN when a stage needs more than its share of the period."""
         if self.dead:

@@ -31,12 +31,17 @@ def control_table(path=CONTROL):
 
 def running_floor(line, period, top):
     """Lowest VCTRL at which the line still runs, scanning down from top."""
-    vctrl = top
-    if not math.isfinite(line.delay_at(line.vreg_at(vctrl), period)):
+    if not math.isfinite(line.delay_at(line.vreg_at(top), period)):
         return None
-    while vctrl - SCAN_STEP_V >= 0 and math.isfinite(line.delay_at(line.vreg_at(vctrl - SCAN_STEP_V), period)):
-        vctrl -= SCAN_STEP_V
-    return vctrl
+
+    # The scan steps down by repeated subtraction; its points are judged at once, and the scan stops before the
+    # first at which the line stops
+    steps = [top]
+    while steps[-1] - SCAN_STEP_V >= 0:
+        steps.append(steps[-1] - SCAN_STEP_V)
+    runs = line.runs_at(line.vregs_at(steps[1:]), period)
+    stopped = np.flatnonzero(~runs)
+    return steps[stopped[0]] if stopped.size else steps[-1]
 
 
 def lock_point(params, band, fin_hz):
@@ -138,15 +143,21 @@ def delta_sr_budget(params, control=None):
     }
 
 
-def reachable_long_starts(params, fin_hz, vref_sr, margin):
+def reachable_long_starts(params, fin_hz, vref_sr, margin, points=None):
     """Bands that the search can reach at an input frequency although their preset delay is longer than T.
 
     A band below 3 may be rejected when its lock VCTRL lies less than the margin above the threshold, or when it
-    has no lock point at all, so the search may go on to the next band.
+    has no lock point at all, so the search may go on to the next band. points, when given, holds lock_point's
+    answers by band and frequency, since they do not depend on the threshold.
     """
     found = []
     for band in range(4):
-        point, reason = lock_point(params, band, fin_hz)
+        if points is None:
+            point, reason = lock_point(params, band, fin_hz)
+        else:
+            if (band, fin_hz) not in points:
+                points[band, fin_hz] = lock_point(params, band, fin_hz)
+            point, reason = points[band, fin_hz]
         if point is None and "preset delay" in reason:
             found.append(band)
         if band == 3 or (point is not None and point[0] >= vref_sr + margin):
@@ -166,9 +177,10 @@ def delta_sr_range(params, frequencies, margin=None, step=SCAN_STEP_V):
         margin = COMPARATOR_OFFSET_V + delta_sr_budget(params)["ripple_v"]
     least = None
     delta = 0.0
+    points = {}
     while delta < params.vdd:
         vref_sr = params.vdd - delta
-        if not any(reachable_long_starts(params, fin, vref_sr, margin) for fin in frequencies):
+        if not any(reachable_long_starts(params, fin, vref_sr, margin, points) for fin in frequencies):
             least = delta
             break
         delta += step

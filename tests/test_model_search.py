@@ -127,3 +127,53 @@ def test_follower_shift_moves_the_lock_point():
     base = lock_point(case_params(), 0, 3.2e9)[0][0]
     moved = lock_point(case_params(follower_shift_v=0.010, follower_shift_slope_v=0.020), 0, 3.2e9)[0][0]
     assert moved - base == pytest.approx(0.010 + 0.020 * math.log(3.2 / 2.4), abs=1e-4)
+
+
+def scalar_floor(line, period, top, step=0.001):
+    """The scan one point at a time, as delay_at and vreg_at give it."""
+    vctrl = top
+    if not math.isfinite(line.delay_at(line.vreg_at(vctrl), period)):
+        return None
+    while vctrl - step >= 0 and math.isfinite(line.delay_at(line.vreg_at(vctrl - step), period)):
+        vctrl -= step
+    return vctrl
+
+
+@pytest.mark.parametrize("band", range(4))
+@pytest.mark.parametrize("fin", [1.2e9, 2.4e9, 3.2e9, 6e9])
+@pytest.mark.parametrize("shift", [-0.05, 0.0, 0.03])
+def test_running_floor_equals_the_point_by_point_scan(band, fin, shift):
+    from model.loop import BandLine
+    from model.search import running_floor
+    params = case_params()
+    line = BandLine(params.bands[band], params.tuning_clock_hz, params.vdd, shift)
+    for top in (0.0, 0.0004, 0.2, 0.45, params.preset_vctrl_v, 0.69, 0.8):
+        assert running_floor(line, 1 / fin, top) == scalar_floor(line, 1 / fin, top)
+
+
+def test_running_floor_of_a_stopped_band_equals_the_point_by_point_scan():
+    from model.loop import BandLine
+    from model.search import running_floor
+    params = case_params()
+    curve = params.bands[1]
+    delay = curve.delay.copy()
+    delay[: delay.size // 2] = np.nan
+    line = BandLine(dataclasses.replace(curve, delay=delay), params.tuning_clock_hz, params.vdd)
+    assert line.stopped
+    for fin in (1.2e9, 2.4e9, 3.2e9):
+        for top in (0.3, 0.5, 0.69):
+            assert running_floor(line, 1 / fin, top) == scalar_floor(line, 1 / fin, top)
+
+
+def test_running_floor_of_a_band_running_at_every_point_equals_the_point_by_point_scan():
+    from model.loop import BandLine
+    from model.search import running_floor
+    params = case_params()
+    curve = params.bands[2]
+    running = np.isfinite(curve.delay)
+    delay = np.interp(curve.vreg, curve.vreg[running], curve.delay[running])
+    line = BandLine(dataclasses.replace(curve, delay=delay), params.tuning_clock_hz, params.vdd)
+    assert not line.stopped
+    floors = [running_floor(line, 1 / fin, 0.69) for fin in (0.6e9, 1.2e9, 2.4e9, 3.2e9)]
+    assert floors == [scalar_floor(line, 1 / fin, 0.69) for fin in (0.6e9, 1.2e9, 2.4e9, 3.2e9)]
+    assert len(set(floors)) > 1
