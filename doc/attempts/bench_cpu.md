@@ -295,3 +295,11 @@ A `.ci/run` of 703ebad on a clean clone with an empty HOME, started while the cr
 | flow (flow_fast_corner_slow_liberty) | 1 | tt 305 | 5.1 |
 | logic (logic_search_same_band) | 1 | tt 121 | 2.0 |
 | all that print their CPU | 46 | | 228.6 |
+
+## Cuts after CI 020a8bc
+
+The sign-off run of the commit after CI 020a8bc on the project's own CI host printed 230 core-minutes, so a host that runs a third slower than the one of CI 31002c2 puts the unchanged benches over the limit. The cuts in this section change no circuit and no deck a row reads, and each was kept only when the figures stayed within the tolerance given with it.
+
+### Model search
+
+The model bench at tt took 189 s of CPU (run `/tmp/pt/probe/model`), of which 110 s was the fit and about 70 s the Δ_SR scan over 81 input frequencies. That scan called the band search's lock point 28,930 times, each building the band's interpolant and scanning VCTRL down in 1 mV steps one point at a time. The scan now judges its points in one array evaluation and keeps each lock point by band and frequency, since it does not depend on the threshold being scanned. On the fitted parameters of that run the part of the bench after the fit fell from 69.5 s to 0.9 s of CPU, with every printed figure and every start case identical (outputs compared line by line). The model bench runs six times in a sign-off run (five corners and the planted pump-capacitor fault), so this saves about six core-minutes.
