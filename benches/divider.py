@@ -1,6 +1,7 @@
 """Divider bench: pt_inbuf and pt_div8 at the input frequency"""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +14,9 @@ FLOPS = 4
 SETTLE_PERIODS = 2
 OUTPUT_PERIODS = 3
 STEADY = 0.01
+
+# A 2 ps cap counts the same edges as 1 ps, for half the CPU
+MAX_STEP = 2e-12
 
 
 def environment(name):
@@ -68,7 +72,7 @@ Ndp DK CK VDD VDD pmos_slvt l=20n nfin=1
 {flops}
 
 .control
-tran 1p {stop:.6e} 0 1p
+tran 1p {stop:.6e} 0 {MAX_STEP:.0e}
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(CKIN) v(CLKDIV)
@@ -113,6 +117,10 @@ def main():
     if max(each) - min(each) > STEADY:
         print("divider: output periods differ, the one farthest from the mean is judged")
     print(f"ratio = {ratio:.3f}", flush=True)
+
+    # Report the CPU of the run, ngspice included
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.4g}", flush=True)
     return 0
 
 
