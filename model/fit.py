@@ -27,6 +27,11 @@ CODES = range(4)
 FIT_DECKS = ("startup", "ladder", "pump", "cloop", "pfd", "interp_delay", "line")
 CLOOP_CODE = 2
 
+# The fit reads only settle_ns of the start-up deck, which the run fixes before the PRESET release at 200 ns, so
+# its copy stops 1 ns after the release in place of running on to the band step at 340 ns. The deck measures the
+# release and the band step only when it runs to 340 ns, as the block_startup bench runs it.
+STARTUP_STOP = "201n"
+
 # Settled VREG at the tuning clock and at the top of the input range, from below the curve's VREG
 SETTLE_DECKS = {"settle_low": None, "settle_high": 3.2e9}
 
@@ -55,7 +60,7 @@ NOTES = [
     "preset_rise_s, preset_fall_s: time for PRESET to take VCTRL 1 - 1/e of the way to its level from 0 V and "
     "from VDD, pump idle",
     "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
-    "t_start_s: settle_ns of the start-up deck",
+    "t_start_s: settle_ns of the start-up deck, run to 1 ns after the PRESET release",
     "follower_shift_v: VCTRL offset of the settle deck's VREG from the band curve at the lock point that the "
     "search rule gives on the curves at the tuning clock, and at 3.2 GHz for the slope in ln(fin)",
 ]
@@ -130,7 +135,9 @@ def run_deck(name, header, netlist, folder, minutes=10, decks=DECKS):
     text = prepare(path.read_text(), header, netlist, name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        log = spice.run(text, folder, name, minutes)
+        # A step stop with KLU (ff at -40 C: the line deck at 4.135 ns, the interpolator deck at 0.605 ns) came back
+        # at the same time on the default solver in every run recorded, so the fit halves the step at once
+        log = spice.run(text, folder, name, minutes, halve_first=True)
     except spice.SimulationError as failure:
         raise FitError(str(failure)) from failure
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -268,6 +275,18 @@ def settle_deck(folder, name, band, vctrl, vreg, clock_hz, decks=DECKS):
     return target
 
 
+def startup_deck(folder, decks=DECKS):
+    """Copy of the start-up deck that stops just after the PRESET release, in the fit's own folder."""
+    text = (Path(decks) / "startup.sp").read_text()
+    text, count = re.subn(r"(?m)^(\.param\b.*\btstop=)\S+", rf"\g<1>{STARTUP_STOP}", text)
+    if count != 1:
+        raise FitError("the start-up deck has no .param line with tstop to set")
+    target = Path(folder) / "decks"
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "startup.sp").write_text(text)
+    return target
+
+
 def follower_figures(low, high, curves, clock_hz):
     """Shift of the settled VREG along VCTRL at the tuning clock, and its slope in ln(fin).
 
@@ -365,7 +384,10 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
         left = minutes - (time.monotonic() - start) / 60
         if left <= 0:
             raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
-        found[name], cpu[name] = runner(name, header, netlist, folder, left, decks)
+        source = decks
+        if runner is run_deck and name == "startup":
+            source = startup_deck(folder, decks)
+        found[name], cpu[name] = runner(name, header, netlist, folder, left, source)
         print(f"fit: {name} deck took {cpu[name]:.1f} s of CPU", flush=True)
 
     # Settle the line at the lock point of the slowest band that reaches the tuning clock

@@ -297,6 +297,99 @@ def test_a_bad_settle_deck_fails(changes, reason):
         fitted(changes)
 
 
+# Decks run only as far as the fit reads them
+
+def test_startup_copy_stops_after_the_release(tmp_path):
+    committed = (fit.DECKS / "startup.sp").read_text()
+    copy = (fit.startup_deck(tmp_path) / "startup.sp").read_text()
+    params = [line for line in copy.splitlines() if line.startswith(".param")]
+    assert len(params) == 1 and params[0].endswith(" tstop=201n") and "tstop=340n" not in copy
+    assert copy.replace(params[0], params[0].replace("tstop=201n", "tstop=340n")) == committed
+    fit.prepare(copy, "h", "n", "startup")
+
+    # settle_ns reads the run up to 199 ns, so the copy must run past that and past the release
+    values = {key: float(value[:-1]) for key, value in
+              (word.split("=") for word in committed.split("\n.param ", 1)[1].split("\n", 1)[0].split())}
+    assert values["trel"] < float(fit.STARTUP_STOP[:-1]) < values["tdec"]
+
+
+def test_startup_deck_measures_after_the_release_only_in_a_full_run():
+    control = (fit.DECKS / "startup.sp").read_text().split(".control", 1)[1]
+    guard = control.index("if full")
+    for late in ("at=299n", "at=339n", "from=312n", "recovery_ns >", "preset_ns >"):
+        assert control.index(late) > guard, late
+    assert control.index("settle_ns = (t_set") < guard
+    assert ".csparam tstop_v={tstop}" in (fit.DECKS / "startup.sp").read_text()
+
+
+def test_a_startup_deck_without_tstop_fails(tmp_path):
+    (tmp_path / "startup.sp").write_text("start-up\n.param tramp=1n\n.tran 1p 340n\n")
+    with pytest.raises(fit.FitError, match="tstop"):
+        fit.startup_deck(tmp_path / "run", tmp_path)
+
+
+def test_settle_deck_runs_once_on_the_default_solver(tmp_path):
+    # KLU found no operating point at tt in band 2, so the deck ran a second time on the default solver
+    text = (fit.settle_deck(tmp_path, "settle_low", 2, 0.53, 0.32, 2.4e9) / "settle_low.sp").read_text()
+    options = [line for line in text.splitlines() if line.lower().startswith(".option")]
+    assert options and not any("klu" in line.lower() for line in options)
+
+
+# Reruns of a failed deck
+
+STEP_STOP = "doAnalyses: TRAN:  Timestep too small; time = 4.13533e-09, timestep = 5e-24: trouble with node \"ckin\""
+KLU_DECK = "deck\n.options method=trap klu\n.control\ntran 4p 18200p 0 4p\necho RUN_COMPLETE\n.endc\n.end\n"
+
+
+def scripted_runs(monkeypatch, failures):
+    """Replace spice.run_once with one that fails with each given message in turn, and record each deck."""
+    decks = []
+
+    def run_once(deck, folder, name, minutes=20):
+        decks.append(deck)
+        if len(decks) <= len(failures):
+            raise spice.SimulationError(f"{name}: {failures[len(decks) - 1]}")
+        return "RUN_COMPLETE\n"
+    monkeypatch.setattr(spice, "run_once", run_once)
+    return decks
+
+
+def test_a_step_stop_with_klu_goes_straight_to_half_the_step(monkeypatch, capsys):
+    decks = scripted_runs(monkeypatch, [STEP_STOP])
+    assert spice.run(KLU_DECK, "/tmp", "line", 1, halve_first=True) == "RUN_COMPLETE\n"
+    assert len(decks) == 2
+    assert "klu" not in decks[1] and "tran 2p 18200p 0 2p" in decks[1]
+
+    # The note must not quote the words that signoff takes for an error of the rerun
+    assert "Timestep too small" not in capsys.readouterr().out
+
+
+def test_a_failed_operating_point_with_klu_runs_again_on_the_default_solver(monkeypatch):
+    decks = scripted_runs(monkeypatch, ["Error: Transient op failed, timestep too small"])
+    spice.run(KLU_DECK, "/tmp", "settle_low", 1, halve_first=True)
+    assert len(decks) == 2
+    assert "klu" not in decks[1] and "tran 4p 18200p 0 4p" in decks[1]
+
+    # and at half the step when the default solver then stops on its step
+    decks = scripted_runs(monkeypatch, ["Error: Transient op failed, timestep too small", STEP_STOP])
+    spice.run(KLU_DECK, "/tmp", "settle_low", 1, halve_first=True)
+    assert len(decks) == 3 and "klu" not in decks[2] and "tran 2p 18200p 0 2p" in decks[2]
+
+
+def test_a_step_stop_without_klu_runs_at_half_the_step_once(monkeypatch):
+    decks = scripted_runs(monkeypatch, [STEP_STOP, STEP_STOP])
+    with pytest.raises(spice.SimulationError):
+        spice.run(KLU_DECK.replace(" klu", ""), "/tmp", "settle_low", 1, halve_first=True)
+    assert len(decks) == 2 and "tran 2p 18200p 0 2p" in decks[1]
+
+
+def test_any_other_failure_is_not_run_again(monkeypatch):
+    decks = scripted_runs(monkeypatch, ["Error: no such vector v(xcore.p9)"])
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        spice.run(KLU_DECK, "/tmp", "line", 1, halve_first=True)
+    assert len(decks) == 1
+
+
 # Preset settling from the cloop deck
 
 def test_preset_time_constants_come_from_the_cloop_deck():

@@ -43,7 +43,9 @@ Cvbp vbp 0 {0.15f*wire}
 * Start VREG below its settled level, so that the follower pulls it up. From above, only the line current
 * pulls it down, and that takes many nanoseconds.
 .ic v(vreg)={vstart}
-.options method=trap klu
+* The default solver: KLU found no operating point with VREG held low at tt in band 2 (NaN after 5103 iterations
+* of gmin and source stepping), so the deck ran twice there. Both solvers give the same waveform.
+.options method=trap
 .save v(vreg) v(vctrl)
 
 .control

@@ -6,6 +6,7 @@ pt_bias and pt_cp start-up from a supply ramp
 
 * supply ramp, PRESET release, then a band step from below VL
 .param tramp=1n trise=10n trel=200n tdec=300n tpre=312n tstop=340n
+.csparam tstop_v={tstop}
 Vdd vdd 0 pwl(0 0 {tramp} 0 {tramp+trise} {vdd})
 Vpre prs 0 pwl(0 0 {tramp} 0 {tramp+trise} {vdd} {trel} {vdd} {trel+20p} 0 {tpre} 0 {tpre+20p} {vdd})
 Rpre prs preset {1k*rspread}
@@ -67,9 +68,6 @@ let replica = v(xcp.rep) - v(vctrl)
 meas tran vbn_pre find v(vbn) at=199n > /dev/null
 meas tran replica_pre find replica at=199n > /dev/null
 meas tran idle_pre find idle at=199n > /dev/null
-meas tran vbn_end find v(vbn) at=299n > /dev/null
-meas tran replica_end find replica at=299n > /dev/null
-meas tran idle_end find idle at=299n > /dev/null
 
 * settle from the start of the ramp: VBN within 1 mV, replica error within 2 mV, idle node within 5 mV
 let bad_vbn = abs(v(vbn) - vbn_pre) gt 1m
@@ -79,28 +77,41 @@ let bad_set = bad_vbn + bad_replica + bad_idle + (time gt trel)
 meas tran t_set when bad_set=0.5 fall=last > /dev/null
 let settle_ns = (t_set - tramp) * 1e9
 
-* recovery after release, on the same tolerances
-let bad_vbn = abs(v(vbn) - vbn_end) gt 1m
-let bad_replica = abs(replica - replica_end) gt 2m
-let bad_idle = abs(idle - idle_end) gt 5m
-let bad_rec = bad_vbn + bad_replica + bad_idle + (time lt trel) + (time gt tend)
-meas tran t_rec when bad_rec=0.5 fall=last > /dev/null
-let recovery_ns = (t_rec - trel) * 1e9
+* The model fit reads only settle_ns, so it runs a copy of this deck that stops 1 ns after the release
+* (tstop=201n), and everything after the release is measured only when the run reaches the band step.
+let full = 0
+if tstop_v > 339n
+  let full = 1
+end
 
-* unit currents once settled
-meas tran i_sink find i(Vun) at=199n > /dev/null
-meas tran i_source find i(Vup) at=199n > /dev/null
-let unit_sink_ua = -i_sink * 1e6
-let unit_source_ua = i_source * 1e6
+if full
+  meas tran vbn_end find v(vbn) at=299n > /dev/null
+  meas tran replica_end find replica at=299n > /dev/null
+  meas tran idle_end find idle at=299n > /dev/null
 
-* preset level, and the band step from 0.30 V (below VL) to within 10 mV of it
-meas tran preset_v find v(vctrl) at=199n > /dev/null
-meas tran vctrl_step_end find v(vctrl) at=339n > /dev/null
-meas tran t_low when v(vctrl)=0.3 rise=1 from=312n > /dev/null
-let near = abs(v(vctrl) - vctrl_step_end)
-let bad_pre = (near gt 10m) + (time lt tpre)
-meas tran t_pre when bad_pre=0.5 fall=last > /dev/null
-let preset_ns = (t_pre - t_low) * 1e9
+  * recovery after release, on the same tolerances
+  let bad_vbn = abs(v(vbn) - vbn_end) gt 1m
+  let bad_replica = abs(replica - replica_end) gt 2m
+  let bad_idle = abs(idle - idle_end) gt 5m
+  let bad_rec = bad_vbn + bad_replica + bad_idle + (time lt trel) + (time gt tend)
+  meas tran t_rec when bad_rec=0.5 fall=last > /dev/null
+  let recovery_ns = (t_rec - trel) * 1e9
+
+  * unit currents once settled
+  meas tran i_sink find i(Vun) at=199n > /dev/null
+  meas tran i_source find i(Vup) at=199n > /dev/null
+  let unit_sink_ua = -i_sink * 1e6
+  let unit_source_ua = i_source * 1e6
+
+  * preset level, and the band step from 0.30 V (below VL) to within 10 mV of it
+  meas tran preset_v find v(vctrl) at=199n > /dev/null
+  meas tran vctrl_step_end find v(vctrl) at=339n > /dev/null
+  meas tran t_low when v(vctrl)=0.3 rise=1 from=312n > /dev/null
+  let near = abs(v(vctrl) - vctrl_step_end)
+  let bad_pre = (near gt 10m) + (time lt tpre)
+  meas tran t_pre when bad_pre=0.5 fall=last > /dev/null
+  let preset_ns = (t_pre - t_low) * 1e9
+end
 
 * void the run when a figure is only the edge of its window
 * A measure that cannot succeed stands in for the figure, so the run is void and not a pass.
@@ -109,18 +120,21 @@ if settle_ns > 150
   meas tran settle_void when v(vdd)=-1 > /dev/null
   let settle_ns = settle_void
 end
-if recovery_ns > 80
-  echo recovery_ns: not recovered 20 ns before the band step
-  meas tran recovery_void when v(vdd)=-1 > /dev/null
-  let recovery_ns = recovery_void
+if full
+  if recovery_ns > 80
+    echo recovery_ns: not recovered 20 ns before the band step
+    meas tran recovery_void when v(vdd)=-1 > /dev/null
+    let recovery_ns = recovery_void
+  end
+  if preset_ns > 20
+    echo preset_ns: VCTRL not near its preset level 7 ns before the end
+    meas tran preset_void when v(vdd)=-1 > /dev/null
+    let preset_ns = preset_void
+  end
+  print settle_ns recovery_ns preset_ns preset_v unit_sink_ua unit_source_ua
+else
+  print settle_ns
 end
-if preset_ns > 20
-  echo preset_ns: VCTRL not near its preset level 7 ns before the end
-  meas tran preset_void when v(vdd)=-1 > /dev/null
-  let preset_ns = preset_void
-end
-
-print settle_ns recovery_ns preset_ns preset_v unit_sink_ua unit_source_ua
 echo RUN_COMPLETE
 .endc
 .end

@@ -135,14 +135,20 @@ def end_control(deck):
     return "\n".join(lines) + "\n"
 
 
-def run(deck: str, folder, name: str, minutes: float = 20) -> str:
-    """Run a deck in batch mode and return its log, raising SimulationError on any failure."""
+def run(deck: str, folder, name: str, minutes: float = 20, halve_first: bool = False) -> str:
+    """Run a deck in batch mode and return its log, raising SimulationError on any failure.
+
+    With halve_first, a KLU transient that stopped on its time step goes straight to the default solver at half
+    the step, skipping the default solver at the same step.
+    """
     try:
         return run_once(deck, folder, name, minutes)
     except SimulationError as failure:
         stopped = failure
     fallback = without_klu(deck)
-    if fallback is not None and SOLVER_FAILURE_RE.search(str(stopped)):
+    if fallback is not None and halve_first and STEP_FAILURE_RE.search(str(stopped)):
+        stopped, deck = stopped, fallback
+    elif fallback is not None and SOLVER_FAILURE_RE.search(str(stopped)):
         print(f"note: {name} stopped with KLU ({_noted(stopped)}), repeated with the default solver", flush=True)
         try:
             return run_once(fallback, folder, name, minutes)
