@@ -50,8 +50,13 @@ FOLLOWER_GAIN = 0.98
 # charge sharing has settled by then (within 0.006 fC of the period centred on the edge)
 AFTER_FB = 0.3
 
-# Room for the FB edge of a warm run beyond where the nominal run or the first run of the seed put it
+# Room for the FB edge of a seed's first warm run beyond where the nominal run put it
 FB_ROOM = 30e-12
+
+# The FB edge of the second run moves by its skew and by a quarter more with REF (tt, 2.4 GHz), and the skew came
+# out at 0.65 to 1.4 times the planned move at ss_cold, so the run is planned for 0.6 to 2 times the move
+FB_FOLLOW = (0.6, 2.0)
+SECOND_ROOM = 5e-12
 
 # Pump charge a picosecond of skew, near ICP 2 and 3, to place the second run of a seed
 PUMP_GAIN_GUESS = 0.08e-15 / 1e-12
@@ -205,7 +210,7 @@ class Bench:
         return " ".join(f"{t:.6e} {v:.4g}" for t, v in kept)
 
     def deck(self, name, band, vctrl, stop, shift=0.0, pden=None, offsets=None, ic=None, guess=None,
-             snapshot=False, extra=(), cold=False):
+             snapshot=False, extra=(), cold=False, icp=None):
         """One transient of the line with every load of pt_dll, VCTRL held by a source.
 
         A cold run solves its operating point without the dividers, detector and samplers, whose flops and latches
@@ -221,11 +226,11 @@ class Bench:
         if isinstance(band, int):
             b0 = f"{vdd * (band & 1):g}"
             b1 = f"{vdd * (band >> 1 & 1):g}"
-            icp = ICP_BY_BAND[band]
+            icp = ICP_BY_BAND[band] if icp is None else icp
         else:
             b0 = "pwl(" + " ".join(f"{t:.4e} {vdd * (b & 1):g}" for t, b in band) + ")"
             b1 = "pwl(" + " ".join(f"{t:.4e} {vdd * (b >> 1 & 1):g}" for t, b in band) + ")"
-            icp = ICP_BY_BAND[band[0][1]]
+            icp = ICP_BY_BAND[band[0][1]] if icp is None else icp
         if pden is None:
             pden_source = "0"
         elif pden <= 0:
@@ -406,35 +411,24 @@ class Bench:
             raise ValueError("the pump operating point printed too few nodes")
         return {node: float(value) for node, value in found}
 
-    def band_delays(self, vref_sr):
-        """Restored D - T and VREG of every band at the search threshold, from one staircase."""
-        # Step the load up from band 0, because a line stopped by a heavy band may not start again
-        dwells = (SETTLE, BAND_DWELL, BAND_DWELL, BAND_DWELL + self.period / 2)
-        steps = [(0.0, 0)]
-        ends = [dwells[0]]
-        for band in (1, 2, 3):
-            steps += [(ends[-1], band - 1), (ends[-1] + 10e-12, band)]
-            ends.append(ends[-1] + dwells[band])
-        wave = self.deck("bands", steps, vref_sr, ends[-1], guess=self.pump_guess(vref_sr, ICP_BY_BAND[0]),
-                         cold=True)
-        t = wave["time"]
-        ref = spacing.rising(t, wave["v(ref)"], self.vdd / 2)
-        fb = spacing.rising(t, wave["v(fb)"], self.vdd / 2)
-        rows = {}
-        for band, end in enumerate(ends):
-            held = (t > end - self.period) & (t <= end)
-            vreg = float(np.mean(wave["v(vreg)"][held]))
+    def band_step(self, band, vref_sr, state, begin):
+        """One band of the staircase at the search threshold, from the end state of the band below it.
 
-            # Pair REF and FB edges by count, since a long band can be more than half a period off
-            late = np.flatnonzero((fb > end - self.period) & (fb <= end))
-            if late.size == 0 or late[-1] >= ref.size:
-                rows[band] = (None, vreg)
-                print(f"spacing: band {band} passes no FB edge at VCTRL {vref_sr:.4f} V", flush=True)
-                continue
-            rows[band] = (float(np.mean(fb[late] - ref[late])) - self.period, vreg)
-            print(f"spacing: band {band} at VCTRL {vref_sr:.4f} V, D - T {rows[band][0] * 1e12:+.1f} ps, "
-                  f"VREG {vreg:.4f} V", flush=True)
-        return rows
+        Band 0 starts cold. Every later band starts from every node of the run before, with the clock going on in
+        phase and the band switched over 10 ps, so that the runs join into one staircase.
+        """
+        dwell = (SETTLE, BAND_DWELL, BAND_DWELL, BAND_DWELL + self.period / 2)[band]
+        name = f"bands{band}"
+        if band == 0:
+            wave = self.deck(name, 0, vref_sr, dwell, guess=self.pump_guess(vref_sr, ICP_BY_BAND[0]), snapshot=True,
+                             cold=True)
+        else:
+            ic = {node: value for node, value in state[1].items() if node not in SOURCES}
+            wave = self.deck(name, [(0.0, band - 1), (10e-12, band)], vref_sr, dwell, shift=begin, ic=ic,
+                             snapshot=True, icp=ICP_BY_BAND[0])
+        end_state = spacing.read_state(self.folder / f"{name}.raw", math.inf)
+        os.remove(self.folder / f"{name}.raw")
+        return wave, end_state
 
     def nominal(self, band, vctrl, vreg_guess, name):
         """Cold run of the unseeded line at one VCTRL: its figures, and the state to start the seeds from."""
@@ -448,8 +442,11 @@ class Bench:
 
     # Seeded runs
 
-    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0):
-        """Seeded run started from the nominal state, VREG moved by vreg_shift, FB expected fb_late after nominal."""
+    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0, room=FB_ROOM):
+        """Seeded run started from the nominal state, VREG moved by vreg_shift, FB expected fb_late after nominal.
+
+        The run ends room after the charge window of an FB edge that comes fb_late after the nominal one.
+        """
         moment, values = state
         ic = {node: value for node, value in values.items() if not free_node(node)}
         ic["vreg"] = values["vreg"] + vreg_shift
@@ -460,7 +457,7 @@ class Bench:
         first = nominal["first"] - moment
 
         # End the run just after the expected charge window, and run again to the full length if FB came later
-        stop = nominal["fb"] - moment + AFTER_FB * self.period + max(fb_late, 0.0) + FB_ROOM
+        stop = nominal["fb"] - moment + AFTER_FB * self.period + fb_late + room
         stop = min(stop, self.stop_after(first))
         try:
             wave = self.deck(name, band, vctrl, stop, shift=moment, pden=0.0, offsets=offsets, ic=ic, guess=guess)
@@ -505,8 +502,8 @@ def seed_lock(bench, band, nominal, state, slope, seed, offsets):
         move = math.copysign(MIN_SEPARATION, move)
     target = first["vctrl"] + move / slope
     shift = first["vreg"] - nominal["vreg"] + FOLLOWER_GAIN * (target - nominal["vctrl"])
-    late = first["fb"] + state[0] - nominal["fb"] + 1.5 * abs(move)
-    second = bench.warm(f"seed{seed}_band{band}_b", band, nominal, state, offsets, target, shift, late)
+    late = first["fb"] + state[0] - nominal["fb"] + move * FB_FOLLOW[0 if move < 0 else 1]
+    second = bench.warm(f"seed{seed}_band{band}_b", band, nominal, state, offsets, target, shift, late, SECOND_ROOM)
     for label, point in (("a", first), ("b", second)):
         print(f"spacing: seed {seed} run {label} VCTRL {point['vctrl']:.4f} V, D - T {point['skew'] * 1e12:+.2f} ps, "
               f"pump {point['charge'] * 1e15:+.3f} fC, VREG {point['vreg']:.4f} V", flush=True)
@@ -520,6 +517,56 @@ class NominalFailure(RuntimeError):
     """A nominal run failed, so no seed of its band can be started."""
 
 
+class Staircase:
+    """Restored D - T and VREG of each band at the search threshold, from a staircase stepped up from band 0.
+
+    The staircase is run one band at a time and only as far as a band is asked for, so that it stops at the band the
+    search starts from. Each band is read at the end of its own dwell, as in one run of the whole staircase.
+    """
+
+    def __init__(self, bench, vref_sr):
+        self.bench = bench
+        self.vref_sr = vref_sr
+        self.rows = {}
+        self.state = None
+        self.end = 0.0
+        self.time = np.zeros(0)
+        self.ref = np.zeros(0)
+        self.fb = np.zeros(0)
+        self.vreg = np.zeros(0)
+
+    def row(self, band):
+        """(D - T or None, VREG) of a band, running the staircase up to it."""
+        if band not in range(4):
+            raise ValueError(f"band {band} is not 0 to 3")
+
+        # Step the load up from band 0, because a line stopped by a heavy band may not start again
+        while band not in self.rows:
+            self.step()
+        return self.rows[band]
+
+    def step(self):
+        """Run the next band and read its row."""
+        bench, band = self.bench, len(self.rows)
+        wave, self.state = bench.band_step(band, self.vref_sr, self.state, self.end)
+
+        # Join the run to the staircase so far, dropping its first point, which repeats the last one
+        keep = slice(0 if band == 0 else 1, None)
+        self.time = np.concatenate([self.time, wave["time"][keep] + self.end])
+        self.ref = np.concatenate([self.ref, wave["v(ref)"][keep]])
+        self.fb = np.concatenate([self.fb, wave["v(fb)"][keep]])
+        self.vreg = np.concatenate([self.vreg, wave["v(vreg)"][keep]])
+        self.end = float(self.time[-1])
+
+        skew, vreg = spacing.band_row(self.time, self.ref, self.fb, self.vreg, self.end, bench.period, bench.vdd / 2)
+        self.rows[band] = (skew, vreg)
+        if skew is None:
+            print(f"spacing: band {band} passes no FB edge at VCTRL {self.vref_sr:.4f} V", flush=True)
+        else:
+            print(f"spacing: band {band} at VCTRL {self.vref_sr:.4f} V, D - T {skew * 1e12:+.1f} ps, "
+                  f"VREG {vreg:.4f} V", flush=True)
+
+
 class Search:
     """Thresholds, band delays at the search threshold and nominal lock points of one corner and frequency."""
 
@@ -527,9 +574,9 @@ class Search:
         self.bench = bench
         self.vref_sr, self.vref_lo = bench.thresholds()
         print(f"spacing: VREFSR {self.vref_sr:.4f} V, VREFLO {self.vref_lo:.4f} V", flush=True)
-        self.rows = bench.band_delays(self.vref_sr)
-        self.start_band = next((band for band in range(3) if self.rows[band][0] is None or self.rows[band][0] >= 0),
-                               3)
+        self.staircase = Staircase(bench, self.vref_sr)
+        self.start_band = next((band for band in range(3) if self.staircase.row(band)[0] is None
+                                or self.staircase.row(band)[0] >= 0), 3)
         self.nominals = {}
 
     def nominal(self, band):
@@ -544,7 +591,7 @@ class Search:
     def nominal_runs(self, band):
         """Cold runs moved toward the lock of a band until the pump charge is small."""
         bench, period = self.bench, self.bench.period
-        skew, vreg = self.rows[band]
+        skew, vreg = self.staircase.row(band)
         vh = bench.vdd - VH_MARGIN
 
         # A band that stops at the search threshold is started from VH, where the line runs
@@ -593,7 +640,7 @@ class Search:
             # A seed whose lock sits higher than nominal may be accepted one band lower
             if band > 0 and band - 1 not in tried:
                 moved = lock["vctrl"] - (figures["vctrl"] - figures["skew"] / slope)
-                below = self.rows[band - 1][0]
+                below = self.staircase.row(band - 1)[0]
                 if below is None or self.vref_sr - below / slope + moved >= self.vref_sr - 3e-3:
                     band -= 1
                     continue

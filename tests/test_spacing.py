@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from parade_tap import spacing, spice
-from waves import PS, pulse_train, time_axis
+from waves import PS, clock, pulse_train, time_axis
 
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = importlib.util.spec_from_file_location("spacing_bench", Path(__file__).resolve().parents[1] / "benches" / "spacing.py")
@@ -324,6 +324,97 @@ def test_bench_goes_on_past_a_failed_seed():
     assert (figures["static"] / PS, figures["static_seed"]) == (pytest.approx(18.4), 4)
     with pytest.raises(bench.NominalFailure):
         bench.lock_seeds(FailingSearch(), (1, 5), ())
+
+
+def test_band_row_pairs_edges_by_count():
+    print("FB 7 ps late and 5 ps early over the last period, VREG its mean there, no row without FB")
+    t = time_axis(3e-9, 1 * PS)
+    ref_rises = np.arange(50 * PS, 3e-9, PERIOD)
+    vreg = np.where(t > 2e-9, 0.32, 0.30)
+    ref = clock(t, 50 * PS, PERIOD, high=0.7)
+    for skew in (7 * PS, -5 * PS):
+        fb = pulse_train(t, ref_rises + PERIOD + skew, ref_rises + 1.5 * PERIOD + skew, high=0.7)
+        row, level = spacing.band_row(t, ref, fb, vreg, 2.9e-9, PERIOD, 0.35)
+        assert row == pytest.approx(skew, abs=0.05 * PS)
+        assert level == pytest.approx(0.32)
+
+    # Stop FB, so that no edge falls in the last period
+    row, _ = spacing.band_row(t, ref, np.zeros_like(t), vreg, 2.9e-9, PERIOD, 0.35)
+    assert row is None
+    with pytest.raises(ValueError):
+        spacing.band_row(t, ref, ref, vreg, -1e-9, PERIOD, 0.35)
+
+
+class StairBench:
+    """Bench whose staircase bands return slices of one waveform with FB 30 ps early, 10 ps early, 12 ps and 40 ps
+    late at the end of bands 0 to 3."""
+
+    period = PERIOD
+    vdd = 0.7
+
+    def __init__(self):
+        self.dwells = (1.5e-9, 1e-9, 1e-9, 1e-9 + PERIOD / 2)
+        self.ends = np.cumsum(self.dwells)
+        self.t = time_axis(self.ends[-1] + 1 * PS, 1 * PS)
+        rises = np.arange(50 * PS, self.ends[-1], PERIOD)
+        skews = np.select([rises + PERIOD < end for end in self.ends], [-30, -10, 12, 40], 40) * PS
+        self.ref = clock(self.t, 50 * PS, PERIOD, high=0.7)
+        self.fb = pulse_train(self.t, rises + PERIOD + skews, rises + 1.5 * PERIOD + skews, high=0.7)
+        self.calls = []
+
+    def band_step(self, band, vref_sr, state, begin):
+        self.calls.append((band, begin))
+        start = 0.0 if band == 0 else self.ends[band - 1]
+        inside = (self.t >= start - 0.1 * PS) & (self.t <= self.ends[band] + 0.1 * PS)
+        wave = {"time": self.t[inside] - start, "v(ref)": self.ref[inside], "v(fb)": self.fb[inside],
+                "v(vreg)": np.full(inside.sum(), 0.3 - 0.01 * band)}
+        return wave, (self.ends[band], {"vreg": 0.3})
+
+
+def test_staircase_stops_at_the_band_asked_and_joins_its_runs():
+    print("ask band 2, then band 1, then band 3 of a staircase run one band at a time")
+    stair = StairBench()
+    steps = bench.Staircase(stair, 0.5)
+    skew, vreg = steps.row(2)
+    assert skew == pytest.approx(12 * PS, abs=0.05 * PS)
+    assert vreg == pytest.approx(0.28)
+    assert [band for band, _ in stair.calls] == [0, 1, 2]
+    assert [begin for _, begin in stair.calls] == pytest.approx([0.0, *stair.ends[:2]])
+    assert steps.row(1)[0] == pytest.approx(-10 * PS, abs=0.05 * PS)
+    assert len(stair.calls) == 3
+    assert steps.row(3)[0] == pytest.approx(40 * PS, abs=0.05 * PS)
+    assert steps.time.size == np.unique(steps.time).size
+    with pytest.raises(ValueError):
+        steps.row(4)
+
+
+class PlanBench:
+    """Bench whose first warm run returns a set charge with FB 2 ps after nominal, and records the second run."""
+
+    def __init__(self, charge):
+        self.charge = charge
+        self.runs = []
+
+    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0, room=bench.FB_ROOM):
+        self.runs.append({"vctrl": vctrl, "fb_late": fb_late, "room": room})
+        charge = self.charge if len(self.runs) == 1 else -0.02e-15
+        skew = 3 * PS if len(self.runs) == 1 else 0.0
+        return {"vctrl": vctrl, "charge": charge, "skew": skew, "spacing": np.zeros(8), "fb": 1.002e-9,
+                "vreg": 0.32}
+
+
+def test_second_run_is_planned_from_the_move():
+    print("a charge that moves FB 10 ps early, then one that moves it 5 ps late")
+    nominal = {"vctrl": 0.54, "vreg": 0.32, "fb": 1e-9, "skew": 0.0}
+    for charge, move in ((0.8e-15, -10 * PS), (-0.4e-15, 5 * PS)):
+        plan = PlanBench(charge)
+        bench.seed_lock(plan, 2, nominal, (0.0, {}), -2.5e-9, 1, {})
+        first, second = plan.runs
+        assert (first["fb_late"], first["room"]) == (0.0, bench.FB_ROOM)
+        spread = bench.FB_FOLLOW[0 if move < 0 else 1]
+        assert second["fb_late"] == pytest.approx(2 * PS + spread * move, abs=0.01 * PS)
+        assert second["room"] == bench.SECOND_ROOM
+        assert (second["vctrl"] - first["vctrl"]) * -2.5e-9 == pytest.approx(move, rel=1e-6)
 
 
 def test_band_acceptance():

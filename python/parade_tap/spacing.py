@@ -226,6 +226,26 @@ def charge(t, current, start, stop):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
 
 
+def band_row(t, ref, fb, vreg, end, period, level):
+    """Restored D - T and mean VREG of the last period before end, D - T None when no FB edge pairs with a REF edge.
+
+    REF and FB edges are paired by count from the start of the waveform, since a long band can be more than half a
+    period off.
+    """
+    t = measure.as_vector(t, "time", 2)
+    period = measure.as_scalar(period, "period", positive=True)
+    held = (t > end - period) & (t <= end)
+    if not held.any():
+        raise ValueError(f"no point in the period before {end * 1e12:.0f} ps")
+    mean_vreg = float(np.mean(np.asarray(vreg, dtype=float)[held]))
+    ref_edges = rising(t, ref, level)
+    fb_edges = rising(t, fb, level)
+    late = np.flatnonzero((fb_edges > end - period) & (fb_edges <= end))
+    if late.size == 0 or late[-1] >= ref_edges.size:
+        return None, mean_vreg
+    return float(np.mean(fb_edges[late] - ref_edges[late])) - period, mean_vreg
+
+
 class ShortRun(ValueError):
     pass
 
