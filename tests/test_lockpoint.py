@@ -53,6 +53,7 @@ def env(monkeypatch, tmp_path):
     netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in lockpoint.CELLS))
     monkeypatch.setattr(lockpoint, "thresholds", lambda env, run_dir: dict(LEVELS))
     monkeypatch.setattr(lockpoint, "_runs", {})
+    monkeypatch.setattr(lockpoint, "_states", {})
     return {"header": "header.sp", "netlist": str(netlist), "vdd": VDD}
 
 
@@ -358,7 +359,8 @@ def test_lowest_lock_stops_at_its_floor(env, tmp_path, monkeypatch):
     lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
     assert (lowest["band"], lowest["flag"]) == (1, "railsr")
     assert lowest["delay_s"] == pytest.approx(line.delay(1, LEVELS["vrefsr"]))
-    assert lockpoint.runs_made() - before <= 3
+    assert lockpoint.runs_made() - before <= 2
+    assert lockpoint.run_key(env, 2, LEVELS["vrefsr"], 2.4e9) not in lockpoint._runs
     band_2 = [key for key in lockpoint._runs if key[0] == "line" and key[4] == 2]
     assert all(line.delay(2, key[5]) > 1 / 2.4e9 for key in band_2)
 
@@ -380,3 +382,128 @@ def test_runs_without_a_delay_at_two_clocks_are_listed(env):
     assert [run[1] for run in lockpoint.band_runs(env, 3)] == [None, None, 300 * PS]
     assert lockpoint.band_runs(env, 3, 2.4e9) == [(0.4, None, 0.24, 2.4e9)]
     assert lockpoint.other_clocks(env, 3, 2.4e9) == [[(0.4, None), (0.45, 300 * PS)]]
+
+
+# Operating point and bounds
+
+OP_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+cksrc                                        0
+vctrl                                  0.51333
+xcore.n8                              0.436012
+vreg                                  0.417429
+vctrl#branch                      -5.19117e-11
+
+
+No. of Data Rows : 574
+"""
+
+
+def fake_line_run(delay, decks, refuse_nodeset=False):
+    """An ngspice stand-in that writes REF and FB one delay apart and prints the operating point of OP_LOG."""
+
+    def run(deck, folder, name, minutes):
+        decks.append(deck)
+        if refuse_nodeset and ".nodeset" in deck:
+            raise lockpoint.spice.SimulationError(f"{name}: Error: Transient op failed")
+        t, ref, fb = restored(delay, period=1 / 2.4e9, stop=2.2e-9)
+        data = next(line.split()[1] for line in deck.splitlines() if line.startswith("wrdata"))
+        columns = np.column_stack([t, ref, fb, np.full(t.size, 0.31)])
+        np.savetxt(Path(folder) / data, columns, header="time v(ref) v(fb) v(vreg)", comments="")
+        return OP_LOG + lockpoint.spice.MARKER
+
+    return run
+
+
+def test_operating_point_is_read_from_the_log():
+    print("node voltages of the initial solution, without the sources' own nodes and branches")
+    assert lockpoint.operating_point(OP_LOG) == {"xcore.n8": 0.436012, "vreg": 0.417429}
+    assert lockpoint.operating_point("No. of Data Rows : 574\n") == {}
+
+
+def test_line_run_starts_from_the_nearest_earlier_operating_point(env, tmp_path, monkeypatch):
+    print("the second run of the process carries the first run's operating point as its nodeset")
+    monkeypatch.setattr(lockpoint, "_states", {})
+    decks = []
+    monkeypatch.setattr(lockpoint.spice, "run", fake_line_run(330 * PS, decks))
+    assert lockpoint.line_point(env, 1, 0.50, 2.4e9, tmp_path)[0] == pytest.approx(330 * PS, abs=0.05 * PS)
+    lockpoint.line_point(env, 2, 0.52, 2.4e9, tmp_path)
+    assert ".nodeset" not in decks[0] and "noopiter" in decks[0]
+    assert ".nodeset v(vreg)=0.417429" in decks[1] and "noopiter" not in decks[1]
+    assert ".nodeset v(vctrl)" not in decks[1]
+    other = dict(env, netlist="other.sp")
+    assert lockpoint.nearest_state(other, 1, 0.50, 2.4e9) is None
+
+    # A run 100 mV away starts from zero with the default solver options
+    lockpoint.line_point(env, 3, 0.62, 2.4e9, tmp_path)
+    assert ".nodeset" not in decks[2] and "noopiter" not in decks[2]
+    assert lockpoint.nearest_state(env, 3, 0.57, 2.4e9) is lockpoint._states[lockpoint.run_key(env, 3, 0.62, 2.4e9)]
+
+
+def test_line_run_without_the_earlier_point_when_it_fails(env, tmp_path, monkeypatch):
+    print("a run that finds no operating point from the nodeset runs again from zero")
+    monkeypatch.setattr(lockpoint, "_states", {})
+    decks = []
+    monkeypatch.setattr(lockpoint.spice, "run", fake_line_run(330 * PS, decks, refuse_nodeset=True))
+    lockpoint.line_point(env, 1, 0.50, 2.4e9, tmp_path)
+    delay, _ = lockpoint.line_point(env, 1, 0.51, 2.4e9, tmp_path)
+    assert delay == pytest.approx(330 * PS, abs=0.05 * PS)
+    assert [".nodeset" in deck for deck in decks] == [False, True, False]
+
+
+def test_line_run_failing_in_its_transient_is_not_repeated(env, tmp_path, monkeypatch):
+    print("a transient that aborts after its operating point fails at once")
+    tried = []
+
+    def aborted(deck, folder, name, minutes):
+        tried.append(deck)
+        raise lockpoint.spice.SimulationError(f"{name}: simulation aborted at 1.2 ns")
+
+    monkeypatch.setattr(lockpoint.spice, "run", aborted)
+    with pytest.raises(lockpoint.spice.SimulationError):
+        lockpoint.line_point(env, 1, 0.50, 2.4e9, tmp_path)
+    assert len(tried) == 1
+
+
+def test_run_longer_above_vreflo_stands_for_the_threshold(env, tmp_path, monkeypatch):
+    print("band 3 at VREG 20 mV above VREFLO already longer than the period, so VREFLO is not searched")
+    f_clock = 2.4e9
+
+    def no_run(*args):
+        raise AssertionError("a line run was made")
+
+    monkeypatch.setattr(lockpoint, "line_point", no_run)
+    lockpoint._runs[lockpoint.run_key(env, 3, 0.47, f_clock)] = (480 * PS, LEVELS["vreflo"] + 0.02)
+    lockpoint._runs[lockpoint.run_key(env, 3, 0.45, f_clock)] = (None, LEVELS["vreflo"] + 0.01)
+    found = lockpoint.band_vctrl_at_vreg(env, 3, LEVELS["vreflo"], 0.40, f_clock, (f_clock, f_clock), tmp_path)
+    assert found == (0.45, None, LEVELS["vreflo"] + 0.01, f_clock)
+
+    # Within the VREG window, or shorter than the period, a run bounds nothing
+    lockpoint._runs.clear()
+    lockpoint._runs[lockpoint.run_key(env, 3, 0.47, f_clock)] = (480 * PS, LEVELS["vreflo"] + 0.001)
+    lockpoint._runs[lockpoint.run_key(env, 3, 0.50, f_clock)] = (400 * PS, LEVELS["vreflo"] + 0.02)
+    assert lockpoint.longer_above(env, 3, LEVELS["vreflo"], f_clock) is None
+
+
+def test_lowest_lock_of_a_slow_band_reads_its_threshold_without_a_bound(env, tmp_path, monkeypatch):
+    print("band 0 beyond the run at VREFSR at 3.2 GHz; its 2.4 GHz lock lands just short, so VREFSR is read too")
+    line = use(monkeypatch, [560, 700, 900, 1200])
+    lockpoint.lock_point(env, 3.2e9, tmp_path)
+    lowest = lockpoint.lowest_lock(env, 3.2e9, tmp_path)
+    assert (lowest["band"], lowest["flag"]) == (0, "range_low")
+    assert lowest["vctrl"] == pytest.approx(line.vctrl(0, 1 / 2.4e9), abs=0.2e-3)
+    assert lockpoint.run_key(env, 0, LEVELS["vrefsr"], 2.4e9) in lockpoint._runs
+
+
+def test_run_longer_at_or_above_the_threshold_bounds_it(env):
+    print("a run 10 mV above VREFSR and 20 ps longer than the period bounds the band at VREFSR")
+    f_clock = 2.4e9
+    lockpoint._runs[lockpoint.run_key(env, 2, 0.53, f_clock)] = (1 / f_clock + 20 * PS, 0.30)
+    lockpoint._runs[lockpoint.run_key(env, 2, 0.55, f_clock)] = (1 / f_clock - 20 * PS, 0.32)
+    assert lockpoint.longer_at_or_above(env, 2, LEVELS["vrefsr"], f_clock)
+    assert not lockpoint.longer_at_or_above(env, 2, 0.54, f_clock)
+    assert not lockpoint.longer_at_or_above(env, 2, LEVELS["vrefsr"], 3.2e9)

@@ -14,8 +14,9 @@ VREG that the search allows at the corner over the input range, together with f_
 that locks there, and flag, which names what bounds it (railsr, raillo, or range_low for the longest period
 of the input range). Both raise LockError when the search would end in
 CAL_FAIL or a run gives no delay, and spice.SimulationError when a run fails. Runs already made in the same
-process are reused, so calling both costs little more than lowest_lock alone. Nothing is read from an
-earlier run: every bench searches in its own run.
+process are reused, so calling both costs little more than lowest_lock alone, and a line run starts its operating
+point from an earlier one near it in VCTRL. Nothing is read from an earlier run of the bench: every bench searches
+in its own run.
 """
 
 import math
@@ -71,7 +72,14 @@ SOLVER_OPTIONS = (
 )
 NO_OPERATING_POINT = re.compile(r"op failed|operating point|initial timepoint", re.IGNORECASE)
 
+# A run starts its operating point from an earlier one this close in VCTRL. From 50 mV it took 8 iterations, from
+# 136 mV at ff_hot 1458, three times as many as from zero.
+STATE_RANGE_V = 0.06
+
+NODE_VOLTAGE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s+({spice.NUMBER})\s*$")
+
 _runs = {}
+_states = {}
 
 
 class LockError(ValueError):
@@ -153,11 +161,12 @@ def includes(env):
     ]
 
 
-def line_deck(env, band, vctrl, period, stop, data, options=SOLVER_OPTIONS[0]):
+def line_deck(env, band, vctrl, period, stop, data, options=SOLVER_OPTIONS[0], nodeset=None):
     vdd = float(env["vdd"])
     lines = [f"* line at VCTRL {vctrl:.4f} V, band {band}", *includes(env), "",
              f"Vdd vdd 0 {vdd:g}", clock_source(period, vdd), f"Vctrl vctrl 0 {vctrl:.5f}",
              *core_lines("", band, "vdd", "vctrl"), "",
+             *(f".nodeset v({node})={value:.6g}" for node, value in (nodeset or {}).items()),
              ".save v(ref) v(fb) v(vreg)",
              options,
              ".control",
@@ -198,6 +207,28 @@ def run_converged(build, folder, name, minutes):
                 raise
             print(f"{name}: no operating point with {options.split(maxsplit=2)[-1]}, trying the next options",
                   flush=True)
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints, or an empty dict."""
+    _, found, rest = log.partition("Initial Transient Solution")
+    if not found:
+        return {}
+    point = {}
+    for line in rest.split("No. of Data Rows", 1)[0].splitlines():
+        match = NODE_VOLTAGE.match(line)
+        if match and match.group(1).lower() not in ("node", "vdd", "vctrl", "cksrc"):
+            point[match.group(1)] = float(match.group(2))
+    return point
+
+
+def nearest_state(env, band, vctrl, f_clock):
+    """Operating point of the earlier line run within STATE_RANGE_V of vctrl closest to this one, the same band first,
+    or None."""
+    key = run_key(env, band, vctrl, f_clock)
+    known = [(k[4] != band, abs(k[5] - key[5]), abs(k[6] - key[6]), k) for k in _states
+             if k[1:4] == key[1:4] and abs(k[5] - key[5]) <= STATE_RANGE_V]
+    return _states[min(known)[3]] if known else None
 
 
 def restored_delays(t, ref, fb, vdd, start):
@@ -267,8 +298,28 @@ def line_point(env, band, vctrl, f_clock, run_dir):
     stop = SETTLE + MEASURED_PERIODS * period
     name = f"line_b{band}_{sum(1 for k in _runs if k[0] == 'line')}"
     data = f"{name}.txt"
-    run_converged(lambda options: line_deck(env, band, vctrl, period, stop, data, options), run_dir, name,
-                  RUN_MINUTES)
+
+    # Start the operating point from a near earlier run, which saves the gmin stepping (a fifth of a run). The first
+    # run skips the plain Newton start, which fails on the line, at ss_cold only after 1000 iterations.
+    state = nearest_state(env, band, vctrl, f_clock)
+    first = not any(k[1:4] == key[1:4] for k in _states)
+    log = None
+    if state or first:
+        options = SOLVER_OPTIONS[0] if state else f"{SOLVER_OPTIONS[0]} noopiter"
+        try:
+            log = spice.run(line_deck(env, band, vctrl, period, stop, data, options, state), run_dir, name,
+                            minutes=RUN_MINUTES)
+        except spice.SimulationError as failure:
+            if not NO_OPERATING_POINT.search(str(failure)):
+                raise
+            print(f"{name}: no operating point {'from the earlier run' if state else 'by gmin stepping'}, "
+                  "trying the solver options in turn", flush=True)
+    if log is None:
+        log = run_converged(lambda options: line_deck(env, band, vctrl, period, stop, data, options), run_dir, name,
+                            RUN_MINUTES)
+    state = operating_point(log)
+    if state:
+        _states[key] = state
     path = Path(run_dir) / data
     wave = spice.read_wrdata(path)
     path.unlink()
@@ -427,11 +478,29 @@ def first_vctrl(env, band, target, f_clock):
     return target + (float(np.median(known)) if known else FIRST_VGS)
 
 
+def longer_above(env, band, target, f_low):
+    """VCTRL, delay, VREG and clock of the band's lowest run at f_low that bounds the line as longer than 1 / f_low
+    where VREG meets target, or None.
+
+    VREG rises and the delay falls with VCTRL at a fixed clock, so a run with VREG above the target window and a delay
+    beyond the period leaves the delay at the target longer still.
+    """
+    bounds = [(vctrl, delay, vreg, f_low) for vctrl, delay, vreg, _ in band_runs(env, band, f_low)
+              if vreg >= target + VREG_TOLERANCE and (delay is None or delay > 1 / f_low)]
+    return min(bounds) if bounds else None
+
+
 def band_vctrl_at_vreg(env, band, target, vctrl, f_start, f_range, run_dir):
-    """VCTRL, delay, VREG and clock at which VREG meets target with the clock at the line's own delay."""
+    """VCTRL, delay, VREG and clock at which VREG meets target with the clock at the line's own delay.
+
+    A run that already shows the band longer than the longest period at the target stands for that point.
+    """
     f_low, f_high = f_range
     f_clock = min(max(f_start, f_low), f_high)
     for _ in range(MAX_RUNS):
+        bound = longer_above(env, band, target, f_low)
+        if bound:
+            return bound
         delay, vreg = run_line(env, band, vctrl, f_clock, run_dir)
         f_next = f_low if delay is None else min(max(1 / delay, f_low), f_high)
         if abs(vreg - target) <= VREG_TOLERANCE and abs(f_next - f_clock) <= FREQUENCY_TOLERANCE * f_clock:
@@ -518,19 +587,44 @@ def search_lock_point(env, f_in_hz, run_dir):
     return point, rejected
 
 
-def railsr_candidate(env, band, vctrl, vrefhi, f_in_hz, f_range, run_dir, guess=None, floor=None):
+def longer_at_or_above(env, band, vctrl, f_clock):
+    """Whether a run of the band at or above vctrl is longer than the period, which makes it longer at vctrl too."""
+    return any(v >= round(vctrl, 5) and (d is None or d > 1 / f_clock) for v, d, _, _ in band_runs(env, band, f_clock))
+
+
+def railsr_candidate(env, band, vctrl, vrefhi, f_in_hz, f_range, run_dir, guess=None, floor=None, below=None):
     """Lowest lock of a band flagged by RAILSR, with its kind and the band's delay at the threshold.
 
     The lock lies at the threshold when that delay is in the input range (kind railsr), with the clock read at the
     delay. A band slower than the range there locks its longest period higher up (kind range_low, and no point
     when it cannot come under floor), and a band faster than the range is rejected at every input frequency
-    (kind faster, no point).
+    (kind faster, no point). A band expected to be slower than the range, because it reads beyond the run at the
+    input or the band below it (its delay below) scaled by BAND_RATIO is, is locked first at the longest period, and
+    its reading at the threshold is made only when no run of that lock at or above the threshold is longer than
+    the period.
     """
     f_low, f_high = f_range
 
-    # Reuse the lock search's reading at the input, or start at the longest period, which the line carries best
+    # Lock the longest period first when the band looks slower than the range at the threshold
     f_clock = min(max(f_in_hz, f_low), f_high)
-    if run_key(env, band, vctrl, f_clock) not in _runs:
+    known = _runs.get(run_key(env, band, vctrl, f_clock))
+    if known is not None:
+        slower = known[0] is None and f_clock != f_low
+    else:
+        slower = below is not None and below * BAND_RATIO > 1 / f_low
+    if slower and run_key(env, band, vctrl, f_low) not in _runs:
+        try:
+            point = lock_in_band(env, band, f_low, vrefhi, run_dir, guess=guess, floor=floor)
+        except LockError as failure:
+            print(f"lockpoint: band {band} at {f_low / 1e9:.3f} GHz: {failure}; reading VREFSR", flush=True)
+        else:
+            if longer_at_or_above(env, band, vctrl, f_low):
+                if point is not None:
+                    point.update(f_lock_hz=f_low, flag="range_low")
+                return "range_low", point, None
+
+    # Reuse the lock search's reading at the input, or start at the longest period, which the line carries best
+    if known is None:
         f_clock = f_low
     delay, vreg = run_line(env, band, vctrl, f_clock, run_dir)
     if delay is None and f_clock != f_low:
@@ -604,7 +698,7 @@ def search_lowest_lock(env, f_in_hz, run_dir):
             if above:
                 run_line(env, band, levels["vrefsr"], f_in_hz, run_dir)
             kind, point, below = railsr_candidate(env, band, levels["vrefsr"], levels["vrefhi"], f_in_hz, f_range,
-                                                  run_dir, guess, floor)
+                                                  run_dir, guess, floor, below)
             if kind == "faster":
                 reasons.append(f"band {band} at VREFSR ({below * 1e12:.1f} ps) is faster than the input range")
                 continue
