@@ -17,7 +17,13 @@ from parade_tap import blocks, interp, lockpoint, measure, spice  # noqa: E402
 # so the sweep runs from 8 codes below that code to 7 above
 SWEEP_CODES = 16
 CODES_BELOW = 8
-START_PERIODS = 4
+
+# The probe reads the CKOUT edge of its fifth period. The sweep holds its first code for two periods more than
+# the others, where it held four. Against four periods, the first code moved by 0.27 ps at tt 2.4 GHz and by
+# 1.2 ps at ff_hot 3.2 GHz, the second by 0.04 and 0.20 ps, the third by 0.01 and 0.03 ps and every later code
+# by at most 0.01 ps. The first two codes lie 8 and 7 codes below the expected crossing, so neither reaches one.
+PROBE_PERIODS = 5
+START_PERIODS = 2
 
 # The transient is noiseless, so once a code has settled the circuit repeats itself every period and every
 # decision of that code is the same. Two decisions after one settling period stand for the monitor_samples that
@@ -28,6 +34,12 @@ START_PERIODS = 4
 SETTLE_PERIODS = 1
 DECISIONS = 2
 PERIODIC_CODES = 0.2
+
+# Neither crossing can move with the codes above it, because each is the first of its kind. The sweep therefore
+# runs its 10 lowest codes first, and the codes above only when a crossing is not among them. The waveform
+# crossing lay 6.4 and 6.7 codes above the first code at tt 2.4 GHz and ff_hot 3.2 GHz, and the sweep crossing
+# below it.
+FIRST_CODES = 10
 
 CODE_EDGE = 20e-12
 
@@ -111,6 +123,48 @@ def offsets(wave, vdd, period, start, stop):
     return edges, interp.signed_offsets(edges, references, period)
 
 
+def schedule_of(codes, period):
+    """Code switches of a sweep run, a quarter period after a CK edge and one hold apart, and its schedule."""
+    hold = SETTLE_PERIODS + DECISIONS
+    ck_edge = lockpoint.FIRST_EDGE + START_PERIODS * period
+    switches = [ck_edge + period / 4 + k * hold * period for k in range(len(codes) + 1)]
+    return switches, [(0.0, codes[0])] + list(zip(switches[1:-1], codes[1:]))
+
+
+def sweep(env, point, vectors, start, codes, name, samples):
+    """Count, mean CKOUT - CK offset, spread of the CKOUT edges and agreement of the decisions at each code."""
+    period = 1 / env["fin"]
+    switches, schedule = schedule_of(codes, period)
+    wave, how = run(env, point, vectors, name, schedule, start, switches[-1] + period)
+
+    # Read the decisions after the settling of each code, and time its CKOUT edges
+    t = wave["time"]
+    rows = []
+    for k, code in enumerate(codes):
+        begin = switches[k] + SETTLE_PERIODS * period
+        end = switches[k + 1]
+        levels = interp.sampler_levels(t, wave["v(ckout)"], wave["v(mon)"], wave["v(monb)"], env["vdd"], begin, end)
+        if len(levels) != DECISIONS:
+            raise ValueError(f"code {code}: {len(levels)} decisions, expected {DECISIONS}")
+        _, code_offsets = offsets(wave, env["vdd"], period, begin, end)
+        count, agree = interp.code_count(levels, samples)
+        rows.append((count, float(np.mean(code_offsets)), float(np.ptp(code_offsets)), agree))
+    return rows, how
+
+
+def covered(counts, mean_offsets, samples, total):
+    """Whether the codes run so far hold both crossings and the codes next to them, or are all the codes."""
+    if len(counts) != len(mean_offsets):
+        raise ValueError(f"{len(counts)} counts, {len(mean_offsets)} offsets")
+    if len(counts) >= total:
+        return True
+    found = interp.sweep_crossing(counts, samples)
+    read = interp.waveform_crossing(mean_offsets) if len(mean_offsets) >= 2 else None
+    if found is None or read is None:
+        return False
+    return max(found, int(read) + 1) < len(counts)
+
+
 def main():
     started = cpu_seconds()
     env = blocks.signoff_environment("monitor", frequency=True)
@@ -131,7 +185,7 @@ def main():
     start = interp.start_state(env, point, vectors, CODE_EDGE)
 
     # Place the sweep from the CKOUT edge of code 0
-    stop = (START_PERIODS + 1) * period
+    stop = PROBE_PERIODS * period
     probe, _ = run(env, point, vectors, "probe", [(0.0, 0)], start, stop, sampler=False)
     t = probe["time"]
     references = measure.crossings(t, probe["v(ck)"], vdd / 2, "rise")
@@ -146,33 +200,23 @@ def main():
     print(f"monitor: code 0 edge {delay * 1e12:.1f} ps after CK, crossing expected near code {expected:.1f}, "
           f"sweep from code {codes[0]}", flush=True)
 
-    # Switch codes a quarter period after the CK edge, behind the CKOUT edges of the sweep, which lie within
-    # 16 codes of it
-    hold = SETTLE_PERIODS + DECISIONS
-    ck_edge = lockpoint.FIRST_EDGE + START_PERIODS * period
-    switches = [ck_edge + period / 4 + k * hold * period for k in range(SWEEP_CODES + 1)]
-    stop = switches[-1] + period
-    schedule = [(0.0, codes[0])] + list(zip(switches[1:-1], codes[1:]))
-    wave, how = run(env, point, vectors, "sweep", schedule, start, stop)
-
-    # Read the decisions after the settling of each code, and time its CKOUT edges
-    t = wave["time"]
-    counts, mean_offsets, split, spreads = [], [], [], []
-    for k, code in enumerate(codes):
-        begin = switches[k] + SETTLE_PERIODS * period
-        end = switches[k + 1]
-        levels = interp.sampler_levels(t, wave["v(ckout)"], wave["v(mon)"], wave["v(monb)"], vdd, begin, end)
-        if len(levels) != DECISIONS:
-            raise ValueError(f"code {code}: {len(levels)} decisions, expected {DECISIONS}")
-        _, code_offsets = offsets(wave, vdd, period, begin, end)
-        spreads.append(float(np.ptp(code_offsets)))
-        count, agree = interp.code_count(levels, samples)
-        if not agree:
-            split.append(code)
-        counts.append(count)
-        mean_offsets.append(float(np.mean(code_offsets)))
-        print(f"monitor: code {code:3d}  ones {counts[-1]:2d}/{samples}  CKOUT - CK {mean_offsets[-1] * 1e12:+7.2f} ps",
+    # Run the lowest codes, and the codes above them only when a crossing needs them
+    runs = [sweep(env, point, vectors, start, codes[:FIRST_CODES], "sweep", samples)]
+    rows = list(runs[0][0])
+    if not covered([row[0] for row in rows], [row[1] for row in rows], samples, len(codes)):
+        print(f"monitor: a crossing or a code next to it is not among codes {codes[0]} to {codes[FIRST_CODES - 1]}, "
+              f"so codes {codes[FIRST_CODES]} to {codes[-1]} run too, after code {codes[FIRST_CODES - 1]} again",
               flush=True)
+        runs.append(sweep(env, point, vectors, start, codes[FIRST_CODES - 1:], "sweep_upper", samples))
+        rows += runs[1][0][1:]
+    counts = [row[0] for row in rows]
+    mean_offsets = [row[1] for row in rows]
+    spreads = [row[2] for row in rows]
+    split = [code for code, row in zip(codes, rows) if not row[3]]
+    for code, (count, offset, _, _) in zip(codes, rows):
+        print(f"monitor: code {code:3d}  ones {count:2d}/{samples}  CKOUT - CK {offset * 1e12:+7.2f} ps", flush=True)
+    how = "; ".join(dict.fromkeys(run[1] for run in runs))
+
     # Compare the sweep's crossing with the one read from the edges
     found = interp.sweep_crossing(counts, samples)
     read = interp.waveform_crossing(mean_offsets)
@@ -182,7 +226,7 @@ def main():
         raise ValueError("the CKOUT edge does not pass the CK edge over the sweep")
 
     # Check that the codes around both crossings had settled
-    around = sorted({found - 1, found, int(read), min(int(read) + 1, SWEEP_CODES - 1)})
+    around = sorted({found - 1, found, int(read), min(int(read) + 1, len(rows) - 1)})
     spread = max(spreads[k] for k in around)
     if spread > PERIODIC_CODES * step:
         raise ValueError(f"the CKOUT edges of a code next to a crossing spread over {spread * 1e12:.2f} ps, more "
@@ -196,6 +240,9 @@ def main():
     if split:
         print(f"note: the decisions of codes {', '.join(map(str, split))} differ, so their counts are scaled from "
               f"{DECISIONS} decisions")
+    if len(rows) < len(codes):
+        print(f"note: codes {codes[len(rows)]} to {codes[-1]} were not run, because both crossings and the codes next "
+              f"to them lie below them")
     print(f"note: transistor line at band {point['band']}, VCTRL {point['vctrl']:.4f} V, {how}")
     print(f"note: cpu {cpu:.0f} s, of which the lock search {searched:.0f} s")
     print(f"code_error = {error:.4g}")

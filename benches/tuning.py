@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -31,10 +32,13 @@ STOP_PERIODS = 1.6
 
 # A slow step is clocked at its own period, its predicted delay, which is about where the loop would lock
 # there. Predictions from the 2.4 GHz steps run long on a slower clock, because the follower then carries
-# less current and VREG sits higher. A step lasts until the last measured edge has arrived with half its
-# predicted delay to spare.
+# less current and VREG sits higher. A step lasts until the last measured edge has arrived with a fifth of its
+# predicted delay to spare. At tt the steps so ended 0.36 to 0.68 ns sooner than with half the delay to spare,
+# and their delays moved by at most 0.014 % and VREG by at most 0.014 mV. Predictions ran up to 8 % short at
+# ss_cold, and a band with a step longer than HELD_MARGIN times its prediction runs again with half to spare.
 PERIOD_MARGIN = 1.0
-HELD_MARGIN = 1.5
+HELD_MARGIN = 1.2
+RETRY_MARGIN = 1.5
 CLOCK_DELAY = 50e-12
 HELD_LEAD = 40e-12
 HELD_TAIL = 100e-12
@@ -43,14 +47,24 @@ HELD_TAIL = 100e-12
 # (band 0 at VH at ff_hot), for about 80 % of the CPU. 4 ps gave 0.65 ps on band 0 at tt.
 SWEEP_STEPS = (3e-12, 2e-12, 1e-12)
 
+# The error of the step falls roughly with the square of the delay. Against 3 ps, 4 ps read band 0 at tt 0.30 % long
+# at 119 ps and 0.08 % at 218 ps, band 1 0.15 % long at 176 ps and band 3 within 0.04 % from 315 ps up, for 78 % of
+# the time points. Bands 2 and 3 therefore sweep at 4 ps, and band 1 where band 0 reads at least 110 ps at VH, which
+# moved overlap_pct at tt by 0.11 points. Band 1's delay at VH bounds the overlap of bands 0 and 1, so at ff_hot,
+# where band 0 reads 77 ps, band 1 stays at 3 ps. There 4 ps read band 1 0.35 % long at 103 ps, which would have
+# moved overlap_pct by 0.39 points.
+LONG_SWEEP_STEPS = (4e-12, 3e-12, 2e-12, 1e-12)
+LONG_BAND0 = 110e-12
+
 # Measure a slow step only after VREG has settled on the live follower. A 40 mV fall of VREG at ss_cold
 # took 3.1 ns to bring the delay within 0.9 % and 6.4 ns within 0.04 % on a 0.306 GHz clock, and 3.4 ns
 # within 0.07 % on a 1.34 GHz clock.
 LIVE_SETTLE = 3e-9
 
 # A slow run at a 4 ps step gave the delays of the 2 ps step within 0.12 ps (band 3 at ss_cold, 0.96 to
-# 2.66 ns) for 56 % of its CPU, and 8 ps stopped at the first clock edge
-HELD_STEPS = (4e-12, 2e-12, 1e-12)
+# 2.66 ns) for 56 % of its CPU. 5 ps gave the delays of 4 ps within 0.05 % and VREG within 0.03 mV (band 3 at tt,
+# 0.62 to 1.27 ns) for 81 % of the time points. 6 ps stopped 32 ps into the run and 8 ps at the first clock edge.
+HELD_STEPS = (5e-12, 4e-12, 2e-12, 1e-12)
 
 # Sweep band 3 on the 2.4 GHz clock to this far below its VREG_LO point, taken with its follower offset
 # as far above band 2's as band 2's is above band 1's
@@ -66,6 +80,8 @@ EXTEND_LIMIT = 0.04
 
 # Leave out a grid step this close above a window end, which is measured itself
 SKIP = 0.015
+
+NO_OPERATING_POINT = re.compile(r"op failed|operating point|initial timepoint", re.IGNORECASE)
 
 
 def environment():
@@ -136,12 +152,13 @@ def core_lines(env, band, period, control, netlist_text):
     return lines + interp_instance(netlist_text)
 
 
-def deck(env, band, steps, name, netlist_text, max_step=SWEEP_STEPS[0]):
+def deck(env, band, steps, name, netlist_text, max_step=SWEEP_STEPS[0], nodeset=None):
     points, stop = staircase(steps, DWELL)
     pwl = " ".join(f"{t:.4g} {v:.4f}" for t, v in points)
     lines = core_lines(env, band, 1 / F_CLOCK, ["* control staircase", f"Vctrl vctrl 0 pwl({pwl})"],
                        netlist_text)
     lines += [
+        *(f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())),
         ".options method=trap klu",
         ".control",
         f"tran {max_step * 1e12:g}p {stop:.4g} 0 {max_step * 1e12:g}p",
@@ -156,7 +173,7 @@ def deck(env, band, steps, name, netlist_text, max_step=SWEEP_STEPS[0]):
     return "\n".join(lines) + "\n"
 
 
-def slow_plan(targets, predicted):
+def slow_plan(targets, predicted, margin=HELD_MARGIN):
     """Clock edges, VCTRL steps and measuring windows of a run of slow steps, each on its own period.
 
     VCTRL steps just ahead of a clock edge. The clock keeps the period of the step until LIVE_SETTLE has
@@ -186,7 +203,7 @@ def slow_plan(targets, predicted):
         edge += 2 * half
 
         # Run on until the second measured edge has arrived with margin
-        needed = first + half + HELD_MARGIN * delay * 1e12 + HELD_TAIL * 1e12
+        needed = first + half + margin * delay * 1e12 + HELD_TAIL * 1e12
         while edge - lead < needed:
             edges.append(edge)
             edge += half
@@ -207,7 +224,7 @@ def clock_pwl(edges, vdd):
     return " ".join(points)
 
 
-def slow_deck(env, band, plan, name, netlist_text, max_step):
+def slow_deck(env, band, plan, name, netlist_text, max_step, nodeset=None):
     """One transient of slow steps with VCTRL held on a staircase and the follower driving VREG."""
     vdd = float(env["SIGNOFF_VDD"])
     points = [f"0p {plan['vctrl'][0]:.4f}"]
@@ -215,6 +232,7 @@ def slow_deck(env, band, plan, name, netlist_text, max_step):
         points += [f"{begin}p {previous:.4f}", f"{begin + 20}p {value:.4f}"]
     control = ["* control staircase", f"Vctrl vctrl 0 pwl({' '.join(points)})"]
     lines = core_lines(env, band, 1 / F_CLOCK, control, netlist_text)
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())]
 
     # Clock each step at its own period
     lines = [f"Vck cksrc 0 pwl({clock_pwl(plan['edges'], vdd)})" if line.startswith("Vck ") else line
@@ -243,12 +261,15 @@ def ladder_thresholds(env):
 
 
 def run_stepped(env, base, make_deck, max_steps, minutes):
-    """Run a deck at the first of max_steps, and again at the next finer step after "timestep too small"."""
+    """Run a deck at the first of max_steps, and again at the next finer step after "timestep too small".
+
+    Returns the name of the run that finished and its log.
+    """
     for k, max_step in enumerate(max_steps):
         name = base if k == 0 else f"{base}_{max_step * 1e12:.0f}ps"
         try:
-            spice.run(make_deck(name, max_step), env["SIGNOFF_DIR"], name, minutes=minutes * 2 ** k)
-            return name
+            log = spice.run(make_deck(name, max_step), env["SIGNOFF_DIR"], name, minutes=minutes * 2 ** k)
+            return name, log
         except spice.SimulationError as failure:
             # Runs have stopped with "timestep too small" where the same deck ran through at a finer step
             if "timestep too small" not in str(failure).lower() or k == len(max_steps) - 1:
@@ -257,9 +278,30 @@ def run_stepped(env, base, make_deck, max_steps, minutes):
                   f"{max_steps[k + 1] * 1e12:.0f} ps", flush=True)
 
 
-def run_band(env, band, steps, netlist_text):
-    name = run_stepped(env, f"band{band}", lambda name, step: deck(env, band, steps, name, netlist_text, step),
-                       SWEEP_STEPS, 15)
+def run_from(env, base, make_deck, max_steps, minutes, nodeset=None):
+    """run_stepped with the deck's operating point started from nodeset, and again without it when none is found."""
+    try:
+        return run_stepped(env, base, lambda name, step: make_deck(name, step, nodeset), max_steps, minutes)
+    except spice.SimulationError as failure:
+        if not nodeset or not NO_OPERATING_POINT.search(str(failure)):
+            raise
+        print(f"{base}: no operating point from the earlier run's node voltages, so it runs again without them",
+              flush=True)
+        return run_stepped(env, base, lambda name, step: make_deck(name, step, None), max_steps, minutes)
+
+
+def sweep_steps(band, rows):
+    """Maximum steps of a band's sweep on the 2.4 GHz clock, the finer ones for a run that stops early."""
+    if band >= 2 or (band == 1 and running(rows[0]) and running(rows[0])[0][2] >= LONG_BAND0):
+        return LONG_SWEEP_STEPS
+    return SWEEP_STEPS
+
+
+def run_band(env, band, steps, netlist_text, max_steps, nodeset=None):
+    """Rows of the band's sweep on the 2.4 GHz clock, and the initial transient solution of its run."""
+    name, log = run_from(env, f"band{band}",
+                         lambda name, step, start: deck(env, band, steps, name, netlist_text, step, start),
+                         max_steps, 15, nodeset)
     path = os.path.join(env["SIGNOFF_DIR"], f"{name}.txt")
     wave = spice.read_wrdata(path)
 
@@ -278,13 +320,15 @@ def run_band(env, band, steps, netlist_text):
     if good < len(rows) and rows[good][4] is not None:
         print(f"{name}: at {rows[good][0]:.4f} V the P8 edges were spaced {rows[good][4]:.2f} times their launch "
               f"spacing, so the band is taken on slower clocks from there down", flush=True)
-    return rows
+    return rows, line_tuning.initial_solution(log)
 
 
-def run_slow(env, band, plan, netlist_text):
-    """Delay and VREG at every slow step, None from the first step where no launched edge arrived."""
-    name = run_stepped(env, f"band{band}_slow",
-                       lambda name, step: slow_deck(env, band, plan, name, netlist_text, step), HELD_STEPS, 20)
+def run_slow(env, band, plan, netlist_text, nodeset=None, base=None):
+    """Delay and VREG at every slow step, None from the first step where no launched edge arrived, and the
+    initial transient solution of the run."""
+    name, log = run_from(env, base or f"band{band}_slow",
+                         lambda name, step, start: slow_deck(env, band, plan, name, netlist_text, step, start),
+                         HELD_STEPS, 20, nodeset)
     path = os.path.join(env["SIGNOFF_DIR"], f"{name}.txt")
     wave = spice.read_wrdata(path)
     os.remove(path)
@@ -295,7 +339,14 @@ def run_slow(env, band, plan, netlist_text):
         shown = "no edge arrived" if delay is None else f"D {delay * 1e12:.1f} ps"
         print(f"{name}: VCTRL {vctrl:.4f} V, VREG {level:.4f} V, {shown} (predicted {predicted * 1e12:.0f} ps) "
               f"on a {1e-9 / period:.3f} GHz clock", flush=True)
-    return delays, levels
+    return delays, levels, line_tuning.initial_solution(log)
+
+
+def cut_short(delays, predicted):
+    """Whether a slow step may have ended before its measured edges arrived."""
+    if len(delays) != len(predicted):
+        raise ValueError(f"{len(delays)} delays, {len(predicted)} predicted delays")
+    return any(delay is None or delay > HELD_MARGIN * guess for delay, guess in zip(delays, predicted))
 
 
 def first_at_or_below(grid, level):
@@ -409,11 +460,16 @@ def main():
     print(f"tuning: pt_ladder gives VREFSR {vrefsr:.4f} V (VDD - {vdd - vrefsr:.4f} V) "
           f"and VREFLO {vreflo:.4f} V", flush=True)
 
-    # Sweep bands 0 to 2 on the 2.4 GHz clock down to the search threshold
-    rows = {}
+    # Sweep bands 0 to 2 on the 2.4 GHz clock down to the search threshold. Runs that start at the same VCTRL
+    # have operating points that differ only in the band switches, so each starts its operating point from the
+    # first such run. Without it the band sweeps at tt each took about 660 Newton iterations of gmin stepping,
+    # and with it 4, to the same node voltages within 30 nV.
+    rows, solutions = {}, {}
     top = BANDS[-1]
     for band in BANDS[:-1]:
-        rows[band] = run_band(env, band, cut_sweep(band, levels_to(grid, vrefsr), rows), netlist_text)
+        rows[band], solution = run_band(env, band, cut_sweep(band, levels_to(grid, vrefsr), rows), netlist_text,
+                                        sweep_steps(band, rows), solutions.get(vh))
+        solutions.setdefault(vh, solution)
         if not running(rows[band]):
             raise ValueError(f"band {band} passes no settled edge pair at VH on the {F_CLOCK / 1e9:.1f} GHz clock")
 
@@ -422,7 +478,8 @@ def main():
     fit["offsets"][top] = 2 * fit["offsets"][top - 1] - fit["offsets"][top - 2]
     low = line_tuning.follower_vctrl(fit, top, VREG_LO)
     levels = grid[:first_at_or_below(grid, low - VL_MARGIN) + 1]
-    rows[top] = run_band(env, top, cut_sweep(top, levels, rows), netlist_text)
+    rows[top], _ = run_band(env, top, cut_sweep(top, levels, rows), netlist_text, sweep_steps(top, rows),
+                            solutions.get(vh))
     if not running(rows[top]):
         raise ValueError(f"band {top} passes no settled edge pair at VH on the {F_CLOCK / 1e9:.1f} GHz clock")
 
@@ -455,7 +512,17 @@ def main():
         if not targets:
             continue
         plan = slow_plan(targets, predicted)
-        delays, levels = run_slow(env, band, plan, netlist_text)
+        first = round(targets[0], 4)
+        delays, levels, solution = run_slow(env, band, plan, netlist_text, solutions.get(first))
+        solutions.setdefault(first, solution)
+
+        # Run the band again with more time after each step where a delay ran long on its prediction
+        if cut_short(delays, predicted):
+            print(f"band{band}_slow: a step ran past {HELD_MARGIN:g} times its predicted delay or passed no edge, "
+                  f"so the band runs again with {RETRY_MARGIN:g} times", flush=True)
+            plan = slow_plan(targets, predicted, RETRY_MARGIN)
+            delays, levels, _ = run_slow(env, band, plan, netlist_text, solutions.get(first),
+                                         f"band{band}_slow_long")
         for vctrl, level, delay, period in zip(targets, levels, delays, plan["periods"]):
             if delay is None:
                 break

@@ -1,9 +1,16 @@
 """Monitor measurement tests"""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from parade_tap import interp
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import monitor  # noqa: E402
 
 PS = 1e-12
 PERIOD = 400 * PS
@@ -124,3 +131,41 @@ def test_code_count_scales_to_the_samples(levels, count, agree):
 def test_code_count_rejects_bad_decisions(levels):
     with pytest.raises(ValueError):
         interp.code_count(levels, 16)
+
+
+# Sweep in parts
+
+def test_sweep_runs_are_a_hold_apart_from_the_first_switch():
+    print("planning a sweep run of four codes", flush=True)
+    switches, schedule = monitor.schedule_of([60, 61, 62, 63], PERIOD)
+    hold = (monitor.SETTLE_PERIODS + monitor.DECISIONS) * PERIOD
+    first = monitor.lockpoint.FIRST_EDGE + monitor.START_PERIODS * PERIOD + PERIOD / 4
+    assert switches == pytest.approx([first + k * hold for k in range(5)])
+    assert schedule == [(0.0, 60)] + list(zip(switches[1:4], [61, 62, 63]))
+
+
+def test_covered_when_both_crossings_lie_below_the_last_code():
+    counts = [0, 0, 0, 16, 16, 16, 16, 16, 16, 16]
+    offsets = (np.arange(10) - 5.4) * 3 * PS
+    assert monitor.covered(counts, offsets, 16, 16)
+
+
+@pytest.mark.parametrize("counts, crossing", [
+    ([0] * 10, 5.4),
+    ([0, 0, 0, 16, 16, 16, 16, 16, 16, 16], 9.0),
+    ([0, 0, 0, 16, 16, 16, 16, 16, 16, 16], 12.0),
+])
+def test_not_covered_without_a_crossing_or_the_code_above_it(counts, crossing):
+    offsets = (np.arange(10) - crossing) * 3 * PS
+    assert not monitor.covered(counts, offsets, 16, 16)
+
+
+def test_covered_once_every_code_has_run():
+    assert monitor.covered([0] * 16, -np.ones(16) * PS, 16, 16)
+
+
+def test_covered_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        monitor.covered([0, 16], [-PS], 16, 16)
+    with pytest.raises(ValueError):
+        monitor.covered([0, 17, 16], [-PS, PS, 2 * PS], 16, 16)

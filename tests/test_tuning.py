@@ -398,7 +398,7 @@ def edge_wave(edges, steps, stop):
             "v(xcore.p8)": p8, "v(xcore.n8)": 1 - p8, "v(vreg)": vreg}
 
 
-@pytest.mark.parametrize("late", [0.6, 1.0, 1.3])
+@pytest.mark.parametrize("late", [0.6, 1.0, 1.15])
 def test_slow_plan_windows_catch_each_step(late):
     print("running a line on the slow plan, delays at", late, "of the prediction", flush=True)
     predicted = [600 * PS, 900 * PS, 1400 * PS]
@@ -519,3 +519,121 @@ def test_cut_sweep_keeps_a_band_below_the_stop_delay():
     assert bench.cut_sweep(2, levels, rows) == levels
     rows[1] = sweep_rows(levels, [180 * PS, 300 * PS, 500 * PS, 700 * PS])
     assert bench.cut_sweep(2, levels, rows) == levels[:3]
+
+
+# Operating point shared by the band sweeps
+
+SOLUTION_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+b0                                           0
+ckin                               6.34056e-11
+xcore.p0                                  0.42
+vctrl                                     0.64
+vctrl#branch                       1.90145e-13
+
+No. of Data Rows : 3357
+"""
+
+
+def test_initial_solution_reads_the_nodes_the_deck_does_not_drive():
+    print("reading the initial transient solution of a band sweep", flush=True)
+    assert tuning.initial_solution(SOLUTION_LOG) == {"ckin": pytest.approx(6.34056e-11), "xcore.p0": 0.42}
+
+
+def test_initial_solution_without_a_table_is_empty():
+    assert tuning.initial_solution("No. of Data Rows : 3357\nRUN_COMPLETE\n") == {}
+
+
+def test_initial_solution_rejects_a_table_of_driven_nodes_only():
+    log = SOLUTION_LOG.replace("ckin                               6.34056e-11\n", "").replace(
+        "xcore.p0                                  0.42\n", "")
+    with pytest.raises(ValueError, match="no node voltages"):
+        tuning.initial_solution(log)
+
+
+def test_sweep_deck_starts_from_the_nodeset():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "0.7"}
+    plain = bench.deck(env, 2, [0.64, 0.605], "band2", "", 4e-12)
+    started = bench.deck(env, 2, [0.64, 0.605], "band2", "", 4e-12, {"xcore.p0": 0.42, "ckin": 0.0})
+    assert ".nodeset" not in plain
+    lines = started.splitlines()
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(ckin)=0", ".nodeset v(xcore.p0)=0.42"]
+    assert lines.index(nodesets[-1]) < lines.index(".options method=trap klu")
+    assert "tran 4p 3.8e-09 0 4p" in started
+
+
+@pytest.mark.parametrize("band0_vh, band1_step", [(77 * PS, 3e-12), (119 * PS, 4e-12), (224 * PS, 4e-12)])
+def test_sweep_steps_follow_the_delay_at_vh(band0_vh, band1_step):
+    rows = {0: sweep_rows([0.64, 0.605], [band0_vh, 1.2 * band0_vh])}
+    assert bench.sweep_steps(0, {})[0] == 3e-12
+    assert bench.sweep_steps(1, rows)[0] == band1_step
+    assert bench.sweep_steps(2, rows)[0] == bench.sweep_steps(3, rows)[0] == 4e-12
+    for band in bench.BANDS:
+        steps = bench.sweep_steps(band, rows)
+        assert list(steps) == sorted(steps, reverse=True) and steps[-1] == 1e-12
+    assert list(bench.HELD_STEPS) == sorted(bench.HELD_STEPS, reverse=True)
+
+
+def test_slow_deck_starts_from_the_nodeset():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "0.7"}
+    plan = bench.slow_plan([0.50, 0.47], [600 * PS, 900 * PS])
+    text = bench.slow_deck(env, 3, plan, "band3_slow", "", 5e-12, {"xcore.p0": 0.42})
+    lines = text.splitlines()
+    assert lines.index(".nodeset v(xcore.p0)=0.42") < lines.index(".options method=trap klu")
+    assert ".nodeset" not in bench.slow_deck(env, 3, plan, "band3_slow", "", 5e-12)
+
+
+@pytest.mark.parametrize("delays, short", [
+    ([600 * PS, 1100 * PS], False),
+    ([600 * PS, 1250 * PS], True),
+    ([600 * PS, None], True),
+])
+def test_cut_short_flags_a_step_past_its_margin(delays, short):
+    assert bench.cut_short(delays, [600 * PS, 1000 * PS]) is short
+
+
+def test_cut_short_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        bench.cut_short([600 * PS], [600 * PS, 900 * PS])
+
+
+def test_retry_margin_lengthens_every_step():
+    predicted = [600 * PS, 900 * PS, 1400 * PS]
+    short = bench.slow_plan([0.50, 0.47, 0.44], predicted)
+    long = bench.slow_plan([0.50, 0.47, 0.44], predicted, bench.RETRY_MARGIN)
+    assert long["stop"] > short["stop"]
+    for (begin_short, end_short), (begin_long, end_long) in zip(short["windows"], long["windows"]):
+        assert end_long - begin_long >= end_short - begin_short
+
+
+def test_run_from_drops_a_nodeset_without_an_operating_point(monkeypatch, tmp_path):
+    print("a deck that finds no operating point from the nodeset runs again without it", flush=True)
+    decks = []
+
+    def run(deck, folder, name, minutes):
+        decks.append(deck)
+        if ".nodeset" in deck:
+            raise bench.spice.SimulationError(f"{name}: Error: Transient op failed")
+        return "RUN_COMPLETE"
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+
+    def make(name, step, start):
+        return "".join(f".nodeset v({node})={value}\n" for node, value in (start or {}).items()) + f"tran {step}\n"
+
+    assert bench.run_from(env, "band1", make, (4e-12,), 1, {"vreg": 0.4}) == ("band1", "RUN_COMPLETE")
+    assert [".nodeset" in deck for deck in decks] == [True, False]
+
+    # Stop on any other failure
+    def aborted(deck, folder, name, minutes):
+        raise bench.spice.SimulationError(f"{name}: simulation aborted")
+
+    monkeypatch.setattr(bench.spice, "run", aborted)
+    with pytest.raises(bench.spice.SimulationError, match="aborted"):
+        bench.run_from(env, "band1", make, (4e-12,), 1, {"vreg": 0.4})
