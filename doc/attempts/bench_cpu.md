@@ -303,3 +303,23 @@ The sign-off run of the commit after CI 020a8bc on the project's own CI host pri
 ### Model search
 
 The model bench at tt took 189 s of CPU (run `/tmp/pt/probe/model`), of which 110 s was the fit and about 70 s the Δ_SR scan over 81 input frequencies. That scan called the band search's lock point 28,930 times, each building the band's interpolant and scanning VCTRL down in 1 mV steps one point at a time. The scan now judges its points in one array evaluation and keeps each lock point by band and frequency, since it does not depend on the threshold being scanned. On the fitted parameters of that run the part of the bench after the fit fell from 69.5 s to 0.9 s of CPU, with every printed figure and every start case identical (outputs compared line by line). The model bench runs six times in a sign-off run (five corners and the planted pump-capacitor fault), so this saves about six core-minutes.
+
+### Model fit
+
+The fit runs in 16 bench points of a sign-off run (the model bench at five points and its fault rerun, the loop bench at eight points, the logic bench and its fault rerun). At tt the settle deck of the lowest band found no operating point with KLU, after 5103 Newton iterations of gmin and source stepping, and ran again on the default solver in every tt fit on record. The settle decks now run on the default solver, which gives the same settle figures to every printed digit and costs 133 to 565 more operating-point iterations at ss_cold and ff_hot. The fit reads only settle_ns of the start-up deck, which the waveform fixes before the PRESET release at 200 ns, so the fit runs a copy that stops at 201 ns (14,779 against 8,647 iterations at tt); the block_startup bench still runs the deck to 340 ns and printed the same six figures at the three corners. A transient of the fit that stops on its time step with KLU goes straight to the default solver at half the step, because the default solver at the same step stopped at the same time in every run recorded. All 237 fitted values and the model bench's figures were identical before and after at tt, ss_cold and ff_hot and at the temperature crossings. The fit's CPU fell by about 12 % at tt, 1 to 2 % at ss_cold and ff_hot and 16 % at ff and -40 °C (192 against 160 s), about 2 core-minutes a sign-off run. A shorter dwell in the line deck moved the band curves by 0.5 to 1.3 %, because VREG still falls at the end of each 0.7 ns level, and a 6 or 8 ps step stopped the line and settle decks, so neither was kept.
+
+### Lock search
+
+Each line run of the lock search now starts its operating point from the nearest earlier run of the same search within 60 mV of VCTRL (5 to 9 Newton iterations in place of 230 to 1,860), and the first run skips the plain Newton start, which failed on the line in every first run looked at. The search for VCTRL at VREFLO stops once a run of band 3 shows VREG above VREFLO with a delay beyond the longest period, and the lowest lock reads a band at VREFSR only when no run of its 2.4 GHz lock proves it. The band, VCTRL and VREG were the same at the six points to the digits the search prints, and the delay too except 0.04 ps at ss_cold and 2.4 GHz. The lock point took 12 to 36 % fewer ngspice iterations (34 against 43 s of CPU at tt and 2.4 GHz, run side by side) and the ripple bench's 3.2 GHz points, with the lowest lock, 29 to 45 % fewer. The interp bench at tt and 2.4 GHz wrote the same interpolator deck from both searches and gave the same inl_ps of 4.805 ps. The secant path cannot change without landing elsewhere in the search's 1 ps window, and a shorter run reads a different wavefront, so a larger cut was not found.
+
+### Tuning and monitor
+
+The tuning bench sweeps bands 2 and 3, and band 1 where band 0 is at least 110 ps at VH (tt and ss_cold), at a 4 ps step in place of 3 ps, runs its slow clocks at a 5 ps step, ends a slow step 1.2 predicted delays after its last edge (a band runs again at 1.5 if a step runs past that or passes no edge, which no run needed), and starts each operating point from an earlier deck of the corner at the same VCTRL. Its CPU fell by 20, 22 and 15 % at tt, ss_cold and ff_hot, with fmin_ghz within 0.07 %, overlap_pct within 0.11 points (17.89 to 17.78 % at tt) and the other figures within 0.1 %. The monitor bench now sweeps the lowest 10 of its 16 codes and runs the upper codes only when a crossing is not among them, because each crossing is the first code of its kind, and holds its first code two periods less. Its CPU fell by 31 and 23 % at tt 2.4 GHz and ff_hot 3.2 GHz with code_error unchanged (1.365 and 2.697 codes); the waveform crossing lay 1.8 to 3.1 codes below the tenth code at all six points.
+
+### Spacing and divider
+
+The spacing bench runs its band staircase one band at a time up to the band that the search starts from, each band continuing from every node of the one before, and ends each seed's second warm run at the FB edge that the first run and the planned move predict. Every figure, band and static error was the same as before at tt 2.4 GHz, ss_cold 2.4 GHz and ff_hot 3.2 GHz, for 2 to 9 % fewer time points (6 % of CPU at tt and ss_cold, run side by side). The 40 warm runs are 68 to 79 % of a point, each within about 5 % of the shortest run the measurement allows, and a 3 or 4 ps step on them moved the pump charge by up to 0.06 fC, so a larger cut was not found. The divider bench ran at a 1 ps step, 36 s a point at twelve points a run (six, and six again for the planted fault). It now runs at 2 ps with the same edges and a ratio of 8.0000 at all six points, prints its CPU, and the planted divider fault reruns one point (tt, 3.2 GHz) through the project row divide_ratio_typical, where it still gives a ratio of 4.
+
+### Benches at once
+
+The same 6 s seed deck of the spacing bench, run twelve times in turn and in groups of two, four and eight, interleaved over three rounds, took 6.40 s of CPU a run alone, 6.61 s two at a time, 7.01 s four at a time and 7.08 s eight at a time. `.ci/run` therefore runs three benches at once in place of four.
