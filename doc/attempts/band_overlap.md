@@ -50,7 +50,7 @@ The tuning plots at the three corners are drawn by `python3 tools/plots.py tunin
 
 ## Run time
 
-The bench spends nearly all of its CPU in ngspice, 45 to 52 s for a sweep of five steps on the 2.4 GHz clock at tt and about 4 s for the operating point of each deck. The 2.4 GHz sweeps run at a maximum step of 3 ps, which gave the delays of 2 ps within 0.42 ps (band 0 at ff_hot, 77.42 against 77.0 ps at VH) and 0.3 ps at tt, for about 80 % of the CPU. A 4 ps step was 0.65 ps long on band 0 at VH at tt, twice the error of 3 ps there, and was not taken. Held runs use a maximum step of 4 ps, which gave the delays of a 2 ps step within 0.12 ps on band 3 at ss_cold (961.4, 1425.6 and 2646.9 ps) for 48 s of CPU against 86 s. An 8 ps step stopped with "timestep too small" at the first clock edge. A run that stops that way is repeated at the next finer step, down to 1 ps, and the bench says so.
+The bench spends nearly all of its CPU in ngspice, 45 to 52 s for a sweep of five steps on the 2.4 GHz clock at tt and about 4 s for the operating point of each deck. The 2.4 GHz sweeps run at a maximum step of 3 ps, which gave the delays of 2 ps within 0.42 ps (band 0 at ff_hot, 77.42 against 77.0 ps at VH) and 0.3 ps at tt, for about 80 % of the CPU. A 4 ps step was 0.65 ps long on band 0 at VH at tt, twice the error of 3 ps there, and was not taken. Held runs use a maximum step of 4 ps, which gave the delays of a 2 ps step within 0.12 ps on band 3 at ss_cold (961.4, 1425.6 and 2646.9 ps) for 48 s of CPU against 86 s. An 8 ps step stopped with "timestep too small" at the first clock edge. A run that stops that way is repeated at the next finer step, down to 1 ps, and the bench says so. Since then bands 2 and 3, and band 1 where band 0 is at least 110 ps at VH, sweep at 4 ps, the held runs at 5 ps, and each slow step ends 1.2 predicted delays after its last edge (bench CPU record, section "Tuning and monitor").
 
 | Run | What ran | CPU |
 |---|---|---|

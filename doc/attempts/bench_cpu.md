@@ -8,7 +8,7 @@ For a while the lock points were kept in a committed lock table (`model/lock_poi
 
 ## Lock search without a table
 
-The search reads the ladder thresholds (VREFSR, VREFLO, VREFHI) and then band 0 at VREFSR at the input clock. When band 0 is shorter than the period, the band to confirm is the first whose delay, scaled from that of band 0 by a ratio of 1.4 a band, reaches the period, or band 3 when none does. The bands are ordered by their delay at the threshold, so a band is accepted when its own reading is not shorter than the period and the reading of the band below it is. Otherwise the search moves a band down or up and reads again. Readings that break the order stop the search with an error.
+The search reads the ladder thresholds (VREFSR, VREFLO, VREFHI) and then band 0 at VREFSR at the input clock. When band 0 is shorter than the period, the band to confirm is the first whose delay, scaled from that of band 0 by a ratio of 1.4 a band, reaches the period, or band 3 when none does. The bands are ordered by their delay at the threshold, so a band is accepted when its own reading is not shorter than the period and the reading of the band below it is. Otherwise the search moves a band down or up and reads again. Readings that break the order stop the search with an error. Two later rules skip runs whose outcome earlier runs already fix, and each run starts its operating point from an earlier run of the same search (section "Lock search" below).
 
 In the accepted band every run at the input clock counts, including those that set VREG to VREFLO for band 3. While no run has a delay, the first step goes where the band below, scaled by the same ratio, reaches the period, and the secant continues to 1 ps. The lowest lock reuses every run of the lock search. A band under one that is faster than the input range at VREFSR at the input clock is not run, and a lock on the longest period is searched only until a run longer than the period reads a VREG above the lowest candidate so far.
 

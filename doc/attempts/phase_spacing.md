@@ -8,7 +8,7 @@ You can run the bench outside signoff at one corner:
 
     python3 benches/spacing.py --corner ss_cold --fin-ghz 2.4 --dir /tmp/spacing_ss
 
-A cold run of the unseeded line at the search threshold VREFSR, with the band stepped from 0 to 3, gives the band that the search starts from. A second cold run, at a guess of that band's lock point, gives the nominal figures and the state of every node. It is moved toward the lock and run again, at most three times in all, until the pump charge stands for less than 12 ps of skew. A band whose line passes no edge at VREFSR starts from VH instead. Each seed then runs twice from that state (warm runs). The second run is placed where the first predicts zero pump charge, and the lock is interpolated between the two. The pump charge of a run is the charge into VCTRL over one period that ends 0.3 period after the FB edge, because the pump's charge sharing has settled by then. A warm run therefore ends 0.3 period and 30 ps after the point where its FB edge is expected from the nominal run, the first run of the seed and the planned move. If FB comes later than that, the run is repeated at the full length of 1.3 periods and 100 ps after the first measured P0 edge. The pump and bias nodes are left to the operating point of the seeded circuit, and VREG is moved by the follower's own offset. A seed whose lock falls below VREFSR is run again one band up, as the search would do.
+Cold runs of the unseeded line at the search threshold VREFSR, one band at a time from band 0, each continuing from every node of the band before, give the band that the search starts from; higher bands run only when a seed needs them. A second cold run, at a guess of that band's lock point, gives the nominal figures and the state of every node. It is moved toward the lock and run again, at most three times in all, until the pump charge stands for less than 12 ps of skew. A band whose line passes no edge at VREFSR starts from VH instead. Each seed then runs twice from that state (warm runs). The second run is placed where the first predicts zero pump charge, and the lock is interpolated between the two. The pump charge of a run is the charge into VCTRL over one period that ends 0.3 period after the FB edge, because the pump's charge sharing has settled by then. A warm run therefore ends 0.3 period and 30 ps after the point where its FB edge is expected from the nominal run, and a second run 0.3 period and 5 ps after the edge that the first run and the planned move give, with 0.6 to 2 times the move as room. If FB comes later than that, the run is repeated at the full length of 1.3 periods and 100 ps after the first measured P0 edge. The pump and bias nodes are left to the operating point of the seeded circuit, and VREG is moved by the follower's own offset. A seed whose lock falls below VREFSR is run again one band up, as the search would do.
 
 `--groups` seeds only some device groups (stage, keeper, band_switch, tap_buffer, restorer, pump, pfd, regulator), and `--seeds N` runs the first N seeds.
 
