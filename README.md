@@ -20,10 +20,10 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and the findings of the studies below, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit 31002c2 with an empty HOME (run "CI 31002c2"), which ran `signoff run signoff/parade_tap.toml -j 4` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 31002c2" --ci-log build/ci/run.log --readme README.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The run before it, CI 48f57b8, which differed in time-outs and documents only, gave the same values.csv in 197 core-minutes.
+The figures are from `.ci/run` on a clean clone of commit f581e63 with an empty HOME (run "CI f581e63"), which ran `signoff run signoff/parade_tap.toml -j 3` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI f581e63" --ci-log build/ci/run.log --readme README.md --datasheet doc/datasheet.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. Against CI 020a8bc (237 core-minutes) the run differs in the CPU cuts recorded there; its figures are the same but for the tuning and monitor figures, which moved by at most 0.11 points of overlap and 0.005 codes.
 
 <!-- results table: begin -->
-Figures of run CI 020a8bc, written by tools/results_table.py from that run's spec/values.csv. The run used 237 core-minutes of CPU and 61 minutes of wall time, as .ci/run printed.
+Figures of run CI f581e63, written by tools/results_table.py from that run's spec/values.csv. The run used 165 core-minutes of CPU and 56 minutes of wall time, as .ci/run printed.
 
 | Row | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | From |
 |---|---|---|---|---|---|---|---|---|
@@ -38,19 +38,20 @@ Figures of run CI 020a8bc, written by tools/results_table.py from that run's spe
 | ripple_jitter | at most 5 ps | 1.762 | 1.627 | 2.183 | 2.184 | 1.694 | 1.691 | schematic |
 | ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.762 | 1.627 | 2.183 | 2.184 | 1.694 | 1.691 | schematic |
 | interpolator_inl | at most 4 ps | 4.805 | 4.109 | 5.231 | 4.664 | 5.565 | 2.902 | schematic |
-| monitor_agreement | at most 2 codes | 1.365 | 2.092 | 1.951 | 2.153 | 1.819 | 2.697 | schematic |
-| monitor_agreement_stretch (stretch) | at most 1 codes | 1.365 | 2.092 | 1.951 | 2.153 | 1.819 | 2.697 | schematic |
+| monitor_agreement | at most 2 codes | 1.365 | 2.09 | 1.946 | 2.149 | 1.819 | 2.697 | schematic |
+| monitor_agreement_stretch (stretch) | at most 1 codes | 1.365 | 2.09 | 1.946 | 2.149 | 1.819 | 2.697 | schematic |
 | phase_spacing | at most 4 ps | 9.705 | 8.215 | 13.51 | 13.2 | 12.25 | 9.924 | schematic |
 | spacing_samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | divide_ratio_low | at least 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
 | divide_ratio_high | at most 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
 | power | at most 3 mW |  | 0.8493 |  |  |  |  | schematic |
+| divide_ratio_typical | at least 8 |  | 8 |  |  |  |  | schematic |
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| range_low | at most 2.4 GHz | 0.9026 | 0.3722 | 2.129 | schematic |
+| range_low | at most 2.4 GHz | 0.902 | 0.372 | 2.128 | schematic |
 | range_high | at least 3.2 GHz | 8.389 | 4.471 | 12.92 | schematic |
-| band_overlap | at least 10 % | 17.89 | 34.92 | 6.28 | schematic |
+| band_overlap | at least 10 % | 17.78 | 34.88 | 6.28 | schematic |
 | lock_time | at most 2 us | 0.7433 | 0.5167 | 0.7433 | model fitted to the schematic |
 | harmonic_locks | at most 0 | 0 | 0 | 0 | model fitted to the schematic |
 | start_cases | at least 48 | 81 | 74 | 97 | model fitted to the schematic |

@@ -69,11 +69,11 @@ The registers sit on a plain synchronous interface clocked by CLKDIV. doc/regist
 Every row of the specification and of the project's own configuration is listed below with its worst figure over the corners and input frequencies at which it is judged. The figures at each point are in the README's results table, and signoff/pending gives the reason for each row that is missed.
 
 <!-- rows: begin -->
-Worst figure of every row in run CI 020a8bc, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
+Worst figure of every row in run CI f581e63, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
 
 | Row | What it holds | Limit | Worst | At | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
-| range_low | lowest input frequency covered by the bands (transistors) | at most 2.4 GHz | 2.129 | ff_hot | +11.3 % | met | schematic |
+| range_low | lowest input frequency covered by the bands (transistors) | at most 2.4 GHz | 2.128 | ff_hot | +11.3 % | met | schematic |
 | range_high | highest input frequency covered by the bands (transistors) | at least 3.2 GHz | 4.471 | ss_cold | +39.7 % | met | schematic |
 | band_overlap | least overlap of adjacent bands, as a share of the control range | at least 10 % | 6.28 | ff_hot | -37.2 % | missed | schematic |
 | lock_typical | closed loop on transistors reaches and holds lock, typical corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
@@ -111,6 +111,7 @@ Worst figure of every row in run CI 020a8bc, written by tools/results_table.py f
 | route_violations | routing violations of the logic | at most 0 | 0 | tt | +0 | met | synthesis and routing, kit Liberty |
 | flow_derate | on-chip derate applied in the flow's timing | at least 5 | 5 | tt | +0.0 % | met | synthesis and routing, kit Liberty |
 | model_bandwidth_high_typical | greatest loop bandwidth over the input range at tt (model) | at most 120 MHz | 103.5 | tt | +13.8 % | met | model fitted to the schematic |
+| divide_ratio_typical | TSPC divider output period in input periods at tt and 3.2 GHz | at least 8 | 8 | tt fin_ghz=3.2 | +0.0 % | met | schematic |
 | model_bandwidth_hot_slow | least loop bandwidth over the input range at ss and 125 C (model) | at least 60 MHz | 24.57 | ss_cold temp=125 | -59.1 % | missed | model fitted to the schematic |
 | model_bandwidth_cold_fast | greatest loop bandwidth over the input range at ff and -40 C (model) | at most 120 MHz | 251.4 | ff_hot temp=-40 | -109.5 % | missed | model fitted to the schematic |
 | lock_time_cold_fast | lock from reset, band search included, worst start case at ff and -40 C (model) | at most 2 us |  |  |  | no figure |  |
@@ -121,7 +122,7 @@ Worst figure of every row in run CI 020a8bc, written by tools/results_table.py f
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
 <!-- block figures: begin -->
-Fitted by the model bench in run CI 020a8bc, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
+Fitted by the model bench in run CI f581e63, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

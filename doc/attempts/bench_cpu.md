@@ -323,3 +323,27 @@ The spacing bench runs its band staircase one band at a time up to the band that
 ### Benches at once
 
 The same 6 s seed deck of the spacing bench, run twelve times in turn and in groups of two, four and eight, interleaved over three rounds, took 6.40 s of CPU a run alone, 6.61 s two at a time, 7.01 s four at a time and 7.08 s eight at a time. `.ci/run` therefore runs three benches at once in place of four.
+
+### CI f581e63 (165 core-minutes in all)
+
+A `.ci/run` of f581e63 on a clean clone with an empty HOME and nothing else on the machine ("CI f581e63"), with every cut above and three benches at once, gave SIGNOFF OPEN with all four faults caught and the values.csv of CI 020a8bc except the tuning and monitor figures (band_overlap 17.78 against 17.89 % at tt and 34.88 against 34.92 % at ss_cold, range_low 0.902 against 0.9026 GHz at tt, monitor_agreement within 0.005 codes) and the new row divide_ratio_typical. It printed 165 core-minutes and 56 minutes of wall time. The interp point at tt and 2.4 GHz, whose sweep did not change, took 309 s against 304 s in CI 31002c2 and 445 s in CI 020a8bc, so the host ran at about the speed of CI 31002c2. The same work on a host as slow as that of CI 020a8bc would come to about 210 core-minutes, so the budget still has no margin against the host.
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 21, ff_hot_fin_ghz_3.2 17, ss_cold_fin_ghz_2.4 56, ss_cold_fin_ghz_3.2 47, tt_fin_ghz_2.4 22, tt_fin_ghz_3.2 19 | 3.1 |
+| flow | 1 | tt 278 | 4.6 |
+| interp | 6 | ff_hot_fin_ghz_2.4 309, ff_hot_fin_ghz_3.2 260, ss_cold_fin_ghz_2.4 305, ss_cold_fin_ghz_3.2 263, tt_fin_ghz_2.4 309, tt_fin_ghz_3.2 242 | 28.1 |
+| logic | 1 | tt 87 | 1.4 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 380, ff_hot_fin_ghz_2.4 289, ff_hot_fin_ghz_3.2 300, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 250, ss_cold_fin_ghz_2.4 283, ss_cold_fin_ghz_3.2 327, tt_fin_ghz_2.4 280, tt_fin_ghz_3.2 265 | 39.6 |
+| model | 5 | ff_hot 105, ff_hot_temp_-40 163, ss_cold 89, ss_cold_temp_125 92, tt 90 | 9.0 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 114, ff_hot_fin_ghz_3.2 106, ss_cold_fin_ghz_2.4 104, ss_cold_fin_ghz_3.2 98, tt_fin_ghz_2.4 122, tt_fin_ghz_3.2 90 | 10.6 |
+| power | 1 | tt_fin_ghz_3.2 135 | 2.2 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 121, ff_hot_fin_ghz_3.2 226, ss_cold_fin_ghz_2.4 140, ss_cold_fin_ghz_3.2 263, tt_fin_ghz_2.4 124, tt_fin_ghz_3.2 247 | 18.7 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 344, ff_hot_fin_ghz_3.2 270, ss_cold_fin_ghz_2.4 309, ss_cold_fin_ghz_3.2 265, tt_fin_ghz_2.4 352, tt_fin_ghz_3.2 268 | 30.1 |
+| tuning | 3 | ff_hot 172, ss_cold 206, tt 174 | 9.2 |
+| model (cloop_decade_small) | 1 | tt 97 | 1.6 |
+| divider (div8_third_stage_clock) | 1 | tt_fin_ghz_3.2 23 | 0.4 |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 282 | 4.7 |
+| logic (logic_search_same_band) | 1 | tt 87 | 1.4 |
+| all that print their CPU | 53 | | 164.8 |
