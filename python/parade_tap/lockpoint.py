@@ -76,7 +76,6 @@ NO_OPERATING_POINT = re.compile(r"op failed|operating point|initial timepoint", 
 # 136 mV at ff_hot 1458, three times as many as from zero.
 STATE_RANGE_V = 0.06
 
-NODE_VOLTAGE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s+({spice.NUMBER})\s*$")
 
 _runs = {}
 _states = {}
@@ -211,15 +210,10 @@ def run_converged(build, folder, name, minutes):
 
 def operating_point(log):
     """Node voltages of the initial transient solution that ngspice prints, or an empty dict."""
-    _, found, rest = log.partition("Initial Transient Solution")
-    if not found:
+    try:
+        return spice.initial_solution(log, ("node", "vdd", "vctrl", "cksrc"))
+    except ValueError:
         return {}
-    point = {}
-    for line in rest.split("No. of Data Rows", 1)[0].splitlines():
-        match = NODE_VOLTAGE.match(line)
-        if match and match.group(1).lower() not in ("node", "vdd", "vctrl", "cksrc"):
-            point[match.group(1)] = float(match.group(2))
-    return point
 
 
 def nearest_state(env, band, vctrl, f_clock):

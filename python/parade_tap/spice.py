@@ -1,5 +1,6 @@
 """ngspice runs and output files"""
 
+import math
 import os
 import re
 import shutil
@@ -100,6 +101,29 @@ def spiceinit_text():
         "set numdgt=10\n"
         f"osdi {pdk_root}/asap7/models/osdi/bsimcmg.osdi\n"
     )
+
+
+NODE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s+({NUMBER})\s*$")
+
+
+def initial_solution(log, driven=()):
+    """Node voltages of the initial transient solution that ngspice printed, less the driven nodes.
+
+    Returns an empty dict when the log holds no such table, and raises ValueError on an unreadable one.
+    """
+    _, found, rest = log.partition("Initial Transient Solution")
+    if not found:
+        return {}
+    voltages = {}
+    for line in rest.split("No. of Data Rows", 1)[0].splitlines():
+        match = NODE_LINE.match(line)
+        if match and match.group(1).lower() not in driven:
+            voltages[match.group(1).lower()] = float(match.group(2))
+    if not voltages:
+        raise ValueError("the initial transient solution holds no node voltages")
+    if not all(math.isfinite(value) for value in voltages.values()):
+        raise ValueError("the initial transient solution holds a NaN or infinite node voltage")
+    return voltages
 
 
 def first_error(log):

@@ -1,7 +1,6 @@
 """Tuning curves of the line"""
 
 import math
-import re
 
 import numpy as np
 
@@ -17,7 +16,6 @@ VREG = "v(vreg)"
 # apart. Settled steps at the judged corners kept their spacing within 5 %, up to 1.69 periods of delay.
 SPACING_TOLERANCE = 0.25
 
-NODE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s+({spice.NUMBER})\s*$")
 
 # Nodes that the tuning decks drive with their own sources
 DRIVEN = ("vdd", "b0", "b1", "cksrc", "vctrl")
@@ -353,21 +351,6 @@ def window_levels(wave, windows):
 
 
 def initial_solution(log):
-    """Node voltages of the initial transient solution that ngspice printed, less the driven nodes.
-
-    Returns an empty dict when the log holds no such table, and raises ValueError on an unreadable one.
-    """
-    _, found, rest = log.partition("Initial Transient Solution")
-    if not found:
-        return {}
-    voltages = {}
-    for line in rest.split("No. of Data Rows", 1)[0].splitlines():
-        match = NODE_LINE.match(line)
-        if match and match.group(1).lower() not in DRIVEN:
-            voltages[match.group(1).lower()] = float(match.group(2))
-    if not voltages:
-        raise ValueError("the initial transient solution holds no node voltages")
-    if not all(math.isfinite(value) for value in voltages.values()):
-        raise ValueError("the initial transient solution holds a NaN or infinite node voltage")
-    return voltages
+    """Node voltages of the initial transient solution, less the nodes the tuning decks drive."""
+    return spice.initial_solution(log, DRIVEN)
 
