@@ -347,3 +347,5 @@ A `.ci/run` of f581e63 on a clean clone with an empty HOME and nothing else on t
 | flow (flow_fast_corner_slow_liberty) | 1 | tt 282 | 4.7 |
 | logic (logic_search_same_band) | 1 | tt 87 | 1.4 |
 | all that print their CPU | 53 | | 164.8 |
+
+A `.ci/run` of a8c0e44, which differs from f581e63 in documents and in reading the initial transient solution in one place, on a clean clone with an empty HOME ("CI a8c0e44"), gave the same values.csv, SIGNOFF OPEN with all four faults caught, 168 core-minutes and 58 minutes of wall time.
