@@ -11,7 +11,10 @@ from parade_tap import blocks, measure, spice  # noqa: E402
 
 FLOP = "DFFHQNx1_ASAP7_75t_SL"
 FLOPS = 4
-SETTLE_PERIODS = 2
+# One output period settles the divider: at the six points the ratio read after one was the same as after two,
+# and the planted third-stage fault still read 4 (doc/attempts/bench_cpu.md, "Cuts after the project's CI at 224
+# core-minutes")
+SETTLE_PERIODS = 1
 OUTPUT_PERIODS = 3
 STEADY = 0.01
 

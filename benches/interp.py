@@ -17,10 +17,13 @@ CODE_EDGE = 20e-12
 
 # With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps,
 # each a few nanoseconds in, as the sampler started to evaluate, and gear at 3 ps at two of six points. Trap at
-# 2 ps has not aborted, and a run that does is repeated with gear. A step of 2.5 ps moved inl_ps by 0.07 ps at
-# tt 3.2 GHz. Newton iterations stop at reltol 3e-3, which took a tenth off the ss_cold sweep and moved no
-# figure by more than 0.01 ps.
-RUNS = ((2e-12, "method=trap reltol=3e-3 klu"), (2e-12, "method=gear reltol=3e-3 klu"))
+# 2 ps and at 2.5 ps has not aborted, and a run that does is repeated with gear at 2 ps. Against 2 ps, the 2.5 ps
+# step moved inl_ps by -0.070 to +0.048 ps at the six corner points for about 15 % fewer Newton iterations
+# (doc/attempts/bench_cpu.md, "Cuts after the host a fifth slower"). Newton iterations stop at reltol 1e-2, vntol
+# 0.1 mV and abstol 1 nA, which took 8 % off the iterations of the first 12 ns at tt and 2.4 GHz against reltol 3e-3
+# and moved inl_ps by at most 0.01 ps at the six points ("Cuts after the project's CI at 224 core-minutes"). Trap at
+# 3 ps ran through there but cut its step at tt and 3.2 GHz into 30,738 time points against 19,414 at 2.5 ps.
+RUNS = ((2.5e-12, "method=trap reltol=1e-2 vntol=1e-4 abstol=1e-9 klu"), (2e-12, "method=gear reltol=3e-3 klu"))
 
 # Codes change a quarter period after the CKOUT edge of the code before, so that each code has most of a
 # period to settle ahead of its own edge
@@ -57,7 +60,7 @@ def deck(env, point, vectors, switches, start, data, step, options):
         f".save {' '.join(saved)}",
         f".options {options}",
         ".control",
-        f"tran 1p {stop:.6e} 0 {step:.0e} uic",
+        f"tran 1p {stop:.6e} 0 {step:.3g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(saved)}",
@@ -100,7 +103,7 @@ def simulate(env, point, vectors, start, first_edge, attempt):
     path.unlink()
     if wave["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
-    return wave, switches, f"{step * 1e12:.0f} ps step, {options}"
+    return wave, switches, f"{step * 1e12:g} ps step, {options}"
 
 
 def main():

@@ -38,6 +38,11 @@ MIN_SETTLING = 5e-12
 
 # A 2 ps cap moved no figure by more than 0.05 ps or 0.4 % against 1 ps at tt, for about half the CPU
 MAX_STEP = 2e-12
+
+# Newton stops at reltol 1e-2, vntol 0.1 mV and abstol 1 nA: 12 % fewer iterations than the defaults, and at the
+# eight points the static and spacing errors moved by at most 0.024 ps and the bandwidth by at most 1.4 %
+# (doc/attempts/bench_cpu.md, "Cuts after the project's CI at 224 core-minutes")
+SOLVER = ".options method=trap reltol=1e-2 vntol=1e-4 abstol=1e-9 klu"
 FIT_MINUTES = 15
 
 
@@ -182,7 +187,7 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 
 * Keep only what the figures read, to hold the run's memory down
 .save {vectors}
-.options method=trap klu
+{SOLVER}
 .tran {MAX_STEP:.0e} {cycles * period:.4e} 0 {MAX_STEP:.0e} uic
 
 .control
@@ -330,10 +335,13 @@ def main():
     started = time.process_time()
 
     # Fit the model at this corner from the block decks
+    # The run starts bias and pump at their operating point and no figure reads the monitor, so the fit leaves out
+    # the start-up and interpolator decks, and it settles the line at this input clock alone.
     from model.fit import fit_corner
 
     print(f"loop: model fit at {env['corner']}", flush=True)
-    params = fit_corner(env["header"], env["netlist"], env["folder"] / "fit", env["corner"], env["vdd"], FIT_MINUTES)
+    params = fit_corner(env["header"], env["netlist"], env["folder"] / "fit", env["corner"], env["vdd"], FIT_MINUTES,
+                        settled_start=True, monitor=False, fin_hz=fin)
 
     # Choose the band by the search rule, and the preset on its fitted curve
     control = control_table()

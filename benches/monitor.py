@@ -36,17 +36,20 @@ DECISIONS = 2
 PERIODIC_CODES = 0.2
 
 # Neither crossing can move with the codes above it, because each is the first of its kind. The sweep therefore
-# runs its 10 lowest codes first, and the codes above only when a crossing is not among them. The waveform
-# crossing lay 6.4 and 6.7 codes above the first code at tt 2.4 GHz and ff_hot 3.2 GHz, and the sweep crossing
-# below it.
-FIRST_CODES = 10
+# runs its 9 lowest codes first, and the codes above only when a crossing or the code above it is not among them.
+# The waveform crossing lay 5.95 to 7.15 codes above the first code at the three corners and both rates, and the
+# sweep crossing below it, so 9 codes hold both crossings and the code above each.
+FIRST_CODES = 9
 
 CODE_EDGE = 20e-12
 
 # With pt_sampler_n on CKOUT, trap aborted with "timestep too small" at 4 ps and at 3 ps and gear at 4 ps
 # and at 3 ps, each a few nanoseconds in, as the sampler started to evaluate. The sweep clocks the sampler on
-# the CK edges most of the time, so it runs at 2 ps, and a run that aborts all the same is repeated with gear.
-RUNS = ((2e-12, "method=trap klu"), (2e-12, "method=gear klu"))
+# the CK edges most of the time, so it runs at 2.5 ps, which has not aborted at the six corner points, and a run
+# that aborts all the same is repeated with gear at 2 ps. Against trap at 2 ps with the default reltol, 2.5 ps
+# with Newton iterations stopped at reltol 3e-3 moved code_error by -0.017 to +0.019 codes at those points for
+# 18 % fewer iterations of the tt 2.4 GHz sweep (doc/attempts/bench_cpu.md, "Cuts after the host a fifth slower").
+RUNS = ((2.5e-12, "method=trap reltol=3e-3 klu"), (2e-12, "method=gear reltol=3e-3 klu"))
 
 # The probe only places the sweep, so it leaves the sampler out and runs at the 4 ps of the lock search
 PROBE_RUNS = ((4e-12, "method=trap klu"), (2e-12, "method=trap klu"))
@@ -76,7 +79,7 @@ def deck(env, point, vectors, schedule, start, stop, data, step, options, sample
         f".save {' '.join(saved)}",
         f".options {options}",
         ".control",
-        f"tran 1p {stop:.6e} 0 {step:.0e} uic",
+        f"tran 1p {stop:.6e} 0 {step:.3g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} {' '.join(saved)}",
@@ -102,14 +105,14 @@ def run(env, point, vectors, name, schedule, start, stop, sampler=True):
             if "timestep too small" not in str(failure).lower() or (step, options) == runs[-1]:
                 raise
             following = runs[runs.index((step, options)) + 1]
-            print(f"{name}: the run at {step * 1e12:.0f} ps with {options} stopped short, repeating at "
-                  f"{following[0] * 1e12:.0f} ps with {following[1]} (see {name}.log)", flush=True)
+            print(f"{name}: the run at {step * 1e12:g} ps with {options} stopped short, repeating at "
+                  f"{following[0] * 1e12:g} ps with {following[1]} (see {name}.log)", flush=True)
     path = env["folder"] / f"{name}.txt"
     wave = spice.read_wrdata(path)
     path.unlink()
     if wave["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
-    return wave, f"{step * 1e12:.0f} ps step, {options}"
+    return wave, f"{step * 1e12:g} ps step, {options}"
 
 
 def offsets(wave, vdd, period, start, stop):

@@ -3,7 +3,6 @@
 
 import os
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -38,6 +37,11 @@ RUN_MINUTES = 15
 # Points closer than this share one run
 SAME_VCTRL = 0.5e-3
 SAME_CLOCK = 0.01
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def pump_code(band):
@@ -162,7 +166,7 @@ def main():
     env = blocks.signoff_environment("ripple", frequency=True)
     fin = env["fin"]
     folder = env["folder"]
-    started = time.process_time()
+    started = cpu_seconds()
     print(f"ripple: corner {env['corner']}, {fin / 1e9:.1f} GHz, {RIPPLE_PP * 1e3:.0f} mV pp at "
           f"{RIPPLE_HZ / 1e6:.0f} MHz on VDD", flush=True)
 
@@ -170,15 +174,33 @@ def main():
     points = {"lock": (lockpoint.lock_point(env, fin, folder / "lock"), fin)}
     lock = points["lock"][0]
     print(f"ripple: VREFSR {lock['vrefsr']:.4f} V, VREFLO {lock['vreflo']:.4f} V", flush=True)
+    spent = {"lock search": cpu_seconds() - started}
 
     # The lowest lock that the search allows is a corner's point, not an input frequency's, so only the point at
     # the top of the input range runs it. Below the top, the lock point is the figure.
     f_range = lockpoint.input_range()
     if ripple.carries_lowest(fin, f_range):
+        mark = cpu_seconds()
         lowest = lockpoint.lowest_lock(env, fin, folder / "lock")
-        points["lowest"] = (lowest, lowest["f_lock_hz"])
+        spent["lowest lock search"] = cpu_seconds() - mark
         print(f"ripple: lowest lock bounded by {lowest['flag']}", flush=True)
-        print("note: this point carries the corner's lowest lock for both input frequencies")
+
+        # A lowest lock on the longest period of the range is the lock point there when the search accepts the same
+        # band at that input, which the point at the bottom of the range runs and judges itself, so it is not run
+        # twice. The search there reuses this process's line runs.
+        repeated = False
+        if lowest["flag"] == "range_low":
+            mark = cpu_seconds()
+            at_low = lockpoint.lock_point(env, f_range[0], folder / "lock")
+            spent["search at the bottom of the range"] = cpu_seconds() - mark
+            repeated = same_point(at_low, lowest, f_range[0], lowest["f_lock_hz"])
+        if repeated:
+            print(f"note: the corner's lowest lock is the lock point at {f_range[0] / 1e9:g} GHz (band "
+                  f"{lowest['band']}, VCTRL {lowest['vctrl']:.4f} V), which the {f_range[0] / 1e9:g} GHz point of "
+                  "this bench runs, so the figure here is the lock point's")
+        else:
+            points["lowest"] = (lowest, lowest["f_lock_hz"])
+            print("note: this point carries the corner's lowest lock for both input frequencies")
     else:
         print(f"note: the corner's lowest lock is carried by the {f_range[1] / 1e9:g} GHz point, so the figure here "
               "is the lock point's")
@@ -190,7 +212,9 @@ def main():
             print("ripple: the lowest lock is the lock point, one run serves both", flush=True)
             results[name] = results["lock"]
             continue
+        mark = cpu_seconds()
         results[name] = measure_point(env, f"ripple_{name}", point, f_clock, folder)
+        spent[f"ripple_{name} run"] = cpu_seconds() - mark
 
     # Report each point, then the worse one
     for name, (point, f_clock) in points.items():
@@ -201,8 +225,8 @@ def main():
               f"P0 to P8 without ripple {result['delay_s'] * 1e12:.1f} ps, VCTRL drift "
               f"{result['vctrl_drift_v'] * 1e3:+.3f} mV")
     worst, figure = ripple.worst_point({name: result["added_pp_s"] for name, result in results.items()})
-    times = os.times()
-    cpu = time.process_time() - started + times.children_user + times.children_system
+    cpu = cpu_seconds() - started
+    print("note: cpu of the " + ", the ".join(f"{part} {seconds:.0f} s" for part, seconds in spent.items()))
     print(f"note: worse point {worst}, cpu {cpu:.0f} s")
     print(f"added_pp_ps = {figure * 1e12:.4f}")
 

@@ -34,6 +34,14 @@ VH_MARGIN = 0.06
 # The loop bench found a 2 ps cap within 0.05 ps of 1 ps on its steady figures
 MAX_STEP = 2e-12
 
+# The first warm run of a seed runs at a longer step, for a quarter fewer Newton iterations. At the six points it
+# moved each seed's restored static error by at most 0.33 ps and its spacing errors by at most 0.27 ps, and the
+# printed figures by -0.14 to +0.18 ps (static_error_ps) and -0.08 to +0.03 ps (error_ps), against a seed-to-seed
+# sigma of 4.65 ps of the static error at tt and 3.2 GHz (doc/attempts/bench_cpu.md, "Cuts after the project's CI
+# at 224 core-minutes").
+# A run that stops on its time step runs again at MAX_STEP.
+FIRST_STEP = 3e-12
+
 # Cold runs start from the operating point with the line idle, so VREG needs most of SETTLE to recover
 SETTLE = 1.5e-9
 BAND_DWELL = 1.0e-9
@@ -189,6 +197,18 @@ class Bench:
         self.devices = (spacing.devices_under(self.cells, "pt_core", "xcore", SEEDED)
                         + spacing.devices_under(self.cells, "pt_pfd", "xpfd", SEEDED)
                         + spacing.devices_under(self.cells, "pt_cp", "xcp", SEEDED))
+        self.spent = dict.fromkeys(PARTS.values(), 0.0)
+        self.unloaded = {}
+
+    def run(self, text, name, minutes=MINUTES):
+        """spice.run in the run folder, with the CPU of ngspice added to the part of the bench that the run is."""
+        started = os.times()
+        try:
+            return spice.run(text, self.folder, name, minutes=minutes)
+        finally:
+            ended = os.times()
+            self.spent[part_of(name)] += (ended.children_user + ended.children_system
+                                          - started.children_user - started.children_system)
 
     # Decks
 
@@ -210,7 +230,7 @@ class Bench:
         return " ".join(f"{t:.6e} {v:.4g}" for t, v in kept)
 
     def deck(self, name, band, vctrl, stop, shift=0.0, pden=None, offsets=None, ic=None, guess=None,
-             snapshot=False, extra=(), cold=False, icp=None):
+             snapshot=False, extra=(), cold=False, icp=None, step=MAX_STEP):
         """One transient of the line with every load of pt_dll, VCTRL held by a source.
 
         A cold run solves its operating point without the dividers, detector and samplers, whose flops and latches
@@ -294,7 +314,7 @@ class Bench:
         ]
         # Hold every node at the operating point without the loads, and the loads at rest
         if cold:
-            ic = self.unloaded_state(name, head, ic, guess)
+            ic = self.unloaded_state(name, head, vctrl, ic, guess)
             ic.update(load_start(vdd, vctrl, ic))
             guess = None
         lines = head + loads
@@ -306,7 +326,7 @@ class Bench:
         lines += [
             *SOLVER,
             ".control",
-            f"tran {MAX_STEP:.0e} {stop:.5e} 0 {MAX_STEP:.0e}",
+            f"tran {step:.0e} {stop:.5e} 0 {step:.0e}",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(vectors),
@@ -314,29 +334,46 @@ class Bench:
         if snapshot:
             lines.append(f"write {name}.raw")
         lines += ["echo RUN_COMPLETE", "quit", ".endc", ".end"]
-        spice.run("\n".join(lines) + "\n", self.folder, name, minutes=MINUTES)
+        self.run("\n".join(lines) + "\n", name)
         wave = spice.read_wrdata(self.folder / f"{name}.txt")
         os.remove(self.folder / f"{name}.txt")
         if wave["time"][-1] < 0.999 * stop:
             raise spice.SimulationError(f"{name}: transient stopped at {wave['time'][-1]:.4g} s")
         return wave
 
-    def unloaded_state(self, name, head, ic, guess):
-        """Node voltages at time zero of the deck without the loads, from a transient of one step."""
-        lines = head + cards(ic, guess) + [
-            *SOLVER,
-            ".control",
-            f"tran {MAX_STEP:.0e} {MAX_STEP:.0e} 0 {MAX_STEP:.0e}",
-            f"write {name}_op.raw",
-            "echo RUN_COMPLETE",
-            "quit",
-            ".endc",
-            ".end",
-        ]
-        spice.run("\n".join(lines) + "\n", self.folder, f"{name}_op", minutes=MINUTES)
+    def unloaded_state(self, name, head, vctrl, ic, guess):
+        """Node voltages at time zero of the deck without the loads, from a transient of one step.
+
+        The operating point starts from the unloaded state of the earlier cold run nearest in VCTRL, with the bias and
+        pump taken from guess, so that Newton converges without gmin stepping.
+        """
+        earlier = start_guess(self.unloaded, vctrl, ic, guess)
+
+        def solve(start):
+            lines = head + cards(ic, start) + [
+                *SOLVER,
+                ".control",
+                f"tran {MAX_STEP:.0e} {MAX_STEP:.0e} 0 {MAX_STEP:.0e}",
+                f"write {name}_op.raw",
+                "echo RUN_COMPLETE",
+                "quit",
+                ".endc",
+                ".end",
+            ]
+            self.run("\n".join(lines) + "\n", f"{name}_op")
+
+        # Fall back to the bias and pump guess alone if the earlier state leads nowhere
+        try:
+            solve(earlier)
+        except spice.SimulationError as failure:
+            if earlier == guess or not spice.SOLVER_FAILURE_RE.search(str(failure)):
+                raise
+            print(f"spacing: {name}_op found no operating point from the earlier state, started again", flush=True)
+            solve(guess)
         raw = self.folder / f"{name}_op.raw"
         _, state = spacing.read_state(raw, 0.0)
         os.remove(raw)
+        self.unloaded[vctrl] = dict(state)
         return state
 
     # Reading a run
@@ -381,7 +418,7 @@ class Bench:
             ".endc",
             ".end",
         ]) + "\n"
-        found = spice.values(spice.run(text, self.folder, "ladder", minutes=2))
+        found = spice.values(self.run(text, "ladder", minutes=2))
         if "vrefsr_v" not in found or "vreflo_v" not in found:
             raise ValueError("the ladder run printed no thresholds")
         return found["vrefsr_v"], found["vreflo_v"]
@@ -405,7 +442,7 @@ class Bench:
             ".endc",
             ".end",
         ]) + "\n"
-        log = spice.run(text, self.folder, "pump_point", minutes=2)
+        log = self.run(text, "pump_point", minutes=2)
         found = re.findall(r"(?m)^((?:xbias|xcp)\.[\w.]+|vbn|vbp) = (\S+)$", log)
         if len(found) < 10:
             raise ValueError("the pump operating point printed too few nodes")
@@ -442,10 +479,12 @@ class Bench:
 
     # Seeded runs
 
-    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0, room=FB_ROOM):
+    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0, room=FB_ROOM,
+             step=MAX_STEP):
         """Seeded run started from the nominal state, VREG moved by vreg_shift, FB expected fb_late after nominal.
 
-        The run ends room after the charge window of an FB edge that comes fb_late after the nominal one.
+        The run ends room after the charge window of an FB edge that comes fb_late after the nominal one. A run at a
+        step longer than MAX_STEP that stops on its time step runs again at MAX_STEP.
         """
         moment, values = state
         ic = {node: value for node, value in values.items() if not free_node(node)}
@@ -459,15 +498,38 @@ class Bench:
         # End the run just after the expected charge window, and run again to the full length if FB came later
         stop = nominal["fb"] - moment + AFTER_FB * self.period + fb_late + room
         stop = min(stop, self.stop_after(first))
+
+        def simulate(until, step):
+            try:
+                return self.deck(name, band, vctrl, until, shift=moment, pden=0.0, offsets=offsets, ic=ic,
+                                 guess=guess, step=step), step
+            except spice.SimulationError as failure:
+                if step == MAX_STEP or "timestep too small" not in str(failure).lower():
+                    raise
+                print(f"spacing: {name} stopped on its time step at {step * 1e12:g} ps, run again at "
+                      f"{MAX_STEP * 1e12:g} ps", flush=True)
+            return self.deck(name, band, vctrl, until, shift=moment, pden=0.0, offsets=offsets, ic=ic,
+                             guess=guess), MAX_STEP
+
+        wave, step = simulate(stop, step)
         try:
-            wave = self.deck(name, band, vctrl, stop, shift=moment, pden=0.0, offsets=offsets, ic=ic, guess=guess)
             return self.point(wave, first - GUARD * self.period / 2, vctrl)
         except spacing.ShortRun as short:
             print(f"spacing: {name}: {short}, run again to {self.stop_after(first) * 1e12:.0f} ps", flush=True)
-        wave = self.deck(name, band, vctrl, self.stop_after(first), shift=moment, pden=0.0, offsets=offsets, ic=ic,
-                         guess=guess)
+        wave, step = simulate(self.stop_after(first), step)
         return self.point(wave, first - GUARD * self.period / 2, vctrl)
 
+
+
+# Parts of a point whose ngspice CPU the bench prints, by the start of a run's name
+PARTS = {"bands": "band staircase", "nominal": "nominal search", "seed": "warm runs", "": "operating points"}
+
+
+def part_of(name):
+    """Part of the bench that a run belongs to, the operating points of the cold runs among the operating points."""
+    if name.endswith("_op"):
+        return PARTS[""]
+    return next(part for start, part in PARTS.items() if name.startswith(start))
 
 
 SOURCES = {"vdd", "vddl", "b0", "b1", "icp0", "icp1", "pden", "cksrc", "vctrl", "0"}
@@ -486,6 +548,19 @@ def cards(ic, guess):
     return lines
 
 
+def start_guess(states, vctrl, ic, guess):
+    """.nodeset of a cold run's operating point: the state nearest in VCTRL less the nodes held by .ic, then guess.
+
+    Returns guess alone when there is no earlier state.
+    """
+    if not states:
+        return guess
+    nearest = states[min(states, key=lambda known: abs(known - vctrl))]
+    start = {node: value for node, value in nearest.items() if node not in SOURCES and node not in (ic or {})}
+    start.update(guess or {})
+    return start
+
+
 def free_node(node):
     """Nodes left to the operating point of a warm run: sources, bias and the pump's slow nodes."""
     return node in SOURCES or node.startswith(("xcp.", "xbias.")) or node in ("vbn", "vbp")
@@ -494,7 +569,8 @@ def free_node(node):
 def seed_lock(bench, band, nominal, state, slope, seed, offsets):
     """Two warm runs of one seed, the second near the lock that the first predicts."""
     follower = offsets.get("xcore.xreg.nf", 0.0) * FOLLOWER_GAIN
-    first = bench.warm(f"seed{seed}_band{band}_a", band, nominal, state, offsets, nominal["vctrl"], follower)
+    first = bench.warm(f"seed{seed}_band{band}_a", band, nominal, state, offsets, nominal["vctrl"], follower,
+                       step=FIRST_STEP)
 
     # Aim the second run at zero pump charge, but far enough from the first for a clean slope
     move = -first["charge"] / PUMP_GAIN_GUESS
@@ -718,6 +794,11 @@ def main():
           f"VREG {min(vregs):.4f} to {max(vregs):.4f} V, restored D - T at lock {min(skews) * 1e12:+.2f} to "
           f"{max(skews) * 1e12:+.2f} ps (sigma {figures['static_sigma'] * 1e12:.2f} ps)")
     print(f"note: analog supply current {supply * 1e6:.1f} uA at the nominal lock point of band {search.start_band}")
+    print(f"note: each seed's first warm run at a {FIRST_STEP * 1e12:g} ps step, its second and every other run at "
+          f"{MAX_STEP * 1e12:g} ps")
+    python = cpu - sum(bench.spent.values())
+    print("note: cpu of the " + ", the ".join(f"{part} {seconds:.1f} s" for part, seconds in bench.spent.items())
+          + f", the bench itself {python:.1f} s")
     print(f"note: cpu {cpu:.0f} s")
     print(f"error_ps = {figures['worst'] * 1e12:.4g}")
     print(f"static_error_ps = {figures['static'] * 1e12:.4g}")

@@ -66,6 +66,11 @@ LIVE_SETTLE = 3e-9
 # 0.62 to 1.27 ns) for 81 % of the time points. 6 ps stopped 32 ps into the run and 8 ps at the first clock edge.
 HELD_STEPS = (5e-12, 4e-12, 2e-12, 1e-12)
 
+# Newton stops at reltol 1e-2, vntol 0.1 mV and abstol 1 nA: at tt, ss_cold and ff_hot overlap_pct moved by at most
+# 0.01 points and fmin and fmax by at most 0.01 % (doc/attempts/bench_cpu.md, "Cuts after the project's CI at 224
+# core-minutes")
+SOLVER = ".options method=trap reltol=1e-2 vntol=1e-4 abstol=1e-9 klu"
+
 # Sweep band 3 on the 2.4 GHz clock to this far below its VREG_LO point, taken with its follower offset
 # as far above band 2's as band 2's is above band 1's
 VL_MARGIN = 0.005
@@ -159,7 +164,7 @@ def deck(env, band, steps, name, netlist_text, max_step=SWEEP_STEPS[0], nodeset=
                        netlist_text)
     lines += [
         *(f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())),
-        ".options method=trap klu",
+        SOLVER,
         ".control",
         f"tran {max_step * 1e12:g}p {stop:.4g} 0 {max_step * 1e12:g}p",
         "set wr_singlescale",
@@ -239,7 +244,7 @@ def slow_deck(env, band, plan, name, netlist_text, max_step, nodeset=None):
              for line in lines]
     step = f"{max_step * 1e12:g}p"
     lines += [
-        ".options method=trap klu",
+        SOLVER,
         ".control",
         f"tran {step} {plan['stop'] * 1e12:.0f}p 0 {step}",
         "set wr_singlescale",

@@ -339,3 +339,96 @@ Review of the plan for the pump and the lanes
      - risks bandwidth after the lane work
      - Mended in the plan. The logic and flow work came first, and the lane work ends by refitting the ICP table and the model.
      - The bandwidth rows and model_agreement in the release run.
+
+Review of the studies landing
+-----------------------------
+
+The sign-off was run on a clean clone of the studies landing, and the logic, the flow scripts, the power bench, the studies and the CPU cuts were read against their runs. H1, H2, H6 and H8 are mended in the repairs that followed, H9 in part. H3 to H5 and H7 are circuit, model and study work of later pieces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - flow/timing.tcl extracted the routed nets and then took its slacks without reading the extraction back, so every figure was timed on pin loads (1742 unannotated drivers), and the check_setup report went to a file that nothing read.
+     - makes the slack and the layout fault unearned
+     - Mended. Each corner's timing writes the SPEF and reads it back before any slack is taken, and the bench stops on a loaded driver without full parasitics, on any check_setup finding and on any slew or capacitance violation, and prints the annotation and violation counts beside route_violations (doc/flow.md). HOLD_SLACK_MARGIN stays at 20 ps.
+     - setup_slack and hold_slack. On the 074d0bb RTL the annotated timing gave 0.4445 ns and 19.3 ps (13.2 ps on pin loads), and the planted fast-corner fault -5.1 ps (-12.1 ps on pin loads), so it is still caught, with less margin (doc/failures/flow-timing-without-parasitics.md). CI 2ecae46, on the RTL of H2, gave 0.4443 ns and 18.5 ps, and -8.3 ps with the fault.
+   * - H2
+     - While locked, one synchronised RAILLO in band 3 or RAILHI in band 0 parked the logic in FAILED, and one RAILHI in bands 1 to 3 restarted the search, while a loss of lock needed LOL_CHECKS bad checks in a row.
+     - risks lock in the field
+     - Mended. A rail flag after lock is a bad check like any other, and FAILED follows only a run of LOL_CHECKS checks that all raised the band's fail rail; any other run of LOL_CHECKS bad checks restarts the search. The search keeps its single reading at the end of its window, which stays open as search_rail_sample (doc/control.md, "Rail flags after lock").
+     - logic_bench: cases raillo_band3, railhi_band0 and railhi_restart, and raillo_flicker's band-3 half judged on its cycle. Eight scratch bugs were each caught (doc/control.md), and the planted logic fault is caught by three cases (doc/failures/logic-rail-flag-single-sample.md).
+   * - H3
+     - The temperature crossings were put down to the pump reference, while most of their spread is the line's S at the lock point.
+     - blocks the crossing rows
+     - Open. The map of the loop gain at every corner and crossing, then a pump current that follows S at the lock point as well as C_loop and the input rate.
+     - model_bandwidth_hot_slow and model_bandwidth_cold_fast, locked and pending with their figures.
+   * - H4
+     - At ff and -40 °C every search start of the model ends in CAL_FAIL, most likely because a descent overshoots into a stopped line and the phase detector loses its pairing.
+     - blocks lock_time_cold_fast
+     - Open. The trace of one case, a re-arm on the symptom and a bound on the charge per period (next piece of work).
+     - lock_time_cold_fast, locked and pending with no figure.
+   * - H5
+     - The mixed passive crossings and two supply crossings are neither run nor listed.
+     - blocks the bandwidth rows at allowed corners
+     - Open. Run in the crossings study after the pump work, on the model over the whole input range.
+     - The crossings study at the release.
+   * - H6
+     - The model fit's copy of the start-up deck stops at 201 ns, so no row read the pump's recovery after the PRESET release.
+     - risks lock from reset
+     - Mended. The sign-off run runs block_startup, the whole start-up deck, at the three corners, with rows on its recovery and preset times. The pump reference joins the deck once it exists.
+     - startup_recovery (at most 80 ns) and startup_preset (at most 20 ns).
+   * - H7
+     - The CKOUT jitter estimate holds at code 0 only and leaves the buffers in the clock path out.
+     - understates the datasheet
+     - Open. One code per sector with the buffers and the output stage kicked, each figure labelled with its code.
+     - The noise estimate at the release.
+   * - H8
+     - Records that differed from their runs: plot captions, the monitor bench's description, the gate-level sweep in doc/power.md, the band_overlap pending reason, the ripple transfer figure, the CI's wall time and the block-deck 'tool:' row.
+     - honesty, minor
+     - Mended. Each record was corrected from the run it names, and the 'tool:' row quotes the command's message.
+     - The records of the next CI run.
+   * - H9
+     - The power row leaves out the logic's clock tree and every lane but one.
+     - not a miss
+     - Partly mended. The datasheet states that one lane is counted, what each further lane adds, and that the logic's figure has no clock tree or wiring. Timing and powering the routed netlist with its parasitics is open as logic_power_routed.
+     - power.
+
+Review of the plan for the crossings
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A reference that follows C_loop, the input rate and the lock position cannot hold the window, because G = f_in S spans about five times over the corners and crossings.
+     - blocks the bandwidth rows at the crossings
+     - Open. Continuous tracking chosen from an attribution table that gives the line's overdrive and G at every point, with every pump branch biased from the reference and ICP a trim in tracking only.
+     - The bandwidth rows at every loop point, and the table of the next piece of work.
+   * - Q2
+     - A re-arm on a stalled ALIVE never fires in the failing case, because ALIVE divides FB by 64 and FB keeps running once the pairing is lost.
+     - blocks lock_time_cold_fast
+     - Open. A re-arm on the symptom in pt_pfd or on RAILHI in pt_ctrl, the charge per period bounded in the search and in tracking, and stall and rate-change cases.
+     - lock_time_cold_fast and the logic bench (next piece of work).
+   * - Q3
+     - The pump would be chosen on a model whose bandwidth the transistor loop misses by a factor of 0.78 to 1.31.
+     - blocks the bandwidth rows
+     - Open. Model agreement with the idle node and the PFD's small-pulse gain, and a row on the transistor-to-model bandwidth ratio.
+     - model_agreement and the ratio row (a later piece of work).
+   * - Q4
+     - The added rows did not fit the CPU cap, and the same clean clone on two cores printed 228 core-minutes and 116 minutes.
+     - blocks landing
+     - Partly mended. Only the model's crossing rows are locked. The cuts of doc/attempts/bench_cpu.md ("Cuts for the pump work") took the fit's settle and pump decks, the loop's start-up and interpolator decks and one settle deck, the monitor's first sweep, the spacing bench's cold operating points and the flow's tail steps, each with the same figures, about 7 core-minutes a run. CI 2ecae46 printed 165 core-minutes and 56 minutes on eight cores, about 176 at the review's host speed against the aim of 165. The project's CI then ran the same work at 200 core-minutes on a host about a fifth slower and failed, so the interp and monitor sweeps went to a 2.5 ps step (figures within 0.07 ps and 0.02 codes, about 5 core-minutes, doc/attempts/bench_cpu.md, "Cuts after the host a fifth slower"). CI 4e4d0cb printed 214 core-minutes and 72 minutes on a host 1.35 times slower than that of CI 2ecae46 and exited 1 on the budget; the same work is about 158 core-minutes at the speed of CI 2ecae46, about 169 at the review's host speed. The project's CI printed 224 core-minutes on that work and failed; the cuts of "Cuts after the project's CI at 224 core-minutes" (looser Newton tolerances in the loop, interp and tuning decks, each spacing seed's first warm run at 3 ps, the ripple bench's repeated lock run, one divider settle period) took about 17 to 21 core-minutes off the changed benches, and CI 9c635b3 printed 200 core-minutes and 68 minutes, just over the limit, with the unchanged points 0 to 29 % slower than in CI 4e4d0cb on the same machine.
+     - The CPU line of each CI run, and bench_cpu (pending).

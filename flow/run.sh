@@ -11,13 +11,13 @@ work="$(mkdir -p "$1" && cd "$1" && pwd)"
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts}"
 cores="${NUM_CORES:-2}"
 
-# Run from synthesis to the final report, leaving out the GDS merge
+# Run from synthesis to detailed routing
+# Filler insertion and the final report are left out, because the timing step extracts the routed block itself.
 echo "flow: pt_ctrl into $work on $cores cores"
 results="$work/results/asap7/pt_ctrl/base"
-logs="$work/logs/asap7/pt_ctrl/base"
 make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" \
-  "$logs/6_report.log" "$results/6_final.sdc" >"$work/flow.log" 2>&1 || {
+  "$results/5_2_route.odb" >"$work/flow.log" 2>&1 || {
   tail -n 40 "$work/flow.log" >&2
   echo "flow: failed, see $work/flow.log" >&2
   exit 1

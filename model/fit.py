@@ -35,9 +35,19 @@ STARTUP_STOP = "201n"
 # Settled VREG at the tuning clock and at the top of the input range, from below the curve's VREG
 SETTLE_DECKS = {"settle_low": None, "settle_high": 3.2e9}
 
+# A fit for one input clock runs the settle deck at that clock alone, under this name
+ONE_CLOCK_SETTLE = "settle"
+
 # Start 20 mV low, because 40 mV left the operating point without a solution at ss_cold in band 0
 SETTLE_START_BELOW = 0.02
 SETTLE_DRIFT_MAX_MV = 1.0
+
+# The settle decks run pt_core as the line deck does, so each starts its operating point from the one before: 5 to 8
+# Newton iterations in place of 700 to 1,300 of gmin stepping, with the same settled VREG. Nodes that a settle deck
+# drives or holds take no start.
+START_FROM = {"settle_low": "line", "settle_high": "settle_low", ONE_CLOCK_SETTLE: "line"}
+SETTLE_DRIVEN = ("vdd", "cksrc", "vctrl", "b0", "b1", "vreg")
+NO_OPERATING_POINT = re.compile(r"op failed|operating point|initial timepoint", re.IGNORECASE)
 
 # Ratio of the 1/e^2 to the 1/e time of a first-order settling, which is 2
 PRESET_ORDER = (1.7, 2.3)
@@ -60,9 +70,11 @@ NOTES = [
     "preset_rise_s, preset_fall_s: time for PRESET to take VCTRL 1 - 1/e of the way to its level from 0 V and "
     "from VDD, pump idle",
     "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
-    "t_start_s: settle_ns of the start-up deck, run to 1 ns after the PRESET release",
+    "t_start_s: settle_ns of the start-up deck, run to 1 ns after the PRESET release, or 0 for a bench that starts "
+    "bias and pump at their operating point",
     "follower_shift_v: VCTRL offset of the settle deck's VREG from the band curve at the lock point that the "
-    "search rule gives on the curves at the tuning clock, and at 3.2 GHz for the slope in ln(fin)",
+    "search rule gives on the curves at the tuning clock, and at 3.2 GHz for the slope in ln(fin); a fit for one "
+    "input clock takes it at that clock and has no slope",
 ]
 
 INCLUDE_RE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -261,18 +273,67 @@ def settle_point(bands, clock_hz, vref_sr):
     raise FitError("no band of the line deck reaches one clock period, so the settle deck has no operating point")
 
 
-def settle_deck(folder, name, band, vctrl, vreg, clock_hz, decks=DECKS):
-    """Copy of the settle deck at a band, VCTRL and clock, in the fit's own folder."""
+def settle_deck(folder, name, band, vctrl, vreg, clock_hz, decks=DECKS, start=None):
+    """Copy of the settle deck at a band, VCTRL and clock, in the fit's own folder, its operating point started
+    from the node voltages in start."""
     text = (Path(decks) / "settle.sp").read_text()
     setting = (f".param fclock={clock_hz:.6g} edge=25p vhold={vctrl:.4f} vstart={vreg - SETTLE_START_BELOW:.4f} "
                f"band0={band & 1} band1={band >> 1}")
     text, count = re.subn(r"(?m)^\.param fclock=.*$", setting, text)
     if count != 1:
         raise FitError("the settle deck has no .param fclock line to set")
+
+    # Put the start ahead of the control block
+    if start:
+        text, count = re.subn(r"(?m)^\.control\b", lambda match: nodeset_lines(start) + "\n" + match.group(0), text,
+                              count=1)
+        if count != 1:
+            raise FitError("the settle deck has no .control line")
     target = Path(folder) / "decks"
     target.mkdir(parents=True, exist_ok=True)
     (target / f"{name}.sp").write_text(text)
     return target
+
+
+def nodeset_lines(start):
+    """.nodeset lines of node voltages, six nodes a line."""
+    items = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items())]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+def operating_point(folder, name):
+    """Initial transient solution of a deck run in the folder, less the nodes a settle deck drives, or {}."""
+    path = Path(folder) / f"{name}.log"
+    if not path.is_file():
+        return {}
+    try:
+        return spice.initial_solution(path.read_text(errors="replace"), SETTLE_DRIVEN)
+    except ValueError:
+        return {}
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_settle(name, held, clock_hz, header, netlist, folder, minutes, decks, start):
+    """Run a settle deck from start, and once more without it when no operating point is found from there.
+
+    Returns the deck's figures and the CPU seconds of both runs.
+    """
+    before = children_cpu()
+    try:
+        found, _ = run_deck(name, header, netlist, folder, minutes,
+                            settle_deck(folder, name, *held, clock_hz, decks, start))
+        return found, children_cpu() - before
+    except FitError as failure:
+        if not start or not NO_OPERATING_POINT.search(str(failure)):
+            raise
+    print(f"fit: {name} found no operating point from the {START_FROM[name]} deck's, so it runs again without it",
+          flush=True)
+    found, _ = run_deck(name, header, netlist, folder, minutes, settle_deck(folder, name, *held, clock_hz, decks))
+    return found, children_cpu() - before
 
 
 def startup_deck(folder, decks=DECKS):
@@ -287,23 +348,27 @@ def startup_deck(folder, decks=DECKS):
     return target
 
 
+def follower_point(figures, curve, clock):
+    """Shift of the settled VREG along VCTRL from a settle deck run at the lock point of its clock on the curve."""
+    if abs(figure(figures, "settle_clock_ghz", "clock_ghz") * 1e9 - clock) > 1e6:
+        raise FitError(f"the settle deck ran at {figures['settle_clock_ghz']:g} GHz, not {clock / 1e9:g} GHz")
+    drift = figure(figures, "settle_drift_mv")
+    if abs(drift) > SETTLE_DRIFT_MAX_MV:
+        raise FitError(f"VREG still moved {drift:+.2f} mV over two periods of the settle deck")
+    vreg = figure(figures, "settle_vreg_v")
+    if not curve.vreg[0] <= vreg <= curve.vreg[-1]:
+        raise FitError(f"settle deck: VREG {vreg:.4f} V is outside the band curve")
+    return figure(figures, "settle_vctrl_v") - float(np.interp(vreg, curve.vreg, curve.vctrl))
+
+
 def follower_figures(low, high, curves, clock_hz):
     """Shift of the settled VREG along VCTRL at the tuning clock, and its slope in ln(fin).
 
     Each settle deck runs at the lock point of its own clock, in the band curve given for it.
     """
-    shifts = []
-    for figures, clock, curve in ((low, clock_hz, curves[0]), (high, SETTLE_DECKS["settle_high"], curves[1])):
-        if abs(figure(figures, "settle_clock_ghz", "clock_ghz") * 1e9 - clock) > 1e6:
-            raise FitError(f"the settle deck ran at {figures['settle_clock_ghz']:g} GHz, not {clock / 1e9:g} GHz")
-        drift = figure(figures, "settle_drift_mv")
-        if abs(drift) > SETTLE_DRIFT_MAX_MV:
-            raise FitError(f"VREG still moved {drift:+.2f} mV over two periods of the settle deck")
-        vreg = figure(figures, "settle_vreg_v")
-        if not curve.vreg[0] <= vreg <= curve.vreg[-1]:
-            raise FitError(f"settle deck: VREG {vreg:.4f} V is outside the band curve")
-        shifts.append(figure(figures, "settle_vctrl_v") - float(np.interp(vreg, curve.vreg, curve.vctrl)))
-    return shifts[0], (shifts[1] - shifts[0]) / math.log(SETTLE_DECKS["settle_high"] / clock_hz)
+    shift_low = follower_point(low, curves[0], clock_hz)
+    shift_high = follower_point(high, curves[1], SETTLE_DECKS["settle_high"])
+    return shift_low, (shift_high - shift_low) / math.log(SETTLE_DECKS["settle_high"] / clock_hz)
 
 
 def pump_figures(figures):
@@ -368,19 +433,31 @@ def detector_figures(figures, slope):
     return offset, figure(figures, "overlap_ps") * 1e-12, figure(figures, "blind_ps") * 1e-12
 
 
-def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, decks=DECKS):
-    """Run the block decks at a corner and fit the model's parameters."""
+def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, decks=DECKS, settled_start=False,
+               monitor=True, fin_hz=None):
+    """Run the block decks at a corner and fit the model's parameters.
+
+    A bench that starts bias and pump at their operating point passes settled_start, and the start-up deck is not
+    run, because the replica loop has then settled at time 0 (t_start_s = 0). A bench that never reads the monitor
+    passes monitor=False, and the interpolator deck is not run (interp_delay_s = None). A bench that runs at one
+    input clock passes it as fin_hz, and one settle deck at that clock gives the follower shift there, with no
+    slope (follower_shift_slope_v = None).
+    """
     runner = runner or run_deck
     folder = Path(folder)
     start = time.monotonic()
+    left_out = {"startup": settled_start, "interp_delay": not monitor}
+    names = [name for name in FIT_DECKS if not left_out.get(name)]
+    if fin_hz is not None and not fin_hz > 0:
+        raise FitError(f"the input clock of a one-clock fit must be positive, not {fin_hz!r}")
 
     # Refuse to start without the start-up deck
-    if runner is run_deck and not (Path(decks) / "startup.sp").is_file():
+    if runner is run_deck and "startup" in names and not (Path(decks) / "startup.sp").is_file():
         raise FitError(f"no start-up deck {Path(decks) / 'startup.sp'}, so t_start_s cannot be fitted")
 
     # Run every deck
     found, cpu = {}, {}
-    for name in FIT_DECKS:
+    for name in names:
         left = minutes - (time.monotonic() - start) / 60
         if left <= 0:
             raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
@@ -396,22 +473,35 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
     except ValueError as garbled:
         raise FitError(str(garbled)) from garbled
     vref_sr = figure(found["ladder"], "vrefsr_v", "threshold_v")
-    held = {name: settle_point(bands, clock or clock_hz, vref_sr) for name, clock in SETTLE_DECKS.items()}
-    for name, clock in SETTLE_DECKS.items():
+    settle_clocks = SETTLE_DECKS if fin_hz is None else {ONE_CLOCK_SETTLE: fin_hz}
+    held = {name: settle_point(bands, clock or clock_hz, vref_sr) for name, clock in settle_clocks.items()}
+    for name, clock in settle_clocks.items():
         left = minutes - (time.monotonic() - start) / 60
         if left <= 0:
             raise FitError(f"the fit ran out of its {minutes:g} minutes before the {name} deck")
-        source = decks
         if runner is run_deck:
-            source = settle_deck(folder, name, *held[name], clock or clock_hz, decks)
-        found[name], cpu[name] = runner(name, header, netlist, folder, left, source)
+            found[name], cpu[name] = run_settle(name, held[name], clock or clock_hz, header, netlist, folder, left,
+                                                decks, operating_point(folder, START_FROM[name]))
+        else:
+            found[name], cpu[name] = runner(name, header, netlist, folder, left, decks)
         print(f"fit: {name} deck took {cpu[name]:.1f} s of CPU", flush=True)
 
     # Fit each group of figures
     try:
         bands, clock_hz, (ck_to_p0, t_r), pole_hz, late = line_figures(found["line"])
-        shift, shift_slope = follower_figures(found["settle_low"], found["settle_high"],
-                                              [bands[held[name][0]] for name in SETTLE_DECKS], clock_hz)
+        if fin_hz is None:
+            shift, shift_slope = follower_figures(found["settle_low"], found["settle_high"],
+                                                  [bands[held[name][0]] for name in SETTLE_DECKS], clock_hz)
+            follower_note = ("settle decks in band {} at VCTRL {:.4f} V and band {} at {:.4f} V: ".format(
+                held["settle_low"][0], held["settle_low"][1], held["settle_high"][0], held["settle_high"][1])
+                + f"the curves move {shift * 1e3:+.1f} mV at the tuning clock and "
+                f"{shift_slope * 1e3:+.1f} mV per unit of ln(fin)")
+        else:
+            band, vctrl, _ = held[ONE_CLOCK_SETTLE]
+            shift = follower_point(found[ONE_CLOCK_SETTLE], bands[band], fin_hz)
+            shift_slope = None
+            follower_note = (f"settle deck in band {band} at VCTRL {vctrl:.4f} V: the curves move "
+                             f"{shift * 1e3:+.1f} mV at {fin_hz / 1e9:g} GHz, the only input clock this fit serves")
         pump, leak = pump_figures(found["pump"])
         c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
         preset_rise, preset_fall = preset_settling(found["cloop"])
@@ -434,20 +524,19 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             vref_sr_v=figure(ladder, "vrefsr_v", "threshold_v"),
             vref_hi_v=figure(ladder, "vrefhi_v", "threshold_v"),
             preset_vctrl_v=figure(found["cloop"], "preset_vctrl_v"),
-            t_start_s=figure(found["startup"], "settle_ns") * 1e-9,
+            t_start_s=0.0 if settled_start else figure(found["startup"], "settle_ns") * 1e-9,
             ck_to_p0_s=ck_to_p0,
-            interp_delay_s=figure(found["interp_delay"], "interp_ps") * 1e-12,
+            interp_delay_s=figure(found["interp_delay"], "interp_ps") * 1e-12 if monitor else None,
             preset_rise_s=preset_rise,
             preset_fall_s=preset_fall,
             follower_shift_v=shift,
             follower_shift_slope_v=shift_slope,
-            notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}",
-                           "settle decks in band {} at VCTRL {:.4f} V and band {} at {:.4f} V: ".format(
-                               held["settle_low"][0], held["settle_low"][1], held["settle_high"][0],
-                               held["settle_high"][1])
-                           + f"the curves move {shift * 1e3:+.1f} mV at the tuning clock and "
-                           f"{shift_slope * 1e3:+.1f} mV per unit of ln(fin)",
-                           "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in cpu)],
+            follower_clock_hz=clock_hz if fin_hz is None else fin_hz,
+            notes=NOTES + [f"line steps with a stage edge arriving after the step: {late}", follower_note,
+                           "CPU of the decks: " + ", ".join(f"{name} {cpu[name]:.1f} s" for name in cpu)]
+            + (["start-up deck not run: the bench starts bias and pump at their operating point"]
+               if settled_start else [])
+            + (["interpolator deck not run: the parameter set has no monitor level"] if not monitor else []),
         )
     except ValueError as garbled:
         raise FitError(str(garbled)) from garbled

@@ -17,6 +17,15 @@ PRESET_FLOOR_V = 1e-12
 # Stage share of the period at which the built line was seen to stop, from the last taps back
 STOP_SHARE = 1 / 6
 
+# Relative distance within which an input clock counts as the clock of a measured follower shift
+CLOCK_MATCH = 1e-6
+
+NO_MONITOR = "the monitor level needs interp_delay_s, which the fit left out of this parameter set"
+
+
+class MissingParameter(RuntimeError):
+    """A figure that the fit left out of the parameter set was asked for."""
+
 
 @dataclass
 class Flags:
@@ -49,12 +58,23 @@ def harmonic_levels(delay, period, t_r):
 
 def monitor_level(delay, period, ck_to_p0, interp_delay, code):
     """CK as the monitor sampler reads it on the CKOUT edge of a lane code."""
+    if interp_delay is None:
+        raise MissingParameter(NO_MONITOR)
     return level_at(ck_to_p0 + interp_delay + (code % 128) * delay / 128, period)
 
 
 def follower_shift(params, fin_hz):
-    """VCTRL by which the settled line needs more control than the line deck's curve for the same VREG."""
-    return params.follower_shift_v + params.follower_shift_slope_v * math.log(fin_hz / params.tuning_clock_hz)
+    """VCTRL by which the settled line needs more control than the line deck's curve for the same VREG.
+
+    A fit for one input clock holds the shift measured at that clock and no slope, so it serves that clock alone.
+    """
+    clock = params.follower_clock_hz or params.tuning_clock_hz
+    if params.follower_shift_slope_v is None:
+        if abs(fin_hz / clock - 1) > CLOCK_MATCH:
+            raise MissingParameter(f"the follower shift was measured at {clock / 1e9:g} GHz only, so it has no value "
+                                   f"at {fin_hz / 1e9:g} GHz")
+        return params.follower_shift_v
+    return params.follower_shift_v + params.follower_shift_slope_v * math.log(fin_hz / clock)
 
 
 class BandLine:
@@ -158,7 +178,10 @@ class BandLine:
 
 SCALARS = ("vdd", "tuning_clock_hz", "c_loop_f", "leak_a", "pfd_offset_s", "overlap_s", "blind_s",
            "reg_pole_hz", "t_r_s", "vref_lo_v", "vref_sr_v", "vref_hi_v", "preset_vctrl_v", "t_start_s",
-           "ck_to_p0_s", "interp_delay_s", "preset_rise_s", "preset_fall_s")
+           "ck_to_p0_s", "preset_rise_s", "preset_fall_s", "follower_shift_v")
+
+# Figures that a fit may leave out as None, each refused where it is used
+OPTIONAL = ("interp_delay_s", "follower_shift_slope_v", "follower_clock_hz")
 
 
 def check_params(params):
@@ -167,6 +190,14 @@ def check_params(params):
         value = getattr(params, name, None)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"model parameter {name} is missing or not a finite number: {value!r}")
+    for name in OPTIONAL:
+        if not hasattr(params, name):
+            raise ValueError(f"model parameter {name} is missing")
+        value = getattr(params, name)
+        if value is not None and (not isinstance(value, (int, float)) or not math.isfinite(value)):
+            raise ValueError(f"model parameter {name} is neither left out nor a finite number: {value!r}")
+    if params.follower_clock_hz is not None and params.follower_clock_hz <= 0:
+        raise ValueError("model parameter follower_clock_hz must be positive")
     for name in ("vdd", "tuning_clock_hz", "c_loop_f", "reg_pole_hz", "preset_rise_s", "preset_fall_s"):
         if getattr(params, name) <= 0:
             raise ValueError(f"model parameter {name} must be positive")
@@ -211,7 +242,7 @@ class Loop:
         self.last_phase = phase_s
         self.fb_periods = 0
         self.hl = (0, 0, 0)
-        self.mon = 0
+        self.monitor_sample = None
         self.flags = None
         self.sample_taps(0)
 
@@ -235,9 +266,19 @@ class Loop:
     def sample_taps(self, code):
         # Stopped taps hold the level of their last running period
         if self.running:
-            p = self.params
-            self.hl = harmonic_levels(self.delay, self.period_s, p.t_r_s)
-            self.mon = monitor_level(self.delay, self.period_s, p.ck_to_p0_s, p.interp_delay_s, code)
+            self.hl = harmonic_levels(self.delay, self.period_s, self.params.t_r_s)
+            self.monitor_sample = (self.delay, self.period_s, code)
+
+    @property
+    def mon(self):
+        """Monitor sampler level, worked out only when it is read, since a fit may leave out interp_delay_s."""
+        p = self.params
+        if p.interp_delay_s is None:
+            raise MissingParameter(NO_MONITOR)
+        if self.monitor_sample is None:
+            return 0
+        delay, period, code = self.monitor_sample
+        return monitor_level(delay, period, p.ck_to_p0_s, p.interp_delay_s, code)
 
     def pump_charge(self, error, period):
         """Net charge of one period into VCTRL from the pump and the leakage."""

@@ -54,11 +54,12 @@ class Params:
     preset_vctrl_v: float
     t_start_s: float
     ck_to_p0_s: float
-    interp_delay_s: float
+    interp_delay_s: float | None
     preset_rise_s: float
     preset_fall_s: float
     follower_shift_v: float = 0.0
-    follower_shift_slope_v: float = 0.0
+    follower_shift_slope_v: float | None = 0.0
+    follower_clock_hz: float | None = None
     notes: list = field(default_factory=list)
 
     def __post_init__(self):

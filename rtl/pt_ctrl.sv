@@ -155,6 +155,7 @@ module pt_ctrl
   logic [TIMER_BITS-1:0]   timer;
   logic [7:0]              good_run;
   logic [7:0]              bad_run;
+  logic                    rail_only;
   logic [RESTART_BITS-1:0] restarts;
   logic                    locked;
   logic                    lol_sticky;
@@ -162,6 +163,7 @@ module pt_ctrl
   logic [7:0]              alive_age;
 
   logic band_rejected;
+  logic rail_fail;
   logic alive_ok;
   logic check_good;
   logic lol_clear;
@@ -169,6 +171,7 @@ module pt_ctrl
   logic fail;
 
   assign band_rejected = SEARCH_ON_RAILLO[band_search] ? raillo_sync : railsr_sync;
+  assign rail_fail     = band_search == 2'd0 ? railhi_sync : band_search == 2'd3 && raillo_sync;
   assign alive_ok      = alive_age < 8'(ALIVE_WINDOW);
   assign check_good    = hl_sync == 3'b100 && !raillo_sync && !railhi_sync && alive_ok;
   assign lol_clear     = (reg_read && reg_addr == ADDR_STATUS)
@@ -199,11 +202,13 @@ module pt_ctrl
           end
         end
 
+      // A rail flag is a bad check too, so a held one ends the run on the same count as a loss of lock. The
+      // band's fail rail parks the logic only when it was raised in every check of the run.
       TRACKING:
-        if ((railhi_sync && band_search == 2'd0) || (raillo_sync && band_search == 2'd3))
-          fail = 1'b1;
-        else if (!check_good)
-          restart = railhi_sync || bad_run + 9'd1 >= {1'b0, lol_checks};
+        if (!check_good && bad_run + 9'd1 >= {1'b0, lol_checks}) begin
+          fail    = rail_fail && rail_only;
+          restart = !fail;
+        end
 
       default: ;
     endcase
@@ -220,6 +225,7 @@ module pt_ctrl
       timer       <= TIMER_BITS'(PRESET_CYCLES_POWER_UP);
       good_run    <= 8'd0;
       bad_run     <= 8'd0;
+      rail_only   <= 1'b1;
       restarts    <= '0;
       locked      <= 1'b0;
     end else begin
@@ -244,22 +250,25 @@ module pt_ctrl
             band_search <= band_search + 2'd1;
             timer       <= TIMER_BITS'(PRESET_CYCLES_BAND_STEP);
           end else if (!band_rejected && !railhi_sync) begin
-            state    <= TRACKING;
-            good_run <= 8'd0;
-            bad_run  <= 8'd0;
+            state     <= TRACKING;
+            good_run  <= 8'd0;
+            bad_run   <= 8'd0;
+            rail_only <= 1'b1;
           end
         end
 
         TRACKING: begin
           if (check_good) begin
-            bad_run <= 8'd0;
+            bad_run   <= 8'd0;
+            rail_only <= 1'b1;
             if (good_run != '1) good_run <= good_run + 8'd1;
             if (good_run + 9'd1 >= {1'b0, lock_checks}) begin
               locked   <= 1'b1;
               restarts <= '0;
             end
           end else begin
-            good_run <= 8'd0;
+            good_run  <= 8'd0;
+            rail_only <= rail_only & rail_fail;
             if (bad_run != '1) bad_run <= bad_run + 8'd1;
           end
         end

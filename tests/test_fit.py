@@ -1,6 +1,8 @@
 """Model fit tests"""
 
+import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -417,3 +419,294 @@ def test_preset_settling_of_a_known_decay():
 def test_a_bad_preset_settling_fails(name, value):
     with pytest.raises(fit.FitError, match="PRESET|preset"):
         fitted({"cloop": {name: value}})
+
+
+# Operating points started from the run before
+
+SOLUTION_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+vctrl                                     0.64
+b0                                           0
+vreg                                  0.401234
+xcore.p0                              0.123457
+vbn                                   0.340891
+xcore.xsample2.opb                    0.699991
+vctrl#branch                       1.97122e-13
+
+
+No. of Data Rows : 5206
+"""
+
+
+def test_operating_point_of_a_logged_run(tmp_path):
+    (tmp_path / "line.log").write_text("Circuit: line\n" + SOLUTION_LOG + "RUN_COMPLETE\n")
+    start = fit.operating_point(tmp_path, "line")
+    assert start == {"xcore.p0": 0.123457, "vbn": 0.340891, "xcore.xsample2.opb": 0.699991}
+
+
+def test_no_operating_point_without_a_log_or_its_table(tmp_path):
+    assert fit.operating_point(tmp_path, "line") == {}
+    (tmp_path / "line.log").write_text("Circuit: line\nRUN_COMPLETE\n")
+    assert fit.operating_point(tmp_path, "line") == {}
+    (tmp_path / "line.log").write_text(SOLUTION_LOG.split("Node ", 1)[0] + "\nNo. of Data Rows : 5206\n")
+    assert fit.operating_point(tmp_path, "line") == {}
+
+    # A garbled voltage gives that node no start
+    (tmp_path / "line.log").write_text(SOLUTION_LOG.replace("0.123457", "nan"))
+    assert "xcore.p0" not in fit.operating_point(tmp_path, "line")
+
+
+def test_settle_deck_starts_from_the_given_nodes(tmp_path):
+    start = {f"xcore.p{k}": 0.1 * k + 0.0123456789 for k in range(7)}
+    text = (fit.settle_deck(tmp_path, "settle_high", 1, 0.51, 0.30, 3.2e9, start=start) / "settle_high.sp").read_text()
+    lines = text.splitlines()
+    nodesets = [number for number, line in enumerate(lines) if line.startswith(".nodeset")]
+    assert len(nodesets) == 2
+    assert nodesets[-1] < lines.index(".control")
+    assert lines[nodesets[0]].split()[1:] == [f"v(xcore.p{k})={0.1 * k + 0.0123456789:.6g}" for k in range(6)]
+    assert lines[nodesets[1]] == ".nodeset v(xcore.p6)=0.612346"
+    assert "vstart=0.2800" in text and "vhold=0.5100" in text
+    fit.prepare(text, "h", "n", "settle_high")
+
+    # Without a start the copy has no .nodeset
+    text = (fit.settle_deck(tmp_path, "settle_low", 2, 0.53, 0.32, 2.4e9) / "settle_low.sp").read_text()
+    assert ".nodeset" not in text
+
+
+def scripted_settle(monkeypatch, failures):
+    """Replace run_deck with one that fails with each given message in turn, and record each deck's text."""
+    decks = []
+
+    def run_deck(name, header, netlist, folder, minutes=10, decks_folder=fit.DECKS):
+        decks.append((Path(decks_folder) / f"{name}.sp").read_text())
+        if len(decks) <= len(failures):
+            raise fit.FitError(f"{name}: {failures[len(decks) - 1]}")
+        return case_figures(name), 1.0
+    monkeypatch.setattr(fit, "run_deck", run_deck)
+    return decks
+
+
+def test_a_settle_deck_with_no_operating_point_from_its_start_runs_again_without_it(monkeypatch, tmp_path, capsys):
+    decks = scripted_settle(monkeypatch, ["Error: Transient op failed"])
+    found, _ = fit.run_settle("settle_low", (2, 0.53, 0.32), 2.4e9, "h", "n", tmp_path, 5, fit.DECKS,
+                              {"vbn": 0.34})
+    assert found == case_figures("settle_low")
+    assert len(decks) == 2
+    assert ".nodeset v(vbn)=0.34" in decks[0] and ".nodeset" not in decks[1]
+    assert "runs again without it" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("failure, start", [
+    ("Error: no such vector v(vreg)", {"vbn": 0.34}),
+    ("Error: Transient op failed", {}),
+], ids=["other failure", "no start"])
+def test_a_settle_deck_is_not_run_again_otherwise(monkeypatch, tmp_path, failure, start):
+    decks = scripted_settle(monkeypatch, [failure])
+    with pytest.raises(fit.FitError, match=re.escape(failure)):
+        fit.run_settle("settle_low", (2, 0.53, 0.32), 2.4e9, "h", "n", tmp_path, 5, fit.DECKS, start)
+    assert len(decks) == 1
+
+
+def test_each_settle_deck_starts_from_the_run_before(monkeypatch, tmp_path):
+    # The line deck and the first settle deck leave different operating points in their logs
+    levels = {"line": 0.111111, "settle_low": 0.222222}
+    decks = {}
+
+    def run_deck(name, header, netlist, folder, minutes=10, decks_folder=fit.DECKS):
+        decks[name] = (Path(decks_folder) / f"{name}.sp").read_text()
+        if name in levels:
+            log = SOLUTION_LOG.replace("0.123457", f"{levels[name]:.6f}")
+            (Path(folder) / f"{name}.log").write_text(log)
+        return case_figures(name), 1.0
+    monkeypatch.setattr(fit, "run_deck", run_deck)
+    fit.fit_corner("h", "n", tmp_path, "tt", 0.70)
+    assert ".nodeset" not in decks["line"]
+    assert "v(xcore.p0)=0.111111" in decks["settle_low"]
+    assert "v(xcore.p0)=0.222222" in decks["settle_high"]
+    for name in ("settle_low", "settle_high"):
+        nodesets = " ".join(line for line in decks[name].splitlines() if line.startswith(".nodeset"))
+        assert "v(vbn)=0.340891" in nodesets
+        assert not any(f"v({node})=" in nodesets for node in ("vdd", "vreg", "vctrl", "b0"))
+
+
+# A bench that starts bias and pump settled
+
+def recording_runner(ran):
+    """The logged decks, with the name of every deck that the fit runs appended to ran."""
+    runner = runner_from()
+
+    def recording(name, *args):
+        ran.append(name)
+        return runner(name, *args)
+    return recording
+
+
+def test_settled_start_leaves_out_the_startup_deck(monkeypatch):
+    ran = []
+    params = fit.fit_corner("h", "n", "/tmp", "tt", 0.70, runner=recording_runner(ran), settled_start=True)
+    assert "startup" not in ran and "interp_delay" in ran and "line" in ran
+    assert params.t_start_s == 0.0
+    assert any("start-up deck not run" in note for note in params.notes)
+
+    # Every other parameter is the one the full fit gives
+    full = fitted()
+    assert full.t_start_s > 1e-9
+    settled = json.loads(params.to_json())
+    expected = json.loads(full.to_json())
+    for table in (settled, expected):
+        table.pop("t_start_s")
+        table.pop("notes")
+    assert settled == expected
+
+
+def test_pump_deck_goes_straight_to_gmin_stepping():
+    options = [line for line in (fit.DECKS / "pump.sp").read_text().splitlines() if line.startswith(".options")]
+    assert len(options) == 1 and "noopiter" in options[0].split()
+
+
+# A bench that never reads the monitor and runs at one input clock
+
+def one_clock_runner(fin_hz, ran=None, changes=None):
+    """The logged decks, with the settle deck of the case's own clock under the one-clock name."""
+    runner = runner_from(changes)
+    logged = "settle_high" if fin_hz == 3.2e9 else "settle_low"
+
+    def run(name, *args):
+        if ran is not None:
+            ran.append(name)
+        if name == fit.ONE_CLOCK_SETTLE:
+            figures, cpu = runner(logged, *args)
+            figures.update((changes or {}).get(name, {}))
+            return {key: value for key, value in figures.items() if value is not None}, cpu
+        return runner(name, *args)
+    return run
+
+
+def one_clock_fit(fin_hz, ran=None, changes=None):
+    return fit.fit_corner("h", "n", "/tmp", "tt", 0.70, runner=one_clock_runner(fin_hz, ran, changes),
+                          settled_start=True, monitor=False, fin_hz=fin_hz)
+
+
+def test_a_fit_without_the_monitor_leaves_out_the_interpolator_deck():
+    from model.loop import Loop, MissingParameter
+
+    ran = []
+    params = fit.fit_corner("h", "n", "/tmp", "tt", 0.70, runner=recording_runner(ran), monitor=False)
+    assert "interp_delay" not in ran and "startup" in ran and "settle_high" in ran
+    assert params.interp_delay_s is None
+    assert any("interpolator deck not run" in note for note in params.notes)
+
+    # Every other parameter is the one the full fit gives
+    bare, full = json.loads(params.to_json()), json.loads(fitted().to_json())
+    assert full["interp_delay_s"] == pytest.approx(case_figures("interp_delay")["interp_ps"] * 1e-12)
+    for table in (bare, full):
+        table.pop("interp_delay_s")
+        table.pop("notes")
+    assert bare == full
+
+    # The loop runs, and the monitor fails where it is read
+    loop = Loop(params, 2.4e9, 0.6, time_s=1e-6)
+    loop.period(0, 2, preset=False, pden=True, code=5)
+    with pytest.raises(MissingParameter, match="interp_delay_s"):
+        loop.cycle(0, 2, preset=False, pden=True)
+
+
+def test_a_fit_without_the_monitor_does_not_need_the_interpolator_figure():
+    params = fit.fit_corner("h", "n", "/tmp", "tt", 0.70, runner=runner_from({"interp_delay": {"interp_ps": None}}),
+                            monitor=False)
+    assert params.interp_delay_s is None
+    with pytest.raises(fit.FitError, match="interp_ps"):
+        fitted({"interp_delay": {"interp_ps": None}})
+
+
+@pytest.mark.parametrize("fin_hz", [2.4e9, 3.2e9])
+def test_one_clock_fit_runs_the_settle_deck_at_that_clock_alone(fin_hz):
+    from model.loop import follower_shift
+
+    ran = []
+    params = one_clock_fit(fin_hz, ran)
+    assert ran.count(fit.ONE_CLOCK_SETTLE) == 1
+    assert not {"settle_low", "settle_high", "interp_delay", "startup"} & set(ran)
+    assert params.follower_shift_slope_v is None and params.follower_clock_hz == fin_hz
+
+    # The shift at the fit's clock is the one the two-deck fit gives there
+    full = fitted()
+    assert follower_shift(params, fin_hz) == pytest.approx(follower_shift(full, fin_hz), abs=1e-12)
+    if fin_hz == 2.4e9:
+        assert params.follower_shift_v == full.follower_shift_v
+
+    # Every parameter but the follower's and the decks left out is the full fit's
+    one, expected = json.loads(params.to_json()), json.loads(full.to_json())
+    for table in (one, expected):
+        for name in ("follower_shift_v", "follower_shift_slope_v", "follower_clock_hz", "interp_delay_s",
+                     "t_start_s", "notes"):
+            table.pop(name)
+    assert one == expected
+
+
+def test_one_clock_shift_of_a_known_settle_point():
+    # The 3.2 GHz case deck settles at VCTRL 0.5692 V, and 10 mV more control at the same VREG is 10 mV more shift
+    base = one_clock_fit(3.2e9)
+    logged = case_figures("settle_high")["settle_vctrl_v"]
+    moved = one_clock_fit(3.2e9, changes={fit.ONE_CLOCK_SETTLE: {"settle_vctrl_v": logged + 0.010}})
+    assert moved.follower_shift_v - base.follower_shift_v == pytest.approx(0.010, abs=1e-9)
+    assert base.follower_shift_v == pytest.approx(0.015 + 0.009, abs=0.001)
+
+
+def test_one_clock_fit_serves_no_other_clock():
+    from model.loop import MissingParameter, follower_shift
+    from model.search import accepted_band
+
+    params = one_clock_fit(3.2e9)
+    with pytest.raises(MissingParameter, match="3.2 GHz only"):
+        follower_shift(params, 2.4e9)
+    with pytest.raises(MissingParameter):
+        accepted_band(params, 2.4e9)
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({fit.ONE_CLOCK_SETTLE: {"settle_clock_ghz": 2.4}}, "not 3.2 GHz"),
+    ({fit.ONE_CLOCK_SETTLE: {"settle_drift_mv": -1.5}}, "still moved"),
+    ({fit.ONE_CLOCK_SETTLE: {"settle_vreg_v": None}}, "settle_vreg_v"),
+    ({fit.ONE_CLOCK_SETTLE: {"settle_vreg_v": 0.9}}, "outside the band curve"),
+], ids=["swapped clock", "drifting", "missing", "off the curve"])
+def test_a_bad_one_clock_settle_deck_fails(changes, reason):
+    with pytest.raises(fit.FitError, match=reason):
+        one_clock_fit(3.2e9, changes=changes)
+
+
+def test_one_clock_settle_deck_starts_from_the_line_deck(monkeypatch, tmp_path):
+    decks = {}
+
+    def run_deck(name, header, netlist, folder, minutes=10, decks_folder=fit.DECKS):
+        decks[name] = (Path(decks_folder) / f"{name}.sp").read_text()
+        if name == "line":
+            (Path(folder) / "line.log").write_text(SOLUTION_LOG.replace("0.123457", "0.111111"))
+        return case_figures("settle_high" if name == fit.ONE_CLOCK_SETTLE else name), 1.0
+    monkeypatch.setattr(fit, "run_deck", run_deck)
+    fit.fit_corner("h", "n", tmp_path, "tt", 0.70, settled_start=True, monitor=False, fin_hz=3.2e9)
+    assert sorted(decks) == sorted(["ladder", "pump", "cloop", "pfd", "line", fit.ONE_CLOCK_SETTLE])
+    text = decks[fit.ONE_CLOCK_SETTLE]
+    assert ".param fclock=3.2e+09 " in text and "v(xcore.p0)=0.111111" in text
+
+
+def test_one_clock_fit_gives_the_loop_bench_the_same_stimulus():
+    # Band, lock point, model bandwidth and preset that the loop bench reads, from both fits of the case decks
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop as bench
+    from model.figures import model_bandwidth
+    from model.search import accepted_band
+
+    full = fitted()
+    for fin_hz in (2.4e9, 3.2e9):
+        one = one_clock_fit(fin_hz)
+        band, vctrl, vreg = accepted_band(one, fin_hz)
+        assert (band, vctrl, vreg) == pytest.approx(accepted_band(full, fin_hz), abs=1e-12)
+        bandwidth = model_bandwidth(one, fin_hz)["bandwidth_hz"]
+        assert bandwidth == pytest.approx(model_bandwidth(full, fin_hz)["bandwidth_hz"], rel=1e-9)
+        assert bench.preset_vctrl(one, band, 1 / fin_hz, vctrl) == pytest.approx(
+            bench.preset_vctrl(full, band, 1 / fin_hz, vctrl), abs=1e-12)

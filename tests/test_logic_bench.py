@@ -1,5 +1,6 @@
 """Lane code helpers and result tally of the logic bench"""
 
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "cocotb")]
 
-from harness import dwells, lane_code, lane_vectors, sweep_result  # noqa: E402
+from harness import band_start, decision_cycle, dwells, lane_code, lane_vectors, sweep_result  # noqa: E402
+from model.params import Params  # noqa: E402
 from simulate import tally as tally_output  # noqa: E402
 
 
@@ -122,3 +124,62 @@ def test_garbled_trace_fails():
     trace[30] = (trace[30][0], {"level": 1})
     with pytest.raises(KeyError):
         dwells(trace, first)
+
+
+# Rail decisions after lock
+
+def flags_of(levels):
+    """Driven flags of one cycle a character: h for RAILHI, l for RAILLO, b for both, . for neither."""
+    return [(0, {"hl": 4, "railhi": int(level in "hb"), "raillo": int(level in "lb")}) for level in levels]
+
+
+def test_held_flag_decides_three_cycles_after_its_fourth_check():
+    # Cycle 5 is the first of four RAILLO checks, so the outputs show it in cycle 8 + 3
+    assert decision_cycle(flags_of("....llllll"), ("raillo",), 1, 4) == 11
+
+
+def test_broken_runs_do_not_count():
+    assert decision_cycle(flags_of("lll.ll.lll.l"), ("raillo",), 1, 4) is None
+    assert decision_cycle(flags_of("lll.llll"), ("raillo",), 1, 4) == 11
+
+
+def test_run_is_looked_for_from_the_first_cycle_given():
+    assert decision_cycle(flags_of("llll.llll"), ("raillo",), 2, 4) == 12
+
+
+def test_only_the_named_flags_count():
+    levels = flags_of("hhllhh.hhhh")
+    assert decision_cycle(levels, ("raillo",), 1, 4) is None
+    assert decision_cycle(levels, ("railhi",), 1, 4) == 14
+    assert decision_cycle(levels, ("railhi", "raillo"), 1, 4) == 7
+    assert decision_cycle(flags_of("llhh"), ("railhi", "raillo"), 1, 4) == decision_cycle(
+        flags_of("hhll"), ("railhi", "raillo"), 1, 4) == 7
+
+
+def test_count_sets_the_cycle():
+    assert decision_cycle(flags_of("bbbbbbbb"), ("railhi",), 1, 1) == 4
+    assert decision_cycle(flags_of("bbbbbbbb"), ("railhi",), 1, 8) == 11
+
+
+def test_missing_flag_fails():
+    with pytest.raises(KeyError):
+        decision_cycle([(0, {"railhi": 1})] * 4, ("raillo",), 1, 4)
+
+
+def model_params():
+    return Params.from_json((CASES / "model_params.json").read_text())
+
+
+def test_band_start_prefers_a_search_from_band_0():
+    # The search accepts band 0 at 2.4 GHz with VCTRL 55 mV above VREFSR; bands 1 and 2 need START_BAND
+    params = model_params()
+    assert band_start(params, 0) == (2.4e9, 0)
+    assert band_start(params, 1) == (2.4e9, 1)
+    assert band_start(params, 2) == (2.4e9, 2)
+
+
+def test_band_start_keeps_a_comparator_offset_inside_the_window():
+    # Band 3 locks within 20 mV of VREFHI wherever it locks, and band 0 at 2.4 GHz is 15 mV above a higher VREFSR
+    params = model_params()
+    assert band_start(params, 3) == (None, None)
+    assert band_start(dataclasses.replace(params, vref_sr_v=0.57), 0) == (2.5e9, 0)

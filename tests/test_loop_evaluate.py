@@ -352,3 +352,26 @@ def test_step_waits_longer_for_a_slower_loop(fin):
     assert slow - loop.ENABLE_CYCLE - loop.SETTLE_WINDOW == pytest.approx(
         2 * (fast - loop.ENABLE_CYCLE - loop.SETTLE_WINDOW), abs=1)
     assert loop.step_cycle(1e6, fin) == loop.MAX_STEP_CYCLE
+
+
+# Model fit of a loop point
+
+class FitStopped(Exception):
+    pass
+
+
+@pytest.mark.parametrize("fin", [2.4e9, 3.2e9])
+def test_loop_fit_leaves_out_the_monitor_and_settles_at_its_own_clock(monkeypatch, tmp_path, fin):
+    import model.fit
+
+    asked = {}
+
+    def fit_corner(*args, **options):
+        asked.update(options)
+        raise FitStopped
+    environment = {"fin": fin, "corner": "tt", "header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path}
+    monkeypatch.setattr(loop, "environment", lambda: environment)
+    monkeypatch.setattr(model.fit, "fit_corner", fit_corner)
+    with pytest.raises(FitStopped):
+        loop.main()
+    assert asked == {"settled_start": True, "monitor": False, "fin_hz": fin}

@@ -12,7 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.loop import Loop, harmonic_levels, monitor_level  # noqa: E402
+from model.loop import (  # noqa: E402
+    CLOCK_MATCH, Loop, MissingParameter, follower_shift, harmonic_levels, monitor_level,
+)
 from model.params import BandCurve, Params, PumpCurve  # noqa: E402
 from model.search import accepted_band  # noqa: E402
 
@@ -91,6 +93,69 @@ def test_monitor_crossing_codes():
     assert levels[:37] == [1] * 37
     assert levels[37:101] == [0] * 64
     assert levels[101:] == [1] * 27
+
+
+def test_monitor_is_read_at_the_sampled_code():
+    # A locked line at T puts the low window at codes 37 to 100, and each period samples with its own code
+    loop = Loop(linear_params(), FIN, vctrl_for(T), time_s=1e-6)
+    assert loop.delay == pytest.approx(T, abs=0.01 * PS)
+    assert run(loop, 1, pden=False, code=60).mon == 0
+    assert run(loop, 1, pden=False, code=10).mon == 1
+    assert loop.cycle(0, 2, preset=False, pden=False, code=70).mon == 0
+    assert loop.mon == monitor_level(loop.delay, T, 60 * PS, 30 * PS, 70)
+
+
+def test_monitor_without_the_interpolator_delay_fails_where_it_is_read():
+    loop = Loop(linear_params(interp_delay_s=None), FIN, vctrl_for(T + 4 * PS), time_s=1e-6)
+    run(loop, 40, code=60)
+    assert len(loop.history) == 40 and math.isfinite(loop.error)
+    with pytest.raises(MissingParameter, match="interp_delay_s"):
+        loop.mon
+    with pytest.raises(MissingParameter, match="interp_delay_s"):
+        loop.cycle(0, 2, preset=False, pden=True)
+    with pytest.raises(MissingParameter, match="interp_delay_s"):
+        monitor_level(T, T, 60 * PS, None, 10)
+
+
+def test_loop_runs_the_same_without_the_interpolator_delay():
+    full = run(Loop(linear_params(), FIN, vctrl_for(T + 4 * PS), time_s=1e-6), 60, code=60)
+    bare = run(Loop(linear_params(interp_delay_s=None), FIN, vctrl_for(T + 4 * PS), time_s=1e-6), 60, code=60)
+    assert [dataclasses.astuple(record) for record in bare.history] == \
+        [dataclasses.astuple(record) for record in full.history]
+    assert bare.hl == full.hl
+
+
+# Follower shift
+
+def test_follower_shift_of_a_value_and_a_slope():
+    params = linear_params(follower_shift_v=0.015, follower_shift_slope_v=0.030)
+    assert follower_shift(params, FIN) == 0.015
+    assert follower_shift(params, 3.2e9) == pytest.approx(0.015 + 0.030 * math.log(3.2 / 2.4), abs=1e-12)
+    assert follower_shift(params, 2.0e9) == pytest.approx(0.015 - 0.030 * math.log(2.4 / 2.0), abs=1e-12)
+
+
+def test_follower_shift_measured_at_one_clock_serves_that_clock_alone():
+    params = linear_params(follower_shift_v=0.024, follower_shift_slope_v=None, follower_clock_hz=3.2e9)
+    assert follower_shift(params, 3.2e9) == 0.024
+    assert follower_shift(params, 1 / (1 / 3.2e9)) == 0.024
+    assert follower_shift(params, 3.2e9 * (1 + 0.5 * CLOCK_MATCH)) == 0.024
+    for other in (2.4e9, 3.2e9 * (1 + 2 * CLOCK_MATCH), 3.2e9 * (1 - 2 * CLOCK_MATCH)):
+        with pytest.raises(MissingParameter, match="3.2 GHz only"):
+            follower_shift(params, other)
+
+    # A loop at another clock refuses to build its line
+    with pytest.raises(MissingParameter):
+        Loop(params, FIN, 0.6)
+    assert Loop(params, 3.2e9, 0.6).shift == 0.024
+
+
+def test_follower_shift_moves_the_curve_by_the_measured_value():
+    # The same shift as a value at one clock and as a value and slope must give the same line
+    two = linear_params(follower_shift_v=0.010, follower_shift_slope_v=0.020)
+    one = linear_params(follower_shift_v=follower_shift(two, 3.2e9), follower_shift_slope_v=None,
+                        follower_clock_hz=3.2e9)
+    assert Loop(one, 3.2e9, 0.6).vreg == pytest.approx(Loop(two, 3.2e9, 0.6).vreg, abs=1e-15)
+    assert Loop(one, 3.2e9, 0.6).vreg != Loop(linear_params(), 3.2e9, 0.6).vreg
 
 
 # Loop dynamics
@@ -327,11 +392,24 @@ def test_garbled_text_fails():
         Params.from_json(CASE.read_text()[:-20])
 
 
-@pytest.mark.parametrize("name, value", [("reg_pole_hz", math.nan), ("t_r_s", None), ("vdd", -0.7)])
+@pytest.mark.parametrize("name, value", [
+    ("reg_pole_hz", math.nan), ("t_r_s", None), ("vdd", -0.7), ("follower_shift_v", None),
+    ("interp_delay_s", math.nan), ("interp_delay_s", "30p"), ("follower_shift_slope_v", math.inf),
+    ("follower_clock_hz", -2.4e9),
+])
 def test_bad_figure_fails(name, value):
     params = dataclasses.replace(case_params(), **{name: value})
     with pytest.raises(ValueError, match=name):
         Loop(params, FIN, 0.6)
+
+
+def test_figures_left_out_survive_json():
+    params = dataclasses.replace(case_params(), interp_delay_s=None, follower_shift_slope_v=None,
+                                 follower_clock_hz=FIN)
+    again = Params.from_json(params.to_json())
+    assert again.interp_delay_s is None and again.follower_shift_slope_v is None
+    assert again.follower_clock_hz == FIN
+    Loop(again, FIN, 0.6)
 
 
 def test_band_without_running_points_never_runs():

@@ -160,6 +160,15 @@ def test_not_covered_without_a_crossing_or_the_code_above_it(counts, crossing):
     assert not monitor.covered(counts, offsets, 16, 16)
 
 
+@pytest.mark.parametrize("crossing, enough", [(5.95, True), (7.15, True), (7.9, True), (8.0, False)])
+def test_first_run_holds_the_recorded_crossings(crossing, enough):
+    print(f"waveform crossing {crossing} codes above the first of {monitor.FIRST_CODES} codes", flush=True)
+    codes = monitor.FIRST_CODES
+    counts = [0 if k < crossing - 1 else 16 for k in range(codes)]
+    offsets = (np.arange(codes) - crossing) * 3 * PS
+    assert monitor.covered(counts, offsets, 16, 16) is enough
+
+
 def test_covered_once_every_code_has_run():
     assert monitor.covered([0] * 16, -np.ones(16) * PS, 16, 16)
 

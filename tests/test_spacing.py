@@ -395,8 +395,9 @@ class PlanBench:
         self.charge = charge
         self.runs = []
 
-    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0, room=bench.FB_ROOM):
-        self.runs.append({"vctrl": vctrl, "fb_late": fb_late, "room": room})
+    def warm(self, name, band, nominal, state, offsets, vctrl, vreg_shift, fb_late=0.0, room=bench.FB_ROOM,
+             step=bench.MAX_STEP):
+        self.runs.append({"vctrl": vctrl, "fb_late": fb_late, "room": room, "step": step})
         charge = self.charge if len(self.runs) == 1 else -0.02e-15
         skew = 3 * PS if len(self.runs) == 1 else 0.0
         return {"vctrl": vctrl, "charge": charge, "skew": skew, "spacing": np.zeros(8), "fb": 1.002e-9,
@@ -411,6 +412,7 @@ def test_second_run_is_planned_from_the_move():
         bench.seed_lock(plan, 2, nominal, (0.0, {}), -2.5e-9, 1, {})
         first, second = plan.runs
         assert (first["fb_late"], first["room"]) == (0.0, bench.FB_ROOM)
+        assert (first["step"], second["step"]) == (bench.FIRST_STEP, bench.MAX_STEP)
         spread = bench.FB_FOLLOW[0 if move < 0 else 1]
         assert second["fb_late"] == pytest.approx(2 * PS + spread * move, abs=0.01 * PS)
         assert second["room"] == bench.SECOND_ROOM
@@ -460,3 +462,71 @@ def test_state_fails_on_garbled_files(tmp_path):
         spacing.read_state(CASES / "spacing_cells.sp", 1e-9)
     with pytest.raises(ValueError):
         spacing.read_state(raw_file(tmp_path / "state.raw"), -1e-9)
+
+
+# Cold run starts and CPU parts
+
+def test_start_guess_takes_the_nearest_state_in_both_orders():
+    print("two earlier states 40 mV and 10 mV away, stored in both orders")
+    low = {"vreg": 0.30, "xcore.p1": 0.10, "xcp.kc": 0.40, "vdd": 0.7}
+    high = {"vreg": 0.33, "xcore.p1": 0.20, "xcp.kc": 0.45, "vdd": 0.7}
+    for states in ({0.50: low, 0.56: high}, {0.56: high, 0.50: low}):
+        start = bench.start_guess(states, 0.54, {"vreg": 0.32}, {"xcp.kc": 0.47})
+        assert start == {"xcore.p1": 0.20, "xcp.kc": 0.47}
+        start = bench.start_guess(states, 0.51, None, None)
+        assert start == {"vreg": 0.30, "xcore.p1": 0.10, "xcp.kc": 0.40}
+    guess = {"xcp.kc": 0.47}
+    assert bench.start_guess({}, 0.54, {"vreg": 0.32}, guess) is guess
+
+
+class OperatingPoints:
+    """Stand-in for ngspice that fails every operating point started from a node outside the bias and pump."""
+
+    def __init__(self, folder, failure):
+        self.folder = folder
+        self.failure = failure
+        self.decks = []
+
+    def run(self, text, name, minutes=bench.MINUTES):
+        self.decks.append(text)
+        if "v(xcore.p1)" in text:
+            raise spice.SimulationError(f"{name}: {self.failure}")
+        raw_file(self.folder / f"{name}.raw")
+        return ""
+
+
+def unloaded_bench(tmp_path, failure):
+    ngspice = OperatingPoints(tmp_path, failure)
+    stand_in = bench.Bench.__new__(bench.Bench)
+    stand_in.folder = tmp_path
+    stand_in.unloaded = {0.50: {"xcore.p1": 0.1, "vreg": 0.3}}
+    stand_in.run = ngspice.run
+    return stand_in, ngspice
+
+
+def test_unloaded_state_falls_back_to_the_pump_guess(tmp_path):
+    print("the start from the earlier state finds no operating point, the pump guess alone does")
+    stand_in, ngspice = unloaded_bench(tmp_path, "doAnalyses: op failed")
+    state = stand_in.unloaded_state("nominal_band1_0", ["* head"], 0.54, {"vreg": 0.32}, {"xcp.kc": 0.47})
+    assert len(ngspice.decks) == 2
+    assert "v(xcore.p1)=0.100000" in ngspice.decks[0] and "v(xcore.p1)" not in ngspice.decks[1]
+    assert ".ic v(vreg)=0.320000" in ngspice.decks[1]
+    assert state["in"] == pytest.approx(0.0)
+    assert stand_in.unloaded[0.54] == state and stand_in.unloaded[0.54] is not state
+
+
+def test_unloaded_state_passes_on_other_failures(tmp_path):
+    print("a deck that fails on its netlist is not run again")
+    stand_in, ngspice = unloaded_bench(tmp_path, "unable to open the model file")
+    with pytest.raises(spice.SimulationError):
+        stand_in.unloaded_state("nominal_band1_0", ["* head"], 0.54, {"vreg": 0.32}, {"xcp.kc": 0.47})
+    assert len(ngspice.decks) == 1
+
+
+def test_parts_of_the_runs():
+    print("sort run names into the parts whose CPU the bench prints")
+    names = {"ladder": "operating points", "pump_point": "operating points", "bands0_op": "operating points",
+             "bands2": "band staircase", "nominal_band3_1": "nominal search",
+             "nominal_band3_1_op": "operating points", "seed12_band2_b": "warm runs"}
+    assert {name: bench.part_of(name) for name in names} == names
+    assert set(bench.PARTS.values()) == set(names.values())

@@ -563,7 +563,7 @@ def test_sweep_deck_starts_from_the_nodeset():
     lines = started.splitlines()
     nodesets = [line for line in lines if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(ckin)=0", ".nodeset v(xcore.p0)=0.42"]
-    assert lines.index(nodesets[-1]) < lines.index(".options method=trap klu")
+    assert lines.index(nodesets[-1]) < lines.index(bench.SOLVER)
     assert "tran 4p 3.8e-09 0 4p" in started
 
 
@@ -584,7 +584,7 @@ def test_slow_deck_starts_from_the_nodeset():
     plan = bench.slow_plan([0.50, 0.47], [600 * PS, 900 * PS])
     text = bench.slow_deck(env, 3, plan, "band3_slow", "", 5e-12, {"xcore.p0": 0.42})
     lines = text.splitlines()
-    assert lines.index(".nodeset v(xcore.p0)=0.42") < lines.index(".options method=trap klu")
+    assert lines.index(".nodeset v(xcore.p0)=0.42") < lines.index(bench.SOLVER)
     assert ".nodeset" not in bench.slow_deck(env, 3, plan, "band3_slow", "", 5e-12)
 
 

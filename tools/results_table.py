@@ -27,7 +27,7 @@ BENCH_SOURCE = {
     "model": "model fitted to the schematic",
     "logic": "RTL with the model fitted to the schematic",
     "reset": "RTL",
-    "flow": "synthesis and routing, kit Liberty",
+    "flow": "routed block, RC extraction, kit Liberty",
 }
 
 

@@ -30,7 +30,8 @@ Cvbp vbp 0 {0.15f*wire}
 * VCTRL forced for the measurement
 Vc vctrl 0 0.5
 
-.options itl1=1000 itl6=100
+* Go straight to gmin stepping, because plain Newton ran its 1000 iterations and failed at the start of every sweep
+.options itl1=1000 itl6=100 noopiter
 .control
 let zero = 0
 let high = vdd_v

@@ -10,8 +10,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 from harness import (BAND_OVR, CONTROL, ICP_OVR, LANE, LOCK_CHECKS, LOL_CHECKS, MON_BELOW, MON_CODE, MON_COUNT,
-                     MON_CTRL, MON_FIRST, MON_ONES, SEARCH, START_BAND, STATUS, SYNC_STAGES, Bench, dwells,
-                     lane_vectors, sweep_result)
+                     MON_CTRL, MON_FIRST, MON_ONES, SEARCH, START_BAND, STATUS, SYNC_STAGES, Bench, band_start,
+                     decision_cycle, dwells, lane_vectors, sweep_result)
 from model.loop import BandLine, follower_shift, monitor_level
 from model.params import Params
 from model.search import CalibrationError, accepted_band, lock_point, running_floor
@@ -458,6 +458,116 @@ async def rate_change(bench, failures):
     expect_clean(bench, failures, "after the rate change")
 
 
+# Rail flags after lock
+
+RAIL_COUNT = CONTROL["lol_checks"]
+RAIL_FLAGS = ("railhi", "raillo")
+
+
+async def lock_in_band(bench, failures, band, label):
+    """Lock from reset in the band, through START_BAND where the search would not end there."""
+    fin_hz, start_band = band_start(bench.params, band)
+    if fin_hz is None:
+        failures.append(f"{label}: no input from 2.4 to 6.0 GHz ends the search in band {band}")
+        return False
+    await bench.reset(fin_hz, band=start_band)
+    if start_band:
+        await bench.run(2)
+        await bench.write(START_BAND, start_band)
+    if not await lock_and_hold(bench, failures, label):
+        return False
+    if bench.outputs["band"] != band:
+        failures.append(f"{label}: locked in band {bench.outputs['band']}, expected band {band}")
+        return False
+    if bench.lol_seen:
+        failures.append(f"{label}: LOL set on the way to lock")
+        return False
+    return True
+
+
+def raise_flags(bench, flag_at):
+    """Raise RAILHI or RAILLO in each cycle as flag_at(cycle) names it, on top of the model's own flags."""
+    for name in RAIL_FLAGS:
+        bench.sources[name] = lambda value, name=name: value | (flag_at(len(bench.driven) + 1) == name)
+
+
+def lower_flags(bench):
+    for name in RAIL_FLAGS:
+        bench.sources.pop(name, None)
+
+
+async def pulse_flags(bench, failures, label, names, seed, cycles=160):
+    """Raise the flags after lock in bursts of 1 to RAIL_COUNT - 1 checks, which must leave the lock alone."""
+    if RAIL_COUNT < 2:
+        failures.append(f"{label}: lol_checks is {RAIL_COUNT}, so no burst is shorter than the count")
+        return False
+    noise = random.Random(seed)
+    first = bench.cycles + 1
+    bursts = {}
+    widths = set()
+    cycle = first
+    while cycle < first + cycles:
+        name = noise.choice(names)
+        width = noise.randint(1, RAIL_COUNT - 1)
+        bursts.update({cycle + step: name for step in range(width)})
+        widths.add((name, width))
+        cycle += width + noise.randint(1, 6)
+    missing = [name for name in names if (name, RAIL_COUNT - 1) not in widths]
+    if missing:
+        failures.append(f"{label}: the draws hold no burst of {RAIL_COUNT - 1} checks with {' or '.join(missing)}")
+    raise_flags(bench, bursts.get)
+
+    # Watch every output that a decision would move, until the last burst has passed the synchroniser
+    band = bench.outputs["band"]
+    for _ in range(cycle - first + SYNC_STAGES + 2):
+        await bench.cycle()
+        out = bench.outputs
+        if (out["lock"], out["lol"], out["cal_fail"], out["preset"], out["band"]) != (1, 0, 0, 0, band):
+            failures.append(f"{label}: LOCK {out['lock']}, LOL {out['lol']}, CAL_FAIL {out['cal_fail']}, PRESET "
+                            f"{out['preset']}, BAND {out['band']} in cycle {bench.cycles} with {' or '.join(names)} "
+                            f"in bursts under {RAIL_COUNT} checks, expected 1, 0, 0, 0, {band}")
+            lower_flags(bench)
+            return False
+    lower_flags(bench)
+    bench.dut._log.info(f"{label}: LOCK held through {len(bursts)} checks with {' or '.join(names)} in bursts of "
+                        f"up to {RAIL_COUNT - 1}")
+    return True
+
+
+async def expect_rail_decision(bench, failures, label, first, names, outcome):
+    """Run until the flags raised from cycle first end in CAL_FAIL or a restart, and judge which and when.
+
+    outcome is "fail" (CAL_FAIL with no LOL) or "restart" (LOL, PRESET and band 0 without CAL_FAIL). The case
+    has raised its flags from cycle first on, and LOCK must hold until the decision.
+    """
+    limit = 300
+    seen = None
+    for _ in range(limit):
+        await bench.cycle()
+        out = bench.outputs
+        if out["cal_fail"] or out["lol"] or out["preset"] or not out["lock"]:
+            seen = bench.cycles
+            break
+    expected = decision_cycle(bench.driven, names, first, RAIL_COUNT)
+    out = bench.outputs
+    state = (out["lock"], out["lol"], out["cal_fail"], out["preset"], out["band"])
+    wanted = (0, 0, 1, 0, 0) if outcome == "fail" else (0, 1, 0, 1, 0)
+    flags = " or ".join(names)
+    if seen is None:
+        failures.append(f"{label}: LOCK held for {limit} cycles, though {flags} was raised for {RAIL_COUNT} checks "
+                        f"in a row by cycle {expected}" if expected else
+                        f"{label}: {flags} never raised for {RAIL_COUNT} checks in a row in {limit} cycles")
+        return False
+    if seen != expected or state != wanted:
+        when = (f"in cycle {expected}, after {RAIL_COUNT} checks in a row with {flags}" if expected else
+                f"only after {RAIL_COUNT} checks in a row with {flags}, which had not come")
+        failures.append(f"{label}: LOCK, LOL, CAL_FAIL, PRESET, BAND {state} in cycle {seen}, expected {wanted} {when}")
+        return False
+    bench.dut._log.info(f"{label}: {'CAL_FAIL' if outcome == 'fail' else 'restart'} in cycle {seen}, "
+                        f"{seen - first} cycles after the first flagged check")
+    return True
+
+
 # Flags at their thresholds
 
 async def expect_failed_status(bench, failures, label):
@@ -467,7 +577,6 @@ async def expect_failed_status(bench, failures, label):
 
 
 async def raillo_flicker(bench, failures):
-    params = bench.params
     noise = random.Random(13)
 
     # Flicker RAILLO from reset, so that every check in the accepted band may fail
@@ -478,26 +587,88 @@ async def raillo_flicker(bench, failures):
         failures.append("CAL_FAIL with RAILLO flickering at 2.4 GHz came without a loss of lock")
     await expect_failed_status(bench, failures, "RAILLO flickering at 2.4 GHz")
 
-    # Flicker it again with the search forced into band 3, where RAILLO fails calibration at once
-    fin_hz = next((fin for fin in (2.4e9, 3.2e9) if band_locks(params, 3, fin)), None)
-    if fin_hz is None:
-        failures.append("band 3 has no lock point above VREG_LO at 2.4 or 3.2 GHz")
+    # Lock in band 3, then flicker RAILLO, which may only park the logic after lol_checks flagged checks in a row
+    if not await lock_in_band(bench, failures, 3, "lock in band 3"):
         return
-    await bench.reset(fin_hz, band=3)
-    bench.sources["raillo"] = lambda value: noise.getrandbits(1)
-    await bench.run(2)
-    await bench.write(START_BAND, 3)
-    bands = set()
-    for _ in range(LOCK_LIMIT):
-        await bench.cycle()
-        bands.add(bench.outputs["band"])
-        if bench.failed():
-            break
-    if 3 not in bands:
-        failures.append(f"the search never drove band 3 after START_BAND 3, only {sorted(bands)}")
-    label = f"RAILLO flickering in band 3 at {fin_hz / 1e9:.1f} GHz"
-    await expect_parked(bench, failures, label)
+    label = f"RAILLO flickering in band 3 at {bench.loop.fin_hz / 1e9:.1f} GHz"
+    noise = random.Random(17)
+    draws = [noise.getrandbits(1) for _ in range(300)]
+    first = bench.cycles + 1
+    raise_flags(bench, lambda cycle: "raillo" if draws[(cycle - first) % len(draws)] else None)
+    if await expect_rail_decision(bench, failures, label, first, ("raillo",), "fail"):
+        await expect_parked_after(bench, failures, label)
+
+
+# Rail flags pulsed and held after lock
+
+async def raillo_band3(bench, failures):
+    if not await lock_in_band(bench, failures, 3, "lock in band 3"):
+        return
+    if not await pulse_flags(bench, failures, "band 3", ("raillo", "railhi"), seed=21):
+        return
+
+    # Hold RAILLO, which must park the logic on the count with no loss of lock
+    first = bench.cycles + 1
+    raise_flags(bench, lambda cycle: "raillo")
+    if await expect_rail_decision(bench, failures, "RAILLO held in band 3", first, ("raillo",), "fail"):
+        await expect_parked_after(bench, failures, "RAILLO held in band 3")
+
+
+async def railhi_band0(bench, failures):
+    if not await lock_in_band(bench, failures, 0, "lock in band 0"):
+        return
+    if not await pulse_flags(bench, failures, "band 0", ("railhi",), seed=22):
+        return
+
+    # Hold RAILHI, which must park the logic on the count with no loss of lock
+    first = bench.cycles + 1
+    raise_flags(bench, lambda cycle: "railhi")
+    if await expect_rail_decision(bench, failures, "RAILHI held in band 0", first, ("railhi",), "fail"):
+        await expect_parked_after(bench, failures, "RAILHI held in band 0")
+
+
+async def expect_parked_after(bench, failures, label):
+    """After CAL_FAIL from a locked state, check that the logic stays parked with LOL clear."""
+    await bench.run(20)
+    lower_flags(bench)
+    out = bench.outputs
+    if (out["cal_fail"], out["band"], out["preset"], out["pden"], out["lock"], out["lol"]) != (1, 0, 0, 0, 0, 0):
+        failures.append(f"{label}: CAL_FAIL {out['cal_fail']}, BAND {out['band']}, PRESET {out['preset']}, "
+                        f"PDEN {out['pden']}, LOCK {out['lock']}, LOL {out['lol']} 20 cycles after CAL_FAIL, "
+                        "expected parked at 1, 0, 0, 0, 0, 0")
     await expect_failed_status(bench, failures, label)
+
+
+# Runs of RAILHI in bands 1 to 3, each flag in order, that must restart the search
+RESTART_RUNS = [
+    (1, ["railhi"]),
+    (2, ["railhi"]),
+    (3, ["raillo"] * (RAIL_COUNT - 1) + ["railhi"]),
+    (3, ["railhi"] + ["raillo"] * (RAIL_COUNT - 1)),
+]
+
+
+async def railhi_restart(bench, failures):
+    for number, (band, run) in enumerate(RESTART_RUNS):
+        label = f"band {band}, run {' '.join(run)}"
+        if not await lock_in_band(bench, failures, band, f"lock in band {band}"):
+            return
+        if not await pulse_flags(bench, failures, f"band {band}", ("railhi",), seed=23 + number):
+            return
+
+        # Hold the run's last flag after its first ones, and expect a loss of lock on the count
+        first = bench.cycles + 1
+        raise_flags(bench, lambda cycle: run[min(cycle - first, len(run) - 1)])
+        restarted = await expect_rail_decision(bench, failures, label, first, RAIL_FLAGS, "restart")
+        lower_flags(bench)
+        if not restarted:
+            return
+
+        # The search restarts from band 0 and locks again at one period
+        bench.harmonic = False
+        if await lock_and_hold(bench, failures, f"{label}, after the restart"):
+            expect_band(bench, failures, f"{label}, after the restart")
+        expect_clean(bench, failures, f"{label}, after the restart")
 
 
 async def hl_flicker(bench, failures):
@@ -701,6 +872,9 @@ CASES = {
     "monitor": monitor,
     "rate_change": rate_change,
     "raillo_flicker": raillo_flicker,
+    "raillo_band3": raillo_band3,
+    "railhi_band0": railhi_band0,
+    "railhi_restart": railhi_restart,
     "hl_flicker": hl_flicker,
     "outage_lol": outage_lol,
     "monitor_noise": monitor_noise,

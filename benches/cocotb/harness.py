@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.loop import Loop  # noqa: E402
+from model.search import COMPARATOR_OFFSET_V, CalibrationError, accepted_band, lock_point  # noqa: E402
 
 CONTROL = tomllib.loads((ROOT / "model" / "control.toml").read_text())
 
@@ -22,6 +23,9 @@ MON_CTRL, MON_FIRST, MON_COUNT, MON_CODE, MON_ONES, MON_BELOW = range(8, 14)
 # Flip-flops of the synchroniser on every flag input
 SYNC_STAGES = 2
 FLAG_NAMES = ("hl", "railhi", "railsr", "raillo", "alive", "mon")
+
+# Inputs tried for a lock in a given band, those in the range first
+BAND_INPUTS = [2.4e9 + 0.1e9 * k for k in range(9)] + [3.4e9 + 0.2e9 * k for k in range(14)]
 
 # EVEN and ODD one-hot index of each sector
 SECTORS = [(0, 0), (1, 0), (1, 1), (2, 1), (2, 2), (3, 2), (3, 3), (0, 3)]
@@ -85,6 +89,53 @@ def sweep_result(groups, samples, start, strict=False):
     if len(counts) < 2:
         return None
     return 0, None, counts[-1][1], counts[-2][1]
+
+
+def band_start(params, band):
+    """An input at which the search ends in the band, and the START_BAND that it needs, or None, None.
+
+    The lock point must lie a comparator offset inside the band's window (above VREFSR, or VREFLO in band 3, and
+    below VREFHI), so that the model's own flags stay clear of every threshold. A search from band 0 comes before a
+    forced start, and the first input of BAND_INPUTS that serves is taken. Band 0 may need an input above the
+    range, as at tt, where the search accepts band 1 at 3.2 GHz.
+    """
+    def inside(fin_hz):
+        point, _ = lock_point(params, band, fin_hz)
+        if point is None:
+            return False
+        vctrl, vreg = point
+        low = vreg - params.vref_lo_v if band == 3 else vctrl - params.vref_sr_v
+        return min(low, params.vref_hi_v - vctrl) >= COMPARATOR_OFFSET_V
+
+    def searched(fin_hz):
+        try:
+            return accepted_band(params, fin_hz)[0] == band
+        except CalibrationError:
+            return False
+
+    for fin_hz in BAND_INPUTS:
+        if searched(fin_hz) and inside(fin_hz):
+            return fin_hz, 0
+    for fin_hz in BAND_INPUTS:
+        if inside(fin_hz):
+            return fin_hz, band
+    return None, None
+
+
+def decision_cycle(driven, names, first, count):
+    """Cycle in which the outputs show the end of the first run of count checks with one of the named flags.
+
+    driven holds the flags of cycle n at index n - 1, and the run is looked for from cycle first on. The
+    synchroniser takes SYNC_STAGES edges and the sequencer one more, and the outputs show the decision in the
+    cycle after that. None when no such run was driven.
+    """
+    run = 0
+    for cycle in range(first, len(driven) + 1):
+        values = driven[cycle - 1][1]
+        run = run + 1 if any(values[name] for name in names) else 0
+        if run == count:
+            return cycle + SYNC_STAGES + 1
+    return None
 
 
 class Unknown(Exception):

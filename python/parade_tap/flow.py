@@ -8,9 +8,14 @@ from pathlib import Path
 
 CONFIG = Path(__file__).resolve().parents[2] / "flow" / "config.mk"
 
-TIMING_KEYS = ("corner", "libraries", "setup_slack_s", "hold_slack_s", "derate_pins", "late_derate", "early_derate")
+TIMING_KEYS = ("corner", "libraries", "setup_slack_s", "hold_slack_s", "slew_violations", "cap_violations",
+               "checks_clean", "derate_pins", "late_derate", "early_derate")
+COUNT_KEYS = ("slew_violations", "cap_violations")
 VIOLATION = re.compile(r"^violation type: \S.*$", re.MULTILINE)
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+ANNOTATION_COUNT = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+DRIVER_KINDS = ("cell", "unloaded", "constant", "port")
+ESCAPE = re.compile(r"\\(.)")
 
 # OpenSTA keeps delays in single precision, so a derate read back from arrivals is good to a few parts in 1e7
 DERATE_DIGITS = 3
@@ -58,12 +63,100 @@ def read_timing(text):
     for key in ("libraries", "derate_pins"):
         if figures[key] < 1 or figures[key] != int(figures[key]):
             raise ValueError(f"{key} is {values[key]}, not a count of at least one")
+    for key in COUNT_KEYS:
+        if figures[key] < 0 or figures[key] != int(figures[key]):
+            raise ValueError(f"{key} is {values[key]}, not a count")
+        figures[key] = int(figures[key])
+    if figures["checks_clean"] not in (0, 1):
+        raise ValueError(f"checks_clean is {values['checks_clean']}, not 0 or 1")
+    figures["checks_clean"] = bool(figures["checks_clean"])
     for key in ("late_derate", "early_derate"):
         if not 0.5 < figures[key] < 1.5:
             raise ValueError(f"{key} of {values[key]} is no derate")
     figures["setup_slack_ns"] = figures.pop("setup_slack_s") * 1e9
     figures["hold_slack_ns"] = figures.pop("hold_slack_s") * 1e9
     return figures
+
+
+def plain_name(name):
+    """Pin name without the backslashes that OpenSTA puts before brackets inside an instance name."""
+    return ESCAPE.sub(r"\1", name)
+
+
+def read_drivers(text):
+    """Kind of every driver pin and input port of the block, by name."""
+    kinds = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2 or parts[1] not in DRIVER_KINDS:
+            raise ValueError(f"unreadable driver line {line!r}")
+        name = plain_name(parts[0])
+        if name in kinds:
+            raise ValueError(f"driver {name} listed twice")
+        kinds[name] = parts[1]
+    if not kinds:
+        raise ValueError("the driver list is empty")
+    return kinds
+
+
+def read_annotation(report, drivers):
+    """Drivers that the SPEF leaves without parasitics, from report_parasitic_annotation -report_unannotated.
+
+    Returns the number of drivers, the unannotated ones by kind, and the partially annotated ones. A listed
+    count that differs from the pins listed under it, or a pin that is not a driver, fails.
+    """
+    kinds = read_drivers(drivers)
+    sections = {}
+    current = None
+    for line in report.splitlines():
+        if not line.strip():
+            continue
+        found = ANNOTATION_COUNT.match(line)
+        if found:
+            current = found.group(2)
+            if current in sections:
+                raise ValueError(f"the annotation report gives the {current} drivers twice")
+            sections[current] = (int(found.group(1)), [])
+        elif line.startswith("  ") and current == "partially unannotated" and sections[current][1]:
+            continue
+        elif line.startswith(" ") and not line.startswith("  ") and current is not None:
+            sections[current][1].append(plain_name(line.strip()))
+        else:
+            raise ValueError(f"unreadable annotation line {line!r}")
+    for name in ("unannotated", "partially unannotated"):
+        if name not in sections:
+            raise ValueError(f"the annotation report has no count of {name} drivers")
+        count, pins = sections[name]
+        if count != len(pins):
+            raise ValueError(f"the annotation report counts {count} {name} drivers and lists {len(pins)}")
+        strangers = [pin for pin in pins if pin not in kinds]
+        if strangers:
+            raise ValueError(f"{strangers[0]} is listed as {name} but is no driver of the block")
+
+    unannotated = {kind: [] for kind in DRIVER_KINDS}
+    for pin in sections["unannotated"][1]:
+        unannotated[kinds[pin]].append(pin)
+    return {"drivers": len(kinds), "unannotated": unannotated, "partial": sections["partially unannotated"][1]}
+
+
+def missing_parasitics(annotation):
+    """Drivers of a load with no parasitics or only some, which make the slack unsound."""
+    return annotation["unannotated"]["cell"] + annotation["partial"]
+
+
+def setup_findings(text):
+    """Findings of check_setup -verbose, one entry for each warning with the objects listed under it."""
+    findings = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line[0].isspace() and findings:
+            findings[-1] += "\n" + line
+        else:
+            findings.append(line)
+    return findings
 
 
 def derate_pct(figures):
@@ -83,6 +176,8 @@ def worst_corners(reports):
     return {
         "setup_slack_ns": min(report["setup_slack_ns"] for report in reports),
         "hold_slack_ns": min(report["hold_slack_ns"] for report in reports),
+        "slew_violations": max(report["slew_violations"] for report in reports),
+        "cap_violations": max(report["cap_violations"] for report in reports),
         "derate_pct": min(derate_pct(report) for report in reports),
     }
 

@@ -18,59 +18,61 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 ## Results
 
-The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform and timed with the kit's slow and fast Liberty. None comes from an extraction. Rows that are not met, and the findings of the studies below, are listed in signoff/pending with their reasons.
+The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform, extracted with the platform's RC rules and timed on that extraction with the kit's slow and fast Liberty. No other figure comes from an extraction. Rows that are not met, and the findings of the studies below, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit f581e63 with an empty HOME (run "CI f581e63"), which ran `signoff run signoff/parade_tap.toml -j 3` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI f581e63" --ci-log build/ci/run.log --readme README.md --datasheet doc/datasheet.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. Against CI 020a8bc (237 core-minutes) the run differs in the CPU cuts recorded there; its figures are the same but for the tuning and monitor figures, which moved by at most 0.11 points of overlap and 0.005 codes.
+The figures are from `.ci/run` on a clean clone of commit 9c635b3 with an empty HOME (run "CI 9c635b3"), which ran `signoff run signoff/parade_tap.toml -j 3` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 9c635b3" --ci-log build/ci/run.log --readme README.md --datasheet doc/datasheet.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. Against CI 4e4d0cb the loop transient, the interp sweep and the tuning decks stop their Newton iterations at looser tolerances, the first warm run of each spacing seed runs at 3 ps, and the ripple bench's 3.2 GHz point at ss_cold and ff_hot no longer repeats the 2.4 GHz point's lock, which moved the loop's errors by at most 0.024 ps and its bandwidth by at most 1.4 %, inl_ps by at most 0.01 ps, the spacing figures by -0.14 to +0.18 ps, and the ripple figure at those two 3.2 GHz points to their own lock points' (doc/attempts/bench_cpu.md, "Cuts after the project's CI at 224 core-minutes"); every other figure is the same. The run printed 200 core-minutes, just over the limit (the CPU line counts whole seconds, and it came to more than 12,000), so `.ci/run` exited 1 on its CPU budget alone; the bench points that did not change took 0 to 29 % more CPU than in CI 4e4d0cb on the same machine (bench_cpu on the pending list).
 
 <!-- results table: begin -->
-Figures of run CI f581e63, written by tools/results_table.py from that run's spec/values.csv. The run used 165 core-minutes of CPU and 56 minutes of wall time, as .ci/run printed.
+Figures of run CI 9c635b3, written by tools/results_table.py from that run's spec/values.csv. The run used 200 core-minutes of CPU and 68 minutes of wall time, as .ci/run printed.
 
 | Row | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | From |
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 | 1 |  |  |  |  | schematic |
 | lock_all | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| static_phase_error | at most 5 ps | 1.223 | 1.331 | 0.7067 | 0.7384 | 1.518 | 0.6432 | schematic |
-| phase_spacing_locked | at most 4 ps | 1.311 | 1.339 | 0.8913 | 0.6188 | 1.815 | 0.7957 | schematic |
-| loop_bandwidth_low | at least 60 MHz | 93.66 | 76.06 | 96.14 | 67.18 | 100.7 | 62.11 | schematic |
-| loop_bandwidth_high | at most 120 MHz | 93.66 | 76.06 | 96.14 | 67.18 | 100.7 | 62.11 | schematic |
-| static_phase_error_seeded | at most 5 ps | 9.692 | 9.803 | 13.88 | 18.36 | 9.902 | 9.273 | schematic |
-| model_agreement | at most 20 % | 134.6 | 135.3 | 128.2 | 128 | 135.9 | 147.6 | schematic |
-| ripple_jitter | at most 5 ps | 1.762 | 1.627 | 2.183 | 2.184 | 1.694 | 1.691 | schematic |
-| ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.762 | 1.627 | 2.183 | 2.184 | 1.694 | 1.691 | schematic |
-| interpolator_inl | at most 4 ps | 4.805 | 4.109 | 5.231 | 4.664 | 5.565 | 2.902 | schematic |
-| monitor_agreement | at most 2 codes | 1.365 | 2.09 | 1.946 | 2.149 | 1.819 | 2.697 | schematic |
-| monitor_agreement_stretch (stretch) | at most 1 codes | 1.365 | 2.09 | 1.946 | 2.149 | 1.819 | 2.697 | schematic |
-| phase_spacing | at most 4 ps | 9.705 | 8.215 | 13.51 | 13.2 | 12.25 | 9.924 | schematic |
+| static_phase_error | at most 5 ps | 1.203 | 1.355 | 0.7076 | 0.7296 | 1.514 | 0.6447 | schematic |
+| phase_spacing_locked | at most 4 ps | 1.294 | 1.36 | 0.8841 | 0.6184 | 1.789 | 0.7975 | schematic |
+| loop_bandwidth_low | at least 60 MHz | 93.4 | 77.16 | 96.21 | 67.2 | 100.6 | 62.11 | schematic |
+| loop_bandwidth_high | at most 120 MHz | 93.4 | 77.16 | 96.21 | 67.2 | 100.6 | 62.11 | schematic |
+| static_phase_error_seeded | at most 5 ps | 9.868 | 9.749 | 13.74 | 18.31 | 9.793 | 9.374 | schematic |
+| model_agreement | at most 20 % | 134.8 | 134.4 | 129.3 | 127.7 | 136.1 | 147.4 | schematic |
+| ripple_jitter | at most 5 ps | 1.762 | 1.627 | 2.183 | 1.679 | 1.694 | 1.217 | schematic |
+| ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.762 | 1.627 | 2.183 | 1.679 | 1.694 | 1.217 | schematic |
+| interpolator_inl | at most 4 ps | 4.813 | 4.031 | 5.208 | 4.702 | 5.592 | 2.924 | schematic |
+| monitor_agreement | at most 2 codes | 1.366 | 2.094 | 1.96 | 2.168 | 1.819 | 2.68 | schematic |
+| monitor_agreement_stretch (stretch) | at most 1 codes | 1.366 | 2.094 | 1.96 | 2.168 | 1.819 | 2.68 | schematic |
+| phase_spacing | at most 4 ps | 9.699 | 8.167 | 13.46 | 13.16 | 12.17 | 9.951 | schematic |
 | spacing_samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | divide_ratio_low | at least 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
 | divide_ratio_high | at most 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
-| power | at most 3 mW |  | 0.8493 |  |  |  |  | schematic |
+| power | at most 3 mW |  | 0.8492 |  |  |  |  | schematic |
 | divide_ratio_typical | at least 8 |  | 8 |  |  |  |  | schematic |
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| range_low | at most 2.4 GHz | 0.902 | 0.372 | 2.128 | schematic |
+| range_low | at most 2.4 GHz | 0.902 | 0.3721 | 2.128 | schematic |
 | range_high | at least 3.2 GHz | 8.389 | 4.471 | 12.92 | schematic |
-| band_overlap | at least 10 % | 17.78 | 34.88 | 6.28 | schematic |
+| band_overlap | at least 10 % | 17.78 | 34.87 | 6.28 | schematic |
 | lock_time | at most 2 us | 0.7433 | 0.5167 | 0.7433 | model fitted to the schematic |
 | harmonic_locks | at most 0 | 0 | 0 | 0 | model fitted to the schematic |
 | start_cases | at least 48 | 81 | 74 | 97 | model fitted to the schematic |
 | model_bandwidth_low | at least 60 MHz | 84.3 | 63.81 | 77.09 | model fitted to the schematic |
 | model_bandwidth_high | at most 120 MHz | 103.5 | 99.87 | 105.4 | model fitted to the schematic |
 | logic_bench | at most 0 | 0 |  |  | RTL with the model fitted to the schematic |
-| logic_cases | at least 6 | 17 |  |  | RTL with the model fitted to the schematic |
+| logic_cases | at least 6 | 20 |  |  | RTL with the model fitted to the schematic |
 | reset_unknowns | at most 0 | 0 |  |  | RTL |
-| setup_slack | at least 0 ns | 0.4453 |  |  | synthesis and routing, kit Liberty |
-| hold_slack | at least 0 ns | 0.0132 |  |  | synthesis and routing, kit Liberty |
-| route_violations | at most 0 | 0 |  |  | synthesis and routing, kit Liberty |
-| flow_derate | at least 5 | 5 |  |  | synthesis and routing, kit Liberty |
+| setup_slack | at least 0 ns | 0.4443 |  |  | routed block, RC extraction, kit Liberty |
+| hold_slack | at least 0 ns | 0.0185 |  |  | routed block, RC extraction, kit Liberty |
+| route_violations | at most 0 | 0 |  |  | routed block, RC extraction, kit Liberty |
+| flow_derate | at least 5 | 5 |  |  | routed block, RC extraction, kit Liberty |
 | model_bandwidth_high_typical | at most 120 MHz | 103.5 |  |  | model fitted to the schematic |
+| startup_recovery | at most 80 ns | 0.3633 | 0.1227 | 0.4935 | schematic |
+| startup_preset | at most 20 ns | 5.575 | 7.697 | 3.745 | schematic |
 
 | Row | Limit | Point | Figure | From |
 |---|---|---|---|---|
 | lock_crossed_fast | at least 1 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | 0 | schematic |
 | lock_crossed_slow | at least 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 0 | schematic |
-| loop_bandwidth_crossed_slow | at least 60 MHz | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 26.12 | schematic |
+| loop_bandwidth_crossed_slow | at least 60 MHz | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 26.1 | schematic |
 | model_bandwidth_hot_slow | at least 60 MHz | ss_cold temp=125 | 24.57 | model fitted to the schematic |
 | model_bandwidth_cold_fast | at most 120 MHz | ff_hot temp=-40 | 251.4 | model fitted to the schematic |
 

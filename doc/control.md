@@ -78,17 +78,30 @@ Once a band is accepted, RAILSR is no longer read, so a VCTRL that settles near 
 
 In TRACKING the logic makes one check a cycle. A check is good when HL reads 001 (P2 P4 P6, which is hl = 3'b100), RAILLO and RAILHI are both low, and ALIVE has changed within the last alive_window cycles. LOCK is asserted after lock_checks good checks in a row and stays high until a loss of lock. ALIVE is checked because a dead line leaves HL at a stale 001. It divides FB, not REF, because a line that stops past P0 (a stage that needs more than its share of the period, as at ss_cold above about 3.1 GHz in bands 1 to 3) keeps REF running while the harmonic samplers hold the 001 they read in band 0 during the preset (doc/failures/model-lock-on-stopped-line.md).
 
-A loss of lock is lol_checks bad checks in a row, or RAILHI in a band above 0. It clears LOCK, sets the sticky LOL bit and restarts the search in band 0 after a short preset. LOL stays set through later locks and through CKLOSS until you read STATUS (doc/registers.md). The search starts again in band 0, not in the band that lost lock, because a restart in a band whose preset delay lies between T and 2T would lock at 2T again.
+A loss of lock is lol_checks bad checks in a row. It clears LOCK, sets the sticky LOL bit and restarts the search in band 0 after a short preset. LOL stays set through later locks and through CKLOSS until you read STATUS (doc/registers.md). The search starts again in band 0, not in the band that lost lock, because a restart in a band whose preset delay lies between T and 2T would lock at 2T again.
 
 ## Calibration failure
 
 The logic enters FAILED, which sets CAL_FAIL and parks in band 0 with PRESET and PDEN low, in these cases:
 
-- RAILHI in band 0, at the end of a search or in any check.
-- RAILLO in band 3, at the end of a search or in any check.
+- RAILHI in band 0, at the end of a search or in lol_checks checks in a row once the band is accepted.
+- RAILLO in band 3, at the end of a search or in lol_checks checks in a row once the band is accepted.
 - lol_restarts_to_fail losses of lock in a row with no LOCK between them.
 
 Only rst_n or CKLOSS leaves the FAILED state.
+
+### Rail flags after lock
+
+Once a band is accepted, a rail flag is judged on the loss-of-lock count. Every check with RAILHI or RAILLO is a bad check. When a run of bad checks reaches lol_checks, the logic enters FAILED if the band's fail rail (RAILHI in band 0, RAILLO in band 3) was raised in every check of the run, and otherwise it restarts the search as for any loss of lock. RAILHI in bands 1 to 3 therefore restarts the search only after lol_checks checks in a row, and a run that mixes RAILLO and RAILHI in band 3 is a loss of lock. LOCK holds through shorter runs. A held flag reaches the outputs in the third cycle after its lol_checks-th check (two synchroniser stages and the registered outputs), and a single sample at a ripple peak no longer parks a working part.
+
+The count is lol_checks and has no entry of its own in the control table, for two reasons:
+
+- A rail flag makes the check bad, so a held flag reaches lol_checks bad checks in the same cycle as it reaches the rail count, and the rule only decides between FAILED and a restart. A longer rail count would never be reached, because the loss of lock would come first. A shorter one would bring back part of the hazard that the count removes.
+- The specification's ripple is a 100 MHz sine. A part whose mean level lies on the safe side of a threshold sees its flag for less than half of each 10 ns period, which is at most two checks at a CLKDIV of 300 to 400 MHz, so the four checks of the reset value filter it.
+
+A flag that stays for lol_checks checks still parks the part, as it must when the lock point has left the window. The LOL_CHECKS register sets both counts.
+
+The search keeps its single reading of the flags at the end of its window, so a ripple peak at that reading can still reject band 3 with CAL_FAIL or restart the search on RAILHI.
 
 ## Search threshold
 
@@ -158,12 +171,17 @@ The logic bench fits the model from the block decks, closes pt_ctrl around it un
 | registers | Reset values, write and read of every field, both overrides, and all 128 lane codes against the lane code table |
 | monitor | After lock, a sweep across the crossing reports the code that the model puts there (within one code), and a sweep away from it finds none |
 | rate_change | Input steps from 2.4 to 3.2 GHz while locked. The loop must lock again at one period |
-| raillo_flicker | RAILLO random every cycle from reset, first at 2.4 GHz and then with START_BAND set to 3 at an input that band 3 can lock. Both must end in CAL_FAIL without LOCK (the first after a LOL), parked, with STATUS reading state 3 and CAL_FAIL |
+| raillo_flicker | RAILLO random every cycle from reset at 2.4 GHz, which must end in CAL_FAIL without LOCK after a LOL. Then lock in band 3 (START_BAND set to 3 where the search does not end there) and RAILLO random every cycle from lock (seed 17). CAL_FAIL must come in the third cycle after the first lol_checks drawn highs in a row, with LOCK held, no LOL and no preset before it. Both halves must end parked, with STATUS reading state 3 and CAL_FAIL |
+| raillo_band3 | Lock in band 3. RAILLO and RAILHI raised in random bursts of 1 to lol_checks - 1 checks with 1 to 6 clear checks between them, for 160 cycles (seed 21). LOCK holds in band 3 with no LOL, CAL_FAIL or preset. RAILLO then held must give CAL_FAIL, band 0 and LOCK low with no LOL in the third cycle after its lol_checks-th check, and the logic must stay parked |
+| railhi_band0 | The same with RAILHI in band 0 (seed 22), at an input above the range where the search from band 0 ends in band 0 at tt |
+| railhi_restart | Lock in band 1, band 2 and twice in band 3, each from reset, with RAILHI in bursts as above (seeds 23 to 26). LOCK holds. Then RAILHI held in bands 1 and 2, and in band 3 the runs RAILLO RAILLO RAILLO RAILHI and RAILHI RAILLO RAILLO RAILLO with the last flag held, must give LOL, PRESET and band 0 without CAL_FAIL in the third cycle after the lol_checks-th check, and the loop must lock again at one period in the band that the model's search accepts |
 | hl_flicker | After lock at 2.4 GHz, HL[1] (P4) is inverted in random bursts of 1 to lol_checks - 1 cycles with 1 to 6 good cycles between them, for 300 cycles. LOCK holds with no LOL. A burst of exactly lol_checks cycles must then clear LOCK and set LOL within lol_checks + 4 cycles, and the loop must lock again |
 | outage_lol | After lock at 3.2 GHz, P0 stops until LOL and the loop locks again with STATUS unread. CKIN then stops and CKLOSS rises. LOL must stay high through the outage and the new lock, STATUS must show it once, and the read must clear it |
 | monitor_noise | After lock at 3.2 GHz, MON is drawn high with a Gaussian probability around the model's crossing code c0 (50 % at c0 - 0.5, sigma 1.5 codes, seed 5), and it follows the lane code only from the 4th CLKDIV edge after the lane outputs change. Eight sweeps from c0 - 6 over 12 codes must each hold every code for 22 cycles and report the FOUND, MON_CODE, MON_ONES and MON_BELOW that the sweep rule gives from the MON the bench drove. The draws must also give another result under each of four wrong rules (8 samples, a count above half, a count a cycle early, a count a cycle late) |
 
 In every cycle of every case, exactly one of PRESET, PDEN and CAL_FAIL must be high, and LOCK and CAL_FAIL must never be high together.
+
+The rail cases lock in a given band at the first input, from 2.4 to 3.2 GHz in steps of 0.1 GHz and then to 6.0 GHz in steps of 0.2 GHz, at which the model's lock point lies 20 mV (three sigma of comparator offset, as the model's search takes it) inside the band's window, between VREFSR (VREFLO in band 3) and VREFHI. A search from band 0 that ends in the band is taken first, and START_BAND otherwise. At tt this gives band 0 at 4.6 GHz, band 1 at 3.2 GHz, band 2 at 2.4 GHz and band 3 at 2.4 GHz through START_BAND. The bench raises a flag on top of the model's own, and it judges each decision on the flags that it actually drove.
 
 Each new case was run once on a copy of the RTL with the fault that it guards, through `simulate` in benches/cocotb/simulate.py with the model fitted at tt. Every copy failed as listed, and none is kept.
 
@@ -177,10 +195,18 @@ Each new case was run once on a copy of the RTL with the fault that it guards, t
 | A loss of lock needs lol_checks + 1 bad checks | hl_flicker (no LOL after the burst) |
 | LOL reset by CKLOSS | outage_lol |
 | CAL_FAIL from a separate flip-flop, set only at the end of a search | raillo_flicker and above_range (PRESET, PDEN and CAL_FAIL all low) |
+| The rail rules after lock act on one check, as before the count | raillo_flicker (CAL_FAIL in cycle 183, before four RAILLO checks in a row), raillo_band3 and railhi_band0 (CAL_FAIL under bursts of 1 to 3 checks), railhi_restart (LOL under RAILHI bursts in band 1) |
+| The fail rail needs lol_checks + 1 checks | raillo_flicker, raillo_band3 and railhi_band0 (LOL and a restart in place of CAL_FAIL, in the expected cycle) |
+| The fail rail needs lol_checks - 1 checks | raillo_flicker (CAL_FAIL in cycle 193, expected 194), raillo_band3 and railhi_band0 (CAL_FAIL under bursts), railhi_restart (CAL_FAIL a cycle early for RAILLO RAILLO RAILLO RAILHI in band 3) |
+| No rail rule for RAILLO in band 3 after lock | raillo_flicker and raillo_band3 (LOL and a restart in place of CAL_FAIL) |
+| FAILED when the last check of the run raises the fail rail | railhi_restart (CAL_FAIL for RAILHI RAILLO RAILLO RAILLO in band 3) |
+| FAILED when the checks before the last raise the fail rail | railhi_restart (CAL_FAIL for RAILLO RAILLO RAILLO RAILHI in band 3) |
+| RAILHI counted as a fail rail in band 3 | railhi_restart (CAL_FAIL for RAILLO RAILLO RAILLO RAILHI in band 3) |
+| RAILHI restarts the search at once, the fail rails counted | raillo_band3, railhi_band0 and railhi_restart (LOL under RAILHI bursts) |
 
-The monitor case with the exact MON of the model passed on the first three of these copies.
+The monitor case with the exact MON of the model passed on the first three of these copies. The rail copies were made from the RTL with the rail counts and run with the 20 cases. On the RTL before the rail counts, with its band-3 RAILLO rule after lock removed, the earlier raillo_flicker passed, because it flickered RAILLO from reset and checked only that the logic parked without LOCK, which the search's reading of RAILLO and the restarts after a loss of lock still gave. Its band-3 half therefore flickers RAILLO from lock and judges the cycle and the absence of LOL.
 
-On a clean copy of commit b7573b2, `signoff sim signoff/parade_tap.toml logic --corner tt -j 1` printed `failures = 0` and `cases = 17` with 187 s of CPU, of which the model fit took 180 s and the cases 6 s. With tests/faults/logic_search_same_band.patch applied to another clean copy, the same command printed `failures = 4` (harmonic_start and restart_band). On the clean copy the reset bench printed `unknown_outputs = 0`. It is an RTL simulation, so neither the model nor the schematic is involved. Yosys maps pt_ctrl to 919 generic cells with no latch (`tools/rtl_synth.sh`, same RTL).
+With the rail counts, `signoff sim signoff/parade_tap.toml logic -j 1 --out /tmp/pt22/logic/logic_new` printed `failures = 0` and `cases = 20` with 112 s of CPU, of which the model fit took 104 s, and the cases ran in 8 s of wall time. The same command on an export of the commit before them printed `failures = 0` and `cases = 17` with 116 s (run /tmp/pt22/logic/logic_base, cases 6 s), and the cases alone took 9.9 s of CPU against 7.4 s with the same fitted model. With tests/faults/logic_search_same_band.patch applied to a copy, the logic bench printed `failures = 5` (harmonic_start, restart_band and railhi_restart, run /tmp/pt22/logic/logic_fault). The reset bench printed `unknown_outputs = 0` (run /tmp/pt22/logic/reset_new). It is an RTL simulation, so neither the model nor the schematic is involved. Yosys maps pt_ctrl to 924 generic cells with no latch (`tools/rtl_synth.sh`, same RTL), against 919 before the rail counts.
 
 ## Start cases
 

@@ -4,7 +4,7 @@ parade-tap is a delay-locked loop that turns a 2.4 to 3.2 GHz clock into eight p
 
 ## Operation
 
-After reset the control logic pt_ctrl holds PRESET for 64 CLKDIV cycles (T_PRE), so that the bias and the pump's replica loop settle, with the band at 0 (the shortest delay). PRESET holds VCTRL near VH through a divider, which keeps the replica loop inside its compliance. The logic then enables the phase detector, which arms on the first FB edge, and the pump lengthens the line until P8 lines up with the next P0. After 32 cycles the logic reads the flags. In bands 0 to 2 the band steps up when RAILSR reports VCTRL below the search threshold VDD - Δ_SR, so that the lock point sits high in the window. In band 3 RAILLO ends the search with CAL_FAIL. Once a band is accepted only RAILLO, RAILHI, HL and ALIVE are checked, and 16 good checks in a row assert LOCK. The sequence, the registers and the rules are in doc/control.md and doc/registers.md, and every count is in the control table model/control.toml.
+After reset the control logic pt_ctrl holds PRESET for 64 CLKDIV cycles (T_PRE), so that the bias and the pump's replica loop settle, with the band at 0 (the shortest delay). PRESET holds VCTRL near VH through a divider, which keeps the replica loop inside its compliance. The logic then enables the phase detector, which arms on the first FB edge, and the pump lengthens the line until P8 lines up with the next P0. After 32 cycles the logic reads the flags. In bands 0 to 2 the band steps up when RAILSR reports VCTRL below the search threshold VDD - Δ_SR, so that the lock point sits high in the window. In band 3 RAILLO ends the search with CAL_FAIL. Once a band is accepted only RAILLO, RAILHI, HL and ALIVE are checked, and 16 good checks in a row assert LOCK. Once locked, a rail flag is a bad check like any other, so RAILLO in band 3 or RAILHI in band 0 sets CAL_FAIL, and RAILHI in bands 1 to 3 restarts the search, only after 4 flagged checks in a row (LOL_CHECKS). The sequence, the registers and the rules are in doc/control.md and doc/registers.md, and every count is in the control table model/control.toml.
 
 | Quantity | Value |
 |---|---|
@@ -54,7 +54,7 @@ The registers sit on a plain synchronous interface clocked by CLKDIV. doc/regist
 | 0x1 | ICP_OVR | 0 | Drive the pump code from bits 1:0 while bit 7 is set |
 | 0x2 | SEARCH | 32 | Cycles the loop settles before the search reads the flags |
 | 0x3 | LOCK_CHECKS | 16 | Good checks in a row that assert lock |
-| 0x4 | LOL_CHECKS | 4 | Bad checks in a row that cause a loss of lock |
+| 0x4 | LOL_CHECKS | 4 | Bad checks in a row that cause a loss of lock, and flagged rail checks in a row that set CAL_FAIL after the band is accepted |
 | 0x5 | START_BAND | 0 | Band of the first search after a reset |
 | 0x6 | LANE | 0 | Lane code while no sweep runs |
 | 0x7 | STATUS | 0 | State, band, CAL_FAIL, LOL (sticky, cleared by a read) and LOCK |
@@ -69,7 +69,7 @@ The registers sit on a plain synchronous interface clocked by CLKDIV. doc/regist
 Every row of the specification and of the project's own configuration is listed below with its worst figure over the corners and input frequencies at which it is judged. The figures at each point are in the README's results table, and signoff/pending gives the reason for each row that is missed.
 
 <!-- rows: begin -->
-Worst figure of every row in run CI f581e63, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
+Worst figure of every row in run CI 9c635b3, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
 
 | Row | What it holds | Limit | Worst | At | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
@@ -78,43 +78,45 @@ Worst figure of every row in run CI f581e63, written by tools/results_table.py f
 | band_overlap | least overlap of adjacent bands, as a share of the control range | at least 10 % | 6.28 | ff_hot | -37.2 % | missed | schematic |
 | lock_typical | closed loop on transistors reaches and holds lock, typical corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
 | lock_all | closed loop on transistors reaches and holds lock, every corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
-| static_phase_error | static phase error after lock, untrimmed (transistors, loop run) | at most 5 ps | 1.518 | ff_hot fin_ghz=2.4 | +69.6 % | met | schematic |
-| phase_spacing_locked | adjacent-phase spacing error in the locked loop, all eight spacings including P7 to the next P0 | at most 4 ps | 1.815 | ff_hot fin_ghz=2.4 | +54.6 % | met | schematic |
+| static_phase_error | static phase error after lock, untrimmed (transistors, loop run) | at most 5 ps | 1.514 | ff_hot fin_ghz=2.4 | +69.7 % | met | schematic |
+| phase_spacing_locked | adjacent-phase spacing error in the locked loop, all eight spacings including P7 to the next P0 | at most 4 ps | 1.789 | ff_hot fin_ghz=2.4 | +55.3 % | met | schematic |
 | loop_bandwidth_low | loop bandwidth from the transistor phase-step response | at least 60 MHz | 62.11 | ff_hot fin_ghz=3.2 | +3.5 % | met | schematic |
-| loop_bandwidth_high | loop bandwidth from the transistor phase-step response | at most 120 MHz | 100.7 | ff_hot fin_ghz=2.4 | +16.1 % | met | schematic |
+| loop_bandwidth_high | loop bandwidth from the transistor phase-step response | at most 120 MHz | 100.6 | ff_hot fin_ghz=2.4 | +16.2 % | met | schematic |
 | lock_crossed_fast | closed loop on transistors locks with the passive spreads crossed, fast side | at least 1 | 0 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | -100.0 % | missed | schematic |
 | lock_crossed_slow | closed loop on transistors locks with the passive spreads crossed, slow side | at least 1 | 0 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | -100.0 % | missed | schematic |
 | loop_bandwidth_crossed_fast | loop bandwidth with the passive spreads crossed, fast side | at most 120 MHz |  |  |  | no figure |  |
-| loop_bandwidth_crossed_slow | loop bandwidth with the passive spreads crossed, slow side | at least 60 MHz | 26.12 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | -56.5 % | missed | schematic |
-| static_phase_error_seeded | static phase error after lock, untrimmed, worst magnitude over the fixed-seed mismatch run | at most 5 ps | 18.36 | ss_cold fin_ghz=3.2 | -267.2 % | missed | schematic |
-| model_agreement | model against transistors on the response to a phase step | at most 20 % | 147.6 | ff_hot fin_ghz=3.2 | -638.0 % | missed | schematic |
+| loop_bandwidth_crossed_slow | loop bandwidth with the passive spreads crossed, slow side | at least 60 MHz | 26.1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | -56.5 % | missed | schematic |
+| static_phase_error_seeded | static phase error after lock, untrimmed, worst magnitude over the fixed-seed mismatch run | at most 5 ps | 18.31 | ss_cold fin_ghz=3.2 | -266.2 % | missed | schematic |
+| model_agreement | model against transistors on the response to a phase step | at most 20 % | 147.4 | ff_hot fin_ghz=3.2 | -637.0 % | missed | schematic |
 | lock_time | lock from reset, band search included, worst start case (model) | at most 2 us | 0.7433 | tt | +62.8 % | met | model fitted to the schematic |
 | harmonic_locks | start cases that settle on a harmonic (model) | at most 0 | 0 | tt | +0 | met | model fitted to the schematic |
 | start_cases | start cases run by the model: every band code, control preset and input frequency | at least 48 | 74 | ss_cold | +54.2 % | met | model fitted to the schematic |
 | model_bandwidth_low | least loop bandwidth over the input range (model) | at least 60 MHz | 63.81 | ss_cold | +6.4 % | met | model fitted to the schematic |
 | model_bandwidth_high | greatest loop bandwidth over the input range (model) | at most 120 MHz | 105.4 | ff_hot | +12.2 % | met | model fitted to the schematic |
-| ripple_jitter | peak-to-peak jitter added at the 360 degree tap by 20 mV peak to peak of 100 MHz ripple on VDD, control held | at most 5 ps | 2.184 | ss_cold fin_ghz=3.2 | +56.3 % | met | schematic |
-| ripple_jitter_stretch | ripple jitter, stretch goal | at most 2.5 ps | 2.184 | ss_cold fin_ghz=3.2 | +12.6 % | stretch aim met | schematic |
-| interpolator_inl | interpolator INL over all 128 codes (transistors) | at most 4 ps | 5.565 | ff_hot fin_ghz=2.4 | -39.1 % | missed | schematic |
-| monitor_agreement | monitor crossing code against the crossing read from the waveforms | at most 2 codes | 2.697 | ff_hot fin_ghz=3.2 | -34.9 % | missed | schematic |
-| monitor_agreement_stretch | monitor agreement, stretch goal | at most 1 codes | 2.697 | ff_hot fin_ghz=3.2 | -169.7 % | stretch aim not met | schematic |
-| phase_spacing | adjacent-phase spacing error, untrimmed, worst over the fixed-seed mismatch run | at most 4 ps | 13.51 | ss_cold fin_ghz=2.4 | -237.8 % | missed | schematic |
-| spacing_samples | mismatch samples in the spacing run (20 mV / sqrt(fins) threshold offset) | at least 20 | 20 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
-| divide_ratio_low | TSPC divider output period in input periods | at least 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
-| divide_ratio_high | TSPC divider output period in input periods | at most 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
-| power | typical power, analog blocks on transistors and logic from synthesis | at most 3 mW | 0.8493 | tt fin_ghz=3.2 | +71.7 % | met | schematic |
-| logic_bench | failed checks in the self-checking logic bench around the model | at most 0 | 0 | tt | +0 | met | RTL with the model fitted to the schematic |
-| logic_cases | cases run by the logic bench, one where calibration can't succeed among them | at least 6 | 17 | tt | +183.3 % | met | RTL with the model fitted to the schematic |
-| reset_unknowns | outputs unknown after reset in Icarus | at most 0 | 0 | tt | +0 | met | RTL |
-| setup_slack | worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.4453 | tt | +0.4453 | met | synthesis and routing, kit Liberty |
-| hold_slack | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0132 | tt | +0.0132 | met | synthesis and routing, kit Liberty |
-| route_violations | routing violations of the logic | at most 0 | 0 | tt | +0 | met | synthesis and routing, kit Liberty |
-| flow_derate | on-chip derate applied in the flow's timing | at least 5 | 5 | tt | +0.0 % | met | synthesis and routing, kit Liberty |
-| model_bandwidth_high_typical | greatest loop bandwidth over the input range at tt (model) | at most 120 MHz | 103.5 | tt | +13.8 % | met | model fitted to the schematic |
-| divide_ratio_typical | TSPC divider output period in input periods at tt and 3.2 GHz | at least 8 | 8 | tt fin_ghz=3.2 | +0.0 % | met | schematic |
 | model_bandwidth_hot_slow | least loop bandwidth over the input range at ss and 125 C (model) | at least 60 MHz | 24.57 | ss_cold temp=125 | -59.1 % | missed | model fitted to the schematic |
 | model_bandwidth_cold_fast | greatest loop bandwidth over the input range at ff and -40 C (model) | at most 120 MHz | 251.4 | ff_hot temp=-40 | -109.5 % | missed | model fitted to the schematic |
 | lock_time_cold_fast | lock from reset, band search included, worst start case at ff and -40 C (model) | at most 2 us |  |  |  | no figure |  |
+| ripple_jitter | peak-to-peak jitter added at the 360 degree tap by 20 mV peak to peak of 100 MHz ripple on VDD, control held | at most 5 ps | 2.183 | ss_cold fin_ghz=2.4 | +56.3 % | met | schematic |
+| ripple_jitter_stretch | ripple jitter, stretch goal | at most 2.5 ps | 2.183 | ss_cold fin_ghz=2.4 | +12.7 % | stretch aim met | schematic |
+| interpolator_inl | interpolator INL over all 128 codes (transistors) | at most 4 ps | 5.592 | ff_hot fin_ghz=2.4 | -39.8 % | missed | schematic |
+| monitor_agreement | monitor crossing code against the crossing read from the waveforms | at most 2 codes | 2.68 | ff_hot fin_ghz=3.2 | -34.0 % | missed | schematic |
+| monitor_agreement_stretch | monitor agreement, stretch goal | at most 1 codes | 2.68 | ff_hot fin_ghz=3.2 | -168.0 % | stretch aim not met | schematic |
+| phase_spacing | adjacent-phase spacing error, untrimmed, worst over the fixed-seed mismatch run | at most 4 ps | 13.46 | ss_cold fin_ghz=2.4 | -236.5 % | missed | schematic |
+| spacing_samples | mismatch samples in the spacing run (20 mV / sqrt(fins) threshold offset) | at least 20 | 20 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| divide_ratio_low | TSPC divider output period in input periods | at least 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| divide_ratio_high | TSPC divider output period in input periods | at most 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
+| power | typical power, analog blocks on transistors and logic from synthesis | at most 3 mW | 0.8492 | tt fin_ghz=3.2 | +71.7 % | met | schematic |
+| logic_bench | failed checks in the self-checking logic bench around the model | at most 0 | 0 | tt | +0 | met | RTL with the model fitted to the schematic |
+| logic_cases | cases run by the logic bench, one where calibration can't succeed among them | at least 6 | 20 | tt | +233.3 % | met | RTL with the model fitted to the schematic |
+| reset_unknowns | outputs unknown after reset in Icarus | at most 0 | 0 | tt | +0 | met | RTL |
+| setup_slack | worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.4443 | tt | +0.4443 | met | routed block, RC extraction, kit Liberty |
+| hold_slack | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0185 | tt | +0.0185 | met | routed block, RC extraction, kit Liberty |
+| route_violations | routing violations of the logic | at most 0 | 0 | tt | +0 | met | routed block, RC extraction, kit Liberty |
+| flow_derate | on-chip derate applied in the flow's timing | at least 5 | 5 | tt | +0.0 % | met | routed block, RC extraction, kit Liberty |
+| model_bandwidth_high_typical | greatest loop bandwidth over the input range at tt (model) | at most 120 MHz | 103.5 | tt | +13.8 % | met | model fitted to the schematic |
+| divide_ratio_typical | TSPC divider output period in input periods at tt and 3.2 GHz | at least 8 | 8 | tt fin_ghz=3.2 | +0.0 % | met | schematic |
+| startup_recovery | time from the PRESET release until VBN, the replica error and the idle node are back within 1, 2 and 5 mV of their levels 100 ns later (start-up deck) | at most 80 ns | 0.4935 | ff_hot | +99.4 % | met | schematic |
+| startup_preset | time from VCTRL crossing 0.30 V on a band step's preset until it stays within 10 mV of its final level (start-up deck) | at most 20 ns | 7.697 | ss_cold | +61.5 % | met | schematic |
 <!-- rows: end -->
 
 ## Block figures
@@ -122,7 +124,7 @@ Worst figure of every row in run CI f581e63, written by tools/results_table.py f
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
 <!-- block figures: begin -->
-Fitted by the model bench in run CI f581e63, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
+Fitted by the model bench in run CI 9c635b3, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -145,7 +147,7 @@ Fitted by the model bench in run CI f581e63, from the block decks on the schemat
 
 The tuning bench holds VCTRL on a staircase in each band, clocks the line at 2.4 GHz and measures the delay from P0 to P8 at every step, with the real restorer, sampler and interpolator loads on the taps. The window low end VL is the VCTRL at which VREG reaches VREG_LO, and the overlap of two bands is judged over the windows that the band search accepts: bands 0 to 2 from the search threshold VREFSR up to VH, band 3 from VL. A step at which the line passes no settled edge pair on the 2.4 GHz clock, because its delay exceeds the period, is run again with VCTRL held and the follower driving VREG, on a clock whose period is the step's predicted delay, near where the loop would lock there, and the bench prints which band and range it measured that way. VL is the VCTRL at which band 3 reaches VREG_LO, read on its own steps. The follower's V_GS falls by about 22 mV for every factor e of lower clock, so a slow step sits at a higher VREG than the same VCTRL on the 2.4 GHz clock (doc/attempts/band_overlap.md).
 
-The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI 020a8bc (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
+The range and overlap figures of every corner are in the README's results table. At ff_hot the line is flat near VH, so band 0 covers most of its accepted window before it reaches band 1's delay at VH, and the overlap misses the 10 % of the specification. The plots are drawn by `python3 tools/plots.py tuning` from the tuning bench's logs in run CI 2ecae46 (schematic). Points measured on a slower clock are drawn hollow, and the dashed lines are the periods of 2.4 and 3.2 GHz.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
@@ -155,7 +157,7 @@ The range and overlap figures of every corner are in the README's results table.
 
 ## Supply ripple
 
-The ripple bench holds VCTRL on C_loop at the lock point with the pump idle, puts 20 mV peak to peak of 100 MHz on VDD, and compares the P8 edges over a 6.5 ns window that holds the ripple's peak and trough with those of a quiet copy of the same deck. It runs at the lock point and at the lowest lock VREG that the search allows at the corner, and prints the worse of the two. Both lock points come from the band search of python/parade_tap/lockpoint.py, run on the line in the bench's own run. The added jitter of every point is in the README's results table. At tt and 3.2 GHz VREG carries about 0.4 mV of ripple (a VREG/VDD transfer near 0.02 at 100 MHz), which the bench prints with each point.
+The ripple bench holds VCTRL on C_loop at the lock point with the pump idle, puts 20 mV peak to peak of 100 MHz on VDD, and compares the P8 edges over a 6.5 ns window that holds the ripple's peak and trough with those of a quiet copy of the same deck. It runs at the lock point, and the point at 3.2 GHz also at the lowest lock VREG that the search allows at the corner, and prints the worse of the two; where that lowest lock is the lock point at 2.4 GHz (bounded by the bottom of the input range, as at ss_cold and ff_hot), the 2.4 GHz point runs it and the 3.2 GHz point prints its own lock point's figure. Both lock points come from the band search of python/parade_tap/lockpoint.py, run on the line in the bench's own run. The added jitter of every point is in the README's results table. At tt and 3.2 GHz the lock point's VREG carries 0.431 mV peak to peak of ripple, a VREG/VDD transfer of 0.022 at 100 MHz, and the lowest lock point's 0.396 mV (0.020), as the bench printed them in run CI 2ecae46 (schematic).
 
 ## Matching
 
@@ -165,7 +167,7 @@ The spacing bench draws a threshold offset with a sigma of 20 mV / sqrt(nfin) on
 
 The interp bench runs pt_interp on the transistor tap lines of the locked line over all 128 codes, taken from the RTL decoder in Icarus, with the monitor sampler on CKOUT, and measures each CKOUT edge against the ideal straight line through code 0. The INL misses the 4 ps of the specification at most points (README's results table), most of it an offset of 1.3 to 5.2 ps between the odd and the even mux, because the two single-ended edges of a tap pair are skewed with a sign that alternates from tap to tap (doc/attempts/interpolator_inl.md).
 
-The monitor bench sweeps 16 codes around the crossing with the input clock as the sampler's data, as pt_ctrl's sweep does, and compares the first code with ones against the crossing read from the waveforms. The transient has no noise, so two decisions a code stand for the 16 that pt_ctrl counts, and the bench checks that they agree. It misses the 2 codes of the specification at 3.2 GHz (README's results table), because pt_sampler_n decides 4.5 to 9.1 ps after its clock edge, which is two to three codes of a 3.2 GHz period (doc/failures/monitor-sampler-aperture.md).
+The monitor bench steps the lane code over a window of 16 codes, from 8 codes below the expected crossing, with the input clock as the sampler's data, and compares the first code with ones against the crossing read from the waveforms. It runs the lowest 9 codes of the window first, and the upper seven only when a crossing or the code above it is not among those 9, because each crossing is the first code of its kind. The transient has no noise, so two decisions a code stand for the 16 samples that pt_ctrl counts, and the bench checks that they agree. It misses the 2 codes of the specification at 3.2 GHz (README's results table), because pt_sampler_n decides 4.5 to 9.1 ps after its clock edge, which is two to three codes of a 3.2 GHz period (doc/failures/monitor-sampler-aperture.md).
 
 ## Lock
 
@@ -173,11 +175,11 @@ The loop bench fits the model from the block decks at its corner, chooses the ba
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 
-The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 020a8bc (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
+The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 2ecae46 (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
 
 ## Power
 
-The power bench locks pt_dll on transistors at tt and 3.2 GHz from its own band search, with the pump live and one lane at code 0, and averages the supply current of each block over two whole CLKDIV cycles. It adds pt_ctrl, synthesised onto the kit's typical Liberty, simulated at gate level in Icarus through reset, search, lock and monitor sweeps, and read by OpenSTA with the activity of that run. doc/power.md gives each block's share against the power split of the plan. The total is in the README's results table.
+The power bench locks pt_dll on transistors at tt and 3.2 GHz from its own band search, with the pump live and one lane at code 0, and averages the supply current of each block over two whole CLKDIV cycles. It adds pt_ctrl, synthesised onto the kit's typical Liberty, simulated at gate level in Icarus through reset, search, lock and monitor sweeps, and read by OpenSTA with the activity of that run. doc/power.md gives each block's share against the power split of the plan. The total is in the README's results table. It counts one lane. In run CI 2ecae46 (schematic) the interpolator of that lane drew 99.6 µA (0.0697 mW), so each further lane adds about 0.07 mW, plus the current its tap buffers spend on the added tap-line load, which no run has measured. The logic's share (0.1189 mW in that run) comes from synthesis and has no clock tree, wiring or hold buffers, which the routed block would add (about 0.04 to 0.06 mW by estimate, listed in signoff/pending as logic_power_routed).
 
 ## Model
 

@@ -38,9 +38,9 @@ VREG ← VREG + (1 - exp(-2π f_p T)) (VREG(VCTRL) - VREG).
 
 VREG(VCTRL) is the band curve moved along VCTRL by the follower shift
 
-ΔV = follower_shift_v + follower_shift_slope_v ln(fin / tuning_clock_hz),
+ΔV = follower_shift_v + follower_shift_slope_v ln(fin / follower_clock_hz),
 
-because the line deck steps VCTRL down every 0.7 ns and the follower can only pull VREG down through the line current, so the deck reads VREG above its settled value. The follower's V_GS also grows with the line current, which is proportional to fin. The settle deck measures both (see Parameters). With the shift, the lock VCTRL of the six loop points fell within 2 to 5 mV of the transistor runs, where it had been 12 to 31 mV low. The shift moves the curve without changing its slope, so S and the bandwidth at the lock VREG stay as they were.
+because the line deck steps VCTRL down every 0.7 ns and the follower can only pull VREG down through the line current, so the deck reads VREG above its settled value. The follower's V_GS also grows with the line current, which is proportional to fin. The settle deck measures both (see Parameters). A parameter set fitted for one input clock holds the shift measured at that clock with no slope, and the model refuses to run it at any other clock. A parameter set without interp_delay_s runs the loop as any other, and fails with MissingParameter when the monitor level is read, as Loop.cycle does every cycle. With the shift, the lock VCTRL of the six loop points fell within 2 to 5 mV of the transistor runs, where it had been 12 to 31 mV low. The shift moves the curve without changing its slope, so S and the bandwidth at the lock VREG stay as they were.
 
 D is the band curve's delay at VREG, interpolated in log D by a monotone cubic (PCHIP) so that S = d ln D / dVCTRL has no steps between the curve points. S sets the loop gain, and a linear interpolation between points 66 mV apart changed the bandwidth by 2x across a point. Past the top of a curve VREG is extended along its last segment and log D along its end slope, because the preset can lie above the last swept point. A band whose line runs at its top point alone keeps that delay above the point. That is the longest delay it can have there, and such a band is never accepted by the search. A band whose line stopped at every step of the line deck never runs in the model, and the search passes over it.
 
@@ -90,8 +90,8 @@ During an input outage (`clock_on` False) the pump is idle, VCTRL moves by the l
 | `t_r_s` | P0 edge to the harmonic samplers' decision | restorer and sampler decks |
 | `vref_lo_v`, `vref_sr_v`, `vref_hi_v` | RAILLO, RAILSR and RAILHI thresholds | ladder deck |
 | `t_start_s` | Bias and pump replica settled after the supply ramp | start-up deck |
-| `ck_to_p0_s`, `interp_delay_s` | CK edge to P0, tap edge to CKOUT at code 0 | line deck, interpolator deck |
-| `follower_shift_v`, `follower_shift_slope_v` | VCTRL by which the settled VREG lies beyond the band curve at the tuning clock, and its change per unit of ln(fin) | settle deck at the lock points of the tuning clock and of 3.2 GHz |
+| `ck_to_p0_s`, `interp_delay_s` | CK edge to P0, tap edge to CKOUT at code 0 | line deck, interpolator deck; the loop bench reads no monitor level, so its fit leaves the interpolator deck out and its parameter set has no interp_delay_s |
+| `follower_shift_v`, `follower_shift_slope_v`, `follower_clock_hz` | VCTRL by which the settled VREG lies beyond the band curve at follower_clock_hz (the tuning clock), and its change per unit of ln(fin) | settle deck at the lock points of the tuning clock and of 3.2 GHz; the loop bench runs it at its own input clock alone, so its parameter set has the shift there and no slope |
 
 The settle deck (benches/blocks/settle.sp) holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz. VREG starts 20 mV below the curve's value, so that the follower pulls it up within a few periods, and the deck prints VREG over the last two periods with its change from the two before. The fit refuses a deck whose VREG still moved by more than 1 mV. At tt, band 2 held at the VCTRL of the transistor loop's lock gave VREG within 0.7 mV of that run at 2.4 GHz and 3.2 GHz, and so did ff_hot in band 3 at 2.4 GHz.
 

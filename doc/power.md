@@ -28,7 +28,7 @@ To split the current by block, the bench runs a copy of pt_dll in which each ins
 
 ## Logic power
 
-The bench synthesises pt_ctrl with Yosys (`read_slang`) onto the typical Liberty of the flow (`TC_NLDM_LIB_FILES` of `flow/config.mk`, ASAP7 RVT at 0.7 V), with the flow's don't-use list and tie cells. Icarus then simulates the gate netlist with the kit's gate models, CLKDIV at 400 MHz, in `benches/rtl/power_tb.sv`. The testbench answers as a line that locks in the band of the analog run: RAILSR is high in every band below it, HL reads 100, ALIVE toggles every four CLKDIV cycles, and MON turns high from lane code 64. The run goes from reset through the power-up preset, the band search and the lock checks, then a monitor sweep over all 128 codes and one of 16 codes around the crossing, and 256 cycles of tracking. The bench checks that pt_ctrl locked in the band of the analog run with its ICP, found the crossing in both sweeps and was still in lock at the end.
+The bench synthesises pt_ctrl with Yosys (`read_slang`) onto the typical Liberty of the flow (`TC_NLDM_LIB_FILES` of `flow/config.mk`, ASAP7 RVT at 0.7 V), with the flow's don't-use list and tie cells. Icarus then simulates the gate netlist with the kit's gate models, CLKDIV at 400 MHz, in `benches/rtl/power_tb.sv`. The testbench answers as a line that locks in the band of the analog run: RAILSR is high in every band below it, HL reads 100, ALIVE toggles every four CLKDIV cycles, and MON turns high from lane code 64. The run goes from reset through the power-up preset, the band search and the lock checks, then a monitor sweep from code 0, which stops at the crossing at code 64, and one of 16 codes around the crossing, and 256 cycles of tracking. The bench checks that pt_ctrl locked in the band of the analog run with its ICP, found the crossing in both sweeps and was still in lock at the end.
 
 OpenSTA reads the same Liberty, the netlist, `flow/pt_ctrl.sdc` and the VCD of the whole run, and reports the power. Every pin must take its activity from the simulation. The figure has no clock tree and no wiring, which the routed block of the flow bench would add.
 

@@ -14,7 +14,7 @@ rst_n resets every register. CKLOSS resets the status and monitor registers but 
 | | | 1:0 | RW | 0 | Pump code to drive |
 | 0x2 | SEARCH | 7:0 | RW | 32 | Cycles the loop settles before the search reads the flags |
 | 0x3 | LOCK_CHECKS | 7:0 | RW | 16 | Good checks in a row that assert LOCK |
-| 0x4 | LOL_CHECKS | 7:0 | RW | 4 | Bad checks in a row that cause a loss of lock |
+| 0x4 | LOL_CHECKS | 7:0 | RW | 4 | Bad checks in a row that cause a loss of lock, and rail checks in a row that set CAL_FAIL after the band is accepted |
 | 0x5 | START_BAND | 1:0 | RW | 0 | Band of the first search after a reset |
 | 0x6 | LANE | 6:0 | RW | 0 | Lane code while no sweep runs |
 | 0x7 | STATUS | 6:5 | RO | 0 | Sequencer state (0 preset, 1 search, 2 tracking, 3 failed) |
@@ -33,6 +33,8 @@ rst_n resets every register. CKLOSS resets the status and monitor registers but 
 | 0xD | MON_BELOW | 7:0 | RO | 0 | Ones counted at the code before that one |
 
 The reset values of SEARCH, LOCK_CHECKS and LOL_CHECKS come from the control table. A value of 0 in any of them acts as 1.
+
+LOL_CHECKS sets the count of the rail flags after lock as well. RAILLO in band 3 or RAILHI in band 0 sets CAL_FAIL only when it is raised in that many checks in a row, and RAILHI in bands 1 to 3 causes a loss of lock on the same count. If you raise LOL_CHECKS, a rail flag must therefore last longer before it parks the logic (doc/control.md).
 
 MON_ONES and MON_BELOW are cleared when a sweep starts. They show how sharp the crossing was: a clean edge gives 16 and 0, a noisy one gives counts closer to 8.
 

@@ -6,6 +6,8 @@ The block benches simulate one cell of the IP, or a short chain of cells, on the
 
 A deck begins with its title line and `.include` lines for the ASAP7 models and the project's cells. It takes the corner from the parameters {vdd}, {rspread}, {cspread} and {wire}, and prints each figure as a `name = number` line from its `.control` block. signoff drops the deck's own model and cell includes and supplies the corner header and the cells that the bench lists. The assemblies pt_line and pt_core are not cells, so a deck includes them itself.
 
+The sign-off run runs a deck bench only when a row reads one of its figures, which makes block_startup the one deck bench of the sign-off run: the model's fit runs a copy of the start-up deck that stops 1 ns after the PRESET release, so the rows startup_recovery (at most 80 ns) and startup_preset (at most 20 ns) run the whole deck at the three corners, about 10 s of CPU each.
+
 You run one deck at one corner with signoff. The line deck is no sign-off bench of its own, because every model fit (in the model, loop and logic benches) runs it at the corner already:
 
     signoff sim signoff/parade_tap.toml block_pfd --corner ss_cold --out /tmp/$USER/pfd -j 1
@@ -15,13 +17,13 @@ The model's fit (`model/fit.py`) runs the decks of the table below in the same w
 | Deck | Bench | Cells | Figures | Model parameters |
 |---|---|---|---|---|
 | line.sp | (model fit only) | pt_core with pt_inbuf and pt_bias | per band and step: VCTRL, VREG, P8 swing, running flag, line delay P0 to P8, VREG before and after the step, the input clock edge to P0 and the P0 edge to the decision of the harmonic sampler on P2 | bands, tuning_clock_hz, reg_pole_hz, ck_to_p0_s, t_r_s |
-| interp_delay.sp | block_interp_delay | pt_line with the P0 and P1 restorer and sampler loads, pt_interp on code 0 | P0 rising edge to CKOUT in band 0 at VCTRL = VDD - 0.11 V | interp_delay_s |
+| interp_delay.sp | block_interp_delay | pt_line with the P0 and P1 restorer and sampler loads, pt_interp on code 0 | P0 rising edge to CKOUT in band 0 at VCTRL = VDD - 0.11 V | interp_delay_s (not run by the loop bench's fit) |
 | pump.sp | block_pump | pt_cp, pt_bias, pt_reg | I_up and I_dn at every ICP code, and the idle current, from VL to VH in 30 mV steps | pump, leak_a |
 | cloop.sp | block_cloop | pt_cp, pt_bias, pt_reg | VCTRL slope with INC held and with DEC held at ICP code 2, VCTRL that PRESET holds, and the preset settling from 0 V and from VDD with the pump idle | c_loop_f, preset_vctrl_v, preset_rise_s, preset_fall_s |
 | pfd.sp | block_pfd | pt_pfd, pt_cp, pt_bias, pt_reg | VCTRL drift a cycle in three groups of three cycles with REF and FB in phase, INC and DEC widths, reset release | pfd_offset_s, overlap_s, blind_s |
 | ladder.sp | block_ladder | pt_ladder and the three rail comparators | VREFHI, VREFSR, VREFLO and the ladder current | vref_hi_v, vref_sr_v, vref_lo_v |
-| startup.sp | block_startup | pt_bias, pt_cp, pt_reg | bias settling from the supply ramp, pump recovery after PRESET | t_start_s |
-| settle.sp | (model fit only) | pt_core with pt_inbuf and pt_bias | VREG over the last two periods at a held VCTRL and its change from the two before, at the tuning clock and at 3.2 GHz | follower_shift_v, follower_shift_slope_v |
+| startup.sp | block_startup | pt_bias, pt_cp, pt_reg | bias settling from the supply ramp, pump recovery after the PRESET release, preset settling on a band step | t_start_s (the rows startup_recovery and startup_preset judge the other two at every corner) |
+| settle.sp | (model fit only) | pt_core with pt_inbuf and pt_bias | VREG over the last two periods at a held VCTRL and its change from the two before, at the tuning clock and at 3.2 GHz, or for the loop bench at its own input clock alone | follower_shift_v, follower_shift_slope_v, follower_clock_hz |
 
 ### Line delay
 
@@ -33,7 +35,7 @@ The regulator pole is taken from the same run. The fit solves each step down for
 
 ### Settled supply
 
-settle.sp holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz, and the fit writes the band, VCTRL and start VREG into a copy of the deck. VREG starts 20 mV below the curve's value through `.ic`, because the follower pulls VREG up within a few periods while only the line current pulls it down. The deck runs 3.2 ns at a 4 ps maximum step, about 11 s at tt.
+settle.sp holds VCTRL at the lock point that the search rule gives on the line deck's curves, once at the tuning clock and once at 3.2 GHz, and the fit writes the band, VCTRL and start VREG into a copy of the deck. Each copy starts its operating point from the deck run before it in the same fit (the line deck, then the copy at the tuning clock), which takes a few Newton iterations in place of about a thousand of gmin stepping. The loop bench's fit runs the deck once, at the lock point of its own input clock, started from the line deck's operating point. VREG starts 20 mV below the curve's value through `.ic`, because the follower pulls VREG up within a few periods while only the line current pulls it down. The deck runs 3.2 ns at a 4 ps maximum step, about 11 s at tt.
 
 ### Time step
 

@@ -349,3 +349,180 @@ A `.ci/run` of f581e63 on a clean clone with an empty HOME and nothing else on t
 | all that print their CPU | 53 | | 164.8 |
 
 A `.ci/run` of a8c0e44, which differs from f581e63 in documents and in reading the initial transient solution in one place, on a clean clone with an empty HOME ("CI a8c0e44"), gave the same values.csv, SIGNOFF OPEN with all four faults caught, 168 core-minutes and 58 minutes of wall time.
+
+## Cuts for the pump work
+
+The review of the studies landing ran a clean clone of 074d0bb in 185 core-minutes and 63 minutes of wall time on eight cores, on a host about 15 % slower than that of CI f581e63 (the interp point at tt and 2.4 GHz took 356 s against 309 s), and in 228 core-minutes and 116 minutes on two cores of the same host. The pump work adds two transistor loop points and a settled reference start in every bench, and the band unit two tuning runs, so this section cuts before it adds. The aim was at most 165 core-minutes on eight cores at the review's host speed. Each cut below changes no circuit, was measured before and after on the same host, and was kept only when every figure stayed within the tolerance stated before the runs. The host was shared by up to four such runs at once (load average 4 to 8 on eight cores), which moved the CPU of an unchanged deck by up to a tenth, so the figures before and after come from runs side by side and, where that matters, from ngspice's iteration counts, which the load does not move.
+
+### Model fit again
+
+Tolerance: every fitted value that a bench reads the same to the digits the deck prints, but for values at the level of ngspice's own convergence tolerances (abstol 1 pA, vntol 1 µV, reltol 1e-3 of the node), and every model and loop figure the same to its printed digits.
+
+The fit's settle decks start their operating point from the deck before them in the same fit (settle_low from the line deck's initial transient solution, settle_high from settle_low's, less the nodes the deck drives), which takes 5 to 8 Newton iterations in place of 700 to 1,300 of gmin stepping. A settle deck that finds no operating point from there runs once more without it, which no run needed. The pump deck goes straight to gmin stepping (`noopiter`), because plain Newton ran its 1,000 iterations and failed at the start of all nine sweeps at tt, ss_cold, ff_hot, ff and -40 °C and ss and 125 °C, 9,000 iterations a fit. The loop's fit leaves out the start-up deck, because the loop run starts the bias and the pump at their operating point and no loop figure reads t_start_s.
+
+Every settle figure and band curve stayed the same to the printed digit at tt, ss_cold, ff_hot and ff and -40 °C, the pump currents moved by about 1e-6 of their value and leak_a by at most 0.5 pA, and the model and loop benches printed the same figures. The loop points wrote the same deck and bit-identical waveforms before and after.
+
+| Point | Figures, before and after | Fit CPU before, after (s) | Point CPU before, after (s) |
+|---|---|---|---|
+| model tt | bw 84.3 and 103.5 MHz, 81 start cases, 0 harmonic locks, lock 0.7433 µs | 93.7, 85.1 | 111.3, 103.9 |
+| model ss_cold | 63.81 and 99.87 MHz, 74, 0, 0.5167 µs | 139.9, 121.3 | 158.3, 137.1 |
+| model ff_hot | 77.09 and 105.4 MHz, 97, 0, 0.7433 µs | 115.5, 117.2 | 137.4, 141.7 |
+| model ff_hot at -40 °C | 184.3 and 251.4 MHz, 82, 0, no lock time (every start in CAL_FAIL, as before) | 185.8, 186.4 | 200.8, 202.4 |
+| model tt with the planted C_loop fault | 1200 and 1600 MHz (caught), 81, 0, 0.7433 µs | 98.0, 95.0 | 116.4, 114.0 |
+| loop tt 3.2 GHz | locked, band 1, 1.331 ps, 1.339 ps, 76.06 MHz, 135.3 % | 101.7, 89.4 | 385.2, 349.1 |
+| loop ss_cold 2.4 GHz | locked, band 0, 0.7067 ps, 0.8913 ps, 96.14 MHz, 128.2 % | 114.5, 100.7 | 415.9, 406.4 |
+| loop ff_hot 3.2 GHz | locked, band 3, 0.6432 ps, 0.7957 ps, 62.11 MHz, 147.6 % | 110.0, 98.1 | 372.6, 363.9 |
+
+Runs: `signoff sim signoff/parade_tap.toml model --corner C --at temp=T` and `signoff sim signoff/parade_tap.toml loop --corner C --at fin_ghz=F --at rspread=R --at cspread=S`, each at the corner's own temperature and spreads so that one point runs, in /tmp/pt22/fit/runs (before from an export of 074d0bb, after from the change, side by side). The changed decks took 6.7 s less a model point and 12.2 s less a loop point on average, about 2.5 core-minutes a sign-off run of 16 fits. Not kept: a 5 ps step in the line deck (delays moved by up to 1.3 %), a 2.5 ps step in the loop transient (static error moved by 0.12 ps and the bandwidth by 2.8 %), the pump's operating point started from the cloop deck and the line's from the interpolator deck (no fewer iterations), the interpolator deck on the default solver (about 7 s a run), and `bypass=1` on the settle deck (the same iterations).
+
+### The loop's fit
+
+Tolerance: as for the model fit above. The loop's fit leaves out the interpolator deck and one of the two settle decks. No loop figure reads interp_delay_s, which sets only the model's monitor level, so the parameter set of a loop point holds none, and the model works the monitor level out only when it is read and fails there without it. A loop point reads the follower shift only at its own input clock, so its fit runs the settle deck at that clock alone and keeps the shift measured there in place of a value and a slope in ln(fin). At tt, ss_cold and ff_hot, at 2.4 and 3.2 GHz each, every loop figure and every printed line stayed the same, the waveforms were bit-identical, and the remaining settle deck printed the same figures as the deck of that clock before. The model bench, which still runs both settle decks and the interpolator deck, printed the same figures at tt.
+
+| Point | Fit CPU before, after (s) | Decks left out (s) |
+|---|---|---|
+| tt 2.4 GHz | 82.7, 69.4 | 16.3 |
+| tt 3.2 GHz | 84.5, 73.5 | 13.6 |
+| ss_cold 2.4 GHz | 75.5, 58.3 | 16.7 |
+| ss_cold 3.2 GHz | 85.6, 71.6 | 15.6 |
+| ff_hot 2.4 GHz | 86.8, 72.3 | 18.8 |
+| ff_hot 3.2 GHz | 109.2, 88.9 | 28.9 |
+
+Runs side by side in /tmp/pt22/loopfit/runs (before from an export of 315f076). The fit took 11 to 20 s less a point, most at ff_hot, where KLU finds no operating point for the interpolator deck and it ran twice, about 2 core-minutes a sign-off run. The two crossed loop points were not run alone for this cut.
+
+### Spacing outside the warm runs
+
+Tolerance: every printed figure and every seed's band the same, each seed's lock VCTRL to 0.1 mV and static error to 0.01 ps. Outside its 40 warm runs a spacing point spends 63 to 136 s (19 to 36 %), nearly all of it in the staircase bands (9 to 20 s each, 1 to 4 a point) and the nominal cold runs (23 to 44 s each, 1 or 2 a point), and the Python side 1.3 to 1.7 s. The unloaded operating point of each cold nominal run now starts from the state of the earlier cold run nearest in VCTRL, with the bias and pump guess on top, and retries from the guess alone if that finds no operating point (no run needed it). Plain Newton had failed from the guess alone at every point, so gmin stepping took 1.7 to 4.2 s, and the operating point now takes 0.2 to 0.4 s. Every printed line was the same at tt 2.4 and 3.2 GHz, ss_cold 2.4 GHz and ff_hot 3.2 GHz (runs /tmp/pt22/spacing/before_* and after_*), about 0.3 core-minutes a sign-off run, which the host's spread (an unchanged staircase band took 9.2 to 16.3 s) hides in the point totals. The bench prints the CPU of each part of a point. Not kept: `noopiter` on the operating points (faster on some decks, slower on others), stopping the nominal runs at their charge window (2 to 5 s a point, and a wrong prediction costs a whole run), saving only the written vectors (no saving), and skipping staircase bands, a better first nominal guess, a shorter settling or nominal runs started from the staircase state, each of which moves the state every seed starts from.
+
+### Ripple runs again
+
+Tolerance: 0.02 ps of added jitter, and the same band and VCTRL within 0.5 mV. A 3.2 GHz point spends 85 to 88 % of its CPU in its two ripple decks (tt: lock search 4 line runs, 27 s, lowest lock 2 line runs, 15 s, ripple decks 132 and 120 s; ss_cold 37, 27, 144 and 127 s; ff_hot 49, 19, 120 and 118 s, runs /tmp/pt22/ripple/base_XX32). A deck is 4075 time points at the 2 ps step with 3.46 Newton iterations each, and 93 % of it is the evaluation of the two copies' devices. On the tt lowest-lock deck (1.6266 ps), gear moved the figure by -0.015 ps for no saving, looser reltol, vntol or abstol saved at most 2 % of the iterations, an operating point started from the line run still needed gmin stepping, a window starting at 0.6 ns moved it by -0.025 ps, a clock without breakpoints by +0.050 ps, a 2.5 ps step by +0.085 ps, and a second copy with the ripple in anti-phase judged on one extreme (which would have cut each deck by about 60 %) by -0.134 ps, because VCTRL integrates each copy's supply-dependent pump leakage into an offset that one extreme sees and the peak to peak does not. No ripple cut was kept. Every time-grid change moved the figure by 0.015 to 0.085 ps, which is the size of its own discretisation error at the 2 ps step. The bench now prints the CPU of each part of a point.
+
+### Monitor sweep of nine codes
+
+The first sweep run holds 9 codes in place of 10, and the codes above run in a second transient when a crossing or the code above it is not among them. The waveform crossing lay 5.95 to 7.15 codes above the first code at the six points, so no point needed the second run, and code_error was identical at all six (1.365, 2.09, 1.946, 2.149, 1.819 and 2.697 codes, runs /tmp/pt22/ripple/mon_after_*). The sweep at tt and 2.4 GHz fell from 7412 to 6746 time points, and a point took 140 against 130 s at tt 2.4 GHz and 125 against 117 s at ff_hot 3.2 GHz side by side, about 1 core-minute a sign-off run. The tuning bench was profiled at tt (band sweeps on the 2.4 GHz clock 53, 44, 41 and 41 s, band 3 on its slow clocks 72 s) and not cut, because each part is set by a settling or step study recorded in the bench.
+
+### Flow tail
+
+The flow now stops after detailed routing, because the timing step extracts and times the routed block itself, so filler insertion, density fill and the final report of the stock flow are no longer run (15 to 22 s of CPU a run, the same routed block and figures). Side by side, the clean run took 337 against 306 s and the fault run 314 against 299 s, about 0.8 core-minutes a sign-off run. One thread in place of two (348 against 339 s), the flow's metrics reports left out, padding of 6 and 3 sites, 20 % utilisation at a placement density of 0.45, and routing up to M5 or M6 were tried and gave no less detailed-routing CPU. The router stops early only after a pass with no violation, and this block's first pass leaves 160 to 270 under every placement tried, so its two full passes (about 160 s) are the floor with the stock strategy. Runs in /tmp/pt22/flow (doc/flow.md, CPU).
+
+### CI 2ecae46 (165 core-minutes in all)
+
+A `.ci/run` of 2ecae46, with every cut above, the start-up rows, the logic cases for the rail flags after lock and the flow timed on its extraction, on a clean clone with an empty HOME and nothing else on the machine ("CI 2ecae46"), gave SIGNOFF OPEN with all four faults caught and printed 165 core-minutes and 56 minutes of wall time, three benches at once on eight cores. Every figure of CI f581e63 came back but the flow's (timed on the extraction) and the power (0.8492 against 0.8493 mW, with the new logic).
+
+The cuts show in the loop bench (34.8 against 39.6 core-minutes) and the flow (8.8 against 9.3 for both runs). The benches that did not change ran slower than in CI f581e63: the interp bench 30.9 against 28.1 core-minutes (the point at tt and 2.4 GHz 311 against 309 s, but ff_hot 2.4 GHz 359 against 309 s), the ripple bench 19.4 against 18.7 and the tuning bench 9.4 against 9.2, so this host ran about 5 % slower than that of CI f581e63 on the same work, and the monitor bench's cut (11.6 against 10.6) is hidden by it. The same work on the host of CI f581e63 would come to about 157 core-minutes, and on the review's host, which ran the interp point at tt and 2.4 GHz in 356 s and the work of 074d0bb in 185 core-minutes (1.12 times CI f581e63), to about 176. The aim of 165 at the review's host speed is missed by about 11 core-minutes. The cuts found here add up to about 7 core-minutes a run (fit 2.5, the loop's fit 2, monitor 1, flow 0.8, spacing 0.3), against about 0.5 added by the start-up rows (the block_startup deck bench prints no CPU of its own; it took about 10 s a corner run alone), and each bench's remaining CPU is device evaluation at the time step its figures need, as the records above give for the ripple, fit, loop, spacing and flow runs.
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 22, ff_hot_fin_ghz_3.2 21, ss_cold_fin_ghz_2.4 59, ss_cold_fin_ghz_3.2 48, tt_fin_ghz_2.4 25, tt_fin_ghz_3.2 20 | 3.2 |
+| flow | 1 | tt 261 | 4.3 |
+| interp | 6 | ff_hot_fin_ghz_2.4 359, ff_hot_fin_ghz_3.2 317, ss_cold_fin_ghz_2.4 329, ss_cold_fin_ghz_3.2 286, tt_fin_ghz_2.4 311, tt_fin_ghz_3.2 250 | 30.9 |
+| logic | 1 | tt 89 | 1.5 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 308, ff_hot_fin_ghz_2.4 257, ff_hot_fin_ghz_3.2 260, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 191, ss_cold_fin_ghz_2.4 271, ss_cold_fin_ghz_3.2 288, tt_fin_ghz_2.4 265, tt_fin_ghz_3.2 247 | 34.8 |
+| model | 5 | ff_hot 94, ff_hot_temp_-40 156, ss_cold 92, ss_cold_temp_125 84, tt 98 | 8.7 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 117, ff_hot_fin_ghz_3.2 109, ss_cold_fin_ghz_2.4 123, ss_cold_fin_ghz_3.2 111, tt_fin_ghz_2.4 144, tt_fin_ghz_3.2 93 | 11.6 |
+| power | 1 | tt_fin_ghz_3.2 144 | 2.4 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 134, ff_hot_fin_ghz_3.2 251, ss_cold_fin_ghz_2.4 146, ss_cold_fin_ghz_3.2 275, tt_fin_ghz_2.4 122, tt_fin_ghz_3.2 237 | 19.4 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 385, ff_hot_fin_ghz_3.2 303, ss_cold_fin_ghz_2.4 303, ss_cold_fin_ghz_3.2 258, tt_fin_ghz_2.4 302, tt_fin_ghz_3.2 242 | 29.9 |
+| tuning | 3 | ff_hot 183, ss_cold 200, tt 184 | 9.4 |
+| model (cloop_decade_small) | 1 | tt 103 | 1.7 |
+| divider (div8_third_stage_clock) | 1 | tt_fin_ghz_3.2 22 | 0.4 |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 268 | 4.5 |
+| logic (logic_search_same_band) | 1 | tt 91 | 1.5 |
+| all that print their CPU | 53 | | 164.3 |
+
+### Cuts after the host a fifth slower
+
+The project's CI ran the work of CI 2ecae46 on a host about a fifth slower and printed 200 core-minutes and 68 minutes, over the limit (doc/failures/ci-cpu-over-budget-host.md). On this project's machine on 24 December the interp point at tt and 2.4 GHz took 465 s with one other bench running, against 311 s in CI 2ecae46 and 309 s in CI f581e63, with the same deck and figure (4.805 ps), so the host's speed moves a run by up to half. This section takes two sweeps to a longer step. The records above kept only cuts that left every figure the same; this one accepts a move within each figure's discretisation error at the 2 ps step. The tolerances were set before the runs, from the step studies already recorded (interp 0.07 ps for 2.5 ps at tt 3.2 GHz, the ripple figure 0.07 ps apart at 1 and 2 ps, the loop 2.8 % for 2.5 ps): inl_ps within 0.1 ps, code_error within 0.1 codes, added_pp_ps within 0.1 ps, the loop's bandwidth within 3 % and its static and locked spacing errors within 0.15 ps, and at every point each row met before still met.
+
+Runs: `signoff sim signoff/parade_tap.toml BENCH --corner C --at fin_ghz=F --at temp=T --at rspread=R --at cspread=R -j 1` at the six corner points, five to eight at once on eight cores, in /tmp/pt26/runs; before from CI 2ecae46, whose figures the same decks at 2 ps give again (the interp point at tt and 2.4 GHz gave 4.805 ps on 24 December). The Newton iterations come from the same decks run alone with `rusage` (/tmp/pt26/cmp), because the CPU of a point moved by up to a tenth with the load.
+
+| Cut | Figures before (CI 2ecae46), after | Iterations and time points before, after | Kept |
+|---|---|---|---|
+| interp sweep at 2.5 ps in place of 2 ps | inl_ps tt 4.805, 4.804; tt 3.2 GHz 4.109, 4.039; ss_cold 5.231, 5.202; ss_cold 3.2 GHz 4.664, 4.712; ff_hot 5.565, 5.585; ff_hot 3.2 GHz 2.902, 2.923 (met) | tt 2.4 GHz sweep: 102,713 and 30,780 at 2 ps; 87,553 and 25,099 at 2.5 ps (-14.8 %) | yes |
+| monitor sweep at 2.5 ps, Newton iterations stopped at reltol 3e-3 | code_error tt 1.365, 1.366 (met); tt 3.2 GHz 2.09, 2.094; ss_cold 1.946, 1.96 (met); ss_cold 3.2 GHz 2.149, 2.168; ff_hot 1.819, 1.819 (met); ff_hot 3.2 GHz 2.697, 2.68 | tt 2.4 GHz sweep: 23,619 and 6,748 at 2 ps; 20,110 and 5,482 at 2.5 ps; 19,263 and 5,480 with reltol 3e-3 (-18.4 %) | yes |
+| ripple decks at 2.5 ps | added_pp_ps tt 1.762, 1.836; tt 3.2 GHz 1.627, 1.712; ss_cold 2.183, 2.312; ss_cold 3.2 GHz 2.184, 2.316; ff_hot 1.694, 1.652; ff_hot 3.2 GHz 1.691, 1.650 | about a fifth fewer time points a deck | no, +0.13 ps at ss_cold |
+| loop transient at 2.5 ps | bandwidth ss_cold 96.14, 102.9 MHz; ss_cold 3.2 GHz 67.18, 62.08 MHz; ff_hot 3.2 GHz 62.11, 60.79 MHz; tt 93.66, 95.44 MHz; static error ss_cold 3.2 GHz 0.7384, 0.9092 ps | about a fifth fewer time points | no, the bandwidth moved by 7 % |
+
+The interp sweep is about 85 % of an interp point and the monitor sweeps about 60 % of a monitor point, so the two cuts take about 4 and 1.3 core-minutes off a sign-off run at the speed of CI 2ecae46, which would have printed about 160 in place of 165. The other four loop points were stopped once the ss_cold points had missed the tolerance. A 2.5 ps step cut the spacing bench's warm runs by 14 % of their iterations but moved its static error by 0.28 ps in the records above, and reltol 3e-3 cut a warm run by 4 % (1,146 against 1,104 iterations), so neither was taken.
+
+
+### CI 4e4d0cb (214 core-minutes in all)
+
+A `.ci/run` of 4e4d0cb, with the interp and monitor sweeps at 2.5 ps, on a clean clone with an empty HOME, with nothing else on the machine but two short sample decks (under a minute of CPU, outside the run's count) ("CI 4e4d0cb"), gave SIGNOFF OPEN with all four faults caught, the interp and monitor figures of the runs above, and every other figure of CI 2ecae46. It printed 214 core-minutes and 72 minutes of wall time, three benches at once on eight cores, and `.ci/run` exited 1 on its CPU budget alone.
+
+The benches that did not change ran 1.35 times their CPU of CI 2ecae46 in sum (164.3 against 121.7 core-minutes): the loop 1.39, the spacing bench 1.51, the model 1.39, the ripple bench 1.25, the tuning bench 1.23, the flow 1.26 and the divider 1.19. The interp bench took 35.8 against 30.9 core-minutes and the monitor 12.6 against 11.6, in place of the about 27.0 and 10.3 that the cuts give at the speed of CI 2ecae46. The same work therefore comes to about 158 core-minutes at that speed. The tt 2.4 GHz monitor sweep deck ran alone at 3.78 ms a Newton iteration (72.9 s for 19,263) and, cut to 3 ns, beside this run's three benches at 3.86 ms (17.7 s for 4,587), so the host, not the load of the run, set the figure. The host's speed is the point at tt and 2.4 GHz of the interp bench: 376 s here at 2.5 ps, 465 s at 2 ps earlier the same day, against 311 s at 2 ps in CI 2ecae46.
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 32, ff_hot_fin_ghz_3.2 22, ss_cold_fin_ghz_2.4 68, ss_cold_fin_ghz_3.2 59, tt_fin_ghz_2.4 26, tt_fin_ghz_3.2 21 | 3.8 |
+| flow | 1 | tt 326 | 5.4 |
+| interp | 6 | ff_hot_fin_ghz_2.4 390, ff_hot_fin_ghz_3.2 347, ss_cold_fin_ghz_2.4 392, ss_cold_fin_ghz_3.2 332, tt_fin_ghz_2.4 376, tt_fin_ghz_3.2 309 | 35.8 |
+| logic | 1 | tt 104 | 1.7 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 449, ff_hot_fin_ghz_2.4 361, ff_hot_fin_ghz_3.2 362, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 280, ss_cold_fin_ghz_2.4 355, ss_cold_fin_ghz_3.2 413, tt_fin_ghz_2.4 360, tt_fin_ghz_3.2 324 | 48.4 |
+| model | 5 | ff_hot 150, ff_hot_temp_-40 201, ss_cold 125, ss_cold_temp_125 125, tt 122 | 12.1 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 122, ff_hot_fin_ghz_3.2 114, ss_cold_fin_ghz_2.4 130, ss_cold_fin_ghz_3.2 112, tt_fin_ghz_2.4 156, tt_fin_ghz_3.2 123 | 12.6 |
+| power | 1 | tt_fin_ghz_3.2 165 | 2.8 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 156, ff_hot_fin_ghz_3.2 305, ss_cold_fin_ghz_2.4 165, ss_cold_fin_ghz_3.2 333, tt_fin_ghz_2.4 176, tt_fin_ghz_3.2 320 | 24.2 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 544, ff_hot_fin_ghz_3.2 438, ss_cold_fin_ghz_2.4 461, ss_cold_fin_ghz_3.2 389, tt_fin_ghz_2.4 472, tt_fin_ghz_3.2 400 | 45.1 |
+| tuning | 3 | ff_hot 226, ss_cold 247, tt 222 | 11.6 |
+| model (cloop_decade_small) | 1 | tt 118 | 2.0 |
+| divider (div8_third_stage_clock) | 1 | tt_fin_ghz_3.2 24 | 0.4 |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 304 | 5.1 |
+| logic (logic_search_same_band) | 1 | tt 103 | 1.7 |
+| all that print their CPU | 53 | | 212.6 |
+
+## Cuts after the project's CI at 224 core-minutes
+
+The project's CI ran the work of CI 4e4d0cb and printed 224 core-minutes and 76 minutes of wall time, so `.ci/run` exited 1 on its budget after 4565 s, on a host about 5 % slower than this project's machine in CI 4e4d0cb (214). At that speed the work must come to at most about 190 core-minutes on this machine to land with any room. This round looked for every cut the records had not yet tried, measured each on the same decks before and after, and kept a cut only when every judged figure stayed within the tolerance stated before its runs: the loop's bandwidth within 3 % and its static and spacing errors within 0.15 ps, inl_ps within 0.1 ps, code_error within 0.1 codes, overlap_pct within 0.1 points, and at every point each row met before still met. For the spacing bench no tolerance was stated before the runs: the cut kept there moved each seed's figures by at most 0.33 ps, on rows that the bench misses by two to four times, and the two spacing cuts that moved them further were not kept.
+
+Runs: `signoff sim signoff/parade_tap.toml BENCH --corner C --at fin_ghz=F --at temp=T --at rspread=R --at cspread=R -j 1` on copies of the tree with each change, up to eight at once on eight cores, in /tmp/pt27; before from CI 4e4d0cb. Newton iterations and time points come from the same decks run alone or side by side with `rusage all`, because the CPU of a point moved by up to a third with the load of the runs beside it.
+
+First, what sets the CPU. A deck spends 93 % of its time in the device load, and takes 3.2 to 3.9 Newton iterations a time point whatever the tolerances: on the interp lock search's last line deck (tt, 2.4 GHz, 574 time points) reltol 3e-3 took 4 % off 2,247 iterations, vntol 0.1 mV 6 %, abstol 1 nA nothing, and all three 9 %; gear took as many as trap. The time step is the cap everywhere, because the BSIM-CMG devices of the kit give ngspice no truncation error to grow it: the same deck with a 20 ps cap in place of 4 ps took 34 time points whatever trtol. Each point's cost is therefore the device count times the time points at the cap times about three and a half iterations. Single-threaded BLAS (`OPENBLAS_NUM_THREADS=1`) left the model point at tt at 127 against 128 s.
+
+| Cut | Figures before (CI 4e4d0cb), after | Iterations before, after | Kept |
+|---|---|---|---|
+| loop transient at reltol 3e-3 | at the eight points: static error within 0.002 ps, spacing error within 0.002 ps, bandwidth within 0.14 % | first 8 ns at tt 2.4 GHz: 15,606, 14,994 (-4 %) | no, superseded by the next row |
+| loop transient at reltol 1e-2, vntol 0.1 mV, abstol 1 nA | phase_error_ps tt 1.223, 1.203; tt 3.2 GHz 1.331, 1.355; ss_cold 0.7067, 0.7076; ss_cold 3.2 GHz 0.7384, 0.7296; ff_hot 1.518, 1.514; ff_hot 3.2 GHz 0.6432, 0.6447; crossed fast 2.401, 2.400; crossed slow 0.1642, 0.1529. bandwidth_mhz 93.66, 93.40; 76.06, 77.16; 96.14, 96.21; 67.18, 67.20; 100.7, 100.6; 62.11, 62.11 (met); crossed slow 26.12, 26.10. spacing_error_ps within 0.026 ps, locked the same at all eight, the same time points to three | 15,606, 13,743 (-12 %) | yes |
+| each seed's first warm run at 4 ps | static_error_ps moved -0.07 to +0.17 ps, seeds' static errors up to 0.60 ps | first runs took no less than at 3 ps (0.73 against 0.74 of the second runs' time at tt 2.4 GHz) | no |
+| each seed's first warm run at 3 ps | static_error_ps tt 9.692, 9.868; tt 3.2 GHz 9.803, 9.749; ss_cold 13.88, 13.74; ss_cold 3.2 GHz 18.36, 18.31; ff_hot 9.902, 9.793; ff_hot 3.2 GHz 9.273, 9.374. error_ps 9.705, 9.699; 8.215, 8.167; 13.51, 13.46; 13.2, 13.16; 12.25, 12.17; 9.924, 9.951. Each seed's static error within 0.33 ps and spacing errors within 0.27 ps, every seed in the same band, lock VCTRL within 0.2 mV | seed 1's first run at tt 2.4 GHz: 1,468, 1,097 (-25 %), the warm runs -12.6 % | yes |
+| the same with reltol 1e-2, vntol 0.1 mV, abstol 1 nA on every spacing deck | static_error_ps tt 9.692, 10.02; ss_cold 3.2 GHz 18.36, 18.13; seeds' static errors up to 0.34 ps | the first run -34 %, the second -11 % | no, the static figure moved by 0.33 ps at tt |
+| interp sweep at 3 ps | inl_ps tt 4.804, 4.825; tt 3.2 GHz 4.039, 4.109; ss_cold 3.2 GHz 4.712, 4.724; ff_hot 5.585, 5.618; ff_hot 3.2 GHz 2.923, 2.879 | first 12 ns at 2.4 GHz: -14 % against 2.5 ps; but at tt 3.2 GHz the sweep cut its step after failed Newton steps into 30,738 time points against 19,414, and took 799 s | no |
+| interp sweep at reltol 1e-2, vntol 0.1 mV, abstol 1 nA (in place of reltol 3e-3) | inl_ps tt 4.804, 4.813; tt 3.2 GHz 4.039, 4.031; ss_cold 5.202, 5.208; ss_cold 3.2 GHz 4.712, 4.702; ff_hot 5.585, 5.592; ff_hot 3.2 GHz 2.923, 2.924 (met); the same time points less one | first 12 ns at tt 2.4 GHz: 18,483, 17,019 (-7.9 %) | yes |
+| the same on the monitor sweep, with the lock search's line runs at the same tolerances | code_error tt 1.366, 1.374; tt 3.2 GHz 2.094, 2.103; ss_cold 1.96, 2.004; ss_cold 3.2 GHz 2.168, 2.194; ff_hot 1.819, 1.819; ff_hot 3.2 GHz 2.68, 2.676 | not counted | no, monitor_agreement at ss_cold 2.4 GHz went from met to missed |
+| tuning decks at reltol 1e-2, vntol 0.1 mV, abstol 1 nA | overlap_pct tt 17.78, 17.78; ss_cold 34.88, 34.87; ff_hot 6.28, 6.28; fmin_ghz 0.9020, 0.9020; 0.3720, 0.3721; 2.1284, 2.1284; fmax_ghz within 0.01 % | not counted | yes |
+| divider settled for one output period in place of two | ratio 8.000 at the six points, 3 output periods judged at each; the planted third-stage fault read 4.000 at tt 3.2 GHz | 18 % less simulated time | yes |
+
+The ripple bench's point at 3.2 GHz carried the corner's lowest lock. At ss_cold and ff_hot that lock is bounded by the bottom of the input range, and it is the lock point at 2.4 GHz, which the 2.4 GHz point of the same bench runs and judges: the two runs had added 2.1841 and 2.1833 ps at ss_cold (VCTRL 0.5285 and 0.5286 V) and 1.6902 and 1.6945 ps at ff_hot. The 3.2 GHz point now runs the lock search at 2.4 GHz as well (8 and 20 s, reusing its own line runs), and when the search there accepts the same band within 0.5 mV of VCTRL it leaves that run to the 2.4 GHz point and prints a note saying so; otherwise, and at tt, where the lowest lock is bounded by RAILSR at 2.699 GHz, it runs the lowest lock as before. At ss_cold and ff_hot the 3.2 GHz point's figure is then its own lock point's, 1.6794 and 1.2173 ps, and the worst over the bench's points stays 2.183 ps at ss_cold 2.4 GHz; the ripple run of 117 and 111 s at those two points is not repeated.
+
+Taken together, at the CPU of CI 4e4d0cb the kept cuts come to about 16 core-minutes: the loop transients about 4.6, the warm runs about 4.2, the ripple bench 3.3, the interp sweeps about 2.5, the divider 0.7 and the tuning decks not counted. The run of these cuts is in "CI 9c635b3" below.
+
+### CI 9c635b3 (200 core-minutes in all)
+
+A `.ci/run` of 9c635b3, with the cuts above, on a clean clone with an empty HOME and nothing else running on the machine ("CI 9c635b3"), gave SIGNOFF OPEN with all four faults caught and every figure of the runs above, and printed 200 core-minutes and 68 minutes of wall time; its CPU came to more than 12,000 s, so `.ci/run` exited 1 on its budget alone. The changed benches took less CPU than in CI 4e4d0cb: the loop 44.3 against 48.4 core-minutes, the spacing bench 37.0 against 45.1, the interp bench 32.1 against 35.8, the tuning bench 10.7 against 11.6 and the divider 3.4 against 3.8. The bench points that did not change took more than there on the same machine: the model 12.1 against 12.1, the flow 340 against 326 s, the monitor 13.3 against 12.6, the power point 207 against 165 s, the logic bench 127 against 104 s, the model's fault run 142 against 118 s, and the ripple points at 2.4 GHz, which run the same decks as before, 185 to 207 against 156 to 176 s; so the ripple bench took 24.9 against 24.2 core-minutes although its two repeated runs of 111 and 117 s were gone. Without that rise of the unchanged points (about 4.6 core-minutes) the bench points would have summed to about 195 core-minutes in place of 199.2; the host moved unchanged points by up to 29 % between two runs on the same machine.
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 24, ff_hot_fin_ghz_3.2 23, ss_cold_fin_ghz_2.4 60, ss_cold_fin_ghz_3.2 50, tt_fin_ghz_2.4 27, tt_fin_ghz_3.2 17 | 3.4 |
+| flow | 1 | tt 340 | 5.7 |
+| interp | 6 | ff_hot_fin_ghz_2.4 314, ff_hot_fin_ghz_3.2 292, ss_cold_fin_ghz_2.4 346, ss_cold_fin_ghz_3.2 269, tt_fin_ghz_2.4 398, tt_fin_ghz_3.2 305 | 32.1 |
+| logic | 1 | tt 127 | 2.1 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 384, ff_hot_fin_ghz_2.4 317, ff_hot_fin_ghz_3.2 335, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 263, ss_cold_fin_ghz_2.4 344, ss_cold_fin_ghz_3.2 355, tt_fin_ghz_2.4 348, tt_fin_ghz_3.2 314 | 44.3 |
+| model | 5 | ff_hot 126, ff_hot_temp_-40 236, ss_cold 111, ss_cold_temp_125 124, tt 125 | 12.1 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 140, ff_hot_fin_ghz_3.2 126, ss_cold_fin_ghz_2.4 134, ss_cold_fin_ghz_3.2 125, tt_fin_ghz_2.4 154, tt_fin_ghz_3.2 118 | 13.3 |
+| power | 1 | tt_fin_ghz_3.2 207 | 3.4 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 201, ff_hot_fin_ghz_3.2 281, ss_cold_fin_ghz_2.4 207, ss_cold_fin_ghz_3.2 260, tt_fin_ghz_2.4 185, tt_fin_ghz_3.2 357 | 24.9 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 470, ff_hot_fin_ghz_3.2 371, ss_cold_fin_ghz_2.4 375, ss_cold_fin_ghz_3.2 313, tt_fin_ghz_2.4 396, tt_fin_ghz_3.2 296 | 37.0 |
+| tuning | 3 | ff_hot 199, ss_cold 227, tt 214 | 10.7 |
+| model (cloop_decade_small) | 1 | tt 142 | 2.4 |
+| divider (div8_third_stage_clock) | 1 | tt_fin_ghz_3.2 25 | 0.4 |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 326 | 5.4 |
+| logic (logic_search_same_band) | 1 | tt 128 | 2.1 |
+| all that print their CPU | 53 | | 199.2 |
+
+### Tried after CI 9c635b3, not yet in a sign-off run
+
+The fit's line and settle decks (benches/blocks/line.sp and settle.sp) at reltol 1e-2, vntol 0.1 mV and abstol 1 nA, on a copy of 9c635b3 in /tmp/pt27/fl, moved the model's bandwidths by at most 0.03 MHz (bw_min_mhz 84.3, 84.29 at tt; 77.09, 77.11 at ff_hot; bw_max_mhz 99.87, 99.9 at ss_cold) with the same start cases, harmonic locks and lock times at tt, ss_cold and ff_hot, and the loop's figures at tt 2.4 and 3.2 GHz, ss_cold 2.4 and 3.2 GHz and ff_hot 3.2 GHz by at most 0.0001 ps and 0.01 MHz, with the same band and lock VCTRL. The model's line deck at tt took 17,375 Newton iterations against 19,843 (-12.4 %) on the same 5,206 time points. The line deck runs in 16 fits a sign-off run (eight loop points, five model points and the model's fault, the logic bench and its fault), about 16 core-minutes, so the cut is worth about 2 core-minutes; it is not in the product until a sign-off run carries it and the README's figures come from that run.

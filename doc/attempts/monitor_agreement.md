@@ -53,7 +53,7 @@ The earlier bench drove pt_tapbuf from eight ideal stage outputs one T/8 apart t
 
 With the sampler in the deck, trap at 4 ps and at 3 ps and gear at 4 ps and at 3 ps all stopped with "timestep too small" a few nanoseconds into the sweep, as the sampler started to evaluate (interpolator INL attempts, section "Integration step"). The sweep clocks the sampler on a CK edge at most of its codes, so it runs with trap at 2 ps and is repeated with gear at 2 ps if it stops. The probe has no sampler and runs at 4 ps.
 
-The time of the sweep is set by the number of CK periods simulated, which was 4 to start, 3 a code and 1 to close, 53 in all. The bench now holds its first code 2 periods and sweeps the lowest 10 codes, 33 periods, and runs the upper 6 in a second transient only when a crossing is not among the first 10, because each crossing is the first code of its kind (bench CPU record, section "Tuning and monitor"). The two decisions in place of 16 and the single settling period in place of two make the 16 codes cost less than the 9 codes of the earlier bench. The lock search took 11 to 27 s with the lock table, and a point took 150 to 188 s of CPU in all, within the 220 s aimed at.
+The time of the sweep is set by the number of CK periods simulated, which was 4 to start, 3 a code and 1 to close, 53 in all. The bench now holds its first code 2 periods and sweeps the lowest 9 codes, 30 periods, and runs the upper 7 in a second transient only when a crossing or the code above it is not among the first 9, because each crossing is the first code of its kind (bench CPU record, sections "Tuning and monitor" and "Monitor sweep of nine codes"). The two decisions in place of 16 and the single settling period in place of two make the 16 codes cost less than the 9 codes of the earlier bench. The lock search took 11 to 27 s with the lock table, and a point took 150 to 188 s of CPU in all, within the 220 s aimed at.
 
 ## Attempts
 
