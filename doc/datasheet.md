@@ -6,6 +6,8 @@ parade-tap is a delay-locked loop that turns a 2.4 to 3.2 GHz clock into eight p
 
 After reset the control logic pt_ctrl holds PRESET for 64 CLKDIV cycles (T_PRE), so that the bias and the pump's replica loop settle, with the band at 0 (the shortest delay). PRESET holds VCTRL near VH through a divider, which keeps the replica loop inside its compliance. The logic then enables the phase detector, which arms on the first FB edge, and the pump lengthens the line until P8 lines up with the next P0. After 32 cycles the logic reads the flags. In bands 0 to 2 the band steps up when RAILSR reports VCTRL below the search threshold VDD - Δ_SR, so that the lock point sits high in the window. In band 3 RAILLO ends the search with CAL_FAIL. Once a band is accepted only RAILLO, RAILHI, HL and ALIVE are checked, and 16 good checks in a row assert LOCK. Once locked, a rail flag is a bad check like any other, so RAILLO in band 3 or RAILHI in band 0 sets CAL_FAIL, and RAILHI in bands 1 to 3 restarts the search, only after 4 flagged checks in a row (LOL_CHECKS). The sequence, the registers and the rules are in doc/control.md and doc/registers.md, and every count is in the control table model/control.toml.
 
+The band is not revisited while locked. A temperature change after lock that takes the lock point out of the band's window ends in a loss of lock and a new search. The drift that a band holds is not characterised.
+
 | Quantity | Value |
 |---|---|
 | VREG_LO | 0.25 V |
@@ -31,7 +33,7 @@ The IP is pt_dll (the analog part, spice/pt_dll.sp) with pt_ctrl (the logic, rtl
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | CKIN | in | 1 | 2.4 to 3.2 GHz CMOS clock |
-| PH, NH | out | 8 each | Tap lines of P0 to P7 and their complements, VREG swing |
+| PH, NH | out | 8 each | Tap lines of P0 to P7 and their complements, VREG swing, characterised with one lane's pt_interp and 1 fF of wire on each line; further lanes were not simulated |
 | CKOUT | out | 1 | Lane 0 interpolated clock, VDD swing |
 | CLKDIV | out | 1 | CK divided by 8, the clock of pt_ctrl and of the register interface |
 | rst_n | in | 1 | Asynchronous reset of pt_ctrl, active low |
