@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 
 from parade_tap import blocks, measure, spice  # noqa: E402
 import tuning  # noqa: E402
-from model.figures import agreement_pct, model_bandwidth, step_response  # noqa: E402
+from model.figures import agreement_pct, model_bandwidth, peak_bandwidth, step_response  # noqa: E402
 from model.loop import BandLine, follower_shift  # noqa: E402
 from model.search import CalibrationError, accepted_band, control_table  # noqa: E402
 
@@ -25,16 +25,24 @@ SETTLE_WINDOW = 20
 # The settled curves put the line within about 2 % of the loop run, and a line preset long is first pumped
 # the wrong way
 PRESET_SHORT = 0.08
-FIT_SHARE = 0.05
 STEP_SHARE = 1 / 16
 EDGE = 20e-12
 SOURCE_OHMS = 100
 ENABLE_CYCLE = 3
-AFTER_CYCLES = 8
 MAX_STEP_CYCLE = 80
 SETTLE_RESIDUAL = 0.25e-12
 SETTLE_MARGIN = 1.3
-MIN_SETTLING = 5e-12
+
+# The response is fitted down to 5 % of its peak, which comes two to four periods after the step. The transistor
+# loop ran at 0.8 of the model's bandwidth at 3.2 GHz, so the run after the step is sized on 0.75 of it.
+FLOOR_SHARE = 0.05
+
+# The run without the step repeats the run with it to the last digit before the step
+DIFFERENCE_LIMIT = 1e-15
+PEAK_PERIODS = 4
+AFTER_MARGIN = 0.75
+MIN_AFTER = 8
+MAX_AFTER = 32
 
 # A 2 ps cap moved no figure by more than 0.05 ps or 0.4 % against 1 ps at tt, for about half the CPU
 MAX_STEP = 2e-12
@@ -101,6 +109,12 @@ def step_cycle(bandwidth, fin):
     return min(ENABLE_CYCLE + settling + SETTLE_WINDOW, MAX_STEP_CYCLE)
 
 
+def after_cycles(bandwidth, fin):
+    """Periods after the phase step, enough for the response to fall from its peak to FLOOR_SHARE of it."""
+    decay = 2 * math.pi * AFTER_MARGIN * bandwidth / fin
+    return int(np.clip(PEAK_PERIODS + math.ceil(math.log(1 / FLOOR_SHARE) / decay), MIN_AFTER, MAX_AFTER))
+
+
 def bias_point(env, band, icp, vctrl0):
     """Operating point of bias and pump at the preset, so the loop starts with the pump's replica loop settled."""
     text = f"""* bias and pump at the preset
@@ -153,7 +167,7 @@ def saved_vectors():
     return taps + lines + flags + inner
 
 
-def deck(env, band, icp, vctrl0, period, cycles, step_cycle, start):
+def deck(env, band, icp, vctrl0, period, cycles, step_cycle, start, step=STEP_SHARE, name="loop"):
     ph = " ".join(f"ph{k}" for k in range(8))
     nh = " ".join(f"nh{k}" for k in range(8))
     lane = " ".join([*(f"even{k}" for k in range(4)), *(f"odd{k}" for k in range(4)), *(f"weight{k}" for k in range(16))])
@@ -170,7 +184,7 @@ def deck(env, band, icp, vctrl0, period, cycles, step_cycle, start):
 Vdd vdd 0 {{vdd}}
 
 * input clock through its source impedance
-Vsrc src 0 PWL({clock_source(period, cycles, step_cycle, STEP_SHARE * period, env['vdd'])})
+Vsrc src 0 PWL({clock_source(period, cycles, step_cycle, step * period, env['vdd'])})
 Rsrc src ckin {SOURCE_OHMS}
 
 * logic outputs held at their codes
@@ -194,7 +208,7 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {env['folder'] / 'loop.dat'} {vectors}
+wrdata {env['folder'] / (name + '.dat')} {vectors}
 echo RUN_COMPLETE
 .endc
 .end
@@ -232,8 +246,32 @@ def cycle_errors(data, fin, cycles):
     return table
 
 
-def evaluate(data, vdd, fin, step_cycle, window, enable_at=None):
-    """Figures of a loop run from its waveforms. A figure that cannot be measured is left out with its reason."""
+def step_response(p8, errors, reference, period, step_time, enable_at):
+    """D - T of each period after the step less the same period of the run without it, and their largest
+    difference before the step, which must be nil for the two runs to be the same run."""
+    base_p8, base_errors = line_errors(reference, period, enable_at)
+    periods = np.round((p8 - p8[0]) / period).astype(int)
+    base_periods = np.round((base_p8 - p8[0]) / period).astype(int)
+    base = dict(zip(base_periods, base_errors))
+    before = [(error, base[k]) for k, edge, error in zip(periods, p8, errors) if edge < step_time and k in base]
+    if len(before) < SETTLE_WINDOW:
+        raise ValueError(f"only {len(before)} periods before the step in both runs")
+    difference = max(abs(error - other) for error, other in before)
+    if difference > DIFFERENCE_LIMIT:
+        raise ValueError(f"the run without the step differs by {difference * 1e12:.3f} ps before the step")
+    after = [(k, error) for k, edge, error in zip(periods, p8, errors) if edge > step_time + period]
+    missing = [k for k, _ in after if k not in base]
+    if missing or not after:
+        raise ValueError(f"the run without the step has no P8 edge in {len(missing)} of {len(after)} periods after it")
+    return np.array([error - base[k] for k, error in after]), difference
+
+
+def evaluate(data, vdd, fin, step_cycle, window, enable_at=None, reference=None):
+    """Figures of a loop run from its waveforms. A figure that cannot be measured is left out with its reason.
+
+    reference holds the waveforms of the same run without the phase step, whose D - T is subtracted period by
+    period from the response, so that the last of the acquisition and the CLKDIV pattern cancel.
+    """
     period = 1 / fin
     enable_at = enable_time(period) if enable_at is None else enable_at
     figures, notes = {}, []
@@ -286,30 +324,21 @@ def evaluate(data, vdd, fin, step_cycle, window, enable_at=None):
     except (IndexError, ValueError) as missing:
         notes.append(f"spacing not measured: {missing}")
 
-    # Bandwidth from the settling after PDEN, the largest response of the run
-    noise = float(np.std(before_step[-SETTLE_WINDOW:]))
-    response = after_step - static
+    # Bandwidth from the response to the phase step, less the same run without the step
     try:
-        settling = before_step - static
-        peak = int(np.argmax(np.abs(settling)))
-
-        # A late input step must leave the line longer, so a response below the static error means swapped taps
-        if response.size < 2 or np.mean(response) <= 0:
-            raise ValueError("the line did not lengthen after a late input step")
-
-        # Fit only within FIT_SHARE of a period from lock, where S is close to its value at the lock point.
-        # A line that started long is first pumped away from lock, so its settling comes from above.
-        first = peak + int(np.flatnonzero(np.abs(settling[peak:]) <= FIT_SHARE * period)[0])
-        if abs(settling[first]) < MIN_SETTLING:
-            raise ValueError(f"the settling starts {settling[first] * 1e12:+.2f} ps from lock, too small to fit")
-        figures["bandwidth_mhz"] = measure.decay_bandwidth(settling[first:], fin, noise) / 1e6
-        notes.append(f"settling from {settling[peak] * 1e12:+.2f} ps, fitted from {settling[first] * 1e12:+.2f} ps, "
-                     f"noise {noise * 1e12:.2f} ps rms")
+        if reference is None:
+            raise ValueError("no run without the step")
+        response, difference = step_response(p8, errors, reference, period, step_time, enable_at)
+        notes.append(f"step response {' '.join(f'{e * 1e12:+.2f}' for e in response)} ps, less the run without "
+                     f"the step, which differed by {difference * 1e12:.4f} ps before it")
+        peak = int(np.argmax(np.abs(response)))
+        floor = FLOOR_SHARE * abs(response[peak])
+        if not np.any(np.abs(response[peak:]) < floor):
+            raise ValueError(f"the run ended before the response fell from {response[peak] * 1e12:+.2f} ps "
+                             f"to {floor * 1e12:.2f} ps")
+        figures["bandwidth_mhz"] = peak_bandwidth(response, fin) / 1e6
     except ValueError as missing:
         notes.append(f"bandwidth not measured: {missing}")
-
-    # Step response, for the model comparison
-    notes.append(f"step response {' '.join(f'{e * 1e12:+.2f}' for e in response[:12])} ps")
     return figures, notes
 
 
@@ -359,16 +388,23 @@ def main():
 
     # Settle from the preset, then step the input phase
     step = step_cycle(point["bandwidth_hz"], fin)
-    cycles = step + AFTER_CYCLES
+    cycles = step + after_cycles(point["bandwidth_hz"], fin)
     print(f"loop: transient of {cycles} cycles, PDEN at cycle {ENABLE_CYCLE}, phase step at cycle {step}", flush=True)
     before = time.time()
     start = bias_point(env, band, icp, vctrl0)
     spice.run(deck(env, band, icp, vctrl0, period, cycles, step, start), env["folder"], "loop", minutes=20)
     print(f"loop: transient took {time.time() - before:.0f} s", flush=True)
 
+    # Repeat the run without the step, so that the response is read against it
+    before = time.time()
+    spice.run(deck(env, band, icp, vctrl0, period, cycles, step, start, step=0.0, name="loop_nostep"), env["folder"],
+              "loop_nostep", minutes=20)
+    print(f"loop: transient without the step took {time.time() - before:.0f} s", flush=True)
+
     # Measure, then compare with the model
     data = spice.read_wrdata(env["folder"] / "loop.dat")
-    figures, notes = evaluate(data, env["vdd"], fin, step, limits)
+    reference = spice.read_wrdata(env["folder"] / "loop_nostep.dat")
+    figures, notes = evaluate(data, env["vdd"], fin, step, limits, reference=reference)
     model_figures, model_notes = model_comparison(params, data, fin, band, icp, vctrl0, step, cycles)
     figures |= model_figures
     for note in notes + model_notes:

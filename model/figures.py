@@ -48,14 +48,22 @@ def step_response(params, fin_hz, band, icp, vctrl, enable_period, step_period, 
 
 
 def response_bandwidth(errors, fin_hz, step_period, window=SETTLE_WINDOW):
-    """Bandwidth from the decay after the step, fitted as the loop run fits its transistor response."""
+    """Bandwidth from the decay after the step, each period less the mean of the window before it."""
     errors = measure.as_vector(errors, "errors", step_period + 5)
     before = errors[:step_period]
     if before.size < window:
         raise ValueError(f"only {before.size} periods before the step, needs {window}")
     static = float(np.mean(before[-window:]))
     noise = float(np.std(before[-window:]))
-    response = errors[step_period + 1:] - static
+    return peak_bandwidth(errors[step_period + 1:] - static, fin_hz, noise)
+
+
+def peak_bandwidth(response, fin_hz, noise=0.0):
+    """Bandwidth of a response to a late input step, fitted from its peak down to 5 % of it or three times noise.
+
+    The model and the transistor loop are read by this one fit.
+    """
+    response = measure.as_vector(response, "response", 2)
     peak = int(np.argmax(np.abs(response)))
 
     # A late input step must leave the line longer

@@ -9,8 +9,8 @@ NS = 1e-9
 VDD = 0.7
 VREG = 0.42
 WINDOW = (0.45, 0.665)
-CYCLES = 60
-STEP_CYCLE = 50
+CYCLES = 92
+STEP_CYCLE = 60
 ENABLE_CYCLE = 3
 FAR_SHARE = 0.05
 EDGE_TIME = 8 * PS
@@ -50,11 +50,12 @@ def enable_time(fin):
 
 
 def delay_errors(period, static, bandwidth, approach=None, start=-15 * PS, step_bandwidth=None,
-                 far_bandwidth=None, cycles=CYCLES, step_cycle=STEP_CYCLE):
+                 far_bandwidth=None, cycles=CYCLES, step_cycle=STEP_CYCLE, drift=0.0, pattern=None, step=True):
     """D - T of every P8 edge against the P0 edge it meets, with the spike of the phase step.
 
     Edge k meets the P0 edge of cycle k + 1. The line holds its preset error until the edges after PDEN, and
-    settles at far_bandwidth while it is more than FAR_SHARE of a period from lock.
+    settles at far_bandwidth while it is more than FAR_SHARE of a period from lock. A drift a period and a
+    pattern of eight periods, as CLKDIV leaves, run through the whole run, the step included.
     """
     k = np.arange(cycles)
     ratio = math.exp(-2 * math.pi * bandwidth * period)
@@ -73,25 +74,29 @@ def delay_errors(period, static, bandwidth, approach=None, start=-15 * PS, step_
     after = np.clip(k - step_cycle, 0, None)
     response = static + (1 - step_ratio) * period / 16 * step_ratio ** after
 
-    errors = np.where(k < step_cycle, settling, response)
-    errors[step_cycle - 1] = static - period / 16
+    errors = np.where(k < step_cycle, settling, response) if step else settling
+    if step:
+        errors[step_cycle - 1] = static - period / 16
+    errors += drift * (k - step_cycle)
+    if pattern is not None:
+        errors += np.asarray(pattern)[k % len(pattern)]
     return errors
 
 
 def loop_run(fin=3.2e9, static=-1.5 * PS, bandwidth=100e6, spacing=DEFAULT_SPACING,
              lag=90 * PS, clock_delay=17 * PS, hl=(0, 0, 1), rails=(0, 0), vctrl=0.55,
              approach=None, start=-15 * PS, step_bandwidth=None, far_bandwidth=None, railsr=0, cycles=CYCLES,
-             step_cycle=STEP_CYCLE):
-    """Waveforms of a loop run, keyed as the loop bench writes them, on a 1 ps grid."""
+             step_cycle=STEP_CYCLE, drift=0.0, pattern=None, step=True):
+    """Waveforms of a loop run, keyed as the loop bench writes them, on a 1 ps grid, with or without the step."""
     period = 1 / fin
     t = np.arange(0.0, cycles * period, 1 * PS)
     data = {"time": t}
 
     # Place P0 behind the input clock, which steps by T/16 at step_cycle
     k = np.arange(cycles + 1)
-    p0 = k * period + period / 4 + lag + np.where(k >= step_cycle, period / 16, 0.0)
+    p0 = k * period + period / 4 + lag + np.where(k >= step_cycle, period / 16 if step else 0.0, 0.0)
     p8 = p0[1:] + delay_errors(period, static, bandwidth, approach, start, step_bandwidth, far_bandwidth, cycles,
-                               step_cycle)
+                               step_cycle, drift, pattern, step)
     p0 = p0[:-1]
 
     # Spread the raw taps along the line

@@ -20,8 +20,13 @@ PAIR = "v(xdut.xcore.{}{})"
 JUDGED = ("locked", "phase_error_ps", "spacing_error_ps", "bandwidth_mhz")
 
 
-def evaluate(data, fin=FIN):
-    return loop.evaluate(data, VDD, fin, STEP_CYCLE, WINDOW, enable_time(fin))
+def evaluate(data, fin=FIN, reference=None):
+    return loop.evaluate(data, VDD, fin, STEP_CYCLE, WINDOW, enable_time(fin), reference)
+
+
+def evaluate_pair(fin=FIN, **options):
+    """Figures of a synthetic run read against the same run without the step."""
+    return evaluate(loop_run(fin=fin, **options), fin, loop_run(fin=fin, step=False, **options))
 
 
 def swap(data, first, second):
@@ -36,7 +41,7 @@ def same(figures, reference, names, tolerance=0.1):
 # Locked run
 
 def test_locked_run_gives_its_figures():
-    figures, notes = evaluate(loop_run())
+    figures, notes = evaluate_pair()
     assert figures["locked"] == 1
     assert figures["phase_error_ps"] == pytest.approx(1.5, abs=0.05)
     assert figures["spacing_error_ps"] == pytest.approx(2.0, abs=0.05)
@@ -47,45 +52,76 @@ def test_locked_run_gives_its_figures():
     assert not any("not measured" in note for note in notes)
 
 
-@pytest.mark.parametrize("bandwidth", [90e6, 120e6])
-def test_bandwidth_follows_the_settling(bandwidth):
-    figures, _ = evaluate(loop_run(bandwidth=bandwidth))
+@pytest.mark.parametrize("bandwidth", [70e6, 130e6])
+def test_bandwidth_follows_the_step_response(bandwidth):
+    figures, _ = evaluate_pair(bandwidth=100e6, step_bandwidth=bandwidth)
     assert figures["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.03)
 
 
-# The small step response must not set the figure
+# The settling from the preset runs far from lock and must not set the figure
 @pytest.mark.parametrize("bandwidth, step_bandwidth", [(90e6, 180e6), (120e6, 60e6)])
-def test_bandwidth_is_not_taken_from_the_step(bandwidth, step_bandwidth):
-    figures, _ = evaluate(loop_run(bandwidth=bandwidth, step_bandwidth=step_bandwidth))
-    assert figures["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.03)
+def test_bandwidth_is_not_taken_from_the_settling(bandwidth, step_bandwidth):
+    figures, _ = evaluate_pair(bandwidth=bandwidth, step_bandwidth=step_bandwidth)
+    assert figures["bandwidth_mhz"] == pytest.approx(step_bandwidth / 1e6, rel=0.03)
 
 
-# The far part of a large settling runs where S is lower, so it is left out of the fit
-@pytest.mark.parametrize("far_bandwidth", [50e6, 100e6])
-def test_bandwidth_is_fitted_near_lock(far_bandwidth):
-    data = loop_run(bandwidth=100e6, far_bandwidth=far_bandwidth, start=-45 * PS, cycles=70, step_cycle=60)
-    figures, notes = loop.evaluate(data, VDD, FIN, 60, WINDOW, enable_time(FIN))
-    assert figures["locked"] == 1
-    assert figures["bandwidth_mhz"] == pytest.approx(100, rel=0.03)
-    assert any(note.startswith("settling from -") and "fitted from" in note for note in notes)
+# The tail of the acquisition and the CLKDIV pattern cancel against the run without the step
+PATTERN = np.array([0.15, -0.15, 0.05, -0.15, 0.25, -0.15, 0.05, -0.05]) * PS
+
+
+@pytest.mark.parametrize("drift", [0.02 * PS, -0.02 * PS])
+@pytest.mark.parametrize("pattern", [None, PATTERN], ids=["no pattern", "pattern"])
+def test_drift_and_pattern_do_not_move_the_bandwidth(drift, pattern):
+    figures, notes = evaluate_pair(step_bandwidth=70e6, drift=drift, pattern=pattern)
+    assert figures["bandwidth_mhz"] == pytest.approx(70, rel=0.03)
+    listed = next(note for note in notes if note.startswith("step response"))
+    assert "differed by 0.0000 ps before it" in listed
+
+
+def test_static_error_alone_would_misread_a_drifting_run():
+    errors = delay_errors(1 / FIN, -1.5 * PS, 100e6, step_bandwidth=70e6, drift=0.02 * PS)
+    response = errors[STEP_CYCLE:] - np.mean(errors[STEP_CYCLE - 21:STEP_CYCLE - 1])
+    from model.figures import peak_bandwidth
+    assert peak_bandwidth(response, FIN) / 1e6 < 0.9 * 70
+    figures, _ = evaluate_pair(step_bandwidth=70e6, drift=0.02 * PS)
+    assert figures["bandwidth_mhz"] == pytest.approx(70, rel=0.03)
+
+
+def test_run_without_the_step_is_needed():
+    figures, notes = evaluate(loop_run())
+    assert "bandwidth_mhz" not in figures
+    assert "bandwidth not measured: no run without the step" in notes
+
+
+def test_reference_that_is_another_run_leaves_the_bandwidth_out():
+    figures, notes = evaluate(loop_run(), FIN, loop_run(step=False, static=-1.4 * PS))
+    assert "bandwidth_mhz" not in figures
+    assert any(note.startswith("bandwidth not measured: the run without the step differs") for note in notes)
+
+
+def test_reference_cut_short_leaves_the_bandwidth_out():
+    reference = loop_run(step=False)
+    cut = reference["time"] < (STEP_CYCLE + 5) / FIN
+    figures, notes = evaluate(loop_run(), FIN, {name: values[cut] for name, values in reference.items()})
+    assert "bandwidth_mhz" not in figures
+    assert any(note.startswith("bandwidth not measured: the run without the step has no P8 edge") for note in notes)
 
 
 def test_settling_from_above_gives_the_same_bandwidth():
-    figures, notes = evaluate(loop_run(start=15 * PS))
+    figures, _ = evaluate_pair(start=15 * PS)
     assert figures["bandwidth_mhz"] == pytest.approx(100, rel=0.03)
-    assert any(note.startswith("settling from +") for note in notes)
 
 
-def test_growing_error_leaves_the_bandwidth_out():
-    figures, notes = evaluate(loop_run(start=-1.6 * PS, approach=1.07))
+def test_response_that_does_not_decay_leaves_the_bandwidth_out():
+    figures, notes = evaluate_pair(step_bandwidth=-5e6)
     assert "bandwidth_mhz" not in figures
     assert any(note.startswith("bandwidth not measured") for note in notes)
 
 
-def test_preset_too_close_to_lock_leaves_the_bandwidth_out():
-    figures, notes = evaluate(loop_run(start=-4 * PS))
+def test_run_ending_before_the_floor_leaves_the_bandwidth_out():
+    figures, notes = evaluate_pair(step_bandwidth=60e6, cycles=STEP_CYCLE + 12)
     assert "bandwidth_mhz" not in figures
-    assert any(note.startswith("bandwidth not measured") for note in notes)
+    assert any(note.startswith("bandwidth not measured: the run ended") for note in notes)
 
 
 @pytest.mark.parametrize("static", [1.5 * PS, -1.5 * PS])
@@ -118,7 +154,7 @@ def test_worst_spacing_error(spacing):
 
 def test_slower_input_clock():
     fin = 2.4e9
-    figures, _ = evaluate(loop_run(fin=fin, bandwidth=70e6), fin)
+    figures, _ = evaluate_pair(fin, bandwidth=70e6)
     assert figures["locked"] == 1
     assert figures["phase_error_ps"] == pytest.approx(1.5, abs=0.05)
     assert figures["bandwidth_mhz"] == pytest.approx(70, rel=0.03)
@@ -127,8 +163,8 @@ def test_slower_input_clock():
 
 @pytest.mark.parametrize("lag", [20 * PS, 90 * PS, 280 * PS])
 def test_figures_do_not_depend_on_the_input_to_p0_delay(lag):
-    figures, _ = evaluate(loop_run(lag=lag))
-    reference, _ = evaluate(loop_run())
+    figures, _ = evaluate_pair(lag=lag)
+    reference, _ = evaluate_pair()
 
     # The first P8 edge after PDEN moves with the lag, and with it the number of samples fitted
     assert figures.pop("bandwidth_mhz") == pytest.approx(reference.pop("bandwidth_mhz"), rel=0.005)
@@ -162,8 +198,8 @@ def test_swapped_p0_and_p8_change_the_judged_figures():
     data = loop_run()
     swap(data, PAIR.format("p", 0), PAIR.format("p", 8))
     swap(data, PAIR.format("n", 0), PAIR.format("n", 8))
-    figures, _ = evaluate(data)
-    reference, _ = evaluate(loop_run())
+    figures, _ = evaluate(data, FIN, loop_run(step=False))
+    reference, _ = evaluate_pair()
     assert not same(figures, reference, JUDGED)
 
 
@@ -190,7 +226,7 @@ def test_vctrl_outside_the_window_is_not_locked(vctrl):
 
 
 def test_still_converging_is_not_locked():
-    approach = 0.93
+    approach = 0.95
 
     # Keep the last 20 periods within 5 ps so that only their spread fails
     last = delay_errors(1 / FIN, -1.5 * PS, 100e6, approach)[STEP_CYCLE - 21:STEP_CYCLE - 1]
@@ -224,7 +260,7 @@ def test_missing_vector_raises(name):
 def test_missing_sampler_clock_is_noted():
     data = loop_run()
     del data["v(xdut.xcore.ck0)"]
-    figures, notes = evaluate(data)
+    figures, notes = evaluate(data, FIN, loop_run(step=False))
     assert "clock_delay_ps" not in figures
     assert any(note.startswith("sampler clock delay not measured") for note in notes)
     assert figures["locked"] == 1
