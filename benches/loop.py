@@ -246,7 +246,7 @@ def cycle_errors(data, fin, cycles):
     return table
 
 
-def step_response(p8, errors, reference, period, step_time, enable_at):
+def subtracted_response(p8, errors, reference, period, step_time, enable_at):
     """D - T of each period after the step less the same period of the run without it, and their largest
     difference before the step, which must be nil for the two runs to be the same run."""
     base_p8, base_errors = line_errors(reference, period, enable_at)
@@ -328,7 +328,7 @@ def evaluate(data, vdd, fin, step_cycle, window, enable_at=None, reference=None)
     try:
         if reference is None:
             raise ValueError("no run without the step")
-        response, difference = step_response(p8, errors, reference, period, step_time, enable_at)
+        response, difference = subtracted_response(p8, errors, reference, period, step_time, enable_at)
         notes.append(f"step response {' '.join(f'{e * 1e12:+.2f}' for e in response)} ps, less the run without "
                      f"the step, which differed by {difference * 1e12:.4f} ps before it")
         peak = int(np.argmax(np.abs(response)))

@@ -69,7 +69,7 @@ NOTES = [
     "c_loop_f: pump current over the VCTRL slope with INC held and with DEC held, ICP code 2",
     "preset_rise_s, preset_fall_s: time for PRESET to take VCTRL 1 - 1/e of the way to its level from 0 V and "
     "from VDD, pump idle",
-    "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope of the same pump current",
+    "pfd_offset_s: steady VCTRL drift with REF and FB in phase, over the VCTRL slope that the ICP code 2 current gives C_loop at the deck's VCTRL",
     "t_start_s: settle_ns of the start-up deck, run to 1 ns after the PRESET release, or 0 for a bench that starts "
     "bias and pump at their operating point",
     "follower_shift_v: VCTRL offset of the settle deck's VREG from the band curve at the lock point that the "
@@ -87,6 +87,7 @@ RANGES = {
     "delay_ps": (10.0, 5000.0),
     "ck_to_p0_ps": (5.0, 2000.0),
     "current_ua": (1.0, 500.0),
+    "pump_ua": (-1.0, 500.0),
     "running": (0.0, 1.0),
     "leak_na": (-2000.0, 2000.0),
     "slope_mv_per_ns": (0.5, 5000.0),
@@ -372,15 +373,27 @@ def follower_figures(low, high, curves, clock_hz):
 
 
 def pump_figures(figures):
-    """Pump curves at every ICP code and the largest idle leakage in the window, signed."""
+    """Pump curves at every ICP code and the largest idle leakage in the window, signed.
+
+    The tracking reference turns the pump off below its threshold, so a current under the 1 uA of a plausible
+    pump figure is taken only at the low end of a curve, below every point of 1 uA or more.
+    """
     pump = {}
     for code in CODES:
-        points = [(figure(figures, f"icp{code}_step{step}_vctrl_v"),
-                   figure(figures, f"icp{code}_step{step}_up_current_ua") * 1e-6,
-                   figure(figures, f"icp{code}_step{step}_dn_current_ua") * 1e-6)
-                  for step in steps_of(figures, f"icp{code}_step")]
-        points.sort()
-        vctrl, up, down = (np.array(column) for column in zip(*points))
+        points = []
+        for step in steps_of(figures, f"icp{code}_step"):
+            names = [f"icp{code}_step{step}_{side}_current_ua" for side in ("up", "dn")]
+            points.append((figure(figures, f"icp{code}_step{step}_vctrl_v"),
+                           *(figure(figures, name, "pump_ua") * 1e-6 for name in names), names))
+        points.sort(key=lambda point: point[0])
+        for side in (1, 2):
+            plausible = [index for index, point in enumerate(points) if point[side] >= 1e-6]
+            if not plausible:
+                raise FitError(f"icp{code} {('up', 'dn')[side - 1]} current stays under 1 uA, a unit slip")
+            below = [point[3][side - 1] for point in points[plausible[0]:] if point[side] < 1e-6]
+            if below:
+                raise FitError(f"{below[0]} is under 1 uA above a point of 1 uA or more, a unit slip")
+        vctrl, up, down = (np.array([point[column] for point in points]) for column in range(3))
         pump[code] = PumpCurve(vctrl=vctrl, i_up=up, i_dn=down)
     leaks = [figure(figures, f"idle_step{step}_leak_na") * 1e-9 for step in steps_of(figures, "idle_step")]
     return pump, max(leaks, key=abs)
@@ -425,10 +438,20 @@ def steady_drift(groups):
     raise FitError(f"drifts {first:g}, {second:g}, {third:g} do not settle")
 
 
-def detector_figures(figures, slope):
-    """Zero-charge offset, overlap and blind time from the phase detector deck."""
+def detector_figures(figures, pump_curve, c_loop):
+    """Zero-charge offset, overlap and blind time from the phase detector deck.
+
+    The drift is turned into a time with the pump current at the deck's own VCTRL, because the current of the
+    tracking reference changes along VCTRL.
+    """
     groups = [figure(figures, f"group{k}_drift_uv", "drift_uv") * 1e-6 for k in range(3)]
     drift = steady_drift(groups)
+    vctrl = figure(figures, "vctrl_v")
+    current = (float(np.interp(vctrl, pump_curve.vctrl, pump_curve.i_up))
+               + float(np.interp(vctrl, pump_curve.vctrl, pump_curve.i_dn))) / 2
+    if current <= 0:
+        raise FitError(f"the pump is off at the detector deck's VCTRL of {vctrl:.3f} V")
+    slope = current / c_loop
     offset = -drift / slope
     return offset, figure(figures, "overlap_ps") * 1e-12, figure(figures, "blind_ps") * 1e-12
 
@@ -503,9 +526,9 @@ def fit_corner(header, netlist, folder, corner, vdd, minutes=30, runner=None, de
             follower_note = (f"settle deck in band {band} at VCTRL {vctrl:.4f} V: the curves move "
                              f"{shift * 1e3:+.1f} mV at {fin_hz / 1e9:g} GHz, the only input clock this fit serves")
         pump, leak = pump_figures(found["pump"])
-        c_loop, slope = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
+        c_loop, _ = loop_capacitance(found["cloop"], pump[CLOOP_CODE])
         preset_rise, preset_fall = preset_settling(found["cloop"])
-        offset, overlap, blind = detector_figures(found["pfd"], slope)
+        offset, overlap, blind = detector_figures(found["pfd"], pump[CLOOP_CODE], c_loop)
         ladder = found["ladder"]
         params = Params(
             corner=corner,

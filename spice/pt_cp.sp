@@ -9,11 +9,11 @@ Ni1p icp1b ICP1 VDD VDD pmos_lvt l=20n nfin=1
 Ni1n icp1b ICP1 VSS VSS nmos_lvt l=20n nfin=1
 
 * sink trim gates
-Ntn0a gn0 ICP0 VBN VSS nmos_lvt l=20n nfin=1 $ passes a static bias, minimum size
-Ntn0b gn0 icp0b VBN VDD pmos_lvt l=20n nfin=1
+Ntn0a gn0 ICP0 vbnc VSS nmos_lvt l=20n nfin=1 $ passes a static bias, minimum size
+Ntn0b gn0 icp0b vbnc VDD pmos_lvt l=20n nfin=1
 Ntn0c gn0 icp0b VSS VSS nmos_lvt l=20n nfin=1
-Ntn1a gn1 ICP1 VBN VSS nmos_lvt l=20n nfin=1
-Ntn1b gn1 icp1b VBN VDD pmos_lvt l=20n nfin=1
+Ntn1a gn1 ICP1 vbnc VSS nmos_lvt l=20n nfin=1
+Ntn1b gn1 icp1b vbnc VDD pmos_lvt l=20n nfin=1
 Ntn1c gn1 icp1b VSS VSS nmos_lvt l=20n nfin=1
 
 * source trim gates
@@ -24,18 +24,28 @@ Ntp1a gp1 ICP1 vbpc VSS nmos_lvt l=20n nfin=1
 Ntp1b gp1 icp1b vbpc VDD pmos_lvt l=20n nfin=1
 Ntp1c gp1 ICP1 VDD VDD pmos_lvt l=20n nfin=1
 
-* main sink, 56 + 12 ICP0 + 20 ICP1 uA
-Nsb1 sn VBN sb VSS nmos_lvt l=20n nfin=28 $ 14 units, 56 uA at code 00, so that codes 2 and 3 (76 and 88 uA) hold the model's bandwidth in 66 to 108 MHz
-Nsb2 sb VBN VSS VSS nmos_lvt l=20n nfin=28
-Ns01 sn gn0 s0 VSS nmos_lvt l=20n nfin=6 $ 3 units, ICP0 step of 12 uA
+* tracking reference for the sink currents
+* The lock point rises through a band with the input rate while S falls, so the unit current follows VCTRL.
+Ngv gd VCTRL sv VSS nmos_sram l=20n nfin=2 $ the kit's highest threshold, so the current starts near 0.4 V and changes most across a band
+Rgv sv VSS {6k*rspread} $ degeneration, the current is near (VCTRL - V_GS) / Rgv
+Ngp gd gd VDD VDD pmos_lvt l=20n nfin=10 $ about 1 uA a fin, as the mirrors of pt_bias
+Ngo vbnc gd VDD VDD pmos_lvt l=20n nfin=9 $ 0.9 of Ngp
+Nc1 vbnc vbnc c1 VSS nmos_lvt l=20n nfin=4 $ copy of the VBN diode of pt_bias
+Nc2 c1 vbnc VSS VSS nmos_lvt l=20n nfin=4
+Cbnc vbnc VSS {50f*cspread} $ holds vbnc against kickback from the sinks, as Cbn does VBN
+
+* main sink, 14 units, 3 more with ICP0 and 5 more with ICP1
+Nsb1 sn vbnc sb VSS nmos_lvt l=20n nfin=28 $ 14 units of the tracking bias, so codes 1 to 3 are 1.21, 1.36 and 1.57 times code 0 at any VCTRL
+Nsb2 sb vbnc VSS VSS nmos_lvt l=20n nfin=28
+Ns01 sn gn0 s0 VSS nmos_lvt l=20n nfin=6 $ 3 units, the ICP0 step
 Ns02 s0 gn0 VSS VSS nmos_lvt l=20n nfin=6
-Ns11 sn gn1 s1 VSS nmos_lvt l=20n nfin=10 $ 5 units, ICP1 step of 20 uA
+Ns11 sn gn1 s1 VSS nmos_lvt l=20n nfin=10 $ 5 units, the ICP1 step
 Ns12 s1 gn1 VSS VSS nmos_lvt l=20n nfin=10
 
 * main source, four fins for each sink fin
-Npb spb vbpc VDD VDD pmos_lvt l=20n nfin=112 $ single device at 0.5 uA a fin for compliance at VDD - 60 mV, ratio held by the replica loop
-Np0 sp0 gp0 VDD VDD pmos_lvt l=20n nfin=24 $ ICP0 leg, 12 uA
-Np1 sp1 gp1 VDD VDD pmos_lvt l=20n nfin=40 $ ICP1 leg, 20 uA
+Npb spb vbpc VDD VDD pmos_lvt l=20n nfin=112 $ single device near 0.5 uA a fin at the lock points for compliance towards VH, ratio held by the replica loop
+Np0 sp0 gp0 VDD VDD pmos_lvt l=20n nfin=24 $ ICP0 leg
+Np1 sp1 gp1 VDD VDD pmos_lvt l=20n nfin=40 $ ICP1 leg
 
 * source steering, one switch pair a leg
 Nwub VCTRL INCB spb VDD pmos_lvt l=20n nfin=28 $ one fin for 2 uA in every leg and in the replica, so each drops what Nrpw drops
@@ -46,15 +56,15 @@ Nwu1 VCTRL INCB sp1 VDD pmos_lvt l=20n nfin=10
 Nwui1 vidle INC sp1 VDD pmos_lvt l=20n nfin=10
 
 * sink steering
-Nwd VCTRL DEC sn VSS nmos_lvt l=20n nfin=9 $ under 10 uA a fin at code 11: the sink has 0.4 V of headroom at the bottom of the window
+Nwd VCTRL DEC sn VSS nmos_lvt l=20n nfin=9 $ under 10 uA a fin at the bottom of the window, where the sink has 0.4 V of headroom
 Nwdi vidle DECB sn VSS nmos_lvt l=20n nfin=9
 
 * replica branch
-Nrp rp vbpc VDD VDD pmos_lvt l=20n nfin=112 $ full copy of Npb at 56 uA, because the replica's own mismatch set most of the static phase error at a seventh of the size
+Nrp rp vbpc VDD VDD pmos_lvt l=20n nfin=112 $ full copy of Npb, because the replica's own mismatch set most of the static phase error at a seventh of the size
 Nrpw rep VSS rp VDD pmos_lvt l=20n nfin=28 $ 2 uA a fin, as in every source leg
 Nrnw rep VDD rn VSS nmos_lvt l=20n nfin=7 $ near the density of Nwd at code 01, the sink is not sensitive to its drop
-Nrn1 rn VBN rs VSS nmos_lvt l=20n nfin=28 $ copy of Nsb1 and Nsb2, 56 uA
-Nrn2 rs VBN VSS VSS nmos_lvt l=20n nfin=28
+Nrn1 rn vbnc rs VSS nmos_lvt l=20n nfin=28 $ copy of Nsb1 and Nsb2
+Nrn2 rs vbnc VSS VSS nmos_lvt l=20n nfin=28
 
 * matching amplifier
 Nma1 ma VCTRL mt VSS nmos_slvt l=20n nfin=4 $ slvt pair keeps its tail in saturation at VCTRL = 0.4 V
@@ -132,5 +142,9 @@ Cw31 pl VSS {0.15f*wire}
 Cw32 kc VSS {0.15f*wire}
 Cw33 kq1 VSS {0.15f*wire}
 Cw34 kq2 VSS {0.15f*wire}
+Cw35 gd VSS {0.15f*wire}
+Cw36 sv VSS {0.15f*wire}
+Cw37 vbnc VSS {0.15f*wire}
+Cw38 c1 VSS {0.15f*wire}
 
 .ends pt_cp

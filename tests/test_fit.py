@@ -155,6 +155,7 @@ def test_parameters_survive_json():
     ("pump", "icp1_step4_dn_current_ua"),
     ("cloop", "up_slope_mv_per_ns"),
     ("pfd", "group1_drift_uv"),
+    ("pfd", "vctrl_v"),
     ("interp_delay", "interp_ps"),
     ("ladder", "vrefsr_v"),
     ("startup", "settle_ns"),
@@ -183,6 +184,22 @@ def test_a_unit_slip_of_1000_fails(deck, name, factor):
     value = case_figures(deck)[name] * factor
     with pytest.raises(fit.FitError, match=name):
         fitted({deck: {name: value}})
+
+
+def test_pump_current_may_start_under_1_ua_at_the_low_end():
+    pump = case_figures("pump")
+    low = {name: 0.02 for name in pump if name.startswith("icp") and "_step0_" in name and name.endswith("_ua")}
+    params = fitted({"pump": low})
+    assert params.pump[2].i_up[0] == pytest.approx(0.02e-6)
+
+
+@pytest.mark.parametrize("name", ["icp2_step0_up_current_ua", "icp1_step0_dn_current_ua"])
+def test_pump_current_under_1_ua_everywhere_fails(name):
+    code, side = name[3], name.split("_")[2]
+    pump = case_figures("pump")
+    slipped = {key: value * 1e-6 for key, value in pump.items() if key.startswith(f"icp{code}_") and f"_{side}_" in key}
+    with pytest.raises(fit.FitError, match=f"icp{code} {side} current stays under 1 uA"):
+        fitted({"pump": slipped})
 
 
 def test_a_bad_flag_fails():
@@ -262,12 +279,29 @@ def test_corner_files_outside_signoff(tmp_path):
         fit.corner_files("nokit_hot", tmp_path)
 
 
-def test_offset_is_the_steady_drift_over_the_slope():
+def test_offset_is_the_steady_drift_over_the_slope_at_the_deck_vctrl():
     params = fitted()
     groups = [case_figures("pfd")[f"group{k}_drift_uv"] * 1e-6 for k in range(3)]
-    cloop = case_figures("cloop")
-    slope = (cloop["up_slope_mv_per_ns"] + cloop["dn_slope_mv_per_ns"]) / 2 * 1e6
-    assert params.pfd_offset_s == pytest.approx(-fit.steady_drift(groups) / slope)
+    curve = params.pump[2]
+    current = (np.interp(0.5, curve.vctrl, curve.i_up) + np.interp(0.5, curve.vctrl, curve.i_dn)) / 2
+    assert params.pfd_offset_s == pytest.approx(-fit.steady_drift(groups) * params.c_loop_f / current)
+
+
+def test_offset_follows_the_pump_current_at_the_deck_vctrl():
+    pump = case_figures("pump")
+    steep = {name: value * (3.0 if "_step11_" in name or "_step10_" in name else 1.0) for name, value in pump.items()
+             if name.endswith("_current_ua")}
+    flat = fitted({"pfd": {"vctrl_v": 0.40}})
+    high = fitted({"pfd": {"vctrl_v": 0.64}, "pump": steep})
+    assert flat.pfd_offset_s == pytest.approx(fitted().pfd_offset_s, rel=0.05)
+    assert abs(high.pfd_offset_s) < 0.6 * abs(fitted({"pfd": {"vctrl_v": 0.64}}).pfd_offset_s)
+
+
+def test_pump_off_at_the_detector_vctrl_fails():
+    pump = case_figures("pump")
+    off = {name: 0.0 for name in pump if name.endswith("_current_ua") and name.startswith("icp2_")}
+    with pytest.raises(fit.FitError):
+        fitted({"pump": off})
 
 
 # Settled line supply

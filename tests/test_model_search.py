@@ -68,7 +68,9 @@ def test_delta_sr_budget():
 
     # Adjacent bands differ by 1.2x in delay at S = 6 /V, and the next band starts at the preset 40 mV below VDD
     assert budget["band_step_v"] == pytest.approx(0.04 + math.log(1.2) / 6, abs=0.002)
-    assert budget["ripple_v"] == pytest.approx(80e-6 * 16e-12 / 1e-12, rel=0.01)
+    # The ripple takes the highest current among the codes the table gives the bands, 20 uA a code in the case
+    highest = max(control_table()["icp_by_band"])
+    assert budget["ripple_v"] == pytest.approx(20e-6 * (highest + 1) * 16e-12 / 1e-12, rel=0.01)
     assert budget["delta_sr_v"] == pytest.approx(budget["band_step_v"] + 0.020 + budget["ripple_v"])
     assert budget["delta_sr_in_use_v"] == pytest.approx(0.17)
 

@@ -57,6 +57,10 @@ tran 2p $&stop 0 2p
 let half = vdd_v/2
 
 * VCTRL drift a cycle over three groups of three cycles, sampled half a period after REF while the pump is idle
+* VCTRL at the first group, where the drift is turned into a time with the pump current there
+let t_first = first_edge + 1.5*period
+meas tran vctrl_v find v(vctrl) at=$&t_first > /dev/null
+echo vctrl_v = $&vctrl_v
 let group = 0
 while group < 3
   let t_begin = first_edge + (3*group + 1.5)*period

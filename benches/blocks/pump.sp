@@ -37,7 +37,7 @@ let zero = 0
 let high = vdd_v
 
 * leakage with the pump idle and PRESET low
-dc vc $&vl_v $&vh_v 0.03
+dc vc $&vl_v $&vh_v 0.01
 let step = 0
 while step < length(v(vctrl))
   let vctrl_now = v(vctrl)[step]
@@ -63,7 +63,7 @@ foreach code 0 1 2 3
   * source current with INC held
   alter vinc dc = $&high
   alter vincb dc = $&zero
-  dc vc $&vl_v $&vh_v 0.03
+  dc vc $&vl_v $&vh_v 0.01
   let step = 0
   while step < length(v(vctrl))
     let vctrl_now = v(vctrl)[step]
@@ -78,7 +78,7 @@ foreach code 0 1 2 3
   * sink current with DEC held
   alter vdec dc = $&high
   alter vdecb dc = $&zero
-  dc vc $&vl_v $&vh_v 0.03
+  dc vc $&vl_v $&vh_v 0.01
   let step = 0
   while step < length(v(vctrl))
     let dn_ua = -i(vc)[step]*1e6

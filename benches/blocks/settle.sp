@@ -45,7 +45,8 @@ Cvbp vbp 0 {0.15f*wire}
 .ic v(vreg)={vstart}
 * The default solver: KLU found no operating point with VREG held low at tt in band 2 (NaN after 5103 iterations
 * of gmin and source stepping), so the deck ran twice there. Both solvers give the same waveform.
-.options method=trap
+* Newton stops at the loop transient's tolerances.
+.options method=trap reltol=1e-2 vntol=1e-4 abstol=1e-9
 .save v(vreg) v(vctrl)
 
 .control

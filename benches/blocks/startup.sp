@@ -104,9 +104,16 @@ if full
   let unit_source_ua = i_source * 1e6
 
   * preset level, and the band step from 0.30 V (below VL) to within 10 mV of it
+  * The tracking pump's sink turns off near 0.4 V, so DEC may leave VCTRL above 0.30 V; the step then counts
+  * from the PRESET edge.
   meas tran preset_v find v(vctrl) at=199n > /dev/null
   meas tran vctrl_step_end find v(vctrl) at=339n > /dev/null
-  meas tran t_low when v(vctrl)=0.3 rise=1 from=312n > /dev/null
+  meas tran step_start_v find v(vctrl) at=$&tpre > /dev/null
+  if step_start_v < 0.3
+    meas tran t_low when v(vctrl)=0.3 rise=1 from=312n > /dev/null
+  else
+    let t_low = tpre
+  end
   let near = abs(v(vctrl) - vctrl_step_end)
   let bad_pre = (near gt 10m) + (time lt tpre)
   meas tran t_pre when bad_pre=0.5 fall=last > /dev/null
@@ -131,7 +138,7 @@ if full
     meas tran preset_void when v(vdd)=-1 > /dev/null
     let preset_ns = preset_void
   end
-  print settle_ns recovery_ns preset_ns preset_v unit_sink_ua unit_source_ua
+  print settle_ns recovery_ns preset_ns preset_v step_start_v unit_sink_ua unit_source_ua
 else
   print settle_ns
 end
