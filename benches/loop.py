@@ -33,16 +33,16 @@ MAX_STEP_CYCLE = 80
 SETTLE_RESIDUAL = 0.25e-12
 SETTLE_MARGIN = 1.3
 
-# The response is fitted down to 5 % of its peak, which comes two to four periods after the step. The transistor
-# loop ran at 0.8 of the model's bandwidth at 3.2 GHz, so the run after the step is sized on 0.75 of it.
+# The response is fitted down to 5 % of its peak, which comes two to four periods after the step. The run after
+# the step is sized on 0.9 of the model's bandwidth, which the transistor loop exceeded by 1.1 to 1.3 times.
 FLOOR_SHARE = 0.05
+PEAK_PERIODS = 4
+AFTER_MARGIN = 0.9
+MIN_AFTER = 8
+MAX_AFTER = 32
 
 # The run without the step repeats the run with it to the last digit before the step
 DIFFERENCE_LIMIT = 1e-15
-PEAK_PERIODS = 4
-AFTER_MARGIN = 0.75
-MIN_AFTER = 8
-MAX_AFTER = 32
 
 # A 2 ps cap moved no figure by more than 0.05 ps or 0.4 % against 1 ps at tt, for about half the CPU
 MAX_STEP = 2e-12

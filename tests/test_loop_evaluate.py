@@ -390,6 +390,18 @@ def test_step_waits_longer_for_a_slower_loop(fin):
     assert loop.step_cycle(1e6, fin) == loop.MAX_STEP_CYCLE
 
 
+@pytest.mark.parametrize("fin", [2.4e9, 3.2e9])
+def test_run_after_the_step_reaches_the_floor_of_a_loop_at_the_margin(fin):
+    bandwidth = 90e6
+    after = loop.after_cycles(bandwidth, fin)
+    ratio = math.exp(-2 * math.pi * loop.AFTER_MARGIN * bandwidth / fin)
+    assert ratio ** (after - loop.PEAK_PERIODS) <= loop.FLOOR_SHARE
+    assert ratio ** (after - loop.PEAK_PERIODS - 1) > loop.FLOOR_SHARE
+    assert loop.after_cycles(bandwidth / 2, fin) > after
+    assert loop.after_cycles(1e6, fin) == loop.MAX_AFTER
+    assert loop.after_cycles(5e9, fin) == loop.MIN_AFTER
+
+
 # Model fit of a loop point
 
 class FitStopped(Exception):
