@@ -117,26 +117,7 @@ def after_cycles(bandwidth, fin):
 
 def bias_point(env, band, icp, vctrl0):
     """Operating point of bias and pump at the preset, so the loop starts with the pump's replica loop settled."""
-    text = f"""* bias and pump at the preset
-.include "{env['header']}"
-.include "{env['netlist']}"
-Vdd vdd 0 {{vdd}}
-Vctrl vctrl 0 {vctrl0:.5f}
-{codes(band, icp, env['vdd'])}
-Xbias vbn vbp vdd 0 pt_bias
-Xcp 0 vdd 0 vdd preset icp0 icp1 vbn vbp vctrl vdd 0 pt_cp
-.control
-op
-print all
-echo RUN_COMPLETE
-.endc
-.end
-"""
-    log = spice.run(text, env["folder"], "bias_point", minutes=5)
-    found = re.findall(r"(?m)^((?:xbias|xcp)\.\w+|vbn|vbp) = (\S+)$", log)
-    if len(found) < 10:
-        raise SystemExit("loop: the bias point printed too few nodes")
-    return {f"xdut.{node}": float(value) for node, value in found}
+    return blocks.pump_point(env["header"], env["netlist"], env["folder"], icp, vctrl0)
 
 
 def clock_source(period, cycles, step_cycle, step, vdd):

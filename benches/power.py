@@ -99,7 +99,7 @@ def saved(instances):
             + [f"i(vs_{instance.lower()})" for instance in instances])
 
 
-def deck(env, point, copy, instances, stop, data):
+def deck(env, point, copy, instances, stop, data, guess=None):
     vdd = float(env["vdd"])
     period = 1 / env["fin"]
     enable = FIRST_EDGE + (ENABLE_CYCLE - 0.5) * period
@@ -138,6 +138,10 @@ def deck(env, point, copy, instances, stop, data):
         "* Start C_loop, the rail filters and VREG at the lock point",
         ".ic " + " ".join(items),
         "",
+        "* Guess the bias and pump nodes from their own operating point at the lock VCTRL, because source stepping",
+        "* from nothing failed with the pump's tracking reference",
+        *nodeset_lines(guess or {}),
+        "",
         *(".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)),
         SOLVER,
         f".tran {MAX_STEP:.0e} {stop:.4e} 0 {MAX_STEP:.0e}",
@@ -153,6 +157,12 @@ def deck(env, point, copy, instances, stop, data):
     return "\n".join(lines) + "\n"
 
 
+def nodeset_lines(guess):
+    """.nodeset lines of a guess for the operating point, six nodes a line."""
+    items = [f"v({node})={volts:.5f}" for node, volts in sorted(guess.items())]
+    return [".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+
+
 def analog(env, point, folder):
     """Mean supply current of pt_dll in lock, its shares, and the lock figures over the window."""
     vdd = float(env["vdd"])
@@ -162,7 +172,8 @@ def analog(env, point, folder):
     print(f"power: pt_dll for {stop * 1e9:.2f} ns, PDEN at input edge {ENABLE_CYCLE}, lane code {LANE_CODE}",
           flush=True)
     data = "power.txt"
-    spice.run(deck(env, point, copy, instances, stop, data), folder, "power", minutes=RUN_MINUTES)
+    guess = blocks.pump_point(env["header"], env["netlist"], folder, ICP_BY_BAND[point["band"]], point["vctrl"])
+    spice.run(deck(env, point, copy, instances, stop, data, guess), folder, "power", minutes=RUN_MINUTES)
     wave = spice.read_wrdata(folder / data)
     if wave["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"power: transient stopped at {wave['time'][-1]:.4g} s")

@@ -432,3 +432,8 @@ Review of the plan for the crossings
      - blocks landing
      - Partly mended. Only the model's crossing rows are locked. The cuts of doc/attempts/bench_cpu.md ("Cuts for the pump work") took the fit's settle and pump decks, the loop's start-up and interpolator decks and one settle deck, the monitor's first sweep, the spacing bench's cold operating points and the flow's tail steps, each with the same figures, about 7 core-minutes a run. CI 2ecae46 printed 165 core-minutes and 56 minutes on eight cores, about 176 at the review's host speed against the aim of 165. The project's CI then ran the same work at 200 core-minutes on a host about a fifth slower and failed, so the interp and monitor sweeps went to a 2.5 ps step (figures within 0.07 ps and 0.02 codes, about 5 core-minutes, doc/attempts/bench_cpu.md, "Cuts after the host a fifth slower"). CI 4e4d0cb printed 214 core-minutes and 72 minutes on a host 1.35 times slower than that of CI 2ecae46 and exited 1 on the budget; the same work is about 158 core-minutes at the speed of CI 2ecae46, about 169 at the review's host speed. The project's CI printed 224 core-minutes on that work and failed; the cuts of "Cuts after the project's CI at 224 core-minutes" (looser Newton tolerances in the loop, interp and tuning decks, each spacing seed's first warm run at 3 ps, the ripple bench's repeated lock run, one divider settle period) took about 17 to 21 core-minutes off the changed benches, and CI 9c635b3 printed 200 core-minutes and 68 minutes, just over the limit, with the unchanged points 0 to 29 % slower than in CI 4e4d0cb on the same machine.
      - The CPU line of each CI run, and bench_cpu (pending).
+   * - Q5
+     - Bandwidth fitted to the settling after PDEN; the step response after lock read 125 to 159 MHz at 2.4 GHz.
+     - blocks loop_bandwidth_high
+     - Mended. Run without the step subtracted; pump sinks follow VCTRL.
+     - loop_bandwidth_low and _high.

@@ -14,7 +14,7 @@ package pt_ctrl_pkg;
   localparam int unsigned MONITOR_SETTLE_CYCLES = 4;
 
   // ICP after reset, two bits a band
-  localparam logic [7:0] ICP_BY_BAND = 8'b10011010;
+  localparam logic [7:0] ICP_BY_BAND = 8'b10101010;
 
   // Search flag of each band: 1 = RAILLO, 0 = RAILSR
   localparam logic [3:0] SEARCH_ON_RAILLO = 4'b1000;

@@ -29,7 +29,13 @@ Ntp1c gp1 ICP1 VDD VDD pmos_lvt l=20n nfin=1
 Ngv gd VCTRL sv VSS nmos_sram l=20n nfin=2 $ the kit's highest threshold, so the current starts near 0.4 V and changes most across a band
 Rgv sv VSS {6k*rspread} $ degeneration, the current is near (VCTRL - V_GS) / Rgv
 Ngp gd gd VDD VDD pmos_lvt l=20n nfin=10 $ about 1 uA a fin, as the mirrors of pt_bias
-Ngo vbnc gd VDD VDD pmos_lvt l=20n nfin=9 $ 0.9 of Ngp
+Ngo vbnc gd VDD VDD pmos_lvt l=20n nfin=7 $ 0.7 of Ngp, with the floor below
+
+* floor of the tracking bias from VBP, a sixth of it at the lock points
+* Without it the pump all but stops near VL, and the loop came out of a stopped line still 6 % long at LOCK.
+Nfl1 vbnc VBP fl1 VDD pmos_lvt l=20n nfin=1 $ three unit fins in series, about 1.3 uA
+Nfl2 fl1 VBP fl2 VDD pmos_lvt l=20n nfin=1
+Nfl3 fl2 VBP VDD VDD pmos_lvt l=20n nfin=1
 Nc1 vbnc vbnc c1 VSS nmos_lvt l=20n nfin=4 $ copy of the VBN diode of pt_bias
 Nc2 c1 vbnc VSS VSS nmos_lvt l=20n nfin=4
 Cbnc vbnc VSS {50f*cspread} $ holds vbnc against kickback from the sinks, as Cbn does VBN
@@ -146,5 +152,7 @@ Cw35 gd VSS {0.15f*wire}
 Cw36 sv VSS {0.15f*wire}
 Cw37 vbnc VSS {0.15f*wire}
 Cw38 c1 VSS {0.15f*wire}
+Cw39 fl1 VSS {0.15f*wire}
+Cw40 fl2 VSS {0.15f*wire}
 
 .ends pt_cp

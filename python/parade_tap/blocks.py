@@ -170,3 +170,31 @@ def run_or_exit(deck, folder, name):
     except spice.SimulationError as failure:
         print(f"FAILED {failure}", flush=True)
         raise SystemExit(1)
+
+
+def pump_point(header, netlist, folder, icp, vctrl, name="bias_point"):
+    """Node voltages of pt_bias and pt_cp at a held VCTRL and ICP code, pump idle, keyed as inside pt_dll."""
+    levels = {"icp0": icp & 1, "icp1": icp >> 1 & 1}
+    text = f"""* bias and pump at a held VCTRL
+.include "{header}"
+.include "{netlist}"
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {vctrl:.5f}
+Vicp0 icp0 0 {{vdd*{levels['icp0']}}}
+Vicp1 icp1 0 {{vdd*{levels['icp1']}}}
+Vpreset preset 0 0
+Xbias vbn vbp vdd 0 pt_bias
+Xcp 0 vdd 0 vdd preset icp0 icp1 vbn vbp vctrl vdd 0 pt_cp
+.control
+op
+print all
+echo RUN_COMPLETE
+.endc
+.end
+"""
+    log = spice.run(text, folder, name, minutes=5)
+    found = re.findall(r"(?m)^((?:xbias|xcp)\.\w+|vbn|vbp) = (\S+)$", log)
+    if len(found) < 10:
+        raise spice.SimulationError(f"{name}: the operating point printed too few nodes")
+    return {f"xdut.{node}": float(value) for node, value in found}
+

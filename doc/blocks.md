@@ -24,7 +24,7 @@ pt_bias makes two gate voltages for every current source in the IP. VBN is the g
 | pt_tapbuf | INP INN OUTP OUTN VREG VSS | drives one tap pair onto its lines |
 | pt_reg | VCTRL VREG VBN VDD VSS | nmos_slvt follower, bleeder sink on VBN, VREG decoupling |
 | pt_bias | VBN VBP VDD VSS | reference with start-up |
-| pt_cp | INC INCB DEC DECB PRESET ICP0 ICP1 VBN VBP VCTRL VDD VSS | pump, replica and amplifier, C_loop, rvt preset switch into a divider that holds VCTRL near VH, gate-driver boost while PRESET is high |
+| pt_cp | INC INCB DEC DECB PRESET ICP0 ICP1 VBN VBP VCTRL VDD VSS | pump, replica and amplifier, sink bias from a tracking reference on VCTRL, C_loop, rvt preset switch into a divider that holds VCTRL near VH, gate-driver boost while PRESET is high |
 | pt_pfd | REF FB PDEN INC INCB DEC DECB VDD VSS | INC is asserted while REF leads FB, DEC while FB leads REF; arms on the first FB edge after PDEN |
 | pt_restore | INP INN OUT OUTCK VDD VSS | VREG-swing pair to a VDD-swing edge (OUT), and the inverted sampler clock buffer (OUTCK) with its three sampler clock loads |
 | pt_sampler | INP INN CLK Q QB VDD VSS | PMOS-input StrongARM with SR latch, for inputs near VSS or at VREG swing; it evaluates while CLK is low |

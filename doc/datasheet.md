@@ -17,14 +17,14 @@ The band is not revisited while locked. A temperature change after lock that tak
 | RAILHI threshold (VREFHI) | VDD - 40 mV |
 | T_PRE | 64 CLKDIV cycles |
 | C_loop | 1 pF × cspread |
-| I_cp for ICP = 0 to 3 | 56, 68, 76, 88 µA by design |
-| ICP after reset | 2 in bands 0 and 3, 3 in bands 1 and 2 |
+| I_cp for ICP = 0 to 3 | 14, 17, 19 and 22 units of the tracking reference, which rises with VCTRL (code 2 is 84 µA at tt and 0.54 V) |
+| ICP after reset | 2 in bands 0, 1 and 3, 1 in band 2 |
 | Follower | nmos_slvt, 192 fins |
 | VREG decoupling | 1 pF × cspread |
 | Pump replica | a full copy of the main source and sink, 56 µA |
 | Rail sampler input filter (RAILHI, RAILSR) | 1 MΩ × rspread and 10 fF × cspread, 10 ns |
 
-The pump codes are the design values of pt_cp, and the pump deck of the model fit measures them at each corner.
+The sink units of the pump and of its replica are biased from a tracking reference in pt_cp, a degenerated nmos_sram device whose gate is VCTRL, so the pump current falls with the lock point as the input rate falls within a band, where S rises. The pump deck of the model fit measures the currents of every code along VCTRL at each corner.
 
 ## Ports
 
@@ -173,7 +173,7 @@ The monitor bench steps the lane code over a window of 16 codes, from 8 codes be
 
 ## Lock
 
-The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 8 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase by T/16 once the loop has settled and held for 20 periods. The bandwidth is fitted to the settling within 5 % of a period from lock, and the step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
+The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 8 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase late by T/16 once the loop has settled and held for 20 periods. The same transient is run again without the step, and must agree with the first to the last digit before the step. The bandwidth is read from the difference of the two runs, D - T of each period after the step, so that the tail of the acquisition and the CLKDIV pattern cancel. It is fitted from the peak of that response down to 5 % of it as f = -f_in ln(r) / 2π, the fit that the model bench applies to its own step. The step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 

@@ -80,12 +80,12 @@ During an input outage (`clock_on` False) the pump is idle, VCTRL moves by the l
 | Field | Meaning | Source |
 |---|---|---|
 | `bands` | VREG and D against VCTRL in each band, NaN where the line stops | line deck, pt_reg and the loaded line clocked at `tuning_clock_hz` |
-| `pump` | I_up and I_dn against VCTRL at each ICP code | pump deck, INC or DEC held |
+| `pump` | I_up and I_dn against VCTRL at each ICP code, in 10 mV steps, because the tracking reference changes the current by two times or more over 30 mV near the bottom of a window | pump deck, INC or DEC held |
 | `c_loop_f` | C_loop seen by the pump | cloop deck, VCTRL slope under the pump current of ICP code 2 |
 | `leak_a` | Net current into VCTRL, pump idle, PRESET low | pump deck |
 | `preset_vctrl_v` | VCTRL held by PRESET | cloop deck, operating point with PRESET high and the pump idle |
 | `preset_rise_s`, `preset_fall_s` | Time constant of PRESET pulling VCTRL up to `preset_vctrl_v` and down to it | cloop deck, time to 1 - 1/e of the way from 0 V and from VDD |
-| `pfd_offset_s`, `overlap_s`, `blind_s` | Zero-charge offset, INC and DEC overlap, blind time | PFD and pump deck with real clock edges |
+| `pfd_offset_s`, `overlap_s`, `blind_s` | Zero-charge offset, INC and DEC overlap, blind time; the offset is the deck's VCTRL drift a period over the slope that the ICP code 2 current at the deck's own VCTRL gives C_loop | PFD and pump deck with real clock edges |
 | `reg_pole_hz` | Regulator pole with its line load | regulator AC deck |
 | `t_r_s` | P0 edge to the harmonic samplers' decision | restorer and sampler decks |
 | `vref_lo_v`, `vref_sr_v`, `vref_hi_v` | RAILLO, RAILSR and RAILHI thresholds | ladder deck |
