@@ -2,6 +2,7 @@
 """Typical power of the analog blocks and the logic"""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -27,6 +28,10 @@ LANE_CODE = 0
 
 # PDEN rises half a period ahead of this input edge, once the line carries wavefronts
 ENABLE_CYCLE = 3
+
+# The start run stops this long before PDEN rises
+START_LEAD = 0.1e-9
+NODE_RE = re.compile(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$")
 
 # Cycles of CLKDIV that settle the loop after PDEN, and cycles averaged
 SETTLE_CLKDIV = 2
@@ -99,7 +104,7 @@ def saved(instances):
             + [f"i(vs_{instance.lower()})" for instance in instances])
 
 
-def deck(env, point, copy, instances, stop, data, guess=None):
+def deck(env, point, copy, instances, stop, data, guess=None, start=False):
     vdd = float(env["vdd"])
     period = 1 / env["fin"]
     enable = FIRST_EDGE + (ENABLE_CYCLE - 0.5) * period
@@ -138,18 +143,16 @@ def deck(env, point, copy, instances, stop, data, guess=None):
         "* Start C_loop, the rail filters and VREG at the lock point",
         ".ic " + " ".join(items),
         "",
-        "* Guess the bias and pump nodes from their own operating point at the lock VCTRL, because source stepping",
-        "* from nothing failed with the pump's tracking reference",
-        *nodeset_lines(guess or {}),
+        *start_lines(guess or {}, start),
         "",
         *(".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)),
         SOLVER,
-        f".tran {MAX_STEP:.0e} {stop:.4e} 0 {MAX_STEP:.0e}",
+        f".tran {MAX_STEP:.0e} {stop:.4e} 0 {MAX_STEP:.0e}" + (" uic" if start else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata {data} " + " ".join(vectors),
+        f"wrnodev {data}" if start else f"wrdata {data} " + " ".join(vectors),
         f"echo {spice.MARKER}",
         ".endc",
         ".end",
@@ -157,10 +160,22 @@ def deck(env, point, copy, instances, stop, data, guess=None):
     return "\n".join(lines) + "\n"
 
 
-def nodeset_lines(guess):
-    """.nodeset lines of a guess for the operating point, six nodes a line."""
+def start_lines(guess, start):
+    """Lines that start the run from a guess: .ic under uic for the short start run, .nodeset for the run itself."""
+    card = ".ic" if start else ".nodeset"
     items = [f"v({node})={volts:.5f}" for node, volts in sorted(guess.items())]
-    return [".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+    return [f"{card} " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+
+
+def node_voltages(text, skip=()):
+    """Node voltages of a wrnodev file, keyed by node, less the nodes in skip."""
+    try:
+        found = {node: float(volts) for node, volts in NODE_RE.findall(text)}
+    except ValueError as garbled:
+        raise spice.SimulationError(f"power: the start run wrote a garbled node voltage ({garbled})") from None
+    if not found:
+        raise spice.SimulationError("power: the start run wrote no node voltages")
+    return {node: volts for node, volts in found.items() if node not in skip and "#" not in node}
 
 
 def analog(env, point, folder):
@@ -172,7 +187,16 @@ def analog(env, point, folder):
     print(f"power: pt_dll for {stop * 1e9:.2f} ns, PDEN at input edge {ENABLE_CYCLE}, lane code {LANE_CODE}",
           flush=True)
     data = "power.txt"
+
+    # Start short of PDEN from the bias and pump's own operating point, so that the flip-flops take a state,
+    # and guess the operating point of the run from there: from nothing, source stepping found none with the
+    # pump's tracking reference
     guess = blocks.pump_point(env["header"], env["netlist"], folder, ICP_BY_BAND[point["band"]], point["vctrl"])
+    enable = FIRST_EDGE + (ENABLE_CYCLE - 0.5) * period
+    spice.run(deck(env, point, copy, instances, enable - START_LEAD, "start.ic", guess, start=True), folder,
+              "power_start", minutes=RUN_MINUTES)
+    held = {"xdut.vctrl", "xdut.vctrlhi", "xdut.vctrlsr", "xdut.vreg"}
+    guess = node_voltages((folder / "start.ic").read_text(), held)
     spice.run(deck(env, point, copy, instances, stop, data, guess), folder, "power", minutes=RUN_MINUTES)
     wave = spice.read_wrdata(folder / data)
     if wave["time"][-1] < 0.999 * stop:

@@ -326,3 +326,37 @@ def test_cell_count():
     assert power.read_cell_count("   Number of cells:                978\n") == 978
     with pytest.raises(ValueError):
         power.read_cell_count("no count here\n")
+
+
+# Guess of the operating point from the start run
+
+NODES = """* Intermediate Transient Solution
+* Circuit: * parade-tap power at lock
+* Recorded at simulation time: 7.3e-10
+.ic v(vdd) = 0.7
+.ic v(xdut.vctrl) = 0.5389
+.ic v(xdut.xcp.vbnc) = 0.3312
+.ic v(xdut.xdiv.q1#internal) = 0.1
+"""
+
+
+def test_start_voltages_leave_out_the_held_and_internal_nodes():
+    print("a wrnodev file with a held node and an internal node")
+    found = bench.node_voltages(NODES, {"xdut.vctrl"})
+    assert found == {"vdd": 0.7, "xdut.xcp.vbnc": pytest.approx(0.3312)}
+
+
+@pytest.mark.parametrize("text", ["", "* nothing but comments\n", ".ic v(vdd) = garbled\n"])
+def test_start_run_without_voltages_fails(text):
+    print("a wrnodev file with no usable line")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.node_voltages(text)
+
+
+def test_start_lines_hold_under_uic_and_guess_otherwise():
+    print("the same guess as .ic for the start run and .nodeset for the run")
+    guess = {f"xdut.n{k}": 0.1 * k for k in range(8)}
+    held, guessed = bench.start_lines(guess, True), bench.start_lines(guess, False)
+    assert [line.split()[0] for line in held] == [".ic", ".ic"]
+    assert [line.split()[0] for line in guessed] == [".nodeset", ".nodeset"]
+    assert "v(xdut.n7)=0.70000" in guessed[1]

@@ -17,14 +17,14 @@ The band is not revisited while locked. A temperature change after lock that tak
 | RAILHI threshold (VREFHI) | VDD - 40 mV |
 | T_PRE | 64 CLKDIV cycles |
 | C_loop | 1 pF × cspread |
-| I_cp for ICP = 0 to 3 | 14, 17, 19 and 22 units of the tracking reference, which rises with VCTRL (code 2 is 84 µA at tt and 0.54 V) |
-| ICP after reset | 2 in bands 0, 1 and 3, 1 in band 2 |
+| I_cp for ICP = 0 to 3 | 14, 17, 19 and 22 units of the tracking bias, which rises with VCTRL (code 2 is 78 µA at tt and 0.54 V) |
+| ICP after reset | 2 in every band |
 | Follower | nmos_slvt, 192 fins |
 | VREG decoupling | 1 pF × cspread |
 | Pump replica | a full copy of the main source and sink, 56 µA |
 | Rail sampler input filter (RAILHI, RAILSR) | 1 MΩ × rspread and 10 fF × cspread, 10 ns |
 
-The sink units of the pump and of its replica are biased from a tracking reference in pt_cp, a degenerated nmos_sram device whose gate is VCTRL, so the pump current falls with the lock point as the input rate falls within a band, where S rises. The pump deck of the model fit measures the currents of every code along VCTRL at each corner.
+The sink units of the pump and of its replica are biased from a tracking reference in pt_cp, a degenerated nmos_sram device whose gate is VCTRL, on a floor of about a sixth of its current from VBP. The pump current therefore falls with the lock point as the input rate falls within a band, where S rises, and the floor keeps the loop moving near VL. The pump deck of the model fit measures the currents of every code along VCTRL at each corner.
 
 ## Ports
 
