@@ -2,7 +2,6 @@
 """Typical power of the analog blocks and the logic"""
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -29,20 +28,18 @@ LANE_CODE = 0
 # PDEN rises half a period ahead of this input edge, once the line carries wavefronts
 ENABLE_CYCLE = 3
 
-# The start run stops this long before PDEN rises
-START_LEAD = 0.1e-9
-NODE_RE = re.compile(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$")
-
-# Cycles of CLKDIV that settle the loop after PDEN, and cycles averaged
-SETTLE_CLKDIV = 2
+# Cycles of CLKDIV that settle the loop after PDEN, and cycles averaged. The run starts under uic, because no
+# operating point of the whole of pt_dll was found with the pump's tracking reference (source stepping failed
+# with the lock point held), and the nodes that jump from 0 V kick C_loop by about 4 mV, which the loop removes
+# within the third cycle. The dividers then start in any phase, so the run holds one CLKDIV cycle more than the
+# settling and the window.
+SETTLE_CLKDIV = 3
 WINDOW_CLKDIV = 2
 
 # A 4 ps step stopped the run at 1.2 ns with the timestep too small
 MAX_STEP = 2e-12
 
-# The flip-flops of the dividers, PFD and samplers leave the operating point no solution without a shunt. The
-# 1 Gohm shunts draw about 0.2 uA in all at tt, 0.02 % of the supply.
-SOLVER = ".options method=trap rshunt=1e9 klu"
+SOLVER = ".options method=trap klu"
 RUN_MINUTES = 15
 
 # Logic at CLKDIV, fin / 8
@@ -104,7 +101,7 @@ def saved(instances):
             + [f"i(vs_{instance.lower()})" for instance in instances])
 
 
-def deck(env, point, copy, instances, stop, data, guess=None, start=False):
+def deck(env, point, copy, instances, stop, data, guess):
     vdd = float(env["vdd"])
     period = 1 / env["fin"]
     enable = FIRST_EDGE + (ENABLE_CYCLE - 0.5) * period
@@ -140,19 +137,19 @@ def deck(env, point, copy, instances, stop, data, guess=None, start=False):
         f"Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}",
         f"+ hl0 hl1 hl2 railhi railsr raillo alive mon vdd 0 {supplies} pt_dll_power",
         "",
-        "* Start C_loop, the rail filters and VREG at the lock point",
+        "* Start C_loop, the rail filters and VREG at the lock point, and bias and pump at their own operating",
+        "* point there",
         ".ic " + " ".join(items),
-        "",
-        *start_lines(guess or {}, start),
+        *start_lines(guess),
         "",
         *(".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)),
         SOLVER,
-        f".tran {MAX_STEP:.0e} {stop:.4e} 0 {MAX_STEP:.0e}" + (" uic" if start else ""),
+        f".tran {MAX_STEP:.0e} {stop:.4e} 0 {MAX_STEP:.0e} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrnodev {data}" if start else f"wrdata {data} " + " ".join(vectors),
+        f"wrdata {data} " + " ".join(vectors),
         f"echo {spice.MARKER}",
         ".endc",
         ".end",
@@ -160,22 +157,10 @@ def deck(env, point, copy, instances, stop, data, guess=None, start=False):
     return "\n".join(lines) + "\n"
 
 
-def start_lines(guess, start):
-    """Lines that start the run from a guess: .ic under uic for the short start run, .nodeset for the run itself."""
-    card = ".ic" if start else ".nodeset"
+def start_lines(guess):
+    """.ic lines of the bias and pump nodes, six nodes a line."""
     items = [f"v({node})={volts:.5f}" for node, volts in sorted(guess.items())]
-    return [f"{card} " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
-
-
-def node_voltages(text, skip=()):
-    """Node voltages of a wrnodev file, keyed by node, less the nodes in skip."""
-    try:
-        found = {node: float(volts) for node, volts in NODE_RE.findall(text)}
-    except ValueError as garbled:
-        raise spice.SimulationError(f"power: the start run wrote a garbled node voltage ({garbled})") from None
-    if not found:
-        raise spice.SimulationError("power: the start run wrote no node voltages")
-    return {node: volts for node, volts in found.items() if node not in skip and "#" not in node}
+    return [".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
 
 
 def analog(env, point, folder):
@@ -183,20 +168,13 @@ def analog(env, point, folder):
     vdd = float(env["vdd"])
     period = 1 / env["fin"]
     copy, instances = power.split_supply((ROOT / "spice" / "pt_dll.sp").read_text(), "pt_dll", "pt_dll_power")
-    stop = FIRST_EDGE + (8 * (SETTLE_CLKDIV + WINDOW_CLKDIV) + 1) * period
+    stop = FIRST_EDGE + (8 * (SETTLE_CLKDIV + WINDOW_CLKDIV + 1) + 1) * period
     print(f"power: pt_dll for {stop * 1e9:.2f} ns, PDEN at input edge {ENABLE_CYCLE}, lane code {LANE_CODE}",
           flush=True)
     data = "power.txt"
 
-    # Start short of PDEN from the bias and pump's own operating point, so that the flip-flops take a state,
-    # and guess the operating point of the run from there: from nothing, source stepping found none with the
-    # pump's tracking reference
+    # Start bias and pump from their own operating point at the lock VCTRL, every other node from 0 V
     guess = blocks.pump_point(env["header"], env["netlist"], folder, ICP_BY_BAND[point["band"]], point["vctrl"])
-    enable = FIRST_EDGE + (ENABLE_CYCLE - 0.5) * period
-    spice.run(deck(env, point, copy, instances, enable - START_LEAD, "start.ic", guess, start=True), folder,
-              "power_start", minutes=RUN_MINUTES)
-    held = {"xdut.vctrl", "xdut.vctrlhi", "xdut.vctrlsr", "xdut.vreg"}
-    guess = node_voltages((folder / "start.ic").read_text(), held)
     spice.run(deck(env, point, copy, instances, stop, data, guess), folder, "power", minutes=RUN_MINUTES)
     wave = spice.read_wrdata(folder / data)
     if wave["time"][-1] < 0.999 * stop:

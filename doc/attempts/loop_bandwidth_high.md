@@ -6,10 +6,13 @@ The loop bench reads the bandwidth from the response to the late T/16 input step
 |---|---|---|---|---|---|---|
 | 0 | Sign-off circuit of CI 9c635b3 (pump codes 56, 68, 76 and 88 µA, ICP by band 2, 3, 3, 2) on the new reading | 125.0 / 109.0 MHz | 159.1 / 83.1 MHz | 135.4 / 80.4 MHz | 84.3 to 103.5, 63.8 to 99.9, 77.1 to 105.4 MHz (CI 9c635b3) | /tmp/w/a0 with the run without the step in /tmp/w/n0 (a copy of the bench with no step) |
 | 1 | Sink units of pt_cp and its replica on a tracking reference (nmos_sram, 2 fins, 6 kΩ on VCTRL, mirrored 10 to 9 into a copy of the VBN diode), ICP by band 2, 2, 1, 2 | 98.9 / 111.6 MHz | 94.7 / 79.4 MHz | 77.4 / 114.4 MHz | 80.7 to 90.1, 71.9 to 75.9, 67.8 to 92.1 MHz | /tmp/w/a1 (loop) and /tmp/w/m2 (model, with the detector offset taken at its own VCTRL) |
+| 2 | Attempt 1 with a floor under the tracking bias from VBP (three unit pmos_lvt fins in series, about a sixth of the bias at the lock points), the tracking mirror at 7 to 10, ICP 2 in every band | 104.1 / 99.5 MHz | 94.5 / 81.7 MHz | 80.2 / 100.6 MHz | 77.6 to 87.8, 67.3 to 73.6, 70.4 to 85.4 MHz | /tmp/w/a3 (loop) and /tmp/w/m3 (model) |
 
 Attempt 0 shows the miss at all three 2.4 GHz points. No pump code met both rates of band 0 at ss_cold or band 3 at ff_hot on it, because the bandwidth of one band was 1.9 and 1.7 times as large at 2.4 GHz as at 3.2 GHz. A code low enough for 2.4 GHz would have taken ss_cold at 3.2 GHz to about 60 MHz on transistors and under 60 MHz on the model, which read that point at 64 MHz.
 
-In attempt 1 the pump current falls with the lock point. At the lock points of the ICP 2 code it is 51.3 and 69.7 µA at ss_cold (2.4 and 3.2 GHz), 60.1 and 104.6 µA at ff_hot, and 84.3 and 85.5 µA at tt, where the two rates lock at the same VCTRL in bands 2 and 1 (pump deck, `signoff sim signoff/parade_tap.toml block_pump --corner CORNER`). Every point met the window, locked, and kept its static error under 1.3 ps. The sign-off figures are in the README's results table. The least margins are ff_hot at 3.2 GHz (5.6 MHz under 120 MHz) and ff_hot at 2.4 GHz (17.4 MHz over 60 MHz).
+In attempt 1 the pump current falls with the lock point. At the lock points of the ICP 2 code it is 51.3 and 69.7 µA at ss_cold (2.4 and 3.2 GHz), 60.1 and 104.6 µA at ff_hot, and 84.3 and 85.5 µA at tt, where the two rates lock at the same VCTRL in bands 2 and 1 (pump deck, `signoff sim signoff/parade_tap.toml block_pump --corner CORNER`). Every point met the window, locked, and kept its static error under 1.3 ps. Its least margins were ff_hot at 3.2 GHz (5.6 MHz under 120 MHz) and ff_hot at 2.4 GHz (17.4 MHz over 60 MHz). The model's logic bench then failed its dead_tail case: near VL the pump all but stopped, so after a stopped line LOCK came with the line still 6 % long.
+
+Attempt 2 keeps a floor under the tracking bias, which lets dead_tail pass, and trims the tracking so that every point lies at least 15 MHz inside the window; it is the design that the sign-off run judges. At the lock points of code 2 the pump gives 78.4 and 79.3 µA at tt, 50.6 and 65.2 µA at ss_cold and 61.1 and 96.4 µA at ff_hot (2.4 and 3.2 GHz). Its figures in the sign-off run are in the README's results table.
 
 ## Earlier attempts, read on the settling after PDEN
 

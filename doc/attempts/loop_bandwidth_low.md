@@ -1,6 +1,6 @@
 # Loop bandwidth below 60 MHz
 
-The loop bench fits the bandwidth to the settling after PDEN, from the point where the line is within 5 % of a period from lock. The specification's loop bandwidth low row asks for at least 60 MHz at every corner and both input frequencies, and the architecture aims at 66 MHz for margin. Every run below is a schematic run.
+These attempts were read on the settling after PDEN, from the point where the line is within 5 % of a period from lock. The loop bench now reads the bandwidth from the phase-step response after lock, and the attempts on that reading, which judge both bandwidth rows at once, are in doc/attempts/loop_bandwidth_high.md. The specification's loop bandwidth low row asks for at least 60 MHz at every corner and both input frequencies, and the architecture aims at 66 MHz for margin. Every run below is a schematic run.
 
 | Attempt | What changed | tt 3.2 GHz | ss_cold 3.2 GHz | ff_hot 3.2 GHz | Run |
 |---|---|---|---|---|---|

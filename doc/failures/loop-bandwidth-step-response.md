@@ -12,4 +12,4 @@ After the settling from the preset, D - T keeps drifting by 0.005 to 0.014 ps a 
 
 The loop bench repeats its transient without the input step, checks that the two runs agree to the last digit before the step, and fits the difference. Two cheaper readings were tried first and dropped: a baseline from the 16 periods before the step (a line and the CLKDIV pattern), which read 134 to 153 MHz where the subtracted run gave 109 to 125 MHz at tt, because the drift is not a line; and two branches restarted at the step from the node voltages of the run (wrnodev with .ic), whose restart moved D - T by 7 ps and read 88 against 109 MHz at tt and 3.2 GHz.
 
-The sink units of pt_cp and its replica now take their bias from a tracking reference, a degenerated nmos_sram device on VCTRL mirrored into a copy of the VBN diode, so the pump current falls with the lock point as the input rate falls within a band. Between the 3.2 and 2.4 GHz lock points the current falls to 0.74 at ss_cold and 0.57 at ff_hot, and the pump codes by band became 2, 2, 1 and 2. The first run of the tracking reference met the window at all six points (doc/attempts/loop_bandwidth_high.md). The model's phase detector offset had to be taken with the pump current at the detector deck's own VCTRL, because the cloop deck's slope at a lower VCTRL had put it at 18 ps at ss_cold, where three rate changes then never locked again in the model.
+The sink units of pt_cp and its replica now take their bias from a tracking reference, a degenerated nmos_sram device on VCTRL mirrored into a copy of the VBN diode, so the pump current falls with the lock point as the input rate falls within a band. A floor of about a sixth of the bias comes from VBP, because without it the pump all but stopped near VL and the model's logic bench saw LOCK with the line still 6 % long after a stopped line. Between the 3.2 and 2.4 GHz lock points the current falls to 0.78 at ss_cold and 0.63 at ff_hot, and code 2 serves every band (doc/attempts/loop_bandwidth_high.md). The model's phase detector offset had to be taken with the pump current at the detector deck's own VCTRL, because the cloop deck's slope at a lower VCTRL had put it at 18 ps at ss_cold, where three rate changes then never locked again in the model.
