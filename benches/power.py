@@ -2,6 +2,7 @@
 """Typical power of the analog blocks and the logic"""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -28,12 +29,12 @@ LANE_CODE = 0
 # PDEN rises half a period ahead of this input edge, once the line carries wavefronts
 ENABLE_CYCLE = 3
 
-# Cycles of CLKDIV that settle the loop after PDEN, and cycles averaged. The run starts under uic, because no
-# operating point of the whole of pt_dll was found with the pump's tracking reference (source stepping failed
-# with the lock point held), and the nodes that jump from 0 V kick C_loop by about 4 mV, which the loop removes
-# within the third cycle. The dividers then start in any phase, so the run holds one CLKDIV cycle more than the
-# settling and the window.
-SETTLE_CLKDIV = 3
+# Length of the start run with the input clock held low, short of PDEN
+START_TIME = 0.6e-9
+NODE_RE = re.compile(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$")
+
+# Cycles of CLKDIV that settle the loop after PDEN, and cycles averaged
+SETTLE_CLKDIV = 2
 WINDOW_CLKDIV = 2
 
 # A 4 ps step stopped the run at 1.2 ns with the timestep too small
@@ -101,7 +102,7 @@ def saved(instances):
             + [f"i(vs_{instance.lower()})" for instance in instances])
 
 
-def deck(env, point, copy, instances, stop, data, guess):
+def deck(env, point, copy, instances, stop, data, guess=None, start=False):
     vdd = float(env["vdd"])
     period = 1 / env["fin"]
     enable = FIRST_EDGE + (ENABLE_CYCLE - 0.5) * period
@@ -112,6 +113,7 @@ def deck(env, point, copy, instances, stop, data, guess):
     supplies = " ".join(f"vdd_{instance.lower()}" for instance in instances)
     ic = {"xdut.vctrl": point["vctrl"], "xdut.vctrlhi": point["vctrl"], "xdut.vctrlsr": point["vctrl"],
           "xdut.vreg": point["vreg"]}
+    ic |= {f"vdd_{instance.lower()}": vdd for instance in instances}
     items = [f"v({node})={value:.5f}" for node, value in ic.items()]
     vectors = saved(instances)
     lines = [
@@ -127,7 +129,8 @@ def deck(env, point, copy, instances, stop, data, guess):
         f"Vdd vdd 0 {vdd:g}",
         *(f"Vs_{instance.lower()} vdd vdd_{instance.lower()} 0" for instance in instances),
         "",
-        "* input clock through its source impedance, outside the IP",
+        "* input clock through its source impedance, outside the IP, held low in the start run",
+        f"Vsrc src 0 0" if start else
         f"Vsrc src 0 pulse(0 {vdd:g} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {period / 2 - EDGE:.6g} {period:.6g})",
         f"Rsrc src ckin {SOURCE_OHMS}",
         "",
@@ -137,10 +140,13 @@ def deck(env, point, copy, instances, stop, data, guess):
         f"Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}",
         f"+ hl0 hl1 hl2 railhi railsr raillo alive mon vdd 0 {supplies} pt_dll_power",
         "",
-        "* Start C_loop, the rail filters and VREG at the lock point, and bias and pump at their own operating",
-        "* point there",
+        "* Start C_loop, the rail filters and VREG at the lock point. Initial voltages across capacitors to VDD",
+        "* count from the supply nodes, so they are set too, on the blocks' own ports, because KLU refuses an",
+        "* .ic on a node that only voltage sources touch.",
         ".ic " + " ".join(items),
-        *start_lines(guess),
+        "",
+        "* Start every other node from the guess, under uic",
+        *start_lines(guess or {}),
         "",
         *(".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)),
         SOLVER,
@@ -149,7 +155,7 @@ def deck(env, point, copy, instances, stop, data, guess):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata {data} " + " ".join(vectors),
+        f"wrnodev {data}" if start else f"wrdata {data} " + " ".join(vectors),
         f"echo {spice.MARKER}",
         ".endc",
         ".end",
@@ -158,9 +164,25 @@ def deck(env, point, copy, instances, stop, data, guess):
 
 
 def start_lines(guess):
-    """.ic lines of the bias and pump nodes, six nodes a line."""
-    items = [f"v({node})={volts:.5f}" for node, volts in sorted(guess.items())]
+    """.ic lines of the nodes to start from, six nodes a line."""
+    items = [f"v({node})={volts:.6g}" for node, volts in sorted(guess.items())]
     return [".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6)]
+
+
+def node_voltages(text, skip=()):
+    """Node voltages inside pt_dll from a wrnodev file, keyed by node, less the nodes in skip.
+
+    Nodes outside pt_dll are set by the bench's sources, and KLU refuses an .ic on some of them.
+    """
+    try:
+        found = {node: float(volts) for node, volts in NODE_RE.findall(text)}
+    except ValueError as garbled:
+        raise spice.SimulationError(f"power: the start run wrote a garbled node voltage ({garbled})") from None
+    state = {node: volts for node, volts in found.items() if node.startswith("xdut.") and node not in skip
+             and "#" not in node}
+    if not state:
+        raise spice.SimulationError("power: the start run wrote no node voltages inside pt_dll")
+    return state
 
 
 def analog(env, point, folder):
@@ -168,14 +190,21 @@ def analog(env, point, folder):
     vdd = float(env["vdd"])
     period = 1 / env["fin"]
     copy, instances = power.split_supply((ROOT / "spice" / "pt_dll.sp").read_text(), "pt_dll", "pt_dll_power")
+    # One CLKDIV cycle more than the settling and the window, whatever phase the dividers start in
     stop = FIRST_EDGE + (8 * (SETTLE_CLKDIV + WINDOW_CLKDIV + 1) + 1) * period
     print(f"power: pt_dll for {stop * 1e9:.2f} ns, PDEN at input edge {ENABLE_CYCLE}, lane code {LANE_CODE}",
           flush=True)
     data = "power.txt"
 
-    # Start bias and pump from their own operating point at the lock VCTRL, every other node from 0 V
+    # Settle pt_dll from the bias and pump's own operating point with the input clock held low, so that every
+    # node comes to rest, and start the run from that state under uic. No operating point of the whole of pt_dll
+    # was found with the pump's tracking reference, not even from that state as a guess.
     guess = blocks.pump_point(env["header"], env["netlist"], folder, ICP_BY_BAND[point["band"]], point["vctrl"])
-    spice.run(deck(env, point, copy, instances, stop, data, guess), folder, "power", minutes=RUN_MINUTES)
+    spice.run(deck(env, point, copy, instances, START_TIME, "start.ic", guess, start=True), folder,
+              "power_start", minutes=RUN_MINUTES)
+    held = {"xdut.vctrl", "xdut.vctrlhi", "xdut.vctrlsr", "xdut.vreg"}
+    state = node_voltages((folder / "start.ic").read_text(), held)
+    spice.run(deck(env, point, copy, instances, stop, data, state), folder, "power", minutes=RUN_MINUTES)
     wave = spice.read_wrdata(folder / data)
     if wave["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"power: transient stopped at {wave['time'][-1]:.4g} s")

@@ -195,7 +195,7 @@ def test_a_line_without_feedback_is_not_in_lock():
 def synthetic_run(error=0.0, total=1e-3):
     """A run with CLKDIV, REF and FB, and a supply current split over the instances of pt_dll."""
     _, instances = power.split_supply((ROOT / "spice" / "pt_dll.sp").read_text(), "pt_dll", "pt_dll_power")
-    t = time_axis(15.4e-9, 0.5 * PS)
+    t = time_axis(12.9e-9, 0.5 * PS)
     ref, fb = restored(t, lambda rises: np.full_like(rises, error))
     wave = {"time": t, "v(xdut.ref)": ref, "v(xdut.fb)": fb, "v(clkdiv)": clock(t, 130 * PS, 8 * PERIOD, high=VDD),
             "v(xdut.vctrl)": np.full_like(t, 0.54), "v(xdut.vreg)": np.full_like(t, 0.32)}
@@ -328,10 +328,34 @@ def test_cell_count():
         power.read_cell_count("no count here\n")
 
 
-def test_start_lines_hold_the_bias_and_pump_nodes():
-    print("the bias and pump guess as .ic lines, six nodes a line")
+# Guess of the operating point from the start run
+
+NODES = """* Intermediate Transient Solution
+* Circuit: * parade-tap power at lock
+* Recorded at simulation time: 7.3e-10
+.ic v(vdd) = 0.7
+.ic v(xdut.vctrl) = 0.5389
+.ic v(xdut.xcp.vbnc) = 0.3312
+.ic v(xdut.xdiv.q1#internal) = 0.1
+"""
+
+
+def test_start_voltages_leave_out_the_held_and_internal_nodes():
+    print("a wrnodev file with a node outside pt_dll, a held node and an internal node")
+    found = bench.node_voltages(NODES, {"xdut.vctrl"})
+    assert found == {"xdut.xcp.vbnc": pytest.approx(0.3312)}
+
+
+@pytest.mark.parametrize("text", ["", "* nothing but comments\n", ".ic v(xdut.vreg) = garbled\n", ".ic v(vdd) = 0.7\n"])
+def test_start_run_without_voltages_fails(text):
+    print("a wrnodev file with no usable line")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.node_voltages(text)
+
+
+def test_start_lines_set_every_node():
+    print("a state as .ic lines, six nodes a line")
     guess = {f"xdut.n{k}": 0.1 * k for k in range(8)}
     lines = bench.start_lines(guess)
     assert [line.split()[0] for line in lines] == [".ic", ".ic"]
-    assert "v(xdut.n7)=0.70000" in lines[1]
-
+    assert "v(xdut.n7)=0.7" in lines[1]

@@ -12,7 +12,7 @@ The bench prints `total_mw`, `analog_mw`, `logic_mw` and `cpu_s`, and a `note:` 
 
 ## Analog power
 
-The bench first finds the lock point at the input frequency with `lockpoint.lock_point` (band, VCTRL and VREG), in its own run. It then simulates pt_dll with the loop closed under `uic`, with `.ic` on VCTRL, both rail filter nodes and VREG at the lock point, and on the nodes of pt_bias and pt_cp at their own operating point at that VCTRL. Every other node starts at 0 V, because no operating point of the whole of pt_dll was found with the pump's tracking reference, and the nodes that jump from 0 V kick C_loop by a few mV, which the loop removes before the window. No source holds a node inside pt_dll after time zero. The outputs of pt_ctrl are held by sources at their values in lock:
+The bench first finds the lock point at the input frequency with `lockpoint.lock_point` (band, VCTRL and VREG), in its own run. It then simulates pt_dll with the loop closed. No operating point of the whole of pt_dll was found with the pump's tracking reference, so a start run of 0.6 ns lets every node come to rest under `uic` with the input clock held low, from VCTRL, both rail filter nodes and VREG at the lock point and pt_bias and pt_cp at their own operating point there, and the run starts from that state under `uic`. No source holds a node inside pt_dll after time zero. The outputs of pt_ctrl are held by sources at their values in lock:
 
 | Input | Level |
 |---|---|
@@ -22,7 +22,7 @@ The bench first finds the lock point at the input frequency with `lockpoint.lock
 | PDEN | high from half a period before the third input edge |
 | EVEN, ODD, WEIGHT | lane code 0, the lane register's reset value (EVEN0 and ODD0 high, every WEIGHT low) |
 
-The input clock comes from a 100 Ω source with 20 ps edges. The run lasts six CLKDIV cycles and one input period (15.4 ns at 3.2 GHz) with a 2 ps maximum step, because the dividers start in any phase. At least three CLKDIV cycles let the loop settle, and the bench averages the supply current over the last two whole CLKDIV cycles, rising edge to rising edge. Over the same window every FB edge must lie within 4 ps of one period after its REF edge, and a straight line fitted to D - T may move by at most 1 ps.
+The input clock comes from a 100 Ω source with 20 ps edges. The run lasts five CLKDIV cycles and one input period (12.9 ns at 3.2 GHz) with a 2 ps maximum step, one CLKDIV cycle more than the settling and the window, because the dividers may start in any phase. At least two CLKDIV cycles let the loop settle, and the bench averages the supply current over the last two whole CLKDIV cycles, rising edge to rising edge. Over the same window every FB edge must lie within 4 ps of one period after its REF edge, and a straight line fitted to D - T may move by at most 1 ps.
 
 To split the current by block, the bench runs a copy of pt_dll in which each instance takes its supply through its own 0 V source. The copy is made from `spice/pt_dll.sp` on every run, so a block added there is split too, and an element other than an instance that touches VDD stops the bench. The shares must add up to the main supply's current within 0.01 %. The input clock source lies outside the IP and is not counted.
 
