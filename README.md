@@ -20,31 +20,31 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform, extracted with the platform's RC rules and timed on that extraction with the kit's slow and fast Liberty. No other figure comes from an extraction. Rows that are not met, and the findings of the studies below, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit 9c635b3 with an empty HOME (run "CI 9c635b3"), which ran `signoff run signoff/parade_tap.toml -j 3` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 9c635b3" --ci-log build/ci/run.log --readme README.md --datasheet doc/datasheet.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. Against CI 4e4d0cb the loop transient, the interp sweep and the tuning decks stop their Newton iterations at looser tolerances, the first warm run of each spacing seed runs at 3 ps, and the ripple bench's 3.2 GHz point at ss_cold and ff_hot no longer repeats the 2.4 GHz point's lock, which moved the loop's errors by at most 0.024 ps and its bandwidth by at most 1.4 %, inl_ps by at most 0.01 ps, the spacing figures by -0.14 to +0.18 ps, and the ripple figure at those two 3.2 GHz points to their own lock points' (doc/attempts/bench_cpu.md, "Cuts after the project's CI at 224 core-minutes"); every other figure is the same. The run printed 200 core-minutes, just over the limit (the CPU line counts whole seconds, and it came to more than 12,000), so `.ci/run` exited 1 on its CPU budget alone; the bench points that did not change took 0 to 29 % more CPU than in CI 4e4d0cb on the same machine (bench_cpu on the pending list).
+The figures are from `.ci/run` on a clean clone of commit 1bc415d with an empty HOME (run "CI 1bc415d"), which ran `signoff run signoff/parade_tap.toml -j 3` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 1bc415d" --ci-log build/ci/run.log --readme README.md --datasheet doc/datasheet.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The loop bench reads the bandwidth from the phase-step response after lock, less the same run without the step, and the pump's sink current follows VCTRL through a tracking reference in pt_cp (doc/attempts/loop_bandwidth_high.md); with its two transients the loop bench's eight points took 94.1 core-minutes, against 44.3 in CI 9c635b3 on a host where the other bench points took 155 core-minutes against 134.7 here. The run printed 230 core-minutes and 77 minutes of wall time, over the limit of 200, so `.ci/run` exited 1 on its CPU budget alone (bench_cpu on the pending list).
 
 <!-- results table: begin -->
-Figures of run CI 9c635b3, written by tools/results_table.py from that run's spec/values.csv. The run used 200 core-minutes of CPU and 68 minutes of wall time, as .ci/run printed.
+Figures of run CI 1bc415d, written by tools/results_table.py from that run's spec/values.csv. The run used 230 core-minutes of CPU and 77 minutes of wall time, as .ci/run printed.
 
 | Row | Limit | tt 2.4 GHz | tt 3.2 GHz | ss_cold 2.4 GHz | ss_cold 3.2 GHz | ff_hot 2.4 GHz | ff_hot 3.2 GHz | From |
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 | 1 |  |  |  |  | schematic |
 | lock_all | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| static_phase_error | at most 5 ps | 1.203 | 1.355 | 0.7076 | 0.7296 | 1.514 | 0.6447 | schematic |
-| phase_spacing_locked | at most 4 ps | 1.294 | 1.36 | 0.8841 | 0.6184 | 1.789 | 0.7975 | schematic |
-| loop_bandwidth_low | at least 60 MHz | 93.4 | 77.16 | 96.21 | 67.2 | 100.6 | 62.11 | schematic |
-| loop_bandwidth_high | at most 120 MHz | 93.4 | 77.16 | 96.21 | 67.2 | 100.6 | 62.11 | schematic |
-| static_phase_error_seeded | at most 5 ps | 9.868 | 9.749 | 13.74 | 18.31 | 9.793 | 9.374 | schematic |
-| model_agreement | at most 20 % | 134.8 | 134.4 | 129.3 | 127.7 | 136.1 | 147.4 | schematic |
-| ripple_jitter | at most 5 ps | 1.762 | 1.627 | 2.183 | 1.679 | 1.694 | 1.217 | schematic |
-| ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.762 | 1.627 | 2.183 | 1.679 | 1.694 | 1.217 | schematic |
+| static_phase_error | at most 5 ps | 0.2187 | 0.3753 | 0.5594 | 0.8602 | 0.4287 | 1.096 | schematic |
+| phase_spacing_locked | at most 4 ps | 0.6176 | 0.6865 | 0.8453 | 0.7321 | 0.9774 | 1.335 | schematic |
+| loop_bandwidth_low | at least 60 MHz | 104.1 | 99.48 | 94.47 | 81.7 | 80.23 | 100.6 | schematic |
+| loop_bandwidth_high | at most 120 MHz | 104.1 | 99.48 | 94.47 | 81.7 | 80.23 | 100.6 | schematic |
+| static_phase_error_seeded | at most 5 ps | 6.811 | 6.928 | 10.25 | 9.881 | 7.35 | 6.645 | schematic |
+| model_agreement | at most 20 % | 128.9 | 132.9 | 135.9 | 131.9 | 136.9 | 137.8 | schematic |
+| ripple_jitter | at most 5 ps | 1.765 | 1.63 | 2.187 | 1.682 | 1.697 | 1.219 | schematic |
+| ripple_jitter_stretch (stretch) | at most 2.5 ps | 1.765 | 1.63 | 2.187 | 1.682 | 1.697 | 1.219 | schematic |
 | interpolator_inl | at most 4 ps | 4.813 | 4.031 | 5.208 | 4.702 | 5.592 | 2.924 | schematic |
 | monitor_agreement | at most 2 codes | 1.366 | 2.094 | 1.96 | 2.168 | 1.819 | 2.68 | schematic |
 | monitor_agreement_stretch (stretch) | at most 1 codes | 1.366 | 2.094 | 1.96 | 2.168 | 1.819 | 2.68 | schematic |
-| phase_spacing | at most 4 ps | 9.699 | 8.167 | 13.46 | 13.16 | 12.17 | 9.951 | schematic |
+| phase_spacing | at most 4 ps | 10.31 | 7.978 | 12.37 | 10.02 | 13.58 | 8.379 | schematic |
 | spacing_samples | at least 20 | 20 | 20 | 20 | 20 | 20 | 20 | schematic |
 | divide_ratio_low | at least 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
 | divide_ratio_high | at most 8 | 8 | 8 | 8 | 8 | 8 | 8 | schematic |
-| power | at most 3 mW |  | 0.8492 |  |  |  |  | schematic |
+| power | at most 3 mW |  | 0.8572 |  |  |  |  | schematic |
 | divide_ratio_typical | at least 8 |  | 8 |  |  |  |  | schematic |
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
@@ -54,32 +54,32 @@ Figures of run CI 9c635b3, written by tools/results_table.py from that run's spe
 | band_overlap | at least 10 % | 17.78 | 34.87 | 6.28 | schematic |
 | lock_time | at most 2 us | 0.7433 | 0.5167 | 0.7433 | model fitted to the schematic |
 | harmonic_locks | at most 0 | 0 | 0 | 0 | model fitted to the schematic |
-| start_cases | at least 48 | 81 | 74 | 97 | model fitted to the schematic |
-| model_bandwidth_low | at least 60 MHz | 84.3 | 63.81 | 77.09 | model fitted to the schematic |
-| model_bandwidth_high | at most 120 MHz | 103.5 | 99.87 | 105.4 | model fitted to the schematic |
+| start_cases | at least 48 | 81 | 73 | 97 | model fitted to the schematic |
+| model_bandwidth_low | at least 60 MHz | 77.64 | 67.29 | 70.39 | model fitted to the schematic |
+| model_bandwidth_high | at most 120 MHz | 87.77 | 73.55 | 85.39 | model fitted to the schematic |
 | logic_bench | at most 0 | 0 |  |  | RTL with the model fitted to the schematic |
 | logic_cases | at least 6 | 20 |  |  | RTL with the model fitted to the schematic |
 | reset_unknowns | at most 0 | 0 |  |  | RTL |
-| setup_slack | at least 0 ns | 0.4443 |  |  | routed block, RC extraction, kit Liberty |
-| hold_slack | at least 0 ns | 0.0185 |  |  | routed block, RC extraction, kit Liberty |
+| setup_slack | at least 0 ns | 0.4451 |  |  | routed block, RC extraction, kit Liberty |
+| hold_slack | at least 0 ns | 0.0179 |  |  | routed block, RC extraction, kit Liberty |
 | route_violations | at most 0 | 0 |  |  | routed block, RC extraction, kit Liberty |
 | flow_derate | at least 5 | 5 |  |  | routed block, RC extraction, kit Liberty |
-| model_bandwidth_high_typical | at most 120 MHz | 103.5 |  |  | model fitted to the schematic |
-| startup_recovery | at most 80 ns | 0.3633 | 0.1227 | 0.4935 | schematic |
-| startup_preset | at most 20 ns | 5.575 | 7.697 | 3.745 | schematic |
+| model_bandwidth_high_typical | at most 120 MHz | 87.77 |  |  | model fitted to the schematic |
+| startup_recovery | at most 80 ns | 0.3633 | 0.1727 | 6.994 | schematic |
+| startup_preset | at most 20 ns | 5.543 | 7.285 | 3.787 | schematic |
 
 | Row | Limit | Point | Figure | From |
 |---|---|---|---|---|
-| lock_crossed_fast | at least 1 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | 0 | schematic |
-| lock_crossed_slow | at least 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 0 | schematic |
-| loop_bandwidth_crossed_slow | at least 60 MHz | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 26.1 | schematic |
-| model_bandwidth_hot_slow | at least 60 MHz | ss_cold temp=125 | 24.57 | model fitted to the schematic |
-| model_bandwidth_cold_fast | at most 120 MHz | ff_hot temp=-40 | 251.4 | model fitted to the schematic |
+| lock_crossed_fast | at least 1 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | 1 | schematic |
+| lock_crossed_slow | at least 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | 1 | schematic |
+| loop_bandwidth_crossed_fast | at most 120 MHz | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | 203.9 | schematic |
+| model_bandwidth_hot_slow | at least 60 MHz | ss_cold temp=125 | 30 | model fitted to the schematic |
+| model_bandwidth_cold_fast | at most 120 MHz | ff_hot temp=-40 | 217.1 | model fitted to the schematic |
 
-Rows with no figure in this run: loop_bandwidth_crossed_fast, lock_time_cold_fast.
+Rows with no figure in this run: loop_bandwidth_crossed_slow, lock_time_cold_fast.
 <!-- results table: end -->
 
-The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing, which the spacing bench prints as spacing.static_error_ps (9 to 18 ps over its 20 seeds, doc/attempts/phase_spacing.md). The loop does not lock with both passive spreads against the corner's own pairing, because the pump current follows V_GS/R while the loop capacitor follows cspread, so the loop gain goes as 1/(R C). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
+The spacing error comes from the line's own mismatch and the static error that the pump's offsets leave on the wrap spacing, which the spacing bench prints as spacing.static_error_ps (6.6 to 10.3 ps over its 20 seeds, doc/attempts/phase_spacing.md). The loop locks with both passive spreads against the corner's own pairing, but its bandwidth leaves the window there (204 MHz at ss_cold with both spreads at 0.8, and a response too slow to fall to 5 % of its peak within the run at ff_hot with both at 1.2), because the pump's tracking bias runs through a resistor while the loop capacitor follows cspread, so the loop gain goes as 1/(R C). The tuning bench measures a band that passes no edge on the 2.4 GHz clock on a slower clock with VREG held at its 2.4 GHz value, and judges the overlap over the windows that the band search accepts, so ff_hot misses at 6.3 % (doc/attempts/band_overlap.md). The monitor misses at 3.2 GHz by the monitor sampler's own clock-to-decision delay (doc/failures/monitor-sampler-aperture.md), and the interpolator's odd mux lags its even mux on the transistor taps (doc/attempts/interpolator_inl.md).
 
 The planted faults are a search that restarts in the same band after a loss of lock (caught by the logic bench), C_loop written a decade small (model.bw_max_mhz past 1 GHz), the divider's third stage clocked from the first stage's output (divider.ratio of 4), and the flow's fast corner given the slow Liberty, so that hold is never repaired at the fast corner (flow.hold_slack_ns below zero).
 

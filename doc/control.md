@@ -131,11 +131,11 @@ The table below gives the band that the search accepts, with the settled lock VC
 | 3.1 GHz | 1, 0.524 V, 0.314 V | 0, 0.555 V, 0.323 V | 3, 0.476 V, 0.295 V |
 | 3.2 GHz | 1, 0.531 V, 0.318 V | 0, 0.561 V, 0.326 V | 3, 0.484 V, 0.301 V |
 
-Note that at tt the lock points of band 1 above 3.0 GHz and of band 2 at 2.4 GHz lie within the comparator offset of VREFSR, so a built part can take the neighbouring band there. Bands 1 and 2 share an ICP code for this reason.
+Note that at tt the lock points of band 1 above 3.0 GHz and of band 2 at 2.4 GHz lie within the comparator offset of VREFSR, so a built part can take the neighbouring band there. Every band has the same ICP code, so that choice does not change the pump code.
 
 ## Pump current
 
-ICP takes icp_by_band for the band in use (2, 3, 3 and 2 for bands 0 to 3). The codes give 56, 68, 76 and 88 µA at tt, about 0.89 times that at ss_cold and 1.09 times at ff_hot. Because every corner locks in its own bands over the input range (ss_cold in band 0, tt in bands 1 and 2, ff_hot in band 3), the table sets the bandwidth of each corner separately. The model's bandwidth over 2.4 to 3.2 GHz was 85.9 to 105.5 MHz at tt, 67.1 to 103.3 MHz at ss_cold and 83.8 to 107.9 MHz at ff_hot on the first-cut line, inside 60 to 120 MHz with 10 % margin. On the line sized for matching it is 84.5 to 103.7 MHz at tt, 64.2 to 100.2 MHz at ss_cold and 77.4 to 105.6 MHz at ff_hot (model bench, CI run of 17adbac), so ss_cold has lost its margin. You can override ICP and BAND through their registers. The band override only drives the output, so the sequencer keeps its own band and carries on with it when you release the override.
+ICP takes icp_by_band for the band in use, code 2 in every band. The pump's sink units follow a tracking reference on VCTRL in pt_cp, on a floor from VBP, so the current of a code rises with the lock point: at code 2 it is 78 and 79 µA at the tt lock points of 2.4 and 3.2 GHz, 51 and 65 µA at ss_cold and 61 and 96 µA at ff_hot (pump deck). Because S at the lock point falls as the lock point rises through a band, the loop bandwidth of one band moves far less over the input range than with a fixed current, and every corner stays inside 60 to 120 MHz on one code (the model's figures and the transistor loop's are in the README's results table). The codes 0 to 3 give 14, 17, 19 and 22 units of the tracking bias, so ICP remains a trim of about 1.15 times a step. You can override ICP and BAND through their registers. The band override only drives the output, so the sequencer keeps its own band and carries on with it when you release the override.
 
 ## Monitor sweep
 

@@ -71,7 +71,7 @@ The registers sit on a plain synchronous interface clocked by CLKDIV. doc/regist
 Every row of the specification and of the project's own configuration is listed below with its worst figure over the corners and input frequencies at which it is judged. The figures at each point are in the README's results table, and signoff/pending gives the reason for each row that is missed.
 
 <!-- rows: begin -->
-Worst figure of every row in run CI 9c635b3, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
+Worst figure of every row in run CI 1bc415d, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
 
 | Row | What it holds | Limit | Worst | At | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
@@ -80,45 +80,45 @@ Worst figure of every row in run CI 9c635b3, written by tools/results_table.py f
 | band_overlap | least overlap of adjacent bands, as a share of the control range | at least 10 % | 6.28 | ff_hot | -37.2 % | missed | schematic |
 | lock_typical | closed loop on transistors reaches and holds lock, typical corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
 | lock_all | closed loop on transistors reaches and holds lock, every corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
-| static_phase_error | static phase error after lock, untrimmed (transistors, loop run) | at most 5 ps | 1.514 | ff_hot fin_ghz=2.4 | +69.7 % | met | schematic |
-| phase_spacing_locked | adjacent-phase spacing error in the locked loop, all eight spacings including P7 to the next P0 | at most 4 ps | 1.789 | ff_hot fin_ghz=2.4 | +55.3 % | met | schematic |
-| loop_bandwidth_low | loop bandwidth from the transistor phase-step response | at least 60 MHz | 62.11 | ff_hot fin_ghz=3.2 | +3.5 % | met | schematic |
-| loop_bandwidth_high | loop bandwidth from the transistor phase-step response | at most 120 MHz | 100.6 | ff_hot fin_ghz=2.4 | +16.2 % | met | schematic |
-| lock_crossed_fast | closed loop on transistors locks with the passive spreads crossed, fast side | at least 1 | 0 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | -100.0 % | missed | schematic |
-| lock_crossed_slow | closed loop on transistors locks with the passive spreads crossed, slow side | at least 1 | 0 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | -100.0 % | missed | schematic |
-| loop_bandwidth_crossed_fast | loop bandwidth with the passive spreads crossed, fast side | at most 120 MHz |  |  |  | no figure |  |
-| loop_bandwidth_crossed_slow | loop bandwidth with the passive spreads crossed, slow side | at least 60 MHz | 26.1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | -56.5 % | missed | schematic |
-| static_phase_error_seeded | static phase error after lock, untrimmed, worst magnitude over the fixed-seed mismatch run | at most 5 ps | 18.31 | ss_cold fin_ghz=3.2 | -266.2 % | missed | schematic |
-| model_agreement | model against transistors on the response to a phase step | at most 20 % | 147.4 | ff_hot fin_ghz=3.2 | -637.0 % | missed | schematic |
+| static_phase_error | static phase error after lock, untrimmed (transistors, loop run) | at most 5 ps | 1.096 | ff_hot fin_ghz=3.2 | +78.1 % | met | schematic |
+| phase_spacing_locked | adjacent-phase spacing error in the locked loop, all eight spacings including P7 to the next P0 | at most 4 ps | 1.335 | ff_hot fin_ghz=3.2 | +66.6 % | met | schematic |
+| loop_bandwidth_low | loop bandwidth from the transistor phase-step response | at least 60 MHz | 80.23 | ff_hot fin_ghz=2.4 | +33.7 % | met | schematic |
+| loop_bandwidth_high | loop bandwidth from the transistor phase-step response | at most 120 MHz | 104.1 | tt fin_ghz=2.4 | +13.3 % | met | schematic |
+| lock_crossed_fast | closed loop on transistors locks with the passive spreads crossed, fast side | at least 1 | 1 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | +0.0 % | met | schematic |
+| lock_crossed_slow | closed loop on transistors locks with the passive spreads crossed, slow side | at least 1 | 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | +0.0 % | met | schematic |
+| loop_bandwidth_crossed_fast | loop bandwidth with the passive spreads crossed, fast side | at most 120 MHz | 203.9 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | -69.9 % | missed | schematic |
+| loop_bandwidth_crossed_slow | loop bandwidth with the passive spreads crossed, slow side | at least 60 MHz |  |  |  | no figure |  |
+| static_phase_error_seeded | static phase error after lock, untrimmed, worst magnitude over the fixed-seed mismatch run | at most 5 ps | 10.25 | ss_cold fin_ghz=2.4 | -105.0 % | missed | schematic |
+| model_agreement | model against transistors on the response to a phase step | at most 20 % | 137.8 | ff_hot fin_ghz=3.2 | -589.0 % | missed | schematic |
 | lock_time | lock from reset, band search included, worst start case (model) | at most 2 us | 0.7433 | tt | +62.8 % | met | model fitted to the schematic |
 | harmonic_locks | start cases that settle on a harmonic (model) | at most 0 | 0 | tt | +0 | met | model fitted to the schematic |
-| start_cases | start cases run by the model: every band code, control preset and input frequency | at least 48 | 74 | ss_cold | +54.2 % | met | model fitted to the schematic |
-| model_bandwidth_low | least loop bandwidth over the input range (model) | at least 60 MHz | 63.81 | ss_cold | +6.4 % | met | model fitted to the schematic |
-| model_bandwidth_high | greatest loop bandwidth over the input range (model) | at most 120 MHz | 105.4 | ff_hot | +12.2 % | met | model fitted to the schematic |
-| model_bandwidth_hot_slow | least loop bandwidth over the input range at ss and 125 C (model) | at least 60 MHz | 24.57 | ss_cold temp=125 | -59.1 % | missed | model fitted to the schematic |
-| model_bandwidth_cold_fast | greatest loop bandwidth over the input range at ff and -40 C (model) | at most 120 MHz | 251.4 | ff_hot temp=-40 | -109.5 % | missed | model fitted to the schematic |
+| start_cases | start cases run by the model: every band code, control preset and input frequency | at least 48 | 73 | ss_cold | +52.1 % | met | model fitted to the schematic |
+| model_bandwidth_low | least loop bandwidth over the input range (model) | at least 60 MHz | 67.29 | ss_cold | +12.2 % | met | model fitted to the schematic |
+| model_bandwidth_high | greatest loop bandwidth over the input range (model) | at most 120 MHz | 87.77 | tt | +26.9 % | met | model fitted to the schematic |
+| model_bandwidth_hot_slow | least loop bandwidth over the input range at ss and 125 C (model) | at least 60 MHz | 30 | ss_cold temp=125 | -50.0 % | missed | model fitted to the schematic |
+| model_bandwidth_cold_fast | greatest loop bandwidth over the input range at ff and -40 C (model) | at most 120 MHz | 217.1 | ff_hot temp=-40 | -80.9 % | missed | model fitted to the schematic |
 | lock_time_cold_fast | lock from reset, band search included, worst start case at ff and -40 C (model) | at most 2 us |  |  |  | no figure |  |
-| ripple_jitter | peak-to-peak jitter added at the 360 degree tap by 20 mV peak to peak of 100 MHz ripple on VDD, control held | at most 5 ps | 2.183 | ss_cold fin_ghz=2.4 | +56.3 % | met | schematic |
-| ripple_jitter_stretch | ripple jitter, stretch goal | at most 2.5 ps | 2.183 | ss_cold fin_ghz=2.4 | +12.7 % | stretch aim met | schematic |
+| ripple_jitter | peak-to-peak jitter added at the 360 degree tap by 20 mV peak to peak of 100 MHz ripple on VDD, control held | at most 5 ps | 2.187 | ss_cold fin_ghz=2.4 | +56.3 % | met | schematic |
+| ripple_jitter_stretch | ripple jitter, stretch goal | at most 2.5 ps | 2.187 | ss_cold fin_ghz=2.4 | +12.5 % | stretch aim met | schematic |
 | interpolator_inl | interpolator INL over all 128 codes (transistors) | at most 4 ps | 5.592 | ff_hot fin_ghz=2.4 | -39.8 % | missed | schematic |
 | monitor_agreement | monitor crossing code against the crossing read from the waveforms | at most 2 codes | 2.68 | ff_hot fin_ghz=3.2 | -34.0 % | missed | schematic |
 | monitor_agreement_stretch | monitor agreement, stretch goal | at most 1 codes | 2.68 | ff_hot fin_ghz=3.2 | -168.0 % | stretch aim not met | schematic |
-| phase_spacing | adjacent-phase spacing error, untrimmed, worst over the fixed-seed mismatch run | at most 4 ps | 13.46 | ss_cold fin_ghz=2.4 | -236.5 % | missed | schematic |
+| phase_spacing | adjacent-phase spacing error, untrimmed, worst over the fixed-seed mismatch run | at most 4 ps | 13.58 | ff_hot fin_ghz=2.4 | -239.5 % | missed | schematic |
 | spacing_samples | mismatch samples in the spacing run (20 mV / sqrt(fins) threshold offset) | at least 20 | 20 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
 | divide_ratio_low | TSPC divider output period in input periods | at least 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
 | divide_ratio_high | TSPC divider output period in input periods | at most 8 | 8 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
-| power | typical power, analog blocks on transistors and logic from synthesis | at most 3 mW | 0.8492 | tt fin_ghz=3.2 | +71.7 % | met | schematic |
+| power | typical power, analog blocks on transistors and logic from synthesis | at most 3 mW | 0.8572 | tt fin_ghz=3.2 | +71.4 % | met | schematic |
 | logic_bench | failed checks in the self-checking logic bench around the model | at most 0 | 0 | tt | +0 | met | RTL with the model fitted to the schematic |
 | logic_cases | cases run by the logic bench, one where calibration can't succeed among them | at least 6 | 20 | tt | +233.3 % | met | RTL with the model fitted to the schematic |
 | reset_unknowns | outputs unknown after reset in Icarus | at most 0 | 0 | tt | +0 | met | RTL |
-| setup_slack | worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.4443 | tt | +0.4443 | met | routed block, RC extraction, kit Liberty |
-| hold_slack | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0185 | tt | +0.0185 | met | routed block, RC extraction, kit Liberty |
+| setup_slack | worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.4451 | tt | +0.4451 | met | routed block, RC extraction, kit Liberty |
+| hold_slack | worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 ns | 0.0179 | tt | +0.0179 | met | routed block, RC extraction, kit Liberty |
 | route_violations | routing violations of the logic | at most 0 | 0 | tt | +0 | met | routed block, RC extraction, kit Liberty |
 | flow_derate | on-chip derate applied in the flow's timing | at least 5 | 5 | tt | +0.0 % | met | routed block, RC extraction, kit Liberty |
-| model_bandwidth_high_typical | greatest loop bandwidth over the input range at tt (model) | at most 120 MHz | 103.5 | tt | +13.8 % | met | model fitted to the schematic |
+| model_bandwidth_high_typical | greatest loop bandwidth over the input range at tt (model) | at most 120 MHz | 87.77 | tt | +26.9 % | met | model fitted to the schematic |
 | divide_ratio_typical | TSPC divider output period in input periods at tt and 3.2 GHz | at least 8 | 8 | tt fin_ghz=3.2 | +0.0 % | met | schematic |
-| startup_recovery | time from the PRESET release until VBN, the replica error and the idle node are back within 1, 2 and 5 mV of their levels 100 ns later (start-up deck) | at most 80 ns | 0.4935 | ff_hot | +99.4 % | met | schematic |
-| startup_preset | time from VCTRL crossing 0.30 V on a band step's preset until it stays within 10 mV of its final level (start-up deck) | at most 20 ns | 7.697 | ss_cold | +61.5 % | met | schematic |
+| startup_recovery | time from the PRESET release until VBN, the replica error and the idle node are back within 1, 2 and 5 mV of their levels 100 ns later (start-up deck) | at most 80 ns | 6.994 | ff_hot | +91.3 % | met | schematic |
+| startup_preset | time from VCTRL crossing 0.30 V on a band step's preset until it stays within 10 mV of its final level (start-up deck) | at most 20 ns | 7.285 | ss_cold | +63.6 % | met | schematic |
 <!-- rows: end -->
 
 ## Block figures
@@ -126,22 +126,22 @@ Worst figure of every row in run CI 9c635b3, written by tools/results_table.py f
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
 <!-- block figures: begin -->
-Fitted by the model bench in run CI 9c635b3, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
+Fitted by the model bench in run CI 1bc415d, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pt_bias and pt_cp | settled from the supply ramp (ns) | 29.1 | 42.7 | 18.1 |
-| pt_cp | I_up and I_dn for ICP = 0 to 3 at VCTRL 0.52 V (µA) | 55.7/56.0, 67.6/67.7, 75.6/75.5, 87.5/87.1 | 49.7/49.9, 60.3/60.4, 67.4/67.3, 78.0/77.6 | 61.2/60.9, 74.1/73.7, 82.6/82.2, 95.5/94.8 |
-| pt_cp | C_loop seen by the pump (pF) | 1.012 | 1.210 | 0.814 |
-| pt_cp | largest idle current into VCTRL (nA) | +0.19 | -0.03 | +22.11 |
+| pt_bias and pt_cp | settled from the supply ramp (ns) | 28.6 | 41.6 | 24.3 |
+| pt_cp | I_up and I_dn for ICP = 0 to 3 at VCTRL 0.52 V (µA) | 51.7/51.9, 62.7/62.8, 70.1/70.0, 81.2/80.8 | 33.2/33.4, 40.4/40.4, 45.1/45.1, 52.2/52.1 | 79.6/79.4, 96.4/96.0, 107.6/107.0, 124.4/123.4 |
+| pt_cp | C_loop seen by the pump (pF) | 1.049 | 1.240 | 0.856 |
+| pt_cp | largest idle current into VCTRL (nA) | +0.37 | -0.03 | +52.89 |
 | pt_cp | VCTRL preset level (V) | 0.634 | 0.603 | 0.666 |
 | pt_cp | preset time constant from 0 V and from VDD (ns) | 1.67, 1.57 | 2.40, 2.23 | 1.09, 1.04 |
-| pt_pfd with pt_cp | zero-charge offset (ps) | -1.46 | -3.10 | -0.19 |
-| pt_pfd with pt_cp | INC and DEC overlap, blind time (ps) | 24.7, 46.6 | 27.3, 51.0 | 23.2, 44.1 |
+| pt_pfd with pt_cp | zero-charge offset (ps) | +0.06 | +2.21 | -1.22 |
+| pt_pfd with pt_cp | INC and DEC overlap, blind time (ps) | 24.6, 46.6 | 27.3, 51.0 | 23.3, 44.1 |
 | pt_reg | regulator pole (MHz) | 961 | 867 | 1114 |
 | pt_ladder | VREFLO, VREFSR, VREFHI (V) | 0.230, 0.513, 0.660 | 0.218, 0.488, 0.627 | 0.241, 0.539, 0.693 |
-| pt_inbuf and lead-in | input clock edge to P0 (ps) | 147.8 | 122.4 | 143.0 |
-| pt_restore and pt_sampler | P0 edge to the P2 sampler decision (ps) | 38.1 | 39.5 | 48.2 |
+| pt_inbuf and lead-in | input clock edge to P0 (ps) | 147.8 | 122.4 | 142.9 |
+| pt_restore and pt_sampler | P0 edge to the P2 sampler decision (ps) | 38.1 | 39.4 | 48.2 |
 | pt_interp | P0 edge to CKOUT at code 0 (ps) | 102.2 | 122.6 | 89.3 |
 <!-- block figures: end -->
 
@@ -177,7 +177,7 @@ The loop bench fits the model from the block decks at its corner, chooses the ba
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 
-The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 2ecae46 (schematic). The dip in D - T is the T/16 input phase step as the PFD sees it.
+The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 1bc415d (schematic), the run with the step. The dip in D - T is the T/16 input phase step as the PFD sees it.
 
 ## Power
 

@@ -526,3 +526,33 @@ A `.ci/run` of 9c635b3, with the cuts above, on a clean clone with an empty HOME
 ### Tried after CI 9c635b3, not yet in a sign-off run
 
 The fit's line and settle decks (benches/blocks/line.sp and settle.sp) at reltol 1e-2, vntol 0.1 mV and abstol 1 nA, on a copy of 9c635b3 in /tmp/pt27/fl, moved the model's bandwidths by at most 0.03 MHz (bw_min_mhz 84.3, 84.29 at tt; 77.09, 77.11 at ff_hot; bw_max_mhz 99.87, 99.9 at ss_cold) with the same start cases, harmonic locks and lock times at tt, ss_cold and ff_hot, and the loop's figures at tt 2.4 and 3.2 GHz, ss_cold 2.4 and 3.2 GHz and ff_hot 3.2 GHz by at most 0.0001 ps and 0.01 MHz, with the same band and lock VCTRL. The model's line deck at tt took 17,375 Newton iterations against 19,843 (-12.4 %) on the same 5,206 time points. The line deck runs in 16 fits a sign-off run (eight loop points, five model points and the model's fault, the logic bench and its fault), about 16 core-minutes, so the cut is worth about 2 core-minutes; it is not in the product until a sign-off run carries it and the README's figures come from that run.
+
+## Loop bandwidth on the phase-step response
+
+The loop bench now runs its transient twice, with and without the input step, because the response after lock is read against the same run without the step (doc/attempts/loop_bandwidth_high.md). The two runs agree to the last digit before the step, so the cost is a second run of the whole pre-step part: 52 to 79 cycles of settling and lock window at the six corner points, and 19 to 32 periods after the step in each run, against 8 before. Cheaper readings were tried and dropped because they read 10 to 30 % off the subtracted run at the six points: the periods before the step as a baseline (a line and the CLKDIV pattern), the static error alone, bias and pump started at the lock point to shrink the drift, and two branches restarted at the step from wrnodev. The fit's line and settle decks now run at the loop transient's Newton tolerances ("Tried after CI 9c635b3" above), and the power bench runs one CLKDIV cycle more from a start run at rest (doc/failures/power-operating-point-tracking-pump.md).
+
+### CI 1bc415d (230 core-minutes in all)
+
+A `.ci/run` of 1bc415d on a clean clone with an empty HOME ("CI 1bc415d") gave SIGNOFF OPEN with all four faults caught and 1069 tests passed, and printed 230 core-minutes and 77 minutes of wall time, three benches at once on eight cores, so `.ci/run` exited 1 on its CPU budget alone. Other runs of this session shared the machine for parts of it: a model bench and its fault at tt for about 5 minutes while the first loop points ran, and five loop points for about 8 minutes while the crossed loop points ran. The loop bench took 94.1 core-minutes against 44.3 in CI 9c635b3. The other bench points took 134.7 against 154.9 there, so this host ran about 13 % faster than that of CI 9c635b3, and the same work without the second loop transient (about 42 core-minutes of the loop's 94.1) would have printed about 188.
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 22, ff_hot_fin_ghz_3.2 22, ss_cold_fin_ghz_2.4 59, ss_cold_fin_ghz_3.2 49, tt_fin_ghz_2.4 23, tt_fin_ghz_3.2 17 | 3.2 |
+| flow | 1 | tt 349 | 5.8 |
+| interp | 6 | ff_hot_fin_ghz_2.4 290, ff_hot_fin_ghz_3.2 261, ss_cold_fin_ghz_2.4 300, ss_cold_fin_ghz_3.2 254, tt_fin_ghz_2.4 300, tt_fin_ghz_3.2 235 | 27.3 |
+| logic | 1 | tt 103 | 1.7 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 811, ff_hot_fin_ghz_2.4 769, ff_hot_fin_ghz_3.2 650, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 572, ss_cold_fin_ghz_2.4 751, ss_cold_fin_ghz_3.2 720, tt_fin_ghz_2.4 705, tt_fin_ghz_3.2 667 | 94.1 |
+| model | 5 | ff_hot 103, ff_hot_temp_-40 184, ss_cold 79, ss_cold_temp_125 92, tt 96 | 9.2 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 135, ff_hot_fin_ghz_3.2 125, ss_cold_fin_ghz_2.4 133, ss_cold_fin_ghz_3.2 121, tt_fin_ghz_2.4 111, tt_fin_ghz_3.2 107 | 12.2 |
+| power | 1 | tt_fin_ghz_3.2 224 | 3.7 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 137, ff_hot_fin_ghz_3.2 183, ss_cold_fin_ghz_2.4 143, ss_cold_fin_ghz_3.2 161, tt_fin_ghz_2.4 163, tt_fin_ghz_3.2 284 | 17.9 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 432, ff_hot_fin_ghz_3.2 342, ss_cold_fin_ghz_2.4 409, ss_cold_fin_ghz_3.2 339, tt_fin_ghz_2.4 414, tt_fin_ghz_3.2 276 | 36.9 |
+| tuning | 3 | ff_hot 164, ss_cold 194, tt 168 | 8.8 |
+| model (cloop_decade_small) | 1 | tt 101 | 1.7 |
+| divider (div8_third_stage_clock) | 1 | tt_fin_ghz_3.2 21 | 0.4 |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 271 | 4.5 |
+| logic (logic_search_same_band) | 1 | tt 88 | 1.5 |
+| all that print their CPU | 53 | | 228.8 |
+
+What remains: the exact subtraction needs the pre-step part of every loop point twice, about 45 core-minutes at this host's speed. A controlling process that stops libngspice at the step (`stop when`), forks, and resumes each copy with and without the step would run the pre-step part once and keep the subtraction exact; it was not tried.
