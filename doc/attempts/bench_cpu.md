@@ -555,4 +555,4 @@ A `.ci/run` of 1bc415d on a clean clone with an empty HOME ("CI 1bc415d") gave S
 | logic (logic_search_same_band) | 1 | tt 88 | 1.5 |
 | all that print their CPU | 53 | | 228.8 |
 
-What remains: the exact subtraction needs the pre-step part of every loop point twice, about 45 core-minutes at this host's speed. A controlling process that stops libngspice at the step (`stop when`), forks, and resumes each copy with and without the step would run the pre-step part once and keep the subtraction exact; it was not tried.
+What remains: the exact subtraction needs the pre-step part of every loop point twice, about 45 core-minutes at this host's speed. A controlling process that stops libngspice at the step (`stop when`), forks, and resumes each copy with and without the step would run the pre-step part once and keep the subtraction exact. It was tried on a three-inverter chain with a PWL input only (ctypes on /usr/local/lib/libngspice.so, the step put in by `alter @vsrc[pwl] = [...]` in the forked copy after `delete all`, scripts in /tmp/w/fork): both copies ran and wrote their waveforms, but the copy that kept its source took three time points more than an uninterrupted run after `resume`, and the altered copy differed from a run of the same source from time zero by up to 13 mV on an edge. The two copies still share every point before the step, so the subtraction stays exact, but the loop figures would move from those of two separate runs. It is not in the bench, because no sign-off run has carried it.
