@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "python"), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
-from parade_tap import blocks, measure, spice  # noqa: E402
+from parade_tap import blocks, branch, measure, spice  # noqa: E402
 import tuning  # noqa: E402
 from model.figures import agreement_pct, model_bandwidth, peak_bandwidth, step_response  # noqa: E402
 from model.loop import BandLine, follower_shift  # noqa: E402
@@ -120,14 +120,18 @@ def bias_point(env, band, icp, vctrl0):
     return blocks.pump_point(env["header"], env["netlist"], env["folder"], icp, vctrl0)
 
 
-def clock_source(period, cycles, step_cycle, step, vdd):
-    """PWL of the input clock with real edges and a phase step at one cycle."""
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles):
+def clock_points(period, cycles, step_cycle, step, vdd, first=0):
+    """Corners of the input clock with real edges and a phase step at one cycle, from the start of cycle first on."""
+    points = [(first * period, 0.0)]
+    for cycle in range(first, cycles):
         shift = step if cycle >= step_cycle else 0.0
         rise = cycle * period + shift + period / 4
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return points
+
+
+def clock_source(points):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
@@ -148,7 +152,7 @@ def saved_vectors():
     return taps + lines + flags + inner
 
 
-def deck(env, band, icp, vctrl0, period, cycles, step_cycle, start, step=STEP_SHARE, name="loop"):
+def deck(env, band, icp, vctrl0, period, cycles, step_cycle, start):
     ph = " ".join(f"ph{k}" for k in range(8))
     nh = " ".join(f"nh{k}" for k in range(8))
     lane = " ".join([*(f"even{k}" for k in range(4)), *(f"odd{k}" for k in range(4)), *(f"weight{k}" for k in range(16))])
@@ -164,8 +168,11 @@ def deck(env, band, icp, vctrl0, period, cycles, step_cycle, start, step=STEP_SH
 * supply
 Vdd vdd 0 {{vdd}}
 
-* input clock through its source impedance
-Vsrc src 0 PWL({clock_source(period, cycles, step_cycle, step * period, env['vdd'])})
+* input clock through its source impedance, without the phase step until SEL is raised
+Vheld held 0 PWL({clock_source(clock_points(period, cycles, step_cycle, 0.0, env['vdd']))})
+Vstepped stepped 0 PWL({clock_source(clock_points(period, cycles, step_cycle, STEP_SHARE * period, env['vdd']))})
+Vsel sel 0 0
+Bsrc src 0 V = V(held) + V(sel) * (V(stepped) - V(held))
 Rsrc src ckin {SOURCE_OHMS}
 
 * logic outputs held at their codes
@@ -184,16 +191,19 @@ Xdut ckin {ph} {nh} ckout clkdiv ckloss b0 b1 icp0 icp1 preset pden {lane}
 .save {vectors}
 {SOLVER}
 .tran {MAX_STEP:.0e} {cycles * period:.4e} 0 {MAX_STEP:.0e} uic
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {env['folder'] / (name + '.dat')} {vectors}
-echo RUN_COMPLETE
-.endc
 .end
 """
+
+
+def branches():
+    """The run without the phase step, which goes on as it is, and the run that takes its clock from then on.
+
+    Both clocks run in the deck from the start, so that both set their breakpoints in both runs. Altering the PWL
+    in place would not do, because a PWL source sets its next breakpoint only on reaching a corner, and alter leaves
+    a source flat after a vector of more than about 60 corners.
+    """
+    return [branch.Branch("loop_nostep", [], "loop_nostep.dat"),
+            branch.Branch("loop", ["alter @vsel[dc] = 1"], "loop.dat")]
 
 
 def wrap_ic(start):
@@ -371,16 +381,12 @@ def main():
     step = step_cycle(point["bandwidth_hz"], fin)
     cycles = step + after_cycles(point["bandwidth_hz"], fin)
     print(f"loop: transient of {cycles} cycles, PDEN at cycle {ENABLE_CYCLE}, phase step at cycle {step}", flush=True)
+    # Run up to the cycle of the step once, then on with and without the step from that state
     before = time.time()
     start = bias_point(env, band, icp, vctrl0)
-    spice.run(deck(env, band, icp, vctrl0, period, cycles, step, start), env["folder"], "loop", minutes=20)
-    print(f"loop: transient took {time.time() - before:.0f} s", flush=True)
-
-    # Repeat the run without the step, so that the response is read against it
-    before = time.time()
-    spice.run(deck(env, band, icp, vctrl0, period, cycles, step, start, step=0.0, name="loop_nostep"), env["folder"],
-              "loop_nostep", minutes=20)
-    print(f"loop: transient without the step took {time.time() - before:.0f} s", flush=True)
+    text = deck(env, band, icp, vctrl0, period, cycles, step, start)
+    branch.run(text, env["folder"], "loop_shared", step * period, branches(), saved_vectors(), minutes=30)
+    print(f"loop: transients took {time.time() - before:.0f} s", flush=True)
 
     # Measure, then compare with the model
     data = spice.read_wrdata(env["folder"] / "loop.dat")

@@ -423,3 +423,36 @@ def test_loop_fit_leaves_out_the_monitor_and_settles_at_its_own_clock(monkeypatc
     with pytest.raises(FitStopped):
         loop.main()
     assert asked == {"settled_start": True, "monitor": False, "fin_hz": fin}
+
+
+# Clocks of the two branches
+
+def pwl_corners(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    numbers = [float(word) for word in line.split("PWL(", 1)[1].rstrip(")").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def rises(times, volts, vdd):
+    return np.array([t for t, v, after in zip(times, volts, volts[1:]) if v == 0.0 and after == vdd])
+
+
+def test_only_the_stepped_branch_raises_the_selector():
+    held, stepped = loop.branches()
+    assert held.commands == [] and held.data == "loop_nostep.dat"
+    assert stepped.commands == ["alter @vsel[dc] = 1"] and stepped.data == "loop.dat"
+
+
+def test_stepped_clock_moves_from_the_step_cycle_on(tmp_path):
+    fin, vdd, cycles, step = 2.4e9, 0.7, 40, 30
+    period = 1 / fin
+    env = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "folder": tmp_path, "vdd": vdd}
+    text = loop.deck(env, 2, 2, 0.55, period, cycles, step, {"xdut.vbnc": 0.3})
+    assert ".control" not in text
+    assert "Vsel sel 0 0" in text
+    held = rises(*pwl_corners(text, "Vheld"), vdd)
+    stepped = rises(*pwl_corners(text, "Vstepped"), vdd)
+    assert held.size == stepped.size == cycles
+    assert np.allclose(held, np.arange(cycles) * period + period / 4, atol=1e-14)
+    assert np.array_equal(stepped[:step], held[:step])
+    assert np.allclose(stepped[step:] - held[step:], period / 16, atol=1e-14)

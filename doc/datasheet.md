@@ -173,7 +173,7 @@ The monitor bench steps the lane code over a window of 16 codes, from 8 codes be
 
 ## Lock
 
-The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 8 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase late by T/16 once the loop has settled and held for 20 periods. The same transient is run again without the step, and must agree with the first to the last digit before the step. The bandwidth is read from the difference of the two runs, D - T of each period after the step, so that the tail of the acquisition and the CLKDIV pattern cancel. It is fitted from the peak of that response down to 5 % of it as f = -f_in ln(r) / 2π, the fit that the model bench applies to its own step. The step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
+The loop bench fits the model from the block decks at its corner, chooses the band with the model's search, which applies the rule of pt_ctrl, and presets VCTRL where the fitted curve puts the line 8 % of a period short. The transient starts from the operating point of the bias and the pump, raises PDEN at cycle 3, and steps the input phase late by T/16 once the loop has settled and held for 20 periods. The transient runs once up to the step cycle and then goes on twice from that state, with and without the step, so the two runs agree to the last digit before the step, which the bench checks. The bandwidth is read from the difference of the two runs, D - T of each period after the step, so that the tail of the acquisition and the CLKDIV pattern cancel. It is fitted from the peak of that response down to 5 % of it as f = -f_in ln(r) / 2π, the fit that the model bench applies to its own step. The step response is compared with the model on the same stimulus. The figures of every point are in the results table of the README.
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 

@@ -556,3 +556,22 @@ A `.ci/run` of 1bc415d on a clean clone with an empty HOME ("CI 1bc415d") gave S
 | all that print their CPU | 53 | | 228.8 |
 
 What remains: the exact subtraction needs the pre-step part of every loop point twice, about 45 core-minutes at this host's speed. A controlling process that stops libngspice at the step (`stop when`), forks, and resumes each copy with and without the step would run the pre-step part once and keep the subtraction exact. It was tried on a three-inverter chain with a PWL input only (ctypes on /usr/local/lib/libngspice.so, the step put in by `alter @vsrc[pwl] = [...]` in the forked copy after `delete all`, scripts in /tmp/w/fork): both copies ran and wrote their waveforms, but the copy that kept its source took three time points more than an uninterrupted run after `resume`, and the altered copy differed from a run of the same source from time zero by up to 13 mV on an edge. The two copies still share every point before the step, so the subtraction stays exact, but the loop figures would move from those of two separate runs. It is not in the bench, because no sign-off run has carried it.
+
+### Branched loop transient
+
+The loop bench now runs the part before the step once. `python/parade_tap/branch.py` runs the deck in the ngspice library in a worker process, stops it at the first time point after the start of the step cycle (`stop when time > ...`), forks, and resumes each copy, one after the other: the run without the step as it is, and the run with the step after `alter @vsel[dc] = 1`, which switches the input clock from the unstepped PWL to the stepped one (doc/failures/loop-branch-clock-alter.md). Each branch writes the whole run, the shared part included, so the check that the two runs agree to the last digit before the step still holds and still runs. The worker's time-out ends both branches.
+
+Tolerance, set before the runs: every point locked as before, the static and spacing errors the same, the bandwidth within the window, and the CPU down by at least a quarter. The bandwidth was not held to a tolerance, because the fit ends where the response falls to 5 % of its peak, 0.09 to 0.14 ps, and the two readings differ there by the noise of the runs after the step (about 0.02 ps at the loop's Newton tolerances), so the end of the fit moves by a period.
+
+| Point | Before: bandwidth, model error, CPU (CI 1bc415d) | After: bandwidth, model error, CPU |
+|---|---|---|
+| tt, 2.4 GHz | 104.1 MHz, 128.9 %, 705 s | 101.7 MHz, 129.3 %, 441 s |
+| tt, 3.2 GHz | 99.48 MHz, 132.9 %, 667 s | 104.5 MHz, 132.9 %, 443 s |
+| ss_cold, 2.4 GHz | 94.47 MHz, 135.9 %, 751 s | 93.41 MHz, 135.9 %, 481 s |
+| ss_cold, 3.2 GHz | 81.7 MHz, 131.9 %, 720 s | 78.34 MHz, 131.9 %, 482 s |
+| ff_hot, 2.4 GHz | 80.23 MHz, 136.9 %, 769 s | 79.15 MHz, 137.2 %, 497 s |
+| ff_hot, 3.2 GHz | 100.6 MHz, 137.8 %, 650 s | 101.4 MHz, 138.3 %, 410 s |
+| ss_cold, 2.4 GHz, rspread = cspread = 0.8 | 203.9 MHz, 121.5 %, 572 s | 206.7 MHz, 121.5 %, 341 s |
+| ff_hot, 3.2 GHz, rspread = cspread = 1.2 | no figure, 145.3 %, 811 s | no figure, 145.6 %, 524 s |
+
+Every point locked, with the static error, the locked spacing error, the lock VCTRL and the sampler clock delay the same to the printed digit. The response after the step agreed with that of the two separate runs within 0.02 ps period by period (tt, 3.2 GHz: +2.72, +2.39, +1.97, +1.58 ps from the peak against +2.72, +2.39, +1.97, +1.59 ps). The after runs are `signoff sim signoff/parade_tap.toml loop --corner C --at fin_ghz=F --at rspread=S --at cspread=S -j 1` on a copy of the tree with the branched run, all eight at once on eight cores (/tmp/f1/runs). The points took 3,619 s against 5,645 s, 60.3 against 94.1 core-minutes, a cut of 36 %: the transients of a point took 285 to 386 s of wall time against 516 to 637 s for the two runs.

@@ -99,6 +99,6 @@ The fit's line and settle decks now run at a 4 ps maximum step and its interpola
 
 The runs are `signoff sim signoff/parade_tap.toml loop --corner CORNER --at fin_ghz=F -j 1 --out /tmp/pt/cpu/RUN` on a copy of 5088c83, with RUN loop_tt24, loop_tt32, loopn_ss_cold and loopn_ff_hot. The figures moved by at most 0.02 ps and 0.5 MHz, except at ff_hot and 2.4 GHz. There the model's bandwidth at the point fell from 105.6 to 105.4 MHz with the new fit, which moved the phase step from cycle 46 to 47, so the spacing, read in the last cycle before the step, went from 1.96 to 1.82 ps and the model error from 130.3 to 135.9 %. The same point on the old decks of the same commit gave the CI figures again (1.96 ps, 101.2 MHz, 130.3 %, 54 cycles, RUN loopn_ab_old_ff24). At tt and 3.2 GHz the two decks run side by side gave the same figures but for the model error, 135.3 against 136.0 % (RUN loopn_ab_new and loopn_ab_old).
 
-## Two transients a point
+## One transient, branched at the step
 
-Since the bandwidth is read on the phase-step response less the same run without the step, every loop point runs its transient twice. In CI 1bc415d a point took 572 to 811 s of CPU (the crossed slow point the most, with 111 periods a run), against 314 to 384 s in CI 9c635b3 on a slower host; the six corner points ran 71 to 99 periods a run, of which 19 to 30 follow the step. The figures and the cheaper readings that were tried are in doc/attempts/loop_bandwidth_high.md and doc/attempts/bench_cpu.md ("Loop bandwidth on the phase-step response").
+Since the bandwidth is read on the phase-step response less the same run without the step, every loop point needs the run twice after the step. In CI 1bc415d a point ran two whole transients and took 572 to 811 s of CPU (the crossed slow point the most, with 111 periods a run); the six corner points ran 71 to 99 periods a run, of which 19 to 30 follow the step. The bench now runs the part before the step once and branches there (doc/attempts/bench_cpu.md, "Branched loop transient"), and the same eight points took 341 to 524 s. The figures and the cheaper readings that were tried are in doc/attempts/loop_bandwidth_high.md and doc/attempts/bench_cpu.md ("Loop bandwidth on the phase-step response").
