@@ -575,3 +575,7 @@ Tolerance, set before the runs: every point locked as before, the static and spa
 | ff_hot, 3.2 GHz, rspread = cspread = 1.2 | no figure, 145.3 %, 811 s | no figure, 145.6 %, 524 s |
 
 Every point locked, with the static error, the locked spacing error, the lock VCTRL and the sampler clock delay the same to the printed digit. The response after the step agreed with that of the two separate runs within 0.02 ps period by period (tt, 3.2 GHz: +2.72, +2.39, +1.97, +1.58 ps from the peak against +2.72, +2.39, +1.97, +1.59 ps). The after runs are `signoff sim signoff/parade_tap.toml loop --corner C --at fin_ghz=F --at rspread=S --at cspread=S -j 1` on a copy of the tree with the branched run, all eight at once on eight cores (/tmp/f1/runs). The points took 3,619 s against 5,645 s, 60.3 against 94.1 core-minutes, a cut of 36 %: the transients of a point took 285 to 386 s of wall time against 516 to 637 s for the two runs.
+
+### Second warm run of a seed at 3 ps, not kept
+
+Tolerance, set before the runs: the printed static_error_ps and error_ps within 0.35 ps of CI 1bc415d, every seed in the same band and each seed's lock VCTRL within 0.3 mV. With the second warm run of each seed at 3 ps, like the first, every seed kept its band, but the printed static error moved by -0.13 to +0.87 ps (ss_cold, 3.2 GHz: 9.881 to 10.75 ps), a seed's static error by up to 1.19 ps and its lock VCTRL by up to 0.6 mV (ff_hot, 2.4 GHz), because the second run sits next to each seed's lock and sets where the lock is placed between the two. The cut was not kept. Runs: `signoff sim signoff/parade_tap.toml spacing --corner C --at fin_ghz=F -j 1` on a copy of the tree with the change (/tmp/s1/runs), six at once beside two loop points.
