@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-# The worker below runs as a script too, so the runner's own module is imported only where it is needed
+# The worker at the end of this file runs as a script outside the package, so it takes nothing from it
 LIBRARY = "ngspice"
 
 
@@ -52,6 +52,7 @@ def run(deck: str, folder, name: str, stop_time: float, branches, vectors, minut
         "deck": deck_path.name,
         "log": f"{name}.log",
         "stop": stop_time,
+        "marker": spice.MARKER,
         "vectors": list(vectors),
         "branches": [{"name": b.name, "commands": b.commands, "data": b.data, "log": f"{b.name}.log"} for b in branches],
     }
@@ -102,7 +103,6 @@ class _VectorInfo(ctypes.Structure):
 PAUSE_RE = re.compile(r"\d+\s*: condition met: stop\s+when time > \S+")
 PAUSE_LINES = (re.compile(r"doAnalyses: (?:pause requested|Too many iterations without convergence)"),
                re.compile(r"run simulation interrupted"))
-
 
 
 def paused(lines):
@@ -162,7 +162,7 @@ class _Worker:
         return info.contents.real[info.contents.length - 1]
 
 
-def _continue(worker, branch, vectors):
+def _continue(worker, branch, vectors, marker):
     worker.switch(branch["log"])
     worker.command("delete all")
     for text in branch["commands"]:
@@ -171,7 +171,7 @@ def _continue(worker, branch, vectors):
     worker.command("set wr_singlescale")
     worker.command("set wr_vecnames")
     worker.command(f"wrdata {branch['data']} {' '.join(vectors)}")
-    worker.command("echo RUN_COMPLETE")
+    worker.command(f"echo {marker}")
     worker.log.close()
 
 
@@ -208,7 +208,7 @@ def main(job_path):
         pid = os.fork()
         if pid == 0:
             try:
-                _continue(worker, branch, job["vectors"])
+                _continue(worker, branch, job["vectors"], job["marker"])
                 code = 0
             except SystemExit as failure:
                 print(f"{branch['name']}: {failure}", flush=True)
@@ -217,7 +217,7 @@ def main(job_path):
         _, status = os.waitpid(pid, 0)
         if status != 0:
             failed.append(branch["name"])
-    _continue(worker, job["branches"][-1], job["vectors"])
+    _continue(worker, job["branches"][-1], job["vectors"], job["marker"])
     if failed:
         raise SystemExit(f"branch {', '.join(failed)} failed")
 

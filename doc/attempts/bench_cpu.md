@@ -574,8 +574,12 @@ Tolerance, set before the runs: every point locked as before, the static and spa
 | ss_cold, 2.4 GHz, rspread = cspread = 0.8 | 203.9 MHz, 121.5 %, 572 s | 206.7 MHz, 121.5 %, 341 s |
 | ff_hot, 3.2 GHz, rspread = cspread = 1.2 | no figure, 145.3 %, 811 s | no figure, 145.6 %, 524 s |
 
-Every point locked, with the static error, the locked spacing error, the lock VCTRL and the sampler clock delay the same to the printed digit. The response after the step agreed with that of the two separate runs within 0.02 ps period by period (tt, 3.2 GHz: +2.72, +2.39, +1.97, +1.58 ps from the peak against +2.72, +2.39, +1.97, +1.59 ps). The after runs are `signoff sim signoff/parade_tap.toml loop --corner C --at fin_ghz=F --at rspread=S --at cspread=S -j 1` on a copy of the tree with the branched run, all eight at once on eight cores (/tmp/f1/runs). The points took 3,619 s against 5,645 s, 60.3 against 94.1 core-minutes, a cut of 36 %: the transients of a point took 285 to 386 s of wall time against 516 to 637 s for the two runs.
+Every point locked, with the static error, the locked spacing error, the lock VCTRL and the sampler clock delay the same to the printed digit. The response after the step agreed with that of the two separate runs within 0.02 ps period by period (tt, 3.2 GHz: +2.72, +2.39, +1.97, +1.58 ps from the peak against +2.72, +2.39, +1.97, +1.59 ps). The after runs are `signoff sim signoff/parade_tap.toml loop --corner C --at fin_ghz=F --at rspread=S --at cspread=S -j 1` on a copy of the tree with the branched run, all eight at once on eight cores (/tmp/f1/runs). The points took 3,619 s against 5,645 s in CI 1bc415d, but the host ran faster than then. Side by side with the tree of 874f5bc, which runs the two transients, at tt 2.4 GHz and ss_cold 3.2 GHz (/tmp/ab/runs_old and runs_new), the first transient of the old tree took 238 and 252 s of wall time and the branched transients of the new one 318 and 358 s, and the points took 570 and 598 s against 372 and 410 s of CPU; the old tree's second transients ran while eight more loop points had started, so the fair comparison is the transients, 0.67 and 0.71 of two runs, and a point about 0.7 of its CPU before. At the speed of CI 1bc415d that takes the loop bench from 94.1 to about 66 core-minutes.
 
 ### Second warm run of a seed at 3 ps, not kept
 
 Tolerance, set before the runs: the printed static_error_ps and error_ps within 0.35 ps of CI 1bc415d, every seed in the same band and each seed's lock VCTRL within 0.3 mV. With the second warm run of each seed at 3 ps, like the first, every seed kept its band, but the printed static error moved by -0.13 to +0.87 ps (ss_cold, 3.2 GHz: 9.881 to 10.75 ps), a seed's static error by up to 1.19 ps and its lock VCTRL by up to 0.6 mV (ff_hot, 2.4 GHz), because the second run sits next to each seed's lock and sets where the lock is placed between the two. The cut was not kept. Runs: `signoff sim signoff/parade_tap.toml spacing --corner C --at fin_ghz=F -j 1` on a copy of the tree with the change (/tmp/s1/runs), six at once beside two loop points.
+
+### Loop settling margin of 1.0, not kept
+
+Tolerance, set before the runs: the static and locked spacing errors within 0.05 ps of the branched runs above, and every point locked. With SETTLE_MARGIN at 1.0 in place of 1.3 the step came 4 to 9 cycles earlier (tt, 2.4 GHz: cycle 49 against 52) and a point took about 8 % less CPU, but the static error of the 20 periods before the step rose by 0.09 to 0.19 ps (tt, 3.2 GHz: 0.375 to 0.570 ps; ff_hot, 3.2 GHz: 1.096 to 1.23 ps), because the tail of the acquisition still lay in the window. The margin stays at 1.3. Runs: /tmp/m1/runs, on a copy of the tree with the branched transient and the margin changed, eight at once.
