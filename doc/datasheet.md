@@ -71,7 +71,7 @@ The registers sit on a plain synchronous interface clocked by CLKDIV. doc/regist
 Every row of the specification and of the project's own configuration is listed below with its worst figure over the corners and input frequencies at which it is judged. The figures at each point are in the README's results table, and signoff/pending gives the reason for each row that is missed.
 
 <!-- rows: begin -->
-Worst figure of every row in run CI 1bc415d, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
+Worst figure of every row in run CI def897e, written by tools/results_table.py from that run's spec/values.csv. The margin is the distance to the limit as a share of the limit, or in the row's unit where the limit is zero, and is negative where the row is missed.
 
 | Row | What it holds | Limit | Worst | At | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
@@ -82,14 +82,14 @@ Worst figure of every row in run CI 1bc415d, written by tools/results_table.py f
 | lock_all | closed loop on transistors reaches and holds lock, every corner | at least 1 | 1 | tt fin_ghz=2.4 | +0.0 % | met | schematic |
 | static_phase_error | static phase error after lock, untrimmed (transistors, loop run) | at most 5 ps | 1.096 | ff_hot fin_ghz=3.2 | +78.1 % | met | schematic |
 | phase_spacing_locked | adjacent-phase spacing error in the locked loop, all eight spacings including P7 to the next P0 | at most 4 ps | 1.335 | ff_hot fin_ghz=3.2 | +66.6 % | met | schematic |
-| loop_bandwidth_low | loop bandwidth from the transistor phase-step response | at least 60 MHz | 80.23 | ff_hot fin_ghz=2.4 | +33.7 % | met | schematic |
-| loop_bandwidth_high | loop bandwidth from the transistor phase-step response | at most 120 MHz | 104.1 | tt fin_ghz=2.4 | +13.3 % | met | schematic |
+| loop_bandwidth_low | loop bandwidth from the transistor phase-step response | at least 60 MHz | 78.34 | ss_cold fin_ghz=3.2 | +30.6 % | met | schematic |
+| loop_bandwidth_high | loop bandwidth from the transistor phase-step response | at most 120 MHz | 104.5 | tt fin_ghz=3.2 | +12.9 % | met | schematic |
 | lock_crossed_fast | closed loop on transistors locks with the passive spreads crossed, fast side | at least 1 | 1 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | +0.0 % | met | schematic |
 | lock_crossed_slow | closed loop on transistors locks with the passive spreads crossed, slow side | at least 1 | 1 | ff_hot cspread=1.2 fin_ghz=3.2 rspread=1.2 | +0.0 % | met | schematic |
-| loop_bandwidth_crossed_fast | loop bandwidth with the passive spreads crossed, fast side | at most 120 MHz | 203.9 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | -69.9 % | missed | schematic |
+| loop_bandwidth_crossed_fast | loop bandwidth with the passive spreads crossed, fast side | at most 120 MHz | 206.7 | ss_cold cspread=0.8 fin_ghz=2.4 rspread=0.8 | -72.2 % | missed | schematic |
 | loop_bandwidth_crossed_slow | loop bandwidth with the passive spreads crossed, slow side | at least 60 MHz |  |  |  | no figure |  |
 | static_phase_error_seeded | static phase error after lock, untrimmed, worst magnitude over the fixed-seed mismatch run | at most 5 ps | 10.25 | ss_cold fin_ghz=2.4 | -105.0 % | missed | schematic |
-| model_agreement | model against transistors on the response to a phase step | at most 20 % | 137.8 | ff_hot fin_ghz=3.2 | -589.0 % | missed | schematic |
+| model_agreement | model against transistors on the response to a phase step | at most 20 % | 138.3 | ff_hot fin_ghz=3.2 | -591.5 % | missed | schematic |
 | lock_time | lock from reset, band search included, worst start case (model) | at most 2 us | 0.7433 | tt | +62.8 % | met | model fitted to the schematic |
 | harmonic_locks | start cases that settle on a harmonic (model) | at most 0 | 0 | tt | +0 | met | model fitted to the schematic |
 | start_cases | start cases run by the model: every band code, control preset and input frequency | at least 48 | 73 | ss_cold | +52.1 % | met | model fitted to the schematic |
@@ -126,7 +126,7 @@ Worst figure of every row in run CI 1bc415d, written by tools/results_table.py f
 The model bench fits the block decks of benches/blocks at every corner in each sign-off run, and the table below is written from that fit by `python3 tools/block_figures.py RUN --name NAME --doc doc/datasheet.md`.
 
 <!-- block figures: begin -->
-Fitted by the model bench in run CI 1bc415d, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
+Fitted by the model bench in run CI def897e, from the block decks on the schematic; written by tools/block_figures.py from that run's params.json files.
 
 | Block | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -177,7 +177,7 @@ The loop bench fits the model from the block decks at its corner, chooses the ba
 
 ![Lock transient at tt, 3.2 GHz](plots/lock_tt_3g2.png)
 
-The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI 1bc415d (schematic), the run with the step. The dip in D - T is the T/16 input phase step as the PFD sees it.
+The plot is drawn by `python3 tools/plots.py lock` from the waveforms of the loop bench at tt and 3.2 GHz in run CI def897e (schematic), the branch with the step. The dip in D - T is the T/16 input phase step as the PFD sees it.
 
 ## Power
 

@@ -567,8 +567,8 @@ Tolerance, set before the runs: every point locked as before, the static and spa
 |---|---|---|
 | tt, 2.4 GHz | 104.1 MHz, 128.9 %, 705 s | 101.7 MHz, 129.3 %, 441 s |
 | tt, 3.2 GHz | 99.48 MHz, 132.9 %, 667 s | 104.5 MHz, 132.9 %, 443 s |
-| ss_cold, 2.4 GHz | 94.47 MHz, 135.9 %, 751 s | 93.41 MHz, 135.9 %, 481 s |
-| ss_cold, 3.2 GHz | 81.7 MHz, 131.9 %, 720 s | 78.34 MHz, 131.9 %, 482 s |
+| ss_cold, 2.4 GHz | 94.47 MHz, 135.9 %, 751 s | 93.41 MHz, 136.8 %, 481 s |
+| ss_cold, 3.2 GHz | 81.7 MHz, 131.9 %, 720 s | 78.34 MHz, 131.8 %, 482 s |
 | ff_hot, 2.4 GHz | 80.23 MHz, 136.9 %, 769 s | 79.15 MHz, 137.2 %, 497 s |
 | ff_hot, 3.2 GHz | 100.6 MHz, 137.8 %, 650 s | 101.4 MHz, 138.3 %, 410 s |
 | ss_cold, 2.4 GHz, rspread = cspread = 0.8 | 203.9 MHz, 121.5 %, 572 s | 206.7 MHz, 121.5 %, 341 s |
@@ -583,3 +583,27 @@ Tolerance, set before the runs: the printed static_error_ps and error_ps within 
 ### Loop settling margin of 1.0, not kept
 
 Tolerance, set before the runs: the static and locked spacing errors within 0.05 ps of the branched runs above, and every point locked. With SETTLE_MARGIN at 1.0 in place of 1.3 the step came 4 to 9 cycles earlier (tt, 2.4 GHz: cycle 49 against 52) and a point took about 8 % less CPU, but the static error of the 20 periods before the step rose by 0.09 to 0.19 ps (tt, 3.2 GHz: 0.375 to 0.570 ps; ff_hot, 3.2 GHz: 1.096 to 1.23 ps), because the tail of the acquisition still lay in the window. The margin stays at 1.3. Runs: /tmp/m1/runs, on a copy of the tree with the branched transient and the margin changed, eight at once.
+
+### CI def897e (171 core-minutes in all)
+
+A `.ci/run` of def897e, with the branched loop transient, on a clean clone with an empty HOME and nothing else running on the machine ("CI def897e"), gave SIGNOFF OPEN with all four faults caught and 1090 tests passed, and printed 171 core-minutes and 58 minutes of wall time, three benches at once on eight cores, so `.ci/run` passed its CPU budget. Every figure of CI 1bc415d came back but the loop bandwidths and model errors above (model_agreement 129.3 to 138.3 %). The bench points other than the loop took 119.1 against 134.7 core-minutes in CI 1bc415d, so this host ran about 12 % faster than that one; the loop took 51.0 against 94.1, and the same work at the speed of CI 1bc415d would have printed about 194.
+
+| Bench | Points | CPU of each point (s) | Sum (core-minutes) |
+|---|---|---|---|
+| divider | 6 | ff_hot_fin_ghz_2.4 18, ff_hot_fin_ghz_3.2 17, ss_cold_fin_ghz_2.4 50, ss_cold_fin_ghz_3.2 41, tt_fin_ghz_2.4 18, tt_fin_ghz_3.2 15 | 2.6 |
+| flow | 1 | tt 277 | 4.6 |
+| interp | 6 | ff_hot_fin_ghz_2.4 291, ff_hot_fin_ghz_3.2 238, ss_cold_fin_ghz_2.4 261, ss_cold_fin_ghz_3.2 234, tt_fin_ghz_2.4 282, tt_fin_ghz_3.2 207 | 25.2 |
+| logic | 1 | tt 87 | 1.4 |
+| loop | 8 | ff_hot_cspread_1.2_fin_ghz_3.2_rspread_1.2 499, ff_hot_fin_ghz_2.4 389, ff_hot_fin_ghz_3.2 329, ss_cold_cspread_0.8_fin_ghz_2.4_rspread_0.8 300, ss_cold_fin_ghz_2.4 419, ss_cold_fin_ghz_3.2 376, tt_fin_ghz_2.4 374, tt_fin_ghz_3.2 376 | 51.0 |
+| model | 5 | ff_hot 91, ff_hot_temp_-40 149, ss_cold 83, ss_cold_temp_125 80, tt 94 | 8.3 |
+| monitor | 6 | ff_hot_fin_ghz_2.4 93, ff_hot_fin_ghz_3.2 90, ss_cold_fin_ghz_2.4 96, ss_cold_fin_ghz_3.2 89, tt_fin_ghz_2.4 114, tt_fin_ghz_3.2 79 | 9.3 |
+| power | 1 | tt_fin_ghz_3.2 168 | 2.8 |
+| reset | 1 | tt none | none printed |
+| ripple | 6 | ff_hot_fin_ghz_2.4 138, ff_hot_fin_ghz_3.2 187, ss_cold_fin_ghz_2.4 121, ss_cold_fin_ghz_3.2 161, tt_fin_ghz_2.4 130, tt_fin_ghz_3.2 231 | 16.1 |
+| spacing | 6 | ff_hot_fin_ghz_2.4 367, ff_hot_fin_ghz_3.2 313, ss_cold_fin_ghz_2.4 364, ss_cold_fin_ghz_3.2 261, tt_fin_ghz_2.4 316, tt_fin_ghz_3.2 288 | 31.8 |
+| tuning | 3 | ff_hot 181, ss_cold 201, tt 182 | 9.4 |
+| model (cloop_decade_small) | 1 | tt 83 | 1.4 |
+| divider (div8_third_stage_clock) | 1 | tt_fin_ghz_3.2 16 | 0.3 |
+| flow (flow_fast_corner_slow_liberty) | 1 | tt 270 | 4.5 |
+| logic (logic_search_same_band) | 1 | tt 76 | 1.3 |
+| all that print their CPU | 53 | | 170.1 |

@@ -12,7 +12,7 @@ Attempt 0 shows the miss at all three 2.4 GHz points. No pump code met both rate
 
 In attempt 1 the pump current falls with the lock point. At the lock points of the ICP 2 code it is 51.3 and 69.7 µA at ss_cold (2.4 and 3.2 GHz), 60.1 and 104.6 µA at ff_hot, and 84.3 and 85.5 µA at tt, where the two rates lock at the same VCTRL in bands 2 and 1 (pump deck, `signoff sim signoff/parade_tap.toml block_pump --corner CORNER`). Every point met the window, locked, and kept its static error under 1.3 ps. Its least margins were ff_hot at 3.2 GHz (5.6 MHz under 120 MHz) and ff_hot at 2.4 GHz (17.4 MHz over 60 MHz). The model's logic bench then failed its dead_tail case: near VL the pump all but stopped, so after a stopped line LOCK came with the line still 6 % long.
 
-Attempt 2 keeps a floor under the tracking bias, which lets dead_tail pass, and trims the tracking so that every point lies at least 15 MHz inside the window; it is the design that the sign-off run judges. At the lock points of code 2 the pump gives 78.4 and 79.3 µA at tt, 50.6 and 65.2 µA at ss_cold and 61.1 and 96.4 µA at ff_hot (2.4 and 3.2 GHz). Its figures in the sign-off run are in the README's results table.
+Attempt 2 keeps a floor under the tracking bias, which lets dead_tail pass, and trims the tracking so that every point lies at least 15 MHz inside the window; it is the design that the sign-off run judges. At the lock points of code 2 the pump gives 78.4 and 79.3 µA at tt, 50.6 and 65.2 µA at ss_cold and 61.1 and 96.4 µA at ff_hot (2.4 and 3.2 GHz). Its figures in the sign-off run are in the README's results table. Attempt 2 ran the transient twice, with and without the step. The bench now branches one run at the step cycle (doc/attempts/bench_cpu.md, "Branched loop transient"), and CI def897e read the same circuit at 101.7 / 104.5 MHz at tt, 93.4 / 78.3 MHz at ss_cold and 79.2 / 101.4 MHz at ff_hot, -4 to +5 % from attempt 2. The response agreed within 0.02 ps period by period, and the end of the fit at 5 % of the peak moved by a period.
 
 ## Earlier attempts, read on the settling after PDEN
 

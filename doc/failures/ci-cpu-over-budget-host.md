@@ -19,3 +19,11 @@ What failed: the project's CI ran the work of CI 4e4d0cb and printed 224 core-mi
 Cause: the same as above. The work had printed 214 core-minutes on this project's machine, itself 1.35 times slower than the host of CI 2ecae46, and the project's host ran about 5 % slower again. Every cut that kept the figures the same had been taken, and the records showed that each bench point's CPU is its device count times its time points at the step cap times about three and a half Newton iterations, none of which the earlier rounds could lower without moving a figure.
 
 Fix: the cuts of doc/attempts/bench_cpu.md, "Cuts after the project's CI at 224 core-minutes": Newton tolerances loosened where the figures stayed within their stated tolerance (loop transient, interp sweep, tuning decks), each seed's first warm run at 3 ps, the ripple bench's lowest lock run once where it is the 2.4 GHz lock point, and the divider settled for one output period. They come to about 16 core-minutes at the CPU of CI 4e4d0cb, about 7.5 %, which is less than the 11 % by which the project's host overran; the clean-clone run after them on this project's machine, CI 9c635b3, printed 200 core-minutes and 68 minutes and exited 1 on the budget alone (more than 12,000 s), because the bench points that did not change ran up to 29 % slower than in CI 4e4d0cb (doc/attempts/bench_cpu.md, "CI 9c635b3"). bench_cpu stays on the pending list.
+
+## Again on the work of CI 1bc415d
+
+What failed: the project's CI ran the work of CI 1bc415d, with the loop bandwidth read on the phase-step response less the same run without the step, and printed 220 core-minutes and 74 minutes, so `.ci/run` exited 1 on its budget after 4472 s.
+
+Cause: the loop bench ran its whole transient twice, with and without the step, so every loop point repeated the settling and the lock window before the step, about 70 % of each transient. The loop bench took 94.1 core-minutes in CI 1bc415d against 44.3 in CI 9c635b3.
+
+Fix: the loop bench runs the transient once up to the step cycle in the ngspice library, forks there, and goes on with and without the step from the same state (doc/attempts/bench_cpu.md, "Branched loop transient"). Side by side with the two separate runs a point took about 0.7 of its CPU, which takes the loop bench to about 66 core-minutes and the run to about 202 at the speed of CI 1bc415d.
