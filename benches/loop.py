@@ -41,7 +41,7 @@ AFTER_MARGIN = 0.9
 MIN_AFTER = 8
 MAX_AFTER = 32
 
-# The run without the step repeats the run with it to the last digit before the step
+# Both branches carry the shared run before the step, so they agree there to the last digit
 DIFFERENCE_LIMIT = 1e-15
 
 # A 2 ps cap moved no figure by more than 0.05 ps or 0.4 % against 1 ps at tt, for about half the CPU

@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, sized from t
 
 The loop, tuning, ripple, divider, spacing, interp, monitor and analog power figures come from the schematic (transistor netlists of the blocks, with estimated wire loads), the model figures from the model fitted to schematic block decks at the same corner, the logic power from pt_ctrl synthesised onto the kit's typical Liberty with the activity of a gate-level run, and the flow figures from pt_ctrl routed by the stock OpenROAD flow on the asap7 platform, extracted with the platform's RC rules and timed on that extraction with the kit's slow and fast Liberty. No other figure comes from an extraction. Rows that are not met, and the findings of the studies below, are listed in signoff/pending with their reasons.
 
-The figures are from `.ci/run` on a clean clone of commit def897e with an empty HOME (run "CI def897e"), which ran `signoff run signoff/parade_tap.toml -j 3` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI 1bc415d" --ci-log build/ci/run.log --readme README.md --datasheet doc/datasheet.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The loop bench reads the bandwidth from the phase-step response after lock, less the same run without the step, and the pump's sink current follows VCTRL through a tracking reference in pt_cp (doc/attempts/loop_bandwidth_high.md); with its two transients the loop bench's eight points took 94.1 core-minutes, against 44.3 in CI 9c635b3 on a host where the other bench points took 155 core-minutes against 134.7 here. The run printed 230 core-minutes and 77 minutes of wall time, over the limit of 200, so `.ci/run` exited 1 on its CPU budget alone (bench_cpu on the pending list).
+The figures are from `.ci/run` on a clean clone of commit def897e with an empty HOME (run "CI def897e"), which ran `signoff run signoff/parade_tap.toml -j 3` (SIGNOFF OPEN, every miss on the pending list, all four planted faults caught) and printed the CPU of every bench point and of the whole run. The tables are written by `python3 tools/results_table.py build/signoff/parade_tap/spec/values.csv --run "CI def897e" --ci-log build/ci/run.log --readme README.md --datasheet doc/datasheet.md` from that run's folder and the log that .ci/run keeps, and the CPU of each bench point is in doc/attempts/bench_cpu.md. The loop bench reads the bandwidth from the phase-step response after lock, less the same run without the step, and the pump's sink current follows VCTRL through a tracking reference in pt_cp (doc/attempts/loop_bandwidth_high.md). Each loop point runs its transient once up to the step cycle in the ngspice library and goes on from there in two branches, with and without the step, and the eight points took 51.0 core-minutes. The run printed 171 core-minutes and 58 minutes of wall time, under the limit of 200 and over the aim of 120 (bench_cpu on the pending list).
 
 <!-- results table: begin -->
 Figures of run CI def897e, written by tools/results_table.py from that run's spec/values.csv. The run used 171 core-minutes of CPU and 58 minutes of wall time, as .ci/run printed.
@@ -96,7 +96,7 @@ Three studies run outside the sign-off run, each as a make target that writes it
 | flow/ | the flow settings, constraints, run script and timing step of pt_ctrl |
 | model/ | the loop model, its fit from the block decks, the band search and the control table |
 | benches/ | the sign-off benches tuning, divider, loop, model, logic, reset, flow, ripple, spacing, monitor, interp and power, the cocotb harness, the gate-level testbench of the power bench and the block decks |
-| python/parade_tap/ | the ngspice runner, waveform reader and measurements that the benches use |
+| python/parade_tap/ | the ngspice runners (batch and branched), waveform reader and measurements that the benches use |
 | tests/ | tests of every measurement, with their inputs in tests/cases/ |
 | tools/ | the kit table sweep, the datasheet plots and block figures, the package generator, the synthesis check, the lock search run alone, and the results and bench CPU tables of a sign-off run |
 | doc/ | datasheet, design review, failure notes, attempts at missed rows |
@@ -104,7 +104,7 @@ Three studies run outside the sign-off run, each as a make target that writes it
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the ASAP7 kit under $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the Python packages of requirements.txt (cocotb among them). Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 and its shared library libngspice with the ASAP7 kit under $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the Python packages of requirements.txt (cocotb among them). Only a last line of SIGNOFF PASS from `signoff` is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 While you work on one bench, run it at one corner with `signoff sim signoff/parade_tap.toml BENCH --corner tt`, for example `make sim-loop`. The block benches under benches/blocks are listed in benches/blocks/README.md, `make tables` sweeps the kit tables again, and `make flow` routes pt_ctrl (doc/flow.md). The studies outside the sign-off run have their own targets: `make study-wire`, `make crossings` and `make noise`.
 
