@@ -13,7 +13,7 @@ At tt both input frequencies run, which takes about 17 core-minutes (483 s at 3.
     signoff sim tools/noise.toml noise --corner ss_cold,ff_hot --at fin_ghz=3.2 -j 1 --out build/noise/corners
     python3 tools/noise_estimate.py report build/noise/tt build/noise/corners --command "make noise" --command "signoff sim tools/noise.toml noise --corner ss_cold,ff_hot --at fin_ghz=3.2 -j 1 --out build/noise/corners"
 
-The loop bandwidth and the PFD overlap are arguments of the bench command, each named with the run it comes from, because no bench reads a stored result. The bandwidths are `loop.bandwidth_mhz` of the loop bench on transistors, and the overlaps are `overlap_ps` of the model bench's phase detector deck, both from the CI run of commit 31002c2. When the loop or the pump changes, you must update both in `tools/noise.toml`.
+The loop bandwidth and the PFD overlap are arguments of the bench command, each named with the run it comes from, because no bench reads a stored result. The bandwidths are `loop.bandwidth_mhz` of the loop bench on transistors, and the overlaps are `overlap_ps` of the model bench's phase detector deck, both from the CI run of commit def897e. When the loop or the pump changes, you must update both in `tools/noise.toml`.
 
 Each point prints its progress, a `note:` line with the jitter by source, and `rj_p8_fs`, `rj_ckout_fs` and `cpu_s`. It fails when a run fails, when a waveform or a noise file is missing or cannot be read, when the kicked and quiet copies lose their pairing, or when the kicks at twice the charge do not move the edges twice as far (within 20 %).
 
