@@ -193,7 +193,7 @@ pt_ctrl goes through the stock OpenROAD flow on the asap7 platform with CLKDIV a
 
 ## Doubled wire loads
 
-No analog block is drawn on ASAP7, so the wire loads of the schematic are estimates (0.15 fF a net and 1 fF a tap line, times `wire`). The wire study runs every bench that carries them with `wire = 2` and compares each row's margin with the sign-off run at `wire = 1` (doc/wire_study.md, run /tmp/pt/wire/run1 of df97932 against CI 31002c2, schematic). Doubling the loads costs loop_bandwidth_low at ff_hot and 3.2 GHz (58.96 MHz against 60 MHz) and monitor_agreement at tt and ff_hot at 2.4 GHz (2.29 and 2.47 codes). It gains band_overlap at ff_hot (10.25 %) and 0.5 to 0.9 ps of interpolator INL. The static phase error and the locked spacing error grow by about 1.2 ps and stay met. `make study-wire` runs the study again.
+No analog block is drawn on ASAP7, so the wire loads of the schematic are estimates (0.15 fF a net and 1 fF a tap line, times `wire`). The wire study runs every bench that carries them with `wire = 2` and compares each row's margin with the sign-off run at `wire = 1` (doc/wire_study.md, run /tmp/pt/wire/run1 of df97932 against CI 31002c2, schematic). Doubling the loads costs loop_bandwidth_low at ff_hot and 3.2 GHz (58.96 MHz against 60 MHz) and monitor_agreement at tt and ff_hot at 2.4 GHz (2.29 and 2.47 codes). It gains band_overlap at ff_hot (10.25 %) and 0.5 to 0.9 ps of interpolator INL. The static phase error and the locked spacing error grow by about 1.2 ps and stay met. The study ran on the pump before its tracking reference, with the bandwidth read on the settling after PDEN, and its loop figures were not run again on the present pump or reading. `make study-wire` runs the study again.
 
 ![Margins that moved most at wire = 2](plots/wire_study.png)
 
@@ -201,7 +201,7 @@ No analog block is drawn on ASAP7, so the wire loads of the schematic are estima
 
 The judged corners pair slow with cold and fast with hot, and each process with its own passive spread. The crossings study runs each block's shortest bench, and the loop bench at both rates, at ss and 125 °C, ff and -40 °C, ff and 125 °C at 0.665 V, and ss_cold and ff_hot with the other passive spread (doc/crossings.md, runs in /tmp/pt/crossings/study2 of `tools/crossings.py` on circuits equal to df97932, schematic, 1.7 core-hours).
 
-The blocks keep working at every crossing, but the loop gain does not hold. The pump current follows V_GS/R_ref of pt_bias, and V_GS falls with temperature, so at ss and 125 °C the unit current drops to 2.97 µA (3.62 µA at ss_cold) and the transistor loop does not lock at either rate (24.0 and 26.3 MHz), while at ff and -40 °C it rises to 5.35 µA and the loop runs at 329.5 MHz at 3.2 GHz and rings at 2.4 GHz. At ff and -40 °C every search start of the model also ends in CAL_FAIL, for a reason not yet found. At ff, 125 °C and 0.665 V the 3.2 GHz loop bandwidth is 59.84 MHz, 0.3 % short. The monitor misses at 3.2 GHz at every crossing but ff and -40 °C by its sampler aperture, and the band overlap falls to -3.91 % at ff_hot with both spreads at 1.2 and to -1.01 % at ss and 125 °C. The model rows at the two temperature crossings (model_bandwidth_hot_slow, model_bandwidth_cold_fast, lock_time_cold_fast) run in every sign-off run, and the other findings are listed in signoff/pending. `make crossings` runs the study again.
+The blocks keep working at every crossing, but the loop gain does not hold. The pump current follows V_GS/R_ref of pt_bias, and V_GS falls with temperature, so at ss and 125 °C the unit current drops to 2.97 µA (3.62 µA at ss_cold) and the transistor loop does not lock at either rate (24.0 and 26.3 MHz), while at ff and -40 °C it rises to 5.35 µA and the loop runs at 329.5 MHz at 3.2 GHz and rings at 2.4 GHz. At ff and -40 °C every search start of the model also ends in CAL_FAIL, for a reason not yet found. At ff, 125 °C and 0.665 V the 3.2 GHz loop bandwidth is 59.84 MHz, 0.3 % short. The monitor misses at 3.2 GHz at every crossing but ff and -40 °C by its sampler aperture, and the band overlap falls to -3.91 % at ff_hot with both spreads at 1.2 and to -1.01 % at ss and 125 °C. The study ran on the pump before its tracking reference, with the bandwidth read on the settling after PDEN, and was not run again on the present pump or reading. The model rows at the two temperature crossings (model_bandwidth_hot_slow, model_bandwidth_cold_fast, lock_time_cold_fast) run in every sign-off run, and the other findings are listed in signoff/pending. `make crossings` runs the study again.
 
 ## Random jitter
 
