@@ -87,37 +87,37 @@ Every figure below is an estimate from schematic kick sensitivities and `.noise`
 
 | Run folder | Command |
 |---|---|
-| `/tmp/pt/noise/final/tt` | `signoff sim tools/noise.toml noise --corner tt --at fin_ghz=2.4,3.2 -j 1 --out /tmp/pt/noise/final/tt` |
-| `/tmp/pt/noise/final/corners` | `signoff sim tools/noise.toml noise --corner ss_cold,ff_hot --at fin_ghz=3.2 -j 1 --out /tmp/pt/noise/final/corners` |
+| `/tmp/pt/noise/def897e/tt` | `signoff sim tools/noise.toml noise --corner tt --at fin_ghz=2.4,3.2 -j 2 --out /tmp/pt/noise/def897e/tt` |
+| `/tmp/pt/noise/def897e/corners` | `signoff sim tools/noise.toml noise --corner ss_cold,ff_hot --at fin_ghz=3.2 -j 2 --out /tmp/pt/noise/def897e/corners` |
 
 | Point | Commit | Band | VCTRL (V) | VREG (V) | Loop bandwidth (MHz) | Pump overlap (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 3.2 GHz | f72c143 | 1 | 0.5386 | 0.3241 | 76.06 | 24.65 | 483 |
-| tt, 2.4 GHz | eec592b | 2 | 0.5370 | 0.3233 | 93.66 | 24.65 | 538 |
-| ss_cold, 3.2 GHz | f72c143 | 0 | 0.5682 | 0.3305 | 67.18 | 27.32 | 484 |
-| ff_hot, 3.2 GHz | f72c143 | 3 | 0.4943 | 0.3102 | 62.11 | 23.24 | 488 |
+| tt, 3.2 GHz | 188900f | 1 | 0.5386 | 0.3241 | 104.50 | 24.63 | 468 |
+| tt, 2.4 GHz | 188900f | 2 | 0.5370 | 0.3233 | 101.70 | 24.63 | 479 |
+| ss_cold, 3.2 GHz | 188900f | 0 | 0.5682 | 0.3305 | 78.34 | 27.29 | 492 |
+| ff_hot, 3.2 GHz | 188900f | 3 | 0.4943 | 0.3102 | 101.40 | 23.28 | 478 |
 
 RMS jitter added from 1 MHz to half the input frequency (fs):
 
 | Point | Output | line stages D1 to D8 | lead-in stages L1, L2, D0 | regulator (follower and bleeder) on VREG | pump on C_loop | interpolator summing node | Total |
 |---|---|---|---|---|---|---|---|
-| tt, 3.2 GHz | P8 | 566.0 | 359.8 | 79.2 | 148.3 |  | 691.5 |
-| tt, 3.2 GHz | CKOUT |  | 359.8 | 30.0 | 39.3 | 604.2 | 704.9 |
-| tt, 2.4 GHz | P8 | 665.3 | 433.3 | 93.6 | 154.7 |  | 814.3 |
-| tt, 2.4 GHz | CKOUT |  | 433.3 | 30.1 | 36.8 | 603.5 | 744.4 |
-| ss_cold, 3.2 GHz | P8 | 593.3 | 375.5 | 88.5 | 140.6 |  | 721.6 |
-| ss_cold, 3.2 GHz | CKOUT |  | 375.5 | 37.3 | 37.8 | 737.5 | 829.3 |
-| ff_hot, 3.2 GHz | P8 | 573.5 | 362.0 | 67.8 | 131.5 |  | 694.2 |
-| ff_hot, 3.2 GHz | CKOUT |  | 362.0 | 23.2 | 33.0 | 525.7 | 639.6 |
+| tt, 3.2 GHz | P8 | 558.1 | 359.8 | 76.8 | 111.8 |  | 677.7 |
+| tt, 3.2 GHz | CKOUT |  | 359.8 | 29.3 | 29.6 | 604.1 | 704.4 |
+| tt, 2.4 GHz | P8 | 661.8 | 433.3 | 92.6 | 130.8 |  | 807.1 |
+| tt, 2.4 GHz | CKOUT |  | 433.3 | 29.8 | 31.1 | 603.4 | 744.1 |
+| ss_cold, 3.2 GHz | P8 | 590.0 | 375.5 | 87.3 | 127.6 |  | 716.3 |
+| ss_cold, 3.2 GHz | CKOUT |  | 375.5 | 37.0 | 34.3 | 737.5 | 829.1 |
+| ff_hot, 3.2 GHz | P8 | 562.4 | 362.0 | 65.2 | 109.6 |  | 680.9 |
+| ff_hot, 3.2 GHz | CKOUT |  | 362.0 | 22.5 | 27.4 | 524.6 | 638.4 |
 
 Sensitivities and noise levels:
 
 | Point | Peak P8 shift per charge, P4 (ps/fC) | Sum of P8 shifts per charge, VREG (ps/fC) | Settled P8 shift per charge, C_loop (ps/fC) | Linearity at twice the charge (line, interp, VREG, C_loop) | Stage fast level, mean (A²/Hz) | Stage f_c, median (kHz) | Pump at half the input frequency (A²/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt, 3.2 GHz | 8.487 | -1.052 | -2.507 | 1.000, 0.988, 1.001, 0.997 | 1.81e-23 | 15.9 | 7.5e-24 |
-| tt, 2.4 GHz | 8.574 | -1.085 | -3.435 | 1.000, 1.017, 1.001, 0.997 | 1.89e-23 | 14.8 | 5.82e-24 |
-| ss_cold, 3.2 GHz | 11.746 | -1.521 | -2.686 | 0.999, 1.008, 1.002, 0.997 | 1.12e-23 | 15 | 4.59e-24 |
-| ff_hot, 3.2 GHz | 6.329 | -0.648 | -2.190 | 1.000, 0.978, 1.001, 0.998 | 3.01e-23 | 20.8 | 6.62e-24 |
+| tt, 3.2 GHz | 8.487 | -1.052 | -2.506 | 1.000, 0.988, 1.001, 0.997 | 1.81e-23 | 15.9 | 5.71e-24 |
+| tt, 2.4 GHz | 8.574 | -1.085 | -3.434 | 1.000, 1.017, 1.001, 0.997 | 1.89e-23 | 14.8 | 4.34e-24 |
+| ss_cold, 3.2 GHz | 11.746 | -1.521 | -2.686 | 0.999, 1.008, 1.002, 0.997 | 1.12e-23 | 15 | 4.39e-24 |
+| ff_hot, 3.2 GHz | 6.330 | -0.648 | -2.190 | 1.000, 0.978, 1.001, 0.998 | 3.01e-23 | 20.8 | 7.05e-24 |
 
 ![Phase noise by source](plots/phase_noise_by_source.png)
 
