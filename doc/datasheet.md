@@ -207,7 +207,7 @@ The blocks keep working at every crossing, but the loop gain does not hold. The 
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter of parade-tap is an estimate, not a measurement. The edge shift that a small charge causes is simulated in a transient of the line at lock (24 kicks across the cycle on a line node and on the interpolator's summing node, and kicks on VREG and C_loop), the noise current into each node is simulated with `.noise` on a copy of the block held at the bias points of those kicks, and the two are combined with the loop's first-order high-pass at the bandwidth that the loop bench measured (doc/noise.md).
 
-Over 1 MHz to half the input frequency, parade-tap adds an estimated 0.69 to 0.81 ps RMS at P8 and 0.64 to 0.83 ps RMS at CKOUT (tt at 2.4 and 3.2 GHz, ss_cold and ff_hot at 3.2 GHz, runs /tmp/pt/noise/final/tt and /tmp/pt/noise/final/corners of `tools/noise_estimate.py` at commits eec592b and f72c143, schematic). The line stages dominate at P8 and the interpolator's summing node at CKOUT. The reference clock's own jitter passes to every phase unfiltered, because each phase is the input edge delayed, and comes on top of these figures. The input buffer, tap buffers, restorers, samplers and the PFD are left out of the estimate. `make noise` runs the tt points again.
+Over 1 MHz to half the input frequency, parade-tap adds an estimated 0.68 to 0.81 ps RMS at P8 and 0.64 to 0.83 ps RMS at CKOUT (tt at 2.4 and 3.2 GHz, ss_cold and ff_hot at 3.2 GHz, runs /tmp/pt/noise/def897e/tt and /tmp/pt/noise/def897e/corners of `tools/noise_estimate.py` at commit 188900f with the loop bandwidths of CI def897e, schematic). The line stages dominate at P8 and the interpolator's summing node at CKOUT. The reference clock's own jitter passes to every phase unfiltered, because each phase is the input edge delayed, and comes on top of these figures. The input buffer, tap buffers, restorers, samplers and the PFD are left out of the estimate. `make noise` runs the tt points again.
 
 ![Phase noise by source at tt, 3.2 GHz](plots/phase_noise_by_source.png)
 

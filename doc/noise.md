@@ -79,7 +79,7 @@ The first run held one block copy for each bias point in the noise decks, and th
 
 ## Results
 
-The added random jitter is 0.69 to 0.81 ps RMS at P8 and 0.64 to 0.83 ps at CKOUT over the four points run. The tt point at 2.4 GHz ran at commit eec592b and the others at f72c143. Between the two, only the SPICE runner changed, to rerun a transient that stops on its time step, and no run here needed it. The line stages dominate at P8, because their low overdrive gives slow edges that integrate noise over a long window, and the interpolator's summing node dominates at CKOUT, because its 3 kΩ and 40 fF load holds a kick over the next edges. The pump and the regulator add little, since the loop low-passes the pump and the follower's pole and the loop's high-pass confine VREG.
+The added random jitter is 0.68 to 0.81 ps RMS at P8 and 0.64 to 0.83 ps at CKOUT over the four points run, all at commit 188900f, with the pump's tracking reference and the loop bandwidths of CI def897e. The line stages dominate at P8, because their low overdrive gives slow edges that integrate noise over a long window, and the interpolator's summing node dominates at CKOUT, because its 3 kΩ and 40 fF load holds a kick over the next edges. The pump and the regulator add little, since the loop low-passes the pump and the follower's pole and the loop's high-pass confine VREG.
 
 <!-- noise figures: begin -->
 
