@@ -85,7 +85,7 @@ The planted faults are a search that restarts in the same band after a loss of l
 
 ## Studies
 
-Three studies run outside the sign-off run, each as a make target that writes its own document. The wire study (doc/wire_study.md, `make study-wire`) runs every bench with the estimated wire loads doubled: loop_bandwidth_low at ff_hot and 3.2 GHz and monitor_agreement at 2.4 GHz then miss, and band_overlap at ff_hot and the interpolator INL gain. The crossings study (doc/crossings.md, `make crossings`) runs each block's shortest bench and the loop at the corner crossings, where the loop gain, which follows V_GS/R_ref of the bias, leaves the window at ss and 125 °C and at ff and -40 °C. The noise estimate (doc/noise.md, `make noise`) combines kick sensitivities and `.noise` into an estimated 0.68 to 0.81 ps RMS added at P8 and 0.64 to 0.83 ps at CKOUT, on top of the input clock's own jitter, which passes unfiltered. Each document names its runs, and the datasheet (doc/datasheet.md) quotes them.
+Three studies run outside the sign-off run, each as a make target that writes its own document. The wire study (doc/wire_study.md, `make study-wire`) runs every bench with the estimated wire loads doubled: loop_bandwidth_low at ff_hot and 3.2 GHz and monitor_agreement at 2.4 GHz then miss, and band_overlap at ff_hot and the interpolator INL gain. The crossings study (doc/crossings.md, `make crossings`) runs each block's shortest bench and the loop at the corner crossings, where the loop gain leaves the window at ss and 125 °C and at ff and -40 °C. Both studies ran on the pump before its tracking reference and were not run again; the model rows at the two temperature crossings run in every sign-off run and still miss. The noise estimate (doc/noise.md, `make noise`) combines kick sensitivities and `.noise` into an estimated 0.68 to 0.81 ps RMS added at P8 and 0.64 to 0.83 ps at CKOUT, on top of the input clock's own jitter, which passes unfiltered. Each document names its runs, and the datasheet (doc/datasheet.md) quotes them.
 
 ## Layout of the repository
 
