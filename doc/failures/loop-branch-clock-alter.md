@@ -14,3 +14,5 @@ Two limits of ngspice 45 met here, both seen on an RC load driven by the same cl
 ## Fix
 
 The loop deck carries both clocks from the start, the unstepped one and the stepped one, each as its own PWL source, and a behavioural source passes one of them to the 100 Ω source resistance as chosen by SEL, a DC source at 0. The stepped branch raises SEL to 1 at the branch point, where both clocks are low. Both sources set their breakpoints in both branches, so neither branch loses one. On the RC load the stepped branch gave every edge within 0.01 fs of a whole run of the stepped clock. The branched runner's tests drive an RC low pass from a PWL whose altered vector keeps the pending corner, and compare the branch with a whole run to 10 µV.
+
+Two faults of the runner itself came up on the way. The ngspice library reads the start-up file in the run folder but not the one that SPICE_USERINIT_DIR names, so under signoff the first branched runs had no OSDI model and stopped at the first transistor; the worker now runs the lines of that file itself. ngspice also reports the pause at the stop condition as an analysis error ("pause requested", or at one point an iteration limit), so the worker accepts exactly those three closing lines as the pause and turns them into a note, and fails on any other ending.
